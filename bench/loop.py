@@ -19,7 +19,7 @@ RATIO = 8 + MODE
 ALPHA = 0.165
 BETA = ALPHA ** 2 / 8
 STEP = 1e-9
-CYCLES = 150
+CYCLES = 220
 HOLD = 20
 RELEASE_CYCLES = 2
 FIRST_EDGE = 10e-9
@@ -81,7 +81,15 @@ def controller_lines(presets):
     return lines
 
 
-def deck_body(presets, shift, release, cycles, vdd, stop):
+def hold_lines():
+    """A shift register on REF that marks lock held for HOLD cycles, so the run can end there."""
+    lines = [f"a_hold{index} d_held{index} d_ref d_zero d_zero d_held{index + 1} d_nheld{index} hold_stage" for index in range(HOLD)]
+    lines += ["a_locked_in [locked_drv] [d_held0] bridge_in", f"a_held_out [d_held{HOLD}] [held] bridge_out", "c_held held 0 1f",
+              ".model hold_stage d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12"]
+    return lines
+
+
+def deck_body(presets, shift, release, cycles, vdd, stop, until_held=False):
     ports = ["vdd", "0", "en", "ref", "hdr0", "hdr1", "hdr2", "c0", "c1", "c2", "c3", *[f"fine{index}" for index in range(7)],
              *[f"n{index}" for index in range(5)], "div_rst", "clk_out", "div", *[f"q{index}" for index in range(16)]]
     lines = [
@@ -109,10 +117,16 @@ def deck_body(presets, shift, release, cycles, vdd, stop):
         ".model one d_pullup(load=1e-15)",
         ".model zero d_pulldown(load=1e-15)",
         '.model ctrl d_cosim simulation="ivlng" sim_args=["larvet_ctrl.vvp"] delay=200p',
-        ".ic v(xa.osc)=0 " + " ".join(f"v({node})={level}" for node, level in preset_levels(presets, vdd)),
+        ".options klu",
+        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(presets, vdd)),
+        *(hold_lines() if until_held else []),
         f".tran 25p {stop:.6e} 0 25p",
-        ".save v(ref) v(div) v(locked_drv) v(div_rst_drv) " + " ".join(f"v(fine{index})" for index in range(7)),
+        ".save v(ref) v(div) v(locked_drv) v(div_rst_drv) " + " ".join(f"v(fine{index})" for index in range(7))
+        + (" v(held)" if until_held else ""),
         ".control",
+        # trtol back to ngspice's own 7, as in the block benches, since the A devices here carry no analog state
+        "set xtrtol=7",
+        *([f"stop when v(held) > {vdd / 2:g}"] if until_held else []),
         "run",
         "wrdata loop.txt v(ref) v(div) v(locked_drv) v(div_rst_drv) " + " ".join(f"v(fine{index})" for index in range(7)),
         ".endc",
@@ -161,10 +175,10 @@ def netlist_lines(standins):
     return lines
 
 
-def transient(name, presets, shift, release, cycles, standins, stop):
+def transient(name, presets, shift, release, cycles, standins, stop, until_held=False):
     header, netlist, folder = sim.context()
     text = "\n".join([f"* larvet loop {name}", f'.include "{header}"', *netlist_lines(standins), f'.include "{netlist}"',
-                      deck_body(presets, shift, release, cycles, sim.corner()[1], stop), ".end", ""])
+                      deck_body(presets, shift, release, cycles, sim.corner()[1], stop, until_held), ".end", ""])
     sim.run(name, text)
     return sim.read_wrdata(folder / "loop.txt", COLUMNS)
 
@@ -182,6 +196,22 @@ def first_edges(table, vdd):
     return divs[np.argmin(np.abs(divs - refs[0]))], refs[0], int(round((release[0] - FIRST_EDGE) / PERIOD))
 
 
+def tdc_lsb(rounds=2):
+    """TDC LSB from the tdc bench's vernier sweep, bisected a few rounds rather than down to 1 ps."""
+    import tdc
+
+    name, vdd, _ = sim.corner()
+    delay = tdc.coarse(tdc.SPAN.get(name, max(tdc.SPAN.values())))
+    high, _ = tdc.sweep(delay, vdd, "loop_tdc0")
+    for round in range(1, rounds + 1):
+        lower, upper, _ = tdc.brackets(delay, high)
+        extra = np.unique((lower + upper) / 2)
+        more, _ = tdc.sweep(extra, vdd, f"loop_tdc{round}")
+        delay, high = np.concatenate([delay, extra]), np.concatenate([high, more])
+    lower, upper, _ = tdc.brackets(delay, high)
+    return tdc.transfer((lower + upper) / 2)["lsb"]
+
+
 def block_figures(standins):
     """Codes for the mode's target and the local gains, from short block runs at this corner."""
     if "ring" in standins:
@@ -189,11 +219,7 @@ def block_figures(standins):
     else:
         import tuning
         presets = tuning.search(RATIO * REFERENCE_HZ)
-    if "tdc" in standins:
-        lsb = 27e-12
-    else:
-        import tdc
-        lsb = tdc.lsb_seconds()
+    lsb = 27e-12 if "tdc" in standins else tdc_lsb()
     presets["kp"], presets["ki"] = gains(lsb, presets["step_hz"], presets["f_hz"])
     presets["lsb"] = lsb
     return presets
@@ -221,10 +247,10 @@ def main():
     shift = first_div - STEP - first_ref
 
     stop = FIRST_EDGE + (release + args.cycles) * PERIOD
-    table = transient("loop", presets, shift, release, release + args.cycles + 1, standins, stop)
+    table = transient("loop", presets, shift, release, release + args.cycles + 1, standins, stop, until_held=True)
     _, loop_start, _ = first_edges(table, vdd)
     refs, errors = phase.phase_errors(table["time"], table["div"], table["ref"], vdd / 2, PERIOD, loop_start - PERIOD / 4)
-    locked_level = np.interp(refs[-1], table["time"], table["locked"]) > vdd / 2
+    locked_level = table["locked"][-1] > vdd / 2
     figures = phase.lock_figures(errors, locked_level, HOLD)
     settled = phase.settling_cycle(errors)
     codes = sum((np.interp(refs + PERIOD / 4, table["time"], table[f"fine{index}"]) > vdd / 2).astype(int) << index for index in range(7))

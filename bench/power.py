@@ -43,7 +43,7 @@ def body(codes, vdd):
         + " div_rst clk_out div " + " ".join(f"q{index}" for index in range(16)) + " larvet_analog",
         "cload clk_out 0 200f",
         *[f"cq{index} q{index} 0 2f" for index in range(16)],
-        ".ic v(xa.osc)=0",
+        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25",
         f".tran 25p {SETTLE + WINDOW:.4e} 0 25p",
         f".meas tran supply_current avg i(vsupply) from={SETTLE:.4e} to={SETTLE + WINDOW:.4e}",
         f".meas tran clock_edges trig v(clk_out) val={vdd / 2:.4f} rise=10 targ v(clk_out) val={vdd / 2:.4f} rise=110",

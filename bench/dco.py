@@ -1,0 +1,137 @@
+"""Band table of the oscillator at one corner: every header, every coarse code, both fine ends."""
+
+import csv
+import sys
+import time
+
+import sim
+import tuning
+
+POLARITY_HEADER = 4
+PARALLEL = 3
+SETTLE = 6e-9
+
+# the two slowest headers need the longer window for five rising edges at ss
+SLOW_HEADERS = (1, 2)
+WINDOW_SLOW = 22e-9
+WINDOW_FAST = 15e-9
+
+# upper bounds of each slow header's band at ff, which set its time step
+HEADER_FASTEST = {1: 0.7e9, 2: 1.0e9}
+
+
+def window(hdr):
+    return WINDOW_SLOW if hdr in SLOW_HEADERS else WINDOW_FAST
+
+
+def fastest(hdr):
+    return HEADER_FASTEST.get(hdr, tuning.FASTEST)
+
+
+def header_points(hdr):
+    """Codes of one header's run, each step changing one code only."""
+    points = []
+    if hdr == POLARITY_HEADER:
+        points += [(hdr, 0, 0)] + [(hdr, 0, 2 ** bit) for bit in range(tuning.FINE_BITS)]
+    for c in range(tuning.COARSE_TOP + 1):
+        ends = (0, tuning.FINE_TOP) if c % 2 == 0 else (tuning.FINE_TOP, 0)
+        points += [(hdr, c, fine) for fine in ends]
+    return points
+
+
+def overlap_ratio(upper, lower):
+    """Overlap of two bands, each (f at fine 0, f at the top code), as a share of the narrower fine range."""
+    fine_range = min(upper[0] - upper[1], lower[0] - lower[1])
+    if fine_range <= 0:
+        return float("-inf")
+    return (lower[0] - upper[1]) / fine_range
+
+
+def summary(table, polarity_fine):
+    """Figures of a band table {(hdr, c, fine): Hz}, with fine-bit points {bit: Hz} and fine 0 in one header."""
+    headers = sorted({hdr for hdr, _, _ in table})
+    band = {(hdr, c): (table[hdr, c, 0], table[hdr, c, tuning.FINE_TOP]) for hdr in headers for c in range(tuning.COARSE_TOP + 1)}
+    overlaps, monotonic = [], True
+    for hdr in headers:
+        for c in range(tuning.COARSE_TOP):
+            overlaps.append(overlap_ratio(band[hdr, c], band[hdr, c + 1]))
+            monotonic &= all(table[hdr, c + 1, fine] < table[hdr, c, fine] for fine in (0, tuning.FINE_TOP))
+    for low, high in zip(headers, headers[1:]):
+        top_of_low = (table[low, 0, 0], table[low, 0, tuning.FINE_TOP])
+        bottom_of_high = (table[high, tuning.COARSE_TOP, 0], table[high, tuning.COARSE_TOP, tuning.FINE_TOP])
+        overlaps.append(overlap_ratio(bottom_of_high, top_of_low))
+
+    polarity = all(table[hdr, 2 ** bit, 0] < table[hdr, 0, 0] for hdr in headers for bit in range(tuning.COARSE_BITS))
+    polarity &= all(f < polarity_fine["zero"] for bit, f in polarity_fine.items() if bit != "zero")
+    for hdr in headers:
+        for bit in range(tuning.HEADER_BITS):
+            more = hdr | (1 << bit)
+            if more != hdr and more in headers:
+                polarity &= table[more, 0, 0] > table[hdr, 0, 0]
+
+    steps = [(f0 - f127) / tuning.FINE_TOP / f0 * 100 for f0, f127 in band.values()]
+    ranges = [(f0 - f127) / f0 * 100 for f0, f127 in band.values()]
+    return {
+        "f_low_mhz": min(table[hdr, tuning.COARSE_TOP, tuning.FINE_TOP] for hdr in headers) / 1e6,
+        "f_high_mhz": max(table[hdr, 0, 0] for hdr in headers) / 1e6,
+        "overlap_fine_ratio": min(overlaps),
+        "monotonic": int(monotonic),
+        "polarity_ok": int(polarity),
+        "fine_step_pct": max(steps),
+        "fine_range_pct": min(ranges),
+    }
+
+
+def run_pool(jobs, parallel=PARALLEL, poll=1.0):
+    """Run (name, text) decks with at most parallel at once, starting the next as soon as one ends."""
+    waiting, running, failure = list(jobs), [], None
+    while waiting or running:
+        while waiting and len(running) < parallel:
+            running.append(sim.start(*waiting.pop(0)))
+        time.sleep(poll)
+        for process in [process for process in running if process.poll() is not None]:
+            running.remove(process)
+            try:
+                sim.finish(process)
+            except sim.SimError as error:
+                failure = failure or error
+    if failure:
+        raise failure
+
+
+def main():
+    _, _, folder = sim.context()
+    jobs, plans = [], []
+    for hdr in tuning.HEADERS:
+        (label, text, codes), = tuning.sweep_decks(f"dco_h{hdr}", [header_points(hdr)], SETTLE, window(hdr), fastest(hdr))
+        jobs.append((label, text))
+        plans.append((label, codes, window(hdr)))
+
+    run_pool(jobs)
+
+    table, polarity_fine = {}, {}
+    for label, codes, length in plans:
+        measured = tuning.read_sweep(label, codes, SETTLE, length)
+        fine_bits = codes[:tuning.FINE_BITS + 1] if codes[0][1][0] == POLARITY_HEADER else []
+        for index, ((_, code), f) in enumerate(zip(codes, measured)):
+            if index < len(fine_bits):
+                polarity_fine["zero" if index == 0 else index - 1] = f
+            else:
+                table[code] = f
+
+    with open(folder / "dco_table.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["hdr", "c", "fine", "f_hz"])
+        for (hdr, c, fine), f in sorted(table.items()):
+            writer.writerow([hdr, c, fine, f"{f:.6e}"])
+
+    for name, value in summary(table, polarity_fine).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, ValueError) as error:
+        print(f"dco: {error}", file=sys.stderr)
+        sys.exit(1)

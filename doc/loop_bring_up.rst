@@ -1,0 +1,36 @@
+Closing the loop
+================
+
+The loop was first closed with behavioural stand-ins for the ring, the divider and the TDC, and each was then replaced by its transistors, one at a time. The stand-ins are in bench/standin/ and are used only by ``python3 bench/loop.py --standin ring,div,tdc`` (any subset). The loop deck that signoff runs contains no stand-in.
+
+Every run below started at tt from the controller's preset codes with DIV 1 ns behind REF, with kp and ki set for α = 0.165 and β = α²/8. The "settle" column is the first reference cycle after which every DIV-to-REF error stays within 200 ps. The static phase error is the mean of \|τ\| over the last 20 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks as transistors
+     - Stand-ins
+     - Initial error
+     - Settle
+     - Locked
+     - Static phase error
+     - Wall time
+   * - none (stub bias and buffer)
+     - ring, divider, TDC
+     - 1001 ps
+     - 16 cycles
+     - yes
+     - 13 ps
+     - 18 s
+   * - divider, buffer (stub bias)
+     - ring, TDC
+     - 1000 ps
+     - 16 cycles
+     - no, within 120 cycles
+     - 24 ps
+     - 698 s
+
+Notes on each step:
+
+* Stand-ins. The ring is a d_osc whose frequency follows the code bits (800.5 MHz at the preset, 0.08% a fine code), the divider is a free-running d_fdiv by 16, and the TDC is a Verilog model inside the controller's d_cosim, because libvvp runs only one simulation in a process. A first run with the stand-in ring at 803 MHz slewed at 110 ps a cycle and overshot to −1.4 ns, since a 0.375% offset is 4.7 fine codes and the integral gains only 0.05 code a cycle while the TDC saturates. The code search must therefore land within about one fine code, which the tuning search does by interpolation and a check run.
+* Divider. The real divider realigns on the controller's div_rst, so the first DIV edge after release is paired with the next REF edge and the initial error came out at 1000 ps as set. The error settles within 200 ps after 16 cycles but then decays with a time constant near 8/α ≈ 48 cycles from the −130 ps left by the integral's charge during saturation. Lock detection needs 64 cycles with \|e\| ≤ 2 after that, so the run was lengthened to 180 cycles.

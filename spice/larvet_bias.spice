@@ -1,0 +1,39 @@
+* larvet bias
+
+.subckt larvet_bias vdd vss en vbp
+
+* enable
+xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* beta multiplier
+xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for matching
+xmn2 p1 n1 ns vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; four times mn1
+xrb ns vss vss sky130_fd_pr__res_high_po_0p35 l=10 ; sets the current and its temperature slope
+xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same length as the ring header
+xmp2 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up
+xmsu st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, about 1 ua
+xmss st n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overrides msu once n1 rises
+xmso st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmst p1 st n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kicks current into mn1
+
+* disable
+xmdp p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdf vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls the filtered gate line up fast
+xmdn n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* header gate filter, near 100 khz with the header's own gates
+xrf p1 vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+xmcf vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; about 1.7 pf, with 3.8 pf of header gates sets 1.6 us
+
+* estimated wire
+cw_enb enb vss 1f
+cw_n1 n1 vss 2f
+cw_p1 p1 vss 2f
+cw_ns ns vss 1f
+cw_st st vss 1f
+cw_vbp vbp vss 5f
+
+.ends larvet_bias

@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+import dco
+import sim
+import tuning
+
+
+def table_of(scale_by_header, coarse_step=0.97, fine_drop=0.9):
+    table = {}
+    for hdr, scale in scale_by_header.items():
+        for c in range(tuning.COARSE_TOP + 1):
+            top = scale * coarse_step ** c
+            table[hdr, c, 0] = top
+            table[hdr, c, tuning.FINE_TOP] = top * fine_drop
+    return table
+
+
+def fine_bits(zero, step=0.999):
+    points = {"zero": zero}
+    points.update({bit: zero * step ** (2 ** bit) for bit in range(tuning.FINE_BITS)})
+    return points
+
+
+def test_summary_known_answer():
+    table = table_of({1: 500e6, 2: 800e6})
+    figures = dco.summary(table, fine_bits(800e6))
+    assert figures["f_high_mhz"] == pytest.approx(800)
+    assert figures["f_low_mhz"] == pytest.approx(500 * 0.97 ** 15 * 0.9)
+    assert figures["fine_range_pct"] == pytest.approx(10)
+    assert figures["fine_step_pct"] == pytest.approx(10 / 127)
+    # within a header the overlap is (0.97 - 0.9) of the upper band's top, over the lower band's fine range
+    header_seam = (500e6 - 800e6 * 0.97 ** 15 * 0.9) / (800e6 * 0.97 ** 15 * 0.1)
+    assert figures["overlap_fine_ratio"] == pytest.approx(min((0.97 - 0.9) / (0.97 * 0.1), header_seam))
+    assert figures["monotonic"] == 1
+    assert figures["polarity_ok"] == 1
+
+
+def test_summary_catches_a_gap_between_headers_in_both_orders():
+    low_first = dco.summary(table_of({1: 300e6, 2: 900e6}), fine_bits(900e6))
+    high_first = dco.summary(dict(reversed(list(table_of({1: 300e6, 2: 900e6}).items()))), fine_bits(900e6))
+    assert low_first["overlap_fine_ratio"] < 0
+    assert high_first["overlap_fine_ratio"] == pytest.approx(low_first["overlap_fine_ratio"])
+
+
+def test_summary_flags_swapped_polarity_and_order():
+    table = table_of({1: 500e6, 2: 800e6})
+    table[2, 1, 0], table[2, 0, 0] = table[2, 0, 0], table[2, 1, 0]
+    figures = dco.summary(table, fine_bits(800e6))
+    assert figures["monotonic"] == 0
+    assert figures["polarity_ok"] == 0
+    rising_fine = dco.summary(table_of({1: 500e6, 2: 800e6}), fine_bits(800e6, step=1.001))
+    assert rising_fine["polarity_ok"] == 0
+    slower_header = dco.summary(table_of({1: 800e6, 3: 500e6}), fine_bits(800e6))
+    assert slower_header["polarity_ok"] == 0
+
+
+def test_summary_fails_on_a_missing_point():
+    table = table_of({1: 500e6})
+    del table[1, 7, tuning.FINE_TOP]
+    with pytest.raises(KeyError):
+        dco.summary(table, fine_bits(500e6))
+
+
+def test_header_points_step_one_code_at_a_time():
+    points = dco.header_points(dco.POLARITY_HEADER)
+    assert points[0] == (dco.POLARITY_HEADER, 0, 0)
+    changes = [sum(a != b for a, b in zip(first, second)) for first, second in zip(points, points[1:])]
+    assert max(changes[tuning.FINE_BITS:]) == 1
+    assert len(dco.header_points(1)) == 2 * (tuning.COARSE_TOP + 1)
+
+
+def test_windows_hold_five_cycles_of_their_slowest_band():
+    assert dco.window(1) == dco.WINDOW_SLOW and dco.window(2) == dco.WINDOW_SLOW
+    assert dco.window(3) == dco.WINDOW_FAST and dco.window(7) == dco.WINDOW_FAST
+    time = np.linspace(0, dco.SETTLE + dco.WINDOW_FAST, 20001)
+    wave = 0.6 + 0.5 * np.sin(2 * np.pi * 350e6 * time)
+    f = tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + dco.WINDOW_FAST)
+    assert f == pytest.approx(350e6, rel=2e-3)
+
+
+class FakeRun:
+    def __init__(self, name, log, live):
+        self.name, self.log, self.live, self.polls = name, log, live, 0
+        live.append(self)
+        log.append(len(live))
+
+    def poll(self):
+        self.polls += 1
+        if self.polls < 2:
+            return None
+        if self in self.live:
+            self.live.remove(self)
+        return 0
+
+
+def test_run_pool_keeps_three_running_and_reports_a_failure(monkeypatch):
+    log, live, finished = [], [], []
+
+    def finish(process):
+        finished.append(process.name)
+        if process.name == "bad":
+            raise sim.SimError("bad: ngspice exited with 1")
+
+    monkeypatch.setattr(sim, "start", lambda name, text: FakeRun(name, log, live))
+    monkeypatch.setattr(sim, "finish", finish)
+    dco.run_pool([(f"deck{index}", "") for index in range(7)], poll=0)
+    assert max(log) == 3 and sorted(finished) == [f"deck{index}" for index in range(7)]
+    finished.clear()
+    with pytest.raises(sim.SimError):
+        dco.run_pool([("good", ""), ("bad", ""), ("late", "")], parallel=2, poll=0)
+    assert sorted(finished) == ["bad", "good", "late"]

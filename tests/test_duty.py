@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+import duty
+import sim
+
+
+def clock(frequency, high, vdd=1.8, edge=50e-12, cycles=40, points=400):
+    """A trapezoidal clock whose high time, measured at half of vdd, is high of each period."""
+    period = 1 / frequency
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = np.mod(time, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high * period) / edge, 0, 1)
+    return time, vdd * (rise - fall)
+
+
+def table(frequency=800e6, high=0.4, current=5e-4):
+    time, value = clock(frequency, high)
+    return {"time": time, "clk_out": value, "osc": value * 0.7, "ibuf": np.full_like(time, current)}
+
+
+def test_known_duty_frequency_and_power():
+    result = duty.figures(table(), 1.8, 10e-9)
+    assert result["duty_pct"] == pytest.approx(40.0, abs=0.05)
+    assert result["freq_mhz"] == pytest.approx(800.0, abs=0.1)
+    assert result["buffer_mw"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_inverted_clock_reads_the_complement():
+    inverted = table()
+    inverted["clk_out"] = 1.8 - inverted["clk_out"]
+    assert duty.figures(inverted, 1.8, 10e-9)["duty_pct"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_threshold_is_half_of_the_supply():
+    # a clock that swings only to 1.2 V is read at 0.9 V, where it is high for less than its nominal share
+    low = table()
+    low["clk_out"] = low["clk_out"] * 1.2 / 1.8
+    assert duty.figures(low, 1.8, 10e-9)["duty_pct"] < 39.9
+
+
+def test_flat_output_raises():
+    flat = table()
+    flat["clk_out"] = np.zeros_like(flat["time"])
+    with pytest.raises(sim.SimError):
+        duty.figures(flat, 1.8, 10e-9)
+
+
+def test_nothing_after_settling_raises():
+    with pytest.raises(sim.SimError):
+        duty.figures(table(), 1.8, 1e-6)
+
+
+def test_missing_and_garbled_waveforms_raise(tmp_path):
+    with pytest.raises(sim.SimError):
+        sim.read_wrdata(tmp_path / "duty.txt", ["osc", "clk_out", "ibuf"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1 0 1.8\n1e-12 x 1e-12 1.7\n")
+    with pytest.raises(sim.SimError):
+        sim.read_wrdata(garbled, ["osc", "clk_out", "ibuf"])
+
+
+@pytest.mark.parametrize("frequency, fine", [(803e6, 69), (797e6, 59)])
+def test_retune_moves_fine_against_the_error(frequency, fine):
+    codes = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 6e5}
+    assert duty.retune(codes, frequency)["fine"] == fine
+
+
+def test_retune_past_the_band_raises():
+    codes = {"hdr": 4, "c": 8, "fine": 120, "f_hz": 800e6, "step_hz": 6e5}
+    with pytest.raises(sim.SimError):
+        duty.retune(codes, 810e6)
+    with pytest.raises(sim.SimError):
+        duty.retune(dict(codes, step_hz=0), 801e6)
