@@ -16,8 +16,10 @@ SLOW_HEADERS = (1, 2)
 WINDOW_SLOW = 22e-9
 WINDOW_FAST = 15e-9
 
-# upper bounds of each slow header's band at ff, which set its time step
-HEADER_FASTEST = {1: 0.7e9, 2: 1.0e9}
+# each header's time step is set from a bound on its fastest band, some 15 % above the
+# schematic at tt and scaled for the corner, so a header that outruns its bound fails the bench
+HEADER_FASTEST = {1: 0.5e9, 2: 0.7e9, 3: 1.0e9, 4: 1.13e9, 5: 1.33e9, 6: 1.41e9, 7: 1.54e9}
+CORNER_SPEED = {"tt": 1.0, "ss": 0.9, "ff": 1.4}
 
 
 def window(hdr):
@@ -25,7 +27,7 @@ def window(hdr):
 
 
 def fastest(hdr):
-    return HEADER_FASTEST.get(hdr, tuning.FASTEST)
+    return HEADER_FASTEST[hdr] * CORNER_SPEED.get(sim.corner()[0], max(CORNER_SPEED.values()))
 
 
 def header_points(hdr):
@@ -118,6 +120,9 @@ def main():
                 polarity_fine["zero" if index == 0 else index - 1] = f
             else:
                 table[code] = f
+        hdr = codes[0][1][0]
+        if max(measured) > fastest(hdr):
+            raise sim.SimError(f"header {hdr} reaches {max(measured) / 1e6:.0f} MHz, above the {fastest(hdr) / 1e6:.0f} MHz that sets its time step")
 
     with open(folder / "dco_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

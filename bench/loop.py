@@ -89,7 +89,7 @@ def hold_lines():
     return lines
 
 
-def deck_body(presets, shift, release, cycles, vdd, stop, until_held=False):
+def deck_body(presets, shift, release, cycles, vdd, stop, until_held=False, vring=None):
     ports = ["vdd", "0", "en", "ref", "hdr0", "hdr1", "hdr2", "c0", "c1", "c2", "c3", *[f"fine{index}" for index in range(7)],
              *[f"n{index}" for index in range(5)], "div_rst", "clk_out", "div", *[f"q{index}" for index in range(16)]]
     lines = [
@@ -118,17 +118,18 @@ def deck_body(presets, shift, release, cycles, vdd, stop, until_held=False):
         ".model zero d_pulldown(load=1e-15)",
         '.model ctrl d_cosim simulation="ivlng" sim_args=["larvet_ctrl.vvp"] delay=200p',
         ".options klu",
-        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(presets, vdd)),
+        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(presets, vdd))
+        + (f" v(xa.vring)={vring:.4f}" if vring else ""),
         *(hold_lines() if until_held else []),
         f".tran 25p {stop:.6e} 0 25p",
-        ".save v(ref) v(div) v(locked_drv) v(div_rst_drv) " + " ".join(f"v(fine{index})" for index in range(7))
+        ".save v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v(fine{index})" for index in range(7))
         + (" v(held)" if until_held else ""),
         ".control",
         # trtol back to ngspice's own 7, as in the block benches, since the A devices here carry no analog state
         "set xtrtol=7",
         *([f"stop when v(held) > {vdd / 2:g}"] if until_held else []),
         "run",
-        "wrdata loop.txt v(ref) v(div) v(locked_drv) v(div_rst_drv) " + " ".join(f"v(fine{index})" for index in range(7)),
+        "wrdata loop.txt v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v(fine{index})" for index in range(7)),
         ".endc",
     ]
     return "\n".join(lines)
@@ -143,7 +144,7 @@ def preset_levels(presets, vdd):
     return [(node, f"{bit * vdd:g}") for node, bit in levels]
 
 
-COLUMNS = ["ref", "div", "locked", "div_rst", *[f"fine{index}" for index in range(7)]]
+COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *[f"fine{index}" for index in range(7)]]
 
 
 def compile_controller(folder, standins):
@@ -175,10 +176,10 @@ def netlist_lines(standins):
     return lines
 
 
-def transient(name, presets, shift, release, cycles, standins, stop, until_held=False):
+def transient(name, presets, shift, release, cycles, standins, stop, until_held=False, vring=None):
     header, netlist, folder = sim.context()
     text = "\n".join([f"* larvet loop {name}", f'.include "{header}"', *netlist_lines(standins), f'.include "{netlist}"',
-                      deck_body(presets, shift, release, cycles, sim.corner()[1], stop, until_held), ".end", ""])
+                      deck_body(presets, shift, release, cycles, sim.corner()[1], stop, until_held, vring), ".end", ""])
     sim.run(name, text)
     return sim.read_wrdata(folder / "loop.txt", COLUMNS)
 
@@ -241,13 +242,19 @@ def main():
     presets = block_figures(standins)
 
     # short run up to the first divided edge, which fixes the REF shift for the wanted initial error
+    # the ring's rail while it runs, so that the operating point starts there: a header that starts at its
+    # static rail throws charge onto vbp, whose 1.6 us filter then drifts the frequency through the whole run
+    table = transient("loop_rail", presets, 0.0, 0, 4, standins, FIRST_EDGE + 2 * PERIOD)
+    running = table["time"] > FIRST_EDGE
+    vring = float(np.trapezoid(table["vring"][running], table["time"][running]) / (table["time"][-1] - FIRST_EDGE))
+
     probe_stop = FIRST_EDGE + (RELEASE_CYCLES + 6) * PERIOD + 2e-9
-    table = transient("loop_probe", presets, 0.0, 0, RELEASE_CYCLES + 7, standins, probe_stop)
+    table = transient("loop_probe", presets, 0.0, 0, RELEASE_CYCLES + 7, standins, probe_stop, vring=vring)
     first_div, first_ref, release = first_edges(table, vdd)
     shift = first_div - STEP - first_ref
 
     stop = FIRST_EDGE + (release + args.cycles) * PERIOD
-    table = transient("loop", presets, shift, release, release + args.cycles + 1, standins, stop, until_held=True)
+    table = transient("loop", presets, shift, release, release + args.cycles + 1, standins, stop, until_held=True, vring=vring)
     _, loop_start, _ = first_edges(table, vdd)
     refs, errors = phase.phase_errors(table["time"], table["div"], table["ref"], vdd / 2, PERIOD, loop_start - PERIOD / 4)
     locked_level = table["locked"][-1] > vdd / 2
@@ -264,6 +271,8 @@ def main():
     print(f"kp_code = {presets['kp']}")
     print(f"ki_code = {presets['ki']}")
     print(f"lsb_ps = {presets['lsb'] * 1e12:.3f}")
+    print(f"vring_start_v = {vring:.4f}")
+    print(f"vbp_drift_mv = {(table['vbp'][-1] - table['vbp'][0]) * 1e3:.2f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     print(f"settle_cycles = {settled if settled is not None else -1}")
     for key, value in figures.items():

@@ -46,7 +46,7 @@ def body(codes, vdd):
         ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25",
         f".tran 25p {SETTLE + WINDOW:.4e} 0 25p",
         f".meas tran supply_current avg i(vsupply) from={SETTLE:.4e} to={SETTLE + WINDOW:.4e}",
-        f".meas tran clock_edges trig v(clk_out) val={vdd / 2:.4f} rise=10 targ v(clk_out) val={vdd / 2:.4f} rise=110",
+        f".meas tran clock_edges trig v(clk_out) val={vdd / 2:.4f} rise=10 targ v(clk_out) val={vdd / 2:.4f} rise=60",
     ]
     return "\n".join(lines)
 
@@ -58,7 +58,7 @@ def main():
     codes = tuning.search(TARGET_HZ)
     log = sim.run("power", sim.deck("larvet power at 800 MHz", body(codes, vdd)))
     found = sim.measures(log, ["supply_current", "clock_edges"])
-    frequency = 100 / found["clock_edges"]
+    frequency = 50 / found["clock_edges"]
     print(f"freq_mhz = {frequency / 1e6:.2f}")
     print(f"analog_mw = {power_mw(found['supply_current'], vdd):.4f}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+ERROR = re.compile(r"^[ \t]*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
                    r"could not find a valid modelname|Undefined parameter", re.M)
 
@@ -64,9 +64,9 @@ def finish(process, timeout=None):
 
 
 def check_log(text, name, code=0):
-    if match := ERROR.search(text):
-        line = text[match.start():].split("\n", 1)[0].strip()
-        raise SimError(f"{name}: {line}")
+    for line in text.split("\n"):
+        if ERROR.search(line):
+            raise SimError(f"{name}: {line.strip()}")
     if code:
         raise SimError(f"{name}: ngspice exited with {code}")
 

@@ -7,15 +7,17 @@ xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * beta multiplier
-xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for matching
-xmn2 p1 n1 ns vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; four times mn1
-xrb ns vss vss sky130_fd_pr__res_high_po_0p35 l=10 ; sets the current and its temperature slope
-xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same length as the ring header
-xmp2 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the nmos pair runs near 0.15 v of overdrive and the pmos mirror is low-vt, so the loop keeps
+* about 0.4 v of headroom at ss, 1.71 v and -40 c, where standard-vt devices at this current do not fit
+xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; wide for low overdrive, long for matching
+xmn2 p1 n1 ns vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; four times mn1
+xrb ns vss vss sky130_fd_pr__res_high_po_0p35 l=2.6 ; about 27 ua, its positive tc keeps the fixed-code frequency flat
+xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; same device and length as the header segments
+xmp2 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * start-up
 xmsu st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, about 1 ua
-xmss st n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overrides msu once n1 rises
+xmss st n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low-vt, so n1 near 0.8 v at ss and -40 c still overrides msu
 xmso st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmst p1 st n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kicks current into mn1
 
@@ -26,7 +28,7 @@ xmdn n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 
 * header gate filter, near 100 khz with the header's own gates
 xrf p1 vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=50
-xmcf vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; about 1.7 pf, with 3.8 pf of header gates sets 1.6 us
+xmcf vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; about 1.7 pf
 
 * estimated wire
 cw_enb enb vss 1f

@@ -110,3 +110,15 @@ def test_run_pool_keeps_three_running_and_reports_a_failure(monkeypatch):
     with pytest.raises(sim.SimError):
         dco.run_pool([("good", ""), ("bad", ""), ("late", "")], parallel=2, poll=0)
     assert sorted(finished) == ["bad", "good", "late"]
+
+
+def test_time_step_bounds_follow_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    typical = [dco.fastest(hdr) for hdr in tuning.HEADERS]
+    assert typical == sorted(typical) and typical[0] == pytest.approx(0.5e9)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert dco.fastest(7) == pytest.approx(1.4 * typical[-1])
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert dco.fastest(1) < typical[0]
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")
+    assert dco.fastest(3) == pytest.approx(1.4 * typical[2])
