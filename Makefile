@@ -1,5 +1,6 @@
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+# three benches at once, since each runs up to three ngspice processes of its own
+JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(sort $(wildcard rtl/*.sv))
 
