@@ -12,7 +12,7 @@ TOLERANCE_HZ = 2e6
 SETTLE = 45e-9
 WINDOW = 15e-9
 STEP = 1.25e-9 / 200
-RETRIES = 2
+RETRIES = 4
 DIVIDE_BY = 16
 RESTORER_START = 0.25
 
@@ -30,11 +30,20 @@ def figures(table, vdd, skip):
     return {"duty_pct": 100 * duty, "freq_mhz": frequency / 1e6, "buffer_mw": 1e3 * current * vdd}
 
 
-def retune(codes, frequency):
-    """Codes moved by whole fine steps toward the target; a loaded fine bit lowers the frequency."""
-    step = abs(codes["step_hz"])
+def retune(codes, frequency, history=()):
+    """Codes moved by whole fine steps toward the target; a loaded fine bit lowers the frequency.
+
+    The step is the slope between the last two codes measured, where there are two, else the band's mean step,
+    because a single code's own step carries the binary groups' mismatch.
+    """
+    points = {fine: measured for fine, measured in history}
+    if len(points) >= 2:
+        (fine_a, f_a), (fine_b, f_b) = list(points.items())[-2:]
+        step = abs((f_a - f_b) / (fine_b - fine_a))
+    else:
+        step = abs(codes["range_hz"] / 127 if "range_hz" in codes else codes["step_hz"])
     if not step > 0:
-        raise sim.SimError(f"fine step of {codes['step_hz']} Hz")
+        raise sim.SimError(f"fine step of {step} Hz")
     fine = codes["fine"] + int(round((frequency - TARGET_HZ) / step))
     if not 0 <= fine <= 127:
         raise sim.SimError(f"800 MHz needs fine code {fine}, outside the band at hdr {codes['hdr']}, c {codes['c']}")
@@ -91,14 +100,16 @@ def main():
     _, vdd, _ = sim.corner()
     codes = tuning.search(TARGET_HZ)
 
+    history = []
     for attempt in range(RETRIES + 1):
         result = measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
+        history.append((codes["fine"], result["freq_mhz"] * 1e6))
         error = result["freq_mhz"] * 1e6 - TARGET_HZ
         if abs(error) <= TOLERANCE_HZ:
             break
         if attempt == RETRIES:
             raise sim.SimError(f"ring at {result['freq_mhz']:.2f} MHz after {RETRIES} retunes")
-        codes = retune(codes, result["freq_mhz"] * 1e6)
+        codes = retune(codes, result["freq_mhz"] * 1e6, history)
 
     print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}")
     for name in ("duty_pct", "freq_mhz", "buffer_mw"):

@@ -216,12 +216,14 @@ def tdc_lsb(rounds=2):
 def block_figures(standins):
     """Codes for the mode's target and the local gains, from short block runs at this corner."""
     if "ring" in standins:
-        presets = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800.5e6, "step_hz": 0.0008 * 800.5e6}
+        presets = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800.5e6, "step_hz": 0.0008 * 800.5e6, "range_hz": 127 * 0.0008 * 800.5e6}
     else:
         import tuning
         presets = tuning.search(RATIO * REFERENCE_HZ)
     lsb = 27e-12 if "tdc" in standins else tdc_lsb()
-    presets["kp"], presets["ki"] = gains(lsb, presets["step_hz"], presets["f_hz"])
+    # the band's mean step, because one code's own step carries the binary groups' mismatch and can be a third of it
+    presets["mean_step_hz"] = presets["range_hz"] / 127 if "range_hz" in presets else presets["step_hz"]
+    presets["kp"], presets["ki"] = gains(lsb, presets["mean_step_hz"], presets["f_hz"])
     presets["lsb"] = lsb
     return presets
 
@@ -271,6 +273,8 @@ def main():
     print(f"kp_code = {presets['kp']}")
     print(f"ki_code = {presets['ki']}")
     print(f"lsb_ps = {presets['lsb'] * 1e12:.3f}")
+    print(f"fine_step_pct = {presets['mean_step_hz'] / presets['f_hz'] * 100:.4f}")
+    print(f"fine_step_here_pct = {presets['step_hz'] / presets['f_hz'] * 100:.4f}")
     print(f"vring_start_v = {vring:.4f}")
     print(f"vbp_drift_mv = {(table['vbp'][-1] - table['vbp'][0]) * 1e3:.2f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")

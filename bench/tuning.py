@@ -206,4 +206,4 @@ def search(target_hz):
 
     neighbour = fine + 1 if fine < FINE_TOP else fine - 1
     here, there = frequencies([(hdr, c, fine), (hdr, c, neighbour)], "search_check", parallel=2)
-    return {"hdr": hdr, "c": c, "fine": fine, "f_hz": here, "step_hz": abs(here - there)}
+    return {"hdr": hdr, "c": c, "fine": fine, "f_hz": here, "step_hz": abs(here - there), "range_hz": ends[0] - ends[1]}

@@ -29,7 +29,7 @@ First review
      - serious
      - A beta multiplier on a negative-tc resistor makes the fixed-code frequency at ss near twice that at tt, and 1.3 GHz × 0.7 × 0.85 misses 800 MHz.
      - The bias resistor's temperature coefficient is chosen for a fixed-code spread of ±20%, and the schematic range at tt spans at most 320 MHz to at least 1.3 GHz.
-     - The bias bench prints the header current and the fixed-code frequency spread from −40 to 125 C. The dco rows run at every corner. The crossing runs are not done yet.
+     - The bias bench prints the header current and the fixed-code frequency spread from −40 to 125 C at every corner, which at ss includes the slow-cold crossing (5.5% at worst). The ff crossing at 125 C and 1.71 V was run once on the bias bench (9.2%). The dco rows run at every corner. The dco bench has not been run at the crossings.
    * - R4
      - serious
      - One 7-bit index over binary header and coarse codes cannot be monotonic, so a binary search settles on a wrong band.
@@ -39,7 +39,7 @@ First review
      - serious
      - The whole band table at both fine ends is 256 operating points, 50 to 100 CPU minutes a corner.
      - One dco transient per header code, run side by side, and only the operating points that each bench needs.
-     - Bench times at tt are recorded with each release.
+     - Bench times at tt are recorded with each release. The loop bench ends 20 reference cycles after lock and runs ngspice with its ordinary trtol, which brought the transistor loop at tt to 21.7 minutes of wall time in all.
    * - R6
      - serious
      - Calibration with only the integral frozen leaves a type-I loop, so the count difference reads zero and cal_fail sets in every mode.

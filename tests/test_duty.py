@@ -73,3 +73,14 @@ def test_retune_past_the_band_raises():
         duty.retune(codes, 810e6)
     with pytest.raises(sim.SimError):
         duty.retune(dict(codes, step_hz=0), 801e6)
+
+
+def test_retune_uses_the_measured_slope_in_both_orders():
+    codes = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 6e5}
+    assert duty.retune(codes, 803e6, [(60, 805e6), (64, 803e6)])["fine"] == 70
+    assert duty.retune(codes, 803e6, [(64, 803e6), (60, 805e6)])["fine"] == 70
+
+
+def test_retune_prefers_the_band_mean_to_one_code():
+    codes = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 2e5, "range_hz": 127 * 6e5}
+    assert duty.retune(codes, 803e6)["fine"] == 69

@@ -24,7 +24,34 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 Status of this release. Each figure names the bench and corner that made it and whether it comes from transistors (schematic with junction areas and estimated wire loads), an extracted layout or the model. The full table with every corner is written by `signoff run` to build/signoff/larvet/spec/table.md.
 
-RESULTS_TABLE
+Every figure below is from the schematic on transistors (kit devices with junction areas and estimated wire loads). The block figures come from `signoff run signoff/larvet.toml` on commit f13ee63 and from `signoff sim` runs of the same commit. The loop at tt and the duty cycle come from `signoff sim` runs of this release, which sets the loop gains from the band's mean fine step and retunes the duty bench along the measured slope. The loop at ss was last run on f13ee63, whose gains came from one code's step and were about twice the target. Rows that need the sampled loop model, the controller's full bench or the OpenROAD flow are not built yet and are listed in signoff/pending.
+
+| Row of the specification | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest band | ≤ 400 MHz | 289.7 MHz | 226.1 MHz | 433.5 MHz, missed | dco |
+| Highest band | ≥ 800 MHz | 1340.6 MHz | 1120.0 MHz | 1642.7 MHz | dco |
+| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.434 | 0.603 | none, fine bank reverses at −40 C | dco |
+| Closed loop reaches and holds lock from 1 ns | locked | locked | locked (f13ee63) | no, the divider slips a cycle | loop |
+| Static phase error after lock | ≤ 120 ps | 23.3 ps | 33.8 ps (f13ee63) | none, no lock | loop |
+| TDC DNL, 20 mismatch samples at tt | ≤ 0.5 LSB | 0.259 LSB worst | | | tdc |
+| TDC DNL at the corners | ≤ 0.5 LSB | 0.040 LSB | 0.042 LSB | 0.110 LSB | tdc |
+| Output duty cycle at 800 MHz, 20 mismatch samples at tt | 45 to 55% | 48.9 to 53.1% | | | duty |
+| Output duty cycle at 800 MHz | 45 to 55% | 50.9% | 50.6% | 52.4% | duty |
+| Analog power at 800 MHz | ≤ 22 mW | 6.89 mW | | | power |
+| Relock, bandwidth, peaking, jitter, model agreement | | not built | | | model |
+
+The project's own rows:
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
+| Fixed-code frequency spread, −40 to 125 C | ≤ 20% | 3.3% | 5.5% | 7.9% | bias |
+| Bias start-up | starts | yes | yes | yes | bias |
+| Divider counts N = 8 to 16 at 2 GHz | exact | yes (f_max ≥ 2.5 GHz) | yes (≥ 2.0 GHz) | yes (≥ 3.0 GHz) | div |
+| Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
+| Coarse codes monotonic, port polarity | correct | yes | yes | no at −40 C | dco |
+
+In the loop bench the controller's RTL runs in ngspice through d_cosim (Icarus) and every analog block is on transistors. The run starts from the codes that the bench's own tuning search finds for 800 MHz at its corner and from gains set for α = 0.165 and β = α²/8 from the TDC LSB and fine step measured in the same run, with DIV 1 ns behind REF. It ends 20 reference cycles after the controller raises locked. The lock transient at tt in doc/lock_transient.png is the loop bench's run on f13ee63, with gains about twice the target, and `make loop` redraws it from the current release.
 
 ## Tools
 
@@ -50,4 +77,4 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | model/ | the bit-exact reference of the controller's datapath |
 | signoff/ | larvet.toml, the locked larvet.limits.toml, and pending |
 | tests/ | unit tests of every measurement script and of the controller |
-| doc/ | controller reference, design review, loop bring-up, design failure notes and plots |
+| doc/ | controller reference, design review, loop bring-up, design failure notes, records of design attempts and plots |
