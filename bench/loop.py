@@ -279,6 +279,9 @@ def main():
     print(f"vbp_drift_mv = {(table['vbp'][-1] - table['vbp'][0]) * 1e3:.2f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     print(f"settle_cycles = {settled if settled is not None else -1}")
+    # a loop that never locked has no static phase error, so its row reads as not measured rather than as a value
+    if not figures["locked"]:
+        del figures["static_phase_error_ps"]
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)

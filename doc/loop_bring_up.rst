@@ -36,9 +36,17 @@ Every run below started at tt from the controller's preset codes with DIV 1 ns b
      - no, within 220 cycles
      - 36 ps
      - 2586 s
+   * - all five blocks, vring start, mean fine step
+     - none
+     - 999 ps
+     - 54 cycles
+     - yes, after 145 cycles
+     - 23 ps
+     - 1299 s
 
 Notes on each step:
 
 * Stand-ins. The ring is a d_osc whose frequency follows the code bits (800.5 MHz at the preset, 0.08% a fine code), the divider is a free-running d_fdiv by 16, and the TDC is a Verilog model inside the controller's d_cosim, because libvvp runs only one simulation in a process. A first run with the stand-in ring at 803 MHz slewed at 110 ps a cycle and overshot to −1.4 ns, since a 0.375% offset is 4.7 fine codes and the integral gains only 0.05 code a cycle while the TDC saturates. The code search must therefore land within about one fine code, which the tuning search does by interpolation and a check run.
 * Divider. The real divider realigns on the controller's div_rst, so the first DIV edge after release is paired with the next REF edge and the initial error came out at 1000 ps as set. The error settles within 200 ps after 16 cycles but then decays with a time constant near 8/α ≈ 48 cycles from the −130 ps left by the integral's charge during saturation. Lock detection needs 64 cycles with \|e\| ≤ 2 after that, so the run was lengthened to 180 cycles.
 * Ring, bias and TDC. With every block on transistors the loop pulled the 1 ns error inside 200 ps in 35 cycles, but the error then stayed near −130 ps for about 100 cycles and locked never rose within 220 cycles. The fine code that held the frequency climbed from the preset 61 to 67, so the ring was slowing by about 0.45% over the run. The cause was the operating point, which had the ring stopped and vring near vdd, so the header's gate charge landed on vbp behind its 1.6 us filter when the ring started (doc/failures/loop-vbp-drift.rst). The bench now starts the operating point with vring at the rail that the running ring holds. The same run also showed that ngspice cuts trtol to 1 as soon as a deck holds an XSPICE device, which took 1.7 times the time points of the block benches' own setting. The loop deck sets it back to 7 (xtrtol), the value of every block bench, and ends 20 reference cycles after locked rises instead of running a fixed length.
+* Gains. The tuning search's own step, between the chosen fine code and its neighbour, read 0.027% at tt, while the band's mean step was 0.059%, because one code's step carries the binary groups' mismatch. Gains set from the single step were about twice the target (the loop pulled in at 115 ps a cycle and locked within 95 cycles). The bench now uses the band's mean step. At ss the same bench locked after about 150 cycles with a static phase error of 28.8 ps (1242 s). At ff the fine bank reverses at −40 C, the band's mean step reads 0.0094%, and the loop does not lock.

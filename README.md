@@ -22,17 +22,15 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-Status of this release. Each figure names the bench and corner that made it and whether it comes from transistors (schematic with junction areas and estimated wire loads), an extracted layout or the model. The full table with every corner is written by `signoff run` to build/signoff/larvet/spec/table.md.
-
-Every figure below is from the schematic on transistors (kit devices with junction areas and estimated wire loads). The block figures come from `signoff run signoff/larvet.toml` on commit f13ee63 and from `signoff sim` runs of the same commit. The loop at tt and the duty cycle come from `signoff sim` runs of this release, which sets the loop gains from the band's mean fine step and retunes the duty bench along the measured slope. The loop at ss was last run on f13ee63, whose gains came from one code's step and were about twice the target. Rows that need the sampled loop model, the controller's full bench or the OpenROAD flow are not built yet and are listed in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md. No block is drawn yet, so every figure below is from the schematic on transistors (kit devices with junction areas and estimated wire loads). The block figures come from `signoff run signoff/larvet.toml` on commit f13ee63 and from `signoff sim` runs of the same commit. The loop and the duty cycle come from `signoff sim` runs of this release, which sets the loop gains from the band's mean fine step and retunes the duty bench along the measured slope. Rows that need the sampled loop model, the controller's full bench or the OpenROAD flow are not built yet and are listed in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lowest band | ≤ 400 MHz | 289.7 MHz | 226.1 MHz | 433.5 MHz, missed | dco |
 | Highest band | ≥ 800 MHz | 1340.6 MHz | 1120.0 MHz | 1642.7 MHz | dco |
 | Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.434 | 0.603 | none, fine bank reverses at −40 C | dco |
-| Closed loop reaches and holds lock from 1 ns | locked | locked | locked (f13ee63) | no, the divider slips a cycle | loop |
-| Static phase error after lock | ≤ 120 ps | 23.3 ps | 33.8 ps (f13ee63) | none, no lock | loop |
+| Closed loop reaches and holds lock from 1 ns | locked | locked | locked | no | loop |
+| Static phase error after lock | ≤ 120 ps | 23.3 ps | 28.8 ps | none, no lock | loop |
 | TDC DNL, 20 mismatch samples at tt | ≤ 0.5 LSB | 0.259 LSB worst | | | tdc |
 | TDC DNL at the corners | ≤ 0.5 LSB | 0.040 LSB | 0.042 LSB | 0.110 LSB | tdc |
 | Output duty cycle at 800 MHz, 20 mismatch samples at tt | 45 to 55% | 48.9 to 53.1% | | | duty |
