@@ -30,8 +30,8 @@ def coarse(span, step=COARSE):
 def start_source(delay, vdd, period=PERIOD, edge=EDGE):
     """PWL points of a start pulse in every cycle, its rising edge delay ahead of the stop edge."""
     points = [(0.0, 0.0)]
-    for cycle, lead in enumerate(delay):
-        rise = cycle * period + period / 4 - lead - edge / 2
+    for cycle, advance in enumerate(delay):
+        rise = cycle * period + period / 4 - advance - edge / 2
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)

@@ -54,9 +54,9 @@ xmln vss head vss vss sky130_fd_pr__nfet_01v8 w=26.16 l=0.15 nf=8 ad=3.793 as=4.
 xmlp vdd head vdd vdd sky130_fd_pr__pfet_01v8 w=32.16 l=0.15 nf=8 ad=4.663 as=5.829 pd=34.48 ps=43.1
 
 * delay line
-* the lead stage only shapes the edge, so that tap0 sees the same input slope as every other tap
-xll vdd vss head lead larvet_tdc_stage
-xl0 vdd vss lead tap0 larvet_tdc_stage
+* the shaping stage only shapes the edge, so that tap0 sees the same input slope as every other tap
+xll vdd vss head shaped larvet_tdc_stage
+xl0 vdd vss shaped tap0 larvet_tdc_stage
 xl1 vdd vss tap0 tap1 larvet_tdc_stage
 xl2 vdd vss tap1 tap2 larvet_tdc_stage
 xl3 vdd vss tap2 tap3 larvet_tdc_stage
@@ -73,8 +73,8 @@ xl13 vdd vss tap12 tap13 larvet_tdc_stage
 xl14 vdd vss tap13 tap14 larvet_tdc_stage
 xl15 vdd vss tap14 tap15 larvet_tdc_stage
 xl16 vdd vss tap15 line_end larvet_tdc_stage
-xmenl vss lead vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a flop input, as on a tap
-xmepl vdd lead vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmenl vss shaped vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a flop input, as on a tap
+xmepl vdd shaped vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * flops, inverted on the even taps, which fall as start rises
 xf0 vdd vss tap0 clock_b clock_d q0 slave0 larvet_tdc_flop
@@ -94,7 +94,7 @@ xf13 vdd vss tap13 clock_b clock_d slave13 q13 larvet_tdc_flop
 xf14 vdd vss tap14 clock_b clock_d q14 slave14 larvet_tdc_flop
 xf15 vdd vss tap15 clock_b clock_d slave15 q15 larvet_tdc_flop
 
-* replica of the lead stage and ten line stages
+* replica of the shaping stage and ten line stages
 xr0 vdd vss stop_b replica0 larvet_tdc_stage
 xr1 vdd vss replica0 replica1 larvet_tdc_stage
 xr2 vdd vss replica1 replica2 larvet_tdc_stage
@@ -148,7 +148,7 @@ cw_stop_b stop_b vss 2f ; estimated wire
 cw_head_mid head_mid vss 2f ; estimated wire
 cw_clock_mid clock_mid vss 2f ; estimated wire
 cw_half half vss 2f ; estimated wire
-cw_lead lead vss 1f ; estimated wire
+cw_shaped shaped vss 1f ; estimated wire
 cw_head head vss 10f ; estimated wire
 cw_clock_b clock_b vss 10f ; estimated wire
 cw_clock_d clock_d vss 10f ; estimated wire
