@@ -1,0 +1,73 @@
+"""Model parameters from block measurements."""
+
+import numpy as np
+
+from plant import FINE_BITS, REFERENCE_HZ
+
+# the divider bench releases rst 0.4 of a clock period after a rising edge
+BENCH_RELEASE_SHARE = 0.4
+
+
+def dco_header(points):
+    """Coarse polynomial and fine bit weights of one header from {(c, fine): period in s}.
+
+    The period is taken as a polynomial in the coarse code (quadratic with three or more coarse
+    codes, linear with two) plus one weight for every fine bit, which is the ring's load over its
+    header current with every bank unit alike.
+    """
+    if not points:
+        raise ValueError("no oscillator points to fit")
+    codes = sorted(points)
+    coarse_codes = sorted({c for c, _ in codes})
+    degree = min(2, len(coarse_codes) - 1)
+    if degree < 1:
+        raise ValueError("a header needs at least two coarse codes")
+    periods = np.array([points[code] for code in codes], float)
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("an oscillator period is missing or not positive")
+
+    columns = [np.array([c ** power for c, _ in codes], float) for power in range(degree, -1, -1)]
+    columns += [np.array([(fine >> bit) & 1 for _, fine in codes], float) for bit in range(FINE_BITS)]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the points do not set every fine bit and coarse coefficient")
+    solution, *_ = np.linalg.lstsq(matrix, periods, rcond=None)
+    return {"coarse": solution[:degree + 1].tolist(), "fine": solution[degree + 1:].tolist()}
+
+
+def dco_points(frequencies):
+    """Group {(hdr, c, fine): Hz} into one fit a header."""
+    groups = {}
+    for (hdr, c, fine), hertz in frequencies.items():
+        if not hertz > 0:
+            raise ValueError(f"code ({hdr}, {c}, {fine}) has no positive frequency")
+        groups.setdefault(int(hdr), {})[(int(c), int(fine))] = 1 / hertz
+    return {hdr: dco_header(points) for hdr, points in sorted(groups.items())}
+
+
+def divider(latency_cycles, bench_hz):
+    """Release offset (whole clock edges past N) and delay of the divider from its bench's release latency at N = 16.
+
+    The bench's first clock edge after the release comes (1 - BENCH_RELEASE_SHARE) of a period later.
+    """
+    if not 0 < latency_cycles < 64 or not bench_hz > 0:
+        raise ValueError(f"divider latency {latency_cycles!r} cycles at {bench_hz!r} Hz is garbled")
+    edges = latency_cycles - (1 - BENCH_RELEASE_SHARE)
+    whole = int(np.floor(edges))
+    return {"release_offset": whole - 16, "delay": (edges - whole) / bench_hz}
+
+
+def point(temp, frequencies, lsb, offset):
+    """One temperature point of the model from its oscillator table and TDC LSB and offset in s."""
+    if not lsb > 0:
+        raise ValueError(f"TDC LSB {lsb!r} is not positive")
+    return {"temp": float(temp), "tdc_lsb": float(lsb), "tdc_offset": float(offset), "headers": dco_points(frequencies)}
+
+
+def parameters(points, division, transient=None, noise=None, reference_hz=REFERENCE_HZ):
+    params = {"reference_hz": reference_hz, "points": list(points), "div": dict(division)}
+    if transient is not None:
+        params["header_transient"] = transient
+    if noise is not None:
+        params["noise"] = noise
+    return params

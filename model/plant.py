@@ -1,0 +1,295 @@
+"""The loop's analog side, one REF cycle at a time: oscillator, divider and TDC."""
+
+from collections import deque
+from dataclasses import dataclass
+
+import numpy as np
+
+REFERENCE_HZ = 50e6
+TAPS = 16
+FINE_BITS = 7
+COARSE_TOP = 15
+RATIOS = range(8, 17)
+
+# lookahead past the REF edge, enough for the TDC's upper taps and a divider delay
+GUARD = 2e-9
+
+
+@dataclass
+class Cycle:
+    """What one REF cycle leaves: the TDC code taken at its closing edge and the edges inside it."""
+
+    time: float
+    code: int
+    tau: float
+    div_edges: np.ndarray
+    dco_edges: np.ndarray | None = None
+
+
+def _check(params):
+    for key in ("points", "div"):
+        if key not in params:
+            raise ValueError(f"model parameters have no {key!r}")
+    points = params["points"]
+    if not points:
+        raise ValueError("model parameters have no temperature point")
+    for point in points:
+        for key in ("temp", "tdc_lsb", "tdc_offset", "headers"):
+            if key not in point:
+                raise ValueError(f"a temperature point has no {key!r}")
+        if not point["tdc_lsb"] > 0:
+            raise ValueError(f"TDC LSB {point['tdc_lsb']!r} is not positive")
+        for hdr, entry in point["headers"].items():
+            coarse, fine = np.asarray(entry["coarse"], float), np.asarray(entry["fine"], float)
+            if coarse.ndim != 1 or not 1 <= coarse.size <= 3 or fine.shape != (FINE_BITS,):
+                raise ValueError(f"header {hdr} needs up to three coarse coefficients and {FINE_BITS} fine weights")
+            if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine))):
+                raise ValueError(f"header {hdr} has a coefficient that is not finite")
+    if len({point["temp"] for point in points}) != len(points):
+        raise ValueError("two temperature points share one temperature")
+    headers = [set(map(int, point["headers"])) for point in points]
+    if any(found != headers[0] for found in headers):
+        raise ValueError("the temperature points fit different headers")
+
+
+def header_table(params):
+    """Headers of the fit, the same at every temperature point."""
+    return sorted(map(int, params["points"][0]["headers"]))
+
+
+class Plant:
+    """Oscillator, divider and TDC from fitted parameters, advanced one REF cycle per call.
+
+    Codes given to cycle() hold from the present REF edge to the next one, where the TDC code is
+    taken. tau is the REF edge time less the nearest DIV rising edge, so a positive tau means DIV
+    leads and the oscillator is fast.
+    """
+
+    def __init__(self, params, temperature=None, seed=0):
+        _check(params)
+        self.params = params
+        self.reference_period = 1 / params.get("reference_hz", REFERENCE_HZ)
+        points = sorted(params["points"], key=lambda point: point["temp"])
+        self.temps = np.array([point["temp"] for point in points], float)
+        self.lsbs = np.array([point["tdc_lsb"] for point in points], float)
+        self.offsets = np.array([point["tdc_offset"] for point in points], float)
+        self.headers = {}
+        for hdr in header_table(params):
+            coarse = np.zeros((len(points), 3))
+            for index, point in enumerate(points):
+                entry = point["headers"].get(hdr, point["headers"].get(str(hdr)))
+                values = np.asarray(entry["coarse"], float)
+                coarse[index, 3 - values.size:] = values
+            fine = np.array([(point["headers"].get(hdr) or point["headers"][str(hdr)])["fine"] for point in points], float)
+            self.headers[hdr] = (coarse, fine)
+        self.temperature = float(self.temps[0] if temperature is None else temperature)
+
+        division = params["div"]
+        self.release_offset = int(division["release_offset"])
+        self.div_delay = float(division["delay"])
+
+        self.transient = params.get("header_transient")
+        noise = params.get("noise") or {}
+        self.white = float(noise.get("white", 0.0))
+        self.flicker = float(noise.get("flicker", 0.0))
+        self.random = np.random.default_rng(seed)
+        self._flicker_setup()
+
+        self.time = 0.0
+        self.phase = 0.0
+        self.ratio = 16
+        self.next_rise = None
+        self.pending_falls = []
+        self.rises = deque(maxlen=16)
+        self.falls = deque(maxlen=16)
+        self.in_reset = True
+        self.last_header = None
+        self.header_step = None
+
+    # oscillator
+
+    def _weights(self, hdr):
+        if hdr not in self.headers:
+            raise ValueError(f"header {hdr} is not in the fit (headers {sorted(self.headers)})")
+        coarse, fine = self.headers[hdr]
+        if self.temps.size == 1:
+            return coarse[0], fine[0]
+        share = (self.temperature - self.temps[0]) / (self.temps[-1] - self.temps[0])
+        return coarse[0] + share * (coarse[-1] - coarse[0]), fine[0] + share * (fine[-1] - fine[0])
+
+    def period(self, hdr, c, fine):
+        """Free-running period in s of one code at the present temperature, with no noise or transient."""
+        if not 0 <= c <= COARSE_TOP or not 0 <= fine < 1 << FINE_BITS:
+            raise ValueError(f"code c = {c}, fine = {fine} is out of range")
+        coarse, weights = self._weights(int(hdr))
+        bits = (int(fine) >> np.arange(FINE_BITS)) & 1
+        value = float(np.polyval(coarse, c) + weights @ bits)
+        if not value > 0:
+            raise ValueError(f"code ({hdr}, {c}, {fine}) has no positive period")
+        return value
+
+    def frequency(self, hdr, c, fine):
+        return 1 / self.period(hdr, c, fine)
+
+    def _interpolate(self, values):
+        if self.temps.size == 1:
+            return float(values[0])
+        share = (self.temperature - self.temps[0]) / (self.temps[-1] - self.temps[0])
+        return float(values[0] + share * (values[-1] - values[0]))
+
+    @property
+    def lsb(self):
+        return self._interpolate(self.lsbs)
+
+    @property
+    def offset(self):
+        return self._interpolate(self.offsets)
+
+    # noise
+
+    def _flicker_setup(self):
+        # flicker as a sum of first-order processes, one an octave from 1 kHz up to half the REF rate
+        step = self.reference_period
+        corners = 1e3 * 2.0 ** np.arange(int(np.log2(0.5 / step / 1e3)) + 1)
+        self.poles = np.exp(-2 * np.pi * corners * step)
+        # each process's low-frequency level is k / f_c, and the octave sum is flat in f * S(f) at k * pi / (2 ln 2)
+        level = self.flicker * 2 * np.log(2) / np.pi / corners
+        self.drives = np.sqrt(level * (1 - self.poles) ** 2 / (2 * step))
+        self.states = self.drives / np.sqrt(1 - self.poles ** 2) * self.random.standard_normal(corners.size) if self.flicker else np.zeros(corners.size)
+
+    def _noise(self):
+        """Fractional frequency error averaged over one REF cycle, S_y(f) = white + flicker / f one-sided."""
+        value = 0.0
+        if self.white:
+            value += np.sqrt(self.white / (2 * self.reference_period)) * self.random.standard_normal()
+        if self.flicker:
+            self.states = self.poles * self.states + self.drives * self.random.standard_normal(self.states.size)
+            value += float(self.states.sum())
+        return value
+
+    def _transient(self, moment):
+        if self.transient is None or self.header_step is None:
+            return 0.0
+        start, direction = self.header_step
+        times = np.asarray(self.transient["time"], float)
+        since = moment - start
+        if since > times[-1]:
+            return 0.0
+        return float(np.interp(since, times, np.asarray(self.transient[direction], float)))
+
+    # divider
+
+    def start(self, ratio, lead, hdr, c, fine):
+        """Divider running at ratio, its last rising edge lead seconds before the present REF edge."""
+        self._set_ratio(ratio)
+        period = self.period(hdr, c, fine)
+        passed = (lead + self.div_delay) / period
+        if not 0 <= passed < self.ratio:
+            raise ValueError(f"a lead of {lead:g} s is outside one divided period")
+        self.phase = passed
+        self.in_reset = False
+        self.rises.clear()
+        self.falls.clear()
+        self.rises.append(self.time - lead)
+        self.next_rise = self.ratio
+        half = self.ratio // 2
+        if half <= passed:
+            self.falls.append(self.time - lead + half * period)
+            self.pending_falls = []
+        else:
+            self.pending_falls = [half]
+        self.last_header = int(hdr)
+
+    def _set_ratio(self, ratio):
+        if ratio not in RATIOS:
+            raise ValueError(f"ratio {ratio} is outside 8 to 16")
+        self.ratio = int(ratio)
+
+    # one cycle
+
+    def cycle(self, hdr, c, fine, ratio=None, div_rst=False, edges=False):
+        """Run from this REF edge to the next with the given codes and return the Cycle of that edge."""
+        if ratio is not None:
+            self._set_ratio(ratio)
+        hdr = int(hdr)
+        if self.last_header is not None and hdr != self.last_header:
+            self.header_step = (self.time, "up" if hdr > self.last_header else "down")
+        self.last_header = hdr
+
+        start, stop = self.time, self.time + self.reference_period
+        error = self._noise() + self._transient(start + self.reference_period / 2)
+        period = self.period(hdr, c, fine) / (1 + error)
+
+        # dco edges up to the guard past the next REF edge, numbered by the cycles counted since the start
+        first = int(np.floor(self.phase)) + 1
+        last = int(np.floor(self.phase + (self.reference_period + GUARD) / period))
+        numbers = np.arange(first, last + 1)
+        times = start + (numbers - self.phase) * period
+
+        def moment(number):
+            return start + (number - self.phase) * period + self.div_delay
+
+        # divider, held low in reset and released on this REF edge
+        if div_rst:
+            if not self.in_reset and self._level(start, list(self.rises), list(self.falls)):
+                self.falls.append(start)
+            self.in_reset = True
+            self.next_rise = None
+            self.pending_falls = []
+        elif self.in_reset:
+            self.in_reset = False
+            self.next_rise = first + self.ratio + self.release_offset
+            self.pending_falls = []
+        rises, falls = [], [number for number in self.pending_falls if number <= last]
+        if self.next_rise is not None:
+            number = self.next_rise
+            while number <= last:
+                rises.append(number)
+                falls.append(number + self.ratio // 2)
+                number += self.ratio
+            after = number
+
+        # tdc, from the committed edges and the tentative ones just past the REF edge
+        lsb, offset = self.lsb, self.offset
+        all_rises = list(self.rises) + [moment(number) for number in rises]
+        all_falls = list(self.falls) + [moment(number) for number in falls if number <= last]
+        code = 0
+        for tap in range(TAPS):
+            if self._level(stop + offset - (tap - 7) * lsb, all_rises, all_falls):
+                code |= 1 << tap
+        upcoming = [moment(after)] if self.next_rise is not None else []
+        tau = self._tau(stop, all_rises + upcoming)
+
+        # commit the edges whose dco edge lies before the next REF edge
+        boundary = self.phase + self.reference_period / period
+        for number in rises:
+            if number <= boundary:
+                self.rises.append(moment(number))
+        scheduled = set(self.pending_falls) | {number + self.ratio // 2 for number in rises if number <= boundary}
+        for number in sorted(scheduled):
+            if number <= boundary:
+                self.falls.append(moment(number))
+        self.pending_falls = sorted(number for number in scheduled if number > boundary)
+        if self.next_rise is not None:
+            waiting = [number for number in rises if number > boundary]
+            self.next_rise = waiting[0] if waiting else after
+
+        self.phase = boundary
+        self.time = stop
+        inside = np.array([value for value in self.rises if start < value <= stop])
+        dco = times[times <= stop] if edges else None
+        return Cycle(stop, code, tau, inside, dco)
+
+    @staticmethod
+    def _level(moment, rises, falls):
+        rise = max((value for value in rises if value <= moment), default=None)
+        if rise is None:
+            return False
+        fall = max((value for value in falls if value <= moment), default=None)
+        return fall is None or fall < rise
+
+    @staticmethod
+    def _tau(moment, rises):
+        if not rises:
+            return float("nan")
+        return moment - min(rises, key=lambda value: abs(moment - value))

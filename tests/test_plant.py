@@ -1,0 +1,188 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit
+import plant
+
+REF = 20e-9
+LSB = 30e-12
+
+
+def params(period=REF / 16, step=0.0008, coarse_step=0.02, lsb=LSB, offset=LSB / 2, noise=None, transient=None, release_offset=-1, delay=0.0):
+    """One header (4) whose period at c = 8, fine = 64 is period, with a fine step of step times it."""
+    weights = [step * period * 2 ** bit for bit in range(7)]
+    base = period - 8 * coarse_step * period - 64 * step * period
+    entry = {"coarse": [coarse_step * period, base], "fine": weights}
+    result = fit.parameters([{"temp": 25.0, "tdc_lsb": lsb, "tdc_offset": offset, "headers": {4: entry}}],
+                            {"release_offset": release_offset, "delay": delay}, transient, noise)
+    return result
+
+
+def error(code):
+    taps = bin(code).count("1")
+    assert code == (1 << taps) - 1, f"{code:016b} is not a thermometer code"
+    return taps - 8
+
+
+def test_period_follows_the_codes():
+    model = plant.Plant(params())
+    assert model.period(4, 8, 64) == pytest.approx(REF / 16)
+    assert model.period(4, 8, 65) - model.period(4, 8, 64) == pytest.approx(0.0008 * REF / 16)
+    assert model.period(4, 9, 64) - model.period(4, 8, 64) == pytest.approx(0.02 * REF / 16)
+    with pytest.raises(ValueError):
+        model.period(5, 8, 64)
+    with pytest.raises(ValueError):
+        model.period(4, 16, 64)
+
+
+def test_locked_oscillator_reads_zero_and_holds_phase():
+    model = plant.Plant(params())
+    model.start(16, 0.0, 4, 8, 64)
+    for _ in range(20):
+        cycle = model.cycle(4, 8, 64)
+        assert error(cycle.code) == 0
+        assert cycle.tau == pytest.approx(0.0, abs=1e-15)
+        assert cycle.div_edges.size == 1
+        assert cycle.time - cycle.div_edges[0] == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("fine, sign", [(64 - 5, 1), (64 + 5, -1)])
+def test_fast_oscillator_leads_and_saturates(fine, sign):
+    model = plant.Plant(params())
+    model.start(16, 0.0, 4, 8, 64)
+    drift = 16 * (model.period(4, 8, 64) - model.period(4, 8, fine))
+    assert np.sign(drift) == sign
+    seen = []
+    for index in range(1, 20):
+        cycle = model.cycle(4, 8, fine)
+        assert cycle.tau == pytest.approx(index * drift, rel=1e-6)
+        expected = int(np.clip(np.floor((cycle.tau + LSB / 2) / LSB), -8, 8))
+        assert error(cycle.code) == expected
+        seen.append(expected)
+    assert seen[-1] == 8 * sign
+    assert abs(seen[0]) < 8
+
+
+def test_offset_and_lsb_set_the_thresholds():
+    for lead, expected in ((44e-12, 1), (46e-12, 2), (-16e-12, -1), (-14e-12, 0), (500e-12, 8), (-500e-12, -8)):
+        model = plant.Plant(params())
+        period = model.period(4, 8, 64)
+        model.start(16, max(lead, 0.0) if lead >= 0 else 16 * period + lead, 4, 8, 64)
+        cycle = model.cycle(4, 8, 64)
+        assert error(cycle.code) == expected, lead
+
+
+def test_release_latency_in_dco_edges():
+    model = plant.Plant(params(release_offset=-1, delay=50e-12))
+    period = model.period(4, 8, 64)
+    model.cycle(4, 8, 64, ratio=16, div_rst=True)
+    model.time, model.phase = model.time, model.phase + 0.3
+    released_at = model.time
+    edges = []
+    for _ in range(3):
+        edges += list(model.cycle(4, 8, 64, ratio=16).div_edges)
+    first_dco = released_at + 0.7 * period
+    assert edges[0] == pytest.approx(first_dco + 15 * period + 50e-12, rel=1e-9)
+    assert np.diff(edges) == pytest.approx(16 * period, rel=1e-9)
+
+
+def test_reset_holds_div_low():
+    model = plant.Plant(params())
+    model.start(16, 0.0, 4, 8, 64)
+    for _ in range(3):
+        cycle = model.cycle(4, 8, 64, div_rst=True)
+        assert cycle.code == 0 and cycle.div_edges.size == 0
+
+
+def test_ratio_sets_divided_period():
+    model = plant.Plant(params(period=REF / 8))
+    model.start(8, 0.0, 4, 8, 64)
+    cycle = model.cycle(4, 8, 64, edges=True)
+    assert error(cycle.code) == 0
+    assert cycle.dco_edges.size == 8
+    assert np.diff(cycle.dco_edges) == pytest.approx(REF / 8, rel=1e-9)
+
+
+def test_white_noise_level():
+    white = 2e-17
+    model = plant.Plant(params(noise={"white": white}), seed=3)
+    model.start(16, 0.0, 4, 8, 64)
+    taus = np.array([model.cycle(4, 8, 64).tau for _ in range(4000)])
+    steps = np.diff(taus)
+    assert np.std(steps) == pytest.approx(REF * np.sqrt(white / (2 * REF)), rel=0.08)
+
+
+def test_flicker_noise_is_flat_in_allan_deviation():
+    flicker = 1e-10
+    model = plant.Plant(params(noise={"flicker": flicker}), seed=5)
+    fractions = np.array([model._noise() for _ in range(1 << 16)])
+
+    def allan(size):
+        means = fractions[: fractions.size // size * size].reshape(-1, size).mean(axis=1)
+        return 0.5 * np.mean(np.diff(means) ** 2)
+
+    expected = 2 * np.log(2) * flicker
+    assert allan(4) == pytest.approx(expected, rel=0.3)
+    assert allan(64) == pytest.approx(expected, rel=0.3)
+
+
+def test_header_transient_replays():
+    transient = {"time": [0.0, 1e-6], "up": [0.01, 0.0], "down": [-0.01, 0.0]}
+    table = params(transient=transient)
+    table["points"][0]["headers"][5] = dict(table["points"][0]["headers"][4])
+    model = plant.Plant(table)
+    model.start(16, 0.0, 4, 8, 64)
+    model.cycle(4, 8, 64)
+    cycle = model.cycle(5, 8, 64)
+    # half a REF cycle into the step the frequency is 1% less 1% of 10 ns / 1 us higher
+    assert cycle.tau == pytest.approx(REF * 0.01 * (1 - 10e-9 / 1e-6) / (1 + 0.01 * 0.99), rel=1e-3)
+    model = plant.Plant(table)
+    model.start(16, 0.0, 5, 8, 64)
+    model.cycle(5, 8, 64)
+    assert model.cycle(4, 8, 64).tau < 0
+
+
+@pytest.mark.parametrize("damage", ["points", "div", "lsb", "weights", "nan"])
+def test_garbled_parameters_fail(damage):
+    table = params()
+    if damage in ("points", "div"):
+        del table[damage]
+    elif damage == "lsb":
+        table["points"][0]["tdc_lsb"] = 0.0
+    elif damage == "weights":
+        table["points"][0]["headers"][4]["fine"] = [1e-12] * 6
+    else:
+        table["points"][0]["headers"][4]["coarse"][0] = float("nan")
+    with pytest.raises(ValueError):
+        plant.Plant(table)
+
+
+def test_fit_recovers_header_form():
+    truth = params()["points"][0]["headers"][4]
+    model = plant.Plant(params())
+    points = {(c, 0): model.period(4, c, 0) for c in (0, 7, 15)}
+    points.update({(7, 1 << bit): model.period(4, 7, 1 << bit) for bit in range(7)})
+    found = fit.dco_header(points)
+    assert found["fine"] == pytest.approx(truth["fine"], rel=1e-6)
+    assert np.polyval(found["coarse"], 11) == pytest.approx(np.polyval(truth["coarse"], 11), rel=1e-9)
+
+
+def test_fit_refuses_too_few_points():
+    with pytest.raises(ValueError):
+        fit.dco_header({(7, 0): 1e-9, (7, 1): 1.1e-9})
+    with pytest.raises(ValueError):
+        fit.dco_header({(0, 0): 1e-9, (15, 0): 1.1e-9})
+    with pytest.raises(ValueError):
+        fit.dco_points({(4, 0, 0): 0.0})
+
+
+def test_divider_fit_from_bench_latency():
+    found = fit.divider(15.5, 800e6)
+    assert found["release_offset"] == -2
+    assert found["delay"] == pytest.approx(0.9 / 800e6)
+    with pytest.raises(ValueError):
+        fit.divider(float("nan"), 800e6)
