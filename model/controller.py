@@ -1,14 +1,38 @@
-"""Bit-exact reference of the larvet_ctrl loop datapath, one call per PI update."""
+"""Bit-exact reference of larvet_ctrl, one call per rising edge of clk_ref."""
 
 FRACTION = 16
 INTEGRAL_MAX = 127 << FRACTION
-LOCK_CYCLES = 64
-LOST_CYCLES = 8
-PULL_IN_CYCLES = 500
+MODES = 9
+COARSE_CODES = 15
+FINE_MAX = 127
+
+DEFAULTS = {
+    "BIAS_CYCLES": 1000,
+    "HEADER_CYCLES": 25,
+    "SETTLE_CYCLES": 4,
+    "DRAIN_CYCLES": 8,
+    "REALIGN_CYCLES": 2,
+    "BAND_WINDOW": 256,
+    "FINE_WINDOW": 1024,
+    "BAND_TRIES": 2,
+    "BAND_MARGIN": 3,
+    "HDR_START": 4,
+    "LOCK_CYCLES": 64,
+    "LOST_CYCLES": 8,
+    "PULL_IN_CYCLES": 500,
+    "DEFAULT_KP": 338,
+    "DEFAULT_KI": 446,
+}
+
+# sequencer states, numbered as in the RTL
+OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK = range(14)
+
+# measurement stages
+STAGE_HEADER, STAGE_COARSE, STAGE_FINE = range(3)
 
 
 def ones(code):
-    if not 0 <= code < 1 << 16:
+    if not isinstance(code, int) or not 0 <= code < 1 << 16:
         raise ValueError(f"tdc code {code!r} is not 16 bits")
     return bin(code).count("1")
 
@@ -24,43 +48,383 @@ def thermometer(taps):
     return (1 << taps) - 1
 
 
-class Controller:
-    """State of larvet_ctrl from the release of div_rst on, with integral and residue in Q.16."""
+def coarse_lines(code):
+    """Bank lines c[14:0] of coarse code CODE."""
+    if not 0 <= code <= COARSE_CODES:
+        raise ValueError(f"coarse code {code} is outside 0 to {COARSE_CODES}")
+    return (1 << code) - 1
 
-    def __init__(self, kp, ki, fine_preset):
-        for name, value, bits in (("kp", kp, 12), ("ki", ki, 12), ("fine_preset", fine_preset, 7)):
-            if not 0 <= value < 1 << bits:
-                raise ValueError(f"{name} = {value} does not fit {bits} bits")
-        self.kp = kp
-        self.ki = ki
-        self.integral = fine_preset << FRACTION
+
+def clog2(value):
+    return max(1, (value - 1).bit_length())
+
+
+def encode(entry, word):
+    """Register word WORD (0 to 3) of a mode entry."""
+    if word == 0:
+        return entry["valid"] << 15 | entry["range_fail"] << 14 | entry["cal_fail"] << 13 | entry["hdr"] << 4 | entry["coarse"]
+    return entry[("fine", "kp", "ki")[word - 1]]
+
+
+def empty_entry():
+    return {"hdr": 0, "coarse": 0, "fine": 0, "kp": 0, "ki": 0, "cal_fail": 0, "range_fail": 0, "valid": 0}
+
+
+class Controller:
+    """Registers of larvet_ctrl. step() is one rising edge of clk_ref.
+
+    Each step takes the input pins as the edge sees them, the TDC code that the falling edge before it
+    captured, and the number of clk_div rising edges since the previous rising edge of clk_ref.
+    """
+
+    def __init__(self, **parameters):
+        unknown = set(parameters) - set(DEFAULTS)
+        if unknown:
+            raise ValueError(f"unknown parameters {sorted(unknown)}")
+        self.p = dict(DEFAULTS, **parameters)
+        for name, value in self.p.items():
+            if not isinstance(value, int) or value < 0:
+                raise ValueError(f"{name} = {value!r} is not a count")
+        if self.p["BAND_WINDOW"] % 16:
+            raise ValueError("BAND_WINDOW must be a multiple of 16")
+        self.count_max = (1 << clog2(4 * max(self.p["BAND_WINDOW"], self.p["FINE_WINDOW"]) + 1)) - 1
+        self.timer_bits = clog2(max(self.p[name] for name in ("BIAS_CYCLES", "HEADER_CYCLES", "SETTLE_CYCLES", "DRAIN_CYCLES",
+                                                           "REALIGN_CYCLES", "BAND_WINDOW", "FINE_WINDOW")) + 1)
+        self.entries = [empty_entry() for _ in range(MODES)]
+        self.reset()
+
+    def reset(self):
+        """rst_n low: every register but none of the timing is kept."""
+        self.reset_meta = self.reset_n = 0
+        self.enable_meta = self.enable = 0
+        self.request_meta = self.request = 0
+        self.entries = [empty_entry() for _ in range(MODES)]
+        self.reg_rdata = 0
+        # divided clock domain
+        self.window_meta = self.window_sync = 0
+        self.count = 0
+        # falling-edge capture
+        self.error = 0
+        self.error_valid = 0
+        self.clear_outputs()
+
+    def clear_outputs(self):
+        self.state = OFF
+        self.timer = 0
+        self.bias_en = 0
+        self.hdr = 0
+        self.c = 0
+        self.ndiv = 0
+        self.div_rst = 1
+        self.live = 0
+        self.busy = 0
+        self.seen_low = 0
+        self.cold = 1
+        self.target = 0
+        self.scan = 0
+        self.work = empty_entry()
+        self.kp = 0
+        self.ki = 0
+        self.window = 0
+        self.back_meta = self.back = 0
+        self.seen = 0
+        self.stage = STAGE_HEADER
+        self.first = 0
+        self.direction = 0
+        self.best_code = 0
+        self.best_error = 0
+        self.tries = 0
+        self.bit = 0
+        # loop filter
+        self.proportional = 0
+        self.increment = 0
+        self.stage_valid = 0
+        self.integral = 0
         self.residue = 0
-        self.fine = fine_preset
+        self.fine = 0
+        # lock detector
         self.good_count = 0
         self.saturated_count = 0
         self.update_count = 0
-        self.armed = False
-        self.locked = False
-        self.lock_lost = False
-        self.lock_fail = False
+        self.armed = 0
+        self.detect_locked = 0
+        self.detect_lost = 0
+        self.detect_fail = 0
 
-    def filter(self, e):
-        integral = min(max(self.integral + self.ki * e, 0), INTEGRAL_MAX)
-        fine_value = integral + ((self.kp * e) << 6)
-        total = fine_value + self.residue
-        self.integral = integral
-        self.residue = total & 0xFFFF
-        self.fine = min(max(total >> FRACTION, 0), 127)
+    # divided clock domain
+    def divided_edges(self, edges):
+        if not isinstance(edges, int) or edges < 0:
+            raise ValueError(f"{edges!r} is not a count of clk_div edges")
+        for _ in range(edges):
+            if self.window_meta and not self.window_sync:
+                count = 0
+            elif self.window_sync and self.count != self.count_max:
+                count = self.count + 1
+            else:
+                count = self.count
+            self.count = count
+            self.window_sync = self.window_meta
+            self.window_meta = self.window
 
-    def detect(self, e):
+    def capture(self, code):
+        e = error(code)
+        self.error = e
+        self.error_valid = self.live
+
+    def step(self, code, edges=0, rst_n=1, en=1, mode=0, mode_req=0, reg_addr=0, reg_wdata=0, reg_we=0):
+        for name, value, bits in (("rst_n", rst_n, 1), ("en", en, 1), ("mode", mode, 4), ("mode_req", mode_req, 1),
+                                  ("reg_addr", reg_addr, 6), ("reg_wdata", reg_wdata, 16), ("reg_we", reg_we, 1)):
+            if not isinstance(value, int) or not 0 <= value < 1 << bits:
+                raise ValueError(f"{name} = {value!r} does not fit {bits} bits")
+        if not rst_n:
+            self.reset()
+            return self.outputs()
+        if not self.reset_n:
+            self.reset_n, self.reset_meta = self.reset_meta, 1
+            return self.outputs()
+
+        self.divided_edges(edges)
+        self.capture(code)
+        self.rise(en, mode, mode_req, reg_addr, reg_wdata, reg_we)
+        return self.outputs()
+
+    def rise(self, en, mode, mode_req, reg_addr, reg_wdata, reg_we):
+        p = self.p
+        enable = self.enable
+        request = self.request
+        busy = self.busy
+        div_rst = self.div_rst
+        accepted = 0
+        self.enable, self.enable_meta = self.enable_meta, en
+        self.request, self.request_meta = self.request_meta, mode_req
+
+        # register port, read one cycle after the address
+        word = reg_addr & 3
+        index = reg_addr >> 2
+        self.reg_rdata = encode(self.entries[index], word) if index < MODES else 0
+        writes = []
+        if reg_we:
+            for target in (range(MODES) if index == 15 else [index] if index < MODES else []):
+                writes.append((target, word, reg_wdata))
+
+        back = self.back
+        self.back, self.back_meta = self.back_meta, self.window_sync
+
+        if not enable:
+            entries = self.entries
+            self.clear_outputs()
+            self.entries = entries
+            self.apply_writes(writes, None)
+            return
+
+        error_valid, e = self.error_valid, self.error
+        detect_clear = 0
+        update = 0
+        load = None
+        store = None
+        state, timer = self.state, self.timer
+        next_state, next_timer = state, timer - 1 if timer else 0
+
+        # sequencer
+        if state == OFF:
+            self.bias_en = 1
+            next_state, next_timer = BIAS, p["BIAS_CYCLES"]
+        elif state == BIAS:
+            if timer == 0:
+                next_state = SCAN
+        elif state == SCAN:
+            pending = [index for index in range(self.scan, MODES) if not self.entries[index]["valid"]]
+            if not pending:
+                self.scan = MODES
+                next_state = TRACK
+            else:
+                # band search starts at mid-scale in the start header, divided by 16
+                self.scan = self.target = pending[0]
+                self.work = empty_entry()
+                self.ndiv = 16
+                self.div_rst = 0
+                self.hdr = p["HDR_START"]
+                self.c = coarse_lines(8)
+                load = 64
+                self.stage, self.first, self.tries = STAGE_HEADER, 1, 0
+                self.best_code = p["HDR_START"]
+                next_state, next_timer = SETTLE, p["HEADER_CYCLES"]
+        elif state == SETTLE:
+            if timer == 0:
+                self.window, self.seen = 1, 0
+                next_state = OPEN
+                next_timer = (p["FINE_WINDOW"] if self.stage == STAGE_FINE else p["BAND_WINDOW"]) - 1
+        elif state == OPEN:
+            self.seen |= back
+            if timer == 0:
+                self.window = 0
+                next_state, next_timer = DRAIN, p["DRAIN_CYCLES"]
+        elif state == DRAIN:
+            self.seen |= back
+            if timer == 0:
+                next_state = DECIDE
+        elif state == DECIDE:
+            next_state, next_timer, load = self.decide()
+        elif state == LOAD:
+            self.ndiv = 8 + self.target
+            if self.hdr != self.work["hdr"]:
+                # every bank line loaded while the header settles
+                self.hdr = self.work["hdr"]
+                self.c = coarse_lines(COARSE_CODES)
+                load = FINE_MAX
+                next_state, next_timer = HEADER, p["HEADER_CYCLES"]
+            else:
+                next_state = APPLY
+        elif state == HEADER:
+            if timer == 0:
+                next_state = APPLY
+        elif state == APPLY:
+            self.c = coarse_lines(self.work["coarse"])
+            load = self.work["fine"]
+            self.kp, self.ki = self.work["kp"], self.work["ki"]
+            self.div_rst = 1
+            detect_clear = 1
+            next_state, next_timer = REALIGN, p["REALIGN_CYCLES"]
+        elif state == REALIGN:
+            detect_clear = 1
+            if timer == 0:
+                self.div_rst = 0
+                next_state = PULL
+        elif state == PULL:
+            update = 1
+            if self.detect_locked or self.detect_fail:
+                next_state = STORE if self.cold else TRACK
+        elif state == STORE:
+            update = 1
+            stored = dict(self.work, fine=min((self.integral + (1 << (FRACTION - 1))) >> FRACTION, FINE_MAX), valid=1)
+            store = (self.target, stored)
+            self.scan += 1
+            next_state = SCAN
+        elif state == TRACK:
+            update = 1
+            if self.busy and (self.seen_low or not request):
+                self.busy = 0
+            elif not self.busy and request:
+                accepted = 1
+                self.target = min(mode, MODES - 1)
+                self.work = dict(self.entries[self.target])
+                self.busy, self.cold = 1, 0
+                next_state = LOAD
+        if accepted:
+            self.seen_low = 0
+        elif busy and not request:
+            self.seen_low = 1
+        self.state, self.timer = next_state, next_timer
+
+        self.loop_filter(update and error_valid, e, load)
+        self.lock_detect(detect_clear or load is not None, update and error_valid, e)
+        self.live = int(not div_rst)
+        self.apply_writes(writes, store)
+
+    def decide(self):
+        """Next code of a band or fine search from the count just taken."""
+        p = self.p
+        count = self.count if self.seen else 0
+        load = None
+
+        if self.stage == STAGE_FINE:
+            if count >= p["FINE_WINDOW"]:
+                self.work["fine"] |= 1 << self.bit
+            if self.bit == 0:
+                self.work["kp"], self.work["ki"] = p["DEFAULT_KP"], p["DEFAULT_KI"]
+                if self.work["range_fail"]:
+                    return STORE, 0, self.work["fine"]
+                return LOAD, 0, self.work["fine"]
+            self.bit -= 1
+            return SETTLE, p["SETTLE_CYCLES"], self.work["fine"] | 1 << self.bit
+
+        target = p["BAND_WINDOW"] // 16 * (8 + self.target)
+        difference = count - target
+        distance = abs(difference)
+        header = self.stage == STAGE_HEADER
+        code = self.hdr if header else self.coarse_code()
+        top = 7 if header else COARSE_CODES
+        # a faster count wants a lower header or a higher coarse code
+        toward = (-1 if difference > 0 else 1) * (1 if header else -1)
+
+        if self.first or distance < self.best_error:
+            if self.first:
+                self.direction = toward
+            self.best_code, self.best_error, self.first = code, distance, 0
+            following = code + self.direction
+            if 0 <= following <= top:
+                return SETTLE, self.set_code(header, following), load
+
+        # the best code of this level is taken
+        best = self.best_code
+        if header:
+            self.hdr = best
+            self.stage, self.first = STAGE_COARSE, 1
+            self.c = coarse_lines(8)
+            return SETTLE, p["HEADER_CYCLES"], load
+
+        self.c = coarse_lines(best)
+        margin = p["BAND_MARGIN"]
+        if best < margin or best > COARSE_CODES - margin:
+            shift = 1 if best < margin else -1
+            if self.tries < p["BAND_TRIES"] and 0 <= self.hdr + shift <= 7:
+                self.tries += 1
+                self.hdr += shift
+                self.c = coarse_lines(8)
+                self.first = 1
+                return SETTLE, p["HEADER_CYCLES"], load
+            self.work["range_fail"] = 1
+
+        # fine search at the mode's own ratio
+        self.work["hdr"], self.work["coarse"], self.work["fine"] = self.hdr, best, 0
+        self.ndiv = 8 + self.target
+        self.stage, self.bit = STAGE_FINE, 6
+        return SETTLE, p["HEADER_CYCLES"], 64
+
+    def coarse_code(self):
+        return self.c.bit_length()
+
+    def set_code(self, header, code):
+        if header:
+            self.hdr = code
+            return self.p["HEADER_CYCLES"]
+        self.c = coarse_lines(code)
+        return self.p["SETTLE_CYCLES"]
+
+    def loop_filter(self, update, e, load):
+        # second stage: the products taken on the previous edge
+        if load is not None:
+            self.integral = load << FRACTION
+            self.residue = 0
+            self.fine = load
+        elif self.stage_valid:
+            integral = min(max(self.integral + self.increment, 0), INTEGRAL_MAX)
+            total = integral + (self.proportional << 6) + self.residue
+            self.integral = integral
+            self.residue = total & 0xFFFF
+            self.fine = min(max(total >> FRACTION, 0), FINE_MAX)
+
+        # first stage
+        self.stage_valid = int(update and load is None)
+        self.proportional = self.kp * e if self.stage_valid else 0
+        self.increment = self.ki * e if self.stage_valid else 0
+
+    def lock_detect(self, clear, update, e):
+        p = self.p
+        if clear:
+            self.good_count = self.saturated_count = self.update_count = 0
+            self.armed = self.detect_locked = self.detect_lost = self.detect_fail = 0
+            return
+        if not update:
+            return
         in_window = -2 <= e <= 2
         saturated = e in (-8, 8)
-        lock_now = in_window and self.good_count == LOCK_CYCLES - 1 and not self.locked
-        lost_now = self.armed and saturated and self.saturated_count == LOST_CYCLES - 1
+        lock_now = in_window and self.good_count == p["LOCK_CYCLES"] - 1 and not self.detect_locked
+        lost_now = self.armed and saturated and self.saturated_count == p["LOST_CYCLES"] - 1
 
         if not in_window or lost_now:
             self.good_count = 0
-        elif self.good_count != LOCK_CYCLES - 1:
+        elif self.good_count != p["LOCK_CYCLES"] - 1:
             self.good_count += 1
 
         if not self.armed or not saturated or lost_now:
@@ -69,20 +433,42 @@ class Controller:
             self.saturated_count += 1
 
         if lost_now:
-            self.locked = False
-            self.lock_lost = True
+            self.detect_locked = 0
+            self.detect_lost = 1
         elif lock_now:
-            self.locked = True
-            self.armed = True
+            self.detect_locked = 1
+            self.armed = 1
 
-        if self.update_count == PULL_IN_CYCLES - 1 and not self.armed and not lock_now:
-            self.lock_fail = True
-        if self.update_count != PULL_IN_CYCLES:
+        if self.update_count == p["PULL_IN_CYCLES"] - 1 and not self.armed and not lock_now:
+            self.detect_fail = 1
+        if self.update_count != p["PULL_IN_CYCLES"]:
             self.update_count += 1
 
-    def step(self, code):
-        """One rising edge of clk_ref with the code that the previous falling edge captured."""
-        e = error(code)
-        self.filter(e)
-        self.detect(e)
-        return self.fine
+    def apply_writes(self, writes, store):
+        for index, word, value in writes:
+            entry = self.entries[index]
+            if word == 0:
+                entry.update(valid=value >> 15 & 1, range_fail=value >> 14 & 1, cal_fail=value >> 13 & 1,
+                             hdr=value >> 4 & 7, coarse=min(value & 15, COARSE_CODES))
+            else:
+                entry[("fine", "kp", "ki")[word - 1]] = value & (0x7F if word == 1 else 0xFFF)
+        if store is not None:
+            self.entries[store[0]] = store[1]
+
+    def outputs(self):
+        shown = not self.cold
+        return {
+            "bias_en": self.bias_en,
+            "hdr": self.hdr,
+            "c": self.c,
+            "fine": self.fine,
+            "ndiv": self.ndiv,
+            "div_rst": self.div_rst,
+            "locked": int(shown and self.detect_locked),
+            "lock_lost": int(shown and self.detect_lost),
+            "lock_fail": int(shown and self.detect_fail),
+            "cal_fail": self.work["cal_fail"],
+            "range_fail": self.work["range_fail"],
+            "busy": self.busy,
+            "reg_rdata": self.reg_rdata,
+        }

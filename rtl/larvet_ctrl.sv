@@ -1,46 +1,130 @@
 `timescale 1ns / 1ps
 
 module larvet_ctrl #(
-    parameter int RELEASE_CYCLES = 16
+    parameter int BIAS_CYCLES    = 1000,
+    parameter int HEADER_CYCLES  = 25,
+    parameter int SETTLE_CYCLES  = 4,
+    parameter int DRAIN_CYCLES   = 8,
+    parameter int REALIGN_CYCLES = 2,
+    parameter int BAND_WINDOW    = 256,
+    parameter int FINE_WINDOW    = 1024,
+    parameter int BAND_TRIES     = 2,
+    parameter int BAND_MARGIN    = 3,
+    parameter int HDR_START      = 4,
+    parameter int LOCK_CYCLES    = 64,
+    parameter int LOST_CYCLES    = 8,
+    parameter int PULL_IN_CYCLES = 500,
+    parameter int DEFAULT_KP     = 338,
+    parameter int DEFAULT_KI     = 446
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        en,
+    input  logic [3:0]  mode,
+    input  logic        mode_req,
     input  logic [15:0] tdc_q,
     input  logic        clk_div,
-    input  logic [2:0]  hdr_preset,
-    input  logic [3:0]  c_preset,
-    input  logic [6:0]  fine_preset,
-    input  logic [11:0] kp,
-    input  logic [11:0] ki,
-    input  logic [4:0]  ndiv_preset,
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
     output logic        bias_en,
     output logic [2:0]  hdr,
-    output logic [3:0]  c,
+    output logic [14:0] c,
     output logic [6:0]  fine,
     output logic [4:0]  ndiv,
     output logic        div_rst,
     output logic        locked,
     output logic        lock_lost,
-    output logic        lock_fail
+    output logic        lock_fail,
+    output logic        cal_fail,
+    output logic        range_fail,
+    output logic        busy,
+    output logic [15:0] reg_rdata
 );
 
-    logic               reset_n;
-    logic               enable;
-    logic [4:0]         hold_count;
-    logic               run;
-    logic               live;
-    logic [4:0]         ones;
-    logic signed [4:0]  error;
-    logic               error_valid;
-    logic               update;
-    logic signed [24:0] integral;
-    logic [2:0]         hdr_run;
-    logic [3:0]         c_run;
-    logic [6:0]         fine_run;
-    logic [4:0]         ndiv_run;
+    localparam int MODES       = 9;
+    localparam int LONGEST     = BAND_WINDOW > FINE_WINDOW ? BAND_WINDOW : FINE_WINDOW;
+    localparam int COUNT_BITS  = $clog2(4 * LONGEST + 1);
+    localparam int WAIT_MOST   = BIAS_CYCLES > LONGEST ? BIAS_CYCLES : LONGEST;
+    localparam int WAIT_LONG   = WAIT_MOST > HEADER_CYCLES ? WAIT_MOST : HEADER_CYCLES;
+    localparam int WAIT_OTHER  = SETTLE_CYCLES > DRAIN_CYCLES ? SETTLE_CYCLES : DRAIN_CYCLES;
+    localparam int WAIT_SHORT  = WAIT_OTHER > REALIGN_CYCLES ? WAIT_OTHER : REALIGN_CYCLES;
+    localparam int TIMER_BITS  = $clog2((WAIT_LONG > WAIT_SHORT ? WAIT_LONG : WAIT_SHORT) + 1);
+    localparam int TARGET_STEP = BAND_WINDOW / 16;
+    localparam int TRIES_BITS  = $clog2(BAND_TRIES + 1);
 
-    // reset asserted asynchronously, released on clk_ref
+    typedef enum logic [3:0] {
+        OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK
+    } state_t;
+
+    typedef enum logic [1:0] {
+        STAGE_HEADER, STAGE_COARSE, STAGE_FINE
+    } stage_t;
+
+    logic                   reset_n;
+    logic                   enable;
+    logic                   request;
+    logic                   back_meta;
+    logic                   back;
+    logic                   window_sync;
+    logic [COUNT_BITS-1:0]  count;
+
+    logic                   entry_valid      [MODES];
+    logic                   entry_range_fail [MODES];
+    logic                   entry_cal_fail   [MODES];
+    logic [2:0]             entry_hdr        [MODES];
+    logic [3:0]             entry_coarse     [MODES];
+    logic [6:0]             entry_fine       [MODES];
+    logic [11:0]            entry_kp         [MODES];
+    logic [11:0]            entry_ki         [MODES];
+    logic                   work_range_fail, work_range_fail_next;
+    logic                   work_cal_fail, work_cal_fail_next;
+    logic [2:0]             work_hdr, work_hdr_next;
+    logic [3:0]             work_coarse, work_coarse_next;
+    logic [6:0]             work_fine, work_fine_next;
+    logic [11:0]            work_kp, work_kp_next;
+    logic [11:0]            work_ki, work_ki_next;
+    state_t                 state, state_next;
+    stage_t                 stage, stage_next;
+    logic [TIMER_BITS-1:0]  timer, timer_next;
+    logic [3:0]             scan, scan_next;
+    logic [3:0]             target, target_next;
+    logic [2:0]             hdr_next;
+    logic [14:0]            c_next;
+    logic [4:0]             ndiv_next;
+    logic                   div_rst_next;
+    logic                   bias_en_next;
+    logic                   busy_next;
+    logic                   seen_low, seen_low_next;
+    logic                   cold, cold_next;
+    logic [11:0]            kp, kp_next;
+    logic [11:0]            ki, ki_next;
+    logic                   window, window_next;
+    logic                   seen, seen_next;
+    logic                   first, first_next;
+    logic signed [1:0]      direction, direction_next;
+    logic [3:0]             best_code, best_code_next;
+    logic [COUNT_BITS:0]    best_error, best_error_next;
+    logic [TRIES_BITS-1:0]  tries, tries_next;
+    logic [2:0]             bit_index, bit_index_next;
+    logic                   live;
+
+    logic                   update;
+    logic                   load;
+    logic [6:0]             load_value;
+    logic                   detect_clear;
+    logic                   store;
+    logic                   accepted;
+
+    logic signed [4:0]      error;
+    logic                   error_valid;
+    logic [4:0]             ones;
+    logic signed [24:0]     integral;
+    logic                   detect_locked;
+    logic                   detect_lost;
+    logic                   detect_fail;
+
+    // synchronisers
     larvet_sync reset_sync (
         .clk   (clk_ref),
         .rst_n (rst_n),
@@ -55,42 +139,23 @@ module larvet_ctrl #(
         .q     (enable)
     );
 
-    // start-up hold and divider release
-    always_ff @(posedge clk_ref or negedge reset_n) begin
-        if (!reset_n) begin
-            bias_en    <= 1'b0;
-            hdr_run        <= '0;
-            c_run          <= '0;
-            ndiv_run       <= '0;
-            div_rst    <= 1'b1;
-            hold_count <= '0;
-            run        <= 1'b0;
-            live       <= 1'b0;
-        end else if (!enable) begin
-            bias_en    <= 1'b0;
-            hdr_run        <= '0;
-            c_run          <= '0;
-            ndiv_run       <= '0;
-            div_rst    <= 1'b1;
-            hold_count <= '0;
-            run        <= 1'b0;
-            live       <= 1'b0;
-        end else begin
-            bias_en <= 1'b1;
-            live    <= run;
-            if (!run) begin
-                hdr_run  <= hdr_preset;
-                c_run    <= c_preset;
-                ndiv_run <= ndiv_preset;
-                if (hold_count == 5'(RELEASE_CYCLES)) begin
-                    div_rst <= 1'b0;
-                    run     <= 1'b1;
-                end else begin
-                    hold_count <= hold_count + 5'd1;
-                end
-            end
-        end
-    end
+    larvet_sync request_sync (
+        .clk   (clk_ref),
+        .rst_n (reset_n),
+        .d     (mode_req),
+        .q     (request)
+    );
+
+    // divided edge count
+    larvet_edge_counter #(
+        .COUNT_BITS (COUNT_BITS)
+    ) edge_counter (
+        .clk_div     (clk_div),
+        .rst_n       (reset_n),
+        .window      (window),
+        .window_sync (window_sync),
+        .count       (count)
+    );
 
     // tdc capture on the falling edge
     always_comb begin
@@ -99,7 +164,6 @@ module larvet_ctrl #(
             ones = ones + 5'(tdc_q[i]);
     end
 
-    // the code taken on the release edge is skipped because the divider was still held
     always_ff @(negedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             error       <= '0;
@@ -110,37 +174,514 @@ module larvet_ctrl #(
         end
     end
 
-    assign update = run && error_valid;
+    function automatic logic [14:0] lines(input logic [3:0] code);
+        return 15'((16'd1 << code) - 16'd1);
+    endfunction
+
+    function automatic logic [3:0] coarse_code(input logic [14:0] value);
+        logic [3:0] code = '0;
+        for (int i = 0; i < 15; i++)
+            if (value[i])
+                code = 4'(i + 1);
+        return code;
+    endfunction
+
+    // sequencer
+    always_comb begin
+        logic [COUNT_BITS-1:0] measured;
+        logic [COUNT_BITS:0]   goal;
+        logic signed [COUNT_BITS+1:0] difference;
+        logic [COUNT_BITS:0]   distance;
+        logic [3:0]            code;
+        logic [3:0]            top;
+        logic signed [1:0]     toward;
+        logic signed [5:0]     following;
+        logic                  header;
+        logic                  more;
+        logic [3:0]            best;
+        logic [3:0]            pending;
+
+        state_next      = state;
+        timer_next      = timer != '0 ? timer - 1'b1 : '0;
+        stage_next      = stage;
+        scan_next       = scan;
+        target_next     = target;
+        work_range_fail_next= work_range_fail;
+        work_cal_fail_next  = work_cal_fail;
+        work_hdr_next       = work_hdr;
+        work_coarse_next    = work_coarse;
+        work_fine_next      = work_fine;
+        work_kp_next        = work_kp;
+        work_ki_next        = work_ki;
+        hdr_next        = hdr;
+        c_next          = c;
+        ndiv_next       = ndiv;
+        div_rst_next    = div_rst;
+        bias_en_next    = bias_en;
+        busy_next       = busy;
+        seen_low_next   = seen_low;
+        cold_next       = cold;
+        kp_next         = kp;
+        ki_next         = ki;
+        window_next     = window;
+        seen_next       = seen;
+        first_next      = first;
+        direction_next  = direction;
+        best_code_next  = best_code;
+        best_error_next = best_error;
+        tries_next      = tries;
+        bit_index_next  = bit_index;
+        update          = 1'b0;
+        load            = 1'b0;
+        load_value      = '0;
+        detect_clear    = 1'b0;
+        store           = 1'b0;
+        accepted        = 1'b0;
+
+        // first entry from scan on that is not yet valid
+        pending = 4'(MODES);
+        for (int m = MODES - 1; m >= 0; m--)
+            if (4'(m) >= scan && !entry_valid[m])
+                pending = 4'(m);
+
+        measured   = seen ? count : '0;
+        goal       = (COUNT_BITS + 1)'(TARGET_STEP * (8 + target));
+        difference = $signed({2'b00, measured}) - $signed({1'b0, goal});
+        distance   = difference < 0 ? (COUNT_BITS + 1)'(-difference) : (COUNT_BITS + 1)'(difference);
+        header     = stage == STAGE_HEADER;
+        code       = header ? {1'b0, hdr} : coarse_code(c);
+        top        = header ? 4'd7 : 4'd15;
+        // a faster count wants a lower header or a higher coarse code
+        toward     = ((difference > 0) ^ !header) ? -2'sd1 : 2'sd1;
+        following  = '0;
+        more       = 1'b0;
+        best       = best_code;
+
+        case (state)
+            OFF: begin
+                bias_en_next = 1'b1;
+                state_next   = BIAS;
+                timer_next   = TIMER_BITS'(BIAS_CYCLES);
+            end
+
+            BIAS:
+                if (timer == '0)
+                    state_next = SCAN;
+
+            SCAN:
+                if (pending == 4'(MODES)) begin
+                    scan_next  = 4'(MODES);
+                    state_next = TRACK;
+                end else begin
+                    // band search from mid-scale in the start header, divided by 16
+                    scan_next      = pending;
+                    target_next    = pending;
+                    work_range_fail_next = '0;
+                    work_cal_fail_next = '0;
+                    work_hdr_next = '0;
+                    work_coarse_next = '0;
+                    work_fine_next = '0;
+                    work_kp_next = '0;
+                    work_ki_next = '0;
+                    ndiv_next      = 5'd16;
+                    div_rst_next   = 1'b0;
+                    hdr_next       = 3'(HDR_START);
+                    c_next         = lines(4'd8);
+                    load           = 1'b1;
+                    load_value     = 7'd64;
+                    stage_next     = STAGE_HEADER;
+                    first_next     = 1'b1;
+                    tries_next     = '0;
+                    best_code_next = 4'(HDR_START);
+                    state_next     = SETTLE;
+                    timer_next     = TIMER_BITS'(HEADER_CYCLES);
+                end
+
+            SETTLE:
+                if (timer == '0) begin
+                    window_next = 1'b1;
+                    seen_next   = 1'b0;
+                    state_next  = OPEN;
+                    timer_next  = stage == STAGE_FINE ? TIMER_BITS'(FINE_WINDOW - 1) : TIMER_BITS'(BAND_WINDOW - 1);
+                end
+
+            OPEN: begin
+                seen_next = seen | back;
+                if (timer == '0) begin
+                    window_next = 1'b0;
+                    state_next  = DRAIN;
+                    timer_next  = TIMER_BITS'(DRAIN_CYCLES);
+                end
+            end
+
+            DRAIN: begin
+                seen_next = seen | back;
+                if (timer == '0)
+                    state_next = DECIDE;
+            end
+
+            DECIDE:
+                if (stage == STAGE_FINE) begin
+                    // successive approximation, keeping a bit while the count is still fast
+                    if (32'(measured) >= FINE_WINDOW)
+                        work_fine_next = work_fine | (7'd1 << bit_index);
+                    if (bit_index == '0) begin
+                        work_kp_next = 12'(DEFAULT_KP);
+                        work_ki_next = 12'(DEFAULT_KI);
+                        load         = 1'b1;
+                        load_value   = work_fine_next;
+                        if (work_range_fail)
+                            state_next = STORE;
+                        else
+                            state_next = LOAD;
+                        timer_next   = '0;
+                    end else begin
+                        bit_index_next = bit_index - 1'b1;
+                        load           = 1'b1;
+                        load_value     = work_fine_next | (7'd1 << bit_index_next);
+                        state_next     = SETTLE;
+                        timer_next     = TIMER_BITS'(SETTLE_CYCLES);
+                    end
+                end else begin
+                    if (first || distance < best_error) begin
+                        direction_next  = first ? toward : direction;
+                        best_code_next  = code;
+                        best_error_next = distance;
+                        first_next      = 1'b0;
+                        following       = $signed({2'b00, code}) + direction_next;
+                        if (following >= 0 && following <= $signed({2'b00, top})) begin
+                            more       = 1'b1;
+                            state_next = SETTLE;
+                            if (header) begin
+                                hdr_next   = 3'(following);
+                                timer_next = TIMER_BITS'(HEADER_CYCLES);
+                            end else begin
+                                c_next     = lines(4'(following));
+                                timer_next = TIMER_BITS'(SETTLE_CYCLES);
+                            end
+                        end
+                    end
+
+                    if (!more) begin
+                        best = best_code_next;
+                        if (header) begin
+                            hdr_next   = 3'(best);
+                            stage_next = STAGE_COARSE;
+                            first_next = 1'b1;
+                            c_next     = lines(4'd8);
+                            state_next = SETTLE;
+                            timer_next = TIMER_BITS'(HEADER_CYCLES);
+                        end else if ((best < 4'(BAND_MARGIN) && hdr != 3'd7 || best > 4'(15 - BAND_MARGIN) && hdr != 3'd0)
+                                     && 32'(tries) < BAND_TRIES) begin
+                            // too near the span's edge, so the neighbouring header is tried
+                            tries_next = tries + 1'b1;
+                            hdr_next   = best < 4'(BAND_MARGIN) ? hdr + 1'b1 : hdr - 1'b1;
+                            c_next     = lines(4'd8);
+                            first_next = 1'b1;
+                            state_next = SETTLE;
+                            timer_next = TIMER_BITS'(HEADER_CYCLES);
+                        end else begin
+                            if (best < 4'(BAND_MARGIN) || best > 4'(15 - BAND_MARGIN))
+                                work_range_fail_next = 1'b1;
+                            // fine search at the mode's own ratio
+                            c_next          = lines(best);
+                            work_hdr_next    = hdr;
+                            work_coarse_next = best;
+                            work_fine_next   = '0;
+                            ndiv_next        = 5'(8 + target);
+                            stage_next       = STAGE_FINE;
+                            bit_index_next   = 3'd6;
+                            load             = 1'b1;
+                            load_value       = 7'd64;
+                            state_next       = SETTLE;
+                            timer_next       = TIMER_BITS'(HEADER_CYCLES);
+                        end
+                    end
+                end
+
+            LOAD: begin
+                ndiv_next = 5'(8 + target);
+                if (hdr != work_hdr) begin
+                    // every bank line loaded while the header settles
+                    hdr_next   = work_hdr;
+                    c_next     = lines(4'd15);
+                    load       = 1'b1;
+                    load_value = 7'd127;
+                    state_next = HEADER;
+                    timer_next = TIMER_BITS'(HEADER_CYCLES);
+                end else begin
+                    state_next = APPLY;
+                end
+            end
+
+            HEADER:
+                if (timer == '0)
+                    state_next = APPLY;
+
+            APPLY: begin
+                c_next       = lines(work_coarse);
+                load         = 1'b1;
+                load_value   = work_fine;
+                kp_next      = work_kp;
+                ki_next      = work_ki;
+                div_rst_next = 1'b1;
+                detect_clear = 1'b1;
+                state_next   = REALIGN;
+                timer_next   = TIMER_BITS'(REALIGN_CYCLES);
+            end
+
+            REALIGN: begin
+                detect_clear = 1'b1;
+                if (timer == '0) begin
+                    div_rst_next = 1'b0;
+                    state_next   = PULL;
+                end
+            end
+
+            PULL: begin
+                update = 1'b1;
+                if ((detect_locked || detect_fail) && cold)
+                    state_next = STORE;
+                else if (detect_locked || detect_fail)
+                    state_next = TRACK;
+            end
+
+            STORE: begin
+                update     = 1'b1;
+                store      = 1'b1;
+                scan_next  = scan + 1'b1;
+                state_next = SCAN;
+            end
+
+            TRACK: begin
+                update = 1'b1;
+                if (busy && (seen_low || !request)) begin
+                    busy_next = 1'b0;
+                end else if (!busy && request) begin
+                    accepted    = 1'b1;
+                    target_next = mode > 4'd8 ? 4'd8 : mode;
+                    work_range_fail_next = entry_range_fail[target_next];
+                    work_cal_fail_next = entry_cal_fail[target_next];
+                    work_hdr_next = entry_hdr[target_next];
+                    work_coarse_next = entry_coarse[target_next];
+                    work_fine_next = entry_fine[target_next];
+                    work_kp_next = entry_kp[target_next];
+                    work_ki_next = entry_ki[target_next];
+                    busy_next   = 1'b1;
+                    cold_next   = 1'b0;
+                    state_next  = LOAD;
+                end
+            end
+
+            default:
+                state_next = OFF;
+        endcase
+
+        if (accepted)
+            seen_low_next = 1'b0;
+        else if (busy && !request)
+            seen_low_next = 1'b1;
+    end
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            state      <= OFF;
+            timer      <= '0;
+            stage      <= STAGE_HEADER;
+            scan       <= '0;
+            target     <= '0;
+            work_range_fail <= '0;
+            work_cal_fail <= '0;
+            work_hdr <= '0;
+            work_coarse <= '0;
+            work_fine <= '0;
+            work_kp <= '0;
+            work_ki <= '0;
+            hdr        <= '0;
+            c          <= '0;
+            ndiv       <= '0;
+            div_rst    <= 1'b1;
+            bias_en    <= 1'b0;
+            busy       <= 1'b0;
+            seen_low   <= 1'b0;
+            cold       <= 1'b1;
+            kp         <= '0;
+            ki         <= '0;
+            window     <= 1'b0;
+            seen       <= 1'b0;
+            first      <= 1'b0;
+            direction  <= '0;
+            best_code  <= '0;
+            best_error <= '0;
+            tries      <= '0;
+            bit_index  <= '0;
+            live       <= 1'b0;
+            back_meta  <= 1'b0;
+            back       <= 1'b0;
+        end else if (!enable) begin
+            state      <= OFF;
+            timer      <= '0;
+            stage      <= STAGE_HEADER;
+            scan       <= '0;
+            target     <= '0;
+            work_range_fail <= '0;
+            work_cal_fail <= '0;
+            work_hdr <= '0;
+            work_coarse <= '0;
+            work_fine <= '0;
+            work_kp <= '0;
+            work_ki <= '0;
+            hdr        <= '0;
+            c          <= '0;
+            ndiv       <= '0;
+            div_rst    <= 1'b1;
+            bias_en    <= 1'b0;
+            busy       <= 1'b0;
+            seen_low   <= 1'b0;
+            cold       <= 1'b1;
+            kp         <= '0;
+            ki         <= '0;
+            window     <= 1'b0;
+            seen       <= 1'b0;
+            first      <= 1'b0;
+            direction  <= '0;
+            best_code  <= '0;
+            best_error <= '0;
+            tries      <= '0;
+            bit_index  <= '0;
+            live       <= 1'b0;
+            back_meta  <= 1'b0;
+            back       <= 1'b0;
+        end else begin
+            state      <= state_next;
+            timer      <= timer_next;
+            stage      <= stage_next;
+            scan       <= scan_next;
+            target     <= target_next;
+            work_range_fail <= work_range_fail_next;
+            work_cal_fail <= work_cal_fail_next;
+            work_hdr <= work_hdr_next;
+            work_coarse <= work_coarse_next;
+            work_fine <= work_fine_next;
+            work_kp <= work_kp_next;
+            work_ki <= work_ki_next;
+            hdr        <= hdr_next;
+            c          <= c_next;
+            ndiv       <= ndiv_next;
+            div_rst    <= div_rst_next;
+            bias_en    <= bias_en_next;
+            busy       <= busy_next;
+            seen_low   <= seen_low_next;
+            cold       <= cold_next;
+            kp         <= kp_next;
+            ki         <= ki_next;
+            window     <= window_next;
+            seen       <= seen_next;
+            first      <= first_next;
+            direction  <= direction_next;
+            best_code  <= best_code_next;
+            best_error <= best_error_next;
+            tries      <= tries_next;
+            bit_index  <= bit_index_next;
+            live       <= !div_rst;
+            back_meta  <= window_sync;
+            back       <= back_meta;
+        end
+    end
+
+    // mode registers, where a store from the sequencer wins over a port write to the same entry
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            for (int m = 0; m < MODES; m++) begin
+                entry_valid[m]      <= 1'b0;
+                entry_range_fail[m] <= 1'b0;
+                entry_cal_fail[m]   <= 1'b0;
+                entry_hdr[m]        <= '0;
+                entry_coarse[m]     <= '0;
+                entry_fine[m]       <= '0;
+                entry_kp[m]         <= '0;
+                entry_ki[m]         <= '0;
+            end
+            reg_rdata <= '0;
+        end else begin
+            reg_rdata <= '0;
+            for (int m = 0; m < MODES; m++)
+                if (reg_addr[5:2] == 4'(m))
+                    case (reg_addr[1:0])
+                        2'd0:    reg_rdata <= {entry_valid[m], entry_range_fail[m], entry_cal_fail[m], 6'd0, entry_hdr[m],
+                                               entry_coarse[m]};
+                        2'd1:    reg_rdata <= {9'd0, entry_fine[m]};
+                        2'd2:    reg_rdata <= {4'd0, entry_kp[m]};
+                        default: reg_rdata <= {4'd0, entry_ki[m]};
+                    endcase
+
+            for (int m = 0; m < MODES; m++) begin
+                if (reg_we && (reg_addr[5:2] == 4'(m) || reg_addr[5:2] == 4'd15))
+                    case (reg_addr[1:0])
+                        2'd0: begin
+                            entry_valid[m]      <= reg_wdata[15];
+                            entry_range_fail[m] <= reg_wdata[14];
+                            entry_cal_fail[m]   <= reg_wdata[13];
+                            entry_hdr[m]        <= reg_wdata[6:4];
+                            entry_coarse[m]     <= reg_wdata[3:0];
+                        end
+                        2'd1:    entry_fine[m] <= reg_wdata[6:0];
+                        2'd2:    entry_kp[m]   <= reg_wdata[11:0];
+                        default: entry_ki[m]   <= reg_wdata[11:0];
+                    endcase
+                if (enable && store && target == 4'(m)) begin
+                    entry_valid[m]      <= 1'b1;
+                    entry_range_fail[m] <= work_range_fail;
+                    entry_cal_fail[m]   <= work_cal_fail;
+                    entry_hdr[m]        <= work_hdr;
+                    entry_coarse[m]     <= work_coarse;
+                    entry_fine[m]       <= rounded_fine(integral);
+                    entry_kp[m]         <= work_kp;
+                    entry_ki[m]         <= work_ki;
+                end
+            end
+        end
+    end
+
+    function automatic logic [6:0] rounded_fine(input logic signed [24:0] value);
+        logic signed [25:0] sum = 26'(value) + 26'sd32768;
+        return sum[25:16] > 10'sd127 ? 7'd127 : sum[22:16];
+    endfunction
 
     larvet_loop_filter loop_filter (
-        .clk         (clk_ref),
-        .rst_n       (reset_n),
-        .clear       (!enable),
-        .load        (!run),
-        .update      (update),
-        .error       (error),
-        .fine_preset (fine_preset),
-        .kp          (kp),
-        .ki          (ki),
-        .fine        (fine_run),
-        .integral    (integral)
+        .clk        (clk_ref),
+        .rst_n      (reset_n),
+        .clear      (!enable),
+        .load       (load),
+        .load_value (load_value),
+        .update     (update && error_valid),
+        .error      (error),
+        .kp         (kp),
+        .ki         (ki),
+        .fine       (fine),
+        .integral   (integral)
     );
 
-    // presets drive the ring and divider until the loop starts, so an analog bench settles at them from its operating point
-    assign hdr  = run ? hdr_run  : hdr_preset;
-    assign c    = run ? c_run    : c_preset;
-    assign fine = run ? fine_run : fine_preset;
-    assign ndiv = run ? ndiv_run : ndiv_preset;
-
-    larvet_lock_detect lock_detect (
+    larvet_lock_detect #(
+        .LOCK_CYCLES    (LOCK_CYCLES),
+        .LOST_CYCLES    (LOST_CYCLES),
+        .PULL_IN_CYCLES (PULL_IN_CYCLES)
+    ) lock_detect (
         .clk       (clk_ref),
         .rst_n     (reset_n),
-        .clear     (!run),
-        .update    (update),
+        .clear     (!enable || detect_clear || load),
+        .update    (update && error_valid),
         .error     (error),
-        .locked    (locked),
-        .lock_lost (lock_lost),
-        .lock_fail (lock_fail)
+        .locked    (detect_locked),
+        .lock_lost (detect_lost),
+        .lock_fail (detect_fail)
     );
+
+    // the cold start's own locks stay hidden
+    assign locked     = !cold && detect_locked;
+    assign lock_lost  = !cold && detect_lost;
+    assign lock_fail  = !cold && detect_fail;
+    assign cal_fail   = work_cal_fail;
+    assign range_fail = work_range_fail;
 
 endmodule

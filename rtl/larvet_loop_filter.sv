@@ -1,37 +1,36 @@
 `timescale 1ns / 1ps
 
 module larvet_loop_filter (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic              clear,
-    input  logic              load,
-    input  logic              update,
-    input  logic signed [4:0] error,
-    input  logic       [6:0]  fine_preset,
-    input  logic       [11:0] kp,
-    input  logic       [11:0] ki,
-    output logic       [6:0]  fine,
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               clear,
+    input  logic               load,
+    input  logic        [6:0]  load_value,
+    input  logic               update,
+    input  logic signed [4:0]  error,
+    input  logic        [11:0] kp,
+    input  logic        [11:0] ki,
+    output logic        [6:0]  fine,
     output logic signed [24:0] integral
 );
 
     localparam int FRACTION = 16;
     localparam logic signed [24:0] INTEGRAL_MAX = 25'sd127 <<< FRACTION;
 
+    logic               stage_valid;
     logic signed [17:0] proportional;
     logic signed [17:0] increment;
     logic signed [24:0] integral_sum;
     logic signed [24:0] integral_next;
-    logic signed [24:0] fine_value;
     logic signed [24:0] modulator_sum;
     logic signed [8:0]  code;
-    logic       [15:0]  residue;
+    logic        [15:0] residue;
+    logic               take;
 
-    // kp is Q2.10 and ki is Q0.16, so kp*e is moved up 6 bits to the integral's Q.16
-    assign proportional = $signed({1'b0, kp}) * error;
-    assign increment    = $signed({1'b0, ki}) * error;
+    assign take = update && !load;
 
     // clamped integral
-    assign integral_sum = integral + increment;
+    assign integral_sum = integral + 25'(increment);
 
     always_comb begin
         if (integral_sum < 0)
@@ -42,33 +41,46 @@ module larvet_loop_filter (
             integral_next = integral_sum;
     end
 
-    // first-order sigma-delta on the fraction
-    assign fine_value    = integral_next + (25'(proportional) <<< 6);
-    assign modulator_sum = fine_value + $signed({9'd0, residue});
+    // kp is Q2.10 and ki is Q0.16, so kp*e is moved up 6 bits to the integral's Q.16
+    assign modulator_sum = integral_next + (25'(proportional) <<< 6) + $signed({9'd0, residue});
     assign code          = modulator_sum[24:16];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integral <= '0;
-            residue  <= '0;
-            fine     <= '0;
+            stage_valid  <= 1'b0;
+            proportional <= '0;
+            increment    <= '0;
+            integral     <= '0;
+            residue      <= '0;
+            fine         <= '0;
         end else if (clear) begin
-            integral <= '0;
-            residue  <= '0;
-            fine     <= '0;
-        end else if (load) begin
-            integral <= $signed({2'b00, fine_preset, 16'd0});
-            residue  <= '0;
-            fine     <= fine_preset;
-        end else if (update) begin
-            integral <= integral_next;
-            residue  <= modulator_sum[15:0];
-            if (code < 0)
-                fine <= 7'd0;
-            else if (code > 9'sd127)
-                fine <= 7'd127;
-            else
-                fine <= code[6:0];
+            stage_valid  <= 1'b0;
+            proportional <= '0;
+            increment    <= '0;
+            integral     <= '0;
+            residue      <= '0;
+            fine         <= '0;
+        end else begin
+            // products of the captured error
+            stage_valid  <= take;
+            proportional <= take ? $signed({1'b0, kp}) * error : 18'sd0;
+            increment    <= take ? $signed({1'b0, ki}) * error : 18'sd0;
+
+            // integral, modulator and fine one edge later
+            if (load) begin
+                integral <= $signed({2'b00, load_value, 16'd0});
+                residue  <= '0;
+                fine     <= load_value;
+            end else if (stage_valid) begin
+                integral <= integral_next;
+                residue  <= modulator_sum[15:0];
+                if (code < 0)
+                    fine <= 7'd0;
+                else if (code > 9'sd127)
+                    fine <= 7'd127;
+                else
+                    fine <= code[6:0];
+            end
         end
     end
 

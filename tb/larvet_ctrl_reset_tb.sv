@@ -2,38 +2,47 @@
 
 module larvet_ctrl_reset_tb;
 
+    localparam int BIAS_CYCLES = 1000;
+
     logic        clk_ref;
     logic        rst_n;
     logic        en;
+    logic [3:0]  mode;
+    logic        mode_req;
     logic [15:0] tdc_q;
     logic        clk_div;
-    logic [2:0]  hdr_preset;
-    logic [3:0]  c_preset;
-    logic [6:0]  fine_preset;
-    logic [11:0] kp;
-    logic [11:0] ki;
-    logic [4:0]  ndiv_preset;
+    logic [5:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    logic        reg_we;
     logic        bias_en;
     logic [2:0]  hdr;
-    logic [3:0]  c;
+    logic [14:0] c;
     logic [6:0]  fine;
     logic [4:0]  ndiv;
     logic        div_rst;
     logic        locked;
     logic        lock_lost;
     logic        lock_fail;
+    logic        cal_fail;
+    logic        range_fail;
+    logic        busy;
+    logic [15:0] reg_rdata;
 
-    larvet_ctrl dut (.*);
+    larvet_ctrl #(.BIAS_CYCLES(BIAS_CYCLES)) dut (.*);
 
-    logic [23:0] outputs;
-    assign outputs = {bias_en, hdr, c, fine, ndiv, div_rst, locked, lock_lost, lock_fail};
+    logic [53:0] outputs;
+    assign outputs = {bias_en, hdr, c, fine, ndiv, div_rst, locked, lock_lost, lock_fail, cal_fail, range_fail, busy,
+                      reg_rdata};
 
     int worst = 0;
     int checks = 0;
+    int bias_edge = -1;
+    int release_edge = -1;
+    int edges = 0;
 
-    function automatic int unknown_bits(logic [23:0] value);
+    function automatic int unknown_bits(logic [53:0] value);
         int count = 0;
-        for (int i = 0; i < 24; i++)
+        for (int i = 0; i < 54; i++)
             if (value[i] === 1'bx || value[i] === 1'bz)
                 count++;
         return count;
@@ -48,14 +57,17 @@ module larvet_ctrl_reset_tb;
 
     always #10 clk_ref = (clk_ref === 1'b1) ? 1'b0 : 1'b1;
 
-    initial begin
-        {clk_ref, rst_n, en, tdc_q, clk_div, kp, ki} = 'x;
+    always @(posedge clk_ref) begin
+        edges++;
+        #1;
+        if (bias_edge < 0 && bias_en === 1'b1)
+            bias_edge = edges;
+        if (release_edge < 0 && bias_edge >= 0 && div_rst === 1'b0)
+            release_edge = edges;
+    end
 
-        // the presets are static settings that pass to the code outputs until the loop starts
-        hdr_preset  = 3'd5;
-        c_preset    = 4'd9;
-        fine_preset = 7'd64;
-        ndiv_preset = 5'd16;
+    initial begin
+        {clk_ref, rst_n, en, mode, mode_req, tdc_q, clk_div, reg_addr, reg_wdata, reg_we} = 'x;
 
         // reset with every other input unknown
         #3 rst_n = 1'b0;
@@ -65,18 +77,23 @@ module larvet_ctrl_reset_tb;
             @(negedge clk_ref) #1 check();
         end
 
-        // inputs known except clk_div, which the loop does not use
-        en          = 1'b1;
-        tdc_q       = 16'h00ff;
-        kp          = 12'd338;
-        ki          = 12'd446;
+        // inputs known except clk_div, which stays unknown so that no count is ever taken
+        en        = 1'b1;
+        mode      = 4'd8;
+        mode_req  = 1'b0;
+        tdc_q     = 16'h00ff;
+        reg_addr  = 6'd0;
+        reg_wdata = 16'd0;
+        reg_we    = 1'b0;
         #7 rst_n = 1'b1;
-        repeat (60) begin
+        repeat (BIAS_CYCLES + 200) begin
             @(posedge clk_ref) #1 check();
             @(negedge clk_ref) #1 check();
         end
-        if (div_rst !== 1'b0)
-            $fatal(1, "div_rst was not released after reset");
+
+        // the bias wait ends and the first band search releases the divider
+        if (bias_edge < 0 || release_edge - bias_edge != BIAS_CYCLES + 2)
+            $fatal(1, "bias wait of %0d cycles, not %0d", release_edge - bias_edge, BIAS_CYCLES + 2);
 
         $display("outputs sampled %0d times", checks);
         $display("unknown_outputs = %0d", worst);

@@ -9,13 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "tests" / "controller"
 CASES = [
-    "ones_count_with_bubble",
-    "pi_update_matches_model",
-    "integral_clamp",
-    "sigma_delta_mean",
-    "positive_error_raises_fine",
-    "lock_and_lock_lost_timing",
-    "lock_fail_timeout",
+    "register_port",
+    "warm_start_locks",
+    "cold_start_one_mode",
 ]
 
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "model")]
@@ -54,9 +50,11 @@ def test_reset_leaves_no_unknown_output():
 def runner():
     from cocotb_tools.runner import get_runner
 
+    import larvet_ctrl_bench
+
     simulator = get_runner("icarus")
     simulator.build(sources=RTL, hdl_toplevel="larvet_ctrl", build_dir=BUILD / "cocotb", always=True,
-                    timescale=("1ns", "1ps"), build_args=["-Wall"])
+                    timescale=("1ns", "1ps"), build_args=["-Wall"], parameters=larvet_ctrl_bench.SHORT)
     return simulator
 
 
@@ -66,29 +64,50 @@ def test_cocotb(runner, case):
 
     results = BUILD / "cocotb" / f"{case}.xml"
     runner.test(hdl_toplevel="larvet_ctrl", test_module="larvet_ctrl_cases", testcase=case,
-                test_dir=BUILD / "cocotb", results_xml=str(results), seed=1)
+                test_dir=BUILD / "cocotb", results_xml=str(results), seed=1,
+                extra_env={"PYTHONPATH": f"{ROOT / 'tb'}:{ROOT / 'model'}"})
     assert get_results(results) == (1, 0)
 
 
 def test_cosim_smoke_moves_fine_up():
     import controller
+    import numpy as np
 
     build = subprocess.run(["sh", str(ROOT / "bench" / "cosim" / "build.sh")], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
+    table = ROOT / "build" / "rtl" / "smoke.txt"
+    table.unlink(missing_ok=True)
     run = subprocess.run(["ngspice", "-b", "bench/cosim/smoke.sp"], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     assert not re.search(r"^\s*Error", run.stdout + run.stderr, re.M), run.stdout[-2000:]
-    measured = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)$", run.stdout, re.M)}
+    data = np.loadtxt(table)
+    time = data[:, 0]
+    released, fine, hdr, lines, ndiv, locked = (data[:, 2 * index + 1] for index in range(6))
 
-    # updates land at the REF edges 485 ns + 20 ns * k for the constant e = +3
-    model = controller.Controller(338, 2048, 64)
-    fine = [model.step(controller.thermometer(11)) for _ in range(76)]
-    expected = {"hdr_out": 6, "c_out": 12, "ndiv_out": 16, "fine_held": 64,
-                "fine_first": fine[0], "fine_1us": fine[25], "fine_2us": fine[75], "locked_2us": 0}
-    for name, value in expected.items():
-        assert measured.get(name) == pytest.approx(value, abs=0.01), f"{name}: {measured.get(name)} against {value}"
-    assert measured["div_release"] == pytest.approx(445.2e-9, abs=0.5e-9)
-    assert fine[75] > fine[25] > fine[0] > 64
+    def at(values, moment):
+        return round(float(values[np.searchsorted(time, moment)]))
+
+    # the restored codes hold from reset to the release and after it
+    release = time[np.argmax((time > 40e-9) & (released < 0.5))]
+    assert 200e-9 < release < 600e-9
+    for moment in (50e-9, release - 10e-9, release + 10e-9):
+        assert (at(hdr, moment), at(lines, moment), at(ndiv, moment)) == (6, 12, 16), moment
+    assert at(fine, release - 10e-9) == 64
+
+    # after the release, fine follows the reference for a constant e = +3, one REF edge at a time
+    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, REALIGN_CYCLES=2)
+    model.reset()
+    steps = [model.step(0, rst_n=1) for _ in range(3)]
+    for word, value in ((1, 64), (2, 338), (3, 2048), (0, 1 << 15 | 6 << 4 | 12)):
+        model.step(0, reg_addr=60 | word, reg_wdata=value, reg_we=1)
+    code = controller.thermometer(11)
+    steps = [model.step(code, en=1, mode=8, mode_req=1) for _ in range(60)]
+    first = next(index for index, out in enumerate(steps) if out["div_rst"] == 0)
+    expected = [out["fine"] for out in steps[first:]]
+    measured = [at(fine, release + 10e-9 + 20e-9 * index) for index in range(len(expected))]
+    assert measured == expected
+    assert expected[-1] > expected[4] > 64
+    assert at(locked, 1.99e-6) == 0
 
 
 def test_synthesises_without_latch():

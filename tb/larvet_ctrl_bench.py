@@ -1,0 +1,173 @@
+import random
+
+from cocotb.clock import Clock
+from cocotb.triggers import Timer
+
+import controller
+import fit
+import plant
+
+PERIOD_NS = 20
+REFERENCE_HZ = 50e6
+TDC_LSB = 27e-12
+
+# a band table with room at every mode, eight headers 1.22 apart at mid-scale
+HEADER_HZ = [300e6 * 1.22 ** hdr for hdr in range(8)]
+COARSE_STEP = 0.035
+FINE_STEP = 0.0008
+
+# short waits so that a nine-mode cold start fits a test
+SHORT = {
+    "BIAS_CYCLES": 20,
+    "HEADER_CYCLES": 8,
+    "SETTLE_CYCLES": 3,
+    "DRAIN_CYCLES": 8,
+    "BAND_WINDOW": 128,
+    "FINE_WINDOW": 512,
+}
+
+OUTPUTS = ["bias_en", "hdr", "c", "fine", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",
+           "busy", "reg_rdata"]
+
+
+def band_table(scale=1.0, temperature=25.0):
+    """Fit parameters of a plant whose header h runs at HEADER_HZ[h] times scale at c = 8, fine = 64."""
+    headers = {}
+    for hdr, frequency in enumerate(HEADER_HZ):
+        period = 1 / (frequency * scale)
+        weights = [FINE_STEP * period * 2 ** bit for bit in range(7)]
+        base = period - 8 * COARSE_STEP * period - 64 * FINE_STEP * period
+        headers[hdr] = {"coarse": [COARSE_STEP * period, base], "fine": weights}
+    point = {"temp": temperature, "tdc_lsb": TDC_LSB, "tdc_offset": TDC_LSB / 2, "headers": headers}
+    return fit.parameters([point], {"release_offset": -1, "delay": 0.0})
+
+
+class Bench:
+    """The RTL and its reference run side by side, one REF cycle a call, around a sampled plant."""
+
+    def __init__(self, dut, parameters=None, scale=1.0, seed=1):
+        self.dut = dut
+        self.parameters = dict(SHORT, **(parameters or {}))
+        self.model = controller.Controller(**self.parameters)
+        self.plant = plant.Plant(band_table(scale), seed=seed)
+        self.random = random.Random(seed)
+        self.code = 0
+        self.forced = None
+        self.pins = {"rst_n": 0, "en": 0, "mode": 0, "mode_req": 0, "reg_addr": 0, "reg_wdata": 0, "reg_we": 0}
+        self.cycles = 0
+        self.history = []
+
+    async def start(self):
+        dut = self.dut
+        for name, value in self.pins.items():
+            getattr(dut, name).value = value
+        dut.tdc_q.value = 0
+        dut.clk_div.value = 0
+        dut.clk_ref.value = 0
+        await Timer(5, unit="ns")
+        # the clock's first rising edge comes one period after start
+        Clock(dut.clk_ref, PERIOD_NS, unit="ns").start(start_high=False)
+        await Timer(PERIOD_NS / 2 + 1, unit="ns")
+        self.model.reset()
+
+    def outputs(self):
+        return {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
+
+    def codes(self, values):
+        return values["hdr"], values["c"].bit_length(), values["fine"]
+
+    async def cycle(self, **pins):
+        """From just after one rising edge of clk_ref to just after the next."""
+        dut = self.dut
+        self.pins.update(pins)
+        for name, value in self.pins.items():
+            getattr(dut, name).value = value
+        if not self.pins["rst_n"]:
+            self.model.reset()
+
+        now = self.outputs()
+        hdr, coarse, fine = self.codes(now)
+        ratio = now["ndiv"] if 8 <= now["ndiv"] <= 16 else None
+        taken = self.plant.cycle(hdr, coarse, fine, ratio=ratio, div_rst=bool(now["div_rst"]))
+        edges = len(taken.div_edges)
+
+        # the code taken on the edge just passed holds until the capture, then changes
+        dut.tdc_q.value = self.code
+        events = [(10.5, "scramble")]
+        spacing = 17.0 / max(edges, 1)
+        for index in range(edges):
+            rise = 0.5 + index * spacing
+            events += [(rise, "rise"), (rise + min(1.0, spacing / 2), "fall")]
+        moment = 0.0
+        for when, action in sorted(events):
+            if when > moment:
+                await Timer(round(when - moment, 3), unit="ns")
+                moment = when
+            if action == "scramble":
+                dut.tdc_q.value = self.random.getrandbits(16)
+            else:
+                dut.clk_div.value = int(action == "rise")
+        await Timer(round(PERIOD_NS - moment, 3), unit="ns")
+
+        captured = self.code if self.forced is None else self.forced
+        expected = self.model.step(captured, edges, **self.pins)
+        self.code = taken.code if self.forced is None else self.forced
+        self.cycles += 1
+        got = self.outputs()
+        self.history.append((got, taken))
+        import os
+        if os.environ.get("TRACE"):
+            print("TRACE", self.cycles, self.model.state, captured, self.dut.error.value.to_signed(), self.model.error,
+                  int(self.dut.loop_filter.stage_valid.value), self.model.stage_valid,
+                  self.dut.loop_filter.increment.value.to_signed(), self.model.increment,
+                  self.dut.integral.value.to_signed(), self.model.integral)
+        if got != expected or self.dut.integral.value.to_signed() != self.model.integral:
+            different = {name: (got[name], expected[name]) for name in OUTPUTS if got[name] != expected[name]}
+            inside = {"error": (self.dut.error.value.to_signed(), self.model.error),
+                      "integral": (self.dut.integral.value.to_signed(), self.model.integral),
+                      "valid": (int(self.dut.error_valid.value), self.model.error_valid)}
+            raise AssertionError(f"cycle {self.cycles}, state {self.model.state}: rtl against model {different} {inside}")
+        return got
+
+    async def run(self, cycles, **pins):
+        for _ in range(cycles):
+            got = await self.cycle(**pins)
+        return got
+
+    async def until(self, condition, limit, **pins):
+        for _ in range(limit):
+            got = await self.cycle(**pins)
+            if condition(got):
+                return got
+        raise AssertionError(f"condition not met within {limit} cycles")
+
+    async def reset(self):
+        await self.run(3, rst_n=0, en=0, mode_req=0, reg_we=0)
+        await self.run(3, rst_n=1)
+
+    async def write(self, address, value):
+        await self.cycle(reg_addr=address, reg_wdata=value, reg_we=1)
+        await self.cycle(reg_we=0)
+
+    async def read(self, address):
+        await self.cycle(reg_addr=address, reg_we=0)
+        got = await self.cycle()
+        return got["reg_rdata"]
+
+    async def restore(self, mode, entry):
+        base = (15 if mode == "all" else mode) << 2
+        for word in (1, 2, 3, 0):
+            await self.write(base | word, controller.encode(dict(controller.empty_entry(), **entry), word))
+
+
+def nearest_codes(model, mode, hdr=None):
+    """Header, coarse and fine codes whose frequency is nearest the mode's target, coarse kept near mid-scale."""
+    target = (8 + mode) * REFERENCE_HZ
+    best = None
+    for header in ([hdr] if hdr is not None else range(8)):
+        for coarse in range(16):
+            for fine in range(128):
+                miss = abs(model.frequency(header, coarse, fine) / target - 1) + 0.002 * abs(coarse - 7.5)
+                if best is None or miss < best[0]:
+                    best = (miss, header, coarse, fine)
+    return {"hdr": best[1], "coarse": best[2], "fine": best[3]}
