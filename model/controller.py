@@ -22,10 +22,19 @@ DEFAULTS = {
     "PULL_IN_CYCLES": 500,
     "DEFAULT_KP": 338,
     "DEFAULT_KI": 446,
+    "CAL_STEP": 2,
+    "CAL_RAMPS": 8,
+    "CAL_TIMEOUT": 256,
 }
 
+# gains from 14 LSB ramps: kp = alpha * 1024 / (G/D) and ki = alpha^2 / 8 * 65536 / (G/D), scaled by 256 / 7
+ALPHA = 0.14
+KP_FACTOR = round(ALPHA * 1024 / 7 * 256)
+KI_FACTOR = round(ALPHA ** 2 / 8 * 65536 / 7 * 256)
+RAMP_SPAN = 7
+
 # sequencer states, numbered as in the RTL
-OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK = range(14)
+OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE = range(16)
 
 # measurement stages
 STAGE_HEADER, STAGE_COARSE, STAGE_FINE = range(3)
@@ -87,6 +96,11 @@ class Controller:
                 raise ValueError(f"{name} = {value!r} is not a count")
         if self.p["BAND_WINDOW"] % 16:
             raise ValueError("BAND_WINDOW must be a multiple of 16")
+        if self.p["CAL_RAMPS"] & (self.p["CAL_RAMPS"] - 1) or not 1 <= self.p["CAL_STEP"] <= 3:
+            raise ValueError("CAL_RAMPS must be a power of 2 and CAL_STEP 1 to 3")
+        self.sum_max = self.p["CAL_RAMPS"] * self.p["CAL_TIMEOUT"]
+        self.sum_bits = clog2(self.sum_max + 1)
+        self.quotient_bits = 15 + 2 + 2 * self.sum_bits
         self.count_max = (1 << clog2(4 * max(self.p["BAND_WINDOW"], self.p["FINE_WINDOW"]) + 1)) - 1
         self.timer_bits = clog2(max(self.p[name] for name in ("BIAS_CYCLES", "HEADER_CYCLES", "SETTLE_CYCLES", "DRAIN_CYCLES",
                                                            "REALIGN_CYCLES", "BAND_WINDOW", "FINE_WINDOW")) + 1)
@@ -135,6 +149,18 @@ class Controller:
         self.best_error = 0
         self.tries = 0
         self.bit = 0
+        # gain calibration
+        self.base = 0
+        self.rising = 0
+        self.measure = 0
+        self.counting = 0
+        self.counted = 0
+        self.ramp = 0
+        self.ramps = 0
+        self.wait = 0
+        self.sum_up = 0
+        self.sum_down = 0
+        self.dividing = 0
         # loop filter
         self.proportional = 0
         self.increment = 0
@@ -292,12 +318,34 @@ class Controller:
                 next_state = PULL
         elif state == PULL:
             update = 1
-            if self.detect_locked or self.detect_fail:
-                next_state = STORE if self.cold else TRACK
+            if self.cold and self.detect_fail:
+                self.work["cal_fail"] = 1
+                next_state = STORE
+            elif self.cold and self.detect_locked:
+                base = min((self.integral + (1 << (FRACTION - 1))) >> FRACTION, FINE_MAX)
+                self.work["fine"] = base
+                if base < p["CAL_STEP"] or base > FINE_MAX - p["CAL_STEP"]:
+                    self.work["cal_fail"] = 1
+                    next_state = STORE
+                else:
+                    # open loop, first driven to the lagging edge of the window
+                    load = base + p["CAL_STEP"]
+                    self.rising = self.measure = self.counting = self.counted = 0
+                    self.ramps = self.wait = self.sum_up = self.sum_down = 0
+                    next_state = CAL
+            elif self.detect_locked or self.detect_fail:
+                next_state = TRACK
+        elif state == CAL:
+            if error_valid:
+                next_state, timer_set, load = self.calibrate(e)
+                if timer_set is not None:
+                    next_timer = timer_set
+        elif state == DIVIDE:
+            if timer == 0:
+                next_state, next_timer = self.divide()
         elif state == STORE:
             update = 1
-            stored = dict(self.work, fine=min((self.integral + (1 << (FRACTION - 1))) >> FRACTION, FINE_MAX), valid=1)
-            store = (self.target, stored)
+            store = (self.target, dict(self.work, valid=1))
             self.scan += 1
             next_state = SCAN
         elif state == TRACK:
@@ -380,6 +428,56 @@ class Controller:
         self.ndiv = 8 + self.target
         self.stage, self.bit = STAGE_FINE, 6
         return SETTLE, p["HEADER_CYCLES"], 64
+
+    def calibrate(self, e):
+        """One update of the open-loop ramps, which count the updates that the error takes across 14 LSB."""
+        p = self.p
+        self.wait = min(self.wait + 1, p["CAL_TIMEOUT"])
+        if self.measure and not self.counting and not self.counted:
+            if e >= -RAMP_SPAN if self.rising else e <= RAMP_SPAN:
+                self.counting, self.ramp = 1, 0
+        elif self.counting:
+            self.ramp += 1
+            if e >= RAMP_SPAN if self.rising else e <= -RAMP_SPAN:
+                self.counting, self.counted = 0, 1
+                if self.rising:
+                    self.sum_up = min(self.sum_up + self.ramp, self.sum_max)
+                else:
+                    self.sum_down = min(self.sum_down + self.ramp, self.sum_max)
+
+        if self.wait == p["CAL_TIMEOUT"] or (e == (8 if self.rising else -8) and self.measure and not self.counted):
+            self.work["cal_fail"] = 1
+            return STORE, None, None
+        if e == (8 if self.rising else -8):
+            self.ramps += self.measure
+            if self.ramps == 2 * p["CAL_RAMPS"]:
+                self.dividing = 0
+                return DIVIDE, self.quotient_bits + 1, None
+            self.rising = 1 - self.rising
+            self.measure = 1
+            self.counted = self.wait = 0
+            return CAL, None, self.work["fine"] + (-p["CAL_STEP"] if self.rising else p["CAL_STEP"])
+        return CAL, None, None
+
+    def divide(self):
+        """kp, then ki, each after as many cycles as the quotient has bits."""
+        p = self.p
+        up, down = self.sum_up, self.sum_down
+        numerator = (KI_FACTOR if self.dividing else KP_FACTOR) * p["CAL_STEP"] * up * down
+        denominator = (up + down) * p["CAL_RAMPS"] * 256
+        quotient = numerator // denominator if denominator else (1 << self.quotient_bits) - 1
+        quotient = min(quotient, 0xFFF)
+        if not self.dividing:
+            self.work["kp"] = quotient
+            self.dividing = 1
+            return DIVIDE, self.quotient_bits + 1
+        kp, ki = self.work["kp"], quotient
+        nominal = p["DEFAULT_KP"], p["DEFAULT_KI"]
+        if not all(2 * value >= default and value <= 2 * default for value, default in zip((kp, ki), nominal)):
+            self.work["cal_fail"] = 1
+            kp, ki = nominal
+        self.work["kp"], self.work["ki"] = kp, ki
+        return STORE, 0
 
     def coarse_code(self):
         return self.c.bit_length()

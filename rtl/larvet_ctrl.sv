@@ -15,7 +15,10 @@ module larvet_ctrl #(
     parameter int LOST_CYCLES    = 8,
     parameter int PULL_IN_CYCLES = 500,
     parameter int DEFAULT_KP     = 338,
-    parameter int DEFAULT_KI     = 446
+    parameter int DEFAULT_KI     = 446,
+    parameter int CAL_STEP       = 2,
+    parameter int CAL_RAMPS      = 8,
+    parameter int CAL_TIMEOUT    = 256
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -52,9 +55,19 @@ module larvet_ctrl #(
     localparam int TIMER_BITS  = $clog2((WAIT_LONG > WAIT_SHORT ? WAIT_LONG : WAIT_SHORT) + 1);
     localparam int TARGET_STEP = BAND_WINDOW / 16;
     localparam int TRIES_BITS  = $clog2(BAND_TRIES + 1);
+    localparam int SUM_MAX     = CAL_RAMPS * CAL_TIMEOUT;
+    localparam int SUM_BITS    = $clog2(SUM_MAX + 1);
+    localparam int WAIT_BITS   = $clog2(CAL_TIMEOUT + 1);
+    localparam int RAMPS_BITS  = $clog2(2 * CAL_RAMPS + 1);
+    localparam int QUOTIENT    = 15 + 2 + 2 * SUM_BITS;
+    localparam int DIVISOR     = SUM_BITS + 1 + $clog2(CAL_RAMPS) + 8;
+
+    // kp = 0.14 * 1024 / (G/D) and ki = 0.14^2 / 8 * 65536 / (G/D), scaled by 256 / 7 for the 14 LSB ramp
+    localparam int KP_FACTOR   = 5243;
+    localparam int KI_FACTOR   = 5872;
 
     typedef enum logic [3:0] {
-        OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK
+        OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE
     } state_t;
 
     typedef enum logic [1:0] {
@@ -108,6 +121,18 @@ module larvet_ctrl #(
     logic [TRIES_BITS-1:0]  tries, tries_next;
     logic [2:0]             bit_index, bit_index_next;
     logic                   live;
+    logic                   rising, rising_next;
+    logic                   measure, measure_next;
+    logic                   counting, counting_next;
+    logic                   counted, counted_next;
+    logic [SUM_BITS-1:0]    ramp, ramp_next;
+    logic [RAMPS_BITS-1:0]  ramps, ramps_next;
+    logic [WAIT_BITS-1:0]   wait_count, wait_next;
+    logic [SUM_BITS-1:0]    sum_up, sum_up_next;
+    logic [SUM_BITS-1:0]    sum_down, sum_down_next;
+    logic                   dividing, dividing_next;
+    logic [QUOTIENT-1:0]    quotient, quotient_next;
+    logic [DIVISOR:0]       remainder, remainder_next;
 
     logic                   update;
     logic                   load;
@@ -186,6 +211,27 @@ module larvet_ctrl #(
         return code;
     endfunction
 
+    function automatic logic [6:0] rounded_fine(input logic signed [24:0] value);
+        logic signed [25:0] sum = 26'(value) + 26'sd32768;
+        return sum[25:16] > 10'sd127 ? 7'd127 : sum[22:16];
+    endfunction
+
+    // calibration arithmetic, outside the update path
+    logic [6:0]          base;
+    logic [DIVISOR-1:0]  divisor;
+    logic [DIVISOR:0]    shifted;
+    logic [QUOTIENT-1:0] numerator;
+    logic [QUOTIENT-1:0] doubled;
+    logic [11:0]         gain;
+
+    assign base      = rounded_fine(integral);
+    assign divisor   = DIVISOR'(32'(sum_up) + 32'(sum_down)) * DIVISOR'(CAL_RAMPS * 256);
+    assign numerator = QUOTIENT'(dividing ? KI_FACTOR : KP_FACTOR) * QUOTIENT'(CAL_STEP) * QUOTIENT'(sum_up)
+                       * QUOTIENT'(sum_down);
+    assign shifted   = {remainder[DIVISOR-1:0], quotient[QUOTIENT-1]};
+    assign doubled   = quotient << 1;
+    assign gain      = quotient > QUOTIENT'(12'hfff) ? 12'hfff : quotient[11:0];
+
     // sequencer
     always_comb begin
         logic [COUNT_BITS-1:0] measured;
@@ -200,6 +246,8 @@ module larvet_ctrl #(
         logic                  more;
         logic [3:0]            best;
         logic [3:0]            pending;
+        logic                  saturated;
+        logic [11:0]           kp_found;
 
         state_next      = state;
         timer_next      = timer != '0 ? timer - 1'b1 : '0;
@@ -231,6 +279,18 @@ module larvet_ctrl #(
         best_error_next = best_error;
         tries_next      = tries;
         bit_index_next  = bit_index;
+        rising_next     = rising;
+        measure_next    = measure;
+        counting_next   = counting;
+        counted_next    = counted;
+        ramp_next       = ramp;
+        ramps_next      = ramps;
+        sum_up_next     = sum_up;
+        sum_down_next   = sum_down;
+        dividing_next   = dividing;
+        quotient_next   = quotient;
+        remainder_next  = remainder;
+        wait_next       = wait_count;
         update          = 1'b0;
         load            = 1'b0;
         load_value      = '0;
@@ -244,6 +304,8 @@ module larvet_ctrl #(
             if (4'(m) >= scan && !entry_valid[m])
                 pending = 4'(m);
 
+        saturated  = rising ? error == 5'sd8 : error == -5'sd8;
+        kp_found   = work_kp;
         measured   = seen ? count : '0;
         goal       = (COUNT_BITS + 1)'(TARGET_STEP * (8 + target));
         difference = $signed({2'b00, measured}) - $signed({1'b0, goal});
@@ -440,11 +502,106 @@ module larvet_ctrl #(
 
             PULL: begin
                 update = 1'b1;
-                if ((detect_locked || detect_fail) && cold)
-                    state_next = STORE;
-                else if (detect_locked || detect_fail)
+                if (cold && detect_fail) begin
+                    work_cal_fail_next = 1'b1;
+                    state_next         = STORE;
+                end else if (cold && detect_locked) begin
+                    work_fine_next = base;
+                    if (32'(base) < CAL_STEP || 32'(base) > 127 - CAL_STEP) begin
+                        work_cal_fail_next = 1'b1;
+                        state_next         = STORE;
+                    end else begin
+                        // open loop, first driven to the lagging edge of the window
+                        load           = 1'b1;
+                        load_value     = base + 7'(CAL_STEP);
+                        rising_next    = 1'b0;
+                        measure_next   = 1'b0;
+                        counting_next  = 1'b0;
+                        counted_next   = 1'b0;
+                        ramps_next     = '0;
+                        wait_next      = '0;
+                        sum_up_next    = '0;
+                        sum_down_next  = '0;
+                        state_next     = CAL;
+                    end
+                end else if (detect_locked || detect_fail) begin
                     state_next = TRACK;
+                end
             end
+
+            CAL:
+                if (error_valid) begin
+                    // updates that the error takes across 14 LSB, counted between two thresholds
+                    if (wait_count != WAIT_BITS'(CAL_TIMEOUT))
+                        wait_next = wait_count + 1'b1;
+                    if (measure && !counting && !counted) begin
+                        if (rising ? error >= -5'sd7 : error <= 5'sd7) begin
+                            counting_next = 1'b1;
+                            ramp_next     = '0;
+                        end
+                    end else if (counting) begin
+                        ramp_next = ramp + 1'b1;
+                        if (rising ? error >= 5'sd7 : error <= -5'sd7) begin
+                            counting_next = 1'b0;
+                            counted_next  = 1'b1;
+                            if (rising)
+                                sum_up_next = 32'(sum_up) + 32'(ramp_next) > SUM_MAX ? SUM_BITS'(SUM_MAX) : sum_up + ramp_next;
+                            else
+                                sum_down_next = 32'(sum_down) + 32'(ramp_next) > SUM_MAX ? SUM_BITS'(SUM_MAX)
+                                                                                          : sum_down + ramp_next;
+                        end
+                    end
+
+                    if (wait_next == WAIT_BITS'(CAL_TIMEOUT) || saturated && measure && !counted_next) begin
+                        work_cal_fail_next = 1'b1;
+                        state_next         = STORE;
+                    end else if (saturated) begin
+                        ramps_next = ramps + RAMPS_BITS'(measure);
+                        if (ramps_next == RAMPS_BITS'(2 * CAL_RAMPS)) begin
+                            dividing_next = 1'b0;
+                            state_next    = DIVIDE;
+                            timer_next    = TIMER_BITS'(QUOTIENT + 1);
+                        end else begin
+                            rising_next  = !rising;
+                            measure_next = 1'b1;
+                            counted_next = 1'b0;
+                            wait_next    = '0;
+                            load         = 1'b1;
+                            load_value   = rising_next ? work_fine - 7'(CAL_STEP) : work_fine + 7'(CAL_STEP);
+                        end
+                    end
+                end
+
+            DIVIDE:
+                // restoring division, one quotient bit a cycle
+                if (timer == TIMER_BITS'(QUOTIENT + 1)) begin
+                    quotient_next  = numerator;
+                    remainder_next = '0;
+                end else if (timer != '0) begin
+                    if (shifted >= {1'b0, divisor}) begin
+                        remainder_next = shifted - {1'b0, divisor};
+                        quotient_next  = doubled | QUOTIENT'(1);
+                    end else begin
+                        remainder_next = shifted;
+                        quotient_next  = doubled;
+                    end
+                end else if (!dividing) begin
+                    work_kp_next  = gain;
+                    dividing_next = 1'b1;
+                    timer_next    = TIMER_BITS'(QUOTIENT + 1);
+                end else begin
+                    // a result outside a factor of two of nominal keeps the default gains
+                    if (2 * 32'(kp_found) < DEFAULT_KP || 32'(kp_found) > 2 * DEFAULT_KP
+                        || 2 * 32'(gain) < DEFAULT_KI || 32'(gain) > 2 * DEFAULT_KI) begin
+                        work_cal_fail_next = 1'b1;
+                        work_kp_next       = 12'(DEFAULT_KP);
+                        work_ki_next       = 12'(DEFAULT_KI);
+                    end else begin
+                        work_ki_next = gain;
+                    end
+                    state_next = STORE;
+                    timer_next = '0;
+                end
 
             STORE: begin
                 update     = 1'b1;
@@ -518,6 +675,18 @@ module larvet_ctrl #(
             live       <= 1'b0;
             back_meta  <= 1'b0;
             back       <= 1'b0;
+            rising     <= '0;
+            measure    <= '0;
+            counting   <= '0;
+            counted    <= '0;
+            ramp       <= '0;
+            ramps      <= '0;
+            sum_up     <= '0;
+            sum_down   <= '0;
+            dividing   <= '0;
+            quotient   <= '0;
+            remainder  <= '0;
+            wait_count <= '0;
         end else if (!enable) begin
             state      <= OFF;
             timer      <= '0;
@@ -552,6 +721,18 @@ module larvet_ctrl #(
             live       <= 1'b0;
             back_meta  <= 1'b0;
             back       <= 1'b0;
+            rising     <= '0;
+            measure    <= '0;
+            counting   <= '0;
+            counted    <= '0;
+            ramp       <= '0;
+            ramps      <= '0;
+            sum_up     <= '0;
+            sum_down   <= '0;
+            dividing   <= '0;
+            quotient   <= '0;
+            remainder  <= '0;
+            wait_count <= '0;
         end else begin
             state      <= state_next;
             timer      <= timer_next;
@@ -586,6 +767,18 @@ module larvet_ctrl #(
             live       <= !div_rst;
             back_meta  <= window_sync;
             back       <= back_meta;
+            rising     <= rising_next;
+            measure    <= measure_next;
+            counting   <= counting_next;
+            counted    <= counted_next;
+            ramp       <= ramp_next;
+            ramps      <= ramps_next;
+            sum_up     <= sum_up_next;
+            sum_down   <= sum_down_next;
+            dividing   <= dividing_next;
+            quotient   <= quotient_next;
+            remainder  <= remainder_next;
+            wait_count <= wait_next;
         end
     end
 
@@ -635,7 +828,7 @@ module larvet_ctrl #(
                     entry_cal_fail[m]   <= work_cal_fail;
                     entry_hdr[m]        <= work_hdr;
                     entry_coarse[m]     <= work_coarse;
-                    entry_fine[m]       <= rounded_fine(integral);
+                    entry_fine[m]       <= work_fine;
                     entry_kp[m]         <= work_kp;
                     entry_ki[m]         <= work_ki;
                 end
@@ -643,10 +836,6 @@ module larvet_ctrl #(
         end
     end
 
-    function automatic logic [6:0] rounded_fine(input logic signed [24:0] value);
-        logic signed [25:0] sum = 26'(value) + 26'sd32768;
-        return sum[25:16] > 10'sd127 ? 7'd127 : sum[22:16];
-    endfunction
 
     larvet_loop_filter loop_filter (
         .clk        (clk_ref),

@@ -92,7 +92,8 @@ class Bench:
         edges = len(taken.div_edges)
 
         # the code taken on the edge just passed holds until the capture, then changes
-        dut.tdc_q.value = self.code
+        captured = self.code
+        dut.tdc_q.value = captured
         events = [(10.5, "scramble")]
         spacing = 17.0 / max(edges, 1)
         for index in range(edges):
@@ -109,18 +110,11 @@ class Bench:
                 dut.clk_div.value = int(action == "rise")
         await Timer(round(PERIOD_NS - moment, 3), unit="ns")
 
-        captured = self.code if self.forced is None else self.forced
         expected = self.model.step(captured, edges, **self.pins)
         self.code = taken.code if self.forced is None else self.forced
         self.cycles += 1
         got = self.outputs()
         self.history.append((got, taken))
-        import os
-        if os.environ.get("TRACE"):
-            print("TRACE", self.cycles, self.model.state, captured, self.dut.error.value.to_signed(), self.model.error,
-                  int(self.dut.loop_filter.stage_valid.value), self.model.stage_valid,
-                  self.dut.loop_filter.increment.value.to_signed(), self.model.increment,
-                  self.dut.integral.value.to_signed(), self.model.integral)
         if got != expected or self.dut.integral.value.to_signed() != self.model.integral:
             different = {name: (got[name], expected[name]) for name in OUTPUTS if got[name] != expected[name]}
             inside = {"error": (self.dut.error.value.to_signed(), self.model.error),

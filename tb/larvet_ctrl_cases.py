@@ -1,7 +1,7 @@
 import cocotb
 
 import controller
-from larvet_ctrl_bench import Bench, nearest_codes
+from larvet_ctrl_bench import TDC_LSB, Bench, nearest_codes
 
 
 def entry(bench, mode, **extra):
@@ -69,6 +69,12 @@ async def cold_start_one_mode(dut):
     searched = nearest_codes(bench.plant, 5, hdr=stored[0] >> 4 & 7)
     assert abs((stored[0] & 15) - searched["coarse"]) <= 1
     assert 3 <= stored[0] & 15 <= 12
+
+    # gains from the ramps, against those of the plant's own G/D at the stored codes
+    frequency = bench.plant.frequency(stored[0] >> 4 & 7, stored[0] & 15, stored[1])
+    ratio = 13 * (bench.plant.period(stored[0] >> 4 & 7, stored[0] & 15, stored[1] + 1) - 1 / frequency) / TDC_LSB
+    assert abs(stored[2] / (controller.ALPHA * 1024 / ratio) - 1) < 0.1, (stored, ratio)
+    assert abs(stored[3] / (controller.ALPHA ** 2 / 8 * 65536 / ratio) - 1) < 0.1, (stored, ratio)
 
     # the stored mode is then requested and locks
     await bench.until(lambda out: out["busy"], 20, mode=5, mode_req=1)
