@@ -25,6 +25,7 @@ DEFAULTS = {
     "CAL_STEP": 2,
     "CAL_RAMPS": 8,
     "CAL_TIMEOUT": 256,
+    "SLEW_CODES": 6,
 }
 
 # gains from 14 LSB ramps: kp = alpha * 1024 / (G/D) and ki = alpha^2 / 8 * 65536 / (G/D), scaled by 256 / 7
@@ -32,6 +33,11 @@ ALPHA = 0.14
 KP_FACTOR = round(ALPHA * 1024 / 7 * 256)
 KI_FACTOR = round(ALPHA ** 2 / 8 * 65536 / 7 * 256)
 RAMP_SPAN = 7
+# 1 / (G/D) = kp / (alpha * 1024), in Q.16
+INVERSE_ALPHA = round(65536 / (ALPHA * 1024))
+
+# pull-in phases
+SLEWING, ESTIMATE, TRACKING = range(3)
 
 # sequencer states, numbered as in the RTL
 OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE = range(16)
@@ -161,6 +167,9 @@ class Controller:
         self.sum_up = 0
         self.sum_down = 0
         self.dividing = 0
+        # pull-in
+        self.pull = SLEWING
+        self.first_error = 0
         # loop filter
         self.proportional = 0
         self.increment = 0
@@ -202,6 +211,9 @@ class Controller:
                                   ("reg_addr", reg_addr, 6), ("reg_wdata", reg_wdata, 16), ("reg_we", reg_we, 1)):
             if not isinstance(value, int) or not 0 <= value < 1 << bits:
                 raise ValueError(f"{name} = {value!r} does not fit {bits} bits")
+        ones(code)
+        if not isinstance(edges, int) or edges < 0:
+            raise ValueError(f"{edges!r} is not a count of clk_div edges")
         if not rst_n:
             self.reset()
             return self.outputs()
@@ -244,7 +256,7 @@ class Controller:
             return
 
         error_valid, e = self.error_valid, self.error
-        detect_clear = 0
+        load_integral = None
         update = 0
         load = None
         store = None
@@ -309,15 +321,14 @@ class Controller:
             load = self.work["fine"]
             self.kp, self.ki = self.work["kp"], self.work["ki"]
             self.div_rst = 1
-            detect_clear = 1
+            self.pull = SLEWING
             next_state, next_timer = REALIGN, p["REALIGN_CYCLES"]
         elif state == REALIGN:
-            detect_clear = 1
             if timer == 0:
                 self.div_rst = 0
                 next_state = PULL
         elif state == PULL:
-            update = 1
+            update = int(self.pull == TRACKING)
             if self.cold and self.detect_fail:
                 self.work["cal_fail"] = 1
                 next_state = STORE
@@ -335,6 +346,8 @@ class Controller:
                     next_state = CAL
             elif self.detect_locked or self.detect_fail:
                 next_state = TRACK
+            elif error_valid and self.pull != TRACKING:
+                load_integral = self.pull_in(e)
         elif state == CAL:
             if error_valid:
                 next_state, timer_set, load = self.calibrate(e)
@@ -364,8 +377,10 @@ class Controller:
             self.seen_low = 1
         self.state, self.timer = next_state, next_timer
 
-        self.loop_filter(update and error_valid, e, load)
-        self.lock_detect(detect_clear or load is not None, update and error_valid, e)
+        if load is not None:
+            load_integral = load << FRACTION
+        self.loop_filter(update and error_valid, e, load_integral)
+        self.lock_detect(state not in (PULL, TRACK), error_valid, e)
         self.live = int(not div_rst)
         self.apply_writes(writes, store)
 
@@ -459,6 +474,21 @@ class Controller:
             return CAL, None, self.work["fine"] + (-p["CAL_STEP"] if self.rising else p["CAL_STEP"])
         return CAL, None, None
 
+    def pull_in(self, e):
+        """Slew toward the window while the code saturates, then take the frequency error from two codes."""
+        p = self.p
+        if e in (-8, 8):
+            self.pull = SLEWING
+            # a leading DIV wants a slower DCO, so fine moves up
+            code = self.work["fine"] + (p["SLEW_CODES"] if e > 0 else -p["SLEW_CODES"])
+            return min(max(code, 0), FINE_MAX) << FRACTION
+        if self.pull == SLEWING:
+            self.pull, self.first_error = ESTIMATE, e
+            return None
+        self.pull = TRACKING
+        value = (self.fine << FRACTION) + (e - self.first_error) * self.kp * INVERSE_ALPHA
+        return min(max(value, 0), INTEGRAL_MAX)
+
     def divide(self):
         """kp, then ki, each after as many cycles as the quotient has bits."""
         p = self.p
@@ -492,9 +522,9 @@ class Controller:
     def loop_filter(self, update, e, load):
         # second stage: the products taken on the previous edge
         if load is not None:
-            self.integral = load << FRACTION
+            self.integral = load
             self.residue = 0
-            self.fine = load
+            self.fine = load >> FRACTION
         elif self.stage_valid:
             integral = min(max(self.integral + self.increment, 0), INTEGRAL_MAX)
             total = integral + (self.proportional << 6) + self.residue

@@ -18,7 +18,8 @@ module larvet_ctrl #(
     parameter int DEFAULT_KI     = 446,
     parameter int CAL_STEP       = 2,
     parameter int CAL_RAMPS      = 8,
-    parameter int CAL_TIMEOUT    = 256
+    parameter int CAL_TIMEOUT    = 256,
+    parameter int SLEW_CODES     = 6
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -66,6 +67,10 @@ module larvet_ctrl #(
     localparam int KP_FACTOR   = 5243;
     localparam int KI_FACTOR   = 5872;
 
+    // 1 / (G/D) = kp / (0.14 * 1024), in Q.16
+    localparam int INVERSE_ALPHA = 457;
+    localparam logic signed [24:0] INTEGRAL_MAX = 25'sd127 <<< 16;
+
     typedef enum logic [3:0] {
         OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE
     } state_t;
@@ -73,6 +78,10 @@ module larvet_ctrl #(
     typedef enum logic [1:0] {
         STAGE_HEADER, STAGE_COARSE, STAGE_FINE
     } stage_t;
+
+    typedef enum logic [1:0] {
+        SLEWING, ESTIMATE, TRACKING
+    } pull_t;
 
     logic                   reset_n;
     logic                   enable;
@@ -121,6 +130,9 @@ module larvet_ctrl #(
     logic [TRIES_BITS-1:0]  tries, tries_next;
     logic [2:0]             bit_index, bit_index_next;
     logic                   live;
+    pull_t                  pull, pull_next;
+    logic signed [4:0]      first_error, first_error_next;
+    logic signed [24:0]     load_integral;
     logic                   rising, rising_next;
     logic                   measure, measure_next;
     logic                   counting, counting_next;
@@ -137,7 +149,7 @@ module larvet_ctrl #(
     logic                   update;
     logic                   load;
     logic [6:0]             load_value;
-    logic                   detect_clear;
+    logic                   load_fraction;
     logic                   store;
     logic                   accepted;
 
@@ -232,6 +244,16 @@ module larvet_ctrl #(
     assign doubled   = quotient << 1;
     assign gain      = quotient > QUOTIENT'(12'hfff) ? 12'hfff : quotient[11:0];
 
+    // pull-in arithmetic
+    logic signed [8:0]  slewed;
+    logic        [6:0]  slew_fine;
+    logic signed [26:0] estimate;
+
+    assign slewed    = $signed({2'b00, work_fine}) + (error > 0 ? 9'sd0 + 9'(SLEW_CODES) : -9'sd0 - 9'(SLEW_CODES));
+    assign slew_fine = slewed < 0 ? 7'd0 : slewed > 9'sd127 ? 7'd127 : slewed[6:0];
+    assign estimate  = $signed({4'd0, fine, 16'd0})
+                       + 27'($signed(error - first_error) * $signed({1'b0, kp}) * 27'(INVERSE_ALPHA));
+
     // sequencer
     always_comb begin
         logic [COUNT_BITS-1:0] measured;
@@ -279,6 +301,8 @@ module larvet_ctrl #(
         best_error_next = best_error;
         tries_next      = tries;
         bit_index_next  = bit_index;
+        pull_next       = pull;
+        first_error_next = first_error;
         rising_next     = rising;
         measure_next    = measure;
         counting_next   = counting;
@@ -294,7 +318,8 @@ module larvet_ctrl #(
         update          = 1'b0;
         load            = 1'b0;
         load_value      = '0;
-        detect_clear    = 1'b0;
+        load_fraction   = 1'b0;
+        load_integral   = '0;
         store           = 1'b0;
         accepted        = 1'b0;
 
@@ -487,21 +512,19 @@ module larvet_ctrl #(
                 kp_next      = work_kp;
                 ki_next      = work_ki;
                 div_rst_next = 1'b1;
-                detect_clear = 1'b1;
+                pull_next    = SLEWING;
                 state_next   = REALIGN;
                 timer_next   = TIMER_BITS'(REALIGN_CYCLES);
             end
 
-            REALIGN: begin
-                detect_clear = 1'b1;
+            REALIGN:
                 if (timer == '0) begin
                     div_rst_next = 1'b0;
                     state_next   = PULL;
                 end
-            end
 
             PULL: begin
-                update = 1'b1;
+                update = pull == TRACKING;
                 if (cold && detect_fail) begin
                     work_cal_fail_next = 1'b1;
                     state_next         = STORE;
@@ -526,6 +549,26 @@ module larvet_ctrl #(
                     end
                 end else if (detect_locked || detect_fail) begin
                     state_next = TRACK;
+                end else if (error_valid && pull != TRACKING) begin
+                    if (error == 5'sd8 || error == -5'sd8) begin
+                        // slew toward the window, a leading DIV wanting a slower DCO
+                        pull_next     = SLEWING;
+                        load          = 1'b1;
+                        load_value    = slew_fine;
+                    end else if (pull == SLEWING) begin
+                        pull_next        = ESTIMATE;
+                        first_error_next = error;
+                    end else begin
+                        // frequency error from two codes, removed with 1 / (G/D) from kp
+                        pull_next     = TRACKING;
+                        load_fraction = 1'b1;
+                        if (estimate < 0)
+                            load_integral = '0;
+                        else if (estimate > 27'(INTEGRAL_MAX))
+                            load_integral = INTEGRAL_MAX;
+                        else
+                            load_integral = 25'(estimate);
+                    end
                 end
             end
 
@@ -687,6 +730,8 @@ module larvet_ctrl #(
             quotient   <= '0;
             remainder  <= '0;
             wait_count <= '0;
+            pull       <= SLEWING;
+            first_error <= '0;
         end else if (!enable) begin
             state      <= OFF;
             timer      <= '0;
@@ -733,6 +778,8 @@ module larvet_ctrl #(
             quotient   <= '0;
             remainder  <= '0;
             wait_count <= '0;
+            pull       <= SLEWING;
+            first_error <= '0;
         end else begin
             state      <= state_next;
             timer      <= timer_next;
@@ -779,6 +826,8 @@ module larvet_ctrl #(
             quotient   <= quotient_next;
             remainder  <= remainder_next;
             wait_count <= wait_next;
+            pull       <= pull_next;
+            first_error <= first_error_next;
         end
     end
 
@@ -841,8 +890,8 @@ module larvet_ctrl #(
         .clk        (clk_ref),
         .rst_n      (reset_n),
         .clear      (!enable),
-        .load       (load),
-        .load_value (load_value),
+        .load       (load || load_fraction),
+        .load_integral (load_fraction ? load_integral : $signed({2'b00, load_value, 16'd0})),
         .update     (update && error_valid),
         .error      (error),
         .kp         (kp),
@@ -858,8 +907,8 @@ module larvet_ctrl #(
     ) lock_detect (
         .clk       (clk_ref),
         .rst_n     (reset_n),
-        .clear     (!enable || detect_clear || load),
-        .update    (update && error_valid),
+        .clear     (!enable || state != PULL && state != TRACK),
+        .update    (error_valid),
         .error     (error),
         .locked    (detect_locked),
         .lock_lost (detect_lost),

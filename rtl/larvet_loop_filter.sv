@@ -5,7 +5,7 @@ module larvet_loop_filter (
     input  logic               rst_n,
     input  logic               clear,
     input  logic               load,
-    input  logic        [6:0]  load_value,
+    input  logic signed [24:0] load_integral,
     input  logic               update,
     input  logic signed [4:0]  error,
     input  logic        [11:0] kp,
@@ -68,9 +68,9 @@ module larvet_loop_filter (
 
             // integral, modulator and fine one edge later
             if (load) begin
-                integral <= $signed({2'b00, load_value, 16'd0});
+                integral <= load_integral;
                 residue  <= '0;
-                fine     <= load_value;
+                fine     <= load_integral[22:16];
             end else if (stage_valid) begin
                 integral <= integral_next;
                 residue  <= modulator_sum[15:0];

@@ -30,7 +30,7 @@ OUTPUTS = ["bias_en", "hdr", "c", "fine", "ndiv", "div_rst", "locked", "lock_los
            "busy", "reg_rdata"]
 
 
-def band_table(scale=1.0, temperature=25.0):
+def band_table(scale=1.0, temperature=25.0, lsb=TDC_LSB):
     """Fit parameters of a plant whose header h runs at HEADER_HZ[h] times scale at c = 8, fine = 64."""
     headers = {}
     for hdr, frequency in enumerate(HEADER_HZ):
@@ -38,24 +38,27 @@ def band_table(scale=1.0, temperature=25.0):
         weights = [FINE_STEP * period * 2 ** bit for bit in range(7)]
         base = period - 8 * COARSE_STEP * period - 64 * FINE_STEP * period
         headers[hdr] = {"coarse": [COARSE_STEP * period, base], "fine": weights}
-    point = {"temp": temperature, "tdc_lsb": TDC_LSB, "tdc_offset": TDC_LSB / 2, "headers": headers}
+    point = {"temp": temperature, "tdc_lsb": lsb, "tdc_offset": lsb / 2, "headers": headers}
     return fit.parameters([point], {"release_offset": -1, "delay": 0.0})
 
 
 class Bench:
     """The RTL and its reference run side by side, one REF cycle a call, around a sampled plant."""
 
-    def __init__(self, dut, parameters=None, scale=1.0, seed=1):
+    def __init__(self, dut, parameters=None, scale=1.0, seed=1, lsb=TDC_LSB):
         self.dut = dut
         self.parameters = dict(SHORT, **(parameters or {}))
         self.model = controller.Controller(**self.parameters)
-        self.plant = plant.Plant(band_table(scale), seed=seed)
+        self.plant = plant.Plant(band_table(scale, lsb=lsb), seed=seed)
+        self.nominal = plant.Plant(band_table(), seed=seed)
         self.random = random.Random(seed)
         self.code = 0
         self.forced = None
         self.pins = {"rst_n": 0, "en": 0, "mode": 0, "mode_req": 0, "reg_addr": 0, "reg_wdata": 0, "reg_we": 0}
         self.cycles = 0
         self.history = []
+        self.shortest = None
+        self.previous_target = None
 
     async def start(self):
         dut = self.dut
@@ -115,6 +118,7 @@ class Bench:
         self.cycles += 1
         got = self.outputs()
         self.history.append((got, taken))
+        self.watch(now, got)
         if got != expected or self.dut.integral.value.to_signed() != self.model.integral:
             different = {name: (got[name], expected[name]) for name in OUTPUTS if got[name] != expected[name]}
             inside = {"error": (self.dut.error.value.to_signed(), self.model.error),
@@ -122,6 +126,19 @@ class Bench:
                       "valid": (int(self.dut.error_valid.value), self.model.error_valid)}
             raise AssertionError(f"cycle {self.cycles}, state {self.model.state}: rtl against model {different} {inside}")
         return got
+
+    def watch(self, now, got):
+        """Shortest DCO period after the first lock, as a share of the running target's period."""
+        if got["locked"] and self.shortest is None:
+            self.shortest = float("inf")
+        target = (8 + self.model.target) * REFERENCE_HZ
+        if not got["busy"]:
+            self.previous_target = target
+        if self.shortest is None:
+            return
+        fastest = max(target, self.previous_target or target)
+        hdr, coarse, fine = self.codes(now)
+        self.shortest = min(self.shortest, self.plant.period(hdr, coarse, fine) * fastest)
 
     async def run(self, cycles, **pins):
         for _ in range(cycles):
@@ -148,6 +165,27 @@ class Bench:
         got = await self.cycle()
         return got["reg_rdata"]
 
+    def speed(self, factor):
+        """Every period of the plant divided by FACTOR from now on."""
+        for hdr, (coarse, fine) in self.plant.headers.items():
+            self.plant.headers[hdr] = (coarse / factor, fine / factor)
+
+    async def restore_modes(self, skip=()):
+        for mode in range(9):
+            if mode not in skip:
+                await self.restore(mode, mode_entry(self.nominal, mode))
+
+    async def change(self, mode, limit=400):
+        """Request MODE with the four-phase handshake and return the cycles from the request until the phase
+        stays within 200 ps, as far as locked shows."""
+        await self.until(lambda out: out["busy"], 20, mode=mode, mode_req=1)
+        begin = len(self.history) - 1
+        await self.cycle(mode_req=0)
+        await self.until(lambda out: out["locked"] or out["lock_fail"], limit)
+        outside = [index for index in range(begin, len(self.history)) if not abs(self.history[index][1].tau) < 200e-12]
+        await self.until(lambda out: not out["busy"], 4)
+        return (outside[-1] + 1 if outside else begin) - begin
+
     async def restore(self, mode, entry):
         base = (15 if mode == "all" else mode) << 2
         for word in (1, 2, 3, 0):
@@ -155,13 +193,27 @@ class Bench:
 
 
 def nearest_codes(model, mode, hdr=None):
-    """Header, coarse and fine codes whose frequency is nearest the mode's target, coarse kept near mid-scale."""
+    """Codes within 0.1% of the mode's target, with fine nearest mid-range and coarse nearest mid-scale."""
     target = (8 + mode) * REFERENCE_HZ
     best = None
     for header in ([hdr] if hdr is not None else range(8)):
         for coarse in range(16):
             for fine in range(128):
-                miss = abs(model.frequency(header, coarse, fine) / target - 1) + 0.002 * abs(coarse - 7.5)
-                if best is None or miss < best[0]:
-                    best = (miss, header, coarse, fine)
+                miss = abs(model.frequency(header, coarse, fine) / target - 1)
+                score = (miss > 0.001, abs(fine - 64) + 4 * abs(coarse - 7.5), miss)
+                if best is None or score < best[0]:
+                    best = (score, header, coarse, fine)
     return {"hdr": best[1], "coarse": best[2], "fine": best[3]}
+
+
+def calibrated(model, mode, codes):
+    """kp and ki of the loop's own G/D at CODES, as the calibration should find them."""
+    hdr, coarse, fine = codes["hdr"], codes["coarse"], codes["fine"]
+    step = model.period(hdr, coarse, min(fine + 1, 127)) - model.period(hdr, coarse, min(fine, 126))
+    ratio = (8 + mode) * step / model.lsb
+    return {"kp": round(controller.ALPHA * 1024 / ratio), "ki": round(controller.ALPHA ** 2 / 8 * 65536 / ratio)}
+
+
+def mode_entry(model, mode):
+    codes = nearest_codes(model, mode)
+    return dict(codes, **calibrated(model, mode, codes), valid=1)

@@ -81,3 +81,150 @@ async def cold_start_one_mode(dut):
     await bench.run(2, mode_req=0)
     got = await bench.until(lambda out: out["locked"], 600)
     assert got["ndiv"] == 13
+
+
+@cocotb.test()
+async def mode_changes_relock(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+
+    for mode in (8, 0, 4, 5, 8, 7, 0, 1):
+        begin = len(bench.history)
+        relock = await bench.change(mode)
+        got = bench.history[-1][0]
+        assert got["locked"] and not got["lock_fail"] and got["ndiv"] == 8 + mode, (mode, got)
+        assert relock <= 150, f"mode {mode} relocked after {relock} cycles"
+
+        # a new header comes with every bank line loaded, and the codes follow after the header wait
+        changes = [index for index in range(begin + 1, len(bench.history))
+                   if bench.history[index][0]["hdr"] != bench.history[index - 1][0]["hdr"]]
+        for index in changes:
+            assert bench.history[index][0]["c"] == 0x7FFF and bench.history[index][0]["fine"] == 127
+            settled = bench.history[index + bench.parameters["HEADER_CYCLES"] + 2][0]
+            assert settled["c"] != 0x7FFF
+
+    assert bench.shortest >= 1 / 1.02, bench.shortest
+
+
+@cocotb.test()
+async def relock_from_shifted_codes(dut):
+    # the codes were stored with the oscillator 0.25% slower, at the other temperature extreme
+    for factor in (1.0025, 1 / 1.0025):
+        bench = Bench(dut, scale=factor)
+        await bench.start()
+        await bench.reset()
+        await bench.restore_modes()
+        await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+        for mode in (0, 8, 3):
+            relock = await bench.change(mode)
+            assert bench.history[-1][0]["locked"], (factor, mode)
+            assert relock <= 150, f"mode {mode} at {factor} relocked after {relock} cycles"
+        assert bench.shortest >= 1 / 1.02, bench.shortest
+
+
+@cocotb.test()
+async def request_during_change(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+
+    # mode 6 is asked for while mode 2 still pulls in, and waits for it
+    await bench.until(lambda out: out["busy"], 20, mode=2, mode_req=1)
+    await bench.run(5, mode_req=0)
+    await bench.run(3, mode=6, mode_req=1)
+    got = await bench.until(lambda out: out["locked"], 400)
+    assert got["ndiv"] == 10 and got["busy"]
+    await bench.until(lambda out: not out["busy"], 4)
+    await bench.until(lambda out: out["busy"], 6)
+    await bench.cycle(mode_req=0)
+    got = await bench.until(lambda out: out["locked"], 400)
+    assert got["ndiv"] == 14
+
+
+@cocotb.test()
+async def lock_lost_fast_and_slow(dut):
+    for factor in (1.06, 1 / 1.06):
+        bench = Bench(dut)
+        await bench.start()
+        await bench.reset()
+        await bench.restore_modes()
+        await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+        await bench.change(8)
+        await bench.run(40)
+        assert bench.history[-1][0]["locked"] and not bench.history[-1][0]["lock_lost"]
+        bench.speed(factor)
+        got = await bench.until(lambda out: out["lock_lost"], 200)
+        assert not got["locked"]
+
+        # a new request re-arms the detector
+        await bench.change(8, limit=600)
+        assert not bench.history[-1][0]["lock_lost"]
+
+
+@cocotb.test()
+async def enable_and_reset_dropped(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    await bench.change(3)
+
+    # en low powers down and keeps the entries, so the next start skips the search
+    got = await bench.until(lambda out: not out["bias_en"], 4, en=0)
+    assert got["div_rst"] and not got["locked"] and got["c"] == 0
+    await bench.run(5)
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    assert await bench.change(3) <= 150
+
+    # rst_n clears the entries too
+    await bench.run(2, rst_n=0)
+    await bench.run(3, rst_n=1)
+    assert await bench.read(3 << 2) == 0
+
+
+@cocotb.test()
+async def cal_fail_on_frozen_tdc(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(2,))
+    bench.forced = controller.thermometer(8)
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(2 << 2)
+    assert word >> 15 & 1 and word >> 13 & 1, f"{word:016b}"
+    assert (await bench.read(2 << 2 | 2), await bench.read(2 << 2 | 3)) == (338, 446)
+
+
+@cocotb.test()
+async def cal_fail_outside_fourfold(dut):
+    # a TDC LSB five times the nominal one puts G/D a fifth of what the default gains suit
+    bench = Bench(dut, lsb=5 * TDC_LSB)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(6,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(6 << 2)
+    assert word >> 15 & 1 and word >> 13 & 1 and not word >> 14 & 1, f"{word:016b}"
+    assert (await bench.read(6 << 2 | 2), await bench.read(6 << 2 | 3)) == (338, 446)
+
+
+@cocotb.test()
+async def range_fail_beyond_the_bands(dut):
+    bench = Bench(dut, scale=0.4)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(8,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(8 << 2)
+    assert word >> 15 & 1 and word >> 14 & 1, f"{word:016b}"
+    assert word >> 4 & 7 == 7 and word & 15 < 3
+    await bench.until(lambda out: out["busy"], 20, mode=8, mode_req=1)
+    got = await bench.cycle(mode_req=0)
+    got = await bench.cycle()
+    assert got["range_fail"]

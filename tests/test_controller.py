@@ -12,6 +12,14 @@ CASES = [
     "register_port",
     "warm_start_locks",
     "cold_start_one_mode",
+    "mode_changes_relock",
+    "relock_from_shifted_codes",
+    "request_during_change",
+    "lock_lost_fast_and_slow",
+    "enable_and_reset_dropped",
+    "cal_fail_on_frozen_tdc",
+    "cal_fail_outside_fourfold",
+    "range_fail_beyond_the_bands",
 ]
 
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "model")]
@@ -106,7 +114,7 @@ def test_cosim_smoke_moves_fine_up():
     expected = [out["fine"] for out in steps[first:]]
     measured = [at(fine, release + 10e-9 + 20e-9 * index) for index in range(len(expected))]
     assert measured == expected
-    assert expected[-1] > expected[4] > 64
+    assert expected[-1] > expected[10] > 64
     assert at(locked, 1.99e-6) == 0
 
 
@@ -118,3 +126,45 @@ def test_synthesises_without_latch():
     assert not re.search(r"\$_DLATCH|\$dlatch|\$sr\b", result.stdout)
     cells = re.findall(r"^\s+(\d+) cells$", result.stdout, re.M)
     assert cells and int(cells[-1]) > 0
+
+
+def test_reference_rejects_garbled_input():
+    import controller
+
+    model = controller.Controller()
+    with pytest.raises(ValueError):
+        model.step(1 << 16)
+    with pytest.raises(ValueError):
+        model.step(0, edges=-1)
+    with pytest.raises(ValueError):
+        model.step(0, mode=16)
+    with pytest.raises(ValueError):
+        controller.Controller(LOCK_CYCLES=-1)
+    with pytest.raises(ValueError):
+        controller.Controller(NO_SUCH_WAIT=3)
+    with pytest.raises(ValueError):
+        controller.Controller(BAND_WINDOW=100)
+
+
+def test_reference_error_and_codes():
+    import controller
+
+    assert [controller.error(controller.thermometer(taps)) for taps in (0, 8, 11, 16)] == [-8, 0, 3, 8]
+    assert controller.error(0b0000_0000_0101_1111) == -2
+    assert controller.coarse_lines(0) == 0 and controller.coarse_lines(15) == 0x7FFF
+    assert bin(controller.coarse_lines(9) ^ controller.coarse_lines(10)).count("1") == 1
+    entry = dict(controller.empty_entry(), hdr=5, coarse=11, fine=97, kp=0xABC, ki=0x123, cal_fail=1, valid=1)
+    assert [controller.encode(entry, word) for word in range(4)] == [0xA05B, 97, 0xABC, 0x123]
+
+
+def test_reference_bias_wait_and_first_search():
+    import controller
+
+    model = controller.Controller(BIAS_CYCLES=40)
+    model.reset()
+    outputs = [model.step(0, en=1) for _ in range(60)]
+    bias = next(index for index, out in enumerate(outputs) if out["bias_en"])
+    release = next(index for index, out in enumerate(outputs) if not out["div_rst"])
+    assert release - bias == 42
+    assert (outputs[release]["hdr"], outputs[release]["c"], outputs[release]["ndiv"]) == (4, 0xFF, 16)
+    assert outputs[release]["fine"] == 64 and not outputs[release]["locked"]
