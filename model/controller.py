@@ -26,6 +26,8 @@ DEFAULTS = {
     "CAL_RAMPS": 8,
     "CAL_TIMEOUT": 256,
     "SLEW_CODES": 6,
+    "STEP_WINDOW": 4096,
+    "HOP_MARGIN": 4,
 }
 
 # gains from 14 LSB ramps: kp = alpha * 1024 / (G/D) and ki = alpha^2 / 8 * 65536 / (G/D), scaled by 256 / 7
@@ -36,14 +38,17 @@ RAMP_SPAN = 7
 # 1 / (G/D) = kp / (alpha * 1024), in Q.16
 INVERSE_ALPHA = round(65536 / (ALPHA * 1024))
 
+# fine codes either side of the stored one for the step count
+STEP_SPAN = 16
+
 # pull-in phases
 SLEWING, ESTIMATE, TRACKING = range(3)
 
 # sequencer states, numbered as in the RTL
-OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE = range(16)
+OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE, NORMALISE = range(17)
 
 # measurement stages
-STAGE_HEADER, STAGE_COARSE, STAGE_FINE = range(3)
+STAGE_HEADER, STAGE_COARSE, STAGE_FINE, STAGE_STEP = range(4)
 
 
 def ones(code):
@@ -74,15 +79,20 @@ def clog2(value):
     return max(1, (value - 1).bit_length())
 
 
+FIELDS = (None, "fine", "kp", "ki", "fine_step", "band", "inverse")
+WIDTHS = {"fine": 7, "kp": 12, "ki": 12, "fine_step": 12, "band": 11, "inverse": 16}
+
+
 def encode(entry, word):
-    """Register word WORD (0 to 3) of a mode entry."""
+    """Register word WORD (0 to 7) of a mode entry."""
     if word == 0:
         return entry["valid"] << 15 | entry["range_fail"] << 14 | entry["cal_fail"] << 13 | entry["hdr"] << 4 | entry["coarse"]
-    return entry[("fine", "kp", "ki")[word - 1]]
+    return entry[FIELDS[word]] if word < len(FIELDS) else 0
 
 
 def empty_entry():
-    return {"hdr": 0, "coarse": 0, "fine": 0, "kp": 0, "ki": 0, "cal_fail": 0, "range_fail": 0, "valid": 0}
+    return {"hdr": 0, "coarse": 0, "fine": 0, "kp": 0, "ki": 0, "cal_fail": 0, "range_fail": 0, "valid": 0,
+            "fine_step": 0, "band": 0, "inverse": 0}
 
 
 class Controller:
@@ -104,12 +114,17 @@ class Controller:
             raise ValueError("BAND_WINDOW must be a multiple of 16")
         if self.p["CAL_RAMPS"] & (self.p["CAL_RAMPS"] - 1) or not 1 <= self.p["CAL_STEP"] <= 3:
             raise ValueError("CAL_RAMPS must be a power of 2 and CAL_STEP 1 to 3")
+        if self.p["STEP_WINDOW"] & (self.p["STEP_WINDOW"] - 1) or not 256 <= self.p["STEP_WINDOW"] <= 1 << 16:
+            raise ValueError("STEP_WINDOW must be a power of 2 from 256 to 65536")
+        # the inverse fine step keeps about 16 bits whatever the window
+        self.inverse_shift = 10 + clog2(self.p["STEP_WINDOW"])
         self.sum_max = self.p["CAL_RAMPS"] * self.p["CAL_TIMEOUT"]
         self.sum_bits = clog2(self.sum_max + 1)
-        self.quotient_bits = 15 + 2 + 2 * self.sum_bits
-        self.count_max = (1 << clog2(4 * max(self.p["BAND_WINDOW"], self.p["FINE_WINDOW"]) + 1)) - 1
+        self.quotient_bits = max(15 + 2 + 2 * self.sum_bits, self.inverse_shift + 2)
+        self.count_max = (1 << clog2(4 * max(self.p["BAND_WINDOW"], self.p["FINE_WINDOW"], self.p["STEP_WINDOW"]) + 1)) - 1
         self.timer_bits = clog2(max(self.p[name] for name in ("BIAS_CYCLES", "HEADER_CYCLES", "SETTLE_CYCLES", "DRAIN_CYCLES",
-                                                           "REALIGN_CYCLES", "BAND_WINDOW", "FINE_WINDOW")) + 1)
+                                                           "REALIGN_CYCLES", "BAND_WINDOW", "FINE_WINDOW",
+                                                           "STEP_WINDOW")) + 1)
         self.entries = [empty_entry() for _ in range(MODES)]
         self.reset()
 
@@ -167,6 +182,19 @@ class Controller:
         self.sum_up = 0
         self.sum_down = 0
         self.dividing = 0
+        # step counts
+        self.count_low = 0
+        self.count_high = 0
+        self.delta = 0
+        # drift
+        self.start = 0
+        self.running = 0
+        self.drift = 0
+        self.loaded_integral = 0
+        self.loaded_coarse = 0
+        self.run_step = 0
+        self.run_band = 0
+        self.bands_out = 0
         # pull-in
         self.pull = SLEWING
         self.first_error = 0
@@ -208,7 +236,7 @@ class Controller:
 
     def step(self, code, edges=0, rst_n=1, en=1, mode=0, mode_req=0, reg_addr=0, reg_wdata=0, reg_we=0):
         for name, value, bits in (("rst_n", rst_n, 1), ("en", en, 1), ("mode", mode, 4), ("mode_req", mode_req, 1),
-                                  ("reg_addr", reg_addr, 6), ("reg_wdata", reg_wdata, 16), ("reg_we", reg_we, 1)):
+                                  ("reg_addr", reg_addr, 7), ("reg_wdata", reg_wdata, 16), ("reg_we", reg_we, 1)):
             if not isinstance(value, int) or not 0 <= value < 1 << bits:
                 raise ValueError(f"{name} = {value!r} does not fit {bits} bits")
         ones(code)
@@ -237,8 +265,8 @@ class Controller:
         self.request, self.request_meta = self.request_meta, mode_req
 
         # register port, read one cycle after the address
-        word = reg_addr & 3
-        index = reg_addr >> 2
+        word = reg_addr & 7
+        index = reg_addr >> 3
         self.reg_rdata = encode(self.entries[index], word) if index < MODES else 0
         writes = []
         if reg_we:
@@ -279,6 +307,7 @@ class Controller:
                 # band search starts at mid-scale in the start header, divided by 16
                 self.scan = self.target = pending[0]
                 self.work = empty_entry()
+                self.running = 0
                 self.ndiv = 16
                 self.div_rst = 0
                 self.hdr = p["HDR_START"]
@@ -291,7 +320,7 @@ class Controller:
             if timer == 0:
                 self.window, self.seen = 1, 0
                 next_state = OPEN
-                next_timer = (p["FINE_WINDOW"] if self.stage == STAGE_FINE else p["BAND_WINDOW"]) - 1
+                next_timer = {STAGE_FINE: p["FINE_WINDOW"], STAGE_STEP: p["STEP_WINDOW"]}.get(self.stage, p["BAND_WINDOW"]) - 1
         elif state == OPEN:
             self.seen |= back
             if timer == 0:
@@ -316,9 +345,14 @@ class Controller:
         elif state == HEADER:
             if timer == 0:
                 next_state = APPLY
+        elif state == NORMALISE:
+            next_state = self.normalise()
         elif state == APPLY:
             self.c = coarse_lines(self.work["coarse"])
-            load = self.work["fine"]
+            load_integral = self.start
+            self.loaded_integral, self.loaded_coarse = self.start, self.work["coarse"]
+            self.run_step, self.run_band = self.work["fine_step"], self.work["band"]
+            self.running, self.bands_out = 1, 0
             self.kp, self.ki = self.work["kp"], self.work["ki"]
             self.div_rst = 1
             self.pull = SLEWING
@@ -359,6 +393,7 @@ class Controller:
         elif state == STORE:
             update = 1
             store = (self.target, dict(self.work, valid=1))
+            self.running = 0
             self.scan += 1
             next_state = SCAN
         elif state == TRACK:
@@ -370,7 +405,12 @@ class Controller:
                 self.target = min(mode, MODES - 1)
                 self.work = dict(self.entries[self.target])
                 self.busy, self.cold = 1, 0
-                next_state = LOAD
+                # the drift since the running mode was loaded, carried into the new mode's codes
+                if self.running:
+                    movement = self.integral - self.loaded_integral + (self.coarse_code() - self.loaded_coarse) * self.run_band * 4096
+                    self.drift = min(max(self.drift + ((movement * self.run_step) >> 9), -(1 << 30)), (1 << 30) - 1)
+                self.start = (self.work["fine"] << FRACTION) + ((self.drift * self.work["inverse"]) >> (self.inverse_shift - 9))
+                next_state = NORMALISE
         if accepted:
             self.seen_low = 0
         elif busy and not request:
@@ -379,6 +419,8 @@ class Controller:
 
         if load is not None:
             load_integral = load << FRACTION
+        elif load_integral is None and update and next_state in (PULL, TRACK) and self.run_band:
+            load_integral = self.hop()
         self.loop_filter(update and error_valid, e, load_integral)
         self.lock_detect(state not in (PULL, TRACK), error_valid, e)
         self.live = int(not div_rst)
@@ -397,9 +439,27 @@ class Controller:
                 self.work["kp"], self.work["ki"] = p["DEFAULT_KP"], p["DEFAULT_KI"]
                 if self.work["range_fail"]:
                     return STORE, 0, self.work["fine"]
-                return LOAD, 0, self.work["fine"]
+                # step counts either side of the found code
+                self.stage, self.bit = STAGE_STEP, 0
+                return SETTLE, p["SETTLE_CYCLES"], self.step_centre() - STEP_SPAN
             self.bit -= 1
             return SETTLE, p["SETTLE_CYCLES"], self.work["fine"] | 1 << self.bit
+
+        if self.stage == STAGE_STEP:
+            coarse = self.work["coarse"]
+            if self.bit == 0:
+                self.count_low, self.bit = count, 1
+                return SETTLE, p["SETTLE_CYCLES"], self.step_centre() + STEP_SPAN
+            if self.bit == 1:
+                self.count_high, self.bit = count, 2
+                self.work["fine_step"] = min(max(self.count_low - count, 0), 0xFFF)
+                self.c = coarse_lines(coarse + 1 if coarse < COARSE_CODES else coarse - 1)
+                return SETTLE, p["SETTLE_CYCLES"], self.step_centre()
+            middle = (self.count_low + self.count_high) >> 1
+            self.delta = max(middle - count if coarse < COARSE_CODES else count - middle, 0)
+            self.c = coarse_lines(coarse)
+            self.dividing = 2
+            return DIVIDE, self.quotient_bits + 1, self.work["fine"]
 
         target = p["BAND_WINDOW"] // 16 * (8 + self.target)
         difference = count - target
@@ -480,7 +540,7 @@ class Controller:
         if e in (-8, 8):
             self.pull = SLEWING
             # a leading DIV wants a slower DCO, so fine moves up
-            code = self.work["fine"] + (p["SLEW_CODES"] if e > 0 else -p["SLEW_CODES"])
+            code = (self.start >> FRACTION) + (p["SLEW_CODES"] if e > 0 else -p["SLEW_CODES"])
             return min(max(code, 0), FINE_MAX) << FRACTION
         if self.pull == SLEWING:
             self.pull, self.first_error = ESTIMATE, e
@@ -489,13 +549,60 @@ class Controller:
         value = (self.fine << FRACTION) + (e - self.first_error) * self.kp * INVERSE_ALPHA
         return min(max(value, 0), INTEGRAL_MAX)
 
+    def step_centre(self):
+        return min(max(self.work["fine"], STEP_SPAN), FINE_MAX - STEP_SPAN)
+
+    def normalise(self):
+        """One coarse hop a cycle until the drifted fine code sits clear of both rails."""
+        margin, band = self.p["HOP_MARGIN"] << FRACTION, self.work["band"] * 4096
+        if band and self.start > INTEGRAL_MAX - margin and self.work["coarse"] < COARSE_CODES:
+            self.start -= band
+            self.work["coarse"] += 1
+            return NORMALISE
+        if band and self.start < margin and self.work["coarse"] > 0:
+            self.start += band
+            self.work["coarse"] -= 1
+            return NORMALISE
+        self.start = min(max(self.start, 0), INTEGRAL_MAX)
+        return LOAD
+
+    def hop(self):
+        """A coarse hop by one line and a fine jump by the band offset, when the integral nears a rail."""
+        margin, band = self.p["HOP_MARGIN"] << FRACTION, self.run_band * 4096
+        coarse = self.coarse_code()
+        if self.integral > INTEGRAL_MAX - margin:
+            if coarse == COARSE_CODES:
+                self.bands_out = 1
+                return None
+            self.c = coarse_lines(coarse + 1)
+            return max(self.integral - band, 0)
+        if self.integral < margin:
+            if coarse == 0:
+                self.bands_out = 1
+                return None
+            self.c = coarse_lines(coarse - 1)
+            return min(self.integral + band, INTEGRAL_MAX)
+        return None
+
     def divide(self):
-        """kp, then ki, each after as many cycles as the quotient has bits."""
+        """kp, then ki, or the band offset, then the inverse fine step, each after as many cycles as the quotient has bits."""
         p = self.p
         up, down = self.sum_up, self.sum_down
-        numerator = (KI_FACTOR if self.dividing else KP_FACTOR) * p["CAL_STEP"] * up * down
-        denominator = (up + down) * p["CAL_RAMPS"] * 256
+        if self.dividing >= 2:
+            numerator = self.delta * 512 if self.dividing == 2 else 1 << self.inverse_shift
+            denominator = self.work["fine_step"]
+        else:
+            numerator = (KI_FACTOR if self.dividing else KP_FACTOR) * p["CAL_STEP"] * up * down
+            denominator = (up + down) * p["CAL_RAMPS"] * 256
         quotient = numerator // denominator if denominator else (1 << self.quotient_bits) - 1
+        if self.dividing == 2:
+            self.work["band"] = min(quotient, 0x7FF)
+            self.dividing = 3
+            return DIVIDE, self.quotient_bits + 1
+        if self.dividing == 3:
+            self.work["inverse"] = min(quotient, 0xFFFF)
+            self.start = self.work["fine"] << FRACTION
+            return LOAD, 0
         quotient = min(quotient, 0xFFF)
         if not self.dividing:
             self.work["kp"] = quotient
@@ -578,8 +685,8 @@ class Controller:
             if word == 0:
                 entry.update(valid=value >> 15 & 1, range_fail=value >> 14 & 1, cal_fail=value >> 13 & 1,
                              hdr=value >> 4 & 7, coarse=min(value & 15, COARSE_CODES))
-            else:
-                entry[("fine", "kp", "ki")[word - 1]] = value & (0x7F if word == 1 else 0xFFF)
+            elif word < len(FIELDS):
+                entry[FIELDS[word]] = value & (1 << WIDTHS[FIELDS[word]]) - 1
         if store is not None:
             self.entries[store[0]] = store[1]
 
@@ -593,7 +700,7 @@ class Controller:
             "ndiv": self.ndiv,
             "div_rst": self.div_rst,
             "locked": int(shown and self.detect_locked),
-            "lock_lost": int(shown and self.detect_lost),
+            "lock_lost": int(shown and (self.detect_lost or self.bands_out)),
             "lock_fail": int(shown and self.detect_fail),
             "cal_fail": self.work["cal_fail"],
             "range_fail": self.work["range_fail"],

@@ -19,7 +19,9 @@ module larvet_ctrl #(
     parameter int CAL_STEP       = 2,
     parameter int CAL_RAMPS      = 8,
     parameter int CAL_TIMEOUT    = 256,
-    parameter int SLEW_CODES     = 6
+    parameter int SLEW_CODES     = 6,
+    parameter int STEP_WINDOW    = 4096,
+    parameter int HOP_MARGIN     = 4
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -28,7 +30,7 @@ module larvet_ctrl #(
     input  logic        mode_req,
     input  logic [15:0] tdc_q,
     input  logic        clk_div,
-    input  logic [5:0]  reg_addr,
+    input  logic [6:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
     output logic        bias_en,
@@ -47,7 +49,8 @@ module larvet_ctrl #(
 );
 
     localparam int MODES       = 9;
-    localparam int LONGEST     = BAND_WINDOW > FINE_WINDOW ? BAND_WINDOW : FINE_WINDOW;
+    localparam int SEARCHES    = BAND_WINDOW > FINE_WINDOW ? BAND_WINDOW : FINE_WINDOW;
+    localparam int LONGEST     = SEARCHES > STEP_WINDOW ? SEARCHES : STEP_WINDOW;
     localparam int COUNT_BITS  = $clog2(4 * LONGEST + 1);
     localparam int WAIT_MOST   = BIAS_CYCLES > LONGEST ? BIAS_CYCLES : LONGEST;
     localparam int WAIT_LONG   = WAIT_MOST > HEADER_CYCLES ? WAIT_MOST : HEADER_CYCLES;
@@ -60,8 +63,12 @@ module larvet_ctrl #(
     localparam int SUM_BITS    = $clog2(SUM_MAX + 1);
     localparam int WAIT_BITS   = $clog2(CAL_TIMEOUT + 1);
     localparam int RAMPS_BITS  = $clog2(2 * CAL_RAMPS + 1);
-    localparam int QUOTIENT    = 15 + 2 + 2 * SUM_BITS;
-    localparam int DIVISOR     = SUM_BITS + 1 + $clog2(CAL_RAMPS) + 8;
+    // the inverse fine step keeps about 16 bits whatever the window
+    localparam int INVERSE_SHIFT = 10 + $clog2(STEP_WINDOW);
+    localparam int QUOTIENT    = 17 + 2 * SUM_BITS > INVERSE_SHIFT + 2 ? 17 + 2 * SUM_BITS : INVERSE_SHIFT + 2;
+    localparam int DIVISOR     = SUM_BITS + 9 + $clog2(CAL_RAMPS) > 13 ? SUM_BITS + 9 + $clog2(CAL_RAMPS) : 13;
+    localparam int STEP_SPAN   = 16;
+    localparam int START_BITS  = 40;
 
     // kp = 0.14 * 1024 / (G/D) and ki = 0.14^2 / 8 * 65536 / (G/D), scaled by 256 / 7 for the 14 LSB ramp
     localparam int KP_FACTOR   = 5243;
@@ -71,12 +78,13 @@ module larvet_ctrl #(
     localparam int INVERSE_ALPHA = 457;
     localparam logic signed [24:0] INTEGRAL_MAX = 25'sd127 <<< 16;
 
-    typedef enum logic [3:0] {
-        OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE
+    typedef enum logic [4:0] {
+        OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE,
+        NORMALISE
     } state_t;
 
     typedef enum logic [1:0] {
-        STAGE_HEADER, STAGE_COARSE, STAGE_FINE
+        STAGE_HEADER, STAGE_COARSE, STAGE_FINE, STAGE_STEP
     } stage_t;
 
     typedef enum logic [1:0] {
@@ -99,6 +107,9 @@ module larvet_ctrl #(
     logic [6:0]             entry_fine       [MODES];
     logic [11:0]            entry_kp         [MODES];
     logic [11:0]            entry_ki         [MODES];
+    logic [11:0]            entry_fine_step  [MODES];
+    logic [10:0]            entry_band       [MODES];
+    logic [15:0]            entry_inverse    [MODES];
     logic                   work_range_fail, work_range_fail_next;
     logic                   work_cal_fail, work_cal_fail_next;
     logic [2:0]             work_hdr, work_hdr_next;
@@ -106,6 +117,9 @@ module larvet_ctrl #(
     logic [6:0]             work_fine, work_fine_next;
     logic [11:0]            work_kp, work_kp_next;
     logic [11:0]            work_ki, work_ki_next;
+    logic [11:0]            work_fine_step, work_fine_step_next;
+    logic [10:0]            work_band, work_band_next;
+    logic [15:0]            work_inverse, work_inverse_next;
     state_t                 state, state_next;
     stage_t                 stage, stage_next;
     logic [TIMER_BITS-1:0]  timer, timer_next;
@@ -142,9 +156,20 @@ module larvet_ctrl #(
     logic [WAIT_BITS-1:0]   wait_count, wait_next;
     logic [SUM_BITS-1:0]    sum_up, sum_up_next;
     logic [SUM_BITS-1:0]    sum_down, sum_down_next;
-    logic                   dividing, dividing_next;
+    logic [1:0]             dividing, dividing_next;
     logic [QUOTIENT-1:0]    quotient, quotient_next;
     logic [DIVISOR:0]       remainder, remainder_next;
+    logic [COUNT_BITS-1:0]  count_low, count_low_next;
+    logic [COUNT_BITS-1:0]  count_high, count_high_next;
+    logic [COUNT_BITS-1:0]  delta, delta_next;
+    logic signed [START_BITS-1:0] start, start_next;
+    logic signed [31:0]     drift, drift_next;
+    logic                   running, running_next;
+    logic signed [24:0]     loaded_integral, loaded_integral_next;
+    logic [3:0]             loaded_coarse, loaded_coarse_next;
+    logic [11:0]            run_step, run_step_next;
+    logic [10:0]            run_band, run_band_next;
+    logic                   bands_out, bands_out_next;
 
     logic                   update;
     logic                   load;
@@ -237,19 +262,61 @@ module larvet_ctrl #(
     logic [11:0]         gain;
 
     assign base      = rounded_fine(integral);
-    assign divisor   = DIVISOR'(32'(sum_up) + 32'(sum_down)) * DIVISOR'(CAL_RAMPS * 256);
-    assign numerator = QUOTIENT'(dividing ? KI_FACTOR : KP_FACTOR) * QUOTIENT'(CAL_STEP) * QUOTIENT'(sum_up)
+    assign divisor   = dividing[1] ? DIVISOR'(work_fine_step)
+                                   : DIVISOR'(32'(sum_up) + 32'(sum_down)) * DIVISOR'(CAL_RAMPS * 256);
+    assign numerator = dividing == 2'd3 ? QUOTIENT'(1) << INVERSE_SHIFT
+                     : dividing == 2'd2 ? QUOTIENT'(delta) << 9
+                     : QUOTIENT'(dividing[0] ? KI_FACTOR : KP_FACTOR) * QUOTIENT'(CAL_STEP) * QUOTIENT'(sum_up)
                        * QUOTIENT'(sum_down);
     assign shifted   = {remainder[DIVISOR-1:0], quotient[QUOTIENT-1]};
     assign doubled   = quotient << 1;
     assign gain      = quotient > QUOTIENT'(12'hfff) ? 12'hfff : quotient[11:0];
+
+    // step counts, drift and hops
+    logic [6:0]                   step_centre;
+    logic [3:0]                   current_coarse;
+    logic [3:0]                   requested;
+    logic signed [30:0]           movement;
+    logic signed [47:0]           drift_sum;
+    logic signed [31:0]           drift_new;
+    logic signed [START_BITS-1:0] start_new;
+    logic signed [START_BITS-1:0] band_span;
+    logic signed [START_BITS-1:0] hop_margin;
+    logic signed [START_BITS-1:0] start_top;
+    logic [6:0]                   start_fine;
+    logic signed [24:0]           hop_down;
+    logic signed [24:0]           hop_up;
+    logic signed [25:0]           lowered;
+    logic signed [25:0]           raised;
+
+    assign step_centre    = work_fine < 7'(STEP_SPAN) ? 7'(STEP_SPAN) : work_fine > 7'(127 - STEP_SPAN) ? 7'(127 - STEP_SPAN)
+                                                                                                         : work_fine;
+    assign current_coarse = coarse_code(c);
+    assign requested      = mode > 4'd8 ? 4'd8 : mode;
+    assign movement       = 31'(integral) - 31'(loaded_integral)
+                            + ($signed({1'b0, current_coarse}) - $signed({1'b0, loaded_coarse}))
+                              * $signed({1'b0, run_band}) * 31'sd4096;
+    assign drift_sum      = 48'(drift) + ((48'(movement) * $signed({1'b0, run_step})) >>> 9);
+    assign drift_new      = !running ? drift
+                          : drift_sum < -48'sd1073741824 ? -32'sd1073741824
+                          : drift_sum > 48'sd1073741823 ? 32'sd1073741823 : 32'(drift_sum);
+    assign start_new      = $signed({17'd0, entry_fine[requested], 16'd0})
+                            + ((START_BITS'(drift_new) * $signed({1'b0, entry_inverse[requested]})) >>> (INVERSE_SHIFT - 9));
+    assign band_span      = $signed({1'b0, work_band, 12'd0});
+    assign hop_margin     = START_BITS'(HOP_MARGIN) <<< 16;
+    assign start_top      = START_BITS'(INTEGRAL_MAX) - hop_margin;
+    assign start_fine     = 7'(start >>> 16);
+    assign lowered        = 26'(integral) - $signed({1'b0, run_band, 12'd0});
+    assign raised         = 26'(integral) + $signed({1'b0, run_band, 12'd0});
+    assign hop_down       = lowered < 0 ? 25'sd0 : 25'(lowered);
+    assign hop_up         = raised > 26'(INTEGRAL_MAX) ? INTEGRAL_MAX : 25'(raised);
 
     // pull-in arithmetic
     logic signed [8:0]  slewed;
     logic        [6:0]  slew_fine;
     logic signed [26:0] estimate;
 
-    assign slewed    = $signed({2'b00, work_fine}) + (error > 0 ? 9'sd0 + 9'(SLEW_CODES) : -9'sd0 - 9'(SLEW_CODES));
+    assign slewed    = $signed({2'b00, start_fine}) + (error > 0 ? 9'sd0 + 9'(SLEW_CODES) : -9'sd0 - 9'(SLEW_CODES));
     assign slew_fine = slewed < 0 ? 7'd0 : slewed > 9'sd127 ? 7'd127 : slewed[6:0];
     assign estimate  = $signed({4'd0, fine, 16'd0})
                        + 27'($signed(error - first_error) * $signed({1'b0, kp}) * 27'(INVERSE_ALPHA));
@@ -270,6 +337,7 @@ module larvet_ctrl #(
         logic [3:0]            pending;
         logic                  saturated;
         logic [11:0]           kp_found;
+        logic [COUNT_BITS-1:0] middle;
 
         state_next      = state;
         timer_next      = timer != '0 ? timer - 1'b1 : '0;
@@ -283,6 +351,20 @@ module larvet_ctrl #(
         work_fine_next      = work_fine;
         work_kp_next        = work_kp;
         work_ki_next        = work_ki;
+        work_fine_step_next = work_fine_step;
+        work_band_next      = work_band;
+        work_inverse_next   = work_inverse;
+        count_low_next      = count_low;
+        count_high_next     = count_high;
+        delta_next          = delta;
+        start_next          = start;
+        drift_next          = drift;
+        running_next        = running;
+        loaded_integral_next = loaded_integral;
+        loaded_coarse_next  = loaded_coarse;
+        run_step_next       = run_step;
+        run_band_next       = run_band;
+        bands_out_next      = bands_out;
         hdr_next        = hdr;
         c_next          = c;
         ndiv_next       = ndiv;
@@ -331,6 +413,7 @@ module larvet_ctrl #(
 
         saturated  = rising ? error == 5'sd8 : error == -5'sd8;
         kp_found   = work_kp;
+        middle     = COUNT_BITS'((32'(count_low) + 32'(count_high)) >> 1);
         measured   = seen ? count : '0;
         goal       = (COUNT_BITS + 1)'(TARGET_STEP * (8 + target));
         difference = $signed({2'b00, measured}) - $signed({1'b0, goal});
@@ -370,6 +453,10 @@ module larvet_ctrl #(
                     work_fine_next = '0;
                     work_kp_next = '0;
                     work_ki_next = '0;
+                    work_fine_step_next = '0;
+                    work_band_next = '0;
+                    work_inverse_next = '0;
+                    running_next   = 1'b0;
                     ndiv_next      = 5'd16;
                     div_rst_next   = 1'b0;
                     hdr_next       = 3'(HDR_START);
@@ -389,7 +476,12 @@ module larvet_ctrl #(
                     window_next = 1'b1;
                     seen_next   = 1'b0;
                     state_next  = OPEN;
-                    timer_next  = stage == STAGE_FINE ? TIMER_BITS'(FINE_WINDOW - 1) : TIMER_BITS'(BAND_WINDOW - 1);
+                    if (stage == STAGE_FINE)
+                        timer_next = TIMER_BITS'(FINE_WINDOW - 1);
+                    else if (stage == STAGE_STEP)
+                        timer_next = TIMER_BITS'(STEP_WINDOW - 1);
+                    else
+                        timer_next = TIMER_BITS'(BAND_WINDOW - 1);
                 end
 
             OPEN: begin
@@ -408,7 +500,34 @@ module larvet_ctrl #(
             end
 
             DECIDE:
-                if (stage == STAGE_FINE) begin
+                if (stage == STAGE_STEP) begin
+                    state_next = SETTLE;
+                    timer_next = TIMER_BITS'(SETTLE_CYCLES);
+                    load       = 1'b1;
+                    if (bit_index == 3'd0) begin
+                        count_low_next = measured;
+                        bit_index_next = 3'd1;
+                        load_value     = step_centre + 7'(STEP_SPAN);
+                    end else if (bit_index == 3'd1) begin
+                        count_high_next     = measured;
+                        bit_index_next      = 3'd2;
+                        work_fine_step_next = count_low < measured ? 12'd0
+                                            : 32'(count_low - measured) > 32'hfff ? 12'hfff : 12'(count_low - measured);
+                        c_next              = work_coarse < 4'd15 ? lines(work_coarse + 1'b1) : lines(work_coarse - 1'b1);
+                        load_value          = step_centre;
+                    end else begin
+                        // fine codes a coarse step is worth, and the inverse fine step, by division
+                        if (work_coarse < 4'd15)
+                            delta_next = middle > measured ? middle - measured : '0;
+                        else
+                            delta_next = measured > middle ? measured - middle : '0;
+                        c_next        = lines(work_coarse);
+                        load_value    = work_fine;
+                        dividing_next = 2'd2;
+                        state_next    = DIVIDE;
+                        timer_next    = TIMER_BITS'(QUOTIENT + 1);
+                    end
+                end else if (stage == STAGE_FINE) begin
                     // successive approximation, keeping a bit while the count is still fast
                     if (32'(measured) >= FINE_WINDOW)
                         work_fine_next = work_fine | (7'd1 << bit_index);
@@ -416,12 +535,20 @@ module larvet_ctrl #(
                         work_kp_next = 12'(DEFAULT_KP);
                         work_ki_next = 12'(DEFAULT_KI);
                         load         = 1'b1;
-                        load_value   = work_fine_next;
-                        if (work_range_fail)
+                        if (work_range_fail) begin
+                            load_value = work_fine_next;
                             state_next = STORE;
-                        else
-                            state_next = LOAD;
-                        timer_next   = '0;
+                            timer_next = '0;
+                        end else begin
+                            // step counts either side of the found code
+                            load_value     = (work_fine_next < 7'(STEP_SPAN) ? 7'(STEP_SPAN)
+                                              : work_fine_next > 7'(127 - STEP_SPAN) ? 7'(127 - STEP_SPAN)
+                                              : work_fine_next) - 7'(STEP_SPAN);
+                            stage_next     = STAGE_STEP;
+                            bit_index_next = '0;
+                            state_next     = SETTLE;
+                            timer_next     = TIMER_BITS'(SETTLE_CYCLES);
+                        end
                     end else begin
                         bit_index_next = bit_index - 1'b1;
                         load           = 1'b1;
@@ -505,10 +632,32 @@ module larvet_ctrl #(
                 if (timer == '0)
                     state_next = APPLY;
 
+            NORMALISE:
+                // one coarse hop a cycle until the drifted fine code sits clear of both rails
+                if (work_band != '0 && start > start_top && work_coarse != 4'd15) begin
+                    start_next       = start - band_span;
+                    work_coarse_next = work_coarse + 1'b1;
+                end else if (work_band != '0 && start < hop_margin && work_coarse != 4'd0) begin
+                    start_next       = start + band_span;
+                    work_coarse_next = work_coarse - 1'b1;
+                end else begin
+                    if (start < 0)
+                        start_next = '0;
+                    else if (start > START_BITS'(INTEGRAL_MAX))
+                        start_next = START_BITS'(INTEGRAL_MAX);
+                    state_next = LOAD;
+                end
+
             APPLY: begin
-                c_next       = lines(work_coarse);
-                load         = 1'b1;
-                load_value   = work_fine;
+                c_next               = lines(work_coarse);
+                load_fraction        = 1'b1;
+                load_integral        = 25'(start);
+                loaded_integral_next = 25'(start);
+                loaded_coarse_next   = work_coarse;
+                run_step_next        = work_fine_step;
+                run_band_next        = work_band;
+                running_next         = 1'b1;
+                bands_out_next       = 1'b0;
                 kp_next      = work_kp;
                 ki_next      = work_ki;
                 div_rst_next = 1'b1;
@@ -601,7 +750,7 @@ module larvet_ctrl #(
                     end else if (saturated) begin
                         ramps_next = ramps + RAMPS_BITS'(measure);
                         if (ramps_next == RAMPS_BITS'(2 * CAL_RAMPS)) begin
-                            dividing_next = 1'b0;
+                            dividing_next = 2'd0;
                             state_next    = DIVIDE;
                             timer_next    = TIMER_BITS'(QUOTIENT + 1);
                         end else begin
@@ -628,9 +777,18 @@ module larvet_ctrl #(
                         remainder_next = shifted;
                         quotient_next  = doubled;
                     end
-                end else if (!dividing) begin
+                end else if (dividing == 2'd2) begin
+                    work_band_next = quotient > QUOTIENT'(11'h7ff) ? 11'h7ff : 11'(quotient);
+                    dividing_next  = 2'd3;
+                    timer_next     = TIMER_BITS'(QUOTIENT + 1);
+                end else if (dividing == 2'd3) begin
+                    work_inverse_next = quotient > QUOTIENT'(16'hffff) ? 16'hffff : 16'(quotient);
+                    start_next        = $signed({17'd0, work_fine, 16'd0});
+                    state_next        = LOAD;
+                    timer_next        = '0;
+                end else if (dividing == 2'd0) begin
                     work_kp_next  = gain;
-                    dividing_next = 1'b1;
+                    dividing_next = 2'd1;
                     timer_next    = TIMER_BITS'(QUOTIENT + 1);
                 end else begin
                     // a result outside a factor of two of nominal keeps the default gains
@@ -647,8 +805,9 @@ module larvet_ctrl #(
                 end
 
             STORE: begin
-                update     = 1'b1;
-                store      = 1'b1;
+                update       = 1'b1;
+                store        = 1'b1;
+                running_next = 1'b0;
                 scan_next  = scan + 1'b1;
                 state_next = SCAN;
             end
@@ -667,15 +826,42 @@ module larvet_ctrl #(
                     work_fine_next = entry_fine[target_next];
                     work_kp_next = entry_kp[target_next];
                     work_ki_next = entry_ki[target_next];
+                    work_fine_step_next = entry_fine_step[target_next];
+                    work_band_next = entry_band[target_next];
+                    work_inverse_next = entry_inverse[target_next];
+                    // the drift since the running mode was loaded, carried into the new mode's codes
+                    drift_next  = drift_new;
+                    start_next  = start_new;
                     busy_next   = 1'b1;
                     cold_next   = 1'b0;
-                    state_next  = LOAD;
+                    state_next  = NORMALISE;
                 end
             end
 
             default:
                 state_next = OFF;
         endcase
+
+        // a coarse hop and a fine jump by the band offset when the integral nears a rail
+        if (!load && !load_fraction && update && (state_next == PULL || state_next == TRACK) && run_band != '0) begin
+            if (26'(integral) > 26'(INTEGRAL_MAX) - 26'(hop_margin)) begin
+                if (current_coarse == 4'd15) begin
+                    bands_out_next = 1'b1;
+                end else begin
+                    c_next        = lines(current_coarse + 1'b1);
+                    load_fraction = 1'b1;
+                    load_integral = hop_down;
+                end
+            end else if (26'(integral) < 26'(hop_margin)) begin
+                if (current_coarse == 4'd0) begin
+                    bands_out_next = 1'b1;
+                end else begin
+                    c_next        = lines(current_coarse - 1'b1);
+                    load_fraction = 1'b1;
+                    load_integral = hop_up;
+                end
+            end
+        end
 
         if (accepted)
             seen_low_next = 1'b0;
@@ -732,6 +918,20 @@ module larvet_ctrl #(
             wait_count <= '0;
             pull       <= SLEWING;
             first_error <= '0;
+            work_fine_step <= '0;
+            work_band <= '0;
+            work_inverse <= '0;
+            count_low <= '0;
+            count_high <= '0;
+            delta <= '0;
+            start <= '0;
+            drift <= '0;
+            running <= '0;
+            loaded_integral <= '0;
+            loaded_coarse <= '0;
+            run_step <= '0;
+            run_band <= '0;
+            bands_out <= '0;
         end else if (!enable) begin
             state      <= OFF;
             timer      <= '0;
@@ -780,6 +980,20 @@ module larvet_ctrl #(
             wait_count <= '0;
             pull       <= SLEWING;
             first_error <= '0;
+            work_fine_step <= '0;
+            work_band <= '0;
+            work_inverse <= '0;
+            count_low <= '0;
+            count_high <= '0;
+            delta <= '0;
+            start <= '0;
+            drift <= '0;
+            running <= '0;
+            loaded_integral <= '0;
+            loaded_coarse <= '0;
+            run_step <= '0;
+            run_band <= '0;
+            bands_out <= '0;
         end else begin
             state      <= state_next;
             timer      <= timer_next;
@@ -828,6 +1042,20 @@ module larvet_ctrl #(
             wait_count <= wait_next;
             pull       <= pull_next;
             first_error <= first_error_next;
+            work_fine_step <= work_fine_step_next;
+            work_band <= work_band_next;
+            work_inverse <= work_inverse_next;
+            count_low <= count_low_next;
+            count_high <= count_high_next;
+            delta <= delta_next;
+            start <= start_next;
+            drift <= drift_next;
+            running <= running_next;
+            loaded_integral <= loaded_integral_next;
+            loaded_coarse <= loaded_coarse_next;
+            run_step <= run_step_next;
+            run_band <= run_band_next;
+            bands_out <= bands_out_next;
         end
     end
 
@@ -835,6 +1063,9 @@ module larvet_ctrl #(
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             for (int m = 0; m < MODES; m++) begin
+                entry_fine_step[m]  <= '0;
+                entry_band[m]       <= '0;
+                entry_inverse[m]    <= '0;
                 entry_valid[m]      <= 1'b0;
                 entry_range_fail[m] <= 1'b0;
                 entry_cal_fail[m]   <= 1'b0;
@@ -848,28 +1079,36 @@ module larvet_ctrl #(
         end else begin
             reg_rdata <= '0;
             for (int m = 0; m < MODES; m++)
-                if (reg_addr[5:2] == 4'(m))
-                    case (reg_addr[1:0])
-                        2'd0:    reg_rdata <= {entry_valid[m], entry_range_fail[m], entry_cal_fail[m], 6'd0, entry_hdr[m],
+                if (reg_addr[6:3] == 4'(m))
+                    case (reg_addr[2:0])
+                        3'd0:    reg_rdata <= {entry_valid[m], entry_range_fail[m], entry_cal_fail[m], 6'd0, entry_hdr[m],
                                                entry_coarse[m]};
-                        2'd1:    reg_rdata <= {9'd0, entry_fine[m]};
-                        2'd2:    reg_rdata <= {4'd0, entry_kp[m]};
-                        default: reg_rdata <= {4'd0, entry_ki[m]};
+                        3'd1:    reg_rdata <= {9'd0, entry_fine[m]};
+                        3'd2:    reg_rdata <= {4'd0, entry_kp[m]};
+                        3'd3:    reg_rdata <= {4'd0, entry_ki[m]};
+                        3'd4:    reg_rdata <= {4'd0, entry_fine_step[m]};
+                        3'd5:    reg_rdata <= {5'd0, entry_band[m]};
+                        3'd6:    reg_rdata <= entry_inverse[m];
+                        default: reg_rdata <= '0;
                     endcase
 
             for (int m = 0; m < MODES; m++) begin
-                if (reg_we && (reg_addr[5:2] == 4'(m) || reg_addr[5:2] == 4'd15))
-                    case (reg_addr[1:0])
-                        2'd0: begin
+                if (reg_we && (reg_addr[6:3] == 4'(m) || reg_addr[6:3] == 4'd15))
+                    case (reg_addr[2:0])
+                        3'd0: begin
                             entry_valid[m]      <= reg_wdata[15];
                             entry_range_fail[m] <= reg_wdata[14];
                             entry_cal_fail[m]   <= reg_wdata[13];
                             entry_hdr[m]        <= reg_wdata[6:4];
                             entry_coarse[m]     <= reg_wdata[3:0];
                         end
-                        2'd1:    entry_fine[m] <= reg_wdata[6:0];
-                        2'd2:    entry_kp[m]   <= reg_wdata[11:0];
-                        default: entry_ki[m]   <= reg_wdata[11:0];
+                        3'd1:    entry_fine[m]      <= reg_wdata[6:0];
+                        3'd2:    entry_kp[m]        <= reg_wdata[11:0];
+                        3'd3:    entry_ki[m]        <= reg_wdata[11:0];
+                        3'd4:    entry_fine_step[m] <= reg_wdata[11:0];
+                        3'd5:    entry_band[m]      <= reg_wdata[10:0];
+                        3'd6:    entry_inverse[m]   <= reg_wdata;
+                        default: ;
                     endcase
                 if (enable && store && target == 4'(m)) begin
                     entry_valid[m]      <= 1'b1;
@@ -880,6 +1119,9 @@ module larvet_ctrl #(
                     entry_fine[m]       <= work_fine;
                     entry_kp[m]         <= work_kp;
                     entry_ki[m]         <= work_ki;
+                    entry_fine_step[m]  <= work_fine_step;
+                    entry_band[m]       <= work_band;
+                    entry_inverse[m]    <= work_inverse;
                 end
             end
         end
@@ -917,7 +1159,7 @@ module larvet_ctrl #(
 
     // the cold start's own locks stay hidden
     assign locked     = !cold && detect_locked;
-    assign lock_lost  = !cold && detect_lost;
+    assign lock_lost  = !cold && (detect_lost || bands_out);
     assign lock_fail  = !cold && detect_fail;
     assign cal_fail   = work_cal_fail;
     assign range_fail = work_range_fail;

@@ -24,33 +24,40 @@ SHORT = {
     "DRAIN_CYCLES": 8,
     "BAND_WINDOW": 128,
     "FINE_WINDOW": 512,
+    "STEP_WINDOW": 1024,
 }
 
 OUTPUTS = ["bias_en", "hdr", "c", "fine", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",
            "busy", "reg_rdata"]
 
 
-def band_table(scale=1.0, temperature=25.0, lsb=TDC_LSB):
-    """Fit parameters of a plant whose header h runs at HEADER_HZ[h] times scale at c = 8, fine = 64."""
-    headers = {}
-    for hdr, frequency in enumerate(HEADER_HZ):
-        period = 1 / (frequency * scale)
-        weights = [FINE_STEP * period * 2 ** bit for bit in range(7)]
-        base = period - 8 * COARSE_STEP * period - 64 * FINE_STEP * period
-        headers[hdr] = {"coarse": [COARSE_STEP * period, base], "fine": weights}
-    point = {"temp": temperature, "tdc_lsb": lsb, "tdc_offset": lsb / 2, "headers": headers}
-    return fit.parameters([point], {"release_offset": -1, "delay": 0.0})
+def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0):
+    """Fit parameters of a plant whose header h runs at HEADER_HZ[h] times scale at c = 8, fine = 64 and 25 C.
+
+    With a spread, the fixed-code frequency falls linearly from -40 to 125 C by that share of it.
+    """
+    points = []
+    for temperature in ((-40.0, 125.0) if spread else (25.0,)):
+        factor = scale * (1 - spread * (temperature - 42.5) / 165)
+        headers = {}
+        for hdr, frequency in enumerate(HEADER_HZ):
+            period = 1 / (frequency * factor)
+            weights = [FINE_STEP * period * 2 ** bit for bit in range(7)]
+            base = period - 8 * COARSE_STEP * period - 64 * FINE_STEP * period
+            headers[hdr] = {"coarse": [COARSE_STEP * period, base], "fine": weights}
+        points.append({"temp": temperature, "tdc_lsb": lsb, "tdc_offset": lsb / 2, "headers": headers})
+    return fit.parameters(points, {"release_offset": -1, "delay": 0.0})
 
 
 class Bench:
     """The RTL and its reference run side by side, one REF cycle a call, around a sampled plant."""
 
-    def __init__(self, dut, parameters=None, scale=1.0, seed=1, lsb=TDC_LSB):
+    def __init__(self, dut, parameters=None, scale=1.0, seed=1, lsb=TDC_LSB, spread=0.0, temperature=None):
         self.dut = dut
         self.parameters = dict(SHORT, **(parameters or {}))
         self.model = controller.Controller(**self.parameters)
-        self.plant = plant.Plant(band_table(scale, lsb=lsb), seed=seed)
-        self.nominal = plant.Plant(band_table(), seed=seed)
+        self.plant = plant.Plant(band_table(scale, lsb=lsb, spread=spread), temperature=temperature, seed=seed)
+        self.nominal = plant.Plant(band_table(spread=spread), temperature=temperature, seed=seed)
         self.random = random.Random(seed)
         self.code = 0
         self.forced = None
@@ -187,8 +194,8 @@ class Bench:
         return (outside[-1] + 1 if outside else begin) - begin
 
     async def restore(self, mode, entry):
-        base = (15 if mode == "all" else mode) << 2
-        for word in (1, 2, 3, 0):
+        base = (15 if mode == "all" else mode) << 3
+        for word in (1, 2, 3, 4, 5, 6, 0):
             await self.write(base | word, controller.encode(dict(controller.empty_entry(), **entry), word))
 
 
@@ -214,6 +221,17 @@ def calibrated(model, mode, codes):
     return {"kp": round(controller.ALPHA * 1024 / ratio), "ki": round(controller.ALPHA ** 2 / 8 * 65536 / ratio)}
 
 
+def measured_steps(model, codes, window=SHORT["STEP_WINDOW"]):
+    """Fine step, band offset and inverse fine step at CODES, as the step counts should find them."""
+    hdr, coarse, fine = codes["hdr"], codes["coarse"], min(max(codes["fine"], 16), 111)
+    fine_step = window * (model.frequency(hdr, coarse, fine - 16) - model.frequency(hdr, coarse, fine + 16)) \
+        / model.frequency(hdr, coarse, fine)
+    offset = 32 * (model.frequency(hdr, coarse, fine) - model.frequency(hdr, coarse + 1, fine)) \
+        / (model.frequency(hdr, coarse, fine - 16) - model.frequency(hdr, coarse, fine + 16))
+    shift = 10 + (window - 1).bit_length()
+    return {"fine_step": round(fine_step), "band": round(16 * offset), "inverse": round((1 << shift) / fine_step)}
+
+
 def mode_entry(model, mode):
     codes = nearest_codes(model, mode)
-    return dict(codes, **calibrated(model, mode, codes), valid=1)
+    return dict(codes, **calibrated(model, mode, codes), **measured_steps(model, codes), valid=1)

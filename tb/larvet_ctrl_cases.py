@@ -1,7 +1,7 @@
 import cocotb
 
 import controller
-from larvet_ctrl_bench import TDC_LSB, Bench, nearest_codes
+from larvet_ctrl_bench import TDC_LSB, Bench, measured_steps, nearest_codes
 
 
 def entry(bench, mode, **extra):
@@ -17,26 +17,29 @@ async def register_port(dut):
     await bench.reset()
 
     # single entry, every field
-    await bench.restore(3, {"hdr": 5, "coarse": 11, "fine": 97, "kp": 0xABC, "ki": 0x123, "cal_fail": 1, "valid": 1})
-    assert await bench.read(3 << 2 | 0) == 1 << 15 | 1 << 13 | 5 << 4 | 11
-    assert await bench.read(3 << 2 | 1) == 97
-    assert await bench.read(3 << 2 | 2) == 0xABC
-    assert await bench.read(3 << 2 | 3) == 0x123
-    assert await bench.read(2 << 2 | 0) == 0
+    await bench.restore(3, {"hdr": 5, "coarse": 11, "fine": 97, "kp": 0xABC, "ki": 0x123, "cal_fail": 1, "valid": 1,
+                            "fine_step": 0x456, "band": 0x789, "inverse": 0xFEDC})
+    assert [await bench.read(3 << 3 | word) for word in (4, 5, 6, 7)] == [0x456, 0x789, 0xFEDC, 0]
+    assert await bench.read(3 << 3 | 0) == 1 << 15 | 1 << 13 | 5 << 4 | 11
+    assert await bench.read(3 << 3 | 1) == 97
+    assert await bench.read(3 << 3 | 2) == 0xABC
+    assert await bench.read(3 << 3 | 3) == 0x123
+    assert await bench.read(2 << 3 | 0) == 0
 
     # every entry at once, and nothing outside the nine
     await bench.restore("all", {"hdr": 2, "coarse": 6, "fine": 40, "kp": 7, "ki": 9, "range_fail": 1})
     for mode in range(9):
-        assert await bench.read(mode << 2 | 0) == 1 << 14 | 2 << 4 | 6
-        assert await bench.read(mode << 2 | 3) == 9
-    assert await bench.read(9 << 2 | 1) == 0
+        assert await bench.read(mode << 3 | 0) == 1 << 14 | 2 << 4 | 6
+        assert await bench.read(mode << 3 | 3) == 9
+    assert await bench.read(9 << 3 | 1) == 0
+    assert await bench.read(15 << 3 | 1) == 0
 
     # the entries survive en but not rst_n
     await bench.run(4, en=1)
     await bench.run(4, en=0)
-    assert await bench.read(5 << 2 | 1) == 40
+    assert await bench.read(5 << 3 | 1) == 40
     await bench.reset()
-    assert await bench.read(5 << 2 | 1) == 0
+    assert await bench.read(5 << 3 | 1) == 0
 
 
 @cocotb.test()
@@ -61,10 +64,10 @@ async def cold_start_one_mode(dut):
     await bench.start()
     await bench.reset()
     await bench.restore("all", entry(bench, 4))
-    await bench.write(5 << 2 | 0, 0)
+    await bench.write(5 << 3 | 0, 0)
     await bench.until(lambda out: out["bias_en"], 20, en=1)
     await bench.until(lambda out: bench.model.state == controller.TRACK, 20000)
-    stored = [await bench.read(5 << 2 | word) for word in range(4)]
+    stored = [await bench.read(5 << 3 | word) for word in range(4)]
     assert stored[0] >> 15 == 1 and stored[0] >> 13 & 3 == 0, f"{stored[0]:016b}"
     searched = nearest_codes(bench.plant, 5, hdr=stored[0] >> 4 & 7)
     assert abs((stored[0] & 15) - searched["coarse"]) <= 1
@@ -75,6 +78,12 @@ async def cold_start_one_mode(dut):
     ratio = 13 * (bench.plant.period(stored[0] >> 4 & 7, stored[0] & 15, stored[1] + 1) - 1 / frequency) / TDC_LSB
     assert abs(stored[2] / (controller.ALPHA * 1024 / ratio) - 1) < 0.1, (stored, ratio)
     assert abs(stored[3] / (controller.ALPHA ** 2 / 8 * 65536 / ratio) - 1) < 0.1, (stored, ratio)
+
+    # step counts against the plant's own steps at the stored codes
+    steps = [await bench.read(5 << 3 | word) for word in (4, 5, 6)]
+    expected = measured_steps(bench.plant, {"hdr": stored[0] >> 4 & 7, "coarse": stored[0] & 15, "fine": stored[1]})
+    for value, name in zip(steps, ("fine_step", "band", "inverse")):
+        assert abs(value / expected[name] - 1) < 0.15, (name, value, expected[name])
 
     # the stored mode is then requested and locks
     await bench.until(lambda out: out["busy"], 20, mode=5, mode_req=1)
@@ -185,7 +194,7 @@ async def enable_and_reset_dropped(dut):
     # rst_n clears the entries too
     await bench.run(2, rst_n=0)
     await bench.run(3, rst_n=1)
-    assert await bench.read(3 << 2) == 0
+    assert await bench.read(3 << 3) == 0
 
 
 @cocotb.test()
@@ -196,9 +205,9 @@ async def cal_fail_on_frozen_tdc(dut):
     await bench.restore_modes(skip=(2,))
     bench.forced = controller.thermometer(8)
     await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
-    word = await bench.read(2 << 2)
+    word = await bench.read(2 << 3)
     assert word >> 15 & 1 and word >> 13 & 1, f"{word:016b}"
-    assert (await bench.read(2 << 2 | 2), await bench.read(2 << 2 | 3)) == (338, 446)
+    assert (await bench.read(2 << 3 | 2), await bench.read(2 << 3 | 3)) == (338, 446)
 
 
 @cocotb.test()
@@ -209,9 +218,9 @@ async def cal_fail_outside_fourfold(dut):
     await bench.reset()
     await bench.restore_modes(skip=(6,))
     await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
-    word = await bench.read(6 << 2)
+    word = await bench.read(6 << 3)
     assert word >> 15 & 1 and word >> 13 & 1 and not word >> 14 & 1, f"{word:016b}"
-    assert (await bench.read(6 << 2 | 2), await bench.read(6 << 2 | 3)) == (338, 446)
+    assert (await bench.read(6 << 3 | 2), await bench.read(6 << 3 | 3)) == (338, 446)
 
 
 @cocotb.test()
@@ -221,10 +230,49 @@ async def range_fail_beyond_the_bands(dut):
     await bench.reset()
     await bench.restore_modes(skip=(8,))
     await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
-    word = await bench.read(8 << 2)
+    word = await bench.read(8 << 3)
     assert word >> 15 & 1 and word >> 14 & 1, f"{word:016b}"
     assert word >> 4 & 7 == 7 and word & 15 < 3
     await bench.until(lambda out: out["busy"], 20, mode=8, mode_req=1)
     got = await bench.cycle(mode_req=0)
     got = await bench.cycle()
     assert got["range_fail"]
+
+
+@cocotb.test()
+async def drift_across_temperature(dut):
+    # 5.5% of fixed-code spread from -40 to 125 C, swept in mode 8 from codes stored cold
+    bench = Bench(dut, spread=0.055, temperature=-40.0)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    await bench.change(8)
+    coarse = {bench.history[-1][0]["c"]}
+    for step in range(166):
+        bench.plant.temperature = -40.0 + step
+        got = await bench.run(40)
+        coarse.add(got["c"])
+        assert got["locked"] and not got["lock_lost"], f"lock lost at {bench.plant.temperature} C"
+    assert len(coarse) > 1, "no coarse hop"
+    assert bench.shortest >= 1 / 1.02, bench.shortest
+
+
+@cocotb.test()
+async def stored_cold_loaded_hot(dut):
+    bench = Bench(dut, spread=0.055, temperature=-40.0)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    await bench.change(8)
+    for step in range(166):
+        bench.plant.temperature = -40.0 + step
+        await bench.run(40)
+
+    # every other mode still holds its -40 C codes
+    for mode in (0, 4, 7):
+        relock = await bench.change(mode)
+        assert bench.history[-1][0]["locked"], f"mode {mode} did not lock"
+        assert relock <= 150, f"mode {mode} relocked after {relock} cycles"
+    assert bench.shortest >= 1 / 1.02, bench.shortest

@@ -20,6 +20,8 @@ CASES = [
     "cal_fail_on_frozen_tdc",
     "cal_fail_outside_fourfold",
     "range_fail_beyond_the_bands",
+    "drift_across_temperature",
+    "stored_cold_loaded_hot",
 ]
 
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "model")]
@@ -107,7 +109,7 @@ def test_cosim_smoke_moves_fine_up():
     model.reset()
     steps = [model.step(0, rst_n=1) for _ in range(3)]
     for word, value in ((1, 64), (2, 338), (3, 2048), (0, 1 << 15 | 6 << 4 | 12)):
-        model.step(0, reg_addr=60 | word, reg_wdata=value, reg_we=1)
+        model.step(0, reg_addr=120 | word, reg_wdata=value, reg_we=1)
     code = controller.thermometer(11)
     steps = [model.step(code, en=1, mode=8, mode_req=1) for _ in range(60)]
     first = next(index for index, out in enumerate(steps) if out["div_rst"] == 0)
@@ -154,7 +156,7 @@ def test_reference_error_and_codes():
     assert controller.coarse_lines(0) == 0 and controller.coarse_lines(15) == 0x7FFF
     assert bin(controller.coarse_lines(9) ^ controller.coarse_lines(10)).count("1") == 1
     entry = dict(controller.empty_entry(), hdr=5, coarse=11, fine=97, kp=0xABC, ki=0x123, cal_fail=1, valid=1)
-    assert [controller.encode(entry, word) for word in range(4)] == [0xA05B, 97, 0xABC, 0x123]
+    assert [controller.encode(entry, word) for word in range(8)] == [0xA05B, 97, 0xABC, 0x123, 0, 0, 0, 0]
 
 
 def test_reference_bias_wait_and_first_search():

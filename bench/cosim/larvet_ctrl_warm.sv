@@ -32,7 +32,7 @@ module larvet_ctrl_warm #(
     logic        started;
     logic        en;
     logic        mode_req;
-    logic [5:0]  reg_addr;
+    logic [6:0]  reg_addr;
     logic [15:0] reg_wdata;
     logic        reg_we;
     logic        busy;
@@ -89,10 +89,10 @@ module larvet_ctrl_warm #(
                 step <= step + 1'b1;
             reg_we <= step >= 3'd2 && step <= 3'd5;
             case (step)
-                3'd2: begin reg_addr <= 6'h3d; reg_wdata <= 16'(FINE); end
-                3'd3: begin reg_addr <= 6'h3e; reg_wdata <= 16'(KP); end
-                3'd4: begin reg_addr <= 6'h3f; reg_wdata <= 16'(KI); end
-                3'd5: begin reg_addr <= 6'h3c; reg_wdata <= 16'h8000 | 16'(HDR << 4) | 16'(C); end
+                3'd2: begin reg_addr <= 7'h79; reg_wdata <= 16'(FINE); end
+                3'd3: begin reg_addr <= 7'h7a; reg_wdata <= 16'(KP); end
+                3'd4: begin reg_addr <= 7'h7b; reg_wdata <= 16'(KI); end
+                3'd5: begin reg_addr <= 7'h78; reg_wdata <= 16'h8000 | 16'(HDR << 4) | 16'(C); end
                 default: ;
             endcase
             en <= step >= 3'd2;
