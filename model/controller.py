@@ -28,6 +28,8 @@ DEFAULTS = {
     "SLEW_CODES": 6,
     "STEP_WINDOW": 4096,
     "HOP_MARGIN": 4,
+    "TRACK_PERIOD": 65536,
+    "TRACK_RAMPS": 256,
 }
 
 # gains from 14 LSB ramps: kp = alpha * 1024 / (G/D) and ki = alpha^2 / 8 * 65536 / (G/D), scaled by 256 / 7
@@ -37,6 +39,10 @@ KI_FACTOR = round(ALPHA ** 2 / 8 * 65536 / 7 * 256)
 RAMP_SPAN = 7
 # 1 / (G/D) = kp / (alpha * 1024), in Q.16
 INVERSE_ALPHA = round(65536 / (ALPHA * 1024))
+
+# gain ratio in Q.12 from the tracking ramps: 0.14 * 1024 * 35 * 4096 / (-sum * kp), 35 being the slope fit's own sum
+TRACK_FACTOR = round(ALPHA * 1024 * 35 * 4096)
+RATIO_ONE = 4096
 
 # fine codes either side of the stored one for the step count
 STEP_SPAN = 16
@@ -76,7 +82,7 @@ def coarse_lines(code):
 
 
 def clog2(value):
-    return max(1, (value - 1).bit_length())
+    return (value - 1).bit_length()
 
 
 FIELDS = (None, "fine", "kp", "ki", "fine_step", "band", "inverse")
@@ -120,7 +126,10 @@ class Controller:
         self.inverse_shift = 10 + clog2(self.p["STEP_WINDOW"])
         self.sum_max = self.p["CAL_RAMPS"] * self.p["CAL_TIMEOUT"]
         self.sum_bits = clog2(self.sum_max + 1)
-        self.quotient_bits = max(15 + 2 + 2 * self.sum_bits, self.inverse_shift + 2)
+        self.track_bits = 26 + clog2(self.p["TRACK_RAMPS"])
+        self.quotient_bits = max(15 + 2 + 2 * self.sum_bits, self.inverse_shift + 2, self.track_bits)
+        if self.p["TRACK_PERIOD"] < self.quotient_bits + 4:
+            raise ValueError("TRACK_PERIOD must outlast a division")
         self.count_max = (1 << clog2(4 * max(self.p["BAND_WINDOW"], self.p["FINE_WINDOW"], self.p["STEP_WINDOW"]) + 1)) - 1
         self.timer_bits = clog2(max(self.p[name] for name in ("BIAS_CYCLES", "HEADER_CYCLES", "SETTLE_CYCLES", "DRAIN_CYCLES",
                                                            "REALIGN_CYCLES", "BAND_WINDOW", "FINE_WINDOW",
@@ -195,6 +204,14 @@ class Controller:
         self.run_step = 0
         self.run_band = 0
         self.bands_out = 0
+        # gain tracking
+        self.track_timer = 0
+        self.ramp_index = 0
+        self.partial = 0
+        self.slope_sum = 0
+        self.track_ramps = 0
+        self.track_divide = 0
+        self.ratio = RATIO_ONE
         # pull-in
         self.pull = SLEWING
         self.first_error = 0
@@ -284,7 +301,9 @@ class Controller:
             return
 
         error_valid, e = self.error_valid, self.error
+        gains = self.kp, self.ki
         load_integral = None
+        ramp_before = 0
         update = 0
         load = None
         store = None
@@ -353,7 +372,7 @@ class Controller:
             self.loaded_integral, self.loaded_coarse = self.start, self.work["coarse"]
             self.run_step, self.run_band = self.work["fine_step"], self.work["band"]
             self.running, self.bands_out = 1, 0
-            self.kp, self.ki = self.work["kp"], self.work["ki"]
+            self.kp, self.ki = self.scaled(self.work["kp"], self.ratio), self.scaled(self.work["ki"], self.ratio)
             self.div_rst = 1
             self.pull = SLEWING
             next_state, next_timer = REALIGN, p["REALIGN_CYCLES"]
@@ -397,9 +416,10 @@ class Controller:
             self.scan += 1
             next_state = SCAN
         elif state == TRACK:
-            update = 1
+            ramp_before = self.ramp_index
             if self.busy and (self.seen_low or not request):
                 self.busy = 0
+                self.track(error_valid, e)
             elif not self.busy and request:
                 accepted = 1
                 self.target = min(mode, MODES - 1)
@@ -410,7 +430,12 @@ class Controller:
                     movement = self.integral - self.loaded_integral + (self.coarse_code() - self.loaded_coarse) * self.run_band * 4096
                     self.drift = min(max(self.drift + ((movement * self.run_step) >> 9), -(1 << 30)), (1 << 30) - 1)
                 self.start = (self.work["fine"] << FRACTION) + ((self.drift * self.work["inverse"]) >> (self.inverse_shift - 9))
+                self.track_timer = self.ramp_index = self.slope_sum = self.track_ramps = self.track_divide = 0
                 next_state = NORMALISE
+            else:
+                self.track(error_valid, e)
+            # the integral holds and the proportional path is off through a ramp
+            update = int(self.ramp_index == 0)
         if accepted:
             self.seen_low = 0
         elif busy and not request:
@@ -421,7 +446,8 @@ class Controller:
             load_integral = load << FRACTION
         elif load_integral is None and update and next_state in (PULL, TRACK) and self.run_band:
             load_integral = self.hop()
-        self.loop_filter(update and error_valid, e, load_integral)
+        ramp = state == TRACK and (self.ramp_index or ramp_before)
+        self.loop_filter(update and error_valid, e, load_integral, gains, ramp, ramp and 1 <= self.ramp_index <= 6)
         self.lock_detect(state not in (PULL, TRACK), error_valid, e)
         self.live = int(not div_rst)
         self.apply_writes(writes, store)
@@ -549,6 +575,54 @@ class Controller:
         value = (self.fine << FRACTION) + (e - self.first_error) * self.kp * INVERSE_ALPHA
         return min(max(value, 0), INTEGRAL_MAX)
 
+    @staticmethod
+    def scaled(gain, ratio):
+        return min((gain * ratio) >> 12, 0xFFF)
+
+    def track(self, error_valid, e):
+        """Sparse open-loop ramps in lock, one fine code up for six cycles, and the gain ratio from their mean slope."""
+        p = self.p
+        if self.track_divide:
+            if self.track_divide == 1:
+                denominator = -self.slope_sum * self.work["kp"]
+                numerator = TRACK_FACTOR * p["TRACK_RAMPS"]
+                quotient = numerator // denominator if denominator else (1 << self.quotient_bits) - 1
+                # within half and one and a half times the calibrated gains
+                self.ratio = min(max(quotient, RATIO_ONE // 2), RATIO_ONE * 3 // 2)
+                self.kp, self.ki = self.scaled(self.work["kp"], self.ratio), self.scaled(self.work["ki"], self.ratio)
+                self.slope_sum = 0
+            self.track_divide -= 1
+            return
+        if not error_valid or self.cold:
+            return
+
+        if self.ramp_index == 0:
+            if not self.detect_locked:
+                return
+            if self.track_timer != p["TRACK_PERIOD"] - 1:
+                self.track_timer += 1
+                return
+            self.track_timer = 0
+            if self.integral < INTEGRAL_MAX - (1 << FRACTION):
+                self.ramp_index, self.partial = 1, 0
+            return
+
+        # least-squares slope over the six codes that the raised code moves, which arrive one update behind it
+        if 2 <= self.ramp_index <= 7:
+            self.partial += (2 * (self.ramp_index - 2) - 5) * e
+        if self.ramp_index != 8:
+            self.ramp_index += 1
+            return
+        self.ramp_index = 0
+        self.slope_sum += self.partial
+        self.track_ramps += 1
+        if self.track_ramps == p["TRACK_RAMPS"]:
+            self.track_ramps = 0
+            if self.slope_sum < 0:
+                self.track_divide = self.quotient_bits + 2
+            else:
+                self.slope_sum = 0
+
     def step_centre(self):
         return min(max(self.work["fine"], STEP_SPAN), FINE_MAX - STEP_SPAN)
 
@@ -626,23 +700,24 @@ class Controller:
         self.c = coarse_lines(code)
         return self.p["SETTLE_CYCLES"]
 
-    def loop_filter(self, update, e, load):
-        # second stage: the products taken on the previous edge
+    def loop_filter(self, update, e, load, gains, ramp=False, raised=False):
+        # second stage: the products taken on the previous edge, or through a ramp none and the integral held
         if load is not None:
             self.integral = load
             self.residue = 0
             self.fine = load >> FRACTION
-        elif self.stage_valid:
-            integral = min(max(self.integral + self.increment, 0), INTEGRAL_MAX)
-            total = integral + (self.proportional << 6) + self.residue
+        elif self.stage_valid or ramp:
+            increment, proportional = (0, 0) if ramp else (self.increment, self.proportional)
+            integral = min(max(self.integral + increment, 0), INTEGRAL_MAX)
+            total = integral + (proportional << 6) + self.residue + (int(raised) << FRACTION)
             self.integral = integral
             self.residue = total & 0xFFFF
             self.fine = min(max(total >> FRACTION, 0), FINE_MAX)
 
         # first stage
         self.stage_valid = int(update and load is None)
-        self.proportional = self.kp * e if self.stage_valid else 0
-        self.increment = self.ki * e if self.stage_valid else 0
+        self.proportional = gains[0] * e if self.stage_valid else 0
+        self.increment = gains[1] * e if self.stage_valid else 0
 
     def lock_detect(self, clear, update, e):
         p = self.p

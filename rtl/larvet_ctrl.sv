@@ -21,7 +21,9 @@ module larvet_ctrl #(
     parameter int CAL_TIMEOUT    = 256,
     parameter int SLEW_CODES     = 6,
     parameter int STEP_WINDOW    = 4096,
-    parameter int HOP_MARGIN     = 4
+    parameter int HOP_MARGIN     = 4,
+    parameter int TRACK_PERIOD   = 65536,
+    parameter int TRACK_RAMPS    = 256
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -65,14 +67,25 @@ module larvet_ctrl #(
     localparam int RAMPS_BITS  = $clog2(2 * CAL_RAMPS + 1);
     // the inverse fine step keeps about 16 bits whatever the window
     localparam int INVERSE_SHIFT = 10 + $clog2(STEP_WINDOW);
-    localparam int QUOTIENT    = 17 + 2 * SUM_BITS > INVERSE_SHIFT + 2 ? 17 + 2 * SUM_BITS : INVERSE_SHIFT + 2;
-    localparam int DIVISOR     = SUM_BITS + 9 + $clog2(CAL_RAMPS) > 13 ? SUM_BITS + 9 + $clog2(CAL_RAMPS) : 13;
+    localparam int TRACK_BITS  = 26 + $clog2(TRACK_RAMPS);
+    localparam int SLOPE_BITS  = $clog2(144 * TRACK_RAMPS + 1) + 1;
+    localparam int QUOTIENT_A  = 17 + 2 * SUM_BITS > INVERSE_SHIFT + 2 ? 17 + 2 * SUM_BITS : INVERSE_SHIFT + 2;
+    localparam int QUOTIENT    = QUOTIENT_A > TRACK_BITS ? QUOTIENT_A : TRACK_BITS;
+    localparam int DIVISOR_A   = SUM_BITS + 9 + $clog2(CAL_RAMPS) > 13 ? SUM_BITS + 9 + $clog2(CAL_RAMPS) : 13;
+    localparam int DIVISOR     = DIVISOR_A > SLOPE_BITS + 12 ? DIVISOR_A : SLOPE_BITS + 12;
+    localparam int PERIOD_BITS = $clog2(TRACK_PERIOD);
+    localparam int RAMP_BITS   = $clog2(TRACK_RAMPS + 1);
+    localparam int SPLIT_BITS  = $clog2(QUOTIENT + 3);
     localparam int STEP_SPAN   = 16;
     localparam int START_BITS  = 40;
 
     // kp = 0.14 * 1024 / (G/D) and ki = 0.14^2 / 8 * 65536 / (G/D), scaled by 256 / 7 for the 14 LSB ramp
     localparam int KP_FACTOR   = 5243;
     localparam int KI_FACTOR   = 5872;
+
+    // gain ratio in Q.12 from the tracking ramps, 0.14 * 1024 * 35 * 4096 / (-sum * kp), where 35 is the fit's own sum
+    localparam longint TRACK_FACTOR = 20552090;
+    localparam int RATIO_ONE        = 4096;
 
     // 1 / (G/D) = kp / (0.14 * 1024), in Q.16
     localparam int INVERSE_ALPHA = 457;
@@ -170,6 +183,15 @@ module larvet_ctrl #(
     logic [11:0]            run_step, run_step_next;
     logic [10:0]            run_band, run_band_next;
     logic                   bands_out, bands_out_next;
+    logic [PERIOD_BITS-1:0] track_timer, track_timer_next;
+    logic [3:0]             ramp_index, ramp_index_next;
+    logic signed [8:0]      partial, partial_next;
+    logic signed [SLOPE_BITS-1:0] slope_sum, slope_sum_next;
+    logic [RAMP_BITS-1:0]   track_ramps, track_ramps_next;
+    logic [SPLIT_BITS-1:0]  track_divide, track_divide_next;
+    logic [12:0]            ratio, ratio_next;
+    logic                   ramping;
+    logic                   lifted;
 
     logic                   update;
     logic                   load;
@@ -262,15 +284,39 @@ module larvet_ctrl #(
     logic [11:0]         gain;
 
     assign base      = rounded_fine(integral);
-    assign divisor   = dividing[1] ? DIVISOR'(work_fine_step)
+    assign divisor   = track_divide != '0 ? DIVISOR'(-slope_sum) * DIVISOR'(work_kp)
+                     : dividing[1] ? DIVISOR'(work_fine_step)
                                    : DIVISOR'(32'(sum_up) + 32'(sum_down)) * DIVISOR'(CAL_RAMPS * 256);
-    assign numerator = dividing == 2'd3 ? QUOTIENT'(1) << INVERSE_SHIFT
+    assign numerator = track_divide != '0 ? QUOTIENT'(TRACK_FACTOR * TRACK_RAMPS)
+                     : dividing == 2'd3 ? QUOTIENT'(1) << INVERSE_SHIFT
                      : dividing == 2'd2 ? QUOTIENT'(delta) << 9
                      : QUOTIENT'(dividing[0] ? KI_FACTOR : KP_FACTOR) * QUOTIENT'(CAL_STEP) * QUOTIENT'(sum_up)
                        * QUOTIENT'(sum_down);
     assign shifted   = {remainder[DIVISOR-1:0], quotient[QUOTIENT-1]};
     assign doubled   = quotient << 1;
     assign gain      = quotient > QUOTIENT'(12'hfff) ? 12'hfff : quotient[11:0];
+
+    // tracked gains, within half and one and a half times the calibrated ones
+    logic [12:0] ratio_found;
+    logic [24:0] kp_product;
+    logic [24:0] ki_product;
+    logic [24:0] kp_found_product;
+    logic [24:0] ki_found_product;
+    logic [11:0] kp_scaled;
+    logic [11:0] ki_scaled;
+    logic [11:0] kp_tracked;
+    logic [11:0] ki_tracked;
+
+    assign ratio_found      = quotient < QUOTIENT'(RATIO_ONE / 2) ? 13'(RATIO_ONE / 2)
+                            : quotient > QUOTIENT'(RATIO_ONE * 3 / 2) ? 13'(RATIO_ONE * 3 / 2) : 13'(quotient);
+    assign kp_product       = (25'(work_kp) * 25'(ratio)) >> 12;
+    assign ki_product       = (25'(work_ki) * 25'(ratio)) >> 12;
+    assign kp_found_product = (25'(work_kp) * 25'(ratio_found)) >> 12;
+    assign ki_found_product = (25'(work_ki) * 25'(ratio_found)) >> 12;
+    assign kp_scaled        = kp_product > 25'hfff ? 12'hfff : 12'(kp_product);
+    assign ki_scaled        = ki_product > 25'hfff ? 12'hfff : 12'(ki_product);
+    assign kp_tracked       = kp_found_product > 25'hfff ? 12'hfff : 12'(kp_found_product);
+    assign ki_tracked       = ki_found_product > 25'hfff ? 12'hfff : 12'(ki_found_product);
 
     // step counts, drift and hops
     logic [6:0]                   step_centre;
@@ -338,6 +384,7 @@ module larvet_ctrl #(
         logic                  saturated;
         logic [11:0]           kp_found;
         logic [COUNT_BITS-1:0] middle;
+        logic                  tracking;
 
         state_next      = state;
         timer_next      = timer != '0 ? timer - 1'b1 : '0;
@@ -365,6 +412,15 @@ module larvet_ctrl #(
         run_step_next       = run_step;
         run_band_next       = run_band;
         bands_out_next      = bands_out;
+        track_timer_next    = track_timer;
+        ramp_index_next     = ramp_index;
+        partial_next        = partial;
+        slope_sum_next      = slope_sum;
+        track_ramps_next    = track_ramps;
+        track_divide_next   = track_divide;
+        ratio_next          = ratio;
+        ramping             = 1'b0;
+        lifted              = 1'b0;
         hdr_next        = hdr;
         c_next          = c;
         ndiv_next       = ndiv;
@@ -414,6 +470,7 @@ module larvet_ctrl #(
         saturated  = rising ? error == 5'sd8 : error == -5'sd8;
         kp_found   = work_kp;
         middle     = COUNT_BITS'((32'(count_low) + 32'(count_high)) >> 1);
+        tracking   = 1'b0;
         measured   = seen ? count : '0;
         goal       = (COUNT_BITS + 1)'(TARGET_STEP * (8 + target));
         difference = $signed({2'b00, measured}) - $signed({1'b0, goal});
@@ -658,8 +715,8 @@ module larvet_ctrl #(
                 run_band_next        = work_band;
                 running_next         = 1'b1;
                 bands_out_next       = 1'b0;
-                kp_next      = work_kp;
-                ki_next      = work_ki;
+                kp_next      = kp_scaled;
+                ki_next      = ki_scaled;
                 div_rst_next = 1'b1;
                 pull_next    = SLEWING;
                 state_next   = REALIGN;
@@ -813,10 +870,16 @@ module larvet_ctrl #(
             end
 
             TRACK: begin
-                update = 1'b1;
+                tracking = 1'b1;
                 if (busy && (seen_low || !request)) begin
                     busy_next = 1'b0;
                 end else if (!busy && request) begin
+                    tracking          = 1'b0;
+                    track_timer_next  = '0;
+                    ramp_index_next   = '0;
+                    slope_sum_next    = '0;
+                    track_ramps_next  = '0;
+                    track_divide_next = '0;
                     accepted    = 1'b1;
                     target_next = mode > 4'd8 ? 4'd8 : mode;
                     work_range_fail_next = entry_range_fail[target_next];
@@ -836,6 +899,63 @@ module larvet_ctrl #(
                     cold_next   = 1'b0;
                     state_next  = NORMALISE;
                 end
+
+                // sparse open-loop ramps in lock, one fine code up for six cycles
+                if (tracking && track_divide != '0) begin
+                    if (track_divide == SPLIT_BITS'(QUOTIENT + 2)) begin
+                        quotient_next  = numerator;
+                        remainder_next = '0;
+                    end else if (track_divide != SPLIT_BITS'(1)) begin
+                        if (shifted >= {1'b0, divisor}) begin
+                            remainder_next = shifted - {1'b0, divisor};
+                            quotient_next  = doubled | QUOTIENT'(1);
+                        end else begin
+                            remainder_next = shifted;
+                            quotient_next  = doubled;
+                        end
+                    end else begin
+                        ratio_next     = ratio_found;
+                        kp_next        = kp_tracked;
+                        ki_next        = ki_tracked;
+                        slope_sum_next = '0;
+                    end
+                    track_divide_next = track_divide - 1'b1;
+                end else if (tracking && error_valid && !cold) begin
+                    if (ramp_index == '0) begin
+                        if (detect_locked && track_timer != PERIOD_BITS'(TRACK_PERIOD - 1)) begin
+                            track_timer_next = track_timer + 1'b1;
+                        end else if (detect_locked) begin
+                            track_timer_next = '0;
+                            if (integral < INTEGRAL_MAX - 25'sd65536) begin
+                                ramp_index_next = 4'd1;
+                                partial_next    = '0;
+                            end
+                        end
+                    end else begin
+                        // least-squares slope over the six codes that the raised code moves, one update behind it
+                        if (ramp_index >= 4'd2 && ramp_index <= 4'd7)
+                            partial_next = partial + 9'(($signed({1'b0, ramp_index} - 5'sd2) * 2 - 5) * error);
+                        if (ramp_index != 4'd8) begin
+                            ramp_index_next = ramp_index + 1'b1;
+                        end else begin
+                            ramp_index_next  = '0;
+                            slope_sum_next   = slope_sum + SLOPE_BITS'(partial_next);
+                            track_ramps_next = track_ramps + 1'b1;
+                            if (track_ramps_next == RAMP_BITS'(TRACK_RAMPS)) begin
+                                track_ramps_next = '0;
+                                if (slope_sum_next < 0)
+                                    track_divide_next = SPLIT_BITS'(QUOTIENT + 2);
+                                else
+                                    slope_sum_next = '0;
+                            end
+                        end
+                    end
+                end
+
+                // the integral holds and the proportional path is off through a ramp
+                update = ramp_index_next == '0;
+                ramping = ramp_index != '0 || ramp_index_next != '0;
+                lifted  = ramp_index_next >= 4'd1 && ramp_index_next <= 4'd6;
             end
 
             default:
@@ -932,6 +1052,13 @@ module larvet_ctrl #(
             run_step <= '0;
             run_band <= '0;
             bands_out <= '0;
+            track_timer <= '0;
+            ramp_index <= '0;
+            partial <= '0;
+            slope_sum <= '0;
+            track_ramps <= '0;
+            track_divide <= '0;
+            ratio <= 13'(RATIO_ONE);
         end else if (!enable) begin
             state      <= OFF;
             timer      <= '0;
@@ -994,6 +1121,13 @@ module larvet_ctrl #(
             run_step <= '0;
             run_band <= '0;
             bands_out <= '0;
+            track_timer <= '0;
+            ramp_index <= '0;
+            partial <= '0;
+            slope_sum <= '0;
+            track_ramps <= '0;
+            track_divide <= '0;
+            ratio <= 13'(RATIO_ONE);
         end else begin
             state      <= state_next;
             timer      <= timer_next;
@@ -1056,6 +1190,13 @@ module larvet_ctrl #(
             run_step <= run_step_next;
             run_band <= run_band_next;
             bands_out <= bands_out_next;
+            track_timer <= track_timer_next;
+            ramp_index <= ramp_index_next;
+            partial <= partial_next;
+            slope_sum <= slope_sum_next;
+            track_ramps <= track_ramps_next;
+            track_divide <= track_divide_next;
+            ratio <= ratio_next;
         end
     end
 
@@ -1133,6 +1274,8 @@ module larvet_ctrl #(
         .rst_n      (reset_n),
         .clear      (!enable),
         .load       (load || load_fraction),
+        .ramp       (ramping),
+        .raised     (lifted),
         .load_integral (load_fraction ? load_integral : $signed({2'b00, load_value, 16'd0})),
         .update     (update && error_valid),
         .error      (error),

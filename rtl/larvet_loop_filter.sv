@@ -6,6 +6,8 @@ module larvet_loop_filter (
     input  logic               clear,
     input  logic               load,
     input  logic signed [24:0] load_integral,
+    input  logic               ramp,
+    input  logic               raised,
     input  logic               update,
     input  logic signed [4:0]  error,
     input  logic        [11:0] kp,
@@ -29,8 +31,8 @@ module larvet_loop_filter (
 
     assign take = update && !load;
 
-    // clamped integral
-    assign integral_sum = integral + 25'(increment);
+    // clamped integral, held through a ramp with the proportional path off and the code raised by one
+    assign integral_sum = ramp ? integral : integral + 25'(increment);
 
     always_comb begin
         if (integral_sum < 0)
@@ -42,7 +44,8 @@ module larvet_loop_filter (
     end
 
     // kp is Q2.10 and ki is Q0.16, so kp*e is moved up 6 bits to the integral's Q.16
-    assign modulator_sum = integral_next + (25'(proportional) <<< 6) + $signed({9'd0, residue});
+    assign modulator_sum = integral_next + (ramp ? 25'sd0 : 25'(proportional) <<< 6) + $signed({9'd0, residue})
+                           + (raised ? 25'sd65536 : 25'sd0);
     assign code          = modulator_sum[24:16];
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -71,7 +74,7 @@ module larvet_loop_filter (
                 integral <= load_integral;
                 residue  <= '0;
                 fine     <= load_integral[22:16];
-            end else if (stage_valid) begin
+            end else if (stage_valid || ramp) begin
                 integral <= integral_next;
                 residue  <= modulator_sum[15:0];
                 if (code < 0)

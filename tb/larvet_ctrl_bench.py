@@ -25,6 +25,8 @@ SHORT = {
     "BAND_WINDOW": 128,
     "FINE_WINDOW": 512,
     "STEP_WINDOW": 1024,
+    "TRACK_PERIOD": 128,
+    "TRACK_RAMPS": 32,
 }
 
 OUTPUTS = ["bias_en", "hdr", "c", "fine", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",

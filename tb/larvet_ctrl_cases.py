@@ -1,7 +1,7 @@
 import cocotb
 
 import controller
-from larvet_ctrl_bench import TDC_LSB, Bench, measured_steps, nearest_codes
+from larvet_ctrl_bench import TDC_LSB, Bench, measured_steps, mode_entry, nearest_codes
 
 
 def entry(bench, mode, **extra):
@@ -241,7 +241,8 @@ async def range_fail_beyond_the_bands(dut):
 
 @cocotb.test()
 async def drift_across_temperature(dut):
-    # 5.5% of fixed-code spread from -40 to 125 C, swept in mode 8 from codes stored cold
+    # 5.5% of fixed-code spread from -40 to 125 C, swept in mode 8 from codes stored cold at 1 C in 4 us, far faster
+    # than any package heats, which the integral path follows within about half an LSB
     bench = Bench(dut, spread=0.055, temperature=-40.0)
     await bench.start()
     await bench.reset()
@@ -249,9 +250,9 @@ async def drift_across_temperature(dut):
     await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
     await bench.change(8)
     coarse = {bench.history[-1][0]["c"]}
-    for step in range(166):
-        bench.plant.temperature = -40.0 + step
-        got = await bench.run(40)
+    for step in range(661):
+        bench.plant.temperature = -40.0 + step / 4
+        got = await bench.run(50)
         coarse.add(got["c"])
         assert got["locked"] and not got["lock_lost"], f"lock lost at {bench.plant.temperature} C"
     assert len(coarse) > 1, "no coarse hop"
@@ -266,9 +267,9 @@ async def stored_cold_loaded_hot(dut):
     await bench.restore_modes()
     await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
     await bench.change(8)
-    for step in range(166):
-        bench.plant.temperature = -40.0 + step
-        await bench.run(40)
+    for step in range(661):
+        bench.plant.temperature = -40.0 + step / 4
+        await bench.run(50)
 
     # every other mode still holds its -40 C codes
     for mode in (0, 4, 7):
@@ -276,3 +277,27 @@ async def stored_cold_loaded_hot(dut):
         assert bench.history[-1][0]["locked"], f"mode {mode} did not lock"
         assert relock <= 150, f"mode {mode} relocked after {relock} cycles"
     assert bench.shortest >= 1 / 1.02, bench.shortest
+
+
+@cocotb.test()
+async def gain_tracking_rescales(dut):
+    # gains calibrated with a TDC LSB 1.3 times the one the loop now runs at, so G/D has grown by 1.3
+    bench = Bench(dut, lsb=TDC_LSB / 1.3)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    await bench.change(8)
+    entry = mode_entry(bench.nominal, 8)
+    assert int(dut.kp.value) == entry["kp"]
+
+    period = bench.parameters["TRACK_PERIOD"] + 8
+    await bench.run(bench.parameters["TRACK_RAMPS"] * period + 100)
+    ratio = int(dut.ratio.value) / 4096
+    assert abs(ratio * 1.3 - 1) < 0.1, ratio
+    assert int(dut.kp.value) == (entry["kp"] * int(dut.ratio.value)) >> 12
+    assert bench.history[-1][0]["locked"]
+
+    # the ratio carries into the next mode's gains
+    await bench.change(2)
+    assert int(dut.ki.value) == (mode_entry(bench.nominal, 2)["ki"] * int(dut.ratio.value)) >> 12

@@ -22,6 +22,7 @@ CASES = [
     "range_fail_beyond_the_bands",
     "drift_across_temperature",
     "stored_cold_loaded_hot",
+    "gain_tracking_rescales",
 ]
 
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "model")]
