@@ -1,4 +1,6 @@
+import json
 import random
+from pathlib import Path
 
 from cocotb.clock import Clock
 from cocotb.triggers import Timer
@@ -17,17 +19,8 @@ COARSE_STEP = 0.035
 FINE_STEP = 0.0008
 
 # short waits so that a nine-mode cold start fits a test
-SHORT = {
-    "BIAS_CYCLES": 20,
-    "HEADER_CYCLES": 8,
-    "SETTLE_CYCLES": 3,
-    "DRAIN_CYCLES": 8,
-    "BAND_WINDOW": 128,
-    "FINE_WINDOW": 512,
-    "STEP_WINDOW": 1024,
-    "TRACK_PERIOD": 128,
-    "TRACK_RAMPS": 32,
-}
+SETUP = json.loads((Path(__file__).resolve().parent.parent / "tests" / "cases" / "logic.json").read_text())
+SHORT = SETUP["parameters"]
 
 OUTPUTS = ["bias_en", "hdr", "c", "fine", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",
            "busy", "reg_rdata"]

@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 import sys
@@ -8,22 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "tests" / "controller"
-CASES = [
-    "register_port",
-    "warm_start_locks",
-    "cold_start_one_mode",
-    "mode_changes_relock",
-    "relock_from_shifted_codes",
-    "request_during_change",
-    "lock_lost_fast_and_slow",
-    "enable_and_reset_dropped",
-    "cal_fail_on_frozen_tdc",
-    "cal_fail_outside_fourfold",
-    "range_fail_beyond_the_bands",
-    "drift_across_temperature",
-    "stored_cold_loaded_hot",
-    "gain_tracking_rescales",
-]
+CASES = json.loads((ROOT / "tests" / "cases" / "logic.json").read_text())["cases"]
 
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "model")]
 
