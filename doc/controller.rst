@@ -1,156 +1,199 @@
-Controller loop logic
-=====================
+Controller
+==========
 
-larvet_ctrl is synthesisable SystemVerilog clocked by the 50 MHz reference (clk_ref). This version contains the parts that act in the closed loop: the reset and enable synchronisers, a fixed start-up hold that releases the divider, the TDC capture, the PI filter with its first-order sigma-delta modulator, and lock detection. The sequencer, band search, gain calibration, drift tracking and mode registers are not yet part of the design, so the codes come from preset inputs.
+larvet_ctrl is synthesisable SystemVerilog clocked by the 50 MHz reference (clk_ref). After reset and en it enables the bias, waits for it, and calibrates every mode whose register entry is not yet valid: a band search, step counts, a locked pull-in and an open-loop gain calibration. It then waits for a mode request, loads the stored codes with the drift since they were stored, realigns the divider once, slews the phase into the TDC window and hands over to the PI filter. While locked it hops coarse lines as the oscillator drifts and tracks the loop gain with sparse open-loop ramps.
 
-The source is rtl/larvet_ctrl.sv with the submodules larvet_sync, larvet_loop_filter and larvet_lock_detect. model/controller.py is a bit-exact Python reference of the datapath and the lock detector, one call per PI update.
+The top level is rtl/larvet_ctrl.sv with the submodules larvet_sync, larvet_edge_counter, larvet_loop_filter and larvet_lock_detect. model/controller.py is its bit-exact reference.
 
 Ports
 -----
 
-======================  =========  =====  ==============================================================
-Port                    Direction  Width  Function
-======================  =========  =====  ==============================================================
-clk_ref                 in         1      50 MHz reference, the only clock used
-rst_n                   in         1      active-low reset, asserted asynchronously
-en                      in         1      enable, synchronised by two flops
-tdc_q                   in         16     TDC code, thermometer of the taps that DIV has passed
-clk_div                 in         1      divided clock, not used by the loop logic yet
-hdr_preset              in         3      header code loaded at start-up
-c_preset                in         4      coarse code loaded at start-up
-fine_preset             in         7      fine code and integral loaded at start-up
-kp                      in         12     proportional gain, unsigned Q2.10
-ki                      in         12     integral gain, unsigned Q0.16
-ndiv_preset             in         5      divide ratio N loaded at start-up
-bias_en                 out        1      bias enable
-hdr                     out        3      header code to larvet_ring
-c                       out        4      coarse bank code to larvet_ring
-fine                    out        7      fine bank code to larvet_ring, from the sigma-delta modulator
-ndiv                    out        5      divide ratio to larvet_div
-div_rst                 out        1      divider reset, high until the loop starts
-locked                  out        1      lock detected
-lock_lost               out        1      lock lost after lock, held until en falls
-lock_fail               out        1      no lock within the pull-in time-out, held until en falls
-======================  =========  =====  ==============================================================
+==========  =========  =====  ==================================================================================
+Port        Direction  Width  Function
+==========  =========  =====  ==================================================================================
+clk_ref     in         1      50 MHz reference, the clock of everything but the edge counter
+rst_n       in         1      active-low reset, asserted asynchronously and released on clk_ref
+en          in         1      enable, synchronised by two flops
+mode        in         4      requested mode m (N = 8 + m), values above 8 taken as 8, stable while mode_req is high
+mode_req    in         1      mode request, synchronised by two flops, four-phase handshake with busy
+tdc_q       in         16     TDC code, the taps that DIV has passed
+clk_div     in         1      divided clock, used only by the edge counter
+reg_addr    in         7      register address {mode, word}
+reg_wdata   in         16     register write data
+reg_we      in         1      register write strobe, sampled on clk_ref
+bias_en     out        1      bias enable
+hdr         out        3      header code
+c           out        15     coarse bank lines, thermometer: code n drives c[n−1:0] high
+fine        out        7      fine bank code from the sigma-delta modulator
+ndiv        out        5      divide ratio N
+div_rst     out        1      divider reset
+locked      out        1      lock in the requested mode, the tile's clock enable
+lock_lost   out        1      lock lost in the current mode, or drift ran out of coarse lines
+lock_fail   out        1      no lock within the pull-in time-out in the current mode
+cal_fail    out        1      cal_fail flag of the mode being loaded or calibrated
+range_fail  out        1      range_fail flag of the mode being loaded or calibrated
+busy        out        1      mode request accepted and not yet finished
+reg_rdata   out        16     read data, one clk_ref cycle after reg_addr
+==========  =========  =====  ==================================================================================
 
-Until the loop starts (in reset and through the start-up hold), hdr, c, fine and ndiv show hdr_preset, c_preset, fine_preset and ndiv_preset directly, so that an analog bench finds its operating point at the preset codes. The presets are static settings and must be known whenever rst_n is low. Every other output is a flop with an asynchronous reset and is known while rst_n is low, whatever the other inputs. Their reset values are bias_en = 0, div_rst = 1, and 0 on locked, lock_lost and lock_fail.
+A bit of 1 on c or fine loads the ring and lowers the frequency, and a header bit of 1 raises it. The PI filter therefore adds e to fine. Every output is a flop or a gate of two flops, and every flop has an asynchronous reset, so no output is unknown while rst_n is low. With en low, every register but the mode entries returns to its reset value: bias_en = 0, div_rst = 1, hdr = c = fine = ndiv = 0 and every flag 0. The mode entries are cleared only by rst_n.
 
-Reset and start-up
-------------------
+Parameters
+----------
 
-rst_n clears a two-flop synchroniser asynchronously, and its output resets the rest of the design, so the reset is released on a clk_ref rising edge two cycles after rst_n rises. en passes a second two-flop synchroniser. On the first rising edge with the synchronised enable high, bias_en rises, hdr, c and ndiv take their presets, the integral is loaded with fine_preset and a zero fraction, and fine is set to fine_preset. The presets are reloaded on every cycle of the hold, and they are frozen when the loop starts.
+Every count is sized from its parameter, so a bench can shorten any wait with ``-P`` and no counter wraps.
 
-div_rst falls on the rising edge RELEASE_CYCLES cycles after the one that raised bias_en (parameter RELEASE_CYCLES, 16 by default, 320 ns). The TDC code of that release edge is discarded because the divider was still held when it was taken, so the first PI update is made on the second rising edge after the release with the code of the first. When en falls, the design returns to its reset state on the next clk_ref edge after the synchroniser.
+==============  =======  ======================================================================
+Parameter       Default  Meaning
+==============  =======  ======================================================================
+BIAS_CYCLES     1000     bias wait after en (20 us)
+HEADER_CYCLES   25       wait after a header change (0.5 us)
+SETTLE_CYCLES   4        wait after a coarse or fine change in a search
+DRAIN_CYCLES    8        wait after a count window closes before the count is read
+REALIGN_CYCLES  2        div_rst high cycles at a realignment
+BAND_WINDOW     256      header and coarse count window (multiple of 16)
+FINE_WINDOW     1024     fine search count window
+STEP_WINDOW     4096     fine step and band offset count window (power of 2)
+BAND_TRIES      2        header moves allowed for the coarse margin
+BAND_MARGIN     3        coarse codes required on either side of the stored code
+HDR_START       4        first header of the band search
+LOCK_CYCLES     64       in-window updates for locked
+LOST_CYCLES     8        saturated updates in a row for lock_lost
+PULL_IN_CYCLES  500      updates before lock_fail (10 us)
+DEFAULT_KP      338      nominal Kp, kept when calibration fails
+DEFAULT_KI      446      nominal Ki, kept when calibration fails
+CAL_STEP        2        fine codes of a calibration ramp
+CAL_RAMPS       8        calibration ramps in each direction (power of 2)
+CAL_TIMEOUT     256      updates allowed for one calibration ramp
+SLEW_CODES      6        fine offset of the pull-in slew (about 0.5%)
+HOP_MARGIN      4        integral codes from a rail that trigger a coarse hop
+TRACK_PERIOD    65536    locked updates between gain-tracking ramps
+TRACK_RAMPS     256      ramps averaged for one gain update
+==============  =======  ======================================================================
 
-Capture and update timing
--------------------------
+Registers
+---------
 
-The TDC takes its code on the REF rising edge. larvet_ctrl counts the ones of tdc_q and stores e = ones − 8 on the following falling edge, half a cycle later. Counting ones rather than decoding the thermometer limits the error of a bubble to one LSB. The PI filter, the modulator and the lock detector use that e on the next rising edge, so a code taken on REF edge n sets fine after REF edge n + 1 (one REF cycle of latency).
+Each of the nine modes has an entry of eight 16-bit words at reg_addr = 8·m + word. Mode field 15 writes the word into all nine entries at once and reads as 0, as do modes 9 to 14 and word 7. Unused bits read as 0.
 
-Note that the path from the e register (falling edge) to the integral, residue and fine registers (rising edge) is a half-cycle path of 10 ns.
+====  ============  ====  ==========================================================================
+Word  Field         Bits  Content
+====  ============  ====  ==========================================================================
+0     valid         15    entry calibrated, so the cold start skips it
+0     range_fail    14    band search found no code with the required margin
+0     cal_fail      13    gain calibration failed and the default gains are stored
+0     hdr           6:4   header code
+0     coarse        3:0   coarse code 0 to 15
+1     fine          6:0   fine code
+2     kp            11:0  Kp, unsigned Q2.10
+3     ki            11:0  Ki, unsigned Q0.16
+4     fine_step     11:0  count difference between fine − 16 and fine + 16 over STEP_WINDOW
+5     band          10:0  fine codes one coarse step is worth, Q7.4
+6     inverse       15:0  2\ :sup:`10 + log2 STEP_WINDOW` / fine_step
+====  ============  ====  ==========================================================================
 
-Fixed-point formats
--------------------
+A chip restores its modes by writing words 1 to 6 of each entry and then word 0 with valid set. The sequencer writes a whole entry when it finishes a mode, and that store takes priority over a port write to the same entry in the same cycle.
+
+Start-up
+--------
+
+rst_n clears a two-flop synchroniser, whose output resets the rest of the design, so the reset is released on the second clk_ref edge after rst_n rises. On the first edge with the synchronised en high, bias_en rises. The band search of the first invalid mode releases div_rst BIAS_CYCLES + 2 edges later. The cold start takes the invalid entries in order from mode 0, each with the steps below, and locked stays low throughout. When no invalid entry remains, the controller waits for a mode request while the loop keeps running in the last mode searched.
+
+Cold start of a mode
+--------------------
+
+The edge counter counts clk_div rising edges in the clk_div domain. The window flop in the clk_ref domain passes a two-flop synchroniser into it, the count clears as the synchronised window opens and saturates at its top, and the synchronised window comes back through two more flops, which tell that clk_div ran. The count is read DRAIN_CYCLES after the window closes, and as 0 if clk_div never ran.
+
+The band search runs with N = 16, fine = 64 and the target count BAND_WINDOW/16 · (8 + m). It starts at HDR_START with coarse 8 and moves the header one code a measurement toward the target while the count gets nearer, then does the same with the coarse code in the header that it kept. If the coarse code found is within BAND_MARGIN of either end, the neighbouring header on that side is searched again, up to BAND_TRIES times, and range_fail is set if the margin is still not met. The fine search then sets N = 8 + m and finds fine by successive approximation, keeping each bit while the count over FINE_WINDOW is at least FINE_WINDOW.
+
+Three counts over STEP_WINDOW follow: fine − 16 and fine + 16 at the found coarse code, and fine at the next coarse code. They give fine_step and, by a sequential division, band and inverse. The mode is then loaded as after a request, with the default gains, and pulled in. lock_fail sets cal_fail. Once locked, the gain calibration opens the loop: the integral is frozen, the proportional path is off and fine is set CAL_STEP codes above the rounded integral, which drives DIV to the lagging edge of the window. Fine then alternates CAL_STEP codes below and above, reversing at each saturated code, and each ramp counts the updates n from the first code at or above −7 to the first at or above +7 (or from +7 down to −7). With U and D the sums of n over CAL_RAMPS rising and falling ramps,
+
+    Kp = 5243 · CAL_STEP · U · D / (256 · CAL_RAMPS · (U + D)),  Ki = 5872 · CAL_STEP · U · D / (256 · CAL_RAMPS · (U + D)),
+
+which is α·1024/(G/Δ) and (α²/8)·65536/(G/Δ) with α = 0.14 and G/Δ = 7·CAL_RAMPS·(U + D)/(CAL_STEP·U·D). Both divisions are sequential, one quotient bit a cycle. cal_fail is set and the default gains stored when a result lies outside half to twice the default, when a ramp takes CAL_TIMEOUT updates, when a ramp saturates before it crossed both thresholds, or when the locked code leaves less than CAL_STEP to a rail. The entry is then stored with valid set.
+
+Mode change
+-----------
+
+A request is accepted when the synchronised mode_req is high, busy is low and no cold start is running, and busy rises. mode is sampled on that edge. The drift term is updated from the running mode, the stored codes of the new mode are shifted by it, and coarse hops of the mode's own band offset bring the shifted fine code clear of the rails. ndiv is set. If the header changes, the new header is applied with every coarse line and fine code loaded, and the coarse and fine codes follow HEADER_CYCLES later. The integral is loaded with the shifted fine code, the gains with the stored ones times the tracked ratio, and div_rst is pulsed for REALIGN_CYCLES. The code taken on the release edge is skipped.
+
+While the code saturates, fine is held SLEW_CODES away from the loaded code in the direction of the code's sign, which slews the phase into the window. The first two unsaturated codes e1 and e2 give the frequency error, and the integral is loaded with fine plus (e2 − e1)·Kp·457/65536 codes, 457 being 65536/(0.14·1024), which removes it with the tracked G/Δ. The slew's own part cancels, because fine then already carries the slew offset. A saturated code before e2 restarts the slew. The PI filter then runs. busy falls once the pull-in has ended (locked or lock_fail) and mode_req has been seen low since the request was accepted, so a request raised during a change is taken after it.
+
+PI filter and sigma-delta modulator
+-----------------------------------
+
+The TDC takes its code on the REF rising edge. The controller counts the ones of tdc_q and stores e = ones − 8 on the next falling edge, so a bubble costs at most one LSB. The next rising edge registers Kp·e and Ki·e, and the edge after updates the integral, the modulator and fine, two REF cycles of latency in all.
 
 ===================  ======================  ============  ===============================================
 Quantity             Format                  Range         Rule
 ===================  ======================  ============  ===============================================
 e                    signed integer, 5 bits  −8 to +8      ones(tdc_q) − 8
-kp                   unsigned Q2.10          0 to 3.999    value kp/1024
-ki                   unsigned Q0.16          0 to 0.0625   value ki/65536
-integral             signed Q8.16, 25 bits   0 to 127.0    integral + ki·e, clamped to [0, 127·2\ :sup:`16`]
-fine_value           signed Q8.16, 25 bits   −32 to 159    new integral + kp·e·2\ :sup:`6`
-residue              unsigned Q0.16          0 to 1        low 16 bits of fine_value + residue
-fine                 unsigned, 7 bits        0 to 127      (fine_value + residue) >> 16, clamped to [0, 127]
+Kp                   unsigned Q2.10          0 to 3.999    value Kp/1024
+Ki                   unsigned Q0.16          0 to 0.0625   value Ki/65536
+integral             signed Q8.16, 25 bits   0 to 127.0    integral + Ki·e, clamped to [0, 127·2\ :sup:`16`]
+residue              unsigned Q0.16          0 to 1        low 16 bits of integral + Kp·e·2\ :sup:`6` + residue
+fine                 unsigned, 7 bits        0 to 127      (integral + Kp·e·2\ :sup:`6` + residue) >> 16, clamped
 ===================  ======================  ============  ===============================================
 
-A positive e means that DIV leads REF and the DCO is fast. A fine bit at 1 loads the ring and lowers its frequency, so the filter adds e to the fine code. The integral is clamped at every update, so it cannot wind up while the TDC saturates. The modulator is first-order error feedback on the 16 fractional bits. Its residue keeps running while fine is clamped.
+The integral is clamped at every update, so it cannot wind up while the TDC saturates.
+
+Drift tracking
+--------------
+
+When the integral comes within HOP_MARGIN codes of a rail while the PI filter runs, the coarse code moves one line toward that rail's side (one flop of c changes) and the integral jumps by band/16 codes the other way on the same edge. With no line left, lock_lost is set. The drift term is a fractional frequency, kept as a count over STEP_WINDOW scaled by 2\ :sup:`11`, which is the same for every mode. On each accepted request it grows by the running mode's movement since its load, (integral − loaded integral + (coarse − loaded coarse)·band·2\ :sup:`12`)·fine_step/2\ :sup:`9` with the integral in Q.16, and the new mode's integral starts at its stored fine code plus drift·inverse/2\ :sup:`1 + log2 STEP_WINDOW`, in Q.16. No band search runs after the cold start.
+
+Gain tracking
+-------------
+
+Every TRACK_PERIOD locked updates in the requested mode, the integral is held, the proportional path removed and the modulator run on the integral plus one code for six cycles. The six codes that this step moves, from the first update after it, are fitted with weights −5, −3, −1, 1, 3, 5, and the weighted sums S are added over TRACK_RAMPS ramps. The gain ratio becomes 20552090·TRACK_RAMPS·4096/(−S·Kp) in Q.12, with Kp the mode's stored gain, limited to 0.5 to 1.5, and the running Kp and Ki are the stored ones times the ratio. Every later load applies the same ratio to the new mode's stored gains. A mode change discards the ramps taken so far.
 
 Lock detection
 --------------
 
-The lock detector acts on every PI update.
+The detector runs on every update in the pull-in and in lock and restarts on every mode change.
 
 =========  =======================================================================================
 Output     Rule
 =========  =======================================================================================
-locked     rises on the 64th consecutive update with \|e\| ≤ 2, and stays high until lock_lost fires
-lock_lost  armed once locked has risen, fires on the 8th consecutive update with e = −8 or +8 (code 0 or 16), and clears locked
-lock_fail  set on the 500th update (10 us) if locked has not risen by then
+locked     rises on the LOCK_CYCLES-th update in a row with \|e\| ≤ 2, and falls with lock_lost
+lock_lost  armed once locked has risen, fires on the LOST_CYCLES-th update in a row with e = ±8
+lock_fail  set on the PULL_IN_CYCLES-th update if locked has not risen by then
 =========  =======================================================================================
 
-After lock_lost, the in-window count starts again, so locked can rise a second time while lock_lost stays high. lock_lost and lock_fail are cleared only when en falls or by reset.
+All three stay low during the cold start, whose own pull-ins use the detector internally.
+
+Reference model
+---------------
+
+model/controller.py holds the class Controller, built with the same parameter names as keyword arguments. ``reset()`` is rst_n low. ``step(code, edges, rst_n, en, mode, mode_req, reg_addr, reg_wdata, reg_we)`` is one clk_ref rising edge: code is the TDC code that the falling edge before it captured (the code taken on the previous rising edge), edges the clk_div rising edges since the previous rising edge, and the pins as that edge samples them. It returns a dictionary of every output port after the edge. ``encode(entry, word)`` gives a register word of an entry dictionary, ``thermometer(taps)`` a TDC code and ``coarse_lines(code)`` the c lines.
 
 Verification
 ------------
 
-``python3 -m pytest -q tests/test_controller.py`` compiles the RTL with Icarus 13 (``-g2012 -Wall``, no warning allowed), runs the reset test and the cocotb cases with Icarus, synthesises the design with Yosys, and runs the d_cosim smoke deck. Every file under rtl/ begins with a timescale, because d_cosim needs one.
+tb/larvet_ctrl_bench.py drives the RTL and the reference side by side and compares every output and the integral after each rising edge. The plant is model/plant.py with a band table of eight headers 1.22 apart, a coarse step of 3.5%, a fine step of 0.08% and a 27 ps TDC LSB. The bench presents each code after the rising edge, replaces it with a random code after the capture edge, and shows the held divider's own code in the skipped slot. The cases are in tb/larvet_ctrl_cases.py and the parameters and case list in tests/cases/logic.json.
 
-The reset test (tb/larvet_ctrl_reset_tb.sv) holds rst_n low with every input and the clock unknown, then releases it with known inputs (clk_div stays unknown) and runs 60 REF cycles. It samples the outputs after every clock edge and prints unknown_outputs, the largest number of output bits found at x or z. It exits non-zero if the simulation cannot run or div_rst is never released.
+===========================  ============================================================================
+Case                         Checks
+===========================  ============================================================================
+register_port                every field read back, broadcast writes, entries kept through en, cleared by rst_n
+warm_start_locks             restored entries, request, lock, four-phase handshake
+cold_start_one_mode          band search, step counts and gains against the plant's own, then lock
+mode_changes_relock          eight changes, two-step header change, phase within 200 ps in 150 cycles
+relock_from_shifted_codes    codes 0.25% off in either direction
+request_during_change        a second request waits for the first
+lock_lost_fast_and_slow      6% step either way after lock, re-armed by the next request
+enable_and_reset_dropped     en and rst_n dropped while locked
+cal_fail_on_frozen_tdc       a TDC that never moves
+cal_fail_outside_fourfold    a TDC LSB five times nominal
+range_fail_beyond_the_bands  a band table at 0.4 of nominal in mode 8
+drift_across_temperature     5.5% drift from −40 to 125 C in mode 8, coarse hops, no lock_lost
+stored_cold_loaded_hot       three modes stored at −40 C loaded at 125 C
+gain_tracking_rescales       ratio within 10% of a G/Δ grown by 1.3, carried into the next mode
+===========================  ============================================================================
 
-The cocotb cases are in tb/larvet_ctrl_cases.py.
+Every case after the first lock also checks that no oscillator period is shorter than 1/(1.02 f) of the running target. The logic bench (bench/logic.py) runs these cases and the reset test and prints cases, failures and unknown_outputs. The reset test (tb/larvet_ctrl_reset_tb.sv) holds rst_n low with every input unknown, releases it with clk_div still unknown, samples every output after each clock edge for 1200 cycles and prints unknown_outputs. It stops with an error if the bias wait is not BIAS_CYCLES + 2 edges. ``python3 -m pytest -q tests/test_controller.py`` runs the same cases, the reset test, a Yosys synthesis with ``check -assert`` and the d_cosim smoke deck (bench/cosim/smoke.sp).
 
-==========================  ============================================================================
-Case                        Check
-==========================  ============================================================================
-ones_count_with_bubble      e equals ones − 8 for every thermometer code and for codes with bubbles
-pi_update_matches_model     fine, integral and the lock outputs equal model/controller.py at every one of 400 updates with random codes and gains (fixed seed)
-integral_clamp              the integral stops at exactly 127·2\ :sup:`16` and 0, and leaves either rail on the first update of the opposite sign
-sigma_delta_mean            a constant fraction of 0.25 gives fine codes of 40 and 41 with a mean within 0.01 of 40.25 over 1024 updates
-positive_error_raises_fine  a constant e = +3 raises the integral at every update and puts fine above its preset
-lock_and_lock_lost_timing   in a closed loop around a phase integrator, locked rises on exactly the 64th in-window update, and lock_lost fires on the 8th saturated update in a row but not the 7th
-lock_fail_timeout           with a target beyond the fine range, lock_fail rises on exactly the 500th update and the integral rests on its upper rail
-==========================  ============================================================================
+Bench harness
+-------------
 
-Each case fails when the sign of e is inverted in the RTL (e = 8 − ones), and so does the d_cosim smoke test. An inversion of the proportional term alone is caught by every case except ones_count_with_bubble. An inversion of the integral term alone is caught by every case except ones_count_with_bubble and sigma_delta_mean, whose ki is 0. The reset test does not depend on the sign.
-
-Results from the RTL, with no kit devices and no corner:
-
-========================================  ================================================  ===============
-Figure                                    Run                                               Value
-========================================  ================================================  ===============
-unknown_outputs                           reset test in Icarus 13                           0
-cocotb cases passed                       tests/test_controller.py in Icarus 13             7 of 7
-generic cells after synthesis             Yosys 0.69, read_slang, synth -top larvet_ctrl    1403
-flip-flops among them                     same run                                          99
-latches                                   same run                                          0
-========================================  ================================================  ===============
-
-Co-simulation in ngspice
-------------------------
-
-``sh bench/cosim/build.sh`` compiles ``rtl/*.sv`` with larvet_ctrl as the only root into build/rtl/larvet_ctrl.vvp. A bench loads it with a d_cosim instance whose model sets ``simulation="ivlng"`` and ``sim_args=["build/rtl/larvet_ctrl.vvp"]``, so ngspice must be started in the repository root. d_cosim takes the ports of the first root module in the image, which is why nothing else is compiled with it.
-
-d_cosim lists the input ports in declaration order in its first vector and the output ports in declaration order in its second. Each bus is expanded most significant bit first, so tdc_q takes 16 nodes from tdc_q[15] down to tdc_q[0]. That gives 63 input nodes and 24 output nodes:
-
-* inputs: clk_ref, rst_n, en, tdc_q[15:0], clk_div, hdr_preset[2:0], c_preset[3:0], fine_preset[6:0], kp[11:0], ki[11:0], ndiv_preset[4:0]
-* outputs: bias_en, hdr[2:0], c[3:0], fine[6:0], ndiv[4:0], div_rst, locked, lock_lost, lock_fail
-
-The smoke deck bench/cosim/smoke.sp drives clk_ref at 50 MHz and the code 0000_0111_1111_1111 (e = +3) from PULSE and PWL sources with 100 ps edges behind 300 Ω into 10 fF, and brings every output back to an analog node through dac_bridges loaded with 2 fF. The presets are hdr 6, c 12, fine 64, ndiv 16, kp 338 and ki 2048. They are chosen asymmetric, so a reversed bus order shows up as a wrong code.
-
-==============  ============================================================================
-Element         Setting
-==============  ============================================================================
-adc_bridge      in_low = in_high = 0.9 V, rise_delay = fall_delay = 10 ps
-d_cosim         delay = 100 ps
-dac_bridge      out_low = 0, out_high = 1.8 V, out_undef = 0.9 V, input_load = 1 fF, t_rise = t_fall = 100 ps
-transient       tran 20p 2u, so the largest time step is 20 ps
-==============  ============================================================================
-
-The adc_bridge thresholds must be equal, because a bridge with a band between them passes an edge as 0, x, 1, and Verilog counts both transitions as rising edges of clk_ref.
-
-Results of the smoke deck (RTL in d_cosim, no kit devices, no corner):
-
-===============================================  ======================
-Figure                                           Value
-===============================================  ======================
-hdr, c and ndiv read back at 1 us                6, 12 and 16
-div_rst falling edge (half swing)                445.2 ns
-fine before the first update (400 ns)            64
-fine after 1, 26 and 76 updates (0.5, 1, 2 us)   65, 67 and 72
-the same from model/controller.py                65, 67 and 72
-wall time of 1 us, ngspice 45 with d_cosim       2.8 s (1.7 s user, 1.0 s system, 51,744 time points)
-wall time of 1 us, same deck without d_cosim     1.3 s
-===============================================  ======================
-
-d_cosim therefore costs about 30 us of CPU per time point, most of it as system time.
+bench/cosim/larvet_ctrl_warm.sv is test-harness code for the transistor loop bench. Its parameters are MODE, HDR, C, FINE, KP, KI and the short waits BIAS_CYCLES (2), HEADER_CYCLES (1) and REALIGN_CYCLES (2). After reset it writes fine, Kp, Ki and a valid word 0 into all nine entries, raises en and requests MODE. Its ports are clk_ref, rst_n, tdc_q and clk_div in, and bias_en, hdr, c, fine, ndiv, div_rst, locked, lock_lost and lock_fail out. Until div_rst first falls with ndiv set, hdr, c, fine and ndiv show the parameters, so the analog bench starts at its operating point. d_cosim needs a falling edge on rst_n after time zero, because a reset held low from the start never acts. With those waits, div_rst falls on the 19th REF edge after rst_n rises.
