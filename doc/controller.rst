@@ -140,7 +140,7 @@ The integral is clamped at every update, so it cannot wind up while the TDC satu
 Drift tracking
 --------------
 
-When the integral comes within HOP_MARGIN codes of a rail while the PI filter runs, the coarse code moves one line toward that rail's side (one flop of c changes) and the integral jumps by band/16 codes the other way on the same edge. With no line left, lock_lost is set. The drift term is a fractional frequency, kept as the count change over STEP_WINDOW that it causes, times 2\ :sup:`12`, which is the same for every mode. On each accepted request it grows by the running mode's movement since its load, (integral − loaded integral + (coarse − loaded coarse)·band·2\ :sup:`12`)·fine_step/2\ :sup:`9` with the integral in Q.16, and the new mode's integral starts at its stored fine code plus drift·inverse/2\ :sup:`1 + log2 STEP_WINDOW`, in Q.16. No band search runs after the cold start.
+When the integral comes within HOP_MARGIN codes of a rail while the PI filter runs, a coarse line is switched on the same edge as the integral jumps by band/16 codes, so the frequency stays put. Near the top rail the coarse code rises by one and the integral falls, near the bottom the reverse, and only one flop of c changes. With no line left, lock_lost is set. The drift term is a fractional frequency, kept as the count change over STEP_WINDOW that it causes, times 2\ :sup:`12`, which is the same for every mode. On each accepted request it grows by the running mode's movement since its load, (integral − loaded integral + (coarse − loaded coarse)·band·2\ :sup:`12`)·fine_step/2\ :sup:`9` with the integral in Q.16, and the new mode's integral starts at its stored fine code plus drift·inverse/2\ :sup:`1 + log2 STEP_WINDOW`, in Q.16. No band search runs after the cold start.
 
 Gain tracking
 -------------
