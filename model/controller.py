@@ -131,9 +131,6 @@ class Controller:
         if self.p["TRACK_PERIOD"] < self.quotient_bits + 4:
             raise ValueError("TRACK_PERIOD must outlast a division")
         self.count_max = (1 << clog2(4 * max(self.p["BAND_WINDOW"], self.p["FINE_WINDOW"], self.p["STEP_WINDOW"]) + 1)) - 1
-        self.timer_bits = clog2(max(self.p[name] for name in ("BIAS_CYCLES", "HEADER_CYCLES", "SETTLE_CYCLES", "DRAIN_CYCLES",
-                                                           "REALIGN_CYCLES", "BAND_WINDOW", "FINE_WINDOW",
-                                                           "STEP_WINDOW")) + 1)
         self.entries = [empty_entry() for _ in range(MODES)]
         self.reset()
 
