@@ -58,7 +58,7 @@ module larvet_ctrl #(
     localparam int WAIT_LONG   = WAIT_MOST > HEADER_CYCLES ? WAIT_MOST : HEADER_CYCLES;
     localparam int WAIT_OTHER  = SETTLE_CYCLES > DRAIN_CYCLES ? SETTLE_CYCLES : DRAIN_CYCLES;
     localparam int WAIT_SHORT  = WAIT_OTHER > REALIGN_CYCLES ? WAIT_OTHER : REALIGN_CYCLES;
-    localparam int TIMER_BITS  = $clog2((WAIT_LONG > WAIT_SHORT ? WAIT_LONG : WAIT_SHORT) + 1);
+    localparam int WAIT_ANY    = WAIT_LONG > WAIT_SHORT ? WAIT_LONG : WAIT_SHORT;
     localparam int TARGET_STEP = BAND_WINDOW / 16;
     localparam int TRIES_BITS  = $clog2(BAND_TRIES + 1);
     localparam int SUM_MAX     = CAL_RAMPS * CAL_TIMEOUT;
@@ -74,6 +74,7 @@ module larvet_ctrl #(
     localparam int DIVISOR_A   = SUM_BITS + 9 + $clog2(CAL_RAMPS) > 13 ? SUM_BITS + 9 + $clog2(CAL_RAMPS) : 13;
     localparam int DIVISOR     = DIVISOR_A > SLOPE_BITS + 12 ? DIVISOR_A : SLOPE_BITS + 12;
     localparam int PERIOD_BITS = $clog2(TRACK_PERIOD);
+    localparam int TIMER_BITS  = $clog2((WAIT_ANY > QUOTIENT + 1 ? WAIT_ANY : QUOTIENT + 1) + 1);
     localparam int RAMP_BITS   = $clog2(TRACK_RAMPS + 1);
     localparam int SPLIT_BITS  = $clog2(QUOTIENT + 3);
     localparam int STEP_SPAN   = 16;
