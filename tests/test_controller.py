@@ -157,3 +157,79 @@ def test_reference_bias_wait_and_first_search():
     assert release - bias == 42
     assert (outputs[release]["hdr"], outputs[release]["c"], outputs[release]["ndiv"]) == (4, 0xFF, 16)
     assert outputs[release]["fine"] == 64 and not outputs[release]["locked"]
+
+
+def warm_model(code, fine=40, kp=256, ki=0, **parameters):
+    """The reference with mode 0 restored and requested, stepped with CODE until its pull-in has loaded fine."""
+    import controller
+
+    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, **parameters)
+    model.reset()
+    for _ in range(3):
+        model.step(0, en=0)
+    entry = dict(controller.empty_entry(), hdr=4, coarse=8, fine=fine, kp=kp, ki=ki, valid=1)
+    for word in (1, 2, 3, 0):
+        model.step(0, en=0, reg_addr=120 | word, reg_wdata=controller.encode(entry, word), reg_we=1)
+    for _ in range(40):
+        out = model.step(code, edges=1, mode=0, mode_req=1)
+        if model.state == controller.PULL and model.pull == controller.TRACKING:
+            break
+    else:
+        raise AssertionError("no pull-in")
+    return model
+
+
+def test_reference_sigma_delta_mean():
+    import controller
+
+    code = controller.thermometer(9)
+    model = warm_model(code)
+    fines = [model.step(code, edges=1)["fine"] for _ in range(1030)][6:]
+    assert set(fines) == {40, 41}
+    assert sum(fines) / len(fines) == pytest.approx(40.25, abs=0.002)
+
+
+def test_reference_integral_clamps_at_both_rails():
+    import controller
+
+    top, bottom = controller.thermometer(16), controller.thermometer(0)
+    model = warm_model(controller.thermometer(9), ki=4095, kp=100)
+    for _ in range(250):
+        model.step(top, edges=1)
+    assert model.integral == controller.INTEGRAL_MAX and model.fine == 127
+
+    # one update off the rail shows that no wind-up was stored, two edges after the code
+    model.step(bottom, edges=1)
+    model.step(bottom, edges=1)
+    assert model.integral == controller.INTEGRAL_MAX - 8 * 4095
+    for _ in range(300):
+        model.step(bottom, edges=1)
+    assert model.integral == 0 and model.fine == 0
+
+
+def test_reference_lock_timing():
+    import controller
+
+    inside, saturated = controller.thermometer(9), controller.thermometer(16)
+    model = warm_model(inside, kp=0)
+    steps = 0
+    while not model.step(inside, edges=1)["locked"]:
+        steps += 1
+        assert steps < 70
+    assert steps >= 60
+    # seven saturated codes leave the lock, the eighth in a row drops it
+    for _ in range(7):
+        out = model.step(saturated, edges=1)
+        assert out["locked"] and not out["lock_lost"]
+    out = model.step(saturated, edges=1)
+    assert not out["locked"] and out["lock_lost"]
+
+
+def test_reference_lock_fail_after_pull_in_time():
+    import controller
+
+    far = controller.thermometer(5)
+    model = warm_model(far, kp=0, PULL_IN_CYCLES=100)
+    outs = [model.step(far, edges=1) for _ in range(110)]
+    first = next(index for index, out in enumerate(outs) if out["lock_fail"])
+    assert 90 <= first <= 100 and not any(out["locked"] for out in outs)
