@@ -284,6 +284,9 @@ module larvet_ctrl #(
     logic [QUOTIENT-1:0] doubled;
     logic [11:0]         gain;
 
+    logic [2*SUM_BITS-1:0] ramp_product;
+
+    assign ramp_product = sum_up * sum_down;
     assign base      = rounded_fine(integral);
     assign divisor   = track_divide != '0 ? DIVISOR'(-slope_sum) * DIVISOR'(work_kp)
                      : dividing[1] ? DIVISOR'(work_fine_step)
@@ -291,8 +294,8 @@ module larvet_ctrl #(
     assign numerator = track_divide != '0 ? QUOTIENT'(TRACK_FACTOR * TRACK_RAMPS)
                      : dividing == 2'd3 ? QUOTIENT'(1) << INVERSE_SHIFT
                      : dividing == 2'd2 ? QUOTIENT'(delta) << 9
-                     : QUOTIENT'(dividing[0] ? KI_FACTOR : KP_FACTOR) * QUOTIENT'(CAL_STEP) * QUOTIENT'(sum_up)
-                       * QUOTIENT'(sum_down);
+                     : dividing[0] ? QUOTIENT'(ramp_product) * QUOTIENT'(KI_FACTOR * CAL_STEP)
+                     : QUOTIENT'(ramp_product) * QUOTIENT'(KP_FACTOR * CAL_STEP);
     assign shifted   = {remainder[DIVISOR-1:0], quotient[QUOTIENT-1]};
     assign doubled   = quotient << 1;
     assign gain      = quotient > QUOTIENT'(12'hfff) ? 12'hfff : quotient[11:0];
