@@ -48,7 +48,7 @@ RATIO_ONE = 4096
 STEP_SPAN = 16
 
 # pull-in phases
-SLEWING, ESTIMATE, TRACKING = range(3)
+SLEWING, ESTIMATE, CORRECT, TRACKING = range(4)
 
 # sequencer states, numbered as in the RTL
 OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE, NORMALISE = range(17)
@@ -212,6 +212,7 @@ class Controller:
         # pull-in
         self.pull = SLEWING
         self.first_error = 0
+        self.slope = 0
         # loop filter
         self.proportional = 0
         self.increment = 0
@@ -396,6 +397,11 @@ class Controller:
                     next_state = CAL
             elif self.detect_locked or self.detect_fail:
                 next_state = TRACK
+            elif self.pull == CORRECT:
+                # the correction a cycle after the second code, which keeps the product off the half-cycle path
+                self.pull = TRACKING
+                value = (self.fine << FRACTION) + self.slope * self.kp * INVERSE_ALPHA
+                load_integral = min(max(value, 0), INTEGRAL_MAX)
             elif error_valid and self.pull != TRACKING:
                 load_integral = self.pull_in(e)
         elif state == CAL:
@@ -568,9 +574,8 @@ class Controller:
         if self.pull == SLEWING:
             self.pull, self.first_error = ESTIMATE, e
             return None
-        self.pull = TRACKING
-        value = (self.fine << FRACTION) + (e - self.first_error) * self.kp * INVERSE_ALPHA
-        return min(max(value, 0), INTEGRAL_MAX)
+        self.pull, self.slope = CORRECT, e - self.first_error
+        return None
 
     @staticmethod
     def scaled(gain, ratio):

@@ -102,7 +102,7 @@ module larvet_ctrl #(
     } stage_t;
 
     typedef enum logic [1:0] {
-        SLEWING, ESTIMATE, TRACKING
+        SLEWING, ESTIMATE, CORRECT, TRACKING
     } pull_t;
 
     logic                   reset_n;
@@ -160,6 +160,7 @@ module larvet_ctrl #(
     logic                   live;
     pull_t                  pull, pull_next;
     logic signed [4:0]      first_error, first_error_next;
+    logic signed [4:0]      slope, slope_next;
     logic signed [24:0]     load_integral;
     logic                   rising, rising_next;
     logic                   measure, measure_next;
@@ -369,7 +370,7 @@ module larvet_ctrl #(
     assign slewed    = $signed({2'b00, start_fine}) + (error > 0 ? 9'sd0 + 9'(SLEW_CODES) : -9'sd0 - 9'(SLEW_CODES));
     assign slew_fine = slewed < 0 ? 7'd0 : slewed > 9'sd127 ? 7'd127 : slewed[6:0];
     assign estimate  = $signed({4'd0, fine, 16'd0})
-                       + 27'($signed(error - first_error) * $signed({1'b0, kp}) * 27'(INVERSE_ALPHA));
+                       + 27'(slope * $signed({1'b0, kp}) * 27'(INVERSE_ALPHA));
 
     // sequencer
     always_comb begin
@@ -445,6 +446,7 @@ module larvet_ctrl #(
         bit_index_next  = bit_index;
         pull_next       = pull;
         first_error_next = first_error;
+        slope_next      = slope;
         rising_next     = rising;
         measure_next    = measure;
         counting_next   = counting;
@@ -759,6 +761,16 @@ module larvet_ctrl #(
                     end
                 end else if (detect_locked || detect_fail) begin
                     state_next = TRACK;
+                end else if (pull == CORRECT) begin
+                    // the correction a cycle after the second code, which keeps the product off the half-cycle path
+                    pull_next     = TRACKING;
+                    load_fraction = 1'b1;
+                    if (estimate < 0)
+                        load_integral = '0;
+                    else if (estimate > 27'(INTEGRAL_MAX))
+                        load_integral = INTEGRAL_MAX;
+                    else
+                        load_integral = 25'(estimate);
                 end else if (error_valid && pull != TRACKING) begin
                     if (error == 5'sd8 || error == -5'sd8) begin
                         // slew toward the window, a leading DIV wanting a slower DCO
@@ -769,15 +781,9 @@ module larvet_ctrl #(
                         pull_next        = ESTIMATE;
                         first_error_next = error;
                     end else begin
-                        // frequency error from two codes, removed with 1 / (G/D) from kp
-                        pull_next     = TRACKING;
-                        load_fraction = 1'b1;
-                        if (estimate < 0)
-                            load_integral = '0;
-                        else if (estimate > 27'(INTEGRAL_MAX))
-                            load_integral = INTEGRAL_MAX;
-                        else
-                            load_integral = 25'(estimate);
+                        // frequency error from two codes, removed next cycle with 1 / (G/D) from kp
+                        pull_next  = CORRECT;
+                        slope_next = error - first_error;
                     end
                 end
             end
@@ -1042,6 +1048,7 @@ module larvet_ctrl #(
             wait_count <= '0;
             pull       <= SLEWING;
             first_error <= '0;
+            slope <= '0;
             work_fine_step <= '0;
             work_band <= '0;
             work_inverse <= '0;
@@ -1111,6 +1118,7 @@ module larvet_ctrl #(
             wait_count <= '0;
             pull       <= SLEWING;
             first_error <= '0;
+            slope <= '0;
             work_fine_step <= '0;
             work_band <= '0;
             work_inverse <= '0;
@@ -1180,6 +1188,7 @@ module larvet_ctrl #(
             wait_count <= wait_next;
             pull       <= pull_next;
             first_error <= first_error_next;
+            slope <= slope_next;
             work_fine_step <= work_fine_step_next;
             work_band <= work_band_next;
             work_inverse <= work_inverse_next;
