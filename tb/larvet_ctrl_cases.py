@@ -1,214 +1,303 @@
-import random
-
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import controller
-
-PERIOD_NS = 20
-
-
-async def release(dut, kp, ki, fine_preset, hdr_preset=5, c_preset=9, ndiv_preset=16):
-    """Reset, enable and wait for div_rst to fall, leaving the first code slot that the loop skips."""
-    dut.rst_n.value = 0
-    dut.en.value = 0
-    dut.tdc_q.value = controller.thermometer(8)
-    dut.clk_div.value = 0
-    dut.hdr_preset.value = hdr_preset
-    dut.c_preset.value = c_preset
-    dut.fine_preset.value = fine_preset
-    dut.kp.value = kp
-    dut.ki.value = ki
-    dut.ndiv_preset.value = ndiv_preset
-    cocotb.start_soon(Clock(dut.clk_ref, PERIOD_NS, unit="ns").start())
-
-    await Timer(3 * PERIOD_NS, unit="ns")
-    dut.rst_n.value = 1
-    await Timer(3 * PERIOD_NS, unit="ns")
-    dut.en.value = 1
-
-    for _ in range(64):
-        await RisingEdge(dut.clk_ref)
-        await Timer(1, unit="ns")
-        if int(dut.div_rst.value) == 0:
-            break
-    else:
-        raise AssertionError("div_rst never released")
-
-    assert int(dut.bias_en.value) == 1
-    assert (int(dut.hdr.value), int(dut.c.value), int(dut.ndiv.value)) == (hdr_preset, c_preset, ndiv_preset)
-    assert int(dut.fine.value) == fine_preset
-
-    await cycle(dut, controller.thermometer(8))
-    assert int(dut.fine.value) == fine_preset, "the code taken on the release edge must be skipped"
-    return controller.Controller(kp, ki, fine_preset)
+from larvet_ctrl_bench import TDC_LSB, Bench, measured_steps, mode_entry, nearest_codes
 
 
-async def cycle(dut, code):
-    """Present CODE as the TDC does after a REF edge, and return just after the next one."""
-    dut.tdc_q.value = code
-    await RisingEdge(dut.clk_ref)
-    await Timer(1, unit="ns")
-
-
-def integral(dut):
-    return dut.integral.value.to_signed()
-
-
-def state(dut):
-    return {
-        "fine": int(dut.fine.value),
-        "integral": integral(dut),
-        "locked": int(dut.locked.value),
-        "lock_lost": int(dut.lock_lost.value),
-        "lock_fail": int(dut.lock_fail.value),
-    }
-
-
-def expected(model):
-    return {
-        "fine": model.fine,
-        "integral": model.integral,
-        "locked": int(model.locked),
-        "lock_lost": int(model.lock_lost),
-        "lock_fail": int(model.lock_fail),
-    }
+def entry(bench, mode, **extra):
+    values = dict(nearest_codes(bench.plant, mode), kp=338, ki=446, valid=1)
+    values.update(extra)
+    return values
 
 
 @cocotb.test()
-async def ones_count_with_bubble(dut):
-    await release(dut, 0, 0, 64)
-    codes = [controller.thermometer(taps) for taps in range(17)]
-    codes += [0b0000_0000_0101_1111, 0b0000_0011_1110_1111, 0b0111_1111_1111_1011, 0b0000_0000_0000_0010]
-    for code in codes:
-        dut.tdc_q.value = code
-        await FallingEdge(dut.clk_ref)
-        await Timer(1, unit="ns")
-        assert dut.error.value.to_signed() == controller.error(code), f"code {code:016b}"
-        await RisingEdge(dut.clk_ref)
+async def register_port(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+
+    # single entry, every field
+    await bench.restore(3, {"hdr": 5, "coarse": 11, "fine": 97, "kp": 0xABC, "ki": 0x123, "cal_fail": 1, "valid": 1,
+                            "fine_step": 0x456, "band": 0x789, "inverse": 0xFEDC})
+    assert [await bench.read(3 << 3 | word) for word in (4, 5, 6, 7)] == [0x456, 0x789, 0xFEDC, 0]
+    assert await bench.read(3 << 3 | 0) == 1 << 15 | 1 << 13 | 5 << 4 | 11
+    assert await bench.read(3 << 3 | 1) == 97
+    assert await bench.read(3 << 3 | 2) == 0xABC
+    assert await bench.read(3 << 3 | 3) == 0x123
+    assert await bench.read(2 << 3 | 0) == 0
+
+    # every entry at once, and nothing outside the nine
+    await bench.restore("all", {"hdr": 2, "coarse": 6, "fine": 40, "kp": 7, "ki": 9, "range_fail": 1})
+    for mode in range(9):
+        assert await bench.read(mode << 3 | 0) == 1 << 14 | 2 << 4 | 6
+        assert await bench.read(mode << 3 | 3) == 9
+    assert await bench.read(9 << 3 | 1) == 0
+    assert await bench.read(15 << 3 | 1) == 0
+
+    # the entries survive en but not rst_n
+    await bench.run(4, en=1)
+    await bench.run(4, en=0)
+    assert await bench.read(5 << 3 | 1) == 40
+    await bench.reset()
+    assert await bench.read(5 << 3 | 1) == 0
 
 
 @cocotb.test()
-async def pi_update_matches_model(dut):
-    rng = random.Random(20261)
-    kp, ki, fine_preset = rng.randrange(4096), rng.randrange(4096), rng.randrange(32, 96)
-    model = await release(dut, kp, ki, fine_preset)
-    for index in range(400):
-        taps = rng.choice([0, 16] + list(range(17)) * 3)
-        code = controller.thermometer(taps)
-        if 0 < taps < 16 and rng.random() < 0.2:
-            code ^= 1 << (taps - 1) | 1 << taps
-        model.step(code)
-        await cycle(dut, code)
-        assert state(dut) == expected(model), f"update {index}, code {code:016b}"
+async def warm_start_locks(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    mode = 8
+    await bench.restore("all", entry(bench, mode))
+    got = await bench.until(lambda out: out["busy"], 200, en=1, mode=mode, mode_req=1)
+    assert got["locked"] == 0
+    await bench.run(2, mode_req=0)
+    got = await bench.until(lambda out: out["locked"], 400)
+    assert got["busy"] == 1
+    got = await bench.until(lambda out: not out["busy"], 3)
+    assert got["locked"] == 1 and got["lock_fail"] == 0
 
 
 @cocotb.test()
-async def integral_clamp(dut):
-    ki = 4095
-    await release(dut, 100, ki, 120)
-    top, bottom = controller.thermometer(16), controller.thermometer(0)
+async def cold_start_one_mode(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore("all", entry(bench, 4))
+    await bench.write(5 << 3 | 0, 0)
+    await bench.until(lambda out: out["bias_en"], 20, en=1)
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000)
+    stored = [await bench.read(5 << 3 | word) for word in range(4)]
+    assert stored[0] >> 15 == 1 and stored[0] >> 13 & 3 == 0, f"{stored[0]:016b}"
+    searched = nearest_codes(bench.plant, 5, hdr=stored[0] >> 4 & 7)
+    assert abs((stored[0] & 15) - searched["coarse"]) <= 1
+    assert 3 <= stored[0] & 15 <= 12
 
-    for _ in range(40):
-        await cycle(dut, top)
-    assert integral(dut) == controller.INTEGRAL_MAX
-    assert int(dut.fine.value) == 127
+    # gains from the ramps, against those of the plant's own G/D at the stored codes
+    frequency = bench.plant.frequency(stored[0] >> 4 & 7, stored[0] & 15, stored[1])
+    ratio = 13 * (bench.plant.period(stored[0] >> 4 & 7, stored[0] & 15, stored[1] + 1) - 1 / frequency) / TDC_LSB
+    assert abs(stored[2] / (controller.ALPHA * 1024 / ratio) - 1) < 0.1, (stored, ratio)
+    assert abs(stored[3] / (controller.ALPHA ** 2 / 8 * 65536 / ratio) - 1) < 0.1, (stored, ratio)
 
-    # one step off the rail, so no wind-up was stored
-    await cycle(dut, bottom)
-    assert integral(dut) == controller.INTEGRAL_MAX - 8 * ki
+    # step counts against the plant's own steps at the stored codes
+    steps = [await bench.read(5 << 3 | word) for word in (4, 5, 6)]
+    expected = measured_steps(bench.plant, {"hdr": stored[0] >> 4 & 7, "coarse": stored[0] & 15, "fine": stored[1]})
+    for value, name in zip(steps, ("fine_step", "band", "inverse")):
+        assert abs(value / expected[name] - 1) < 0.15, (name, value, expected[name])
 
-    for _ in range(300):
-        await cycle(dut, bottom)
-    assert integral(dut) == 0
-    assert int(dut.fine.value) == 0
-
-    await cycle(dut, top)
-    assert integral(dut) == 8 * ki
-
-
-@cocotb.test()
-async def sigma_delta_mean(dut):
-    await release(dut, 256, 0, 40)
-    code = controller.thermometer(9)
-    await cycle(dut, code)
-    codes = []
-    for _ in range(1024):
-        await cycle(dut, code)
-        codes.append(int(dut.fine.value))
-    assert set(codes) == {40, 41}
-    assert abs(sum(codes) / len(codes) - 40.25) < 0.01
+    # the stored mode is then requested and locks
+    await bench.until(lambda out: out["busy"], 20, mode=5, mode_req=1)
+    await bench.run(2, mode_req=0)
+    got = await bench.until(lambda out: out["locked"], 600)
+    assert got["ndiv"] == 13
 
 
 @cocotb.test()
-async def positive_error_raises_fine(dut):
-    model = await release(dut, 338, 446, 64)
-    previous = integral(dut)
-    for _ in range(20):
-        model.step(controller.thermometer(11))
-        await cycle(dut, controller.thermometer(11))
-        assert integral(dut) > previous
-        assert int(dut.fine.value) > 64
-        previous = integral(dut)
-    assert int(dut.fine.value) == model.fine
+async def mode_changes_relock(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
 
+    for mode in (8, 0, 4, 5, 8, 7, 0, 1):
+        begin = len(bench.history)
+        relock = await bench.change(mode)
+        got = bench.history[-1][0]
+        assert got["locked"] and not got["lock_fail"] and got["ndiv"] == 8 + mode, (mode, got)
+        assert relock <= 150, f"mode {mode} relocked after {relock} cycles"
 
-class Plant:
-    """Phase of DIV against REF in TDC LSB, moved each cycle by the fine code's offset from balance."""
+        # a new header comes with every bank line loaded, and the codes follow after the header wait
+        changes = [index for index in range(begin + 1, len(bench.history))
+                   if bench.history[index][0]["hdr"] != bench.history[index - 1][0]["hdr"]]
+        for index in changes:
+            assert bench.history[index][0]["c"] == 0x7FFF and bench.history[index][0]["fine"] == 127
+            settled = bench.history[index + bench.parameters["HEADER_CYCLES"] + 2][0]
+            assert settled["c"] != 0x7FFF
 
-    def __init__(self, phase, balance, gain=0.5):
-        self.phase = phase
-        self.balance = balance
-        self.gain = gain
-
-    def code(self):
-        return controller.thermometer(max(-8, min(8, round(self.phase))) + 8)
-
-    def advance(self, fine):
-        self.phase += self.gain * (self.balance - fine)
-
-
-@cocotb.test()
-async def lock_and_lock_lost_timing(dut):
-    model = await release(dut, 338, 446, 64)
-    plant = Plant(12.0, 66.3)
-    in_window_run = 0
-    lock_update = None
-
-    for index in range(300):
-        code = plant.code()
-        in_window_run = in_window_run + 1 if abs(controller.error(code)) <= 2 else 0
-        model.step(code)
-        await cycle(dut, code)
-        assert state(dut) == expected(model), f"update {index}"
-        assert int(dut.locked.value) == (lock_update is not None or in_window_run >= 64), f"update {index}"
-        if lock_update is None and in_window_run == 64:
-            lock_update = index
-        plant.advance(int(dut.fine.value))
-    assert lock_update is not None, "no lock within 300 updates"
-    assert int(dut.lock_fail.value) == 0
-
-    # seven saturated codes leave the lock alone, the eighth in a row drops it
-    for _ in range(7):
-        await cycle(dut, controller.thermometer(16))
-        assert (int(dut.locked.value), int(dut.lock_lost.value)) == (1, 0)
-    await cycle(dut, controller.thermometer(8))
-    for _ in range(7):
-        await cycle(dut, controller.thermometer(0))
-        assert (int(dut.locked.value), int(dut.lock_lost.value)) == (1, 0)
-    await cycle(dut, controller.thermometer(0))
-    assert (int(dut.locked.value), int(dut.lock_lost.value)) == (0, 1)
+    assert bench.shortest >= 1 / 1.02, bench.shortest
 
 
 @cocotb.test()
-async def lock_fail_timeout(dut):
-    await release(dut, 338, 4095, 64)
-    plant = Plant(0.0, 140.0)
-    for index in range(1, 521):
-        await cycle(dut, plant.code())
-        plant.advance(int(dut.fine.value))
-        assert int(dut.locked.value) == 0
-        assert int(dut.lock_fail.value) == (index >= 500), f"update {index}"
-    assert integral(dut) == controller.INTEGRAL_MAX
-    assert int(dut.fine.value) == 127
+async def relock_from_shifted_codes(dut):
+    # the codes were stored with the oscillator 0.25% slower, at the other temperature extreme
+    for factor in (1.0025, 1 / 1.0025):
+        bench = Bench(dut, scale=factor)
+        await bench.start()
+        await bench.reset()
+        await bench.restore_modes()
+        await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+        for mode in (0, 8, 3):
+            relock = await bench.change(mode)
+            assert bench.history[-1][0]["locked"], (factor, mode)
+            assert relock <= 150, f"mode {mode} at {factor} relocked after {relock} cycles"
+        assert bench.shortest >= 1 / 1.02, bench.shortest
+
+
+@cocotb.test()
+async def request_during_change(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+
+    # mode 6 is asked for while mode 2 still pulls in, and waits for it
+    await bench.until(lambda out: out["busy"], 20, mode=2, mode_req=1)
+    await bench.run(5, mode_req=0)
+    await bench.run(3, mode=6, mode_req=1)
+    got = await bench.until(lambda out: out["locked"], 400)
+    assert got["ndiv"] == 10 and got["busy"]
+    await bench.until(lambda out: not out["busy"], 4)
+    await bench.until(lambda out: out["busy"], 6)
+    await bench.cycle(mode_req=0)
+    got = await bench.until(lambda out: out["locked"], 400)
+    assert got["ndiv"] == 14
+
+
+@cocotb.test()
+async def lock_lost_fast_and_slow(dut):
+    for factor in (1.06, 1 / 1.06):
+        bench = Bench(dut)
+        await bench.start()
+        await bench.reset()
+        await bench.restore_modes()
+        await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+        await bench.change(8)
+        await bench.run(40)
+        assert bench.history[-1][0]["locked"] and not bench.history[-1][0]["lock_lost"]
+        bench.speed(factor)
+        got = await bench.until(lambda out: out["lock_lost"], 200)
+        assert not got["locked"]
+
+        # a new request re-arms the detector
+        await bench.change(8, limit=600)
+        assert not bench.history[-1][0]["lock_lost"]
+
+
+@cocotb.test()
+async def enable_and_reset_dropped(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    await bench.change(3)
+
+    # en low powers down and keeps the entries, so the next start skips the search
+    got = await bench.until(lambda out: not out["bias_en"], 4, en=0)
+    assert got["div_rst"] and not got["locked"] and got["c"] == 0
+    await bench.run(5)
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    assert await bench.change(3) <= 150
+
+    # rst_n clears the entries too
+    await bench.run(2, rst_n=0)
+    await bench.run(3, rst_n=1)
+    assert await bench.read(3 << 3) == 0
+
+
+@cocotb.test()
+async def cal_fail_on_frozen_tdc(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(2,))
+    bench.forced = controller.thermometer(8)
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(2 << 3)
+    assert word >> 15 & 1 and word >> 13 & 1, f"{word:016b}"
+    assert (await bench.read(2 << 3 | 2), await bench.read(2 << 3 | 3)) == (338, 446)
+
+
+@cocotb.test()
+async def cal_fail_outside_fourfold(dut):
+    # a TDC LSB five times the nominal one puts G/D a fifth of what the default gains suit
+    bench = Bench(dut, lsb=5 * TDC_LSB)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(6,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(6 << 3)
+    assert word >> 15 & 1 and word >> 13 & 1 and not word >> 14 & 1, f"{word:016b}"
+    assert (await bench.read(6 << 3 | 2), await bench.read(6 << 3 | 3)) == (338, 446)
+
+
+@cocotb.test()
+async def range_fail_beyond_the_bands(dut):
+    bench = Bench(dut, scale=0.4)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(8,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(8 << 3)
+    assert word >> 15 & 1 and word >> 14 & 1, f"{word:016b}"
+    assert word >> 4 & 7 == 7 and word & 15 < 3
+    await bench.until(lambda out: out["busy"], 20, mode=8, mode_req=1)
+    got = await bench.cycle(mode_req=0)
+    got = await bench.cycle()
+    assert got["range_fail"]
+
+
+@cocotb.test()
+async def drift_across_temperature(dut):
+    # 5.5% of fixed-code spread from -40 to 125 C, swept in mode 8 from codes stored cold at 1 C in 4 us, far faster
+    # than any package heats, which the integral path follows within about half an LSB
+    bench = Bench(dut, spread=0.055, temperature=-40.0)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    await bench.change(8)
+    coarse = {bench.history[-1][0]["c"]}
+    for step in range(661):
+        bench.plant.temperature = -40.0 + step / 4
+        got = await bench.run(50)
+        coarse.add(got["c"])
+        assert got["locked"] and not got["lock_lost"], f"lock lost at {bench.plant.temperature} C"
+    assert len(coarse) > 1, "no coarse hop"
+    assert bench.shortest >= 1 / 1.02, bench.shortest
+
+
+@cocotb.test()
+async def stored_cold_loaded_hot(dut):
+    bench = Bench(dut, spread=0.055, temperature=-40.0)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    await bench.change(8)
+    for step in range(661):
+        bench.plant.temperature = -40.0 + step / 4
+        await bench.run(50)
+
+    # every other mode still holds its -40 C codes
+    for mode in (0, 4, 7):
+        relock = await bench.change(mode)
+        assert bench.history[-1][0]["locked"], f"mode {mode} did not lock"
+        assert relock <= 150, f"mode {mode} relocked after {relock} cycles"
+    assert bench.shortest >= 1 / 1.02, bench.shortest
+
+
+@cocotb.test()
+async def gain_tracking_rescales(dut):
+    # gains calibrated with a TDC LSB 1.3 times the one the loop now runs at, so G/D has grown by 1.3
+    bench = Bench(dut, lsb=TDC_LSB / 1.3)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes()
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 100, en=1)
+    await bench.change(8)
+    entry = mode_entry(bench.nominal, 8)
+    assert int(dut.kp.value) == entry["kp"]
+
+    period = bench.parameters["TRACK_PERIOD"] + 8
+    await bench.run(bench.parameters["TRACK_RAMPS"] * period + 100)
+    ratio = int(dut.ratio.value) / 4096
+    assert abs(ratio * 1.3 - 1) < 0.1, ratio
+    assert int(dut.kp.value) == (entry["kp"] * int(dut.ratio.value)) >> 12
+    assert bench.history[-1][0]["locked"]
+
+    # the ratio carries into the next mode's gains
+    await bench.change(2)
+    assert int(dut.ki.value) == (mode_entry(bench.nominal, 2)["ki"] * int(dut.ratio.value)) >> 12

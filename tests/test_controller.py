@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 import sys
@@ -8,15 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "tests" / "controller"
-CASES = [
-    "ones_count_with_bubble",
-    "pi_update_matches_model",
-    "integral_clamp",
-    "sigma_delta_mean",
-    "positive_error_raises_fine",
-    "lock_and_lock_lost_timing",
-    "lock_fail_timeout",
-]
+CASES = json.loads((ROOT / "tests" / "cases" / "logic.json").read_text())["cases"]
 
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "model")]
 
@@ -54,9 +47,11 @@ def test_reset_leaves_no_unknown_output():
 def runner():
     from cocotb_tools.runner import get_runner
 
+    import larvet_ctrl_bench
+
     simulator = get_runner("icarus")
     simulator.build(sources=RTL, hdl_toplevel="larvet_ctrl", build_dir=BUILD / "cocotb", always=True,
-                    timescale=("1ns", "1ps"), build_args=["-Wall"])
+                    timescale=("1ns", "1ps"), build_args=["-Wall"], parameters=larvet_ctrl_bench.SHORT)
     return simulator
 
 
@@ -66,29 +61,50 @@ def test_cocotb(runner, case):
 
     results = BUILD / "cocotb" / f"{case}.xml"
     runner.test(hdl_toplevel="larvet_ctrl", test_module="larvet_ctrl_cases", testcase=case,
-                test_dir=BUILD / "cocotb", results_xml=str(results), seed=1)
+                test_dir=BUILD / "cocotb", results_xml=str(results), seed=1,
+                extra_env={"PYTHONPATH": f"{ROOT / 'tb'}:{ROOT / 'model'}"})
     assert get_results(results) == (1, 0)
 
 
 def test_cosim_smoke_moves_fine_up():
     import controller
+    import numpy as np
 
     build = subprocess.run(["sh", str(ROOT / "bench" / "cosim" / "build.sh")], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
+    table = ROOT / "build" / "rtl" / "smoke.txt"
+    table.unlink(missing_ok=True)
     run = subprocess.run(["ngspice", "-b", "bench/cosim/smoke.sp"], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     assert not re.search(r"^\s*Error", run.stdout + run.stderr, re.M), run.stdout[-2000:]
-    measured = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)$", run.stdout, re.M)}
+    data = np.loadtxt(table)
+    time = data[:, 0]
+    released, fine, hdr, lines, ndiv, locked = (data[:, 2 * index + 1] for index in range(6))
 
-    # updates land at the REF edges 485 ns + 20 ns * k for the constant e = +3
-    model = controller.Controller(338, 2048, 64)
-    fine = [model.step(controller.thermometer(11)) for _ in range(76)]
-    expected = {"hdr_out": 6, "c_out": 12, "ndiv_out": 16, "fine_held": 64,
-                "fine_first": fine[0], "fine_1us": fine[25], "fine_2us": fine[75], "locked_2us": 0}
-    for name, value in expected.items():
-        assert measured.get(name) == pytest.approx(value, abs=0.01), f"{name}: {measured.get(name)} against {value}"
-    assert measured["div_release"] == pytest.approx(445.2e-9, abs=0.5e-9)
-    assert fine[75] > fine[25] > fine[0] > 64
+    def at(values, moment):
+        return round(float(values[np.searchsorted(time, moment)]))
+
+    # the restored codes hold from reset to the release and after it
+    release = time[np.argmax((time > 40e-9) & (released < 0.5))]
+    assert 200e-9 < release < 600e-9
+    for moment in (50e-9, release - 10e-9, release + 10e-9):
+        assert (at(hdr, moment), at(lines, moment), at(ndiv, moment)) == (6, 12, 16), moment
+    assert at(fine, release - 10e-9) == 64
+
+    # after the release, fine follows the reference for a constant e = +3, one REF edge at a time
+    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, REALIGN_CYCLES=2)
+    model.reset()
+    steps = [model.step(0, rst_n=1) for _ in range(3)]
+    for word, value in ((1, 64), (2, 338), (3, 2048), (0, 1 << 15 | 6 << 4 | 12)):
+        model.step(0, reg_addr=120 | word, reg_wdata=value, reg_we=1)
+    code = controller.thermometer(11)
+    steps = [model.step(code, en=1, mode=8, mode_req=1) for _ in range(60)]
+    first = next(index for index, out in enumerate(steps) if out["div_rst"] == 0)
+    expected = [out["fine"] for out in steps[first:]]
+    measured = [at(fine, release + 10e-9 + 20e-9 * index) for index in range(len(expected))]
+    assert measured == expected
+    assert expected[-1] > expected[10] > 64
+    assert at(locked, 1.99e-6) == 0
 
 
 def test_synthesises_without_latch():
@@ -99,3 +115,121 @@ def test_synthesises_without_latch():
     assert not re.search(r"\$_DLATCH|\$dlatch|\$sr\b", result.stdout)
     cells = re.findall(r"^\s+(\d+) cells$", result.stdout, re.M)
     assert cells and int(cells[-1]) > 0
+
+
+def test_reference_rejects_garbled_input():
+    import controller
+
+    model = controller.Controller()
+    with pytest.raises(ValueError):
+        model.step(1 << 16)
+    with pytest.raises(ValueError):
+        model.step(0, edges=-1)
+    with pytest.raises(ValueError):
+        model.step(0, mode=16)
+    with pytest.raises(ValueError):
+        controller.Controller(LOCK_CYCLES=-1)
+    with pytest.raises(ValueError):
+        controller.Controller(NO_SUCH_WAIT=3)
+    with pytest.raises(ValueError):
+        controller.Controller(BAND_WINDOW=100)
+
+
+def test_reference_error_and_codes():
+    import controller
+
+    assert [controller.error(controller.thermometer(taps)) for taps in (0, 8, 11, 16)] == [-8, 0, 3, 8]
+    assert controller.error(0b0000_0000_0101_1111) == -2
+    assert controller.coarse_lines(0) == 0 and controller.coarse_lines(15) == 0x7FFF
+    assert bin(controller.coarse_lines(9) ^ controller.coarse_lines(10)).count("1") == 1
+    entry = dict(controller.empty_entry(), hdr=5, coarse=11, fine=97, kp=0xABC, ki=0x123, cal_fail=1, valid=1)
+    assert [controller.encode(entry, word) for word in range(8)] == [0xA05B, 97, 0xABC, 0x123, 0, 0, 0, 0]
+
+
+def test_reference_bias_wait_and_first_search():
+    import controller
+
+    model = controller.Controller(BIAS_CYCLES=40)
+    model.reset()
+    outputs = [model.step(0, en=1) for _ in range(60)]
+    bias = next(index for index, out in enumerate(outputs) if out["bias_en"])
+    release = next(index for index, out in enumerate(outputs) if not out["div_rst"])
+    assert release - bias == 42
+    assert (outputs[release]["hdr"], outputs[release]["c"], outputs[release]["ndiv"]) == (4, 0xFF, 16)
+    assert outputs[release]["fine"] == 64 and not outputs[release]["locked"]
+
+
+def warm_model(code, fine=40, kp=256, ki=0, **parameters):
+    """The reference with mode 0 restored and requested, stepped with CODE until its pull-in has loaded fine."""
+    import controller
+
+    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, **parameters)
+    model.reset()
+    for _ in range(3):
+        model.step(0, en=0)
+    entry = dict(controller.empty_entry(), hdr=4, coarse=8, fine=fine, kp=kp, ki=ki, valid=1)
+    for word in (1, 2, 3, 0):
+        model.step(0, en=0, reg_addr=120 | word, reg_wdata=controller.encode(entry, word), reg_we=1)
+    for _ in range(40):
+        out = model.step(code, edges=1, mode=0, mode_req=1)
+        if model.state == controller.PULL and model.pull == controller.TRACKING:
+            break
+    else:
+        raise AssertionError("no pull-in")
+    return model
+
+
+def test_reference_sigma_delta_mean():
+    import controller
+
+    code = controller.thermometer(9)
+    model = warm_model(code)
+    fines = [model.step(code, edges=1)["fine"] for _ in range(1030)][6:]
+    assert set(fines) == {40, 41}
+    assert sum(fines) / len(fines) == pytest.approx(40.25, abs=0.002)
+
+
+def test_reference_integral_clamps_at_both_rails():
+    import controller
+
+    top, bottom = controller.thermometer(16), controller.thermometer(0)
+    model = warm_model(controller.thermometer(9), ki=4095, kp=100)
+    for _ in range(250):
+        model.step(top, edges=1)
+    assert model.integral == controller.INTEGRAL_MAX and model.fine == 127
+
+    # one update off the rail shows that no wind-up was stored, two edges after the code
+    model.step(bottom, edges=1)
+    model.step(bottom, edges=1)
+    assert model.integral == controller.INTEGRAL_MAX - 8 * 4095
+    for _ in range(300):
+        model.step(bottom, edges=1)
+    assert model.integral == 0 and model.fine == 0
+
+
+def test_reference_lock_timing():
+    import controller
+
+    inside, saturated = controller.thermometer(9), controller.thermometer(16)
+    model = warm_model(inside, kp=0)
+    steps = 0
+    while not model.step(inside, edges=1)["locked"]:
+        steps += 1
+        assert steps < 70
+    assert steps >= 60
+    # seven saturated codes leave the lock, the eighth in a row drops it
+    for _ in range(7):
+        out = model.step(saturated, edges=1)
+        assert out["locked"] and not out["lock_lost"]
+    out = model.step(saturated, edges=1)
+    assert not out["locked"] and out["lock_lost"]
+
+
+def test_reference_lock_fail_after_pull_in_time():
+    import controller
+
+    far = controller.thermometer(5)
+    model = warm_model(far, kp=0, PULL_IN_CYCLES=100)
+    outs = [model.step(far, edges=1) for _ in range(110)]
+    first = next(index for index, out in enumerate(outs) if out["lock_fail"])
+    assert 90 <= first <= 100 and not any(out["locked"] for out in outs)
