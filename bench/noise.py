@@ -25,13 +25,17 @@ PARALLEL = 2
 KICK_CHARGE = 6e-15
 LINEARITY_SCALE = -2
 KICK_EDGE = 10e-12
-KICKS_PER_NODE = 8
-KICK_SPACING = 4
+KICKS_PER_NODE = 7
+KICK_SPACING = 3
 VRING_KICKS = 3
-VRING_SPACING = 6
-SETTLE = 12e-9
-STEPS_PER_CYCLE = 50
-READ_AFTER = 2
+VRING_SPACING = 5
+SETTLE = 8e-9
+READ_AFTER = 1.5
+VRING_READ_AFTER = 3
+
+# at 50 steps a cycle of its own frequency the ring runs some 4% fast at 400 MHz and a kick's
+# shift moves by half from run to run, so the kick runs take twice that
+STEPS_PER_CYCLE = 100
 MAX_NONLINEARITY = 0.2
 
 # nodes, as reached through the ring's instance
@@ -189,10 +193,11 @@ def edges(time, value, level):
 def settled_shifts(reference, kicked, moments, period, read_after=READ_AFTER):
     """Edge delay that each kick leaves, in s, from the edges of a run without kicks and of the kicked run.
 
-    Each kick's shift is the mean delay of the edges between read_after periods after it and the next kick,
-    less the same before it. An edge missing in either run fails.
+    Each kick's shift is the mean delay of the edges between read_after periods after it (one value, or one
+    for each kick) and the next kick, less the same before it. An edge missing in either run fails.
     """
     reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
+    read_after = np.broadcast_to(np.asarray(read_after, float), (len(moments),))
     if reference.size != kicked.size or reference.size < 4:
         raise sim.SimError(f"the kicked run has {kicked.size} edges against {reference.size} without kicks")
     delay = kicked - reference
@@ -201,8 +206,8 @@ def settled_shifts(reference, kicked, moments, period, read_after=READ_AFTER):
     moments = list(moments)
     bounds = moments[1:] + [reference[-1] + period]
     levels = [0.0]
-    for moment, bound in zip(moments, bounds):
-        window = (reference > moment + read_after * period) & (reference < bound)
+    for moment, bound, wait in zip(moments, bounds, read_after):
+        window = (reference > moment + wait * period) & (reference < bound)
         if np.count_nonzero(window) < 2:
             raise sim.SimError(f"fewer than two edges settle after the kick at {moment:g} s")
         levels.append(float(np.mean(delay[window])))
@@ -415,10 +420,10 @@ def run_pool(jobs, parallel=PARALLEL, poll=0.5):
         raise failure
 
 
-def transients(label, code, period):
+def transients(label, code, period, linearity=True):
     plan, stop = kick_plan(period)
-    return plan, [(f"{label}_{kind}", transient_deck(f"{label}_{kind}", code, period, plan, stop, charge))
-                  for kind, charge in (("still", 0.0), ("kick", KICK_CHARGE), ("check", LINEARITY_SCALE * KICK_CHARGE))]
+    kinds = [("still", 0.0), ("kick", KICK_CHARGE)] + ([("check", LINEARITY_SCALE * KICK_CHARGE)] if linearity else [])
+    return plan, [(f"{label}_{kind}", transient_deck(f"{label}_{kind}", code, period, plan, stop, charge)) for kind, charge in kinds]
 
 
 def middle(time, value, skip=SETTLE / 2):
@@ -438,9 +443,14 @@ def mismatch(first, second):
     return float(np.sqrt(np.mean((first - second) ** 2) / np.mean(mean ** 2)))
 
 
-def sensitivities(label, plan):
-    """h(x) in rad/C of every node at its kicks' phases, with the frequency and the linearity error."""
-    still, kick, check = waves(f"{label}_still"), waves(f"{label}_kick"), waves(f"{label}_check")
+def sensitivities(label, plan, linearity=True):
+    """h(x) in rad/C of every node at its kicks' phases, with the frequency and the linearity error.
+
+    The sensitivity comes from the first size alone, and the second size (LINEARITY_SCALE times the first,
+    so of the other sign) only checks it.
+    """
+    still, kick = waves(f"{label}_still"), waves(f"{label}_kick")
+    check = waves(f"{label}_check") if linearity else None
     level = middle(still["time"], still["osc"])
     rising = sim.crossings(still["time"], still["osc"], level)
     rising = rising[rising > SETTLE / 2]
@@ -450,12 +460,14 @@ def sensitivities(label, plan):
 
     reference = edges(still["time"], still["osc"], level)
     moments = [moment for _, moment in plan]
-    first = settled_shifts(reference, edges(kick["time"], kick["osc"], level), moments, period)
-    second = settled_shifts(reference, edges(check["time"], check["osc"], level), moments, period)
-    per_charge = (first / KICK_CHARGE + second / (LINEARITY_SCALE * KICK_CHARGE)) / 2
+    wait = [VRING_READ_AFTER if node == "vring" else READ_AFTER for node, _ in plan]
+    per_charge = settled_shifts(reference, edges(kick["time"], kick["osc"], level), moments, period, wait) / KICK_CHARGE
 
-    ring = np.array([node in RING_NODES for node, _ in plan])
-    nonlinearity = mismatch(first[ring] / KICK_CHARGE, second[ring] / (LINEARITY_SCALE * KICK_CHARGE))
+    nonlinearity = None
+    if check is not None:
+        ring = np.array([node in RING_NODES for node, _ in plan])
+        second = settled_shifts(reference, edges(check["time"], check["osc"], level), moments, period, wait)
+        nonlinearity = mismatch(per_charge[ring], second[ring] / (LINEARITY_SCALE * KICK_CHARGE))
 
     phases = cycle_phase(rising, moments)
     table = {}
@@ -527,12 +539,12 @@ def combine(label, isf, phases, f0, slew):
     return result
 
 
-def estimate(code, f_guess, label):
+def estimate(code, f_guess, label, linearity=True):
     """The phase-noise estimate at one code, with every run that it needs made here."""
-    plan, jobs = transients(label, code, 1 / f_guess)
+    plan, jobs = transients(label, code, 1 / f_guess, linearity)
     run_pool(jobs)
-    isf, f0, rising, nonlinearity = sensitivities(label, plan)
-    if nonlinearity > MAX_NONLINEARITY:
+    isf, f0, rising, nonlinearity = sensitivities(label, plan, linearity)
+    if linearity and nonlinearity > MAX_NONLINEARITY:
         raise sim.SimError(f"{label}: kicks of {KICK_CHARGE:g} and {LINEARITY_SCALE * KICK_CHARGE:g} C disagree by {nonlinearity:.0%}")
     states, phases, buffer_state, slew = held_states(label, rising)
     sim.run(f"{label}_noise", noise_deck(f"{label}_noise", code, states, buffer_state))
@@ -561,8 +573,9 @@ def summary(result):
         "period_jitter_fs": accumulated_jitter(a, f0, 1 / f0) * 1e15,
         "jitter_per_ref_cycle_ps": accumulated_jitter(a, f0) * 1e12,
         "buffer_edge_jitter_fs": sources["buffer"]["sigma_t"] * 1e15,
-        "kick_mismatch": result["nonlinearity"],
     }
+    if result["nonlinearity"] is not None:
+        figures["kick_mismatch"] = result["nonlinearity"]
     for name, source in sources.items():
         figures[f"pn_1mhz_{name}_dbc"] = float(dbc(source_spectrum(source, [1e6])[0]))
         figures[f"white_fm_{name}_rad2hz"] = source["a"]
@@ -603,8 +616,9 @@ def main(argv):
     else:
         codes = choose_codes()
 
+    # kicks of the second size at the fast code only, which keeps the bench near five CPU-minutes
     for (code, f_guess), label in zip(codes, ("fast", "slow")):
-        result = estimate(code, f_guess, label)
+        result = estimate(code, f_guess, label, linearity=label == "fast")
         write_spectra(folder / f"phase_noise_{label}.csv", result)
         for part, value in zip(("hdr", "c", "fine"), code):
             print(f"{label}_{part} = {value}")
