@@ -240,7 +240,7 @@ def periodic(phases, values, at):
 # frozen cycle
 
 def bias_times(rising, points=BIAS_POINTS):
-    """Times of evenly spaced states along the last whole cycle before the first kick."""
+    """Times of evenly spaced states along the cycle between the last two rising edges."""
     first, second = rising[-2], rising[-1]
     return first + (np.arange(points) + 0.5) / points * (second - first)
 
@@ -479,10 +479,10 @@ def sensitivities(label, plan, linearity=True):
 
 
 def held_states(label, rising):
+    """States to hold for .noise, from the last whole cycle of the run without kicks, where vring and vbp have
+    settled furthest, and the state and slope of the restorer where its output rises through mid-supply."""
     still = waves(f"{label}_still")
-    before = rising[rising < SETTLE]
-    if before.size < 2:
-        raise sim.SimError(f"{label}: no whole cycle before the first kick")
+    before = rising[-2:]
     times = bias_times(before)
     states = [{node: float(np.interp(moment, still["time"], still[node])) for node in PROBES} for moment in times]
     for state, moment in zip(states, times):
@@ -491,7 +491,7 @@ def held_states(label, rising):
 
     vdd = sim.corner()[1]
     cross = sim.crossings(still["time"], still["y"], vdd / 2, True)
-    cross = cross[(cross > before[-2]) & (cross < SETTLE)]
+    cross = cross[cross > before[-2] - (before[-1] - before[-2])]
     if cross.size == 0:
         raise sim.SimError(f"{label}: the restorer output never crosses mid-supply")
     moment = cross[-1]

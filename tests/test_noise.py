@@ -179,3 +179,32 @@ def test_parse_code_rejects_garbled_codes():
     for text in ("4,8", "4,x,64", "9,8,64"):
         with pytest.raises(ValueError):
             noise.parse_code(text)
+
+
+def test_settled_shifts_take_a_wait_for_each_kick():
+    period = 1e-9
+    reference = np.arange(60) * period / 2
+    moments = [5.2e-9, 12.2e-9]
+    delay = np.where(reference > moments[0], 1e-12, 0.0) + np.where(reference > moments[1] + 2.5 * period, -2e-12, 0.0)
+    found = noise.settled_shifts(reference, reference + delay, moments, period, [1.5, 3.0])
+    assert found == pytest.approx([1e-12, -2e-12])
+    with pytest.raises(sim.SimError):
+        noise.settled_shifts(reference, reference + delay, moments, period, [1.5, 20.0])
+
+
+def test_source_spectrum_adds_white_slow_and_floor():
+    source = {"a": 2.0, "frequency": np.array([1e4, 1e6]), "slow": np.array([1e-3, 1e-9]), "floor": 1e-15}
+    found = noise.source_spectrum(source, [1e5, 1e6])
+    assert found == pytest.approx([2e-10 + 1e-6 + 1e-15, 2e-12 + 1e-9 + 1e-15])
+
+
+def test_write_spectra_in_dbc(tmp_path):
+    source = {"a": 2.0, "frequency": np.array([1e3, 1e8]), "slow": np.array([1e-300, 1e-300])}
+    result = {"sources": {"ring": source, "buffer": dict(source, a=0.0, floor=2e-15)}}
+    path = tmp_path / "spectra.csv"
+    noise.write_spectra(path, result, offsets=[1e5])
+    header, row = path.read_text().strip().split("\n")
+    assert header == "offset_hz,ring_dbc,buffer_dbc,total_dbc"
+    values = [float(value) for value in row.split(",")]
+    assert values[:3] == pytest.approx([1e5, -100, -150], abs=1e-3)
+    assert values[3] == pytest.approx(10 * math.log10((2e-10 + 2e-15) / 2), abs=1e-3)

@@ -1,0 +1,89 @@
+Oscillator phase noise
+======================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the open-loop phase noise of the DCO is an estimate from simulated sensitivities and device noise. The noise bench (``bench/noise.py``, bench ``noise`` in signoff/larvet.toml) makes it at the run's corner, on bias, ring, output buffer and divider as transistors, at one code near 800 MHz and one near 400 MHz. The loop model takes its device-noise level from the same functions. Every figure in this page is an estimate of that kind and is named ``*_est_*`` where the bench prints it.
+
+Sensitivity
+-----------
+
+The impulse sensitivity of each ring node (osc, r1, r2) and of vring is read from charge kicks in one transient. A bench current source puts a triangle of 6 fC (20 ps wide) into a node, seven times on each ring node at golden-ratio phases of the cycle and three times on vring, and each kick's settled shift is the mean delay of the osc edges between 1.5 cycles after it (3 cycles for vring) and the next kick, against a run whose sources carry zero current but the same breakpoints. Edge times come from a cubic through the four samples around each crossing. The sensitivity is h(x) = −2π f0 Δt / q in rad/C, with x the phase from the rising edge of osc at mid-swing.
+
+At the fast code a third run repeats the kicks at −12 fC, and the bench fails when the two readings of the ring nodes differ by more than 20% rms (printed as ``kick_mismatch``). The kick runs take 100 steps a cycle of the code's own frequency, because at 50 steps the ring ran 4% fast at 400 MHz and single kicks moved by half from one run to the next.
+
+Noise sources
+-------------
+
+Twelve states evenly spread over the last whole cycle of the run without kicks are taken, where vring and vbp have settled furthest. In each, osc, r1, r2, vring and the restorer's input (xbuf.x) are held at their transient values through noiseless 1 Ω resistors, and ``.noise`` (default sparse solver) reads the voltage at each of the four ring nodes in turn, so each device's current noise density at that node is the output density divided by 1 Ω squared. The density at 100 MHz is taken as the device's white (thermal) floor, and what lies above it at lower frequencies as its slow part, which is flicker noise and, for the bias, noise that the vbp filter has already shaped. A negative or non-finite density fails the bench.
+
+Devices are grouped by block: ring (the stages and the banks), header and bias (the header segments, their switches and drivers, and the beta multiplier through vbp), and buffer. The code drivers' source resistors belong to the testbench and are left out. The restorer's own timing noise is read separately, with x held where y crosses mid-supply and y free: its white output variance divided by the slope of y gives an edge jitter, which enters as a white phase floor at the output.
+
+Combination
+-----------
+
+Following Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998), white noise enters through the mean over the cycle of h(x)² times the density, and slow noise through the square of the mean of h(x) times the rms current, device by device. With f the offset, the one-sided phase noise is
+
+  S_φ(f) = a / f² + S_slow(f) + c,   L(f) = S_φ(f) / 2,
+
+where a is the white FM coefficient, S_slow the slow part as simulated, and c the buffer's floor. The bench also fits b of S_φ = b / f³ to the slow part from 10 kHz to 1 MHz. Written as frequency noise, the DCO's one-sided density is S_f(f) = a + b / f in Hz²/Hz.
+
+Contributions at two nodes from one device (a ring PMOS at its output node and at vring) are added as if independent, and the held states leave the XOR cells' inner nodes at their DC values. The noise of the reference is not included.
+
+Figures
+-------
+
+Each figure is printed once for the code near 800 MHz (prefix ``fast_``) and once for the code near 400 MHz (prefix ``slow_``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - hdr, c, fine
+     -
+     - the code, from a header sweep at mid codes and the coarse code from a line through the period at coarse 0 and top
+   * - est_f_mhz
+     - MHz
+     - frequency of the run without kicks
+   * - est_pn_1mhz_dbc
+     - dBc/Hz
+     - L(1 MHz), every source
+   * - est_white_fm_rad2hz
+     - rad²/Hz (Hz²/Hz as frequency noise)
+     - a
+   * - est_flicker_fm_rad2hz2
+     - rad²·Hz²
+     - b
+   * - est_floor_rad2hz
+     - rad²/Hz
+     - c
+   * - est_period_jitter_fs
+     - fs
+     - rms period jitter from white FM, √(a / (2 f0³))
+   * - est_jitter_per_ref_cycle_ps
+     - ps
+     - rms time error that white FM builds up over one 20 ns REF cycle, √(a · 20 ns / 2) / f0
+   * - est_buffer_edge_jitter_fs
+     - fs
+     - rms edge jitter of the restorer
+   * - est_kick_mismatch
+     -
+     - rms difference of the two kick sizes as a share of the sensitivity (fast code only)
+   * - est_pn_1mhz_SOURCE_dbc, est_white_fm_SOURCE_rad2hz, est_flicker_fm_SOURCE_rad2hz2
+     -
+     - the same, for SOURCE = ring, header_bias, buffer
+   * - cpu_s
+     - s
+     - CPU time of every ngspice run of the bench
+
+Use in the loop model
+---------------------
+
+``noise.estimate(code, f_guess, label)`` runs the three simulations at one code and returns a dict with ``f0``, ``isf`` and ``sources``. Each source holds ``a``, ``b``, the slow part (``frequency``, ``slow``) and, for the buffer, ``floor`` and ``sigma_t``. ``noise.summary(result)`` gives the printed figures and ``noise.source_spectrum(source, offsets)`` the spectrum S_φ(f). ``noise.choose_codes()`` picks the two codes, and the command line takes them instead as ``hdr,c,fine`` pairs (``python3 bench/noise.py 5,9,64 2,14,64``).
+
+A sampled model that injects device noise once a REF cycle adds to the DCO phase a white term of variance a · T_ref / (2 f0²) in s² (or 2π² a T_ref in rad²) and a frequency noise of density b / f, and adds c to the output phase.
+
+Plot
+----
+
+doc/phase_noise.png shows L(f) by source at both codes. It is drawn by ``python3 bench/plot_noise.py FOLDER doc/phase_noise.png --run "..."`` from the CSV files that the bench writes into its run folder, and the title names the run.
