@@ -51,9 +51,8 @@ BUFFER_STOP = 10e9
 HEADER_DEVICES = ("xmph", "xmps", "xmh")
 SOURCES = ("ring", "header_bias", "buffer")
 
-OFFSETS = np.logspace(3, 8, 51)
+OFFSETS = np.logspace(4, 8, 41)
 REF_PERIOD = 20e-9
-BOLTZMANN = 1.380649e-23
 
 
 # code choice
@@ -184,6 +183,7 @@ def edges(time, value, level):
         x = 0.0
         for _ in range(8):
             x -= poly(x) / slope(x)
+        # a cubic that bends away keeps the linear crossing
         if not -1.5 < x < 1.5:
             x = 0.0
         found.append(linear + x * scale)

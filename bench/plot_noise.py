@@ -42,6 +42,7 @@ def main():
                           color=COLOURS.get(name), linewidth=1.6 if name == "total" else 1.0)
         axis.set_title(f"code {LABELS[label]}", fontsize=9)
         axis.set_xlabel("offset (Hz)")
+        axis.set_xlim(1e4, 1e8)
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("L(f) (dBc/Hz), estimate")
     axes[0].legend(fontsize=8)
