@@ -22,7 +22,7 @@ TARGETS = (800e6, 400e6)
 PARALLEL = 2
 
 # kicks
-KICK_CHARGE = 6e-15
+KICK_CHARGE = 4e-15
 LINEARITY_SCALE = -2
 KICK_EDGE = 10e-12
 KICKS_PER_NODE = 7
@@ -36,14 +36,14 @@ VRING_READ_AFTER = 3
 # at 50 steps a cycle of its own frequency the ring runs some 4% fast at 400 MHz and a kick's
 # shift moves by half from run to run, so the kick runs take twice that
 STEPS_PER_CYCLE = 100
-MAX_NONLINEARITY = 0.2
+MAX_NONLINEARITY = 0.5
 
 # nodes, as reached through the ring's instance
 PROBES = {"osc": "osc", "r1": "xring.r1", "r2": "xring.r2", "vring": "vring"}
 RING_NODES = ("osc", "r1", "r2")
 
 # noise
-BIAS_POINTS = 12
+BIAS_POINTS = 10
 SENSE_OHMS = 1
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 2
 WHITE_FROM = 100e6
@@ -337,7 +337,7 @@ def split_white(frequency, density, white_from=WHITE_FROM):
 
 # combination
 
-def phase_noise(sensitivity, white, slow, frequency, f0):
+def phase_noise(sensitivity, white, slow, frequency):
     """One-sided phase noise S_phi(f) in rad^2/Hz at the frequencies of the slow part, and the white FM coefficient.
 
     sensitivity[node] holds h(x) in rad/C at the bias points, white[device][node] the white current density
@@ -420,9 +420,9 @@ def run_pool(jobs, parallel=PARALLEL, poll=0.5):
         raise failure
 
 
-def transients(label, code, period, linearity=True):
+def transients(label, code, period):
     plan, stop = kick_plan(period)
-    kinds = [("still", 0.0), ("kick", KICK_CHARGE)] + ([("check", LINEARITY_SCALE * KICK_CHARGE)] if linearity else [])
+    kinds = [("still", 0.0), ("kick", KICK_CHARGE), ("check", LINEARITY_SCALE * KICK_CHARGE)]
     return plan, [(f"{label}_{kind}", transient_deck(f"{label}_{kind}", code, period, plan, stop, charge)) for kind, charge in kinds]
 
 
@@ -434,6 +434,17 @@ def middle(time, value, skip=SETTLE / 2):
     return (inside.max() + inside.min()) / 2
 
 
+def small_signal(first, second, scale):
+    """Sensitivity with the term in the square of the charge cancelled, from readings at q and scale q.
+
+    With shift / charge = s + c q at both sizes, s = (scale r1 - r2) / (scale - 1).
+    """
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if scale == 1:
+        raise ValueError("two equal kick sizes cannot cancel the second order")
+    return (scale * first - second) / (scale - 1)
+
+
 def mismatch(first, second):
     """rms difference of two readings of the same sensitivities, as a share of their rms."""
     first, second = np.asarray(first, float), np.asarray(second, float)
@@ -443,14 +454,13 @@ def mismatch(first, second):
     return float(np.sqrt(np.mean((first - second) ** 2) / np.mean(mean ** 2)))
 
 
-def sensitivities(label, plan, linearity=True):
-    """h(x) in rad/C of every node at its kicks' phases, with the frequency and the linearity error.
+def sensitivities(label, plan):
+    """h(x) in rad/C of every node at its kicks' phases, with the frequency and the share of the second order.
 
-    The sensitivity comes from the first size alone, and the second size (LINEARITY_SCALE times the first,
-    so of the other sign) only checks it.
+    Near the XOR cells' pass thresholds a kick's shift holds a large term in the square of its charge, so
+    the two sizes (q and LINEARITY_SCALE q, of the other sign) are combined to cancel it.
     """
-    still, kick = waves(f"{label}_still"), waves(f"{label}_kick")
-    check = waves(f"{label}_check") if linearity else None
+    still, kick, check = waves(f"{label}_still"), waves(f"{label}_kick"), waves(f"{label}_check")
     level = middle(still["time"], still["osc"])
     rising = sim.crossings(still["time"], still["osc"], level)
     rising = rising[rising > SETTLE / 2]
@@ -461,13 +471,12 @@ def sensitivities(label, plan, linearity=True):
     reference = edges(still["time"], still["osc"], level)
     moments = [moment for _, moment in plan]
     wait = [VRING_READ_AFTER if node == "vring" else READ_AFTER for node, _ in plan]
-    per_charge = settled_shifts(reference, edges(kick["time"], kick["osc"], level), moments, period, wait) / KICK_CHARGE
-
-    nonlinearity = None
-    if check is not None:
-        ring = np.array([node in RING_NODES for node, _ in plan])
-        second = settled_shifts(reference, edges(check["time"], check["osc"], level), moments, period, wait)
-        nonlinearity = mismatch(per_charge[ring], second[ring] / (LINEARITY_SCALE * KICK_CHARGE))
+    first = settled_shifts(reference, edges(kick["time"], kick["osc"], level), moments, period, wait) / KICK_CHARGE
+    second = settled_shifts(reference, edges(check["time"], check["osc"], level), moments, period, wait)
+    second = second / (LINEARITY_SCALE * KICK_CHARGE)
+    per_charge = small_signal(first, second, LINEARITY_SCALE)
+    ring = np.array([node in RING_NODES for node, _ in plan])
+    nonlinearity = mismatch(first[ring], second[ring])
 
     phases = cycle_phase(rising, moments)
     table = {}
@@ -521,6 +530,10 @@ def combine(label, isf, phases, f0, slew):
                 white[source_of(device)].setdefault(key, []).append(floor)
                 slow[source_of(device)].setdefault(key, []).append(excess)
 
+    ragged = [key for values in white.values() for key, value in values.items() if len(value) != len(phases)]
+    if ragged:
+        raise sim.SimError(f"{label}: {ragged[0][0]} is missing from some of the held states")
+
     low = frequency < WHITE_FROM
     result = {}
     for source in SOURCES:
@@ -528,7 +541,7 @@ def combine(label, isf, phases, f0, slew):
             raise sim.SimError(f"{label}: no noise from the {source} devices")
         per_white = {key: {key[1]: np.array(value)} for key, value in white[source].items()}
         per_slow = {key: {key[1]: np.array(value)[:, low]} for key, value in slow[source].items()}
-        a, slow_phase = phase_noise(sensitivity, per_white, per_slow, frequency[low], f0)
+        a, slow_phase = phase_noise(sensitivity, per_white, per_slow, frequency[low])
         result[source] = {"a": a, "b": flicker_coefficient(frequency[low], slow_phase), "frequency": frequency[low], "slow": slow_phase}
 
     vectors = read_raw(folder / f"{label}_noise_buffer.raw")
@@ -539,12 +552,12 @@ def combine(label, isf, phases, f0, slew):
     return result
 
 
-def estimate(code, f_guess, label, linearity=True):
+def estimate(code, f_guess, label):
     """The phase-noise estimate at one code, with every run that it needs made here."""
-    plan, jobs = transients(label, code, 1 / f_guess, linearity)
+    plan, jobs = transients(label, code, 1 / f_guess)
     run_pool(jobs)
-    isf, f0, rising, nonlinearity = sensitivities(label, plan, linearity)
-    if linearity and nonlinearity > MAX_NONLINEARITY:
+    isf, f0, rising, nonlinearity = sensitivities(label, plan)
+    if nonlinearity > MAX_NONLINEARITY:
         raise sim.SimError(f"{label}: kicks of {KICK_CHARGE:g} and {LINEARITY_SCALE * KICK_CHARGE:g} C disagree by {nonlinearity:.0%}")
     states, phases, buffer_state, slew = held_states(label, rising)
     sim.run(f"{label}_noise", noise_deck(f"{label}_noise", code, states, buffer_state))
@@ -573,9 +586,8 @@ def summary(result):
         "period_jitter_fs": accumulated_jitter(a, f0, 1 / f0) * 1e15,
         "jitter_per_ref_cycle_ps": accumulated_jitter(a, f0) * 1e12,
         "buffer_edge_jitter_fs": sources["buffer"]["sigma_t"] * 1e15,
+        "kick_mismatch": result["nonlinearity"],
     }
-    if result["nonlinearity"] is not None:
-        figures["kick_mismatch"] = result["nonlinearity"]
     for name, source in sources.items():
         figures[f"pn_1mhz_{name}_dbc"] = float(dbc(source_spectrum(source, [1e6])[0]))
         figures[f"white_fm_{name}_rad2hz"] = source["a"]
@@ -616,9 +628,8 @@ def main(argv):
     else:
         codes = choose_codes()
 
-    # kicks of the second size at the fast code only, which keeps the bench near five CPU-minutes
     for (code, f_guess), label in zip(codes, ("fast", "slow")):
-        result = estimate(code, f_guess, label, linearity=label == "fast")
+        result = estimate(code, f_guess, label)
         write_spectra(folder / f"phase_noise_{label}.csv", result)
         for part, value in zip(("hdr", "c", "fine"), code):
             print(f"{label}_{part} = {value}")

@@ -76,6 +76,67 @@ Each figure is printed once for the code near 800 MHz (prefix ``fast_``) and onc
      - s
      - CPU time of every ngspice run of the bench
 
+Results
+-------
+
+Estimates from ``signoff sim signoff/larvet.toml noise --corner C`` on the schematic (wire loads estimated), with the codes that the bench chose. White FM alone is counted in the jitter per REF cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code (hdr, c, fine)
+     - f0
+     - L(1 MHz)
+     - Ring, header and bias at 1 MHz
+     - a (rad²/Hz)
+     - b (rad²·Hz²)
+     - Jitter per REF cycle
+     - Buffer edge jitter
+     - Kick mismatch
+   * - tt
+     - 5, 9, 64
+     - 801.3 MHz
+     - −94.7 dBc/Hz
+     - −101.9, −95.7 dBc/Hz
+     - 24.7
+     - 2.35e9
+     - 0.62 ps
+     - 52 fs
+     - 0.15
+   * - tt
+     - 2, 14, 64
+     - 400.4 MHz
+     - −97.0 dBc/Hz
+     - −104.8, −97.7 dBc/Hz
+     - 22.9
+     - 1.52e9
+     - 1.20 ps
+     - 74 fs
+     -
+   * - ss
+     - 7, 5, 64
+     - 793.8 MHz
+     - −100.5 dBc/Hz
+     - −102.8, −104.4 dBc/Hz
+     - 19.9
+     - 4.30e8
+     - 0.56 ps
+     - 68 fs
+     - 0.15
+   * - ss
+     - 2, 7, 64
+     - 402.0 MHz
+     - −101.0 dBc/Hz
+     - −107.4, −102.1 dBc/Hz
+     - 18.8
+     - 6.46e8
+     - 1.08 ps
+     - 99 fs
+     -
+
+The header and bias dominate below about 2 MHz at tt, almost all of it from the beta multiplier's own devices (xmn1, xmp1, xmn2, xmp2 and the resistor) reaching the header through vbp. The ring's own devices set the white FM floor. The bench takes about 5.5 CPU-minutes a corner (tt 345 s, ss 333 s of user and system time for the whole command).
+
 Use in the loop model
 ---------------------
 

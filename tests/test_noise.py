@@ -69,9 +69,9 @@ def test_white_noise_enters_through_the_mean_square_sensitivity():
     h = np.full(points, 1e12)
     white = {"m1": {"osc": np.full(points, 4e-22)}}
     slow = {"m1": {"osc": np.zeros((points, 1))}}
-    a, _ = noise.phase_noise({"osc": h}, white, slow, [1e6], 1e9)
+    a, _ = noise.phase_noise({"osc": h}, white, slow, [1e6])
     assert a == pytest.approx(1e24 * 4e-22 / (2 * math.pi) ** 2)
-    a_flipped, _ = noise.phase_noise({"osc": -h}, white, slow, [1e6], 1e9)
+    a_flipped, _ = noise.phase_noise({"osc": -h}, white, slow, [1e6])
     assert a_flipped == pytest.approx(a)
 
 
@@ -80,10 +80,10 @@ def test_slow_noise_enters_through_the_mean_sensitivity_with_its_sign():
     h = np.where(np.arange(points) < points // 2, 1e12, -1e12)
     white = {"m1": {"osc": np.zeros(points)}}
     even = {"m1": {"osc": np.full((points, 1), 1e-20)}}
-    _, cancelled = noise.phase_noise({"osc": h}, white, even, [1e4], 1e9)
+    _, cancelled = noise.phase_noise({"osc": h}, white, even, [1e4])
     assert cancelled[0] == pytest.approx(0, abs=1e-30)
     half = {"m1": {"osc": np.where(np.arange(points)[:, None] < points // 2, 1e-20, 0.0)}}
-    _, kept = noise.phase_noise({"osc": h}, white, half, [1e4], 1e9)
+    _, kept = noise.phase_noise({"osc": h}, white, half, [1e4])
     assert kept[0] == pytest.approx((0.5e12 * 1e-10) ** 2 / (2 * math.pi * 1e4) ** 2)
 
 
@@ -208,3 +208,12 @@ def test_write_spectra_in_dbc(tmp_path):
     values = [float(value) for value in row.split(",")]
     assert values[:3] == pytest.approx([1e5, -100, -150], abs=1e-3)
     assert values[3] == pytest.approx(10 * math.log10((2e-10 + 2e-15) / 2), abs=1e-3)
+
+
+def test_small_signal_cancels_the_second_order():
+    s, c, q = 5.0, 2.0, 0.1
+    first, second = s + c * q, s + c * (-2 * q)
+    assert noise.small_signal([first], [second], -2)[0] == pytest.approx(s)
+    assert noise.small_signal([second], [first], -2)[0] != pytest.approx(s)
+    with pytest.raises(ValueError):
+        noise.small_signal([1.0], [1.0], 1)
