@@ -457,7 +457,7 @@ def mismatch(first, second):
 def sensitivities(label, plan):
     """h(x) in rad/C of every node at its kicks' phases, with the frequency and the share of the second order.
 
-    Near the XOR cells' pass thresholds a kick's shift holds a large term in the square of its charge, so
+    Where the sensitivity changes sign a kick's shift holds a large term in the square of its charge, so
     the two sizes (q and LINEARITY_SCALE q, of the other sign) are combined to cancel it.
     """
     still, kick, check = waves(f"{label}_still"), waves(f"{label}_kick"), waves(f"{label}_check")

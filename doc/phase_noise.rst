@@ -6,14 +6,16 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 Sensitivity
 -----------
 
-The impulse sensitivity of each ring node (osc, r1, r2) and of vring is read from charge kicks in one transient. A bench current source puts a triangle of 6 fC (20 ps wide) into a node, seven times on each ring node at golden-ratio phases of the cycle and three times on vring, and each kick's settled shift is the mean delay of the osc edges between 1.5 cycles after it (3 cycles for vring) and the next kick, against a run whose sources carry zero current but the same breakpoints. Edge times come from a cubic through the four samples around each crossing. The sensitivity is h(x) = −2π f0 Δt / q in rad/C, with x the phase from the rising edge of osc at mid-swing.
+The impulse sensitivity of each ring node (osc, r1, r2) and of vring is read from charge kicks in one transient. A bench current source puts a triangle of 4 fC (20 ps wide) into a node, seven times on each ring node at golden-ratio phases of the cycle and three times on vring, and each kick's settled shift is the mean delay of the osc edges between 1.5 cycles after it (3 cycles for vring) and the next kick, against a run whose sources carry zero current but the same breakpoints. Edge times come from a cubic through the four samples around each crossing. The kick runs take 100 steps a cycle of the code's own frequency, because at 50 steps the ring ran 4% fast at 400 MHz and single kicks moved by half from one run to the next.
 
-At the fast code a third run repeats the kicks at −12 fC, and the bench fails when the two readings of the ring nodes differ by more than 20% rms (printed as ``kick_mismatch``). The kick runs take 100 steps a cycle of the code's own frequency, because at 50 steps the ring ran 4% fast at 400 MHz and single kicks moved by half from one run to the next.
+A third run repeats the kicks at −8 fC. In narrow parts of the cycle, where the sensitivity changes sign, the shift of a kick holds a large term in the square of its charge, so that +4 fC and −8 fC can differ by a factor of two per coulomb. The sensitivity is therefore taken as (2 r₁ + r₂) / 3 from the two readings r₁ and r₂ per coulomb, which cancels that term. At ff, kicks of +3 and −6 fC and of +6 and −12 fC gave the same combined value within a few percent at the worst phases (for example −2.96 and −3.02 ps per 6 fC at r1), while their raw readings were 30 to 60% apart. The rms difference of the two readings, as a share of their rms, is printed as ``kick_mismatch``, and above 0.5 the bench fails.
+
+The sensitivity is h(x) = −2π f0 Δt / q in rad/C, with x the phase from the rising edge of osc at mid-swing.
 
 Noise sources
 -------------
 
-Twelve states evenly spread over the last whole cycle of the run without kicks are taken, where vring and vbp have settled furthest. In each, osc, r1, r2, vring and the restorer's input (xbuf.x) are held at their transient values through noiseless 1 Ω resistors, and ``.noise`` (default sparse solver) reads the voltage at each of the four ring nodes in turn, so each device's current noise density at that node is the output density divided by 1 Ω squared. The density at 100 MHz is taken as the device's white (thermal) floor, and what lies above it at lower frequencies as its slow part, which is flicker noise and, for the bias, noise that the vbp filter has already shaped. A negative or non-finite density fails the bench.
+Ten states evenly spread over the last whole cycle of the run without kicks are taken, where vring and vbp have settled furthest. In each, osc, r1, r2, vring and the restorer's input (xbuf.x) are held at their transient values through noiseless 1 Ω resistors, and ``.noise`` (default sparse solver) reads the voltage at each of the four ring nodes in turn, so each device's current noise density at that node is the output density divided by 1 Ω squared. The density at 100 MHz is taken as the device's white (thermal) floor, and what lies above it at lower frequencies as its slow part, which is flicker noise and, for the bias, noise that the vbp filter has already shaped. A negative or non-finite density fails the bench.
 
 Devices are grouped by block: ring (the stages and the banks), header and bias (the header segments, their switches and drivers, and the beta multiplier through vbp), and buffer. The code drivers' source resistors belong to the testbench and are left out. The restorer's own timing noise is read separately, with x held where y crosses mid-supply and y free: its white output variance divided by the slope of y gives an edge jitter, which enters as a white phase floor at the output.
 
@@ -68,7 +70,7 @@ Each figure is printed once for the code near 800 MHz (prefix ``fast_``) and onc
      - rms edge jitter of the restorer
    * - est_kick_mismatch
      -
-     - rms difference of the two kick sizes as a share of the sensitivity (fast code only)
+     - rms difference of the two kick sizes' readings as a share of their rms
    * - est_pn_1mhz_SOURCE_dbc, est_white_fm_SOURCE_rad2hz, est_flicker_fm_SOURCE_rad2hz2
      -
      - the same, for SOURCE = ring, header_bias, buffer
