@@ -20,14 +20,16 @@ import tuning
 
 TARGETS = (800e6, 400e6)
 PARALLEL = 2
+CHOICE_SETTLE = 5e-9
+CHOICE_FASTEST = 0.8e9
 
 # kicks
 KICK_CHARGE = 4e-15
 LINEARITY_SCALE = -2
 KICK_EDGE = 10e-12
-KICKS_PER_NODE = 7
+KICKS_PER_NODE = 6
 KICK_SPACING = 3
-VRING_KICKS = 3
+VRING_KICKS = 2
 VRING_SPACING = 5
 SETTLE = 8e-9
 READ_AFTER = 1.5
@@ -58,12 +60,16 @@ REF_PERIOD = 20e-9
 # code choice
 
 def frequencies(points, name):
-    """Frequencies of codes from tuning's stepped runs, each ngspice on one thread."""
-    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL))
+    """Frequencies of codes from tuning's stepped runs, each ngspice on one thread.
+
+    The codes only need to land near their targets, because the kick runs measure their own frequency,
+    so the steps are set for 800 MHz and the settling is cut.
+    """
+    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), settle=CHOICE_SETTLE, fastest=CHOICE_FASTEST)
     run_pool([(label, one_thread(text)) for label, text, _ in decks])
     result = []
     for label, _, codes in decks:
-        result += tuning.read_sweep(label, codes)
+        result += tuning.read_sweep(label, codes, settle=CHOICE_SETTLE)
     return result
 
 

@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 Sensitivity
 -----------
 
-The impulse sensitivity of each ring node (osc, r1, r2) and of vring is read from charge kicks in one transient. A bench current source puts a triangle of 4 fC (20 ps wide) into a node, seven times on each ring node at golden-ratio phases of the cycle and three times on vring, and each kick's settled shift is the mean delay of the osc edges between 1.5 cycles after it (3 cycles for vring) and the next kick, against a run whose sources carry zero current but the same breakpoints. Edge times come from a cubic through the four samples around each crossing. The kick runs take 100 steps a cycle of the code's own frequency, because at 50 steps the ring ran 4% fast at 400 MHz and single kicks moved by half from one run to the next.
+The impulse sensitivity of each ring node (osc, r1, r2) and of vring is read from charge kicks in one transient. A bench current source puts a triangle of 4 fC (20 ps wide) into a node, six times on each ring node at golden-ratio phases of the cycle and twice on vring, and each kick's settled shift is the mean delay of the osc edges between 1.5 cycles after it (3 cycles for vring) and the next kick, against a run whose sources carry zero current but the same breakpoints. Edge times come from a cubic through the four samples around each crossing. The kick runs take 100 steps a cycle of the code's own frequency, because at 50 steps the ring ran 4% fast at 400 MHz and single kicks moved by half from one run to the next.
 
 A third run repeats the kicks at −8 fC. In narrow parts of the cycle, where the sensitivity changes sign, the shift of a kick holds a large term in the square of its charge, so that +4 fC and −8 fC can differ by a factor of two per coulomb. The sensitivity is therefore taken as (2 r₁ + r₂) / 3 from the two readings r₁ and r₂ per coulomb, which cancels that term. At ff, kicks of +3 and −6 fC and of +6 and −12 fC gave the same combined value within a few percent at the worst phases (for example −2.96 and −3.02 ps per 6 fC at r1), while their raw readings were 30 to 60% apart. The rms difference of the two readings, as a share of their rms, is printed as ``kick_mismatch``, and above 0.5 the bench fails.
 
