@@ -89,8 +89,8 @@ Estimates from ``signoff sim signoff/larvet.toml noise --corner C`` on the schem
    * - Corner
      - Code (hdr, c, fine)
      - f0
-     - L(1 MHz)
-     - Ring, header and bias at 1 MHz
+     - L(1 MHz) (dBc/Hz)
+     - Ring, header and bias at 1 MHz (dBc/Hz)
      - a (rad²/Hz)
      - b (rad²·Hz²)
      - Jitter per REF cycle
@@ -99,45 +99,65 @@ Estimates from ``signoff sim signoff/larvet.toml noise --corner C`` on the schem
    * - tt
      - 5, 9, 64
      - 801.3 MHz
-     - −94.7 dBc/Hz
-     - −101.9, −95.7 dBc/Hz
-     - 24.7
-     - 2.35e9
-     - 0.62 ps
+     - −95.3
+     - −102.2, −96.2
+     - 23.4
+     - 2.06e9
+     - 0.60 ps
      - 52 fs
-     - 0.15
+     - 0.14
    * - tt
      - 2, 14, 64
      - 400.4 MHz
-     - −97.0 dBc/Hz
-     - −104.8, −97.7 dBc/Hz
-     - 22.9
-     - 1.52e9
-     - 1.20 ps
-     - 74 fs
-     -
+     - −96.4
+     - −104.5, −97.1
+     - 24.4
+     - 1.77e9
+     - 1.23 ps
+     - 72 fs
+     - 0.11
    * - ss
      - 7, 5, 64
      - 793.8 MHz
-     - −100.5 dBc/Hz
-     - −102.8, −104.4 dBc/Hz
-     - 19.9
-     - 4.30e8
-     - 0.56 ps
-     - 68 fs
-     - 0.15
+     - −102.6
+     - −105.2, −106.0
+     - 14.7
+     - 2.91e8
+     - 0.48 ps
+     - 69 fs
+     - 0.11
    * - ss
      - 2, 7, 64
      - 402.0 MHz
-     - −101.0 dBc/Hz
-     - −107.4, −102.1 dBc/Hz
-     - 18.8
-     - 6.46e8
-     - 1.08 ps
-     - 99 fs
-     -
+     - −100.5
+     - −107.3, −101.5
+     - 19.8
+     - 7.40e8
+     - 1.11 ps
+     - 100 fs
+     - 0.14
+   * - ff
+     - 3, 13, 64
+     - 796.9 MHz
+     - −89.2
+     - −98.2, −89.8
+     - 62.1
+     - 7.19e9
+     - 0.99 ps
+     - 50 fs
+     - 0.19
+   * - ff
+     - 1, 15, 64
+     - 426.1 MHz
+     - −92.5
+     - −99.9, −93.4
+     - 61.6
+     - 3.27e9
+     - 1.84 ps
+     - 76 fs
+     - 0.45
 
-The header and bias dominate below about 2 MHz at tt, almost all of it from the beta multiplier's own devices (xmn1, xmp1, xmn2, xmp2 and the resistor) reaching the header through vbp. The ring's own devices set the white FM floor. The bench takes about 5.5 CPU-minutes a corner (tt 345 s, ss 333 s of user and system time for the whole command).
+The header and bias dominate below about 2 MHz at tt and ff, and the ring's own devices set the white FM floor. A breakdown by device at tt (an earlier run of the bench at 734 MHz) put about 85% of the slow part at 1 MHz on the beta multiplier's own devices (xmn1, xmp1, xmn2, xmp2 and the resistor), which reach the header through vbp. At ff the lowest band is 426 MHz, so the slow code sits there, and its kick mismatch of 0.45 is close to the bench's limit. The whole command took 313 s of CPU at tt, 273 s at ss and 329 s at ff (user and system time), on commit 0c328dd.
 
 Use in the loop model
 ---------------------
