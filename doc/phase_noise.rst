@@ -1,7 +1,7 @@
 Oscillator phase noise
 ======================
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the open-loop phase noise of the DCO is an estimate from simulated sensitivities and device noise. The noise bench (``bench/noise.py``, bench ``noise`` in signoff/larvet.toml) makes it at the run's corner, on bias, ring, output buffer and divider as transistors, at one code near 800 MHz and one near 400 MHz. The loop model takes its device-noise level from the same functions. Every figure in this page is an estimate of that kind and is named ``*_est_*`` where the bench prints it.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the open-loop phase noise of the DCO is an estimate from simulated sensitivities and device noise. The noise bench (``bench/noise.py``, bench ``noise`` in signoff/larvet.toml) makes it at the run's corner, on bias, ring, output buffer and divider as transistors, at one code near 800 MHz and one near 400 MHz. The loop model can take its device-noise level from the same functions. Every figure in this page is an estimate of that kind and is named ``*_est_*`` where the bench prints it.
 
 Sensitivity
 -----------
