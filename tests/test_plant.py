@@ -12,10 +12,11 @@ REF = 20e-9
 LSB = 30e-12
 
 
-def params(period=REF / 16, step=0.0008, coarse_step=0.02, lsb=LSB, offset=LSB / 2, noise=None, transient=None, release_offset=-1, delay=0.0):
-    """One header (4) whose period at c = 8, fine = 64 is period, with a fine step of step times it."""
+def params(period=REF / 16, step=0.0008, coarse_step=0.02, lsb=LSB, offset=LSB / 2, noise=None, transient=None, release_offset=-1,
+           delay=0.0, centre=64):
+    """One header (4) whose period at c = 8 and fine = centre is period, with a fine step of step times it."""
     weights = [step * period * 2 ** bit for bit in range(7)]
-    base = period - 8 * coarse_step * period - 64 * step * period
+    base = period - 8 * coarse_step * period - centre * step * period
     entry = {"coarse": [coarse_step * period, base], "fine": weights}
     result = fit.parameters([{"temp": 25.0, "tdc_lsb": lsb, "tdc_offset": offset, "headers": {4: entry}}],
                             {"release_offset": release_offset, "delay": delay}, transient, noise)
