@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import controller
-import loop
+import sampled
 import measure
 import plant
 from test_plant import LSB, REF, params
@@ -16,10 +16,10 @@ TRUE_GAIN = 0.0008 * 16 * (REF / 16) / LSB
 
 def locked_loop(fine=60, seed=1, noise=2e-17, cycles=600):
     table = params(noise={"white": noise})
-    kp, ki = loop.gain_codes(0.165, 0.165 ** 2 / 8, TRUE_GAIN)
+    kp, ki = sampled.gain_codes(0.165, 0.165 ** 2 / 8, TRUE_GAIN)
     model = plant.Plant(table, seed=seed)
-    control = loop.adapter(controller, kp=kp, ki=ki, hdr=4, c=8, fine=fine, ratio=16)
-    trace = loop.run(model, control, cycles)
+    control = sampled.adapter(controller, kp=kp, ki=ki, hdr=4, c=8, fine=fine, ratio=16)
+    trace = sampled.run(model, control, cycles)
     return model, control, trace
 
 
@@ -35,7 +35,7 @@ def test_loop_locks_from_a_frequency_error():
 
 def test_reference_adapter_releases_and_starts_on_the_first_code_after():
     model = plant.Plant(params())
-    control = loop.adapter(controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16, release=2)
+    control = sampled.adapter(controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16, release=2)
     check = controller.Controller(300, 400, 64)
     codes = [control.codes]
     previous = 0
@@ -52,11 +52,11 @@ def test_reference_adapter_releases_and_starts_on_the_first_code_after():
 
 
 def test_coarse_lines_to_code():
-    assert loop.lines_to_code(0) == 0
-    assert loop.lines_to_code(0x7FFF) == 15
-    assert loop.lines_to_code(0x7) == 3
+    assert sampled.lines_to_code(0) == 0
+    assert sampled.lines_to_code(0x7FFF) == 15
+    assert sampled.lines_to_code(0x7) == 3
     with pytest.raises(ValueError):
-        loop.lines_to_code(0x5)
+        sampled.lines_to_code(0x5)
 
 
 def test_sequenced_adapter_maps_outputs():
@@ -74,7 +74,7 @@ def test_sequenced_adapter_maps_outputs():
                 self.seen.append((code, edges, pins))
                 return self.outputs()
 
-    control = loop.adapter(Stub)
+    control = sampled.adapter(Stub)
     codes = control.step(0xFF, 1, mode=4)
     assert (codes.hdr, codes.c, codes.fine, codes.ratio, codes.div_rst) == (5, 6, 77, 12, False)
     assert control.controller.seen == [(0xFF, 1, {"mode": 4})]
@@ -83,37 +83,37 @@ def test_sequenced_adapter_maps_outputs():
 
 @pytest.mark.parametrize("fine", [64, 1, 126])
 def test_calibration_reads_the_local_gain(fine):
-    assert loop.calibrate(params(centre=fine), None, 4, 8, fine, 16) == pytest.approx(TRUE_GAIN, rel=0.04)
+    assert sampled.calibrate(params(centre=fine), None, 4, 8, fine, 16) == pytest.approx(TRUE_GAIN, rel=0.04)
 
 
 def test_calibration_fails_without_room_or_movement():
     with pytest.raises(ValueError):
-        loop.calibrate(params(), None, 4, 8, 64, 16, step=200)
+        sampled.calibrate(params(), None, 4, 8, 64, 16, step=200)
     with pytest.raises(ValueError):
-        loop.calibrate(params(step=1e-7), None, 4, 8, 64, 16, limit=50)
+        sampled.calibrate(params(step=1e-7), None, 4, 8, 64, 16, limit=50)
 
 
 def test_ramps_on_the_locked_loop_read_the_gain():
     # 0.6 ps of white phase noise a REF cycle
     model, control, _ = locked_loop(noise=3.6e-17)
-    found = loop.ramps(model, control, 256)
+    found = sampled.ramps(model, control, 256)
     assert measure.track_gain(found) == pytest.approx(TRUE_GAIN, rel=0.04)
 
 
 def test_gain_codes_round_trip():
-    kp, ki = loop.gain_codes(0.14, 0.14 ** 2 / 8, 0.45)
-    alpha, beta = loop.normalised(kp, ki, 0.45)
+    kp, ki = sampled.gain_codes(0.14, 0.14 ** 2 / 8, 0.45)
+    alpha, beta = sampled.normalised(kp, ki, 0.45)
     assert alpha == pytest.approx(0.14, rel=0.005)
     assert beta == pytest.approx(0.14 ** 2 / 8, rel=0.01)
     with pytest.raises(ValueError):
-        loop.gain_codes(0.14, 0.002, 0.0)
+        sampled.gain_codes(0.14, 0.002, 0.0)
     with pytest.raises(ValueError):
-        loop.gain_codes(0.14, 0.002, 1e-3)
+        sampled.gain_codes(0.14, 0.002, 1e-3)
 
 
 def test_shortest_period_is_kept():
     table = params()
     model = plant.Plant(table)
-    control = loop.adapter(controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16)
-    trace = loop.run(model, control, 10, edges=True)
+    control = sampled.adapter(controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16)
+    trace = sampled.run(model, control, 10, edges=True)
     assert np.nanmin(trace.shortest) == pytest.approx(REF / 16, rel=1e-6)
