@@ -36,14 +36,14 @@ def fine_for(plant, hdr, c, hertz):
 
 
 def choose(plant, mode):
-    """The band search's code for a mode: the header whose span leaves the most coarse codes on either
-    side of the target, the coarse code nearest it at mid fine, then the fine code."""
+    """The band search's code for a mode: among the headers that reach the target, the one that leaves
+    the most coarse codes on either side of it, the coarse code nearest it at mid fine, then the fine code."""
     hertz = target(mode)
     best = None
     for hdr in sorted(plant.headers):
-        table = [plant.frequency(hdr, c, FINE_MID) for c in range(COARSE_TOP + 1)]
-        if not min(table) <= hertz <= max(table):
+        if not plant.frequency(hdr, COARSE_TOP, FINE_TOP) <= hertz <= plant.frequency(hdr, 0, 0):
             continue
+        table = [plant.frequency(hdr, c, FINE_MID) for c in range(COARSE_TOP + 1)]
         c = int(np.argmin([abs(np.log(value / hertz)) for value in table]))
         room = min(c, COARSE_TOP - c)
         if best is None or room > best[0]:

@@ -183,18 +183,19 @@ class Plant:
         """Divider running at ratio, its last rising edge lead seconds before the present REF edge."""
         self._set_ratio(ratio)
         period = self.period(hdr, c, fine)
-        passed = (lead + self.div_delay) / period
-        if not 0 <= passed < self.ratio:
-            raise ValueError(f"a lead of {lead:g} s is outside one divided period")
+        if not np.isfinite(lead):
+            raise ValueError(f"lead {lead!r} is not finite")
+        # the divided edge whose dco edge lies within the last divided period counts, whatever the delay
+        passed = ((lead + self.div_delay) / period) % self.ratio
         self.phase = passed
         self.in_reset = False
         self.rises.clear()
         self.falls.clear()
-        self.rises.append(self.time - lead)
+        self.rises.append(self.time - passed * period + self.div_delay)
         self.next_rise = self.ratio
         half = self.ratio // 2
         if half <= passed:
-            self.falls.append(self.time - lead + half * period)
+            self.falls.append(self.time - (passed - half) * period + self.div_delay)
             self.pending_falls = []
         else:
             self.pending_falls = [half]

@@ -1,0 +1,330 @@
+"""The sampled loop model fitted to block runs at this corner, and the loop figures it gives."""
+
+import os
+import re
+import resource
+import sys
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+import dco
+import div
+import sim
+import tdc
+import tuning
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import controller  # noqa: E402
+import fit  # noqa: E402
+import measure  # noqa: E402
+import modes  # noqa: E402
+import sampled  # noqa: E402
+from plant import Plant  # noqa: E402
+
+PARALLEL = 2
+EXTREMES = (-40.0, 125.0)
+COARSE_POINTS = (0, 7, 15)
+FINE_COARSE = 7
+CHECK = (4, FINE_COARSE, tuning.FINE_TOP)
+# the other extreme can run faster than the corner's own, so its time step is set for a faster ring
+OTHER_SPEED = 1.3
+TDC_ROUNDS = 2
+LOCK_CYCLES = 600
+RAMPS = 256
+JITTER_CYCLES = 1 << 15
+TRACK_LIMIT = 0.5
+# the controller's default gains, for a reference that does not state its own
+DEFAULT_KP, DEFAULT_KI = 338, 446
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@contextmanager
+def temperature(value):
+    """Decks built inside run at value instead of the corner's temperature, with the corner's process and supply."""
+    header, _, folder = sim.context()
+    text = header.read_text()
+    changed, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {value:g}", text)
+    if count != 1:
+        raise sim.SimError(f"the corner's header holds {count} .temp lines, not one")
+    path = folder / f"header_{value:g}.spice"
+    path.write_text(changed)
+    saved = os.environ["SIGNOFF_HEADER"], os.environ.get("SIGNOFF_TEMP")
+    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_TEMP"] = str(path), f"{value:g}"
+    try:
+        yield
+    finally:
+        os.environ["SIGNOFF_HEADER"] = saved[0]
+        if saved[1] is None:
+            del os.environ["SIGNOFF_TEMP"]
+        else:
+            os.environ["SIGNOFF_TEMP"] = saved[1]
+
+
+# block runs
+
+def header_codes(hdr, with_fine):
+    points = [(hdr, FINE_COARSE, 0)]
+    if with_fine:
+        points += [(hdr, FINE_COARSE, 1 << bit) for bit in range(tuning.FINE_BITS)]
+        if hdr == CHECK[0]:
+            points.append(CHECK)
+    points += [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
+    return points
+
+
+def dco_decks(label, with_fine, speed=1.0):
+    """One deck a header, so that no header change disturbs the bias inside a run."""
+    plans = []
+    for hdr in tuning.HEADERS:
+        (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [header_codes(hdr, with_fine)], dco.SETTLE, dco.window(hdr),
+                                                   dco.fastest(hdr) * speed)
+        plans.append((name, text, codes, dco.window(hdr)))
+    return plans
+
+
+def dco_table(plans):
+    table = {}
+    for name, _, codes, length in plans:
+        for (_, code), hertz in zip(codes, tuning.read_sweep(name, codes, dco.SETTLE, length)):
+            table[code] = hertz
+    return table
+
+
+def tdc_transfer(label):
+    """LSB and offset of the TDC from its vernier sweep, bisected a few rounds."""
+    name, vdd, _ = sim.corner()
+    delay = tdc.coarse(max(tdc.SPAN.values()))
+    high, _ = tdc.sweep(delay, vdd, f"{label}0")
+    for index in range(1, TDC_ROUNDS + 1):
+        lower, upper, _ = tdc.brackets(delay, high)
+        extra = np.unique((lower + upper) / 2)
+        more, _ = tdc.sweep(extra, vdd, f"{label}{index}")
+        delay, high = np.concatenate([delay, extra]), np.concatenate([high, more])
+    lower, upper, _ = tdc.brackets(delay, high)
+    return tdc.transfer((lower + upper) / 2)
+
+
+def fine_weights_at(entry, table, hdr, reference):
+    """Fine weights of a header moved to another temperature in proportion to its period at FINE_COARSE."""
+    share = (1 / table[hdr, FINE_COARSE, 0]) / reference
+    return [weight * share for weight in entry["fine"]]
+
+
+def block_parameters(own, other):
+    """Model parameters from the block runs at the corner's temperature and at the other extreme."""
+    _, vdd, _ = sim.corner()
+    own_plans = dco_decks("model_dco", True)
+    with temperature(other):
+        other_plans = dco_decks("model_dco_other", False, OTHER_SPEED)
+    latency_name, latency_text = div.release_run(16, vdd)
+    dco.run_pool([(name, text) for name, text, _, _ in own_plans + other_plans] + [(latency_name, latency_text)], PARALLEL)
+
+    own_table, other_table = dco_table(own_plans), dco_table(other_plans)
+    check = own_table.pop(CHECK)
+    divider_table = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
+    latency = div.judge_release(divider_table, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
+    if latency is None:
+        raise sim.SimError("the divider gave no edge after its release")
+
+    own_tdc = tdc_transfer("model_tdc")
+    with temperature(other):
+        other_tdc = tdc_transfer("model_tdc_other")
+
+    own_point = fit.point(own, own_table, own_tdc["lsb"], own_tdc["lsb"] / 2 - own_tdc["offset"])
+    other_headers = {}
+    for hdr, entry in own_point["headers"].items():
+        points = {(c, 0): 1 / other_table[hdr, c, 0] for c in COARSE_POINTS}
+        weights = fine_weights_at(entry, other_table, hdr, 1 / own_table[hdr, FINE_COARSE, 0])
+        # the coarse fit at the other extreme takes the fine weights as known
+        coarse = np.polyfit(COARSE_POINTS, [points[c, 0] for c in COARSE_POINTS], 2)
+        other_headers[hdr] = {"coarse": coarse.tolist(), "fine": weights}
+    other_point = {"temp": other, "tdc_lsb": other_tdc["lsb"], "tdc_offset": other_tdc["lsb"] / 2 - other_tdc["offset"],
+                   "headers": other_headers}
+    params = fit.parameters([own_point, other_point], fit.divider(latency, div.RELEASE_MHZ * 1e6))
+    info = {"check_hz": check, "latency": latency, "lsb": own_tdc["lsb"], "lsb_other": other_tdc["lsb"]}
+    return params, info
+
+
+# the loop on the model
+
+def stored_codes(params, temp):
+    plant = Plant(params, temp)
+    return {mode: modes.choose(plant, mode) for mode in modes.MODES}
+
+
+def calibrated(params, temp, codes, alpha, beta, notes=None):
+    """kp, ki and the calibration's G/Delta of every mode at temp; a calibration that fails keeps the default gains."""
+    defaults = getattr(controller, "DEFAULTS", {})
+    default_kp, default_ki = defaults.get("DEFAULT_KP", DEFAULT_KP), defaults.get("DEFAULT_KI", DEFAULT_KI)
+    gains = {}
+    for mode, code in codes.items():
+        try:
+            reading = sampled.calibrate(params, temp, code.hdr, code.c, code.fine, 8 + mode)
+            gains[mode] = (*sampled.gain_codes(alpha, beta, reading), reading)
+        except ValueError as error:
+            gains[mode] = (default_kp, default_ki, float("nan"))
+            if notes is not None:
+                notes.append(f"mode {mode} at {temp:g} C keeps the default gains, as cal_fail would: {error}")
+    return gains
+
+
+def locked(params, temp, code, kp, ki, mode, seed=0):
+    plant = Plant(params, temp, seed)
+    control = sampled.adapter(controller, kp=kp, ki=ki, hdr=code.hdr, c=code.c, fine=code.fine, ratio=8 + mode)
+    trace = sampled.run(plant, control, LOCK_CYCLES)
+    if not control.locked:
+        raise ValueError(f"mode {mode} did not lock on the model at {temp:g} C")
+    return plant, control, trace
+
+
+def response_range(params, temp, codes, gains, latency):
+    """Least and greatest bandwidth and greatest peaking over the modes and the fine codes that drift reaches."""
+    plant = Plant(params, temp)
+    found = []
+    for mode, code in codes.items():
+        kp, ki = gains[mode][:2]
+        found.append(modes.responses(kp, ki, modes.local_gains(plant, code, 8 + mode), latency))
+    found = np.concatenate(found)
+    return found[:, 0].min(), found[:, 0].max(), found[:, 1].max()
+
+
+def tracked(params, calibrated_at, run_at, codes, alpha, beta, latency):
+    """Response range at run_at of gains calibrated at calibrated_at and rescaled by the tracking ramps."""
+    gains = calibrated(params, calibrated_at, codes, alpha, beta)
+    hot = Plant(params, run_at)
+    moved, scaled = {}, {}
+    for mode, code in codes.items():
+        moved[mode] = modes.retune(hot, code, mode)
+        kp, ki, reading = gains[mode]
+        if not np.isfinite(reading):
+            raise ValueError(f"mode {mode} failed calibration at {calibrated_at:g} C, so it has no gain to track from")
+        plant, control, _ = locked(params, run_at, moved[mode], kp, ki, mode, seed=mode)
+        ratio = reading / measure.track_gain(sampled.ramps(plant, control, RAMPS))
+        ratio = min(max(ratio, 1 - TRACK_LIMIT), 1 + TRACK_LIMIT)
+        scaled[mode] = (round(kp * ratio), round(ki * ratio), reading)
+    return response_range(params, run_at, moved, scaled, latency)
+
+
+def device_noise(code):
+    """White and flicker frequency noise of the ring from its own simulated sensitivities and device noise, or None
+    while the project has no noise estimate."""
+    if not (ROOT / "bench" / "noise.py").is_file():
+        return None
+    import noise
+
+    frequency = tuning.frequencies([code], "model_noise_f", parallel=1)[0]
+    figures = noise.summary(noise.estimate(code, frequency, "model_noise"))
+    f0 = figures["f_mhz"] * 1e6
+    return {"white": figures["white_fm_rad2hz"] / f0 ** 2, "flicker": figures["flicker_fm_rad2hz2"] / f0 ** 2}
+
+
+def jitter(params, temp, codes, gains):
+    """Worst mode's integrated jitter of the locked model with device noise injected every REF cycle."""
+    found = {}
+    for mode, code in codes.items():
+        kp, ki = gains[mode][:2]
+        plant, control, _ = locked(params, temp, code, kp, ki, mode, seed=100 + mode)
+        trace = sampled.run(plant, control, JITTER_CYCLES)
+        found[mode] = measure.integrated_jitter(trace.array("tau"))
+    return measure.largest(found)
+
+
+def loop_figures(params, own):
+    """Figures of the fitted model, and the failures that left some out."""
+    latency = sampled.Reference.latency if not hasattr(controller, "DEFAULTS") else sampled.Sequenced.latency
+    alpha = 0.165 if latency == 1 else 0.14
+    beta = alpha ** 2 / 8
+    figures, notes, failures = {}, [], []
+    cold, hot = Plant(params, EXTREMES[0]), Plant(params, EXTREMES[1])
+    own_plant = Plant(params, own)
+
+    codes = stored_codes(params, own)
+    gains = calibrated(params, own, codes, alpha, beta, notes)
+    for mode, code in codes.items():
+        figures[f"mode{mode}_code"] = code.hdr * 10000 + code.c * 1000 + code.fine
+        figures[f"mode{mode}_gain"] = gains[mode][2]
+    try:
+        low, high, peaking = response_range(params, own, codes, gains, latency)
+        figures.update(bw_min_mhz=low / 1e6, bw_max_mhz=high / 1e6, peaking_db=peaking)
+    except ValueError as error:
+        failures.append(f"bandwidth: {error}")
+
+    try:
+        cross = np.array([tracked(params, first, second, stored_codes(params, first), alpha, beta, latency)
+                          for first, second in (EXTREMES, EXTREMES[::-1])])
+        figures.update(bw_cross_min_mhz=cross[:, 0].min() / 1e6, bw_cross_max_mhz=cross[:, 1].max() / 1e6,
+                       peaking_cross_db=cross[:, 2].max())
+    except ValueError as error:
+        failures.append(f"bandwidth across temperature: {error}")
+
+    try:
+        plant_at = modes.plants(params)
+        rooms = {mode: modes.room(own_plant, code, mode, modes.spread(plant_at, code)) for mode, code in codes.items()}
+        room_mode, figures["drift_room_ratio"] = measure.least(rooms)
+        notes.append(f"least drift room in mode {room_mode}")
+    except ValueError as error:
+        failures.append(f"drift room: {error}")
+
+    try:
+        residuals = {}
+        for store, run in ((cold, hot), (hot, cold)):
+            stored = {mode: modes.choose(store, mode) for mode in modes.MODES}
+            for first in modes.MODES:
+                for second in modes.MODES:
+                    if first != second:
+                        residuals[store.temperature, first, second] = abs(modes.residual(stored, first, second, store, run)) * 100
+        key, figures["drift_residual_pct"] = measure.largest(residuals)
+        notes.append(f"largest drift residual stored at {key[0]:g} C, from mode {key[1]} to mode {key[2]}")
+    except ValueError as error:
+        failures.append(f"drift residual: {error}")
+
+    noise = device_noise((codes[8].hdr, codes[8].c, codes[8].fine))
+    if noise is None:
+        notes.append("no device-noise estimate in this project yet, so no jitter figure")
+    else:
+        params = dict(params, noise=noise)
+        mode, value = jitter(params, own, codes, gains)
+        figures["jitter_ps"] = value * 1e12
+        notes.append(f"jitter worst in mode {mode}, from simulated device noise injected into the sampled model")
+    return figures, notes, failures
+
+
+def main():
+    began = cpu_seconds(), time.time()
+    corner, _, own = sim.corner()
+    other = EXTREMES[0] if own > sum(EXTREMES) / 2 else EXTREMES[1]
+    params, info = block_parameters(own, other)
+    check = Plant(params, own).frequency(*CHECK)
+    figures, notes, failures = loop_figures(params, own)
+
+    print(f"lsb_ps = {info['lsb'] * 1e12:.2f}")
+    print(f"lsb_other_ps = {info['lsb_other'] * 1e12:.2f}")
+    print(f"other_temp = {other:g}")
+    print(f"div_latency_cycles = {info['latency']:.3f}")
+    print(f"dco_check_error_pct = {(check / info['check_hz'] - 1) * 100:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"model: every loop figure is from the sampled model fitted at {corner}, {own:g} and {other:g} C", file=sys.stderr)
+    for note in notes:
+        print(f"model: {note}", file=sys.stderr)
+    print(f"cpu_s = {cpu_seconds() - began[0]:.0f}", file=sys.stderr)
+    print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
