@@ -218,6 +218,8 @@ class Plant:
         self.last_header = hdr
 
         start, stop = self.time, self.time + self.reference_period
+        if hdr == 0:
+            return self._stopped(start, stop, div_rst, edges)
         error = self._noise() + self._transient(start + self.reference_period / 2)
         period = self.period(hdr, c, fine) / (1 + error)
 
@@ -280,6 +282,21 @@ class Plant:
         inside = np.array([value for value in self.rises if start < value <= stop])
         dco = times[times <= stop] if edges else None
         return Cycle(stop, code, tau, inside, dco)
+
+    def _stopped(self, start, stop, div_rst, edges):
+        """A cycle with every header segment off: the ring and the divider stand still."""
+        if div_rst:
+            if not self.in_reset and self._level(start, list(self.rises), list(self.falls)):
+                self.falls.append(start)
+            self.in_reset = True
+            self.next_rise = None
+            self.pending_falls = []
+        code = 0
+        for tap in range(TAPS):
+            if self._level(stop + self.offset - (tap - 7) * self.lsb, list(self.rises), list(self.falls)):
+                code |= 1 << tap
+        self.time = stop
+        return Cycle(stop, code, self._tau(stop, list(self.rises)), np.array([]), np.array([]) if edges else None)
 
     @staticmethod
     def _level(moment, rises, falls):

@@ -187,3 +187,14 @@ def test_divider_fit_from_bench_latency():
     assert found["delay"] == pytest.approx(0.9 / 800e6)
     with pytest.raises(ValueError):
         fit.divider(float("nan"), 800e6)
+
+
+def test_header_zero_stops_the_ring():
+    model = plant.Plant(params())
+    model.start(16, 0.0, 4, 8, 64)
+    phase = model.phase
+    cycle = model.cycle(0, 8, 64, edges=True)
+    assert cycle.div_edges.size == 0 and cycle.dco_edges.size == 0
+    assert model.phase == phase
+    # the divided edge due at the first REF edge comes one REF period late
+    assert model.cycle(4, 8, 64).div_edges == pytest.approx([2 * REF])

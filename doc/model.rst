@@ -1,0 +1,99 @@
+Sampled loop model
+==================
+
+The loop model advances the analog side of larvet one reference cycle at a time, with the TDC floor, the divider's edges and the controller's arithmetic exactly as the hardware has them. Its parameters are fitted at every corner to block simulations made in the same run by the model bench, and the specification's model rows (bandwidth, peaking, jitter, relock) and the project's drift rows come from it.
+
+Plant
+-----
+
+model/plant.py holds the oscillator, the divider and the TDC. Plant.cycle(hdr, c, fine, ratio, div_rst) applies the codes from the present REF edge to the next one and returns a Cycle with the 16-bit TDC code taken at that edge, tau (the REF edge time less the nearest DIV rising edge, positive when DIV leads), the DIV rising edges inside the cycle and, when asked, every oscillator edge.
+
+The oscillator period of a header is the ring's load over its header current, which the fit takes in the form
+
+    T(hdr, c, fine) = p2·c² + p1·c + p0 + Σ w_b·fine_b
+
+with the coarse polynomial and the seven bit weights fitted for each header. A binary fine group that is heavier or lighter than its weight shows up as a wrong local step at its carries, which is why the model keeps the bits apart. Every coefficient is interpolated linearly in temperature between the fit's two temperature points, and extrapolated beyond them.
+
+The period is held for a whole REF cycle and divided by 1 + y, where y is the sum of the device noise and of the header-change transient. Device noise is fractional frequency noise with the one-sided density S_y(f) = h0 + h−1/f, in which white noise is drawn once a cycle and flicker is a sum of first-order processes, one an octave from 1 kHz to 25 MHz. The header transient is a table of fractional frequency error against time since the header step, one column for each direction, and it is left out when the parameters carry none.
+
+The divider counts oscillator edges. Released on a REF edge, it gives its first rising edge ratio + release_offset edges after the first oscillator edge that follows the release, and every rising edge lags its oscillator edge by delay. DIV stays high for ratio // 2 oscillator cycles. The TDC reads DIV's level at sixteen moments spaced by the LSB around the REF edge, so a lead that has outlasted the high half reads as the falling edge's code, as in the circuit. With an ideal line the error is e = floor((tau + offset)/LSB), clipped to −8 and 8.
+
+Parameters
+----------
+
+The parameters are a plain dictionary (JSON-friendly), which model/fit.py builds from block measurements.
+
+=======================  ==============================================================================
+Key                      Contents
+=======================  ==============================================================================
+reference_hz             REF frequency, 50 MHz
+points                   a list of temperature points, each with temp, tdc_lsb (s), tdc_offset (s) and headers
+points[].headers[hdr]    coarse (polynomial coefficients, highest power first, s) and fine (seven weights, s)
+div                      release_offset (whole oscillator edges past the ratio) and delay (s)
+header_transient         optional: time (s), up and down (fractional frequency error)
+noise                    optional: white (h0, 1/Hz) and flicker (h−1)
+=======================  ==============================================================================
+
+fit.dco_header solves the period form by least squares from three coarse codes at fine 0 and the seven fine bits at one coarse code. fit.divider turns the divider bench's release latency at N = 16 into release_offset and delay. The TDC offset is half an LSB less the centre of the middle code that the tdc bench's transfer reads, so that the model's thresholds sit where the circuit's do.
+
+Loop runs
+---------
+
+model/sampled.py runs the plant against the controller's bit-exact reference in model/controller.py. sampled.run(plant, control, cycles) calls the controller once a REF rising edge with the code that the falling edge before it captured and the number of DIV edges since the previous rising edge, and feeds the returned codes to the plant for the next cycle. The adapter hides the controller's form. Reference drives the PI-only controller from preset codes, releases the divider after two cycles and starts the filter on the first code taken after the release, which gives one cycle of latency. Sequenced drives the whole controller, which sets every code, the ratio and div_rst itself and carries two cycles of latency. sampled.adapter picks the one that fits the reference in use.
+
+Until the controller's own calibration and tracking run in the reference, the model bench does them with sampled.calibrate (the loop open, fine moved by two codes, the REF cycles counted while the error crosses 14 LSB, both directions where the fine range has room) and sampled.ramps (the filter held, fine one code above the integral with the proportional path removed, for six cycles after every 58 cycles of closed loop).
+
+Measures
+--------
+
+model/measure.py gives the figures, each from a series or a set of gains.
+
+==========================  ======================================================================================
+Function                    Result
+==========================  ======================================================================================
+response(α, β, latency)     closed-loop −3 dB bandwidth (Hz) and jitter-transfer peaking (dB) of L(z) = z^−d (α + β/(1 − z^−1)) / (z − 1)
+integrated_jitter(tau)      rms of a once-a-cycle phase series from 10 kHz to 25 MHz (Hann periodogram, linear trend removed)
+relock_time(tau)            time until the phase stays within 200 ps of its final value, the mean of the last 32 cycles
+track_gain(ramps, step)     G/Δ from the mean slope of six-cycle ramps, leaving out ramps that saturate
+drift_room(...)             the nearer side of a header's reach over the spread from −40 to 125 C plus one coarse step
+least, largest              the worst entry of a table, with its key
+==========================  ======================================================================================
+
+With α = 0.14, β = α²/8 and two cycles of latency the loop has 2.10 MHz and 0.90 dB, and with α = 0.165 and one cycle 2.06 MHz and 0.82 dB. Every measure raises ValueError on a garbled, short or non-finite input.
+
+model/modes.py holds the mode table on a fitted plant: the band search's choice of code (among the headers that reach the target, the one with the most coarse codes on either side), the code that drift tracking reaches at another temperature, G/Δ at every fine code that drift reaches (codes 4 to 123), the drift room and the drift residual of a mode change.
+
+Model bench
+-----------
+
+bench/model.py is the command bench model. At its corner's process and supply it simulates, at the corner's temperature and at the other extreme (125 C for tt and ff, −40 C for ss):
+
+=====================  =============================================================  =============
+Run                    Points                                                         Temperatures
+=====================  =============================================================  =============
+oscillator             every header: coarse 0, 7 and 15 at fine 0, and the seven       own
+                       fine bits at coarse 7, one transient a header, plus (4, 7, 127)
+                       as a check of the fit
+oscillator             every header: coarse 0, 7 and 15 at fine 0                      other
+TDC                    the tdc bench's vernier sweep, bisected twice                   both
+divider                release at N = 16, 800 MHz                                      own
+=====================  =============================================================  =============
+
+At the other extreme the fine weights are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves.
+
+It prints the following figures, all from the sampled model.
+
+======================  =====================================================================================
+Figure                  Meaning
+======================  =====================================================================================
+bw_min_mhz, bw_max_mhz  least and greatest bandwidth over the nine modes and every fine code that drift reaches, with the calibrated gains
+peaking_db              greatest peaking over the same
+bw_cross_min_mhz,       the same with gains calibrated at one extreme, rescaled by 256 tracking ramps and run at the other, both ways
+bw_cross_max_mhz
+drift_room_ratio        least drift room over the modes (1 is exactly enough)
+drift_residual_pct      largest frequency error of a loaded mode over the 72 changes, stored at one extreme and run at the other
+jitter_ps               worst mode's integrated jitter with simulated device noise, printed only when the project's noise estimate runs in the same bench
+dco_check_error_pct     the fit's error at (4, 7, 127)
+======================  =====================================================================================
+
+A figure that cannot be computed (a fine step of the wrong sign, a loop that never locks, a target that no header reaches) is left out, its reason is printed, and the bench exits with 1, so that its rows fail. relock_us needs the controller's mode switching and is not printed until the reference runs it.
