@@ -23,6 +23,7 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 import modes  # noqa: E402
 import sampled  # noqa: E402
+import switching  # noqa: E402
 from plant import Plant  # noqa: E402
 
 PARALLEL = 2
@@ -39,6 +40,10 @@ JITTER_CYCLES = 1 << 15
 TRACK_LIMIT = 0.5
 # the controller's default gains, for a reference that does not state its own
 DEFAULT_KP, DEFAULT_KI = 338, 446
+# tracking ramps far closer than the hardware's 65536 cycles, so that 256 of them fit a model run
+TRACK_PERIOD = 128
+TEMPERATURE_CYCLES = 20_000
+SHIFTS = (0.1, 0.5, 0.9)
 
 
 def cpu_seconds():
@@ -237,15 +242,13 @@ def jitter(params, temp, codes, gains):
     return measure.largest(found)
 
 
-def loop_figures(params, own):
-    """Figures of the fitted model, and the failures that left some out."""
-    latency = sampled.Reference.latency if not hasattr(controller, "DEFAULTS") else sampled.Sequenced.latency
-    alpha = 0.165 if latency == 1 else 0.14
+def emulated_figures(params, own):
+    """Figures for the PI-only controller reference, with the band search, calibration and tracking done
+    here as the architecture states them."""
+    latency = sampled.Reference.latency
+    alpha = 0.165
     beta = alpha ** 2 / 8
     figures, notes, failures = {}, [], []
-    cold, hot = Plant(params, EXTREMES[0]), Plant(params, EXTREMES[1])
-    own_plant = Plant(params, own)
-
     codes = stored_codes(params, own)
     gains = calibrated(params, own, codes, alpha, beta, notes)
     for mode, code in codes.items():
@@ -264,6 +267,16 @@ def loop_figures(params, own):
                        peaking_cross_db=cross[:, 2].max())
     except ValueError as error:
         failures.append(f"bandwidth across temperature: {error}")
+    notes.append("the controller reference has no mode changes, so no relock figure")
+    return figures, codes, gains, notes, failures
+
+
+def loop_figures(params, own):
+    """Figures of the fitted model, notes on them, and the failures that left some out."""
+    whole = hasattr(controller, "DEFAULTS")
+    figures, codes, gains, notes, failures = (whole_figures if whole else emulated_figures)(params, own)
+    cold, hot = Plant(params, EXTREMES[0]), Plant(params, EXTREMES[1])
+    own_plant = Plant(params, own)
 
     try:
         plant_at = modes.plants(params)
@@ -290,11 +303,84 @@ def loop_figures(params, own):
     if noise is None:
         notes.append("no device-noise estimate in this project yet, so no jitter figure")
     else:
-        params = dict(params, noise=noise)
-        mode, value = jitter(params, own, codes, gains)
+        noisy = dict(params, noise=noise)
+        mode, value = (whole_jitter(noisy, own) if whole else jitter(noisy, own, codes, gains))
         figures["jitter_ps"] = value * 1e12
-        notes.append(f"jitter worst in mode {mode}, from simulated device noise injected into the sampled model")
+        notes.append(f"jitter worst in mode {mode}, an estimate from simulated device noise injected into the sampled model")
     return figures, notes, failures
+
+
+def whole_jitter(params, own):
+    run = switching.Session(Plant(params, own, seed=7), sampled.adapter(controller))
+    run.cold_start(0)
+    found = {}
+    for mode in modes.MODES:
+        run.change(mode)
+        start = len(run.trace.tau)
+        for _ in range(JITTER_CYCLES):
+            run.advance()
+        found[mode] = measure.integrated_jitter(np.asarray(run.trace.tau[start:]))
+    return measure.largest(found)
+
+
+def whole_figures(params, own):
+    """Figures from the whole controller's reference, which runs its own band search, calibration,
+    tracking and mode changes around the plant."""
+    figures, notes, failures = {}, [], []
+    run = switching.Session(Plant(params, own), sampled.adapter(controller))
+    run.cold_start(8)
+    entries = run.control.controller.entries
+    codes = {mode: modes.Code(entry["hdr"], entry["coarse"], entry["fine"]) for mode, entry in enumerate(entries)}
+    gains = {mode: (entry["kp"], entry["ki"], np.nan) for mode, entry in enumerate(entries)}
+    for mode, entry in enumerate(entries):
+        figures[f"mode{mode}_code"] = entry["hdr"] * 10000 + entry["coarse"] * 1000 + entry["fine"]
+        if entry["cal_fail"] or entry["range_fail"]:
+            notes.append(f"mode {mode} stored with cal_fail {entry['cal_fail']} and range_fail {entry['range_fail']}")
+    try:
+        low, high, peaking = response_range(params, own, codes, gains, sampled.Sequenced.latency)
+        figures.update(bw_min_mhz=low / 1e6, bw_max_mhz=high / 1e6, peaking_db=peaking)
+    except ValueError as error:
+        failures.append(f"bandwidth: {error}")
+
+    relocks, overshoots, responses, lost = {}, {}, [], 0
+    try:
+        for store, run_at in (EXTREMES, EXTREMES[::-1]):
+            run = switching.Session(Plant(params, store, seed=11 if store < run_at else 13), sampled.adapter(controller, TRACK_PERIOD=TRACK_PERIOD))
+            run.cold_start(0)
+            for index in range(TEMPERATURE_CYCLES):
+                run.plant.temperature = store + (run_at - store) * index / TEMPERATURE_CYCLES
+                run.advance()
+            for _ in range(TRACK_PERIOD * (controller.DEFAULTS["TRACK_RAMPS"] + 2)):
+                run.advance()
+            order = switching.tour()
+            for shift in SHIFTS:
+                for first, second in zip(order[:-1], order[1:]):
+                    result = run.change(second, shift=shift)
+                    key = (store, first, second, shift)
+                    relocks[key], overshoots[key] = result["relock"], result["overshoot"]
+                    lost += result["lost"]
+                    state = run.control.controller
+                    now = run.control.codes
+                    local = modes.local_gains(run.plant, modes.Code(now.hdr, now.c, now.fine), 8 + second)
+                    responses.append(modes.responses(state.kp, state.ki, local, sampled.Sequenced.latency))
+        unsettled = [key for key, value in relocks.items() if not np.isfinite(value)]
+        if unsettled:
+            store, first, second, shift = unsettled[0]
+            failures.append(f"{len(unsettled)} of {len(relocks)} mode changes never settled within 200 ps, the first stored at "
+                            f"{store:g} C from mode {first} to {second} at realigned phase {shift}")
+        else:
+            key, worst = measure.largest(relocks)
+            figures["relock_us"] = worst * 1e6
+            notes.append(f"worst relock stored at {key[0]:g} C, mode {key[1]} to {key[2]}, realigned phase {key[3]}")
+        figures["overshoot_ratio"] = measure.largest(overshoots)[1]
+        if lost:
+            notes.append(f"lock_lost fired in {lost} of {len(relocks)} mode changes")
+        found = np.concatenate(responses)
+        figures.update(bw_cross_min_mhz=found[:, 0].min() / 1e6, bw_cross_max_mhz=found[:, 0].max() / 1e6,
+                       peaking_cross_db=found[:, 1].max())
+    except ValueError as error:
+        failures.append(f"mode changes: {error}")
+    return figures, codes, gains, notes, failures
 
 
 def main():
@@ -311,7 +397,7 @@ def main():
     print(f"div_latency_cycles = {info['latency']:.3f}")
     print(f"dco_check_error_pct = {(check / info['check_hz'] - 1) * 100:.3f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4g}")
     print(f"model: every loop figure is from the sampled model fitted at {corner}, {own:g} and {other:g} C", file=sys.stderr)
     for note in notes:
         print(f"model: {note}", file=sys.stderr)
