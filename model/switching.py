@@ -74,9 +74,9 @@ class Session:
             if self.control.outputs.get("busy"):
                 self.pins["mode_req"] = 0
             lost |= bool(self.control.outputs.get("lock_lost"))
+        # a cycle with the divider still in reset has no DIV edge, and counts as far from lock
         tau = np.asarray(self.trace.tau[start:], float)
-        if not np.all(np.isfinite(tau)):
-            tau = np.where(np.isfinite(tau), tau, 1.0)
+        tau = np.where(np.isfinite(tau), tau, 1.0)
         shortest = np.nanmin(self.trace.shortest[start:])
         return {
             "relock": measure.relock_time(tau, REFERENCE_HZ),
