@@ -96,7 +96,7 @@ jitter_ps               worst mode's integrated jitter with simulated device noi
 dco_check_error_pct     the fit's error at (4, 7, 127)
 ======================  =====================================================================================
 
-A figure that cannot be computed (a fine step of the wrong sign, a loop that never locks, a target that no header reaches) is left out, its reason is printed, and the bench exits with 1, so that its rows fail.
+A figure that cannot be computed (a fine step of the wrong sign, a loop that never locks, a target that no header reaches) is left out and its reason is printed, so that its row fails as not measured while the other rows are still judged. A failed simulation or fit ends the bench with exit status 1.
 
 When model/controller.py is the whole controller, the bench runs it instead of the emulated steps. A cold start at the corner's temperature gives the stored codes and gains for the bandwidth figures. For each temperature extreme a second cold start stores every mode there, the temperature is ramped to the other extreme over 20000 REF cycles in mode 0, tracking runs its 256 ramps (every 128 cycles instead of 65536, so that the run stays short), and then every one of the 72 mode changes is made in one tour at each of three realigned phases (0.1, 0.5 and 0.9 of an oscillator period). Each change runs 400 REF cycles from the request. The bench then prints relock_us (the worst change, unless one never settles), overshoot_ratio (the highest cycle frequency against the larger target) and the cross-temperature bandwidth from the gains that the controller holds after each load. The header-change transient is replayed once the project measures it. Until then the parameters carry none, and the relock figure leaves it out.
 
