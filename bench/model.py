@@ -196,7 +196,10 @@ def response_range(params, temp, codes, gains, latency):
     found = []
     for mode, code in codes.items():
         kp, ki = gains[mode][:2]
-        found.append(modes.responses(kp, ki, modes.local_gains(plant, code, 8 + mode), latency))
+        try:
+            found.append(modes.responses(kp, ki, modes.local_gains(plant, code, 8 + mode), latency))
+        except ValueError as error:
+            raise ValueError(f"mode {mode} at ({code.hdr}, {code.c}, {code.fine}): {error}") from None
     found = np.concatenate(found)
     return found[:, 0].min(), found[:, 0].max(), found[:, 1].max()
 
@@ -328,7 +331,10 @@ def whole_figures(params, own):
     tracking and mode changes around the plant."""
     figures, notes, failures = {}, [], []
     run = switching.Session(Plant(params, own), sampled.adapter(controller))
-    run.cold_start(8)
+    try:
+        run.cold_start(8)
+    except ValueError as error:
+        failures.append(f"cold start at {own:g} C: {error}")
     entries = run.control.controller.entries
     codes = {mode: modes.Code(entry["hdr"], entry["coarse"], entry["fine"]) for mode, entry in enumerate(entries)}
     gains = {mode: (entry["kp"], entry["ki"], np.nan) for mode, entry in enumerate(entries)}

@@ -46,9 +46,7 @@ class Session:
                 self.pins["mode_req"] = 0
             if self.control.locked:
                 return count
-            if self.control.outputs.get("lock_fail") or self.control.outputs.get("range_fail"):
-                raise ValueError(f"the cold start ended in {self.failures()}")
-        raise ValueError(f"no lock within {limit} cycles of the cold start")
+        raise ValueError(f"no lock within {limit} cycles of the cold start ({self.failures()})")
 
     def failures(self):
         out = self.control.outputs
