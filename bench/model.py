@@ -252,7 +252,11 @@ def emulated_figures(params, own):
     alpha = 0.165
     beta = alpha ** 2 / 8
     figures, notes, failures = {}, [], []
-    codes = stored_codes(params, own)
+    try:
+        codes = stored_codes(params, own)
+    except ValueError as error:
+        failures.append(f"band search at {own:g} C: {error}")
+        return figures, None, None, notes, failures
     gains = calibrated(params, own, codes, alpha, beta, notes)
     for mode, code in codes.items():
         figures[f"mode{mode}_code"] = code.hdr * 10000 + code.c * 1000 + code.fine
@@ -278,6 +282,8 @@ def loop_figures(params, own):
     """Figures of the fitted model, notes on them, and the failures that left some out."""
     whole = hasattr(controller, "DEFAULTS")
     figures, codes, gains, notes, failures = (whole_figures if whole else emulated_figures)(params, own)
+    if codes is None:
+        return figures, notes, failures
     cold, hot = Plant(params, EXTREMES[0]), Plant(params, EXTREMES[1])
     own_plant = Plant(params, own)
 
