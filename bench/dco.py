@@ -27,7 +27,7 @@ def window(hdr):
 
 
 def fastest(hdr):
-    return HEADER_FASTEST[hdr] * CORNER_SPEED.get(sim.corner()[0], max(CORNER_SPEED.values()))
+    return HEADER_FASTEST[hdr] * sim.per_corner(CORNER_SPEED)
 
 
 def header_points(hdr):

@@ -12,6 +12,9 @@ ERROR = re.compile(r"^[ \t]*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) 
                    r"could not find a valid modelname|Undefined parameter", re.M)
 
 
+CORNERS = ("tt", "ss", "ff")
+
+
 class SimError(RuntimeError):
     pass
 
@@ -29,8 +32,28 @@ def context():
 
 
 def corner():
-    """Name, supply and temperature of the run's corner."""
-    return os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ.get("SIGNOFF_VDD", "1.8")), float(os.environ.get("SIGNOFF_TEMP", "25"))
+    """Name, supply and temperature of the run's corner; a missing, unknown or garbled one raises."""
+    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
+    if missing:
+        raise SimError(f"{', '.join(missing)} not set: run this bench through signoff")
+    name = os.environ["SIGNOFF_CORNER"]
+    if name not in CORNERS:
+        raise SimError(f"unknown corner {name!r}, not one of {', '.join(CORNERS)}")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise SimError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} or SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+    if not 1.0 <= vdd <= 2.0 or not -60 <= temp <= 160:
+        raise SimError(f"{vdd:g} V and {temp:g} C is not a corner of this IP")
+    return name, vdd, temp
+
+
+def per_corner(table, name=None):
+    """The entry of a table keyed by corner name for the run's corner; a corner it lacks raises."""
+    name = corner()[0] if name is None else name
+    if name not in table:
+        raise SimError(f"no entry for corner {name!r}")
+    return table[name]
 
 
 def deck(title, body):

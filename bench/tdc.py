@@ -119,7 +119,7 @@ def sweep(delay, vdd, name):
 
 def main():
     name, vdd, _ = sim.corner()
-    delay = coarse(SPAN.get(name, max(SPAN.values())))
+    delay = coarse(sim.per_corner(SPAN, name))
     high, resolved = sweep(delay, vdd, "tdc0")
 
     for run in range(1, ROUNDS + 1):

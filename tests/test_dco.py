@@ -113,12 +113,23 @@ def test_run_pool_keeps_three_running_and_reports_a_failure(monkeypatch):
 
 
 def test_time_step_bounds_follow_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     typical = [dco.fastest(hdr) for hdr in tuning.HEADERS]
     assert typical == sorted(typical) and typical[0] == pytest.approx(0.5e9)
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     assert dco.fastest(7) == pytest.approx(1.4 * typical[-1])
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert dco.fastest(1) < typical[0]
+    assert dco.fastest(1) == pytest.approx(0.9 * typical[0])
+
+
+def test_unknown_corner_takes_no_other_corners_bound(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_CORNER", "sf")
-    assert dco.fastest(3) == pytest.approx(1.4 * typical[2])
+    with pytest.raises(sim.SimError):
+        dco.fastest(3)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(sim.SimError):
+        dco.fastest(3)

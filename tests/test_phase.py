@@ -7,18 +7,25 @@ import sim
 PERIOD = 20e-9
 
 
-def pulses(time, edges):
+REF_HIGH = 0.3 * PERIOD
+DIV_HIGH = 0.7 * PERIOD
+
+
+def pulses(time, edges, high):
     wave = np.zeros_like(time)
     for edge in edges:
-        wave[(time >= edge) & (time < edge + PERIOD / 2)] = 1.8
+        wave[(time >= edge) & (time < edge + high)] = 1.8
     return wave
 
 
 def clocks(offsets):
-    """REF edges every 20 ns and a DIV edge at each REF edge plus its offset, as sampled square waves."""
+    """REF edges every 20 ns and a DIV edge at each REF edge plus its offset, as sampled clocks.
+
+    The two clocks have unequal duty, so a measure that reads falling edges, or swaps DIV and REF, is caught.
+    """
     time = np.arange(0, (len(offsets) + 2) * PERIOD, 1e-12)
     edges = (np.arange(len(offsets)) + 1) * PERIOD
-    return time, pulses(time, edges + np.asarray(offsets)), pulses(time, edges)
+    return time, pulses(time, edges + np.asarray(offsets), DIV_HIGH), pulses(time, edges, REF_HIGH)
 
 
 def test_constant_lag_reads_its_value_and_sign():
@@ -28,6 +35,27 @@ def test_constant_lag_reads_its_value_and_sign():
     time, div, ref = clocks([-50e-12] * 30)
     _, errors = phase.phase_errors(time, div, ref, 0.9, PERIOD)
     assert errors == pytest.approx(-50e-12, abs=1.5e-12)
+
+
+def test_changing_error_reads_each_cycle_in_order():
+    offsets = [120e-12, -80e-12, 40e-12] * 8
+    time, div, ref = clocks(offsets)
+    edges, errors = phase.phase_errors(time, div, ref, 0.9, PERIOD)
+    assert errors == pytest.approx(offsets, abs=1.5e-12)
+    assert edges == pytest.approx((np.arange(len(offsets)) + 1) * PERIOD, abs=1.5e-12)
+
+
+def test_swapped_clocks_read_the_opposite_sign():
+    time, div, ref = clocks([50e-12] * 30)
+    _, errors = phase.phase_errors(time, ref, div, 0.9, PERIOD)
+    assert errors == pytest.approx(-50e-12, abs=1.5e-12)
+
+
+def test_start_time_drops_earlier_cycles():
+    time, div, ref = clocks([300e-12] * 5 + [20e-12] * 25)
+    edges, errors = phase.phase_errors(time, div, ref, 0.9, PERIOD, after=5.5 * PERIOD)
+    assert edges[0] == pytest.approx(6 * PERIOD, abs=1.5e-12)
+    assert errors == pytest.approx(20e-12, abs=1.5e-12)
 
 
 def test_static_error_is_mean_of_magnitude():

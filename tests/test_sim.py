@@ -51,3 +51,54 @@ def test_log_errors_and_missing_measures():
     with pytest.raises(sim.SimError):
         sim.measures("period = 1.25e-09\n", ["duty"])
     assert sim.measures("period = 1.25e-09\n", ["period"])["period"] == pytest.approx(1.25e-9)
+
+
+@pytest.fixture
+def ss_corner(monkeypatch):
+    for name, value in (("SIGNOFF_CORNER", "ss"), ("SIGNOFF_VDD", "1.71"), ("SIGNOFF_TEMP", "125")):
+        monkeypatch.setenv(name, value)
+    return monkeypatch
+
+
+def test_corner_reads_the_environment(ss_corner):
+    assert sim.corner() == ("ss", pytest.approx(1.71), pytest.approx(125))
+    ss_corner.setenv("SIGNOFF_CORNER", "ff")
+    ss_corner.setenv("SIGNOFF_VDD", "1.89")
+    ss_corner.setenv("SIGNOFF_TEMP", "-40")
+    assert sim.corner() == ("ff", pytest.approx(1.89), pytest.approx(-40))
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
+def test_missing_corner_variable_fails(ss_corner, name):
+    ss_corner.delenv(name)
+    with pytest.raises(sim.SimError, match=name):
+        sim.corner()
+    ss_corner.setenv(name, "")
+    with pytest.raises(sim.SimError, match=name):
+        sim.corner()
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_CORNER", "sf"), ("SIGNOFF_CORNER", "TT"), ("SIGNOFF_VDD", "1.8V"),
+                                         ("SIGNOFF_VDD", "1800"), ("SIGNOFF_TEMP", "hot")])
+def test_unknown_or_garbled_corner_fails(ss_corner, name, value):
+    ss_corner.setenv(name, value)
+    with pytest.raises(sim.SimError):
+        sim.corner()
+
+
+def test_per_corner_takes_only_its_own_entry(ss_corner):
+    table = {"tt": 1.0, "ss": 0.9, "ff": 1.4}
+    assert sim.per_corner(table) == 0.9
+    assert sim.per_corner(table, "ff") == 1.4
+    with pytest.raises(sim.SimError):
+        sim.per_corner({"tt": 1.0, "ff": 1.4})
+    with pytest.raises(sim.SimError):
+        sim.per_corner(table, "sf")
+
+
+def test_corner_tables_hold_every_corner():
+    # the loop bench reads tdc.SPAN with a default, which these keys keep out of reach
+    import dco
+    import tdc
+    assert set(tdc.SPAN) == set(sim.CORNERS)
+    assert set(dco.CORNER_SPEED) == set(sim.CORNERS)
