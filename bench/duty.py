@@ -12,7 +12,6 @@ TOLERANCE_HZ = 2e6
 SETTLE = 45e-9
 WINDOW = 15e-9
 STEP = 1.25e-9 / 200
-RETRIES = 4
 DIVIDE_BY = 16
 RESTORER_START = 0.25
 
@@ -30,24 +29,25 @@ def figures(table, vdd, skip):
     return {"duty_pct": 100 * duty, "freq_mhz": frequency / 1e6, "buffer_mw": 1e3 * current * vdd}
 
 
-def retune(codes, frequency, history=()):
+def retune(codes, frequency):
     """Codes moved by whole fine steps toward the target; a loaded fine bit lowers the frequency.
 
-    The step is the slope between the last two codes measured, where there are two, else the band's mean step,
-    because a single code's own step carries the binary groups' mismatch.
+    The step is the band's mean fine step where the search gives it, because a single code's own step
+    carries the binary groups' mismatch.
     """
-    points = {fine: measured for fine, measured in history}
-    if len(points) >= 2:
-        (fine_a, f_a), (fine_b, f_b) = list(points.items())[-2:]
-        step = abs((f_a - f_b) / (fine_b - fine_a))
-    else:
-        step = abs(codes["range_hz"] / 127 if "range_hz" in codes else codes["step_hz"])
+    if not np.isfinite(frequency):
+        raise sim.SimError(f"no frequency to retune from ({frequency})")
+    step = abs(codes["range_hz"] / tuning.FINE_TOP if "range_hz" in codes else codes["step_hz"])
     if not step > 0:
         raise sim.SimError(f"fine step of {step} Hz")
     fine = codes["fine"] + int(round((frequency - TARGET_HZ) / step))
-    if not 0 <= fine <= 127:
+    if not 0 <= fine <= tuning.FINE_TOP:
         raise sim.SimError(f"800 MHz needs fine code {fine}, outside the band at hdr {codes['hdr']}, c {codes['c']}")
     return dict(codes, fine=fine)
+
+
+def on_target(frequency_hz):
+    return abs(frequency_hz - TARGET_HZ) <= TOLERANCE_HZ
 
 
 def divider_lines():
@@ -66,7 +66,7 @@ def body(drivers, folder):
         "ven endrive 0 {vdd}",
         "ren endrive en 300",
         "xbias vdd 0 en vbp larvet_bias",
-        "xring vdd 0 vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 osc vring larvet_ring",
+        f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         "xbuf vdd_buf 0 osc clk_out clk_fb larvet_outbuf",
         "xdiv vdd 0 clk_fb n0 n1 n2 n3 n4 div_rst div larvet_div",
         "cw_vbp vbp 0 3f",
@@ -95,22 +95,31 @@ def measure(drivers, vdd, folder):
     return figures(table, vdd, SETTLE)
 
 
+def settle_on_target(codes, run):
+    """Figures of run(codes) at the predicted codes, or after one retune; a second miss raises.
+
+    Only one retune is allowed because each duty run costs as much as a third of the code search.
+    """
+    result = run(codes)
+    if on_target(result["freq_mhz"] * 1e6):
+        return codes, result
+    missed = result["freq_mhz"]
+    codes = retune(codes, missed * 1e6)
+    result = run(codes)
+    if not on_target(result["freq_mhz"] * 1e6):
+        raise sim.SimError(f"ring at {result['freq_mhz']:.2f} MHz with fine {codes['fine']} after one retune from "
+                           f"{missed:.2f} MHz, outside {TARGET_HZ / 1e6:g} +- {TOLERANCE_HZ / 1e6:g} MHz")
+    return codes, result
+
+
 def main():
     _, _, folder = sim.context()
     _, vdd, _ = sim.corner()
-    codes = tuning.search(TARGET_HZ)
 
-    history = []
-    for attempt in range(RETRIES + 1):
-        result = measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
-        history.append((codes["fine"], result["freq_mhz"] * 1e6))
-        error = result["freq_mhz"] * 1e6 - TARGET_HZ
-        if abs(error) <= TOLERANCE_HZ:
-            break
-        if attempt == RETRIES:
-            raise sim.SimError(f"ring at {result['freq_mhz']:.2f} MHz after {RETRIES} retunes")
-        codes = retune(codes, result["freq_mhz"] * 1e6, history)
+    def run(codes):
+        return measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
 
+    codes, result = settle_on_target(tuning.search(TARGET_HZ), run)
     print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}")
     for name in ("duty_pct", "freq_mhz", "buffer_mw"):
         print(f"{name} = {result[name]:.4f}")

@@ -73,12 +73,44 @@ def test_retune_past_the_band_raises():
         duty.retune(codes, 810e6)
     with pytest.raises(sim.SimError):
         duty.retune(dict(codes, step_hz=0), 801e6)
+    with pytest.raises(sim.SimError):
+        duty.retune(codes, float("nan"))
 
 
-def test_retune_uses_the_measured_slope_in_both_orders():
-    codes = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 6e5}
-    assert duty.retune(codes, 803e6, [(60, 805e6), (64, 803e6)])["fine"] == 70
-    assert duty.retune(codes, 803e6, [(64, 803e6), (60, 805e6)])["fine"] == 70
+class Ring:
+    """A ring whose frequency falls by step_hz a fine code, recording the codes that it is run at."""
+
+    def __init__(self, f_at_64, step_hz):
+        self.f_at_64, self.step_hz, self.fines = f_at_64, step_hz, []
+
+    def __call__(self, codes):
+        self.fines.append(codes["fine"])
+        return {"duty_pct": 50.0, "freq_mhz": (self.f_at_64 - (codes["fine"] - 64) * self.step_hz) / 1e6}
+
+
+CODES = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 6e5, "range_hz": 127 * 6e5}
+
+
+def test_predicted_code_on_target_runs_once():
+    ring = Ring(801.5e6, 6e5)
+    codes, result = duty.settle_on_target(CODES, ring)
+    assert ring.fines == [64] and codes["fine"] == 64 and result["freq_mhz"] == pytest.approx(801.5)
+
+
+@pytest.mark.parametrize("f_at_64, fine, freq_mhz", [(806e6, 74, 801.0), (794e6, 54, 799.0)])
+def test_one_retune_on_either_side(f_at_64, fine, freq_mhz):
+    # a local step of 0.5 MHz against the band's mean of 0.6 MHz still lands within 2 MHz
+    ring = Ring(f_at_64, 5e5)
+    codes, result = duty.settle_on_target(CODES, ring)
+    assert ring.fines == [64, fine] and codes["fine"] == fine
+    assert result["freq_mhz"] == pytest.approx(freq_mhz)
+
+
+def test_a_second_miss_fails_without_a_third_run():
+    ring = Ring(810e6, 3e5)
+    with pytest.raises(sim.SimError, match="after one retune"):
+        duty.settle_on_target(CODES, ring)
+    assert len(ring.fines) == 2
 
 
 def test_retune_prefers_the_band_mean_to_one_code():
