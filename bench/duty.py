@@ -14,6 +14,7 @@ WINDOW = 15e-9
 STEP = 1.25e-9 / 200
 DIVIDE_BY = 16
 RESTORER_START = 0.25
+PARALLEL = 2
 
 
 def figures(table, vdd, skip):
@@ -29,10 +30,38 @@ def figures(table, vdd, skip):
     return {"duty_pct": 100 * duty, "freq_mhz": frequency / 1e6, "buffer_mw": 1e3 * current * vdd}
 
 
+def predict(target_hz, measure=None):
+    """Codes predicted for target_hz from eleven measured codes or so, with the band's fine range.
+
+    The header is chosen at mid-scale as the controller does. The coarse code comes from the two coarse ends,
+    taking the period as linear in the coarse code, and the fine code from the two fine ends of that band, or of
+    its neighbour where the target lies outside it.
+    """
+    measure = measure or (lambda points, name: tuning.frequencies(points, name, PARALLEL))
+    headers = dict(zip(tuning.HEADERS, measure([(hdr, tuning.COARSE_MID, tuning.FINE_MID) for hdr in tuning.HEADERS], "duty_header")))
+    hdr = tuning.nearest(headers, target_hz)
+
+    fastest, slowest = measure([(hdr, 0, tuning.FINE_MID), (hdr, tuning.COARSE_TOP, tuning.FINE_MID)], "duty_coarse")
+    if not fastest > slowest > 0:
+        raise sim.SimError(f"coarse ends of header {hdr} at {fastest / 1e6:.1f} and {slowest / 1e6:.1f} MHz do not fall")
+    share = (1 / target_hz - 1 / fastest) / (1 / slowest - 1 / fastest)
+    c = int(min(tuning.COARSE_TOP, max(0, round(share * tuning.COARSE_TOP))))
+
+    for attempt in range(2):
+        ends = measure([(hdr, c, 0), (hdr, c, tuning.FINE_TOP)], f"duty_fine{attempt}")
+        if ends[1] <= target_hz <= ends[0]:
+            fine = tuning.interpolate(ends[0], ends[1], target_hz)
+            return {"hdr": hdr, "c": c, "fine": fine, "range_hz": ends[0] - ends[1]}
+        c += -1 if target_hz > ends[0] else 1
+        if not 0 <= c <= tuning.COARSE_TOP:
+            break
+    raise sim.SimError(f"{target_hz / 1e6:.1f} MHz lies in neither band tried near the predicted coarse code of header {hdr}")
+
+
 def retune(codes, frequency):
     """Codes moved by whole fine steps toward the target; a loaded fine bit lowers the frequency.
 
-    The step is the band's mean fine step where the search gives it, because a single code's own step
+    The step is the band's mean fine step where the prediction gives it, because a single code's own step
     carries the binary groups' mismatch.
     """
     if not np.isfinite(frequency):
@@ -98,7 +127,7 @@ def measure(drivers, vdd, folder):
 def settle_on_target(codes, run):
     """Figures of run(codes) at the predicted codes, or after one retune; a second miss raises.
 
-    Only one retune is allowed because each duty run costs as much as a third of the code search.
+    Only one retune is allowed because each duty run costs as much as a third of the code prediction.
     """
     result = run(codes)
     if on_target(result["freq_mhz"] * 1e6):
@@ -119,7 +148,7 @@ def main():
     def run(codes):
         return measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
 
-    codes, result = settle_on_target(tuning.search(TARGET_HZ), run)
+    codes, result = settle_on_target(predict(TARGET_HZ), run)
     print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}")
     for name in ("duty_pct", "freq_mhz", "buffer_mw"):
         print(f"{name} = {result[name]:.4f}")

@@ -116,3 +116,47 @@ def test_a_second_miss_fails_without_a_third_run():
 def test_retune_prefers_the_band_mean_to_one_code():
     codes = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 2e5, "range_hz": 127 * 6e5}
     assert duty.retune(codes, 803e6)["fine"] == 69
+
+
+def linear_ring(coarse_share=0.03, fine_share=0.0004, skew=None):
+    """Frequencies of a ring whose period grows linearly with the coarse and fine codes, one header apart by 15%."""
+    calls = []
+
+    def measure(points, name):
+        calls.append(name)
+        result = []
+        for hdr, c, fine in points:
+            c_term = coarse_share * c + (skew(c) if skew else 0.0)
+            result.append(1.2e9 * 1.15 ** (hdr - 4) / (1 + c_term + fine_share * fine))
+        return result
+    return measure, calls
+
+
+def test_prediction_lands_on_the_target():
+    measure, calls = linear_ring()
+    codes = duty.predict(800e6, measure)
+    assert calls == ["duty_header", "duty_coarse", "duty_fine0"]
+    assert (codes["hdr"], codes["c"]) == (3, 9)
+    frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check")[0]
+    assert abs(frequency - 800e6) < 0.3e6
+    assert codes["range_hz"] == pytest.approx(measure([(3, 9, 0)], "x")[0] - measure([(3, 9, 127)], "x")[0])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_prediction_moves_to_the_next_band_either_way(sign):
+    # a bowed coarse curve puts the target outside the band that the straight line predicts
+    measure, calls = linear_ring(skew=lambda c: sign * 0.04 * c * (15 - c) / 56)
+    codes = duty.predict(800e6, measure)
+    assert calls == ["duty_header", "duty_coarse", "duty_fine0", "duty_fine1"]
+    assert codes["c"] == 9 - sign
+    frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check")[0]
+    assert abs(frequency - 800e6) < 0.3e6
+
+
+def test_prediction_outside_every_band_fails():
+    measure, _ = linear_ring(coarse_share=0.001, fine_share=0.00001)
+    with pytest.raises(sim.SimError):
+        duty.predict(400e6, measure)
+    flat, _ = linear_ring(coarse_share=0.0)
+    with pytest.raises(sim.SimError):
+        duty.predict(800e6, flat)
