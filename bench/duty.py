@@ -51,7 +51,7 @@ def predict(target_hz, measure=None):
         ends = measure([(hdr, c, 0), (hdr, c, tuning.FINE_TOP)], f"duty_fine{attempt}")
         if ends[1] <= target_hz <= ends[0]:
             fine = tuning.interpolate(ends[0], ends[1], target_hz)
-            return {"hdr": hdr, "c": c, "fine": fine, "range_hz": ends[0] - ends[1]}
+            return {"hdr": hdr, "c": c, "fine": fine, "range_hz": ends[0] - ends[1], "ends_hz": tuple(ends)}
         c += -1 if target_hz > ends[0] else 1
         if not 0 <= c <= tuning.COARSE_TOP:
             break
@@ -61,15 +61,25 @@ def predict(target_hz, measure=None):
 def retune(codes, frequency):
     """Codes moved by whole fine steps toward the target; a loaded fine bit lowers the frequency.
 
-    The step is the band's mean fine step where the prediction gives it, because a single code's own step
-    carries the binary groups' mismatch.
+    Where the prediction gives the band's fine ends, the period is interpolated between the measured code and
+    the end on the target's side, because the binary groups' mismatch makes the local step differ from the
+    band's mean by up to a factor of three at ff. Otherwise the band's mean step is used, and a single code's
+    own step only where nothing else is known.
     """
     if not np.isfinite(frequency):
         raise sim.SimError(f"no frequency to retune from ({frequency})")
-    step = abs(codes["range_hz"] / tuning.FINE_TOP if "range_hz" in codes else codes["step_hz"])
-    if not step > 0:
-        raise sim.SimError(f"fine step of {step} Hz")
-    fine = codes["fine"] + int(round((frequency - TARGET_HZ) / step))
+    fine = None
+    if "ends_hz" in codes:
+        end = 0 if frequency < TARGET_HZ else tuning.FINE_TOP
+        f_end = codes["ends_hz"][0 if end == 0 else 1]
+        if min(f_end, frequency) <= TARGET_HZ <= max(f_end, frequency) and f_end != frequency:
+            share = (1 / TARGET_HZ - 1 / frequency) / (1 / f_end - 1 / frequency)
+            fine = int(round(codes["fine"] + share * (end - codes["fine"])))
+    if fine is None:
+        step = abs(codes["range_hz"] / tuning.FINE_TOP if "range_hz" in codes else codes["step_hz"])
+        if not step > 0:
+            raise sim.SimError(f"fine step of {step} Hz")
+        fine = codes["fine"] + int(round((frequency - TARGET_HZ) / step))
     if not 0 <= fine <= tuning.FINE_TOP:
         raise sim.SimError(f"800 MHz needs fine code {fine}, outside the band at hdr {codes['hdr']}, c {codes['c']}")
     return dict(codes, fine=fine)
@@ -148,8 +158,9 @@ def main():
     def run(codes):
         return measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
 
-    codes, result = settle_on_target(predict(TARGET_HZ), run)
-    print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}")
+    predicted = predict(TARGET_HZ)
+    codes, result = settle_on_target(predicted, run)
+    print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}, predicted fine {predicted['fine']}")
     for name in ("duty_pct", "freq_mhz", "buffer_mw"):
         print(f"{name} = {result[name]:.4f}")
 

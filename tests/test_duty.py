@@ -160,3 +160,16 @@ def test_prediction_outside_every_band_fails():
     flat, _ = linear_ring(coarse_share=0.0)
     with pytest.raises(sim.SimError):
         duty.predict(800e6, flat)
+
+
+@pytest.mark.parametrize("start, frequency, fine", [(89, 797.69e6, 66), (60, 803e6, 94)])
+def test_retune_interpolates_toward_the_end_on_the_targets_side(start, frequency, fine):
+    # an ff sample overshot with the band's mean step: ends 806.8 and 797.1 MHz, fine 89 read 797.69 MHz
+    codes = {"hdr": 3, "c": 8, "fine": start, "range_hz": 9.7e6, "ends_hz": (806.8e6, 797.1e6)}
+    assert duty.retune(codes, frequency)["fine"] == fine
+
+
+def test_retune_falls_back_to_the_mean_when_the_end_does_not_bracket():
+    # a bank that reverses leaves the target outside the measured code and its end
+    codes = {"hdr": 3, "c": 8, "fine": 89, "range_hz": 127 * 2e5, "ends_hz": (799e6, 797.1e6)}
+    assert duty.retune(codes, 798e6)["fine"] == 79
