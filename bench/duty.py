@@ -47,15 +47,17 @@ def predict(target_hz, measure=None):
     share = (1 / target_hz - 1 / fastest) / (1 / slowest - 1 / fastest)
     c = int(min(tuning.COARSE_TOP, max(0, round(share * tuning.COARSE_TOP))))
 
+    tried = []
     for attempt in range(2):
         ends = measure([(hdr, c, 0), (hdr, c, tuning.FINE_TOP)], f"duty_fine{attempt}")
+        tried.append(f"c {c} spans {ends[1] / 1e6:.1f} to {ends[0] / 1e6:.1f} MHz")
         if ends[1] <= target_hz <= ends[0]:
             fine = tuning.interpolate(ends[0], ends[1], target_hz)
             return {"hdr": hdr, "c": c, "fine": fine, "range_hz": ends[0] - ends[1], "ends_hz": tuple(ends)}
         c += -1 if target_hz > ends[0] else 1
         if not 0 <= c <= tuning.COARSE_TOP:
             break
-    raise sim.SimError(f"{target_hz / 1e6:.1f} MHz lies in neither band tried near the predicted coarse code of header {hdr}")
+    raise sim.SimError(f"{target_hz / 1e6:.1f} MHz is in no band tried at header {hdr}: {', '.join(tried)}")
 
 
 def retune(codes, frequency):

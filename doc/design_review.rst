@@ -130,3 +130,28 @@ A second reading of the architecture against the specification gave six more cas
      - With a 1 ns step and a TDC window of about ±216 ps, both loops slew at the same rate, so the 20% agreement limit passes with the TDC LSB wrong by a factor of two.
      - Add a second step of about 6 LSB from lock, inside the window, and report the worse of the two, each as a share of its own step.
      - Not built yet, since the model comes with its own release.
+
+Review of the first loop
+------------------------
+
+The first loop was read as at a design review after it had locked on transistors at tt and ss. The rows below are the cases of that review that this release closes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T7
+     - moderate
+     - A missing corner variable silently became tt (1.8 V, 25 C) in the benches' run module, an unknown corner took ff's speed bound in the dco bench, and the phase measure passed with both edges swapped because both test clocks had equal duty.
+     - A missing, unknown or garbled corner raises, as does a corner missing from a table keyed by corner name. The phase measure's test clocks have duty cycles of 30% and 70%.
+     - Unit tests test_missing_corner_variable_fails, test_unknown_or_garbled_corner_fails, test_per_corner_takes_only_its_own_entry, test_corner_tables_hold_every_corner and test_unknown_corner_takes_no_other_corners_bound. The phase tests fail when the measure reads falling edges.
+   * - T9
+     - moderate
+     - The duty cycle sat at 52.4% at ff with a sigma near 1.2% at tt, so a part at 3 sigma at ff was near 56%.
+     - A restorer of low-Vt devices with eight times the area, whose trip point drifts half as much over the corners, and a first taper stage of twice the width.
+     - Rows duty_cycle (20 samples at tt, 48.9 to 49.9%) and duty_cycle_corners (49.7, 49.9 and 49.8%). The duty bench was run once outside CI with 20 samples at ff (``--corner ff --samples 20``), where 8 samples read 48.3 to 50.3% and 12 found no code at 800 MHz because of the ring's cold fine bank.

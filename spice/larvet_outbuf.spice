@@ -4,9 +4,9 @@
 
 * ac-coupled restorer
 * rf carries no dc current, so the mean of y equals the mean of x, and the duty cycle at y follows the
-* restorer's own trip point rather than the ring's swing or mean; low-vt devices keep that trip point
-* within about 1% of vdd over the corners, where standard-vt devices drift by 2 to 3%
-xcc x osc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, ten times the restorer input, so x keeps most of the swing
+* restorer's own trip point rather than the ring's swing or mean; the trip point of low-vt devices
+* drifts about half as far over the corners as that of standard-vt ones
+xcc x osc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, some eight times the restorer input, so x keeps most of the swing
 xrf y x vss sky130_fd_pr__res_xhigh_po_0p35 l=18 ; about 100 kohm, settles the bias in about 20 ns with xcc
 xmn1 y x vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; eight times the first cut's area, for matching
 xmp1 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.5 nf=2 ad=0.5655 as=1.131 pd=4.48 ps=8.96 ; centres clk_out near 50% at tt, ss and ff

@@ -22,7 +22,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md. No block is drawn yet, so every figure below is from the schematic on transistors (kit devices with junction areas and estimated wire loads). The block figures come from `signoff run signoff/larvet.toml` on commit f13ee63 and from `signoff sim` runs of the same commit. The loop and the duty cycle come from `signoff sim` runs of this release, which sets the loop gains from the band's mean fine step and retunes the duty bench along the measured slope. Rows that need the sampled loop model, the controller's full bench or the OpenROAD flow are not built yet and are listed in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md. No block is drawn yet, so every figure below is from the schematic on transistors (kit devices with junction areas and estimated wire loads). The block figures come from `signoff run signoff/larvet.toml` on commit f13ee63 and from `signoff sim` runs of the same commit. The loop comes from `signoff sim` runs of the release that set the loop gains from the band's mean fine step. The duty cycle comes from `signoff sim` runs of this release, whose duty bench predicts the ring's code from eleven measured codes and retunes it at most once. Rows that need the sampled loop model, the controller's full bench or the OpenROAD flow are not built yet and are listed in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -33,8 +33,8 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 | Static phase error after lock | ≤ 120 ps | 23.3 ps | 28.8 ps | none, no lock | loop |
 | TDC DNL, 20 mismatch samples at tt | ≤ 0.5 LSB | 0.259 LSB worst | | | tdc |
 | TDC DNL at the corners | ≤ 0.5 LSB | 0.040 LSB | 0.042 LSB | 0.110 LSB | tdc |
-| Output duty cycle at 800 MHz, 20 mismatch samples at tt | 45 to 55% | 48.9 to 53.1% | | | duty |
-| Output duty cycle at 800 MHz | 45 to 55% | 50.9% | 50.6% | 52.4% | duty |
+| Output duty cycle at 800 MHz, 20 mismatch samples | 45 to 55% | 48.9 to 49.9% (sigma 0.28%) | | 48.3 to 50.3% in the 8 samples that found a code, run outside CI | duty |
+| Output duty cycle at 800 MHz | 45 to 55% | 49.7% | 49.9% | 49.8% | duty |
 | Analog power at 800 MHz | ≤ 22 mW | 6.89 mW | | | power |
 | Relock, bandwidth, peaking, jitter, model agreement | | not built | | | model |
 
