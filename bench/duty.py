@@ -12,9 +12,9 @@ TOLERANCE_HZ = 2e6
 SETTLE = 45e-9
 WINDOW = 15e-9
 STEP = 1.25e-9 / 200
-RETRIES = 4
 DIVIDE_BY = 16
 RESTORER_START = 0.25
+PARALLEL = 2
 
 
 def figures(table, vdd, skip):
@@ -30,24 +30,65 @@ def figures(table, vdd, skip):
     return {"duty_pct": 100 * duty, "freq_mhz": frequency / 1e6, "buffer_mw": 1e3 * current * vdd}
 
 
-def retune(codes, frequency, history=()):
+def predict(target_hz, measure=None):
+    """Codes predicted for target_hz from eleven measured codes or so, with the band's fine range.
+
+    The header is chosen at mid-scale as the controller does. The coarse code comes from the two coarse ends,
+    taking the period as linear in the coarse code, and the fine code from the two fine ends of that band, or of
+    its neighbour where the target lies outside it.
+    """
+    measure = measure or (lambda points, name: tuning.frequencies(points, name, PARALLEL))
+    headers = dict(zip(tuning.HEADERS, measure([(hdr, tuning.COARSE_MID, tuning.FINE_MID) for hdr in tuning.HEADERS], "duty_header")))
+    hdr = tuning.nearest(headers, target_hz)
+
+    fastest, slowest = measure([(hdr, 0, tuning.FINE_MID), (hdr, tuning.COARSE_TOP, tuning.FINE_MID)], "duty_coarse")
+    if not fastest > slowest > 0:
+        raise sim.SimError(f"coarse ends of header {hdr} at {fastest / 1e6:.1f} and {slowest / 1e6:.1f} MHz do not fall")
+    share = (1 / target_hz - 1 / fastest) / (1 / slowest - 1 / fastest)
+    c = int(min(tuning.COARSE_TOP, max(0, round(share * tuning.COARSE_TOP))))
+
+    tried = []
+    for attempt in range(2):
+        ends = measure([(hdr, c, 0), (hdr, c, tuning.FINE_TOP)], f"duty_fine{attempt}")
+        tried.append(f"c {c} spans {ends[1] / 1e6:.1f} to {ends[0] / 1e6:.1f} MHz")
+        if ends[1] <= target_hz <= ends[0]:
+            fine = tuning.interpolate(ends[0], ends[1], target_hz)
+            return {"hdr": hdr, "c": c, "fine": fine, "range_hz": ends[0] - ends[1], "ends_hz": tuple(ends)}
+        c += -1 if target_hz > ends[0] else 1
+        if not 0 <= c <= tuning.COARSE_TOP:
+            break
+    raise sim.SimError(f"{target_hz / 1e6:.1f} MHz is in no band tried at header {hdr}: {', '.join(tried)}")
+
+
+def retune(codes, frequency):
     """Codes moved by whole fine steps toward the target; a loaded fine bit lowers the frequency.
 
-    The step is the slope between the last two codes measured, where there are two, else the band's mean step,
-    because a single code's own step carries the binary groups' mismatch.
+    Where the prediction gives the band's fine ends, the period is interpolated between the measured code and
+    the end on the target's side, because the binary groups' mismatch makes the local step differ from the
+    band's mean by up to a factor of three at ff. Otherwise the band's mean step is used, and a single code's
+    own step only where nothing else is known.
     """
-    points = {fine: measured for fine, measured in history}
-    if len(points) >= 2:
-        (fine_a, f_a), (fine_b, f_b) = list(points.items())[-2:]
-        step = abs((f_a - f_b) / (fine_b - fine_a))
-    else:
-        step = abs(codes["range_hz"] / 127 if "range_hz" in codes else codes["step_hz"])
-    if not step > 0:
-        raise sim.SimError(f"fine step of {step} Hz")
-    fine = codes["fine"] + int(round((frequency - TARGET_HZ) / step))
-    if not 0 <= fine <= 127:
+    if not np.isfinite(frequency):
+        raise sim.SimError(f"no frequency to retune from ({frequency})")
+    fine = None
+    if "ends_hz" in codes:
+        end = 0 if frequency < TARGET_HZ else tuning.FINE_TOP
+        f_end = codes["ends_hz"][0 if end == 0 else 1]
+        if min(f_end, frequency) <= TARGET_HZ <= max(f_end, frequency) and f_end != frequency:
+            share = (1 / TARGET_HZ - 1 / frequency) / (1 / f_end - 1 / frequency)
+            fine = int(round(codes["fine"] + share * (end - codes["fine"])))
+    if fine is None:
+        step = abs(codes["range_hz"] / tuning.FINE_TOP if "range_hz" in codes else codes["step_hz"])
+        if not step > 0:
+            raise sim.SimError(f"fine step of {step} Hz")
+        fine = codes["fine"] + int(round((frequency - TARGET_HZ) / step))
+    if not 0 <= fine <= tuning.FINE_TOP:
         raise sim.SimError(f"800 MHz needs fine code {fine}, outside the band at hdr {codes['hdr']}, c {codes['c']}")
     return dict(codes, fine=fine)
+
+
+def on_target(frequency_hz):
+    return abs(frequency_hz - TARGET_HZ) <= TOLERANCE_HZ
 
 
 def divider_lines():
@@ -66,7 +107,7 @@ def body(drivers, folder):
         "ven endrive 0 {vdd}",
         "ren endrive en 300",
         "xbias vdd 0 en vbp larvet_bias",
-        "xring vdd 0 vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 osc vring larvet_ring",
+        f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         "xbuf vdd_buf 0 osc clk_out clk_fb larvet_outbuf",
         "xdiv vdd 0 clk_fb n0 n1 n2 n3 n4 div_rst div larvet_div",
         "cw_vbp vbp 0 3f",
@@ -95,23 +136,33 @@ def measure(drivers, vdd, folder):
     return figures(table, vdd, SETTLE)
 
 
+def settle_on_target(codes, run):
+    """Figures of run(codes) at the predicted codes, or after one retune; a second miss raises.
+
+    Only one retune is allowed because each duty run costs as much as a third of the code prediction.
+    """
+    result = run(codes)
+    if on_target(result["freq_mhz"] * 1e6):
+        return codes, result
+    missed = result["freq_mhz"]
+    codes = retune(codes, missed * 1e6)
+    result = run(codes)
+    if not on_target(result["freq_mhz"] * 1e6):
+        raise sim.SimError(f"ring at {result['freq_mhz']:.2f} MHz with fine {codes['fine']} after one retune from "
+                           f"{missed:.2f} MHz, outside {TARGET_HZ / 1e6:g} +- {TOLERANCE_HZ / 1e6:g} MHz")
+    return codes, result
+
+
 def main():
     _, _, folder = sim.context()
     _, vdd, _ = sim.corner()
-    codes = tuning.search(TARGET_HZ)
 
-    history = []
-    for attempt in range(RETRIES + 1):
-        result = measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
-        history.append((codes["fine"], result["freq_mhz"] * 1e6))
-        error = result["freq_mhz"] * 1e6 - TARGET_HZ
-        if abs(error) <= TOLERANCE_HZ:
-            break
-        if attempt == RETRIES:
-            raise sim.SimError(f"ring at {result['freq_mhz']:.2f} MHz after {RETRIES} retunes")
-        codes = retune(codes, result["freq_mhz"] * 1e6, history)
+    def run(codes):
+        return measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
 
-    print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}")
+    predicted = predict(TARGET_HZ)
+    codes, result = settle_on_target(predicted, run)
+    print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}, predicted fine {predicted['fine']}")
     for name in ("duty_pct", "freq_mhz", "buffer_mw"):
         print(f"{name} = {result[name]:.4f}")
 

@@ -73,14 +73,103 @@ def test_retune_past_the_band_raises():
         duty.retune(codes, 810e6)
     with pytest.raises(sim.SimError):
         duty.retune(dict(codes, step_hz=0), 801e6)
+    with pytest.raises(sim.SimError):
+        duty.retune(codes, float("nan"))
 
 
-def test_retune_uses_the_measured_slope_in_both_orders():
-    codes = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 6e5}
-    assert duty.retune(codes, 803e6, [(60, 805e6), (64, 803e6)])["fine"] == 70
-    assert duty.retune(codes, 803e6, [(64, 803e6), (60, 805e6)])["fine"] == 70
+class Ring:
+    """A ring whose frequency falls by step_hz a fine code, recording the codes that it is run at."""
+
+    def __init__(self, f_at_64, step_hz):
+        self.f_at_64, self.step_hz, self.fines = f_at_64, step_hz, []
+
+    def __call__(self, codes):
+        self.fines.append(codes["fine"])
+        return {"duty_pct": 50.0, "freq_mhz": (self.f_at_64 - (codes["fine"] - 64) * self.step_hz) / 1e6}
+
+
+CODES = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 6e5, "range_hz": 127 * 6e5}
+
+
+def test_predicted_code_on_target_runs_once():
+    ring = Ring(801.5e6, 6e5)
+    codes, result = duty.settle_on_target(CODES, ring)
+    assert ring.fines == [64] and codes["fine"] == 64 and result["freq_mhz"] == pytest.approx(801.5)
+
+
+@pytest.mark.parametrize("f_at_64, fine, freq_mhz", [(806e6, 74, 801.0), (794e6, 54, 799.0)])
+def test_one_retune_on_either_side(f_at_64, fine, freq_mhz):
+    # a local step of 0.5 MHz against the band's mean of 0.6 MHz still lands within 2 MHz
+    ring = Ring(f_at_64, 5e5)
+    codes, result = duty.settle_on_target(CODES, ring)
+    assert ring.fines == [64, fine] and codes["fine"] == fine
+    assert result["freq_mhz"] == pytest.approx(freq_mhz)
+
+
+def test_a_second_miss_fails_without_a_third_run():
+    ring = Ring(810e6, 3e5)
+    with pytest.raises(sim.SimError, match="after one retune"):
+        duty.settle_on_target(CODES, ring)
+    assert len(ring.fines) == 2
 
 
 def test_retune_prefers_the_band_mean_to_one_code():
     codes = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800e6, "step_hz": 2e5, "range_hz": 127 * 6e5}
     assert duty.retune(codes, 803e6)["fine"] == 69
+
+
+def linear_ring(coarse_share=0.03, fine_share=0.0004, skew=None):
+    """Frequencies of a ring whose period grows linearly with the coarse and fine codes, one header apart by 15%."""
+    calls = []
+
+    def measure(points, name):
+        calls.append(name)
+        result = []
+        for hdr, c, fine in points:
+            c_term = coarse_share * c + (skew(c) if skew else 0.0)
+            result.append(1.2e9 * 1.15 ** (hdr - 4) / (1 + c_term + fine_share * fine))
+        return result
+    return measure, calls
+
+
+def test_prediction_lands_on_the_target():
+    measure, calls = linear_ring()
+    codes = duty.predict(800e6, measure)
+    assert calls == ["duty_header", "duty_coarse", "duty_fine0"]
+    assert (codes["hdr"], codes["c"]) == (3, 9)
+    frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check")[0]
+    assert abs(frequency - 800e6) < 0.3e6
+    assert codes["range_hz"] == pytest.approx(measure([(3, 9, 0)], "x")[0] - measure([(3, 9, 127)], "x")[0])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_prediction_moves_to_the_next_band_either_way(sign):
+    # a bowed coarse curve puts the target outside the band that the straight line predicts
+    measure, calls = linear_ring(skew=lambda c: sign * 0.04 * c * (15 - c) / 56)
+    codes = duty.predict(800e6, measure)
+    assert calls == ["duty_header", "duty_coarse", "duty_fine0", "duty_fine1"]
+    assert codes["c"] == 9 - sign
+    frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check")[0]
+    assert abs(frequency - 800e6) < 0.3e6
+
+
+def test_prediction_outside_every_band_fails():
+    measure, _ = linear_ring(coarse_share=0.001, fine_share=0.00001)
+    with pytest.raises(sim.SimError):
+        duty.predict(400e6, measure)
+    flat, _ = linear_ring(coarse_share=0.0)
+    with pytest.raises(sim.SimError):
+        duty.predict(800e6, flat)
+
+
+@pytest.mark.parametrize("start, frequency, fine", [(89, 797.69e6, 66), (60, 803e6, 94)])
+def test_retune_interpolates_toward_the_end_on_the_targets_side(start, frequency, fine):
+    # an ff sample overshot with the band's mean step: ends 806.8 and 797.1 MHz, fine 89 read 797.69 MHz
+    codes = {"hdr": 3, "c": 8, "fine": start, "range_hz": 9.7e6, "ends_hz": (806.8e6, 797.1e6)}
+    assert duty.retune(codes, frequency)["fine"] == fine
+
+
+def test_retune_falls_back_to_the_mean_when_the_end_does_not_bracket():
+    # a bank that reverses leaves the target outside the measured code and its end
+    codes = {"hdr": 3, "c": 8, "fine": 89, "range_hz": 127 * 2e5, "ends_hz": (799e6, 797.1e6)}
+    assert duty.retune(codes, 798e6)["fine"] == 79
