@@ -13,12 +13,12 @@ SETTLE = 6e-9
 
 # the two slowest headers need the longer window for five rising edges at ss
 SLOW_HEADERS = (1, 2)
-WINDOW_SLOW = 22e-9
+WINDOW_SLOW = 28e-9
 WINDOW_FAST = 15e-9
 
 # each header's time step is set from a bound on its fastest band, some 15 % above the
 # schematic at tt and scaled for the corner, so a header that outruns its bound fails the bench
-HEADER_FASTEST = {1: 0.5e9, 2: 0.7e9, 3: 1.0e9, 4: 1.13e9, 5: 1.33e9, 6: 1.41e9, 7: 1.54e9}
+HEADER_FASTEST = {1: 0.6e9, 2: 0.95e9, 3: 1.25e9, 4: 1.65e9, 5: 1.9e9, 6: 2.05e9, 7: 2.25e9}
 CORNER_SPEED = {"tt": 1.0, "ss": 0.9, "ff": 1.4}
 
 
@@ -63,7 +63,8 @@ def summary(table, polarity_fine):
         bottom_of_high = (table[high, tuning.COARSE_TOP, 0], table[high, tuning.COARSE_TOP, tuning.FINE_TOP])
         overlaps.append(overlap_ratio(bottom_of_high, top_of_low))
 
-    polarity = all(table[hdr, 2 ** bit, 0] < table[hdr, 0, 0] for hdr in headers for bit in range(tuning.COARSE_BITS))
+    # coarse code c + 1 differs from c in line c alone, so each step tests one line
+    polarity = all(table[hdr, c + 1, 0] < table[hdr, c, 0] for hdr in headers for c in range(tuning.COARSE_TOP))
     polarity &= all(f < polarity_fine["zero"] for bit, f in polarity_fine.items() if bit != "zero")
     for hdr in headers:
         for bit in range(tuning.HEADER_BITS):

@@ -66,7 +66,7 @@ def body(drivers, folder):
         "ven endrive 0 {vdd}",
         "ren endrive en 300",
         "xbias vdd 0 en vbp larvet_bias",
-        "xring vdd 0 vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 osc vring larvet_ring",
+        f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         "xbuf vdd_buf 0 osc clk_out clk_fb larvet_outbuf",
         "xdiv vdd 0 clk_fb n0 n1 n2 n3 n4 div_rst div larvet_div",
         "cw_vbp vbp 0 3f",

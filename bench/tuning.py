@@ -4,16 +4,17 @@ import numpy as np
 
 import sim
 
-HEADER_BITS, COARSE_BITS, FINE_BITS = 3, 4, 7
+# the coarse code n sets lines c0 to c(n-1), so a coarse hop switches exactly one line
+HEADER_BITS, COARSE_LINES, FINE_BITS = 3, 15, 7
 FINE_TOP = 2 ** FINE_BITS - 1
-COARSE_TOP = 2 ** COARSE_BITS - 1
+COARSE_TOP = COARSE_LINES
 COARSE_MID = 8
 FINE_MID = 64
 
 # a header code of 0 switches every segment off, so the ring stops
 HEADERS = tuple(range(1, 2 ** HEADER_BITS))
 
-PORTS = [f"hdr{k}" for k in range(HEADER_BITS)] + [f"c{k}" for k in range(COARSE_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
+PORTS = [f"hdr{k}" for k in range(HEADER_BITS)] + [f"c{k}" for k in range(COARSE_LINES)] + [f"f{k}" for k in range(FINE_BITS)]
 
 EDGE = 80e-12
 SOURCE_OHMS = 300
@@ -28,10 +29,9 @@ def ports(hdr, c, fine):
     for name, value, top in (("hdr", hdr, 2 ** HEADER_BITS - 1), ("c", c, COARSE_TOP), ("fine", fine, FINE_TOP)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
             raise ValueError(f"{name} = {value!r} is not a code from 0 to {top}")
-    levels = {}
-    for prefix, value, width in (("hdr", hdr, HEADER_BITS), ("c", c, COARSE_BITS), ("f", fine, FINE_BITS)):
-        for bit in range(width):
-            levels[f"{prefix}{bit}"] = (value >> bit) & 1
+    levels = {f"hdr{bit}": (hdr >> bit) & 1 for bit in range(HEADER_BITS)}
+    levels.update({f"c{line}": int(line < c) for line in range(COARSE_LINES)})
+    levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(FINE_BITS)})
     return levels
 
 

@@ -1,16 +1,31 @@
 * larvet ring oscillator
 
-.subckt larvet_ring vdd vss vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 osc vring
+* bank unit cell
+* a three-transistor xor of ring node x and its line. a high line turns mpass on and hangs s on x, the
+* switched load. a low line leaves mpass off and s pulled up by mhold. neither state has a dc path from
+* x or vring: the one static current, mhold against mxor while x is high and the line low, runs from
+* vdd into the line driver, and it is set per unit.
+* a group of k units is drawn as k unit cells with their s nodes strapped. that is the same circuit as
+* one cell with every device k times as wide, with k times the fingers and junctions, so the netlist
+* carries one instance a group
+.subckt larvet_xor_unit x line vdd vss units=1
+xmpass x line s vss sky130_fd_pr__nfet_01v8_lvt w={0.42*units} l=0.22 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units} ; low-vt and a little long: the channel is the switched load, and s follows x up to about 1.2 v
+xmxor s x line vss sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.15 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units} ; minimum, its gate is idle load on x
+xmhold s line vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=8 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units} ; minimum and long, holds the fight with mxor near 1.4 ua a unit at tt
+cw_s s vss {0.34e-15*units} ; strap of 3.4 um a unit
+.ends larvet_xor_unit
+
+.subckt larvet_ring vdd vss vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 f0 f1 f2 f3 f4 f5 f6 osc vring
 
 * header
 * segments of 2, 3 and 6 units of 32 um, so codes 1 to 7 give 2, 3, 5, 6, 8, 9 and 11 units and the
 * slow headers' spans still overlap. low-vt like the bias mirror, for headroom at ss and -40 c
-xmph0 hd0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 2 units, gate always on vbp
-xmps0 vring hg0 hd0 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 ; drain switch, under 50 mv drop
-xmph1 hd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 ; 3 units, gate always on vbp
-xmps1 vring hg1 hd1 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163 ; drain switch, under 50 mv drop
-xmph2 hd2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5 ; 6 units, gate always on vbp
-xmps2 vring hg2 hd2 vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.9 ps=317.5 ; drain switch, under 50 mv drop
+xmph0 hd0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 2 units, gate always on vbp
+xmps0 vring hg0 hd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64 ; drain switch, under 50 mv drop
+xmph1 hd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=0.5 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22 ; 3 units, gate always on vbp
+xmps1 vring hg1 hd1 vdd sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=25 ad=15.38 as=15.38 pd=113.6 ps=113.6 ; drain switch, under 50 mv drop
+xmph2 hd2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8 ; 6 units, gate always on vbp
+xmps2 vring hg2 hd2 vdd sky130_fd_pr__pfet_01v8 w=252 l=0.15 nf=63 ad=37.12 as=37.12 pd=274.6 ps=274.6 ; drain switch, under 50 mv drop
 
 * header switch drivers
 xmhn0 hg0 hdr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static line
@@ -31,145 +46,226 @@ xmrn2 osc r2 vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 ad=4.64 as=4.64 pd
 * vring decoupling
 xmdec vss vring vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; about 2.7 pf of gate oxide
 
-* bank line drivers on vring, a bit of 1 pulls its line low
-xmdnc0 dc0 c0 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 nf=2 ad=0.9135 as=1.827 pd=6.88 ps=13.76 ; holds the line low against the cells
-xmdpc0 dc0 c0 vring vring sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=4 ad=1.827 as=2.74 pd=13.76 ps=20.64 ; on vring, feeds the cells' n1 current
-xmdnc1 dc1 c1 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=4 ad=1.827 as=2.74 pd=13.76 ps=20.64 ; holds the line low against the cells
-xmdpc1 dc1 c1 vring vring sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 nf=7 ad=4.176 as=4.176 pd=31.12 ps=31.12 ; on vring, feeds the cells' n1 current
-xmdnc2 dc2 c2 vss vss sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 nf=7 ad=4.176 as=4.176 pd=31.12 ps=31.12 ; holds the line low against the cells
-xmdpc2 dc2 c2 vring vring sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=13 ad=7.87 as=7.87 pd=58.34 ps=58.34 ; on vring, feeds the cells' n1 current
-xmdnc3 dc3 c3 vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=0.15 nf=13 ad=7.87 as=7.87 pd=58.34 ps=58.34 ; holds the line low against the cells
-xmdpc3 dc3 c3 vring vring sky130_fd_pr__pfet_01v8 w=100.8 l=0.15 nf=26 ad=14.62 as=15.74 pd=108.3 ps=116.7 ; on vring, feeds the cells' n1 current
-xmdnf0 df0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the line low against the cells
-xmdpf0 df0 f0 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; on vring, feeds the cells' n1 current
-xmdnf1 df1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the line low against the cells
-xmdpf1 df1 f1 vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; on vring, feeds the cells' n1 current
-xmdnf2 df2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the line low against the cells
-xmdpf2 df2 f2 vring vring sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; on vring, feeds the cells' n1 current
-xmdnf3 df3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; holds the line low against the cells
-xmdpf3 df3 f3 vring vring sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26 ; on vring, feeds the cells' n1 current
-xmdnf4 df4 f4 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26 ; holds the line low against the cells
-xmdpf4 df4 f4 vring vring sky130_fd_pr__pfet_01v8 w=2.69 l=0.15 nf=1 ad=0.7801 as=0.7801 pd=5.96 ps=5.96 ; on vring, feeds the cells' n1 current
-xmdnf5 df5 f5 vss vss sky130_fd_pr__nfet_01v8 w=2.69 l=0.15 nf=1 ad=0.7801 as=0.7801 pd=5.96 ps=5.96 ; holds the line low against the cells
-xmdpf5 df5 f5 vring vring sky130_fd_pr__pfet_01v8 w=5.38 l=0.15 nf=2 ad=0.7801 as=1.56 pd=5.96 ps=11.92 ; on vring, feeds the cells' n1 current
-xmdnf6 df6 f6 vss vss sky130_fd_pr__nfet_01v8 w=5.38 l=0.15 nf=2 ad=0.7801 as=1.56 pd=5.96 ps=11.92 ; holds the line low against the cells
-xmdpf6 df6 f6 vring vring sky130_fd_pr__pfet_01v8 w=10.75 l=0.15 nf=3 ad=2.078 as=2.078 pd=15.49 ps=15.49 ; on vring, feeds the cells' n1 current
+* bank line drivers
+* two inverters on vdd, so a bit of 1 drives its line high and loads the ring, and no line draws on vring.
+* a line's load is mostly the units' mhold gates
+xmdnic0 dbc0 c0 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic0 dbc0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc0 dc0 dbc0 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc0 dc0 dbc0 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic1 dbc1 c1 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic1 dbc1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc1 dc1 dbc1 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc1 dc1 dbc1 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic2 dbc2 c2 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic2 dbc2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc2 dc2 dbc2 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc2 dc2 dbc2 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic3 dbc3 c3 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic3 dbc3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc3 dc3 dbc3 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc3 dc3 dbc3 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic4 dbc4 c4 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic4 dbc4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc4 dc4 dbc4 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc4 dc4 dbc4 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic5 dbc5 c5 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic5 dbc5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc5 dc5 dbc5 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc5 dc5 dbc5 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic6 dbc6 c6 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic6 dbc6 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc6 dc6 dbc6 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc6 dc6 dbc6 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic7 dbc7 c7 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic7 dbc7 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc7 dc7 dbc7 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc7 dc7 dbc7 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic8 dbc8 c8 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic8 dbc8 c8 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc8 dc8 dbc8 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc8 dc8 dbc8 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic9 dbc9 c9 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic9 dbc9 c9 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc9 dc9 dbc9 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc9 dc9 dbc9 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic10 dbc10 c10 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic10 dbc10 c10 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc10 dc10 dbc10 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc10 dc10 dbc10 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic11 dbc11 c11 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic11 dbc11 c11 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc11 dc11 dbc11 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc11 dc11 dbc11 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic12 dbc12 c12 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic12 dbc12 c12 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc12 dc12 dbc12 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc12 dc12 dbc12 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic13 dbc13 c13 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic13 dbc13 c13 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc13 dc13 dbc13 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc13 dc13 dbc13 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnic14 dbc14 c14 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 as=0.6583 pd=5.12 ps=5.12 ; a quarter of the output stage
+xmdpic14 dbc14 c14 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
+xmdnoc14 dc14 dbc14 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
+xmdpoc14 dc14 dbc14 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
+xmdnif0 dbf0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
+xmdpif0 dbf0 f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
+xmdnof0 df0 dbf0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 um a 100 ff of line, 50 ff here
+xmdpof0 df0 dbf0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the nmos
+xmdnif1 dbf1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
+xmdpif1 dbf1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
+xmdnof1 df1 dbf1 vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 nf=1 ad=0.2291 as=0.2291 pd=2.16 ps=2.16 ; 1 um a 100 ff of line, 79 ff here
+xmdpof1 df1 dbf1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.15 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 ; twice the nmos
+xmdnif2 dbf2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
+xmdpif2 dbf2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
+xmdnof2 df2 dbf2 vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 nf=1 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 ; 1 um a 100 ff of line, 138 ff here
+xmdpof2 df2 dbf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.76 l=0.15 nf=1 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 ; twice the nmos
+xmdnif3 dbf3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; a quarter of the output stage
+xmdpif3 dbf3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 ; a quarter of the output stage
+xmdnof3 df3 dbf3 vss vss sky130_fd_pr__nfet_01v8 w=2.57 l=0.15 nf=1 ad=0.7453 as=0.7453 pd=5.72 ps=5.72 ; 1 um a 100 ff of line, 257 ff here
+xmdpof3 df3 dbf3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.14 l=0.15 nf=1 ad=1.491 as=1.491 pd=10.86 ps=10.86 ; twice the nmos
+xmdnif4 dbf4 f4 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
+xmdpif4 dbf4 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
+xmdnof4 df4 dbf4 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
+xmdpof4 df4 dbf4 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
+xmdnif5 dbf5 f5 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 nf=1 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 ; a quarter of the output stage
+xmdpif5 dbf5 f5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 nf=1 ad=1.404 as=1.404 pd=10.26 ps=10.26 ; a quarter of the output stage
+xmdnof5 df5 dbf5 vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=0.15 nf=2 ad=1.402 as=2.804 pd=10.25 ps=20.5 ; 1 um a 100 ff of line, 967 ff here
+xmdpof5 df5 dbf5 vdd vdd sky130_fd_pr__pfet_01v8 w=19.34 l=0.15 nf=4 ad=2.804 as=4.206 pd=20.5 ps=30.75 ; twice the nmos
+xmdnif6 dbf6 f6 vss vss sky130_fd_pr__nfet_01v8 w=4.82 l=0.15 nf=1 ad=1.398 as=1.398 pd=10.22 ps=10.22 ; a quarter of the output stage
+xmdpif6 dbf6 f6 vdd vdd sky130_fd_pr__pfet_01v8 w=9.64 l=0.15 nf=2 ad=1.398 as=2.796 pd=10.22 ps=20.44 ; a quarter of the output stage
+xmdnof6 df6 dbf6 vss vss sky130_fd_pr__nfet_01v8 w=19.29 l=0.15 nf=4 ad=2.797 as=4.196 pd=20.45 ps=30.67 ; 1 um a 100 ff of line, 1929 ff here
+xmdpof6 df6 dbf6 vdd vdd sky130_fd_pr__pfet_01v8 w=38.58 l=0.15 nf=8 ad=5.594 as=6.993 pd=40.9 ps=51.12 ; twice the nmos
 
-* xor loads
-* each cell has n1's gate on its line, not on the ring node, so that no cell puts a dc path
-* on the ring. a low line turns p1 on and adds the cell's inner node to x, so a bit of 1 slows the ring
-xmxac0_0 sc0_0 dc0 osc vring sky130_fd_pr__pfet_01v8 w=55.44 l=0.15 nf=14 ad=8.039 as=9.187 pd=59.5 ps=68 ; 15 units, line low passes x
-xmxbc0_0 sc0_0 osc dc0 vring sky130_fd_pr__pfet_01v8 w=6.93 l=0.15 nf=2 ad=1.005 as=2.01 pd=7.51 ps=15.02 ; an eighth of mxa, small gate load on x
-xmxcc0_0 sc0_0 dc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac0_1 sc0_1 dc0 r1 vring sky130_fd_pr__pfet_01v8 w=55.44 l=0.15 nf=14 ad=8.039 as=9.187 pd=59.5 ps=68 ; 15 units, line low passes x
-xmxbc0_1 sc0_1 r1 dc0 vring sky130_fd_pr__pfet_01v8 w=6.93 l=0.15 nf=2 ad=1.005 as=2.01 pd=7.51 ps=15.02 ; an eighth of mxa, small gate load on x
-xmxcc0_1 sc0_1 dc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac0_2 sc0_2 dc0 r2 vring sky130_fd_pr__pfet_01v8 w=55.44 l=0.15 nf=14 ad=8.039 as=9.187 pd=59.5 ps=68 ; 15 units, line low passes x
-xmxbc0_2 sc0_2 r2 dc0 vring sky130_fd_pr__pfet_01v8 w=6.93 l=0.15 nf=2 ad=1.005 as=2.01 pd=7.51 ps=15.02 ; an eighth of mxa, small gate load on x
-xmxcc0_2 sc0_2 dc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac1_0 sc1_0 dc1 osc vring sky130_fd_pr__pfet_01v8 w=110.88 l=0.15 nf=28 ad=16.08 as=17.23 pd=119 ps=127.5 ; 30 units, line low passes x
-xmxbc1_0 sc1_0 osc dc1 vring sky130_fd_pr__pfet_01v8 w=13.86 l=0.15 nf=4 ad=2.01 as=3.015 pd=15.02 ps=22.53 ; an eighth of mxa, small gate load on x
-xmxcc1_0 sc1_0 dc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac1_1 sc1_1 dc1 r1 vring sky130_fd_pr__pfet_01v8 w=110.88 l=0.15 nf=28 ad=16.08 as=17.23 pd=119 ps=127.5 ; 30 units, line low passes x
-xmxbc1_1 sc1_1 r1 dc1 vring sky130_fd_pr__pfet_01v8 w=13.86 l=0.15 nf=4 ad=2.01 as=3.015 pd=15.02 ps=22.53 ; an eighth of mxa, small gate load on x
-xmxcc1_1 sc1_1 dc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac1_2 sc1_2 dc1 r2 vring sky130_fd_pr__pfet_01v8 w=110.88 l=0.15 nf=28 ad=16.08 as=17.23 pd=119 ps=127.5 ; 30 units, line low passes x
-xmxbc1_2 sc1_2 r2 dc1 vring sky130_fd_pr__pfet_01v8 w=13.86 l=0.15 nf=4 ad=2.01 as=3.015 pd=15.02 ps=22.53 ; an eighth of mxa, small gate load on x
-xmxcc1_2 sc1_2 dc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac2_0 sc2_0 dc2 osc vring sky130_fd_pr__pfet_01v8 w=221.76 l=0.15 nf=56 ad=32.16 as=33.3 pd=238 ps=246.5 ; 60 units, line low passes x
-xmxbc2_0 sc2_0 osc dc2 vring sky130_fd_pr__pfet_01v8 w=27.72 l=0.15 nf=7 ad=4.594 as=4.594 pd=34 ps=34 ; an eighth of mxa, small gate load on x
-xmxcc2_0 sc2_0 dc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac2_1 sc2_1 dc2 r1 vring sky130_fd_pr__pfet_01v8 w=221.76 l=0.15 nf=56 ad=32.16 as=33.3 pd=238 ps=246.5 ; 60 units, line low passes x
-xmxbc2_1 sc2_1 r1 dc2 vring sky130_fd_pr__pfet_01v8 w=27.72 l=0.15 nf=7 ad=4.594 as=4.594 pd=34 ps=34 ; an eighth of mxa, small gate load on x
-xmxcc2_1 sc2_1 dc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac2_2 sc2_2 dc2 r2 vring sky130_fd_pr__pfet_01v8 w=221.76 l=0.15 nf=56 ad=32.16 as=33.3 pd=238 ps=246.5 ; 60 units, line low passes x
-xmxbc2_2 sc2_2 r2 dc2 vring sky130_fd_pr__pfet_01v8 w=27.72 l=0.15 nf=7 ad=4.594 as=4.594 pd=34 ps=34 ; an eighth of mxa, small gate load on x
-xmxcc2_2 sc2_2 dc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac3_0 sc3_0 dc3 osc vring sky130_fd_pr__pfet_01v8 w=443.52 l=0.15 nf=111 ad=64.89 as=64.89 pd=480 ps=480 ; 120 units, line low passes x
-xmxbc3_0 sc3_0 osc dc3 vring sky130_fd_pr__pfet_01v8 w=55.44 l=0.15 nf=14 ad=8.039 as=9.187 pd=59.5 ps=68 ; an eighth of mxa, small gate load on x
-xmxcc3_0 sc3_0 dc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac3_1 sc3_1 dc3 r1 vring sky130_fd_pr__pfet_01v8 w=443.52 l=0.15 nf=111 ad=64.89 as=64.89 pd=480 ps=480 ; 120 units, line low passes x
-xmxbc3_1 sc3_1 r1 dc3 vring sky130_fd_pr__pfet_01v8 w=55.44 l=0.15 nf=14 ad=8.039 as=9.187 pd=59.5 ps=68 ; an eighth of mxa, small gate load on x
-xmxcc3_1 sc3_1 dc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxac3_2 sc3_2 dc3 r2 vring sky130_fd_pr__pfet_01v8 w=443.52 l=0.15 nf=111 ad=64.89 as=64.89 pd=480 ps=480 ; 120 units, line low passes x
-xmxbc3_2 sc3_2 r2 dc3 vring sky130_fd_pr__pfet_01v8 w=55.44 l=0.15 nf=14 ad=8.039 as=9.187 pd=59.5 ps=68 ; an eighth of mxa, small gate load on x
-xmxcc3_2 sc3_2 dc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf0_0 sf0_0 df0 osc vring sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 1 unit, line low passes x
-xmxbf0_0 sf0_0 osc df0 vring sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; an eighth of mxa, small gate load on x
-xmxcf0_0 sf0_0 df0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf1_1 sf1_1 df1 r1 vring sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 1 unit, line low passes x
-xmxbf1_1 sf1_1 r1 df1 vring sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; an eighth of mxa, small gate load on x
-xmxcf1_1 sf1_1 df1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf1_2 sf1_2 df1 r2 vring sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 1 unit, line low passes x
-xmxbf1_2 sf1_2 r2 df1 vring sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; an eighth of mxa, small gate load on x
-xmxcf1_2 sf1_2 df1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf2_0 sf2_0 df2 osc vring sky130_fd_pr__pfet_01v8 w=7.39 l=0.15 nf=2 ad=1.072 as=2.143 pd=7.97 ps=15.94 ; 2 units, line low passes x
-xmxbf2_0 sf2_0 osc df2 vring sky130_fd_pr__pfet_01v8 w=0.92 l=0.15 nf=1 ad=0.2668 as=0.2668 pd=2.42 ps=2.42 ; an eighth of mxa, small gate load on x
-xmxcf2_0 sf2_0 df2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf2_1 sf2_1 df2 r1 vring sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 1 unit, line low passes x
-xmxbf2_1 sf2_1 r1 df2 vring sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; an eighth of mxa, small gate load on x
-xmxcf2_1 sf2_1 df2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf2_2 sf2_2 df2 r2 vring sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; 1 unit, line low passes x
-xmxbf2_2 sf2_2 r2 df2 vring sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; an eighth of mxa, small gate load on x
-xmxcf2_2 sf2_2 df2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf3_0 sf3_0 df3 osc vring sky130_fd_pr__pfet_01v8 w=7.39 l=0.15 nf=2 ad=1.072 as=2.143 pd=7.97 ps=15.94 ; 2 units, line low passes x
-xmxbf3_0 sf3_0 osc df3 vring sky130_fd_pr__pfet_01v8 w=0.92 l=0.15 nf=1 ad=0.2668 as=0.2668 pd=2.42 ps=2.42 ; an eighth of mxa, small gate load on x
-xmxcf3_0 sf3_0 df3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf3_1 sf3_1 df3 r1 vring sky130_fd_pr__pfet_01v8 w=11.09 l=0.15 nf=3 ad=2.144 as=2.144 pd=15.95 ps=15.95 ; 3 units, line low passes x
-xmxbf3_1 sf3_1 r1 df3 vring sky130_fd_pr__pfet_01v8 w=1.39 l=0.15 nf=1 ad=0.4031 as=0.4031 pd=3.36 ps=3.36 ; an eighth of mxa, small gate load on x
-xmxcf3_1 sf3_1 df3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf3_2 sf3_2 df3 r2 vring sky130_fd_pr__pfet_01v8 w=11.09 l=0.15 nf=3 ad=2.144 as=2.144 pd=15.95 ps=15.95 ; 3 units, line low passes x
-xmxbf3_2 sf3_2 r2 df3 vring sky130_fd_pr__pfet_01v8 w=1.39 l=0.15 nf=1 ad=0.4031 as=0.4031 pd=3.36 ps=3.36 ; an eighth of mxa, small gate load on x
-xmxcf3_2 sf3_2 df3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf4_0 sf4_0 df4 osc vring sky130_fd_pr__pfet_01v8 w=22.18 l=0.15 nf=6 ad=3.216 as=4.288 pd=23.92 ps=31.89 ; 6 units, line low passes x
-xmxbf4_0 sf4_0 osc df4 vring sky130_fd_pr__pfet_01v8 w=2.77 l=0.15 nf=1 ad=0.8033 as=0.8033 pd=6.12 ps=6.12 ; an eighth of mxa, small gate load on x
-xmxcf4_0 sf4_0 df4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf4_1 sf4_1 df4 r1 vring sky130_fd_pr__pfet_01v8 w=18.48 l=0.15 nf=5 ad=3.216 as=3.216 pd=23.92 ps=23.92 ; 5 units, line low passes x
-xmxbf4_1 sf4_1 r1 df4 vring sky130_fd_pr__pfet_01v8 w=2.31 l=0.15 nf=1 ad=0.6699 as=0.6699 pd=5.2 ps=5.2 ; an eighth of mxa, small gate load on x
-xmxcf4_1 sf4_1 df4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf4_2 sf4_2 df4 r2 vring sky130_fd_pr__pfet_01v8 w=18.48 l=0.15 nf=5 ad=3.216 as=3.216 pd=23.92 ps=23.92 ; 5 units, line low passes x
-xmxbf4_2 sf4_2 r2 df4 vring sky130_fd_pr__pfet_01v8 w=2.31 l=0.15 nf=1 ad=0.6699 as=0.6699 pd=5.2 ps=5.2 ; an eighth of mxa, small gate load on x
-xmxcf4_2 sf4_2 df4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf5_0 sf5_0 df5 osc vring sky130_fd_pr__pfet_01v8 w=36.96 l=0.15 nf=10 ad=5.359 as=6.431 pd=39.86 ps=47.83 ; 10 units, line low passes x
-xmxbf5_0 sf5_0 osc df5 vring sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 nf=2 ad=0.6699 as=1.34 pd=5.2 ps=10.4 ; an eighth of mxa, small gate load on x
-xmxcf5_0 sf5_0 df5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf5_1 sf5_1 df5 r1 vring sky130_fd_pr__pfet_01v8 w=40.66 l=0.15 nf=11 ad=6.432 as=6.432 pd=47.84 ps=47.84 ; 11 units, line low passes x
-xmxbf5_1 sf5_1 r1 df5 vring sky130_fd_pr__pfet_01v8 w=5.08 l=0.15 nf=2 ad=0.7366 as=1.473 pd=5.66 ps=11.32 ; an eighth of mxa, small gate load on x
-xmxcf5_1 sf5_1 df5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf5_2 sf5_2 df5 r2 vring sky130_fd_pr__pfet_01v8 w=40.66 l=0.15 nf=11 ad=6.432 as=6.432 pd=47.84 ps=47.84 ; 11 units, line low passes x
-xmxbf5_2 sf5_2 r2 df5 vring sky130_fd_pr__pfet_01v8 w=5.08 l=0.15 nf=2 ad=0.7366 as=1.473 pd=5.66 ps=11.32 ; an eighth of mxa, small gate load on x
-xmxcf5_2 sf5_2 df5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf6_0 sf6_0 df6 osc vring sky130_fd_pr__pfet_01v8 w=81.31 l=0.15 nf=21 ad=12.35 as=12.35 pd=91.56 ps=91.56 ; 22 units, line low passes x
-xmxbf6_0 sf6_0 osc df6 vring sky130_fd_pr__pfet_01v8 w=10.16 l=0.15 nf=3 ad=1.964 as=1.964 pd=14.71 ps=14.71 ; an eighth of mxa, small gate load on x
-xmxcf6_0 sf6_0 df6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf6_1 sf6_1 df6 r1 vring sky130_fd_pr__pfet_01v8 w=77.62 l=0.15 nf=20 ad=11.25 as=12.38 pd=83.42 ps=91.76 ; 21 units, line low passes x
-xmxbf6_1 sf6_1 r1 df6 vring sky130_fd_pr__pfet_01v8 w=9.7 l=0.15 nf=3 ad=1.875 as=1.875 pd=14.09 ps=14.09 ; an eighth of mxa, small gate load on x
-xmxcf6_1 sf6_1 df6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
-xmxaf6_2 sf6_2 df6 r2 vring sky130_fd_pr__pfet_01v8 w=77.62 l=0.15 nf=20 ad=11.25 as=12.38 pd=83.42 ps=91.76 ; 21 units, line low passes x
-xmxbf6_2 sf6_2 r2 df6 vring sky130_fd_pr__pfet_01v8 w=9.7 l=0.15 nf=3 ad=1.875 as=1.875 pd=14.09 ps=14.09 ; an eighth of mxa, small gate load on x
-xmxcf6_2 sf6_2 df6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum and long, only resets s in idle
+* coarse bank
+* fifteen lines of 30 units, 10 on each stage, driven as a thermometer code
+xc0_0 osc dc0 vdd vss larvet_xor_unit units=10
+xc0_1 r1 dc0 vdd vss larvet_xor_unit units=10
+xc0_2 r2 dc0 vdd vss larvet_xor_unit units=10
+xc1_0 osc dc1 vdd vss larvet_xor_unit units=10
+xc1_1 r1 dc1 vdd vss larvet_xor_unit units=10
+xc1_2 r2 dc1 vdd vss larvet_xor_unit units=10
+xc2_0 osc dc2 vdd vss larvet_xor_unit units=10
+xc2_1 r1 dc2 vdd vss larvet_xor_unit units=10
+xc2_2 r2 dc2 vdd vss larvet_xor_unit units=10
+xc3_0 osc dc3 vdd vss larvet_xor_unit units=10
+xc3_1 r1 dc3 vdd vss larvet_xor_unit units=10
+xc3_2 r2 dc3 vdd vss larvet_xor_unit units=10
+xc4_0 osc dc4 vdd vss larvet_xor_unit units=10
+xc4_1 r1 dc4 vdd vss larvet_xor_unit units=10
+xc4_2 r2 dc4 vdd vss larvet_xor_unit units=10
+xc5_0 osc dc5 vdd vss larvet_xor_unit units=10
+xc5_1 r1 dc5 vdd vss larvet_xor_unit units=10
+xc5_2 r2 dc5 vdd vss larvet_xor_unit units=10
+xc6_0 osc dc6 vdd vss larvet_xor_unit units=10
+xc6_1 r1 dc6 vdd vss larvet_xor_unit units=10
+xc6_2 r2 dc6 vdd vss larvet_xor_unit units=10
+xc7_0 osc dc7 vdd vss larvet_xor_unit units=10
+xc7_1 r1 dc7 vdd vss larvet_xor_unit units=10
+xc7_2 r2 dc7 vdd vss larvet_xor_unit units=10
+xc8_0 osc dc8 vdd vss larvet_xor_unit units=10
+xc8_1 r1 dc8 vdd vss larvet_xor_unit units=10
+xc8_2 r2 dc8 vdd vss larvet_xor_unit units=10
+xc9_0 osc dc9 vdd vss larvet_xor_unit units=10
+xc9_1 r1 dc9 vdd vss larvet_xor_unit units=10
+xc9_2 r2 dc9 vdd vss larvet_xor_unit units=10
+xc10_0 osc dc10 vdd vss larvet_xor_unit units=10
+xc10_1 r1 dc10 vdd vss larvet_xor_unit units=10
+xc10_2 r2 dc10 vdd vss larvet_xor_unit units=10
+xc11_0 osc dc11 vdd vss larvet_xor_unit units=10
+xc11_1 r1 dc11 vdd vss larvet_xor_unit units=10
+xc11_2 r2 dc11 vdd vss larvet_xor_unit units=10
+xc12_0 osc dc12 vdd vss larvet_xor_unit units=10
+xc12_1 r1 dc12 vdd vss larvet_xor_unit units=10
+xc12_2 r2 dc12 vdd vss larvet_xor_unit units=10
+xc13_0 osc dc13 vdd vss larvet_xor_unit units=10
+xc13_1 r1 dc13 vdd vss larvet_xor_unit units=10
+xc13_2 r2 dc13 vdd vss larvet_xor_unit units=10
+xc14_0 osc dc14 vdd vss larvet_xor_unit units=10
+xc14_1 r1 dc14 vdd vss larvet_xor_unit units=10
+xc14_2 r2 dc14 vdd vss larvet_xor_unit units=10
+
+* fine bank
+* binary groups of 1 to 64 units, spread so that each stage carries 42 or 43
+xf0_0 osc df0 vdd vss larvet_xor_unit units=1
+xf1_1 r1 df1 vdd vss larvet_xor_unit units=1
+xf1_2 r2 df1 vdd vss larvet_xor_unit units=1
+xf2_0 osc df2 vdd vss larvet_xor_unit units=2
+xf2_1 r1 df2 vdd vss larvet_xor_unit units=1
+xf2_2 r2 df2 vdd vss larvet_xor_unit units=1
+xf3_0 osc df3 vdd vss larvet_xor_unit units=2
+xf3_1 r1 df3 vdd vss larvet_xor_unit units=3
+xf3_2 r2 df3 vdd vss larvet_xor_unit units=3
+xf4_0 osc df4 vdd vss larvet_xor_unit units=6
+xf4_1 r1 df4 vdd vss larvet_xor_unit units=5
+xf4_2 r2 df4 vdd vss larvet_xor_unit units=5
+xf5_0 osc df5 vdd vss larvet_xor_unit units=10
+xf5_1 r1 df5 vdd vss larvet_xor_unit units=11
+xf5_2 r2 df5 vdd vss larvet_xor_unit units=11
+xf6_0 osc df6 vdd vss larvet_xor_unit units=22
+xf6_1 r1 df6 vdd vss larvet_xor_unit units=21
+xf6_2 r2 df6 vdd vss larvet_xor_unit units=21
 
 * estimated wire
-cw_osc osc vss 10f
-cw_r1 r1 vss 10f
-cw_r2 r2 vss 10f
-cw_vring vring vss 10f
+* floorplan: the three stages side by side, each a column of 13 rows of 16 unit cells (3 um by 10 um)
+* along its ring node, the line drivers below. a ring node runs 13 row straps of 48 um, a 130 um spine and
+* about 150 um to its inverters and the next stage, near 1 mm or 100 ff at 0.1 ff/um. a bank line crosses
+* the three columns, 200 um, plus 50 um a column for each extra row it needs. vring 300 um over the
+* inverters, header and decoupling. each group's s strap is in larvet_xor_unit
+cw_osc osc vss 100f
+cw_r1 r1 vss 100f
+cw_r2 r2 vss 100f
+cw_vring vring vss 30f
 cw_hd0 hd0 vss 2f
 cw_hg0 hg0 vss 1f
 cw_hd1 hd1 vss 2f
 cw_hg1 hg1 vss 1f
 cw_hd2 hd2 vss 2f
 cw_hg2 hg2 vss 1f
-cw_dc0 dc0 vss 3f
-cw_dc1 dc1 vss 5f
-cw_dc2 dc2 vss 9f
-cw_dc3 dc3 vss 17f
-cw_df0 df0 vss 2f
-cw_df1 df1 vss 2f
-cw_df2 df2 vss 2f
-cw_df3 df3 vss 2f
-cw_df4 df4 vss 2f
-cw_df5 df5 vss 2f
-cw_df6 df6 vss 3f
+cw_dc0 dc0 vss 20f
+cw_dbc0 dbc0 vss 2f
+cw_dc1 dc1 vss 20f
+cw_dbc1 dbc1 vss 2f
+cw_dc2 dc2 vss 20f
+cw_dbc2 dbc2 vss 2f
+cw_dc3 dc3 vss 20f
+cw_dbc3 dbc3 vss 2f
+cw_dc4 dc4 vss 20f
+cw_dbc4 dbc4 vss 2f
+cw_dc5 dc5 vss 20f
+cw_dbc5 dbc5 vss 2f
+cw_dc6 dc6 vss 20f
+cw_dbc6 dbc6 vss 2f
+cw_dc7 dc7 vss 20f
+cw_dbc7 dbc7 vss 2f
+cw_dc8 dc8 vss 20f
+cw_dbc8 dbc8 vss 2f
+cw_dc9 dc9 vss 20f
+cw_dbc9 dbc9 vss 2f
+cw_dc10 dc10 vss 20f
+cw_dbc10 dbc10 vss 2f
+cw_dc11 dc11 vss 20f
+cw_dbc11 dbc11 vss 2f
+cw_dc12 dc12 vss 20f
+cw_dbc12 dbc12 vss 2f
+cw_dc13 dc13 vss 20f
+cw_dbc13 dbc13 vss 2f
+cw_dc14 dc14 vss 20f
+cw_dbc14 dbc14 vss 2f
+cw_df0 df0 vss 20f
+cw_dbf0 dbf0 vss 2f
+cw_df1 df1 vss 20f
+cw_dbf1 dbf1 vss 2f
+cw_df2 df2 vss 20f
+cw_dbf2 dbf2 vss 2f
+cw_df3 df3 vss 20f
+cw_dbf3 dbf3 vss 2f
+cw_df4 df4 vss 20f
+cw_dbf4 dbf4 vss 2f
+cw_df5 df5 vss 20f
+cw_dbf5 dbf5 vss 2f
+cw_df6 df6 vss 35f
+cw_dbf6 dbf6 vss 2f
 
 .ends larvet_ring

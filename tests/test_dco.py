@@ -115,7 +115,7 @@ def test_run_pool_keeps_three_running_and_reports_a_failure(monkeypatch):
 def test_time_step_bounds_follow_the_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     typical = [dco.fastest(hdr) for hdr in tuning.HEADERS]
-    assert typical == sorted(typical) and typical[0] == pytest.approx(0.5e9)
+    assert typical == sorted(typical) and typical[0] == pytest.approx(dco.HEADER_FASTEST[1])
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     assert dco.fastest(7) == pytest.approx(1.4 * typical[-1])
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")

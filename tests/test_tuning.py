@@ -8,9 +8,18 @@ import tuning
 def test_ports_map_each_bit():
     levels = tuning.ports(5, 9, 65)
     assert [levels[f"hdr{k}"] for k in range(3)] == [1, 0, 1]
-    assert [levels[f"c{k}"] for k in range(4)] == [1, 0, 0, 1]
+    assert [levels[f"c{k}"] for k in range(15)] == [1] * 9 + [0] * 6
     assert [levels[f"f{k}"] for k in range(7)] == [1, 0, 0, 0, 0, 0, 1]
     assert set(levels) == set(tuning.PORTS)
+    assert len(tuning.PORTS) == 3 + 15 + 7
+
+
+def test_coarse_code_is_a_thermometer():
+    assert [tuning.ports(1, 0, 0)[f"c{k}"] for k in range(15)] == [0] * 15
+    assert [tuning.ports(1, 15, 0)[f"c{k}"] for k in range(15)] == [1] * 15
+    for c in range(tuning.COARSE_TOP):
+        low, high = tuning.ports(1, c, 0), tuning.ports(1, c + 1, 0)
+        assert [name for name in tuning.PORTS if low[name] != high[name]] == [f"c{c}"]
 
 
 @pytest.mark.parametrize("code", [(8, 0, 0), (1, 16, 0), (1, 0, 128), (-1, 0, 0), (1, 2.0, 0), (True, 0, 0)])
