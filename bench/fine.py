@@ -12,12 +12,13 @@ SETTLE = 8e-9
 WINDOW = 12e-9
 
 
-def points():
-    """Codes of the run: fine 0, each fine bit alone, the carries, then the coarse neighbours at fine 0."""
-    codes = [(HEADER, COARSE, 0)] + [(HEADER, COARSE, 2 ** bit) for bit in range(tuning.FINE_BITS)]
-    codes += [(HEADER, COARSE, fine) for pair in CARRIES for fine in pair]
-    codes += [(HEADER, COARSE - 1, 0), (HEADER, COARSE + 1, 0)]
-    return codes
+def groups():
+    """Codes of the three runs side by side. Each bit is read against fine 0 of its own run, and each
+    carry pair is stepped in one run, so neither leans on another run's start."""
+    low = [(HEADER, COARSE, 0)] + [(HEADER, COARSE, 2 ** bit) for bit in range(5)]
+    high = [(HEADER, COARSE, 0), (HEADER, COARSE, 32), (HEADER, COARSE, 64), (HEADER, COARSE - 1, 0), (HEADER, COARSE + 1, 0)]
+    carries = [(HEADER, COARSE, fine) for pair in CARRIES for fine in pair]
+    return [low, high, carries]
 
 
 def bit_periods(f_zero, f_bits):
@@ -74,26 +75,30 @@ def summary(f_zero, f_bits, carries, f_coarse_below, f_coarse_above):
     }
 
 
+def from_runs(low, high, carries):
+    """Figures from the frequencies of the three runs of groups(), in their order."""
+    if [len(low), len(high), len(carries)] != [len(run) for run in groups()]:
+        raise ValueError("the runs do not match the codes of the bench")
+    # the high run is scaled onto the first run's fine 0, so that every weight shares one reference
+    scale = low[0] / high[0]
+    f_bits = low[1:] + [f * scale for f in high[1:3]]
+    pairs = list(zip(carries[::2], carries[1::2]))
+    return summary(low[0], f_bits, pairs, high[3] * scale, high[4] * scale)
+
+
 def main():
-    codes = points()
-    measured = dict(zip(codes, _frequencies(codes)))
-    f_bits = [measured[HEADER, COARSE, 2 ** bit] for bit in range(tuning.FINE_BITS)]
-    carries = [(measured[HEADER, COARSE, below], measured[HEADER, COARSE, above]) for below, above in CARRIES]
-    figures = summary(measured[HEADER, COARSE, 0], f_bits, carries, measured[HEADER, COARSE - 1, 0], measured[HEADER, COARSE + 1, 0])
-    for name, value in figures.items():
+    for name, value in from_runs(*_frequencies(groups())).items():
         print(f"{name} = {value:.6g}")
 
 
-def _frequencies(codes):
-    groups = tuning.split(codes, dco.PARALLEL)
+def _frequencies(runs):
     fastest = dco.fastest(HEADER)
-    decks = tuning.sweep_decks("fine", groups, SETTLE, WINDOW, fastest)
+    decks = tuning.sweep_decks("fine", runs, SETTLE, WINDOW, fastest)
     dco.run_pool([(label, text) for label, text, _ in decks])
-    result = []
-    for label, _, schedule in decks:
-        result += tuning.read_sweep(label, schedule, SETTLE, WINDOW)
-    if max(result) > fastest:
-        raise sim.SimError(f"header {HEADER} reaches {max(result) / 1e6:.0f} MHz, above the {fastest / 1e6:.0f} MHz that sets its time step")
+    result = [tuning.read_sweep(label, schedule, SETTLE, WINDOW) for label, _, schedule in decks]
+    top = max(max(run) for run in result)
+    if top > fastest:
+        raise sim.SimError(f"header {HEADER} reaches {top / 1e6:.0f} MHz, above the {fastest / 1e6:.0f} MHz that sets its time step")
     return result
 
 

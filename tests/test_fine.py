@@ -74,10 +74,25 @@ def test_missing_or_garbled_input_fails():
         fine.summary(f_zero, [f_zero] * tuning.FINE_BITS, pairs, below, above)
 
 
-def test_points_cover_bits_carries_and_coarse_neighbours():
-    codes = fine.points()
-    assert codes[0] == (fine.HEADER, fine.COARSE, 0)
-    assert {fine_code for _, c, fine_code in codes if c == fine.COARSE} == {0, 1, 2, 4, 8, 16, 32, 64, 31, 63, 95, 96}
-    assert (fine.HEADER, fine.COARSE - 1, 0) in codes and (fine.HEADER, fine.COARSE + 1, 0) in codes
-    for code in codes:
+def test_groups_cover_bits_carries_and_coarse_neighbours():
+    low, high, carries = fine.groups()
+    assert low[0] == high[0] == (fine.HEADER, fine.COARSE, 0)
+    assert [code for _, _, code in low[1:] + high[1:3]] == [2 ** bit for bit in range(tuning.FINE_BITS)]
+    assert high[3:] == [(fine.HEADER, fine.COARSE - 1, 0), (fine.HEADER, fine.COARSE + 1, 0)]
+    assert [code for _, _, code in carries] == [31, 32, 63, 64, 95, 96]
+    for code in low + high + carries:
         tuning.ports(*code)
+
+
+def test_runs_share_one_reference_and_keep_their_order():
+    runs = [[frequency(0)] + [frequency(2 ** bit) for bit in range(5)],
+            [frequency(0), frequency(32), frequency(64), frequency(-40), frequency(40)],
+            [frequency(code) for pair in fine.CARRIES for code in pair]]
+    assert fine.from_runs(*runs)["fine_dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    # a second run that starts 1 % fast carries the same weights once scaled
+    shifted = [runs[0], [f * 1.01 for f in runs[1]], runs[2]]
+    assert fine.from_runs(*shifted)["fine_dnl_lsb"] == pytest.approx(0, abs=0.02)
+    swapped = [runs[0], runs[1], runs[2][::-1]]
+    assert fine.from_runs(*swapped)["fine_monotonic"] == 0
+    with pytest.raises(ValueError):
+        fine.from_runs(runs[0][:-1], runs[1], runs[2])
