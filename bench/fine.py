@@ -2,6 +2,8 @@
 
 import sys
 
+import numpy as np
+
 import dco
 import sim
 import tuning
@@ -21,8 +23,14 @@ def groups():
     return [low, high, carries]
 
 
+def runs():
+    """The groups as run, each led by a copy of its first code that is read and dropped, because vring is
+    still settling from the operating point through the first code's window."""
+    return [[group[0]] + group for group in groups()]
+
+
 def bit_periods(f_zero, f_bits):
-    """Period added by each fine bit, in s, from fine 0 and each bit alone."""
+    """Period added by each fine bit alone, in s, from fine 0 and each bit alone."""
     if len(f_bits) != tuning.FINE_BITS:
         raise ValueError(f"{len(f_bits)} bit frequencies for {tuning.FINE_BITS} bits")
     if not all(f > 0 for f in [f_zero, *f_bits]):
@@ -30,17 +38,36 @@ def bit_periods(f_zero, f_bits):
     return [1 / f - 1 / f_zero for f in f_bits]
 
 
-def code_steps(weights):
-    """Period step from each fine code to the next, in units of the mean step, from the bit weights."""
+def fit_periods(periods):
+    """Period of every fine code from measured {code: period}.
+
+    The bank adds period per unit, so a code's period is a + b n + sum over its bits of d_k, with d_0 = 0
+    carrying each group's error, but the ring's period bends with its load: a bank of 11 % bends it by
+    about 1 % over 31 codes, which read as a 0.4 LSB carry error if each bit is taken alone from
+    fine 0. A smooth c n^2 therefore joins the fit, and a group's own error stays in its d_k.
+    """
+    codes = sorted(periods)
+    if len(codes) < tuning.FINE_BITS + 4:
+        raise ValueError(f"{len(codes)} codes cannot fit {tuning.FINE_BITS + 2} terms")
+    rows = [[1.0, code, code * code] + [float(code >> bit & 1) for bit in range(1, tuning.FINE_BITS)] for code in codes]
+    terms, _, rank, _ = np.linalg.lstsq(np.array(rows), np.array([periods[code] for code in codes]), rcond=None)
+    if rank < len(rows[0]):
+        raise ValueError("the measured codes do not fix every term")
+    every = np.arange(tuning.FINE_TOP + 1)
+    bits = np.array([(every >> bit) & 1 for bit in range(1, tuning.FINE_BITS)], float)
+    return terms[0] + terms[1] * every + terms[2] * every ** 2 + terms[3:] @ bits
+
+
+def code_steps(model):
+    """Period step from each fine code to the next, in units of the mean step."""
+    model = np.asarray(model, float)
+    if model.shape != (tuning.FINE_TOP + 1,):
+        raise ValueError("a period for every fine code is needed")
     # a reversed bank is scaled by the size of its mean step, so its steps read near -1 and its dnl near 2
-    lsb = abs(sum(weights)) / tuning.FINE_TOP
-    if lsb == 0:
+    lsb = abs(model[-1] - model[0]) / tuning.FINE_TOP
+    if not lsb > 1e-9 * abs(model[0]):
         raise ValueError("the fine bank adds no period over its whole range")
-    steps = []
-    for code in range(tuning.FINE_TOP):
-        change = sum(weight * (((code + 1) >> bit & 1) - (code >> bit & 1)) for bit, weight in enumerate(weights))
-        steps.append(change / lsb)
-    return steps, lsb
+    return list(np.diff(model) / lsb), lsb
 
 
 def carry_steps(pairs, lsb):
@@ -59,8 +86,13 @@ def summary(f_zero, f_bits, carries, f_coarse_below, f_coarse_above):
     measured carry, and the coarse neighbours are at fine 0 with one line less and one more.
     """
     weights = bit_periods(f_zero, f_bits)
-    steps, lsb = code_steps(weights)
-    measured = carry_steps(carries, lsb)
+    measured = carry_steps(carries, 1.0)
+    periods = {0: 1 / f_zero}
+    periods.update({2 ** bit: 1 / f_zero + weight for bit, weight in enumerate(weights)})
+    for (below, above), (f_below, f_above) in zip(CARRIES, carries):
+        periods[below], periods[above] = 1 / f_below, 1 / f_above
+    steps, lsb = code_steps(fit_periods(periods))
+    measured = [step / lsb for step in measured]
     dnl = max(abs(step - 1) for step in steps + measured)
     f_top = 1 / (1 / f_zero + tuning.FINE_TOP * lsb)
     coarse = [(f_coarse_below - f_zero) / f_coarse_below, (f_zero - f_coarse_above) / f_zero]
@@ -76,9 +108,10 @@ def summary(f_zero, f_bits, carries, f_coarse_below, f_coarse_above):
 
 
 def from_runs(low, high, carries):
-    """Figures from the frequencies of the three runs of groups(), in their order."""
-    if [len(low), len(high), len(carries)] != [len(run) for run in groups()]:
+    """Figures from the frequencies of the three runs of runs(), in their order."""
+    if [len(low), len(high), len(carries)] != [len(run) for run in runs()]:
         raise ValueError("the runs do not match the codes of the bench")
+    low, high, carries = low[1:], high[1:], carries[1:]
     # the high run is scaled onto the first run's fine 0, so that every weight shares one reference
     scale = low[0] / high[0]
     f_bits = low[1:] + [f * scale for f in high[1:3]]
@@ -87,13 +120,13 @@ def from_runs(low, high, carries):
 
 
 def main():
-    for name, value in from_runs(*_frequencies(groups())).items():
+    for name, value in from_runs(*_frequencies(runs())).items():
         print(f"{name} = {value:.6g}")
 
 
-def _frequencies(runs):
+def _frequencies(codes):
     fastest = dco.fastest(HEADER)
-    decks = tuning.sweep_decks("fine", runs, SETTLE, WINDOW, fastest)
+    decks = tuning.sweep_decks("fine", codes, SETTLE, WINDOW, fastest)
     dco.run_pool([(label, text) for label, text, _ in decks])
     result = [tuning.read_sweep(label, schedule, SETTLE, WINDOW) for label, _, schedule in decks]
     top = max(max(run) for run in result)
