@@ -9,7 +9,7 @@ import sim
 import tuning
 
 HEADER, COARSE = 4, 8
-CARRIES = ((31, 32), (63, 64), (95, 96))
+CARRIES = ((15, 16), (31, 32), (63, 64), (95, 96))
 SETTLE = 8e-9
 WINDOW = 12e-9
 

@@ -89,7 +89,7 @@ def test_groups_cover_bits_carries_and_coarse_neighbours():
     assert low[0] == high[0] == (fine.HEADER, fine.COARSE, 0)
     assert [code for _, _, code in low[1:] + high[1:3]] == [2 ** bit for bit in range(tuning.FINE_BITS)]
     assert high[3:] == [(fine.HEADER, fine.COARSE - 1, 0), (fine.HEADER, fine.COARSE + 1, 0)]
-    assert [code for _, _, code in carries] == [31, 32, 63, 64, 95, 96]
+    assert [code for _, _, code in carries] == [15, 16, 31, 32, 63, 64, 95, 96]
     for code in low + high + carries:
         tuning.ports(*code)
 
