@@ -109,7 +109,7 @@ A second reading of the architecture against the specification gave six more cas
      - serious
      - A coarse hop through a binary carry (0111 to 1000) unloads three lines and loads a fourth, and a skew of 200 ps between them shortens one period by about 5%.
      - Drive the coarse bank with unary lines straight from flip-flops, so that a hop switches one line.
-     - Not built yet. It needs a transistor row for the shortest period during coarse hops and mode changes.
+     - The ring has fifteen unary coarse lines driven as a thermometer code, and tests/test_tuning.py checks that each coarse step changes exactly one line. The controller's thermometer output and the shortest-period row through a hop are not built yet.
    * - S3
      - serious
      - A mode stored at the fastest coarse code of a header has no room to follow the ring as it warms, so drift tracking runs out of bands although the next header covers the target.
@@ -130,3 +130,36 @@ A second reading of the architecture against the specification gave six more cas
      - With a 1 ns step and a TDC window of about ±216 ps, both loops slew at the same rate, so the 20% agreement limit passes with the TDC LSB wrong by a factor of two.
      - Add a second step of about 6 LSB from lock, inside the window, and report the worse of the two, each as a share of its own step.
      - Not built yet, since the model comes with its own release.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - serious
+     - The bank cell drew about 3 uA a cell from vring, set per cell, so the fine carries read 8 to 11 LSB at tt and the fine bank reversed when cold.
+     - One three-transistor NMOS-pass XOR unit with its lines driven from vdd, drawing nothing from vring or a ring node, repeated for every unit of both banks.
+     - The fine bench (rows fine_dnl, and fine_cold_polarity and fine_cold_monotonic at ss and −40 C) and the dco rows at every corner.
+   * - T2
+     - serious
+     - A ring node carrying over a millimetre of device width had 10 fF of wire estimated.
+     - Wire loads from a floorplan estimate, 100 fF a ring node and each line from its length, written in larvet_ring.spice.
+     - The dco, fine and ring benches run with those loads. The extracted ring will replace them.
+   * - P4
+     - serious
+     - A top band of 1.14 GHz times a layout factor of 0.7 leaves the band search no room at mode 8.
+     - Top band at least 1.24 GHz at ss and 1.71 V, at −40 and 125 C, and lowest band at most 320 MHz at ff.
+     - dco f_high at ss and f_low at ff, and the ss −40 C top band and the ff 125 C lowest band run once. The ff 125 C lowest band is open (doc/failures/ring-hot-low-band.rst).
+   * - P6
+     - moderate
+     - A fine DNL of 0.5 LSB moves α by 50% at that code.
+     - Fine DNL at most 0.2 LSB at every corner.
+     - The fine bench's fine_dnl row at every corner, with its unit tests in tests/test_fine.py.
