@@ -42,3 +42,7 @@ Development runs at tt (schematic, header 4, floorplan wire loads) on the way:
 A minimum-width, slightly long, low-Vt pass device gives the most switched channel for the least junction on the ring node, and the low threshold lets the inner node follow the ring node higher at ss and -40 C.
 
 The range then set the header. With segments of 16, 24 and 48 fingers the lowest band at ff and -40 C was 392 MHz against 320 MHz, while the top band at ss and -40 C had only 6 % of margin over 1.24 GHz. The segments are now 10, 17 and 42 fingers of 4 um, which widens the ratio from the lowest to the highest header code from 5.5 to 6.9 and keeps adjacent codes within about 1.7 of each other. In development runs that gave 297 MHz at ff and -40 C (header 1, coarse 15, fine 127) and 1282 MHz at ss, 1.71 V and -40 C (header 7, coarse 0, fine 0).
+
+The unit's switched load falls as vring rises, because the pass device stops following x near the top of a high swing. Over the whole band table the fine range therefore runs from 14.2 % (header 1, coarse 0, a step of 0.112 %) to 7.61 % (header 7, coarse 15) in the dco bench at tt (schematic). Header 4 stays inside the budget (11.9 % and 8.25 %), but the budget of 0.06 to 0.1 % a step and at least 8 % of range is not met at the two ends of the table. It is open. Narrowing the coarse span far enough would break the overlap of the header spans.
+
+The first fine bench took each bit's weight alone from fine 0 and summed them. The ring's period does not add exactly over its stages (the bits 0 to 4 alone summed to 22.41 ps while code 31 measured 22.72 ps at tt), so that method read 0.39 LSB at the 31 to 32 carry while the measured carry step was 0.96 LSB. The bench now fits the bank's per-unit model, with each group's own error and a smooth bend of the period, to fine 0, every bit alone and the 15, 31, 63 and 95 carries measured directly, and reports the worse of the fitted steps and the measured carries.
