@@ -15,6 +15,7 @@ WINDOW = 20e-9
 START_AT = 0.2e-6
 START_STOP = 12e-6
 START_TOLERANCE = 0.01
+PARALLEL = 2
 
 
 def header_at(temperature):
@@ -47,6 +48,7 @@ def running_deck(temperature, name):
         ".ic v(osc)=0",
         f".tran {1 / (tuning.FASTEST * tuning.STEPS_PER_CYCLE):.3g} {stop:.6g}",
         ".control",
+        "set num_threads=1",
         "run",
         f"wrdata {folder / name}.dat v(osc) i(vring_supply)",
         ".endc",
@@ -54,8 +56,8 @@ def running_deck(temperature, name):
     return deck_at(temperature, f"larvet bias at {temperature} C", "\n".join(lines))
 
 
-def startup_deck(name):
-    """en rises after the operating point; the ring's header is off, so only its gates load vbp."""
+def startup_deck(temperature, name):
+    """en rises after the operating point, with every header segment steered to the dump node."""
     folder = sim.context()[2]
     vdd = sim.corner()[1]
     lines = [
@@ -68,14 +70,15 @@ def startup_deck(name):
         *tuning.load(),
         f".tran 2n {START_STOP:g}",
         ".control",
+        "set num_threads=1",
         "run",
         f"wrdata {folder / name}.dat v(vbp) v(xbias.st)",
         ".endc",
     ]
-    return sim.deck("larvet bias start-up", "\n".join(lines))
+    return deck_at(temperature, f"larvet bias start-up at {temperature} C", "\n".join(lines))
 
 
-def settled_deck(name):
+def settled_deck(temperature):
     """Operating point with en high, the value that vbp must reach."""
     vdd = sim.corner()[1]
     lines = [
@@ -86,11 +89,12 @@ def settled_deck(name):
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         *tuning.load(),
         ".control",
+        "set num_threads=1",
         "op",
         "print v(vbp)",
         ".endc",
     ]
-    return sim.deck("larvet bias operating point", "\n".join(lines))
+    return deck_at(temperature, f"larvet bias operating point at {temperature} C", "\n".join(lines))
 
 
 def header_current(time, current, start, stop):
@@ -122,20 +126,42 @@ def spread(frequencies):
     return max(abs(f / base - 1) * 100 for f in frequencies.values())
 
 
+def startup_temperatures():
+    """Both ends of the range and the corner's own temperature."""
+    return sorted(set(TEMPERATURES) | {sim.corner()[2]})
+
+
+def label(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
+def run_pairs(jobs):
+    for first in range(0, len(jobs), PARALLEL):
+        sim.run_all(jobs[first:first + PARALLEL])
+
+
 def main():
     folder = sim.context()[2]
-    sim.run_all([(f"bias_t{index}", running_deck(temperature, f"bias_t{index}")) for index, temperature in enumerate(TEMPERATURES)])
-    sim.run_all([("bias_start", startup_deck("bias_start")), ("bias_op", settled_deck("bias_op"))])
-    final = sim.measures((folder / "bias_op.log").read_text(), ["v(vbp)"])["v(vbp)"]
+    starts = startup_temperatures()
+    jobs = [(f"bias_t{index}", running_deck(temperature, f"bias_t{index}")) for index, temperature in enumerate(TEMPERATURES)]
+    for index, temperature in enumerate(starts):
+        jobs += [(f"bias_start{index}", startup_deck(temperature, f"bias_start{index}")), (f"bias_op{index}", settled_deck(temperature))]
+    run_pairs(jobs)
 
     currents = {}
     for index, temperature in enumerate(TEMPERATURES):
         table = sim.read_wrdata(folder / f"bias_t{index}.dat", ["osc", "current"])
         currents[temperature] = header_current(table["time"], table["current"], SETTLE, SETTLE + WINDOW)
-    start = sim.read_wrdata(folder / "bias_start.dat", ["vbp", "st"])
     print(f"ihdr_min_ua = {min(currents.values()) * 1e6:.4g}")
     print(f"ihdr_max_ua = {max(currents.values()) * 1e6:.4g}")
-    print(f"startup_ok = {started(start['time'], start['vbp'], start['st'], final)}")
+
+    ok = {}
+    for index, temperature in enumerate(starts):
+        final = sim.measures((folder / f"bias_op{index}.log").read_text(), ["v(vbp)"])["v(vbp)"]
+        start = sim.read_wrdata(folder / f"bias_start{index}.dat", ["vbp", "st"])
+        ok[temperature] = started(start["time"], start["vbp"], start["st"], final)
+        print(f"startup_{label(temperature)}c_ok = {ok[temperature]}")
+    print(f"startup_ok = {min(ok.values())}")
 
     # a ring that stops at either end fails the bench here, after the bias figures
     frequencies = {}
@@ -144,8 +170,7 @@ def main():
         frequencies[temperature] = tuning.window_frequency(table["time"], table["osc"], SETTLE, SETTLE + WINDOW)
     print(f"f_spread_pct = {spread(frequencies):.4g}")
     for temperature in TEMPERATURES:
-        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
-        print(f"f_{label}c_mhz = {frequencies[temperature] / 1e6:.5g}")
+        print(f"f_{label(temperature)}c_mhz = {frequencies[temperature] / 1e6:.5g}")
 
 
 if __name__ == "__main__":

@@ -119,7 +119,7 @@ A second reading of the architecture against the specification gave six more cas
      - serious
      - Switching a header segment in its drain couples charge into vbp behind its 100 kHz filter, which recovers in about 1.6 us while the sequencer waits only for vring.
      - Measure the frequency transient of each header change on transistors and replay it in the relock run, or bypass the filter resistor during the change.
-     - Not built yet.
+     - Covered by T5 below: rows header_settling and header_settling_cold on the hdrstep bench. The replay of the measured transient in the relock run waits for the model.
    * - S5
      - serious
      - Gains calibrated at −40 C with a −15% error fall to about 0.71 of nominal at 125 C, and the bandwidth falls below 1.5 MHz.
@@ -130,3 +130,44 @@ A second reading of the architecture against the specification gave six more cas
      - With a 1 ns step and a TDC window of about ±216 ps, both loops slew at the same rate, so the 20% agreement limit passes with the TDC LSB wrong by a factor of two.
      - Add a second step of about 6 LSB from lock, inside the window, and report the worse of the two, each as a share of its own step.
      - Not built yet, since the model comes with its own release.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T5
+     - serious
+     - Switching a header segment in its drain moves its gate charge onto vbp. The hdrstep bench measured 43 fC and a rise of 25 mV on vbp for a step from header 7 to 1 at ss and −40 C, and the frequency was 5.4% off its settled value 0.5 us later.
+     - Each segment's current is steered between vring and a dump node that a low-Vt follower holds near the rail of the top header, and the bias filter is sized for the charge that is left.
+     - Rows header_settling (every corner) and header_settling_cold (ss at −40 C) on the hdrstep bench, which also prints the charge and the step of vbp.
+   * - T8
+     - moderate
+     - Bias start-up was run only at the corner's own temperature, never at ss and −40 C.
+     - The bias bench starts the bias at −40 C, 125 C and the corner's own temperature, and startup_ok is the worst of the three.
+     - Row bias_startup at every corner. The start-up hold counter is the controller's part.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P3
+     - serious
+     - Steering alone still moves charge, because the segments on vring go from triode at header 7 to saturation at header 1. With the dump node held near vring at header 1 (0.19 V above it), a step from 7 to 1 moved 20 fC at ss and 125 C and left the frequency 0.19% off at 0.5 us.
+     - The dump follower runs at a higher current density than its level shift, so the dump node sits near the top header's rail and a steered segment's drain hardly moves. The charge is under 1 fC at every corner, behind about 10 pF on vbp.
+     - Rows header_settling and header_settling_cold, with the charge (charge_fc) and the step of vbp (vbp_step_mv) printed beside them.

@@ -3,22 +3,61 @@
 .subckt larvet_ring vdd vss vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 osc vring
 
 * header
-* segments of 2, 3 and 6 units of 32 um, so codes 1 to 7 give 2, 3, 5, 6, 8, 9 and 11 units and the
-* slow headers' spans still overlap. low-vt like the bias mirror, for headroom at ss and -40 c
-xmph0 hd0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 2 units, gate always on vbp
-xmps0 vring hg0 hd0 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 ; drain switch, under 50 mv drop
-xmph1 hd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 ; 3 units, gate always on vbp
-xmps1 vring hg1 hd1 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163 ; drain switch, under 50 mv drop
-xmph2 hd2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5 ; 6 units, gate always on vbp
-xmps2 vring hg2 hd2 vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.9 ps=317.5 ; drain switch, under 50 mv drop
+* segments of 2, 3 and 6 units, so codes 1 to 7 give 2, 3, 5, 6, 8, 9 and 11 units and the slow
+* headers' spans still overlap. a unit is 32 um of low-vt source in 4 um fingers, with 48 um of
+* switch to vring and 48 um to the dump node. the source never stops: a deselected segment's
+* current is steered to the dump node, so the source stays on and its gate charge on vbp hardly
+* moves when the segment is switched
+xmph0 hd0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 2 units, low-vt for headroom at ss and -40 c
+xmps0 vring hg0 hd0 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 ; under 50 mv drop
+xmpd0 dump hq0 hd0 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 ; same as the vring switch, so hd0 sits alike on either side
+xmph1 hd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 ; 3 units
+xmps1 vring hg1 hd1 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
+xmpd1 dump hq1 hd1 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
+xmph2 hd2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5 ; 6 units
+xmps2 vring hg2 hd2 vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.9 ps=317.5
+xmpd2 dump hq2 hd2 vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.9 ps=317.5
+
+* dump node
+* mrl copies vring down by one pmos gate-source voltage and mrf copies it back up. mrf runs at
+* several times mrl's current density when most segments are dumped, so the dump node sits above
+* vring by about the fall of vring from the top header, and a steered segment's drain stays near
+* where it was at header 7. both are low-vt because a standard-vt shift leaves gl near vss at ss
+* and -40 c
+xmrl vring gl gl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 ua from vring, well under 1 % of the ring's
+xrl gl vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8 ; sets mrl's current
+xmrf dump gl vss vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; width set from the charge that a step from 7 to 1 moves at ss
+cw_dump dump vss 20f ; estimated wire, a spine along the three segments
+cw_gl gl vss 2f ; estimated wire
 
 * header switch drivers
-xmhn0 hg0 hdr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static line
-xmhp0 hg0 hdr0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static line
-xmhn1 hg1 hdr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static line
-xmhp1 hg1 hdr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static line
-xmhn2 hg2 hdr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static line
-xmhp2 hg2 hdr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static line
+* each switch gate falls fast and rises slowly, and the dump gate is driven from hdr apart from the
+* vring gate, so a segment's new path turns on within a few ns while its old one takes tens of ns
+* to open. its source is never left without a drain, which would throw charge onto vbp
+xmhn0 hg0 hdr0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp0 hg0 hdr0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise
+xmbn0 hb0 hdr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbp0 hb0 hdr0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqn0 hq0 hb0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall
+xmqp0 hq0 hb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise
+xmhn1 hg1 hdr1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp1 hg1 hdr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbn1 hb1 hdr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbp1 hb1 hdr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqn1 hq1 hb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqp1 hq1 hb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhn2 hg2 hdr2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp2 hg2 hdr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbn2 hb2 hdr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbp2 hb2 hdr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqn2 hq2 hb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqp2 hq2 hb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_hb0 hb0 vss 1f ; estimated wire
+cw_hb1 hb1 vss 1f ; estimated wire
+cw_hb2 hb2 vss 1f ; estimated wire
+cw_hq0 hq0 vss 1f ; estimated wire
+cw_hq1 hq1 vss 1f ; estimated wire
+cw_hq2 hq2 vss 2f ; estimated wire
 
 * ring
 xmrp0 r1 osc vring vring sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; minimum length, the top band needs the speed

@@ -48,3 +48,16 @@ def test_header_at_replaces_the_temperature(tmp_path, monkeypatch):
     header.write_text(".lib x tt\n")
     with pytest.raises(sim.SimError):
         bias.header_at(125)
+
+
+def test_startup_covers_both_ends_and_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert bias.startup_temperatures() == [-40, 25, 85, 125]
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert bias.startup_temperatures() == [-40, 25, 125]
+
+
+def test_labels_of_temperatures():
+    assert bias.label(-40) == "m40"
+    assert bias.label(125) == "125"
+    assert bias.label(85.0) == "85"

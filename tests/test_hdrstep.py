@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+import hdrstep
+import sim
+import tuning
+
+
+def swept_sine(final, share, tau, step_at, stop, points=400000):
+    """A sine whose frequency is final * (1 + share * exp(-(t - step_at) / tau)) after step_at."""
+    time = np.linspace(0, stop, points)
+    frequency = np.where(time < step_at, final * (1 + share), final * (1 + share * np.exp(-(time - step_at) / tau)))
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.diff(time) * frequency[1:])))
+    return time, 0.9 + 0.8 * np.sin(phase)
+
+
+def test_settle_error_reads_the_frequency_half_a_microsecond_after_the_step():
+    step_at, final = 20e-9, 250e6
+    time, osc = swept_sine(final, 0.01, 0.25e-6, step_at, 0.6e-6)
+    expected = 1.0 * np.exp(-0.5 / 0.25)
+    assert hdrstep.settle_error(time, osc, step_at, 0.5e-6, final) == pytest.approx(expected, rel=0.05)
+    assert hdrstep.settle_error(time, osc, step_at, 0.25e-6, final) == pytest.approx(np.exp(-1), rel=0.05)
+
+
+def test_settle_error_is_unsigned_and_relative_to_the_final_value():
+    step_at, final = 20e-9, 250e6
+    time, osc = swept_sine(final, -0.01, 0.25e-6, step_at, 0.6e-6)
+    assert hdrstep.settle_error(time, osc, step_at, 0.5e-6, final) == pytest.approx(np.exp(-2), rel=0.05)
+    assert hdrstep.settle_error(time, osc, step_at, 0.5e-6, 2 * final) == pytest.approx(50, rel=0.01)
+
+
+def test_settle_error_refuses_a_short_run_or_no_final_value():
+    time, osc = swept_sine(250e6, 0.01, 0.25e-6, 20e-9, 0.4e-6)
+    with pytest.raises(sim.SimError):
+        hdrstep.settle_error(time, osc, 20e-9, 0.5e-6, 250e6)
+    time, osc = swept_sine(250e6, 0.01, 0.25e-6, 20e-9, 0.6e-6)
+    with pytest.raises(sim.SimError):
+        hdrstep.settle_error(time, osc, 20e-9, 0.5e-6, 0.0)
+    with pytest.raises(sim.SimError):
+        hdrstep.settle_error(time, np.full_like(osc, 0.9), 20e-9, 0.5e-6, 250e6)
+
+
+def bump(time, centre, height, width=5e-9):
+    return height * np.exp(-((time - centre) / width) ** 2)
+
+
+def test_excursion_takes_the_larger_side_in_both_orders():
+    time = np.linspace(0, 200e-9, 20001)
+    base = 0.75
+    up_first = base + bump(time, 60e-9, 3e-3) + bump(time, 120e-9, -5e-3)
+    down_first = base + bump(time, 60e-9, -5e-3) + bump(time, 120e-9, 3e-3)
+    assert hdrstep.excursion(time, up_first, 20e-9) == pytest.approx(5e-3, rel=1e-3)
+    assert hdrstep.excursion(time, down_first, 20e-9) == pytest.approx(5e-3, rel=1e-3)
+    assert hdrstep.excursion(time, base + bump(time, 60e-9, 5e-3) + bump(time, 120e-9, -3e-3), 20e-9) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_excursion_needs_a_span_before_the_step():
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(sim.SimError):
+        hdrstep.excursion(time, np.full_like(time, np.nan), 20e-9)
+
+
+def test_moved_charge_known_pulse_with_ripple():
+    time = np.linspace(0, 140e-9, 140001)
+    ripple = 2e-4 * np.sin(2 * np.pi * 700e6 * time)
+    pulse = np.where((time > 20e-9) & (time < 30e-9), 3e-15 / 10e-9, 0.0)
+    assert hdrstep.moved_charge(time, ripple + pulse, 20e-9) == pytest.approx(3e-15, abs=0.1e-15)
+    assert hdrstep.moved_charge(time, ripple - 2 * pulse, 20e-9) == pytest.approx(-6e-15, abs=0.1e-15)
+
+
+def test_moved_charge_refuses_short_or_garbled_runs():
+    time = np.linspace(0, 60e-9, 6001)
+    with pytest.raises(sim.SimError):
+        hdrstep.moved_charge(time, np.zeros_like(time), 20e-9)
+    time = np.linspace(0, 140e-9, 14001)
+    current = np.zeros_like(time)
+    current[500] = np.nan
+    with pytest.raises(sim.SimError):
+        hdrstep.moved_charge(time, current, 20e-9)
+    with pytest.raises(sim.SimError):
+        hdrstep.moved_charge(time[:5], current[:5], 20e-9)
+
+
+def test_worst_in_both_orders_and_refuses_bad_values():
+    assert hdrstep.worst({"71": 0.03, "17": 0.08}) == 0.08
+    assert hdrstep.worst({"17": 0.08, "71": 0.03}) == 0.08
+    with pytest.raises(ValueError):
+        hdrstep.worst({})
+    with pytest.raises(ValueError):
+        hdrstep.worst({"71": float("nan"), "17": 0.01})
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10e-9, 1001)
+    assert hdrstep.window_mean(time, time * 1e8, 2e-9, 6e-9) == pytest.approx(0.4, rel=1e-2)
+    with pytest.raises(sim.SimError):
+        hdrstep.window_mean(time, time, 20e-9, 30e-9)
+
+
+def test_loaded_sets_every_bank_line():
+    hdr, coarse, fine = hdrstep.loaded(7)
+    levels = tuning.ports(hdr, coarse, fine)
+    assert all(levels[port] == 1 for port in tuning.PORTS if not port.startswith("hdr"))
+    assert [levels[f"hdr{bit}"] for bit in range(tuning.HEADER_BITS)] == [1, 1, 1]
+    assert tuning.ports(*hdrstep.loaded(1))["hdr1"] == 0
