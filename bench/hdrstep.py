@@ -1,4 +1,4 @@
-"""Ring frequency and vbp after a header step between the top and bottom headers, with the banks loaded."""
+"""Ring frequency and vbp after a header step with the banks loaded, and the gate charge that each header holds."""
 
 import sys
 
@@ -19,10 +19,11 @@ PROBE_STOP = 50e-9
 PROBE_WINDOW = (25e-9, 50e-9)
 FINAL_STOP = 50e-9
 FINAL_WINDOW = (20e-9, 50e-9)
-CHARGE_STEP_AT = 60e-9
-CHARGE_STOP = 180e-9
-CHARGE_BEFORE = 20e-9
-CHARGE_AFTER = 30e-9
+
+# the charge run holds vbp and walks every header from the top down, one dwell each
+STAIR_FIRST = 60e-9
+STAIR_DWELL = 100e-9
+STAIR_AVERAGE = 30e-9
 
 
 def loaded(hdr):
@@ -94,19 +95,51 @@ def excursion(time, value, step_at, before=10e-9):
     return float(np.max(np.abs(after - base)))
 
 
-def moved_charge(time, current, step_at, before=CHARGE_BEFORE, after=CHARGE_AFTER):
-    """Charge that flows into a holding source across a step, from its running integral averaged before and at the end.
+def staircase(first=HIGH):
+    """Header codes of the charge run: the first, then the others from the top down."""
+    return [first] + [hdr for hdr in sorted(tuning.HEADERS, reverse=True) if hdr != first]
 
-    ngspice gives a source's current into its positive node, so charge pushed onto a held node reads positive.
-    The averages take out the ring's ripple.
+
+def stair_codes(order, first=STAIR_FIRST, dwell=STAIR_DWELL):
+    return [(0, loaded(order[0]))] + [(first + dwell * index, loaded(hdr)) for index, hdr in enumerate(order[1:])]
+
+
+def stair_windows(order, first=STAIR_FIRST, dwell=STAIR_DWELL, average=STAIR_AVERAGE):
+    """The span at the end of each header's dwell, {hdr: (start, stop)}."""
+    ends = [first + dwell * index for index in range(len(order))]
+    return {hdr: (end - average, end) for hdr, end in zip(order, ends)}
+
+
+def plateau_charges(time, current, order, first=STAIR_FIRST, dwell=STAIR_DWELL, average=STAIR_AVERAGE):
+    """Charge that has flowed into a holding source by the end of each header's dwell, against the first header.
+
+    ngspice gives a source's current into its positive node, so charge pushed onto the held node reads
+    positive. Each value is averaged over the end of its dwell to take out the ring's ripple.
     """
     time, current = np.asarray(time, float), np.asarray(current, float)
     if time.shape != current.shape or time.size < 20 or not np.all(np.isfinite(current)):
         raise sim.SimError("the source current is empty, ragged or not finite")
-    if time[-1] - step_at < 2 * after or step_at - time[0] < before:
-        raise sim.SimError("the charge run is too short on one side of the step")
+    if len(set(order)) != len(order):
+        raise ValueError("a header appears twice in the staircase")
+    if time[-1] < first + dwell * (len(order) - 1) - 1e-3 * dwell:
+        raise sim.SimError("the charge run ends before its last header's dwell")
     charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    return window_mean(time, charge, time[-1] - after, time[-1]) - window_mean(time, charge, step_at - before, step_at)
+    levels = {hdr: window_mean(time, charge, *span) for hdr, span in stair_windows(order, first, dwell, average).items()}
+    return {hdr: level - levels[order[0]] for hdr, level in levels.items()}
+
+
+def plateau_levels(time, value, order, first=STAIR_FIRST, dwell=STAIR_DWELL, average=STAIR_AVERAGE):
+    """Mean of a waveform at the end of each header's dwell."""
+    return {hdr: window_mean(time, value, *span) for hdr, span in stair_windows(order, first, dwell, average).items()}
+
+
+def worst_pair(charges):
+    """The two headers whose held charges differ most, higher code first."""
+    if len(charges) < 2 or not all(np.isfinite(value) for value in charges.values()):
+        raise ValueError("the charges need two finite values")
+    first = max(charges, key=lambda hdr: (charges[hdr], hdr))
+    second = min(charges, key=lambda hdr: (charges[hdr], -hdr))
+    return (max(first, second), min(first, second))
 
 
 def worst(values):
@@ -122,55 +155,65 @@ def worst(values):
 def main():
     folder = sim.context()[2]
 
-    probes = {hdr: f"hdrstep_probe{hdr}" for hdr in (HIGH, LOW)}
-    run_pairs([(name, deck_lines([(0, loaded(hdr))], PROBE_STOP, 1 / (PROBE_FASTEST * tuning.STEPS_PER_CYCLE), None,
-                                 ["v(osc)", "v(vring)", "v(vbp)"], name)) for hdr, name in probes.items()])
-    rail, speed, held = {}, {}, {}
-    for hdr, name in probes.items():
-        table = sim.read_wrdata(folder / f"{name}.dat", ["osc", "vring", "vbp"])
-        rail[hdr] = window_mean(table["time"], table["vring"], *PROBE_WINDOW)
-        held[hdr] = window_mean(table["time"], table["vbp"], *PROBE_WINDOW)
-        speed[hdr] = tuning.window_frequency(table["time"], table["osc"], *PROBE_WINDOW)
-        if speed[hdr] > PROBE_FASTEST / 1.5:
-            raise sim.SimError(f"header {hdr} runs at {speed[hdr] / 1e6:.0f} MHz, too near the probe's time step")
-    step = 1 / (max(speed.values()) * 1.2 * tuning.STEPS_PER_CYCLE)
+    probe = f"hdrstep_probe{HIGH}"
+    sim.run(probe, deck_lines([(0, loaded(HIGH))], PROBE_STOP, 1 / (PROBE_FASTEST * tuning.STEPS_PER_CYCLE), None,
+                              ["v(osc)", "v(vring)", "v(vbp)"], probe))
+    table = sim.read_wrdata(folder / f"{probe}.dat", ["osc", "vring", "vbp"])
+    speed = tuning.window_frequency(table["time"], table["osc"], *PROBE_WINDOW)
+    if speed > PROBE_FASTEST / 1.5:
+        raise sim.SimError(f"header {HIGH} runs at {speed / 1e6:.0f} MHz, too near the probe's time step")
+    step = 1 / (speed * 1.2 * tuning.STEPS_PER_CYCLE)
+    held = window_mean(table["time"], table["vbp"], *PROBE_WINDOW)
+    rail = {HIGH: window_mean(table["time"], table["vring"], *PROBE_WINDOW)}
 
-    directions = [(HIGH, LOW), (LOW, HIGH)]
+    # the held charge of every header gives the pair that moves the most charge, stepped beside 7 and 1
+    order = staircase()
+    stair_stop = STAIR_FIRST + STAIR_DWELL * (len(order) - 1)
+    run_pairs([
+        ("hdrstep_charge", deck_lines(stair_codes(order), stair_stop, step, rail[HIGH], ["i(vhold)", "v(vring)"], "hdrstep_charge", held_vbp=held)),
+        (f"hdrstep_final{HIGH}", deck_lines([(0, loaded(HIGH))], FINAL_STOP, step, rail[HIGH], ["v(osc)"], f"hdrstep_final{HIGH}")),
+    ])
+    table = sim.read_wrdata(folder / "hdrstep_charge.dat", ["current", "vring"])
+    charges = plateau_charges(table["time"], table["current"], order)
+    rail.update(plateau_levels(table["time"], table["vring"], order))
+    pairs = [(HIGH, LOW)]
+    if worst_pair(charges) != (HIGH, LOW):
+        pairs.append(worst_pair(charges))
+
+    directions = [direction for high, low in pairs for direction in ((high, low), (low, high))]
+    ends = sorted({end for _, end in directions} - {HIGH})
     jobs = []
     for start, end in directions:
+        name = f"hdrstep_{start}{end}"
         codes = [(0, loaded(start)), (STEP_AT, loaded(end))]
-        jobs.append((f"hdrstep_{start}{end}", deck_lines(codes, STEP_AT + DELAY + WINDOW, step, rail[start],
-                                                         ["v(osc)", "v(vbp)", "v(vring)"], f"hdrstep_{start}{end}")))
-    for hdr in (LOW, HIGH):
+        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW, step, rail[start], ["v(osc)", "v(vbp)"], name)))
+    for hdr in ends:
         jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step, rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
-    for start, end in directions:
-        codes = [(0, loaded(start)), (CHARGE_STEP_AT, loaded(end))]
-        name = f"hdrstep_charge{start}{end}"
-        jobs.append((name, deck_lines(codes, CHARGE_STOP, step, rail[start], ["i(vhold)"], name, held_vbp=held[start])))
     run_pairs(jobs)
 
     final = {}
-    for hdr in (LOW, HIGH):
+    for hdr in ends + [HIGH]:
         table = sim.read_wrdata(folder / f"hdrstep_final{hdr}.dat", ["osc"])
         final[hdr] = tuning.window_frequency(table["time"], table["osc"], *FINAL_WINDOW)
 
-    settle, swing, charge = {}, {}, {}
+    settle, swing = {}, {}
     for start, end in directions:
         label = f"{start}{end}"
-        table = sim.read_wrdata(folder / f"hdrstep_{label}.dat", ["osc", "vbp", "vring"])
+        table = sim.read_wrdata(folder / f"hdrstep_{label}.dat", ["osc", "vbp"])
         settle[label] = settle_error(table["time"], table["osc"], STEP_AT, DELAY, final[end])
         swing[label] = excursion(table["time"], table["vbp"], STEP_AT)
-        table = sim.read_wrdata(folder / f"hdrstep_charge{label}.dat", ["current"])
-        charge[label] = moved_charge(table["time"], table["current"], CHARGE_STEP_AT)
 
+    high, low = worst_pair(charges)
     print(f"settle_pct = {worst(settle):.4g}")
     print(f"vbp_step_mv = {worst(swing) * 1e3:.4g}")
-    print(f"charge_fc = {worst({label: abs(q) for label, q in charge.items()}) * 1e15:.4g}")
+    print(f"charge_fc = {abs(charges[high] - charges[low]) * 1e15:.4g}")
+    print(f"charge_{HIGH}{LOW}_fc = {(charges[LOW] - charges[HIGH]) * 1e15:.4g}")
+    print(f"pair_high = {high}")
+    print(f"pair_low = {low}")
     for label in settle:
         print(f"settle_{label}_pct = {settle[label]:.4g}")
-        print(f"charge_{label}_fc = {charge[label] * 1e15:.4g}")
-    print(f"f_hdr{HIGH}_mhz = {final[HIGH] / 1e6:.5g}")
-    print(f"f_hdr{LOW}_mhz = {final[LOW] / 1e6:.5g}")
+    for hdr in sorted(final):
+        print(f"f_hdr{hdr}_mhz = {final[hdr] / 1e6:.5g}")
 
 
 if __name__ == "__main__":

@@ -146,8 +146,8 @@ Review of the first loop
    * - T5
      - serious
      - Switching a header segment in its drain moves its gate charge onto vbp. The hdrstep bench measured 43 fC and a rise of 25 mV on vbp for a step from header 7 to 1 at ss and −40 C, and the frequency was 5.4% off its settled value 0.5 us later.
-     - Each segment's current is steered between vring and a dump node that a low-Vt follower holds near the rail of the top header, and the bias filter is sized for the charge that is left.
-     - Rows header_settling (every corner) and header_settling_cold (ss at −40 C) on the hdrstep bench, which also prints the charge and the step of vbp.
+     - Each segment's current is steered between vring and a dump node that a low-Vt follower holds near the rail of the top header, and the bias filter is sized for the charge that is left. The worst step reads 0.040% at 0.5 us (ss, 125 C, header 5 to 1).
+     - Rows header_settling (every corner) and header_settling_cold (ss at −40 C) on the hdrstep bench.
    * - T8
      - moderate
      - Bias start-up was run only at the corner's own temperature, never at ss and −40 C.
@@ -169,5 +169,5 @@ Review of the revised plan
    * - P3
      - serious
      - Steering alone still moves charge, because the segments on vring go from triode at header 7 to saturation at header 1. With the dump node held near vring at header 1 (0.19 V above it), a step from 7 to 1 moved 20 fC at ss and 125 C and left the frequency 0.19% off at 0.5 us.
-     - The dump follower runs at a higher current density than its level shift, so the dump node sits near the top header's rail and a steered segment's drain hardly moves. The charge is under 1 fC at every corner, behind about 10 pF on vbp.
-     - Rows header_settling and header_settling_cold, with the charge (charge_fc) and the step of vbp (vbp_step_mv) printed beside them.
+     - The dump follower runs at a higher current density than its level shift, so the dump node sits near the top header's rail and a steered segment's drain hardly moves. A step from 7 to 1 moves under 1 fC at every corner. The middle headers still hold up to 9.7 fC more than header 1 (ss, 125 C), so vbp carries about 10 pF and settles with a time constant of 0.22 to 0.30 us.
+     - Rows header_settling and header_settling_cold. The hdrstep bench steps 7 to 1 and the pair of headers whose held charges differ most, both ways, and prints that charge (charge_fc) and the step of vbp (vbp_step_mv).

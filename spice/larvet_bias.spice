@@ -27,10 +27,10 @@ xmdf vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xmdn n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * header gate filter
-* a header change still moves up to a few fc of gate charge, so the filter is large in capacitance
-* and short in time. with the bias diode's own impedance it settles in 0.4 to 0.55 us, a pole still
-* well below the loop's 2 mhz
-xrf p1 vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=3
+* a header change still moves up to 10 fc of gate charge, so the filter is large in capacitance
+* and short in time. with the bias diode's own impedance its time constant is 0.22 us (ff, -40 c)
+* to 0.30 us (ss, 125 c), a pole still well below the loop's 2 mhz
+xrf p1 vbp vss sky130_fd_pr__res_high_po_0p35 l=3 ; about 4 kohm, so the bias diode's own impedance sets most of the time constant
 xmcf vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 ; about 8 pf; low-vt, because a standard-vt gate is barely inverted at ss and -40 c
 
 * estimated wire

@@ -60,25 +60,54 @@ def test_excursion_needs_a_span_before_the_step():
         hdrstep.excursion(time, np.full_like(time, np.nan), 20e-9)
 
 
-def test_moved_charge_known_pulse_with_ripple():
-    time = np.linspace(0, 140e-9, 140001)
-    ripple = 2e-4 * np.sin(2 * np.pi * 700e6 * time)
-    pulse = np.where((time > 20e-9) & (time < 30e-9), 3e-15 / 10e-9, 0.0)
-    assert hdrstep.moved_charge(time, ripple + pulse, 20e-9) == pytest.approx(3e-15, abs=0.1e-15)
-    assert hdrstep.moved_charge(time, ripple - 2 * pulse, 20e-9) == pytest.approx(-6e-15, abs=0.1e-15)
+def stair_current(order, charges, stop, points=200001):
+    """Current into a holding source that moves each header's charge in a 5 ns pulse, with ring ripple."""
+    time = np.linspace(0, stop, points)
+    current = 2e-4 * np.sin(2 * np.pi * 700e6 * time)
+    level = 0.0
+    for start, (hdr, _, _) in hdrstep.stair_codes(order)[1:]:
+        inside = (time > start) & (time < start + 5e-9)
+        current[inside] += (charges[hdr] - level) / 5e-9
+        level = charges[hdr]
+    return time, current
 
 
-def test_moved_charge_refuses_short_or_garbled_runs():
-    time = np.linspace(0, 60e-9, 6001)
+def test_plateau_charges_known_staircase():
+    order = hdrstep.staircase()
+    assert order == [7, 6, 5, 4, 3, 2, 1]
+    charges = {7: 0.0, 6: -8e-15, 5: -9.5e-15, 4: -7e-15, 3: -4e-15, 2: 0.5e-15, 1: 1e-15}
+    stop = hdrstep.STAIR_FIRST + hdrstep.STAIR_DWELL * (len(order) - 1)
+    time, current = stair_current(order, charges, stop)
+    measured = hdrstep.plateau_charges(time, current, order)
+    for hdr in order:
+        assert measured[hdr] == pytest.approx(charges[hdr], abs=0.1e-15)
+    assert hdrstep.worst_pair(measured) == (5, 1)
+
+
+def test_plateau_charges_refuse_short_or_garbled_runs():
+    order = hdrstep.staircase()
+    stop = hdrstep.STAIR_FIRST + hdrstep.STAIR_DWELL * (len(order) - 1)
+    time = np.linspace(0, stop / 2, 10001)
     with pytest.raises(sim.SimError):
-        hdrstep.moved_charge(time, np.zeros_like(time), 20e-9)
-    time = np.linspace(0, 140e-9, 14001)
+        hdrstep.plateau_charges(time, np.zeros_like(time), order)
+    time = np.linspace(0, stop, 10001)
     current = np.zeros_like(time)
     current[500] = np.nan
     with pytest.raises(sim.SimError):
-        hdrstep.moved_charge(time, current, 20e-9)
-    with pytest.raises(sim.SimError):
-        hdrstep.moved_charge(time[:5], current[:5], 20e-9)
+        hdrstep.plateau_charges(time, current, order)
+    with pytest.raises(ValueError):
+        hdrstep.plateau_charges(time, np.zeros_like(time), [7, 6, 6, 1])
+
+
+def test_worst_pair_in_both_orders():
+    assert hdrstep.worst_pair({7: 0.0, 5: -9e-15, 1: 1e-15}) == (5, 1)
+    assert hdrstep.worst_pair({1: 1e-15, 5: -9e-15, 7: 0.0}) == (5, 1)
+    assert hdrstep.worst_pair({7: 0.0, 1: -3e-15, 4: 2e-15}) == (4, 1)
+    assert hdrstep.worst_pair({7: 5e-15, 1: -3e-15, 4: 2e-15}) == (7, 1)
+    with pytest.raises(ValueError):
+        hdrstep.worst_pair({7: 0.0})
+    with pytest.raises(ValueError):
+        hdrstep.worst_pair({7: 0.0, 1: float("nan")})
 
 
 def test_worst_in_both_orders_and_refuses_bad_values():

@@ -43,11 +43,15 @@ The project's own rows:
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
-| Fixed-code frequency spread, −40 to 125 C | ≤ 20% | 3.3% | 5.5% | 7.9% | bias |
-| Bias start-up | starts | yes | yes | yes | bias |
+| Fixed-code frequency spread, −40 to 125 C | ≤ 20% | 3.3% | 5.5% | 6.7% | bias |
+| Bias start-up at −40 C, 125 C and the corner's temperature | starts | yes | yes | yes | bias |
+| Frequency 0.5 us after a header step, worst pair of headers, banks loaded | ≤ 0.1% | 0.0053% | 0.040% | 0.0044% | hdrstep |
+| The same at ss and −40 C | ≤ 0.1% | | 0.011% | | hdrstep |
 | Divider counts N = 8 to 16 at 2 GHz | exact | yes (f_max ≥ 2.5 GHz) | yes (≥ 2.0 GHz) | yes (≥ 3.0 GHz) | div |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
 | Coarse codes monotonic, port polarity | correct | yes | yes | no at −40 C | dco |
+
+The bias and header-step rows come from `signoff sim` runs of the steered header in this release (schematic). The other oscillator rows were measured on the earlier header, which switched its segments in their drains, and the dco, duty, power and loop benches have not been run again on the steered header.
 
 In the loop bench the controller's RTL runs in ngspice through d_cosim (Icarus) and every analog block is on transistors. The run starts from the codes that the bench's own tuning search finds for 800 MHz at its corner and from gains set for α = 0.165 and β = α²/8 from the TDC LSB and fine step measured in the same run, with DIV 1 ns behind REF. It ends 20 reference cycles after the controller raises locked. The lock transient at tt in doc/lock_transient.png is the loop bench's run on f13ee63, with gains about twice the target, and `make loop` redraws it from the current release.
 
@@ -70,7 +74,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and larvet_analog.spice, the top that the benches include |
-| bench/ | the command benches (dco, bias, tdc, div, duty, power, loop), their shared run module, the stand-ins used to bring the loop up, and the plot scripts |
+| bench/ | the command benches (dco, bias, hdrstep, tdc, div, duty, power, loop), their shared run module, the stand-ins used to bring the loop up, and the plot scripts |
 | rtl/, tb/ | larvet_ctrl and its parts, the Icarus reset test and the cocotb cases |
 | model/ | the bit-exact reference of the controller's datapath |
 | signoff/ | larvet.toml, the locked larvet.limits.toml, and pending |
