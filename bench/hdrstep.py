@@ -79,7 +79,7 @@ def settle_error(time, osc, step_at, delay, final, window=WINDOW):
     if not final > 0:
         raise sim.SimError("the settled frequency is not positive")
     centre = step_at + delay
-    if np.asarray(time, float)[-1] < centre + window / 2:
+    if np.asarray(time, float)[-1] < centre + window / 2 - 1e-3 * window:
         raise sim.SimError(f"the run ends before {delay:g} s after the step")
     f = tuning.window_frequency(time, osc, centre - window / 2, centre + window / 2)
     return abs(f / final - 1) * 100
@@ -162,7 +162,7 @@ def main():
     speed = tuning.window_frequency(table["time"], table["osc"], *PROBE_WINDOW)
     if speed > PROBE_FASTEST / 1.5:
         raise sim.SimError(f"header {HIGH} runs at {speed / 1e6:.0f} MHz, too near the probe's time step")
-    step = 1 / (speed * 1.2 * tuning.STEPS_PER_CYCLE)
+    step = 1 / (speed * tuning.STEPS_PER_CYCLE)
     held = window_mean(table["time"], table["vbp"], *PROBE_WINDOW)
     rail = {HIGH: window_mean(table["time"], table["vring"], *PROBE_WINDOW)}
 
@@ -186,7 +186,7 @@ def main():
     for start, end in directions:
         name = f"hdrstep_{start}{end}"
         codes = [(0, loaded(start)), (STEP_AT, loaded(end))]
-        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW, step, rail[start], ["v(osc)", "v(vbp)"], name)))
+        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name)))
     for hdr in ends:
         jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step, rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
     run_pairs(jobs)

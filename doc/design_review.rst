@@ -146,7 +146,7 @@ Review of the first loop
    * - T5
      - serious
      - Switching a header segment in its drain moves its gate charge onto vbp. The hdrstep bench measured 43 fC and a rise of 25 mV on vbp for a step from header 7 to 1 at ss and −40 C, and the frequency was 5.4% off its settled value 0.5 us later.
-     - Each segment's current is steered between vring and a dump node that a low-Vt follower holds near the rail of the top header, and the bias filter is sized for the charge that is left. The worst step reads 0.040% at 0.5 us (ss, 125 C, header 5 to 1).
+     - Each segment's current is steered between vring and a dump node that a low-Vt follower holds near the rail of the top header, and the bias filter is sized for the charge that is left. The worst step reads 0.039% at 0.5 us (ss, 125 C, header 5 to 1).
      - Rows header_settling (every corner) and header_settling_cold (ss at −40 C) on the hdrstep bench.
    * - T8
      - moderate

@@ -45,8 +45,8 @@ The project's own rows:
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
 | Fixed-code frequency spread, −40 to 125 C | ≤ 20% | 3.3% | 5.5% | 6.7% | bias |
 | Bias start-up at −40 C, 125 C and the corner's temperature | starts | yes | yes | yes | bias |
-| Frequency 0.5 us after a header step, worst pair of headers, banks loaded | ≤ 0.1% | 0.0053% | 0.040% | 0.0044% | hdrstep |
-| The same at ss and −40 C | ≤ 0.1% | | 0.011% | | hdrstep |
+| Frequency 0.5 us after a header step, worst pair of headers, banks loaded | ≤ 0.1% | 0.0044% | 0.039% | 0.0044% | hdrstep |
+| The same at ss and −40 C | ≤ 0.1% | | 0.0095% | | hdrstep |
 | Divider counts N = 8 to 16 at 2 GHz | exact | yes (f_max ≥ 2.5 GHz) | yes (≥ 2.0 GHz) | yes (≥ 3.0 GHz) | div |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
 | Coarse codes monotonic, port polarity | correct | yes | yes | no at −40 C | dco |
