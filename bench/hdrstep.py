@@ -1,0 +1,224 @@
+"""Ring frequency and vbp after a header step with the banks loaded, and the gate charge that each header holds."""
+
+import sys
+
+import numpy as np
+
+import sim
+import tuning
+
+HIGH, LOW = 7, 1
+STEP_AT = 20e-9
+DELAY = 0.5e-6
+WINDOW = 40e-9
+PARALLEL = 2
+
+# the probe's step is set for a fast bound, and its measured frequency sets the later runs' step
+PROBE_FASTEST = 2.4e9
+PROBE_STOP = 50e-9
+PROBE_WINDOW = (25e-9, 50e-9)
+FINAL_STOP = 50e-9
+FINAL_WINDOW = (20e-9, 50e-9)
+
+# the charge run holds vbp and walks every header from the top down, one dwell each
+STAIR_FIRST = 60e-9
+STAIR_DWELL = 100e-9
+STAIR_AVERAGE = 30e-9
+
+
+def loaded(hdr):
+    """The header code with every coarse and fine line at 1, as the controller holds them across a header change."""
+    return (hdr, tuning.COARSE_TOP, tuning.FINE_TOP)
+
+
+def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None):
+    """Bias, ring, output buffer and divider under stepped codes, started with vring at its running level."""
+    vdd = sim.corner()[1]
+    folder = sim.context()[2]
+    lines = [
+        f"vsup vdd 0 {vdd:g}",
+        f"ven en 0 {vdd:g}",
+        *tuning.drivers(codes),
+    ]
+    if held_vbp is None:
+        lines.append("xbias vdd 0 en vbp larvet_bias")
+    else:
+        # the charge run holds vbp from a source, so the charge that the header moves is the source's
+        lines.append(f"vhold vbp 0 {held_vbp:.6g}")
+    lines += [
+        f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
+        *tuning.load(),
+        # vring starts where the running ring holds it, so the header's gates start with their running charge
+        f".ic v(osc)=0 v(xbuf.x)=0.25" + ("" if vring is None else f" v(vring)={vring:.5g}"),
+        f".tran {step:.3g} {stop:.6g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {folder / name}.dat {' '.join(probes)}",
+        ".endc",
+    ]
+    return sim.deck(f"larvet header step {name}", "\n".join(lines))
+
+
+def run_pairs(jobs):
+    for first in range(0, len(jobs), PARALLEL):
+        sim.run_all(jobs[first:first + PARALLEL])
+
+
+def window_mean(time, value, start, stop):
+    """Mean of a waveform between start and stop, weighted by time."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(value[inside])):
+        raise sim.SimError(f"no finite samples between {start:g} s and {stop:g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def settle_error(time, osc, step_at, delay, final, window=WINDOW):
+    """|f(delay after the step) - final| / final in percent, f read over a window centred on that time."""
+    if not final > 0:
+        raise sim.SimError("the settled frequency is not positive")
+    centre = step_at + delay
+    if np.asarray(time, float)[-1] < centre + window / 2 - 1e-3 * window:
+        raise sim.SimError(f"the run ends before {delay:g} s after the step")
+    f = tuning.window_frequency(time, osc, centre - window / 2, centre + window / 2)
+    return abs(f / final - 1) * 100
+
+
+def excursion(time, value, step_at, before=10e-9):
+    """Largest distance of a waveform after step_at from its mean over the preceding span."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    base = window_mean(time, value, step_at - before, step_at)
+    after = value[time > step_at]
+    if after.size < 2:
+        raise sim.SimError("nothing recorded after the step")
+    return float(np.max(np.abs(after - base)))
+
+
+def staircase(first=HIGH):
+    """Header codes of the charge run: the first, then the others from the top down."""
+    return [first] + [hdr for hdr in sorted(tuning.HEADERS, reverse=True) if hdr != first]
+
+
+def stair_codes(order, first=STAIR_FIRST, dwell=STAIR_DWELL):
+    return [(0, loaded(order[0]))] + [(first + dwell * index, loaded(hdr)) for index, hdr in enumerate(order[1:])]
+
+
+def stair_windows(order, first=STAIR_FIRST, dwell=STAIR_DWELL, average=STAIR_AVERAGE):
+    """The span at the end of each header's dwell, {hdr: (start, stop)}."""
+    ends = [first + dwell * index for index in range(len(order))]
+    return {hdr: (end - average, end) for hdr, end in zip(order, ends)}
+
+
+def plateau_charges(time, current, order, first=STAIR_FIRST, dwell=STAIR_DWELL, average=STAIR_AVERAGE):
+    """Charge that has flowed into a holding source by the end of each header's dwell, against the first header.
+
+    ngspice gives a source's current into its positive node, so charge pushed onto the held node reads
+    positive. Each value is averaged over the end of its dwell to take out the ring's ripple.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 20 or not np.all(np.isfinite(current)):
+        raise sim.SimError("the source current is empty, ragged or not finite")
+    if len(set(order)) != len(order):
+        raise ValueError("a header appears twice in the staircase")
+    if time[-1] < first + dwell * (len(order) - 1) - 1e-3 * dwell:
+        raise sim.SimError("the charge run ends before its last header's dwell")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    levels = {hdr: window_mean(time, charge, *span) for hdr, span in stair_windows(order, first, dwell, average).items()}
+    return {hdr: level - levels[order[0]] for hdr, level in levels.items()}
+
+
+def plateau_levels(time, value, order, first=STAIR_FIRST, dwell=STAIR_DWELL, average=STAIR_AVERAGE):
+    """Mean of a waveform at the end of each header's dwell."""
+    return {hdr: window_mean(time, value, *span) for hdr, span in stair_windows(order, first, dwell, average).items()}
+
+
+def worst_pair(charges):
+    """The two headers whose held charges differ most, higher code first."""
+    if len(charges) < 2 or not all(np.isfinite(value) for value in charges.values()):
+        raise ValueError("the charges need two finite values")
+    first = max(charges, key=lambda hdr: (charges[hdr], hdr))
+    second = min(charges, key=lambda hdr: (charges[hdr], -hdr))
+    return (max(first, second), min(first, second))
+
+
+def worst(values):
+    """Largest of the named figures, each of which must be a finite number."""
+    if not values:
+        raise ValueError("no figures to compare")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not a number")
+    return max(values.values())
+
+
+def main():
+    folder = sim.context()[2]
+
+    probe = f"hdrstep_probe{HIGH}"
+    sim.run(probe, deck_lines([(0, loaded(HIGH))], PROBE_STOP, 1 / (PROBE_FASTEST * tuning.STEPS_PER_CYCLE), None,
+                              ["v(osc)", "v(vring)", "v(vbp)"], probe))
+    table = sim.read_wrdata(folder / f"{probe}.dat", ["osc", "vring", "vbp"])
+    speed = tuning.window_frequency(table["time"], table["osc"], *PROBE_WINDOW)
+    if speed > PROBE_FASTEST / 1.5:
+        raise sim.SimError(f"header {HIGH} runs at {speed / 1e6:.0f} MHz, too near the probe's time step")
+    step = 1 / (speed * tuning.STEPS_PER_CYCLE)
+    held = window_mean(table["time"], table["vbp"], *PROBE_WINDOW)
+    rail = {HIGH: window_mean(table["time"], table["vring"], *PROBE_WINDOW)}
+
+    # the held charge of every header gives the pair that moves the most charge, stepped beside 7 and 1
+    order = staircase()
+    stair_stop = STAIR_FIRST + STAIR_DWELL * (len(order) - 1)
+    run_pairs([
+        ("hdrstep_charge", deck_lines(stair_codes(order), stair_stop, step, rail[HIGH], ["i(vhold)", "v(vring)"], "hdrstep_charge", held_vbp=held)),
+        (f"hdrstep_final{HIGH}", deck_lines([(0, loaded(HIGH))], FINAL_STOP, step, rail[HIGH], ["v(osc)"], f"hdrstep_final{HIGH}")),
+    ])
+    table = sim.read_wrdata(folder / "hdrstep_charge.dat", ["current", "vring"])
+    charges = plateau_charges(table["time"], table["current"], order)
+    rail.update(plateau_levels(table["time"], table["vring"], order))
+    pairs = [(HIGH, LOW)]
+    if worst_pair(charges) != (HIGH, LOW):
+        pairs.append(worst_pair(charges))
+
+    directions = [direction for high, low in pairs for direction in ((high, low), (low, high))]
+    ends = sorted({end for _, end in directions} - {HIGH})
+    jobs = []
+    for start, end in directions:
+        name = f"hdrstep_{start}{end}"
+        codes = [(0, loaded(start)), (STEP_AT, loaded(end))]
+        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name)))
+    for hdr in ends:
+        jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step, rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
+    run_pairs(jobs)
+
+    final = {}
+    for hdr in ends + [HIGH]:
+        table = sim.read_wrdata(folder / f"hdrstep_final{hdr}.dat", ["osc"])
+        final[hdr] = tuning.window_frequency(table["time"], table["osc"], *FINAL_WINDOW)
+
+    settle, swing = {}, {}
+    for start, end in directions:
+        label = f"{start}{end}"
+        table = sim.read_wrdata(folder / f"hdrstep_{label}.dat", ["osc", "vbp"])
+        settle[label] = settle_error(table["time"], table["osc"], STEP_AT, DELAY, final[end])
+        swing[label] = excursion(table["time"], table["vbp"], STEP_AT)
+
+    high, low = worst_pair(charges)
+    print(f"settle_pct = {worst(settle):.4g}")
+    print(f"vbp_step_mv = {worst(swing) * 1e3:.4g}")
+    print(f"charge_fc = {abs(charges[high] - charges[low]) * 1e15:.4g}")
+    print(f"charge_{HIGH}{LOW}_fc = {(charges[LOW] - charges[HIGH]) * 1e15:.4g}")
+    print(f"pair_high = {high}")
+    print(f"pair_low = {low}")
+    for label in settle:
+        print(f"settle_{label}_pct = {settle[label]:.4g}")
+    for hdr in sorted(final):
+        print(f"f_hdr{hdr}_mhz = {final[hdr] / 1e6:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, ValueError) as error:
+        print(f"hdrstep: {error}", file=sys.stderr)
+        sys.exit(1)
