@@ -46,3 +46,23 @@ The range then set the header. With segments of 16, 24 and 48 fingers the lowest
 The unit's switched load falls as vring rises, because the pass device stops following x near the top of a high swing. Over the whole band table the fine range therefore runs from 14.2 % (header 1, coarse 0, a step of 0.112 %) to 7.61 % (header 7, coarse 15) in the dco bench at tt (schematic). Header 4 stays inside the budget (11.9 % and 8.25 %), but the budget of 0.06 to 0.1 % a step and at least 8 % of range is not met at the two ends of the table. It is open. Narrowing the coarse span far enough would break the overlap of the header spans.
 
 The first fine bench took each bit's weight alone from fine 0 and summed them. The ring's period does not add exactly over its stages (the bits 0 to 4 alone summed to 22.41 ps while code 31 measured 22.72 ps at tt), so that method read 0.39 LSB at the 31 to 32 carry while the measured carry step was 0.96 LSB. The bench now fits the bank's per-unit model, with each group's own error and a smooth bend of the period, to fine 0, every bit alone and the 15, 31, 63 and 95 carries measured directly, and reports the worse of the fitted steps and the measured carries.
+
+.. list-table:: signoff sim runs of the kept ring, schematic
+   :header-rows: 1
+
+   * - Run
+     - Figures
+   * - dco, tt
+     - f_low 283.8 MHz, f_high 1883.7 MHz, overlap 0.779, monotonic 1, polarity 1, fine step up to 0.112 %, fine range down to 7.61 %
+   * - dco, ff
+     - f_low 296.9 MHz, f_high 2208.2 MHz, overlap 0.780, monotonic 1, polarity 1, fine step up to 0.117 %, fine range down to 7.96 %
+   * - fine, tt
+     - DNL 0.095 LSB, step 0.076 %, range 9.61 %, polarity 1, monotonic 1, coarse step 2.45 to 2.53 %
+   * - fine, ss
+     - DNL 0.129 LSB, step 0.073 %, range 9.28 %, polarity 1, monotonic 1
+   * - fine, ss at -40 C
+     - DNL 0.135 LSB, step 0.074 %, range 9.36 %, polarity 1, monotonic 1
+   * - fine, ff
+     - DNL 0.128 LSB, step 0.080 %, range 10.14 %, polarity 1, monotonic 1
+   * - ring, ss (larvet_ring.toml)
+     - f_top 1645.5 MHz
