@@ -56,6 +56,8 @@ The first fine bench took each bit's weight alone from fine 0 and summed them. T
      - f_low 283.8 MHz, f_high 1883.7 MHz, overlap 0.779, monotonic 1, polarity 1, fine step up to 0.112 %, fine range down to 7.61 %
    * - dco, ff
      - f_low 296.9 MHz, f_high 2208.2 MHz, overlap 0.780, monotonic 1, polarity 1, fine step up to 0.117 %, fine range down to 7.96 %
+   * - dco, ss
+     - f_low 299.9 MHz, f_high 1645.1 MHz, overlap 0.778, monotonic 1, polarity 1, fine step up to 0.112 %, fine range down to 7.44 %
    * - fine, tt
      - DNL 0.095 LSB, step 0.076 %, range 9.61 %, polarity 1, monotonic 1, coarse step 2.45 to 2.53 %
    * - fine, ss
