@@ -1,6 +1,6 @@
 PYTHON ?= python3
-# three benches at once, since each runs up to three ngspice processes of its own
-JOBS ?= 3
+# one bench run a core; the dco and model benches run two or three ngspice processes of their own
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(sort $(wildcard rtl/*.sv))
 

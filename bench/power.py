@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import sim
+import tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 800e6
@@ -22,9 +23,9 @@ def power_mw(average_current, vdd):
 
 
 def body(codes, vdd):
-    code_ports = [f"hdr{index}" for index in range(3)] + [f"c{index}" for index in range(4)] + [f"f{index}" for index in range(7)]
-    values = [codes["hdr"] >> index & 1 for index in range(3)] + [codes["c"] >> index & 1 for index in range(4)] \
-        + [codes["fine"] >> index & 1 for index in range(7)]
+    code_ports = list(tuning.PORTS)
+    levels = tuning.ports(codes["hdr"], codes["c"], codes["fine"])
+    values = [levels[port] for port in code_ports]
     ratio = [16 >> index & 1 for index in range(5)]
     lines = [
         f'.include "{ROOT / "spice" / "larvet_analog.spice"}"',
@@ -52,7 +53,6 @@ def body(codes, vdd):
 
 
 def main():
-    import tuning
 
     _, vdd, _ = sim.corner()
     codes = tuning.search(TARGET_HZ)
