@@ -183,18 +183,19 @@ class Plant:
         """Divider running at ratio, its last rising edge lead seconds before the present REF edge."""
         self._set_ratio(ratio)
         period = self.period(hdr, c, fine)
-        passed = (lead + self.div_delay) / period
-        if not 0 <= passed < self.ratio:
-            raise ValueError(f"a lead of {lead:g} s is outside one divided period")
+        if not np.isfinite(lead):
+            raise ValueError(f"lead {lead!r} is not finite")
+        # the divided edge whose dco edge lies within the last divided period counts, whatever the delay
+        passed = ((lead + self.div_delay) / period) % self.ratio
         self.phase = passed
         self.in_reset = False
         self.rises.clear()
         self.falls.clear()
-        self.rises.append(self.time - lead)
+        self.rises.append(self.time - passed * period + self.div_delay)
         self.next_rise = self.ratio
         half = self.ratio // 2
         if half <= passed:
-            self.falls.append(self.time - lead + half * period)
+            self.falls.append(self.time - (passed - half) * period + self.div_delay)
             self.pending_falls = []
         else:
             self.pending_falls = [half]
@@ -217,6 +218,8 @@ class Plant:
         self.last_header = hdr
 
         start, stop = self.time, self.time + self.reference_period
+        if hdr == 0:
+            return self._stopped(start, stop, div_rst, edges)
         error = self._noise() + self._transient(start + self.reference_period / 2)
         period = self.period(hdr, c, fine) / (1 + error)
 
@@ -279,6 +282,21 @@ class Plant:
         inside = np.array([value for value in self.rises if start < value <= stop])
         dco = times[times <= stop] if edges else None
         return Cycle(stop, code, tau, inside, dco)
+
+    def _stopped(self, start, stop, div_rst, edges):
+        """A cycle with every header segment off: the ring and the divider stand still."""
+        if div_rst:
+            if not self.in_reset and self._level(start, list(self.rises), list(self.falls)):
+                self.falls.append(start)
+            self.in_reset = True
+            self.next_rise = None
+            self.pending_falls = []
+        code = 0
+        for tap in range(TAPS):
+            if self._level(stop + self.offset - (tap - 7) * self.lsb, list(self.rises), list(self.falls)):
+                code |= 1 << tap
+        self.time = stop
+        return Cycle(stop, code, self._tau(stop, list(self.rises)), np.array([]), np.array([]) if edges else None)
 
     @staticmethod
     def _level(moment, rises, falls):

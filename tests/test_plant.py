@@ -12,10 +12,11 @@ REF = 20e-9
 LSB = 30e-12
 
 
-def params(period=REF / 16, step=0.0008, coarse_step=0.02, lsb=LSB, offset=LSB / 2, noise=None, transient=None, release_offset=-1, delay=0.0):
-    """One header (4) whose period at c = 8, fine = 64 is period, with a fine step of step times it."""
+def params(period=REF / 16, step=0.0008, coarse_step=0.02, lsb=LSB, offset=LSB / 2, noise=None, transient=None, release_offset=-1,
+           delay=0.0, centre=64):
+    """One header (4) whose period at c = 8 and fine = centre is period, with a fine step of step times it."""
     weights = [step * period * 2 ** bit for bit in range(7)]
-    base = period - 8 * coarse_step * period - 64 * step * period
+    base = period - 8 * coarse_step * period - centre * step * period
     entry = {"coarse": [coarse_step * period, base], "fine": weights}
     result = fit.parameters([{"temp": 25.0, "tdc_lsb": lsb, "tdc_offset": offset, "headers": {4: entry}}],
                             {"release_offset": release_offset, "delay": delay}, transient, noise)
@@ -186,3 +187,14 @@ def test_divider_fit_from_bench_latency():
     assert found["delay"] == pytest.approx(0.9 / 800e6)
     with pytest.raises(ValueError):
         fit.divider(float("nan"), 800e6)
+
+
+def test_header_zero_stops_the_ring():
+    model = plant.Plant(params())
+    model.start(16, 0.0, 4, 8, 64)
+    phase = model.phase
+    cycle = model.cycle(0, 8, 64, edges=True)
+    assert cycle.div_edges.size == 0 and cycle.dco_edges.size == 0
+    assert model.phase == phase
+    # the divided edge due at the first REF edge comes one REF period late
+    assert model.cycle(4, 8, 64).div_edges == pytest.approx([2 * REF])
