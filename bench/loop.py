@@ -1,6 +1,6 @@
-"""Closed loop on transistors in mode 8, with the controller's RTL in d_cosim."""
+"""Closed loop on transistors in mode 8, with the controller's RTL in d_cosim, against the sampled model."""
 
-import argparse
+import os
 import subprocess
 import sys
 import time
@@ -8,45 +8,68 @@ from pathlib import Path
 
 import numpy as np
 
+import dco
+import div
+import model
 import phase
 import sim
+import tuning
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import controller  # noqa: E402
+import fit  # noqa: E402
+import sampled  # noqa: E402
+import switching  # noqa: E402
+from plant import Plant  # noqa: E402
+
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 MODE = 8
 RATIO = 8 + MODE
-ALPHA = 0.165
+ALPHA = 0.14
 BETA = ALPHA ** 2 / 8
 STEP = 1e-9
-CYCLES = 220
+SMALL_STEP_LSB = -6
+SETTLE_CYCLES = 240
+STEP_CYCLES = 60
 HOLD = 20
-RELEASE_CYCLES = 2
+SETTLE_HOLD = 64
+PROBE_CYCLES = 24
 FIRST_EDGE = 10e-9
 EDGE = 80e-12
 SOURCE_OHMS = 100
-STANDINS = {"ring", "div", "tdc"}
+# runs side by side; LOOP_PARALLEL lowers it where other work shares the cores
+PARALLEL = int(os.environ.get("LOOP_PARALLEL", "3"))
 
-INPUTS = [("clk_ref", 1), ("rst_n", 1), ("en", 1), ("tdc_q", 16), ("clk_div", 1), ("hdr_preset", 3), ("c_preset", 4),
-          ("fine_preset", 7), ("kp", 12), ("ki", 12), ("ndiv_preset", 5)]
-OUTPUTS = [("bias_en", 1), ("hdr", 3), ("c", 4), ("fine", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
+HARNESS = {"BIAS_CYCLES": 2, "HEADER_CYCLES": 1, "REALIGN_CYCLES": 2}
+
+INPUTS = [("clk_ref", 1), ("rst_n", 1), ("tdc_q", 16), ("clk_div", 1)]
+OUTPUTS = [("bias_en", 1), ("hdr", 3), ("c", 15), ("fine", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
            ("lock_lost", 1), ("lock_fail", 1)]
+ANALOG_IN = {"clk_ref": "ref", "rst_n": "rst_n", "tdc_q": "q", "clk_div": "div"}
+PORT_NETS = {"hdr": "hdr", "c": "c", "fine": "fine", "ndiv": "n", "div_rst": "div_rst"}
 
 
 def bits(name, width):
     return [name] if width == 1 else [f"{name}{index}" for index in reversed(range(width))]
 
 
+def thermometer(code):
+    if not 0 <= code <= 15:
+        raise sim.SimError(f"coarse code {code} is outside 0 to 15")
+    return (1 << code) - 1
+
+
 def gains(lsb, step_hz, frequency):
-    """kp (Q2.10) and ki (Q0.16) codes for the target loop gains, from the TDC LSB and the fine step."""
+    """kp (Q2.10) and ki (Q0.16) codes for alpha and beta from the TDC LSB and the local fine step."""
     if lsb <= 0 or step_hz <= 0 or frequency <= 0:
         raise sim.SimError(f"gains need a positive LSB, fine step and frequency, not {lsb}, {step_hz}, {frequency}")
     period_step = RATIO * step_hz / frequency ** 2
-    kp = round(ALPHA * lsb / period_step * 1024)
-    ki = round(BETA * lsb / period_step * 65536)
-    if not (0 < kp < 4096 and 0 < ki < 4096):
-        raise sim.SimError(f"kp = {kp} or ki = {ki} does not fit its 12-bit register")
-    return kp, ki
+    try:
+        return sampled.gain_codes(ALPHA, BETA, period_step / lsb)
+    except ValueError as error:
+        raise sim.SimError(str(error)) from None
 
 
 def reference_pwl(shift, release, cycles, vdd):
@@ -58,88 +81,40 @@ def reference_pwl(shift, release, cycles, vdd):
     return " ".join(f"{when:.6e} {level:g}" for when, level in points)
 
 
-def controller_lines(presets):
-    """d_cosim of the controller, with bridges from the analog nodes and to the block ports."""
-    constants = {"hdr_preset": presets["hdr"], "c_preset": presets["c"], "fine_preset": presets["fine"],
-                 "kp": presets["kp"], "ki": presets["ki"], "ndiv_preset": RATIO}
-    analog_in = {"clk_ref": ["ref"], "rst_n": ["rst_n"], "en": ["en_ctrl"], "tdc_q": bits("q", 16), "clk_div": ["div"]}
-    lines, inputs, sampled = [], [], []
+def controller_lines():
+    """d_cosim of the warm-start harness, with bridges from the analog nodes and to the block ports."""
+    sampled_nodes, inputs = [], []
     for name, width in INPUTS:
-        if name in analog_in:
-            nodes = analog_in[name]
-            digital = [f"d_{node}" for node in nodes]
-            sampled += list(zip(nodes, digital))
-            inputs += digital
-        else:
-            value = constants[name]
-            inputs += ["d_one" if value >> index & 1 else "d_zero" for index in reversed(range(width))]
-    outputs = [f"d_{node}" for name, width in OUTPUTS for node in bits(name if name != "ndiv" else "n", width)]
-    lines.append("a_sample [" + " ".join(node for node, _ in sampled) + "] [" + " ".join(digital for _, digital in sampled) + "] bridge_in")
-    lines.append("a_ctrl [" + " ".join(inputs) + "] [" + " ".join(outputs) + "] ctrl")
-    lines.append("a_drive [" + " ".join(outputs) + "] [" + " ".join(f"{node}_drv" for node in (o[2:] for o in outputs)) + "] bridge_out")
-    lines += ["a_one d_one one", "a_zero d_zero zero"]
-    return lines
+        nodes = bits(ANALOG_IN[name], width)
+        sampled_nodes += nodes
+        inputs += [f"d_{node}" for node in nodes]
+    outputs = [node for name, width in OUTPUTS for node in bits(PORT_NETS.get(name, name), width)]
+    return [
+        "a_sample [" + " ".join(sampled_nodes) + "] [" + " ".join(inputs) + "] bridge_in",
+        "a_ctrl [" + " ".join(inputs) + "] [" + " ".join(f"d_{node}" for node in outputs) + "] ctrl",
+        "a_drive [" + " ".join(f"d_{node}" for node in outputs) + "] [" + " ".join(f"{node}_drv" for node in outputs) + "] bridge_out",
+    ]
 
 
-def hold_lines():
-    """A shift register on REF that marks lock held for HOLD cycles, so the run can end there."""
-    lines = [f"a_hold{index} d_held{index} d_ref d_zero d_zero d_held{index + 1} d_nheld{index} hold_stage" for index in range(HOLD)]
-    lines += ["a_locked_in [locked_drv] [d_held0] bridge_in", f"a_held_out [d_held{HOLD}] [held] bridge_out", "c_held held 0 1f",
+def hold_lines(hold):
+    """A shift register on REF that marks lock held for hold cycles, so the run can end there."""
+    lines = [f"a_hold{index} d_held{index} d_ref d_zero d_zero d_held{index + 1} d_nheld{index} hold_stage" for index in range(hold)]
+    lines += ["a_locked_in [locked_drv] [d_held0] bridge_in", f"a_held_out [d_held{hold}] [held] bridge_out", "c_held held 0 1f",
+              "a_zero d_zero zero", ".model zero d_pulldown(load=1e-15)",
               ".model hold_stage d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12"]
     return lines
 
 
-def deck_body(presets, shift, release, cycles, vdd, stop, until_held=False, vring=None):
-    ports = ["vdd", "0", "en", "ref", "hdr0", "hdr1", "hdr2", "c0", "c1", "c2", "c3", *[f"fine{index}" for index in range(7)],
-             *[f"n{index}" for index in range(5)], "div_rst", "clk_out", "div", *[f"q{index}" for index in range(16)]]
-    lines = [
-        "vsupply vdd 0 {vdd}",
-        f"vref ref_src 0 pwl({reference_pwl(shift, release, cycles, vdd)})",
-        f"rref ref_src ref {SOURCE_OHMS}",
-        # a falling edge at the start, because an asynchronous reset held low from time zero never acts
-        f"vreset rst_n 0 pwl(0 {{vdd}} 1p {{vdd}} 2p 0 5n 0 {5e-9 + EDGE:.4e} {{vdd}})",
-        "ven en 0 {vdd}",
-        "ven_ctrl en_ctrl 0 {vdd}",
-        "xa " + " ".join(ports) + " larvet_analog",
-        "cload clk_out 0 200f",
-    ]
-    lines += [f"cq{index} q{index} 0 2f" for index in range(16)]
-    lines += controller_lines(presets)
-    # block ports fed from the controller through a driver's output resistance
-    for name in ["hdr0", "hdr1", "hdr2", "c0", "c1", "c2", "c3", *[f"fine{index}" for index in range(7)],
-                 *[f"n{index}" for index in range(5)], "div_rst"]:
-        lines.append(f"r_{name} {name}_drv {name} 500")
-    lines += [f"c_{name} {name}_drv 0 1f" for name in ("bias_en", "locked", "lock_lost", "lock_fail")]
-    lines += [
-        # equal thresholds, because an edge that passes through x counts twice in Verilog
-        ".model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12",
-        ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=80e-12 t_fall=80e-12",
-        ".model one d_pullup(load=1e-15)",
-        ".model zero d_pulldown(load=1e-15)",
-        '.model ctrl d_cosim simulation="ivlng" sim_args=["larvet_ctrl.vvp"] delay=200p',
-        ".options klu",
-        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(presets, vdd))
-        + (f" v(xa.vring)={vring:.4f}" if vring else ""),
-        *(hold_lines() if until_held else []),
-        f".tran 25p {stop:.6e} 0 25p",
-        ".save v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v(fine{index})" for index in range(7))
-        + (" v(held)" if until_held else ""),
-        ".control",
-        # trtol back to ngspice's own 7, as in the block benches, since the A devices here carry no analog state
-        "set xtrtol=7",
-        *([f"stop when v(held) > {vdd / 2:g}"] if until_held else []),
-        "run",
-        "wrdata loop.txt v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v(fine{index})" for index in range(7)),
-        ".endc",
-    ]
-    return "\n".join(lines)
+def port_nets():
+    return ([f"hdr{index}" for index in range(3)] + [f"c{index}" for index in range(15)] + [f"fine{index}" for index in range(7)]
+            + [f"n{index}" for index in range(5)] + ["div_rst"])
 
 
-def preset_levels(presets, vdd):
-    """Port levels of the preset codes, which the operating point starts from."""
-    levels = [(f"hdr{index}", presets["hdr"] >> index & 1) for index in range(3)]
-    levels += [(f"c{index}", presets["c"] >> index & 1) for index in range(4)]
-    levels += [(f"fine{index}", presets["fine"] >> index & 1) for index in range(7)]
+def preset_levels(codes, vdd):
+    """Port levels of the starting codes, which the operating point starts from."""
+    levels = [(f"hdr{index}", codes["hdr"] >> index & 1) for index in range(3)]
+    levels += [(f"c{index}", thermometer(codes["c"]) >> index & 1) for index in range(15)]
+    levels += [(f"fine{index}", codes["fine"] >> index & 1) for index in range(7)]
     levels += [(f"n{index}", RATIO >> index & 1) for index in range(5)] + [("div_rst", 1)]
     return [(node, f"{bit * vdd:g}") for node, bit in levels]
 
@@ -147,41 +122,64 @@ def preset_levels(presets, vdd):
 COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *[f"fine{index}" for index in range(7)]]
 
 
-def compile_controller(folder, standins):
-    """The controller's RTL, built afresh into the run folder; with a TDC stand-in, inside one top."""
+def deck(name, codes, shift, release, cycles, vdd, stop, hold=None, vring=None):
+    """The corner's whole transistor deck in mode 8 with the controller in d_cosim."""
+    header, netlist, _ = sim.context()
+    analog = ["vdd", "0", "en", "ref", *port_nets(), "clk_out", "div", *[f"q{index}" for index in range(16)]]
+    saved = "v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v(fine{index})" for index in range(7))
+    lines = [
+        f"* larvet loop {name}",
+        f'.include "{header}"',
+        f'.include "{ROOT / "spice" / "larvet_analog.spice"}"',
+        f'.include "{netlist}"',
+        f"vsupply vdd 0 {vdd:g}",
+        f"vref ref_src 0 pwl({reference_pwl(shift, release, cycles, vdd)})",
+        f"rref ref_src ref {SOURCE_OHMS}",
+        # a falling edge at the start, because an asynchronous reset held low from time zero never acts
+        f"vreset rst_n 0 pwl(0 {vdd:g} 1p {vdd:g} 2p 0 5n 0 {5e-9 + EDGE:.4e} {vdd:g})",
+        # the bias runs from time zero so that vbp is settled when the ring starts, since bias start-up has its own bench
+        f"ven en 0 {vdd:g}",
+        "xa " + " ".join(analog) + " larvet_analog",
+        "cload clk_out 0 200f",
+    ]
+    lines += [f"cq{index} q{index} 0 2f" for index in range(16)]
+    lines += controller_lines()
+    lines += [f"r_{node} {node}_drv {node} 500" for node in port_nets()]
+    lines += [f"c_{node} {node}_drv 0 1f" for node in ("bias_en", "locked", "lock_lost", "lock_fail")]
+    lines += [
+        # equal thresholds, because an edge that passes through x counts twice in Verilog
+        f".model bridge_in adc_bridge in_low={0.5 * vdd:g} in_high={0.5 * vdd:g} rise_delay=1e-12 fall_delay=1e-12",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} t_rise=80e-12 t_fall=80e-12",
+        '.model ctrl d_cosim simulation="ivlng" sim_args=["larvet_ctrl_warm.vvp"] delay=200p',
+        ".options klu",
+        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(codes, vdd))
+        + (f" v(xa.vring)={vring:.4f}" if vring else ""),
+        *(hold_lines(hold) if hold else []),
+        f".tran 25p {stop:.6e} 0 25p",
+        ".save " + saved + (" v(held)" if hold else ""),
+        ".control",
+        # trtol back to ngspice's own 7, as in the block benches, since the A devices here carry no analog state
+        "set xtrtol=7",
+        *([f"stop when v(held) > {vdd / 2:g}"] if hold else []),
+        "run",
+        f"wrdata {name}.txt " + saved,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def compile_controller(folder, codes):
+    """The warm-start harness around the controller's RTL, built afresh with the run's codes and gains."""
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise sim.SimError("rtl/ holds no SystemVerilog")
-    top = "larvet_ctrl"
-    if "tdc" in standins:
-        top = "larvet_bringup"
-        sources += [str(ROOT / "bench" / "standin" / name) for name in ("larvet_bringup.sv", "standin_tdc.v")]
-    command = ["iverilog", "-g2012", f"-P{top}.RELEASE_CYCLES={RELEASE_CYCLES}", "-s", top, "-o", str(folder / "larvet_ctrl.vvp"),
-               *sources]
+    top = "larvet_ctrl_warm"
+    values = {"MODE": MODE, "HDR": codes["hdr"], "C": codes["c"], "FINE": codes["fine"], "KP": codes["kp"], "KI": codes["ki"], **HARNESS}
+    command = ["iverilog", "-g2012", "-s", top, *[f"-P{top}.{key}={value}" for key, value in values.items()],
+               "-o", str(folder / "larvet_ctrl_warm.vvp"), *sources, str(ROOT / "bench" / "cosim" / "larvet_ctrl_warm.sv")]
     subprocess.run(command, check=True)
-
-
-def netlist_lines(standins):
-    """The stand-ins come first, because ngspice keeps the first definition of a subcircuit."""
-    lines = []
-    if standins:
-        text = (ROOT / "bench" / "standin" / "standin.spice").read_text()
-        names = {"ring": "larvet_ring", "div": "larvet_div", "tdc": "larvet_tdc"}
-        chosen = {names[name] for name in standins}
-        blocks = [block for block in text.split("\n\n") if not block.startswith(".subckt") and "\n.subckt" not in block
-                  or any(f".subckt {name} " in block for name in chosen)]
-        (sim.context()[2] / "standin.spice").write_text("\n\n".join(blocks) + "\n")
-        lines.append('.include "standin.spice"')
-    lines.append(f'.include "{ROOT / "spice" / "larvet_analog.spice"}"')
-    return lines
-
-
-def transient(name, presets, shift, release, cycles, standins, stop, until_held=False, vring=None):
-    header, netlist, folder = sim.context()
-    text = "\n".join([f"* larvet loop {name}", f'.include "{header}"', *netlist_lines(standins), f'.include "{netlist}"',
-                      deck_body(presets, shift, release, cycles, sim.corner()[1], stop, until_held, vring), ".end", ""])
-    sim.run(name, text)
-    return sim.read_wrdata(folder / "loop.txt", COLUMNS)
 
 
 def first_edges(table, vdd):
@@ -197,95 +195,247 @@ def first_edges(table, vdd):
     return divs[np.argmin(np.abs(divs - refs[0]))], refs[0], int(round((release[0] - FIRST_EDGE) / PERIOD))
 
 
-def tdc_lsb(rounds=2):
-    """TDC LSB from the tdc bench's vernier sweep, bisected a few rounds rather than down to 1 ps."""
-    import tdc
+# model at the corner
 
-    name, vdd, _ = sim.corner()
-    delay = tdc.coarse(tdc.SPAN.get(name, max(tdc.SPAN.values())))
-    high, _ = tdc.sweep(delay, vdd, "loop_tdc0")
-    for round in range(1, rounds + 1):
-        lower, upper, _ = tdc.brackets(delay, high)
-        extra = np.unique((lower + upper) / 2)
-        more, _ = tdc.sweep(extra, vdd, f"loop_tdc{round}")
-        delay, high = np.concatenate([delay, extra]), np.concatenate([high, more])
-    lower, upper, _ = tdc.brackets(delay, high)
-    return tdc.transfer((lower + upper) / 2)["lsb"]
+def fitted(own):
+    """Model parameters from block runs at the corner's own temperature, as the model bench makes them."""
+    _, vdd, _ = sim.corner()
+    plans = model.dco_decks("loop_dco", True)
+    latency_name, latency_text = div.release_run(16, vdd)
+    dco.run_pool([(name, text) for name, text, _, _ in plans] + [(latency_name, latency_text)], PARALLEL)
+    table = model.dco_table(plans)
+    check = table.pop(model.CHECK)
+    divider = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
+    latency = div.judge_release(divider, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
+    if latency is None:
+        raise sim.SimError("the divider gave no edge after its release")
+    transfer = model.tdc_transfer("loop_tdc")
+    point = fit.point(own, table, transfer["lsb"], transfer["lsb"] / 2 - transfer["offset"])
+    params = fit.parameters([point], fit.divider(latency, div.RELEASE_MHZ * 1e6))
+    return params, {"lsb": transfer["lsb"], "check_error": Plant(params, own).frequency(*model.CHECK) / check - 1}
 
 
-def block_figures(standins):
-    """Codes for the mode's target and the local gains, from short block runs at this corner."""
-    if "ring" in standins:
-        presets = {"hdr": 4, "c": 8, "fine": 64, "f_hz": 800.5e6, "step_hz": 0.0008 * 800.5e6, "range_hz": 127 * 0.0008 * 800.5e6}
-    else:
-        import tuning
-        presets = tuning.search(RATIO * REFERENCE_HZ)
-    lsb = 27e-12 if "tdc" in standins else tdc_lsb()
-    # the band's mean step, because one code's own step carries the binary groups' mismatch and can be a third of it
-    presets["mean_step_hz"] = presets["range_hz"] / 127 if "range_hz" in presets else presets["step_hz"]
-    presets["kp"], presets["ki"] = gains(lsb, presets["mean_step_hz"], presets["f_hz"])
-    presets["lsb"] = lsb
-    return presets
+def calibrated(params, own):
+    """Mode 8's entry after the controller reference's own cold start on the fitted plant."""
+    session = switching.Session(Plant(params, own), sampled.adapter(controller))
+    session.cold_start(MODE)
+    entry = session.control.controller.entries[MODE]
+    if entry["cal_fail"] or entry["range_fail"] or not entry["valid"]:
+        raise ValueError(f"mode {MODE} stored with cal_fail {entry['cal_fail']} and range_fail {entry['range_fail']}")
+    return {key: int(entry[key]) for key in ("kp", "ki", "fine")} | {"hdr": int(entry["hdr"]), "c": int(entry["coarse"])}
+
+
+def searched(lsb):
+    """Codes from the tuning search on transistors and gains from the local fine step there."""
+    found = tuning.search(RATIO * REFERENCE_HZ)
+    kp, ki = gains(lsb, found["step_hz"], found["f_hz"])
+    return {"hdr": found["hdr"], "c": found["c"], "fine": found["fine"], "kp": kp, "ki": ki}, found["step_hz"] / found["f_hz"]
+
+
+class Harness:
+    """larvet_ctrl_warm around the controller reference: the entry broadcast through the register port, en and
+    the mode request, and the codes held at the entry until the divider's first release."""
+
+    def __init__(self, codes):
+        self.controller = controller.Controller(**HARNESS)
+        self.codes = dict(codes)
+        self.step_count = 0
+        self.started = False
+        self.outputs = self.controller.outputs()
+        self.held = True
+        entry = dict(controller.empty_entry(), hdr=codes["hdr"], coarse=codes["c"], fine=codes["fine"], kp=codes["kp"],
+                     ki=codes["ki"], valid=1)
+        self.writes = {2: (0x79, entry["fine"]), 3: (0x7A, entry["kp"]), 4: (0x7B, entry["ki"]),
+                       5: (0x78, controller.encode(entry, 0))}
+        self.pins = {"en": 0, "mode": MODE, "mode_req": 0, "reg_addr": 0, "reg_wdata": 0, "reg_we": 0}
+
+    def step(self, code, edges, **_):
+        busy = self.outputs.get("busy")
+        self.outputs = self.controller.step(code, edges, **self.pins)
+        count = self.step_count
+        address, data = self.writes.get(count, (self.pins["reg_addr"], self.pins["reg_wdata"]))
+        self.pins.update(reg_addr=address, reg_wdata=data, reg_we=int(2 <= count <= 5), en=int(count >= 2))
+        if count >= 2 and not self.started:
+            self.pins["mode_req"] = 1
+        if busy:
+            self.pins["mode_req"] = 0
+            self.started = True
+        self.step_count = min(count + 1, 7)
+        if not self.outputs["div_rst"] and self.outputs["ndiv"]:
+            self.held = False
+        return self.state
+
+    @property
+    def state(self):
+        if self.held:
+            return sampled.Codes(self.codes["hdr"], self.codes["c"], self.codes["fine"], RATIO, True)
+        out = self.outputs
+        return sampled.Codes(out["hdr"], sampled.lines_to_code(out["c"]), out["fine"], out["ndiv"] or RATIO, bool(out["div_rst"]))
+
+    @property
+    def locked(self):
+        return bool(self.outputs["locked"])
+
+
+def model_errors(params, own, codes, cycles, shift=0.0):
+    """DIV-to-REF errors of the model from the first REF edge after the release, the cycle that starts at the
+    release edge lengthened by shift, as the transistor deck's REF source does."""
+    plant = Plant(params, own)
+    control = Harness(codes)
+    state, previous, errors = control.state, 0, []
+    released, period = False, plant.reference_period
+    for _ in range(40 + cycles):
+        if not released and not state.div_rst:
+            released = True
+            plant.reference_period = period + shift
+        cycle = plant.cycle(state.hdr, state.c, state.fine, state.ratio, state.div_rst)
+        plant.reference_period = period
+        state = control.step(previous, len(cycle.div_edges))
+        previous = cycle.code
+        if released:
+            errors.append(-cycle.tau)
+            if len(errors) == cycles:
+                return np.array(errors)
+    raise ValueError("the model's divider was never released")
+
+
+def model_step(params, own, codes, first_error, cycles):
+    """The model's response from the same codes and gains with the same first error as the transistor run."""
+    trial = model_errors(params, own, codes, 1)[0]
+    errors = model_errors(params, own, codes, cycles, trial - first_error)
+    if abs(errors[0] - first_error) > 5e-12:
+        raise ValueError(f"the model's first error {errors[0] * 1e12:.1f} ps misses the transistors' {first_error * 1e12:.1f} ps")
+    return errors
+
+
+def agreement(model_trace, transistor_trace):
+    """Largest difference of two responses to one step, as a share of the step (the first error)."""
+    model_trace, transistor_trace = np.asarray(model_trace, float), np.asarray(transistor_trace, float)
+    if model_trace.shape != transistor_trace.shape or model_trace.size < 2:
+        raise ValueError("the responses differ in length or are too short")
+    if not (np.all(np.isfinite(model_trace)) and np.all(np.isfinite(transistor_trace))):
+        raise ValueError("a response is not finite")
+    step = abs(transistor_trace[0])
+    if not step > 0:
+        raise ValueError("the transistor response starts at zero error, so there is no step")
+    return float(np.max(np.abs(model_trace - transistor_trace)) / step)
+
+
+# transistor runs
+
+def read(name):
+    return sim.read_wrdata(sim.context()[2] / f"{name}.txt", COLUMNS)
+
+
+def transistor_errors(table, vdd):
+    _, loop_start, _ = first_edges(table, vdd)
+    return phase.phase_errors(table["time"], table["div"], table["ref"], vdd / 2, PERIOD, loop_start - PERIOD / 4)
+
+
+def fine_codes(table, refs, vdd):
+    return sum((np.interp(refs + PERIOD / 4, table["time"], table[f"fine{index}"]) > vdd / 2).astype(int) << index for index in range(7))
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins while bringing the loop up")
-    parser.add_argument("--cycles", type=int, default=CYCLES)
-    args = parser.parse_args()
-    standins = {name for name in args.standin.split(",") if name}
-    if standins - STANDINS:
-        raise sim.SimError(f"no stand-in for {', '.join(sorted(standins - STANDINS))}")
-    _, vdd, _ = sim.corner()
+    corner, vdd, own = sim.corner()
     folder = sim.context()[2]
-    began = time.process_time(), time.time()
+    began = model.cpu_seconds(), time.time()
+    notes = []
 
-    compile_controller(folder, standins)
-    presets = block_figures(standins)
+    params, info = fitted(own)
+    lsb = info["lsb"]
+    plant = Plant(params, own)
+    try:
+        codes = calibrated(params, own)
+        source = "model"
+        step_share = (plant.frequency(codes["hdr"], codes["c"], max(codes["fine"] - 1, 0))
+                      - plant.frequency(codes["hdr"], codes["c"], min(codes["fine"] + 1, 127))) / 2 / plant.frequency(
+                          codes["hdr"], codes["c"], codes["fine"])
+        notes.append(f"codes and gains from the controller reference's cold start on the model fitted at {corner}")
+    except ValueError as error:
+        notes.append(f"the model's calibration failed ({error}), so codes come from the tuning search on transistors and "
+                     f"gains from alpha = {ALPHA} at the measured local fine step")
+        codes, step_share = searched(lsb)
+        source = "search"
+    compile_controller(folder, codes)
 
-    # short run up to the first divided edge, which fixes the REF shift for the wanted initial error
-    # the ring's rail while it runs, so that the operating point starts there: a header that starts at its
-    # static rail throws charge onto vbp, whose 1.6 us filter then drifts the frequency through the whole run
-    table = transient("loop_rail", presets, 0.0, 0, 4, standins, FIRST_EDGE + 2 * PERIOD)
-    running = table["time"] > FIRST_EDGE
-    vring = float(np.trapezoid(table["vring"][running], table["time"][running]) / (table["time"][-1] - FIRST_EDGE))
-
-    probe_stop = FIRST_EDGE + (RELEASE_CYCLES + 6) * PERIOD + 2e-9
-    table = transient("loop_probe", presets, 0.0, 0, RELEASE_CYCLES + 7, standins, probe_stop, vring=vring)
+    # the probe gives the ring's rail while it runs, so that the later runs start there, and the release edge
+    probe_stop = FIRST_EDGE + PROBE_CYCLES * PERIOD
+    sim.run("loop_probe", deck("loop_probe", codes, 0.0, 0, PROBE_CYCLES + 1, vdd, probe_stop))
+    table = read("loop_probe")
+    running = table["time"] > probe_stop - 2 * PERIOD
+    vring = float(np.mean(table["vring"][running]))
     first_div, first_ref, release = first_edges(table, vdd)
-    shift = first_div - STEP - first_ref
 
-    stop = FIRST_EDGE + (release + args.cycles) * PERIOD
-    table = transient("loop", presets, shift, release, release + args.cycles + 1, standins, stop, until_held=True, vring=vring)
-    _, loop_start, _ = first_edges(table, vdd)
-    refs, errors = phase.phase_errors(table["time"], table["div"], table["ref"], vdd / 2, PERIOD, loop_start - PERIOD / 4)
-    locked_level = table["locked"][-1] > vdd / 2
-    figures = phase.lock_figures(errors, locked_level, HOLD)
-    settled = phase.settling_cycle(errors)
-    codes = sum((np.interp(refs + PERIOD / 4, table["time"], table[f"fine{index}"]) > vdd / 2).astype(int) << index for index in range(7))
-    np.savetxt(folder / "loop_errors.csv", np.column_stack([refs, errors, codes]), delimiter=",",
+    runs = {"loop_settle": (STEP, SETTLE_CYCLES, SETTLE_HOLD), "loop_step": (SMALL_STEP_LSB * lsb, STEP_CYCLES, None)}
+    jobs = []
+    for name, (error, cycles, hold) in runs.items():
+        shift = first_div - first_ref - error
+        stop = FIRST_EDGE + (release + cycles) * PERIOD
+        jobs.append((name, deck(name, codes, shift, release, release + cycles + 1, vdd, stop, hold, vring)))
+    if PARALLEL >= 2:
+        sim.run_all(jobs)
+    else:
+        for job in jobs:
+            sim.run(*job)
+
+    table = read("loop_settle")
+    refs, errors = transistor_errors(table, vdd)
+    detected = table["locked"][-1] > vdd / 2
+    figures = phase.lock_figures(errors, detected, HOLD)
+    steady = phase.settled(errors, lsb)
+    figures["locked"] = int(figures["locked"] and steady)
+    settle_cycle = phase.settling_cycle(errors)
+    np.savetxt(folder / "loop_errors.csv", np.column_stack([refs, errors, fine_codes(table, refs, vdd)]), delimiter=",",
                header="ref_s,error_s,fine_code", comments="")
-    cpu = time.process_time() - began[0]
+    step_refs, step_errors = transistor_errors(read("loop_step"), vdd)
+    step_errors = step_errors[:STEP_CYCLES]
 
-    print(f"preset_hdr = {presets['hdr']}")
-    print(f"preset_c = {presets['c']}")
-    print(f"preset_fine = {presets['fine']}")
-    print(f"kp_code = {presets['kp']}")
-    print(f"ki_code = {presets['ki']}")
-    print(f"lsb_ps = {presets['lsb'] * 1e12:.3f}")
-    print(f"fine_step_pct = {presets['mean_step_hz'] / presets['f_hz'] * 100:.4f}")
-    print(f"fine_step_here_pct = {presets['step_hz'] / presets['f_hz'] * 100:.4f}")
+    shares = {}
+    try:
+        shares["phase step of 1 ns"] = agreement(model_step(params, own, codes, errors[0], errors.size), errors)
+        shares[f"phase step of {-SMALL_STEP_LSB} LSB in lock"] = agreement(
+            model_step(params, own, codes, step_errors[0], step_errors.size), step_errors)
+    except ValueError as error:
+        notes.append(f"no model agreement: {error}")
+
+    print(f"codes_from_model = {int(source == 'model')}")
+    print(f"hdr = {codes['hdr']}")
+    print(f"coarse = {codes['c']}")
+    print(f"fine = {codes['fine']}")
+    print(f"kp_code = {codes['kp']}")
+    print(f"ki_code = {codes['ki']}")
+    print(f"lsb_ps = {lsb * 1e12:.3f}")
+    print(f"fine_step_local_pct = {step_share * 100:.4f}")
+    print(f"dco_check_error_pct = {info['check_error'] * 100:.3f}")
     print(f"vring_start_v = {vring:.4f}")
     print(f"vbp_drift_mv = {(table['vbp'][-1] - table['vbp'][0]) * 1e3:.2f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"settle_cycles = {settled if settled is not None else -1}")
+    print(f"settle_cycles = {settle_cycle if settle_cycle is not None else -1}")
+    print(f"run_cycles = {errors.size}")
+    print(f"lock_detected = {int(detected)}")
+    print(f"settled = {int(steady)}")
+    print(f"step_initial_error_ps = {step_errors[0] * 1e12:.1f}")
     # a loop that never locked has no static phase error, so its row reads as not measured rather than as a value
     if not figures["locked"]:
         del figures["static_phase_error_ps"]
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    for label, share in shares.items():
+        print(f"model_error_{'step' if 'LSB' in label else 'preset'}_pct = {share * 100:.3g}")
+    if len(shares) == 2:
+        label, worst = max(shares.items(), key=lambda item: item[1])
+        print(f"model_error_pct = {worst * 100:.3g}")
+        notes.append(f"model agreement worst on the {label}")
+
+    print(f"loop: lock figures from the transistor run loop_settle at {corner} ({errors.size} REF cycles after release)",
+          file=sys.stderr)
+    print(f"loop: step response from the transistor run loop_step at {corner} ({step_errors.size} REF cycles)", file=sys.stderr)
+    print(f"loop: model responses from the sampled model fitted at {corner}, {own:g} C in this run", file=sys.stderr)
+    for note in notes:
+        print(f"loop: {note}", file=sys.stderr)
+    print(f"cpu_s = {model.cpu_seconds() - began[0]:.0f}", file=sys.stderr)
     print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
-    print(f"cpu_s = {cpu:.0f}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -47,3 +47,14 @@ def settling_cycle(errors, window=200e-12):
     if outside.size == 0:
         return 0
     return None if outside[-1] + 1 >= len(errors) else int(outside[-1] + 1)
+
+
+def settled(errors, lsb, length=32, tolerance=0.2):
+    """Whether the means of the last two runs of length errors lie within tolerance LSB of each other."""
+    errors = np.asarray(errors, float)
+    if not lsb > 0:
+        raise sim.SimError(f"TDC LSB {lsb!r} is not positive")
+    if errors.size < 2 * length or not np.all(np.isfinite(errors[-2 * length:])):
+        raise sim.SimError(f"{errors.size} phase errors, fewer than two means of {length}")
+    earlier, later = errors[-2 * length:-length].mean(), errors[-length:].mean()
+    return bool(abs(later - earlier) <= tolerance * lsb)

@@ -1,7 +1,7 @@
 Closing the loop
 ================
 
-The loop was first closed with behavioural stand-ins for the ring, the divider and the TDC, and each was then replaced by its transistors, one at a time. The stand-ins are in bench/standin/ and are used only by ``python3 bench/loop.py --standin ring,div,tdc`` (any subset). The loop deck that signoff runs contains no stand-in.
+The loop was first closed with behavioural stand-ins for the ring, the divider and the TDC, and each was then replaced by its transistors, one at a time. The stand-ins were removed when the controller was rebuilt around its mode registers, and the loop deck contains none.
 
 Every run below started at tt from the controller's preset codes with DIV 1 ns behind REF, with kp and ki set for α = 0.165 and β = α²/8. The "settle" column is the first reference cycle after which every DIV-to-REF error stays within 200 ps. The static phase error is the mean of \|τ\| over the last 20 cycles.
 

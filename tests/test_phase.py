@@ -7,18 +7,19 @@ import sim
 PERIOD = 20e-9
 
 
-def pulses(time, edges):
+def pulses(time, edges, high=0.5):
     wave = np.zeros_like(time)
     for edge in edges:
-        wave[(time >= edge) & (time < edge + PERIOD / 2)] = 1.8
+        wave[(time >= edge) & (time < edge + high * PERIOD)] = 1.8
     return wave
 
 
 def clocks(offsets):
-    """REF edges every 20 ns and a DIV edge at each REF edge plus its offset, as sampled square waves."""
+    """REF edges every 20 ns and a DIV edge at each REF edge plus its offset, of unequal duty so that a
+    swapped edge shows."""
     time = np.arange(0, (len(offsets) + 2) * PERIOD, 1e-12)
     edges = (np.arange(len(offsets)) + 1) * PERIOD
-    return time, pulses(time, edges + np.asarray(offsets)), pulses(time, edges)
+    return time, pulses(time, edges + np.asarray(offsets), 0.3), pulses(time, edges, 0.5)
 
 
 def test_constant_lag_reads_its_value_and_sign():
@@ -65,3 +66,31 @@ def test_short_or_garbled_record_fails():
 def test_settling_cycle():
     assert phase.settling_cycle([1e-9, 500e-12, 100e-12, 50e-12]) == 2
     assert phase.settling_cycle([0.0, 300e-12]) is None
+
+
+LSB = 30e-12
+
+
+def test_settled_compares_two_successive_means():
+    assert phase.settled([5e-12] * 64, LSB)
+    creeping = [-20e-12] * 32 + [-10e-12] * 32
+    assert not phase.settled(creeping, LSB)
+    assert not phase.settled(creeping[::-1], LSB)
+    # 0.15 LSB apart passes, 0.3 LSB fails, in either order
+    near, far = [0.0] * 32 + [0.15 * LSB] * 32, [0.0] * 32 + [0.3 * LSB] * 32
+    assert phase.settled(near, LSB) and phase.settled(near[::-1], LSB)
+    assert not phase.settled(far, LSB) and not phase.settled(far[::-1], LSB)
+
+
+def test_settled_reads_only_the_last_64():
+    assert phase.settled([1e-9] * 40 + [0.0] * 64, LSB)
+    assert not phase.settled([0.0] * 64 + [1e-9] * 10, LSB)
+
+
+def test_settled_refuses_short_or_garbled_input():
+    with pytest.raises(sim.SimError):
+        phase.settled([0.0] * 63, LSB)
+    with pytest.raises(sim.SimError):
+        phase.settled([0.0] * 63 + [float("nan")], LSB)
+    with pytest.raises(sim.SimError):
+        phase.settled([0.0] * 64, 0.0)

@@ -70,7 +70,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and larvet_analog.spice, the top that the benches include |
-| bench/ | the command benches (dco, bias, tdc, div, duty, power, loop), their shared run module, the stand-ins used to bring the loop up, and the plot scripts |
+| bench/ | the command benches (dco, bias, tdc, div, duty, power, loop), their shared run module, the d_cosim harness, and the plot scripts |
 | rtl/, tb/ | larvet_ctrl and its parts, the Icarus reset test and the cocotb cases |
 | model/ | the bit-exact reference of the controller's datapath |
 | signoff/ | larvet.toml, the locked larvet.limits.toml, and pending |
