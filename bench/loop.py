@@ -216,8 +216,17 @@ def fitted(own):
 
 
 def calibrated(params, own):
-    """Mode 8's entry after the controller reference's own cold start on the fitted plant."""
+    """Mode 8's entry after the controller reference's own cold start on the fitted plant.
+
+    The other entries are written valid first, so that the cold start calibrates mode 8 alone, and a failure
+    in another mode's band search cannot hide it.
+    """
     session = switching.Session(Plant(params, own), sampled.adapter(controller))
+    for _ in range(3):
+        session.control.step(0, 0, en=0)
+    for mode in range(controller.MODES):
+        if mode != MODE:
+            session.control.step(0, 0, en=0, reg_addr=mode << 3, reg_wdata=1 << 15, reg_we=1)
     session.cold_start(MODE)
     entry = session.control.controller.entries[MODE]
     if entry["cal_fail"] or entry["range_fail"] or not entry["valid"]:
