@@ -50,3 +50,36 @@ Notes on each step:
 * Divider. The real divider realigns on the controller's div_rst, so the first DIV edge after release is paired with the next REF edge and the initial error came out at 1000 ps as set. The error settles within 200 ps after 16 cycles but then decays with a time constant near 8/α ≈ 48 cycles from the −130 ps left by the integral's charge during saturation. Lock detection needs 64 cycles with \|e\| ≤ 2 after that, so the run was lengthened to 180 cycles.
 * Ring, bias and TDC. With every block on transistors the loop pulled the 1 ns error inside 200 ps in 35 cycles, but the error then stayed near −130 ps for about 100 cycles and locked never rose within 220 cycles. The fine code that held the frequency climbed from the preset 61 to 67, so the ring was slowing by about 0.45% over the run. The cause was the operating point, which had the ring stopped and vring near vdd, so the header's gate charge landed on vbp behind its 1.6 us filter when the ring started (doc/failures/loop-vbp-drift.rst). The bench now starts the operating point with vring at the rail that the running ring holds. The same run also showed that ngspice cuts trtol to 1 as soon as a deck holds an XSPICE device, which took 1.7 times the time points of the block benches' own setting. The loop deck sets it back to 7 (xtrtol), the value of every block bench, and ends 20 reference cycles after locked rises instead of running a fixed length.
 * Gains. The tuning search's own step, between the chosen fine code and its neighbour, read 0.027% at tt, while the band's mean step was 0.059%, because one code's step carries the binary groups' mismatch. Gains set from the single step were about twice the target (the loop pulled in at 115 ps a cycle and locked within 95 cycles). The bench now uses the band's mean step. At ss the same bench locked after about 150 cycles with a static phase error of 28.8 ps (1242 s). At ff the fine bank reverses at −40 C, the band's mean step reads 0.0094%, and the loop does not lock.
+
+Calibrated start
+----------------
+
+The loop bench starts the transistor loop the way a part restores a mode. It first runs the block simulations that the model needs at the corner's own temperature (one oscillator deck a header with three coarse codes and the seven fine bits, the TDC's vernier sweep and the divider's release), fits the sampled model, and runs the controller reference's cold start on it for mode 8 alone. The entry that the cold start stores (hdr, coarse, fine, Kp, Ki) is compiled into the warm-start harness (bench/cosim/larvet_ctrl_warm.sv) as parameters, and the harness restores it through the register port and requests mode 8. When the model's calibration cannot run, the codes come from the tuning search on transistors and the gains from α = 0.14 and β = α²/8 at the local fine step that the search measures, and the bench prints codes_from_model = 0.
+
+Three transistor runs follow. Each is the corner's whole deck (larvet_analog with every block and 200 fF on clk_out) with the RTL in d_cosim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Length
+     - Gives
+   * - loop_probe
+     - reset, REF unshifted
+     - 24 REF cycles
+     - the release edge, the first DIV edge and the running vring
+   * - loop_settle
+     - DIV 1 ns behind REF
+     - until 64 cycles after locked rises, at most 240
+     - locked, static_phase_error_ps, the first agreement step
+   * - loop_step
+     - DIV 6 LSB ahead of REF
+     - 60 REF cycles
+     - the second agreement step
+
+The REF source moves every edge after the release edge by the amount that puts the first DIV edge at the wanted error. The settling and step runs are independent and run side by side. The step run starts from the calibrated entry, so its loop starts in lock apart from the phase step and the model's frequency error, which the pull-in removes in both.
+
+Lock is judged on loop_settle. locked is 1 when the controller has raised locked, every error of the last 20 cycles is within 200 ps, and the means of the last two runs of 32 errors lie within 0.2 LSB of each other. static_phase_error_ps is the mean of \|τ\| over the last 20 cycles, timed at the TDC pins at half swing, and is left out when the loop did not lock.
+
+For the agreement the bench runs the reference around the fitted plant through a copy of the harness in Python, with the same entry, and lengthens the model's release cycle so that its first error equals the transistors' first error. model_error_pct is the larger of the two steps' largest differences in DIV-to-REF error over the transistor run's cycles, each as a share of its own first error.
