@@ -196,7 +196,10 @@ def response_range(params, temp, codes, gains, latency):
     found = []
     for mode, code in codes.items():
         kp, ki = gains[mode][:2]
-        found.append(modes.responses(kp, ki, modes.local_gains(plant, code, 8 + mode), latency))
+        try:
+            found.append(modes.responses(kp, ki, modes.local_gains(plant, code, 8 + mode), latency))
+        except ValueError as error:
+            raise ValueError(f"mode {mode} at ({code.hdr}, {code.c}, {code.fine}): {error}") from None
     found = np.concatenate(found)
     return found[:, 0].min(), found[:, 0].max(), found[:, 1].max()
 
@@ -249,7 +252,11 @@ def emulated_figures(params, own):
     alpha = 0.165
     beta = alpha ** 2 / 8
     figures, notes, failures = {}, [], []
-    codes = stored_codes(params, own)
+    try:
+        codes = stored_codes(params, own)
+    except ValueError as error:
+        failures.append(f"band search at {own:g} C: {error}")
+        return figures, None, None, notes, failures
     gains = calibrated(params, own, codes, alpha, beta, notes)
     for mode, code in codes.items():
         figures[f"mode{mode}_code"] = code.hdr * 10000 + code.c * 1000 + code.fine
@@ -275,6 +282,8 @@ def loop_figures(params, own):
     """Figures of the fitted model, notes on them, and the failures that left some out."""
     whole = hasattr(controller, "DEFAULTS")
     figures, codes, gains, notes, failures = (whole_figures if whole else emulated_figures)(params, own)
+    if codes is None:
+        return figures, notes, failures
     cold, hot = Plant(params, EXTREMES[0]), Plant(params, EXTREMES[1])
     own_plant = Plant(params, own)
 
@@ -328,7 +337,10 @@ def whole_figures(params, own):
     tracking and mode changes around the plant."""
     figures, notes, failures = {}, [], []
     run = switching.Session(Plant(params, own), sampled.adapter(controller))
-    run.cold_start(8)
+    try:
+        run.cold_start(8)
+    except ValueError as error:
+        failures.append(f"cold start at {own:g} C: {error}")
     entries = run.control.controller.entries
     codes = {mode: modes.Code(entry["hdr"], entry["coarse"], entry["fine"]) for mode, entry in enumerate(entries)}
     gains = {mode: (entry["kp"], entry["ki"], np.nan) for mode, entry in enumerate(entries)}
