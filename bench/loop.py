@@ -227,7 +227,7 @@ def calibrated(params, own):
     for mode in range(controller.MODES):
         if mode != MODE:
             session.control.step(0, 0, en=0, reg_addr=mode << 3, reg_wdata=1 << 15, reg_we=1)
-    session.cold_start(MODE)
+    session.cold_start(MODE, limit=100_000)
     entry = session.control.controller.entries[MODE]
     if entry["cal_fail"] or entry["range_fail"] or not entry["valid"]:
         raise ValueError(f"mode {MODE} stored with cal_fail {entry['cal_fail']} and range_fail {entry['range_fail']}")
