@@ -34,7 +34,7 @@ SMALL_STEP_LSB = -6
 SETTLE_CYCLES = 240
 STEP_CYCLES = 60
 HOLD = 20
-SETTLE_HOLD = 64
+SETTLE_HOLD = 32
 PROBE_CYCLES = 24
 FIRST_EDGE = 10e-9
 EDGE = 80e-12
@@ -368,13 +368,18 @@ def main():
         source = "search"
     compile_controller(folder, codes)
 
-    # the probe gives the ring's rail while it runs, so that the later runs start there, and the release edge
+    # the ring's rail while it runs, so that every later run starts there
+    rail_stop = FIRST_EDGE + 2 * PERIOD
+    sim.run("loop_rail", deck("loop_rail", codes, 0.0, 0, 4, vdd, rail_stop))
+    table = read("loop_rail")
+    running = table["time"] > FIRST_EDGE
+    vring = float(np.trapezoid(table["vring"][running], table["time"][running]) / (table["time"][-1] - FIRST_EDGE))
+
+    # the probe must share the later runs' start up to the release, because the first DIV edge lands
+    # wherever thousands of ring cycles before it put the phase
     probe_stop = FIRST_EDGE + PROBE_CYCLES * PERIOD
-    sim.run("loop_probe", deck("loop_probe", codes, 0.0, 0, PROBE_CYCLES + 1, vdd, probe_stop))
-    table = read("loop_probe")
-    running = table["time"] > probe_stop - 2 * PERIOD
-    vring = float(np.mean(table["vring"][running]))
-    first_div, first_ref, release = first_edges(table, vdd)
+    sim.run("loop_probe", deck("loop_probe", codes, 0.0, 0, PROBE_CYCLES + 1, vdd, probe_stop, vring=vring))
+    first_div, first_ref, release = first_edges(read("loop_probe"), vdd)
 
     runs = {"loop_settle": (STEP, SETTLE_CYCLES, SETTLE_HOLD), "loop_step": (SMALL_STEP_LSB * lsb, STEP_CYCLES, None)}
     jobs = []

@@ -56,7 +56,7 @@ Calibrated start
 
 The loop bench starts the transistor loop the way a part restores a mode. It first runs the block simulations that the model needs at the corner's own temperature (one oscillator deck a header with three coarse codes and the seven fine bits, the TDC's vernier sweep and the divider's release), fits the sampled model, and runs the controller reference's cold start on it for mode 8 alone. The entry that the cold start stores (hdr, coarse, fine, Kp, Ki) is compiled into the warm-start harness (bench/cosim/larvet_ctrl_warm.sv) as parameters, and the harness restores it through the register port and requests mode 8. When the model's calibration cannot run, the codes come from the tuning search on transistors and the gains from α = 0.14 and β = α²/8 at the local fine step that the search measures, and the bench prints codes_from_model = 0.
 
-Three transistor runs follow. Each is the corner's whole deck (larvet_analog with every block and 200 fF on clk_out) with the RTL in d_cosim.
+Four transistor runs follow. Each is the corner's whole deck (larvet_analog with every block and 200 fF on clk_out) with the RTL in d_cosim.
 
 .. list-table::
    :header-rows: 1
@@ -65,20 +65,24 @@ Three transistor runs follow. Each is the corner's whole deck (larvet_analog wit
      - Start
      - Length
      - Gives
+   * - loop_rail
+     - reset, ring stopped
+     - 2 REF cycles
+     - the running vring, which every later run starts from
    * - loop_probe
      - reset, REF unshifted
      - 24 REF cycles
-     - the release edge, the first DIV edge and the running vring
+     - the release edge and the first DIV edge
    * - loop_settle
      - DIV 1 ns behind REF
-     - until 64 cycles after locked rises, at most 240
+     - until 32 cycles after locked rises, at most 240
      - locked, static_phase_error_ps, the first agreement step
    * - loop_step
      - DIV 6 LSB ahead of REF
      - 60 REF cycles
      - the second agreement step
 
-The REF source moves every edge after the release edge by the amount that puts the first DIV edge at the wanted error. The settling and step runs are independent and run side by side. The step run starts from the calibrated entry, so its loop starts in lock apart from the phase step and the model's frequency error, which the pull-in removes in both.
+The REF source moves every edge after the release edge by the amount that puts the first DIV edge at the wanted error. This holds only while the probe and the later runs are the same deck up to the release, since the first DIV edge lands wherever about 4000 ring cycles put the phase. The settling and step runs are independent and run side by side. The step run starts from the calibrated entry, so its loop starts in lock apart from the phase step and the model's frequency error, which the pull-in removes in both.
 
 Lock is judged on loop_settle. locked is 1 when the controller has raised locked, every error of the last 20 cycles is within 200 ps, and the means of the last two runs of 32 errors lie within 0.2 LSB of each other. static_phase_error_ps is the mean of \|τ\| over the last 20 cycles, timed at the TDC pins at half swing, and is left out when the loop did not lock.
 
