@@ -31,7 +31,7 @@ check: unit signoff
 
 loop: setup
 	signoff sim signoff/larvet.toml loop --corner tt
-	$(PYTHON) bench/plot_lock.py build/signoff/larvet/spec/loop/tt doc/lock_transient.png
+	$(PYTHON) bench/plot_lock.py build/signoff/larvet.sim.loop/spec/loop/tt doc/lock_transient.png
 
 clean:
 	rm -rf build
