@@ -75,7 +75,7 @@ Four transistor runs follow. Each is the corner's whole deck (larvet_analog with
      - the release edge and the first DIV edge
    * - loop_settle
      - DIV 1 ns behind REF
-     - until 32 cycles after locked rises, at most 240
+     - until 96 cycles after locked rises, at most 240
      - locked, static_phase_error_ps, the first agreement step
    * - loop_step
      - DIV 6 LSB ahead of REF

@@ -49,7 +49,7 @@ The project's own rows:
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
 | Coarse codes monotonic, port polarity | correct | yes | yes | no at −40 C | dco |
 
-In the loop bench the controller's RTL runs in ngspice through d_cosim (Icarus) inside the warm-start harness, and every analog block is on transistors. The run starts from the entry that the controller reference's own cold start stores for mode 8 on the model fitted in the same run (hdr, coarse, fine, Kp and Ki), with DIV 1 ns behind REF, and ends 32 reference cycles after the controller raises locked. A second transistor run of 60 cycles from the same entry starts 6 LSB inside the TDC window, and both are compared with the model's response (doc/loop_bring_up.rst). `make loop` redraws the lock transient at tt in doc/lock_transient.png.
+In the loop bench the controller's RTL runs in ngspice through d_cosim (Icarus) inside the warm-start harness, and every analog block is on transistors. The run starts from the entry that the controller reference's own cold start stores for mode 8 on the model fitted in the same run (hdr, coarse, fine, Kp and Ki), with DIV 1 ns behind REF, and ends 96 reference cycles after the controller raises locked. A second transistor run of 60 cycles from the same entry starts 6 LSB inside the TDC window, and both are compared with the model's response (doc/loop_bring_up.rst). `make loop` redraws the lock transient at tt in doc/lock_transient.png.
 
 ## Tools
 
