@@ -407,9 +407,8 @@ def main():
 
     shares = {}
     try:
-        shares["phase step of 1 ns"] = agreement(model_step(params, own, codes, errors[0], errors.size), errors)
-        shares[f"phase step of {-SMALL_STEP_LSB} LSB in lock"] = agreement(
-            model_step(params, own, codes, step_errors[0], step_errors.size), step_errors)
+        shares["preset"] = agreement(model_step(params, own, codes, errors[0], errors.size), errors)
+        shares["step"] = agreement(model_step(params, own, codes, step_errors[0], step_errors.size), step_errors)
     except ValueError as error:
         notes.append(f"no model agreement: {error}")
 
@@ -436,11 +435,12 @@ def main():
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     for label, share in shares.items():
-        print(f"model_error_{'step' if 'LSB' in label else 'preset'}_pct = {share * 100:.3g}")
+        print(f"model_error_{label}_pct = {share * 100:.3g}")
     if len(shares) == 2:
         label, worst = max(shares.items(), key=lambda item: item[1])
         print(f"model_error_pct = {worst * 100:.3g}")
-        notes.append(f"model agreement worst on the {label}")
+        first = (errors if label == "preset" else step_errors)[0]
+        notes.append(f"model agreement worst on the {label} run's step of {first * 1e12:.0f} ps")
 
     print(f"loop: lock figures from the transistor run loop_settle at {corner} ({errors.size} REF cycles after release)",
           file=sys.stderr)
