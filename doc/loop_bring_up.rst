@@ -87,3 +87,38 @@ The REF source moves every edge after the release edge by the amount that puts t
 Lock is judged on loop_settle. locked is 1 when the controller has raised locked, every error of the last 20 cycles is within 200 ps, and the means of the last two runs of 32 errors lie within 0.2 LSB of each other. static_phase_error_ps is the mean of \|τ\| over the last 20 cycles, timed at the TDC pins at half swing, and is left out when the loop did not lock.
 
 For the agreement the bench runs the reference around the fitted plant through a copy of the harness in Python, with the same entry, and lengthens the model's release cycle so that its first error equals the transistors' first error. model_error_pct is the larger of the two steps' largest differences in DIV-to-REF error over the transistor run's cycles, each as a share of its own first error.
+
+The first runs of the calibrated start at tt and ss were made before the probe shared the later runs' start (doc/failures/loop-probe-phase.rst), so their steps did not land where they were set. Both settling runs ended 64 cycles after locked rose. Every figure is from the schematic on transistors except the model's responses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (25 C)
+     - ss (125 C)
+   * - entry (hdr, coarse, fine, Kp, Ki), from the model's cold start
+     - 3, 8, 49, 226, 253
+     - 3, 7, 73, 300, 336
+   * - TDC LSB, local fine step
+     - 27.2 ps, 0.088%
+     - 35.5 ps, 0.084%
+   * - first error of loop_settle
+     - 541 ps
+     - 741 ps
+   * - lock detected, settled, locked
+     - 1, 0, 0
+     - 1, 1, 1
+   * - static phase error (last 20 cycles)
+     - 11.6 ps, not printed without lock
+     - 28.7 ps
+   * - first error of loop_step
+     - −620 ps
+     - −471 ps
+   * - model error, loop_settle and loop_step
+     - 33.1%, 28.5%
+     - 28.0%, 70.4%
+   * - CPU and wall time of the bench
+     - 54 min, 45 min
+     - 48 min, 60 min
+
+At tt the loop locked within 25 cycles and rode a ±15 ps limit cycle, but the two last 32-cycle means still differed by 7 ps (0.26 LSB), because the PI tail of about 57 cycles had not died out 64 cycles after lock. The settling run now ends 96 cycles after lock. At tt the transistors locked at fine 47 and 48 against the model's 49, a frequency error of the model near 0.13% at that code, which alone moves the phase by about 26 ps a cycle while the TDC saturates.
