@@ -109,7 +109,7 @@ The first runs of the calibrated start at tt and ss were made before the probe s
      - 1, 0, 0
      - 1, 1, 1
    * - static phase error (last 20 cycles)
-     - 11.6 ps, not printed without lock
+     - 11.6 ps from loop_errors.csv, not printed without lock
      - 28.7 ps
    * - first error of loop_step
      - −620 ps

@@ -29,8 +29,8 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 | Lowest band | ≤ 400 MHz | 289.7 MHz | 226.1 MHz | 433.5 MHz, missed | dco |
 | Highest band | ≥ 800 MHz | 1340.6 MHz | 1120.0 MHz | 1642.7 MHz | dco |
 | Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.434 | 0.603 | none, fine bank reverses at −40 C | dco |
-| Closed loop reaches and holds lock from 1 ns | locked | locked | locked | no | loop |
-| Static phase error after lock | ≤ 120 ps | 23.3 ps | 28.8 ps | none, no lock | loop |
+| Closed loop reaches and holds lock from a phase error | locked | not settled 64 cycles after lock (0.26 LSB) | locked from 741 ps | not run yet | loop |
+| Static phase error after lock | ≤ 120 ps | none printed (11.6 ps over the last 20 cycles) | 28.7 ps | not run yet | loop |
 | TDC DNL, 20 mismatch samples at tt | ≤ 0.5 LSB | 0.259 LSB worst | | | tdc |
 | TDC DNL at the corners | ≤ 0.5 LSB | 0.040 LSB | 0.042 LSB | 0.110 LSB | tdc |
 | Output duty cycle at 800 MHz, 20 mismatch samples at tt | 45 to 55% | 48.9 to 53.1% | | | duty |
