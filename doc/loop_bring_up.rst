@@ -1,7 +1,7 @@
 Closing the loop
 ================
 
-The loop was first closed with behavioural stand-ins for the ring, the divider and the TDC, and each was then replaced by its transistors, one at a time. The stand-ins are in bench/standin/ and are used only by ``python3 bench/loop.py --standin ring,div,tdc`` (any subset). The loop deck that signoff runs contains no stand-in.
+The loop was first closed with behavioural stand-ins for the ring, the divider and the TDC, and each was then replaced by its transistors, one at a time. The stand-ins were removed when the controller was rebuilt around its mode registers, and the loop deck contains none.
 
 Every run below started at tt from the controller's preset codes with DIV 1 ns behind REF, with kp and ki set for α = 0.165 and β = α²/8. The "settle" column is the first reference cycle after which every DIV-to-REF error stays within 200 ps. The static phase error is the mean of \|τ\| over the last 20 cycles.
 
@@ -50,3 +50,75 @@ Notes on each step:
 * Divider. The real divider realigns on the controller's div_rst, so the first DIV edge after release is paired with the next REF edge and the initial error came out at 1000 ps as set. The error settles within 200 ps after 16 cycles but then decays with a time constant near 8/α ≈ 48 cycles from the −130 ps left by the integral's charge during saturation. Lock detection needs 64 cycles with \|e\| ≤ 2 after that, so the run was lengthened to 180 cycles.
 * Ring, bias and TDC. With every block on transistors the loop pulled the 1 ns error inside 200 ps in 35 cycles, but the error then stayed near −130 ps for about 100 cycles and locked never rose within 220 cycles. The fine code that held the frequency climbed from the preset 61 to 67, so the ring was slowing by about 0.45% over the run. The cause was the operating point, which had the ring stopped and vring near vdd, so the header's gate charge landed on vbp behind its 1.6 us filter when the ring started (doc/failures/loop-vbp-drift.rst). The bench now starts the operating point with vring at the rail that the running ring holds. The same run also showed that ngspice cuts trtol to 1 as soon as a deck holds an XSPICE device, which took 1.7 times the time points of the block benches' own setting. The loop deck sets it back to 7 (xtrtol), the value of every block bench, and ends 20 reference cycles after locked rises instead of running a fixed length.
 * Gains. The tuning search's own step, between the chosen fine code and its neighbour, read 0.027% at tt, while the band's mean step was 0.059%, because one code's step carries the binary groups' mismatch. Gains set from the single step were about twice the target (the loop pulled in at 115 ps a cycle and locked within 95 cycles). The bench now uses the band's mean step. At ss the same bench locked after about 150 cycles with a static phase error of 28.8 ps (1242 s). At ff the fine bank reverses at −40 C, the band's mean step reads 0.0094%, and the loop does not lock.
+
+Calibrated start
+----------------
+
+The loop bench starts the transistor loop the way a part restores a mode. It first runs the block simulations that the model needs at the corner's own temperature (one oscillator deck a header with three coarse codes and the seven fine bits, the TDC's vernier sweep and the divider's release), fits the sampled model, and runs the controller reference's cold start on it for mode 8 alone. The entry that the cold start stores (hdr, coarse, fine, Kp, Ki) is compiled into the warm-start harness (bench/cosim/larvet_ctrl_warm.sv) as parameters, and the harness restores it through the register port and requests mode 8. When the model's calibration cannot run, the codes come from the tuning search on transistors and the gains from α = 0.14 and β = α²/8 at the local fine step that the search measures, and the bench prints codes_from_model = 0.
+
+Four transistor runs follow. Each is the corner's whole deck (larvet_analog with every block and 200 fF on clk_out) with the RTL in d_cosim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Length
+     - Gives
+   * - loop_rail
+     - reset, ring stopped
+     - 2 REF cycles
+     - the running vring, which every later run starts from
+   * - loop_probe
+     - reset, REF unshifted
+     - 24 REF cycles
+     - the release edge and the first DIV edge
+   * - loop_settle
+     - DIV 1 ns behind REF
+     - until 96 cycles after locked rises, at most 240
+     - locked, static_phase_error_ps, the first agreement step
+   * - loop_step
+     - DIV 6 LSB ahead of REF
+     - 60 REF cycles
+     - the second agreement step
+
+The REF source moves every edge after the release edge by the amount that puts the first DIV edge at the wanted error. This holds only while the probe and the later runs are the same deck up to the release, since the first DIV edge lands wherever about 4000 ring cycles put the phase. The settling and step runs are independent and run side by side. The step run starts from the calibrated entry, so its loop starts in lock apart from the phase step and the model's frequency error, which the pull-in removes in both.
+
+Lock is judged on loop_settle. locked is 1 when the controller has raised locked, every error of the last 20 cycles is within 200 ps, and the means of the last two runs of 32 errors lie within 0.2 LSB of each other. static_phase_error_ps is the mean of \|τ\| over the last 20 cycles, timed at the TDC pins at half swing, and is left out when the loop did not lock.
+
+For the agreement the bench runs the reference around the fitted plant through a copy of the harness in Python, with the same entry, and lengthens the model's release cycle so that its first error equals the transistors' first error. model_error_pct is the larger of the two steps' largest differences in DIV-to-REF error over the transistor run's cycles, each as a share of its own first error.
+
+The first runs of the calibrated start at tt and ss were made before the probe shared the later runs' start (doc/failures/loop-probe-phase.rst), so their steps did not land where they were set. Both settling runs ended 64 cycles after locked rose. Every figure is from the schematic on transistors except the model's responses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (25 C)
+     - ss (125 C)
+   * - entry (hdr, coarse, fine, Kp, Ki), from the model's cold start
+     - 3, 8, 49, 226, 253
+     - 3, 7, 73, 300, 336
+   * - TDC LSB, local fine step
+     - 27.2 ps, 0.088%
+     - 35.5 ps, 0.084%
+   * - first error of loop_settle
+     - 541 ps
+     - 741 ps
+   * - lock detected, settled, locked
+     - 1, 0, 0
+     - 1, 1, 1
+   * - static phase error (last 20 cycles)
+     - 11.6 ps from loop_errors.csv, not printed without lock
+     - 28.7 ps
+   * - first error of loop_step
+     - −620 ps
+     - −471 ps
+   * - model error, loop_settle and loop_step
+     - 33.1%, 28.5%
+     - 28.0%, 70.4%
+   * - CPU and wall time of the bench
+     - 54 min, 45 min
+     - 48 min, 60 min
+
+At tt the loop locked within 25 cycles and rode a ±15 ps limit cycle, but the two last 32-cycle means still differed by 7 ps (0.26 LSB), because the PI tail of about 57 cycles had not died out 64 cycles after lock. The settling run now ends 96 cycles after lock. At tt the transistors locked at fine 47 and 48 against the model's 49, a frequency error of the model near 0.13% at that code, which alone moves the phase by about 26 ps a cycle while the TDC saturates.

@@ -29,8 +29,8 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 | Lowest band | ≤ 400 MHz | 289.7 MHz | 226.1 MHz | 433.5 MHz, missed | dco |
 | Highest band | ≥ 800 MHz | 1340.6 MHz | 1120.0 MHz | 1642.7 MHz | dco |
 | Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.434 | 0.603 | none, fine bank reverses at −40 C | dco |
-| Closed loop reaches and holds lock from 1 ns | locked | locked | locked | no | loop |
-| Static phase error after lock | ≤ 120 ps | 23.3 ps | 28.8 ps | none, no lock | loop |
+| Closed loop reaches and holds lock from a phase error | locked | not settled 64 cycles after lock (0.26 LSB) | locked from 741 ps | not run yet | loop |
+| Static phase error after lock | ≤ 120 ps | none printed (11.6 ps over the last 20 cycles) | 28.7 ps | not run yet | loop |
 | TDC DNL, 20 mismatch samples at tt | ≤ 0.5 LSB | 0.259 LSB worst | | | tdc |
 | TDC DNL at the corners | ≤ 0.5 LSB | 0.040 LSB | 0.042 LSB | 0.110 LSB | tdc |
 | Output duty cycle at 800 MHz, 20 mismatch samples | 45 to 55% | 48.9 to 49.9% (sigma 0.28%) | | 48.3 to 50.3% in the 8 samples that found a code, run outside CI | duty |
@@ -51,9 +51,7 @@ The project's own rows:
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
 | Coarse codes monotonic, port polarity | correct | yes | yes | no at −40 C | dco |
 
-The bias and header-step rows come from `signoff sim` runs of the steered header in this release (schematic). The other oscillator rows were measured on the earlier header, which switched its segments in their drains, and the dco, duty, power and loop benches have not been run again on the steered header.
-
-In the loop bench the controller's RTL runs in ngspice through d_cosim (Icarus) and every analog block is on transistors. The run starts from the codes that the bench's own tuning search finds for 800 MHz at its corner and from gains set for α = 0.165 and β = α²/8 from the TDC LSB and fine step measured in the same run, with DIV 1 ns behind REF. It ends 20 reference cycles after the controller raises locked. The lock transient at tt in doc/lock_transient.png is the loop bench's run on f13ee63, with gains about twice the target, and `make loop` redraws it from the current release.
+In the loop bench the controller's RTL runs in ngspice through d_cosim (Icarus) inside the warm-start harness, and every analog block is on transistors. The run starts from the entry that the controller reference's own cold start stores for mode 8 on the model fitted in the same run (hdr, coarse, fine, Kp and Ki), with DIV 1 ns behind REF, and ends 96 reference cycles after the controller raises locked. A second transistor run of 60 cycles from the same entry starts 6 LSB inside the TDC window, and both are compared with the model's response (doc/loop_bring_up.rst). `make loop` redraws the lock transient at tt in doc/lock_transient.png.
 
 ## Tools
 
@@ -74,7 +72,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and larvet_analog.spice, the top that the benches include |
-| bench/ | the command benches (dco, bias, hdrstep, tdc, div, duty, power, loop), their shared run module, the stand-ins used to bring the loop up, and the plot scripts |
+| bench/ | the command benches (dco, bias, tdc, div, duty, power, loop), their shared run module, the d_cosim harness, and the plot scripts |
 | rtl/, tb/ | larvet_ctrl and its parts, the Icarus reset test and the cocotb cases |
 | model/ | the bit-exact reference of the controller's datapath |
 | signoff/ | larvet.toml, the locked larvet.limits.toml, and pending |
