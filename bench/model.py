@@ -221,25 +221,41 @@ def tracked(params, calibrated_at, run_at, codes, alpha, beta, latency):
     return response_range(params, run_at, moved, scaled, latency)
 
 
-def device_noise(code):
-    """White and flicker frequency noise of the ring from its own simulated sensitivities and device noise, or None
-    while the project has no noise estimate."""
+def device_noise(params, own, codes):
+    """White and flicker fractional frequency noise of the ring, h0 and h-1, at the codes of modes 8 and 0 (near 800
+    and 400 MHz), from the noise bench's simulated sensitivities and device noise, or None while the project has no
+    noise estimate."""
     if not (ROOT / "bench" / "noise.py").is_file():
         return None
     import noise
 
-    frequency = tuning.frequencies([code], "model_noise_f", parallel=1)[0]
-    figures = noise.summary(noise.estimate(code, frequency, "model_noise"))
-    f0 = figures["f_mhz"] * 1e6
-    return {"white": figures["white_fm_rad2hz"] / f0 ** 2, "flicker": figures["flicker_fm_rad2hz2"] / f0 ** 2}
+    plant = Plant(params, own)
+    levels = []
+    for label, mode in (("model_noise_fast", 8), ("model_noise_slow", 0)):
+        code = (codes[mode].hdr, codes[mode].c, codes[mode].fine)
+        figures = noise.summary(noise.estimate(code, plant.frequency(*code), label))
+        f0 = figures["f_mhz"] * 1e6
+        levels.append((f0, figures["white_fm_rad2hz"] / f0 ** 2, figures["flicker_fm_rad2hz2"] / f0 ** 2))
+    return sorted(levels)
 
 
-def jitter(params, temp, codes, gains):
+def noise_at(levels, frequency):
+    """h0 and h-1 at frequency, linear in frequency between the two estimates and held beyond them."""
+    (low, *low_levels), (high, *high_levels) = levels
+    if not 0 < low < high:
+        raise ValueError(f"the noise estimates at {low:g} and {high:g} Hz do not span a range")
+    share = min(max((frequency - low) / (high - low), 0.0), 1.0)
+    white, flicker = (first + share * (second - first) for first, second in zip(low_levels, high_levels))
+    return {"white": white, "flicker": flicker}
+
+
+def jitter(params, temp, codes, gains, levels):
     """Worst mode's integrated jitter of the locked model with device noise injected every REF cycle."""
     found = {}
     for mode, code in codes.items():
         kp, ki = gains[mode][:2]
-        plant, control, _ = locked(params, temp, code, kp, ki, mode, seed=100 + mode)
+        noisy = dict(params, noise=noise_at(levels, modes.target(mode)))
+        plant, control, _ = locked(noisy, temp, code, kp, ki, mode, seed=100 + mode)
         trace = sampled.run(plant, control, JITTER_CYCLES)
         found[mode] = measure.integrated_jitter(trace.array("tau"))
     return measure.largest(found)
@@ -308,22 +324,34 @@ def loop_figures(params, own):
     except ValueError as error:
         failures.append(f"drift residual: {error}")
 
-    noise = device_noise((codes[8].hdr, codes[8].c, codes[8].fine))
-    if noise is None:
-        notes.append("no device-noise estimate in this project yet, so no jitter figure")
+    try:
+        levels = device_noise(params, own, codes)
+    except (sim.SimError, ValueError) as error:
+        failures.append(f"device noise: {error}")
+        levels = None
+    if levels is None:
+        notes.append("no device-noise estimate, so no jitter figure")
     else:
-        noisy = dict(params, noise=noise)
-        mode, value = (whole_jitter(noisy, own) if whole else jitter(noisy, own, codes, gains))
-        figures["jitter_ps"] = value * 1e12
-        notes.append(f"jitter worst in mode {mode}, an estimate from simulated device noise injected into the sampled model")
+        for frequency, white, flicker in levels:
+            notes.append(f"device noise at {frequency / 1e6:.1f} MHz: h0 {white:.3g} /Hz, h-1 {flicker:.3g}, "
+                         "an estimate from simulated sensitivities and device noise")
+        try:
+            mode, value = (whole_jitter(params, own, levels) if whole else jitter(params, own, codes, gains, levels))
+            figures["jitter_ps"] = value * 1e12
+            notes.append(f"jitter_ps is an estimate from simulated sensitivities and device noise in the quantised model "
+                         f"with a noiseless reference, worst in mode {mode}")
+        except ValueError as error:
+            failures.append(f"jitter: {error}")
     return figures, notes, failures
 
 
-def whole_jitter(params, own):
+def whole_jitter(params, own, levels):
+    """Worst mode's integrated jitter with the whole controller, each mode's noise scaled to its target."""
     run = switching.Session(Plant(params, own, seed=7), sampled.adapter(controller))
     run.cold_start(0)
     found = {}
     for mode in modes.MODES:
+        run.plant.set_noise(**noise_at(levels, modes.target(mode)))
         run.change(mode)
         start = len(run.trace.tau)
         for _ in range(JITTER_CYCLES):

@@ -157,6 +157,11 @@ class Plant:
         self.drives = np.sqrt(level * (1 - self.poles) ** 2 / (2 * step))
         self.states = self.drives / np.sqrt(1 - self.poles ** 2) * self.random.standard_normal(corners.size) if self.flicker else np.zeros(corners.size)
 
+    def set_noise(self, white, flicker):
+        """New device-noise levels from the next cycle, on the same random stream."""
+        self.white, self.flicker = float(white), float(flicker)
+        self._flicker_setup()
+
     def _noise(self):
         """Fractional frequency error averaged over one REF cycle, S_y(f) = white + flicker / f one-sided."""
         value = 0.0

@@ -51,3 +51,23 @@ def test_fine_weights_follow_the_header_period():
     table = {(3, 7, 0): 1 / 1.1e-9}
     scaled = model.fine_weights_at(entry, table, 3, 1e-9)
     assert scaled == pytest.approx([1.1e-12 * 2 ** bit for bit in range(7)])
+
+
+def test_noise_follows_frequency_between_the_estimates():
+    levels = [(400e6, 1e-14, 4e-12), (800e6, 3e-14, 2e-12)]
+    for order in (levels, levels[::-1]):
+        middle = model.noise_at(sorted(order), 600e6)
+        assert middle["white"] == pytest.approx(2e-14) and middle["flicker"] == pytest.approx(3e-12)
+    assert model.noise_at(levels, 800e6) == pytest.approx({"white": 3e-14, "flicker": 2e-12})
+    assert model.noise_at(levels, 300e6) == pytest.approx({"white": 1e-14, "flicker": 4e-12})
+
+
+@pytest.mark.parametrize("levels", [[(800e6, 1e-14, 1e-12), (400e6, 1e-14, 1e-12)], [(5e8, 1e-14, 1e-12), (5e8, 2e-14, 1e-12)]])
+def test_noise_refuses_estimates_that_span_no_range(levels):
+    with pytest.raises(ValueError):
+        model.noise_at(levels, 6e8)
+
+
+def test_noise_refuses_a_missing_estimate():
+    with pytest.raises(ValueError):
+        model.noise_at([(4e8, 1e-14, 1e-12)], 6e8)

@@ -117,6 +117,17 @@ def test_white_noise_level():
     assert np.std(steps) == pytest.approx(REF * np.sqrt(white / (2 * REF)), rel=0.08)
 
 
+def test_set_noise_changes_the_level():
+    model = plant.Plant(params(noise={"white": 2e-17}), seed=3)
+    model.set_noise(8e-17, 0.0)
+    model.start(16, 0.0, 4, 8, 64)
+    steps = np.diff([model.cycle(4, 8, 64).tau for _ in range(4000)])
+    assert np.std(steps) == pytest.approx(REF * np.sqrt(8e-17 / (2 * REF)), rel=0.08)
+    model.set_noise(0.0, 0.0)
+    steps = np.diff([model.cycle(4, 8, 64).tau for _ in range(100)])
+    assert np.std(steps) < 1e-18
+
+
 def test_flicker_noise_is_flat_in_allan_deviation():
     flicker = 1e-10
     model = plant.Plant(params(noise={"flicker": flicker}), seed=5)
