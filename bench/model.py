@@ -39,7 +39,7 @@ RAMPS = 256
 JITTER_CYCLES = 1 << 15
 TRACK_LIMIT = 0.5
 # the controller's default gains, for a reference that does not state its own
-DEFAULT_KP, DEFAULT_KI = 338, 446
+DEFAULT_KP, DEFAULT_KI = 239, 268
 # tracking ramps far closer than the hardware's 65536 cycles, so that 256 of them fit a model run
 TRACK_PERIOD = 128
 TEMPERATURE_CYCLES = 20_000
@@ -382,16 +382,20 @@ def whole_figures(params, own):
     except ValueError as error:
         failures.append(f"bandwidth: {error}")
 
-    relocks, overshoots, responses, lost = {}, {}, [], 0
+    relocks, overshoots, responses, lost, unreached = {}, {}, [], 0, []
     try:
         for store, run_at in (EXTREMES, EXTREMES[::-1]):
             run = switching.Session(Plant(params, store, seed=11 if store < run_at else 13), sampled.adapter(controller, TRACK_PERIOD=TRACK_PERIOD))
-            run.cold_start(0)
+            # the start runs in the mode that the own-temperature start used, and the tour then begins with a change to mode 0
+            run.cold_start(8)
             for index in range(TEMPERATURE_CYCLES):
                 run.plant.temperature = store + (run_at - store) * index / TEMPERATURE_CYCLES
                 run.advance()
             for _ in range(TRACK_PERIOD * (controller.DEFAULTS["TRACK_RAMPS"] + 2)):
                 run.advance()
+            notes.append(f"stored at {store:g} C and run at {run_at:g} C, tracking holds the gains at "
+                         f"{run.control.controller.ratio / controller.RATIO_ONE:.3f} of their calibration")
+            run.change(0)
             order = switching.tour()
             for shift in SHIFTS:
                 for first, second in zip(order[:-1], order[1:]):
@@ -401,25 +405,41 @@ def whole_figures(params, own):
                     lost += result["lost"]
                     state = run.control.controller
                     now = run.control.codes
-                    local = modes.local_gains(run.plant, modes.Code(now.hdr, now.c, now.fine), 8 + second)
-                    responses.append(modes.responses(state.kp, state.ki, local, sampled.Sequenced.latency))
-        unsettled = [key for key, value in relocks.items() if not np.isfinite(value)]
-        if unsettled:
-            store, first, second, shift = unsettled[0]
-            failures.append(f"{len(unsettled)} of {len(relocks)} mode changes never settled within 200 ps, the first stored at "
-                            f"{store:g} C from mode {first} to {second} at realigned phase {shift}")
-        else:
-            key, worst = measure.largest(relocks)
-            figures["relock_us"] = worst * 1e6
-            notes.append(f"worst relock stored at {key[0]:g} C, mode {key[1]} to {key[2]}, realigned phase {key[3]}")
+                    try:
+                        local = modes.local_gains(run.plant, modes.Code(now.hdr, now.c, now.fine), 8 + second)
+                        responses.append(modes.responses(state.kp, state.ki, local, sampled.Sequenced.latency))
+                    except ValueError as error:
+                        unreached.append((key, str(error)))
+    except ValueError as error:
+        failures.append(f"mode changes: {error}")
+        return figures, codes, gains, notes, failures
+
+    unsettled = [key for key, value in relocks.items() if not np.isfinite(value)]
+    if unsettled:
+        store, first, second, shift = unsettled[0]
+        failures.append(f"{len(unsettled)} of {len(relocks)} mode changes never settled within 200 ps, the first stored at "
+                        f"{store:g} C from mode {first} to {second} at realigned phase {shift}")
+        pairs = sorted({(key[0], key[1], key[2]) for key in unsettled})
+        notes.append("unsettled changes (stored at, from, to): " + ", ".join(f"{a:g} {b}>{c}" for a, b, c in pairs))
+    else:
+        key, worst = measure.largest(relocks)
+        figures["relock_us"] = worst * 1e6
+        notes.append(f"worst relock stored at {key[0]:g} C, mode {key[1]} to {key[2]}, realigned phase {key[3]}")
+    if all(np.isfinite(value) for value in overshoots.values()):
         figures["overshoot_ratio"] = measure.largest(overshoots)[1]
-        if lost:
-            notes.append(f"lock_lost fired in {lost} of {len(relocks)} mode changes")
+    else:
+        notes.append(f"{sum(not np.isfinite(value) for value in overshoots.values())} mode changes gave no oscillator edge "
+                     "to read a shortest period from, so no overshoot figure")
+    if lost:
+        notes.append(f"lock_lost fired in {lost} of {len(relocks)} mode changes")
+    if unreached:
+        (store, first, second, shift), error = unreached[0]
+        failures.append(f"bandwidth across temperature: {len(unreached)} of {len(relocks)} loads have no local gain, the first "
+                        f"stored at {store:g} C from mode {first} to {second}: {error}")
+    else:
         found = np.concatenate(responses)
         figures.update(bw_cross_min_mhz=found[:, 0].min() / 1e6, bw_cross_max_mhz=found[:, 0].max() / 1e6,
                        peaking_cross_db=found[:, 1].max())
-    except ValueError as error:
-        failures.append(f"mode changes: {error}")
     return figures, codes, gains, notes, failures
 
 

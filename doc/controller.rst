@@ -60,8 +60,8 @@ HDR_START       4        first header of the band search
 LOCK_CYCLES     64       in-window updates for locked
 LOST_CYCLES     8        saturated updates in a row for lock_lost
 PULL_IN_CYCLES  500      updates before lock_fail (10 us)
-DEFAULT_KP      338      nominal Kp, kept when calibration fails
-DEFAULT_KI      446      nominal Ki, kept when calibration fails
+DEFAULT_KP      239      nominal Kp (G/Δ = 0.6), kept when calibration fails
+DEFAULT_KI      268      nominal Ki (G/Δ = 0.6), kept when calibration fails
 CAL_STEP        2        fine codes of a calibration ramp
 CAL_RAMPS       8        calibration ramps in each direction (power of 2)
 CAL_TIMEOUT     256      updates allowed for one calibration ramp

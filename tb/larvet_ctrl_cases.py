@@ -207,7 +207,7 @@ async def cal_fail_on_frozen_tdc(dut):
     await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
     word = await bench.read(2 << 3)
     assert word >> 15 & 1 and word >> 13 & 1, f"{word:016b}"
-    assert (await bench.read(2 << 3 | 2), await bench.read(2 << 3 | 3)) == (338, 446)
+    assert (await bench.read(2 << 3 | 2), await bench.read(2 << 3 | 3)) == (239, 268)
 
 
 @cocotb.test()
@@ -220,7 +220,27 @@ async def cal_fail_outside_fourfold(dut):
     await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
     word = await bench.read(6 << 3)
     assert word >> 15 & 1 and word >> 13 & 1 and not word >> 14 & 1, f"{word:016b}"
-    assert (await bench.read(6 << 3 | 2), await bench.read(6 << 3 | 3)) == (338, 446)
+    assert (await bench.read(6 << 3 | 2), await bench.read(6 << 3 | 3)) == (239, 268)
+
+
+@cocotb.test()
+async def calibration_keeps_a_large_fine_step(dut):
+    # the rebuilt ring's cold fine step reads G/D near 0.8, where the earlier nominal Ki set cal_fail
+    lsb = TDC_LSB / 1.35
+    bench = Bench(dut, lsb=lsb)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(5,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(5 << 3)
+    assert word >> 15 & 1 and not word >> 13 & 3, f"{word:016b}"
+    fine = await bench.read(5 << 3 | 1)
+    hdr, coarse = word >> 4 & 7, word & 15
+    ratio = 13 * (bench.plant.period(hdr, coarse, fine + 1) - bench.plant.period(hdr, coarse, fine)) / lsb
+    assert ratio > 0.72, ratio
+    kp, ki = await bench.read(5 << 3 | 2), await bench.read(5 << 3 | 3)
+    assert abs(kp / (controller.ALPHA * 1024 / ratio) - 1) < 0.1, (kp, ratio)
+    assert abs(ki / (controller.ALPHA ** 2 / 8 * 65536 / ratio) - 1) < 0.1, (ki, ratio)
 
 
 @cocotb.test()
