@@ -504,7 +504,8 @@ class Controller:
                 self.direction = toward
             self.best_code, self.best_error, self.first = code, distance, 0
             following = code + self.direction
-            if 0 <= following <= top:
+            # header 0 turns every header segment off, so the search stops at header 1
+            if (1 if header else 0) <= following <= top:
                 return SETTLE, self.set_code(header, following), load
 
         # the best code of this level is taken
@@ -519,7 +520,7 @@ class Controller:
         margin = p["BAND_MARGIN"]
         if best < margin or best > COARSE_CODES - margin:
             shift = 1 if best < margin else -1
-            if self.tries < p["BAND_TRIES"] and 0 <= self.hdr + shift <= 7:
+            if self.tries < p["BAND_TRIES"] and 1 <= self.hdr + shift <= 7:
                 self.tries += 1
                 self.hdr += shift
                 self.c = coarse_lines(8)

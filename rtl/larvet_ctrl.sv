@@ -626,7 +626,8 @@ module larvet_ctrl #(
                         best_error_next = distance;
                         first_next      = 1'b0;
                         following       = $signed({2'b00, code}) + direction_next;
-                        if (following >= 0 && following <= $signed({2'b00, top})) begin
+                        // header 0 turns every header segment off, so the search stops at header 1
+                        if (following >= (header ? 6'sd1 : 6'sd0) && following <= $signed({2'b00, top})) begin
                             more       = 1'b1;
                             state_next = SETTLE;
                             if (header) begin
@@ -648,7 +649,7 @@ module larvet_ctrl #(
                             c_next     = lines(4'd8);
                             state_next = SETTLE;
                             timer_next = TIMER_BITS'(HEADER_CYCLES);
-                        end else if ((best < 4'(BAND_MARGIN) && hdr != 3'd7 || best > 4'(15 - BAND_MARGIN) && hdr != 3'd0)
+                        end else if ((best < 4'(BAND_MARGIN) && hdr != 3'd7 || best > 4'(15 - BAND_MARGIN) && hdr != 3'd1)
                                      && 32'(tries) < BAND_TRIES) begin
                             // too near the span's edge, so the neighbouring header is tried
                             tries_next = tries + 1'b1;

@@ -260,6 +260,19 @@ async def range_fail_beyond_the_bands(dut):
 
 
 @cocotb.test()
+async def range_fail_below_the_lowest_header(dut):
+    # a ring twice as fast leaves mode 0 beyond header 1's slowest band, and header 0 would stop the ring
+    bench = Bench(dut, scale=2.0)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(0,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(0)
+    assert word >> 15 & 1 and word >> 14 & 1, f"{word:016b}"
+    assert word >> 4 & 7 == 1 and word & 15 > 12, f"{word:016b}"
+
+
+@cocotb.test()
 async def drift_across_temperature(dut):
     # 5.5% of fixed-code spread from -40 to 125 C, swept in mode 8 from codes stored cold at 1 C in 4 us, far faster
     # than any package heats, which the integral path follows within about half an LSB
