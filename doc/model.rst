@@ -41,7 +41,7 @@ Loop runs
 
 model/sampled.py runs the plant against the controller's bit-exact reference in model/controller.py. sampled.run(plant, control, cycles) calls the controller once a REF rising edge with the code that the falling edge before it captured and the number of DIV edges since the previous rising edge, and feeds the returned codes to the plant for the next cycle. The adapter hides the controller's form. Reference drives the PI-only controller from preset codes, releases the divider after two cycles and starts the filter on the first code taken after the release, which gives one cycle of latency. Sequenced drives the whole controller, which sets every code, the ratio and div_rst itself and carries two cycles of latency. sampled.adapter picks the one that fits the reference in use.
 
-Until the controller's own calibration and tracking run in the reference, the model bench does them with sampled.calibrate (the loop open, fine moved by two codes, the REF cycles counted while the error crosses 14 LSB, both directions where the fine range has room) and sampled.ramps (the filter held, fine one code above the integral with the proportional path removed, for six cycles after every 58 cycles of closed loop).
+The model bench drives the whole controller through switching.Session, so the band search, the calibration, gain tracking and every mode change are the controller's own. sampled.calibrate (the loop open, fine moved by two codes, the REF cycles counted while the error crosses 14 LSB) and sampled.ramps (the filter held, fine one code above the integral without the proportional path, six cycles after every 58 of closed loop) remain for the PI-only reference and for checking the controller's readings against the plant.
 
 Measures
 --------
@@ -98,6 +98,8 @@ dco_check_error_pct     the fit's error at (4, 7, 127)
 
 A figure that cannot be computed (a fine step of the wrong sign, a loop that never locks, a target that no header reaches) is left out and its reason is printed, so that its row fails as not measured while the other rows are still judged. A failed simulation or fit ends the bench with exit status 1.
 
-When model/controller.py is the whole controller, the bench runs it instead of the emulated steps. A cold start at the corner's temperature gives the stored codes and gains for the bandwidth figures. For each temperature extreme a second cold start stores every mode there, the temperature is ramped to the other extreme over 20000 REF cycles in mode 0, tracking runs its 256 ramps (every 128 cycles instead of 65536, so that the run stays short), and then every one of the 72 mode changes is made in one tour at each of three realigned phases (0.1, 0.5 and 0.9 of an oscillator period). Each change runs 400 REF cycles from the request. The bench then prints relock_us (the worst change, unless one never settles), overshoot_ratio (the highest cycle frequency against the larger target) and the cross-temperature bandwidth from the gains that the controller holds after each load. The header-change transient is replayed once the project measures it. Until then the parameters carry none, and the relock figure leaves it out.
+When model/controller.py is the whole controller, the bench runs it instead of the emulated steps. A cold start at the corner's temperature, with mode 8 requested, gives the stored codes and gains for the bandwidth figures. For each temperature extreme a second cold start in mode 8 stores every mode there, the temperature is ramped to the other extreme over 20000 REF cycles, tracking runs its 256 ramps (every 128 cycles instead of 65536, so that the run stays short), the controller is moved to mode 0, and then every one of the 72 mode changes is made in one tour at each of three realigned phases (0.1, 0.5 and 0.9 of an oscillator period). Each change runs 400 REF cycles from the request. The bench prints relock_us only when every change settles, and otherwise lists the changes that did not. It also prints overshoot_ratio (the highest cycle frequency against the larger target) and the cross-temperature bandwidth from the gains that the controller holds after each load, the latter only when every load has a local gain.
 
-Jitter is printed only when bench/noise.py is present. Its white and flicker FM coefficients (a and b of S_φ = a/f² + b/f³ at the mode 8 code) become h0 = a/f0² and h−1 = b/f0², and every mode runs 32768 locked REF cycles with that noise. The result is an estimate from simulated sensitivities and device noise, with a noiseless reference.
+The header-change transient is not replayed yet. The header-step bench on transistors gives settling figures but no table of frequency error against time that the plant could take, so the parameters carry none and the relock figure leaves it out.
+
+Device noise comes from bench/noise.py's estimate() in the same run, at the stored codes of mode 8 and mode 0 (near 800 and 400 MHz), each about 2.5 CPU-minutes. Their white and flicker FM coefficients (a and b of S_φ = a/f² + b/f³) become h0 = a/f0² and h−1 = b/f0², and each mode takes h0 and h−1 interpolated linearly in frequency between the two estimates at its target. Every mode then runs 32768 locked REF cycles of the quantised loop with that noise, and jitter_ps is the worst mode's phase integrated from 10 kHz to 25 MHz. It is an estimate from simulated sensitivities and device noise, with a noiseless reference.
