@@ -103,3 +103,28 @@ When model/controller.py is the whole controller, the bench runs it instead of t
 The header-change transient is not replayed yet. The header-step bench on transistors gives settling figures but no table of frequency error against time that the plant could take, so the parameters carry none and the relock figure leaves it out.
 
 Device noise comes from bench/noise.py's estimate() in the same run, at the stored codes of mode 8 and mode 0 (near 800 and 400 MHz), each about 2.5 CPU-minutes. Their white and flicker FM coefficients (a and b of S_φ = a/f² + b/f³) become h0 = a/f0² and h−1 = b/f0², and each mode takes h0 and h−1 interpolated linearly in frequency between the two estimates at its target. Every mode then runs 32768 locked REF cycles of the quantised loop with that noise, and jitter_ps is the worst mode's phase integrated from 10 kHz to 25 MHz. It is an estimate from simulated sensitivities and device noise, with a noiseless reference.
+
+Results
+-------
+
+Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. The tt and ff runs are of commit 3ec5041, and the ss run of commit e1ffc8e, which still had the earlier default gains, let the band search reach header 0 and began the cross-temperature tours in mode 0. Every loop figure is from the sampled model.
+
+=====================  ==========  ==========  ==========  ===========
+Figure                 tt (25 C)   ss (125 C)  ff (25 C)   Limit
+=====================  ==========  ==========  ==========  ===========
+bw_min_mhz             0.315       0.583       FF_BWMIN    1.5 or more
+bw_max_mhz             3.54        4.46        FF_BWMAX    3.0 or less
+peaking_db             3.05        1.86        FF_PEAK     2.0 or less
+relock_us              none        none        FF_RELOCK   3.0 or less
+jitter_ps (estimate)   34.3        24.2        FF_JIT      15 or less
+drift_room_ratio       0.041       0.126       FF_ROOM     1 or more
+drift_residual_pct     none        none        FF_RESID    0.25 or less
+bw_cross_min_mhz       0.447       0.525       FF_XMIN     1.5 or more
+bw_cross_max_mhz       7.61        7.21        FF_XMAX     3.0 or less
+modes with range_fail  1, 5, 6     1, 2, 6     FF_RANGE
+CPU (s)                1504        1393        FF_CPU
+=====================  ==========  ==========  ==========  ===========
+
+No row is met but peaking at ss. At tt the bandwidth and peaking rows fail on mode 0 alone, which sits in header 1 across the fine bank's weak 63 to 64 carry (see doc/failures/model-fine-carry.rst). The other eight modes give 1.16 to 3.54 MHz and at most 1.19 dB, and the greatest bandwidth is mode 5, stored with range_fail and the default gains. Every row that crosses temperature fails on the ring's drift room (doc/failures/model-drift-room.rst): none of the 432 mode changes settles within 200 ps, gain tracking never completes its ramps, and the drift residual has no value because a loaded mode's drifted target lies outside its header. relock_us and drift_residual_pct are therefore not printed.
+
+The jitter estimate is set by flicker FM. At tt the noise bench gives h−1 = 1.42e-8 at mode 8's code (800.1 MHz) and 1.69e-8 at mode 0's (400.1 MHz), with h0 of 1.21e-16 and 4.83e-16 /Hz. In a development run on the same fit, modes 8 and 2 read about 5.5 ps with the noise removed and 30 ps with the flicker alone, so the TDC's quantisation adds little and the loop's 1 to 2 MHz leaves the flicker of the bias and header too much room. The bench takes about 25 CPU-minutes a corner, of which the oscillator decks at both temperatures take about 15 and the two noise estimates about 5.
