@@ -42,6 +42,8 @@ TRACK_LIMIT = 0.5
 DEFAULT_KP, DEFAULT_KI = 239, 268
 # tracking ramps far closer than the hardware's 65536 cycles, so that 256 of them fit a model run
 TRACK_PERIOD = 128
+# a tracking ramp adds eight cycles to its period, so 256 of them outlast 256 periods
+RAMP_CYCLES = 16
 TEMPERATURE_CYCLES = 20_000
 SHIFTS = (0.1, 0.5, 0.9)
 
@@ -391,7 +393,7 @@ def whole_figures(params, own):
             for index in range(TEMPERATURE_CYCLES):
                 run.plant.temperature = store + (run_at - store) * index / TEMPERATURE_CYCLES
                 run.advance()
-            for _ in range(TRACK_PERIOD * (controller.DEFAULTS["TRACK_RAMPS"] + 2)):
+            for _ in range((TRACK_PERIOD + RAMP_CYCLES) * (controller.DEFAULTS["TRACK_RAMPS"] + 2)):
                 run.advance()
             notes.append(f"stored at {store:g} C and run at {run_at:g} C, tracking holds the gains at "
                          f"{run.control.controller.ratio / controller.RATIO_ONE:.3f} of their calibration")
