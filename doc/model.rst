@@ -107,24 +107,24 @@ Device noise comes from bench/noise.py's estimate() in the same run, at the stor
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. The tt and ff runs are of commit 3ec5041, and the ss run of commit e1ffc8e, which still had the earlier default gains, let the band search reach header 0 and began the cross-temperature tours in mode 0. Every loop figure is from the sampled model.
+Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. The tt run is of commit 6067562 and the ff run of 3ec5041, which differ only in documents, and the ss run is of commit e1ffc8e, which still had the earlier default gains, let the band search reach header 0 and began the cross-temperature tours in mode 0. Every loop figure is from the sampled model.
 
 =====================  ==========  ==========  ==========  ===========
-Figure                 tt (25 C)   ss (125 C)  ff (25 C)   Limit
+Figure                 tt (25 C)   ss (125 C)  ff (-40 C)   Limit
 =====================  ==========  ==========  ==========  ===========
-bw_min_mhz             0.315       0.583       FF_BWMIN    1.5 or more
-bw_max_mhz             3.54        4.46        FF_BWMAX    3.0 or less
-peaking_db             3.05        1.86        FF_PEAK     2.0 or less
-relock_us              none        none        FF_RELOCK   3.0 or less
-jitter_ps (estimate)   34.3        24.2        FF_JIT      15 or less
-drift_room_ratio       0.041       0.126       FF_ROOM     1 or more
-drift_residual_pct     none        none        FF_RESID    0.25 or less
-bw_cross_min_mhz       0.447       0.525       FF_XMIN     1.5 or more
-bw_cross_max_mhz       7.61        7.21        FF_XMAX     3.0 or less
-modes with range_fail  1, 5, 6     1, 2, 6     FF_RANGE
-CPU (s)                1504        1393        FF_CPU
+bw_min_mhz             0.315       0.583       0.812       1.5 or more
+bw_max_mhz             3.54        4.46        5.23        3.0 or less
+peaking_db             3.05        1.86        2.15        2.0 or less
+relock_us              none        none        none        3.0 or less
+jitter_ps (estimate)   34.3        24.2        none        15 or less
+drift_room_ratio       0.041       0.126       0.114       1 or more
+drift_residual_pct     none        none        none        0.25 or less
+bw_cross_min_mhz       0.447       0.525       0.449       1.5 or more
+bw_cross_max_mhz       7.61        7.21        7.52        3.0 or less
+modes with range_fail  1, 5, 6     1, 2, 6     1, 2, 6, 7
+CPU (s)                1504        1393        1986
 =====================  ==========  ==========  ==========  ===========
 
-No row is met but peaking at ss. At tt the bandwidth and peaking rows fail on mode 0 alone, which sits in header 1 across the fine bank's weak 63 to 64 carry (see doc/failures/model-fine-carry.rst). The other eight modes give 1.16 to 3.54 MHz and at most 1.19 dB, and the greatest bandwidth is mode 5, stored with range_fail and the default gains. Every row that crosses temperature fails on the ring's drift room (doc/failures/model-drift-room.rst): none of the 432 mode changes settles within 200 ps, gain tracking never completes its ramps, and the drift residual has no value because a loaded mode's drifted target lies outside its header. relock_us and drift_residual_pct are therefore not printed.
+No row is met but peaking at ss. At ff the noise estimate stopped because its kicked run counted 137 oscillator edges against 136 without kicks, so that run prints no jitter figure. None of the three runs had the tracking window of doc/failures/model-tracking-window.rst, so their cross-temperature gains are the calibrated ones. At tt the bandwidth and peaking rows fail on mode 0 alone, which sits in header 1 across the fine bank's weak 63 to 64 carry (see doc/failures/model-fine-carry.rst). The other eight modes give 1.16 to 3.54 MHz and at most 1.19 dB, and the greatest bandwidth is mode 5, stored with range_fail and the default gains. Every row that crosses temperature fails on the ring's drift room (doc/failures/model-drift-room.rst): none of the 432 mode changes settles within 200 ps, gain tracking never completes its ramps, and the drift residual has no value because a loaded mode's drifted target lies outside its header. relock_us and drift_residual_pct are therefore not printed.
 
-The jitter estimate is set by flicker FM. At tt the noise bench gives h−1 = 1.42e-8 at mode 8's code (800.1 MHz) and 1.69e-8 at mode 0's (400.1 MHz), with h0 of 1.21e-16 and 4.83e-16 /Hz. In a development run on the same fit, modes 8 and 2 read about 5.5 ps with the noise removed and 30 ps with the flicker alone, so the TDC's quantisation adds little and the loop's 1 to 2 MHz leaves the flicker of the bias and header too much room. The bench takes about 25 CPU-minutes a corner, of which the oscillator decks at both temperatures take about 15 and the two noise estimates about 5.
+The jitter estimate is set by flicker FM. At tt the noise bench gives h−1 = 1.42e-8 at mode 8's code (800.1 MHz) and 1.69e-8 at mode 0's (400.1 MHz), with h0 of 1.21e-16 and 4.83e-16 /Hz. In a development run on the same fit, modes 8 and 2 read about 5.5 ps with the noise removed and 30 ps with the flicker alone, so the TDC's quantisation adds little and the loop's 1 to 2 MHz leaves the flicker of the bias and header too much room. The bench takes 23 to 33 CPU-minutes a corner, of which the oscillator decks at both temperatures take about 15 and the two noise estimates about 5.
