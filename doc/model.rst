@@ -110,7 +110,7 @@ Results
 Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. The tt run is of commit 6067562 and the ff run of 3ec5041, which differ only in documents, and the ss run is of commit e1ffc8e, which still had the earlier default gains, let the band search reach header 0 and began the cross-temperature tours in mode 0. Every loop figure is from the sampled model.
 
 =====================  ==========  ==========  ==========  ===========
-Figure                 tt (25 C)   ss (125 C)  ff (-40 C)   Limit
+Figure                 tt (25 C)   ss (125 C)  ff (-40 C)  Limit
 =====================  ==========  ==========  ==========  ===========
 bw_min_mhz             0.315       0.583       0.812       1.5 or more
 bw_max_mhz             3.54        4.46        5.23        3.0 or less
