@@ -39,9 +39,11 @@ RAMPS = 256
 JITTER_CYCLES = 1 << 15
 TRACK_LIMIT = 0.5
 # the controller's default gains, for a reference that does not state its own
-DEFAULT_KP, DEFAULT_KI = 338, 446
+DEFAULT_KP, DEFAULT_KI = 239, 268
 # tracking ramps far closer than the hardware's 65536 cycles, so that 256 of them fit a model run
 TRACK_PERIOD = 128
+# a tracking ramp adds eight cycles to its period, so 256 of them outlast 256 periods
+RAMP_CYCLES = 16
 TEMPERATURE_CYCLES = 20_000
 SHIFTS = (0.1, 0.5, 0.9)
 
@@ -221,25 +223,41 @@ def tracked(params, calibrated_at, run_at, codes, alpha, beta, latency):
     return response_range(params, run_at, moved, scaled, latency)
 
 
-def device_noise(code):
-    """White and flicker frequency noise of the ring from its own simulated sensitivities and device noise, or None
-    while the project has no noise estimate."""
+def device_noise(params, own, codes):
+    """White and flicker fractional frequency noise of the ring, h0 and h-1, at the codes of modes 8 and 0 (near 800
+    and 400 MHz), from the noise bench's simulated sensitivities and device noise, or None while the project has no
+    noise estimate."""
     if not (ROOT / "bench" / "noise.py").is_file():
         return None
     import noise
 
-    frequency = tuning.frequencies([code], "model_noise_f", parallel=1)[0]
-    figures = noise.summary(noise.estimate(code, frequency, "model_noise"))
-    f0 = figures["f_mhz"] * 1e6
-    return {"white": figures["white_fm_rad2hz"] / f0 ** 2, "flicker": figures["flicker_fm_rad2hz2"] / f0 ** 2}
+    plant = Plant(params, own)
+    levels = []
+    for label, mode in (("model_noise_fast", 8), ("model_noise_slow", 0)):
+        code = (codes[mode].hdr, codes[mode].c, codes[mode].fine)
+        figures = noise.summary(noise.estimate(code, plant.frequency(*code), label))
+        f0 = figures["f_mhz"] * 1e6
+        levels.append((f0, figures["white_fm_rad2hz"] / f0 ** 2, figures["flicker_fm_rad2hz2"] / f0 ** 2))
+    return sorted(levels)
 
 
-def jitter(params, temp, codes, gains):
+def noise_at(levels, frequency):
+    """h0 and h-1 at frequency, linear in frequency between the two estimates and held beyond them."""
+    (low, *low_levels), (high, *high_levels) = levels
+    if not 0 < low < high:
+        raise ValueError(f"the noise estimates at {low:g} and {high:g} Hz do not span a range")
+    share = min(max((frequency - low) / (high - low), 0.0), 1.0)
+    white, flicker = (first + share * (second - first) for first, second in zip(low_levels, high_levels))
+    return {"white": white, "flicker": flicker}
+
+
+def jitter(params, temp, codes, gains, levels):
     """Worst mode's integrated jitter of the locked model with device noise injected every REF cycle."""
     found = {}
     for mode, code in codes.items():
         kp, ki = gains[mode][:2]
-        plant, control, _ = locked(params, temp, code, kp, ki, mode, seed=100 + mode)
+        noisy = dict(params, noise=noise_at(levels, modes.target(mode)))
+        plant, control, _ = locked(noisy, temp, code, kp, ki, mode, seed=100 + mode)
         trace = sampled.run(plant, control, JITTER_CYCLES)
         found[mode] = measure.integrated_jitter(trace.array("tau"))
     return measure.largest(found)
@@ -308,22 +326,34 @@ def loop_figures(params, own):
     except ValueError as error:
         failures.append(f"drift residual: {error}")
 
-    noise = device_noise((codes[8].hdr, codes[8].c, codes[8].fine))
-    if noise is None:
-        notes.append("no device-noise estimate in this project yet, so no jitter figure")
+    try:
+        levels = device_noise(params, own, codes)
+    except (sim.SimError, ValueError) as error:
+        failures.append(f"device noise: {error}")
+        levels = None
+    if levels is None:
+        notes.append("no device-noise estimate, so no jitter figure")
     else:
-        noisy = dict(params, noise=noise)
-        mode, value = (whole_jitter(noisy, own) if whole else jitter(noisy, own, codes, gains))
-        figures["jitter_ps"] = value * 1e12
-        notes.append(f"jitter worst in mode {mode}, an estimate from simulated device noise injected into the sampled model")
+        for frequency, white, flicker in levels:
+            notes.append(f"device noise at {frequency / 1e6:.1f} MHz: h0 {white:.3g} /Hz, h-1 {flicker:.3g}, "
+                         "an estimate from simulated sensitivities and device noise")
+        try:
+            mode, value = (whole_jitter(params, own, levels) if whole else jitter(params, own, codes, gains, levels))
+            figures["jitter_ps"] = value * 1e12
+            notes.append(f"jitter_ps is an estimate from simulated sensitivities and device noise in the quantised model "
+                         f"with a noiseless reference, worst in mode {mode}")
+        except ValueError as error:
+            failures.append(f"jitter: {error}")
     return figures, notes, failures
 
 
-def whole_jitter(params, own):
+def whole_jitter(params, own, levels):
+    """Worst mode's integrated jitter with the whole controller, each mode's noise scaled to its target."""
     run = switching.Session(Plant(params, own, seed=7), sampled.adapter(controller))
     run.cold_start(0)
     found = {}
     for mode in modes.MODES:
+        run.plant.set_noise(**noise_at(levels, modes.target(mode)))
         run.change(mode)
         start = len(run.trace.tau)
         for _ in range(JITTER_CYCLES):
@@ -354,16 +384,20 @@ def whole_figures(params, own):
     except ValueError as error:
         failures.append(f"bandwidth: {error}")
 
-    relocks, overshoots, responses, lost = {}, {}, [], 0
+    relocks, overshoots, responses, lost, unreached = {}, {}, [], 0, []
     try:
         for store, run_at in (EXTREMES, EXTREMES[::-1]):
             run = switching.Session(Plant(params, store, seed=11 if store < run_at else 13), sampled.adapter(controller, TRACK_PERIOD=TRACK_PERIOD))
-            run.cold_start(0)
+            # the start runs in the mode that the own-temperature start used, and the tour then begins with a change to mode 0
+            run.cold_start(8)
             for index in range(TEMPERATURE_CYCLES):
                 run.plant.temperature = store + (run_at - store) * index / TEMPERATURE_CYCLES
                 run.advance()
-            for _ in range(TRACK_PERIOD * (controller.DEFAULTS["TRACK_RAMPS"] + 2)):
+            for _ in range((TRACK_PERIOD + RAMP_CYCLES) * (controller.DEFAULTS["TRACK_RAMPS"] + 2)):
                 run.advance()
+            notes.append(f"stored at {store:g} C and run at {run_at:g} C, tracking holds the gains at "
+                         f"{run.control.controller.ratio / controller.RATIO_ONE:.3f} of their calibration")
+            run.change(0)
             order = switching.tour()
             for shift in SHIFTS:
                 for first, second in zip(order[:-1], order[1:]):
@@ -373,25 +407,41 @@ def whole_figures(params, own):
                     lost += result["lost"]
                     state = run.control.controller
                     now = run.control.codes
-                    local = modes.local_gains(run.plant, modes.Code(now.hdr, now.c, now.fine), 8 + second)
-                    responses.append(modes.responses(state.kp, state.ki, local, sampled.Sequenced.latency))
-        unsettled = [key for key, value in relocks.items() if not np.isfinite(value)]
-        if unsettled:
-            store, first, second, shift = unsettled[0]
-            failures.append(f"{len(unsettled)} of {len(relocks)} mode changes never settled within 200 ps, the first stored at "
-                            f"{store:g} C from mode {first} to {second} at realigned phase {shift}")
-        else:
-            key, worst = measure.largest(relocks)
-            figures["relock_us"] = worst * 1e6
-            notes.append(f"worst relock stored at {key[0]:g} C, mode {key[1]} to {key[2]}, realigned phase {key[3]}")
+                    try:
+                        local = modes.local_gains(run.plant, modes.Code(now.hdr, now.c, now.fine), 8 + second)
+                        responses.append(modes.responses(state.kp, state.ki, local, sampled.Sequenced.latency))
+                    except ValueError as error:
+                        unreached.append((key, str(error)))
+    except ValueError as error:
+        failures.append(f"mode changes: {error}")
+        return figures, codes, gains, notes, failures
+
+    unsettled = [key for key, value in relocks.items() if not np.isfinite(value)]
+    if unsettled:
+        store, first, second, shift = unsettled[0]
+        failures.append(f"{len(unsettled)} of {len(relocks)} mode changes never settled within 200 ps, the first stored at "
+                        f"{store:g} C from mode {first} to {second} at realigned phase {shift}")
+        pairs = sorted({(key[0], key[1], key[2]) for key in unsettled})
+        notes.append("unsettled changes (stored at, from, to): " + ", ".join(f"{a:g} {b}>{c}" for a, b, c in pairs))
+    else:
+        key, worst = measure.largest(relocks)
+        figures["relock_us"] = worst * 1e6
+        notes.append(f"worst relock stored at {key[0]:g} C, mode {key[1]} to {key[2]}, realigned phase {key[3]}")
+    if all(np.isfinite(value) for value in overshoots.values()):
         figures["overshoot_ratio"] = measure.largest(overshoots)[1]
-        if lost:
-            notes.append(f"lock_lost fired in {lost} of {len(relocks)} mode changes")
+    else:
+        notes.append(f"{sum(not np.isfinite(value) for value in overshoots.values())} mode changes gave no oscillator edge "
+                     "to read a shortest period from, so no overshoot figure")
+    if lost:
+        notes.append(f"lock_lost fired in {lost} of {len(relocks)} mode changes")
+    if unreached:
+        (store, first, second, shift), error = unreached[0]
+        failures.append(f"bandwidth across temperature: {len(unreached)} of {len(relocks)} loads have no local gain, the first "
+                        f"stored at {store:g} C from mode {first} to {second}: {error}")
+    else:
         found = np.concatenate(responses)
         figures.update(bw_cross_min_mhz=found[:, 0].min() / 1e6, bw_cross_max_mhz=found[:, 0].max() / 1e6,
                        peaking_cross_db=found[:, 1].max())
-    except ValueError as error:
-        failures.append(f"mode changes: {error}")
     return figures, codes, gains, notes, failures
 
 

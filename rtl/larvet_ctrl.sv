@@ -14,8 +14,8 @@ module larvet_ctrl #(
     parameter int LOCK_CYCLES    = 64,
     parameter int LOST_CYCLES    = 8,
     parameter int PULL_IN_CYCLES = 500,
-    parameter int DEFAULT_KP     = 338,
-    parameter int DEFAULT_KI     = 446,
+    parameter int DEFAULT_KP     = 239,
+    parameter int DEFAULT_KI     = 268,
     parameter int CAL_STEP       = 2,
     parameter int CAL_RAMPS      = 8,
     parameter int CAL_TIMEOUT    = 256,
@@ -626,7 +626,8 @@ module larvet_ctrl #(
                         best_error_next = distance;
                         first_next      = 1'b0;
                         following       = $signed({2'b00, code}) + direction_next;
-                        if (following >= 0 && following <= $signed({2'b00, top})) begin
+                        // header 0 turns every header segment off, so the search stops at header 1
+                        if (following >= (header ? 6'sd1 : 6'sd0) && following <= $signed({2'b00, top})) begin
                             more       = 1'b1;
                             state_next = SETTLE;
                             if (header) begin
@@ -648,7 +649,7 @@ module larvet_ctrl #(
                             c_next     = lines(4'd8);
                             state_next = SETTLE;
                             timer_next = TIMER_BITS'(HEADER_CYCLES);
-                        end else if ((best < 4'(BAND_MARGIN) && hdr != 3'd7 || best > 4'(15 - BAND_MARGIN) && hdr != 3'd0)
+                        end else if ((best < 4'(BAND_MARGIN) && hdr != 3'd7 || best > 4'(15 - BAND_MARGIN) && hdr != 3'd1)
                                      && 32'(tries) < BAND_TRIES) begin
                             // too near the span's edge, so the neighbouring header is tried
                             tries_next = tries + 1'b1;
