@@ -34,7 +34,6 @@ SMALL_STEP_LSB = -6
 SETTLE_CYCLES = 240
 STEP_CYCLES = 60
 HOLD = 20
-SETTLE_HOLD = 96
 PROBE_CYCLES = 24
 FIRST_EDGE = 10e-9
 EDGE = 80e-12
@@ -286,9 +285,10 @@ class Harness:
         return bool(self.outputs["locked"])
 
 
-def model_errors(params, own, codes, cycles, shift=0.0):
+def model_errors(params, own, codes, cycles, shift=0.0, flags=None):
     """DIV-to-REF errors of the model from the first REF edge after the release, the cycle that starts at the
-    release edge lengthened by shift, as the transistor deck's REF source does."""
+    release edge lengthened by shift, as the transistor deck's REF source does. flags, when given, collects
+    the controller's locked output after each of those cycles."""
     plant = Plant(params, own)
     control = Harness(codes)
     state, previous, errors = control.state, 0, []
@@ -303,15 +303,17 @@ def model_errors(params, own, codes, cycles, shift=0.0):
         previous = cycle.code
         if released:
             errors.append(-cycle.tau)
+            if flags is not None:
+                flags.append(control.locked)
             if len(errors) == cycles:
                 return np.array(errors)
     raise ValueError("the model's divider was never released")
 
 
-def model_step(params, own, codes, first_error, cycles):
+def model_step(params, own, codes, first_error, cycles, flags=None):
     """The model's response from the same codes and gains with the same first error as the transistor run."""
     trial = model_errors(params, own, codes, 1)[0]
-    errors = model_errors(params, own, codes, cycles, trial - first_error)
+    errors = model_errors(params, own, codes, cycles, trial - first_error, flags)
     if abs(errors[0] - first_error) > 5e-12:
         raise ValueError(f"the model's first error {errors[0] * 1e12:.1f} ps misses the transistors' {first_error * 1e12:.1f} ps")
     return errors
@@ -328,6 +330,21 @@ def agreement(model_trace, transistor_trace):
     if not step > 0:
         raise ValueError("the transistor response starts at zero error, so there is no step")
     return float(np.max(np.abs(model_trace - transistor_trace)) / step)
+
+
+def corrects(errors, fine, stored, cycles=10):
+    """Whether the first cycles of a run started in lock move fine against the error and shrink it.
+
+    A DIV edge later than REF (a positive error) means a slow DCO, so fine must fall below the stored code,
+    and an early edge must raise it. The divider's count is checked edge by edge where the errors are read.
+    """
+    errors, fine = np.asarray(errors, float), np.asarray(fine, float)
+    if errors.size <= cycles or fine.size <= cycles or not np.all(np.isfinite(errors[:cycles + 1])):
+        raise sim.SimError(f"{min(errors.size, fine.size)} cycles, fewer than the {cycles + 1} the check reads")
+    if errors[0] == 0:
+        raise sim.SimError("the run starts at zero error, so there is no correction to read")
+    moved = float(np.mean(fine[2:cycles + 1]) - stored)
+    return bool(moved * errors[0] < 0 and abs(errors[cycles]) < abs(errors[0]))
 
 
 # transistor runs
@@ -381,33 +398,33 @@ def main():
     sim.run("loop_probe", deck("loop_probe", codes, 0.0, 0, PROBE_CYCLES + 1, vdd, probe_stop, vring=vring))
     first_div, first_ref, release = first_edges(read("loop_probe"), vdd)
 
-    runs = {"loop_settle": (STEP, SETTLE_CYCLES, SETTLE_HOLD), "loop_step": (SMALL_STEP_LSB * lsb, STEP_CYCLES, None)}
-    jobs = []
-    for name, (error, cycles, hold) in runs.items():
-        shift = first_div - first_ref - error
-        stop = FIRST_EDGE + (release + cycles) * PERIOD
-        jobs.append((name, deck(name, codes, shift, release, release + cycles + 1, vdd, stop, hold, vring)))
-    if PARALLEL >= 2:
-        sim.run_all(jobs)
-    else:
-        for job in jobs:
-            sim.run(*job)
+    # two-run form, since the whole deck from a 1 ns step runs past 30 minutes a corner: the settling run on
+    # the model fitted here, and a short run on transistors started in lock
+    name = "loop_step"
+    shift = first_div - first_ref - SMALL_STEP_LSB * lsb
+    stop = FIRST_EDGE + (release + STEP_CYCLES) * PERIOD
+    sim.run(name, deck(name, codes, shift, release, release + STEP_CYCLES + 1, vdd, stop, None, vring))
+    table = read(name)
+    step_refs, step_errors = transistor_errors(table, vdd)
+    step_errors, step_refs = step_errors[:STEP_CYCLES], step_refs[:STEP_CYCLES]
+    step_fine = fine_codes(table, step_refs, vdd)
+    corrected = corrects(step_errors, step_fine, codes["fine"])
+    np.savetxt(folder / "loop_errors.csv", np.column_stack([step_refs, step_errors, step_fine]), delimiter=",",
+               header="ref_s,error_s,fine_code", comments="")
 
-    table = read("loop_settle")
-    refs, errors = transistor_errors(table, vdd)
-    detected = table["locked"][-1] > vdd / 2
+    flags = []
+    errors = model_step(params, own, codes, STEP, SETTLE_CYCLES, flags)
+    detected = bool(flags[-1])
     figures = phase.lock_figures(errors, detected, HOLD)
     steady = phase.settled(errors, lsb)
-    figures["locked"] = int(figures["locked"] and steady)
     settle_cycle = phase.settling_cycle(errors)
-    np.savetxt(folder / "loop_errors.csv", np.column_stack([refs, errors, fine_codes(table, refs, vdd)]), delimiter=",",
-               header="ref_s,error_s,fine_code", comments="")
-    step_refs, step_errors = transistor_errors(read("loop_step"), vdd)
-    step_errors = step_errors[:STEP_CYCLES]
+    held = phase.lock_figures(step_errors, True, HOLD)
+    figures["locked"] = int(figures["locked"] and steady and corrected)
+    figures["static_phase_error_ps"] = held["static_phase_error_ps"]
+    np.savetxt(folder / "loop_model_errors.csv", errors, delimiter=",", header="error_s", comments="")
 
     shares = {}
     try:
-        shares["preset"] = agreement(model_step(params, own, codes, errors[0], errors.size), errors)
         shares["step"] = agreement(model_step(params, own, codes, step_errors[0], step_errors.size), step_errors)
     except ValueError as error:
         notes.append(f"no model agreement: {error}")
@@ -423,12 +440,13 @@ def main():
     print(f"dco_check_error_pct = {info['check_error'] * 100:.3f}")
     print(f"vring_start_v = {vring:.4f}")
     print(f"vbp_drift_mv = {(table['vbp'][-1] - table['vbp'][0]) * 1e3:.2f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"settle_cycles = {settle_cycle if settle_cycle is not None else -1}")
-    print(f"run_cycles = {errors.size}")
-    print(f"lock_detected = {int(detected)}")
-    print(f"settled = {int(steady)}")
+    print(f"model_initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"model_settle_cycles = {settle_cycle if settle_cycle is not None else -1}")
+    print(f"model_run_cycles = {errors.size}")
+    print(f"model_lock_detected = {int(detected)}")
+    print(f"model_settled = {int(steady)}")
     print(f"step_initial_error_ps = {step_errors[0] * 1e12:.1f}")
+    print(f"step_corrected = {int(corrected)}")
     # a loop that never locked has no static phase error, so its row reads as not measured rather than as a value
     if not figures["locked"]:
         del figures["static_phase_error_ps"]
@@ -436,16 +454,15 @@ def main():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     for label, share in shares.items():
         print(f"model_error_{label}_pct = {share * 100:.3g}")
-    if len(shares) == 2:
-        label, worst = max(shares.items(), key=lambda item: item[1])
-        print(f"model_error_pct = {worst * 100:.3g}")
-        first = (errors if label == "preset" else step_errors)[0]
-        notes.append(f"model agreement worst on the {label} run's step of {first * 1e12:.0f} ps")
+    if shares:
+        print(f"model_error_pct = {shares['step'] * 100:.3g}")
+        notes.append(f"model agreement from the transistor step of {step_errors[0] * 1e12:.0f} ps alone, because the "
+                     "1 ns step runs on the model in the two-run form")
 
-    print(f"loop: lock figures from the transistor run loop_settle at {corner} ({errors.size} REF cycles after release)",
-          file=sys.stderr)
-    print(f"loop: step response from the transistor run loop_step at {corner} ({step_errors.size} REF cycles)", file=sys.stderr)
-    print(f"loop: model responses from the sampled model fitted at {corner}, {own:g} C in this run", file=sys.stderr)
+    print(f"loop: locked from the settling run on the sampled model fitted at {corner}, {own:g} C in this run "
+          f"({errors.size} REF cycles from a 1 ns step), and from the transistor run loop_step", file=sys.stderr)
+    print(f"loop: count, correction, static phase error and step response from the transistor run loop_step at {corner} "
+          f"({step_errors.size} REF cycles started in lock)", file=sys.stderr)
     for note in notes:
         print(f"loop: {note}", file=sys.stderr)
     print(f"cpu_s = {model.cpu_seconds() - began[0]:.0f}", file=sys.stderr)

@@ -97,3 +97,20 @@ def test_model_step_follows_the_shift_both_ways():
     later = loop.model_errors(params, 25.0, CODES, 2, 1e-9)
     earlier = loop.model_errors(params, 25.0, CODES, 2, -1e-9)
     assert later[0] - earlier[0] == pytest.approx(-2e-9, abs=1e-12)
+
+
+def test_correction_moves_fine_against_the_error():
+    errors = 100e-12 * np.exp(-np.arange(12) / 4)
+    assert loop.corrects(errors, [64] + [60] * 11, 64)
+    assert not loop.corrects(errors, [64] + [68] * 11, 64)
+    assert loop.corrects(-errors, [64] + [68] * 11, 64)
+    assert not loop.corrects(-errors, [64] + [60] * 11, 64)
+
+
+def test_correction_needs_a_shrinking_error_and_enough_cycles():
+    growing = 100e-12 * np.exp(np.arange(12) / 4)
+    assert not loop.corrects(growing, [64] + [60] * 11, 64)
+    with pytest.raises(sim.SimError):
+        loop.corrects(growing[:5], [60] * 5, 64)
+    with pytest.raises(sim.SimError):
+        loop.corrects(np.zeros(12), [60] * 12, 64)
