@@ -38,7 +38,7 @@ xmpd2 dump hq2 hd2 vdd sky130_fd_pr__pfet_01v8 w=252 l=0.15 nf=63 ad=37.12 as=37
 * vring by about the fall of vring from the top header, and a steered segment's drain stays near
 * where it was at header 7. both are low-vt because a standard-vt shift leaves gl near vss at ss
 * and -40 c
-xmrl vring gl gl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 ua from vring, well under 1 % of the ring's
+xmrl gl gl vring vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 ua from vring, well under 1 % of the ring's
 xrl gl vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8 ; sets mrl's current
 xmrf dump gl vss vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; width set from the charge that a step from 7 to 1 moves at ss
 cw_dump dump vss 20f ; estimated wire, a spine along the three segments

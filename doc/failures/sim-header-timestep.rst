@@ -1,6 +1,6 @@
 Time step too small with the steered header
 ===========================================
 
-After the steered header and the wider bias filter were joined to the rebuilt banks, the power bench's code search stopped at about 5.9 ns of its first code (header 3, coarse 12, fine 64 at tt) with ngspice's "Timestep too small", blamed on a code driver's branch. Either part alone ran: the steered header with the earlier bias filter, and the drain-switched header with the new filter.
+After the steered header and the wider bias filter were joined to the rebuilt banks, the power bench's code search stopped at about 5.9 ns of its first code (header 3, coarse 12, fine 64 at tt) with ngspice's "Timestep too small", blamed on a code driver's branch, and the power run itself stopped at 98 ns on the body of the dump node's level-shift device (xmrl).
 
-The same deck ran with gear integration or with gmin raised from 1e-12 to 1e-11 S, and not with a looser charge tolerance or trtol. The configurations therefore set gmin = 1e-11 beside trap integration. That is 18 pA a junction at 1.8 V, far below the bias branch's microamperes and every other current in the blocks, so no figure moves by it.
+That device was written with vring on its drain and gl on both gate and source. Since the model is symmetric it still conducted as a diode from vring, but with its source and drain the wrong way round. Written as a diode-connected PMOS with its source on vring (drain and gate on gl), both decks run with the project's own simulator options. Gear integration and a gmin of 1e-11 S also got past the stop, but gear damped the ring so much that the supply current fell from 4.6 to 2.6 mA, which is why the benches keep trap integration.
