@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import controller
+import pi_controller
 import sampled
 import measure
 import plant
@@ -18,7 +19,7 @@ def locked_loop(fine=60, seed=1, noise=2e-17, cycles=600):
     table = params(noise={"white": noise})
     kp, ki = sampled.gain_codes(0.165, 0.165 ** 2 / 8, TRUE_GAIN)
     model = plant.Plant(table, seed=seed)
-    control = sampled.adapter(controller, kp=kp, ki=ki, hdr=4, c=8, fine=fine, ratio=16)
+    control = sampled.adapter(pi_controller, kp=kp, ki=ki, hdr=4, c=8, fine=fine, ratio=16)
     trace = sampled.run(model, control, cycles)
     return model, control, trace
 
@@ -35,8 +36,8 @@ def test_loop_locks_from_a_frequency_error():
 
 def test_reference_adapter_releases_and_starts_on_the_first_code_after():
     model = plant.Plant(params())
-    control = sampled.adapter(controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16, release=2)
-    check = controller.Controller(300, 400, 64)
+    control = sampled.adapter(pi_controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16, release=2)
+    check = pi_controller.Controller(300, 400, 64)
     codes = [control.codes]
     previous = 0
     seen = []
@@ -114,6 +115,6 @@ def test_gain_codes_round_trip():
 def test_shortest_period_is_kept():
     table = params()
     model = plant.Plant(table)
-    control = sampled.adapter(controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16)
+    control = sampled.adapter(pi_controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16)
     trace = sampled.run(model, control, 10, edges=True)
     assert np.nanmin(trace.shortest) == pytest.approx(REF / 16, rel=1e-6)
