@@ -104,32 +104,32 @@ A second reading of the architecture against the specification gave six more cas
      - serious
      - Codes stored at −40 C and loaded at 125 C need a drift term larger than the fine range, and a saturated TDC then corrects only about 36 ps a cycle, so the loop cannot pull in.
      - Carry the drift term into the coarse code, scale it by a slope for each mode, and add a frequency correction to pull-in.
-     - Not built yet. The relock run must store codes at one temperature extreme and load them at the other.
+     - The drift term is carried into every stored mode's coarse and fine codes (doc/controller.rst), and the logic bench's case of a mode stored cold and loaded hot passes. The model's relock and drift_residual rows store codes at one extreme and load them at the other; both miss and are listed in signoff/pending.
    * - S2
      - serious
      - A coarse hop through a binary carry (0111 to 1000) unloads three lines and loads a fourth, and a skew of 200 ps between them shortens one period by about 5%.
      - Drive the coarse bank with unary lines straight from flip-flops, so that a hop switches one line.
-     - The ring has fifteen unary coarse lines driven as a thermometer code, and tests/test_tuning.py checks that each coarse step changes exactly one line. The controller's thermometer output and the shortest-period row through a hop are not built yet.
+     - Fifteen unary coarse lines driven as a thermometer from the controller's flip-flops. Row hop_period on the hop bench (transistors) reads the shortest output period through a one-line hop with its fine jump, both ways, and the logic bench checks every period in its drift case.
    * - S3
      - serious
      - A mode stored at the fastest coarse code of a header has no room to follow the ring as it warms, so drift tracking runs out of bands although the next header covers the target.
      - Overlap header spans enough for the full temperature and supply drift, have the band search choose a header with room, and add a row for the remaining room.
-     - Not built yet.
+     - The band search takes the header that leaves the most coarse codes either way, with a margin. The model's drift_room row misses and is listed in signoff/pending.
    * - S4
      - serious
      - Switching a header segment in its drain couples charge into vbp behind its 100 kHz filter, which recovers in about 1.6 us while the sequencer waits only for vring.
      - Measure the frequency transient of each header change on transistors and replay it in the relock run, or bypass the filter resistor during the change.
-     - Covered by T5 below: rows header_settling and header_settling_cold on the hdrstep bench. The replay of the measured transient in the relock run waits for the model.
+     - Covered by T5 below: rows header_settling and header_settling_cold on the hdrstep bench. The measured transient is not yet replayed in the model's relock run (listed in signoff/pending).
    * - S5
      - serious
      - Gains calibrated at −40 C with a −15% error fall to about 0.71 of nominal at 125 C, and the bandwidth falls below 1.5 MHz.
      - Track G/Δ while locked and rescale the stored gains, and add a bandwidth figure for calibration at one extreme and operation at the other.
-     - Not built yet.
+     - Gain tracking by sparse open-loop ramps in the controller, with the logic bench's tracking case, and the model rows bandwidth_cross_min and bandwidth_cross_max, which miss and are listed.
    * - S6
      - moderate
      - With a 1 ns step and a TDC window of about ±216 ps, both loops slew at the same rate, so the 20% agreement limit passes with the TDC LSB wrong by a factor of two.
      - Add a second step of about 6 LSB from lock, inside the window, and report the worse of the two, each as a share of its own step.
-     - Not built yet, since the model comes with its own release.
+     - The loop bench's transistor run of 60 REF cycles started in lock with a step of about 6 LSB, compared with the model fitted in the same run (row model_agreement, listed while it misses).
 
 Review of the first loop
 ------------------------
@@ -165,6 +165,21 @@ The first loop was read as at a design review after it had locked on transistors
      - A fine DNL of 0.5 LSB moves α by 50% at that code.
      - Fine DNL at most 0.2 LSB at every corner.
      - The fine bench's fine_dnl row at every corner, with its unit tests in tests/test_fine.py.
+   * - T3
+     - serious
+     - The PI update in the half cycle after the falling-edge capture missed timing at the slow corner by about 14 ns.
+     - Products registered on the next rising edge, so the loop has two REF cycles of latency, with α = 0.14 and β = α²/8 in the RTL, the reference and the model.
+     - The model's bandwidth unit test with two cycles of latency (2.10 MHz, 0.90 dB). The flow rows with a 5% derate are not built yet and are listed in signoff/pending.
+   * - T4
+     - serious
+     - The loop bench set its gains from the band's mean step and ended 20 cycles after lock, with the phase still creeping.
+     - Codes and gains from the controller reference's own cold start on the model fitted in the same run, and a settle criterion of two successive 32-cycle means within 0.2 LSB.
+     - Rows lock_typical, lock and static_phase_error on the loop bench, in the specification's two-run form.
+   * - T6
+     - moderate
+     - The cocotb harness held the TDC code for the whole cycle and put e = 0 in the skipped release slot, and loss of lock was tested only on a slow DCO.
+     - The harness changes the code after the capture edge and presents the held divider's real code in the skipped slot, and a fast-DCO case was added.
+     - Rows logic_cases, logic_bench and logic_reset on the logic bench, and the planted fault integral_sign, which the logic bench catches.
    * - T7
      - moderate
      - A missing corner variable silently became tt (1.8 V, 25 C) in the benches' run module, an unknown corner took ff's speed bound in the dco bench, and the phase measure passed with both edges swapped because both test clocks had equal duty.
@@ -198,6 +213,21 @@ Review of the revised plan
      - Failing case
      - Fix
      - Test or run
+   * - P1
+     - serious
+     - After realignment DIV lands anywhere within a DCO period, so the first code is unsaturated in only 14 to 45% of changes.
+     - The phase is slewed toward the window, the frequency error is taken from the first two unsaturated codes less the slew, and the divider is realigned once.
+     - The logic bench's mode-change cases, and the model's relock and drift_residual rows, which miss and are listed.
+   * - P2
+     - serious
+     - Correlating the TDC error with the ΣΔ error reads G/Δ at 0.06 to 0.19 of its value.
+     - Sparse open-loop ramps of one code for six cycles, averaged over 256 ramps.
+     - The tracker's unit test on a rounding, saturating TDC at 0.6 ps of noise a cycle, and the model rows bandwidth_cross_min and bandwidth_cross_max (listed).
+   * - P5
+     - serious
+     - The plan's benches with fault reruns need 450 to 570 CPU-minutes against a 60-minute CI.
+     - One header replay each way, a 60-cycle agreement step from lock, one prediction and one retune in the duty search, and the two-run form for lock.
+     - The CPU minutes of each bench are recorded in the README from the CI run.
    * - P3
      - serious
      - Steering alone still moves charge, because the segments on vring go from triode at header 7 to saturation at header 1. With the dump node held near vring at header 1 (0.19 V above it), a step from 7 to 1 moved 20 fC at ss and 125 C and left the frequency 0.19% off at 0.5 us.

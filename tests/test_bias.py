@@ -51,6 +51,8 @@ def test_header_at_replaces_the_temperature(tmp_path, monkeypatch):
 
 
 def test_startup_covers_both_ends_and_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     assert bias.startup_temperatures() == [-40, 25, 85, 125]
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")

@@ -22,36 +22,32 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md. No block is drawn yet, so every figure below is from the schematic on transistors (kit devices with junction areas and estimated wire loads). The block figures come from `signoff run signoff/larvet.toml` on commit f13ee63 and from `signoff sim` runs of the same commit. The loop comes from `signoff sim` runs of the release that set the loop gains from the band's mean fine step. The duty cycle comes from `signoff sim` runs of this release, whose duty bench predicts the ring's code from eleven measured codes and retunes it at most once. Rows that need the sampled loop model, the controller's full bench or the OpenROAD flow are not built yet and are listed in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. The figures below come from `signoff sim` runs of this release's blocks, each at the corner named, while the parts were joined. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
 
-| Row of the specification | Limit | tt | ss | ff | Bench |
+| Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band | ≤ 400 MHz | 289.7 MHz | 226.1 MHz | 433.5 MHz, missed | dco |
-| Highest band | ≥ 800 MHz | 1340.6 MHz | 1120.0 MHz | 1642.7 MHz | dco |
-| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.434 | 0.603 | none, fine bank reverses at −40 C | dco |
-| Closed loop reaches and holds lock from a phase error | locked | not settled 64 cycles after lock (0.26 LSB) | locked from 741 ps | not run yet | loop |
-| Static phase error after lock | ≤ 120 ps | none printed (11.6 ps over the last 20 cycles) | 28.7 ps | not run yet | loop |
-| TDC DNL, 20 mismatch samples at tt | ≤ 0.5 LSB | 0.259 LSB worst | | | tdc |
-| TDC DNL at the corners | ≤ 0.5 LSB | 0.040 LSB | 0.042 LSB | 0.110 LSB | tdc |
-| Output duty cycle at 800 MHz, 20 mismatch samples | 45 to 55% | 48.9 to 49.9% (sigma 0.28%) | | 48.3 to 50.3% in the 8 samples that found a code, run outside CI | duty |
-| Output duty cycle at 800 MHz | 45 to 55% | 49.7% | 49.9% | 49.8% | duty |
-| Analog power at 800 MHz | ≤ 22 mW | 6.89 mW | | | power |
-| Relock, bandwidth, peaking, jitter, model agreement | | not built | | | model |
+| Lowest band | ≤ 400 MHz | 279.6 MHz | 299.9 MHz | 296.9 MHz | schematic, dco |
+| Highest band | ≥ 800 MHz | 1864.6 MHz | 1645.1 MHz | 2208.2 MHz | schematic, dco |
+| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.778 | 0.780 | schematic, dco |
+| Output duty cycle at 800 MHz | 45 to 55% | 47.4% | | | schematic, duty |
+| Bandwidth after calibration, least and greatest over the modes | 1.5 to 3 MHz | 0.32 to 3.54 MHz | 0.58 to 4.46 MHz | 0.81 to 5.23 MHz | model, model |
+| Peaking | ≤ 2 dB | 3.05 dB | 1.86 dB | 2.15 dB | model, model |
+| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps | 34.3 ps | 24.2 ps | not printed | model (estimate from simulated sensitivities and device noise, reference noiseless) |
+| Relock after a mode change | ≤ 3 us | not printed | not printed | not printed | model |
+
+The dco rows at ss and ff were taken with the header before its segments were steered; tt is on the steered header. The ss model figures come from an earlier controller default gain pair. The lock rows take the specification's two-run form, because the whole transistor deck from a 1 ns step ran 45 to 60 minutes a corner (54 CPU-minutes at tt): the settling run is on the sampled model fitted at the corner in the same run, and a run of 60 REF cycles on transistors alone, started in lock with a step of about 6 LSB, shows the divider's count edge by edge and a fine correction of the right sign, and gives the static phase error and the model agreement.
 
 The project's own rows:
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
-| Fixed-code frequency spread, −40 to 125 C | ≤ 20% | 3.3% | 5.5% | 6.7% | bias |
-| Bias start-up at −40 C, 125 C and the corner's temperature | starts | yes | yes | yes | bias |
-| Frequency 0.5 us after a header step, worst pair of headers, banks loaded | ≤ 0.1% | 0.0044% | 0.039% | 0.0044% | hdrstep |
-| The same at ss and −40 C | ≤ 0.1% | | 0.0095% | | hdrstep |
-| Divider counts N = 8 to 16 at 2 GHz | exact | yes (f_max ≥ 2.5 GHz) | yes (≥ 2.0 GHz) | yes (≥ 3.0 GHz) | div |
+| TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc |
+| Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.072 LSB | 0.129 LSB | 0.128 LSB | fine |
+| Fixed-code frequency spread, −40 to 125 C | ≤ 20% | | | 16.3% | bias |
+| Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.028% at −40 C | 0.039% | 0.0044% | hdrstep |
+| Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.990 | | | hop |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
-| Coarse codes monotonic, port polarity | correct | yes | yes | no at −40 C | dco |
-
-In the loop bench the controller's RTL runs in ngspice through d_cosim (Icarus) inside the warm-start harness, and every analog block is on transistors. The run starts from the entry that the controller reference's own cold start stores for mode 8 on the model fitted in the same run (hdr, coarse, fine, Kp and Ki), with DIV 1 ns behind REF, and ends 96 reference cycles after the controller raises locked. A second transistor run of 60 cycles from the same entry starts 6 LSB inside the TDC window, and both are compared with the model's response (doc/loop_bring_up.rst). `make loop` redraws the lock transient at tt in doc/lock_transient.png.
 
 ## Tools
 
@@ -63,7 +59,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages, runs the closed loop on transistors at tt (mode 8, 800 MHz, from preset codes with DIV 1 ns behind REF) and plots the lock transient into doc/lock_transient.png. |
+| `make loop` | Installs the Python packages, runs the loop bench at tt (the settling run on the fitted model and the run on transistors started in lock) and plots the transistor run into doc/lock_transient.png. |
 | `make check` | The test command. Installs the Python packages, builds the controller from source with Icarus and Yosys, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. |
 | `signoff sim signoff/larvet.toml BENCH --corner tt` | Runs one bench at one corner while designing (`--samples 0` leaves out mismatch samples). |
 
@@ -72,9 +68,9 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and larvet_analog.spice, the top that the benches include |
-| bench/ | the command benches (dco, bias, tdc, div, duty, power, loop), their shared run module, the d_cosim harness, and the plot scripts |
+| bench/ | the command benches (dco, fine, hop, bias, hdrstep, tdc, div, duty, power, noise, model, loop, logic), their shared run module, the d_cosim harness, and the plot scripts |
 | rtl/, tb/ | larvet_ctrl and its parts, the Icarus reset test and the cocotb cases |
-| model/ | the bit-exact reference of the controller's datapath |
+| model/ | the sampled loop model (plant, fit, measures, mode changes) and the bit-exact reference of the controller |
 | signoff/ | larvet.toml, the locked larvet.limits.toml, and pending |
 | tests/ | unit tests of every measurement script and of the controller |
 | doc/ | controller reference, design review, loop bring-up, design failure notes, records of design attempts and plots |
