@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+import dco
 import sim
 import tuning
 
@@ -66,7 +67,7 @@ def frequencies(points, name):
     so the steps are set for 800 MHz and the settling is cut.
     """
     decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), settle=CHOICE_SETTLE, fastest=CHOICE_FASTEST)
-    run_pool([(label, one_thread(text)) for label, text, _ in decks])
+    dco.run_pool([(label, one_thread(text)) for label, text, _ in decks], PARALLEL)
     result = []
     for label, _, codes in decks:
         result += tuning.read_sweep(label, codes, settle=CHOICE_SETTLE)
@@ -410,22 +411,6 @@ def waves(name):
     return sim.read_wrdata(sim.context()[2] / f"{name}.dat", WAVES)
 
 
-def run_pool(jobs, parallel=PARALLEL, poll=0.5):
-    waiting, running, failure = list(jobs), [], None
-    while waiting or running:
-        while waiting and len(running) < parallel:
-            running.append(sim.start(*waiting.pop(0)))
-        time.sleep(poll)
-        for process in [process for process in running if process.poll() is not None]:
-            running.remove(process)
-            try:
-                sim.finish(process)
-            except sim.SimError as error:
-                failure = failure or error
-    if failure:
-        raise failure
-
-
 def transients(label, code, period):
     plan, stop = kick_plan(period)
     kinds = [("still", 0.0), ("kick", KICK_CHARGE), ("check", LINEARITY_SCALE * KICK_CHARGE)]
@@ -561,7 +546,7 @@ def combine(label, isf, phases, f0, slew):
 def estimate(code, f_guess, label):
     """The phase-noise estimate at one code, with every run that it needs made here."""
     plan, jobs = transients(label, code, 1 / f_guess)
-    run_pool(jobs)
+    dco.run_pool(jobs, PARALLEL)
     isf, f0, rising, nonlinearity = sensitivities(label, plan)
     if nonlinearity > MAX_NONLINEARITY:
         raise sim.SimError(f"{label}: kicks of {KICK_CHARGE:g} and {LINEARITY_SCALE * KICK_CHARGE:g} C disagree by {nonlinearity:.0%}")
