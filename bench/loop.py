@@ -332,19 +332,25 @@ def agreement(model_trace, transistor_trace):
     return float(np.max(np.abs(model_trace - transistor_trace)) / step)
 
 
-def corrects(errors, fine, stored, cycles=10):
-    """Whether the first cycles of a run started in lock move fine against the error and shrink it.
+def corrects(errors, lsb, hold=20):
+    """Whether a run started in lock pulls its first error toward zero: the mean of |error| over the last hold
+    cycles is under half the first error, and no cycle after the first ten reaches the TDC's rails.
 
-    A DIV edge later than REF (a positive error) means a slow DCO, so fine must fall below the stored code,
-    and an early edge must raise it. The divider's count is checked edge by edge where the errors are read.
+    The warm start takes its frequency estimate from the first codes, which moves fine by itself in those
+    cycles, so the sign of the correction is read from where the error goes, not from the first fine moves.
+    A correction of the wrong sign runs the error into the rails. The divider's count is checked edge by edge
+    where the errors are read.
     """
-    errors, fine = np.asarray(errors, float), np.asarray(fine, float)
-    if errors.size <= cycles or fine.size <= cycles or not np.all(np.isfinite(errors[:cycles + 1])):
-        raise sim.SimError(f"{min(errors.size, fine.size)} cycles, fewer than the {cycles + 1} the check reads")
+    errors = np.asarray(errors, float)
+    if not lsb > 0:
+        raise sim.SimError(f"TDC LSB {lsb!r} is not positive")
+    if errors.size < max(hold, 10) + 1 or not np.all(np.isfinite(errors)):
+        raise sim.SimError(f"{errors.size} phase errors, too few or garbled for the correction check")
     if errors[0] == 0:
         raise sim.SimError("the run starts at zero error, so there is no correction to read")
-    moved = float(np.mean(fine[2:cycles + 1]) - stored)
-    return bool(moved * errors[0] < 0 and abs(errors[cycles]) < abs(errors[0]))
+    settled = np.mean(np.abs(errors[-hold:])) < 0.5 * abs(errors[0])
+    inside = np.max(np.abs(errors[10:])) < 8 * lsb
+    return bool(settled and inside)
 
 
 # transistor runs
@@ -408,7 +414,7 @@ def main():
     step_refs, step_errors = transistor_errors(table, vdd)
     step_errors, step_refs = step_errors[:STEP_CYCLES], step_refs[:STEP_CYCLES]
     step_fine = fine_codes(table, step_refs, vdd)
-    corrected = corrects(step_errors, step_fine, codes["fine"])
+    corrected = corrects(step_errors, lsb)
     np.savetxt(folder / "loop_errors.csv", np.column_stack([step_refs, step_errors, step_fine]), delimiter=",",
                header="ref_s,error_s,fine_code", comments="")
 

@@ -99,18 +99,23 @@ def test_model_step_follows_the_shift_both_ways():
     assert later[0] - earlier[0] == pytest.approx(-2e-9, abs=1e-12)
 
 
-def test_correction_moves_fine_against_the_error():
-    errors = 100e-12 * np.exp(-np.arange(12) / 4)
-    assert loop.corrects(errors, [64] + [60] * 11, 64)
-    assert not loop.corrects(errors, [64] + [68] * 11, 64)
-    assert loop.corrects(-errors, [64] + [68] * 11, 64)
-    assert not loop.corrects(-errors, [64] + [60] * 11, 64)
+def test_correction_pulls_the_error_in():
+    lsb = 27e-12
+    decaying = 150e-12 * np.exp(-np.arange(60) / 10)
+    assert loop.corrects(decaying, lsb)
+    assert loop.corrects(-decaying, lsb)
+    assert not loop.corrects(150e-12 * np.ones(60), lsb)
+    growing = np.minimum(150e-12 * np.exp(np.arange(60) / 10), 8 * lsb)
+    assert not loop.corrects(growing, lsb)
+    assert not loop.corrects(-growing, lsb)
 
 
-def test_correction_needs_a_shrinking_error_and_enough_cycles():
-    growing = 100e-12 * np.exp(np.arange(12) / 4)
-    assert not loop.corrects(growing, [64] + [60] * 11, 64)
+def test_correction_refuses_short_or_garbled_runs():
     with pytest.raises(sim.SimError):
-        loop.corrects(growing[:5], [60] * 5, 64)
+        loop.corrects(np.ones(5) * 1e-10, 27e-12)
     with pytest.raises(sim.SimError):
-        loop.corrects(np.zeros(12), [60] * 12, 64)
+        loop.corrects(np.zeros(60), 27e-12)
+    with pytest.raises(sim.SimError):
+        loop.corrects(np.full(60, np.nan), 27e-12)
+    with pytest.raises(sim.SimError):
+        loop.corrects(np.ones(60) * 1e-10, 0.0)
