@@ -22,31 +22,31 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. The figures below come from `signoff sim` runs of this release's blocks, each at the corner named, while the parts were joined. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. The figures below were read from the run folders of this release's .ci/run on a clean clone (commit 3a289b9) while it ran. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band | ≤ 400 MHz | 279.6 MHz | 299.9 MHz | 296.9 MHz | schematic, dco |
-| Highest band | ≥ 800 MHz | 1864.6 MHz | 1645.1 MHz | 2208.2 MHz | schematic, dco |
-| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.778 | 0.780 | schematic, dco |
-| Output duty cycle at 800 MHz | 45 to 55% | 47.4% | | | schematic, duty |
-| Bandwidth after calibration, least and greatest over the modes | 1.5 to 3 MHz | 0.32 to 3.54 MHz | 0.58 to 4.46 MHz | 0.81 to 5.23 MHz | model, model |
-| Peaking | ≤ 2 dB | 3.05 dB | 1.86 dB | 2.15 dB | model, model |
-| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps | 34.3 ps | 24.2 ps | not printed | model (estimate from simulated sensitivities and device noise, reference noiseless) |
-| Relock after a mode change | ≤ 3 us | not printed | not printed | not printed | model |
+| Lowest band | ≤ 400 MHz | 279.6 MHz | 296.7 MHz | 291.7 MHz | schematic, dco |
+| Highest band | ≥ 800 MHz | 1864.6 MHz | 1633.2 MHz | 2182.7 MHz | schematic, dco |
+| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.777 | 0.779 | schematic, dco |
+| Closed loop reaches and holds lock | locked | locked | locked | | model settling run and transistor run from lock, loop |
+| Static phase error after calibration | ≤ 120 ps | 27.8 ps | 70.7 ps | | schematic, loop |
+| Model against transistors, 6 LSB step | ≤ 20% | 70.1% | 65.1% | | model and schematic, loop |
+| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps | 43.9 ps | not printed | 46.7 ps | model (estimate from simulated sensitivities and device noise, reference noiseless) |
+| Bandwidth, peaking and relock after calibration | 1.5 to 3 MHz, ≤ 2 dB, ≤ 3 us | not printed | not printed | not printed | model |
 
-The dco rows at ss and ff were taken with the header before its segments were steered; tt is on the steered header. The ss model figures come from an earlier controller default gain pair. The lock rows take the specification's two-run form, because the whole transistor deck from a 1 ns step ran 45 to 60 minutes a corner (54 CPU-minutes at tt): the settling run is on the sampled model fitted at the corner in the same run, and a run of 60 REF cycles on transistors alone, started in lock with a step of about 6 LSB, shows the divider's count edge by edge and a fine correction of the right sign, and gives the static phase error and the model agreement.
+The lock rows take the specification's two-run form, because the whole transistor deck from a 1 ns step ran 45 to 60 minutes a corner (54 CPU-minutes at tt): the settling run from 1 ns is on the sampled model fitted at the corner in the same run, and a run of 60 REF cycles on transistors alone, started in lock with a step of about 6 LSB, shows the divider's count edge by edge and a correction of the right sign, and gives the static phase error and the model agreement. The model's bandwidth, peaking and relock are not printed, because the cold start on the fitted model leaves some modes with range_fail and no change from codes stored at the other temperature extreme settles (signoff/pending).
 
-The project's own rows:
+The project's own rows, from `signoff sim` runs of the blocks while they were joined, each at the corner named:
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
 | TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc |
-| Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.072 LSB | 0.129 LSB | 0.128 LSB | fine |
+| Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.072 LSB | 0.129 LSB | 0.128 LSB | fine (ss and ff before the header was steered) |
 | Fixed-code frequency spread, −40 to 125 C | ≤ 20% | | | 16.3% | bias |
 | Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.028% at −40 C | 0.039% | 0.0044% | hdrstep |
-| Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.990 | | | hop |
+| Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.990 | | 0.999 | hop |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
 
 ## Tools
