@@ -225,7 +225,7 @@ Review of the revised plan
      - The tracker's unit test on a rounding, saturating TDC at 0.6 ps of noise a cycle, and the model rows bandwidth_cross_min and bandwidth_cross_max (listed).
    * - P5
      - serious
-     - The plan's benches with fault reruns need 450 to 570 CPU-minutes against a 60-minute CI.
+     - The benches with fault reruns, counted bottom-up, need 450 to 570 CPU-minutes against a 60-minute CI.
      - One header replay each way, a 60-cycle agreement step from lock, one prediction and one retune in the duty search, and the two-run form for lock.
      - The CPU minutes of each bench are recorded in the README from the CI run.
    * - P3
