@@ -17,8 +17,9 @@ PARALLEL = 2
 PROBE_FASTEST = 2.4e9
 PROBE_STOP = 50e-9
 PROBE_WINDOW = (25e-9, 50e-9)
-FINAL_STOP = 50e-9
-FINAL_WINDOW = (20e-9, 50e-9)
+# header 1 with every line loaded runs near 160 MHz at ss, 1.71 V and -40 C, so the window holds nine of its cycles
+FINAL_STOP = 80e-9
+FINAL_WINDOW = (20e-9, 80e-9)
 
 # the charge run holds vbp and walks every header from the top down, one dwell each
 STAIR_FIRST = 60e-9
