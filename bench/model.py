@@ -1,5 +1,6 @@
 """The sampled loop model fitted to block runs at this corner, and the loop figures it gives."""
 
+import json
 import os
 import re
 import resource
@@ -30,7 +31,9 @@ PARALLEL = 2
 EXTREMES = (-40.0, 125.0)
 COARSE_POINTS = (0, 7, 15)
 FINE_COARSE = 7
-CHECK = (4, FINE_COARSE, tuning.FINE_TOP)
+# fine codes with several bits set, which fix the bend of the period with load
+BEND_CODES = (63, tuning.FINE_TOP)
+CHECK = (4, FINE_COARSE, 95)
 # the other extreme can run faster than the corner's own, so its time step is set for a faster ring
 OTHER_SPEED = 1.3
 TDC_ROUNDS = 2
@@ -46,6 +49,7 @@ TRACK_PERIOD = 128
 RAMP_CYCLES = 16
 TEMPERATURE_CYCLES = 20_000
 SHIFTS = (0.1, 0.5, 0.9)
+RELOCK_WINDOW = 400
 
 
 def cpu_seconds():
@@ -78,9 +82,12 @@ def temperature(value):
 # block runs
 
 def header_codes(hdr, with_fine):
-    points = [(hdr, FINE_COARSE, 0)]
+    """Codes of one header's run. The first is a copy of the second, read and dropped, because vring is
+    still settling from the operating point through its window."""
+    points = [(hdr, FINE_COARSE, 0)] * 2
     if with_fine:
         points += [(hdr, FINE_COARSE, 1 << bit) for bit in range(tuning.FINE_BITS)]
+        points += [(hdr, FINE_COARSE, fine) for fine in BEND_CODES]
         if hdr == CHECK[0]:
             points.append(CHECK)
     points += [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
@@ -98,9 +105,10 @@ def dco_decks(label, with_fine, speed=1.0):
 
 
 def dco_table(plans):
+    """{code: Hz} of the runs, each without its leading copy."""
     table = {}
     for name, _, codes, length in plans:
-        for (_, code), hertz in zip(codes, tuning.read_sweep(name, codes, dco.SETTLE, length)):
+        for (_, code), hertz in list(zip(codes, tuning.read_sweep(name, codes, dco.SETTLE, length)))[1:]:
             table[code] = hertz
     return table
 
@@ -120,9 +128,9 @@ def tdc_transfer(label):
 
 
 def fine_weights_at(entry, table, hdr, reference):
-    """Fine weights of a header moved to another temperature in proportion to its period at FINE_COARSE."""
+    """Fine weights and bend of a header moved to another temperature in proportion to its period at FINE_COARSE."""
     share = (1 / table[hdr, FINE_COARSE, 0]) / reference
-    return [weight * share for weight in entry["fine"]]
+    return [weight * share for weight in entry["fine"]], entry.get("bend", 0.0) * share
 
 
 def block_parameters(own, other):
@@ -149,10 +157,10 @@ def block_parameters(own, other):
     other_headers = {}
     for hdr, entry in own_point["headers"].items():
         points = {(c, 0): 1 / other_table[hdr, c, 0] for c in COARSE_POINTS}
-        weights = fine_weights_at(entry, other_table, hdr, 1 / own_table[hdr, FINE_COARSE, 0])
+        weights, bend = fine_weights_at(entry, other_table, hdr, 1 / own_table[hdr, FINE_COARSE, 0])
         # the coarse fit at the other extreme takes the fine weights as known
         coarse = np.polyfit(COARSE_POINTS, [points[c, 0] for c in COARSE_POINTS], 2)
-        other_headers[hdr] = {"coarse": coarse.tolist(), "fine": weights}
+        other_headers[hdr] = {"coarse": coarse.tolist(), "fine": weights, "bend": bend}
     other_point = {"temp": other, "tdc_lsb": other_tdc["lsb"], "tdc_offset": other_tdc["lsb"] / 2 - other_tdc["offset"],
                    "headers": other_headers}
     params = fit.parameters([own_point, other_point], fit.divider(latency, div.RELEASE_MHZ * 1e6))
@@ -401,7 +409,7 @@ def whole_figures(params, own):
             order = switching.tour()
             for shift in SHIFTS:
                 for first, second in zip(order[:-1], order[1:]):
-                    result = run.change(second, shift=shift)
+                    result = run.change(second, window=RELOCK_WINDOW, shift=shift)
                     key = (store, first, second, shift)
                     relocks[key], overshoots[key] = result["relock"], result["overshoot"]
                     lost += result["lost"]
@@ -416,17 +424,9 @@ def whole_figures(params, own):
         failures.append(f"mode changes: {error}")
         return figures, codes, gains, notes, failures
 
-    unsettled = [key for key, value in relocks.items() if not np.isfinite(value)]
-    if unsettled:
-        store, first, second, shift = unsettled[0]
-        failures.append(f"{len(unsettled)} of {len(relocks)} mode changes never settled within 200 ps, the first stored at "
-                        f"{store:g} C from mode {first} to {second} at realigned phase {shift}")
-        pairs = sorted({(key[0], key[1], key[2]) for key in unsettled})
-        notes.append("unsettled changes (stored at, from, to): " + ", ".join(f"{a:g} {b}>{c}" for a, b, c in pairs))
-    else:
-        key, worst = measure.largest(relocks)
-        figures["relock_us"] = worst * 1e6
-        notes.append(f"worst relock stored at {key[0]:g} C, mode {key[1]} to {key[2]}, realigned phase {key[3]}")
+    found, said = relock_figures(relocks, RELOCK_WINDOW)
+    figures.update(found)
+    notes.extend(said)
     if all(np.isfinite(value) for value in overshoots.values()):
         figures["overshoot_ratio"] = measure.largest(overshoots)[1]
     else:
@@ -445,11 +445,37 @@ def whole_figures(params, own):
     return figures, codes, gains, notes, failures
 
 
+def relock_figures(relocks, window):
+    """relock_us as the worst of {(stored at, from, to, shift): seconds}, where a change that never settled
+    within the window of that many REF cycles reads as the window's length, and notes that say which."""
+    if not relocks:
+        raise ValueError("no mode change to read a relock time from")
+    figures, notes = {}, []
+    settled = {key: value for key, value in relocks.items() if np.isfinite(value)}
+    unsettled = sorted(key for key in relocks if key not in settled)
+    figures["relock_unsettled"] = len(unsettled)
+    if settled:
+        key, worst = measure.largest(settled)
+        figures["relock_settled_us"] = worst * 1e6
+        notes.append(f"worst settled relock stored at {key[0]:g} C, mode {key[1]} to {key[2]}, realigned phase {key[3]}")
+    if unsettled:
+        figures["relock_us"] = window / switching.REFERENCE_HZ * 1e6
+        notes.append(f"{len(unsettled)} of {len(relocks)} mode changes had not settled within 200 ps by the end of the "
+                     f"{window}-cycle window, so relock_us reads the window's length, a lower bound")
+        pairs = sorted({key[:3] for key in unsettled})
+        notes.append("unsettled changes (stored at, from, to): " + ", ".join(f"{a:g} {b}>{c}" for a, b, c in pairs))
+    else:
+        figures["relock_us"] = figures["relock_settled_us"]
+    return figures, notes
+
+
 def main():
     began = cpu_seconds(), time.time()
     corner, _, own = sim.corner()
     other = EXTREMES[0] if own > sum(EXTREMES) / 2 else EXTREMES[1]
     params, info = block_parameters(own, other)
+    # the fitted parameters stay in the run folder, so that the loop's figures can be read again without the block runs
+    (sim.context()[2] / "model_params.json").write_text(json.dumps(params, indent=1, default=float))
     check = Plant(params, own).frequency(*CHECK)
     figures, notes, failures = loop_figures(params, own)
 

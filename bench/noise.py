@@ -201,12 +201,15 @@ def settled_shifts(reference, kicked, moments, period, read_after=READ_AFTER):
     """Edge delay that each kick leaves, in s, from the edges of a run without kicks and of the kicked run.
 
     Each kick's shift is the mean delay of the edges between read_after periods after it (one value, or one
-    for each kick) and the next kick, less the same before it. An edge missing in either run fails.
+    for each kick) and the next kick, less the same before it. The kicks move the last edge to either side of
+    the run's end, so one edge left unpaired there is dropped. Any other edge missing in either run fails.
     """
     reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
     read_after = np.broadcast_to(np.asarray(read_after, float), (len(moments),))
-    if reference.size != kicked.size or reference.size < 4:
+    count = min(reference.size, kicked.size)
+    if abs(reference.size - kicked.size) > 1 or count < 4:
         raise sim.SimError(f"the kicked run has {kicked.size} edges against {reference.size} without kicks")
+    reference, kicked = reference[:count], kicked[:count]
     delay = kicked - reference
     if np.max(np.abs(delay)) > period / 4:
         raise sim.SimError("an edge moved by more than a quarter period, so the runs do not pair")

@@ -54,8 +54,8 @@ REALIGN_CYCLES  2        div_rst high cycles at a realignment
 BAND_WINDOW     256      header and coarse count window (multiple of 16)
 FINE_WINDOW     1024     fine search count window
 STEP_WINDOW     4096     fine step and band offset count window (power of 2)
-BAND_TRIES      2        header moves allowed for the coarse margin
-BAND_MARGIN     3        coarse codes required on either side of the stored code
+BAND_TRIES      2        header moves allowed in search of the coarse margin
+BAND_MARGIN     3        coarse codes wanted on either side of the stored code
 HDR_START       4        first header of the band search
 LOCK_CYCLES     64       in-window updates for locked
 LOST_CYCLES     8        saturated updates in a row for lock_lost
@@ -80,7 +80,7 @@ Each of the nine modes has an entry of eight 16-bit words at reg_addr = 8·m + w
 Word  Field         Bits  Content
 ====  ============  ====  ==========================================================================
 0     valid         15    entry calibrated, so the cold start skips it
-0     range_fail    14    band search found no code with the required margin
+0     range_fail    14    the target lies past the reach of every header tried
 0     cal_fail      13    gain calibration failed and the default gains are stored
 0     hdr           6:4   header code
 0     coarse        3:0   coarse code 0 to 15
@@ -104,7 +104,7 @@ Cold start of a mode
 
 The edge counter counts clk_div rising edges in the clk_div domain. The window flop in the clk_ref domain passes a two-flop synchroniser into it, the count clears as the synchronised window opens and saturates at its top, and the synchronised window comes back through two more flops, which tell that clk_div ran. The count is read DRAIN_CYCLES after the window closes, and as 0 if clk_div never ran.
 
-The band search runs with N = 16, fine = 64 and the target count BAND_WINDOW/16 · (8 + m). It starts at HDR_START with coarse 8 and moves the header one code a measurement toward the target while the count gets nearer, then does the same with the coarse code in the header that it kept. If the coarse code found is within BAND_MARGIN of either end, the neighbouring header on that side is searched again, up to BAND_TRIES times, and range_fail is set if the margin is still not met. The fine search then sets N = 8 + m and finds fine by successive approximation, keeping each bit while the count over FINE_WINDOW is at least FINE_WINDOW.
+The band search runs with N = 16, fine = 64 and the target count BAND_WINDOW/16 · (8 + m). It starts at HDR_START with coarse 8 and moves the header one code a measurement toward the target while the count gets nearer, then does the same with the coarse code in the header that it kept. If the coarse code found is within BAND_MARGIN of either end, the neighbouring header on that side is searched again, up to BAND_TRIES times. Of the headers searched, the one whose coarse code leaves the most codes on its nearer side is kept. The fine search then sets N = 8 + m and finds fine by successive approximation, keeping each bit while the count over FINE_WINDOW is at least FINE_WINDOW. range_fail is set when the kept coarse code is 0 or 15 and the fine search ends at 0 or 127, so a target that only fine reaches is still stored.
 
 Three counts over STEP_WINDOW follow: fine − 16 and fine + 16 at the found coarse code, and fine at the next coarse code. They give fine_step and, by a sequential division, band and inverse. The mode is then loaded as after a request, with the default gains, and pulled in. lock_fail sets cal_fail. Once locked, the gain calibration opens the loop: the integral is frozen, the proportional path is off and fine is set CAL_STEP codes above the rounded integral, which drives DIV to the lagging edge of the window. Fine then alternates CAL_STEP codes below and above, reversing at each saturated code, and each ramp counts the updates n from the first code at or above −7 to the first at or above +7 (or from +7 down to −7). With U and D the sums of n over CAL_RAMPS rising and falling ramps,
 
@@ -172,24 +172,25 @@ Verification
 
 tb/larvet_ctrl_bench.py drives the RTL and the reference side by side and compares every output and the integral after each rising edge. The plant is model/plant.py with a band table of eight headers 1.22 apart, a coarse step of 3.5%, a fine step of 0.08% and a 27 ps TDC LSB. The bench presents each code after the rising edge, replaces it with a random code after the capture edge, and shows the held divider's own code in the skipped slot. The cases are in tb/larvet_ctrl_cases.py and the parameters and case list in tests/cases/logic.json.
 
-===========================  ============================================================================
-Case                         Checks
-===========================  ============================================================================
-register_port                every field read back, broadcast writes, entries kept through en, cleared by rst_n
-warm_start_locks             restored entries, request, lock, four-phase handshake
-cold_start_one_mode          band search, step counts and gains against the plant's own, then lock
-mode_changes_relock          eight changes, two-step header change, phase within 200 ps in 150 cycles
-relock_from_shifted_codes    codes 0.25% off in either direction
-request_during_change        a second request waits for the first
-lock_lost_fast_and_slow      6% step either way after lock, re-armed by the next request
-enable_and_reset_dropped     en and rst_n dropped while locked
-cal_fail_on_frozen_tdc       a TDC that never moves
-cal_fail_outside_fourfold    a TDC LSB five times nominal
-range_fail_beyond_the_bands  a band table at 0.4 of nominal in mode 8
-drift_across_temperature     5.5% drift from −40 to 125 C in mode 8, coarse hops, no lock_lost
-stored_cold_loaded_hot       three modes stored at −40 C loaded at 125 C
-gain_tracking_rescales       ratio within 10% of a G/Δ grown by 1.3, carried into the next mode
-===========================  ============================================================================
+======================================  ============================================================================
+Case                                    Checks
+======================================  ============================================================================
+register_port                           every field read back, broadcast writes, entries kept through en, cleared by rst_n
+warm_start_locks                        restored entries, request, lock, four-phase handshake
+cold_start_one_mode                     band search, step counts and gains against the plant's own, then lock
+mode_changes_relock                     eight changes, two-step header change, phase within 200 ps in 150 cycles
+relock_from_shifted_codes               codes 0.25% off in either direction
+request_during_change                   a second request waits for the first
+lock_lost_fast_and_slow                 6% step either way after lock, re-armed by the next request
+enable_and_reset_dropped                en and rst_n dropped while locked
+cal_fail_on_frozen_tdc                  a TDC that never moves
+cal_fail_outside_fourfold               a TDC LSB five times nominal
+range_fail_beyond_the_bands             a band table at 0.4 of nominal in mode 8
+band_search_keeps_the_roomier_header    headers 1.6 apart, mode 4 kept two codes from header 1's end, then lock
+drift_across_temperature                5.5% drift from −40 to 125 C in mode 8, coarse hops, no lock_lost
+stored_cold_loaded_hot                  three modes stored at −40 C loaded at 125 C
+gain_tracking_rescales                  ratio within 10% of a G/Δ grown by 1.3, carried into the next mode
+======================================  ============================================================================
 
 Every case after the first lock also checks that no oscillator period is shorter than 1/(1.02 f) of the running target. The logic bench (bench/logic.py) runs these cases and the reset test and prints cases, failures and unknown_outputs. The reset test (tb/larvet_ctrl_reset_tb.sv) holds rst_n low with every input unknown, releases it with clk_div still unknown, samples every output after each clock edge for 1200 cycles and prints unknown_outputs. It stops with an error if the bias wait is not BIAS_CYCLES + 2 edges. ``python3 -m pytest -q tests/test_controller.py`` runs the same cases, the reset test, a Yosys synthesis with ``check -assert`` and the d_cosim smoke deck (bench/cosim/smoke.sp).
 

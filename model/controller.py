@@ -175,6 +175,8 @@ class Controller:
         self.best_code = 0
         self.best_error = 0
         self.tries = 0
+        self.kept = (0, 0, 0)
+        self.at_end = 0
         self.bit = 0
         # gain calibration
         self.base = 0
@@ -466,6 +468,9 @@ class Controller:
                 self.work["fine"] |= 1 << self.bit
             if self.bit == 0:
                 self.work["kp"], self.work["ki"] = p["DEFAULT_KP"], p["DEFAULT_KI"]
+                # a target past the end of every span tried that fine cannot reach either
+                if self.at_end and self.work["fine"] in (0, FINE_MAX):
+                    self.work["range_fail"] = 1
                 if self.work["range_fail"]:
                     return STORE, 0, self.work["fine"]
                 # step counts either side of the found code
@@ -516,7 +521,9 @@ class Controller:
             self.c = coarse_lines(8)
             return SETTLE, p["HEADER_CYCLES"], load
 
-        self.c = coarse_lines(best)
+        room = min(best, COARSE_CODES - best)
+        if self.tries == 0 or room > self.kept[2]:
+            self.kept = (self.hdr, best, room)
         margin = p["BAND_MARGIN"]
         if best < margin or best > COARSE_CODES - margin:
             shift = 1 if best < margin else -1
@@ -526,7 +533,11 @@ class Controller:
                 self.c = coarse_lines(8)
                 self.first = 1
                 return SETTLE, p["HEADER_CYCLES"], load
-            self.work["range_fail"] = 1
+
+        # the header that left the most room is taken
+        self.hdr, best, room = self.kept
+        self.c = coarse_lines(best)
+        self.at_end = int(room == 0)
 
         # fine search at the mode's own ratio
         self.work["hdr"], self.work["coarse"], self.work["fine"] = self.hdr, best, 0

@@ -13,7 +13,9 @@ def dco_header(points):
 
     The period is taken as a polynomial in the coarse code (quadratic with three or more coarse
     codes, linear with two) plus one weight for every fine bit, which is the ring's load over its
-    header current with every bank unit alike.
+    header current with every bank unit alike. Where a fine code with more than one bit set is
+    measured, a bend term in the square of the fine code joins them, because the ring's period
+    bends with its load and bits read alone from fine 0 would take that bend into their weights.
     """
     if not points:
         raise ValueError("no oscillator points to fit")
@@ -28,11 +30,17 @@ def dco_header(points):
 
     columns = [np.array([c ** power for c, _ in codes], float) for power in range(degree, -1, -1)]
     columns += [np.array([(fine >> bit) & 1 for _, fine in codes], float) for bit in range(FINE_BITS)]
+    bend = any(fine.bit_count() > 1 for _, fine in codes)
+    if bend:
+        columns.append(np.array([fine ** 2 for _, fine in codes], float))
     matrix = np.column_stack(columns)
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise ValueError("the points do not set every fine bit and coarse coefficient")
     solution, *_ = np.linalg.lstsq(matrix, periods, rcond=None)
-    return {"coarse": solution[:degree + 1].tolist(), "fine": solution[degree + 1:].tolist()}
+    entry = {"coarse": solution[:degree + 1].tolist(), "fine": solution[degree + 1:degree + 1 + FINE_BITS].tolist()}
+    if bend:
+        entry["bend"] = float(solution[-1])
+    return entry
 
 
 def dco_points(frequencies):

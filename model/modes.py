@@ -106,11 +106,17 @@ def residual(stored, running_mode, loaded_mode, cold, hot):
 
     Codes are stored on the plant cold and both modes run on the plant hot. The drift term is the
     running mode's fractional frequency change at its stored code, and it moves the loaded mode's
-    code, coarse and fine, to the cold frequency that the term predicts will land on target hot.
+    code, coarse and fine, to the cold frequency that the term predicts will land on target hot. A
+    frequency beyond the stored header's reach stops at its end codes, as the controller's load does.
     """
     run, load = stored[running_mode], stored[loaded_mode]
     drift = hot.frequency(run.hdr, run.c, run.fine) / cold.frequency(run.hdr, run.c, run.fine) - 1
-    moved = solve(cold, load, target(loaded_mode) / (1 + drift), margin=0)
+    hertz = target(loaded_mode) / (1 + drift)
+    try:
+        moved = solve(cold, load, hertz, margin=0)
+    except ValueError:
+        fast = hertz > cold.frequency(load.hdr, 0, 0)
+        moved = Code(load.hdr, 0, 0) if fast else Code(load.hdr, COARSE_TOP, FINE_TOP)
     return hot.frequency(moved.hdr, moved.c, moved.fine) / target(loaded_mode) - 1
 
 

@@ -43,7 +43,7 @@ def _check(params):
             coarse, fine = np.asarray(entry["coarse"], float), np.asarray(entry["fine"], float)
             if coarse.ndim != 1 or not 1 <= coarse.size <= 3 or fine.shape != (FINE_BITS,):
                 raise ValueError(f"header {hdr} needs up to three coarse coefficients and {FINE_BITS} fine weights")
-            if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine))):
+            if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine)) and np.isfinite(entry.get("bend", 0.0))):
                 raise ValueError(f"header {hdr} has a coefficient that is not finite")
     if len({point["temp"] for point in points}) != len(points):
         raise ValueError("two temperature points share one temperature")
@@ -80,8 +80,10 @@ class Plant:
                 entry = point["headers"].get(hdr, point["headers"].get(str(hdr)))
                 values = np.asarray(entry["coarse"], float)
                 coarse[index, 3 - values.size:] = values
-            fine = np.array([(point["headers"].get(hdr) or point["headers"][str(hdr)])["fine"] for point in points], float)
-            self.headers[hdr] = (coarse, fine)
+            entries = [point["headers"].get(hdr) or point["headers"][str(hdr)] for point in points]
+            fine = np.array([entry["fine"] for entry in entries], float)
+            bend = np.array([entry.get("bend", 0.0) for entry in entries], float)
+            self.headers[hdr] = (coarse, fine, bend)
         self.temperature = float(self.temps[0] if temperature is None else temperature)
 
         division = params["div"]
@@ -111,19 +113,19 @@ class Plant:
     def _weights(self, hdr):
         if hdr not in self.headers:
             raise ValueError(f"header {hdr} is not in the fit (headers {sorted(self.headers)})")
-        coarse, fine = self.headers[hdr]
+        values = self.headers[hdr]
         if self.temps.size == 1:
-            return coarse[0], fine[0]
+            return tuple(value[0] for value in values)
         share = (self.temperature - self.temps[0]) / (self.temps[-1] - self.temps[0])
-        return coarse[0] + share * (coarse[-1] - coarse[0]), fine[0] + share * (fine[-1] - fine[0])
+        return tuple(value[0] + share * (value[-1] - value[0]) for value in values)
 
     def period(self, hdr, c, fine):
         """Free-running period in s of one code at the present temperature, with no noise or transient."""
         if not 0 <= c <= COARSE_TOP or not 0 <= fine < 1 << FINE_BITS:
             raise ValueError(f"code c = {c}, fine = {fine} is out of range")
-        coarse, weights = self._weights(int(hdr))
+        coarse, weights, bend = self._weights(int(hdr))
         bits = (int(fine) >> np.arange(FINE_BITS)) & 1
-        value = float(np.polyval(coarse, c) + weights @ bits)
+        value = float(np.polyval(coarse, c) + weights @ bits + bend * int(fine) ** 2)
         if not value > 0:
             raise ValueError(f"code ({hdr}, {c}, {fine}) has no positive period")
         return value

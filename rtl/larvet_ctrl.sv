@@ -156,6 +156,11 @@ module larvet_ctrl #(
     logic [3:0]             best_code, best_code_next;
     logic [COUNT_BITS:0]    best_error, best_error_next;
     logic [TRIES_BITS-1:0]  tries, tries_next;
+    logic [2:0]             kept_hdr, kept_hdr_next;
+    logic [3:0]             kept_code, kept_code_next;
+    logic [2:0]             kept_room, kept_room_next;
+    logic [2:0]             room;
+    logic                   at_end, at_end_next;
     logic [2:0]             bit_index, bit_index_next;
     logic                   live;
     pull_t                  pull, pull_next;
@@ -443,6 +448,10 @@ module larvet_ctrl #(
         best_code_next  = best_code;
         best_error_next = best_error;
         tries_next      = tries;
+        kept_hdr_next   = kept_hdr;
+        kept_code_next  = kept_code;
+        kept_room_next  = kept_room;
+        at_end_next     = at_end;
         bit_index_next  = bit_index;
         pull_next       = pull;
         first_error_next = first_error;
@@ -489,6 +498,7 @@ module larvet_ctrl #(
         following  = '0;
         more       = 1'b0;
         best       = best_code;
+        room       = '0;
 
         case (state)
             OFF: begin
@@ -598,7 +608,10 @@ module larvet_ctrl #(
                         work_kp_next = 12'(DEFAULT_KP);
                         work_ki_next = 12'(DEFAULT_KI);
                         load         = 1'b1;
-                        if (work_range_fail) begin
+                        // a target past the end of every span tried that fine cannot reach either
+                        if (at_end && (work_fine_next == '0 || work_fine_next == 7'd127))
+                            work_range_fail_next = 1'b1;
+                        if (work_range_fail_next) begin
                             load_value = work_fine_next;
                             state_next = STORE;
                             timer_next = '0;
@@ -649,30 +662,39 @@ module larvet_ctrl #(
                             c_next     = lines(4'd8);
                             state_next = SETTLE;
                             timer_next = TIMER_BITS'(HEADER_CYCLES);
-                        end else if ((best < 4'(BAND_MARGIN) && hdr != 3'd7 || best > 4'(15 - BAND_MARGIN) && hdr != 3'd1)
-                                     && 32'(tries) < BAND_TRIES) begin
-                            // too near the span's edge, so the neighbouring header is tried
-                            tries_next = tries + 1'b1;
-                            hdr_next   = best < 4'(BAND_MARGIN) ? hdr + 1'b1 : hdr - 1'b1;
-                            c_next     = lines(4'd8);
-                            first_next = 1'b1;
-                            state_next = SETTLE;
-                            timer_next = TIMER_BITS'(HEADER_CYCLES);
                         end else begin
-                            if (best < 4'(BAND_MARGIN) || best > 4'(15 - BAND_MARGIN))
-                                work_range_fail_next = 1'b1;
-                            // fine search at the mode's own ratio
-                            c_next          = lines(best);
-                            work_hdr_next    = hdr;
-                            work_coarse_next = best;
-                            work_fine_next   = '0;
-                            ndiv_next        = 5'(8 + target);
-                            stage_next       = STAGE_FINE;
-                            bit_index_next   = 3'd6;
-                            load             = 1'b1;
-                            load_value       = 7'd64;
-                            state_next       = SETTLE;
-                            timer_next       = TIMER_BITS'(HEADER_CYCLES);
+                            room = 3'(best < 4'd8 ? best : 4'd15 - best);
+                            if (tries == '0 || room > kept_room) begin
+                                kept_hdr_next  = hdr;
+                                kept_code_next = best;
+                                kept_room_next = room;
+                            end
+                            if ((best < 4'(BAND_MARGIN) && hdr != 3'd7 || best > 4'(15 - BAND_MARGIN) && hdr != 3'd1)
+                                && 32'(tries) < BAND_TRIES) begin
+                                // too near the span's edge, so the neighbouring header is tried
+                                tries_next = tries + 1'b1;
+                                hdr_next   = best < 4'(BAND_MARGIN) ? hdr + 1'b1 : hdr - 1'b1;
+                                c_next     = lines(4'd8);
+                                first_next = 1'b1;
+                                state_next = SETTLE;
+                                timer_next = TIMER_BITS'(HEADER_CYCLES);
+                            end else begin
+                                // the header that left the most room is taken
+                                at_end_next      = kept_room_next == '0;
+                                // fine search at the mode's own ratio
+                                hdr_next         = kept_hdr_next;
+                                c_next           = lines(kept_code_next);
+                                work_hdr_next    = kept_hdr_next;
+                                work_coarse_next = kept_code_next;
+                                work_fine_next   = '0;
+                                ndiv_next        = 5'(8 + target);
+                                stage_next       = STAGE_FINE;
+                                bit_index_next   = 3'd6;
+                                load             = 1'b1;
+                                load_value       = 7'd64;
+                                state_next       = SETTLE;
+                                timer_next       = TIMER_BITS'(HEADER_CYCLES);
+                            end
                         end
                     end
                 end
@@ -1031,6 +1053,10 @@ module larvet_ctrl #(
             best_code  <= '0;
             best_error <= '0;
             tries      <= '0;
+            kept_hdr   <= '0;
+            kept_code  <= '0;
+            kept_room  <= '0;
+            at_end     <= 1'b0;
             bit_index  <= '0;
             live       <= 1'b0;
             back_meta  <= 1'b0;
@@ -1101,6 +1127,10 @@ module larvet_ctrl #(
             best_code  <= '0;
             best_error <= '0;
             tries      <= '0;
+            kept_hdr   <= '0;
+            kept_code  <= '0;
+            kept_room  <= '0;
+            at_end     <= 1'b0;
             bit_index  <= '0;
             live       <= 1'b0;
             back_meta  <= 1'b0;
@@ -1171,6 +1201,10 @@ module larvet_ctrl #(
             best_code  <= best_code_next;
             best_error <= best_error_next;
             tries      <= tries_next;
+            kept_hdr   <= kept_hdr_next;
+            kept_code  <= kept_code_next;
+            kept_room  <= kept_room_next;
+            at_end     <= at_end_next;
             bit_index  <= bit_index_next;
             live       <= !div_rst;
             back_meta  <= window_sync;

@@ -14,7 +14,7 @@ REFERENCE_HZ = 50e6
 TDC_LSB = 27e-12
 
 # a band table with room at every mode, eight headers 1.22 apart at mid-scale
-HEADER_HZ = [300e6 * 1.22 ** hdr for hdr in range(8)]
+SPACING = 1.22
 COARSE_STEP = 0.035
 FINE_STEP = 0.0008
 
@@ -26,8 +26,9 @@ OUTPUTS = ["bias_en", "hdr", "c", "fine", "ndiv", "div_rst", "locked", "lock_los
            "busy", "reg_rdata"]
 
 
-def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0):
-    """Fit parameters of a plant whose header h runs at HEADER_HZ[h] times scale at c = 8, fine = 64 and 25 C.
+def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0, spacing=SPACING):
+    """Fit parameters of a plant whose header h runs at 300 MHz times spacing to the h and times scale at c = 8,
+    fine = 64 and 25 C.
 
     With a spread, the fixed-code frequency falls linearly from -40 to 125 C by that share of it.
     """
@@ -35,7 +36,8 @@ def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0):
     for temperature in ((-40.0, 125.0) if spread else (25.0,)):
         factor = scale * (1 - spread * (temperature - 42.5) / 165)
         headers = {}
-        for hdr, frequency in enumerate(HEADER_HZ):
+        for hdr in range(8):
+            frequency = 300e6 * spacing ** hdr
             period = 1 / (frequency * factor)
             weights = [FINE_STEP * period * 2 ** bit for bit in range(7)]
             base = period - 8 * COARSE_STEP * period - 64 * FINE_STEP * period
@@ -47,12 +49,12 @@ def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0):
 class Bench:
     """The RTL and its reference run side by side, one REF cycle a call, around a sampled plant."""
 
-    def __init__(self, dut, parameters=None, scale=1.0, seed=1, lsb=TDC_LSB, spread=0.0, temperature=None):
+    def __init__(self, dut, parameters=None, scale=1.0, seed=1, lsb=TDC_LSB, spread=0.0, temperature=None, spacing=SPACING):
         self.dut = dut
         self.parameters = dict(SHORT, **(parameters or {}))
         self.model = controller.Controller(**self.parameters)
-        self.plant = plant.Plant(band_table(scale, lsb=lsb, spread=spread), temperature=temperature, seed=seed)
-        self.nominal = plant.Plant(band_table(spread=spread), temperature=temperature, seed=seed)
+        self.plant = plant.Plant(band_table(scale, lsb=lsb, spread=spread, spacing=spacing), temperature=temperature, seed=seed)
+        self.nominal = plant.Plant(band_table(spread=spread, spacing=spacing), temperature=temperature, seed=seed)
         self.random = random.Random(seed)
         self.code = 0
         self.forced = None
@@ -169,8 +171,8 @@ class Bench:
 
     def speed(self, factor):
         """Every period of the plant divided by FACTOR from now on."""
-        for hdr, (coarse, fine) in self.plant.headers.items():
-            self.plant.headers[hdr] = (coarse / factor, fine / factor)
+        for hdr, values in self.plant.headers.items():
+            self.plant.headers[hdr] = tuple(value / factor for value in values)
 
     async def restore_modes(self, skip=()):
         for mode in range(9):

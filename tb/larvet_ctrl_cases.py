@@ -260,6 +260,22 @@ async def range_fail_beyond_the_bands(dut):
 
 
 @cocotb.test()
+async def band_search_keeps_the_roomier_header(dut):
+    # headers 1.6 apart put mode 4 two codes from the fast end of header 1 and past the slow end of header 2
+    bench = Bench(dut, spacing=1.6)
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(4,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    word = await bench.read(4 << 3)
+    assert word >> 15 & 1 and not word >> 14 & 1, f"{word:016b}"
+    assert word >> 4 & 7 == 1 and word & 15 == 2, f"{word:016b}"
+    await bench.change(4)
+    got = await bench.run(200)
+    assert got["locked"] and not got["range_fail"] and not got["lock_fail"]
+
+
+@cocotb.test()
 async def range_fail_below_the_lowest_header(dut):
     # a ring twice as fast leaves mode 0 beyond header 1's slowest band, and header 0 would stop the ring
     bench = Bench(dut, scale=2.0)

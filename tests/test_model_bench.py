@@ -41,18 +41,22 @@ def test_temperature_refuses_a_header_without_one_temp_line(run_folder, text):
 
 def test_header_codes():
     codes = model.header_codes(4, True)
-    assert codes[0] == (4, 7, 0)
-    assert [code for code in codes if code[1] == 7 and code[2] not in (0, 127)] == [(4, 7, 1 << bit) for bit in range(7)]
-    assert model.CHECK in codes
-    assert sorted(model.header_codes(2, False)) == [(2, 0, 0), (2, 7, 0), (2, 15, 0)]
+    assert codes[:2] == [(4, 7, 0), (4, 7, 0)]
+    assert [code for code in codes if code[1] == 7 and code[2].bit_count() == 1] == [(4, 7, 1 << bit) for bit in range(7)]
+    assert (4, 7, 63) in codes and (4, 7, 127) in codes
+    assert model.CHECK in codes and model.CHECK not in model.header_codes(3, True)
+    assert model.header_codes(2, False) == [(2, 7, 0), (2, 7, 0), (2, 0, 0), (2, 15, 0)]
 
 
 def test_fine_weights_follow_the_header_period():
     entry = {"fine": [1e-12 * 2 ** bit for bit in range(7)]}
     # the other extreme runs 10% slower at the fine coarse code, so every weight grows by 10%
     table = {(3, 7, 0): 1 / 1.1e-9}
-    scaled = model.fine_weights_at(entry, table, 3, 1e-9)
+    scaled, bend = model.fine_weights_at(entry, table, 3, 1e-9)
     assert scaled == pytest.approx([1.1e-12 * 2 ** bit for bit in range(7)])
+    assert bend == 0.0
+    _, bend = model.fine_weights_at(dict(entry, bend=-2e-16), table, 3, 1e-9)
+    assert bend == pytest.approx(-2.2e-16)
 
 
 def test_noise_follows_frequency_between_the_estimates():
@@ -73,3 +77,34 @@ def test_noise_refuses_estimates_that_span_no_range(levels):
 def test_noise_refuses_a_missing_estimate():
     with pytest.raises(ValueError):
         model.noise_at([(4e8, 1e-14, 1e-12)], 6e8)
+
+
+def test_relock_reads_the_worst_settled_change_in_both_orders():
+    first, second = (-40.0, 0, 8, 0.1), (125.0, 8, 0, 0.5)
+    for order in ((first, 1.2e-6), (second, 2.5e-6)), ((second, 2.5e-6), (first, 1.2e-6)):
+        figures, _ = model.relock_figures(dict(order), 400)
+        assert figures["relock_us"] == pytest.approx(2.5)
+        assert figures["relock_unsettled"] == 0
+
+
+def test_relock_of_an_unsettled_change_reads_the_window():
+    figures, notes = model.relock_figures({(-40.0, 0, 8, 0.1): 1.2e-6, (125.0, 8, 0, 0.5): float("inf")}, 400)
+    assert figures["relock_us"] == pytest.approx(8.0)
+    assert figures["relock_settled_us"] == pytest.approx(1.2)
+    assert figures["relock_unsettled"] == 1
+    assert any("lower bound" in note for note in notes)
+    figures, _ = model.relock_figures({(125.0, 8, 0, 0.5): float("inf")}, 400)
+    assert "relock_settled_us" not in figures and figures["relock_us"] == pytest.approx(8.0)
+
+
+def test_relock_refuses_no_change():
+    with pytest.raises(ValueError):
+        model.relock_figures({}, 400)
+
+
+def test_dco_table_drops_each_run_s_leading_copy(monkeypatch):
+    readings = {"a": [401e6, 400e6, 390e6], "b": [801e6, 800e6]}
+    monkeypatch.setattr(model.tuning, "read_sweep", lambda name, codes, settle, window: readings[name])
+    plans = [("a", "", [(0.0, (1, 7, 0)), (1.0, (1, 7, 0)), (2.0, (1, 7, 1))], 1e-8),
+             ("b", "", [(0.0, (3, 7, 0)), (1.0, (3, 7, 0))], 1e-8)]
+    assert model.dco_table(plans) == {(1, 7, 0): 400e6, (1, 7, 1): 390e6, (3, 7, 0): 800e6}

@@ -102,3 +102,18 @@ def test_residual_reads_unequal_drift():
     expected = (1 + drift[high]) / (1 + drift[low]) - 1
     assert modes.residual(stored, 0, 8, cold, hot) == pytest.approx(expected, abs=0.0006)
     assert modes.residual(stored, 8, 0, cold, hot) == pytest.approx((1 + drift[low]) / (1 + drift[high]) - 1, abs=0.0006)
+
+
+def test_residual_stops_at_the_header_ends():
+    # the running mode's drift moves the loaded mode's cold frequency past its header's reach both ways
+    entry = table()
+    cold, hot = plant.Plant(entry, -40.0), plant.Plant(entry, 125.0)
+    stored = {mode: modes.choose(cold, mode) for mode in modes.MODES}
+    for factor, code in ((0.5, (plant.COARSE_TOP, modes.FINE_TOP)), (3.0, (0, 0))):
+        shifted = dict(entry, points=[entry["points"][0], dict(entry["points"][1], headers={
+            hdr: header_entry(hdr, 1.05 * factor if hdr == stored[8].hdr else 1.05) for hdr in range(1, 8)})])
+        far = plant.Plant(shifted, 125.0)
+        loaded = stored[0] if stored[0].hdr != stored[8].hdr else stored[1]
+        mode = 0 if loaded is stored[0] else 1
+        expected = far.frequency(loaded.hdr, *code) / modes.target(mode) - 1
+        assert modes.residual(stored, 8, mode, cold, far) == pytest.approx(expected, rel=1e-9)

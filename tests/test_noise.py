@@ -38,11 +38,21 @@ def test_settled_shifts_read_known_delays_of_both_signs():
     assert found == pytest.approx(shifts, abs=2e-15)
 
 
+def test_settled_shifts_drop_one_unpaired_edge_at_the_end():
+    period = 1e-9
+    reference = np.arange(40) * period / 2
+    kicked = reference + np.where(reference > 5e-9, 3e-12, 0.0)
+    for first, second in ((reference, kicked[:-1]), (reference[:-1], kicked)):
+        assert noise.settled_shifts(first, second, [5e-9], period) == pytest.approx([3e-12], abs=1e-16)
+
+
 def test_settled_shifts_fail_on_unpaired_or_crowded_edges():
     period = 1e-9
     reference = np.arange(40) * period / 2
     with pytest.raises(sim.SimError):
-        noise.settled_shifts(reference, reference[:-1], [5e-9], period)
+        noise.settled_shifts(reference, reference[:-2], [5e-9], period)
+    with pytest.raises(sim.SimError):
+        noise.settled_shifts(reference, np.delete(reference, 20), [5e-9], period)
     with pytest.raises(sim.SimError):
         noise.settled_shifts(reference, reference + 0.4 * period, [5e-9], period)
     with pytest.raises(sim.SimError):

@@ -183,6 +183,32 @@ def test_fit_recovers_header_form():
     assert np.polyval(found["coarse"], 11) == pytest.approx(np.polyval(truth["coarse"], 11), rel=1e-9)
 
 
+def test_fit_recovers_the_bend_of_a_loaded_ring():
+    table = params()
+    bend = 2e-4 * REF / 16 / 127
+    table["points"][0]["headers"][4]["bend"] = bend
+    model = plant.Plant(table)
+    assert model.period(4, 8, 100) - plant.Plant(params()).period(4, 8, 100) == pytest.approx(bend * 100 ** 2)
+    points = {(c, 0): model.period(4, c, 0) for c in (0, 7, 15)}
+    points.update({(7, fine): model.period(4, 7, fine) for fine in [1 << bit for bit in range(7)] + [63, 127]})
+    found = fit.dco_header(points)
+    assert found["bend"] == pytest.approx(bend, rel=1e-6)
+    assert found["fine"] == pytest.approx(table["points"][0]["headers"][4]["fine"], rel=1e-6)
+
+    # read from single bits alone, the bend goes into the weights and moves the 63 to 64 carry
+    alone = fit.dco_header({key: value for key, value in points.items() if key[1] not in (63, 127)})
+    assert "bend" not in alone
+    carry = alone["fine"][6] - sum(alone["fine"][:6])
+    assert carry == pytest.approx(0.0008 * REF / 16 + bend * (4096 - sum(4 ** bit for bit in range(6))), rel=1e-6)
+
+
+def test_a_bend_that_is_not_finite_fails():
+    table = params()
+    table["points"][0]["headers"][4]["bend"] = float("inf")
+    with pytest.raises(ValueError):
+        plant.Plant(table)
+
+
 def test_fit_refuses_too_few_points():
     with pytest.raises(ValueError):
         fit.dco_header({(7, 0): 1e-9, (7, 1): 1.1e-9})
