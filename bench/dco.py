@@ -31,14 +31,15 @@ def fastest(hdr):
 
 
 def header_points(hdr):
-    """Codes of one header's run, each step changing one code only."""
+    """Codes of one header's run, each step changing one code only. The first is a copy of the second, read
+    and dropped, because vring is still settling from the operating point through its window."""
     points = []
     if hdr == POLARITY_HEADER:
         points += [(hdr, 0, 0)] + [(hdr, 0, 2 ** bit) for bit in range(tuning.FINE_BITS)]
     for c in range(tuning.COARSE_TOP + 1):
         ends = (0, tuning.FINE_TOP) if c % 2 == 0 else (tuning.FINE_TOP, 0)
         points += [(hdr, c, fine) for fine in ends]
-    return points
+    return points[:1] + points
 
 
 def overlap_ratio(upper, lower):
@@ -115,6 +116,7 @@ def main():
     table, polarity_fine = {}, {}
     for label, codes, length in plans:
         measured = tuning.read_sweep(label, codes, SETTLE, length)
+        codes, measured = codes[1:], measured[1:]
         fine_bits = codes[:tuning.FINE_BITS + 1] if codes[0][1][0] == POLARITY_HEADER else []
         for index, ((_, code), f) in enumerate(zip(codes, measured)):
             if index < len(fine_bits):

@@ -181,6 +181,12 @@ def compile_controller(folder, codes):
     subprocess.run(command, check=True)
 
 
+def step_stop(release, shift):
+    """End of the step run: half a period past the last of its STEP_CYCLES REF edges, which come shift late, so that
+    the DIV edge paired with that edge is inside the run too."""
+    return FIRST_EDGE + (release + STEP_CYCLES) * PERIOD + max(shift, 0.0) + PERIOD / 2
+
+
 def first_edges(table, vdd):
     """The first REF edge after the divider's release, the DIV edge nearest to it, and the release's REF edge."""
     release = sim.crossings(table["time"], table["div_rst"], vdd / 2, rising=False)
@@ -196,22 +202,196 @@ def first_edges(table, vdd):
 
 # model at the corner
 
+# round one measures every header where the band search reads it, round two mode 8's header in full, and a
+# header that the calibration on the refitted model moves to gets one more round
+EXTRA_ROUNDS = 1
+
+
+def band_points(hdr):
+    """Round one's codes of a header: the model bench's coarse points at fine 0, with mid-scale fine at FINE_COARSE, the
+    one fine code that the band search counts at, right after fine 0 there."""
+    points = model.header_codes(hdr, False)
+    lead = next((index for index, code in enumerate(points) if code != (hdr, model.FINE_COARSE, 0)), len(points))
+    return points[:lead] + [(hdr, model.FINE_COARSE, tuning.FINE_MID)] + points[lead:]
+
+
+def header_points(hdr):
+    """Round two's codes of a header: the model bench's own deck of it, with the model bench's check code moved to this
+    header last, which reads the fit away from its own points. Header 4's deck holds it (model.CHECK) already."""
+    points = model.header_codes(hdr, True)
+    check = check_code(hdr)
+    return points if check in points else points + [check]
+
+
+def check_code(hdr):
+    """model.CHECK's coarse and fine codes in header hdr."""
+    return (hdr, *model.CHECK[1:])
+
+
+def header_decks(label, hdr, points):
+    """One deck of one header's codes, as model.dco_decks makes it."""
+    (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [points], dco.SETTLE, dco.window(hdr), dco.fastest(hdr))
+    return [(name, text, codes, dco.window(hdr))]
+
+
+def band_fit(periods):
+    """Coarse polynomial and fine weights of a header from round one's periods {(c, fine): s}.
+
+    The coarse polynomial is the quadratic through the three coarse points at fine 0, as the full fit has it, and the
+    mid-scale bit's weight is its own point's period less fine 0's at FINE_COARSE, as the full fit has it too. The band
+    search counts at mid-scale fine alone, so that weight is all of the fine bank that bears on the header it takes; the
+    lower bits are taken as its binary fractions, only so that the model runs at every fine code.
+    """
+    need = [(c, 0) for c in model.COARSE_POINTS] + [(model.FINE_COARSE, tuning.FINE_MID)]
+    missing = [code for code in need if code not in periods]
+    if missing:
+        raise ValueError(f"round one has no period at (c, fine) = {missing}")
+    values = np.array([periods[code] for code in need], float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("a period of round one is missing or not positive")
+    top = tuning.FINE_MID.bit_length() - 1
+    if tuning.FINE_MID != 1 << top or top >= tuning.FINE_BITS:
+        raise ValueError(f"mid-scale fine {tuning.FINE_MID} is not one fine bit")
+    weight = periods[model.FINE_COARSE, tuning.FINE_MID] - periods[model.FINE_COARSE, 0]
+    coarse = np.polyfit(model.COARSE_POINTS, values[:len(model.COARSE_POINTS)], 2)
+    return {"coarse": coarse.tolist(), "fine": [weight / 2 ** (top - bit) for bit in range(tuning.FINE_BITS)]}
+
+
+def model_point(own, table, full, transfer):
+    """The corner's model point: full fits of the headers in full, round one's fits of the others.
+
+    table maps (hdr, c, fine) to Hz, with no check point in it."""
+    headers = fit.dco_points({code: hertz for code, hertz in table.items() if code[0] in full})
+    for hdr in sorted({code[0] for code in table} - set(full)):
+        headers[hdr] = band_fit({(c, fine): 1 / hertz for (each, c, fine), hertz in table.items() if each == hdr})
+    return {"temp": float(own), "tdc_lsb": float(transfer["lsb"]), "tdc_offset": float(transfer["lsb"] / 2 - transfer["offset"]),
+            "headers": dict(sorted(headers.items()))}
+
+
+def next_header(full, chosen, rounds_left):
+    """The header to measure in full next: None when the chosen one is measured in full already, the chosen one while a
+    round is left, and otherwise an error, because the header still moves."""
+    if not isinstance(chosen, (int, np.integer)) or isinstance(chosen, bool) or chosen not in tuning.HEADERS:
+        raise sim.SimError(f"header {chosen!r} is not one of {tuning.HEADERS}")
+    if chosen in full:
+        return None
+    if rounds_left > 0:
+        return int(chosen)
+    raise sim.SimError(f"mode {MODE}'s header moved to {chosen} after headers {', '.join(map(str, full))} were measured in full")
+
+
+class Fit:
+    """The model at the corner's own temperature, fitted in rounds from block runs, as the model bench fits it for the
+    headers measured in full."""
+
+    def __init__(self, own):
+        self.own = own
+        _, vdd, _ = sim.corner()
+        self.full, self.table, self.checks, self.points, self.cpu = [], {}, {}, 0, {}
+        began = model.cpu_seconds()
+        band = [plan for hdr in tuning.HEADERS for plan in header_decks("loop_band", hdr, band_points(hdr))]
+        latency_name, latency_text = div.release_run(16, vdd)
+        dco.run_pool([(name, text) for name, text, _, _ in band] + [(latency_name, latency_text)], PARALLEL)
+        self.add(band)
+        divider = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
+        self.latency = div.judge_release(divider, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
+        if self.latency is None:
+            raise sim.SimError("the divider gave no edge after its release")
+        self.cpu["round_one"] = model.cpu_seconds() - began
+        began = model.cpu_seconds()
+        self.transfer = model.tdc_transfer("loop_tdc")
+        self.cpu["tdc"] = model.cpu_seconds() - began
+
+    def add(self, plans):
+        for code, hertz in model.dco_table(plans).items():
+            self.table[code] = hertz
+        self.points += sum(len(codes) for _, _, codes, _ in plans)
+
+    def measure(self, hdr):
+        """Round two: the header's whole deck, whose points replace round one's."""
+        began = model.cpu_seconds()
+        plans = header_decks("loop_dco", hdr, header_points(hdr))
+        dco.run_pool([(name, text) for name, text, _, _ in plans], PARALLEL)
+        self.table = {code: hertz for code, hertz in self.table.items() if code[0] != hdr}
+        self.add(plans)
+        self.checks[hdr] = self.table.pop(check_code(hdr))
+        self.full.append(hdr)
+        self.cpu["round_two"] = self.cpu.get("round_two", 0.0) + model.cpu_seconds() - began
+
+    @property
+    def params(self):
+        point = model_point(self.own, self.table, self.full, self.transfer)
+        return fit.parameters([point], fit.divider(self.latency, div.RELEASE_MHZ * 1e6))
+
+    def check_error(self, hdr):
+        """The fit's error at the check code of a header measured in full."""
+        return Plant(self.params, self.own).frequency(*check_code(hdr)) / self.checks[hdr] - 1
+
+
+def cold_session(params, own):
+    """The controller reference around the fitted plant with every entry but mode 8's written valid, so that the cold
+    start calibrates mode 8 alone, and a failure in another mode's band search cannot hide it."""
+    session = switching.Session(Plant(params, own), sampled.adapter(controller))
+    for _ in range(3):
+        session.control.step(0, 0, en=0)
+    for mode in range(controller.MODES):
+        if mode != MODE:
+            session.control.step(0, 0, en=0, reg_addr=mode << 3, reg_wdata=1 << 15, reg_we=1)
+    return session
+
+
+def band_header(params, own, limit=60_000):
+    """The header that the controller reference's band search takes for mode 8 on the model, from the cold start.
+
+    The search counts at mid-scale fine only, which round one measures; a fine code other than that while the ring
+    runs before the fine search raises, since round one's model would not be measured there."""
+    session = cold_session(params, own)
+    state = session.control.controller
+    session.pins.update(mode=MODE, mode_req=1)
+    for _ in range(limit):
+        session.advance()
+        if session.control.outputs.get("busy"):
+            session.pins["mode_req"] = 0
+        if state.stage == controller.STAGE_FINE:
+            return int(state.work["hdr"])
+        codes = session.control.codes
+        if codes.hdr and codes.fine != tuning.FINE_MID:
+            raise ValueError(f"the band search ran at fine {codes.fine}, where round one has no point")
+    raise ValueError(f"the band search for mode {MODE} did not end within {limit} cycles")
+
+
+def searched_header(params, own):
+    try:
+        return band_header(params, own)
+    except ValueError as error:
+        raise sim.SimError(f"no header for mode {MODE} from the band search on the model: {error}") from None
+
+
 def fitted(own):
-    """Model parameters from block runs at the corner's own temperature, as the model bench makes them."""
-    _, vdd, _ = sim.corner()
-    plans = model.dco_decks("loop_dco", True)
-    latency_name, latency_text = div.release_run(16, vdd)
-    dco.run_pool([(name, text) for name, text, _, _ in plans] + [(latency_name, latency_text)], PARALLEL)
-    table = model.dco_table(plans)
-    check = table.pop(model.CHECK)
-    divider = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
-    latency = div.judge_release(divider, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
-    if latency is None:
-        raise sim.SimError("the divider gave no edge after its release")
-    transfer = model.tdc_transfer("loop_tdc")
-    point = fit.point(own, table, transfer["lsb"], transfer["lsb"] / 2 - transfer["offset"])
-    params = fit.parameters([point], fit.divider(latency, div.RELEASE_MHZ * 1e6))
-    return params, {"lsb": transfer["lsb"], "check_error": Plant(params, own).frequency(*model.CHECK) / check - 1}
+    """Model parameters from block runs at the corner's own temperature, and mode 8's entry from the controller
+    reference's cold start on them (None, with the error, when that fails).
+
+    Round one measures every header at its coarse points and at mid-scale fine, where the band search counts, and the
+    band search on that model names mode 8's header. Round two measures that header with the model bench's own deck, so
+    its fit is the full fit, and the cold start runs on the refitted model. A cold start that takes a header not measured
+    in full gets one extra round, and raises if it moves again."""
+    model_fit = Fit(own)
+    began = model.cpu_seconds()
+    first = searched_header(model_fit.params, own)
+    model_fit.cpu["cold_start"] = model.cpu_seconds() - began
+    chosen, rounds, codes, failure = first, 1 + EXTRA_ROUNDS, None, None
+    while (hdr := next_header(model_fit.full, chosen, rounds)) is not None:
+        rounds -= 1
+        model_fit.measure(hdr)
+        began = model.cpu_seconds()
+        try:
+            codes, failure = calibrated(model_fit.params, own), None
+            chosen = codes["hdr"]
+        except ValueError as error:
+            codes, failure = None, error
+            chosen = searched_header(model_fit.params, own)
+        model_fit.cpu["cold_start"] += model.cpu_seconds() - began
+    return model_fit, {"lsb": model_fit.transfer["lsb"], "band_header": first, "codes": codes, "failure": failure}
 
 
 def calibrated(params, own):
@@ -220,12 +400,7 @@ def calibrated(params, own):
     The other entries are written valid first, so that the cold start calibrates mode 8 alone, and a failure
     in another mode's band search cannot hide it.
     """
-    session = switching.Session(Plant(params, own), sampled.adapter(controller))
-    for _ in range(3):
-        session.control.step(0, 0, en=0)
-    for mode in range(controller.MODES):
-        if mode != MODE:
-            session.control.step(0, 0, en=0, reg_addr=mode << 3, reg_wdata=1 << 15, reg_we=1)
+    session = cold_session(params, own)
     session.cold_start(MODE, limit=100_000)
     entry = session.control.controller.entries[MODE]
     if entry["cal_fail"] or entry["range_fail"] or not entry["valid"]:
@@ -372,52 +547,68 @@ def main():
     corner, vdd, own = sim.corner()
     folder = sim.context()[2]
     began = model.cpu_seconds(), time.time()
-    notes = []
+    notes, spent = [], {}
 
-    params, info = fitted(own)
+    model_fit, info = fitted(own)
     lsb = info["lsb"]
-    plant = Plant(params, own)
-    try:
-        codes = calibrated(params, own)
+    codes = info["codes"]
+    if codes is not None:
         source = "model"
+        notes.append(f"codes and gains from the controller reference's cold start on the model fitted at {corner}")
+    else:
+        notes.append(f"the model's calibration failed ({info['failure']}), so codes come from the tuning search on transistors "
+                     f"and gains from alpha = {ALPHA} at the measured local fine step")
+        mark = model.cpu_seconds()
+        codes, step_share = searched(lsb)
+        spent["tuning_search"] = model.cpu_seconds() - mark
+        source = "search"
+        # the model runs the transistors' codes after this, so their header is fitted in full too
+        if codes["hdr"] not in model_fit.full:
+            model_fit.measure(codes["hdr"])
+    params = model_fit.params
+    plant = Plant(params, own)
+    if source == "model":
         step_share = (plant.frequency(codes["hdr"], codes["c"], max(codes["fine"] - 1, 0))
                       - plant.frequency(codes["hdr"], codes["c"], min(codes["fine"] + 1, 127))) / 2 / plant.frequency(
                           codes["hdr"], codes["c"], codes["fine"])
-        notes.append(f"codes and gains from the controller reference's cold start on the model fitted at {corner}")
-    except ValueError as error:
-        notes.append(f"the model's calibration failed ({error}), so codes come from the tuning search on transistors and "
-                     f"gains from alpha = {ALPHA} at the measured local fine step")
-        codes, step_share = searched(lsb)
-        source = "search"
+    info["check_error"] = model_fit.check_error(codes["hdr"])
+    spent.update(model_fit.cpu)
     compile_controller(folder, codes)
 
     # the ring's rail while it runs, so that every later run starts there
     rail_stop = FIRST_EDGE + 2 * PERIOD
+    mark = model.cpu_seconds()
     sim.run("loop_rail", deck("loop_rail", codes, 0.0, 0, 4, vdd, rail_stop))
     table = read("loop_rail")
     running = table["time"] > FIRST_EDGE
     vring = float(np.trapezoid(table["vring"][running], table["time"][running]) / (table["time"][-1] - FIRST_EDGE))
+    spent["loop_rail"], mark = model.cpu_seconds() - mark, model.cpu_seconds()
 
     # the probe must share the later runs' start up to the release, because the first DIV edge lands
     # wherever thousands of ring cycles before it put the phase
     probe_stop = FIRST_EDGE + PROBE_CYCLES * PERIOD
     sim.run("loop_probe", deck("loop_probe", codes, 0.0, 0, PROBE_CYCLES + 1, vdd, probe_stop, vring=vring))
     first_div, first_ref, release = first_edges(read("loop_probe"), vdd)
+    spent["loop_probe"], mark = model.cpu_seconds() - mark, model.cpu_seconds()
 
     # two-run form, since the whole deck from a 1 ns step runs past 30 minutes a corner: the settling run on
     # the model fitted here, and a short run on transistors started in lock
     name = "loop_step"
     shift = first_div - first_ref - SMALL_STEP_LSB * lsb
-    stop = FIRST_EDGE + (release + STEP_CYCLES) * PERIOD
+    stop = step_stop(release, shift)
     sim.run(name, deck(name, codes, shift, release, release + STEP_CYCLES + 1, vdd, stop, None, vring))
+    spent["loop_step"] = model.cpu_seconds() - mark
     table = read(name)
     step_refs, step_errors = transistor_errors(table, vdd)
+    if step_errors.size < STEP_CYCLES:
+        raise sim.SimError(f"loop_step gave {step_errors.size} REF cycles after the release, not {STEP_CYCLES}")
     step_errors, step_refs = step_errors[:STEP_CYCLES], step_refs[:STEP_CYCLES]
     step_fine = fine_codes(table, step_refs, vdd)
     corrected = corrects(step_errors, lsb)
     np.savetxt(folder / "loop_errors.csv", np.column_stack([step_refs, step_errors, step_fine]), delimiter=",",
                header="ref_s,error_s,fine_code", comments="")
 
+    mark = model.cpu_seconds()
     flags = []
     errors = model_step(params, own, codes, STEP, SETTLE_CYCLES, flags)
     detected = bool(flags[-1])
@@ -435,6 +626,8 @@ def main():
     except ValueError as error:
         notes.append(f"no model agreement: {error}")
 
+    spent["model_runs"] = model.cpu_seconds() - mark
+
     print(f"codes_from_model = {int(source == 'model')}")
     print(f"hdr = {codes['hdr']}")
     print(f"coarse = {codes['c']}")
@@ -444,6 +637,12 @@ def main():
     print(f"lsb_ps = {lsb * 1e12:.3f}")
     print(f"fine_step_local_pct = {step_share * 100:.4f}")
     print(f"dco_check_error_pct = {info['check_error'] * 100:.3f}")
+    print(f"dco_check_hdr = {codes['hdr']}")
+    print(f"band_hdr = {info['band_header']}")
+    print(f"fitted_headers = {len(model_fit.full)}")
+    for hdr in model_fit.full:
+        print(f"fitted_header = {hdr}")
+    print(f"dco_points = {model_fit.points}")
     print(f"vring_start_v = {vring:.4f}")
     print(f"vbp_drift_mv = {(table['vbp'][-1] - table['vbp'][0]) * 1e3:.2f}")
     print(f"model_initial_error_ps = {errors[0] * 1e12:.1f}")
@@ -469,8 +668,18 @@ def main():
           f"({errors.size} REF cycles from a 1 ns step), and from the transistor run loop_step", file=sys.stderr)
     print(f"loop: count, correction, static phase error and step response from the transistor run loop_step at {corner} "
           f"({step_errors.size} REF cycles started in lock)", file=sys.stderr)
+    print(f"loop: the model's oscillator fit is whole for header {', '.join(map(str, model_fit.full))} (the model bench's deck "
+          "of it, with the check code last where that deck lacks it); the other headers hold round one's fit, from their "
+          "coarse points and mid-scale fine, where the band search counts, with the lower fine bits as binary fractions of "
+          f"the mid-scale bit ({model_fit.points} oscillator points in all)", file=sys.stderr)
+    check = check_code(codes["hdr"])
+    where = "model.CHECK" if check == model.CHECK else (f"the model bench's check is at {model.CHECK}, in a header that this "
+                                                         f"bench fits in full only when mode {MODE} takes it")
+    print(f"loop: dco_check_error_pct is the fit's error at {check}, a code off the fit's points in mode {MODE}'s header "
+          f"({where})", file=sys.stderr)
     for note in notes:
         print(f"loop: {note}", file=sys.stderr)
+    print("loop: cpu_s by part: " + ", ".join(f"{key} {value:.0f}" for key, value in spent.items()), file=sys.stderr)
     print(f"cpu_s = {model.cpu_seconds() - began[0]:.0f}", file=sys.stderr)
     print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
 

@@ -19,12 +19,12 @@ First review
      - serious
      - Gains of α = 0.25 and β = α²/4 with one reference cycle of latency give a closed-loop bandwidth of 4.3 MHz and 1.74 dB of peaking, because 2 MHz had been taken as the open-loop crossover.
      - α = 0.165 and β = α²/8, which give 2.06 MHz and 0.8 dB and stay inside 1.5 to 3 MHz for gain errors from −22% to +29%.
-     - The loop bench sets its gains from the measured fine step and TDC LSB (unit tests of the gain codes exist). The bandwidth and peaking rows need the sampled model, which is not built yet.
+     - The gains are α = 0.14 and β = α²/8 with two cycles of latency since T3. The model bench's rows bandwidth_min, bandwidth_max and peaking read every mode after the controller reference's own calibration, and the bandwidth measure's unit tests read 2.10 MHz and 0.90 dB for these gains and 2.06 MHz and 0.82 dB for α = 0.165 with one cycle.
    * - R2
      - serious
      - Fine rounding and a 40 to 70 ps TDC LSB without dither make the locked loop limit-cycle near ±40 ps, about 21 ps rms at tt against 15 ps.
      - A first-order ΣΔ on the fraction of the fine code, single-inverter TDC stages with an LSB of at most 45 ps, and jitter taken from a time-domain run of the quantised model.
-     - The ΣΔ is in the RTL and its unit test checks the mean code. The tdc bench prints the LSB at every corner. The jitter estimator and its row are not built yet.
+     - The ΣΔ is in the RTL and its unit test checks the mean code. The tdc bench prints the LSB at every corner. The model bench's jitter row runs the quantised model with device noise in every mode, and misses (listed in signoff/pending).
    * - R3
      - serious
      - A beta multiplier on a negative-tc resistor makes the fixed-code frequency at ss near twice that at tt, and 1.3 GHz × 0.7 × 0.85 misses 800 MHz.
@@ -34,37 +34,37 @@ First review
      - serious
      - One 7-bit index over binary header and coarse codes cannot be monotonic, so a binary search settles on a wrong band.
      - A two-level search, header first and coarse second, with overlap required within a header and between adjacent headers' spans.
-     - The dco bench prints overlap and monotonicity per header at every corner. The band search and its logic-bench case are not built yet.
+     - The dco bench prints overlap and monotonicity per header at every corner. The controller's band search is two-level, and the logic bench's cases cold_start_one_mode, band_search_keeps_the_roomier_header and the two range_fail cases run it.
    * - R5
      - serious
      - The whole band table at both fine ends is 256 operating points, 50 to 100 CPU minutes a corner.
      - One dco transient per header code, run side by side, and only the operating points that each bench needs.
-     - Bench times at tt are recorded with each release. The loop bench ends 20 reference cycles after lock and runs ngspice with its ordinary trtol, which brought the transistor loop at tt to 21.7 minutes of wall time in all.
+     - The dco bench runs one transient a header, three at a time. The model bench fits each header from three coarse codes and the fine points of one coarse code, and the loop bench fits mode 8's header alone in full. The CPU minutes of each bench are recorded in the README.
    * - R6
      - serious
      - Calibration with only the integral frozen leaves a type-I loop, so the count difference reads zero and cal_fail sets in every mode.
      - The loop is opened completely, fine is stepped by one or two codes, and the TDC ramp across 14 LSB is timed.
-     - Not built yet.
+     - The controller's gain calibration, with the logic bench's cases cold_start_one_mode, cal_fail_on_frozen_tdc, cal_fail_outside_fourfold and calibration_keeps_a_large_fine_step.
    * - R7
      - serious
      - The divided edge lands one to three DCO periods late after a mode change, relock at 400 MHz exceeds 3 us, and lock_lost fires on every change.
      - The divider is preloaded with N − L, DIV is high for about half its period, lock_lost is armed only after locked, and a pull-in time-out sets lock_fail.
-     - The div bench prints the release latency. The loop bench releases the divider through the controller's div_rst and reads the first divided edge. The RTL unit tests check that lock_lost stays low before lock. The model's relock sweep is not built yet.
+     - The div bench prints the release latency. The loop bench releases the divider through the controller's div_rst and reads the first divided edge. The RTL unit tests check that lock_lost stays low before lock. The model bench's relock row sweeps the 72 changes at three realignment phases, and misses (listed in signoff/pending).
    * - R8
      - serious
      - Temperature drift rails the fine range within a few tens of degrees, and lock_lost then restarts band search on the running tile clock.
      - In-lock coarse hops with a measured fine offset, one drift term for every stored mode, and no band search while locked.
-     - Not built yet.
+     - The logic bench's cases drift_across_temperature and stored_cold_loaded_hot, and the model bench's rows drift_room and drift_residual, which miss (listed in signoff/pending).
    * - R9
      - serious
      - Across a header change the banks switch at once while vring and vbp settle slowly, so the frequency can overshoot both modes.
      - Header segments are switched in their drains with gates on vbp, and codes are applied in two steps.
-     - The ring switches its header segments in their drains. The two-step sequencer and the overshoot bench are not built yet.
+     - The ring steers its header segments' currents (T5, P3), and the controller loads every bank line during a header change before it applies the new codes. The logic bench's case mode_changes_relock runs the two-step change, and the model bench prints overshoot_ratio over the 72 changes.
    * - R10
      - serious
      - The range rows were run on the schematic of a ring that extracts at about 0.53 of it, and the layout fault had no check to fail.
      - The drawn ring gets its layout key, so every bench simulates it extracted, and its own configuration runs DRC, LVS and extraction.
-     - Not built yet.
+     - The ring is not drawn yet (ring_layout and ring_top_band in signoff/pending).
    * - R11
      - moderate
      - A floor-type code leaves half an LSB of offset, a signed mean can cancel a limit cycle, and a negative value fails a lone maximum by sign.
@@ -74,7 +74,7 @@ First review
      - moderate
      - Band search at N = 16 leaves up to ±3% of fine, and a target beyond the table repeats the search forever.
      - A fine search by counting at N = 8 + m over 1024 cycles, bounded retries and range_fail.
-     - Not built yet.
+     - The controller's fine search, with the logic bench's cases range_fail_beyond_the_bands and range_fail_below_the_lowest_header.
    * - R13
      - moderate
      - A plain restorer on vdd reads a 1.2 V ring swing at about 36% duty.
@@ -114,7 +114,7 @@ A second reading of the architecture against the specification gave six more cas
      - serious
      - A mode stored at the fastest coarse code of a header has no room to follow the ring as it warms, so drift tracking runs out of bands although the next header covers the target.
      - Overlap header spans enough for the full temperature and supply drift, have the band search choose a header with room, and add a row for the remaining room.
-     - The band search takes the header that leaves the most coarse codes either way, with a margin. The model's drift_room row misses and is listed in signoff/pending.
+     - The band search tries the neighbouring header while the coarse code is within BAND_MARGIN of an end and keeps the header that leaves the most coarse codes on its nearer side (logic bench case band_search_keeps_the_roomier_header). The model's drift_room row misses and is listed in signoff/pending.
    * - S4
      - serious
      - Switching a header segment in its drain couples charge into vbp behind its 100 kHz filter, which recovers in about 1.6 us while the sequencer waits only for vring.

@@ -64,10 +64,11 @@ def test_summary_fails_on_a_missing_point():
 
 def test_header_points_step_one_code_at_a_time():
     points = dco.header_points(dco.POLARITY_HEADER)
-    assert points[0] == (dco.POLARITY_HEADER, 0, 0)
-    changes = [sum(a != b for a, b in zip(first, second)) for first, second in zip(points, points[1:])]
+    assert points[:2] == [(dco.POLARITY_HEADER, 0, 0)] * 2
+    changes = [sum(a != b for a, b in zip(first, second)) for first, second in zip(points[1:], points[2:])]
     assert max(changes[tuning.FINE_BITS:]) == 1
-    assert len(dco.header_points(1)) == 2 * (tuning.COARSE_TOP + 1)
+    assert len(dco.header_points(1)) == 2 * (tuning.COARSE_TOP + 1) + 1
+    assert dco.header_points(1)[0] == dco.header_points(1)[1] == (1, 0, 0)
 
 
 def test_windows_hold_five_cycles_of_their_slowest_band():

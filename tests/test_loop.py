@@ -5,10 +5,14 @@ import numpy as np
 import pytest
 
 import loop
+import model
 import sim
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from test_modes import table  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+from plant import Plant  # noqa: E402
+from test_modes import header_entry, table  # noqa: E402
 
 CODES = {"hdr": 4, "c": 8, "fine": 27, "kp": 436, "ki": 488}
 
@@ -119,3 +123,102 @@ def test_correction_refuses_short_or_garbled_runs():
         loop.corrects(np.full(60, np.nan), 27e-12)
     with pytest.raises(sim.SimError):
         loop.corrects(np.ones(60) * 1e-10, 0.0)
+
+
+# the loop bench's fit in rounds
+
+def one_point(scale=1.0, lsb=30e-12):
+    """A single-temperature model whose headers run scale times slower than test_modes' table."""
+    headers = {hdr: header_entry(hdr, scale) for hdr in range(1, 8)}
+    point = {"temp": 25.0, "tdc_lsb": lsb, "tdc_offset": lsb / 2, "headers": headers}
+    return fit.parameters([point], {"release_offset": -1, "delay": 0.0})
+
+
+def measured(params, codes):
+    plant = Plant(params, 25.0)
+    return {code: plant.frequency(*code) for code in codes}
+
+
+def test_round_codes():
+    band = loop.band_points(2)
+    middle = band.index((2, 7, 64))
+    assert band.count((2, 7, 64)) == 1 and [code for code in band if code != (2, 7, 64)] == model.header_codes(2, False)
+    # mid-scale fine follows fine 0 at the same coarse code, before any coarse step
+    assert middle >= 1 and set(band[:middle]) == {(2, 7, 0)} and all(code[2] == 0 for code in band[middle + 1:])
+    # header 4's deck is the model bench's own, which holds the check point already; other headers' get it last
+    assert loop.header_points(4) == model.header_codes(4, True)
+    assert loop.header_points(3) == model.header_codes(3, True) + [(3, *model.CHECK[1:])]
+    assert loop.check_code(4) == model.CHECK
+
+
+def test_band_fit_takes_the_coarse_quadratic_and_the_mid_scale_bit():
+    coarse, weight = [2e-15, 6e-14, 1e-9], 5e-11
+    periods = {(c, 0): np.polyval(coarse, c) for c in (0, 7, 15)}
+    periods[7, 64] = periods[7, 0] + weight
+    entry = loop.band_fit(periods)
+    assert entry["coarse"] == pytest.approx(coarse, rel=1e-9)
+    assert entry["fine"] == pytest.approx([weight / 2 ** (6 - bit) for bit in range(7)], rel=1e-12)
+
+
+def test_band_fit_refuses_missing_or_garbled_periods():
+    periods = {(0, 0): 1.2e-9, (7, 0): 1.3e-9, (15, 0): 1.4e-9, (7, 64): 1.35e-9}
+    for broken in ({key: value for key, value in periods.items() if key != (7, 64)},
+                   {key: value for key, value in periods.items() if key != (15, 0)},
+                   {**periods, (0, 0): -1e-9},
+                   {**periods, (7, 0): np.nan}):
+        with pytest.raises(ValueError):
+            loop.band_fit(broken)
+
+
+def test_model_point_fits_measured_headers_in_full_and_the_rest_from_round_one():
+    truth = one_point()
+    table = measured(truth, [code for hdr in range(1, 8) for code in loop.band_points(hdr) if hdr != 3])
+    table |= measured(truth, [code for code in loop.header_points(3) if code != loop.check_code(3)])
+    point = loop.model_point(25.0, table, [3], {"lsb": 30e-12, "offset": 0.0})
+    assert sorted(point["headers"]) == list(range(1, 8))
+    for hdr in (1, 3, 7):
+        expected = header_entry(hdr)
+        assert point["headers"][hdr]["fine"] == pytest.approx(expected["fine"], rel=1e-6)
+        assert np.polyval(point["headers"][hdr]["coarse"], 11) == pytest.approx(np.polyval(expected["coarse"], 11), rel=1e-9)
+    # a header named as measured in full needs its fine-bit points
+    with pytest.raises(ValueError):
+        loop.model_point(25.0, table, [3, 5], {"lsb": 30e-12, "offset": 0.0})
+
+
+@pytest.mark.parametrize("scale, header", [(1.0, 4), (0.75, 3), (1.25, 5)])
+def test_band_header_on_round_one_matches_the_full_fit(scale, header):
+    truth = one_point(scale)
+    band = measured(truth, [code for hdr in range(1, 8) for code in loop.band_points(hdr)])
+    params = fit.parameters([loop.model_point(25.0, band, [], {"lsb": 30e-12, "offset": 0.0})], truth["div"])
+    assert loop.band_header(truth, 25.0) == header
+    assert loop.band_header(params, 25.0) == header
+
+
+def test_band_header_refuses_a_search_off_mid_scale(monkeypatch):
+    monkeypatch.setattr(loop.tuning, "FINE_MID", 32)
+    with pytest.raises(ValueError):
+        loop.band_header(one_point(), 25.0)
+
+
+def test_next_header_stops_measures_or_gives_up():
+    assert loop.next_header([], 3, 2) == 3
+    assert loop.next_header([3], 3, 1) is None
+    assert loop.next_header([3], 4, 1) == 4
+    assert loop.next_header([3, 4], 4, 0) is None
+    with pytest.raises(sim.SimError):
+        loop.next_header([3, 4], 5, 0)
+    for garbled in (0, 8, "3", 3.0, True, None):
+        with pytest.raises(sim.SimError):
+            loop.next_header([3], garbled, 1)
+
+
+def test_step_run_holds_every_cycle_and_the_paired_div_edge():
+    release, shift = 18, 0.3e-9
+    points = loop.reference_pwl(shift, release, release + loop.STEP_CYCLES + 1, 1.8).split()
+    rises = [float(word) for word in points[0::2]][1::4]
+    after = [edge for edge in rises if edge > loop.FIRST_EDGE + release * loop.PERIOD + 1e-12]
+    stop = loop.step_stop(release, shift)
+    assert len(after) == loop.STEP_CYCLES and after[-1] < stop
+    # a DIV edge up to half a period after the last REF edge is inside the run
+    assert stop - after[-1] == pytest.approx(loop.PERIOD / 2)
+    assert loop.step_stop(release, -0.1e-9) == pytest.approx(loop.FIRST_EDGE + (release + loop.STEP_CYCLES + 0.5) * loop.PERIOD)
