@@ -322,15 +322,22 @@ def loop_figures(params, own):
         failures.append(f"drift room: {error}")
 
     try:
-        residuals = {}
+        residuals, ends = {}, []
         for store, run in ((cold, hot), (hot, cold)):
-            stored = {mode: modes.choose(store, mode) for mode in modes.MODES}
+            stored = {}
+            for mode in modes.MODES:
+                stored[mode], end = modes.stored(store, mode)
+                if end:
+                    ends.append(f"mode {mode} at {store.temperature:g} C")
             for first in modes.MODES:
                 for second in modes.MODES:
                     if first != second:
                         residuals[store.temperature, first, second] = abs(modes.residual(stored, first, second, store, run)) * 100
         key, figures["drift_residual_pct"] = measure.largest(residuals)
         notes.append(f"largest drift residual stored at {key[0]:g} C, from mode {key[1]} to mode {key[2]}")
+        if ends:
+            notes.append("stored at the end of the band table, as with range_fail, for a target past every header: "
+                         + ", ".join(ends))
     except ValueError as error:
         failures.append(f"drift residual: {error}")
 
@@ -438,6 +445,10 @@ def whole_figures(params, own):
         (store, first, second, shift), error = unreached[0]
         failures.append(f"bandwidth across temperature: {len(unreached)} of {len(relocks)} loads have no local gain, the first "
                         f"stored at {store:g} C from mode {first} to {second}: {error}")
+        if responses:
+            found = np.concatenate(responses)
+            notes.append(f"the other {len(relocks) - len(unreached)} loads give {found[:, 0].min() / 1e6:.3g} to "
+                         f"{found[:, 0].max() / 1e6:.3g} MHz and at most {found[:, 1].max():.3g} dB")
     else:
         found = np.concatenate(responses)
         figures.update(bw_cross_min_mhz=found[:, 0].min() / 1e6, bw_cross_max_mhz=found[:, 0].max() / 1e6,

@@ -10,9 +10,9 @@ model/plant.py holds the oscillator, the divider and the TDC. Plant.cycle(hdr, c
 
 The oscillator period of a header is the ring's load over its header current, which the fit takes in the form
 
-    T(hdr, c, fine) = p2·c² + p1·c + p0 + Σ w_b·fine_b
+    T(hdr, c, fine) = p2·c² + p1·c + p0 + Σ w_b·fine_b + q·fine²
 
-with the coarse polynomial and the seven bit weights fitted for each header. A binary fine group that is heavier or lighter than its weight shows up as a wrong local step at its carries, which is why the model keeps the bits apart. Every coefficient is interpolated linearly in temperature between the fit's two temperature points, and extrapolated beyond them.
+with the coarse polynomial, the seven bit weights and the bend q fitted for each header. A binary fine group that is heavier or lighter than its weight shows up as a wrong local step at its carries, which is why the model keeps the bits apart. The bend is the ring's period bending with its load, which bits read alone from fine 0 would otherwise take into their weights. Every coefficient is interpolated linearly in temperature between the fit's two temperature points, and extrapolated beyond them.
 
 The period is held for a whole REF cycle and divided by 1 + y, where y is the sum of the device noise and of the header-change transient. Device noise is fractional frequency noise with the one-sided density S_y(f) = h0 + h−1/f, in which white noise is drawn once a cycle and flicker is a sum of first-order processes, one an octave from 1 kHz to 25 MHz. The header transient is a table of fractional frequency error against time since the header step, one column for each direction, and it is left out when the parameters carry none.
 
@@ -28,13 +28,13 @@ Key                      Contents
 =======================  ==============================================================================
 reference_hz             REF frequency, 50 MHz
 points                   a list of temperature points, each with temp, tdc_lsb (s), tdc_offset (s) and headers
-points[].headers[hdr]    coarse (polynomial coefficients, highest power first, s) and fine (seven weights, s)
+points[].headers[hdr]    coarse (polynomial coefficients, highest power first, s), fine (seven weights, s) and bend (q, s, optional)
 div                      release_offset (whole oscillator edges past the ratio) and delay (s)
 header_transient         optional: time (s), up and down (fractional frequency error)
 noise                    optional: white (h0, 1/Hz) and flicker (h−1)
 =======================  ==============================================================================
 
-fit.dco_header solves the period form by least squares from three coarse codes at fine 0 and the seven fine bits at one coarse code. fit.divider turns the divider bench's release latency at N = 16 into release_offset and delay. The TDC offset is half an LSB less the centre of the middle code that the tdc bench's transfer reads, so that the model's thresholds sit where the circuit's do.
+fit.dco_header solves the period form by least squares from three coarse codes at fine 0 and, at one coarse code, the seven fine bits and fine 63 and 127, which fix the bend. fit.divider turns the divider bench's release latency at N = 16 into release_offset and delay. The TDC offset is half an LSB less the centre of the middle code that the tdc bench's transfer reads, so that the model's thresholds sit where the circuit's do.
 
 Loop runs
 ---------
@@ -72,14 +72,14 @@ bench/model.py is the command bench model. At its corner's process and supply it
 Run                    Points                                                         Temperatures
 =====================  =============================================================  =============
 oscillator             every header: coarse 0, 7 and 15 at fine 0, and the seven       own
-                       fine bits at coarse 7, one transient a header, plus (4, 7, 127)
-                       as a check of the fit
+                       fine bits and fine 63 and 127 at coarse 7, one transient a
+                       header, plus (4, 7, 95) as a check of the fit
 oscillator             every header: coarse 0, 7 and 15 at fine 0                      other
 TDC                    the tdc bench's vernier sweep, bisected twice                   both
 divider                release at N = 16, 800 MHz                                      own
 =====================  =============================================================  =============
 
-At the other extreme the fine weights are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves.
+At the other extreme the fine weights and bend are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves. Each transient begins with a copy of its first code, read and dropped, because vring is still settling from the operating point through that code's window (doc/failures/model-fine-carry.rst).
 
 It prints the following figures, all from the sampled model.
 
@@ -91,14 +91,17 @@ peaking_db              greatest peaking over the same
 bw_cross_min_mhz,       the same with gains calibrated at one extreme, rescaled by 256 tracking ramps and run at the other, both ways
 bw_cross_max_mhz
 drift_room_ratio        least drift room over the modes (1 is exactly enough)
-drift_residual_pct      largest frequency error of a loaded mode over the 72 changes, stored at one extreme and run at the other
+drift_residual_pct      largest frequency error of a loaded mode over the 72 changes, stored at one extreme and run at the other, with a code past the stored header's reach held at that header's end as the controller holds it
 jitter_ps               worst mode's integrated jitter with simulated device noise, printed only when the project's noise estimate runs in the same bench
-dco_check_error_pct     the fit's error at (4, 7, 127)
+relock_us               worst relock over the 72 changes at three realigned phases, or the 400-cycle window (8 us) when a change had not settled by its end
+relock_settled_us,      the worst relock of the changes that settled, and the count of those that did not
+relock_unsettled
+dco_check_error_pct     the fit's error at (4, 7, 95)
 ======================  =====================================================================================
 
-A figure that cannot be computed (a fine step of the wrong sign, a loop that never locks, a target that no header reaches) is left out and its reason is printed, so that its row fails as not measured while the other rows are still judged. A failed simulation or fit ends the bench with exit status 1.
+A figure that cannot be computed (a fine step of the wrong sign, a loop that never locks) is left out and its reason is printed, so that its row fails as not measured while the other rows are still judged. A failed simulation or fit ends the bench with exit status 1.
 
-When model/controller.py is the whole controller, the bench runs it instead of the emulated steps. A cold start at the corner's temperature, with mode 8 requested, gives the stored codes and gains for the bandwidth figures. For each temperature extreme a second cold start in mode 8 stores every mode there, the temperature is ramped to the other extreme over 20000 REF cycles, tracking runs its 256 ramps (every 128 cycles instead of 65536, so that the run stays short), the controller is moved to mode 0, and then every one of the 72 mode changes is made in one tour at each of three realigned phases (0.1, 0.5 and 0.9 of an oscillator period). Each change runs 400 REF cycles from the request. The bench prints relock_us only when every change settles, and otherwise lists the changes that did not. It also prints overshoot_ratio (the highest cycle frequency against the larger target) and the cross-temperature bandwidth from the gains that the controller holds after each load, the latter only when every load has a local gain.
+When model/controller.py is the whole controller, the bench runs it instead of the emulated steps. A cold start at the corner's temperature, with mode 8 requested, gives the stored codes and gains for the bandwidth figures. For each temperature extreme a second cold start in mode 8 stores every mode there, the temperature is ramped to the other extreme over 20000 REF cycles, tracking runs its 256 ramps (every 128 cycles instead of 65536, so that the run stays short), the controller is moved to mode 0, and then every one of the 72 mode changes is made in one tour at each of three realigned phases (0.1, 0.5 and 0.9 of an oscillator period). Each change runs 400 REF cycles from the request. When a change has not settled by the end of its window, relock_us reads the window's length, a lower bound, and the changes that did not settle are listed. It also prints overshoot_ratio (the highest cycle frequency against the larger target) and the cross-temperature bandwidth from the gains that the controller holds after each load, the latter only when every load has a local gain.
 
 The header-change transient is not replayed yet. The header-step bench on transistors gives settling figures but no table of frequency error against time that the plant could take, so the parameters carry none and the relock figure leaves it out.
 

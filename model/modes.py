@@ -60,6 +60,17 @@ def choose(plant, mode):
     return Code(hdr, c, int(round(fine)))
 
 
+def stored(plant, mode):
+    """The band search's code for a mode, or for a target past every header's span the end code nearest it, which
+    a part stores with range_fail; the second value says which."""
+    try:
+        return choose(plant, mode), False
+    except ValueError:
+        headers = sorted(plant.headers)
+        fast = target(mode) > max(plant.frequency(hdr, 0, 0) for hdr in headers)
+        return (Code(headers[-1], 0, 0) if fast else Code(headers[0], COARSE_TOP, FINE_TOP)), True
+
+
 def retune(plant, code, mode):
     """The code that drift tracking reaches for a mode within the stored header."""
     return solve(plant, code, target(mode))

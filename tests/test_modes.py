@@ -117,3 +117,12 @@ def test_residual_stops_at_the_header_ends():
         mode = 0 if loaded is stored[0] else 1
         expected = far.frequency(loaded.hdr, *code) / modes.target(mode) - 1
         assert modes.residual(stored, 8, mode, cold, far) == pytest.approx(expected, rel=1e-9)
+
+
+def test_stored_takes_the_end_code_past_every_header():
+    entry = table()
+    cold = plant.Plant(entry, -40.0)
+    assert modes.stored(cold, 4) == (modes.choose(cold, 4), False)
+    slow, fast = plant.Plant(table(hot_scale=4.0), 125.0), plant.Plant(table(hot_scale=0.2), 125.0)
+    assert modes.stored(slow, 8) == (modes.Code(7, 0, 0), True)
+    assert modes.stored(fast, 0) == (modes.Code(1, plant.COARSE_TOP, modes.FINE_TOP), True)
