@@ -174,7 +174,7 @@ The first loop was read as at a design review after it had locked on transistors
      - serious
      - The loop bench set its gains from the band's mean step and ended 20 cycles after lock, with the phase still creeping.
      - Codes and gains from the controller reference's own cold start on the model fitted in the same run, and a settle criterion of two successive 32-cycle means within 0.2 LSB.
-     - Rows lock_typical, lock and static_phase_error on the loop bench, in the specification's two-run form.
+     - Rows lock_typical, lock and static_phase_error on the loop bench, in the specification's two-run form. At ss the transistor run from lock ends before it settles (doc/failures/loop-ss-code-offset.rst, listed in signoff/pending).
    * - T6
      - moderate
      - The cocotb harness held the TDC code for the whole cycle and put e = 0 in the skipped release slot, and loss of lock was tested only on a slow DCO.

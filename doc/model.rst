@@ -110,24 +110,26 @@ Device noise comes from bench/noise.py's estimate() in the same run, at the stor
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. The tt run is of commit 6067562 and the ff run of 3ec5041, which differ only in documents, and the ss run is of commit e1ffc8e, which still had the earlier default gains, let the band search reach header 0 and began the cross-temperature tours in mode 0. Every loop figure is from the sampled model.
+Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. tt and ss are runs of commit 5c837e6 and ff of commit f06665d, which differs from it in the drift residual's handling of targets past every header. Every loop figure is from the sampled model.
 
 =====================  ==========  ==========  ==========  ===========
 Figure                 tt (25 C)   ss (125 C)  ff (-40 C)  Limit
 =====================  ==========  ==========  ==========  ===========
-bw_min_mhz             0.315       0.583       0.812       1.5 or more
-bw_max_mhz             3.54        4.46        5.23        3.0 or less
-peaking_db             3.05        1.86        2.15        2.0 or less
-relock_us              none        none        none        3.0 or less
-jitter_ps (estimate)   34.3        24.2        none        15 or less
-drift_room_ratio       0.041       0.126       0.114       1 or more
-drift_residual_pct     none        none        none        0.25 or less
-bw_cross_min_mhz       0.447       0.525       0.449       1.5 or more
-bw_cross_max_mhz       7.61        7.21        7.52        3.0 or less
-modes with range_fail  1, 5, 6     1, 2, 6     1, 2, 6, 7
-CPU (s)                1504        1393        1986
+bw_min_mhz             1.82        1.59        1.87        1.5 or more
+bw_max_mhz             2.24        2.72        3.71        3.0 or less
+peaking_db             0.95        1.01        0.94        2.0 or less
+relock_us              8 (window)  8 (window)  8 (window)  3.0 or less
+relock_unsettled       432         432         432
+jitter_ps (estimate)   45.7        34.7        49.0        15 or less
+drift_room_ratio       0.062       0.136       0.126       1 or more
+drift_residual_pct     42.6        41.0        50.4        0.25 or less
+bw_cross_min_mhz       0.98        0.81        none        1.5 or more
+bw_cross_max_mhz       7.71        8.11        none        3.0 or less
+overshoot_ratio        1.27        1.67        2.70
+dco_check_error_pct    -0.001      -0.001      0.000
+CPU (s)                2138        2067        2615
 =====================  ==========  ==========  ==========  ===========
 
-No row is met but peaking at ss. At ff the noise estimate stopped because its kicked run counted 137 oscillator edges against 136 without kicks, so that run prints no jitter figure. None of the three runs had the tracking window of doc/failures/model-tracking-window.rst, so their cross-temperature gains are the calibrated ones. At tt the bandwidth and peaking rows fail on mode 0 alone, which sits in header 1 across the fine bank's weak 63 to 64 carry (see doc/failures/model-fine-carry.rst). The other eight modes give 1.16 to 3.54 MHz and at most 1.19 dB, and the greatest bandwidth is mode 5, stored with range_fail and the default gains. Every row that crosses temperature fails on the ring's drift room (doc/failures/model-drift-room.rst): none of the 432 mode changes settles within 200 ps, gain tracking never completes its ramps, and the drift residual has no value because a loaded mode's drifted target lies outside its header. relock_us and drift_residual_pct are therefore not printed.
+Every mode is stored without range_fail at every corner. The bandwidth and peaking rows are met at tt and ss, and at ff the greatest bandwidth is 3.71 MHz, because the local fine step over the codes that drift reaches varies more than the gain budget allows. Every row that crosses temperature fails on the ring's drift room (doc/failures/model-drift-room.rst). None of the 432 mode changes settles within 200 ps in its 400-cycle window, gain tracking never completes its ramps because lock is lost in the temperature ramp, and at ff 9 of the 432 loads are unstable on the gains they carry, so the cross-temperature bandwidth is not printed there (the other 423 read 0.50 to 8.09 MHz). At ff and 125 C modes 0 to 2 lie below every header, and the drift residual stores them at the band table's end.
 
-The jitter estimate is set by flicker FM. At tt the noise bench gives h−1 = 1.42e-8 at mode 8's code (800.1 MHz) and 1.69e-8 at mode 0's (400.1 MHz), with h0 of 1.21e-16 and 4.83e-16 /Hz. In a development run on the same fit, modes 8 and 2 read about 5.5 ps with the noise removed and 30 ps with the flicker alone, so the TDC's quantisation adds little and the loop's 1 to 2 MHz leaves the flicker of the bias and header too much room. The bench takes 23 to 33 CPU-minutes a corner, of which the oscillator decks at both temperatures take about 15 and the two noise estimates about 5.
+The jitter estimate is set by flicker FM. In the tt run of commit 6067562 the noise bench gave h−1 = 1.42e-8 at mode 8's code (800.1 MHz) and 1.69e-8 at mode 0's (400.1 MHz), with h0 of 1.21e-16 and 4.83e-16 /Hz. In a development run on that fit, modes 8 and 2 read about 5.5 ps with the noise removed and 30 ps with the flicker alone, so the TDC's quantisation adds little and the loop's 1 to 2 MHz leaves the flicker of the bias and header too much room. The bench takes 34 to 44 CPU-minutes a corner in the runs above, of which the oscillator decks at both temperatures take about 25 and the two noise estimates about 5.

@@ -243,14 +243,19 @@ async def calibration_keeps_a_large_fine_step(dut):
     assert abs(ki / (controller.ALPHA ** 2 / 8 * 65536 / ratio) - 1) < 0.1, (ki, ratio)
 
 
+async def searched_word(bench, mode):
+    """Word 0 of mode's entry after a cold start that searches that mode alone."""
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(mode,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
+    return await bench.read(mode << 3)
+
+
 @cocotb.test()
 async def range_fail_beyond_the_bands(dut):
     bench = Bench(dut, scale=0.4)
-    await bench.start()
-    await bench.reset()
-    await bench.restore_modes(skip=(8,))
-    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
-    word = await bench.read(8 << 3)
+    word = await searched_word(bench, 8)
     assert word >> 15 & 1 and word >> 14 & 1, f"{word:016b}"
     assert word >> 4 & 7 == 7 and word & 15 < 3
     await bench.until(lambda out: out["busy"], 20, mode=8, mode_req=1)
@@ -263,11 +268,7 @@ async def range_fail_beyond_the_bands(dut):
 async def band_search_keeps_the_roomier_header(dut):
     # headers 1.6 apart put mode 4 two codes from the fast end of header 1 and past the slow end of header 2
     bench = Bench(dut, spacing=1.6)
-    await bench.start()
-    await bench.reset()
-    await bench.restore_modes(skip=(4,))
-    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
-    word = await bench.read(4 << 3)
+    word = await searched_word(bench, 4)
     assert word >> 15 & 1 and not word >> 14 & 1, f"{word:016b}"
     assert word >> 4 & 7 == 1 and word & 15 == 2, f"{word:016b}"
     await bench.change(4)
@@ -279,11 +280,7 @@ async def band_search_keeps_the_roomier_header(dut):
 async def range_fail_below_the_lowest_header(dut):
     # a ring twice as fast leaves mode 0 beyond header 1's slowest band, and header 0 would stop the ring
     bench = Bench(dut, scale=2.0)
-    await bench.start()
-    await bench.reset()
-    await bench.restore_modes(skip=(0,))
-    await bench.until(lambda out: bench.model.state == controller.TRACK, 20000, en=1)
-    word = await bench.read(0)
+    word = await searched_word(bench, 0)
     assert word >> 15 & 1 and word >> 14 & 1, f"{word:016b}"
     assert word >> 4 & 7 == 1 and word & 15 > 12, f"{word:016b}"
 

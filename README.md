@@ -22,37 +22,42 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. The figures below are from the clean-clone `signoff run` of commit 3e0f068; the commit after it changed only the header-step bench's final window (which had read too few cycles at ss, −40 C) and the model bench's time-out. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Each figure below names its run. The runs "5c837e6", "f06665d" and "b535355" are `signoff sim signoff/larvet.toml BENCH --corner C` on those commits, and "3e0f068" is the clean-clone `signoff run` of that commit, whose blocks and benches for those rows have not changed since. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
 
-| Row of the specification | Limit | tt | ss | ff | Source, bench |
+| Row of the specification | Limit | tt | ss | ff | Source, bench, run |
 |---|---|---|---|---|---|
-| Lowest band | ≤ 400 MHz | 279.6 MHz | 296.7 MHz | 291.7 MHz | schematic, dco |
-| Highest band | ≥ 800 MHz | 1864.6 MHz | 1633.2 MHz | 2182.7 MHz | schematic, dco |
-| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.777 | 0.779 | schematic, dco |
-| Closed loop reaches and holds lock | locked | locked | locked | locked | model settling run and transistor run from lock, loop |
-| Static phase error after calibration | ≤ 120 ps | 27.8 ps | 70.7 ps | 29.0 ps | schematic, loop |
-| Model against transistors, 6 LSB step | ≤ 20% | 70.1% | 65.1% | 49.3% | model and schematic, loop |
-| TDC DNL before calibration | ≤ 0.5 LSB | 0.07; 0.259 worst of 20 mismatch samples | 0.04 | 0.11 | schematic, tdc |
-| Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.4%; 47.0 to 47.8% over 20 mismatch samples | 48.1% | 47.4% | schematic, duty |
-| Analog power at 800 MHz | ≤ 22 mW | 8.31 mW | | | schematic, power |
-| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps | 43.9 ps | not printed | timed out (46.7 ps in the run of commit 3a289b9) | model (estimate from simulated sensitivities and device noise, reference noiseless) |
-| Bandwidth, peaking and relock after calibration | 1.5 to 3 MHz, ≤ 2 dB, ≤ 3 us | not printed | not printed | not printed | model |
+| Lowest band | ≤ 400 MHz | 279.6 MHz | 296.7 MHz | 291.7 MHz | schematic, dco, b535355 |
+| Highest band | ≥ 800 MHz | 1864.8 MHz | 1633.3 MHz | 2183.2 MHz | schematic, dco, b535355 |
+| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.777 | 0.779 | schematic, dco, b535355 |
+| Closed loop reaches and holds lock | locked | locked | not locked within the 60-cycle run | locked | model settling run and transistor run from lock, loop, b535355 |
+| Static phase error after calibration | ≤ 120 ps | 44.4 ps | not printed | 24.7 ps | schematic, loop, b535355 |
+| Model against transistors, 6 LSB step | ≤ 20% | 69.5% | 83.8% | 59.5% | model and schematic, loop, b535355 |
+| TDC DNL before calibration | ≤ 0.5 LSB | 0.07; 0.259 worst of 20 mismatch samples | 0.04 | 0.11 | schematic, tdc, 3e0f068 |
+| Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.4%; 47.0 to 47.8% over 20 mismatch samples | 48.1% | 47.4% | schematic, duty, 3e0f068 |
+| Analog power at 800 MHz | ≤ 22 mW | 8.31 mW | | | schematic, power, 3e0f068 |
+| Closed-loop bandwidth, every mode and every fine code that drift reaches | 1.5 to 3 MHz | 1.82 to 2.24 MHz | 1.59 to 2.72 MHz | 1.87 to 3.71 MHz | model, 5c837e6 |
+| Jitter-transfer peaking | ≤ 2 dB | 0.95 dB | 1.01 dB | 0.94 dB | model, 5c837e6 |
+| Relock, worst of the 72 mode changes from codes stored at the other temperature extreme | ≤ 3 us | none of 432 settled in 8 us | none of 432 settled in 8 us | none of 432 settled in 8 us | model, 5c837e6 |
+| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps | 45.7 ps | 34.7 ps | 49.0 ps | model (estimate from simulated sensitivities and device noise, reference noiseless), 5c837e6 |
 
-The lock rows take the specification's two-run form, because the whole transistor deck from a 1 ns step ran 45 to 60 minutes a corner (54 CPU-minutes at tt): the settling run from 1 ns is on the sampled model fitted at the corner in the same run, and a run of 60 REF cycles on transistors alone, started in lock with a step of about 6 LSB, shows the divider's count edge by edge and a correction of the right sign, and gives the static phase error and the model agreement. The model's bandwidth, peaking and relock are not printed, because the cold start on the fitted model leaves some modes with range_fail and no change from codes stored at the other temperature extreme settles (signoff/pending).
+The lock rows take the specification's two-run form, because the whole transistor deck from a 1 ns step ran 45 to 60 minutes a corner (54 CPU-minutes at tt). The settling run from 1 ns is on the sampled model fitted at the corner in the same run. A run of 60 REF cycles on transistors alone, started in lock with a step of about 6 LSB, shows the divider's count edge by edge and a correction of the right sign, and gives the static phase error and the model agreement. At ss that run ended before the loop had taken up a 0.13% offset between the model's fit and the loop deck (doc/failures/loop-ss-code-offset.rst). Relock and the rows that cross temperature fail on the ring's drift room (doc/failures/model-drift-room.rst).
 
-The project's own rows, from the same run:
+The project's own rows:
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
-| TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc |
-| Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.072 LSB | 0.126 LSB; 0.138 at −40 C | 0.075 LSB | fine |
-| Fixed-code frequency spread, −40 to 125 C | ≤ 20% | 18.4% | 19.3% | 16.3% | bias |
-| Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.022% | 0.021%; 0.022% at −40 C (a `signoff sim` run of the final window) | 0.020% | hdrstep |
-| Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.990 | 0.994 | 0.999 | hop |
-| Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
+| TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc, 3e0f068 |
+| TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc, 3e0f068 |
+| Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.072 LSB | 0.126 LSB; 0.138 at −40 C | 0.075 LSB | fine, 3e0f068 |
+| Fixed-code frequency spread, −40 to 125 C | ≤ 20% | 18.4% | 19.3% | 16.3% | bias, 3e0f068 |
+| Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.022% | 0.021%; 0.022% at −40 C (a `signoff sim` run of commit f5a1ee2's final window) | 0.020% | hdrstep, 3e0f068 |
+| Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.990 | 0.994 | 0.999 | hop, 3e0f068 |
+| Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div, 3e0f068 |
+| Least drift room over the modes | ≥ 1 | 0.062 | 0.136 | 0.126 | model, 5c837e6 |
+| Largest drift residual over the 72 changes | ≤ 0.25% | 42.6% | 41.0% | 50.4% | model, 5c837e6 (ff: f06665d) |
+| Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.98 to 7.71 MHz | 0.81 to 8.11 MHz | not printed, 9 of 432 loads unstable | model, 5c837e6 (ff: f06665d) |
 
-CPU of that run, on 8 cores: 98 minutes of sign-off, about 460 CPU-minutes. The loop bench took 51, 48 and 42 CPU-minutes at tt, ss and ff, the model bench 49 and 44 at tt and ss (ff ran out of its 60-minute time-out while every core was busy), and the dco bench about 40 a corner; each of the other runs took 1 to 8 minutes of wall time, and hdrstep 8 to 13. The sign-off's aim of 30 minutes is not met (signoff/pending, ci_minutes).
+CPU. The whole .ci/run of commit f5a1ee2 took 87 minutes on 8 cores, and the sign-off of commit 3e0f068 about 460 CPU-minutes, against the 60 minutes of the architecture's budget (signoff/pending, ci_minutes). In this release's development runs, several at a time on 8 cores, the model bench took 2138, 2067 and 2919 CPU-seconds at tt, ss and ff and the loop bench 1947 and 1687 at tt and ss, of which its three transistor runs took 1084 to 1300. The loop bench now fits mode 8's header alone in full, which took its oscillator decks at tt from 760 to 476 CPU-seconds in two runs of the fit before it gained its bend points. The dco bench takes about 40 CPU-minutes a corner, and each of the other benches 1 to 13 minutes of wall time.
 
 ## Tools
 
