@@ -336,7 +336,7 @@ def loop_figures(params, own):
         key, figures["drift_residual_pct"] = measure.largest(residuals)
         notes.append(f"largest drift residual stored at {key[0]:g} C, from mode {key[1]} to mode {key[2]}")
         if ends:
-            notes.append("stored at the end of the band table, as with range_fail, for a target past every header: "
+            notes.append("stored at the nearest end of a header's span, as with range_fail, for a target that no header reaches: "
                          + ", ".join(ends))
     except ValueError as error:
         failures.append(f"drift residual: {error}")

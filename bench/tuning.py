@@ -1,8 +1,13 @@
 """Oscillator codes, their drivers, and frequencies measured on the bias, ring and output buffer."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 import sim
+
+TOP = Path(__file__).resolve().parent.parent / "spice" / "larvet_analog.spice"
 
 # the coarse code n sets lines c0 to c(n-1), so a coarse hop switches exactly one line
 HEADER_BITS, COARSE_LINES, FINE_BITS = 3, 15, 7
@@ -92,13 +97,32 @@ def testbench(codes, stop, folder_file, extra=(), fastest=FASTEST):
 
 
 def load():
-    """The oscillator's real load: the output buffer into 200 fF and a divider clock input held in reset."""
+    """The oscillator's real load: the output buffer into 200 fF, a divider clock input held in reset, and the analog
+    top's wiring on the nets that the deck has."""
     lines = ["xbuf vdd 0 osc clk_out clk_fb larvet_outbuf", "cload clk_out 0 200f"]
+    nets = {"vbp", "osc", "clk_fb"}
     if divider_present():
-        lines += ["xdiv vdd 0 clk_fb 0 0 0 0 0 vdd div larvet_div", "cw_div div 0 2f"]
+        lines += ["xdiv vdd 0 clk_fb 0 0 0 0 0 vdd div larvet_div"]
+        nets.add("div")
     else:
         lines += ["* the divider's clock input, until its cell exists", "cdiv clk_fb 0 4f"]
-    return lines
+    return lines + wiring(nets)
+
+
+def wiring(nets, top=TOP):
+    """The analog top's block-to-block wiring capacitors on the given nets, with ground for the top's vss.
+
+    The 2 fF on osc alone slows the ring by about 0.13 %, so every block bench carries the same wiring as the
+    loop deck, and the model fitted on them matches the loop.
+    """
+    text = Path(top).read_text()
+    found = re.findall(r"(?im)^(cw_\w+)\s+(\S+)\s+vss\s+(\S+)\s*$", text)
+    if not found:
+        raise sim.SimError(f"{top} holds no wiring capacitors")
+    missing = set(nets) - {net for _, net, _ in found}
+    if missing:
+        raise sim.SimError(f"{top} has no wiring on {', '.join(sorted(missing))}")
+    return [f"{name} {net} 0 {value}" for name, net, value in found if net in nets]
 
 
 def divider_present():

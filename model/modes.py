@@ -61,14 +61,14 @@ def choose(plant, mode):
 
 
 def stored(plant, mode):
-    """The band search's code for a mode, or for a target past every header's span the end code nearest it, which
-    a part stores with range_fail; the second value says which."""
+    """The band search's code for a mode, or for a target that no header reaches the band table's end code nearest
+    it, which a part stores with range_fail; the second value says which."""
     try:
         return choose(plant, mode), False
     except ValueError:
-        headers = sorted(plant.headers)
-        fast = target(mode) > max(plant.frequency(hdr, 0, 0) for hdr in headers)
-        return (Code(headers[-1], 0, 0) if fast else Code(headers[0], COARSE_TOP, FINE_TOP)), True
+        hertz = target(mode)
+        ends = [Code(hdr, c, fine) for hdr in sorted(plant.headers) for c, fine in ((0, 0), (COARSE_TOP, FINE_TOP))]
+        return min(ends, key=lambda code: abs(np.log(plant.frequency(code.hdr, code.c, code.fine) / hertz))), True
 
 
 def retune(plant, code, mode):

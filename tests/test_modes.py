@@ -126,3 +126,14 @@ def test_stored_takes_the_end_code_past_every_header():
     slow, fast = plant.Plant(table(hot_scale=4.0), 125.0), plant.Plant(table(hot_scale=0.2), 125.0)
     assert modes.stored(slow, 8) == (modes.Code(7, 0, 0), True)
     assert modes.stored(fast, 0) == (modes.Code(1, plant.COARSE_TOP, modes.FINE_TOP), True)
+
+
+def test_stored_takes_the_nearest_end_in_a_gap_between_headers():
+    # headers 1 and 7 alone leave 306 to 1071 MHz unreached, so 400 MHz is nearest header 1's fast end and 800 MHz
+    # header 7's slow end
+    entry = table()
+    for point in entry["points"]:
+        point["headers"] = {hdr: point["headers"][hdr] for hdr in (1, 7)}
+    cold = plant.Plant(entry, -40.0)
+    assert modes.stored(cold, 0) == (modes.Code(1, 0, 0), True)
+    assert modes.stored(cold, 8) == (modes.Code(7, plant.COARSE_TOP, modes.FINE_TOP), True)

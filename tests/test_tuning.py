@@ -90,3 +90,24 @@ def test_window_frequency_fails_on_a_stopped_ring():
 def test_split_keeps_order_and_count():
     assert tuning.split([1, 2, 3, 4, 5], 3) == [[1, 2], [3, 4], [5]]
     assert tuning.split([1], 3) == [[1]]
+
+
+def test_wiring_takes_the_top_capacitors_on_the_given_nets(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top vdd vss\ncw_osc osc vss 2f\ncw_ref ref vss 4f\nCW_VBP vbp vss 3f\n.ends top\n")
+    assert tuning.wiring({"osc", "vbp"}, top) == ["cw_osc osc 0 2f", "CW_VBP vbp 0 3f"]
+    assert tuning.wiring({"ref"}, top) == ["cw_ref ref 0 4f"]
+
+
+def test_wiring_fails_on_a_net_without_wire(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("cw_osc osc vss 2f\n")
+    with pytest.raises(sim.SimError):
+        tuning.wiring({"osc", "clk_fb"}, top)
+    top.write_text("* nothing here\n")
+    with pytest.raises(sim.SimError):
+        tuning.wiring({"osc"}, top)
+
+
+def test_wiring_of_the_analog_top_loads_osc():
+    assert "cw_osc osc 0 2f" in tuning.wiring({"osc", "vbp", "clk_fb", "div"})
