@@ -117,7 +117,7 @@ Mode change
 
 A request is accepted when the synchronised mode_req is high, busy is low and no cold start is running, and busy rises. mode is sampled on that edge. The drift term is updated from the running mode, the stored codes of the new mode are shifted by it, and coarse hops of the mode's own band offset bring the shifted fine code clear of the rails. ndiv is set. If the header changes, the new header is applied with every coarse line and fine code loaded, and the coarse and fine codes follow HEADER_CYCLES later. The integral is loaded with the shifted fine code, the gains with the stored ones times the tracked ratio, and div_rst is pulsed for REALIGN_CYCLES. The code taken on the release edge is skipped.
 
-While the code saturates, fine is held SLEW_CODES away from the loaded code in the direction of the code's sign, which slews the phase into the window. The first two unsaturated codes e1 and e2 give the frequency error, and on the edge after e2 the integral is loaded with fine plus (e2 − e1)·Kp·457/65536 codes, 457 being 65536/(0.14·1024), which removes it with the tracked G/Δ. The slew's own part cancels, because fine then already carries the slew offset. The extra edge keeps that product off the half-cycle path from the falling-edge capture. Only the first product registers, the lock detector and the small calibration and tracking counters use the error within that half cycle. A saturated code before e2 restarts the slew. The PI filter then runs. busy falls once the pull-in has ended (locked or lock_fail) and mode_req has been seen low since the request was accepted, so a request raised during a change is taken after it.
+While the code saturates, fine is held SLEW_CODES away from the loaded code in the direction of the code's sign, which slews the phase into the window. The first two unsaturated codes e1 and e2 give the frequency error, and on the edge after e2 the integral is loaded with fine plus (e2 − e1)·Kp·457/65536 codes, 457 being 65536/(0.14·1024), which removes it with the tracked G/Δ. A difference of one code is taken as none, because it is the TDC's quantisation: a drift of a fifth of an LSB a cycle reads as a whole LSB there, a false 0.18% at 800 MHz, which the integral path then takes some 60 cycles to undo. The slew's own part cancels, because fine then already carries the slew offset. The extra edge keeps that product off the half-cycle path from the falling-edge capture. Only the first product registers, the lock detector and the small calibration and tracking counters use the error within that half cycle. A saturated code before e2 restarts the slew. The PI filter then runs. busy falls once the pull-in has ended (locked or lock_fail) and mode_req has been seen low since the request was accepted, so a request raised during a change is taken after it.
 
 PI filter and sigma-delta modulator
 -----------------------------------

@@ -586,7 +586,10 @@ class Controller:
         if self.pull == SLEWING:
             self.pull, self.first_error = ESTIMATE, e
             return None
-        self.pull, self.slope = CORRECT, e - self.first_error
+        # a one-code difference is the tdc's quantisation, which reads a drift of a fifth of an lsb a cycle as a
+        # whole lsb, about 0.18 % at 800 MHz, so only two codes or more count as a frequency error
+        slope = e - self.first_error
+        self.pull, self.slope = CORRECT, 0 if abs(slope) <= 1 else slope
         return None
 
     @staticmethod

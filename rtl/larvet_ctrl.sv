@@ -804,9 +804,11 @@ module larvet_ctrl #(
                         pull_next        = ESTIMATE;
                         first_error_next = error;
                     end else begin
-                        // frequency error from two codes, removed next cycle with 1 / (G/D) from kp
+                        // frequency error from two codes, removed next cycle with 1 / (G/D) from kp; a
+                        // one-code difference is the tdc's quantisation and counts as none
                         pull_next  = CORRECT;
-                        slope_next = error - first_error;
+                        slope_next = (error - first_error == 5'sd1 || error - first_error == -5'sd1) ? 5'sd0
+                                                                                                : error - first_error;
                     end
                 end
             end

@@ -233,3 +233,14 @@ def test_reference_lock_fail_after_pull_in_time():
     outs = [model.step(far, edges=1) for _ in range(110)]
     first = next(index for index, out in enumerate(outs) if out["lock_fail"])
     assert 90 <= first <= 100 and not any(out["locked"] for out in outs)
+
+
+def test_reference_pull_in_takes_two_codes_or_more_as_a_frequency_error():
+    import controller
+
+    for first, second, slope in ((5, 6, 0), (6, 5, 0), (5, 5, 0), (5, 7, 2), (7, 5, -2), (-3, 1, 4)):
+        model = controller.Controller()
+        model.pull = controller.SLEWING
+        assert model.pull_in(first) is None and model.pull == controller.ESTIMATE
+        assert model.pull_in(second) is None and model.pull == controller.CORRECT
+        assert model.slope == slope, (first, second)
