@@ -1,5 +1,7 @@
 """Figures of the sampled loop: response, jitter, relock, drift and gain tracking."""
 
+from functools import lru_cache
+
 import numpy as np
 from scipy import optimize, signal
 
@@ -40,6 +42,8 @@ def stable(alpha, beta, latency):
     return bool(np.all(np.abs(np.roots(polynomial)) < 1))
 
 
+# the mode-change loads repeat the same gains many times over
+@lru_cache(maxsize=1 << 16)
 def response(alpha, beta, latency, reference_hz=REFERENCE_HZ):
     """Closed-loop -3 dB bandwidth in Hz and jitter-transfer peaking in dB."""
     if not stable(alpha, beta, latency):

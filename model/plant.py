@@ -1,5 +1,7 @@
 """The loop's analog side, one REF cycle at a time: oscillator, divider and TDC."""
 
+import math
+from bisect import bisect_right
 from collections import deque
 from dataclasses import dataclass
 
@@ -85,6 +87,7 @@ class Plant:
             bend = np.array([entry.get("bend", 0.0) for entry in entries], float)
             self.headers[hdr] = (coarse, fine, bend)
         self.temperature = float(self.temps[0] if temperature is None else temperature)
+        self._table_temperature = None
 
         division = params["div"]
         self.release_offset = int(division["release_offset"])
@@ -119,8 +122,25 @@ class Plant:
         share = (self.temperature - self.temps[0]) / (self.temps[-1] - self.temps[0])
         return tuple(value[0] + share * (value[-1] - value[0]) for value in values)
 
+    def _table(self):
+        # periods, LSB and offset are kept until the temperature moves
+        if self._table_temperature != self.temperature:
+            self._periods = {}
+            self._lsb = self._interpolate(self.lsbs)
+            self._offset = self._interpolate(self.offsets)
+            self._table_temperature = self.temperature
+        return self._periods
+
     def period(self, hdr, c, fine):
         """Free-running period in s of one code at the present temperature, with no noise or transient."""
+        periods = self._table()
+        key = hdr, c, fine
+        value = periods.get(key)
+        if value is None:
+            value = periods[key] = self._period(hdr, c, fine)
+        return value
+
+    def _period(self, hdr, c, fine):
         if not 0 <= c <= COARSE_TOP or not 0 <= fine < 1 << FINE_BITS:
             raise ValueError(f"code c = {c}, fine = {fine} is out of range")
         coarse, weights, bend = self._weights(int(hdr))
@@ -141,11 +161,13 @@ class Plant:
 
     @property
     def lsb(self):
-        return self._interpolate(self.lsbs)
+        self._table()
+        return self._lsb
 
     @property
     def offset(self):
-        return self._interpolate(self.offsets)
+        self._table()
+        return self._offset
 
     # noise
 
@@ -231,17 +253,14 @@ class Plant:
         period = self.period(hdr, c, fine) / (1 + error)
 
         # dco edges up to the guard past the next REF edge, numbered by the cycles counted since the start
-        first = int(np.floor(self.phase)) + 1
-        last = int(np.floor(self.phase + (self.reference_period + GUARD) / period))
-        numbers = np.arange(first, last + 1)
-        times = start + (numbers - self.phase) * period
-
-        def moment(number):
-            return start + (number - self.phase) * period + self.div_delay
+        phase, delay, half = self.phase, self.div_delay, self.ratio // 2
+        first = math.floor(phase) + 1
+        last = math.floor(phase + (self.reference_period + GUARD) / period)
+        times = start + (np.arange(first, last + 1) - phase) * period if edges else None
 
         # divider, held low in reset and released on this REF edge
         if div_rst:
-            if not self.in_reset and self._level(start, list(self.rises), list(self.falls)):
+            if not self.in_reset and self._level(start, sorted(self.rises), sorted(self.falls)):
                 self.falls.append(start)
             self.in_reset = True
             self.next_rise = None
@@ -255,30 +274,28 @@ class Plant:
             number = self.next_rise
             while number <= last:
                 rises.append(number)
-                falls.append(number + self.ratio // 2)
+                falls.append(number + half)
                 number += self.ratio
             after = number
 
         # tdc, from the committed edges and the tentative ones just past the REF edge
-        lsb, offset = self.lsb, self.offset
-        all_rises = list(self.rises) + [moment(number) for number in rises]
-        all_falls = list(self.falls) + [moment(number) for number in falls if number <= last]
-        code = 0
-        for tap in range(TAPS):
-            if self._level(stop + offset - (tap - 7) * lsb, all_rises, all_falls):
-                code |= 1 << tap
-        upcoming = [moment(after)] if self.next_rise is not None else []
-        tau = self._tau(stop, all_rises + upcoming)
+        all_rises = list(self.rises) + [start + (number - phase) * period + delay for number in rises]
+        all_falls = list(self.falls) + [start + (number - phase) * period + delay for number in falls if number <= last]
+        code = self._code(stop + self.offset, self.lsb, sorted(all_rises), sorted(all_falls))
+        if self.next_rise is not None:
+            all_rises.append(start + (after - phase) * period + delay)
+        tau = self._tau(stop, all_rises)
 
         # commit the edges whose dco edge lies before the next REF edge
-        boundary = self.phase + self.reference_period / period
+        boundary = phase + self.reference_period / period
+        scheduled = set(self.pending_falls)
         for number in rises:
             if number <= boundary:
-                self.rises.append(moment(number))
-        scheduled = set(self.pending_falls) | {number + self.ratio // 2 for number in rises if number <= boundary}
+                self.rises.append(start + (number - phase) * period + delay)
+                scheduled.add(number + half)
         for number in sorted(scheduled):
             if number <= boundary:
-                self.falls.append(moment(number))
+                self.falls.append(start + (number - phase) * period + delay)
         self.pending_falls = sorted(number for number in scheduled if number > boundary)
         if self.next_rise is not None:
             waiting = [number for number in rises if number > boundary]
@@ -293,28 +310,55 @@ class Plant:
     def _stopped(self, start, stop, div_rst, edges):
         """A cycle with every header segment off: the ring and the divider stand still."""
         if div_rst:
-            if not self.in_reset and self._level(start, list(self.rises), list(self.falls)):
+            if not self.in_reset and self._level(start, sorted(self.rises), sorted(self.falls)):
                 self.falls.append(start)
             self.in_reset = True
             self.next_rise = None
             self.pending_falls = []
-        code = 0
-        for tap in range(TAPS):
-            if self._level(stop + self.offset - (tap - 7) * self.lsb, list(self.rises), list(self.falls)):
-                code |= 1 << tap
+        code = self._code(stop + self.offset, self.lsb, sorted(self.rises), sorted(self.falls))
         self.time = stop
         return Cycle(stop, code, self._tau(stop, list(self.rises)), np.array([]), np.array([]) if edges else None)
 
     @staticmethod
     def _level(moment, rises, falls):
-        rise = max((value for value in rises if value <= moment), default=None)
-        if rise is None:
+        """DIV's level at moment from its rising and falling edge times, each list sorted."""
+        rise = bisect_right(rises, moment)
+        if not rise:
             return False
-        fall = max((value for value in falls if value <= moment), default=None)
-        return fall is None or fall < rise
+        fall = bisect_right(falls, moment)
+        return not fall or falls[fall - 1] < rises[rise - 1]
+
+    @staticmethod
+    def _code(centre, lsb, rises, falls):
+        """TDC code of DIV's level at each tap, tap 7 sampling at centre, from sorted edge times."""
+        top, bottom = centre - (0 - 7) * lsb, centre - (TAPS - 1 - 7) * lsb
+        rise, fall = bisect_right(rises, top), bisect_right(falls, top)
+        if rise == bisect_right(rises, bottom) and fall == bisect_right(falls, bottom):
+            # no edge between the outer taps, so every tap reads the same level
+            high = rise and (not fall or falls[fall - 1] < rises[rise - 1])
+            return (1 << TAPS) - 1 if high else 0
+        code = 0
+        for tap in range(TAPS):
+            moment = centre - (tap - 7) * lsb
+            rise = bisect_right(rises, moment)
+            if rise:
+                fall = bisect_right(falls, moment)
+                if not fall or falls[fall - 1] < rises[rise - 1]:
+                    code |= 1 << tap
+        return code
 
     @staticmethod
     def _tau(moment, rises):
         if not rises:
             return float("nan")
+        ordered = sorted(rises)
+        index = bisect_right(ordered, moment)
+        if index == 0:
+            return moment - ordered[0]
+        if index == len(ordered):
+            return moment - ordered[-1]
+        below, above = moment - ordered[index - 1], moment - ordered[index]
+        if below != -above:
+            return below if below < -above else above
+        # an edge either side at the same distance: the first one in edge order is taken
         return moment - min(rises, key=lambda value: abs(moment - value))

@@ -88,6 +88,7 @@ class Sequenced:
         self.controller = module.Controller(**parameters)
         self.outputs = self.controller.outputs()
         self.held = False
+        self._shown = self._codes = None
 
     def step(self, code, div_edges, **pins):
         self.outputs = self.controller.step(code, div_edges, **pins)
@@ -96,8 +97,11 @@ class Sequenced:
     @property
     def codes(self):
         out = self.outputs
-        ratio = out["ndiv"] if 8 <= out["ndiv"] <= 16 else 16
-        return Codes(out["hdr"], lines_to_code(out["c"]), out["fine"], ratio, bool(out["div_rst"]))
+        if out is not self._shown:
+            ratio = out["ndiv"] if 8 <= out["ndiv"] <= 16 else 16
+            self._codes = Codes(out["hdr"], lines_to_code(out["c"]), out["fine"], ratio, bool(out["div_rst"]))
+            self._shown = out
+        return self._codes
 
     @property
     def locked(self):

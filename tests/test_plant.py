@@ -68,6 +68,39 @@ def test_fast_oscillator_leads_and_saturates(fine, sign):
     assert abs(seen[0]) < 8
 
 
+def test_period_lsb_and_offset_follow_the_temperature():
+    cold, hot = params()["points"][0], params(period=1.1 * REF / 16, lsb=1.2 * LSB, offset=0.4 * LSB)["points"][0]
+    table = fit.parameters([dict(cold, temp=-40.0), dict(hot, temp=125.0)], {"release_offset": -1, "delay": 0.0})
+    model = plant.Plant(table, -40.0)
+    before = model.period(4, 8, 64), model.lsb, model.offset
+    model.temperature = 60.0
+    fresh = plant.Plant(table, 60.0)
+    after = fresh.period(4, 8, 64), fresh.lsb, fresh.offset
+    assert (model.period(4, 8, 64), model.lsb, model.offset) == after
+    assert all(old != new for old, new in zip(before, after))
+
+
+def test_tdc_code_reads_the_level_at_every_tap():
+    def level(moment, rises, falls):
+        rise = max((value for value in rises if value <= moment), default=None)
+        fall = max((value for value in falls if value <= moment), default=None)
+        return rise is not None and (fall is None or fall < rise)
+
+    random = np.random.default_rng(1)
+    for _ in range(500):
+        rises = sorted(random.uniform(-0.5e-9, 0.5e-9, random.integers(0, 3)).tolist())
+        falls = sorted(random.uniform(-0.5e-9, 0.5e-9, random.integers(0, 3)).tolist())
+        expected = sum(1 << tap for tap in range(16) if level(0.0 - (tap - 7) * LSB, rises, falls))
+        assert plant.Plant._code(0.0, LSB, rises, falls) == expected
+
+
+def test_tau_takes_the_nearest_rise_and_the_first_listed_on_a_tie():
+    assert plant.Plant._tau(1.0, [0.25, 1.75, 0.875]) == 0.125
+    assert plant.Plant._tau(1.0, [1.5, 0.5]) == -0.5
+    assert plant.Plant._tau(1.0, [0.5, 1.5]) == 0.5
+    assert np.isnan(plant.Plant._tau(1.0, []))
+
+
 def test_offset_and_lsb_set_the_thresholds():
     for lead, expected in ((44e-12, 1), (46e-12, 2), (-16e-12, -1), (-14e-12, 0), (500e-12, 8), (-500e-12, -8)):
         model = plant.Plant(params())
