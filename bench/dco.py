@@ -1,6 +1,7 @@
 """Band table of the oscillator at one corner: every header, every coarse code, both fine ends."""
 
 import csv
+import resource
 import sys
 import time
 
@@ -21,6 +22,14 @@ WINDOW_FAST = 15e-9
 HEADER_FASTEST = {1: 0.6e9, 2: 0.95e9, 3: 1.25e9, 4: 1.65e9, 5: 1.9e9, 6: 2.05e9, 7: 2.25e9}
 CORNER_SPEED = {"tt": 1.0, "ss": 0.9, "ff": 1.4}
 
+# each code's window holds five cycles at a bound on its header's slowest band, some 10 % below the slowest
+# corner, and shrinks with the period as the coarse and fine codes fall, by shares below every corner's own,
+# so a code too slow for its window fails the bench
+HEADER_SLOWEST = {1: 250e6, 2: 390e6, 3: 570e6, 4: 760e6, 5: 860e6, 6: 910e6, 7: 980e6}
+COARSE_SHARE = 0.25
+FINE_SHARE = 0.07
+CYCLES = 5
+
 
 def window(hdr):
     return WINDOW_SLOW if hdr in SLOW_HEADERS else WINDOW_FAST
@@ -28,6 +37,28 @@ def window(hdr):
 
 def fastest(hdr):
     return HEADER_FASTEST[hdr] * sim.per_corner(CORNER_SPEED)
+
+
+def code_window(hdr, c, fine):
+    """Window that holds CYCLES periods of one code at its header's slowest bound."""
+    share = 1 - COARSE_SHARE * (tuning.COARSE_TOP - c) / tuning.COARSE_TOP - FINE_SHARE * (tuning.FINE_TOP - fine) / tuning.FINE_TOP
+    return CYCLES * share / HEADER_SLOWEST[hdr]
+
+
+def header_windows(points):
+    """Windows of one header's run. The dropped first copy keeps the header's full window, so the first kept
+    code starts as late after the operating point as it would with one window for all."""
+    hdr = points[0][0]
+    return [window(hdr)] + [code_window(*point) for point in points[1:]]
+
+
+def check_speed(hdr, codes, measured, lengths):
+    """Fail a header whose codes run past the bound that sets its time step or too slowly for their windows."""
+    if max(measured) > fastest(hdr):
+        raise sim.SimError(f"header {hdr} reaches {max(measured) / 1e6:.0f} MHz, above the {fastest(hdr) / 1e6:.0f} MHz that sets its time step")
+    for (_, code), f, length in zip(codes, measured, lengths):
+        if f * length < CYCLES:
+            raise sim.SimError(f"code {code} runs at {f / 1e6:.1f} MHz, fewer than {CYCLES} cycles in its {length * 1e9:.2f} ns window")
 
 
 def header_points(hdr):
@@ -103,29 +134,35 @@ def run_pool(jobs, parallel=PARALLEL, poll=1.0):
         raise failure
 
 
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
+    began = cpu_seconds(), time.time()
     _, _, folder = sim.context()
     jobs, plans = [], []
     for hdr in tuning.HEADERS:
-        (label, text, codes), = tuning.sweep_decks(f"dco_h{hdr}", [header_points(hdr)], SETTLE, window(hdr), fastest(hdr))
+        points = header_points(hdr)
+        lengths = header_windows(points)
+        (label, text, codes), = tuning.sweep_decks(f"dco_h{hdr}", [points], SETTLE, [lengths], fastest(hdr))
         jobs.append((label, text))
-        plans.append((label, codes, window(hdr)))
+        plans.append((label, codes, lengths))
 
     run_pool(jobs)
 
     table, polarity_fine = {}, {}
-    for label, codes, length in plans:
-        measured = tuning.read_sweep(label, codes, SETTLE, length)
-        codes, measured = codes[1:], measured[1:]
+    for label, codes, lengths in plans:
+        measured = tuning.read_sweep(label, codes, SETTLE, lengths)
+        codes, measured, lengths = codes[1:], measured[1:], lengths[1:]
         fine_bits = codes[:tuning.FINE_BITS + 1] if codes[0][1][0] == POLARITY_HEADER else []
         for index, ((_, code), f) in enumerate(zip(codes, measured)):
             if index < len(fine_bits):
                 polarity_fine["zero" if index == 0 else index - 1] = f
             else:
                 table[code] = f
-        hdr = codes[0][1][0]
-        if max(measured) > fastest(hdr):
-            raise sim.SimError(f"header {hdr} reaches {max(measured) / 1e6:.0f} MHz, above the {fastest(hdr) / 1e6:.0f} MHz that sets its time step")
+        check_speed(codes[0][1][0], codes, measured, lengths)
 
     with open(folder / "dco_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -135,6 +172,8 @@ def main():
 
     for name, value in summary(table, polarity_fine).items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds() - began[0]:.0f}", file=sys.stderr)
+    print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Duty cycle at clk_out into the tile's 200 fF, with the ring tuned to 800 MHz at the run's corner."""
 
+import resource
 import sys
+import time
 
 import numpy as np
 
@@ -9,12 +11,21 @@ import tuning
 
 TARGET_HZ = 800e6
 TOLERANCE_HZ = 2e6
+# about two time constants of the restorer's coupling capacitor, after which the duty still rises by some 0.2 points
+# across the window, so a shorter settling reads a lower duty
 SETTLE = 45e-9
 WINDOW = 15e-9
 STEP = 1.25e-9 / 200
 DIVIDE_BY = 16
+# the scan reaches a header only from a neighbour that is faster than the target or slower than the header, and
+# neighbours lie within a factor of 1.7 at mid-scale, so 12 ns holds five rising edges
+HEADER_WINDOW = 12e-9
+# coarse and fine points lie near 800 MHz, and 10 ns holds five rising edges down to 500 MHz
+CODE_WINDOW = 10e-9
 RESTORER_START = 0.25
-PARALLEL = 2
+# both ends of a band are stepped in one run, because setting up a deck costs about as much CPU as 10 ns of
+# transient, and the ring settles within 5 ns of a coarse or fine step
+PARALLEL = 1
 
 
 def figures(table, vdd, skip):
@@ -30,18 +41,47 @@ def figures(table, vdd, skip):
     return {"duty_pct": 100 * duty, "freq_mhz": frequency / 1e6, "buffer_mw": 1e3 * current * vdd}
 
 
-def predict(target_hz, measure=None):
-    """Codes predicted for target_hz from eleven measured codes or so, with the band's fine range.
+def next_header(measured, target_hz):
+    """Header to measure next from the middle outward, or None once the nearest on a log scale is known.
 
-    The header is chosen at mid-scale as the controller does. The coarse code comes from the two coarse ends,
-    taking the period as linear in the coarse code, and the fine code from the two fine ends of that band, or of
-    its neighbour where the target lies outside it.
+    The frequency rises with the header code, so once the measured headers bracket the target, or reach the end
+    on its side, no header left out can be nearer than those measured.
     """
-    measure = measure or (lambda points, name: tuning.frequencies(points, name, PARALLEL))
-    headers = dict(zip(tuning.HEADERS, measure([(hdr, tuning.COARSE_MID, tuning.FINE_MID) for hdr in tuning.HEADERS], "duty_header")))
+    if not measured:
+        return tuning.HEADERS[len(tuning.HEADERS) // 2]
+    codes = sorted(measured)
+    if codes != list(range(codes[0], codes[-1] + 1)) or not set(codes) <= set(tuning.HEADERS):
+        raise ValueError(f"headers {codes} are not a run of codes from {tuning.HEADERS[0]} to {tuning.HEADERS[-1]}")
+    rates = [measured[hdr] for hdr in codes]
+    if not all(np.isfinite(rate) and rate > 0 for rate in rates):
+        raise sim.SimError(f"header frequencies {rates} are not all positive")
+    if any(higher <= lower for lower, higher in zip(rates, rates[1:])):
+        shown = ", ".join(f"hdr {hdr} {measured[hdr] / 1e6:.1f} MHz" for hdr in codes)
+        raise sim.SimError(f"header frequencies do not rise with the code: {shown}")
+    if rates[0] > target_hz and codes[0] > tuning.HEADERS[0]:
+        return codes[0] - 1
+    if rates[-1] < target_hz and codes[-1] < tuning.HEADERS[-1]:
+        return codes[-1] + 1
+    return None
+
+
+def predict(target_hz, measure=None):
+    """Codes predicted for target_hz from six measured codes or so, with the band's fine range.
+
+    The header is chosen at mid-scale as the controller does, scanning outward from the middle header until the
+    target is bracketed. The coarse code comes from the two coarse ends, taking the period as linear in the coarse
+    code, and the fine code from the two fine ends of that band, or of its neighbour where the target lies outside
+    it. measure(points, name, window) returns the frequencies of the points.
+    """
+    measure = measure or (lambda points, name, window: tuning.frequencies(points, name, PARALLEL, window))
+    headers = {}
+    hdr = next_header(headers, target_hz)
+    while hdr is not None:
+        (headers[hdr],) = measure([(hdr, tuning.COARSE_MID, tuning.FINE_MID)], f"duty_header{hdr}", HEADER_WINDOW)
+        hdr = next_header(headers, target_hz)
     hdr = tuning.nearest(headers, target_hz)
 
-    fastest, slowest = measure([(hdr, 0, tuning.FINE_MID), (hdr, tuning.COARSE_TOP, tuning.FINE_MID)], "duty_coarse")
+    fastest, slowest = measure([(hdr, 0, tuning.FINE_MID), (hdr, tuning.COARSE_TOP, tuning.FINE_MID)], "duty_coarse", CODE_WINDOW)
     if not fastest > slowest > 0:
         raise sim.SimError(f"coarse ends of header {hdr} at {fastest / 1e6:.1f} and {slowest / 1e6:.1f} MHz do not fall")
     share = (1 / target_hz - 1 / fastest) / (1 / slowest - 1 / fastest)
@@ -49,7 +89,7 @@ def predict(target_hz, measure=None):
 
     tried = []
     for attempt in range(2):
-        ends = measure([(hdr, c, 0), (hdr, c, tuning.FINE_TOP)], f"duty_fine{attempt}")
+        ends = measure([(hdr, c, 0), (hdr, c, tuning.FINE_TOP)], f"duty_fine{attempt}", CODE_WINDOW)
         tried.append(f"c {c} spans {ends[1] / 1e6:.1f} to {ends[0] / 1e6:.1f} MHz")
         if ends[1] <= target_hz <= ends[0]:
             fine = tuning.interpolate(ends[0], ends[1], target_hz)
@@ -150,7 +190,13 @@ def settle_on_target(codes, run):
     return codes, result
 
 
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
+    began = cpu_seconds(), time.time()
     _, _, folder = sim.context()
     _, vdd, _ = sim.corner()
 
@@ -158,10 +204,15 @@ def main():
         return measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
 
     predicted = predict(TARGET_HZ)
+    predicting = cpu_seconds() - began[0]
     codes, result = settle_on_target(predicted, run)
     print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}, predicted fine {predicted['fine']}")
     for name in ("duty_pct", "freq_mhz", "buffer_mw"):
         print(f"{name} = {result[name]:.4f}")
+    spent = cpu_seconds() - began[0]
+    print(f"duty: cpu_s by part: predict {predicting:.0f}, duty_runs {spent - predicting:.0f}", file=sys.stderr)
+    print(f"cpu_s = {spent:.0f}", file=sys.stderr)
+    print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
 
 
 if __name__ == "__main__":

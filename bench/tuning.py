@@ -40,11 +40,32 @@ def ports(hdr, c, fine):
     return levels
 
 
+def windows(window, count):
+    """Window of each of count codes, from one length for all or a list with one for each code."""
+    if np.isscalar(window):
+        return [window] * count
+    lengths = [float(length) for length in window]
+    if len(lengths) != count:
+        raise ValueError(f"{len(lengths)} windows for {count} codes")
+    if not all(length > 0 for length in lengths):
+        raise ValueError("every window must be longer than zero")
+    return lengths
+
+
 def schedule(points, settle=SETTLE, window=WINDOW):
-    """Start times of the codes when they are stepped one after another in one transient."""
+    """Start times of the codes when they are stepped one after another in one transient.
+
+    window is one length for every code or a list with one for each code.
+    """
     if not points:
         raise ValueError("no codes to schedule")
-    return [(index * (settle + window), tuple(point)) for index, point in enumerate(points)]
+    if np.isscalar(window):
+        return [(index * (settle + window), tuple(point)) for index, point in enumerate(points)]
+    lengths = windows(window, len(points))
+    starts = [0.0]
+    for length in lengths[:-1]:
+        starts.append(starts[-1] + settle + length)
+    return [(start, tuple(point)) for start, point in zip(starts, points)]
 
 
 def drivers(codes, prefix="", vdd=None):
@@ -144,12 +165,18 @@ def window_frequency(time, value, start, stop):
 
 
 def sweep_decks(name, groups, settle=SETTLE, window=WINDOW, fastest=FASTEST):
-    """One deck for each list of codes, stepped in time, as (name, text, schedule)."""
+    """One deck for each list of codes, stepped in time, as (name, text, schedule).
+
+    window is one length for every code, or for each group a list with one for each of its codes.
+    """
     folder = sim.context()[2]
+    if not np.isscalar(window) and len(window) != len(groups):
+        raise ValueError(f"{len(window)} window lists for {len(groups)} groups")
     decks = []
     for index, points in enumerate(groups):
-        codes = schedule(points, settle, window)
-        stop = codes[-1][0] + settle + window
+        lengths = window if np.isscalar(window) else window[index]
+        codes = schedule(points, settle, lengths)
+        stop = codes[-1][0] + settle + windows(lengths, len(points))[-1]
         label = f"{name}_{index}"
         body = testbench(codes, stop, folder / f"{label}.dat", fastest=fastest)
         decks.append((label, sim.deck(f"larvet oscillator {label}", body), codes))
@@ -157,9 +184,11 @@ def sweep_decks(name, groups, settle=SETTLE, window=WINDOW, fastest=FASTEST):
 
 
 def read_sweep(label, codes, settle=SETTLE, window=WINDOW):
-    """Frequencies of a stepped run, one for each code."""
+    """Frequencies of a stepped run, one for each code, with the windows it was scheduled with."""
+    lengths = windows(window, len(codes))
     table = sim.read_wrdata(sim.context()[2] / f"{label}.dat", ["osc"])
-    return [window_frequency(table["time"], table["osc"], start + settle, start + settle + window) for start, _ in codes]
+    return [window_frequency(table["time"], table["osc"], start + settle, start + settle + length)
+            for (start, _), length in zip(codes, lengths)]
 
 
 def split(points, parts):
@@ -169,16 +198,17 @@ def split(points, parts):
     return [list(points[index:index + size]) for index in range(0, len(points), size)]
 
 
-def frequencies(points, name, parallel=3):
-    """Frequencies in Hz of (hdr, c, fine) codes, measured side by side at the run's corner."""
+def frequencies(points, name, parallel=3, window=WINDOW):
+    """Frequencies in Hz of (hdr, c, fine) codes, measured side by side at the run's corner, each over window
+    seconds after its settling."""
     points = [tuple(point) for point in points]
     for point in points:
         ports(*point)
-    decks = sweep_decks(name, split(points, parallel))
+    decks = sweep_decks(name, split(points, parallel), window=window)
     sim.run_all([(label, text) for label, text, _ in decks])
     result = []
     for label, _, codes in decks:
-        result += read_sweep(label, codes)
+        result += read_sweep(label, codes, window=window)
     return result
 
 

@@ -134,3 +134,57 @@ def test_unknown_corner_takes_no_other_corners_bound(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(sim.SimError):
         dco.fastest(3)
+
+
+def test_code_windows_hold_five_cycles_at_the_header_bound():
+    assert dco.code_window(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(5 / 760e6)
+    assert dco.code_window(4, 0, 0) == pytest.approx(5 * (1 - 0.25 - 0.07) / 760e6)
+    assert dco.code_window(4, 0, tuning.FINE_TOP) == pytest.approx(5 * 0.75 / 760e6)
+    assert dco.code_window(1, 8, 0) > dco.code_window(7, 8, 0)
+    # a bank that takes the least of any corner's period away still fits its windows at the bound
+    for hdr in tuning.HEADERS:
+        for _, c, fine in dco.header_points(hdr):
+            share = 1 - 0.26 * (tuning.COARSE_TOP - c) / tuning.COARSE_TOP - 0.074 * (tuning.FINE_TOP - fine) / tuning.FINE_TOP
+            assert dco.HEADER_SLOWEST[hdr] / share * dco.code_window(hdr, c, fine) >= dco.CYCLES
+
+
+def test_header_windows_keep_the_full_window_for_the_dropped_copy():
+    for hdr in (1, dco.POLARITY_HEADER, 7):
+        points = dco.header_points(hdr)
+        lengths = dco.header_windows(points)
+        assert len(lengths) == len(points)
+        assert lengths[0] == dco.window(hdr)
+        assert lengths[1:] == [dco.code_window(*point) for point in points[1:]]
+        assert max(lengths[1:]) < dco.window(hdr)
+
+
+def test_code_window_reads_a_ring_just_above_its_bound():
+    length = dco.code_window(7, 3, tuning.FINE_TOP)
+    hertz = 1.02 * dco.CYCLES / length
+    time = np.linspace(0, dco.SETTLE + length, 40001)
+    wave = 0.9 + 0.8 * np.sin(2 * np.pi * hertz * time + 0.3)
+    assert tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + length) == pytest.approx(hertz, rel=2e-3)
+
+
+def corner_tt(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def test_check_speed_fails_codes_too_fast_or_too_slow_in_any_order(monkeypatch):
+    corner_tt(monkeypatch)
+    codes = [(0, (3, 0, 0)), (1e-8, (3, 15, 127))]
+    lengths = [dco.code_window(3, 0, 0), dco.code_window(3, 15, 127)]
+    fits = [dco.CYCLES / length * 1.05 for length in lengths]
+    dco.check_speed(3, codes, fits, lengths)
+    for slow in range(2):
+        measured = list(fits)
+        measured[slow] = dco.CYCLES / lengths[slow] * 0.95
+        with pytest.raises(sim.SimError):
+            dco.check_speed(3, codes, measured, lengths)
+    for fast in range(2):
+        measured = list(fits)
+        measured[fast] = dco.fastest(3) * 1.01
+        with pytest.raises(sim.SimError):
+            dco.check_speed(3, codes, measured, lengths)

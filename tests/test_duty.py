@@ -3,6 +3,7 @@ import pytest
 
 import duty
 import sim
+import tuning
 
 
 def clock(frequency, high, vdd=1.8, edge=50e-12, cycles=40, points=400):
@@ -122,8 +123,8 @@ def linear_ring(coarse_share=0.03, fine_share=0.0004, skew=None):
     """Frequencies of a ring whose period grows linearly with the coarse and fine codes, one header apart by 15%."""
     calls = []
 
-    def measure(points, name):
-        calls.append(name)
+    def measure(points, name, window):
+        calls.append((name, window))
         result = []
         for hdr, c, fine in points:
             c_term = coarse_share * c + (skew(c) if skew else 0.0)
@@ -132,14 +133,84 @@ def linear_ring(coarse_share=0.03, fine_share=0.0004, skew=None):
     return measure, calls
 
 
+def names(calls):
+    return [name for name, _ in calls]
+
+
 def test_prediction_lands_on_the_target():
     measure, calls = linear_ring()
     codes = duty.predict(800e6, measure)
-    assert calls == ["duty_header", "duty_coarse", "duty_fine0"]
+    assert names(calls) == ["duty_header4", "duty_header3", "duty_header2", "duty_coarse", "duty_fine0"]
     assert (codes["hdr"], codes["c"]) == (3, 9)
-    frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check")[0]
+    frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check", 0)[0]
     assert abs(frequency - 800e6) < 0.3e6
-    assert codes["range_hz"] == pytest.approx(measure([(3, 9, 0)], "x")[0] - measure([(3, 9, 127)], "x")[0])
+    assert codes["range_hz"] == pytest.approx(measure([(3, 9, 0)], "x", 0)[0] - measure([(3, 9, 127)], "x", 0)[0])
+
+
+def test_headers_and_bands_use_their_own_windows():
+    measure, calls = linear_ring()
+    duty.predict(800e6, measure)
+    windows = dict(calls)
+    assert windows["duty_header4"] == windows["duty_header3"] == windows["duty_header2"] == duty.HEADER_WINDOW
+    assert windows["duty_coarse"] == windows["duty_fine0"] == duty.CODE_WINDOW
+
+
+def test_windows_hold_five_edges_of_every_point_that_the_scan_can_reach():
+    # a header below the target sits beside one above it, so it runs above 800 MHz over the widest neighbour ratio
+    widest = max(LADDER[hdr + 1] / LADDER[hdr] for hdr in tuning.HEADERS[:-1])
+    assert duty.HEADER_WINDOW * duty.TARGET_HZ / widest >= 5.5
+    assert duty.CODE_WINDOW * 500e6 >= 5
+
+
+# header frequencies at mid-scale, tt, each from its own run
+LADDER = {1: 347e6, 2: 541e6, 3: 780e6, 4: 1076e6, 5: 1238e6, 6: 1336e6, 7: 1455e6}
+
+
+def scan(table, target):
+    measured = {}
+    order = []
+    hdr = duty.next_header(measured, target)
+    while hdr is not None:
+        order.append(hdr)
+        measured[hdr] = table[hdr]
+        hdr = duty.next_header(measured, target)
+    return order, tuning.nearest(measured, target)
+
+
+@pytest.mark.parametrize("target, order, choice", [
+    (800e6, [4, 3], 3), (1.0e9, [4, 3], 4), (600e6, [4, 3, 2], 2), (1.2e9, [4, 5], 5), (1.3e9, [4, 5, 6], 6),
+    (200e6, [4, 3, 2, 1], 1), (2e9, [4, 5, 6, 7], 7)])
+def test_header_scan_stops_once_bracketed_in_either_direction(target, order, choice):
+    assert scan(LADDER, target) == (order, choice)
+
+
+def test_header_scan_picks_what_a_full_scan_picks():
+    for target in np.geomspace(200e6, 2e9, 401):
+        order, choice = scan(LADDER, target)
+        assert choice == tuning.nearest(LADDER, target)
+        assert len(order) <= 4
+
+
+def test_header_scan_refuses_falling_or_garbled_tables():
+    with pytest.raises(sim.SimError, match="do not rise"):
+        duty.next_header({3: 800e6, 4: 700e6}, 750e6)
+    with pytest.raises(sim.SimError, match="do not rise"):
+        duty.next_header({3: 800e6, 4: 800e6}, 750e6)
+    with pytest.raises(sim.SimError):
+        duty.next_header({4: float("nan")}, 800e6)
+    with pytest.raises(sim.SimError):
+        duty.next_header({4: -1e9}, 800e6)
+    with pytest.raises(ValueError):
+        duty.next_header({2: 500e6, 4: 900e6}, 800e6)
+    with pytest.raises(ValueError):
+        duty.next_header({7: 1e9, 8: 1.2e9}, 800e6)
+
+
+def test_header_scan_fails_on_a_falling_ring():
+    def falling(points, name, window):
+        return [1.2e9 / 1.15 ** (hdr - 4) for hdr, _, _ in points]
+    with pytest.raises(sim.SimError, match="do not rise"):
+        duty.predict(800e6, falling)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -147,9 +218,9 @@ def test_prediction_moves_to_the_next_band_either_way(sign):
     # a bowed coarse curve puts the target outside the band that the straight line predicts
     measure, calls = linear_ring(skew=lambda c: sign * 0.04 * c * (15 - c) / 56)
     codes = duty.predict(800e6, measure)
-    assert calls == ["duty_header", "duty_coarse", "duty_fine0", "duty_fine1"]
-    assert codes["c"] == 9 - sign
-    frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check")[0]
+    assert names(calls)[-3:] == ["duty_coarse", "duty_fine0", "duty_fine1"]
+    assert (codes["hdr"], codes["c"]) == (3, 9 - sign)
+    frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check", 0)[0]
     assert abs(frequency - 800e6) < 0.3e6
 
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -111,3 +113,88 @@ def test_wiring_fails_on_a_net_without_wire(tmp_path):
 
 def test_wiring_of_the_analog_top_loads_osc():
     assert "cw_osc osc 0 2f" in tuning.wiring({"osc", "vbp", "clk_fb", "div"})
+
+
+def test_schedule_with_one_window_keeps_even_steps():
+    points = [(1, c, 0) for c in range(4)]
+    assert tuning.schedule(points, 6e-9, 15e-9) == [(index * 21e-9, point) for index, point in enumerate(points)]
+
+
+def test_schedule_gives_each_code_its_own_window():
+    points = [(1, 0, 0), (1, 1, 0), (1, 2, 0)]
+    starts = [start for start, _ in tuning.schedule(points, 6e-9, [10e-9, 4e-9, 5e-9])]
+    assert starts == pytest.approx([0, 16e-9, 26e-9], abs=1e-15)
+    starts = [start for start, _ in tuning.schedule(points, 6e-9, [4e-9, 10e-9, 5e-9])]
+    assert starts == pytest.approx([0, 10e-9, 26e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("lengths", [[10e-9, 4e-9], [10e-9, 4e-9, 5e-9, 5e-9], [10e-9, 0, 5e-9], [10e-9, -4e-9, 5e-9]])
+def test_schedule_refuses_windows_that_do_not_fit_the_codes(lengths):
+    with pytest.raises(ValueError):
+        tuning.schedule([(1, 0, 0), (1, 1, 0), (1, 2, 0)], 6e-9, lengths)
+
+
+def stepped_run(path, codes, settle, lengths, hertz):
+    """A wrdata file of a ring at one frequency per code, its phase running on through each step."""
+    stop = codes[-1][0] + settle + lengths[-1]
+    time = np.linspace(0, stop, 200001)
+    rate = np.full_like(time, hertz[0])
+    for (start, _), f in zip(codes, hertz):
+        rate[time >= start] = f
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+    np.savetxt(path, np.column_stack([time, 0.9 + 0.8 * np.sin(phase)]))
+
+
+def test_read_sweep_reads_each_code_in_its_own_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "context", lambda: (None, None, tmp_path))
+    settle, lengths, hertz = 4e-9, [20e-9, 6e-9, 10e-9], [500e6, 1e9, 700e6]
+    codes = tuning.schedule([(2, 0, 0), (2, 1, 0), (2, 2, 0)], settle, lengths)
+    stepped_run(tmp_path / "run.dat", codes, settle, lengths, hertz)
+    assert tuning.read_sweep("run", codes, settle, lengths) == pytest.approx(hertz, rel=1e-3)
+    with pytest.raises(ValueError):
+        tuning.read_sweep("run", codes, settle, lengths[:2])
+    with pytest.raises(sim.SimError):
+        tuning.read_sweep("missing", codes, settle, lengths)
+
+
+def test_sweep_decks_end_each_deck_after_its_last_window(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text(".subckt larvet_ring vdd vss\n.ends larvet_ring\n")
+    for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    groups = [[(1, 0, 0), (1, 1, 0)], [(3, 0, 0)]]
+    decks = tuning.sweep_decks("sweep", groups, 6e-9, [[10e-9, 4e-9], [5e-9]])
+    stops = [float(re.search(r"(?m)^\.tran \S+ (\S+)$", text)[1]) for _, text, _ in decks]
+    assert stops == pytest.approx([26e-9, 11e-9])
+    assert [start for start, _ in decks[0][2]] == pytest.approx([0, 16e-9], abs=1e-15)
+    single = tuning.sweep_decks("single", groups, 6e-9, 10e-9)
+    assert [float(re.search(r"(?m)^\.tran \S+ (\S+)$", text)[1]) for _, text, _ in single] == pytest.approx([32e-9, 16e-9])
+    with pytest.raises(ValueError):
+        tuning.sweep_decks("short", groups, 6e-9, [[10e-9, 4e-9]])
+
+
+def test_frequencies_read_over_the_window_asked_for(tmp_path, monkeypatch):
+    # 800 MHz up to 20 ns and 700 MHz after, written past the deck's end, so only the short window reads 800 MHz
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text(".subckt larvet_ring vdd vss\n.ends larvet_ring\n")
+    for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    stops = []
+
+    def run_all(jobs):
+        for _, text in jobs:
+            stop = float(re.search(r"(?m)^\.tran \S+ (\S+)$", text)[1])
+            stops.append(stop)
+            time = np.arange(0, 40e-9, 5e-12)
+            phase = np.where(time < 20e-9, 800e6 * time, 800e6 * 20e-9 + 700e6 * (time - 20e-9))
+            path = re.search(r"(?m)^wrdata (\S+)", text)[1]
+            np.savetxt(path, np.column_stack([time, 0.9 + 0.8 * np.sin(2 * np.pi * phase)]))
+
+    monkeypatch.setattr(sim, "run_all", run_all)
+    short = tuning.frequencies([(3, 8, 64)], "short", 2, window=10e-9)
+    full = tuning.frequencies([(3, 8, 64)], "full", 2)
+    assert stops == pytest.approx([tuning.SETTLE + 10e-9, tuning.SETTLE + tuning.WINDOW])
+    assert short == pytest.approx([800e6], rel=1e-3)
+    assert full[0] < 760e6
