@@ -129,7 +129,7 @@ A second reading of the architecture against the specification gave six more cas
      - moderate
      - With a 1 ns step and a TDC window of about ±216 ps, both loops slew at the same rate, so the 20% agreement limit passes with the TDC LSB wrong by a factor of two.
      - Add a second step of about 6 LSB from lock, inside the window, and report the worse of the two, each as a share of its own step.
-     - The loop bench's transistor run of 60 REF cycles started in lock with a step of about 6 LSB, compared with the model fitted in the same run (row model_agreement, listed while it misses).
+     - The loop bench's transistor run of 60 REF cycles started in lock with a step of about 6 LSB, compared with the model fitted in the same run (row model_agreement). It is met at ss and ff and missed at tt, where a phase kick at the fine bank's middle carry is not in the model (doc/failures/loop-fine-carry-kick.rst, listed in signoff/pending).
 
 Review of the first loop
 ------------------------
@@ -174,7 +174,7 @@ The first loop was read as at a design review after it had locked on transistors
      - serious
      - The loop bench set its gains from the band's mean step and ended 20 cycles after lock, with the phase still creeping.
      - Codes and gains from the controller reference's own cold start on the model fitted in the same run, and a settle criterion of two successive 32-cycle means within 0.2 LSB.
-     - Rows lock_typical, lock and static_phase_error on the loop bench, in the specification's two-run form. At ss the transistor run from lock ends before it settles (doc/failures/loop-ss-code-offset.rst, listed in signoff/pending).
+     - Rows lock_typical, lock and static_phase_error on the loop bench, in the specification's two-run form, met at tt, ss and ff since the block benches carry the top's wiring and the pull-in ignores a one-code difference (doc/failures/loop-ss-code-offset.rst).
    * - T6
      - moderate
      - The cocotb harness held the TDC code for the whole cycle and put e = 0 in the skipped release slot, and loss of lock was tested only on a slow DCO.

@@ -110,26 +110,26 @@ Device noise comes from bench/noise.py's estimate() in the same run, at the stor
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. tt and ss are runs of commit 5c837e6 and ff of commit f06665d, which differs from it in the drift residual's handling of targets past every header. Every loop figure is from the sampled model.
+Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on a clean clone of commit 0d76f04, on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. Every loop figure is from the sampled model. Commit 42817a5 makes the model's Python 3.4 times faster, and on these runs' fitted parameters every figure comes out the same.
 
 =====================  ==========  ==========  ==========  ===========
 Figure                 tt (25 C)   ss (125 C)  ff (-40 C)  Limit
 =====================  ==========  ==========  ==========  ===========
-bw_min_mhz             1.82        1.59        1.87        1.5 or more
-bw_max_mhz             2.24        2.72        3.71        3.0 or less
-peaking_db             0.95        1.01        0.94        2.0 or less
+bw_min_mhz             1.90        1.61        1.95        1.5 or more
+bw_max_mhz             2.30        2.81        3.65        3.0 or less
+peaking_db             0.93        1.01        0.92        2.0 or less
 relock_us              8 (window)  8 (window)  8 (window)  3.0 or less
 relock_unsettled       432         432         432
-jitter_ps (estimate)   45.7        34.7        49.0        15 or less
-drift_room_ratio       0.062       0.136       0.126       1 or more
-drift_residual_pct     42.6        41.0        50.4        0.25 or less
-bw_cross_min_mhz       0.98        0.81        none        1.5 or more
-bw_cross_max_mhz       7.71        8.11        none        3.0 or less
-overshoot_ratio        1.27        1.67        2.70
-dco_check_error_pct    -0.001      -0.001      0.000
-CPU (s)                2138        2067        2615
+jitter_ps (estimate)   44.0        35.2        48.9        15 or less
+drift_room_ratio       0.063       0.137       0.127       1 or more
+drift_residual_pct     42.5        40.8        50.2        0.25 or less
+bw_cross_min_mhz       0.99        0.76        none        1.5 or more
+bw_cross_max_mhz       7.68        8.13        none        3.0 or less
+overshoot_ratio        1.27        1.63        1.59
+dco_check_error_pct    0.000       -0.001      0.000
+CPU (s)                2042        2138        2918
 =====================  ==========  ==========  ==========  ===========
 
-Every mode is stored without range_fail at every corner. The bandwidth and peaking rows are met at tt and ss, and at ff the greatest bandwidth is 3.71 MHz, because the local fine step over the codes that drift reaches varies more than the gain budget allows. Every row that crosses temperature fails on the ring's drift room (doc/failures/model-drift-room.rst). None of the 432 mode changes settles within 200 ps in its 400-cycle window, gain tracking never completes its ramps because lock is lost in the temperature ramp, and at ff 9 of the 432 loads are unstable on the gains they carry, so the cross-temperature bandwidth is not printed there (the other 423 read 0.50 to 8.09 MHz). At ff and 125 C modes 0 to 2 lie below every header, and the drift residual stores them at the band table's end.
+Every mode is stored without range_fail at every corner. The bandwidth and peaking rows are met at tt and ss, and at ff the greatest bandwidth is 3.65 MHz, because the local fine step over the codes that drift reaches varies more than the gain budget allows. Every row that crosses temperature fails on the ring's drift room (doc/failures/model-drift-room.rst). None of the 432 mode changes settles within 200 ps in its 400-cycle window, gain tracking never completes its ramps because lock is lost in the temperature ramp, and at ff 9 of the 432 loads are unstable on the gains they carry, so the cross-temperature bandwidth is not printed there (the other 423 read 0.83 to 8.06 MHz). At ff and 125 C modes 0 to 2 lie below every header, and the drift residual stores them at header 1's slow end.
 
 The jitter estimate is set by flicker FM. In the tt run of commit 6067562 the noise bench gave h−1 = 1.42e-8 at mode 8's code (800.1 MHz) and 1.69e-8 at mode 0's (400.1 MHz), with h0 of 1.21e-16 and 4.83e-16 /Hz. In a development run on that fit, modes 8 and 2 read about 5.5 ps with the noise removed and 30 ps with the flicker alone, so the TDC's quantisation adds little and the loop's 1 to 2 MHz leaves the flicker of the bias and header too much room. The bench takes 34 to 44 CPU-minutes a corner in the runs above, of which the oscillator decks at both temperatures take about 25 and the two noise estimates about 5.

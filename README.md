@@ -22,25 +22,25 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Each figure below names its run. The runs "5c837e6", "f06665d" and "b535355" are `signoff sim signoff/larvet.toml BENCH --corner C` on those commits, and "3e0f068" is the clean-clone `signoff run` of that commit, whose blocks and benches for those rows have not changed since. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Each figure below names its run. The runs "0d76f04" are `signoff sim signoff/larvet.toml BENCH --corner C` on a clean clone of that commit, and the runs "156f85d" are the same command on the dco and duty benches as that commit holds them. "3e0f068" is the clean-clone `signoff run` of that commit, whose blocks have not changed since. Its oscillator benches did not yet carry the analog top's wiring capacitors, which slow the ring by about 0.13% (doc/failures/loop-ss-code-offset.rst), so the fine, bias, hdrstep, hop and power figures of a later sign-off differ from it by about that much. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench, run |
 |---|---|---|---|---|---|
-| Lowest band | ≤ 400 MHz | 279.6 MHz | 296.7 MHz | 291.7 MHz | schematic, dco, b535355 |
-| Highest band | ≥ 800 MHz | 1864.8 MHz | 1633.3 MHz | 2183.2 MHz | schematic, dco, b535355 |
-| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.777 | 0.779 | schematic, dco, b535355 |
-| Closed loop reaches and holds lock | locked | locked | not locked within the 60-cycle run | locked | model settling run and transistor run from lock, loop, b535355 |
-| Static phase error after calibration | ≤ 120 ps | 44.4 ps | not printed | 24.7 ps | schematic, loop, b535355 |
-| Model against transistors, 6 LSB step | ≤ 20% | 69.5% | 83.8% | 59.5% | model and schematic, loop, b535355 |
+| Lowest band | ≤ 400 MHz | 279.3 MHz | 296.4 MHz | 291.4 MHz | schematic, dco, 156f85d |
+| Highest band | ≥ 800 MHz | 1861.7 MHz | 1630.7 MHz | 2179.4 MHz | schematic, dco, 156f85d |
+| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.777 | 0.779 | schematic, dco, 156f85d |
+| Closed loop reaches and holds lock | locked | locked | locked | locked | model settling run and transistor run from lock, loop, 0d76f04 |
+| Static phase error after calibration | ≤ 120 ps | 16.1 ps | 28.5 ps | 10.0 ps | schematic, loop, 0d76f04 |
+| Model against transistors, 6 LSB step | ≤ 20% | 42.4% | 14.0% | 18.5% | model and schematic, loop, 0d76f04 |
 | TDC DNL before calibration | ≤ 0.5 LSB | 0.07; 0.259 worst of 20 mismatch samples | 0.04 | 0.11 | schematic, tdc, 3e0f068 |
-| Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.4%; 47.0 to 47.8% over 20 mismatch samples | 48.1% | 47.4% | schematic, duty, 3e0f068 |
+| Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.4%; 47.0 to 47.8% over 20 mismatch samples (3e0f068) | 48.1% | 47.4% | schematic, duty, 156f85d |
 | Analog power at 800 MHz | ≤ 22 mW | 8.31 mW | | | schematic, power, 3e0f068 |
-| Closed-loop bandwidth, every mode and every fine code that drift reaches | 1.5 to 3 MHz | 1.82 to 2.24 MHz | 1.59 to 2.72 MHz | 1.87 to 3.71 MHz | model, 5c837e6 |
-| Jitter-transfer peaking | ≤ 2 dB | 0.95 dB | 1.01 dB | 0.94 dB | model, 5c837e6 |
-| Relock, worst of the 72 mode changes from codes stored at the other temperature extreme | ≤ 3 us | none of 432 settled in 8 us | none of 432 settled in 8 us | none of 432 settled in 8 us | model, 5c837e6 |
-| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps | 45.7 ps | 34.7 ps | 49.0 ps | model (estimate from simulated sensitivities and device noise, reference noiseless), 5c837e6 |
+| Closed-loop bandwidth, every mode and every fine code that drift reaches | 1.5 to 3 MHz | 1.90 to 2.30 MHz | 1.61 to 2.81 MHz | 1.95 to 3.65 MHz | model, 0d76f04 |
+| Jitter-transfer peaking | ≤ 2 dB | 0.93 dB | 1.01 dB | 0.92 dB | model, 0d76f04 |
+| Relock, worst of the 72 mode changes from codes stored at the other temperature extreme | ≤ 3 us | none of 432 settled in 8 us | none of 432 settled in 8 us | none of 432 settled in 8 us | model, 0d76f04 |
+| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps | 44.0 ps | 35.2 ps | 48.9 ps | model (estimate from simulated sensitivities and device noise, reference noiseless), 0d76f04 |
 
-The lock rows take the specification's two-run form, because the whole transistor deck from a 1 ns step ran 45 to 60 minutes a corner (54 CPU-minutes at tt). The settling run from 1 ns is on the sampled model fitted at the corner in the same run. A run of 60 REF cycles on transistors alone, started in lock with a step of about 6 LSB, shows the divider's count edge by edge and a correction of the right sign, and gives the static phase error and the model agreement. At ss that run ended before the loop had taken up a 0.13% offset between the model's fit and the loop deck (doc/failures/loop-ss-code-offset.rst). Relock and the rows that cross temperature fail on the ring's drift room (doc/failures/model-drift-room.rst).
+The lock rows take the specification's two-run form, because the whole transistor deck from a 1 ns step ran 45 to 60 minutes a corner (54 CPU-minutes at tt). The settling run from 1 ns is on the sampled model fitted at the corner in the same run. A run of 60 REF cycles on transistors alone, started in lock with a step of about 6 LSB, shows the divider's count edge by edge and a correction of the right sign, and gives the static phase error and the model agreement. The loop locks at every corner. The model agrees with the transistors within 20% at ss and ff, and misses at tt, where the loop dithers across the fine bank's middle carry and a phase kick of the seven switching lines is not in the model (doc/failures/loop-fine-carry-kick.rst). Relock and the rows that cross temperature fail on the ring's drift room (doc/failures/model-drift-room.rst).
 
 The project's own rows:
 
@@ -53,11 +53,11 @@ The project's own rows:
 | Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.022% | 0.021%; 0.022% at −40 C (a `signoff sim` run of commit f5a1ee2's final window) | 0.020% | hdrstep, 3e0f068 |
 | Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.990 | 0.994 | 0.999 | hop, 3e0f068 |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div, 3e0f068 |
-| Least drift room over the modes | ≥ 1 | 0.062 | 0.136 | 0.126 | model, 5c837e6 |
-| Largest drift residual over the 72 changes | ≤ 0.25% | 42.6% | 41.0% | 50.4% | model, 5c837e6 (ff: f06665d) |
-| Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.98 to 7.71 MHz | 0.81 to 8.11 MHz | not printed, 9 of 432 loads unstable | model, 5c837e6 (ff: f06665d) |
+| Least drift room over the modes | ≥ 1 | 0.063 | 0.137 | 0.127 | model, 0d76f04 |
+| Largest drift residual over the 72 changes | ≤ 0.25% | 42.5% | 40.8% | 50.2% | model, 0d76f04 |
+| Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.99 to 7.68 MHz | 0.76 to 8.13 MHz | not printed, 9 of 432 loads unstable | model, 0d76f04 |
 
-CPU. The whole .ci/run of commit f5a1ee2 took 87 minutes on 8 cores, and the sign-off of commit 3e0f068 about 460 CPU-minutes, against the 60 minutes of the architecture's budget (signoff/pending, ci_minutes). In this release's development runs, several at a time on 8 cores, the model bench took 2138, 2067 and 2919 CPU-seconds at tt, ss and ff and the loop bench 1947 and 1687 at tt and ss, of which its three transistor runs took 1084 to 1300. The loop bench now fits mode 8's header alone in full, which took its oscillator decks at tt from 760 to 476 CPU-seconds in two runs of the fit before it gained its bend points. The dco bench takes about 40 CPU-minutes a corner, and each of the other benches 1 to 13 minutes of wall time.
+CPU. The whole .ci/run of commit 5756d86 took 90 minutes on 8 cores, against the 60 minutes of the architecture's budget (signoff/pending, ci_minutes). In the development runs of this release, several at a time on 8 cores, the model bench took 2042, 2138 and 2918 CPU-seconds at tt, ss and ff and the loop bench 1893, 1723 and 2193 (0d76f04), of which its transistor runs took 1000 to 1170. The dco bench took 1501, 1174 and 1857 CPU-seconds, about 40% less than before, because each code's window now holds five cycles of its own band, and a duty run about 100 CPU-seconds, half of before, because the header scan starts in the middle and stops once the target is bracketed (156f85d). The model's own Python takes about 70 CPU-seconds a corner, 3.4 times less than before, with every figure unchanged. Each of the other benches takes 1 to 13 minutes of wall time.
 
 ## Tools
 
