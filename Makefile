@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup rtl unit signoff check loop plots clean
+.PHONY: setup rtl unit signoff check loop crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -32,6 +32,20 @@ check: unit signoff
 loop: setup
 	signoff sim signoff/larvet.toml loop --corner tt
 	$(PYTHON) bench/plot_lock.py build/signoff/larvet.sim.loop/spec/loop/tt doc/lock_transient.png
+
+# shortest bench of each block at the crossings that the corners leave out
+CROSSING_BENCHES := bias fine hop div tdc duty
+CROSSINGS := build/dev/crossings
+
+# one bench at a time, and every crossing runs before a failure is returned
+crossings: setup
+	@status=0; \
+	signoff sim signoff/larvet.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 --samples 0 -j 1 --out $(CROSSINGS)/ss_cold || status=1; \
+	signoff sim signoff/larvet_ring.toml ring --corner ss --at temp=-40 -j 1 --out $(CROSSINGS)/ss_cold_ring || status=1; \
+	signoff sim signoff/larvet.toml $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=1.71 --samples 0 -j 1 --out $(CROSSINGS)/ff_hot_low || status=1; \
+	signoff sim signoff/larvet_ring.toml ring --corner ff --at temp=125 --at vdd=1.71 -j 1 --out $(CROSSINGS)/ff_hot_low_ring || status=1; \
+	signoff sim bench/crossings/larvet_crossings.toml ring $(CROSSING_BENCHES) --corner ss,ff -j 1 --out $(CROSSINGS)/passives || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ First review
      - serious
      - A beta multiplier on a negative-tc resistor makes the fixed-code frequency at ss near twice that at tt, and 1.3 GHz × 0.7 × 0.85 misses 800 MHz.
      - The bias resistor's temperature coefficient is chosen for a fixed-code spread of ±20%, and the schematic range at tt spans at most 320 MHz to at least 1.3 GHz.
-     - The bias bench prints the header current and the fixed-code frequency spread from −40 to 125 C at every corner, which at ss includes the slow-cold crossing (5.5% at worst). The ff crossing at 125 C and 1.71 V was run once on the bias bench (9.2%). The dco rows run at every corner. The dco bench has not been run at the crossings.
+     - The bias bench prints the header current and the fixed-code frequency spread from −40 to 125 C at every corner, which at ss includes the slow-cold crossing (5.5% at worst). At the crossings (doc/crossings.rst) the spread reads 15.4% at ff, 125 C and 1.71 V and 24.6% with ff transistors and high resistors and capacitors, which misses and is listed in signoff/pending. The dco rows run at every corner. The dco bench has not been run at the crossings.
    * - R4
      - serious
      - One 7-bit index over binary header and coarse codes cannot be monotonic, so a binary search settles on a wrong band.
