@@ -70,6 +70,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Command | What it does |
 |---|---|
 | `make loop` | Installs the Python packages, runs the loop bench at tt (the settling run on the fitted model and the run on transistors started in lock) and plots the transistor run into doc/lock_transient.png. |
+| `make crossings` | Runs the shortest bench of each block once at the corner crossings (ss at −40 C, ff at 125 C and 1.71 V, and each transistor corner with the opposite passives), outside CI, into build/dev/crossings. The results are in doc/crossings.rst. |
 | `make check` | The test command. Installs the Python packages, builds the controller from source with Icarus and Yosys, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. |
 | `signoff sim signoff/larvet.toml BENCH --corner tt` | Runs one bench at one corner while designing (`--samples 0` leaves out mismatch samples). |
 
