@@ -25,7 +25,7 @@ import measure  # noqa: E402
 import modes  # noqa: E402
 import sampled  # noqa: E402
 import switching  # noqa: E402
-from plant import Plant  # noqa: E402
+from plant import Plant, extended, slow_spectrum  # noqa: E402
 
 PARALLEL = 2
 EXTREMES = (-40.0, 125.0)
@@ -232,9 +232,9 @@ def tracked(params, calibrated_at, run_at, codes, alpha, beta, latency):
 
 
 def device_noise(params, own, codes):
-    """White and flicker fractional frequency noise of the ring, h0 and h-1, at the codes of modes 8 and 0 (near 800
-    and 400 MHz), from the noise bench's simulated sensitivities and device noise, or None while the project has no
-    noise estimate."""
+    """White FM h0 and the slow part's S_y of the oscillator at the codes of modes 8 and 0 (near 800 and 400 MHz), as
+    (f0, h0, {"frequency", "density"}) in rising f0, from the noise bench's simulated sensitivities and device noise,
+    or None while the project has no noise estimate."""
     if not (ROOT / "bench" / "noise.py").is_file():
         return None
     import noise
@@ -243,20 +243,25 @@ def device_noise(params, own, codes):
     levels = []
     for label, mode in (("model_noise_fast", 8), ("model_noise_slow", 0)):
         code = (codes[mode].hdr, codes[mode].c, codes[mode].fine)
-        figures = noise.summary(noise.estimate(code, plant.frequency(*code), label))
-        f0 = figures["f_mhz"] * 1e6
-        levels.append((f0, figures["white_fm_rad2hz"] / f0 ** 2, figures["flicker_fm_rad2hz2"] / f0 ** 2))
-    return sorted(levels)
+        result = noise.estimate(code, plant.frequency(*code), label)
+        f0 = result["f0"]
+        frequency, density = slow_spectrum(noise.slow_frequency_noise(result))
+        levels.append((f0, noise.summary(result)["white_fm_rad2hz"] / f0 ** 2, {"frequency": frequency, "density": density}))
+    return sorted(levels, key=lambda level: level[0])
 
 
 def noise_at(levels, frequency):
-    """h0 and h-1 at frequency, linear in frequency between the two estimates and held beyond them."""
-    (low, *low_levels), (high, *high_levels) = levels
+    """h0 and the slow part's S_y at frequency, each linear in frequency between the two estimates and held beyond them,
+    as the plant's noise parameters."""
+    (low, low_white, low_slow), (high, high_white, high_slow) = levels
     if not 0 < low < high:
         raise ValueError(f"the noise estimates at {low:g} and {high:g} Hz do not span a range")
+    (grid, lower), (other, upper) = slow_spectrum(low_slow), slow_spectrum(high_slow)
+    if not np.array_equal(grid, other):
+        raise ValueError("the two noise estimates' slow parts lie on different frequencies")
     share = min(max((frequency - low) / (high - low), 0.0), 1.0)
-    white, flicker = (first + share * (second - first) for first, second in zip(low_levels, high_levels))
-    return {"white": white, "flicker": flicker}
+    return {"white": low_white + share * (high_white - low_white),
+            "slow": {"frequency": grid, "density": lower + share * (upper - lower)}}
 
 
 def jitter(params, temp, codes, gains, levels):
@@ -349,9 +354,11 @@ def loop_figures(params, own):
     if levels is None:
         notes.append("no device-noise estimate, so no jitter figure")
     else:
-        for frequency, white, flicker in levels:
-            notes.append(f"device noise at {frequency / 1e6:.1f} MHz: h0 {white:.3g} /Hz, h-1 {flicker:.3g}, "
-                         "an estimate from simulated sensitivities and device noise")
+        for frequency, white, slow in levels:
+            offsets = np.array([1e4, 1e6])
+            low, high = offsets * extended(slow["frequency"], slow["density"], offsets)
+            notes.append(f"device noise at {frequency / 1e6:.1f} MHz: h0 {white:.3g} /Hz, f S_y of the slow part {low:.3g} "
+                         f"at 10 kHz and {high:.3g} at 1 MHz, an estimate from simulated sensitivities and device noise")
         try:
             mode, value = (whole_jitter(params, own, levels) if whole else jitter(params, own, codes, gains, levels))
             figures["jitter_ps"] = value * 1e12

@@ -566,6 +566,17 @@ def source_spectrum(source, offsets):
     return source["a"] / offsets ** 2 + slow + source.get("floor", 0.0)
 
 
+def slow_frequency_noise(result):
+    """One-sided S_y(f) in 1/Hz of the slow part summed over the sources, S_phi f^2 / f0^2, at its own frequencies."""
+    sources = list(result["sources"].values())
+    frequency = np.asarray(sources[0]["frequency"], float)
+    for source in sources:
+        if not np.array_equal(source["frequency"], frequency) or np.shape(source["slow"]) != frequency.shape:
+            raise sim.SimError("the sources' slow parts do not share one frequency grid")
+    slow = sum(np.asarray(source["slow"], float) for source in sources)
+    return {"frequency": frequency, "density": slow * frequency ** 2 / result["f0"] ** 2}
+
+
 def summary(result):
     """Figures of one estimate, every one from simulated sensitivities and device noise."""
     f0, sources = result["f0"], result["sources"]

@@ -14,7 +14,13 @@ The oscillator period of a header is the ring's load over its header current, wh
 
 with the coarse polynomial, the seven bit weights and the bend q fitted for each header. A binary fine group that is heavier or lighter than its weight shows up as a wrong local step at its carries, which is why the model keeps the bits apart. The bend is the ring's period bending with its load, which bits read alone from fine 0 would otherwise take into their weights. Every coefficient is interpolated linearly in temperature between the fit's two temperature points, and extrapolated beyond them.
 
-The period is held for a whole REF cycle and divided by 1 + y, where y is the sum of the device noise and of the header-change transient. Device noise is fractional frequency noise with the one-sided density S_y(f) = h0 + h−1/f, in which white noise is drawn once a cycle and flicker is a sum of first-order processes, one an octave from 1 kHz to 25 MHz. The header transient is a table of fractional frequency error against time since the header step, one column for each direction, and it is left out when the parameters carry none.
+The period is held for a whole REF cycle and divided by 1 + y, where y is the sum of the device noise and of the header-change transient. Device noise is fractional frequency noise with the one-sided density S_y(f) = h0 + S_slow(f), in which white FM is drawn once a cycle. The header transient is a table of fractional frequency error against time since the header step, one column for each direction, and it is left out when the parameters carry none.
+
+The slow part is a sum of independent processes at corners f_c one octave apart from 1 kHz to 25 MHz, a first-order one and a second-order one (the same pole twice) at every corner, so that
+
+    S_slow(f) = Σ (L1·H(f) + L2·H(f)²),   H(f) = (1 − p)² / (1 − 2p·cos(2πf·T_ref) + p²),   p = exp(−2π·f_c·T_ref)
+
+where the sum runs over the corners, each with its own levels L1 and L2, and H is the power gain of a first-order section of unity gain at DC. When the parameters carry the simulated slow spectrum, the levels L1 and L2 are the non-negative least-squares fit of the relative error to that spectrum at eight points an octave from 1 kHz to 25 MHz. The spectrum is taken as straight in log-log between its points and along the slope of its last two points beyond either end. A second-order process falls as 1/f⁴, so the bias's flicker past the corner of the vbp filter (1/f³ in S_y) is followed, which first-order processes alone cannot do. When only a flicker level h−1 is given, the first-order levels are set for S_y = h−1/f and the second-order ones are zero. The processes start from their stationary distribution and are filtered 4096 cycles at a time, and set_noise changes their levels without restarting them.
 
 The divider counts oscillator edges. Released on a REF edge, it gives its first rising edge ratio + release_offset edges after the first oscillator edge that follows the release, and every rising edge lags its oscillator edge by delay. DIV stays high for ratio // 2 oscillator cycles. The TDC reads DIV's level at sixteen moments spaced by the LSB around the REF edge, so a lead that has outlasted the high half reads as the falling edge's code, as in the circuit. With an ideal line the error is e = floor((tau + offset)/LSB), clipped to −8 and 8.
 
@@ -31,7 +37,7 @@ points                   a list of temperature points, each with temp, tdc_lsb (
 points[].headers[hdr]    coarse (polynomial coefficients, highest power first, s), fine (seven weights, s) and bend (q, s, optional)
 div                      release_offset (whole oscillator edges past the ratio) and delay (s)
 header_transient         optional: time (s), up and down (fractional frequency error)
-noise                    optional: white (h0, 1/Hz) and flicker (h−1)
+noise                    optional: white (h0, 1/Hz), and either slow (frequency in Hz and density, the slow part's S_y in 1/Hz, as lists of one length) or flicker (h−1)
 =======================  ==============================================================================
 
 fit.dco_header solves the period form by least squares from three coarse codes at fine 0 and, at one coarse code, the seven fine bits and fine 63 and 127, which fix the bend. fit.divider turns the divider bench's release latency at N = 16 into release_offset and delay. The TDC offset is half an LSB less the centre of the middle code that the tdc bench's transfer reads, so that the model's thresholds sit where the circuit's do.
@@ -105,7 +111,7 @@ When model/controller.py is the whole controller, the bench runs it instead of t
 
 The header-change transient is not replayed yet. The header-step bench on transistors gives settling figures but no table of frequency error against time that the plant could take, so the parameters carry none and the relock figure leaves it out.
 
-Device noise comes from bench/noise.py's estimate() in the same run, at the stored codes of mode 8 and mode 0 (near 800 and 400 MHz), each about 2.5 CPU-minutes. Their white and flicker FM coefficients (a and b of S_φ = a/f² + b/f³) become h0 = a/f0² and h−1 = b/f0², and each mode takes h0 and h−1 interpolated linearly in frequency between the two estimates at its target. Every mode then runs 32768 locked REF cycles of the quantised loop with that noise, and jitter_ps is the worst mode's phase integrated from 10 kHz to 25 MHz. It is an estimate from simulated sensitivities and device noise, with a noiseless reference.
+Device noise comes from bench/noise.py's estimate() in the same run, at the stored codes of mode 8 and mode 0 (near 800 and 400 MHz), each about 2.5 CPU-minutes. The white FM coefficient a of each becomes h0 = a/f0², and noise.slow_frequency_noise() gives the slow part summed over the sources as S_y(f) = S_slow(f)·f²/f0² at the bench's own frequencies (two a decade from 1 kHz to 31.6 MHz). Each mode takes h0 and S_y, point by point, interpolated linearly in frequency between the two estimates at its target, and the plant follows that spectrum as described under Plant. The noise bench's fit b of S_φ = b/f³ does not enter the jitter, because carried past the roll-off of the vbp filter it overstates the jitter of a wide loop. Every mode then runs 32768 locked REF cycles of the quantised loop with that noise, and jitter_ps is the worst mode's phase integrated from 10 kHz to 25 MHz. It is an estimate from simulated sensitivities and device noise, with a noiseless reference.
 
 Results
 -------
@@ -132,4 +138,4 @@ CPU (s)                2042        2138        2918
 
 Every mode is stored without range_fail at every corner. The bandwidth and peaking rows are met at tt and ss, and at ff the greatest bandwidth is 3.65 MHz, because the local fine step over the codes that drift reaches varies more than the gain budget allows. Every row that crosses temperature fails on the ring's drift room (doc/failures/model-drift-room.rst). None of the 432 mode changes settles within 200 ps in its 400-cycle window, gain tracking never completes its ramps because lock is lost in the temperature ramp, and at ff 9 of the 432 loads are unstable on the gains they carry, so the cross-temperature bandwidth is not printed there (the other 423 read 0.83 to 8.06 MHz). At ff and 125 C modes 0 to 2 lie below every header, and the drift residual stores them at header 1's slow end.
 
-The jitter estimate is set by flicker FM. In the tt run of commit 6067562 the noise bench gave h−1 = 1.42e-8 at mode 8's code (800.1 MHz) and 1.69e-8 at mode 0's (400.1 MHz), with h0 of 1.21e-16 and 4.83e-16 /Hz. In a development run on that fit, modes 8 and 2 read about 5.5 ps with the noise removed and 30 ps with the flicker alone, so the TDC's quantisation adds little and the loop's 1 to 2 MHz leaves the flicker of the bias and header too much room. The bench takes 34 to 44 CPU-minutes a corner in the runs above, of which the oscillator decks at both temperatures take about 25 and the two noise estimates about 5.
+These runs took the slow noise as h−1/f from the noise bench's fit, before the plant followed the simulated spectrum. The jitter estimate is set by flicker FM. In the tt run of commit 6067562 the noise bench gave h−1 = 1.42e-8 at mode 8's code (800.1 MHz) and 1.69e-8 at mode 0's (400.1 MHz), with h0 of 1.21e-16 and 4.83e-16 /Hz. In a development run on that fit, modes 8 and 2 read about 5.5 ps with the noise removed and 30 ps with the flicker alone, so the TDC's quantisation adds little and the loop's 1 to 2 MHz leaves the flicker of the bias and header too much room. The bench takes 34 to 44 CPU-minutes a corner in the runs above, of which the oscillator decks at both temperatures take about 25 and the two noise estimates about 5.

@@ -162,9 +162,9 @@ The header and bias dominate below about 2 MHz at tt and ff, and the ring's own 
 Use in the loop model
 ---------------------
 
-``noise.estimate(code, f_guess, label)`` runs the three simulations at one code and returns a dict with ``f0``, ``isf`` and ``sources``. Each source holds ``a``, ``b``, the slow part (``frequency``, ``slow``) and, for the buffer, ``floor`` and ``sigma_t``. ``noise.summary(result)`` gives the printed figures and ``noise.source_spectrum(source, offsets)`` the spectrum S_φ(f). ``noise.choose_codes()`` picks the two codes, and the command line takes them instead as ``hdr,c,fine`` pairs (``python3 bench/noise.py 5,9,64 2,14,64``).
+``noise.estimate(code, f_guess, label)`` runs the three simulations at one code and returns a dict with ``f0``, ``isf`` and ``sources``. Each source holds ``a``, ``b``, the slow part (``frequency``, ``slow``) and, for the buffer, ``floor`` and ``sigma_t``. ``noise.summary(result)`` gives the printed figures, ``noise.source_spectrum(source, offsets)`` the spectrum S_φ(f) and ``noise.slow_frequency_noise(result)`` the slow part summed over the sources as fractional frequency noise, S_y(f) = S_slow(f)·f²/f0², with its frequencies. ``noise.choose_codes()`` picks the two codes, and the command line takes them instead as ``hdr,c,fine`` pairs (``python3 bench/noise.py 5,9,64 2,14,64``).
 
-A sampled model that injects device noise once a REF cycle adds to the DCO phase a white term of variance a · T_ref / (2 f0²) in s² (or 2π² a T_ref in rad²) and a frequency noise of density b / f, and adds c to the output phase.
+A sampled model that injects device noise once a REF cycle adds to the DCO phase a white term of variance a · T_ref / (2 f0²) in s² (or 2π² a T_ref in rad²) and a frequency noise whose density follows the slow part as simulated, and adds c to the output phase. The fit b describes the slow part only below the corner of the vbp filter, above which the bias's share falls faster than 1/f³.
 
 Plot
 ----

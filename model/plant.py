@@ -6,12 +6,14 @@ from collections import deque
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import optimize, signal
 
 REFERENCE_HZ = 50e6
 TAPS = 16
 FINE_BITS = 7
 COARSE_TOP = 15
 RATIOS = range(8, 17)
+SLOW_BLOCK = 1 << 12
 
 # lookahead past the REF edge, enough for the TDC's upper taps and a divider delay
 GUARD = 2e-9
@@ -52,6 +54,54 @@ def _check(params):
     headers = [set(map(int, point["headers"])) for point in points]
     if any(found != headers[0] for found in headers):
         raise ValueError("the temperature points fit different headers")
+
+
+def slow_spectrum(slow):
+    """Frequencies in Hz and one-sided S_y in 1/Hz of a simulated slow part, checked."""
+    try:
+        frequency = np.asarray(slow["frequency"], float)
+        density = np.asarray(slow["density"], float)
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise ValueError("the slow spectrum needs a frequency and a density list of numbers") from None
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise ValueError("the slow spectrum needs frequency and density of one length, with two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise ValueError("the slow spectrum holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the slow spectrum's frequencies are not positive and rising")
+    if np.any(density <= 0):
+        raise ValueError("the slow spectrum holds a density that is not positive")
+    return frequency, density
+
+
+def extended(frequency, density, at):
+    """The density read at the frequencies at, straight in log-log between its points and along its end slopes beyond them."""
+    x, y, u = np.log(frequency), np.log(density), np.log(np.asarray(at, float))
+    below = y[0] + (u - x[0]) * (y[1] - y[0]) / (x[1] - x[0])
+    above = y[-1] + (u - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2])
+    return np.exp(np.where(u < x[0], below, np.where(u > x[-1], above, np.interp(u, x, y))))
+
+
+def lowpass(frequency, poles, step):
+    """Power gain H(f) of first-order sections of unity gain at DC sampled every step, one column for each pole."""
+    cosine = np.cos(2 * np.pi * np.asarray(frequency, float)[:, None] * step)
+    return (1 - poles) ** 2 / (1 - 2 * poles * cosine + poles ** 2)
+
+
+def fitted_levels(slow, corners, step, per_octave=8):
+    """Levels in 1/Hz of the first- and second-order processes, S_y = sum(L1 H + L2 H^2), that follow slow.
+
+    The levels are the non-negative least-squares fit of the relative error from the lowest corner
+    to half the sampling rate. A second-order process falls as 1/f^4, so that a flicker
+    spectrum past a filter's corner (1/f^3) can be followed, which first-order ones alone cannot.
+    """
+    frequency, density = slow_spectrum(slow)
+    grid = np.geomspace(corners[0], 0.5 / step, int(per_octave * np.log2(0.5 / step / corners[0])) + 1)
+    shape = lowpass(grid, np.exp(-2 * np.pi * corners * step), step)
+    basis = np.hstack([shape, shape ** 2]) / extended(frequency, density, grid)[:, None]
+    norms = np.linalg.norm(basis, axis=0)
+    weights = optimize.nnls(basis / norms, np.ones(grid.size))[0] / norms
+    return weights.reshape(2, corners.size)
 
 
 def header_table(params):
@@ -97,8 +147,11 @@ class Plant:
         noise = params.get("noise") or {}
         self.white = float(noise.get("white", 0.0))
         self.flicker = float(noise.get("flicker", 0.0))
+        self.slow = noise.get("slow")
         self.random = np.random.default_rng(seed)
-        self._flicker_setup()
+        self.memory = None
+        self.taken = SLOW_BLOCK
+        self._slow_setup()
 
         self.time = 0.0
         self.phase = 0.0
@@ -171,29 +224,63 @@ class Plant:
 
     # noise
 
-    def _flicker_setup(self):
-        # flicker as a sum of first-order processes, one an octave from 1 kHz up to half the REF rate
+    def _slow_setup(self):
+        # slow noise as first- and second-order processes, one of each an octave from 1 kHz up to half the REF rate
         step = self.reference_period
         corners = 1e3 * 2.0 ** np.arange(int(np.log2(0.5 / step / 1e3)) + 1)
+        if self.slow is not None:
+            if self.flicker:
+                raise ValueError("the slow noise is given both as a flicker level and as a spectrum")
+            levels = fitted_levels(self.slow, corners, step)
+        else:
+            # each process's low-frequency level is k / f_c, and the octave sum is flat in f * S(f) at k * pi / (2 ln 2)
+            levels = np.stack([self.flicker * 2 * np.log(2) / np.pi / corners, np.zeros(corners.size)])
         self.poles = np.exp(-2 * np.pi * corners * step)
-        # each process's low-frequency level is k / f_c, and the octave sum is flat in f * S(f) at k * pi / (2 ln 2)
-        level = self.flicker * 2 * np.log(2) / np.pi / corners
-        self.drives = np.sqrt(level * (1 - self.poles) ** 2 / (2 * step))
-        self.states = self.drives / np.sqrt(1 - self.poles ** 2) * self.random.standard_normal(corners.size) if self.flicker else np.zeros(corners.size)
+        self.scales = np.sqrt(levels)
+        self.slow_on = bool(np.any(levels > 0))
+        if self.memory is not None:
+            self.block = np.tensordot(self.scales, self.processes, 2)
 
-    def set_noise(self, white, flicker):
-        """New device-noise levels from the next cycle, on the same random stream."""
-        self.white, self.flicker = float(white), float(flicker)
-        self._flicker_setup()
+    def _slow_block(self):
+        """The next SLOW_BLOCK cycles of every process at unit level, S(f) = H(f) or H(f)^2, and of their scaled sum."""
+        pole, gain = self.poles, 1 - self.poles
+        drive = gain / np.sqrt(2 * self.reference_period)
+        if self.memory is None:
+            # the processes start from their stationary distribution, so that a run has no start-up transient
+            variance = drive ** 2 / (1 - pole ** 2)
+            covariance = gain * variance / (1 - pole ** 2)
+            smoothed = (2 * pole ** 2 * gain * covariance + gain ** 2 * variance) / (1 - pole ** 2)
+            draw = self.random.standard_normal((3, pole.size))
+            first = np.sqrt(variance) * draw[:2]
+            second = covariance / variance * first[1] + np.sqrt(smoothed - covariance ** 2 / variance) * draw[2]
+            self.memory = pole * np.vstack([first, second])
+
+        # the processes are filtered a block at a time, which costs far less than a numpy step every cycle
+        draws = drive[:, None] * self.random.standard_normal((2, pole.size, SLOW_BLOCK))
+        self.processes = np.empty_like(draws)
+        for index in range(pole.size):
+            memory, section = self.memory[:, index:index + 1], [1.0, -pole[index]]
+            self.processes[0, index], memory[0] = signal.lfilter([1.0], section, draws[0, index], zi=memory[0])
+            once, memory[1] = signal.lfilter([1.0], section, draws[1, index], zi=memory[1])
+            self.processes[1, index], memory[2] = signal.lfilter([gain[index]], section, once, zi=memory[2])
+        self.block = np.tensordot(self.scales, self.processes, 2)
+        self.taken = 0
+
+    def set_noise(self, white, flicker=0.0, slow=None):
+        """New device-noise levels from the next cycle, with the slow processes running on."""
+        self.white, self.flicker, self.slow = float(white), float(flicker), slow
+        self._slow_setup()
 
     def _noise(self):
-        """Fractional frequency error averaged over one REF cycle, S_y(f) = white + flicker / f one-sided."""
+        """Fractional frequency error averaged over one REF cycle, S_y(f) = white + the slow part, one-sided."""
         value = 0.0
         if self.white:
             value += np.sqrt(self.white / (2 * self.reference_period)) * self.random.standard_normal()
-        if self.flicker:
-            self.states = self.poles * self.states + self.drives * self.random.standard_normal(self.states.size)
-            value += float(self.states.sum())
+        if self.slow_on:
+            if self.taken == SLOW_BLOCK:
+                self._slow_block()
+            value += float(self.block[self.taken])
+            self.taken += 1
         return value
 
     def _transient(self, moment):

@@ -1,9 +1,13 @@
 import os
 
+import numpy as np
 import pytest
 
 import model
+import noise
+import plant
 import sim
+from test_plant import params
 
 
 @pytest.fixture
@@ -59,16 +63,27 @@ def test_fine_weights_follow_the_header_period():
     assert bend == pytest.approx(-2.2e-16)
 
 
+GRID = [1e4, 1e5, 1e6]
+
+
+def slow(*density):
+    return {"frequency": GRID, "density": list(density)}
+
+
 def test_noise_follows_frequency_between_the_estimates():
-    levels = [(400e6, 1e-14, 4e-12), (800e6, 3e-14, 2e-12)]
+    levels = [(400e6, 1e-14, slow(4e-12, 4e-13, 4e-15)), (800e6, 3e-14, slow(2e-12, 2e-13, 2e-15))]
     for order in (levels, levels[::-1]):
-        middle = model.noise_at(sorted(order), 600e6)
-        assert middle["white"] == pytest.approx(2e-14) and middle["flicker"] == pytest.approx(3e-12)
-    assert model.noise_at(levels, 800e6) == pytest.approx({"white": 3e-14, "flicker": 2e-12})
-    assert model.noise_at(levels, 300e6) == pytest.approx({"white": 1e-14, "flicker": 4e-12})
+        middle = model.noise_at(sorted(order, key=lambda level: level[0]), 600e6)
+        np.testing.assert_allclose(middle["white"], 2e-14, rtol=1e-9)
+        np.testing.assert_allclose(middle["slow"]["frequency"], GRID, rtol=1e-12)
+        np.testing.assert_allclose(middle["slow"]["density"], [3e-12, 3e-13, 3e-15], rtol=1e-9)
+    np.testing.assert_allclose(model.noise_at(levels, 800e6)["slow"]["density"], [2e-12, 2e-13, 2e-15], rtol=1e-9)
+    np.testing.assert_allclose(model.noise_at(levels, 300e6)["white"], 1e-14, rtol=1e-9)
+    np.testing.assert_allclose(model.noise_at(levels, 300e6)["slow"]["density"], [4e-12, 4e-13, 4e-15], rtol=1e-9)
 
 
-@pytest.mark.parametrize("levels", [[(800e6, 1e-14, 1e-12), (400e6, 1e-14, 1e-12)], [(5e8, 1e-14, 1e-12), (5e8, 2e-14, 1e-12)]])
+@pytest.mark.parametrize("levels", [[(800e6, 1e-14, slow(1e-12, 1e-13, 1e-15)), (400e6, 1e-14, slow(1e-12, 1e-13, 1e-15))],
+                                    [(5e8, 1e-14, slow(1e-12, 1e-13, 1e-15)), (5e8, 2e-14, slow(1e-12, 1e-13, 1e-15))]])
 def test_noise_refuses_estimates_that_span_no_range(levels):
     with pytest.raises(ValueError):
         model.noise_at(levels, 6e8)
@@ -76,7 +91,36 @@ def test_noise_refuses_estimates_that_span_no_range(levels):
 
 def test_noise_refuses_a_missing_estimate():
     with pytest.raises(ValueError):
-        model.noise_at([(4e8, 1e-14, 1e-12)], 6e8)
+        model.noise_at([(4e8, 1e-14, slow(1e-12, 1e-13, 1e-15))], 6e8)
+
+
+@pytest.mark.parametrize("second", [1e-12, {"frequency": GRID}, {"frequency": [1e4, 1e5, 1e7], "density": [1e-12, 1e-13, 1e-15]},
+                                    slow(1e-12, float("nan"), 1e-15), slow(1e-12, -1e-13, 1e-15)])
+def test_noise_refuses_a_missing_or_garbled_slow_spectrum(second):
+    with pytest.raises(ValueError):
+        model.noise_at([(4e8, 1e-14, slow(1e-12, 1e-13, 1e-15)), (8e8, 1e-14, second)], 6e8)
+
+
+def test_device_noise_hands_the_plant_the_simulated_slow_spectrum(monkeypatch):
+    frequency = np.array([1e3, 1e5, 1e7])
+
+    def estimate(code, f_guess, label):
+        source = {"a": 1e4, "b": 1e9, "frequency": frequency, "slow": np.array([1e-3, 1e-8, 1e-14])}
+        sources = {"ring": source, "header_bias": dict(source), "buffer": dict(source, floor=1e-16, sigma_t=5e-14)}
+        return {"code": code, "f0": f_guess, "isf": {}, "nonlinearity": 0.1, "sources": sources}
+
+    monkeypatch.setattr(noise, "estimate", estimate)
+    table = params()
+    codes = {8: model.modes.Code(4, 8, 64), 0: model.modes.Code(4, 8, 60)}
+    levels = model.device_noise(table, 25.0, codes)
+    f0 = [level[0] for level in levels]
+    assert f0 == sorted(f0) and f0[0] < f0[1]
+    for frequency_0, white, spectrum in levels:
+        np.testing.assert_allclose(white, 3e4 / frequency_0 ** 2, rtol=1e-9)
+        np.testing.assert_allclose(spectrum["density"], 3 * np.array([1e-3, 1e-8, 1e-14]) * frequency ** 2 / frequency_0 ** 2, rtol=1e-9)
+
+    noisy = plant.Plant(dict(table, noise=model.noise_at(levels, np.mean(f0))))
+    assert noisy.slow_on and noisy.white > 0
 
 
 def test_relock_reads_the_worst_settled_change_in_both_orders():

@@ -208,6 +208,18 @@ def test_source_spectrum_adds_white_slow_and_floor():
     assert found == pytest.approx([2e-10 + 1e-6 + 1e-15, 2e-12 + 1e-9 + 1e-15])
 
 
+def test_slow_frequency_noise_sums_the_sources_as_s_y():
+    frequency = np.array([1e4, 1e6])
+    sources = {"ring": {"frequency": frequency, "slow": np.array([4e-3, 1e-9])},
+               "buffer": {"frequency": frequency.copy(), "slow": np.array([1e-3, 3e-9])}}
+    found = noise.slow_frequency_noise({"f0": 1e9, "sources": sources})
+    np.testing.assert_allclose(found["frequency"], frequency, rtol=1e-12)
+    np.testing.assert_allclose(found["density"], [5e-3 * 1e8 / 1e18, 4e-9 * 1e12 / 1e18], rtol=1e-9)
+    sources["buffer"]["frequency"] = np.array([1e4, 1e7])
+    with pytest.raises(sim.SimError):
+        noise.slow_frequency_noise({"f0": 1e9, "sources": sources})
+
+
 def test_write_spectra_in_dbc(tmp_path):
     source = {"a": 2.0, "frequency": np.array([1e3, 1e8]), "slow": np.array([1e-300, 1e-300])}
     result = {"sources": {"ring": source, "buffer": dict(source, a=0.0, floor=2e-15)}}

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import fit
@@ -173,6 +174,90 @@ def test_flicker_noise_is_flat_in_allan_deviation():
     expected = 2 * np.log(2) * flicker
     assert allan(4) == pytest.approx(expected, rel=0.3)
     assert allan(64) == pytest.approx(expected, rel=0.3)
+
+
+def periodogram(noise, count, length=1 << 12, seed=5):
+    """Frequencies and one-sided S_y of count cycles of the plant's own noise, from averaged periodograms, without DC."""
+    model = plant.Plant(params(noise=noise), seed=seed)
+    frequency, density = signal.welch(np.array([model._noise() for _ in range(count)]), fs=1 / REF, nperseg=length)
+    return frequency[1:], density[1:]
+
+
+def band(frequency, density, at, ratio):
+    """Mean of density over the bins within a factor ratio of at."""
+    inside = (frequency >= at / ratio) & (frequency <= at * ratio)
+    return density[inside].mean()
+
+
+def test_a_flicker_spectrum_gives_the_flicker_level():
+    flicker = 1e-9
+    # two points a decade up to 31.6 MHz, as the noise bench gives them
+    grid = np.geomspace(1e3, 3.16e7, 10)
+    old = periodogram({"flicker": flicker}, 1 << 21)
+    new = periodogram({"slow": {"frequency": grid, "density": flicker / grid}}, 1 << 21)
+    frequency = new[0]
+    for at, ratio in ((1e5, 2.0), (1e6, 1.4)):
+        assert band(*new, at, ratio) / band(*old, at, ratio) == pytest.approx(1, rel=0.05)
+        assert band(frequency, frequency * new[1], at, ratio) / flicker == pytest.approx(1, rel=0.05)
+
+
+@pytest.mark.parametrize("grid", [np.geomspace(1e3, 1e7, 9), np.geomspace(1e4, 1e6, 9)])
+def test_a_spectrum_past_a_filter_corner_is_followed(grid):
+    flicker, corner = 1e-9, 5e4
+
+    def rolled(frequency):
+        return flicker / frequency * np.minimum(1.0, (corner / frequency) ** 2)
+
+    new = periodogram({"slow": {"frequency": grid, "density": rolled(grid)}}, 1 << 19, 1 << 10)
+    frequency = new[0]
+    for at in (1e6, 3e6):
+        assert band(*new, at, 1.2) / band(frequency, rolled(frequency), at, 1.2) == pytest.approx(1, rel=0.2)
+
+    # h-1 fitted from 10 kHz to 1 MHz and taken on as 1/f, as the flicker level alone would be
+    inside = (grid >= 1e4) & (grid <= 1e6)
+    fitted = np.exp(np.mean(np.log(grid * rolled(grid))[inside]))
+    old = periodogram({"flicker": fitted}, 1 << 19, 1 << 10)
+    assert band(*old, 3e6, 1.2) > 5 * band(*new, 3e6, 1.2)
+
+
+def test_slow_spectrum_is_read_along_its_end_slopes_beyond_its_points():
+    frequency, density = [1e4, 1e5, 1e6], [1e-10, 1e-11, 1e-14]
+    found = plant.extended(frequency, density, [1e3, 1e4, np.sqrt(1e11), 1e6, 1e7])
+    np.testing.assert_allclose(found, [1e-9, 1e-10, np.sqrt(1e-25), 1e-14, 1e-17], rtol=1e-9)
+
+
+@pytest.mark.parametrize("slow", [
+    {"frequency": [1e4, 1e5]},
+    {},
+    {"frequency": [], "density": []},
+    {"frequency": [1e4], "density": [1e-13]},
+    {"frequency": [1e4, 1e5], "density": [1e-13, float("nan")]},
+    {"frequency": [1e4, float("inf")], "density": [1e-13, 1e-14]},
+    {"frequency": [1e4, 1e5], "density": [1e-13, -1e-14]},
+    {"frequency": [1e4, 1e5], "density": [1e-13, 0.0]},
+    {"frequency": [0.0, 1e5], "density": [1e-13, 1e-14]},
+    {"frequency": [1e5, 1e4], "density": [1e-13, 1e-14]},
+    {"frequency": [1e4, 1e5, 1e6], "density": [1e-13, 1e-14]},
+    {"frequency": [[1e4, 1e5]], "density": [[1e-13, 1e-14]]},
+    {"frequency": ["1e4", "x"], "density": [1e-13, 1e-14]},
+    [1e4, 1e5],
+    "slow",
+])
+def test_a_garbled_slow_spectrum_fails(slow):
+    with pytest.raises(ValueError):
+        plant.Plant(params(noise={"slow": slow}))
+    model = plant.Plant(params())
+    with pytest.raises(ValueError):
+        model.set_noise(1e-17, slow=slow)
+
+
+def test_slow_noise_takes_a_flicker_level_or_a_spectrum_but_not_both():
+    slow = {"frequency": [1e4, 1e6], "density": [1e-13, 1e-15]}
+    with pytest.raises(ValueError):
+        plant.Plant(params(noise={"flicker": 1e-9, "slow": slow}))
+    model = plant.Plant(params(noise={"slow": slow}))
+    model.set_noise(0.0, 1e-9)
+    assert model.slow is None and model.slow_on
 
 
 def test_header_transient_replays():
