@@ -1,21 +1,53 @@
-"""Header current and fixed-code frequency over temperature, and start-up of the bias from en."""
+"""Fixed-code frequency of every header over temperature, with the bias and with its mirror current held, supply
+pushing, header current, and start-up of the bias from en."""
 
 import re
 import sys
+import time
 
 import numpy as np
 
+import dco
 import sim
 import tuning
 
-CODE = (4, 8, 64)
+COARSE, FINE = tuning.COARSE_MID, tuning.FINE_MID
+CURRENT_HEADER = 4
 TEMPERATURES = (-40, 25, 125)
-SETTLE = 12e-9
-WINDOW = 20e-9
+SUPPLIES = (1.71, 1.89)
+MIRROR_TEMPERATURE = 25
 START_AT = 0.2e-6
 START_STOP = 12e-6
 START_TOLERANCE = 0.01
 PARALLEL = 2
+
+# the bias's ports, the nets that its instance gives them, and the device copied for the held runs
+BIAS_CELL = "larvet_bias"
+BIAS_NETS = ("vdd", "0", "en", "vbp")
+MIRROR = "xmp1"
+
+# headers in the order stepped, each with its settling time at ss. A header step settles as slowly as the
+# old path's switch opens, which takes tens of ns by design, so every step switches one segment and the
+# 6-unit segment is switched on once and never off. At ss and 125 C its dump switch needs 35 ns, and the
+# 3-unit segment's vring switch 18 ns, for a reading within 0.1 %.
+SEQUENCE = ((2, 8e-9), (3, 10e-9), (1, 18e-9), (5, 35e-9), (4, 9e-9), (6, 15e-9), (7, 10e-9))
+
+# each window holds five cycles at a bound on its header's slowest, some 10 % below the schematic at
+# ss, 1.71 V and -40 C
+HEADER_SLOWEST = {1: 180e6, 2: 290e6, 3: 440e6, 4: 630e6, 5: 735e6, 6: 800e6, 7: 890e6}
+CYCLES = 5
+
+# the settling times and windows of ss are divided by each corner's speed, set below the schematic's for
+# both. A window too short for five rising edges fails, and so does one whose later periods differ from
+# its earlier ones by more than DRIFT, as a header still settling.
+CORNER_SPEED = {"tt": 1.25, "ss": 1.0, "ff": 1.4}
+DRIFT = 0.002
+
+# the step is a 25th of the period at a bound on header 7 over temperature and supply, half of
+# tuning.STEPS_PER_CYCLE. Against 50 steps and twice the settling it moved f_ratio by 0.14 % and pushing
+# by 0.25 %/V at tt, for half the CPU.
+HEADER_FASTEST = {"tt": 1.8e9, "ss": 1.55e9, "ff": 2.3e9}
+STEPS_PER_CYCLE = 25
 
 
 def header_at(temperature):
@@ -32,28 +64,154 @@ def deck_at(temperature, title, body):
     return f"* {title}\n{header_at(temperature)}\n.include \"{netlist}\"\n{body}\n.end\n"
 
 
-def running_deck(temperature, name):
-    """Bias, ring and output buffer at CODE, with the ring's supply apart so its current can be read."""
+def steps(speed=1.0, sequence=SEQUENCE):
+    """Start, settling time and window of each header of a stepped run, as (start, (hdr, c, fine), settle, window),
+    with the settling times and windows of ss divided by speed."""
+    headers = [hdr for hdr, _ in sequence]
+    if sorted(headers) != list(tuning.HEADERS):
+        raise ValueError(f"the sequence {headers} does not hold every header once")
+    if not speed > 0:
+        raise ValueError(f"speed {speed} is not positive")
+    plan, start = [], 0.0
+    for hdr, settle in sequence:
+        window = CYCLES / HEADER_SLOWEST[hdr] / speed
+        plan.append((start, (hdr, COARSE, FINE), settle / speed, window))
+        start += settle / speed + window
+    return plan
+
+
+def stop_time(plan):
+    start, _, settle, window = plan[-1]
+    return start + settle + window
+
+
+def device_line(text, cell, device):
+    """Ports of a subcircuit and the tokens of one device in it, with continuation lines joined and comments
+    dropped; a missing cell or device raises."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].split("$", 1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    ports, found = None, None
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell:
+            ports = []
+            for token in tokens[2:]:
+                if token.lower() == "params:" or "=" in token:
+                    break
+                ports.append(token.lower())
+        elif keyword == ".ends" and ports is not None:
+            break
+        elif ports is not None and keyword == device:
+            found = tokens
+    if ports is None:
+        raise sim.SimError(f"the netlist has no subcircuit {cell}")
+    if found is None:
+        raise sim.SimError(f"{cell} has no device {device}")
+    return ports, found
+
+
+def mirror_copy(text, node="vbp", nets=BIAS_NETS, cell=BIAS_CELL, device=MIRROR):
+    """The bias's mirror diode renamed, with its drain and gate on node and its source and body on the nets of the
+    bias instance, and the probe of the diode's current inside that instance."""
+    ports, tokens = device_line(text, cell, device)
+    if len(tokens) < 6:
+        raise sim.SimError(f"{device} of {cell} has no model: {' '.join(tokens)}")
+    drain, gate, source, body, model = (token.lower() for token in tokens[1:6])
+    if drain != gate:
+        raise sim.SimError(f"{device} of {cell} is not a diode: its drain is {drain} and its gate {gate}")
+    if len(ports) != len(nets):
+        raise sim.SimError(f"{cell} has ports {' '.join(ports)}, not {len(nets)}")
+    outside = dict(zip(ports, nets))
+    for terminal in (source, body):
+        if terminal not in outside:
+            raise sim.SimError(f"{device} of {cell} has {terminal} on a node inside the cell")
+    line = f"xmirror {node} {node} {outside[source]} {outside[body]} {' '.join(tokens[5:])}"
+    # each fet of the kit is a subcircuit around one M device named after it
+    return line, f"@m.xbias.{device}.m{model}[id]"
+
+
+def mirror_current(text, probe):
+    """The diode's current in A, unsigned, from an operating point's log; a missing or empty value raises."""
+    value = abs(sim.measures(text, [probe])[probe])
+    if not np.isfinite(value) or value < 1e-9:
+        raise sim.SimError(f"the mirror diode carries {value:g} A")
+    return value
+
+
+def run_keys(temperature, vdd):
+    """Stepped runs of a corner, as (held, temperature, supply): the bias and the held mirror at each temperature,
+    and the bias at both ends of the supply at the corner's temperature, each once."""
+    keys = [(False, point, vdd) for point in TEMPERATURES]
+    keys += [(True, point, vdd) for point in TEMPERATURES]
+    keys += [(False, temperature, supply) for supply in SUPPLIES]
+    return list(dict.fromkeys(keys))
+
+
+def label(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
+def run_name(key):
+    held, temperature, supply = key
+    return f"bias_{'held' if held else 'run'}_{label(temperature)}c_{supply * 100:.0f}"
+
+
+def stepped_deck(key, plan, step, mirror=None):
+    """Bias, or the copied diode at mirror = (line, A), ring and output buffer stepped through plan, with the ring on
+    its own supply so that its current can be read."""
+    held, temperature, vdd = key
     folder = sim.context()[2]
-    vdd = sim.corner()[1]
-    stop = SETTLE + WINDOW
+    name = run_name(key)
+    if held:
+        line, current = mirror
+        source = [line, f"imirror vbp 0 {current:.6g}"]
+    else:
+        source = ["xbias vdd 0 en vbp larvet_bias"]
     lines = [
         f"vsup vdd 0 {vdd:g}",
         f"vring_supply vdd_ring 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
-        *tuning.drivers([(0, CODE)]),
-        "xbias vdd 0 en vbp larvet_bias",
+        *tuning.drivers([(start, code) for start, code, _, _ in plan], vdd=vdd),
+        *source,
         f"xring vdd_ring 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
-        *tuning.load(),
-        ".ic v(osc)=0",
-        f".tran {1 / (tuning.FASTEST * tuning.STEPS_PER_CYCLE):.3g} {stop:.6g}",
+        *tuning.load(divider=False),
+        # under .ic the operating point has a second solution with vring below ground, which a held run found at
+        # ss and -40 C, so vring starts from half the supply
+        f".nodeset v(vring)={vdd / 2:g}",
+        ".ic v(osc)=0 v(xbuf.x)=0.25",
+        f".tran {step:.3g} {stop_time(plan):.6g}",
         ".control",
         "set num_threads=1",
         "run",
         f"wrdata {folder / name}.dat v(osc) i(vring_supply)",
         ".endc",
     ]
-    return deck_at(temperature, f"larvet bias at {temperature} C", "\n".join(lines))
+    return deck_at(temperature, f"larvet bias {name}", "\n".join(lines))
+
+
+def mirror_deck(probe):
+    """Operating point with en high at MIRROR_TEMPERATURE, with the current of the bias's mirror diode."""
+    vdd = sim.corner()[1]
+    lines = [
+        f"vsup vdd 0 {vdd:g}",
+        f"ven en 0 {vdd:g}",
+        *tuning.drivers([(0, (CURRENT_HEADER, COARSE, FINE))]),
+        "xbias vdd 0 en vbp larvet_bias",
+        f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
+        *tuning.load(),
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"print {probe}",
+        ".endc",
+    ]
+    return deck_at(MIRROR_TEMPERATURE, f"larvet bias mirror current at {MIRROR_TEMPERATURE} C", "\n".join(lines))
 
 
 def startup_deck(temperature, name):
@@ -118,12 +276,64 @@ def started(time, vbp, st, final, tolerance=START_TOLERANCE, start=START_AT):
     return int(was_off and settled and leg_off)
 
 
-def spread(frequencies):
-    """Largest deviation from the 25 C value, in percent, of a {temperature: Hz} table."""
-    if 25 not in frequencies or len(frequencies) < 2:
-        raise ValueError("the spread needs the 25 C value and at least one other")
-    base = frequencies[25]
-    return max(abs(f / base - 1) * 100 for f in frequencies.values())
+def settled_frequency(time, osc, start, stop, drift=DRIFT):
+    """Mean frequency over the rising edges between start and stop, at the middle of the swing there. Fewer than
+    CYCLES edges fail, and so does a second half of periods that differs from the first by more than drift."""
+    time, osc = np.asarray(time, float), np.asarray(osc, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise sim.SimError(f"no samples between {start:g} s and {stop:g} s")
+    swing = osc[inside].max() - osc[inside].min()
+    if swing < 0.2:
+        raise sim.SimError(f"the ring swings only {swing:.3f} V between {start:g} s and {stop:g} s")
+    edges = sim.crossings(time[inside], osc[inside], osc[inside].min() + swing / 2)
+    if edges.size < CYCLES:
+        raise sim.SimError(f"only {edges.size} rising edges between {start:g} s and {stop:g} s, fewer than {CYCLES}")
+    periods = np.diff(edges)
+    half = periods.size // 2
+    change = periods[-half:].mean() / periods[:half].mean() - 1
+    if abs(change) > drift:
+        raise sim.SimError(f"the period moves by {change * 100:+.2f} % between {start:g} s and {stop:g} s, so the ring is still settling")
+    return periods.size / (edges[-1] - edges[0])
+
+
+def header_frequencies(time, osc, plan):
+    """Frequency of each header of a stepped run, {hdr: Hz}, each read over its own window."""
+    return {code[0]: settled_frequency(time, osc, start + settle, start + settle + window)
+            for start, code, settle, window in plan}
+
+
+def check_speed(frequencies, fastest):
+    """Fail a run whose headers outrun the bound that sets its time step."""
+    for hdr, f in frequencies.items():
+        if f > fastest:
+            raise sim.SimError(f"header {hdr} runs at {f / 1e6:.0f} MHz, above the {fastest / 1e6:.0f} MHz that sets the time step")
+
+
+def ratio(frequencies):
+    """Largest over smallest of a {point: Hz} table of two points or more, each positive."""
+    values = list(frequencies.values())
+    if len(values) < 2 or not all(np.isfinite(f) and f > 0 for f in values):
+        raise ValueError(f"a ratio needs two positive frequencies or more, not {values}")
+    return max(values) / min(values)
+
+
+def pushing(f_low, f_high, supplies=SUPPLIES):
+    """Frequency change from the lower to the higher supply over their mean frequency, in % a volt."""
+    low, high = supplies
+    if not (np.isfinite(f_low) and np.isfinite(f_high) and f_low > 0 and f_high > 0) or not high > low:
+        raise ValueError(f"pushing needs two positive frequencies at rising supplies, not {f_low} and {f_high}")
+    return (f_high - f_low) / ((f_high + f_low) / 2) / (high - low) * 100
+
+
+def largest(values):
+    """Largest magnitude of the named figures, each a finite number."""
+    if not values:
+        raise ValueError("no figures to compare")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not a number")
+    return max(abs(value) for value in values.values())
 
 
 def startup_temperatures():
@@ -131,46 +341,59 @@ def startup_temperatures():
     return sorted(set(TEMPERATURES) | {sim.corner()[2]})
 
 
-def label(temperature):
-    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
-
-
-def run_pairs(jobs):
-    for first in range(0, len(jobs), PARALLEL):
-        sim.run_all(jobs[first:first + PARALLEL])
-
-
 def main():
-    folder = sim.context()[2]
-    starts = startup_temperatures()
-    jobs = [(f"bias_t{index}", running_deck(temperature, f"bias_t{index}")) for index, temperature in enumerate(TEMPERATURES)]
-    for index, temperature in enumerate(starts):
-        jobs += [(f"bias_start{index}", startup_deck(temperature, f"bias_start{index}")), (f"bias_op{index}", settled_deck(temperature))]
-    run_pairs(jobs)
+    began = dco.cpu_seconds(), time.time()
+    _, netlist, folder = sim.context()
+    _, vdd, temperature = sim.corner()
 
-    currents = {}
-    for index, temperature in enumerate(TEMPERATURES):
-        table = sim.read_wrdata(folder / f"bias_t{index}.dat", ["osc", "current"])
-        currents[temperature] = header_current(table["time"], table["current"], SETTLE, SETTLE + WINDOW)
-    print(f"ihdr_min_ua = {min(currents.values()) * 1e6:.4g}")
-    print(f"ihdr_max_ua = {max(currents.values()) * 1e6:.4g}")
+    mirror, probe = mirror_copy(netlist.read_text())
+    current = mirror_current(sim.run("bias_mirror", mirror_deck(probe)), probe)
+
+    plan = steps(sim.per_corner(CORNER_SPEED))
+    fastest = sim.per_corner(HEADER_FASTEST)
+    step = 1 / (fastest * STEPS_PER_CYCLE)
+    keys = run_keys(temperature, vdd)
+    starts = startup_temperatures()
+    jobs = [(run_name(key), stepped_deck(key, plan, step, (mirror, current))) for key in keys]
+    for index, point in enumerate(starts):
+        jobs += [(f"bias_start{index}", startup_deck(point, f"bias_start{index}")), (f"bias_op{index}", settled_deck(point))]
+    dco.run_pool(jobs, PARALLEL)
+
+    tables = {key: sim.read_wrdata(folder / f"{run_name(key)}.dat", ["osc", "current"]) for key in keys}
+    window = {code[0]: (start + settle, start + settle + length) for start, code, settle, length in plan}[CURRENT_HEADER]
+    currents = [header_current(tables[False, point, vdd]["time"], tables[False, point, vdd]["current"], *window) for point in TEMPERATURES]
+    print(f"ihdr_min_ua = {min(currents) * 1e6:.4g}")
+    print(f"ihdr_max_ua = {max(currents) * 1e6:.4g}")
 
     ok = {}
-    for index, temperature in enumerate(starts):
+    for index, point in enumerate(starts):
         final = sim.measures((folder / f"bias_op{index}.log").read_text(), ["v(vbp)"])["v(vbp)"]
         start = sim.read_wrdata(folder / f"bias_start{index}.dat", ["vbp", "st"])
-        ok[temperature] = started(start["time"], start["vbp"], start["st"], final)
-        print(f"startup_{label(temperature)}c_ok = {ok[temperature]}")
+        ok[point] = started(start["time"], start["vbp"], start["st"], final)
+        print(f"startup_{label(point)}c_ok = {ok[point]}")
     print(f"startup_ok = {min(ok.values())}")
 
-    # a ring that stops at either end fails the bench here, after the bias figures
+    # a ring that stops fails the bench here, after the bias figures
     frequencies = {}
-    for index, temperature in enumerate(TEMPERATURES):
-        table = sim.read_wrdata(folder / f"bias_t{index}.dat", ["osc", "current"])
-        frequencies[temperature] = tuning.window_frequency(table["time"], table["osc"], SETTLE, SETTLE + WINDOW)
-    print(f"f_spread_pct = {spread(frequencies):.4g}")
-    for temperature in TEMPERATURES:
-        print(f"f_{label(temperature)}c_mhz = {frequencies[temperature] / 1e6:.5g}")
+    for key, table in tables.items():
+        frequencies[key] = header_frequencies(table["time"], table["osc"], plan)
+        check_speed(frequencies[key], fastest)
+
+    for held, name in ((False, "f_ratio"), (True, "f_ratio_fixed")):
+        ratios = {hdr: ratio({point: frequencies[held, point, vdd][hdr] for point in TEMPERATURES}) for hdr in tuning.HEADERS}
+        for hdr, value in ratios.items():
+            print(f"{name}_h{hdr} = {value:.5g}")
+        print(f"{name} = {largest(ratios):.5g}")
+    print(f"mirror_ua = {current * 1e6:.5g}")
+
+    low, high = (frequencies[False, temperature, supply] for supply in SUPPLIES)
+    pushes = {hdr: pushing(low[hdr], high[hdr]) for hdr in tuning.HEADERS}
+    for hdr, value in pushes.items():
+        print(f"pushing_h{hdr}_pct_per_v = {value:.4g}")
+    print(f"pushing_pct_per_v = {largest(pushes):.4g}")
+
+    print(f"cpu_s = {dco.cpu_seconds() - began[0]:.0f}", file=sys.stderr)
+    print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
 
 
 if __name__ == "__main__":

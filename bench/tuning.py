@@ -117,16 +117,20 @@ def testbench(codes, stop, folder_file, extra=(), fastest=FASTEST):
     return "\n".join(lines)
 
 
-def load():
+def load(divider=True):
     """The oscillator's real load: the output buffer into 200 fF, a divider clock input held in reset, and the analog
-    top's wiring on the nets that the deck has."""
+    top's wiring on the nets that the deck has.
+
+    divider=False puts the 4 fF of the divider's clock input in its place. The divider held in reset takes about
+    half of a ring run's CPU and moves the ring's frequency by under 2 ppm, so a bench of ratios can leave it out.
+    """
     lines = ["xbuf vdd 0 osc clk_out clk_fb larvet_outbuf", "cload clk_out 0 200f"]
     nets = {"vbp", "osc", "clk_fb"}
-    if divider_present():
+    if divider and divider_present():
         lines += ["xdiv vdd 0 clk_fb 0 0 0 0 0 vdd div larvet_div"]
         nets.add("div")
     else:
-        lines += ["* the divider's clock input, until its cell exists", "cdiv clk_fb 0 4f"]
+        lines += ["* the divider's clock input in place of the divider", "cdiv clk_fb 0 4f"]
     return lines + wiring(nets)
 
 

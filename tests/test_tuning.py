@@ -198,3 +198,15 @@ def test_frequencies_read_over_the_window_asked_for(tmp_path, monkeypatch):
     assert stops == pytest.approx([tuning.SETTLE + 10e-9, tuning.SETTLE + tuning.WINDOW])
     assert short == pytest.approx([800e6], rel=1e-3)
     assert full[0] < 760e6
+
+
+def test_load_without_the_divider_puts_its_clock_input_in_its_place(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
+    monkeypatch.setattr(sim, "context", lambda: (None, netlist, tmp_path))
+    full = tuning.load()
+    assert any(line.startswith("xdiv ") for line in full) and any(line.startswith("cw_div div 0") for line in full)
+    light = tuning.load(divider=False)
+    assert "cdiv clk_fb 0 4f" in light
+    assert not any(line.startswith(("xdiv ", "cw_div ")) for line in light)
+    assert [line for line in full if line.startswith("cw_osc")] == [line for line in light if line.startswith("cw_osc")]

@@ -22,7 +22,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Each figure below names its run. The runs "0d76f04" are `signoff sim signoff/larvet.toml BENCH --corner C` on a clean clone of that commit, and the runs "156f85d" are the same command on the dco and duty benches as that commit holds them. "3e0f068" is the clean-clone `signoff run` of that commit, whose blocks have not changed since. Its oscillator benches did not yet carry the analog top's wiring capacitors, which slow the ring by about 0.13% (doc/failures/loop-ss-code-offset.rst), so the fine, bias, hdrstep, hop and power figures of a later sign-off differ from it by about that much. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Each figure below names its run. The runs "0d76f04" are `signoff sim signoff/larvet.toml BENCH --corner C` on a clean clone of that commit, and the runs "156f85d" are the same command on the dco and duty benches as that commit holds them. "3e0f068" is the clean-clone `signoff run` of that commit, whose blocks have not changed since. Its oscillator benches did not yet carry the analog top's wiring capacitors, which slow the ring by about 0.13% (doc/failures/loop-ss-code-offset.rst), so the fine, bias, hdrstep, hop and power figures of a later sign-off differ from it by about that much. The "development" runs are `signoff sim` runs of the bias bench at tt and the band bench at ss and −40 C on the commit that brought those benches in, with the bias and ring as they stood before their redesign. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench, run |
 |---|---|---|---|---|---|
@@ -49,7 +49,11 @@ The project's own rows:
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc, 3e0f068 |
 | TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc, 3e0f068 |
 | Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.072 LSB | 0.126 LSB; 0.138 at −40 C | 0.075 LSB | fine, 3e0f068 |
-| Fixed-code frequency spread, −40 to 125 C | ≤ 20% | 18.4% | 19.3% | 16.3% | bias, 3e0f068 |
+| Fixed-code frequency at its highest over its lowest, −40 to 125 C, worst of headers 1 to 7 | ≤ 1.10 | 1.807 (header 1) | | | bias, development run |
+| Fixed-code supply pushing, 1.71 to 1.89 V, worst of headers 1 to 7 | ≤ 20 %/V | 66.4 %/V (header 7) | | | bias, development run |
+| Voltage across the header at the top code (hdr 7, c 0, fine 0) | ≥ 0.5 V | | 0.320 V at −40 C | | band, development run |
+| Top code (hdr 7, c 0, fine 0) | ≥ 1287 MHz | | 1267 MHz at −40 C | | band, development run |
+| Lowest code (hdr 1, c 15, fine 127) at 125 C, 1.71 and 1.89 V | ≤ 380 MHz | | | not run | band |
 | Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.022% | 0.021%; 0.022% at −40 C (a `signoff sim` run of commit f5a1ee2's final window) | 0.020% | hdrstep, 3e0f068 |
 | Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.990 | 0.994 | 0.999 | hop, 3e0f068 |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div, 3e0f068 |
@@ -57,7 +61,7 @@ The project's own rows:
 | Largest drift residual over the 72 changes | ≤ 0.25% | 42.5% | 40.8% | 50.2% | model, 0d76f04 |
 | Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.99 to 7.68 MHz | 0.76 to 8.13 MHz | not printed, 9 of 432 loads unstable | model, 0d76f04 |
 
-CPU. The whole .ci/run of commit 5756d86 took 90 minutes on 8 cores, against the 60 minutes of the architecture's budget (signoff/pending, ci_minutes). In the development runs of this release, several at a time on 8 cores, the model bench took 2042, 2138 and 2918 CPU-seconds at tt, ss and ff and the loop bench 1893, 1723 and 2193 (0d76f04), of which its transistor runs took 1000 to 1170. The dco bench took 1501, 1174 and 1857 CPU-seconds, about 40% less than before, because each code's window now holds five cycles of its own band, and a duty run about 100 CPU-seconds, half of before, because the header scan starts in the middle and stops once the target is bracketed (156f85d). The model's own Python takes about 70 CPU-seconds a corner, 3.4 times less than before, with every figure unchanged. Each of the other benches takes 1 to 13 minutes of wall time.
+CPU. The whole .ci/run of commit 5756d86 took 90 minutes on 8 cores, against the 60 minutes of the architecture's budget (signoff/pending, ci_minutes). In the development runs of this release, several at a time on 8 cores, the model bench took 2042, 2138 and 2918 CPU-seconds at tt, ss and ff and the loop bench 1893, 1723 and 2193 (0d76f04), of which its transistor runs took 1000 to 1170. The dco bench took 1501, 1174 and 1857 CPU-seconds, about 40% less than before, because each code's window now holds five cycles of its own band, and a duty run about 100 CPU-seconds, half of before, because the header scan starts in the middle and stops once the target is bracketed (156f85d). The model's own Python takes about 70 CPU-seconds a corner, 3.4 times less than before, with every figure unchanged. The bias bench took 287 CPU-seconds in its development run at tt, and the band bench 39 at ss and −40 C. Each of the other benches takes 1 to 13 minutes of wall time.
 
 ## Tools
 
@@ -79,7 +83,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and larvet_analog.spice, the top that the benches include |
-| bench/ | the command benches (dco, fine, hop, bias, hdrstep, tdc, div, duty, power, noise, model, loop, logic), their shared run module, the d_cosim harness, and the plot scripts |
+| bench/ | the command benches (dco, fine, hop, bias, band, hdrstep, tdc, div, duty, power, noise, model, loop, logic), their shared run module, the d_cosim harness, and the plot scripts |
 | rtl/, tb/ | larvet_ctrl and its parts, the Icarus reset test and the cocotb cases |
 | model/ | the sampled loop model (plant, fit, measures, mode changes) and the bit-exact reference of the controller |
 | signoff/ | larvet.toml, the locked larvet.limits.toml, and pending |
