@@ -17,7 +17,8 @@ TEMPERATURES = (-40, 25, 125)
 SUPPLIES = (1.71, 1.89)
 MIRROR_TEMPERATURE = 25
 START_AT = 0.2e-6
-START_STOP = 12e-6
+# the sequencer's bias wait after en is 50 us
+START_STOP = START_AT + 50e-6
 START_TOLERANCE = 0.01
 PARALLEL = 2
 

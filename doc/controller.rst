@@ -46,7 +46,7 @@ Every count is sized from its parameter, so a bench can shorten any wait with ``
 ==============  =======  ======================================================================
 Parameter       Default  Meaning
 ==============  =======  ======================================================================
-BIAS_CYCLES     1000     bias wait after en (20 us)
+BIAS_CYCLES     2500     bias wait after en (50 us)
 HEADER_CYCLES   25       wait after a header change (0.5 us)
 SETTLE_CYCLES   4        wait after a coarse or fine change in a search
 DRAIN_CYCLES    8        wait after a count window closes before the count is read
@@ -192,7 +192,7 @@ stored_cold_loaded_hot                  three modes stored at −40 C loaded at 
 gain_tracking_rescales                  ratio within 10% of a G/Δ grown by 1.3, carried into the next mode
 ======================================  ============================================================================
 
-Every case after the first lock also checks that no oscillator period is shorter than 1/(1.02 f) of the running target. The logic bench (bench/logic.py) runs these cases and the reset test and prints cases, failures and unknown_outputs. The reset test (tb/larvet_ctrl_reset_tb.sv) holds rst_n low with every input unknown, releases it with clk_div still unknown, samples every output after each clock edge for 1200 cycles and prints unknown_outputs. It stops with an error if the bias wait is not BIAS_CYCLES + 2 edges. ``python3 -m pytest -q tests/test_controller.py`` runs the same cases, the reset test, a Yosys synthesis with ``check -assert`` and the d_cosim smoke deck (bench/cosim/smoke.sp).
+Every case after the first lock also checks that no oscillator period is shorter than 1/(1.02 f) of the running target. The logic bench (bench/logic.py) runs these cases and the reset test and prints cases, failures and unknown_outputs. The reset test (tb/larvet_ctrl_reset_tb.sv) holds rst_n low with every input unknown, releases it with clk_div still unknown, samples every output after each clock edge for BIAS_CYCLES + 200 cycles and prints unknown_outputs. It stops with an error if the bias wait is not BIAS_CYCLES + 2 edges. ``python3 -m pytest -q tests/test_controller.py`` runs the same cases, the reset test, a Yosys synthesis with ``check -assert`` and the d_cosim smoke deck (bench/cosim/smoke.sp).
 
 Bench harness
 -------------

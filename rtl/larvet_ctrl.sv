@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module larvet_ctrl #(
-    parameter int BIAS_CYCLES    = 1000,
+    parameter int BIAS_CYCLES    = 2500,
     parameter int HEADER_CYCLES  = 25,
     parameter int SETTLE_CYCLES  = 4,
     parameter int DRAIN_CYCLES   = 8,

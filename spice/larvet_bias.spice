@@ -7,19 +7,29 @@ xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * beta multiplier
-* the nmos pair runs near 0.15 v of overdrive and the pmos mirror is low-vt, so the loop keeps
-* about 0.4 v of headroom at ss, 1.71 v and -40 c, where standard-vt devices at this current do not fit
-xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; wide for low overdrive, long for matching
-xmn2 p1 n1 ns vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; four times mn1
-xrb ns vss vss sky130_fd_pr__res_high_po_0p35 l=2.6 ; about 27 ua, its positive tc keeps the fixed-code frequency flat
-xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; same device and length as the header segments
-xmp2 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* the resistor is a series blend of metal 1 (+3180 ppm/c) and local interconnect (+600 ppm/c), about
+* +1600 ppm/c in all, so the current rises only about 20% from -40 to 125 c. a flatter current would
+* leave the ring's process spread in full: ff at -40 c would then run its lowest band near 600 mhz
+xmn1 na1 n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; five times the first bias's area and current, long for matching
+xmc1 n1 vcn na1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; cascode, so the pair's drains no longer follow vdd
+xmn2 na2 n1 ns vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; four times mn1
+xmc2 p1 vcn na2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; same as mc1
+rbm ns nr sky130_fd_pr__res_generic_m1 w=0.3 l=648 ; about 270 ohm, a meander; wider than minimum so the edge bias matters little
+rbl nr vss sky130_fd_pr__res_generic_l1 w=0.34 l=12.3 ; about 450 ohm
+xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 ; long against the supply: mp2's drain does not follow vdd as mp1's does. low-vt for headroom at ss and -40 c
+xmp2 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+
+* cascode bias
+* a quarter of the current into an eighth of mn1's width puts vcn near vth plus 1.4 times mn1's overdrive
+xmp3 vcn p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xmb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcv vss vcn vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; about 0.8 pf, so a step on the ring's supply or a cascode's drain cannot kick vcn
 
 * start-up
 xmsu st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, about 1 ua
 xmss st n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low-vt, so n1 near 0.8 v at ss and -40 c still overrides msu
 xmso st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmst p1 st n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kicks current into mn1
+xmst p1 st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls p1 down, so the mirror feeds mn1 and the cascode bias at once; a kick into n1 alone leaves vcn at zero at ss and -40 c
 
 * disable
 xmdp p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -27,18 +37,21 @@ xmdf vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xmdn n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * header gate filter
-* a header change still moves up to 10 fc of gate charge, so the filter is large in capacitance
-* and short in time. with the bias diode's own impedance its time constant is 0.22 us (ff, -40 c)
-* to 0.30 us (ss, 125 c), a pole still well below the loop's 2 mhz
-xrf p1 vbp vss sky130_fd_pr__res_high_po_0p35 l=3 ; about 4 kohm, so the bias diode's own impedance sets most of the time constant
-xmcf vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 ; about 8 pf; low-vt, because a standard-vt gate is barely inverted at ss and -40 c
+* a corner near 45 khz cuts the bias devices' flicker before the loop's band, and the 20 pf holds vbp
+* against the charge of a header change. the bias wait after en is 50 us, about 14 time constants
+xrf p1 vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=30 ; about 170 kohm
+xmcf vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=8 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; about 20 pf; low-vt, because a standard-vt gate is barely inverted at ss and -40 c
 
 * estimated wire
 cw_enb enb vss 1f
-cw_n1 n1 vss 2f
-cw_p1 p1 vss 2f
-cw_ns ns vss 1f
+cw_n1 n1 vss 5f
+cw_p1 p1 vss 5f
+cw_na1 na1 vss 3f
+cw_na2 na2 vss 3f
+cw_vcn vcn vss 3f
+cw_ns ns vss 5f
+cw_nr nr vss 20f ; the meander's own capacitance to substrate, lumped
 cw_st st vss 1f
-cw_vbp vbp vss 5f
+cw_vbp vbp vss 10f
 
 .ends larvet_bias

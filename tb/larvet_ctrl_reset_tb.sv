@@ -2,7 +2,7 @@
 
 module larvet_ctrl_reset_tb;
 
-    localparam int BIAS_CYCLES = 1000;
+    localparam int BIAS_CYCLES = 2500;
 
     logic        clk_ref;
     logic        rst_n;
