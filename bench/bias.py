@@ -33,9 +33,9 @@ MIRROR = "xmp1"
 # 3-unit segment's vring switch 18 ns, for a reading within 0.1 %.
 SEQUENCE = ((2, 8e-9), (3, 10e-9), (1, 18e-9), (5, 35e-9), (4, 9e-9), (6, 15e-9), (7, 10e-9))
 
-# each window holds five cycles at a bound on its header's slowest, some 10 % below the schematic at
-# ss, 1.71 V and -40 C
-HEADER_SLOWEST = {1: 180e6, 2: 290e6, 3: 440e6, 4: 630e6, 5: 735e6, 6: 800e6, 7: 890e6}
+# each window holds five cycles at a bound on its header's slowest, some 15 % below the schematic at
+# ss, 1.71 V and -40 C, where the bias's current is least
+HEADER_SLOWEST = {1: 130e6, 2: 210e6, 3: 310e6, 4: 460e6, 5: 530e6, 6: 590e6, 7: 680e6}
 CYCLES = 5
 
 # the settling times and windows of ss are divided by each corner's speed, set below the schematic's for
