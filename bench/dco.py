@@ -12,27 +12,26 @@ POLARITY_HEADER = 4
 PARALLEL = 3
 SETTLE = 6e-9
 
-# the two slowest headers need the longer window for five rising edges at ss
-SLOW_HEADERS = (1, 2)
-WINDOW_SLOW = 28e-9
-WINDOW_FAST = 15e-9
+# windows of the model and loop benches' runs, one a header, each for five rising edges of its most loaded
+# code at ss and -40 C, where header 1 runs near 134 MHz
+WINDOWS = {1: 45e-9, 2: 30e-9, 3: 22e-9, 4: 15e-9, 5: 15e-9, 6: 15e-9, 7: 15e-9}
 
 # each header's time step is set from a bound on its fastest band, some 15 % above the
 # schematic at tt and scaled for the corner, so a header that outruns its bound fails the bench
 HEADER_FASTEST = {1: 0.6e9, 2: 0.95e9, 3: 1.25e9, 4: 1.65e9, 5: 1.9e9, 6: 2.05e9, 7: 2.25e9}
 CORNER_SPEED = {"tt": 1.0, "ss": 0.9, "ff": 1.4}
 
-# each code's window holds five cycles at a bound on its header's slowest band, some 10 % below the slowest
-# corner, and shrinks with the period as the coarse and fine codes fall, by shares below every corner's own,
-# so a code too slow for its window fails the bench
-HEADER_SLOWEST = {1: 250e6, 2: 390e6, 3: 570e6, 4: 760e6, 5: 860e6, 6: 910e6, 7: 980e6}
+# each code's window holds five cycles at a bound on its header's slowest band, some 15 % below the slowest
+# corner (ss at 125 C), and shrinks with the period as the coarse and fine codes fall, by shares below every
+# corner's own, so a code too slow for its window fails the bench
+HEADER_SLOWEST = {1: 135e6, 2: 215e6, 3: 320e6, 4: 440e6, 5: 515e6, 6: 565e6, 7: 640e6}
 COARSE_SHARE = 0.25
 FINE_SHARE = 0.07
 CYCLES = 5
 
 
 def window(hdr):
-    return WINDOW_SLOW if hdr in SLOW_HEADERS else WINDOW_FAST
+    return WINDOWS[hdr]
 
 
 def fastest(hdr):

@@ -23,6 +23,8 @@ TARGETS = (800e6, 400e6)
 PARALLEL = 2
 CHOICE_SETTLE = 5e-9
 CHOICE_FASTEST = 0.8e9
+# header 1 at mid codes runs near 210 MHz at ss and 125 C, so the window holds six of its cycles
+CHOICE_WINDOW = 30e-9
 
 # kicks
 KICK_CHARGE = 4e-15
@@ -66,11 +68,11 @@ def frequencies(points, name):
     The codes only need to land near their targets, because the kick runs measure their own frequency,
     so the steps are set for 800 MHz and the settling is cut.
     """
-    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), settle=CHOICE_SETTLE, fastest=CHOICE_FASTEST)
+    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), settle=CHOICE_SETTLE, window=CHOICE_WINDOW, fastest=CHOICE_FASTEST)
     dco.run_pool([(label, one_thread(text)) for label, text, _ in decks], PARALLEL)
     result = []
     for label, _, codes in decks:
-        result += tuning.read_sweep(label, codes, settle=CHOICE_SETTLE)
+        result += tuning.read_sweep(label, codes, settle=CHOICE_SETTLE, window=CHOICE_WINDOW)
     return result
 
 

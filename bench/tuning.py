@@ -24,7 +24,8 @@ PORTS = [f"hdr{k}" for k in range(HEADER_BITS)] + [f"c{k}" for k in range(COARSE
 EDGE = 80e-12
 SOURCE_OHMS = 300
 SETTLE = 8e-9
-WINDOW = 22e-9
+# header 1 at mid codes runs near 210 MHz at ss and 125 C, six cycles in this window
+WINDOW = 30e-9
 STEPS_PER_CYCLE = 50
 FASTEST = 1.25e9
 

@@ -72,11 +72,10 @@ def test_header_points_step_one_code_at_a_time():
 
 
 def test_windows_hold_five_cycles_of_their_slowest_band():
-    assert dco.window(1) == dco.WINDOW_SLOW and dco.window(2) == dco.WINDOW_SLOW
-    assert dco.window(3) == dco.WINDOW_FAST and dco.window(7) == dco.WINDOW_FAST
-    time = np.linspace(0, dco.SETTLE + dco.WINDOW_FAST, 20001)
+    assert dco.window(1) > dco.window(2) > dco.window(3) > dco.window(4) == dco.window(7)
+    time = np.linspace(0, dco.SETTLE + dco.window(7), 20001)
     wave = 0.6 + 0.5 * np.sin(2 * np.pi * 350e6 * time)
-    f = tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + dco.WINDOW_FAST)
+    f = tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + dco.window(7))
     assert f == pytest.approx(350e6, rel=2e-3)
 
 
@@ -137,9 +136,9 @@ def test_unknown_corner_takes_no_other_corners_bound(monkeypatch):
 
 
 def test_code_windows_hold_five_cycles_at_the_header_bound():
-    assert dco.code_window(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(5 / 760e6)
-    assert dco.code_window(4, 0, 0) == pytest.approx(5 * (1 - 0.25 - 0.07) / 760e6)
-    assert dco.code_window(4, 0, tuning.FINE_TOP) == pytest.approx(5 * 0.75 / 760e6)
+    assert dco.code_window(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(5 / 440e6)
+    assert dco.code_window(4, 0, 0) == pytest.approx(5 * (1 - 0.25 - 0.07) / 440e6)
+    assert dco.code_window(4, 0, tuning.FINE_TOP) == pytest.approx(5 * 0.75 / 440e6)
     assert dco.code_window(1, 8, 0) > dco.code_window(7, 8, 0)
     # a bank that takes the least of any corner's period away still fits its windows at the bound
     for hdr in tuning.HEADERS:
