@@ -231,5 +231,128 @@ Review of the revised plan
    * - P3
      - serious
      - Steering alone still moves charge, because the segments on vring go from triode at header 7 to saturation at header 1. With the dump node held near vring at header 1 (0.19 V above it), a step from 7 to 1 moved 20 fC at ss and 125 C and left the frequency 0.19% off at 0.5 us.
-     - The dump follower runs at a higher current density than its level shift, so the dump node sits near the top header's rail and a steered segment's drain hardly moves. A step from 7 to 1 moves under 1 fC at every corner. The middle headers still hold up to 9.7 fC more than header 1 (ss, 125 C), so vbp carries about 10 pF and settles with a time constant of 0.22 to 0.30 us.
+     - The dump follower runs at a higher current density than its level shift, so the dump node sits near the top header's rail and a steered segment's drain hardly moves. A step from 7 to 1 moves under 1 fC at every corner. The middle headers still hold up to 9.7 fC more than header 1 (ss, 125 C), so vbp carried about 10 pF behind a short filter. The cascoded bias now holds vbp on about 20 pF behind 170 kohm (a corner near 45 kHz), which takes up such charge with a step of vbp under 0.1 mV.
      - Rows header_settling and header_settling_cold. The hdrstep bench steps 7 to 1 and the pair of headers whose held charges differ most, both ways, and prints that charge (charge_fc) and the step of vbp (vbp_step_mv).
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop was read as at a design review, with short decks run at fixed codes across temperature and supply, the noise bench and the model's fit run at tt, and the controller mapped onto the slow standard-cell library and placed. Each case is fixed in the architecture. The last column says what this release holds for it, and a case whose fix belongs to later work says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - U1
+     - serious
+     - At a fixed code the ring ran 1.76 times faster at 125 C than at -40 C at header 1 and 1.25 times at header 7, because the beta multiplier's current rose 1.57 times, and the old spread row read one middle code only.
+     - A bias resistor whose effective coefficient holds the fixed-code max/min within 1.10 at every header, and a two-bit trim where the sheet spread needs one.
+     - Row bias_spread, the bias bench's max/min at c 8, fine 64 at every header at every corner, with each header's spread at a held mirror current beside it. The cascoded bias with a metal 1 and local-interconnect resistor is built and misses at header 1, because a flatter current pushes the lowest band at ff past range_low (doc/failures/bias-flat-current.rst, three attempts in doc/attempts). The trim and the lightly starved ring are not built. The model rows that cross temperature are run at every corner and listed.
+   * - U2
+     - serious
+     - The beta multiplier carried 99.7% of the DCO's flicker FM through 0.9 um² mirror devices and a vbp pole near 1 MHz, which gave 44.7 ps at 400 MHz at tt.
+     - Bias devices of several times the area and current, and a vbp filter with a low corner and a large capacitor.
+     - The mirror devices are 144 um² and the NMOS pair five times its first area, and vbp is filtered at about 45 kHz. The noise bench runs at every corner, the jitter row reads its spectrum, and doc/phase_noise.rst gives the table of this release's run.
+   * - U3
+     - serious
+     - The lowest code ran at 465 MHz at ff, 125 C, 1.71 V, so modes 0 to 2 took range_fail there.
+     - The spread fix and a lower header current at the bottom (a fourth segment or more coarse load).
+     - Row low_band_hot on the band bench at ff, 125 C, at 1.71 and 1.89 V. More coarse load was tried and spread header 1 at ss (doc/failures/bias-flat-current.rst); the fourth segment is not built.
+   * - U4
+     - serious
+     - The top band at ss, -40 C, 1.71 V was 1267 MHz against 1.46 GHz, the header had 0.30 V across it at the top band, the frequency moved 81%/V with the supply at header 7, and the bias current rose 9% with no cascode.
+     - At least 0.5 V across the header at the top band, a cascoded NMOS pair, and the spread fix.
+     - The cascode and a 2 um mirror hold the bias current within about 2% from 1.71 to 1.89 V. Rows supply_pushing (bias bench), header_headroom, header_headroom_cold, top_band and top_band_cold (band bench) run at ss, both temperatures, and miss, because the header is still the first one (listed).
+   * - U5
+     - serious
+     - The fine bank's binary MSB weighs 1.38 times the local step at ff, -40 C, which sets bandwidth_max at 3.645 MHz, and the same carry switches all seven lines.
+     - A segmented fine bank of four binary groups and seven unary lines.
+     - Not built. Row bandwidth_max at ff; the fine DNL rows at every header that holds a mode are not built.
+   * - U6
+     - serious
+     - Relock held at one temperature but failed after 10 C of drift, with one drift term for every header and a pull-in that captured only ±0.6 to 0.9%.
+     - A frequency acquisition before the slew, the drift carried per header, and loads that may change header.
+     - Controller work, not built. Row relock runs at every corner on the new bias and is listed.
+   * - U7
+     - serious
+     - The controller failed setup by 34.5 ns at the slow corner after placement and repair.
+     - One multiply a cycle outside the PI path, and the captured code registered again on the rising edge.
+     - Not built. The flow bench and its rows are listed.
+   * - U8
+     - serious
+     - The lock rows' settling run was the Python model, not the specification's deck with the TDC on transistors.
+     - An ngspice settling deck with the TDC on transistors, the RTL in d_cosim and a behavioural oscillator.
+     - Not built. The lock rows keep their two-run form.
+   * - U9
+     - serious
+     - The RTL was held against its reference only with shortened windows.
+     - A lock-step case at the shipped parameters.
+     - Not built.
+   * - U10
+     - serious
+     - The loss-of-lock case passed by accident, and the drift cases used a 5.5% spread.
+     - A plant scale that clears the period table, and drift cases with the bias bench's spread.
+     - Not built.
+   * - U11
+     - serious
+     - The sign-off needed about 400 CPU-minutes.
+     - A budget of 200 CPU-minutes with fault reruns.
+     - Each bench's CPU at tt is in the README. The budget is missed and listed (ci_minutes).
+   * - U12
+     - moderate
+     - The planted short replica moved the TDC offset by 1.34 LSB at tt and would likely pass at ff.
+     - A patch that shifts the offset by at least two LSB at every corner.
+     - Not changed in this release. The fault tdc_short_replica is caught by tdc_offset.
+   * - U13
+     - moderate
+     - The jitter run extended the 1/f³ fit past the vbp filter's roll-off.
+     - The simulated slow spectrum.
+     - The plant's slow noise follows the noise bench's simulated spectrum (doc/model.rst). Unit tests test_a_spectrum_past_a_filter_corner_is_followed and test_a_flicker_spectrum_gives_the_flicker_level.
+   * - U14
+     - moderate
+     - The tuning plot showed the first ring, and failure notes held tables of older biases.
+     - Views redrawn from the current design.
+     - doc/tuning.png is drawn from this release's dco run and names it. The failure notes whose tables are of an older bias say which commit they were last revised at.
+
+Review of the revision after the calibrated loop
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - Q1
+     - serious
+     - With a compensated bias some header has almost no temperature slope, so a drift term carried as a ratio of slopes divides by nearly zero.
+     - Drift carried as a temperature estimate through each header's signed slope, and the bias bench printing each header's spread at a fixed current.
+     - The bias bench prints f_ratio_fixed at every header and corner. The controller's drift estimate is not built.
+   * - Q2
+     - serious
+     - Divided edges over 25 REF cycles resolve only 4%, so a load 2% off relocks in 2.9 to 5.6 us.
+     - A Gray-coded DCO period counter, realignment after the frequency correction, and codes loaded slightly slow.
+     - Not built.
+   * - Q3
+     - serious
+     - Two cycles of latency put the ones count and both PI products in the half cycle after the capture.
+     - e·Kp and e·Ki kept in registers for the 17 values of e.
+     - Not built.
+   * - Q4
+     - serious
+     - A fine DNL of 0.2 LSB is 20% of α at that code against a ±10% budget.
+     - DNL at most 0.1 LSB at every header that holds a mode and both extremes, and tracking that skips carry steps.
+     - Not built. The fine row stays at 0.2 LSB at header 4.
+   * - Q5
+     - serious
+     - The dco bench, the transistor loop and the model fit alone exceed 200 CPU-minutes.
+     - One transistor run of about 85 cycles, band-table points timed to 0.1%, and a budget per bench.
+     - Each bench's CPU at tt is in the README. The budgets are missed and listed (ci_minutes).

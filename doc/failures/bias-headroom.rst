@@ -33,3 +33,5 @@ A standard-Vt PMOS of 0.5 um length needs 1.5 V of gate drive at ss and -40 C at
      - 1
      - 847.6, 819.0, 743.7
      - 9.2
+
+This note was last revised at commit 4952094, and its tables are of the bias of that time. The cascoded bias with the metal and local-interconnect resistor replaced it, and its figures are in the bias bench rows and doc/failures/bias-flat-current.rst.

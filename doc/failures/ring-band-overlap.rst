@@ -25,3 +25,5 @@ The coarse cells were narrowed to 0.66 of their width (15 fine units a stage for
      - 0.121
 
 At ss the fine step exceeds its 0.1 % budget, and at ff the cold fine range collapses (see the note on the fine range at -40 C).
+
+This note was last revised at commit 4952094, and its tables are of the bias of that time. The cascoded bias with the metal and local-interconnect resistor replaced it, and its figures are in the bias bench rows and doc/failures/bias-flat-current.rst.

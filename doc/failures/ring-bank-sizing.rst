@@ -68,3 +68,5 @@ The first fine bench took each bit's weight alone from fine 0 and summed them. T
      - DNL 0.128 LSB, step 0.080 %, range 10.14 %, polarity 1, monotonic 1
    * - ring, ss (larvet_ring.toml)
      - f_top 1645.5 MHz
+
+This note was last revised at commit 17231c1, and its tables are of the bias of that time. The cascoded bias with the metal and local-interconnect resistor replaced it, and its figures are in the bias bench rows and doc/failures/bias-flat-current.rst.

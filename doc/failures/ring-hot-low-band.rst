@@ -23,3 +23,5 @@ With the NMOS-pass bank the ring's frequency follows the header current more clo
      - 490.5
 
 These runs were made on a netlist with a slightly shorter pass device (0.25 um) than the one kept, whose lowest band at ff and -40 C reads 297 MHz. The lowest band at ff and 125 C, about 490 MHz, misses the 320 MHz that the range budget asks of the fastest point, although the locked ff corner (-40 C) meets it. A smaller lowest header segment cannot close the gap, because the seam between headers 1 and 2 already carries the largest ratio that the spans' overlap allows. The remedy is in the bias's temperature slope, which was set for the first cell's falling frequency, and the bias bench's spread figure must be read again with this ring. It is open.
+
+This note was last revised at commit aad69d0, and its tables are of the bias of that time. The cascoded bias with the metal and local-interconnect resistor replaced it, and its figures are in the bias bench rows and doc/failures/bias-flat-current.rst.
