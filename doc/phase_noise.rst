@@ -81,7 +81,7 @@ Each figure is printed once for the code near 800 MHz (prefix ``fast_``) and onc
 Results
 -------
 
-Estimates from ``signoff sim signoff/larvet.toml noise --corner C`` on the schematic (wire loads estimated), with the codes that the bench chose. White FM alone is counted in the jitter per REF cycle.
+Estimates from ``signoff sim signoff/larvet.toml noise --corner tt,ss,ff`` on commit 76483f2, on the schematic (wire loads estimated), with the codes that the bench chose. White FM alone is counted in the jitter per REF cycle.
 
 .. list-table::
    :header-rows: 1
@@ -97,67 +97,67 @@ Estimates from ``signoff sim signoff/larvet.toml noise --corner C`` on the schem
      - Buffer edge jitter
      - Kick mismatch
    * - tt
-     - 5, 9, 64
-     - 801.3 MHz
-     - −95.3
-     - −102.2, −96.2
-     - 23.4
-     - 2.06e9
-     - 0.60 ps
-     - 52 fs
-     - 0.14
+     - 4, 13, 64
+     - 796.7 MHz
+     - -102.8
+     - -104.3, -108.1
+     - 61.3
+     - 1.51e+08
+     - 0.98 ps
+     - 30 fs
+     - 0.23
    * - tt
-     - 2, 14, 64
-     - 400.4 MHz
-     - −96.4
-     - −104.5, −97.1
-     - 24.4
-     - 1.77e9
-     - 1.23 ps
-     - 72 fs
-     - 0.11
+     - 2, 11, 64
+     - 402.7 MHz
+     - -103.7
+     - -105.0, -109.6
+     - 55.9
+     - 6.81e+07
+     - 1.86 ps
+     - 44 fs
+     - 0.16
    * - ss
-     - 7, 5, 64
-     - 793.8 MHz
-     - −102.6
-     - −105.2, −106.0
-     - 14.7
-     - 2.91e8
-     - 0.48 ps
-     - 69 fs
-     - 0.11
-   * - ss
-     - 2, 7, 64
-     - 402.0 MHz
-     - −100.5
-     - −107.3, −101.5
-     - 19.8
-     - 7.40e8
-     - 1.11 ps
-     - 100 fs
-     - 0.14
-   * - ff
-     - 3, 13, 64
-     - 796.9 MHz
-     - −89.2
-     - −98.2, −89.8
-     - 62.1
-     - 7.19e9
-     - 0.99 ps
+     - 6, 10, 64
+     - 797.4 MHz
+     - -102.6
+     - -104.0, -108.3
+     - 71.9
+     - 1.07e+08
+     - 1.06 ps
      - 50 fs
-     - 0.19
+     - 0.20
+   * - ss
+     - 3, 14, 64
+     - 398.4 MHz
+     - -104.0
+     - -105.2, -110.0
+     - 60.1
+     - 4.8e+07
+     - 1.95 ps
+     - 77 fs
+     - 0.10
    * - ff
-     - 1, 15, 64
-     - 426.1 MHz
-     - −92.5
-     - −99.9, −93.4
-     - 61.6
-     - 3.27e9
-     - 1.84 ps
-     - 76 fs
-     - 0.45
+     - 2, 2, 64
+     - 795.4 MHz
+     - -99.7
+     - -100.9, -106.0
+     - 107.1
+     - 2.42e+08
+     - 1.30 ps
+     - 20 fs
+     - 0.43
+   * - ff
+     - 1, 11, 64
+     - 395.2 MHz
+     - -102.7
+     - -103.9, -108.9
+     - 60.6
+     - 9.28e+07
+     - 1.97 ps
+     - 30 fs
+     - 0.21
 
-The header and bias dominate below about 2 MHz at tt and ff, and the ring's own devices set the white FM floor. A breakdown by device at tt (an earlier run of the bench at 734 MHz) put about 85% of the slow part at 1 MHz on the beta multiplier's own devices (xmn1, xmp1, xmn2, xmp2 and the resistor), which reach the header through vbp. At ff the lowest band is 426 MHz, so the slow code sits there, and its kick mismatch of 0.45 is close to the bench's limit. The whole command took 313 s of CPU at tt, 273 s at ss and 329 s at ff (user and system time), on commit 0c328dd.
+The ring's own devices now set most of the phase noise at 1 MHz at every corner, with the header and bias about 4 to 5 dB below them, where the first bias dominated below about 2 MHz. The cascoded bias's devices are many times larger and vbp is filtered at about 45 kHz, so its slow noise falls off above that corner, and the loop model reads that shape from the simulated spectrum. The bench took 473.2 s of CPU at tt, 452.9 s at ss and 626.5 s at ff.
 
 Use in the loop model
 ---------------------
