@@ -21,7 +21,7 @@ import controller  # noqa: E402
 import fit  # noqa: E402
 import sampled  # noqa: E402
 import switching  # noqa: E402
-from plant import Plant  # noqa: E402
+from plant import LINE_UNITS, Plant, lines_fine  # noqa: E402
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -44,10 +44,11 @@ PARALLEL = int(os.environ.get("LOOP_PARALLEL", "3"))
 HARNESS = {"BIAS_CYCLES": 2, "HEADER_CYCLES": 1, "REALIGN_CYCLES": 2}
 
 INPUTS = [("clk_ref", 1), ("rst_n", 1), ("tdc_q", 16), ("clk_div", 1)]
-OUTPUTS = [("bias_en", 1), ("hdr", 3), ("c", 15), ("fine", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
+OUTPUTS = [("bias_en", 1), ("hdr", 3), ("c", 15), ("fb", 4), ("fu", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
            ("lock_lost", 1), ("lock_fail", 1)]
 ANALOG_IN = {"clk_ref": "ref", "rst_n": "rst_n", "tdc_q": "q", "clk_div": "div"}
-PORT_NETS = {"hdr": "hdr", "c": "c", "fine": "fine", "ndiv": "n", "div_rst": "div_rst"}
+PORT_NETS = {"hdr": "hdr", "c": "c", "fb": "fb", "fu": "fu", "ndiv": "n", "div_rst": "div_rst"}
+FINE_NETS = [f"fb{index}" for index in range(4)] + [f"fu{index}" for index in range(7)]
 
 
 def bits(name, width):
@@ -105,7 +106,7 @@ def hold_lines(hold):
 
 
 def port_nets():
-    return ([f"hdr{index}" for index in range(3)] + [f"c{index}" for index in range(15)] + [f"fine{index}" for index in range(7)]
+    return ([f"hdr{index}" for index in range(3)] + [f"c{index}" for index in range(15)] + FINE_NETS
             + [f"n{index}" for index in range(5)] + ["div_rst"])
 
 
@@ -113,19 +114,20 @@ def preset_levels(codes, vdd):
     """Port levels of the starting codes, which the operating point starts from."""
     levels = [(f"hdr{index}", codes["hdr"] >> index & 1) for index in range(3)]
     levels += [(f"c{index}", thermometer(codes["c"]) >> index & 1) for index in range(15)]
-    levels += [(f"fine{index}", codes["fine"] >> index & 1) for index in range(7)]
+    fine = tuning.ports(0, 0, codes["fine"])
+    levels += [(node, fine[node]) for node in FINE_NETS]
     levels += [(f"n{index}", RATIO >> index & 1) for index in range(5)] + [("div_rst", 1)]
     return [(node, f"{bit * vdd:g}") for node, bit in levels]
 
 
-COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *[f"fine{index}" for index in range(7)]]
+COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *FINE_NETS]
 
 
 def deck(name, codes, shift, release, cycles, vdd, stop, hold=None, vring=None):
     """The corner's whole transistor deck in mode 8 with the controller in d_cosim."""
     header, netlist, _ = sim.context()
     analog = ["vdd", "0", "en", "ref", *port_nets(), "clk_out", "div", *[f"q{index}" for index in range(16)]]
-    saved = "v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v(fine{index})" for index in range(7))
+    saved = "v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v({node})" for node in FINE_NETS)
     lines = [
         f"* larvet loop {name}",
         f'.include "{header}"',
@@ -235,12 +237,12 @@ def header_decks(label, hdr, points):
 
 
 def band_fit(periods):
-    """Coarse polynomial and fine weights of a header from round one's periods {(c, fine): s}.
+    """Coarse polynomial and fine line weights of a header from round one's periods {(c, fine): s}.
 
-    The coarse polynomial is the quadratic through the three coarse points at fine 0, as the full fit has it, and the
-    mid-scale bit's weight is its own point's period less fine 0's at FINE_COARSE, as the full fit has it too. The band
-    search counts at mid-scale fine alone, so that weight is all of the fine bank that bears on the header it takes; the
-    lower bits are taken as its binary fractions, only so that the model runs at every fine code.
+    The coarse polynomial is the quadratic through the three coarse points at fine 0, as the full fit has it. Mid-scale
+    fine sets four unary lines, and their weight is its own point's period less fine 0's at FINE_COARSE. The band search
+    counts at mid-scale fine alone, so that weight is all of the fine bank that bears on the header it takes; every line
+    is given its share of it by its units, only so that the model runs at every fine code.
     """
     need = [(c, 0) for c in model.COARSE_POINTS] + [(model.FINE_COARSE, tuning.FINE_MID)]
     missing = [code for code in need if code not in periods]
@@ -249,12 +251,9 @@ def band_fit(periods):
     values = np.array([periods[code] for code in need], float)
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("a period of round one is missing or not positive")
-    top = tuning.FINE_MID.bit_length() - 1
-    if tuning.FINE_MID != 1 << top or top >= tuning.FINE_BITS:
-        raise ValueError(f"mid-scale fine {tuning.FINE_MID} is not one fine bit")
     weight = periods[model.FINE_COARSE, tuning.FINE_MID] - periods[model.FINE_COARSE, 0]
     coarse = np.polyfit(model.COARSE_POINTS, values[:len(model.COARSE_POINTS)], 2)
-    return {"coarse": coarse.tolist(), "fine": [weight / 2 ** (top - bit) for bit in range(tuning.FINE_BITS)]}
+    return {"coarse": coarse.tolist(), "fine": [weight * units / tuning.FINE_MID for units in LINE_UNITS]}
 
 
 def model_point(own, table, full, transfer):
@@ -453,7 +452,8 @@ class Harness:
         if self.held:
             return sampled.Codes(self.codes["hdr"], self.codes["c"], self.codes["fine"], RATIO, True)
         out = self.outputs
-        return sampled.Codes(out["hdr"], sampled.lines_to_code(out["c"]), out["fine"], out["ndiv"] or RATIO, bool(out["div_rst"]))
+        return sampled.Codes(out["hdr"], sampled.lines_to_code(out["c"]), lines_fine(out["fb"], out["fu"]), out["ndiv"] or RATIO,
+                             bool(out["div_rst"]))
 
     @property
     def locked(self):
@@ -540,7 +540,11 @@ def transistor_errors(table, vdd):
 
 
 def fine_codes(table, refs, vdd):
-    return sum((np.interp(refs + PERIOD / 4, table["time"], table[f"fine{index}"]) > vdd / 2).astype(int) << index for index in range(7))
+    """Fine code a quarter period after each REF edge, from the levels of its lines; unary lines out of order raise."""
+    levels = {node: (np.interp(refs + PERIOD / 4, table["time"], table[node]) > vdd / 2).astype(int) for node in FINE_NETS}
+    binary = sum(levels[f"fb{index}"] << index for index in range(4))
+    unary = sum(levels[f"fu{index}"] << index for index in range(7))
+    return np.array([lines_fine(int(low), int(high)) for low, high in zip(np.atleast_1d(binary), np.atleast_1d(unary))], int)
 
 
 def main():
@@ -670,8 +674,8 @@ def main():
           f"({step_errors.size} REF cycles started in lock)", file=sys.stderr)
     print(f"loop: the model's oscillator fit is whole for header {', '.join(map(str, model_fit.full))} (the model bench's deck "
           "of it, with the check code last where that deck lacks it); the other headers hold round one's fit, from their "
-          "coarse points and mid-scale fine, where the band search counts, with the lower fine bits as binary fractions of "
-          f"the mid-scale bit ({model_fit.points} oscillator points in all)", file=sys.stderr)
+          "coarse points and mid-scale fine, where the band search counts, with every fine line given its share by units of "
+          f"the four lines at mid-scale ({model_fit.points} oscillator points in all)", file=sys.stderr)
     check = check_code(codes["hdr"])
     where = "model.CHECK" if check == model.CHECK else (f"the model bench's check is at {model.CHECK}, in a header that this "
                                                          f"bench fits in full only when mode {MODE} takes it")

@@ -31,7 +31,9 @@ PARALLEL = 2
 EXTREMES = (-40.0, 125.0)
 COARSE_POINTS = (0, 7, 15)
 FINE_COARSE = 7
-# fine codes with several bits set, which fix the bend of the period with load
+# each binary group alone and the first three unary lines, one of each stage spread, with 64 as a fourth
+# unary point, and codes with every kind of line set, which fix the bend of the period with load
+LINE_CODES = (1, 2, 4, 8, 16, 32, 48, 64)
 BEND_CODES = (63, tuning.FINE_TOP)
 CHECK = (4, FINE_COARSE, 95)
 # the other extreme can run faster than the corner's own, so its time step is set for a faster ring
@@ -86,7 +88,7 @@ def header_codes(hdr, with_fine):
     still settling from the operating point through its window."""
     points = [(hdr, FINE_COARSE, 0)] * 2
     if with_fine:
-        points += [(hdr, FINE_COARSE, 1 << bit) for bit in range(tuning.FINE_BITS)]
+        points += [(hdr, FINE_COARSE, fine) for fine in LINE_CODES]
         points += [(hdr, FINE_COARSE, fine) for fine in BEND_CODES]
         if hdr == CHECK[0]:
             points.append(CHECK)

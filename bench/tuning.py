@@ -11,6 +11,9 @@ TOP = Path(__file__).resolve().parent.parent / "spice" / "larvet_analog.spice"
 
 # the coarse code n sets lines c0 to c(n-1), so a coarse hop switches exactly one line
 HEADER_BITS, COARSE_LINES, FINE_BITS = 3, 15, 7
+# the fine code's low four bits drive the binary groups fb0 to fb3 of 1 to 8 units, and its upper three
+# bits the unary lines fu0 to fu6 of 16 units as a thermometer, so fine 16 sets fu0 alone
+FINE_BINARY, FINE_UNARY = 4, 7
 FINE_TOP = 2 ** FINE_BITS - 1
 COARSE_TOP = COARSE_LINES
 COARSE_MID = 8
@@ -19,7 +22,8 @@ FINE_MID = 64
 # a header code of 0 switches every segment off, so the ring stops
 HEADERS = tuple(range(1, 2 ** HEADER_BITS))
 
-PORTS = [f"hdr{k}" for k in range(HEADER_BITS)] + [f"c{k}" for k in range(COARSE_LINES)] + [f"f{k}" for k in range(FINE_BITS)]
+FINE_PORTS = [f"fb{k}" for k in range(FINE_BINARY)] + [f"fu{k}" for k in range(FINE_UNARY)]
+PORTS = [f"hdr{k}" for k in range(HEADER_BITS)] + [f"c{k}" for k in range(COARSE_LINES)] + FINE_PORTS
 
 EDGE = 80e-12
 SOURCE_OHMS = 300
@@ -37,7 +41,8 @@ def ports(hdr, c, fine):
             raise ValueError(f"{name} = {value!r} is not a code from 0 to {top}")
     levels = {f"hdr{bit}": (hdr >> bit) & 1 for bit in range(HEADER_BITS)}
     levels.update({f"c{line}": int(line < c) for line in range(COARSE_LINES)})
-    levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(FINE_BITS)})
+    levels.update({f"fb{bit}": (fine >> bit) & 1 for bit in range(FINE_BINARY)})
+    levels.update({f"fu{line}": int(fine >> FINE_BINARY > line) for line in range(FINE_UNARY)})
     return levels
 
 

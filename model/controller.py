@@ -81,6 +81,20 @@ def coarse_lines(code):
     return (1 << code) - 1
 
 
+def fine_lines(code):
+    """Binary lines (the code's low four bits) and unary lines (line k high when the upper three bits exceed k)."""
+    return code & 0xF, (1 << (code >> 4)) - 1
+
+
+def fine_code(outputs):
+    """Fine code of the fb and fu outputs; an fu word that is no thermometer raises."""
+    unary = outputs["fu"]
+    count = bin(unary).count("1")
+    if unary != (1 << count) - 1 or count > 7 or not 0 <= outputs["fb"] <= 0xF:
+        raise ValueError(f"fine lines fb = {outputs['fb']:#x}, fu = {unary:#x} are not a code")
+    return count << 4 | outputs["fb"]
+
+
 def clog2(value):
     return (value - 1).bit_length()
 
@@ -788,7 +802,8 @@ class Controller:
             "bias_en": self.bias_en,
             "hdr": self.hdr,
             "c": self.c,
-            "fine": self.fine,
+            "fb": fine_lines(self.fine)[0],
+            "fu": fine_lines(self.fine)[1],
             "ndiv": self.ndiv,
             "div_rst": self.div_rst,
             "locked": int(shown and self.detect_locked),

@@ -2,20 +2,27 @@
 
 import numpy as np
 
-from plant import FINE_BITS, REFERENCE_HZ
+from plant import FINE_BINARY, FINE_UNARY, REFERENCE_HZ, line_levels
+
+# each unary line puts six of its 16 units on one stage, the one after the last line's, so lines three
+# apart are the same circuit and share one weight
+UNARY_SHARES = 3
+UNARY_SHARE = tuple(line % UNARY_SHARES for line in range(FINE_UNARY))
 
 # the divider bench releases rst 0.4 of a clock period after a rising edge
 BENCH_RELEASE_SHARE = 0.4
 
 
 def dco_header(points):
-    """Coarse polynomial and fine bit weights of one header from {(c, fine): period in s}.
+    """Coarse polynomial and fine line weights of one header from {(c, fine): period in s}.
 
     The period is taken as a polynomial in the coarse code (quadratic with three or more coarse
-    codes, linear with two) plus one weight for every fine bit, which is the ring's load over its
-    header current with every bank unit alike. Where a fine code with more than one bit set is
+    codes, linear with two) plus one weight for every fine line, which is the ring's load over its
+    header current with every bank unit alike. The binary groups are fitted one by one and the unary
+    lines by their stage spread, one weight for lines three apart, so codes 16, 32 and 48 fix the
+    three and any further unary code checks them. Where a fine code with more than one line set is
     measured, a bend term in the square of the fine code joins them, because the ring's period
-    bends with its load and bits read alone from fine 0 would take that bend into their weights.
+    bends with its load and lines read alone from fine 0 would take that bend into their weights.
     """
     if not points:
         raise ValueError("no oscillator points to fit")
@@ -28,16 +35,20 @@ def dco_header(points):
     if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise ValueError("an oscillator period is missing or not positive")
 
+    levels = np.array([line_levels(fine) for _, fine in codes], float)
     columns = [np.array([c ** power for c, _ in codes], float) for power in range(degree, -1, -1)]
-    columns += [np.array([(fine >> bit) & 1 for _, fine in codes], float) for bit in range(FINE_BITS)]
-    bend = any(fine.bit_count() > 1 for _, fine in codes)
+    columns += [levels[:, line] for line in range(FINE_BINARY)]
+    columns += [levels[:, FINE_BINARY:][:, [share == group for share in UNARY_SHARE]].sum(axis=1) for group in range(UNARY_SHARES)]
+    bend = bool(np.any(levels.sum(axis=1) > 1))
     if bend:
         columns.append(np.array([fine ** 2 for _, fine in codes], float))
     matrix = np.column_stack(columns)
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError("the points do not set every fine bit and coarse coefficient")
+        raise ValueError("the points do not set every fine line and coarse coefficient")
     solution, *_ = np.linalg.lstsq(matrix, periods, rcond=None)
-    entry = {"coarse": solution[:degree + 1].tolist(), "fine": solution[degree + 1:degree + 1 + FINE_BITS].tolist()}
+    binary = solution[degree + 1:degree + 1 + FINE_BINARY]
+    shares = solution[degree + 1 + FINE_BINARY:degree + 1 + FINE_BINARY + UNARY_SHARES]
+    entry = {"coarse": solution[:degree + 1].tolist(), "fine": binary.tolist() + [float(shares[share]) for share in UNARY_SHARE]}
     if bend:
         entry["bend"] = float(solution[-1])
     return entry

@@ -11,6 +11,10 @@ from scipy import optimize, signal
 REFERENCE_HZ = 50e6
 TAPS = 16
 FINE_BITS = 7
+# four binary groups of 1, 2, 4 and 8 units, then seven unary lines of 16
+FINE_BINARY, FINE_UNARY = 4, 7
+FINE_LINES = FINE_BINARY + FINE_UNARY
+LINE_UNITS = tuple([1 << line for line in range(FINE_BINARY)] + [1 << FINE_BINARY] * FINE_UNARY)
 COARSE_TOP = 15
 RATIOS = range(8, 17)
 SLOW_BLOCK = 1 << 12
@@ -45,8 +49,8 @@ def _check(params):
             raise ValueError(f"TDC LSB {point['tdc_lsb']!r} is not positive")
         for hdr, entry in point["headers"].items():
             coarse, fine = np.asarray(entry["coarse"], float), np.asarray(entry["fine"], float)
-            if coarse.ndim != 1 or not 1 <= coarse.size <= 3 or fine.shape != (FINE_BITS,):
-                raise ValueError(f"header {hdr} needs up to three coarse coefficients and {FINE_BITS} fine weights")
+            if coarse.ndim != 1 or not 1 <= coarse.size <= 3 or fine.shape != (FINE_LINES,):
+                raise ValueError(f"header {hdr} needs up to three coarse coefficients and {FINE_LINES} fine line weights")
             if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine)) and np.isfinite(entry.get("bend", 0.0))):
                 raise ValueError(f"header {hdr} has a coefficient that is not finite")
     if len({point["temp"] for point in points}) != len(points):
@@ -54,6 +58,36 @@ def _check(params):
     headers = [set(map(int, point["headers"])) for point in points]
     if any(found != headers[0] for found in headers):
         raise ValueError("the temperature points fit different headers")
+
+
+def fine_lines(fine):
+    """Binary and unary line words of a fine code as the controller's flip-flops drive them.
+
+    The binary lines are the code's low four bits, and unary line k is high when the upper three bits exceed k.
+    """
+    if isinstance(fine, bool) or not isinstance(fine, (int, np.integer)) or not 0 <= fine < 1 << FINE_BITS:
+        raise ValueError(f"fine = {fine!r} is not a code from 0 to {(1 << FINE_BITS) - 1}")
+    fine = int(fine)
+    return fine & (1 << FINE_BINARY) - 1, (1 << (fine >> FINE_BINARY)) - 1
+
+
+def lines_fine(binary, unary):
+    """The fine code of a binary and a unary line word; a unary word that is no thermometer raises."""
+    if not 0 <= binary < 1 << FINE_BINARY or not 0 <= unary < 1 << FINE_UNARY:
+        raise ValueError(f"fine lines {binary:#x} and {unary:#x} are out of range")
+    count = int(unary).bit_count()
+    if unary != (1 << count) - 1:
+        raise ValueError(f"unary fine lines {unary:#x} are not a thermometer word")
+    return count << FINE_BINARY | binary
+
+
+def line_levels(fine):
+    """Level (0 or 1) of every fine line for a code, binary lines first."""
+    binary, unary = fine_lines(fine)
+    return np.array([binary >> line & 1 for line in range(FINE_BINARY)] + [unary >> line & 1 for line in range(FINE_UNARY)])
+
+
+LEVELS = np.array([line_levels(fine) for fine in range(1 << FINE_BITS)], float)
 
 
 def slow_spectrum(slow):
@@ -197,8 +231,7 @@ class Plant:
         if not 0 <= c <= COARSE_TOP or not 0 <= fine < 1 << FINE_BITS:
             raise ValueError(f"code c = {c}, fine = {fine} is out of range")
         coarse, weights, bend = self._weights(int(hdr))
-        bits = (int(fine) >> np.arange(FINE_BITS)) & 1
-        value = float(np.polyval(coarse, c) + weights @ bits + bend * int(fine) ** 2)
+        value = float(np.polyval(coarse, c) + weights @ LEVELS[int(fine)] + bend * int(fine) ** 2)
         if not value > 0:
             raise ValueError(f"code ({hdr}, {c}, {fine}) has no positive period")
         return value

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from plant import Plant
+from plant import Plant, lines_fine
 
 FRACTION = 16
 KP_SCALE = 1 << 10
@@ -99,7 +99,7 @@ class Sequenced:
         out = self.outputs
         if out is not self._shown:
             ratio = out["ndiv"] if 8 <= out["ndiv"] <= 16 else 16
-            self._codes = Codes(out["hdr"], lines_to_code(out["c"]), out["fine"], ratio, bool(out["div_rst"]))
+            self._codes = Codes(out["hdr"], lines_to_code(out["c"]), lines_fine(out["fb"], out["fu"]), ratio, bool(out["div_rst"]))
             self._shown = out
         return self._codes
 
@@ -113,7 +113,7 @@ class Sequenced:
 
     @property
     def fine(self):
-        return self.outputs["fine"]
+        return lines_fine(self.outputs["fb"], self.outputs["fu"])
 
 
 def adapter(module, **settings):

@@ -38,7 +38,8 @@ module larvet_ctrl #(
     output logic        bias_en,
     output logic [2:0]  hdr,
     output logic [14:0] c,
-    output logic [6:0]  fine,
+    output logic [3:0]  fb,
+    output logic [6:0]  fu,
     output logic [4:0]  ndiv,
     output logic        div_rst,
     output logic        locked,
@@ -211,6 +212,7 @@ module larvet_ctrl #(
     logic                   error_valid;
     logic [4:0]             ones;
     logic signed [24:0]     integral;
+    logic [6:0]             fine;
     logic                   detect_locked;
     logic                   detect_lost;
     logic                   detect_fail;
@@ -1332,6 +1334,7 @@ module larvet_ctrl #(
         .kp         (kp),
         .ki         (ki),
         .fine       (fine),
+        .fine_unary (fu),
         .integral   (integral)
     );
 
@@ -1355,6 +1358,9 @@ module larvet_ctrl #(
     assign lock_lost  = !cold && (detect_lost || bands_out);
     assign lock_fail  = !cold && detect_fail;
     assign cal_fail   = work_cal_fail;
+
+    // the fine code's binary lines are its own low flip-flops
+    assign fb = fine[3:0];
     assign range_fail = work_range_fail;
 
 endmodule

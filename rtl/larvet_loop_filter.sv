@@ -13,6 +13,7 @@ module larvet_loop_filter (
     input  logic        [11:0] kp,
     input  logic        [11:0] ki,
     output logic        [6:0]  fine,
+    output logic        [6:0]  fine_unary,
     output logic signed [24:0] integral
 );
 
@@ -28,6 +29,9 @@ module larvet_loop_filter (
     logic signed [8:0]  code;
     logic        [15:0] residue;
     logic               take;
+    logic               fine_load;
+    logic        [6:0]  fine_next;
+    logic        [6:0]  unary_next;
 
     assign take = update && !load;
 
@@ -48,6 +52,12 @@ module larvet_loop_filter (
                            + (raised ? 25'sd65536 : 25'sd0);
     assign code          = modulator_sum[24:16];
 
+    // the next fine code and its thermometer lines, registered together so that no line can glitch
+    assign fine_load = load || stage_valid || ramp;
+
+    assign fine_next = load ? load_integral[22:16] : code < 0 ? 7'd0 : code > 9'sd127 ? 7'd127 : code[6:0];
+    assign unary_next = 7'((8'd1 << fine_next[6:4]) - 8'd1);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             stage_valid  <= 1'b0;
@@ -56,6 +66,7 @@ module larvet_loop_filter (
             integral     <= '0;
             residue      <= '0;
             fine         <= '0;
+            fine_unary   <= '0;
         end else if (clear) begin
             stage_valid  <= 1'b0;
             proportional <= '0;
@@ -63,6 +74,7 @@ module larvet_loop_filter (
             integral     <= '0;
             residue      <= '0;
             fine         <= '0;
+            fine_unary   <= '0;
         end else begin
             // products of the captured error
             stage_valid  <= take;
@@ -73,16 +85,13 @@ module larvet_loop_filter (
             if (load) begin
                 integral <= load_integral;
                 residue  <= '0;
-                fine     <= load_integral[22:16];
             end else if (stage_valid || ramp) begin
                 integral <= integral_next;
                 residue  <= modulator_sum[15:0];
-                if (code < 0)
-                    fine <= 7'd0;
-                else if (code > 9'sd127)
-                    fine <= 7'd127;
-                else
-                    fine <= code[6:0];
+            end
+            if (fine_load) begin
+                fine       <= fine_next;
+                fine_unary <= unary_next;
             end
         end
     end

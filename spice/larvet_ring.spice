@@ -15,7 +15,7 @@ xmhold s line vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=8 nf={units} ad={
 cw_s s vss {0.34e-15*units} ; strap of 3.4 um a unit
 .ends larvet_xor_unit
 
-.subckt larvet_ring vdd vss vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 f0 f1 f2 f3 f4 f5 f6 osc vring
+.subckt larvet_ring vdd vss vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 fb0 fb1 fb2 fb3 fu0 fu1 fu2 fu3 fu4 fu5 fu6 osc vring
 
 * header
 * segments of 40, 68 and 168 um of low-vt source in 4 um fingers, sized so that the spans of the
@@ -147,34 +147,50 @@ xmdnic14 dbc14 c14 vss vss sky130_fd_pr__nfet_01v8 w=2.27 l=0.15 nf=1 ad=0.6583 
 xmdpic14 dbc14 c14 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; a quarter of the output stage
 xmdnoc14 dc14 dbc14 vss vss sky130_fd_pr__nfet_01v8 w=9.08 l=0.15 nf=2 ad=1.317 as=2.633 pd=9.66 ps=19.32 ; 1 um a 100 ff of line, 908 ff here
 xmdpoc14 dc14 dbc14 vdd vdd sky130_fd_pr__pfet_01v8 w=18.16 l=0.15 nf=4 ad=2.633 as=3.95 pd=19.32 ps=28.98 ; twice the nmos
-xmdnif0 dbf0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
-xmdpif0 dbf0 f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
-xmdnof0 df0 dbf0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 um a 100 ff of line, 50 ff here
-xmdpof0 df0 dbf0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the nmos
-xmdnif1 dbf1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
-xmdpif1 dbf1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
-xmdnof1 df1 dbf1 vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 nf=1 ad=0.2291 as=0.2291 pd=2.16 ps=2.16 ; 1 um a 100 ff of line, 79 ff here
-xmdpof1 df1 dbf1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.15 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 ; twice the nmos
-xmdnif2 dbf2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
-xmdpif2 dbf2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
-xmdnof2 df2 dbf2 vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 nf=1 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 ; 1 um a 100 ff of line, 138 ff here
-xmdpof2 df2 dbf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.76 l=0.15 nf=1 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 ; twice the nmos
-xmdnif3 dbf3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; a quarter of the output stage
-xmdpif3 dbf3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 ; a quarter of the output stage
-xmdnof3 df3 dbf3 vss vss sky130_fd_pr__nfet_01v8 w=2.57 l=0.15 nf=1 ad=0.7453 as=0.7453 pd=5.72 ps=5.72 ; 1 um a 100 ff of line, 257 ff here
-xmdpof3 df3 dbf3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.14 l=0.15 nf=1 ad=1.491 as=1.491 pd=10.86 ps=10.86 ; twice the nmos
-xmdnif4 dbf4 f4 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
-xmdpif4 dbf4 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
-xmdnof4 df4 dbf4 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
-xmdpof4 df4 dbf4 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
-xmdnif5 dbf5 f5 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 nf=1 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 ; a quarter of the output stage
-xmdpif5 dbf5 f5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.84 l=0.15 nf=1 ad=1.404 as=1.404 pd=10.26 ps=10.26 ; a quarter of the output stage
-xmdnof5 df5 dbf5 vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=0.15 nf=2 ad=1.402 as=2.804 pd=10.25 ps=20.5 ; 1 um a 100 ff of line, 967 ff here
-xmdpof5 df5 dbf5 vdd vdd sky130_fd_pr__pfet_01v8 w=19.34 l=0.15 nf=4 ad=2.804 as=4.206 pd=20.5 ps=30.75 ; twice the nmos
-xmdnif6 dbf6 f6 vss vss sky130_fd_pr__nfet_01v8 w=4.82 l=0.15 nf=1 ad=1.398 as=1.398 pd=10.22 ps=10.22 ; a quarter of the output stage
-xmdpif6 dbf6 f6 vdd vdd sky130_fd_pr__pfet_01v8 w=9.64 l=0.15 nf=2 ad=1.398 as=2.796 pd=10.22 ps=20.44 ; a quarter of the output stage
-xmdnof6 df6 dbf6 vss vss sky130_fd_pr__nfet_01v8 w=19.29 l=0.15 nf=4 ad=2.797 as=4.196 pd=20.45 ps=30.67 ; 1 um a 100 ff of line, 1929 ff here
-xmdpof6 df6 dbf6 vdd vdd sky130_fd_pr__pfet_01v8 w=38.58 l=0.15 nf=8 ad=5.594 as=6.993 pd=40.9 ps=51.12 ; twice the nmos
+xmdnifb0 dbfb0 fb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
+xmdpifb0 dbfb0 fb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
+xmdnofb0 dfb0 dbfb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 um a 100 ff of line, 50 ff here
+xmdpofb0 dfb0 dbfb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the nmos
+xmdnifb1 dbfb1 fb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
+xmdpifb1 dbfb1 fb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
+xmdnofb1 dfb1 dbfb1 vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 nf=1 ad=0.2291 as=0.2291 pd=2.16 ps=2.16 ; 1 um a 100 ff of line, 79 ff here
+xmdpofb1 dfb1 dbfb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.58 l=0.15 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 ; twice the nmos
+xmdnifb2 dbfb2 fb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the output stage
+xmdpifb2 dbfb2 fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a quarter of the output stage
+xmdnofb2 dfb2 dbfb2 vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 nf=1 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 ; 1 um a 100 ff of line, 138 ff here
+xmdpofb2 dfb2 dbfb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.76 l=0.15 nf=1 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 ; twice the nmos
+xmdnifb3 dbfb3 fb3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; a quarter of the output stage
+xmdpifb3 dbfb3 fb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 ; a quarter of the output stage
+xmdnofb3 dfb3 dbfb3 vss vss sky130_fd_pr__nfet_01v8 w=2.57 l=0.15 nf=1 ad=0.7453 as=0.7453 pd=5.72 ps=5.72 ; 1 um a 100 ff of line, 257 ff here
+xmdpofb3 dfb3 dbfb3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.14 l=0.15 nf=1 ad=1.491 as=1.491 pd=10.86 ps=10.86 ; twice the nmos
+xmdnifu0 dbfu0 fu0 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
+xmdpifu0 dbfu0 fu0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
+xmdnofu0 dfu0 dbfu0 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
+xmdpofu0 dfu0 dbfu0 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
+xmdnifu1 dbfu1 fu1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
+xmdpifu1 dbfu1 fu1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
+xmdnofu1 dfu1 dbfu1 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
+xmdpofu1 dfu1 dbfu1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
+xmdnifu2 dbfu2 fu2 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
+xmdpifu2 dbfu2 fu2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
+xmdnofu2 dfu2 dbfu2 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
+xmdpofu2 dfu2 dbfu2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
+xmdnifu3 dbfu3 fu3 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
+xmdpifu3 dbfu3 fu3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
+xmdnofu3 dfu3 dbfu3 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
+xmdpofu3 dfu3 dbfu3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
+xmdnifu4 dbfu4 fu4 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
+xmdpifu4 dbfu4 fu4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
+xmdnofu4 dfu4 dbfu4 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
+xmdpofu4 dfu4 dbfu4 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
+xmdnifu5 dbfu5 fu5 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
+xmdpifu5 dbfu5 fu5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
+xmdnofu5 dfu5 dbfu5 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
+xmdpofu5 dfu5 dbfu5 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
+xmdnifu6 dbfu6 fu6 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; a quarter of the output stage
+xmdpifu6 dbfu6 fu6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 nf=1 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 ; a quarter of the output stage
+xmdnofu6 dfu6 dbfu6 vss vss sky130_fd_pr__nfet_01v8 w=4.94 l=0.15 nf=1 ad=1.433 as=1.433 pd=10.46 ps=10.46 ; 1 um a 100 ff of line, 494 ff here
+xmdpofu6 dfu6 dbfu6 vdd vdd sky130_fd_pr__pfet_01v8 w=9.88 l=0.15 nf=2 ad=1.433 as=2.865 pd=10.46 ps=20.92 ; twice the nmos
 
 * coarse bank
 * fifteen lines of 30 units, 10 on each stage, driven as a thermometer code
@@ -225,25 +241,39 @@ xc14_1 r1 dc14 vdd vss larvet_xor_unit units=10
 xc14_2 r2 dc14 vdd vss larvet_xor_unit units=10
 
 * fine bank
-* binary groups of 1 to 64 units, spread so that each stage carries 42 or 43
-xf0_0 osc df0 vdd vss larvet_xor_unit units=1
-xf1_1 r1 df1 vdd vss larvet_xor_unit units=1
-xf1_2 r2 df1 vdd vss larvet_xor_unit units=1
-xf2_0 osc df2 vdd vss larvet_xor_unit units=2
-xf2_1 r1 df2 vdd vss larvet_xor_unit units=1
-xf2_2 r2 df2 vdd vss larvet_xor_unit units=1
-xf3_0 osc df3 vdd vss larvet_xor_unit units=2
-xf3_1 r1 df3 vdd vss larvet_xor_unit units=3
-xf3_2 r2 df3 vdd vss larvet_xor_unit units=3
-xf4_0 osc df4 vdd vss larvet_xor_unit units=6
-xf4_1 r1 df4 vdd vss larvet_xor_unit units=5
-xf4_2 r2 df4 vdd vss larvet_xor_unit units=5
-xf5_0 osc df5 vdd vss larvet_xor_unit units=10
-xf5_1 r1 df5 vdd vss larvet_xor_unit units=11
-xf5_2 r2 df5 vdd vss larvet_xor_unit units=11
-xf6_0 osc df6 vdd vss larvet_xor_unit units=22
-xf6_1 r1 df6 vdd vss larvet_xor_unit units=21
-xf6_2 r2 df6 vdd vss larvet_xor_unit units=21
+* binary groups of 1, 2, 4 and 8 units and seven unary lines of 16, so that no carry switches more
+* than 31 units. the groups keep their old spread, five units a stage, and each unary line puts six
+* on the stage after the last line's six, so that each stage carries 42 or 43
+xfb0_0 osc dfb0 vdd vss larvet_xor_unit units=1
+xfb1_1 r1 dfb1 vdd vss larvet_xor_unit units=1
+xfb1_2 r2 dfb1 vdd vss larvet_xor_unit units=1
+xfb2_0 osc dfb2 vdd vss larvet_xor_unit units=2
+xfb2_1 r1 dfb2 vdd vss larvet_xor_unit units=1
+xfb2_2 r2 dfb2 vdd vss larvet_xor_unit units=1
+xfb3_0 osc dfb3 vdd vss larvet_xor_unit units=2
+xfb3_1 r1 dfb3 vdd vss larvet_xor_unit units=3
+xfb3_2 r2 dfb3 vdd vss larvet_xor_unit units=3
+xfu0_0 osc dfu0 vdd vss larvet_xor_unit units=6
+xfu0_1 r1 dfu0 vdd vss larvet_xor_unit units=5
+xfu0_2 r2 dfu0 vdd vss larvet_xor_unit units=5
+xfu1_0 osc dfu1 vdd vss larvet_xor_unit units=5
+xfu1_1 r1 dfu1 vdd vss larvet_xor_unit units=6
+xfu1_2 r2 dfu1 vdd vss larvet_xor_unit units=5
+xfu2_0 osc dfu2 vdd vss larvet_xor_unit units=5
+xfu2_1 r1 dfu2 vdd vss larvet_xor_unit units=5
+xfu2_2 r2 dfu2 vdd vss larvet_xor_unit units=6
+xfu3_0 osc dfu3 vdd vss larvet_xor_unit units=6
+xfu3_1 r1 dfu3 vdd vss larvet_xor_unit units=5
+xfu3_2 r2 dfu3 vdd vss larvet_xor_unit units=5
+xfu4_0 osc dfu4 vdd vss larvet_xor_unit units=5
+xfu4_1 r1 dfu4 vdd vss larvet_xor_unit units=6
+xfu4_2 r2 dfu4 vdd vss larvet_xor_unit units=5
+xfu5_0 osc dfu5 vdd vss larvet_xor_unit units=5
+xfu5_1 r1 dfu5 vdd vss larvet_xor_unit units=5
+xfu5_2 r2 dfu5 vdd vss larvet_xor_unit units=6
+xfu6_0 osc dfu6 vdd vss larvet_xor_unit units=6
+xfu6_1 r1 dfu6 vdd vss larvet_xor_unit units=5
+xfu6_2 r2 dfu6 vdd vss larvet_xor_unit units=5
 
 * estimated wire
 * floorplan: the three stages side by side, each a column of 13 rows of 16 unit cells (3 um by 10 um)
@@ -291,19 +321,27 @@ cw_dc13 dc13 vss 20f
 cw_dbc13 dbc13 vss 2f
 cw_dc14 dc14 vss 20f
 cw_dbc14 dbc14 vss 2f
-cw_df0 df0 vss 20f
-cw_dbf0 dbf0 vss 2f
-cw_df1 df1 vss 20f
-cw_dbf1 dbf1 vss 2f
-cw_df2 df2 vss 20f
-cw_dbf2 dbf2 vss 2f
-cw_df3 df3 vss 20f
-cw_dbf3 dbf3 vss 2f
-cw_df4 df4 vss 20f
-cw_dbf4 dbf4 vss 2f
-cw_df5 df5 vss 20f
-cw_dbf5 dbf5 vss 2f
-cw_df6 df6 vss 35f
-cw_dbf6 dbf6 vss 2f
+cw_dfb0 dfb0 vss 20f
+cw_dbfb0 dbfb0 vss 2f
+cw_dfb1 dfb1 vss 20f
+cw_dbfb1 dbfb1 vss 2f
+cw_dfb2 dfb2 vss 20f
+cw_dbfb2 dbfb2 vss 2f
+cw_dfb3 dfb3 vss 20f
+cw_dbfb3 dbfb3 vss 2f
+cw_dfu0 dfu0 vss 20f
+cw_dbfu0 dbfu0 vss 2f
+cw_dfu1 dfu1 vss 20f
+cw_dbfu1 dbfu1 vss 2f
+cw_dfu2 dfu2 vss 20f
+cw_dbfu2 dbfu2 vss 2f
+cw_dfu3 dfu3 vss 20f
+cw_dbfu3 dbfu3 vss 2f
+cw_dfu4 dfu4 vss 20f
+cw_dbfu4 dbfu4 vss 2f
+cw_dfu5 dfu5 vss 20f
+cw_dbfu5 dbfu5 vss 2f
+cw_dfu6 dfu6 vss 20f
+cw_dbfu6 dbfu6 vss 2f
 
 .ends larvet_ring

@@ -22,7 +22,7 @@ FINE_STEP = 0.0008
 SETUP = json.loads((Path(__file__).resolve().parent.parent / "tests" / "cases" / "logic.json").read_text())
 SHORT = SETUP["parameters"]
 
-OUTPUTS = ["bias_en", "hdr", "c", "fine", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",
+OUTPUTS = ["bias_en", "hdr", "c", "fb", "fu", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",
            "busy", "reg_rdata"]
 
 
@@ -39,7 +39,7 @@ def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0, spacing=SPACING):
         for hdr in range(8):
             frequency = 300e6 * spacing ** hdr
             period = 1 / (frequency * factor)
-            weights = [FINE_STEP * period * 2 ** bit for bit in range(7)]
+            weights = [FINE_STEP * period * units for units in plant.LINE_UNITS]
             base = period - 8 * COARSE_STEP * period - 64 * FINE_STEP * period
             headers[hdr] = {"coarse": [COARSE_STEP * period, base], "fine": weights}
         points.append({"temp": temperature, "tdc_lsb": lsb, "tdc_offset": lsb / 2, "headers": headers})
@@ -81,7 +81,7 @@ class Bench:
         return {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
 
     def codes(self, values):
-        return values["hdr"], values["c"].bit_length(), values["fine"]
+        return values["hdr"], values["c"].bit_length(), plant.lines_fine(values["fb"], values["fu"])
 
     async def cycle(self, **pins):
         """From just after one rising edge of clk_ref to just after the next."""

@@ -111,7 +111,7 @@ async def mode_changes_relock(dut):
         changes = [index for index in range(begin + 1, len(bench.history))
                    if bench.history[index][0]["hdr"] != bench.history[index - 1][0]["hdr"]]
         for index in changes:
-            assert bench.history[index][0]["c"] == 0x7FFF and bench.history[index][0]["fine"] == 127
+            assert bench.history[index][0]["c"] == 0x7FFF and bench.codes(bench.history[index][0])[2] == 127
             settled = bench.history[index + bench.parameters["HEADER_CYCLES"] + 2][0]
             assert settled["c"] != 0x7FFF
 

@@ -17,7 +17,8 @@ module larvet_ctrl_reset_tb;
     logic        bias_en;
     logic [2:0]  hdr;
     logic [14:0] c;
-    logic [6:0]  fine;
+    logic [3:0]  fb;
+    logic [6:0]  fu;
     logic [4:0]  ndiv;
     logic        div_rst;
     logic        locked;
@@ -30,8 +31,8 @@ module larvet_ctrl_reset_tb;
 
     larvet_ctrl #(.BIAS_CYCLES(BIAS_CYCLES)) dut (.*);
 
-    logic [53:0] outputs;
-    assign outputs = {bias_en, hdr, c, fine, ndiv, div_rst, locked, lock_lost, lock_fail, cal_fail, range_fail, busy,
+    logic [57:0] outputs;
+    assign outputs = {bias_en, hdr, c, fb, fu, ndiv, div_rst, locked, lock_lost, lock_fail, cal_fail, range_fail, busy,
                       reg_rdata};
 
     int worst = 0;
@@ -40,9 +41,9 @@ module larvet_ctrl_reset_tb;
     int release_edge = -1;
     int edges = 0;
 
-    function automatic int unknown_bits(logic [53:0] value);
+    function automatic int unknown_bits(logic [57:0] value);
         int count = 0;
-        for (int i = 0; i < 54; i++)
+        for (int i = 0; i < 58; i++)
             if (value[i] === 1'bx || value[i] === 1'bz)
                 count++;
         return count;

@@ -108,4 +108,4 @@ def test_band_deck_runs_each_code_with_the_real_load(tmp_path, monkeypatch):
     top = band.band_deck(band.TOP)
     assert re.search(r"(?m)^vdrv_hdr2 drv_hdr2 0 pwl\(0 1\.71\)$", top) and re.search(r"(?m)^vdrv_c0 drv_c0 0 pwl\(0 0\)$", top)
     low = band.band_deck(band.LOW)
-    assert re.search(r"(?m)^vdrv_hdr1 drv_hdr1 0 pwl\(0 0\)$", low) and re.search(r"(?m)^vdrv_f6 drv_f6 0 pwl\(0 1\.71\)$", low)
+    assert re.search(r"(?m)^vdrv_hdr1 drv_hdr1 0 pwl\(0 0\)$", low) and re.search(r"(?m)^vdrv_fu6 drv_fu6 0 pwl\(0 1\.71\)$", low)

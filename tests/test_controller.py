@@ -100,7 +100,7 @@ def test_cosim_smoke_moves_fine_up():
     code = controller.thermometer(11)
     steps = [model.step(code, en=1, mode=8, mode_req=1) for _ in range(60)]
     first = next(index for index, out in enumerate(steps) if out["div_rst"] == 0)
-    expected = [out["fine"] for out in steps[first:]]
+    expected = [controller.fine_code(out) for out in steps[first:]]
     measured = [at(fine, release + 10e-9 + 20e-9 * index) for index in range(len(expected))]
     assert measured == expected
     assert expected[-1] > expected[10] > 64
@@ -156,7 +156,8 @@ def test_reference_bias_wait_and_first_search():
     release = next(index for index, out in enumerate(outputs) if not out["div_rst"])
     assert release - bias == 42
     assert (outputs[release]["hdr"], outputs[release]["c"], outputs[release]["ndiv"]) == (4, 0xFF, 16)
-    assert outputs[release]["fine"] == 64 and not outputs[release]["locked"]
+    assert controller.fine_code(outputs[release]) == 64 and not outputs[release]["locked"]
+    assert (outputs[release]["fb"], outputs[release]["fu"]) == (0, 0b1111)
 
 
 def warm_model(code, fine=40, kp=256, ki=0, **parameters):
@@ -184,7 +185,7 @@ def test_reference_sigma_delta_mean():
 
     code = controller.thermometer(9)
     model = warm_model(code)
-    fines = [model.step(code, edges=1)["fine"] for _ in range(1030)][6:]
+    fines = [controller.fine_code(model.step(code, edges=1)) for _ in range(1030)][6:]
     assert set(fines) == {40, 41}
     assert sum(fines) / len(fines) == pytest.approx(40.25, abs=0.002)
 
@@ -244,3 +245,19 @@ def test_reference_pull_in_takes_two_codes_or_more_as_a_frequency_error():
         assert model.pull_in(first) is None and model.pull == controller.ESTIMATE
         assert model.pull_in(second) is None and model.pull == controller.CORRECT
         assert model.slope == slope, (first, second)
+
+
+def test_fine_code_splits_into_binary_and_thermometer_lines():
+    import controller
+
+    assert controller.fine_lines(0) == (0, 0)
+    assert controller.fine_lines(15) == (0xF, 0)
+    assert controller.fine_lines(16) == (0, 0b1)
+    assert controller.fine_lines(100) == (4, 0b111111)
+    assert controller.fine_lines(127) == (0xF, 0x7F)
+    for code in range(128):
+        fb, fu = controller.fine_lines(code)
+        assert controller.fine_code({"fb": fb, "fu": fu}) == code
+    for fb, fu in ((0, 0b110), (0, 0b1011), (16, 0), (0, 0xFF)):
+        with pytest.raises(ValueError):
+            controller.fine_code({"fb": fb, "fu": fu})

@@ -64,7 +64,8 @@ def test_controller_ports_follow_the_harness():
     inputs = lines[1].split("] [")[0].strip("a_ctrl [").split()
     outputs = lines[1].split("] [")[1].split("]")[0].split()
     assert len(inputs) == 1 + 1 + 16 + 1 and inputs[0] == "d_ref" and inputs[2] == "d_q15" and inputs[-1] == "d_div"
-    assert len(outputs) == 1 + 3 + 15 + 7 + 5 + 4 and outputs[4] == "d_c14" and outputs[18] == "d_c0"
+    assert len(outputs) == 1 + 3 + 15 + 4 + 7 + 5 + 4 and outputs[4] == "d_c14" and outputs[18] == "d_c0"
+    assert outputs[19:30] == [f"d_fb{index}" for index in (3, 2, 1, 0)] + [f"d_fu{index}" for index in range(6, -1, -1)]
     assert outputs[-4:] == ["d_div_rst", "d_locked", "d_lock_lost", "d_lock_fail"]
 
 
@@ -151,13 +152,13 @@ def test_round_codes():
     assert loop.check_code(4) == model.CHECK
 
 
-def test_band_fit_takes_the_coarse_quadratic_and_the_mid_scale_bit():
+def test_band_fit_takes_the_coarse_quadratic_and_the_mid_scale_lines():
     coarse, weight = [2e-15, 6e-14, 1e-9], 5e-11
     periods = {(c, 0): np.polyval(coarse, c) for c in (0, 7, 15)}
     periods[7, 64] = periods[7, 0] + weight
     entry = loop.band_fit(periods)
     assert entry["coarse"] == pytest.approx(coarse, rel=1e-9)
-    assert entry["fine"] == pytest.approx([weight / 2 ** (6 - bit) for bit in range(7)], rel=1e-12)
+    assert entry["fine"] == pytest.approx([weight * units / 64 for units in (1, 2, 4, 8) + (16,) * 7], rel=1e-12)
 
 
 def test_band_fit_refuses_missing_or_garbled_periods():

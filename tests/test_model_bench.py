@@ -46,18 +46,19 @@ def test_temperature_refuses_a_header_without_one_temp_line(run_folder, text):
 def test_header_codes():
     codes = model.header_codes(4, True)
     assert codes[:2] == [(4, 7, 0), (4, 7, 0)]
-    assert [code for code in codes if code[1] == 7 and code[2].bit_count() == 1] == [(4, 7, 1 << bit) for bit in range(7)]
+    assert [code for code in codes if code[1] == 7 and code[2] and code[2] not in (63, 127, 95)] == [
+        (4, 7, fine) for fine in (1, 2, 4, 8, 16, 32, 48, 64)]
     assert (4, 7, 63) in codes and (4, 7, 127) in codes
     assert model.CHECK in codes and model.CHECK not in model.header_codes(3, True)
     assert model.header_codes(2, False) == [(2, 7, 0), (2, 7, 0), (2, 0, 0), (2, 15, 0)]
 
 
 def test_fine_weights_follow_the_header_period():
-    entry = {"fine": [1e-12 * 2 ** bit for bit in range(7)]}
+    entry = {"fine": [1e-12 * units for units in (1, 2, 4, 8) + (16,) * 7]}
     # the other extreme runs 10% slower at the fine coarse code, so every weight grows by 10%
     table = {(3, 7, 0): 1 / 1.1e-9}
     scaled, bend = model.fine_weights_at(entry, table, 3, 1e-9)
-    assert scaled == pytest.approx([1.1e-12 * 2 ** bit for bit in range(7)])
+    assert scaled == pytest.approx([1.1e-12 * units for units in (1, 2, 4, 8) + (16,) * 7])
     assert bend == 0.0
     _, bend = model.fine_weights_at(dict(entry, bend=-2e-16), table, 3, 1e-9)
     assert bend == pytest.approx(-2.2e-16)

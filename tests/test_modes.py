@@ -17,7 +17,7 @@ LOAD = 4 * CURRENT / 800e6 / (1 + 8 * 0.06 + 64 * 0.0008)
 def header_entry(hdr, scale=1.0, header_slope=0.0):
     """Header hdr's fit for a ring whose period is C / (hdr I), with unary coarse and binary fine units."""
     current = hdr * CURRENT / scale / (1 + header_slope * hdr)
-    return {"coarse": [0.06 * LOAD / current, LOAD / current], "fine": [0.0008 * LOAD / current * 2 ** bit for bit in range(7)]}
+    return {"coarse": [0.06 * LOAD / current, LOAD / current], "fine": [0.0008 * LOAD / current * units for units in plant.LINE_UNITS]}
 
 
 def table(hot_scale=1.05, header_slope=0.0):

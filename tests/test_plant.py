@@ -16,7 +16,7 @@ LSB = 30e-12
 def params(period=REF / 16, step=0.0008, coarse_step=0.02, lsb=LSB, offset=LSB / 2, noise=None, transient=None, release_offset=-1,
            delay=0.0, centre=64):
     """One header (4) whose period at c = 8 and fine = centre is period, with a fine step of step times it."""
-    weights = [step * period * 2 ** bit for bit in range(7)]
+    weights = [step * period * units for units in plant.LINE_UNITS]
     base = period - 8 * coarse_step * period - centre * step * period
     entry = {"coarse": [coarse_step * period, base], "fine": weights}
     result = fit.parameters([{"temp": 25.0, "tdc_lsb": lsb, "tdc_offset": offset, "headers": {4: entry}}],
@@ -295,7 +295,7 @@ def test_fit_recovers_header_form():
     truth = params()["points"][0]["headers"][4]
     model = plant.Plant(params())
     points = {(c, 0): model.period(4, c, 0) for c in (0, 7, 15)}
-    points.update({(7, 1 << bit): model.period(4, 7, 1 << bit) for bit in range(7)})
+    points.update({(7, fine): model.period(4, 7, fine) for fine in (1, 2, 4, 8, 16, 32, 48, 64)})
     found = fit.dco_header(points)
     assert found["fine"] == pytest.approx(truth["fine"], rel=1e-6)
     assert np.polyval(found["coarse"], 11) == pytest.approx(np.polyval(truth["coarse"], 11), rel=1e-9)
@@ -308,16 +308,51 @@ def test_fit_recovers_the_bend_of_a_loaded_ring():
     model = plant.Plant(table)
     assert model.period(4, 8, 100) - plant.Plant(params()).period(4, 8, 100) == pytest.approx(bend * 100 ** 2)
     points = {(c, 0): model.period(4, c, 0) for c in (0, 7, 15)}
-    points.update({(7, fine): model.period(4, 7, fine) for fine in [1 << bit for bit in range(7)] + [63, 127]})
+    points.update({(7, fine): model.period(4, 7, fine) for fine in (1, 2, 4, 8, 16, 32, 48, 64, 63, 127)})
     found = fit.dco_header(points)
     assert found["bend"] == pytest.approx(bend, rel=1e-6)
     assert found["fine"] == pytest.approx(table["points"][0]["headers"][4]["fine"], rel=1e-6)
 
-    # read from single bits alone, the bend goes into the weights and moves the 63 to 64 carry
-    alone = fit.dco_header({key: value for key, value in points.items() if key[1] not in (63, 127)})
-    assert "bend" not in alone
-    carry = alone["fine"][6] - sum(alone["fine"][:6])
-    assert carry == pytest.approx(0.0008 * REF / 16 + bend * (4096 - sum(4 ** bit for bit in range(6))), rel=1e-6)
+    # without 63 and 127 the unary codes 32, 48 and 64 still set several lines, and fix the bend
+    unary = fit.dco_header({key: value for key, value in points.items() if key[1] not in (63, 127)})
+    assert unary["bend"] == pytest.approx(bend, rel=1e-5)
+
+
+def test_fit_takes_one_unary_weight_for_lines_three_apart():
+    table = params()
+    entry = table["points"][0]["headers"][4]
+    unit = entry["fine"][0]
+    # each stage spread of the unary lines a little heavier or lighter than the others
+    entry["fine"] = [unit * units for units in (1, 2, 4, 8)] + [unit * 16 * scale for scale in (1.01, 0.98, 1.003) * 3][:7]
+    model = plant.Plant(table)
+    points = {(c, 0): model.period(4, c, 0) for c in (0, 7, 15)}
+    points.update({(7, fine): model.period(4, 7, fine) for fine in (1, 2, 4, 8, 16, 32, 48, 64)})
+    found = fit.dco_header(points)
+    assert found["fine"] == pytest.approx(entry["fine"], rel=1e-6)
+    assert found["fine"][4] == found["fine"][7] == found["fine"][10] != found["fine"][5] == found["fine"][8]
+
+    # a unary spread left unmeasured, or a binary group, cannot be fitted
+    for missing in (48, 8):
+        with pytest.raises(ValueError):
+            fit.dco_header({key: value for key, value in points.items() if key[1] not in (missing, 64)})
+
+
+def test_fine_lines_decode_the_code_as_the_controller_does():
+    assert plant.fine_lines(0) == (0, 0)
+    assert plant.fine_lines(15) == (15, 0)
+    assert plant.fine_lines(16) == (0, 0b1)
+    assert plant.fine_lines(69) == (5, 0b1111)
+    assert plant.fine_lines(127) == (15, 0b1111111)
+    for fine in range(128):
+        assert plant.lines_fine(*plant.fine_lines(fine)) == fine
+        assert plant.line_levels(fine) @ np.array(plant.LINE_UNITS) == fine
+    for garbled in (1.0, -1, 128, True):
+        with pytest.raises(ValueError):
+            plant.fine_lines(garbled)
+    # a unary word with a gap is no thermometer
+    for binary, unary in ((0, 0b101), (0, 0b10), (16, 0), (0, 128)):
+        with pytest.raises(ValueError):
+            plant.lines_fine(binary, unary)
 
 
 def test_a_bend_that_is_not_finite_fails():

@@ -69,7 +69,7 @@ def test_sequenced_adapter_maps_outputs():
                 self.seen = []
 
             def outputs(self):
-                return {"hdr": 5, "c": 0x3F, "fine": 77, "ndiv": 12, "div_rst": 0, "locked": 1}
+                return {"hdr": 5, "c": 0x3F, "fb": 13, "fu": 0b1111, "ndiv": 12, "div_rst": 0, "locked": 1}
 
             def step(self, code, edges, **pins):
                 self.seen.append((code, edges, pins))

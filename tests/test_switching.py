@@ -33,7 +33,10 @@ class Toy:
             self.integral, self.timer, self.good = 0.0, 0, 0
 
         def outputs(self):
-            return dict(self.out)
+            out = dict(self.out)
+            fine = out.pop("fine")
+            out["fb"], out["fu"] = fine & 15, (1 << (fine >> 4)) - 1
+            return out
 
         def step(self, code, edges, en=1, mode=0, mode_req=0):
             out = self.out

@@ -1,4 +1,6 @@
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,14 +8,41 @@ import pytest
 import sim
 import tuning
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import plant  # noqa: E402
+
 
 def test_ports_map_each_bit():
-    levels = tuning.ports(5, 9, 65)
+    levels = tuning.ports(5, 9, 69)
     assert [levels[f"hdr{k}"] for k in range(3)] == [1, 0, 1]
     assert [levels[f"c{k}"] for k in range(15)] == [1] * 9 + [0] * 6
-    assert [levels[f"f{k}"] for k in range(7)] == [1, 0, 0, 0, 0, 0, 1]
+    assert [levels[f"fb{k}"] for k in range(4)] == [1, 0, 1, 0]
+    assert [levels[f"fu{k}"] for k in range(7)] == [1, 1, 1, 1, 0, 0, 0]
     assert set(levels) == set(tuning.PORTS)
-    assert len(tuning.PORTS) == 3 + 15 + 7
+    assert len(tuning.PORTS) == 3 + 15 + 4 + 7
+
+
+@pytest.mark.parametrize("fine, binary, unary", [(0, [0] * 4, [0] * 7), (15, [1] * 4, [0] * 7), (16, [0] * 4, [1] + [0] * 6),
+                                                 (47, [1] * 4, [1, 1, 0, 0, 0, 0, 0]), (112, [0] * 4, [1] * 7),
+                                                 (127, [1] * 4, [1] * 7)])
+def test_fine_code_splits_into_binary_groups_and_unary_lines(fine, binary, unary):
+    levels = tuning.ports(1, 0, fine)
+    assert [levels[f"fb{k}"] for k in range(4)] == binary
+    assert [levels[f"fu{k}"] for k in range(7)] == unary
+
+
+def test_fine_lines_weigh_the_code_and_match_the_controller():
+    units = {**{f"fb{k}": 2 ** k for k in range(4)}, **{f"fu{k}": 16 for k in range(7)}}
+    for fine in range(tuning.FINE_TOP + 1):
+        levels = tuning.ports(1, 0, fine)
+        assert sum(units[name] * levels[name] for name in units) == fine
+        binary, unary = plant.fine_lines(fine)
+        assert [levels[f"fb{k}"] for k in range(4)] == [binary >> k & 1 for k in range(4)]
+        assert [levels[f"fu{k}"] for k in range(7)] == [unary >> k & 1 for k in range(7)]
+    # every carry into a unary line switches it and the four binary groups, 16 to 31 units
+    for fine in range(15, tuning.FINE_TOP, 16):
+        low, high = tuning.ports(1, 0, fine), tuning.ports(1, 0, fine + 1)
+        assert sorted(name for name in units if low[name] != high[name]) == ["fb0", "fb1", "fb2", "fb3", f"fu{fine // 16}"]
 
 
 def test_coarse_code_is_a_thermometer():

@@ -20,7 +20,8 @@ module larvet_ctrl_warm #(
     output logic        bias_en,
     output logic [2:0]  hdr,
     output logic [14:0] c,
-    output logic [6:0]  fine,
+    output logic [3:0]  fb,
+    output logic [6:0]  fu,
     output logic [4:0]  ndiv,
     output logic        div_rst,
     output logic        locked,
@@ -38,7 +39,8 @@ module larvet_ctrl_warm #(
     logic        busy;
     logic [2:0]  hdr_ctrl;
     logic [14:0] c_ctrl;
-    logic [6:0]  fine_ctrl;
+    logic [3:0]  fb_ctrl;
+    logic [6:0]  fu_ctrl;
     logic [4:0]  ndiv_ctrl;
     logic        cal_fail;
     logic        range_fail;
@@ -62,7 +64,8 @@ module larvet_ctrl_warm #(
         .bias_en    (bias_en),
         .hdr        (hdr_ctrl),
         .c          (c_ctrl),
-        .fine       (fine_ctrl),
+        .fb         (fb_ctrl),
+        .fu         (fu_ctrl),
         .ndiv       (ndiv_ctrl),
         .div_rst    (div_rst),
         .locked     (locked),
@@ -115,7 +118,8 @@ module larvet_ctrl_warm #(
 
     assign hdr  = held ? 3'(HDR) : hdr_ctrl;
     assign c    = held ? 15'((16'd1 << C) - 16'd1) : c_ctrl;
-    assign fine = held ? 7'(FINE) : fine_ctrl;
+    assign fb   = held ? 4'(FINE % 16) : fb_ctrl;
+    assign fu   = held ? 7'((8'd1 << (FINE / 16)) - 8'd1) : fu_ctrl;
     assign ndiv = held ? 5'(8 + MODE) : ndiv_ctrl;
 
 endmodule

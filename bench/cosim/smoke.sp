@@ -35,16 +35,16 @@ actrl [d_ref d_rst
 +      d_one d_one d_one d_one
 +      d_div]
 +     [d_bias_en d_hdr2 d_hdr1 d_hdr0 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7
-+      d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2
-+      d_fine1 d_fine0 d_ndiv4 d_ndiv3 d_ndiv2 d_ndiv1 d_ndiv0 d_div_rst d_locked d_lock_lost d_lock_fail]
++      d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_fb3 d_fb2 d_fb1 d_fb0
++      d_fu6 d_fu5 d_fu4 d_fu3 d_fu2 d_fu1 d_fu0 d_ndiv4 d_ndiv3 d_ndiv2 d_ndiv1 d_ndiv0 d_div_rst d_locked d_lock_lost d_lock_fail]
 +     controller
 
 abridge_out [d_bias_en d_hdr2 d_hdr1 d_hdr0 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7
-+            d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2
-+            d_fine1 d_fine0 d_ndiv4 d_ndiv3 d_ndiv2 d_ndiv1 d_ndiv0 d_div_rst d_locked d_lock_lost d_lock_fail]
++            d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_fb3 d_fb2 d_fb1 d_fb0
++            d_fu6 d_fu5 d_fu4 d_fu3 d_fu2 d_fu1 d_fu0 d_ndiv4 d_ndiv3 d_ndiv2 d_ndiv1 d_ndiv0 d_div_rst d_locked d_lock_lost d_lock_fail]
 +           [bias_en hdr2 hdr1 hdr0 c14 c13 c12 c11 c10 c9 c8 c7
-+            c6 c5 c4 c3 c2 c1 c0 fine6 fine5 fine4 fine3 fine2
-+            fine1 fine0 ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 div_rst locked lock_lost lock_fail] to_analog
++            c6 c5 c4 c3 c2 c1 c0 fb3 fb2 fb1 fb0
++            fu6 fu5 fu4 fu3 fu2 fu1 fu0 ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 div_rst locked lock_lost lock_fail] to_analog
 
 * each bridge output sees a gate-sized load
 .subckt load_pin node
@@ -69,13 +69,17 @@ xl_c3 c3 load_pin
 xl_c2 c2 load_pin
 xl_c1 c1 load_pin
 xl_c0 c0 load_pin
-xl_fine6 fine6 load_pin
-xl_fine5 fine5 load_pin
-xl_fine4 fine4 load_pin
-xl_fine3 fine3 load_pin
-xl_fine2 fine2 load_pin
-xl_fine1 fine1 load_pin
-xl_fine0 fine0 load_pin
+xl_fb3 fb3 load_pin
+xl_fb2 fb2 load_pin
+xl_fb1 fb1 load_pin
+xl_fb0 fb0 load_pin
+xl_fu6 fu6 load_pin
+xl_fu5 fu5 load_pin
+xl_fu4 fu4 load_pin
+xl_fu3 fu3 load_pin
+xl_fu2 fu2 load_pin
+xl_fu1 fu1 load_pin
+xl_fu0 fu0 load_pin
 xl_ndiv4 ndiv4 load_pin
 xl_ndiv3 ndiv3 load_pin
 xl_ndiv2 ndiv2 load_pin
@@ -89,7 +93,7 @@ xl_lock_fail lock_fail load_pin
 .control
 set noaskquit
 tran 20p 2u
-let fine_code = (64*v(fine6) + 32*v(fine5) + 16*v(fine4) + 8*v(fine3) + 4*v(fine2) + 2*v(fine1) + v(fine0)) / 1.8
+let fine_code = (16*(v(fu0) + v(fu1) + v(fu2) + v(fu3) + v(fu4) + v(fu5) + v(fu6)) + 8*v(fb3) + 4*v(fb2) + 2*v(fb1) + v(fb0)) / 1.8
 let hdr_code = (4*v(hdr2) + 2*v(hdr1) + v(hdr0)) / 1.8
 let c_lines = (v(c0) + v(c1) + v(c2) + v(c3) + v(c4) + v(c5) + v(c6) + v(c7) + v(c8) + v(c9) + v(c10) + v(c11) + v(c12) + v(c13) + v(c14)) / 1.8
 let ndiv_code = (16*v(ndiv4) + 8*v(ndiv3) + 4*v(ndiv2) + 2*v(ndiv1) + v(ndiv0)) / 1.8
