@@ -1,137 +1,173 @@
-"""Fine bank of one band near mid-range: bit weights, carries and the coarse steps beside it."""
+"""Fine bank of one band near mid-range, and of every header at both temperature extremes: line weights, carries and
+the coarse steps beside it."""
 
+import contextlib
+import os
 import sys
 
 import numpy as np
 
 import dco
+import model
 import sim
 import tuning
 
 HEADER, COARSE = 4, 8
-CARRIES = ((15, 16), (31, 32), (63, 64), (95, 96))
+TEMPERATURES = {"cold": -40, "hot": 125}
 SETTLE = 8e-9
 WINDOW = 12e-9
+# runs side by side; FINE_PARALLEL lowers it where other work shares the cores
+PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
+
+UNARY_UNITS = 1 << tuning.FINE_BINARY
+GROUP_CODES = tuple(1 << bit for bit in range(tuning.FINE_BINARY))
+# every carry into a unary line switches it and all four binary groups, and its upper codes step the thermometer
+CARRIES = tuple((UNARY_UNITS * line - 1, UNARY_UNITS * line) for line in range(1, tuning.FINE_UNARY + 1))
+FINE_CODES = (0, *GROUP_CODES, *[fine for pair in CARRIES for fine in pair], tuning.FINE_TOP)
 
 
-def groups():
-    """Codes of the three runs side by side. Each bit is read against fine 0 of its own run, and each
-    carry pair is stepped in one run, so neither leans on another run's start."""
-    low = [(HEADER, COARSE, 0)] + [(HEADER, COARSE, 2 ** bit) for bit in range(5)]
-    high = [(HEADER, COARSE, 0), (HEADER, COARSE, 32), (HEADER, COARSE, 64), (HEADER, COARSE - 1, 0), (HEADER, COARSE + 1, 0)]
-    carries = [(HEADER, COARSE, fine) for pair in CARRIES for fine in pair]
-    return [low, high, carries]
+def codes(hdr, c=COARSE, neighbours=False):
+    """Codes of one run, led by a copy of fine 0 that is read and dropped, because vring is still settling from the
+    operating point through the first code's window. The coarse neighbours at fine 0 follow where asked."""
+    points = [(hdr, c, 0)] + [(hdr, c, fine) for fine in FINE_CODES]
+    if neighbours:
+        points += [(hdr, c - 1, 0), (hdr, c + 1, 0)]
+    return points
 
 
-def runs():
-    """The groups as run, each led by a copy of its first code that is read and dropped, because vring is
-    still settling from the operating point through the first code's window."""
-    return [[group[0]] + group for group in groups()]
+def levels(fine):
+    """Levels of the eleven fine lines for a code, binary groups first, as tuning.ports drives them."""
+    ports = tuning.ports(1, 0, fine)
+    return np.array([ports[name] for name in tuning.FINE_PORTS], float)
 
 
-def bit_periods(f_zero, f_bits):
-    """Period added by each fine bit alone, in s, from fine 0 and each bit alone."""
-    if len(f_bits) != tuning.FINE_BITS:
-        raise ValueError(f"{len(f_bits)} bit frequencies for {tuning.FINE_BITS} bits")
-    if not all(f > 0 for f in [f_zero, *f_bits]):
-        raise ValueError("frequencies must be positive")
-    return [1 / f - 1 / f_zero for f in f_bits]
+def line_periods(periods):
+    """Period added by each fine line in s: each binary group alone from fine 0, and each unary line from the
+    thermometer code below it."""
+    weights = [periods[fine] - periods[0] for fine in GROUP_CODES]
+    weights += [periods[UNARY_UNITS * (line + 1)] - periods[UNARY_UNITS * line] for line in range(tuning.FINE_UNARY)]
+    return weights
 
 
 def fit_periods(periods):
     """Period of every fine code from measured {code: period}.
 
-    The bank adds period per unit, so a code's period is a + b n + sum over its bits of d_k, with d_0 = 0
-    carrying each group's error, but the ring's period bends with its load: a bank of 11 % bends it by
-    about 1 % over 31 codes, which read as a 0.4 LSB carry error if each bit is taken alone from
-    fine 0. A smooth c n^2 therefore joins the fit, and a group's own error stays in its d_k.
+    The bank adds period per unit, so a code's period is a + b n + sum over its lines of d_k, with d_0 = 0 carrying
+    each group's and line's error, but the ring's period bends with its load: a bank of 11 % bends it by about 1 %
+    over 31 codes, which would read as a carry error if each line were taken alone. A smooth c n^2 therefore joins
+    the fit, and a line's own error stays in its d_k.
     """
     codes = sorted(periods)
-    if len(codes) < tuning.FINE_BITS + 4:
-        raise ValueError(f"{len(codes)} codes cannot fit {tuning.FINE_BITS + 2} terms")
-    rows = [[1.0, code, code * code] + [float(code >> bit & 1) for bit in range(1, tuning.FINE_BITS)] for code in codes]
+    rows = [[1.0, code, code * code, *levels(code)[1:]] for code in codes]
+    if len(rows) < len(rows[0]) + 1:
+        raise ValueError(f"{len(codes)} codes cannot fit {len(rows[0])} terms")
     terms, _, rank, _ = np.linalg.lstsq(np.array(rows), np.array([periods[code] for code in codes]), rcond=None)
     if rank < len(rows[0]):
         raise ValueError("the measured codes do not fix every term")
     every = np.arange(tuning.FINE_TOP + 1)
-    bits = np.array([(every >> bit) & 1 for bit in range(1, tuning.FINE_BITS)], float)
-    return terms[0] + terms[1] * every + terms[2] * every ** 2 + terms[3:] @ bits
+    lines = np.array([levels(code)[1:] for code in every])
+    return terms[0] + terms[1] * every + terms[2] * every ** 2 + lines @ terms[3:]
 
 
-def code_steps(model):
+def code_steps(model_periods):
     """Period step from each fine code to the next, in units of the mean step."""
-    model = np.asarray(model, float)
-    if model.shape != (tuning.FINE_TOP + 1,):
+    model_periods = np.asarray(model_periods, float)
+    if model_periods.shape != (tuning.FINE_TOP + 1,):
         raise ValueError("a period for every fine code is needed")
     # a reversed bank is scaled by the size of its mean step, so its steps read near -1 and its dnl near 2
-    lsb = abs(model[-1] - model[0]) / tuning.FINE_TOP
-    if not lsb > 1e-9 * abs(model[0]):
+    lsb = abs(model_periods[-1] - model_periods[0]) / tuning.FINE_TOP
+    if not lsb > 1e-9 * abs(model_periods[0]):
         raise ValueError("the fine bank adds no period over its whole range")
-    return list(np.diff(model) / lsb), lsb
+    return list(np.diff(model_periods) / lsb), lsb
 
 
-def carry_steps(pairs, lsb):
-    """Measured period step across each carry, in units of lsb; pairs are (f below, f above)."""
-    if not pairs:
-        raise ValueError("no carries measured")
-    if not all(f > 0 for pair in pairs for f in pair):
+def summary(frequencies):
+    """Figures of the fine bank from {fine code: Hz} at every code of FINE_CODES."""
+    missing = [fine for fine in FINE_CODES if fine not in frequencies]
+    if missing:
+        raise ValueError(f"no frequency at fine {missing}")
+    if not all(frequencies[fine] > 0 for fine in FINE_CODES):
         raise ValueError("frequencies must be positive")
-    return [(1 / above - 1 / below) / lsb for below, above in pairs]
-
-
-def summary(f_zero, f_bits, carries, f_coarse_below, f_coarse_above):
-    """Figures of the fine bank.
-
-    f_bits holds the frequency with each fine bit alone, carries the (below, above) frequencies of each
-    measured carry, and the coarse neighbours are at fine 0 with one line less and one more.
-    """
-    weights = bit_periods(f_zero, f_bits)
-    measured = carry_steps(carries, 1.0)
-    periods = {0: 1 / f_zero}
-    periods.update({2 ** bit: 1 / f_zero + weight for bit, weight in enumerate(weights)})
-    for (below, above), (f_below, f_above) in zip(CARRIES, carries):
-        periods[below], periods[above] = 1 / f_below, 1 / f_above
+    periods = {fine: 1 / frequencies[fine] for fine in FINE_CODES}
+    weights = line_periods(periods)
     steps, lsb = code_steps(fit_periods(periods))
-    measured = [step / lsb for step in measured]
+    measured = [(periods[above] - periods[below]) / lsb for below, above in CARRIES]
     dnl = max(abs(step - 1) for step in steps + measured)
+    f_zero = frequencies[0]
     f_top = 1 / (1 / f_zero + tuning.FINE_TOP * lsb)
-    coarse = [(f_coarse_below - f_zero) / f_coarse_below, (f_zero - f_coarse_above) / f_zero]
     return {
         "fine_dnl_lsb": dnl,
         "fine_step_pct": (f_zero - f_top) / tuning.FINE_TOP / f_zero * 100,
         "fine_range_pct": (f_zero - f_top) / f_zero * 100,
         "fine_polarity_ok": int(all(weight > 0 for weight in weights)),
         "fine_monotonic": int(all(step > 0 for step in steps + measured)),
-        "coarse_step_pct": max(coarse) * 100,
-        "coarse_step_min_pct": min(coarse) * 100,
     }
 
 
-def from_runs(low, high, carries):
-    """Figures from the frequencies of the three runs of runs(), in their order."""
-    if [len(low), len(high), len(carries)] != [len(run) for run in runs()]:
-        raise ValueError("the runs do not match the codes of the bench")
-    low, high, carries = low[1:], high[1:], carries[1:]
-    # the high run is scaled onto the first run's fine 0, so that every weight shares one reference
-    scale = low[0] / high[0]
-    f_bits = low[1:] + [f * scale for f in high[1:3]]
-    pairs = list(zip(carries[::2], carries[1::2]))
-    return summary(low[0], f_bits, pairs, high[3] * scale, high[4] * scale)
+def coarse_steps(f_zero, f_below, f_above):
+    """Largest and smallest share of the frequency that one coarse line moves at fine 0, one line less and one more."""
+    if not all(f > 0 for f in (f_zero, f_below, f_above)):
+        raise ValueError("frequencies must be positive")
+    shares = [(f_below - f_zero) / f_below, (f_zero - f_above) / f_zero]
+    return {"coarse_step_pct": max(shares) * 100, "coarse_step_min_pct": min(shares) * 100}
+
+
+def from_run(readings, neighbours=False):
+    """Figures from the frequencies of one run of codes(), in its order."""
+    expected = len(codes(HEADER, neighbours=neighbours))
+    if len(readings) != expected:
+        raise ValueError(f"{len(readings)} frequencies for a run of {expected} codes")
+    readings = readings[1:]
+    figures = summary(dict(zip(FINE_CODES, readings)))
+    if neighbours:
+        figures.update(coarse_steps(readings[0], *readings[len(FINE_CODES):]))
+    return figures
+
+
+def worst(cases):
+    """The case of the largest DNL from {(hdr, label): figures}, as (hdr, label, dnl)."""
+    if not cases:
+        raise ValueError("no case measured")
+    (hdr, label), figures = max(cases.items(), key=lambda item: (item[1]["fine_dnl_lsb"], -item[0][0]))
+    return hdr, label, figures["fine_dnl_lsb"]
 
 
 def main():
-    for name, value in from_runs(*_frequencies(runs())).items():
+    _, _, own = sim.corner()
+    plans = [("fine", codes(HEADER, neighbours=True), HEADER, WINDOW, None)]
+    plans += [(f"fine_h{hdr}_{label}", codes(hdr), hdr, dco.window(hdr), label) for label in TEMPERATURES for hdr in tuning.HEADERS]
+    readings = run(plans)
+
+    for name, value in from_run(readings[0], neighbours=True).items():
         print(f"{name} = {value:.6g}")
+    cases = {(hdr, label): from_run(reading) for (_, _, hdr, _, label), reading in zip(plans[1:], readings[1:])}
+    for (hdr, label), case in sorted(cases.items()):
+        print(f"fine_dnl_h{hdr}_{label}_lsb = {case['fine_dnl_lsb']:.6g}")
+    for label, temp in TEMPERATURES.items():
+        own_cases = {key: case for key, case in cases.items() if key[1] == label}
+        hdr, _, dnl = worst(own_cases)
+        print(f"fine_dnl_{label}_lsb = {dnl:.6g}")
+        print(f"fine_monotonic_{label} = {int(all(case['fine_monotonic'] for case in own_cases.values()))}")
+        print(f"fine: worst DNL at {temp} C is {dnl:.3f} LSB at header {hdr}, coarse {COARSE}, of headers "
+              f"{', '.join(map(str, tuning.HEADERS))} (transistors)", file=sys.stderr)
+    print(f"fine: fine_dnl_lsb is header {HEADER}, coarse {COARSE} at the corner's own {own:g} C (transistors)", file=sys.stderr)
 
 
-def _frequencies(codes):
-    fastest = dco.fastest(HEADER)
-    decks = tuning.sweep_decks("fine", codes, SETTLE, WINDOW, fastest)
-    dco.run_pool([(label, text) for label, text, _ in decks])
-    result = [tuning.read_sweep(label, schedule, SETTLE, WINDOW) for label, _, schedule in decks]
-    top = max(max(run) for run in result)
-    if top > fastest:
-        raise sim.SimError(f"header {HEADER} reaches {top / 1e6:.0f} MHz, above the {fastest / 1e6:.0f} MHz that sets its time step")
+def run(plans):
+    """Frequencies of every plan (name, codes, hdr, window, label), one deck each, in the order of the plans."""
+    decks = []
+    for name, points, hdr, window, label in plans:
+        with model.temperature(TEMPERATURES[label]) if label else contextlib.nullcontext():
+            (deck_name, text, schedule), = tuning.sweep_decks(name, [points], SETTLE, window, dco.fastest(hdr))
+        decks.append((deck_name, text, schedule, hdr, window))
+    dco.run_pool([(deck_name, text) for deck_name, text, _, _, _ in decks], parallel=PARALLEL)
+    result = []
+    for deck_name, _, schedule, hdr, window in decks:
+        reading = tuning.read_sweep(deck_name, schedule, SETTLE, window)
+        if max(reading) > dco.fastest(hdr):
+            raise sim.SimError(f"header {hdr} reaches {max(reading) / 1e6:.0f} MHz in {deck_name}, above the "
+                               f"{dco.fastest(hdr) / 1e6:.0f} MHz that sets its time step")
+        result.append(reading)
     return result
 
 

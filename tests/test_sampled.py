@@ -118,3 +118,22 @@ def test_shortest_period_is_kept():
     control = sampled.adapter(pi_controller, kp=300, ki=400, hdr=4, c=8, fine=64, ratio=16)
     trace = sampled.run(model, control, 10, edges=True)
     assert np.nanmin(trace.shortest) == pytest.approx(REF / 16, rel=1e-6)
+
+
+@pytest.mark.parametrize("boundary", [16, 48, 112])
+def test_sigma_delta_toggle_across_a_segment_boundary_keeps_the_shortest_period(boundary):
+    # the unary line at the boundary half a unit heavy, so the carry is a step of 1.5 LSB and the loop settles across it
+    table = params(noise={"white": 2e-17}, centre=boundary, step=0.001)
+    weights = table["points"][0]["headers"][4]["fine"]
+    line = 4 + boundary // 16 - 1
+    weights[line] *= 16.5 / 16
+    kp, ki = sampled.gain_codes(0.165, 0.165 ** 2 / 8, 0.001 * 16 * (REF / 16) / LSB)
+    model = plant.Plant(table, seed=3)
+    control = sampled.adapter(pi_controller, kp=kp, ki=ki, hdr=4, c=8, fine=boundary + 6, ratio=16)
+    trace = sampled.run(model, control, 600, edges=True)
+    fine = trace.array("fine")[-200:]
+    assert control.locked and fine.min() == boundary - 1 and fine.max() == boundary
+    # the lines change together on the REF edge, so the shortest period is the lower code's own
+    shortest = np.nanmin(trace.shortest[-200:])
+    assert shortest * 16 / REF >= 1 / 1.02
+    assert shortest == pytest.approx(model.period(4, 8, boundary - 1), rel=1e-3)
