@@ -24,7 +24,8 @@ reg_we      in         1      register write strobe, sampled on clk_ref
 bias_en     out        1      bias enable
 hdr         out        3      header code
 c           out        15     coarse bank lines, thermometer: code n drives c[n−1:0] high
-fine        out        7      fine bank code from the sigma-delta modulator
+fb          out        4      fine bank binary groups of 1, 2, 4 and 8 units: fine[3:0]
+fu          out        7      fine bank unary lines of 16 units, thermometer: fu[k] high when fine[6:4] > k
 ndiv        out        5      divide ratio N
 div_rst     out        1      divider reset
 locked      out        1      lock in the requested mode, the tile's clock enable
@@ -36,7 +37,7 @@ busy        out        1      mode request accepted and not yet finished
 reg_rdata   out        16     read data, one clk_ref cycle after reg_addr
 ==========  =========  =====  ==================================================================================
 
-A bit of 1 on c or fine loads the ring and lowers the frequency, and a header bit of 1 raises it. The PI filter therefore adds e to fine. Every output is a flop or a gate of two flops, and every flop has an asynchronous reset, so no output is unknown while rst_n is low. With en low, every register but the mode entries returns to its reset value: bias_en = 0, div_rst = 1, hdr = c = fine = ndiv = 0 and every flag 0. The mode entries are cleared only by rst_n.
+The controller works on a 7-bit fine code from the sigma-delta modulator and drives it to the ring as four binary groups and seven unary lines. The unary lines are decoded from the code's upper three bits in flops of their own, clocked with the code's flops, so fine 16 sets fu[0] alone, every line changes on the same edge and none can glitch. A carry into a unary line switches that line and the four binary groups, at most 31 units, where a 7-bit binary bank switched 127 at the 63 to 64 carry. A bit of 1 on c, fb or fu loads the ring and lowers the frequency, and a header bit of 1 raises it. The PI filter therefore adds e to fine. Every output is a flop or a gate of two flops, and every flop has an asynchronous reset, so no output is unknown while rst_n is low. With en low, every register but the mode entries returns to its reset value: bias_en = 0, div_rst = 1, hdr = c = fb = fu = ndiv = 0 and every flag 0. The mode entries are cleared only by rst_n.
 
 Parameters
 ----------
@@ -197,4 +198,4 @@ Every case after the first lock also checks that no oscillator period is shorter
 Bench harness
 -------------
 
-bench/cosim/larvet_ctrl_warm.sv is test-harness code for the transistor loop bench. Its parameters are MODE, HDR, C, FINE, KP, KI and the short waits BIAS_CYCLES (2), HEADER_CYCLES (1) and REALIGN_CYCLES (2). After reset it writes fine, Kp, Ki and a valid word 0 into all nine entries, raises en and requests MODE. Its ports are clk_ref, rst_n, tdc_q and clk_div in, and bias_en, hdr, c, fine, ndiv, div_rst, locked, lock_lost and lock_fail out. Until div_rst first falls with ndiv set, hdr, c, fine and ndiv show the parameters, so the analog bench starts at its operating point. d_cosim needs a falling edge on rst_n after time zero, because a reset held low from the start never acts. With those waits, div_rst falls on the 19th REF edge after rst_n rises.
+bench/cosim/larvet_ctrl_warm.sv is test-harness code for the transistor loop bench. Its parameters are MODE, HDR, C, FINE, KP, KI and the short waits BIAS_CYCLES (2), HEADER_CYCLES (1) and REALIGN_CYCLES (2). After reset it writes fine, Kp, Ki and a valid word 0 into all nine entries, raises en and requests MODE. Its ports are clk_ref, rst_n, tdc_q and clk_div in, and bias_en, hdr, c, fb, fu, ndiv, div_rst, locked, lock_lost and lock_fail out. Until div_rst first falls with ndiv set, hdr, c, fb, fu and ndiv show the parameters, so the analog bench starts at its operating point. d_cosim needs a falling edge on rst_n after time zero, because a reset held low from the start never acts. With those waits, div_rst falls on the 19th REF edge after rst_n rises.

@@ -54,7 +54,7 @@ Notes on each step:
 Calibrated start
 ----------------
 
-The loop bench starts the transistor loop the way a part restores a mode. It first runs the block simulations that the model needs at the corner's own temperature, fits the sampled model, and runs the controller reference's cold start on it for mode 8 alone. The oscillator is measured in two rounds, because the transistor runs use mode 8's header alone. Round one runs one deck a header with the model bench's coarse points at fine 0 and mid-scale fine (64) at coarse 7, which is the one fine code that the band search counts at, together with the divider's release and the TDC's vernier sweep. Each header's fit takes the quadratic through its coarse points and the weight of fine bit 6 from its own point, with the lower bits as binary fractions of it, and the band search on that model names mode 8's header. Round two runs that header's whole deck as the model bench has it, with the model bench's check code (coarse 7, fine 95) added where the deck lacks it, so that header's fit is the model bench's. dco_check_error_pct is the fit's error at the check code in mode 8's header. The cold start then runs on the refitted model. If it takes a header not measured in full, that header gets one more round, and a header that moves again stops the bench. The bench prints band_hdr, fitted_header, fitted_headers and dco_points, and the CPU seconds of each part on stderr. The entry that the cold start stores (hdr, coarse, fine, Kp, Ki) is compiled into the warm-start harness (bench/cosim/larvet_ctrl_warm.sv) as parameters, and the harness restores it through the register port and requests mode 8. When the model's calibration cannot run, the codes come from the tuning search on transistors and the gains from α = 0.14 and β = α²/8 at the local fine step that the search measures, and the bench prints codes_from_model = 0.
+The loop bench starts the transistor loop the way a part restores a mode. It first runs the block simulations that the model needs at the corner's own temperature, fits the sampled model, and runs the controller reference's cold start on it for mode 8 alone. The oscillator is measured in two rounds, because the transistor runs use mode 8's header alone. Round one runs one deck a header with the model bench's coarse points at fine 0 and mid-scale fine (64) at coarse 7, which is the one fine code that the band search counts at, together with the divider's release and the TDC's vernier sweep. Each header's fit takes the quadratic through its coarse points and the weight of the four unary lines that mid-scale fine sets from its own point, with every fine line given its share of it by its units, and the band search on that model names mode 8's header. Round two runs that header's whole deck as the model bench has it, with the model bench's check code (coarse 7, fine 95) added where the deck lacks it, so that header's fit is the model bench's. dco_check_error_pct is the fit's error at the check code in mode 8's header. The cold start then runs on the refitted model. If it takes a header not measured in full, that header gets one more round, and a header that moves again stops the bench. The bench prints band_hdr, fitted_header, fitted_headers and dco_points, and the CPU seconds of each part on stderr. The entry that the cold start stores (hdr, coarse, fine, Kp, Ki) is compiled into the warm-start harness (bench/cosim/larvet_ctrl_warm.sv) as parameters, and the harness restores it through the register port and requests mode 8. When the model's calibration cannot run, the codes come from the tuning search on transistors and the gains from α = 0.14 and β = α²/8 at the local fine step that the search measures, and the bench prints codes_from_model = 0.
 
 Four transistor runs follow. Each is the corner's whole deck (larvet_analog with every block and 200 fF on clk_out) with the RTL in d_cosim.
 

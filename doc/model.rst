@@ -10,9 +10,9 @@ model/plant.py holds the oscillator, the divider and the TDC. Plant.cycle(hdr, c
 
 The oscillator period of a header is the ring's load over its header current, which the fit takes in the form
 
-    T(hdr, c, fine) = p2·c² + p1·c + p0 + Σ w_b·fine_b + q·fine²
+    T(hdr, c, fine) = p2·c² + p1·c + p0 + Σ w_k·line_k(fine) + q·fine²
 
-with the coarse polynomial, the seven bit weights and the bend q fitted for each header. A binary fine group that is heavier or lighter than its weight shows up as a wrong local step at its carries, which is why the model keeps the bits apart. The bend is the ring's period bending with its load, which bits read alone from fine 0 would otherwise take into their weights. Every coefficient is interpolated linearly in temperature between the fit's two temperature points, and extrapolated beyond them.
+with the coarse polynomial, the eleven line weights and the bend q fitted for each header. line_k(fine) is the level of fine line k as the controller drives it: the binary groups fb0 to fb3 are the code's low four bits, and unary line fuk is high when the upper three bits exceed k. A line that is heavier or lighter than its weight shows up as a wrong local step at its carries, which is why the model keeps the lines apart. The bend is the ring's period bending with its load, which lines read alone from fine 0 would otherwise take into their weights. Every coefficient is interpolated linearly in temperature between the fit's two temperature points, and extrapolated beyond them.
 
 The period is held for a whole REF cycle and divided by 1 + y, where y is the sum of the device noise and of the header-change transient. Device noise is fractional frequency noise with the one-sided density S_y(f) = h0 + S_slow(f), in which white FM is drawn once a cycle. The header transient is a table of fractional frequency error against time since the header step, one column for each direction, and it is left out when the parameters carry none.
 
@@ -34,13 +34,13 @@ Key                      Contents
 =======================  ==============================================================================
 reference_hz             REF frequency, 50 MHz
 points                   a list of temperature points, each with temp, tdc_lsb (s), tdc_offset (s) and headers
-points[].headers[hdr]    coarse (polynomial coefficients, highest power first, s), fine (seven weights, s) and bend (q, s, optional)
+points[].headers[hdr]    coarse (polynomial coefficients, highest power first, s), fine (eleven line weights, fb0 to fb3 then fu0 to fu6, s) and bend (q, s, optional)
 div                      release_offset (whole oscillator edges past the ratio) and delay (s)
 header_transient         optional: time (s), up and down (fractional frequency error)
 noise                    optional: white (h0, 1/Hz), and either slow (frequency in Hz and density, the slow part's S_y in 1/Hz, as lists of one length) or flicker (h−1)
 =======================  ==============================================================================
 
-fit.dco_header solves the period form by least squares from three coarse codes at fine 0 and, at one coarse code, the seven fine bits and fine 63 and 127, which fix the bend. fit.divider turns the divider bench's release latency at N = 16 into release_offset and delay. The TDC offset is half an LSB less the centre of the middle code that the tdc bench's transfer reads, so that the model's thresholds sit where the circuit's do.
+fit.dco_header solves the period form by least squares from three coarse codes at fine 0 and, at one coarse code, fine 1, 2, 4, 8, 16, 32, 48, 64, 63 and 127. The binary groups are fitted one by one. Each unary line puts six of its units on one stage and five on the other two, turning one stage a line, so lines three apart (fu0, fu3 and fu6, then fu1 and fu4, then fu2 and fu5) are the same circuit and share one weight. Fine 16, 32 and 48 set the three weights, 64 checks them, and 63 and 127 fix the bend. That is one point a header more than the seven bits of a binary bank needed. A weight for every line would take four more points a header and temperature, and in the schematic it would only repeat these three. fit.divider turns the divider bench's release latency at N = 16 into release_offset and delay. The TDC offset is half an LSB less the centre of the middle code that the tdc bench's transfer reads, so that the model's thresholds sit where the circuit's do.
 
 Loop runs
 ---------
@@ -77,8 +77,8 @@ bench/model.py is the command bench model. At its corner's process and supply it
 =====================  =============================================================  =============
 Run                    Points                                                         Temperatures
 =====================  =============================================================  =============
-oscillator             every header: coarse 0, 7 and 15 at fine 0, and the seven       own
-                       fine bits and fine 63 and 127 at coarse 7, one transient a
+oscillator             every header: coarse 0, 7 and 15 at fine 0, and fine 1, 2, 4,   own
+                       8, 16, 32, 48, 64, 63 and 127 at coarse 7, one transient a
                        header, plus (4, 7, 95) as a check of the fit
 oscillator             every header: coarse 0, 7 and 15 at fine 0                      other
 TDC                    the tdc bench's vernier sweep, bisected twice                   both
