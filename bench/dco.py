@@ -21,13 +21,17 @@ WINDOWS = {1: 45e-9, 2: 30e-9, 3: 22e-9, 4: 15e-9, 5: 15e-9, 6: 15e-9, 7: 15e-9}
 HEADER_FASTEST = {1: 0.6e9, 2: 0.95e9, 3: 1.25e9, 4: 1.65e9, 5: 1.9e9, 6: 2.05e9, 7: 2.25e9}
 CORNER_SPEED = {"tt": 1.0, "ss": 0.9, "ff": 1.4}
 
-# each code's window holds five cycles at a bound on its header's slowest band, some 15 % below the slowest
-# corner (ss at 125 C), and shrinks with the period as the coarse and fine codes fall, by shares below every
-# corner's own, so a code too slow for its window fails the bench
-HEADER_SLOWEST = {1: 135e6, 2: 215e6, 3: 320e6, 4: 440e6, 5: 515e6, 6: 565e6, 7: 640e6}
+# each code's window holds three cycles at a bound on its header's slowest band over every corner and -40 to
+# 125 C (header 1 runs at 134 MHz at ss and -40 C), and shrinks with the period as the coarse and fine codes
+# fall, by shares below every corner's own, so a code too slow for its window fails the bench. Two whole
+# periods read the band to some 100 ppm, well inside the 0.1 % it needs.
+HEADER_SLOWEST = {1: 125e6, 2: 205e6, 3: 310e6, 4: 440e6, 5: 515e6, 6: 565e6, 7: 640e6}
 COARSE_SHARE = 0.25
 FINE_SHARE = 0.07
-CYCLES = 5
+CYCLES = 3
+# the last code's window runs on past its cycles, because a run stopped just after a fast edge can end on a
+# step of 1e-23 s and fail
+TAIL = 1e-9
 
 
 def window(hdr):
@@ -46,9 +50,11 @@ def code_window(hdr, c, fine):
 
 def header_windows(points):
     """Windows of one header's run. The dropped first copy keeps the header's full window, so the first kept
-    code starts as late after the operating point as it would with one window for all."""
+    code starts as late after the operating point as it would with one window for all, and the last has TAIL more."""
     hdr = points[0][0]
-    return [window(hdr)] + [code_window(*point) for point in points[1:]]
+    lengths = [window(hdr)] + [code_window(*point) for point in points[1:]]
+    lengths[-1] += TAIL
+    return lengths
 
 
 def check_speed(hdr, codes, measured, lengths):
@@ -145,7 +151,8 @@ def main():
     for hdr in tuning.HEADERS:
         points = header_points(hdr)
         lengths = header_windows(points)
-        (label, text, codes), = tuning.sweep_decks(f"dco_h{hdr}", [points], SETTLE, [lengths], fastest(hdr))
+        # the divider's clock input stands in for the divider, which would double the CPU
+        (label, text, codes), = tuning.sweep_decks(f"dco_h{hdr}", [points], SETTLE, [lengths], fastest(hdr), divider=False)
         jobs.append((label, text))
         plans.append((label, codes, lengths))
 
@@ -153,7 +160,7 @@ def main():
 
     table, polarity_fine = {}, {}
     for label, codes, lengths in plans:
-        measured = tuning.read_sweep(label, codes, SETTLE, lengths)
+        measured = tuning.read_sweep(label, codes, SETTLE, lengths, CYCLES)
         codes, measured, lengths = codes[1:], measured[1:], lengths[1:]
         fine_bits = codes[:tuning.FINE_BITS + 1] if codes[0][1][0] == POLARITY_HEADER else []
         for index, ((_, code), f) in enumerate(zip(codes, measured)):

@@ -151,11 +151,13 @@ def crossings(time, value, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def frequency(time, value, level, skip=0.0):
-    """Mean frequency from the rising crossings after skip seconds, with at least four cycles."""
+def frequency(time, value, level, skip=0.0, least=5):
+    """Mean frequency from the rising crossings after skip seconds, with at least least of them."""
+    if least < 2:
+        raise ValueError(f"a frequency needs two rising edges or more, not {least}")
     edges = crossings(time, value, level)
     edges = edges[edges >= skip]
-    if edges.size < 5:
+    if edges.size < least:
         raise SimError(f"only {edges.size} rising edges after {skip:g} s, so there is no frequency to read")
     return (edges.size - 1) / (edges[-1] - edges[0])
 

@@ -94,8 +94,8 @@ def drivers(codes, prefix="", vdd=None):
     return lines
 
 
-def testbench(codes, stop, folder_file, extra=(), fastest=FASTEST):
-    """Body of a deck with bias, ring and output buffer under the given codes."""
+def testbench(codes, stop, folder_file, extra=(), fastest=FASTEST, divider=True):
+    """Body of a deck with bias, ring and output buffer under the given codes, and the divider's load as load() has it."""
     vdd = sim.corner()[1]
     code_ports = " ".join(PORTS)
     step = 1 / (fastest * STEPS_PER_CYCLE)
@@ -105,7 +105,7 @@ def testbench(codes, stop, folder_file, extra=(), fastest=FASTEST):
         *drivers(codes),
         "xbias vdd 0 en vbp larvet_bias",
         f"xring vdd 0 vbp {code_ports} osc vring larvet_ring",
-        *load(),
+        *load(divider),
         *extra,
         # the restorer starts decided, because at its trip point it leaves the divider with no clean operating point
         ".ic v(osc)=0 v(xbuf.x)=0.25",
@@ -123,7 +123,7 @@ def load(divider=True):
     top's wiring on the nets that the deck has.
 
     divider=False puts the 4 fF of the divider's clock input in its place. The divider held in reset takes about
-    half of a ring run's CPU and moves the ring's frequency by under 2 ppm, so a bench of ratios can leave it out.
+    half of a ring run's CPU and moves the ring's frequency by under 10 ppm, so a bench that needs 0.1 % can leave it out.
     """
     lines = ["xbuf vdd 0 osc clk_out clk_fb larvet_outbuf", "cload clk_out 0 200f"]
     nets = {"vbp", "osc", "clk_fb"}
@@ -156,8 +156,8 @@ def divider_present():
     return ".subckt larvet_div " in netlist.read_text().lower()
 
 
-def window_frequency(time, value, start, stop):
-    """Mean frequency between start and stop, at the middle of the swing in that window."""
+def window_frequency(time, value, start, stop, least=5):
+    """Mean frequency between start and stop, at the middle of the swing in that window, from least rising edges or more."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 10:
@@ -166,10 +166,10 @@ def window_frequency(time, value, start, stop):
     if swing < 0.2:
         raise sim.SimError(f"the ring swings only {swing:.3f} V between {start:g} s and {stop:g} s")
     level = (value[inside].max() + value[inside].min()) / 2
-    return sim.frequency(time[inside], value[inside], level)
+    return sim.frequency(time[inside], value[inside], level, least=least)
 
 
-def sweep_decks(name, groups, settle=SETTLE, window=WINDOW, fastest=FASTEST):
+def sweep_decks(name, groups, settle=SETTLE, window=WINDOW, fastest=FASTEST, divider=True):
     """One deck for each list of codes, stepped in time, as (name, text, schedule).
 
     window is one length for every code, or for each group a list with one for each of its codes.
@@ -183,16 +183,16 @@ def sweep_decks(name, groups, settle=SETTLE, window=WINDOW, fastest=FASTEST):
         codes = schedule(points, settle, lengths)
         stop = codes[-1][0] + settle + windows(lengths, len(points))[-1]
         label = f"{name}_{index}"
-        body = testbench(codes, stop, folder / f"{label}.dat", fastest=fastest)
+        body = testbench(codes, stop, folder / f"{label}.dat", fastest=fastest, divider=divider)
         decks.append((label, sim.deck(f"larvet oscillator {label}", body), codes))
     return decks
 
 
-def read_sweep(label, codes, settle=SETTLE, window=WINDOW):
+def read_sweep(label, codes, settle=SETTLE, window=WINDOW, least=5):
     """Frequencies of a stepped run, one for each code, with the windows it was scheduled with."""
     lengths = windows(window, len(codes))
     table = sim.read_wrdata(sim.context()[2] / f"{label}.dat", ["osc"])
-    return [window_frequency(table["time"], table["osc"], start + settle, start + settle + length)
+    return [window_frequency(table["time"], table["osc"], start + settle, start + settle + length, least)
             for (start, _), length in zip(codes, lengths)]
 
 

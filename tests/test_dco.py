@@ -135,16 +135,17 @@ def test_unknown_corner_takes_no_other_corners_bound(monkeypatch):
         dco.fastest(3)
 
 
-def test_code_windows_hold_five_cycles_at_the_header_bound():
-    assert dco.code_window(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(5 / 440e6)
-    assert dco.code_window(4, 0, 0) == pytest.approx(5 * (1 - 0.25 - 0.07) / 440e6)
-    assert dco.code_window(4, 0, tuning.FINE_TOP) == pytest.approx(5 * 0.75 / 440e6)
+def test_code_windows_hold_three_cycles_at_the_header_bound():
+    assert dco.CYCLES == 3
+    assert dco.code_window(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(3 / 440e6)
+    assert dco.code_window(4, 0, 0) == pytest.approx(3 * (1 - 0.25 - 0.07) / 440e6)
+    assert dco.code_window(4, 0, tuning.FINE_TOP) == pytest.approx(3 * 0.75 / 440e6)
     assert dco.code_window(1, 8, 0) > dco.code_window(7, 8, 0)
     # a bank that takes the least of any corner's period away still fits its windows at the bound
     for hdr in tuning.HEADERS:
         for _, c, fine in dco.header_points(hdr):
             share = 1 - 0.26 * (tuning.COARSE_TOP - c) / tuning.COARSE_TOP - 0.074 * (tuning.FINE_TOP - fine) / tuning.FINE_TOP
-            assert dco.HEADER_SLOWEST[hdr] / share * dco.code_window(hdr, c, fine) >= dco.CYCLES
+            assert dco.HEADER_SLOWEST[hdr] / share * dco.code_window(hdr, c, fine) >= dco.CYCLES * (1 - 1e-9)
 
 
 def test_header_windows_keep_the_full_window_for_the_dropped_copy():
@@ -153,16 +154,27 @@ def test_header_windows_keep_the_full_window_for_the_dropped_copy():
         lengths = dco.header_windows(points)
         assert len(lengths) == len(points)
         assert lengths[0] == dco.window(hdr)
-        assert lengths[1:] == [dco.code_window(*point) for point in points[1:]]
+        assert lengths[1:-1] == [dco.code_window(*point) for point in points[1:-1]]
+        assert lengths[-1] == pytest.approx(dco.code_window(*points[-1]) + dco.TAIL)
         assert max(lengths[1:]) < dco.window(hdr)
 
 
-def test_code_window_reads_a_ring_just_above_its_bound():
+def test_code_window_reads_a_ring_just_above_its_bound_at_any_phase():
     length = dco.code_window(7, 3, tuning.FINE_TOP)
     hertz = 1.02 * dco.CYCLES / length
     time = np.linspace(0, dco.SETTLE + length, 40001)
-    wave = 0.9 + 0.8 * np.sin(2 * np.pi * hertz * time + 0.3)
-    assert tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + length) == pytest.approx(hertz, rel=2e-3)
+    for phase in np.linspace(0, 2 * np.pi, 9, endpoint=False):
+        wave = 0.9 + 0.8 * np.sin(2 * np.pi * hertz * time + phase)
+        read = tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + length, dco.CYCLES)
+        assert read == pytest.approx(hertz, rel=2e-3)
+
+
+def test_code_window_fails_a_ring_with_too_few_edges():
+    length = dco.code_window(7, 3, tuning.FINE_TOP)
+    time = np.linspace(0, dco.SETTLE + length, 40001)
+    wave = 0.9 + 0.8 * np.sin(2 * np.pi * 0.6 * dco.CYCLES / length * time + 0.3)
+    with pytest.raises(sim.SimError):
+        tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + length, dco.CYCLES)
 
 
 def corner_tt(monkeypatch):

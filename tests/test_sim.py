@@ -15,6 +15,18 @@ def test_frequency_known_answer():
     assert sim.frequency(time, value, 0.9) == pytest.approx(800e6, rel=1e-3)
 
 
+def test_frequency_needs_the_edges_asked_for():
+    # edges near 1, 2, 3 and 4 periods
+    time, value = square(800e6, 0.5, cycles=4)
+    with pytest.raises(sim.SimError):
+        sim.frequency(time, value, 0.9)
+    assert sim.frequency(time, value, 0.9, least=3) == pytest.approx(800e6, rel=1e-3)
+    with pytest.raises(sim.SimError):
+        sim.frequency(time, value, 0.9, skip=2.5 / 800e6, least=3)
+    with pytest.raises(ValueError):
+        sim.frequency(time, value, 0.9, least=1)
+
+
 def test_duty_cycle_known_answer_and_polarity():
     time, value = square(800e6, 0.3)
     assert sim.duty_cycle(time, value, 0.9) == pytest.approx(0.3, abs=0.005)

@@ -210,3 +210,15 @@ def test_load_without_the_divider_puts_its_clock_input_in_its_place(tmp_path, mo
     assert "cdiv clk_fb 0 4f" in light
     assert not any(line.startswith(("xdiv ", "cw_div ")) for line in light)
     assert [line for line in full if line.startswith("cw_osc")] == [line for line in light if line.startswith("cw_osc")]
+
+
+def test_sweep_decks_can_leave_the_divider_out(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
+    for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    (_, full, _), = tuning.sweep_decks("full", [[(1, 0, 0)]], 6e-9, 10e-9)
+    (_, light, _), = tuning.sweep_decks("light", [[(1, 0, 0)]], 6e-9, 10e-9, divider=False)
+    assert re.search(r"(?m)^xdiv ", full) and not re.search(r"(?m)^cdiv ", full)
+    assert re.search(r"(?m)^cdiv clk_fb 0 4f$", light) and not re.search(r"(?m)^xdiv ", light)
