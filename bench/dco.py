@@ -57,10 +57,12 @@ def header_windows(points):
     return lengths
 
 
-def check_speed(hdr, codes, measured, lengths):
-    """Fail a header whose codes run past the bound that sets its time step or too slowly for their windows."""
-    if max(measured) > fastest(hdr):
-        raise sim.SimError(f"header {hdr} reaches {max(measured) / 1e6:.0f} MHz, above the {fastest(hdr) / 1e6:.0f} MHz that sets its time step")
+def check_speed(hdr, codes, measured, lengths, speed=1.0):
+    """Fail a header whose codes run past the bound that sets its time step, speed times the corner's, or too slowly
+    for their windows."""
+    bound = fastest(hdr) * speed
+    if max(measured) > bound:
+        raise sim.SimError(f"header {hdr} reaches {max(measured) / 1e6:.0f} MHz, above the {bound / 1e6:.0f} MHz that sets its time step")
     for (_, code), f, length in zip(codes, measured, lengths):
         if f * length < CYCLES:
             raise sim.SimError(f"code {code} runs at {f / 1e6:.1f} MHz, fewer than {CYCLES} cycles in its {length * 1e9:.2f} ns window")

@@ -230,8 +230,7 @@ def check_code(hdr):
 
 def header_decks(label, hdr, points):
     """One deck of one header's codes, as model.dco_decks makes it."""
-    (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [points], dco.SETTLE, dco.window(hdr), dco.fastest(hdr))
-    return [(name, text, codes, dco.window(hdr))]
+    return [model.header_deck(label, hdr, points)]
 
 
 def band_fit(periods):

@@ -94,21 +94,28 @@ def header_codes(hdr, with_fine):
     return points
 
 
+def header_deck(label, hdr, points, speed=1.0):
+    """One header's deck, with a window a code as the oscillator bench sizes them. The divider's clock input stands in
+    for the divider, which would double the CPU and moves the ring by under 10 ppm."""
+    lengths = dco.header_windows(points)
+    (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [points], dco.SETTLE, [lengths], dco.fastest(hdr) * speed,
+                                               divider=False)
+    return name, text, codes, lengths
+
+
 def dco_decks(label, with_fine, speed=1.0):
     """One deck a header, so that no header change disturbs the bias inside a run."""
-    plans = []
-    for hdr in tuning.HEADERS:
-        (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [header_codes(hdr, with_fine)], dco.SETTLE, dco.window(hdr),
-                                                   dco.fastest(hdr) * speed)
-        plans.append((name, text, codes, dco.window(hdr)))
-    return plans
+    return [header_deck(label, hdr, header_codes(hdr, with_fine), speed) for hdr in tuning.HEADERS]
 
 
-def dco_table(plans):
-    """{code: Hz} of the runs, each without its leading copy."""
+def dco_table(plans, speed=1.0):
+    """{code: Hz} of the runs, each without its leading copy, failing a code too slow for its window or too fast for its
+    time step, which was set for speed times the corner's bound."""
     table = {}
-    for name, _, codes, length in plans:
-        for (_, code), hertz in list(zip(codes, tuning.read_sweep(name, codes, dco.SETTLE, length)))[1:]:
+    for name, _, codes, lengths in plans:
+        measured = tuning.read_sweep(name, codes, dco.SETTLE, lengths, dco.CYCLES)
+        dco.check_speed(codes[0][1][0], codes[1:], measured[1:], lengths[1:], speed)
+        for (_, code), hertz in list(zip(codes, measured))[1:]:
             table[code] = hertz
     return table
 
@@ -142,7 +149,7 @@ def block_parameters(own, other):
     latency_name, latency_text = div.release_run(16, vdd)
     dco.run_pool([(name, text) for name, text, _, _ in own_plans + other_plans] + [(latency_name, latency_text)], PARALLEL)
 
-    own_table, other_table = dco_table(own_plans), dco_table(other_plans)
+    own_table, other_table = dco_table(own_plans), dco_table(other_plans, OTHER_SPEED)
     check = own_table.pop(CHECK)
     divider_table = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
     latency = div.judge_release(divider_table, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]

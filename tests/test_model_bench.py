@@ -146,9 +146,41 @@ def test_relock_refuses_no_change():
         model.relock_figures({}, 400)
 
 
-def test_dco_table_drops_each_run_s_leading_copy(monkeypatch):
+def test_dco_table_drops_each_run_s_leading_copy(run_folder, monkeypatch):
     readings = {"a": [401e6, 400e6, 390e6], "b": [801e6, 800e6]}
-    monkeypatch.setattr(model.tuning, "read_sweep", lambda name, codes, settle, window: readings[name])
-    plans = [("a", "", [(0.0, (1, 7, 0)), (1.0, (1, 7, 0)), (2.0, (1, 7, 1))], 1e-8),
-             ("b", "", [(0.0, (3, 7, 0)), (1.0, (3, 7, 0))], 1e-8)]
+    monkeypatch.setattr(model.tuning, "read_sweep", lambda name, codes, settle, window, least: readings[name])
+    plans = [("a", "", [(0.0, (1, 7, 0)), (1.0, (1, 7, 0)), (2.0, (1, 7, 1))], [1e-8] * 3),
+             ("b", "", [(0.0, (3, 7, 0)), (1.0, (3, 7, 0))], [1e-8] * 2)]
     assert model.dco_table(plans) == {(1, 7, 0): 400e6, (1, 7, 1): 390e6, (3, 7, 0): 800e6}
+
+
+def test_dco_table_fails_a_code_too_slow_for_its_window_or_too_fast_for_its_step(run_folder, monkeypatch):
+    readings = {}
+    monkeypatch.setattr(model.tuning, "read_sweep", lambda name, codes, settle, window, least: readings[name])
+    codes = [(0.0, (3, 7, 0)), (1.0, (3, 7, 0)), (2.0, (3, 0, 0))]
+    plans = [("a", "", codes, [1e-8] * 3)]
+    fast = model.dco.fastest(3)
+    for slow in (1, 2):
+        readings["a"] = [800e6] * 3
+        readings["a"][slow] = 0.9 * model.dco.CYCLES / 1e-8
+        with pytest.raises(sim.SimError):
+            model.dco_table(plans)
+    readings["a"] = [800e6, 800e6, 1.1 * fast]
+    with pytest.raises(sim.SimError):
+        model.dco_table(plans)
+    assert model.dco_table(plans, 1.2)[3, 0, 0] == pytest.approx(1.1 * fast)
+
+
+def test_dco_decks_give_each_code_its_own_window(run_folder):
+    for _, _, codes, lengths in model.dco_decks("decks", True):
+        points = [code for _, code in codes]
+        assert lengths == model.dco.header_windows(points)
+        assert min(lengths) < model.dco.window(points[0][0])
+
+
+def test_dco_decks_load_the_ring_with_the_divider_input_alone(run_folder):
+    (run_folder / "cells.spice").write_text("* cells\n.subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
+    plans = model.dco_decks("decks", True)
+    assert len(plans) == len(model.tuning.HEADERS)
+    for _, text, _, _ in plans:
+        assert "\ncdiv clk_fb 0 4f\n" in text and "\nxdiv " not in text
