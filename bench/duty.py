@@ -73,7 +73,8 @@ def predict(target_hz, measure=None):
     code, and the fine code from the two fine ends of that band, or of its neighbour where the target lies outside
     it. measure(points, name, window) returns the frequencies of the points.
     """
-    measure = measure or (lambda points, name, window: tuning.frequencies(points, name, PARALLEL, window))
+    # the divider's clock input stands in for the divider, which would double the CPU and moves the ring by under 10 ppm
+    measure = measure or (lambda points, name, window: tuning.frequencies(points, name, PARALLEL, window, divider=False))
     headers = {}
     hdr = next_header(headers, target_hz)
     while hdr is not None:

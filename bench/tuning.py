@@ -203,13 +203,13 @@ def split(points, parts):
     return [list(points[index:index + size]) for index in range(0, len(points), size)]
 
 
-def frequencies(points, name, parallel=3, window=WINDOW):
+def frequencies(points, name, parallel=3, window=WINDOW, divider=True):
     """Frequencies in Hz of (hdr, c, fine) codes, measured side by side at the run's corner, each over window
     seconds after its settling."""
     points = [tuple(point) for point in points]
     for point in points:
         ports(*point)
-    decks = sweep_decks(name, split(points, parallel), window=window)
+    decks = sweep_decks(name, split(points, parallel), window=window, divider=divider)
     sim.run_all([(label, text) for label, text, _ in decks])
     result = []
     for label, _, codes in decks:

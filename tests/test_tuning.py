@@ -222,3 +222,24 @@ def test_sweep_decks_can_leave_the_divider_out(tmp_path, monkeypatch):
     (_, light, _), = tuning.sweep_decks("light", [[(1, 0, 0)]], 6e-9, 10e-9, divider=False)
     assert re.search(r"(?m)^xdiv ", full) and not re.search(r"(?m)^cdiv ", full)
     assert re.search(r"(?m)^cdiv clk_fb 0 4f$", light) and not re.search(r"(?m)^xdiv ", light)
+
+
+def test_frequencies_can_leave_the_divider_out(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
+    for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    decks = []
+
+    def run_all(jobs):
+        for _, text in jobs:
+            decks.append(text)
+            time = np.arange(0, 40e-9, 5e-12)
+            np.savetxt(re.search(r"(?m)^wrdata (\S+)", text)[1], np.column_stack([time, 0.9 + 0.8 * np.sin(2 * np.pi * 8e8 * time)]))
+
+    monkeypatch.setattr(sim, "run_all", run_all)
+    assert tuning.frequencies([(3, 8, 64)], "light", 1, divider=False) == pytest.approx([8e8], rel=1e-3)
+    assert tuning.frequencies([(3, 8, 64)], "full", 1) == pytest.approx([8e8], rel=1e-3)
+    assert "\ncdiv clk_fb 0 4f\n" in decks[0] and "\nxdiv " not in decks[0]
+    assert "\nxdiv " in decks[1]
