@@ -135,7 +135,7 @@ def worst(cases):
 def main():
     _, _, own = sim.corner()
     plans = [("fine", codes(HEADER, neighbours=True), HEADER, WINDOW, None)]
-    plans += [(f"fine_h{hdr}_{label}", codes(hdr), hdr, dco.window(hdr), label) for label in TEMPERATURES for hdr in tuning.HEADERS]
+    plans += [(f"fine_h{hdr}_{label}", codes(hdr), hdr, dco.window(hdr), label) for hdr in tuning.HEADERS for label in TEMPERATURES]
     readings = run(plans)
 
     for name, value in from_run(readings[0], neighbours=True).items():
