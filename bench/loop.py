@@ -229,8 +229,13 @@ def check_code(hdr):
 
 
 def header_decks(label, hdr, points):
-    """One deck of one header's codes, as model.dco_decks makes it."""
-    return [model.header_deck(label, hdr, points)]
+    """One deck of one header's codes, each over the header's whole window and with the divider held in reset.
+
+    The model bench's shorter windows and lighter load moved the fine step here by 0.4 % and kp and ki by a code each
+    at tt, and the transistor step then missed lock, so this bench keeps the decks that its lock figures were read on.
+    """
+    (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [points], dco.SETTLE, dco.window(hdr), dco.fastest(hdr))
+    return [(name, text, codes, [dco.window(hdr)] * len(points))]
 
 
 def band_fit(periods):

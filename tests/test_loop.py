@@ -224,12 +224,13 @@ def test_step_run_holds_every_cycle_and_the_paired_div_edge():
     assert loop.step_stop(release, -0.1e-9) == pytest.approx(loop.FIRST_EDGE + (release + loop.STEP_CYCLES + 0.5) * loop.PERIOD)
 
 
-def test_header_decks_load_the_ring_with_the_divider_input_alone(tmp_path, monkeypatch):
+def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n")
     netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    (_, text, codes, _), = loop.header_decks("band", 4, loop.band_points(4))
-    assert "\ncdiv clk_fb 0 4f\n" in text and "\nxdiv " not in text
+    (_, text, codes, lengths), = loop.header_decks("band", 4, loop.band_points(4))
+    assert "\nxdiv " in text
     assert [code for _, code in codes] == loop.band_points(4)
+    assert lengths == [loop.dco.window(4)] * len(codes)
