@@ -61,7 +61,7 @@ The project's own rows:
 | Largest drift residual over the 72 changes | ≤ 0.25% | 8.78% | 7.73% | 5.59% | model |
 | Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.79 to 5.60 MHz | 0.75 to 6.16 MHz | 0.78 to 6.70 MHz | model |
 
-CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes). It has not been run on two cores. CPU-seconds at tt, as the benches print them: dco 2978, model 2885, loop 2400, bias 702, noise 473 (a `signoff sim` run of the same commit), duty 110 a run, band about 55 a point. The fine, hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
+CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes). It has not been run on two cores. CPU-seconds at tt, as the benches print them: dco 2978, model 2885, loop 2400, bias 702, noise 473 (a `signoff sim` run of the same commit), duty 110 a run, band about 55 a point. The fine, hdrstep, hop, div, tdc, power and logic benches do not print their CPU. With three cycles a band-table point and the divider's clock input in place of the divider in the block runs, `signoff sim` at tt on commit db8df69 gave dco 770 (655 at ss and -40 C), model 1056 (861 at ss) and duty 80 to 91 a run, with every figure within the tolerances of the results above.
 
 ## Tools
 
