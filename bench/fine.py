@@ -14,6 +14,8 @@ import tuning
 
 HEADER, COARSE = 4, 8
 TEMPERATURES = {"cold": -40, "hot": 125}
+# the band at the corner's own temperature, and every header at both extremes, as two benches
+PARTS = ("band", "ends")
 SETTLE = 8e-9
 WINDOW = 12e-9
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
@@ -132,15 +134,18 @@ def worst(cases):
     return hdr, label, figures["fine_dnl_lsb"]
 
 
-def main():
+def main(part):
     _, _, own = sim.corner()
-    plans = [("fine", codes(HEADER, neighbours=True), HEADER, WINDOW, None)]
-    plans += [(f"fine_h{hdr}_{label}", codes(hdr), hdr, dco.window(hdr), label) for hdr in tuning.HEADERS for label in TEMPERATURES]
-    readings = run(plans)
+    if part == "band":
+        readings = run([("fine", codes(HEADER, neighbours=True), HEADER, WINDOW, None)])
+        for name, value in from_run(readings[0], neighbours=True).items():
+            print(f"{name} = {value:.6g}")
+        print(f"fine: fine_dnl_lsb is header {HEADER}, coarse {COARSE} at the corner's own {own:g} C (transistors)", file=sys.stderr)
+        return
 
-    for name, value in from_run(readings[0], neighbours=True).items():
-        print(f"{name} = {value:.6g}")
-    cases = {(hdr, label): from_run(reading) for (_, _, hdr, _, label), reading in zip(plans[1:], readings[1:])}
+    plans = [(f"fine_h{hdr}_{label}", codes(hdr), hdr, dco.window(hdr), label) for hdr in tuning.HEADERS for label in TEMPERATURES]
+    readings = run(plans)
+    cases = {(hdr, label): from_run(reading) for (_, _, hdr, _, label), reading in zip(plans, readings)}
     for (hdr, label), case in sorted(cases.items()):
         print(f"fine_dnl_h{hdr}_{label}_lsb = {case['fine_dnl_lsb']:.6g}")
     for label, temp in TEMPERATURES.items():
@@ -150,7 +155,6 @@ def main():
         print(f"fine_monotonic_{label} = {int(all(case['fine_monotonic'] for case in own_cases.values()))}")
         print(f"fine: worst DNL at {temp} C is {dnl:.3f} LSB at header {hdr}, coarse {COARSE}, of headers "
               f"{', '.join(map(str, tuning.HEADERS))} (transistors)", file=sys.stderr)
-    print(f"fine: fine_dnl_lsb is header {HEADER}, coarse {COARSE} at the corner's own {own:g} C (transistors)", file=sys.stderr)
 
 
 def run(plans):
@@ -158,7 +162,7 @@ def run(plans):
     decks = []
     for name, points, hdr, window, label in plans:
         with model.temperature(TEMPERATURES[label]) if label else contextlib.nullcontext():
-            (deck_name, text, schedule), = tuning.sweep_decks(name, [points], SETTLE, window, dco.fastest(hdr))
+            (deck_name, text, schedule), = tuning.sweep_decks(name, [points], SETTLE, window, dco.fastest(hdr), divider=False)
         decks.append((deck_name, text, schedule, hdr, window))
     dco.run_pool([(deck_name, text) for deck_name, text, _, _, _ in decks], parallel=PARALLEL)
     result = []
@@ -173,7 +177,10 @@ def run(plans):
 
 if __name__ == "__main__":
     try:
-        main()
+        parts = sys.argv[1:] or ["band"]
+        if len(parts) != 1 or parts[0] not in PARTS:
+            raise ValueError(f"usage: fine.py [{' | '.join(PARTS)}], not {' '.join(parts)}")
+        main(parts[0])
     except (sim.SimError, ValueError) as error:
         print(f"fine: {error}", file=sys.stderr)
         sys.exit(1)

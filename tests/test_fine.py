@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -122,3 +126,10 @@ def test_run_drops_its_first_reading_and_reads_the_coarse_neighbours():
         fine.from_run(readings[1:])
     with pytest.raises(ValueError):
         fine.from_run(readings, neighbours=True)
+
+
+def test_an_unknown_part_fails():
+    bench = Path(__file__).resolve().parent.parent / "bench" / "fine.py"
+    result = subprocess.run([sys.executable, str(bench), "middle"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
