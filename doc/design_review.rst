@@ -262,17 +262,17 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - The lowest code ran at 465 MHz at ff, 125 C, 1.71 V, so modes 0 to 2 took range_fail there.
      - The spread fix and a lower header current at the bottom (a fourth segment or more coarse load).
-     - Row low_band_hot on the band bench at ff, 125 C, at 1.71 and 1.89 V. More coarse load was tried and spread header 1 at ss (doc/failures/bias-flat-current.rst); the fourth segment is not built.
+     - Row low_band_hot on the band bench at ff, 125 C, at 1.71 and 1.89 V. More coarse load was tried and spread header 1 at ss (doc/failures/bias-flat-current.rst). The first segment would have to shrink below 37.7 um, which opens a gap between the spans of headers 1 and 2, so three segments cannot reach both band ends and the fourth segment is needed (doc/attempts/low_band_hot_1.txt). It is not built.
    * - U4
      - serious
      - The top band at ss, -40 C, 1.71 V was 1267 MHz against 1.46 GHz, the header had 0.30 V across it at the top band, the frequency moved 81%/V with the supply at header 7, and the bias current rose 9% with no cascode.
      - At least 0.5 V across the header at the top band, a cascoded NMOS pair, and the spread fix.
-     - The cascode and a 2 um mirror hold the bias current within about 2% from 1.71 to 1.89 V. Rows supply_pushing (bias bench), header_headroom, header_headroom_cold, top_band and top_band_cold (band bench) run at ss, both temperatures, and miss, because the header is still the first one (listed).
+     - The cascode and a 2 um mirror hold the bias current within about 2% from 1.71 to 1.89 V. Rows supply_pushing (bias bench), header_headroom, header_headroom_cold, top_band and top_band_cold (band bench) run at ss, both temperatures, and miss, because the header is still the first one (listed). A ring of low-Vt inverters with a larger header meets the headroom and the top band at both temperatures (0.512 V and 1327 MHz at -40 C), but raises the lowest band at ff to 482 MHz and parts the header spans, so it waits for the fourth segment (doc/attempts/header_headroom_1.txt, top_band_1.txt and supply_pushing_1.txt).
    * - U5
      - serious
      - The fine bank's binary MSB weighs 1.38 times the local step at ff, -40 C, which sets bandwidth_max at 3.645 MHz, and the same carry switches all seven lines.
      - A segmented fine bank of four binary groups and seven unary lines.
-     - Not built. Row bandwidth_max at ff; the fine DNL rows at every header that holds a mode are not built.
+     - Built, with the decode in the loop filter's output flip-flops and eleven line weights in the model. Row bandwidth_max reads 2.34, 2.43 and 2.79 MHz at tt, ss and ff in the run of 41d2039 (model), where the binary bank gave 3.33 MHz at ff. Rows fine_dnl_cold and fine_dnl_hot on the fine_ends bench, every header at -40 and 125 C, read 0.032 and 0.028 LSB at tt and 0.170 and 0.184 LSB at ss. A model test toggles ΣΔ across three segment boundaries with a heavy unary line and keeps the shortest period at 1/(1.02 f) or above.
    * - U6
      - serious
      - Relock held at one temperature but failed after 10 C of drift, with one drift term for every header and a pull-in that captured only ±0.6 to 0.9%.
@@ -302,7 +302,7 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - The sign-off needed about 400 CPU-minutes.
      - A budget of 200 CPU-minutes with fault reruns.
-     - Each bench's CPU at tt is in the README. The budget is missed and listed (ci_minutes).
+     - Each bench's CPU at tt is in the README. The band-table points take three cycles at the slowest bound and the block runs drop the divider, which cuts the dco bench from 2978 to 770 CPU-seconds and the model bench from 2885 to about 1000 at tt. The loop bench's transistor runs are not cut, and the budget is missed and listed (ci_minutes).
    * - U12
      - moderate
      - The planted short replica moved the TDC offset by 1.34 LSB at tt and would likely pass at ff.
