@@ -272,7 +272,7 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - The fine bank's binary MSB weighs 1.38 times the local step at ff, -40 C, which sets bandwidth_max at 3.645 MHz, and the same carry switches all seven lines.
      - A segmented fine bank of four binary groups and seven unary lines.
-     - Built, with the decode in the loop filter's output flip-flops and eleven line weights in the model. Row bandwidth_max reads 2.34, 2.43 and 2.79 MHz at tt, ss and ff in the run of 41d2039 (model), where the binary bank gave 3.33 MHz at ff. Rows fine_dnl_cold and fine_dnl_hot on the fine_ends bench, every header at -40 and 125 C, read 0.032 and 0.028 LSB at tt and 0.170 and 0.184 LSB at ss. A model test toggles ΣΔ across three segment boundaries with a heavy unary line and keeps the shortest period at 1/(1.02 f) or above.
+     - Built, with the decode in the loop filter's output flip-flops and eleven line weights in the model. Row bandwidth_max reads 2.34, 2.43 and 2.79 MHz at tt, ss and ff in the run of 41d2039 (model), where the binary bank gave 3.33 MHz at ff. Rows fine_dnl_cold and fine_dnl_hot on the fine_ends bench, every header at -40 and 125 C, read 0.032 and 0.028 LSB at tt, 0.170 and 0.184 LSB at ss and 0.176 and 0.110 LSB at ff, within the 0.2 LSB rows but above the architecture's 0.1 LSB budget at ss and ff. A model test toggles ΣΔ across three segment boundaries with a heavy unary line and keeps the shortest period at 1/(1.02 f) or above.
    * - U6
      - serious
      - Relock held at one temperature but failed after 10 C of drift, with one drift term for every header and a pull-in that captured only ±0.6 to 0.9%.
