@@ -22,7 +22,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Unless a row says otherwise, every figure is from the `signoff run` of `bash .ci/run` on a clean clone of commit 41d2039, which holds this release's circuits and benches (the commits after it change documents and signoff/pending only). That run had not finished when this page was written, so the rows of the bias bench and the header-step figure at ff are from the run of 76483f2, whose bias, header and coarse bank are the same. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Unless a row says otherwise, every figure is from the `signoff run` of `bash .ci/run` on a clean clone of commit 41d2039, which holds this release's circuits and benches (the commits after it change documents and signoff/pending only). In that run the bias bench timed out at its 20-minute limit with every core busy (the limit is now 60 minutes), so the rows of the bias bench are from the run of 76483f2, whose bias, header and coarse bank are the same. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The project's own rows:
 | Voltage across the header at the top code | ≥ 0.5 V | | 0.472 V; 0.362 V at −40 C | | band |
 | Top code (hdr 7, c 0, fine 0) | ≥ 1287 MHz | | 1222 MHz; 1121 MHz at −40 C | | band |
 | Lowest code at 125 C, 1.71 and 1.89 V | ≤ 380 MHz | | | 380.2 and 397.9 MHz | band |
-| Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.013% | 0.032%; 0.027% at −40 C | 0.012% | hdrstep, ff from the run of 76483f2 |
+| Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.013% | 0.032%; 0.027% at −40 C | 0.012% | hdrstep |
 | Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.993 | 0.989 | 0.991 | hop |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
 | Least drift room over the modes | ≥ 1 | 0.590 | 0.478 | 0.180 | model |
