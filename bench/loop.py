@@ -34,14 +34,18 @@ SMALL_STEP_LSB = -6
 SETTLE_CYCLES = 240
 STEP_CYCLES = 60
 HOLD = 20
-PROBE_CYCLES = 24
 FIRST_EDGE = 10e-9
+# REF edges after the release wait this long past their place until the step run has seen the first DIV edge
+PARK = 5e-9
+# the harness only counts REF edges until the release, so they come four times as often there
+PRESET_PERIOD = PERIOD / 4
 EDGE = 80e-12
 SOURCE_OHMS = 100
 # runs side by side; LOOP_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("LOOP_PARALLEL", "3"))
 
-HARNESS = {"BIAS_CYCLES": 2, "HEADER_CYCLES": 1, "REALIGN_CYCLES": 2}
+# the bias runs from time zero and the ring holds the entry until the release, so the harness waits for neither
+HARNESS = {"BIAS_CYCLES": 0, "HEADER_CYCLES": 0, "REALIGN_CYCLES": 0}
 
 INPUTS = [("clk_ref", 1), ("rst_n", 1), ("tdc_q", 16), ("clk_div", 1)]
 OUTPUTS = [("bias_en", 1), ("hdr", 3), ("c", 15), ("fb", 4), ("fu", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
@@ -72,13 +76,49 @@ def gains(lsb, step_hz, frequency):
         raise sim.SimError(str(error)) from None
 
 
-def reference_pwl(shift, release, cycles, vdd):
-    """REF edges every period; those after the release edge move by shift, which sets the initial phase error."""
+def release_time(release):
+    """Time of the REF edge at which the harness releases the divider."""
+    return FIRST_EDGE + release * PRESET_PERIOD
+
+
+def reference_lines(release, vdd):
+    """REF as two sources in series: the edges up to the release edge as PWL, PRESET_PERIOD apart, and every later edge
+    from a pulse train of the reference period that starts PARK late, so that the step run can move it once the first
+    DIV edge is known."""
     points = [(0.0, 0.0)]
-    for index in range(cycles):
-        start = FIRST_EDGE + index * PERIOD + (shift if index > release else 0.0)
-        points += [(start, 0.0), (start + EDGE, vdd), (start + PERIOD / 2, vdd), (start + PERIOD / 2 + EDGE, 0.0)]
-    return " ".join(f"{when:.6e} {level:g}" for when, level in points)
+    for index in range(release + 1):
+        start = release_time(index)
+        points += [(start, 0.0), (start + EDGE, vdd), (start + PRESET_PERIOD / 2, vdd), (start + PRESET_PERIOD / 2 + EDGE, 0.0)]
+    parked = release_time(release) + PERIOD + PARK
+    return [f"vref ref_early 0 pwl({' '.join(f'{when:.6e} {level:g}' for when, level in points)})",
+            f"vref_late ref_src ref_early pulse({pulse(parked, vdd)})"]
+
+
+def pulse(delay, vdd):
+    """Pulse parameters of the late REF edges; delay is a time in s or a control-language vector."""
+    delay = delay if isinstance(delay, str) else f"{delay:.6e}"
+    return f"0 {vdd:g} {delay} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g}"
+
+
+def step_control(release, lead, vdd):
+    """Control lines that run to the first DIV edge after the release and then move the REF edges after the release
+    so that the next one crosses lead after that DIV edge. The REF edge's own delay from source to node is read on
+    the release edge, which comes from the PWL with the same edge and load."""
+    release_start = release_time(release)
+    watch = release_start + PRESET_PERIOD / 2
+    return [
+        f"stop when time > {watch:.6e}",
+        "run",
+        "delete all",
+        f"stop when v(div) > {vdd / 2:g}",
+        "resume",
+        "delete all",
+        f"meas tran loop_div when v(div)={vdd / 2:g} rise=1 from={watch:.6e}",
+        f"meas tran loop_ref when v(ref)={vdd / 2:g} rise=1 from={release_start - PRESET_PERIOD / 4:.6e}",
+        f"let loop_start = loop_div + {lead:.6e} - (loop_ref - {release_start:.6e})",
+        f"alter @vref_late[pulse] = [ {pulse('$&loop_start', vdd)} ]",
+        "resume",
+    ]
 
 
 def controller_lines():
@@ -94,15 +134,6 @@ def controller_lines():
         "a_ctrl [" + " ".join(inputs) + "] [" + " ".join(f"d_{node}" for node in outputs) + "] ctrl",
         "a_drive [" + " ".join(f"d_{node}" for node in outputs) + "] [" + " ".join(f"{node}_drv" for node in outputs) + "] bridge_out",
     ]
-
-
-def hold_lines(hold):
-    """A shift register on REF that marks lock held for hold cycles, so the run can end there."""
-    lines = [f"a_hold{index} d_held{index} d_ref d_zero d_zero d_held{index + 1} d_nheld{index} hold_stage" for index in range(hold)]
-    lines += ["a_locked_in [locked_drv] [d_held0] bridge_in", f"a_held_out [d_held{hold}] [held] bridge_out", "c_held held 0 1f",
-              "a_zero d_zero zero", ".model zero d_pulldown(load=1e-15)",
-              ".model hold_stage d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12"]
-    return lines
 
 
 def port_nets():
@@ -123,7 +154,7 @@ def preset_levels(codes, vdd):
 COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *FINE_NETS]
 
 
-def deck(name, codes, shift, release, cycles, vdd, stop, hold=None, vring=None):
+def deck(name, codes, release, vdd, stop, lead=None, vring=None):
     """The corner's whole transistor deck in mode 8 with the controller in d_cosim."""
     header, netlist, _ = sim.context()
     analog = ["vdd", "0", "en", "ref", *port_nets(), "clk_out", "div", *[f"q{index}" for index in range(16)]]
@@ -134,7 +165,7 @@ def deck(name, codes, shift, release, cycles, vdd, stop, hold=None, vring=None):
         f'.include "{ROOT / "spice" / "larvet_analog.spice"}"',
         f'.include "{netlist}"',
         f"vsupply vdd 0 {vdd:g}",
-        f"vref ref_src 0 pwl({reference_pwl(shift, release, cycles, vdd)})",
+        *reference_lines(release, vdd),
         f"rref ref_src ref {SOURCE_OHMS}",
         # a falling edge at the start, because an asynchronous reset held low from time zero never acts
         f"vreset rst_n 0 pwl(0 {vdd:g} 1p {vdd:g} 2p 0 5n 0 {5e-9 + EDGE:.4e} {vdd:g})",
@@ -155,14 +186,12 @@ def deck(name, codes, shift, release, cycles, vdd, stop, hold=None, vring=None):
         ".options klu",
         ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(codes, vdd))
         + (f" v(xa.vring)={vring:.4f}" if vring else ""),
-        *(hold_lines(hold) if hold else []),
         f".tran 25p {stop:.6e} 0 25p",
-        ".save " + saved + (" v(held)" if hold else ""),
+        ".save " + saved,
         ".control",
         # trtol back to ngspice's own 7, as in the block benches, since the A devices here carry no analog state
         "set xtrtol=7",
-        *([f"stop when v(held) > {vdd / 2:g}"] if hold else []),
-        "run",
+        *(step_control(release, lead, vdd) if lead is not None else ["run"]),
         f"wrdata {name}.txt " + saved,
         ".endc",
         ".end",
@@ -183,10 +212,10 @@ def compile_controller(folder, codes):
     subprocess.run(command, check=True)
 
 
-def step_stop(release, shift):
-    """End of the step run: half a period past the last of its STEP_CYCLES REF edges, which come shift late, so that
-    the DIV edge paired with that edge is inside the run too."""
-    return FIRST_EDGE + (release + STEP_CYCLES) * PERIOD + max(shift, 0.0) + PERIOD / 2
+def step_stop(release):
+    """End of the step run: half a period past the last of its STEP_CYCLES REF edges, which come up to PARK late, so
+    that the DIV edge paired with that edge is inside the run too."""
+    return release_time(release) + STEP_CYCLES * PERIOD + PARK + PERIOD / 2
 
 
 def first_edges(table, vdd):
@@ -194,17 +223,17 @@ def first_edges(table, vdd):
     release = sim.crossings(table["time"], table["div_rst"], vdd / 2, rising=False)
     if release.size == 0:
         raise sim.SimError("the controller never released the divider")
-    refs = sim.crossings(table["time"], table["ref"], vdd / 2)
+    edges = sim.crossings(table["time"], table["ref"], vdd / 2)
     divs = sim.crossings(table["time"], table["div"], vdd / 2)
-    refs = refs[refs > release[0]]
-    if refs.size == 0 or divs.size == 0:
-        raise sim.SimError("no REF or DIV edge after the divider's release")
-    return divs[np.argmin(np.abs(divs - refs[0]))], refs[0], int(round((release[0] - FIRST_EDGE) / PERIOD))
+    refs = edges[edges > release[0]]
+    if refs.size == 0 or divs.size == 0 or refs.size == edges.size:
+        raise sim.SimError("no REF or DIV edge after the divider's release, or no REF edge before it")
+    return divs[np.argmin(np.abs(divs - refs[0]))], refs[0], edges.size - refs.size - 1
 
 
 # model at the corner
 
-# round one measures every header where the band search reads it, round two mode 8's header in full, and a
+# round one measures a header when the band search first reads it, round two mode 8's header in full, and a
 # header that the calibration on the refitted model moves to gets one more round
 EXTRA_ROUNDS = 1
 
@@ -263,7 +292,7 @@ def band_fit(periods):
 def model_point(own, table, full, transfer):
     """The corner's model point: full fits of the headers in full, round one's fits of the others.
 
-    table maps (hdr, c, fine) to Hz, with no check point in it."""
+    table maps (hdr, c, fine) to Hz, with no check point in it, and holds only the headers measured so far."""
     headers = fit.dco_points({code: hertz for code, hertz in table.items() if code[0] in full})
     for hdr in sorted({code[0] for code in table} - set(full)):
         headers[hdr] = band_fit({(c, fine): 1 / hertz for (each, c, fine), hertz in table.items() if each == hdr})
@@ -283,6 +312,39 @@ def next_header(full, chosen, rounds_left):
     raise sim.SimError(f"mode {MODE}'s header moved to {chosen} after headers {', '.join(map(str, full))} were measured in full")
 
 
+class Unmeasured(Exception):
+    """The controller reference drove the ring into a header that no round has measured yet."""
+
+    def __init__(self, hdr):
+        super().__init__(f"header {hdr} is not measured")
+        self.hdr = hdr
+
+
+class Partial(Plant):
+    """The fitted plant over the headers measured so far, which stops the controller reference at the first cycle
+    that it runs in any other header."""
+
+    def cycle(self, hdr, *args, **options):
+        if hdr and int(hdr) not in self.headers:
+            raise Unmeasured(int(hdr))
+        return super().cycle(hdr, *args, **options)
+
+
+def on_demand(search, params, measure, limit=len(tuning.HEADERS)):
+    """search(params()) run again after each header that it reads unmeasured has been measured by measure(hdr).
+
+    Every run is deterministic and no header that it has not read can move it, so the last run is the one that a fit
+    of every header would give."""
+    for count in range(limit + 1):
+        try:
+            return search(params())
+        except Unmeasured as missing:
+            if count == limit:
+                break
+            measure(missing.hdr)
+    raise sim.SimError(f"the controller reference still read an unmeasured header after {limit} headers were measured")
+
+
 class Fit:
     """The model at the corner's own temperature, fitted in rounds from block runs, as the model bench fits it for the
     headers measured in full."""
@@ -290,12 +352,14 @@ class Fit:
     def __init__(self, own):
         self.own = own
         _, vdd, _ = sim.corner()
-        self.full, self.table, self.checks, self.points, self.cpu = [], {}, {}, 0, {}
+        self.full, self.table, self.checks, self.points, self.cpu, self.visited = [], {}, {}, 0, {}, []
         began = model.cpu_seconds()
-        band = [plan for hdr in tuning.HEADERS for plan in header_decks("loop_band", hdr, band_points(hdr))]
+        start = controller.DEFAULTS["HDR_START"]
+        band = header_decks("loop_band", start, band_points(start))
         latency_name, latency_text = div.release_run(16, vdd)
         dco.run_pool([(name, text) for name, text, _, _ in band] + [(latency_name, latency_text)], PARALLEL)
         self.add(band)
+        self.visited.append(start)
         divider = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
         self.latency = div.judge_release(divider, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
         if self.latency is None:
@@ -310,6 +374,17 @@ class Fit:
             self.table[code] = hertz
         self.points += sum(len(codes) for _, _, codes, _ in plans)
 
+    def visit(self, hdr):
+        """Round one of a header that the controller reference has just read."""
+        if hdr in self.visited or hdr not in tuning.HEADERS:
+            raise sim.SimError(f"header {hdr!r} cannot be measured again in round one")
+        began = model.cpu_seconds()
+        plans = header_decks("loop_band", hdr, band_points(hdr))
+        dco.run_pool([(name, text) for name, text, _, _ in plans], PARALLEL)
+        self.add(plans)
+        self.visited.append(hdr)
+        self.cpu["round_one"] += model.cpu_seconds() - began
+
     def measure(self, hdr):
         """Round two: the header's whole deck, whose points replace round one's."""
         began = model.cpu_seconds()
@@ -319,12 +394,23 @@ class Fit:
         self.add(plans)
         self.checks[hdr] = self.table.pop(check_code(hdr))
         self.full.append(hdr)
+        if hdr not in self.visited:
+            self.visited.append(hdr)
         self.cpu["round_two"] = self.cpu.get("round_two", 0.0) + model.cpu_seconds() - began
 
     @property
     def params(self):
         point = model_point(self.own, self.table, self.full, self.transfer)
         return fit.parameters([point], fit.divider(self.latency, div.RELEASE_MHZ * 1e6))
+
+    def search(self, function):
+        """function(params, own) on the fit, with round one run for every header that it reads unmeasured."""
+        began, before = model.cpu_seconds(), self.cpu["round_one"]
+        try:
+            return on_demand(lambda params: function(params, self.own), lambda: self.params, self.visit)
+        finally:
+            self.cpu["cold_start"] = (self.cpu.get("cold_start", 0.0) + model.cpu_seconds() - began
+                                      - (self.cpu["round_one"] - before))
 
     def check_error(self, hdr):
         """The fit's error at the check code of a header measured in full."""
@@ -333,8 +419,9 @@ class Fit:
 
 def cold_session(params, own):
     """The controller reference around the fitted plant with every entry but mode 8's written valid, so that the cold
-    start calibrates mode 8 alone, and a failure in another mode's band search cannot hide it."""
-    session = switching.Session(Plant(params, own), sampled.adapter(controller))
+    start calibrates mode 8 alone, and a failure in another mode's band search cannot hide it. The plant holds only the
+    headers measured so far and raises Unmeasured in any other."""
+    session = switching.Session(Partial(params, own), sampled.adapter(controller))
     for _ in range(3):
         session.control.step(0, 0, en=0)
     for mode in range(controller.MODES):
@@ -363,9 +450,9 @@ def band_header(params, own, limit=60_000):
     raise ValueError(f"the band search for mode {MODE} did not end within {limit} cycles")
 
 
-def searched_header(params, own):
+def searched_header(model_fit):
     try:
-        return band_header(params, own)
+        return model_fit.search(band_header)
     except ValueError as error:
         raise sim.SimError(f"no header for mode {MODE} from the band search on the model: {error}") from None
 
@@ -374,26 +461,23 @@ def fitted(own):
     """Model parameters from block runs at the corner's own temperature, and mode 8's entry from the controller
     reference's cold start on them (None, with the error, when that fails).
 
-    Round one measures every header at its coarse points and at mid-scale fine, where the band search counts, and the
-    band search on that model names mode 8's header. Round two measures that header with the model bench's own deck, so
-    its fit is the full fit, and the cold start runs on the refitted model. A cold start that takes a header not measured
-    in full gets one extra round, and raises if it moves again."""
+    Round one measures a header at its coarse points and at mid-scale fine, where the band search counts, when the
+    band search first reads it, starting from HDR_START, and the band search on that model names mode 8's header.
+    Round two measures that header with the model bench's own deck, so its fit is the full fit, and the cold start
+    runs on the refitted model. A cold start that takes a header not measured in full gets one extra round, and raises
+    if it moves again."""
     model_fit = Fit(own)
-    began = model.cpu_seconds()
-    first = searched_header(model_fit.params, own)
-    model_fit.cpu["cold_start"] = model.cpu_seconds() - began
+    first = searched_header(model_fit)
     chosen, rounds, codes, failure = first, 1 + EXTRA_ROUNDS, None, None
     while (hdr := next_header(model_fit.full, chosen, rounds)) is not None:
         rounds -= 1
         model_fit.measure(hdr)
-        began = model.cpu_seconds()
         try:
-            codes, failure = calibrated(model_fit.params, own), None
+            codes, failure = model_fit.search(calibrated), None
             chosen = codes["hdr"]
         except ValueError as error:
             codes, failure = None, error
-            chosen = searched_header(model_fit.params, own)
-        model_fit.cpu["cold_start"] += model.cpu_seconds() - began
+            chosen = searched_header(model_fit)
     return model_fit, {"lsb": model_fit.transfer["lsb"], "band_header": first, "codes": codes, "failure": failure}
 
 
@@ -419,33 +503,30 @@ def searched(lsb):
 
 
 class Harness:
-    """larvet_ctrl_warm around the controller reference: the entry broadcast through the register port, en and
-    the mode request, and the codes held at the entry until the divider's first release."""
+    """larvet_ctrl_warm around the controller reference: en and the mode request high from reset, the entry broadcast
+    through the register port from the first cycle that the controller takes, and the codes held at the entry until
+    the divider's first release."""
 
     def __init__(self, codes):
         self.controller = controller.Controller(**HARNESS)
         self.codes = dict(codes)
         self.step_count = 0
-        self.started = False
         self.outputs = self.controller.outputs()
         self.held = True
         entry = dict(controller.empty_entry(), hdr=codes["hdr"], coarse=codes["c"], fine=codes["fine"], kp=codes["kp"],
                      ki=codes["ki"], valid=1)
-        self.writes = {2: (0x79, entry["fine"]), 3: (0x7A, entry["kp"]), 4: (0x7B, entry["ki"]),
-                       5: (0x78, controller.encode(entry, 0))}
-        self.pins = {"en": 0, "mode": MODE, "mode_req": 0, "reg_addr": 0, "reg_wdata": 0, "reg_we": 0}
+        self.writes = {1: (0x78, controller.encode(entry, 0)), 2: (0x79, entry["fine"]), 3: (0x7A, entry["kp"]),
+                       4: (0x7B, entry["ki"])}
+        self.pins = {"en": 1, "mode": MODE, "mode_req": 1, "reg_addr": 0, "reg_wdata": 0, "reg_we": 0}
 
     def step(self, code, edges, **_):
         busy = self.outputs.get("busy")
         self.outputs = self.controller.step(code, edges, **self.pins)
         count = self.step_count
         address, data = self.writes.get(count, (self.pins["reg_addr"], self.pins["reg_wdata"]))
-        self.pins.update(reg_addr=address, reg_wdata=data, reg_we=int(2 <= count <= 5), en=int(count >= 2))
-        if count >= 2 and not self.started:
-            self.pins["mode_req"] = 1
+        self.pins.update(reg_addr=address, reg_wdata=data, reg_we=int(count in self.writes))
         if busy:
             self.pins["mode_req"] = 0
-            self.started = True
         self.step_count = min(count + 1, 7)
         if not self.outputs["div_rst"] and self.outputs["ndiv"]:
             self.held = False
@@ -462,6 +543,15 @@ class Harness:
     @property
     def locked(self):
         return bool(self.outputs["locked"])
+
+
+def release_edge(codes, limit=64):
+    """Index of the REF edge, counted from FIRST_EDGE, at which the harness releases the divider."""
+    control = Harness(codes)
+    for edge in range(limit):
+        if not control.step(0, 0).div_rst:
+            return edge
+    raise sim.SimError(f"the harness did not release the divider within {limit} REF edges")
 
 
 def model_errors(params, own, codes, cycles, shift=0.0, flags=None):
@@ -583,30 +673,32 @@ def main():
     spent.update(model_fit.cpu)
     compile_controller(folder, codes)
 
-    # the ring's rail while it runs, so that every later run starts there
+    # the ring's rail while it runs, so that the step run starts there
     rail_stop = FIRST_EDGE + 2 * PERIOD
     mark = model.cpu_seconds()
-    sim.run("loop_rail", deck("loop_rail", codes, 0.0, 0, 4, vdd, rail_stop))
+    sim.run("loop_rail", deck("loop_rail", codes, 2, vdd, rail_stop))
     table = read("loop_rail")
     running = table["time"] > FIRST_EDGE
     vring = float(np.trapezoid(table["vring"][running], table["time"][running]) / (table["time"][-1] - FIRST_EDGE))
     spent["loop_rail"], mark = model.cpu_seconds() - mark, model.cpu_seconds()
 
-    # the probe must share the later runs' start up to the release, because the first DIV edge lands
-    # wherever thousands of ring cycles before it put the phase
-    probe_stop = FIRST_EDGE + PROBE_CYCLES * PERIOD
-    sim.run("loop_probe", deck("loop_probe", codes, 0.0, 0, PROBE_CYCLES + 1, vdd, probe_stop, vring=vring))
-    first_div, first_ref, release = first_edges(read("loop_probe"), vdd)
-    spent["loop_probe"], mark = model.cpu_seconds() - mark, model.cpu_seconds()
-
     # two-run form, since the whole deck from a 1 ns step runs past 30 minutes a corner: the settling run on
-    # the model fitted here, and a short run on transistors started in lock
+    # the model fitted here, and a short run on transistors started in lock, whose REF edges after the release
+    # are moved in the run to put the first DIV edge 6 LSB inside the TDC window
     name = "loop_step"
-    shift = first_div - first_ref - SMALL_STEP_LSB * lsb
-    stop = step_stop(release, shift)
-    sim.run(name, deck(name, codes, shift, release, release + STEP_CYCLES + 1, vdd, stop, None, vring))
+    expected = release_edge(codes)
+    lead = -SMALL_STEP_LSB * lsb
+    sim.run(name, deck(name, codes, expected, vdd, step_stop(expected), lead, vring))
     spent["loop_step"] = model.cpu_seconds() - mark
     table = read(name)
+    first_div, first_ref, release = first_edges(table, vdd)
+    if release != expected:
+        raise sim.SimError(f"the RTL harness released the divider at REF edge {release}, its Python copy at {expected}")
+    if abs(first_ref - first_div - lead) > lsb / 2:
+        raise sim.SimError(f"the first REF edge after the release came {(first_ref - first_div) * 1e12:.1f} ps after the "
+                           f"first DIV edge, not {lead * 1e12:.1f} ps")
+    refs = sim.crossings(table["time"], table["ref"], vdd / 2)
+    shift = first_ref - refs[refs < first_ref][-1] - PERIOD
     step_refs, step_errors = transistor_errors(table, vdd)
     if step_errors.size < STEP_CYCLES:
         raise sim.SimError(f"loop_step gave {step_errors.size} REF cycles after the release, not {STEP_CYCLES}")
@@ -650,6 +742,9 @@ def main():
     print(f"fitted_headers = {len(model_fit.full)}")
     for hdr in model_fit.full:
         print(f"fitted_header = {hdr}")
+    print(f"band_headers = {len(model_fit.visited)}")
+    for hdr in sorted(model_fit.visited):
+        print(f"band_header_measured = {hdr}")
     print(f"dco_points = {model_fit.points}")
     print(f"vring_start_v = {vring:.4f}")
     print(f"vbp_drift_mv = {(table['vbp'][-1] - table['vbp'][0]) * 1e3:.2f}")
@@ -659,6 +754,7 @@ def main():
     print(f"model_lock_detected = {int(detected)}")
     print(f"model_settled = {int(steady)}")
     print(f"step_initial_error_ps = {step_errors[0] * 1e12:.1f}")
+    print(f"step_ref_shift_ps = {shift * 1e12:.1f}")
     print(f"step_corrected = {int(corrected)}")
     # a loop that never locked has no static phase error, so its row reads as not measured rather than as a value
     if not figures["locked"]:
@@ -677,9 +773,11 @@ def main():
     print(f"loop: count, correction, static phase error and step response from the transistor run loop_step at {corner} "
           f"({step_errors.size} REF cycles started in lock)", file=sys.stderr)
     print(f"loop: the model's oscillator fit is whole for header {', '.join(map(str, model_fit.full))} (the model bench's deck "
-          "of it, with the check code last where that deck lacks it); the other headers hold round one's fit, from their "
-          "coarse points and mid-scale fine, where the band search counts, with every fine line given its share by units of "
-          f"the four lines at mid-scale ({model_fit.points} oscillator points in all)", file=sys.stderr)
+          "of it, with the check code last where that deck lacks it); headers "
+          f"{', '.join(str(hdr) for hdr in sorted(set(model_fit.visited) - set(model_fit.full))) or 'none'} hold round one's "
+          "fit, from their coarse points and mid-scale fine, where the band search counts, with every fine line given its "
+          "share by units of the four lines at mid-scale, and the headers that the band search never read are not measured "
+          f"({model_fit.points} oscillator points in all)", file=sys.stderr)
     check = check_code(codes["hdr"])
     where = "model.CHECK" if check == model.CHECK else (f"the model bench's check is at {model.CHECK}, in a header that this "
                                                          f"bench fits in full only when mode {MODE} takes it")

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import sim
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import fit  # noqa: E402
-from plant import Plant  # noqa: E402
+from plant import Plant, lines_fine  # noqa: E402
 from test_modes import header_entry, table  # noqa: E402
 
 CODES = {"hdr": 4, "c": 8, "fine": 27, "kp": 436, "ki": 488}
@@ -37,12 +38,50 @@ def test_gains_refuse_bad_inputs():
             loop.gains(*arguments)
 
 
-def test_reference_shift_moves_only_edges_after_release():
-    points = loop.reference_pwl(1e-9, 2, 5, 1.8).split()
-    times = [float(word) for word in points[0::2]]
-    rises = times[1::4]
-    assert rises[:3] == pytest.approx([10e-9, 30e-9, 50e-9])
-    assert rises[3:] == pytest.approx([71e-9, 91e-9])
+def test_reference_parks_the_edges_after_release():
+    early, late = loop.reference_lines(2, 1.8)
+    times = [float(word) for word in early.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert times[1::4] == pytest.approx([10e-9, 15e-9, 20e-9])
+    assert loop.release_time(2) == pytest.approx(20e-9)
+    assert late.startswith("vref_late ref_src ref_early pulse(")
+    level, high, delay, rise, fall, width, period = map(float, late.split("pulse(")[1].rstrip(")").split())
+    assert (level, high) == (0, 1.8) and delay == pytest.approx(40e-9 + loop.PARK)
+    assert (rise, fall, width + rise, period) == pytest.approx((loop.EDGE, loop.EDGE, 10e-9, 20e-9))
+
+
+def test_first_edges_count_the_release_edge():
+    time = np.linspace(0, 100e-9, 100_001)
+    edges = [10e-9, 15e-9, 20e-9, 40.5e-9, 60.5e-9]
+    table = {"time": time, "ref": np.where(np.any([(time > edge) & (time < edge + 2e-9) for edge in edges], axis=0), 1.8, 0.0),
+             "div": np.where((time > 40.3e-9) & (time < 45e-9), 1.8, 0.0), "div_rst": np.where(time < 20.2e-9, 1.8, 0.0)}
+    first_div, first_ref, release = loop.first_edges(table, 1.8)
+    assert (first_div, first_ref, release) == pytest.approx((40.3e-9, 40.5e-9, 2), abs=2e-12)
+    with pytest.raises(sim.SimError):
+        loop.first_edges(dict(table, div_rst=np.full(time.size, 1.8)), 1.8)
+    with pytest.raises(sim.SimError):
+        loop.first_edges(dict(table, div=np.zeros(time.size)), 1.8)
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+
+
+def test_step_control_puts_the_ref_edge_after_the_first_div_edge(tmp_path):
+    release, lead, vdd = 2, 160e-12, 1.8
+    rise = loop.release_time(release) + 20e-9 + 1.1e-9
+    lines = ["* step control", *loop.reference_lines(release, vdd), "rref ref_src ref 100", "cref ref 0 50f",
+             f"vdiv div 0 pwl(0 0 {rise:.6e} 0 {rise + 80e-12:.6e} {vdd} {rise + 10e-9:.6e} {vdd} {rise + 10.08e-9:.6e} 0)",
+             ".tran 25p 140n 0 25p", ".control", *loop.step_control(release, lead, vdd), "wrdata step.txt v(ref) v(div)",
+             ".endc", ".end", ""]
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "step.sp").write_text("\n".join(lines))
+    subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    table = sim.read_wrdata(tmp_path / "step.txt", ["ref", "div"])
+    refs = sim.crossings(table["time"], table["ref"], vdd / 2)
+    divs = sim.crossings(table["time"], table["div"], vdd / 2)
+    assert refs.size == 8 and divs.size == 1
+    assert np.diff(refs[:3]) == pytest.approx([5e-9, 5e-9], abs=1e-12)
+    assert refs[3] - divs[0] == pytest.approx(lead, abs=3e-12)
+    assert np.diff(refs[3:]) == pytest.approx([20e-9] * 4, abs=3e-12)
 
 
 def test_bits_are_msb_first():
@@ -214,15 +253,12 @@ def test_next_header_stops_measures_or_gives_up():
 
 
 def test_step_run_holds_every_cycle_and_the_paired_div_edge():
-    release, shift = 18, 0.3e-9
-    points = loop.reference_pwl(shift, release, release + loop.STEP_CYCLES + 1, 1.8).split()
-    rises = [float(word) for word in points[0::2]][1::4]
-    after = [edge for edge in rises if edge > loop.FIRST_EDGE + release * loop.PERIOD + 1e-12]
-    stop = loop.step_stop(release, shift)
-    assert len(after) == loop.STEP_CYCLES and after[-1] < stop
-    # a DIV edge up to half a period after the last REF edge is inside the run
-    assert stop - after[-1] == pytest.approx(loop.PERIOD / 2)
-    assert loop.step_stop(release, -0.1e-9) == pytest.approx(loop.FIRST_EDGE + (release + loop.STEP_CYCLES + 0.5) * loop.PERIOD)
+    release = 12
+    stop = loop.step_stop(release)
+    last = loop.release_time(release) + loop.STEP_CYCLES * loop.PERIOD
+    # the last REF edge, moved up to PARK late, and a DIV edge up to half a period after it are inside the run
+    assert stop - (last + loop.PARK) == pytest.approx(loop.PERIOD / 2)
+    assert stop == pytest.approx(10e-9 + 12 * 5e-9 + 60 * 20e-9 + 5e-9 + 10e-9)
 
 
 def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypatch):
@@ -235,3 +271,96 @@ def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypat
     assert "\nxdiv " in text
     assert [code for _, code in codes] == loop.band_points(4)
     assert lengths == [loop.dco.window(4)] * len(codes)
+
+
+# the warm-start harness
+
+WARM_BENCH = """`timescale 1ns / 1ps
+module warm_tb #(
+    parameter int MODE = 8, HDR = 4, C = 8, FINE = 64, KP = 338, KI = 446,
+    parameter int BIAS_CYCLES = 2, HEADER_CYCLES = 1, REALIGN_CYCLES = 2
+);
+    logic clk_ref = 1'b0, rst_n = 1'b1, clk_div = 1'b0;
+    logic [15:0] tdc_q = '0;
+    logic bias_en, div_rst, locked, lock_lost, lock_fail;
+    logic [2:0] hdr;
+    logic [14:0] c;
+    logic [3:0] fb;
+    logic [6:0] fu;
+    logic [4:0] ndiv;
+    int edge_index = 0;
+    larvet_ctrl_warm #(.MODE(MODE), .HDR(HDR), .C(C), .FINE(FINE), .KP(KP), .KI(KI), .BIAS_CYCLES(BIAS_CYCLES),
+                       .HEADER_CYCLES(HEADER_CYCLES), .REALIGN_CYCLES(REALIGN_CYCLES)) dut (.*);
+    initial begin
+        #1 rst_n = 1'b0;
+        #4 rst_n = 1'b1;
+    end
+    initial #10 forever begin clk_ref = 1'b1; #10 clk_ref = 1'b0; #10; end
+    always @(posedge clk_ref) begin
+        #2 $display("edge %0d %0d %0d %0d %0d %0d %0d", edge_index, div_rst, hdr, $countones(c), fb, fu, ndiv);
+        edge_index++;
+        if (edge_index == 24) $finish;
+    end
+endmodule
+"""
+
+
+def test_release_edge_of_the_harness():
+    assert loop.release_edge(CODES) == 12
+
+
+def test_rtl_harness_follows_its_python_copy(tmp_path):
+    bench = tmp_path / "warm_tb.sv"
+    bench.write_text(WARM_BENCH)
+    values = {"MODE": loop.MODE, "HDR": CODES["hdr"], "C": CODES["c"], "FINE": CODES["fine"], "KP": CODES["kp"],
+              "KI": CODES["ki"], **loop.HARNESS}
+    sources = sorted(str(path) for path in (loop.ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-s", "warm_tb", *[f"-Pwarm_tb.{key}={value}" for key, value in values.items()],
+                    "-o", str(tmp_path / "warm.vvp"), *sources, str(loop.ROOT / "bench" / "cosim" / "larvet_ctrl_warm.sv"),
+                    str(bench)], check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "warm.vvp")], capture_output=True, text=True, timeout=60, check=True)
+    rows = [list(map(int, line.split()[1:])) for line in run.stdout.splitlines() if line.startswith("edge ")]
+    assert len(rows) == 24
+    control = loop.Harness(CODES)
+    for index, div_rst, hdr, coarse, low, high, ratio in rows:
+        state = control.step(0, 0)
+        assert (index, div_rst, hdr, coarse, lines_fine(low, high), ratio) == (
+            index, int(state.div_rst), state.hdr, state.c, state.fine, state.ratio)
+    assert [row[1] for row in rows].index(0) == loop.release_edge(CODES)
+
+
+@pytest.mark.parametrize("scale, header", [(1.0, 4), (0.75, 3), (1.25, 5)])
+def test_band_search_measures_only_the_headers_that_it_reads(scale, header):
+    truth = one_point(scale)
+    table, visited = {}, []
+
+    def measure(hdr):
+        visited.append(hdr)
+        table.update(measured(truth, loop.band_points(hdr)))
+
+    def params():
+        return fit.parameters([loop.model_point(25.0, table, [], {"lsb": 30e-12, "offset": 0.0})], truth["div"])
+
+    measure(4)
+    assert loop.on_demand(lambda partial: loop.band_header(partial, 25.0), params, measure) == header
+    assert visited[0] == 4 and header in visited and len(set(visited)) == len(visited) < 7
+
+
+def test_partial_plant_stops_in_an_unmeasured_header():
+    truth = one_point()
+    point = dict(truth["points"][0], headers={hdr: entry for hdr, entry in truth["points"][0]["headers"].items() if hdr != 5})
+    plant = loop.Partial(fit.parameters([point], truth["div"]), 25.0)
+    assert plant.cycle(4, 8, 64, 16, True).code >= 0
+    with pytest.raises(loop.Unmeasured) as caught:
+        plant.cycle(5, 8, 64, 16, True)
+    assert caught.value.hdr == 5
+
+
+def test_on_demand_gives_up_when_a_header_stays_unmeasured():
+    def search(params):
+        raise loop.Unmeasured(3)
+
+    calls = []
+    with pytest.raises(sim.SimError):
+        loop.on_demand(search, dict, calls.append)
+    assert calls == [3] * 7

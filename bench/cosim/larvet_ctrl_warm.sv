@@ -30,7 +30,6 @@ module larvet_ctrl_warm #(
 );
 
     logic [2:0]  step;
-    logic        started;
     logic        en;
     logic        mode_req;
     logic [6:0]  reg_addr;
@@ -77,34 +76,29 @@ module larvet_ctrl_warm #(
         .reg_rdata  (reg_rdata)
     );
 
-    // broadcast writes of fine, kp, ki and then the valid word, two cycles after reset
+    // broadcast writes of the valid word and then fine, kp and ki, from the first cycle after the reset
+    // synchroniser; en and mode_req are high from reset, so the entry is valid before the scan reads it
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             step      <= '0;
-            en        <= 1'b0;
-            mode_req  <= 1'b0;
-            started   <= 1'b0;
+            en        <= 1'b1;
+            mode_req  <= 1'b1;
             reg_addr  <= '0;
             reg_wdata <= '0;
             reg_we    <= 1'b0;
         end else begin
             if (step != 3'd7)
                 step <= step + 1'b1;
-            reg_we <= step >= 3'd2 && step <= 3'd5;
+            reg_we <= step >= 3'd1 && step <= 3'd4;
             case (step)
+                3'd1: begin reg_addr <= 7'h78; reg_wdata <= 16'h8000 | 16'(HDR << 4) | 16'(C); end
                 3'd2: begin reg_addr <= 7'h79; reg_wdata <= 16'(FINE); end
                 3'd3: begin reg_addr <= 7'h7a; reg_wdata <= 16'(KP); end
                 3'd4: begin reg_addr <= 7'h7b; reg_wdata <= 16'(KI); end
-                3'd5: begin reg_addr <= 7'h78; reg_wdata <= 16'h8000 | 16'(HDR << 4) | 16'(C); end
                 default: ;
             endcase
-            en <= step >= 3'd2;
-            if (step >= 3'd2 && !started)
-                mode_req <= 1'b1;
-            if (busy) begin
+            if (busy)
                 mode_req <= 1'b0;
-                started  <= 1'b1;
-            end
         end
     end
 
