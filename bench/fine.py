@@ -16,8 +16,16 @@ HEADER, COARSE = 4, 8
 TEMPERATURES = {"cold": -40, "hot": 125}
 # the band at the corner's own temperature, and every header at both extremes, as two benches
 PARTS = ("band", "ends")
+# the dropped first copy settles for SETTLE and its header's whole dco.window, as in the model and dco benches
 SETTLE = 8e-9
-WINDOW = 12e-9
+# after a fine or coarse change the period is off by up to 0.3 % in the next whole period and falls about
+# fifteenfold a period, so each code waits SETTLE_CYCLES periods and reads CYCLES edges after them
+SETTLE_CYCLES = 4
+CYCLES = 3
+# each code's period is bounded from its header's fastest band as dco.fastest has it: the top fine code at coarse 8
+# runs above these shares of that bound (0.40 and 0.47 at tt), and fine 0 a FINE_SHARE faster still
+SLOWEST_SHARE = {"cold": 0.33, "hot": 0.40}
+FINE_SHARE = 0.09
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
 
@@ -126,6 +134,78 @@ def from_run(readings, neighbours=False):
     return figures
 
 
+def code_period(hdr, c, fine, label):
+    """Bound on the period of one code at the temperature of label, from its header's fastest band. A coarse
+    neighbour takes the bound of the slowest fine code."""
+    share = SLOWEST_SHARE[label]
+    if c == COARSE:
+        share /= 1 - FINE_SHARE * (tuning.FINE_TOP - fine) / tuning.FINE_TOP
+    return 1 / (dco.fastest(hdr) * share)
+
+
+def slots(points, label):
+    """Settling time and window of each code of a run of codes(), the dropped first copy at the header's full
+    dco.window, the others SETTLE_CYCLES and CYCLES periods at their bound."""
+    hdr = points[0][0]
+    settles, windows = [SETTLE], [dco.window(hdr)]
+    for point in points[1:]:
+        period = code_period(*point, label)
+        settles.append(SETTLE_CYCLES * period)
+        windows.append(CYCLES * period)
+    # the run goes on past the last window, because a run stopped just after a fast edge can end on a tiny step
+    windows[-1] += dco.TAIL
+    return settles, windows
+
+
+def crossings(time, value, level):
+    """Times of the rising crossings of level, each from the cubic through the two samples either side.
+
+    A straight line between two samples puts an edge some 0.1 ps off where the step is 1/50 of the fastest
+    period, which moves a 2 ns period by up to 50 ppm and a carry by 0.05 LSB. The cubic is tried first and the
+    straight line taken where the cubic has no single root between the two samples.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 4 or not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise sim.SimError("a waveform is empty, ragged, unordered or not finite")
+    above = value >= level
+    found = np.nonzero(above[1:] & ~above[:-1])[0]
+    edges = []
+    for index in found:
+        low, high = time[index], time[index + 1]
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        if 1 <= index < time.size - 2 and np.all(np.diff(time[index - 1:index + 3]) > 0):
+            around = slice(index - 1, index + 3)
+            scaled = (time[around] - low) / (high - low)
+            roots = np.roots(np.polyfit(scaled, value[around] - level, 3))
+            roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
+            if roots.size == 1:
+                share = roots[0]
+        edges.append(low + share * (high - low))
+    return np.array(edges)
+
+
+def read_run(name, schedule, settles, windows):
+    """Frequency of each code of a run from its rising edges, each over its own window after its settling."""
+    if not len(schedule) == len(settles) == len(windows):
+        raise ValueError(f"{len(schedule)} codes for {len(settles)} settling times and {len(windows)} windows")
+    table = sim.read_wrdata(sim.context()[2] / f"{name}.dat", ["osc"])
+    time, value = table["time"], table["osc"]
+    result = []
+    for (start, code), settle, window in zip(schedule, settles, windows):
+        inside = (time >= start + settle) & (time <= start + settle + window)
+        if np.count_nonzero(inside) < 10:
+            raise sim.SimError(f"no samples of code {code} in {name}")
+        low, high = value[inside].min(), value[inside].max()
+        if high - low < 0.2:
+            raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {name}")
+        edges = crossings(time[inside], value[inside], (low + high) / 2)
+        if edges.size < CYCLES:
+            raise sim.SimError(f"code {code} has {edges.size} rising edges in its {window * 1e9:.2f} ns window in {name}, "
+                               f"fewer than {CYCLES}")
+        result.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return result
+
+
 def worst(cases):
     """The case of the largest DNL from {(hdr, label): figures}, as (hdr, label, dnl)."""
     if not cases:
@@ -137,15 +217,15 @@ def worst(cases):
 def main(part):
     _, _, own = sim.corner()
     if part == "band":
-        readings = run([("fine", codes(HEADER, neighbours=True), HEADER, WINDOW, None)])
+        readings = run([("fine", codes(HEADER, neighbours=True), HEADER, None)])
         for name, value in from_run(readings[0], neighbours=True).items():
             print(f"{name} = {value:.6g}")
         print(f"fine: fine_dnl_lsb is header {HEADER}, coarse {COARSE} at the corner's own {own:g} C (transistors)", file=sys.stderr)
         return
 
-    plans = [(f"fine_h{hdr}_{label}", codes(hdr), hdr, dco.window(hdr), label) for hdr in tuning.HEADERS for label in TEMPERATURES]
+    plans = [(f"fine_h{hdr}_{label}", codes(hdr), hdr, label) for hdr in tuning.HEADERS for label in TEMPERATURES]
     readings = run(plans)
-    cases = {(hdr, label): from_run(reading) for (_, _, hdr, _, label), reading in zip(plans, readings)}
+    cases = {(hdr, label): from_run(reading) for (_, _, hdr, label), reading in zip(plans, readings)}
     for (hdr, label), case in sorted(cases.items()):
         print(f"fine_dnl_h{hdr}_{label}_lsb = {case['fine_dnl_lsb']:.6g}")
     for label, temp in TEMPERATURES.items():
@@ -158,21 +238,36 @@ def main(part):
 
 
 def run(plans):
-    """Frequencies of every plan (name, codes, hdr, window, label), one deck each, in the order of the plans."""
+    """Frequencies of every plan (name, codes, hdr, label), one deck each, in the order of the plans. label names
+    the temperature, and None keeps the corner's own, sized as cold."""
+    began = dco.cpu_seconds()
     decks = []
-    for name, points, hdr, window, label in plans:
+    for name, points, hdr, label in plans:
+        settles, windows = slots(points, label or "cold")
         with model.temperature(TEMPERATURES[label]) if label else contextlib.nullcontext():
-            (deck_name, text, schedule), = tuning.sweep_decks(name, [points], SETTLE, window, dco.fastest(hdr), divider=False)
-        decks.append((deck_name, text, schedule, hdr, window))
-    dco.run_pool([(deck_name, text) for deck_name, text, _, _, _ in decks], parallel=PARALLEL)
+            deck_name, text, schedule = sweep_deck(name, points, settles, windows, dco.fastest(hdr))
+        decks.append((deck_name, text, schedule, hdr, settles, windows))
+    dco.run_pool([(deck_name, text) for deck_name, text, *_ in decks], parallel=PARALLEL)
     result = []
-    for deck_name, _, schedule, hdr, window in decks:
-        reading = tuning.read_sweep(deck_name, schedule, SETTLE, window)
+    for deck_name, _, schedule, hdr, settles, windows in decks:
+        reading = read_run(deck_name, schedule, settles, windows)
         if max(reading) > dco.fastest(hdr):
             raise sim.SimError(f"header {hdr} reaches {max(reading) / 1e6:.0f} MHz in {deck_name}, above the "
                                f"{dco.fastest(hdr) / 1e6:.0f} MHz that sets its time step")
         result.append(reading)
+    print(f"cpu_s = {dco.cpu_seconds() - began:.0f}", file=sys.stderr)
     return result
+
+
+def sweep_deck(name, points, settles, windows, fastest):
+    """One deck of codes stepped in time, each with its own settling time and window, as (name, text, schedule)."""
+    starts = [0.0]
+    for settle, window in zip(settles[:-1], windows[:-1]):
+        starts.append(starts[-1] + settle + window)
+    schedule = [(start, tuple(point)) for start, point in zip(starts, points)]
+    stop = starts[-1] + settles[-1] + windows[-1]
+    body = tuning.testbench(schedule, stop, sim.context()[2] / f"{name}.dat", fastest=fastest, divider=False)
+    return name, sim.deck(f"larvet oscillator {name}", body), schedule
 
 
 if __name__ == "__main__":

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import dco
 import fine
+import sim
 import tuning
 
 PERIOD, UNIT = 1e-9, 1e-12
@@ -133,3 +135,96 @@ def test_an_unknown_part_fails():
     result = subprocess.run([sys.executable, str(bench), "middle"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "usage" in result.stderr
+
+
+def corner(monkeypatch, tmp_path, name="tt"):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 25\n")
+    netlist.write_text(".subckt larvet_ring\n.ends\n")
+    for key, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", name), ("VDD", "1.8"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+
+
+def wave(time, hertz, phase=0.3):
+    # a skewed swing, so that a straight line between samples misplaces its crossings
+    angle = 2 * np.pi * hertz * time + phase
+    return 0.9 + 0.8 * np.sin(angle) + 0.25 * np.sin(2 * angle)
+
+
+def rising(hertz, phase, start, stop, level=0.9):
+    exact = np.arange(start, stop, 1e-13)
+    fine_wave = wave(exact, hertz, phase)
+    return sim.crossings(exact, fine_wave, level)
+
+
+def test_cubic_crossings_beat_the_straight_line():
+    hertz, step = 1e9, 20e-12
+    time = np.arange(0, 10e-9, step) + 3.7e-12
+    value = wave(time, hertz)
+    exact = rising(hertz, 0.3, 0, 10e-9)
+    cubic, straight = fine.crossings(time, value, 0.9), sim.crossings(time, value, 0.9)
+    assert cubic.size == straight.size == exact.size == 10
+    # the exact answer is itself a straight line at 0.1 ps
+    assert np.abs(cubic - exact).max() < 2e-16
+    assert np.abs(straight - exact).max() > 20 * np.abs(cubic - exact).max()
+    falling = fine.crossings(time, 1.8 - value, 0.9)
+    assert np.abs(falling - exact).min() > 100e-12
+
+
+def test_crossings_of_a_garbled_waveform_fail():
+    time = np.arange(0, 5e-9, 20e-12)
+    value = wave(time, 1e9)
+    for bad_time, bad_value in ((time, np.where(time > 2e-9, np.nan, value)), (time[:-1], value), (time[::-1], value), (time[:3], value[:3])):
+        with pytest.raises(sim.SimError):
+            fine.crossings(bad_time, bad_value, 0.9)
+
+
+def test_slots_size_each_code_in_periods_at_its_bound(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path)
+    points = fine.codes(4, neighbours=True)
+    settles, windows = fine.slots(points, "cold")
+    top = 1 / (1.65e9 * fine.SLOWEST_SHARE["cold"])
+    assert (settles[0], windows[0]) == (fine.SETTLE, dco.window(4))
+    at_zero = points.index((4, fine.COARSE, 0), 1)
+    assert settles[at_zero] == pytest.approx(fine.SETTLE_CYCLES * top * (1 - fine.FINE_SHARE))
+    assert windows[at_zero] == pytest.approx(fine.CYCLES * top * (1 - fine.FINE_SHARE))
+    at_top = points.index((4, fine.COARSE, tuning.FINE_TOP))
+    assert windows[at_top] == pytest.approx(fine.CYCLES * top)
+    # the last code is the coarse line above, sized at the top code's bound, and runs on for the tail
+    assert windows[-1] == pytest.approx(fine.CYCLES * top + dco.TAIL)
+    hot = fine.slots(points, "hot")[1]
+    assert hot[at_top] == pytest.approx(windows[at_top] * fine.SLOWEST_SHARE["cold"] / fine.SLOWEST_SHARE["hot"])
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert fine.slots(points, "cold")[1][at_top] == pytest.approx(windows[at_top] / 1.4)
+    with pytest.raises(KeyError):
+        fine.slots(points, "warm")
+
+
+def test_deck_steps_codes_at_their_own_slots(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path)
+    points = fine.codes(1)
+    settles, windows = fine.slots(points, "cold")
+    name, text, schedule = fine.sweep_deck("fine_h1_cold", points, settles, windows, dco.fastest(1))
+    assert name == "fine_h1_cold" and [code for _, code in schedule] == points
+    assert schedule[1][0] == pytest.approx(fine.SETTLE + dco.window(1))
+    assert schedule[2][0] - schedule[1][0] == pytest.approx(settles[1] + windows[1])
+    stop = schedule[-1][0] + settles[-1] + windows[-1]
+    assert f".tran {1 / (0.6e9 * tuning.STEPS_PER_CYCLE):.3g} {stop:.6g}" in text
+    assert f"wrdata {tmp_path / name}.dat v(osc)" in text and "xdiv" not in text
+
+
+def test_run_is_read_code_by_code_and_a_short_window_fails(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path)
+    rates = [1.0e9, 0.9e9, 1.1e9]
+    schedule = [(0.0, (4, 8, 0)), (20e-9, (4, 8, 1)), (40e-9, (4, 8, 2))]
+    time = np.arange(0, 60e-9, 12e-12)
+    value = np.concatenate([wave(time[(time >= start) & (time < start + 20e-9)] - start, hertz) for (start, _), hertz in zip(schedule, rates)])
+    np.savetxt(tmp_path / "run.dat", np.column_stack([time, value]))
+    measured = fine.read_run("run", schedule, [4e-9] * 3, [12e-9] * 3)
+    assert measured == pytest.approx(rates, rel=1e-6)
+    with pytest.raises(sim.SimError):
+        fine.read_run("run", schedule, [4e-9] * 3, [12e-9, 1.5e-9, 12e-9])
+    with pytest.raises(ValueError):
+        fine.read_run("run", schedule, [4e-9] * 2, [12e-9] * 3)
+    with pytest.raises(sim.SimError):
+        fine.read_run("missing", schedule, [4e-9] * 3, [12e-9] * 3)
