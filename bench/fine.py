@@ -22,10 +22,10 @@ SETTLE = 8e-9
 # fifteenfold a period, so each code waits SETTLE_CYCLES periods and reads CYCLES edges after them
 SETTLE_CYCLES = 4
 CYCLES = 3
-# each code's period is bounded from its header's fastest band as dco.fastest has it: the top fine code at coarse 8
-# runs above these shares of that bound (0.40 and 0.47 at tt), and fine 0 a FINE_SHARE faster still
-SLOWEST_SHARE = {"cold": 0.33, "hot": 0.40}
-FINE_SHARE = 0.09
+# each code's period is bounded by dco.code_window, which holds for every corner and temperature, over how much
+# faster than that bound the corner's slowest header runs at coarse 8 and the temperature (1.12 in header 1 at ss
+# and -40 C, 1.36 at ss and 125 C, 1.7 and 2.0 at tt)
+SPEED = {"tt": {"cold": 1.4, "hot": 1.6}, "ss": {"cold": 1.0, "hot": 1.15}, "ff": {"cold": 1.4, "hot": 1.6}}
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
 
@@ -135,12 +135,8 @@ def from_run(readings, neighbours=False):
 
 
 def code_period(hdr, c, fine, label):
-    """Bound on the period of one code at the temperature of label, from its header's fastest band. A coarse
-    neighbour takes the bound of the slowest fine code."""
-    share = SLOWEST_SHARE[label]
-    if c == COARSE:
-        share /= 1 - FINE_SHARE * (tuning.FINE_TOP - fine) / tuning.FINE_TOP
-    return 1 / (dco.fastest(hdr) * share)
+    """Bound on the period of one code at the temperature of label and the run's corner."""
+    return dco.code_window(hdr, c, fine) / dco.CYCLES / sim.per_corner(SPEED)[label]
 
 
 def slots(points, label):

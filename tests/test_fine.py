@@ -183,19 +183,21 @@ def test_slots_size_each_code_in_periods_at_its_bound(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path)
     points = fine.codes(4, neighbours=True)
     settles, windows = fine.slots(points, "cold")
-    top = 1 / (1.65e9 * fine.SLOWEST_SHARE["cold"])
     assert (settles[0], windows[0]) == (fine.SETTLE, dco.window(4))
-    at_zero = points.index((4, fine.COARSE, 0), 1)
-    assert settles[at_zero] == pytest.approx(fine.SETTLE_CYCLES * top * (1 - fine.FINE_SHARE))
-    assert windows[at_zero] == pytest.approx(fine.CYCLES * top * (1 - fine.FINE_SHARE))
+    # header 4 is bounded at 440 MHz at coarse 15 and the top fine code, and tt runs 1.4 times faster cold
     at_top = points.index((4, fine.COARSE, tuning.FINE_TOP))
+    top = (1 - 0.25 * 7 / 15) / 440e6 / 1.4
+    assert settles[at_top] == pytest.approx(fine.SETTLE_CYCLES * top)
     assert windows[at_top] == pytest.approx(fine.CYCLES * top)
-    # the last code is the coarse line above, sized at the top code's bound, and runs on for the tail
-    assert windows[-1] == pytest.approx(fine.CYCLES * top + dco.TAIL)
+    at_zero = points.index((4, fine.COARSE, 0), 1)
+    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 440e6 / 1.4))
+    # the last code is the coarse line above at fine 0, and runs on for the tail
+    assert points[-1] == (4, fine.COARSE + 1, 0)
+    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 440e6 / 1.4 + dco.TAIL)
     hot = fine.slots(points, "hot")[1]
-    assert hot[at_top] == pytest.approx(windows[at_top] * fine.SLOWEST_SHARE["cold"] / fine.SLOWEST_SHARE["hot"])
-    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
-    assert fine.slots(points, "cold")[1][at_top] == pytest.approx(windows[at_top] / 1.4)
+    assert hot[at_top] == pytest.approx(windows[at_top] * 1.4 / 1.6)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert fine.slots(points, "cold")[1][at_top] == pytest.approx(windows[at_top] * 1.4)
     with pytest.raises(KeyError):
         fine.slots(points, "warm")
 
