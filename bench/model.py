@@ -27,7 +27,7 @@ import sampled  # noqa: E402
 import switching  # noqa: E402
 from plant import Plant, extended, slow_spectrum  # noqa: E402
 
-PARALLEL = 2
+PARALLEL = int(os.environ.get("MODEL_PARALLEL", "2"))
 EXTREMES = (-40.0, 125.0)
 COARSE_POINTS = (0, 7, 15)
 FINE_COARSE = 7
@@ -136,6 +136,55 @@ def tdc_transfer(label):
     return tdc.transfer((lower + upper) / 2)
 
 
+def ranked(lower, upper, ranks):
+    """Flops whose threshold can take one of the ranks in the sorted thresholds, given each one's bracket, with
+    every flop whose bracket overlaps theirs."""
+    lower, upper = np.asarray(lower, float), np.asarray(upper, float)
+    below = np.sum(upper[None, :] <= lower[:, None], axis=1)
+    above = np.sum(lower[None, :] >= upper[:, None], axis=1)
+    last = lower.size - 1 - above
+    picked = np.zeros(lower.size, bool)
+    for rank in ranks:
+        picked |= (below <= rank) & (rank <= last)
+    overlap = (lower[:, None] < upper[None, :]) & (lower[None, :] < upper[:, None])
+    while True:
+        grown = picked | overlap[picked].any(axis=0)
+        if np.array_equal(grown, picked):
+            return picked
+        picked = grown
+
+
+def tdc_lsb_offset(label):
+    """LSB and offset of the TDC as tdc_transfer reads them, from fewer sweep cycles.
+
+    The coarse sweep first covers the corner's own span of the shared grid and the rest of it only where a
+    flop has not switched inside. Only the outer two thresholds set the LSB and the middle two the offset, so
+    each round bisects only the flops that can hold those ranks and the flops whose brackets overlap theirs.
+    Every bracket that the result reads is then the one that tdc_transfer finds for a TDC whose flops each
+    switch once across the sweep.
+    """
+    _, vdd, _ = sim.corner()
+    grid = tdc.coarse(max(tdc.SPAN.values()))
+    span = sim.per_corner(tdc.SPAN) + tdc.COARSE
+    delay = grid[np.abs(grid) <= span]
+    high, _ = tdc.sweep(delay, vdd, f"{label}0")
+    outer = grid[np.abs(grid) > span]
+    if outer.size and (high.all(axis=0) | ~high.any(axis=0)).any():
+        more, _ = tdc.sweep(outer, vdd, f"{label}0_outer")
+        delay, high = np.concatenate([delay, outer]), np.concatenate([high, more])
+
+    ranks = (0, tdc.BITS // 2 - 1, tdc.BITS // 2, tdc.BITS - 1)
+    for index in range(1, TDC_ROUNDS + 1):
+        lower, upper, _ = tdc.brackets(delay, high)
+        picked = ranked(lower, upper, ranks)
+        extra = np.unique(((lower + upper) / 2)[picked])
+        more, _ = tdc.sweep(extra, vdd, f"{label}{index}")
+        delay, high = np.concatenate([delay, extra]), np.concatenate([high, more])
+    lower, upper, _ = tdc.brackets(delay, high)
+    result = tdc.transfer((lower + upper) / 2)
+    return {"lsb": result["lsb"], "offset": result["offset"]}
+
+
 def fine_weights_at(entry, table, hdr, reference):
     """Fine weights and bend of a header moved to another temperature in proportion to its period at FINE_COARSE."""
     share = (1 / table[hdr, FINE_COARSE, 0]) / reference
@@ -158,9 +207,9 @@ def block_parameters(own, other):
     if latency is None:
         raise sim.SimError("the divider gave no edge after its release")
 
-    own_tdc = tdc_transfer("model_tdc")
+    own_tdc = tdc_lsb_offset("model_tdc")
     with temperature(other):
-        other_tdc = tdc_transfer("model_tdc_other")
+        other_tdc = tdc_lsb_offset("model_tdc_other")
 
     own_point = fit.point(own, own_table, own_tdc["lsb"], own_tdc["lsb"] / 2 - own_tdc["offset"])
     other_headers = {}
@@ -252,7 +301,7 @@ def device_noise(params, own, codes):
     levels = []
     for label, mode in (("model_noise_fast", 8), ("model_noise_slow", 0)):
         code = (codes[mode].hdr, codes[mode].c, codes[mode].fine)
-        result = noise.estimate(code, plant.frequency(*code), label)
+        result = noise.estimate(code, plant.frequency(*code), label, divider=False, parallel=PARALLEL)
         f0 = result["f0"]
         frequency, density = slow_spectrum(noise.slow_frequency_noise(result))
         levels.append((f0, noise.summary(result)["white_fm_rad2hz"] / f0 ** 2, {"frequency": frequency, "density": density}))

@@ -139,7 +139,7 @@ def kick_sources(plan, charge):
     return lines
 
 
-def oscillator(code, extra=()):
+def oscillator(code, extra=(), divider=True):
     vdd = sim.corner()[1]
     return [
         f"vsup vdd 0 {vdd:g}",
@@ -147,15 +147,15 @@ def oscillator(code, extra=()):
         *tuning.drivers([(0, code)]),
         "xbias vdd 0 en vbp larvet_bias",
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
-        *tuning.load(),
+        *tuning.load(divider),
         *extra,
     ]
 
 
-def transient_deck(name, code, period, plan, stop, charge):
+def transient_deck(name, code, period, plan, stop, charge, divider=True):
     folder = sim.context()[2]
     step = period / STEPS_PER_CYCLE
-    body = oscillator(code, kick_sources(plan, charge)) + [
+    body = oscillator(code, kick_sources(plan, charge), divider) + [
         # same start as the tuning benches, so the restorer starts decided
         ".ic v(osc)=0 v(xbuf.x)=0.25",
         f".tran {step:.4g} {stop:.6g}",
@@ -257,7 +257,7 @@ def bias_times(rising, points=BIAS_POINTS):
     return first + (np.arange(points) + 0.5) / points * (second - first)
 
 
-def noise_deck(name, code, states, buffer_state):
+def noise_deck(name, code, states, buffer_state, divider=True):
     """.noise at each held state, with each node's current read through a noiseless SENSE_OHMS."""
     folder = sim.context()[2]
     hold = {**PROBES, "x": "xbuf.x"}
@@ -280,7 +280,7 @@ def noise_deck(name, code, states, buffer_state):
     control += [f"noise v(xbuf.y) vsup dec {NOISE_PER_DECADE} {NOISE_START:g} {BUFFER_STOP:g} 1",
                 f"write {folder / name}_buffer.raw noise{plot}.all"]
     # .noise needs an input with an ac value, though only the output density is read
-    body = [line + " ac 1" if line.startswith("vsup ") else line for line in oscillator(code, extra)]
+    body = [line + " ac 1" if line.startswith("vsup ") else line for line in oscillator(code, extra, divider)]
     body += [".control", *control, ".endc"]
     return sim.deck(f"larvet oscillator noise {name}", "\n".join(body))
 
@@ -416,10 +416,11 @@ def waves(name):
     return sim.read_wrdata(sim.context()[2] / f"{name}.dat", WAVES)
 
 
-def transients(label, code, period):
+def transients(label, code, period, divider=True):
     plan, stop = kick_plan(period)
     kinds = [("still", 0.0), ("kick", KICK_CHARGE), ("check", LINEARITY_SCALE * KICK_CHARGE)]
-    return plan, [(f"{label}_{kind}", transient_deck(f"{label}_{kind}", code, period, plan, stop, charge)) for kind, charge in kinds]
+    return plan, [(f"{label}_{kind}", transient_deck(f"{label}_{kind}", code, period, plan, stop, charge, divider))
+                  for kind, charge in kinds]
 
 
 def middle(time, value, skip=SETTLE / 2):
@@ -548,15 +549,18 @@ def combine(label, isf, phases, f0, slew):
     return result
 
 
-def estimate(code, f_guess, label):
-    """The phase-noise estimate at one code, with every run that it needs made here."""
-    plan, jobs = transients(label, code, 1 / f_guess)
-    dco.run_pool(jobs, PARALLEL)
+def estimate(code, f_guess, label, divider=True, parallel=PARALLEL):
+    """The phase-noise estimate at one code, with every run that it needs made here.
+
+    divider=False loads the ring with the divider's clock input alone, as tuning.load() has it.
+    """
+    plan, jobs = transients(label, code, 1 / f_guess, divider)
+    dco.run_pool(jobs, parallel)
     isf, f0, rising, nonlinearity = sensitivities(label, plan)
     if nonlinearity > MAX_NONLINEARITY:
         raise sim.SimError(f"{label}: kicks of {KICK_CHARGE:g} and {LINEARITY_SCALE * KICK_CHARGE:g} C disagree by {nonlinearity:.0%}")
     states, phases, buffer_state, slew = held_states(label, rising)
-    sim.run(f"{label}_noise", noise_deck(f"{label}_noise", code, states, buffer_state))
+    sim.run(f"{label}_noise", noise_deck(f"{label}_noise", code, states, buffer_state, divider))
     sources = combine(label, isf, phases, f0, slew)
     return {"code": code, "f0": f0, "isf": isf, "nonlinearity": nonlinearity, "sources": sources}
 

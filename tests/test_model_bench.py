@@ -105,7 +105,9 @@ def test_noise_refuses_a_missing_or_garbled_slow_spectrum(second):
 def test_device_noise_hands_the_plant_the_simulated_slow_spectrum(monkeypatch):
     frequency = np.array([1e3, 1e5, 1e7])
 
-    def estimate(code, f_guess, label):
+    def estimate(code, f_guess, label, divider=True, parallel=2):
+        # the divider's clock input stands in for the divider, as in the bench's oscillator runs
+        assert divider is False and parallel == model.PARALLEL
         source = {"a": 1e4, "b": 1e9, "frequency": frequency, "slow": np.array([1e-3, 1e-8, 1e-14])}
         sources = {"ring": source, "header_bias": dict(source), "buffer": dict(source, floor=1e-16, sigma_t=5e-14)}
         return {"code": code, "f0": f_guess, "isf": {}, "nonlinearity": 0.1, "sources": sources}
