@@ -1,6 +1,7 @@
 """Band table of the oscillator at one corner: every header, every coarse code, both fine ends."""
 
 import csv
+import os
 import resource
 import sys
 import time
@@ -9,7 +10,10 @@ import sim
 import tuning
 
 POLARITY_HEADER = 4
-PARALLEL = 3
+# each binary group on its own, then the unary lines added one at a time, so every fine line has a pair of codes
+# that differ in it alone
+POLARITY_FINE = (0, 1, 2, 4, 8) + tuple(16 * line for line in range(1, tuning.FINE_UNARY + 1))
+PARALLEL = int(os.environ.get("DCO_PARALLEL", "3"))
 SETTLE = 6e-9
 
 # windows of the model and loop benches' runs, one a header, each for five rising edges of its most loaded
@@ -73,7 +77,7 @@ def header_points(hdr):
     and dropped, because vring is still settling from the operating point through its window."""
     points = []
     if hdr == POLARITY_HEADER:
-        points += [(hdr, 0, 0)] + [(hdr, 0, 2 ** bit) for bit in range(tuning.FINE_BITS)]
+        points += [(hdr, 0, fine) for fine in POLARITY_FINE]
     for c in range(tuning.COARSE_TOP + 1):
         ends = (0, tuning.FINE_TOP) if c % 2 == 0 else (tuning.FINE_TOP, 0)
         points += [(hdr, c, fine) for fine in ends]
@@ -88,8 +92,24 @@ def overlap_ratio(upper, lower):
     return (lower[0] - upper[1]) / fine_range
 
 
+def line_pairs(codes):
+    """For every fine line, a pair (without, with) of the fine codes given that differ in that line alone."""
+    levels = {fine: tuning.ports(1, 0, fine) for fine in codes}
+    pairs = {}
+    for line in tuning.FINE_PORTS:
+        for without in codes:
+            for with_line in codes:
+                changed = [port for port in tuning.FINE_PORTS if levels[without][port] != levels[with_line][port]]
+                if changed == [line] and levels[with_line][line] and line not in pairs:
+                    pairs[line] = (without, with_line)
+    missing = [line for line in tuning.FINE_PORTS if line not in pairs]
+    if missing:
+        raise ValueError(f"no two fine codes differ in {', '.join(missing)} alone")
+    return pairs
+
+
 def summary(table, polarity_fine):
-    """Figures of a band table {(hdr, c, fine): Hz}, with fine-bit points {bit: Hz} and fine 0 in one header."""
+    """Figures of a band table {(hdr, c, fine): Hz}, with the polarity points {fine: Hz} of one header and coarse code."""
     headers = sorted({hdr for hdr, _, _ in table})
     band = {(hdr, c): (table[hdr, c, 0], table[hdr, c, tuning.FINE_TOP]) for hdr in headers for c in range(tuning.COARSE_TOP + 1)}
     overlaps, monotonic = [], True
@@ -104,7 +124,7 @@ def summary(table, polarity_fine):
 
     # coarse code c + 1 differs from c in line c alone, so each step tests one line
     polarity = all(table[hdr, c + 1, 0] < table[hdr, c, 0] for hdr in headers for c in range(tuning.COARSE_TOP))
-    polarity &= all(f < polarity_fine["zero"] for bit, f in polarity_fine.items() if bit != "zero")
+    polarity &= all(polarity_fine[with_line] < polarity_fine[without] for without, with_line in line_pairs(sorted(polarity_fine)).values())
     for hdr in headers:
         for bit in range(tuning.HEADER_BITS):
             more = hdr | (1 << bit)
@@ -164,10 +184,10 @@ def main():
     for label, codes, lengths in plans:
         measured = tuning.read_sweep(label, codes, SETTLE, lengths, CYCLES)
         codes, measured, lengths = codes[1:], measured[1:], lengths[1:]
-        fine_bits = codes[:tuning.FINE_BITS + 1] if codes[0][1][0] == POLARITY_HEADER else []
+        fine_bits = codes[:len(POLARITY_FINE)] if codes[0][1][0] == POLARITY_HEADER else []
         for index, ((_, code), f) in enumerate(zip(codes, measured)):
             if index < len(fine_bits):
-                polarity_fine["zero" if index == 0 else index - 1] = f
+                polarity_fine[code[2]] = f
             else:
                 table[code] = f
         check_speed(codes[0][1][0], codes, measured, lengths)

@@ -17,9 +17,7 @@ def table_of(scale_by_header, coarse_step=0.97, fine_drop=0.9):
 
 
 def fine_bits(zero, step=0.999):
-    points = {"zero": zero}
-    points.update({bit: zero * step ** (2 ** bit) for bit in range(tuning.FINE_BITS)})
-    return points
+    return {fine: zero * step ** fine for fine in dco.POLARITY_FINE}
 
 
 def test_summary_known_answer():
@@ -55,6 +53,27 @@ def test_summary_flags_swapped_polarity_and_order():
     assert slower_header["polarity_ok"] == 0
 
 
+@pytest.mark.parametrize("line, fine", [("fb3", 8), ("fu0", 16), ("fu5", 96), ("fu6", 112)])
+def test_summary_catches_one_reversed_fine_line(line, fine):
+    points = fine_bits(800e6)
+    without, with_line = dco.line_pairs(dco.POLARITY_FINE)[line]
+    assert with_line == fine
+    points[with_line] = points[without] * 1.0001
+    if without:
+        # a unary line above the first one can be reversed with every code still below fine 0
+        assert all(value < points[0] for code, value in points.items() if code)
+    assert dco.summary(table_of({1: 500e6, 2: 800e6}), points)["polarity_ok"] == 0
+
+
+def test_line_pairs_cover_every_fine_line_alone():
+    pairs = dco.line_pairs(dco.POLARITY_FINE)
+    assert sorted(pairs) == sorted(tuning.FINE_PORTS)
+    assert pairs["fb0"] == (0, 1) and pairs["fb2"] == (0, 4)
+    assert [pairs[f"fu{line}"] for line in range(tuning.FINE_UNARY)] == [(16 * line, 16 * line + 16) for line in range(7)]
+    with pytest.raises(ValueError, match="fu4"):
+        dco.line_pairs((0, 1, 2, 4, 8, 16, 32, 48, 64))
+
+
 def test_summary_fails_on_a_missing_point():
     table = table_of({1: 500e6})
     del table[1, 7, tuning.FINE_TOP]
@@ -66,7 +85,8 @@ def test_header_points_step_one_code_at_a_time():
     points = dco.header_points(dco.POLARITY_HEADER)
     assert points[:2] == [(dco.POLARITY_HEADER, 0, 0)] * 2
     changes = [sum(a != b for a, b in zip(first, second)) for first, second in zip(points[1:], points[2:])]
-    assert max(changes[tuning.FINE_BITS:]) == 1
+    assert max(changes) == 1
+    assert [fine for _, _, fine in points[1:len(dco.POLARITY_FINE) + 1]] == list(dco.POLARITY_FINE)
     assert len(dco.header_points(1)) == 2 * (tuning.COARSE_TOP + 1) + 1
     assert dco.header_points(1)[0] == dco.header_points(1)[1] == (1, 0, 0)
 
