@@ -37,6 +37,14 @@ CYCLES = 3
 # step of 1e-23 s and fail
 TAIL = 1e-9
 
+# at tt and 25 C every code runs at 1.64 times its window's bound or more (model run of a64f190), so the band
+# table's windows there are cut by 1.4 and still hold their cycles with 17 % to spare
+BAND_SPEED = {("tt", 25.0): 1.4}
+# a step of 127 fine units settles to some 40 ppm within 4.4 ns at header 7, and a slower header takes longer, so each
+# code waits 1.5 periods of its header's slowest bound, from SETTLE_LEAST up to SETTLE
+SETTLE_CYCLES = 1.5
+SETTLE_LEAST = 4e-9
+
 
 def window(hdr):
     return WINDOWS[hdr]
@@ -59,6 +67,42 @@ def header_windows(points):
     lengths = [window(hdr)] + [code_window(*point) for point in points[1:]]
     lengths[-1] += TAIL
     return lengths
+
+
+def band_speed():
+    name, _, temp = sim.corner()
+    return BAND_SPEED.get((name, temp), 1.0)
+
+
+def band_plan(points):
+    """Settling and window of every code of one header's band-table run. The dropped first copy keeps SETTLE and the
+    header's full window, and the last code's window has TAIL more."""
+    hdr = points[0][0]
+    settles = [SETTLE] + [code_settle(*point) for point in points[1:]]
+    lengths = [window(hdr)] + [code_window(*point) / band_speed() for point in points[1:]]
+    lengths[-1] += TAIL
+    return settles, lengths
+
+
+def code_settle(hdr, c, fine):
+    return min(SETTLE, max(SETTLE_LEAST, SETTLE_CYCLES / CYCLES * code_window(hdr, c, fine)))
+
+
+def band_deck(label, points, settles, lengths):
+    """One header's run with a settling time of its own for every code, as (name, text, schedule)."""
+    hdr = points[0][0]
+    codes = tuning.schedule(points, 0.0, [settle + length for settle, length in zip(settles, lengths)])
+    stop = codes[-1][0] + settles[-1] + lengths[-1]
+    # the divider's clock input stands in for the divider, which would double the CPU
+    body = tuning.testbench(codes, stop, sim.context()[2] / f"{label}.dat", extra=[".save v(osc)"], fastest=fastest(hdr),
+                            divider=False)
+    return label, sim.deck(f"larvet oscillator {label}", body), codes
+
+
+def read_band(label, codes, settles, lengths):
+    table = sim.read_wrdata(sim.context()[2] / f"{label}.dat", ["osc"])
+    return [tuning.window_frequency(table["time"], table["osc"], start + settle, start + settle + length, CYCLES)
+            for (start, _), settle, length in zip(codes, settles, lengths)]
 
 
 def check_speed(hdr, codes, measured, lengths, speed=1.0):
@@ -172,17 +216,16 @@ def main():
     jobs, plans = [], []
     for hdr in tuning.HEADERS:
         points = header_points(hdr)
-        lengths = header_windows(points)
-        # the divider's clock input stands in for the divider, which would double the CPU
-        (label, text, codes), = tuning.sweep_decks(f"dco_h{hdr}", [points], SETTLE, [lengths], fastest(hdr), divider=False)
+        settles, lengths = band_plan(points)
+        label, text, codes = band_deck(f"dco_h{hdr}_0", points, settles, lengths)
         jobs.append((label, text))
-        plans.append((label, codes, lengths))
+        plans.append((label, codes, settles, lengths))
 
     run_pool(jobs)
 
     table, polarity_fine = {}, {}
-    for label, codes, lengths in plans:
-        measured = tuning.read_sweep(label, codes, SETTLE, lengths, CYCLES)
+    for label, codes, settles, lengths in plans:
+        measured = read_band(label, codes, settles, lengths)
         codes, measured, lengths = codes[1:], measured[1:], lengths[1:]
         fine_bits = codes[:len(POLARITY_FINE)] if codes[0][1][0] == POLARITY_HEADER else []
         for index, ((_, code), f) in enumerate(zip(codes, measured)):

@@ -219,3 +219,60 @@ def test_check_speed_fails_codes_too_fast_or_too_slow_in_any_order(monkeypatch):
         measured[fast] = dco.fastest(3) * 1.01
         with pytest.raises(sim.SimError):
             dco.check_speed(3, codes, measured, lengths)
+
+
+def test_band_windows_are_cut_at_the_typical_corner_alone(monkeypatch):
+    corner_tt(monkeypatch)
+    assert dco.band_speed() == 1.4
+    settles, lengths = dco.band_plan(dco.header_points(2))
+    assert lengths[1] == pytest.approx(dco.code_window(2, 0, 0) / 1.4)
+    for corner, temp in (("ss", "125"), ("ff", "-40"), ("tt", "125")):
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+        assert dco.band_speed() == 1.0
+        assert dco.band_plan(dco.header_points(2))[1][1] == pytest.approx(dco.code_window(2, 0, 0))
+
+
+def test_band_plan_settles_slow_headers_longest(monkeypatch):
+    corner_tt(monkeypatch)
+    for hdr in tuning.HEADERS:
+        points = dco.header_points(hdr)
+        settles, lengths = dco.band_plan(points)
+        assert len(settles) == len(lengths) == len(points)
+        assert settles[0] == dco.SETTLE and lengths[0] == dco.window(hdr)
+        assert lengths[-1] == pytest.approx(dco.code_window(*points[-1]) / 1.4 + dco.TAIL)
+        for point, settle in zip(points[1:], settles[1:]):
+            assert dco.SETTLE_LEAST <= settle <= dco.SETTLE
+            assert settle == dco.SETTLE or settle >= 1.5 * dco.code_window(*point) / dco.CYCLES * (1 - 1e-9)
+    assert dco.code_settle(1, 15, 127) == dco.SETTLE
+    assert dco.code_settle(7, 0, 0) == dco.SETTLE_LEAST
+    assert dco.code_settle(2, 0, 0) == pytest.approx(1.5 * 0.68 / 205e6)
+
+
+def test_band_deck_reads_each_code_after_its_own_settling(tmp_path, monkeypatch):
+    corner_tt(monkeypatch)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 25\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    points = [(7, 0, 0), (7, 0, 0), (7, 0, tuning.FINE_TOP), (7, 1, tuning.FINE_TOP)]
+    settles, lengths = dco.band_plan(points)
+    label, text, codes = dco.band_deck("dco_h7_0", points, settles, lengths)
+    assert label == "dco_h7_0" and "\n.save v(osc)\n" in text and "\ncdiv clk_fb 0 4f\n" in text
+    assert [start for start, _ in codes] == pytest.approx(np.cumsum([0] + [s + w for s, w in zip(settles, lengths)][:-1]))
+    with pytest.raises(sim.SimError):
+        dco.read_band(label, codes, settles, lengths)
+
+    # each code runs at its own frequency, and through its settling at twice that
+    hertz = [1600e6, 1620e6, 1450e6, 1400e6]
+    time = np.arange(0, codes[-1][0] + settles[-1] + lengths[-1], 1e-12)
+    phase, rate = np.zeros_like(time), np.zeros_like(time)
+    for (start, _), settle, f in zip(codes, settles, hertz):
+        rate[time >= start] = 2 * f
+        rate[time >= start + settle] = f
+    phase = 2 * np.pi * np.cumsum(rate) * 1e-12
+    wave = 0.9 + 0.9 * np.sin(phase)
+    np.savetxt(tmp_path / f"{label}.dat", np.column_stack([time, wave]))
+    assert dco.read_band(label, codes, settles, lengths) == pytest.approx(hertz, rel=2e-3)
