@@ -37,9 +37,19 @@ def stable(alpha, beta, latency):
     """Whether every pole of the closed loop lies inside the unit circle."""
     _gains(alpha, beta, latency)
     # z^d (z - 1)^2 + alpha (z - 1) + beta z = 0
-    polynomial = np.polymul(np.concatenate([[1.0], np.zeros(latency)]), [1.0, -2.0, 1.0])
-    polynomial = np.polyadd(polynomial, [alpha + beta, -alpha])
+    polynomial = np.zeros(latency + 3)
+    polynomial[:3] = 1.0, -2.0, 1.0
+    polynomial[-2] += alpha + beta
+    polynomial[-1] += -alpha
     return bool(np.all(np.abs(np.roots(polynomial)) < 1))
+
+
+@lru_cache(maxsize=8)
+def _grid(reference_hz):
+    nyquist = reference_hz / 2
+    grid = np.logspace(np.log10(nyquist) - 6, np.log10(nyquist), 6000)
+    grid.flags.writeable = False
+    return grid
 
 
 # the mode-change loads repeat the same gains many times over
@@ -48,8 +58,7 @@ def response(alpha, beta, latency, reference_hz=REFERENCE_HZ):
     """Closed-loop -3 dB bandwidth in Hz and jitter-transfer peaking in dB."""
     if not stable(alpha, beta, latency):
         raise ValueError(f"the loop with alpha = {alpha:g}, beta = {beta:g} and {latency} cycles of latency is unstable")
-    nyquist = reference_hz / 2
-    grid = np.logspace(np.log10(nyquist) - 6, np.log10(nyquist), 6000)
+    grid = _grid(reference_hz)
     gain = np.abs(closed_loop(alpha, beta, latency, grid, reference_hz))
 
     top = int(np.argmax(gain))

@@ -187,3 +187,66 @@ def test_dco_decks_load_the_ring_with_the_divider_input_alone(run_folder):
     assert len(plans) == len(model.tuning.HEADERS)
     for _, text, _, _ in plans:
         assert "\ncdiv clk_fb 0 4f\n" in text and "\nxdiv " not in text
+
+
+def fake_tdc(monkeypatch, thresholds):
+    """A TDC whose flop k reads 1 once the delay passes thresholds[k], with the cycles of every sweep counted."""
+    thresholds = np.asarray(thresholds, float)
+    sweeps = []
+
+    def sweep(delay, vdd, name):
+        sweeps.append((name, np.asarray(delay).size))
+        return np.asarray(delay)[:, None] > thresholds[None, :], True
+
+    monkeypatch.setattr(model.tdc, "sweep", sweep)
+    return sweeps
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_tdc_lsb_offset_equals_the_whole_sweep_with_fewer_cycles(run_folder, monkeypatch, seed):
+    generator = np.random.default_rng(seed)
+    # 27 ps codes with up to 0.6 LSB of DNL, the flops out of order, and two flops that switch at one delay
+    thresholds = (np.arange(16) - 7.5) * 27e-12 + 6e-12 + generator.uniform(-8e-12, 8e-12, 16)
+    thresholds[3] = thresholds[4]
+    thresholds = generator.permutation(thresholds)
+    sweeps = fake_tdc(monkeypatch, thresholds)
+    whole = model.tdc_transfer("whole")
+    whole_cycles = sum(count for _, count in sweeps)
+    sweeps.clear()
+    cut = model.tdc_lsb_offset("cut")
+    assert cut == {"lsb": whole["lsb"], "offset": whole["offset"]}
+    assert sum(count for _, count in sweeps) < 0.6 * whole_cycles
+    assert [name for name, _ in sweeps] == ["cut0", "cut1", "cut2"]
+    # both read the LSB to the bisection's 3 ps over 15 codes, and the offset to 3 ps
+    edges = np.sort(thresholds)
+    assert cut["lsb"] == pytest.approx((edges[-1] - edges[0]) / 15, abs=0.5e-12)
+    assert cut["offset"] == pytest.approx((edges[7] + edges[8]) / 2, abs=3e-12)
+
+
+def test_tdc_lsb_offset_reaches_past_the_corner_s_span_only_when_a_flop_needs_it(run_folder, monkeypatch):
+    # at tt the first sweep reaches 324 ps, so 48 ps codes put the outer flops beyond it
+    wide = (np.arange(16) - 7.5) * 48e-12
+    sweeps = fake_tdc(monkeypatch, wide)
+    assert model.tdc_lsb_offset("wide")["lsb"] == pytest.approx(model.tdc_transfer("whole")["lsb"])
+    assert [name for name, _ in sweeps][:2] == ["wide0", "wide0_outer"]
+    sweeps = fake_tdc(monkeypatch, wide / 2)
+    model.tdc_lsb_offset("narrow")
+    assert [name for name, _ in sweeps] == ["narrow0", "narrow1", "narrow2"]
+
+
+def test_tdc_lsb_offset_fails_a_flop_that_never_switches(run_folder, monkeypatch):
+    thresholds = (np.arange(16) - 7.5) * 27e-12
+    thresholds[5] = 1e-9
+    fake_tdc(monkeypatch, thresholds)
+    with pytest.raises(sim.SimError, match="q5"):
+        model.tdc_lsb_offset("stuck")
+
+
+def test_ranked_keeps_the_flops_that_set_the_ends_and_the_middle():
+    lower = np.arange(16) * 24.0
+    upper = lower + 24.0
+    assert list(np.nonzero(model.ranked(lower, upper, (0, 7, 8, 15)))[0]) == [0, 7, 8, 15]
+    # a flop that shares its bracket with the eighth is kept with it, and the ninth may then sit either side
+    lower[6], upper[6] = lower[7], upper[7]
+    picked = np.nonzero(model.ranked(lower, upper, (0, 7, 8, 15)))[0]
+    assert {0, 6, 7, 15} <= set(picked) and not {1, 2, 3, 4, 5, 10, 11, 12, 13, 14} & set(picked)
