@@ -1,6 +1,7 @@
 """Band table of the oscillator at one corner: every header, every coarse code, both fine ends."""
 
 import csv
+import os
 import resource
 import sys
 import time
@@ -9,7 +10,10 @@ import sim
 import tuning
 
 POLARITY_HEADER = 4
-PARALLEL = 3
+# each binary group on its own, then the unary lines added one at a time, so every fine line has a pair of codes
+# that differ in it alone
+POLARITY_FINE = (0, 1, 2, 4, 8) + tuple(16 * line for line in range(1, tuning.FINE_UNARY + 1))
+PARALLEL = int(os.environ.get("DCO_PARALLEL", "3"))
 SETTLE = 6e-9
 
 # windows of the model and loop benches' runs, one a header, each for five rising edges of its most loaded
@@ -32,6 +36,14 @@ CYCLES = 3
 # the last code's window runs on past its cycles, because a run stopped just after a fast edge can end on a
 # step of 1e-23 s and fail
 TAIL = 1e-9
+
+# at tt and 25 C every code runs at 1.64 times its window's bound or more (model run of a64f190), so the band
+# table's windows there are cut by 1.4 and still hold their cycles with 17 % to spare
+BAND_SPEED = {("tt", 25.0): 1.4}
+# a step of 127 fine units settles to some 40 ppm within 4.4 ns at header 7, and a slower header takes longer, so each
+# code waits 1.5 periods of its header's slowest bound, from SETTLE_LEAST up to SETTLE
+SETTLE_CYCLES = 1.5
+SETTLE_LEAST = 4e-9
 
 
 def window(hdr):
@@ -57,6 +69,42 @@ def header_windows(points):
     return lengths
 
 
+def band_speed():
+    name, _, temp = sim.corner()
+    return BAND_SPEED.get((name, temp), 1.0)
+
+
+def band_plan(points):
+    """Settling and window of every code of one header's band-table run. The dropped first copy keeps SETTLE and the
+    header's full window, and the last code's window has TAIL more."""
+    hdr = points[0][0]
+    settles = [SETTLE] + [code_settle(*point) for point in points[1:]]
+    lengths = [window(hdr)] + [code_window(*point) / band_speed() for point in points[1:]]
+    lengths[-1] += TAIL
+    return settles, lengths
+
+
+def code_settle(hdr, c, fine):
+    return min(SETTLE, max(SETTLE_LEAST, SETTLE_CYCLES / CYCLES * code_window(hdr, c, fine)))
+
+
+def band_deck(label, points, settles, lengths):
+    """One header's run with a settling time of its own for every code, as (name, text, schedule)."""
+    hdr = points[0][0]
+    codes = tuning.schedule(points, 0.0, [settle + length for settle, length in zip(settles, lengths)])
+    stop = codes[-1][0] + settles[-1] + lengths[-1]
+    # the divider's clock input stands in for the divider, which would double the CPU
+    body = tuning.testbench(codes, stop, sim.context()[2] / f"{label}.dat", extra=[".save v(osc)"], fastest=fastest(hdr),
+                            divider=False)
+    return label, sim.deck(f"larvet oscillator {label}", body), codes
+
+
+def read_band(label, codes, settles, lengths):
+    table = sim.read_wrdata(sim.context()[2] / f"{label}.dat", ["osc"])
+    return [tuning.window_frequency(table["time"], table["osc"], start + settle, start + settle + length, CYCLES)
+            for (start, _), settle, length in zip(codes, settles, lengths)]
+
+
 def check_speed(hdr, codes, measured, lengths, speed=1.0):
     """Fail a header whose codes run past the bound that sets its time step, speed times the corner's, or too slowly
     for their windows."""
@@ -73,7 +121,7 @@ def header_points(hdr):
     and dropped, because vring is still settling from the operating point through its window."""
     points = []
     if hdr == POLARITY_HEADER:
-        points += [(hdr, 0, 0)] + [(hdr, 0, 2 ** bit) for bit in range(tuning.FINE_BITS)]
+        points += [(hdr, 0, fine) for fine in POLARITY_FINE]
     for c in range(tuning.COARSE_TOP + 1):
         ends = (0, tuning.FINE_TOP) if c % 2 == 0 else (tuning.FINE_TOP, 0)
         points += [(hdr, c, fine) for fine in ends]
@@ -88,8 +136,24 @@ def overlap_ratio(upper, lower):
     return (lower[0] - upper[1]) / fine_range
 
 
+def line_pairs(codes):
+    """For every fine line, a pair (without, with) of the fine codes given that differ in that line alone."""
+    levels = {fine: tuning.ports(1, 0, fine) for fine in codes}
+    pairs = {}
+    for line in tuning.FINE_PORTS:
+        for without in codes:
+            for with_line in codes:
+                changed = [port for port in tuning.FINE_PORTS if levels[without][port] != levels[with_line][port]]
+                if changed == [line] and levels[with_line][line] and line not in pairs:
+                    pairs[line] = (without, with_line)
+    missing = [line for line in tuning.FINE_PORTS if line not in pairs]
+    if missing:
+        raise ValueError(f"no two fine codes differ in {', '.join(missing)} alone")
+    return pairs
+
+
 def summary(table, polarity_fine):
-    """Figures of a band table {(hdr, c, fine): Hz}, with fine-bit points {bit: Hz} and fine 0 in one header."""
+    """Figures of a band table {(hdr, c, fine): Hz}, with the polarity points {fine: Hz} of one header and coarse code."""
     headers = sorted({hdr for hdr, _, _ in table})
     band = {(hdr, c): (table[hdr, c, 0], table[hdr, c, tuning.FINE_TOP]) for hdr in headers for c in range(tuning.COARSE_TOP + 1)}
     overlaps, monotonic = [], True
@@ -104,7 +168,7 @@ def summary(table, polarity_fine):
 
     # coarse code c + 1 differs from c in line c alone, so each step tests one line
     polarity = all(table[hdr, c + 1, 0] < table[hdr, c, 0] for hdr in headers for c in range(tuning.COARSE_TOP))
-    polarity &= all(f < polarity_fine["zero"] for bit, f in polarity_fine.items() if bit != "zero")
+    polarity &= all(polarity_fine[with_line] < polarity_fine[without] for without, with_line in line_pairs(sorted(polarity_fine)).values())
     for hdr in headers:
         for bit in range(tuning.HEADER_BITS):
             more = hdr | (1 << bit)
@@ -152,22 +216,21 @@ def main():
     jobs, plans = [], []
     for hdr in tuning.HEADERS:
         points = header_points(hdr)
-        lengths = header_windows(points)
-        # the divider's clock input stands in for the divider, which would double the CPU
-        (label, text, codes), = tuning.sweep_decks(f"dco_h{hdr}", [points], SETTLE, [lengths], fastest(hdr), divider=False)
+        settles, lengths = band_plan(points)
+        label, text, codes = band_deck(f"dco_h{hdr}_0", points, settles, lengths)
         jobs.append((label, text))
-        plans.append((label, codes, lengths))
+        plans.append((label, codes, settles, lengths))
 
     run_pool(jobs)
 
     table, polarity_fine = {}, {}
-    for label, codes, lengths in plans:
-        measured = tuning.read_sweep(label, codes, SETTLE, lengths, CYCLES)
+    for label, codes, settles, lengths in plans:
+        measured = read_band(label, codes, settles, lengths)
         codes, measured, lengths = codes[1:], measured[1:], lengths[1:]
-        fine_bits = codes[:tuning.FINE_BITS + 1] if codes[0][1][0] == POLARITY_HEADER else []
+        fine_bits = codes[:len(POLARITY_FINE)] if codes[0][1][0] == POLARITY_HEADER else []
         for index, ((_, code), f) in enumerate(zip(codes, measured)):
             if index < len(fine_bits):
-                polarity_fine["zero" if index == 0 else index - 1] = f
+                polarity_fine[code[2]] = f
             else:
                 table[code] = f
         check_speed(codes[0][1][0], codes, measured, lengths)
