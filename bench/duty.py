@@ -11,18 +11,32 @@ import tuning
 
 TARGET_HZ = 800e6
 TOLERANCE_HZ = 2e6
-# about two time constants of the restorer's coupling capacitor, after which the duty still rises by some 0.2 points
-# across the window, so a shorter settling reads a lower duty
-SETTLE = 45e-9
-WINDOW = 15e-9
-STEP = 1.25e-9 / 200
+# the restorer's coupling capacitor settles with a time constant near 16 ns, so the duty run starts it at its
+# settled charge, found from two short probe runs, rather than waiting three time constants. The ring itself is
+# steady 5 ns after the operating point, and each half of the window holds the three rising edges of clk_out
+# that the drift check needs.
+SETTLE = 5e-9
+WINDOW = 7.5e-9
+# against 200 steps a cycle, 100 moved the duty by 0.007 points and the frequency by 0.01 %
+STEP = 1.25e-9 / 100
+# each probe run reads the capacitor's drift over whole periods after the ring has started, from two starts that
+# lie on either side of its settled charge at tt
+PROBE_STARTS = (0.25, 0.45)
+PROBE_SKIP = 2e-9
+PROBE_STOP = 7e-9
+PROBE_STEP = 1.25e-9 / 50
+# the duty of the window's first and second halves may differ by this many points, and a larger drift fails the run
+DRIFT_POINTS = 0.05
 DIVIDE_BY = 16
 # the scan reaches a header only from a neighbour that is faster than the target or slower than the header, and
-# neighbours lie within a factor of 1.7 at mid-scale, so 12 ns holds five rising edges
-HEADER_WINDOW = 12e-9
-# coarse and fine points lie near 800 MHz, and 10 ns holds five rising edges down to 500 MHz
-CODE_WINDOW = 10e-9
-RESTORER_START = 0.25
+# neighbours lie within a factor of 1.6 at mid-scale, so 6.5 ns holds three rising edges
+HEADER_WINDOW = 6.5e-9
+# coarse and fine points lie near 800 MHz, and 6.5 ns holds three rising edges down to 500 MHz
+CODE_WINDOW = 6.5e-9
+# two whole periods read a code to some 1e-4, well inside the retune's 0.25 %, and 5 ns after a step or the
+# operating point the ring is within 0.02 % of its frequency
+EDGES = 3
+CODE_SETTLE = 5e-9
 # both ends of a band are stepped in one run, because setting up a deck costs about as much CPU as 10 ns of
 # transient, and the ring settles within 5 ns of a coarse or fine step
 PARALLEL = 1
@@ -39,6 +53,23 @@ def figures(table, vdd, skip):
     span = time[inside][-1] - time[inside][0]
     current = np.sum(np.diff(time[inside]) * (table["ibuf"][inside][1:] + table["ibuf"][inside][:-1]) / 2) / span
     return {"duty_pct": 100 * duty, "freq_mhz": frequency / 1e6, "buffer_mw": 1e3 * current * vdd}
+
+
+def frequencies(points, name, window, least=EDGES):
+    """Frequencies in Hz of (hdr, c, fine) codes stepped in one run, each over window seconds after its settling and
+    from least rising edges or more.
+
+    The divider's clock input stands in for the divider, which would double the CPU and moves the ring by under 10 ppm.
+    """
+    points = [tuple(point) for point in points]
+    for point in points:
+        tuning.ports(*point)
+    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), CODE_SETTLE, window, divider=False)
+    sim.run_all([(label, text) for label, text, _ in decks])
+    result = []
+    for label, _, codes in decks:
+        result += tuning.read_sweep(label, codes, CODE_SETTLE, window, least)
+    return result
 
 
 def next_header(measured, target_hz):
@@ -73,8 +104,7 @@ def predict(target_hz, measure=None):
     code, and the fine code from the two fine ends of that band, or of its neighbour where the target lies outside
     it. measure(points, name, window) returns the frequencies of the points.
     """
-    # the divider's clock input stands in for the divider, which would double the CPU and moves the ring by under 10 ppm
-    measure = measure or (lambda points, name, window: tuning.frequencies(points, name, PARALLEL, window, divider=False))
+    measure = measure or frequencies
     headers = {}
     hdr = next_header(headers, target_hz)
     while hdr is not None:
@@ -140,8 +170,7 @@ def divider_lines():
     return lines
 
 
-def body(drivers, folder):
-    stop = SETTLE + WINDOW
+def body(drivers, folder, start, stop, step=STEP, name="duty", probes=("v(osc)", "v(clk_out)", "i(vbuf)")):
     lines = [
         "vdd vdd 0 {vdd}",
         "vbuf vdd vdd_buf 0",
@@ -155,23 +184,79 @@ def body(drivers, folder):
         "cload clk_out 0 200f",
         *drivers,
         *divider_lines(),
-        # start the restorer's input below its trip point, by about the ring's mean, so that the coupling
-        # capacitor starts near its final charge and the divider's clock sits at a rail; at the self-biased
-        # trip point the divider has no operating point
-        f".ic v(osc)=0 v(xbuf.x)={RESTORER_START}",
-        f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+        # osc starts at 0 and the restorer's input at start, which sets the coupling capacitor's charge. At the
+        # self-biased trip point the divider has no operating point.
+        f".ic v(osc)=0 v(xbuf.x)={start:.5g}",
+        f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
         "run",
-        f"wrdata {folder}/duty.txt v(osc) v(clk_out) i(vbuf)",
+        f"wrdata {folder}/{name}.txt {' '.join(probes)}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def measure(drivers, vdd, folder):
-    sim.run("duty", sim.deck("larvet duty", body(drivers, folder)))
+def coupling_drift(time, osc, x, start, stop):
+    """Slope in V/s of the coupling capacitor's voltage, x less osc averaged over each whole period of osc between
+    start and stop, from a straight line through three periods or more."""
+    time, osc, x = (np.asarray(array, float) for array in (time, osc, x))
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(x[inside])):
+        raise sim.SimError(f"no finite restorer samples between {start:g} s and {stop:g} s")
+    swing = osc[inside].max() - osc[inside].min()
+    if swing < 0.2:
+        raise sim.SimError(f"the ring swings only {swing:.3f} V between {start:g} s and {stop:g} s")
+    edges = sim.crossings(time[inside], osc[inside], osc[inside].min() + swing / 2)
+    if edges.size < 4:
+        raise sim.SimError(f"only {edges.size} rising edges of osc between {start:g} s and {stop:g} s")
+    grid = np.linspace(edges[0], edges[-1], 64 * (edges.size - 1) + 1)
+    level = np.interp(grid, time, x - osc)
+    means = [level[64 * index:64 * (index + 1)].mean() for index in range(edges.size - 1)]
+    return float(np.polyfit((edges[:-1] + edges[1:]) / 2, means, 1)[0])
+
+
+def settled_start(starts, drifts):
+    """Start of the restorer's input at which its coupling capacitor does not drift, from two probe runs.
+
+    The drift falls in proportion to the start near the settled charge, so the secant through the two runs
+    gives the start at zero drift. A drift that does not fall with the start raises.
+    """
+    (low, high), (at_low, at_high) = starts, drifts
+    if not all(np.isfinite(value) for value in (low, high, at_low, at_high)) or not high > low:
+        raise sim.SimError(f"probe starts {starts} with drifts {drifts} are not two rising finite points")
+    if not at_high < at_low:
+        raise sim.SimError(f"the restorer drifts by {at_low:g} and {at_high:g} V/s from starts of {low:g} and "
+                           f"{high:g} V, not less from the higher one")
+    return low + at_low * (high - low) / (at_low - at_high)
+
+
+def drift_points(time, clk_out, vdd, start, stop):
+    """Duty of the second half of a window less that of its first half, in points."""
+    middle = (start + stop) / 2
+    first = time <= middle
+    return 100 * (sim.duty_cycle(time, clk_out, vdd / 2, middle) - sim.duty_cycle(time[first], clk_out[first], vdd / 2, start))
+
+
+def restorer_start(drivers, folder):
+    """Start of the restorer's input that puts the coupling capacitor at its settled charge, from two probe runs side by side."""
+    names = [f"duty_probe{index}" for index in range(len(PROBE_STARTS))]
+    sim.run_all([(name, sim.deck(f"larvet duty probe {name}", body(drivers, folder, start, PROBE_STOP, PROBE_STEP, name, ("v(osc)", "v(xbuf.x)"))))
+                 for name, start in zip(names, PROBE_STARTS)])
+    drifts = []
+    for name in names:
+        table = sim.read_wrdata(folder / f"{name}.txt", ["osc", "x"])
+        drifts.append(coupling_drift(table["time"], table["osc"], table["x"], PROBE_SKIP, PROBE_STOP))
+    return settled_start(PROBE_STARTS, drifts)
+
+
+def measure(drivers, vdd, folder, start):
+    sim.run("duty", sim.deck("larvet duty", body(drivers, folder, start, SETTLE + WINDOW)))
     table = sim.read_wrdata(folder / "duty.txt", ["osc", "clk_out", "ibuf"])
-    return figures(table, vdd, SETTLE)
+    result = figures(table, vdd, SETTLE)
+    drift = drift_points(table["time"], table["clk_out"], vdd, SETTLE, SETTLE + WINDOW)
+    if abs(drift) > DRIFT_POINTS:
+        raise sim.SimError(f"the duty moves by {drift:+.3f} points across the window, so the restorer is still settling")
+    return dict(result, drift_points=drift)
 
 
 def settle_on_target(codes, run):
@@ -201,17 +286,20 @@ def main():
     _, _, folder = sim.context()
     _, vdd, _ = sim.corner()
 
-    def run(codes):
-        return measure(tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))]), vdd, folder)
+    def drivers(codes):
+        return tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))])
 
     predicted = predict(TARGET_HZ)
     predicting = cpu_seconds() - began[0]
-    codes, result = settle_on_target(predicted, run)
-    print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}, predicted fine {predicted['fine']}")
-    for name in ("duty_pct", "freq_mhz", "buffer_mw"):
+    # the probes run at the predicted codes, and a retune of a few fine steps leaves the settled charge where it is
+    start = restorer_start(drivers(predicted), folder)
+    probing = cpu_seconds() - began[0] - predicting
+    codes, result = settle_on_target(predicted, lambda codes: measure(drivers(codes), vdd, folder, start))
+    print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}, predicted fine {predicted['fine']}, restorer start {start:.4f} V")
+    for name in ("duty_pct", "freq_mhz", "buffer_mw", "drift_points"):
         print(f"{name} = {result[name]:.4f}")
     spent = cpu_seconds() - began[0]
-    print(f"duty: cpu_s by part: predict {predicting:.0f}, duty_runs {spent - predicting:.0f}", file=sys.stderr)
+    print(f"duty: cpu_s by part: predict {predicting:.0f}, probes {probing:.0f}, duty_runs {spent - predicting - probing:.0f}", file=sys.stderr)
     print(f"cpu_s = {spent:.0f}", file=sys.stderr)
     print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
 

@@ -155,11 +155,66 @@ def test_headers_and_bands_use_their_own_windows():
     assert windows["duty_coarse"] == windows["duty_fine0"] == duty.CODE_WINDOW
 
 
-def test_windows_hold_five_edges_of_every_point_that_the_scan_can_reach():
-    # a header below the target sits beside one above it, so it runs above 800 MHz over the widest neighbour ratio
+def test_windows_hold_enough_edges_of_every_point_that_the_scan_can_reach():
+    # a header below the target sits beside one above it, so it runs above 800 MHz over the widest neighbour ratio;
+    # a window of n periods holds n rising edges whatever its phase
     widest = max(LADDER[hdr + 1] / LADDER[hdr] for hdr in tuning.HEADERS[:-1])
-    assert duty.HEADER_WINDOW * duty.TARGET_HZ / widest >= 5.5
-    assert duty.CODE_WINDOW * 500e6 >= 5
+    assert duty.HEADER_WINDOW * duty.TARGET_HZ / widest >= duty.EDGES
+    assert duty.CODE_WINDOW * 500e6 >= duty.EDGES
+
+
+def restorer(slope, frequency=800e6, vc=0.3, duration=7e-9, points=20000):
+    """osc and x of a ring whose coupling capacitor charges at slope V/s."""
+    time = np.linspace(0, duration, points)
+    osc = 0.6 + 0.5 * np.sin(2 * np.pi * frequency * time)
+    return time, osc, osc + vc + slope * time
+
+
+@pytest.mark.parametrize("slope", [6.8e6, -2.4e6, 0.0])
+def test_coupling_drift_known_slope(slope):
+    assert duty.coupling_drift(*restorer(slope), 2e-9, 7e-9) == pytest.approx(slope, abs=2e4)
+
+
+def test_coupling_drift_refuses_a_stopped_ring_or_a_short_window():
+    time, osc, x = restorer(1e6)
+    with pytest.raises(sim.SimError):
+        duty.coupling_drift(time, np.full_like(time, 0.6), x, 2e-9, 7e-9)
+    with pytest.raises(sim.SimError):
+        duty.coupling_drift(time, osc, x, 2e-9, 5e-9)
+    x[5000] = np.nan
+    with pytest.raises(sim.SimError):
+        duty.coupling_drift(time, osc, x, 0.0, 7e-9)
+
+
+def test_settled_start_is_the_secant_zero():
+    # drift = -(start - 0.4) / 16 ns
+    drifts = [-(start - 0.4) / 16e-9 for start in (0.25, 0.45)]
+    assert duty.settled_start((0.25, 0.45), drifts) == pytest.approx(0.4)
+    assert duty.settled_start((0.25, 0.45), [-(start - 0.5) / 16e-9 for start in (0.25, 0.45)]) == pytest.approx(0.5)
+
+
+def test_settled_start_refuses_a_drift_that_rises_with_the_start():
+    with pytest.raises(sim.SimError):
+        duty.settled_start((0.25, 0.45), (-1e6, 1e6))
+    with pytest.raises(sim.SimError):
+        duty.settled_start((0.45, 0.25), (1e6, -1e6))
+    with pytest.raises(sim.SimError):
+        duty.settled_start((0.25, 0.45), (float("nan"), -1e6))
+
+
+def test_drift_points_reads_the_change_between_the_halves():
+    first, second = clock(800e6, 0.47, cycles=8), clock(800e6, 0.48, cycles=8)
+    time = np.concatenate([first[0], second[0][1:] + first[0][-1]])
+    value = np.concatenate([first[1], second[1][1:]])
+    assert duty.drift_points(time, value, 1.8, 0.0, time[-1]) == pytest.approx(1.0, abs=0.05)
+    assert duty.drift_points(*clock(800e6, 0.47, cycles=16), 1.8, 0.0, 20e-9) == pytest.approx(0.0, abs=0.01)
+
+
+def test_deck_starts_the_restorer_where_asked(tmp_path):
+    text = duty.body(["* drivers"], tmp_path, 0.3976, 10e-9, 2.5e-11, "probe", ("v(osc)", "v(xbuf.x)"))
+    assert ".ic v(osc)=0 v(xbuf.x)=0.3976" in text
+    assert ".tran 2.5e-11 1e-08 0 2.5e-11" in text
+    assert f"wrdata {tmp_path}/probe.txt v(osc) v(xbuf.x)" in text
 
 
 # header frequencies at mid-scale, tt, each from its own run
