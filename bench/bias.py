@@ -20,6 +20,10 @@ START_AT = 0.2e-6
 # the sequencer's bias wait after en is 50 us
 START_STOP = START_AT + 50e-6
 START_TOLERANCE = 0.01
+# the ring is stopped through the start-up, whose slowest part takes some 5 us, so the step may grow to a fiftieth
+# of that. Against a 2 ns step it moved vbp by at most 1.3 mV on the way at -40 C and by under 1 uV at the end of
+# each of the three runs at tt.
+START_MAX_STEP = 100e-9
 PARALLEL = 2
 
 # the bias's ports, the nets that its instance gives them, and the device copied for the held runs
@@ -227,7 +231,7 @@ def startup_deck(temperature, name):
         "xbias vdd 0 en vbp larvet_bias",
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         *tuning.load(),
-        f".tran 2n {START_STOP:g}",
+        f".tran 2n {START_STOP:g} 0 {START_MAX_STEP:g}",
         ".control",
         "set num_threads=1",
         "run",

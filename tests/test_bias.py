@@ -256,3 +256,13 @@ def test_stepped_deck_feeds_the_ring_from_the_bias_or_the_held_copy(tmp_path, mo
     assert "xbias vdd 0 en vbp larvet_bias" in run and "imirror" not in run
     assert "vsup vdd 0 1.71" in run and "vring_supply vdd_ring 0 1.71" in run
     assert re.search(r"(?m)^vdrv_hdr1 drv_hdr1 0 pwl\(0 1\.71 ", run)
+
+
+def test_startup_deck_runs_past_the_bias_wait_with_a_bounded_step(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch)
+    text = bias.startup_deck(125, "bias_start2")
+    assert ".temp 125" in text
+    stop, largest = re.search(r"(?m)^\.tran 2n (\S+) 0 (\S+)$", text).groups()
+    assert float(stop) == pytest.approx(bias.START_AT + 50e-6)
+    assert float(largest) == pytest.approx(100e-9)
+    assert "wrdata " in text and "v(vbp) v(xbias.st)" in text
