@@ -12,6 +12,8 @@ RESET_CYCLES = 12
 FLUSH_CYCLES = 8
 EDGE = 50e-12
 STEPS = 50
+# the sweep runs only count div periods, so their step is twice that of the release runs, which time the first edge
+SWEEP_STEPS = 25
 BATCH = 3
 COLUMNS = ["clk", "div", "rst", "supply"]
 
@@ -40,9 +42,9 @@ def pwl_text(points):
     return "pwl(\n+ " + "\n+ ".join(lines) + ")"
 
 
-def body(ratio, segments, release, vdd, output):
+def body(ratio, segments, release, vdd, output, steps=STEPS):
     points, _ = clock_pwl(segments, vdd)
-    step = 1.0 / (STEPS * max(frequency for frequency, _ in segments))
+    step = 1.0 / (steps * max(frequency for frequency, _ in segments))
     codes = "\n".join(f"vn{bit} n{bit}_src vss {vdd * value:.4g}\nrn{bit} n{bit}_src n{bit} 1k"
                       for bit, value in enumerate(code_bits(ratio)))
     return f"""
@@ -94,7 +96,7 @@ def sweep_run(ratio, vdd):
     segments[0] = (segments[0][0], RESET_CYCLES + 2 * ratio + 2)
     release = (RESET_CYCLES + 0.4) / segments[0][0]
     name = f"div_sweep_{ratio}"
-    text = sim.deck(f"divider count over frequency, N = {ratio}", body(ratio, segments, release, vdd, f"{name}.txt"))
+    text = sim.deck(f"divider count over frequency, N = {ratio}", body(ratio, segments, release, vdd, f"{name}.txt", SWEEP_STEPS))
     return name, text, clock_pwl(segments, vdd)[1]
 
 

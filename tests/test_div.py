@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -121,3 +123,11 @@ def test_garbled_or_missing_runs_fail(tmp_path):
         div.judge_release(table, VDD, 16, frequency)
     with pytest.raises(sim.SimError):
         sim.read_wrdata(tmp_path / "div_release_16.txt", div.COLUMNS)
+
+
+def test_sweep_steps_at_half_the_release_rate():
+    segments = [(2e9, 10), (3e9, 10)]
+    sweep = div.body(9, segments, 1e-9, 1.8, "x.txt", div.SWEEP_STEPS)
+    release = div.body(9, [(800e6, 10)], 1e-9, 1.8, "x.txt")
+    assert float(re.search(r"(?m)^\.tran (\S+) ", sweep)[1]) == pytest.approx(1 / (25 * 3e9), rel=1e-3)
+    assert float(re.search(r"(?m)^\.tran (\S+) ", release)[1]) == pytest.approx(1 / (50 * 800e6), rel=1e-3)
