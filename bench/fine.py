@@ -153,6 +153,14 @@ def slots(points, label):
     return settles, windows
 
 
+def check_periods(points, readings, label):
+    """Fail a run in which a kept code runs slower than the bound that sized its settling and window."""
+    for point, hertz in list(zip(points, readings))[1:]:
+        if hertz * code_period(*point, label) < 1:
+            raise sim.SimError(f"code {point} runs at {hertz / 1e6:.1f} MHz, slower than the "
+                               f"{1e-6 / code_period(*point, label):.1f} MHz that its settling and window were sized for")
+
+
 def crossings(time, value, level):
     """Times of the rising crossings of level, each from the cubic through the two samples either side.
 
@@ -242,11 +250,12 @@ def run(plans):
         settles, windows = slots(points, label or "cold")
         with model.temperature(TEMPERATURES[label]) if label else contextlib.nullcontext():
             deck_name, text, schedule = sweep_deck(name, points, settles, windows, dco.fastest(hdr))
-        decks.append((deck_name, text, schedule, hdr, settles, windows))
+        decks.append((deck_name, text, schedule, hdr, settles, windows, label))
     dco.run_pool([(deck_name, text) for deck_name, text, *_ in decks], parallel=PARALLEL)
     result = []
-    for deck_name, _, schedule, hdr, settles, windows in decks:
+    for deck_name, _, schedule, hdr, settles, windows, label in decks:
         reading = read_run(deck_name, schedule, settles, windows)
+        check_periods([code for _, code in schedule], reading, label or "cold")
         if max(reading) > dco.fastest(hdr):
             raise sim.SimError(f"header {hdr} reaches {max(reading) / 1e6:.0f} MHz in {deck_name}, above the "
                                f"{dco.fastest(hdr) / 1e6:.0f} MHz that sets its time step")

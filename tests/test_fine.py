@@ -202,6 +202,19 @@ def test_slots_size_each_code_in_periods_at_its_bound(monkeypatch, tmp_path):
         fine.slots(points, "warm")
 
 
+def test_a_code_slower_than_its_bound_fails_but_the_dropped_copy_may_be(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path)
+    points = fine.codes(4)
+    bounds = [1 / fine.code_period(*point, "hot") for point in points]
+    fine.check_periods(points, [0.5 * bounds[0]] + [1.01 * bound for bound in bounds[1:]], "hot")
+    slow = [1.01 * bound for bound in bounds]
+    slow[7] = 0.99 * bounds[7]
+    with pytest.raises(sim.SimError):
+        fine.check_periods(points, slow, "hot")
+    with pytest.raises(sim.SimError):
+        fine.check_periods(points, [0.99 * bound for bound in bounds], "hot")
+
+
 def test_deck_steps_codes_at_their_own_slots(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path)
     points = fine.codes(1)
