@@ -81,11 +81,12 @@ oscillator             every header: coarse 0, 7 and 15 at fine 0, and fine 1, 2
                        8, 16, 32, 48, 64, 63 and 127 at coarse 7, one transient a
                        header, plus (4, 7, 95) as a check of the fit
 oscillator             every header: coarse 0, 7 and 15 at fine 0                      other
-TDC                    the tdc bench's vernier sweep, bisected twice                   both
+TDC                    the tdc bench's vernier sweep, bisected twice at the flops      both
+                       that set the LSB and the offset
 divider                release at N = 16, 800 MHz                                      own
 =====================  =============================================================  =============
 
-At the other extreme the fine weights and bend are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves. Each transient begins with a copy of its first code, read and dropped, because vring is still settling from the operating point through that code's window (doc/failures/model-fine-carry.rst).
+At the other extreme the fine weights and bend are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves. The LSB is the span of the outer two flop thresholds over 15 codes and the offset is set by the middle two, so the TDC sweep covers the corner's own span first (the rest of the tdc bench's grid only where a flop has not switched inside it) and each bisection round runs only the flops that can hold those four ranks, with any flop whose bracket overlaps theirs. It reads the same LSB and offset as the whole sweep in 35 cycles instead of 71 at tt. Each transient begins with a copy of its first code, read and dropped, because vring is still settling from the operating point through that code's window (doc/failures/model-fine-carry.rst).
 
 It prints the following figures, all from the sampled model.
 
@@ -111,7 +112,7 @@ When model/controller.py is the whole controller, the bench runs it instead of t
 
 The header-change transient is not replayed yet. The header-step bench on transistors gives settling figures but no table of frequency error against time that the plant could take, so the parameters carry none and the relock figure leaves it out.
 
-Device noise comes from bench/noise.py's estimate() in the same run, at the stored codes of mode 8 and mode 0 (near 800 and 400 MHz), each about 2.5 CPU-minutes. The white FM coefficient a of each becomes h0 = a/f0², and noise.slow_frequency_noise() gives the slow part summed over the sources as S_y(f) = S_slow(f)·f²/f0² at the bench's own frequencies (two a decade from 1 kHz to 31.6 MHz). Each mode takes h0 and S_y, point by point, interpolated linearly in frequency between the two estimates at its target, and the plant follows that spectrum as described under Plant. The noise bench's fit b of S_φ = b/f³ does not enter the jitter, because carried past the roll-off of the vbp filter it overstates the jitter of a wide loop. Every mode then runs 32768 locked REF cycles of the quantised loop with that noise, and jitter_ps is the worst mode's phase integrated from 10 kHz to 25 MHz. It is an estimate from simulated sensitivities and device noise, with a noiseless reference.
+Device noise comes from bench/noise.py's estimate() in the same run, at the stored codes of mode 8 and mode 0 (near 800 and 400 MHz). As in the oscillator runs, the divider's clock input (4 fF) stands in for the divider, which cuts the noise runs' CPU by about 60% and moved jitter_ps at tt from 9.168 to 9.214 ps (signoff sim runs of commits a64f190 and 2376fdc). The white FM coefficient a of each becomes h0 = a/f0², and noise.slow_frequency_noise() gives the slow part summed over the sources as S_y(f) = S_slow(f)·f²/f0² at the bench's own frequencies (two a decade from 1 kHz to 31.6 MHz). Each mode takes h0 and S_y, point by point, interpolated linearly in frequency between the two estimates at its target, and the plant follows that spectrum as described under Plant. The noise bench's fit b of S_φ = b/f³ does not enter the jitter, because carried past the roll-off of the vbp filter it overstates the jitter of a wide loop. Every mode then runs 32768 locked REF cycles of the quantised loop with that noise, and jitter_ps is the worst mode's phase integrated from 10 kHz to 25 MHz. It is an estimate from simulated sensitivities and device noise, with a noiseless reference.
 
 Results
 -------
