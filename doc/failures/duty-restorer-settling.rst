@@ -17,5 +17,6 @@ Fix
   Two probe runs of 7 ns from 0.25 V and 0.45 V read the drift of the capacitor's voltage, and the
   secant through them gives the start at which it does not drift (0.398 V on the restorer's input
   at tt). The duty run starts there and reads from 5 to 12.5 ns. It fails when the duty of its
-  second half differs from its first by more than 0.05 points. At tt it reads 47.56% with a drift
-  of 0.004 points.
+  second half differs from its first by more than 0.05 points. In `signoff sim` runs of commit
+  df94e70 it reads 47.56% at tt, 48.56% at ss and 47.79% at ff, against 47.28%, 48.1% and 47.7%
+  before, with drifts of 0.010 points or less.

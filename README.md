@@ -64,6 +64,8 @@ The project's own rows:
 
 CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes), and that of commit 41d2039 ran longer than 90 minutes, with the fine_ends bench and a third fault added. It has not been run on two cores. CPU-seconds at tt in the run of 41d2039, as the benches print them (all eight cores busy): dco 1178, model 1337, loop 2236, duty 89 a run. In quieter `signoff sim` runs the cut dco bench takes 770 CPU-seconds at tt (2978 before), the model bench 933 to 1056 (2885 before), bias 702, noise 473 and band about 55 a point. The fine_ends bench takes about 70 CPU-minutes a corner with the divider (a `signoff sim` run at tt) and about half that without it, as it now runs. The fine, hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
 
+The block benches were timed with `signoff sim` at tt, one core a run, as the user and system time of the whole run. Six to eight of the machine's eight cores were busy with other runs, so these figures are high against those of the run of 41d2039 and compare only with one another. Before and after the cuts they read: duty 240 and 137 CPU-seconds a run (147 at ss and 151 at ff), bias 1755 and 939, div 475 and 313, and tdc 210, which is not cut. The bias bench's three start-up runs took about 1000 of its CPU-seconds at a 2 ns step, and they now step up to 100 ns with the same figures. The divider's sweep runs take 25 points a cycle of their fastest clock, and every div figure is unchanged at tt. The duty bench now starts the output restorer at its settled charge, which two probe runs of 7 ns find, and reads 47.56% at tt, 48.56% at ss and 47.79% at ff (commit df94e70, schematic). Its former 45 ns of settling read 47.28% at tt, about 0.28 points short of the settled value, and 48.1% at ss (failure note "Duty bench: restorer not settled in the window"). The TDC bench keeps its 10 ps step and 2.5 ns cycle, which its thresholds need (failure note "TDC bench: the time step limits the threshold accuracy"), so its 20 mismatch samples, three corners and the fault's three reruns still take some 90 CPU-minutes on this machine against the 15 that the architecture allows.
+
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its XSPICE code models and the Icarus plug-in for d_cosim, Icarus Verilog 13, Yosys with read_slang, and Python 3.11 with the packages in requirements.txt, which the make targets install. The SKY130 kit is found through $PDK_ROOT.
