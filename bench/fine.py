@@ -23,9 +23,9 @@ SETTLE = 8e-9
 SETTLE_CYCLES = 4
 CYCLES = 3
 # each code's period is bounded by dco.code_window, which holds for every corner and temperature, over how much
-# faster than that bound the corner runs at the temperature (header 1 at coarse 8 runs 1.12 and 1.36 times faster
-# at ss, -40 and 125 C, 1.7 and 2.0 at tt, and 2.9 at ff and -40 C)
-SPEED = {"tt": {"cold": 1.4, "hot": 1.6}, "ss": {"cold": 1.0, "hot": 1.15}, "ff": {"cold": 2.4, "hot": 2.4}}
+# faster than that bound the corner runs at the temperature (at least 1.10 and 1.22 at ss, -40 and 125 C, 1.6 and
+# 1.85 at tt in headers 1, 2 and 4, and 2.45 and 2.40 at ff in header 7)
+SPEED = {"tt": {"cold": 1.4, "hot": 1.6}, "ss": {"cold": 1.0, "hot": 1.15}, "ff": {"cold": 2.2, "hot": 2.1}}
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
 
