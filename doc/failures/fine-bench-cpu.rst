@@ -27,10 +27,9 @@ Fix
   faster the corner runs (1.0 and 1.15 at ss, 1.4 and 1.6 at tt, 2.2 and 2.1 at ff, for -40 and
   125 C). A code slower than its bound, or with fewer than three rising edges in its window,
   fails the bench. A first try of 2.4 at ff failed so in header 7 at 125 C, 0.07% below its
-  bound. Edges are placed by
-  the cubic through the two samples either side of the crossing, which cuts the edge error
-  about tenfold. The dropped first copy keeps its 8 ns and its header's whole window, because
-  vring is still settling from the operating point.
+  bound. Edges are placed by the cubic through the two samples either side of the crossing,
+  which cuts the edge error about tenfold. The dropped first copy keeps its 8 ns and its
+  header's whole window, because vring is still settling from the operating point.
 
   This cuts the time steps 2.4 times at tt, 1.8 times at ss and 3.3 times at ff for fine_ends,
   and about 2 times for fine. Header 1 at ss gains least, because its old window was already

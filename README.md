@@ -62,7 +62,7 @@ The project's own rows:
 | Largest drift residual over the 72 changes | ≤ 0.25% | 8.80% | 7.84% | 5.70% | model |
 | Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.77 to 5.63 MHz | 0.71 to 6.12 MHz | 0.76 to 6.12 MHz | model |
 
-CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes), and that of commit 41d2039 ran longer than 90 minutes, with the fine_ends bench and a third fault added. It has not been run on two cores. CPU-seconds at tt in the run of 41d2039, as the benches print them (all eight cores busy): dco 1178, model 1337, loop 2236, duty 89 a run. In quieter `signoff sim` runs the cut dco bench takes 770 CPU-seconds at tt (2978 before), the model bench 933 to 1056 (2885 before), bias 702, noise 473 and band about 55 a point. The fine and fine_ends benches now size each code's settling and window in periods of that code, which takes 2.4, 1.8 and 3.3 times fewer time steps for fine_ends at tt, ss and ff than the header's whole window did, and about 2 times fewer for fine (doc/failures/fine-bench-cpu.rst). Both print their CPU. In `signoff sim` runs with seven of the eight cores busy, fine takes 266 CPU-seconds at tt, and fine_ends SS_CPU at ss, where header 1 alone takes 620. Both remain above the 6 CPU-minutes a corner for fine_ends and 3 a run for fine that the budget allows. The hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
+CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes), and that of commit 41d2039 ran longer than 90 minutes, with the fine_ends bench and a third fault added. It has not been run on two cores. CPU-seconds at tt in the run of 41d2039, as the benches print them (all eight cores busy): dco 1178, model 1337, loop 2236, duty 89 a run. In quieter `signoff sim` runs the cut dco bench takes 770 CPU-seconds at tt (2978 before), the model bench 933 to 1056 (2885 before), bias 702, noise 473 and band about 55 a point. The fine and fine_ends benches now size each code's settling and window in periods of that code, which takes 2.4, 1.8 and 3.3 times fewer time steps for fine_ends at tt, ss and ff than the header's whole window did, and about 2 times fewer for fine (doc/failures/fine-bench-cpu.rst). Both print their CPU. With seven of the eight cores busy, the 14 decks of fine_ends took about 3640 CPU-seconds at ss (schematic, runs of commit 062f579, one deck at a time), of which header 1 took 620, and fine's deck took 270 at tt. Both remain above the 6 CPU-minutes a corner for fine_ends and 3 a run for fine that the budget allows. The hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
 
 ## Tools
 
