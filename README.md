@@ -62,7 +62,7 @@ The project's own rows:
 | Largest drift residual over the 72 changes | ≤ 0.25% | 8.80% | 7.84% | 5.70% | model |
 | Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.77 to 5.63 MHz | 0.71 to 6.12 MHz | 0.76 to 6.12 MHz | model |
 
-CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes), and that of commit 41d2039 ran longer than 90 minutes, with the fine_ends bench and a third fault added. It has not been run on two cores. CPU-seconds at tt in the run of 41d2039, as the benches print them (all eight cores busy): dco 1178, model 1337, loop 2236, duty 89 a run. In quieter `signoff sim` runs the cut dco bench takes 770 CPU-seconds at tt (2978 before), the model bench 933 to 1056 (2885 before), bias 702, noise 473 and band about 55 a point. The fine_ends bench takes about 70 CPU-minutes a corner with the divider (a `signoff sim` run at tt) and about half that without it, as it now runs. The fine, hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
+CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes), and that of commit 41d2039 ran longer than 90 minutes, with the fine_ends bench and a third fault added. It has not been run on two cores. CPU-seconds at tt in the run of 41d2039, as the benches print them (all eight cores busy): dco 1178, model 1337, loop 2236, duty 89 a run. In quieter `signoff sim` runs the cut dco bench takes 770 CPU-seconds at tt (2978 before), the model bench 933 to 1056 (2885 before), bias 702, noise 473 and band about 55 a point. Later `signoff sim` runs at tt on a machine with every core busy measured two further cuts. The model bench reads its TDC from 35 sweep cycles instead of 71 and loads its noise runs with the divider's clock input alone, which took it from 2936 to 2692 CPU-seconds (commits a64f190 and 2376fdc), although the oscillator runs common to both ran 1.37 times slower in the second run, so its work fell by about 29%. The dco bench settles each code for 1.5 periods of its header's bound (4 to 6 ns) and at tt reads windows 1.4 times shorter, which took its runs from 238523 to 177311 time steps with four more polarity codes, and from 2747 to 2181 CPU-seconds (commits a64f190 and 858714b). Every band-table point moved by less than 0.021%. The fine_ends bench takes about 70 CPU-minutes a corner with the divider (a `signoff sim` run at tt) and about half that without it, as it now runs. The fine, hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
 
 ## Tools
 
