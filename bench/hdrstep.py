@@ -33,7 +33,8 @@ def loaded(hdr):
 
 
 def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None):
-    """Bias, ring, output buffer and divider under stepped codes, started with vring at its running level."""
+    """Bias, ring and output buffer under stepped codes, with the divider's clock input as its load, started with vring at
+    its running level."""
     vdd = sim.corner()[1]
     folder = sim.context()[2]
     lines = [
@@ -48,7 +49,7 @@ def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None):
         lines.append(f"vhold vbp 0 {held_vbp:.6g}")
     lines += [
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
-        *tuning.load(),
+        *tuning.load(divider=False),
         # vring starts where the running ring holds it, so the header's gates start with their running charge
         f".ic v(osc)=0 v(xbuf.x)=0.25" + ("" if vring is None else f" v(vring)={vring:.5g}"),
         f".tran {step:.3g} {stop:.6g}",

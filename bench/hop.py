@@ -55,7 +55,7 @@ def main():
     _, vdd, _ = sim.corner()
     folder = sim.context()[2]
     ends = [(HEADER, COARSE, 0), (HEADER, COARSE, tuning.FINE_TOP), (HEADER, COARSE + 1, 0), (HEADER, COARSE + 1, tuning.FINE_TOP)]
-    measured = tuning.frequencies(ends, "hop_ends", parallel=2)
+    measured = tuning.frequencies(ends, "hop_ends", parallel=2, divider=False)
     lower, upper = (measured[0], measured[1]), (measured[2], measured[3])
 
     # up a line with fine near its top rail, and back down a line with fine near its bottom
@@ -74,7 +74,7 @@ def main():
         *tuning.drivers(codes),
         "xbias vdd 0 en vbp larvet_bias",
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
-        *tuning.load(),
+        *tuning.load(divider=False),
         ".ic v(osc)=0 v(xbuf.x)=0.25",
         f".tran {step:.3g} {stop:.6g}",
         ".control",

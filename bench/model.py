@@ -27,7 +27,8 @@ import sampled  # noqa: E402
 import switching  # noqa: E402
 from plant import Plant, extended, slow_spectrum  # noqa: E402
 
-PARALLEL = int(os.environ.get("MODEL_PARALLEL", "2"))
+# three runs side by side, because a fault reruns this bench at three corners with four jobs on the machine
+PARALLEL = int(os.environ.get("MODEL_PARALLEL", "3"))
 EXTREMES = (-40.0, 125.0)
 COARSE_POINTS = (0, 7, 15)
 FINE_COARSE = 7
