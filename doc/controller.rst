@@ -198,4 +198,4 @@ Every case after the first lock also checks that no oscillator period is shorter
 Bench harness
 -------------
 
-bench/cosim/larvet_ctrl_warm.sv is test-harness code for the transistor loop bench. Its parameters are MODE, HDR, C, FINE, KP, KI and the short waits BIAS_CYCLES (2), HEADER_CYCLES (1) and REALIGN_CYCLES (2). After reset it writes fine, Kp, Ki and a valid word 0 into all nine entries, raises en and requests MODE. Its ports are clk_ref, rst_n, tdc_q and clk_div in, and bias_en, hdr, c, fb, fu, ndiv, div_rst, locked, lock_lost and lock_fail out. Until div_rst first falls with ndiv set, hdr, c, fb, fu and ndiv show the parameters, so the analog bench starts at its operating point. d_cosim needs a falling edge on rst_n after time zero, because a reset held low from the start never acts. With those waits, div_rst falls on the 19th REF edge after rst_n rises.
+bench/cosim/larvet_ctrl_warm.sv is test-harness code for the transistor loop bench. Its parameters are MODE, HDR, C, FINE, KP, KI and the waits BIAS_CYCLES, HEADER_CYCLES and REALIGN_CYCLES (2, 1 and 2 by default, and 0 in the loop bench). en and the request for MODE are high from reset, and from the first edge that the controller takes it writes the valid word 0 and then fine, Kp and Ki into all nine entries. Its ports are clk_ref, rst_n, tdc_q and clk_div in, and bias_en, hdr, c, fb, fu, ndiv, div_rst, locked, lock_lost and lock_fail out. Until div_rst first falls with ndiv set, hdr, c, fb, fu and ndiv show the parameters, so the analog bench starts at its operating point. d_cosim needs a falling edge on rst_n after time zero, because a reset held low from the start never acts. With the loop bench's waits of 0, div_rst falls on the 13th REF edge after rst_n rises, and tests/test_loop.py checks the harness edge by edge against its Python copy in the loop bench.
