@@ -62,7 +62,7 @@ The project's own rows:
 | Largest drift residual over the 72 changes | ≤ 0.25% | 8.80% | 7.84% | 5.70% | model |
 | Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.77 to 5.63 MHz | 0.71 to 6.12 MHz | 0.76 to 6.12 MHz | model |
 
-CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes), and that of commit 41d2039 ran longer than 90 minutes, with the fine_ends bench and a third fault added. It has not been run on two cores. CPU-seconds at tt in the run of 41d2039, as the benches print them (all eight cores busy): dco 1178, model 1337, loop 2236, duty 89 a run. The cut loop bench took 3085 CPU-seconds at tt in a `signoff sim` run of commit 32d585a on a machine whose eight cores were oversubscribed (load 8 to 9), of which 1927 went to its one transistor run of 1.29 us. That run's deck took about 2.5 times the CPU per simulated nanosecond that it took in the run of 41d2039. In quieter `signoff sim` runs the cut dco bench takes 770 CPU-seconds at tt (2978 before), the model bench 933 to 1056 (2885 before), bias 702, noise 473 and band about 55 a point. The fine_ends bench takes about 70 CPU-minutes a corner with the divider (a `signoff sim` run at tt) and about half that without it, as it now runs. The fine, hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
+CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes), and that of commit 41d2039 ran longer than 90 minutes, with the fine_ends bench and a third fault added. It has not been run on two cores. CPU-seconds at tt in the run of 41d2039, as the benches print them (all eight cores busy): dco 1178, model 1337, loop 2236, duty 89 a run. The cut loop bench took 3085 CPU-seconds at tt in a `signoff sim` run of commit 32d585a on a machine whose eight cores were oversubscribed (load 8 to 9), of which 1927 went to its one transistor run of 1.29 us, and 4045 at ff in a run of the same commit, where the band search read headers 1 to 4 and mode 8 sits in header 2. That run's deck took about 2.5 times the CPU per simulated nanosecond that it took in the run of 41d2039. In quieter `signoff sim` runs the cut dco bench takes 770 CPU-seconds at tt (2978 before), the model bench 933 to 1056 (2885 before), bias 702, noise 473 and band about 55 a point. The fine_ends bench takes about 70 CPU-minutes a corner with the divider (a `signoff sim` run at tt) and about half that without it, as it now runs. The fine, hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
 
 ## Tools
 
