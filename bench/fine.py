@@ -23,9 +23,10 @@ SETTLE = 8e-9
 SETTLE_CYCLES = 4
 CYCLES = 3
 # each code's period is bounded by dco.code_window, which holds for every corner and temperature, over how much
-# faster than that bound the corner runs at the temperature (at least 1.10 and 1.22 at ss, -40 and 125 C, 1.6 and
-# 1.85 at tt in headers 1, 2 and 4, and 2.45 and 2.40 at ff in header 7)
-SPEED = {"tt": {"cold": 1.4, "hot": 1.6}, "ss": {"cold": 1.0, "hot": 1.15}, "ff": {"cold": 2.2, "hot": 2.1}}
+# faster than that bound the corner runs at the temperature (at least 1.10 and 1.22 at ss, -40 and 125 C, in every
+# header, 1.6 and 1.85 at tt in headers 1, 2 and 4, and 2.45 and 2.40 at ff in header 7). tt and ff keep more
+# room, because the band table at tt and 25 C runs down to 1.64 and the upper headers there were not measured
+SPEED = {"tt": {"cold": 1.3, "hot": 1.4}, "ss": {"cold": 1.0, "hot": 1.15}, "ff": {"cold": 1.9, "hot": 1.85}}
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
 

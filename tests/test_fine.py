@@ -184,20 +184,20 @@ def test_slots_size_each_code_in_periods_at_its_bound(monkeypatch, tmp_path):
     points = fine.codes(4, neighbours=True)
     settles, windows = fine.slots(points, "cold")
     assert (settles[0], windows[0]) == (fine.SETTLE, dco.window(4))
-    # header 4 is bounded at 440 MHz at coarse 15 and the top fine code, and tt runs 1.4 times faster cold
+    # header 4 is bounded at 440 MHz at coarse 15 and the top fine code, and tt runs 1.3 times faster cold
     at_top = points.index((4, fine.COARSE, tuning.FINE_TOP))
-    top = (1 - 0.25 * 7 / 15) / 440e6 / 1.4
+    top = (1 - 0.25 * 7 / 15) / 440e6 / 1.3
     assert settles[at_top] == pytest.approx(fine.SETTLE_CYCLES * top)
     assert windows[at_top] == pytest.approx(fine.CYCLES * top)
     at_zero = points.index((4, fine.COARSE, 0), 1)
-    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 440e6 / 1.4))
+    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 440e6 / 1.3))
     # the last code is the coarse line above at fine 0, and runs on for the tail
     assert points[-1] == (4, fine.COARSE + 1, 0)
-    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 440e6 / 1.4 + dco.TAIL)
+    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 440e6 / 1.3 + dco.TAIL)
     hot = fine.slots(points, "hot")[1]
-    assert hot[at_top] == pytest.approx(windows[at_top] * 1.4 / 1.6)
+    assert hot[at_top] == pytest.approx(windows[at_top] * 1.3 / 1.4)
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert fine.slots(points, "cold")[1][at_top] == pytest.approx(windows[at_top] * 1.4)
+    assert fine.slots(points, "cold")[1][at_top] == pytest.approx(windows[at_top] * 1.3)
     with pytest.raises(KeyError):
         fine.slots(points, "warm")
 
