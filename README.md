@@ -22,7 +22,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Unless a row says otherwise, every figure is from the `signoff run` of `bash .ci/run` on a clean clone of commit 41d2039, which holds this release's circuits and benches (the commits after it change documents and signoff/pending only). In that run the bias bench timed out at its 20-minute limit with every core busy (the limit is now 60 minutes), so the rows of the bias bench are from the run of 76483f2, whose bias, header and coarse bank are the same. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Unless a row says otherwise, every figure is from the `signoff run` of `bash .ci/run` on a clean clone of commit 41d2039, which holds this release's circuits. The benches were cut for CPU after that run, and the figures that their cut versions gave in their own `signoff sim` runs are listed under CPU below. In that run the bias bench timed out at its 20-minute limit with every core busy (the limit is now 60 minutes), so the rows of the bias bench are from the run of 76483f2, whose bias, header and coarse bank are the same. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The project's own rows:
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
 | TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc |
 | Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.016 LSB | 0.058 LSB; 0.086 at −40 C | 0.048 LSB | fine |
-| Fine DNL, worst of headers 1 to 7 at coarse 8, at −40 C and at 125 C | ≤ 0.2 LSB each | 0.032 and 0.028 LSB | 0.170 and 0.184 LSB | 0.176 and 0.110 LSB | fine_ends |
+| Fine DNL, worst of headers 1 to 7 at coarse 8, at −40 C and at 125 C | ≤ 0.2 LSB each | 0.032 and 0.028 LSB (no longer run at tt) | 0.170 and 0.184 LSB | 0.176 and 0.110 LSB | fine_ends |
 | Fixed-code max/min, −40 to 125 C, worst of headers 1 to 7 at c 8, fine 64 | ≤ 1.10 | 1.189 (header 1) | 1.221 (header 1) | 1.143 (header 1) | bias, run of 76483f2 |
 | Fixed-code supply pushing, 1.71 to 1.89 V, worst header | ≤ 20 %/V | 36.0 %/V | 20.5 %/V | 59.2 %/V | bias, run of 76483f2 |
 | Voltage across the header at the top code | ≥ 0.5 V | | 0.472 V; 0.362 V at −40 C | | band |
@@ -62,9 +62,25 @@ The project's own rows:
 | Largest drift residual over the 72 changes | ≤ 0.25% | 8.80% | 7.84% | 5.70% | model |
 | Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.77 to 5.63 MHz | 0.71 to 6.12 MHz | 0.76 to 6.12 MHz | model |
 
-CPU. The whole .ci/run of commit 76483f2 took 99 minutes on 8 cores for signoff/larvet.toml, with 700 CPU-minutes of user time, against the architecture's 60 minutes (signoff/pending, ci_minutes), and that of commit 41d2039 ran longer than 90 minutes, with the fine_ends bench and a third fault added. It has not been run on two cores. CPU-seconds at tt in the run of 41d2039, as the benches print them (all eight cores busy): dco 1178, model 1337, loop 2236, duty 89 a run. In quieter `signoff sim` runs the cut dco bench takes 770 CPU-seconds at tt (2978 before), the model bench 933 to 1056 (2885 before), bias 702, noise 473 and band about 55 a point. The fine and fine_ends benches now size each code's settling and window in periods of that code, which takes 2.4, 1.8 and 3.3 times fewer time steps for fine_ends at tt, ss and ff than the header's whole window did, and about 2 times fewer for fine (doc/failures/fine-bench-cpu.rst). Both print their CPU. With seven of the eight cores busy, the 14 decks of fine_ends took about 3640 CPU-seconds at ss (schematic, runs of commit 062f579, one deck at a time), of which header 1 took 620, and fine's deck took 270 at tt. Both remain above the 6 CPU-minutes a corner for fine_ends and 3 a run for fine that the budget allows. The hdrstep, hop, div, tdc, power and logic benches do not print their CPU.
+### CPU
 
-The block benches were timed with `signoff sim` at tt, one core a run, as the user and system time of the whole run. Six to eight of the machine's eight cores were busy with other runs, so these figures are high against those of the run of 41d2039 and compare only with one another. Before and after the cuts they read: duty 240 and 137 CPU-seconds a run (147 at ss and 151 at ff), bias 1755 and 939, div 475 and 313, and tdc 210, which is not cut. The bias bench's three start-up runs took about 1000 of its CPU-seconds at a 2 ns step, and they now step up to 100 ns with the same figures. The divider's sweep runs take 25 points a cycle of their fastest clock, and every div figure is unchanged at tt. The duty bench now starts the output restorer at its settled charge, which two probe runs of 7 ns find, and reads 47.56% at tt, 48.56% at ss and 47.79% at ff (commit df94e70, schematic). Its former 45 ns of settling read 47.28% at tt, about 0.28 points short of the settled value, and 48.1% at ss (failure note "Duty bench: restorer not settled in the window"). The TDC bench keeps its 10 ps step and 2.5 ns cycle, which its thresholds need (failure note "TDC bench: the time step limits the threshold accuracy"), so its 20 mismatch samples, three corners and the fault's three reruns still take some 90 CPU-minutes on this machine against the 15 that the architecture allows.
+The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with the fine_ends bench and the third fault added to the 76 minutes of the release before. The benches were then cut to the time steps that their figures need. Every figure below is from a `signoff sim` run at one corner (schematic), timed as the user and system time of the whole run, on a machine with six to nine of its eight cores busy with other runs, so the CPU-seconds are high against a quiet machine and compare only with one another.
+
+| Bench | Cut | CPU-s before | CPU-s after | Figures after, against before |
+|---|---|---|---|---|
+| dco | each code settles 1.5 periods of its header's bound (4 to 6 ns), and the windows are shorter at tt | 2747 | 2181 | every band point within 0.021% at tt; fine polarity now checked line by line, fu4 to fu6 included (commit 2376fdc) |
+| model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input | 2936 | about 2110 | every figure equal at tt but jitter, 9.214 ps against 9.168 (commit 2376fdc) |
+| loop | round one only in the headers that the band search reads, the harness preset at reset, and the REF edges moved inside the step run instead of by a probe run | 2236 in the run of 41d2039 | 3085 at tt, 4045 at ff | locked at tt and ff; static phase error 13.59 and 49.38 ps; model agreement 14.8% and 102% (commit 32d585a) |
+| fine_ends | each code waits four periods and reads three, at a bound on its own period, with edges from a cubic | about 6000 a corner, from its time steps | about 3640 at ss | worst DNL 0.153 and 0.177 LSB at ss, cold and hot, against 0.145 with 40 ns of settling (commit 062f579); now run at ss and ff only |
+| fine | as fine_ends, half the time steps | | 270 at tt | header 4 DNL 0.016 LSB at tt, 0.058 at ss, 0.086 at ss and -40 C, as before |
+| duty | the output restorer starts at its settled charge | 240 a run | 137 a run | 47.56%, 48.56% and 47.79% at tt, ss and ff, against 47.28% read before it had settled (commit df94e70) |
+| bias | start-up runs step up to 100 ns while the ring is stopped | 1755 | 939 | every figure equal at tt |
+| div | sweep runs at 25 points a cycle of their fastest clock | 475 | 313 | every figure equal at tt |
+| hop | the divider's clock input in place of the divider | 562 | 318 | 0.99326 against 0.99325 at tt |
+| hdrstep | the divider's clock input in place of the divider | | | |
+| tdc | not cut, because its thresholds need the 10 ps step and the 2.5 ns cycle | 210 a run | 210 a run | |
+
+The TDC's 20 mismatch samples, three corners and the fault's three reruns take some 90 CPU-minutes on this machine, and the model bench runs six times (three corners and the fault's three reruns). The sign-off has not been run on two cores, and it needs more than the 200 CPU-minutes that the architecture budgets for it (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the duty restorer's settling, the TDC's time step and KLU in the ring decks give the measurements behind the cuts.
 
 ## Tools
 
