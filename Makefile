@@ -27,7 +27,9 @@ signoff: setup rtl
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
-check: unit signoff
+# the unit tests take one core beside the sign-off, whose first benches run for most of an hour
+check: setup rtl
+	@$(MAKE) --no-print-directory -j2 --output-sync=line unit signoff
 
 loop: setup
 	signoff sim signoff/larvet.toml loop --corner tt

@@ -27,7 +27,7 @@ import sampled  # noqa: E402
 import switching  # noqa: E402
 from plant import Plant, extended, slow_spectrum  # noqa: E402
 
-# three runs side by side, because a fault reruns this bench at three corners with four jobs on the machine
+# three runs side by side, as the oscillator bench runs them
 PARALLEL = int(os.environ.get("MODEL_PARALLEL", "3"))
 EXTREMES = (-40.0, 125.0)
 COARSE_POINTS = (0, 7, 15)
