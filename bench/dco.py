@@ -2,6 +2,7 @@
 
 import csv
 import os
+import re
 import resource
 import sys
 import time
@@ -188,19 +189,58 @@ def summary(table, polarity_fine):
     }
 
 
+# a ring run can end on "Timestep too small" where no source moves (ff, header 5, 122 ns into the band table of
+# commit c25b3b0), so such a run goes once more at a slightly finer step, which only tightens its accuracy
+RETRY_STEP = 0.9
+
+
+def finer_step(text, share=RETRY_STEP):
+    """The deck with the step of its .tran line, and its largest step where it gives one, times share."""
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if re.match(r"(?i)\s*\.tran\s", line)]
+    if len(found) != 1:
+        raise sim.SimError(f"the deck holds {len(found)} .tran lines, not one")
+    fields = lines[found[0]].split()
+    if len(fields) < 3:
+        raise sim.SimError(f"the .tran line {lines[found[0]].strip()!r} gives no step and stop")
+    for position in (1, 4):
+        if position < len(fields):
+            fields[position] = f"{sim_number(fields[position]) * share:.4g}"
+    lines[found[0]] = " ".join(fields)
+    return "\n".join(lines)
+
+
+def sim_number(field):
+    """A SPICE number with an optional scale suffix, such as 25p."""
+    match = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\w*", field)
+    if not match:
+        raise sim.SimError(f"{field!r} is not a number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
+
+
 def run_pool(jobs, parallel=PARALLEL, poll=1.0):
-    """Run (name, text) decks with at most parallel at once, starting the next as soon as one ends."""
-    waiting, running, failure = list(jobs), [], None
+    """Run (name, text) decks with at most parallel at once, starting the next as soon as one ends. A run that stops on
+    a time step too small runs once more at RETRY_STEP of its step."""
+    waiting, running, failure = [(name, text, True) for name, text in jobs], [], None
     while waiting or running:
         while waiting and len(running) < parallel:
-            running.append(sim.start(*waiting.pop(0)))
+            name, text, retry = waiting.pop(0)
+            process = sim.start(name, text)
+            process.larvet_job = (name, text, retry)
+            running.append(process)
         time.sleep(poll)
         for process in [process for process in running if process.poll() is not None]:
             running.remove(process)
             try:
                 sim.finish(process)
             except sim.SimError as error:
-                failure = failure or error
+                name, text, retry = process.larvet_job
+                if retry and "Timestep too small" in str(error):
+                    print(f"dco: {error}; {name} runs again at {RETRY_STEP:g} of its step", file=sys.stderr)
+                    waiting.insert(0, (name, finer_step(text), False))
+                else:
+                    failure = failure or error
     if failure:
         raise failure
 

@@ -276,3 +276,41 @@ def test_band_deck_reads_each_code_after_its_own_settling(tmp_path, monkeypatch)
     wave = 0.9 + 0.9 * np.sin(phase)
     np.savetxt(tmp_path / f"{label}.dat", np.column_stack([time, wave]))
     assert dco.read_band(label, codes, settles, lengths) == pytest.approx(hertz, rel=2e-3)
+
+
+def test_finer_step_scales_the_step_and_the_largest_step_alone():
+    deck = "* ring\nvsup vdd 0 1.8\n.tran 7.52e-12 3.06583e-07\n.end\n"
+    assert ".tran 6.768e-12 3.06583e-07\n" in dco.finer_step(deck)
+    assert dco.finer_step(".tran 25p 1e-06 0 25p") == ".tran 2.25e-11 1e-06 0 2.25e-11"
+    assert dco.finer_step(".tran 10n 1u", share=0.5) == ".tran 5e-09 1u"
+
+
+@pytest.mark.parametrize("deck", ["* no analysis\n.end\n", ".tran 1p 1n\n.tran 1p 2n\n", ".tran 1p\n", ".tran fast 1n\n"])
+def test_finer_step_fails_on_a_missing_or_garbled_analysis(deck):
+    with pytest.raises(sim.SimError):
+        dco.finer_step(deck)
+
+
+def test_run_pool_runs_a_time_step_failure_once_more_at_a_finer_step(monkeypatch):
+    log, live, started, outcomes = [], [], [], {"ring": ["Timestep too small", None], "twice": ["Timestep too small"] * 2,
+                                                  "other": ["ngspice exited with 1"]}
+
+    def start(name, text):
+        started.append((name, text))
+        return FakeRun(name, log, live)
+
+    def finish(process):
+        problem = outcomes[process.name].pop(0)
+        if problem:
+            raise sim.SimError(f"{process.name}.log: {problem}")
+
+    monkeypatch.setattr(sim, "start", start)
+    monkeypatch.setattr(sim, "finish", finish)
+    dco.run_pool([("ring", ".tran 10p 1n")], poll=0)
+    assert started == [("ring", ".tran 10p 1n"), ("ring", ".tran 9e-12 1n")]
+    with pytest.raises(sim.SimError, match="Timestep too small"):
+        dco.run_pool([("twice", ".tran 10p 1n")], poll=0)
+    started.clear()
+    with pytest.raises(sim.SimError, match="exited"):
+        dco.run_pool([("other", ".tran 10p 1n")], poll=0)
+    assert started == [("other", ".tran 10p 1n")]
