@@ -70,7 +70,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 |---|---|---|---|---|
 | dco | each code settles 1.5 periods of its header's bound (4 to 6 ns), and the windows are shorter at tt | 2747 | 2181 | every band point within 0.021% at tt; fine polarity now checked line by line, fu4 to fu6 included (commit 2376fdc) |
 | model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input | 2936 | about 2110 | every figure equal at tt but jitter, 9.214 ps against 9.168 (commit 2376fdc) |
-| loop | round one only in the headers that the band search reads, the harness preset at reset, and the REF edges moved inside the step run instead of by a probe run | 2236 in the run of 41d2039 | 3085 at tt, 4045 at ff | locked at tt and ff; static phase error 13.59 and 49.38 ps; model agreement 14.8% and 102% (commit 32d585a) |
+| loop | round one only in the headers that the band search reads, the harness preset at reset, and the REF edges moved inside the step run instead of by a probe run | 2236 in the run of 41d2039 | 3085 at tt, 4045 at ff | locked at tt and ff; static phase error 13.59 and 49.38 ps; model agreement 14.8% and 102% (commit 32d585a); at ss locked, 48.64 ps and 23.9%, in 3089 CPU-seconds (sign-off of commit c25b3b0, whose tt figures are the same) |
 | fine_ends | each code waits four periods and reads three, at a bound on its own period, with edges from a cubic | about 6000 a corner, from its time steps | about 3640 at ss | worst DNL 0.153 and 0.177 LSB at ss, cold and hot, against 0.145 with 40 ns of settling (commit 062f579); now run at ss and ff only |
 | fine | as fine_ends, half the time steps | | 270 at tt | header 4 DNL 0.016 LSB at tt, 0.058 at ss, 0.086 at ss and -40 C, as before |
 | duty | the output restorer starts at its settled charge | 240 a run | 137 a run | 47.56%, 48.56% and 47.79% at tt, ss and ff, against 47.28% read before it had settled (commit df94e70) |
