@@ -6,16 +6,17 @@ import time
 
 import numpy as np
 
+import session
 import sim
 import tuning
 
 TARGET_HZ = 800e6
 TOLERANCE_HZ = 2e6
 # the restorer's coupling capacitor settles with a time constant near 16 ns, so the duty run starts it at its
-# settled charge, found from two short probe runs, rather than waiting three time constants. The ring itself is
-# steady 5 ns after the operating point, and each half of the window holds the three rising edges of clk_out
-# that the drift check needs.
-SETTLE = 5e-9
+# settled charge, found from two short probe runs, rather than waiting three time constants. From the fourth
+# period on, 3.5 ns after the operating point, each period's duty is within 0.003 points of the window's at tt,
+# and each half of the window holds the three rising edges of clk_out that the drift check needs.
+SETTLE = 3.5e-9
 WINDOW = 7.5e-9
 # against 200 steps a cycle, 100 moved the duty by 0.007 points and the frequency by 0.01 %
 STEP = 1.25e-9 / 100
@@ -28,18 +29,20 @@ PROBE_STEP = 1.25e-9 / 50
 # the duty of the window's first and second halves may differ by this many points, and a larger drift fails the run
 DRIFT_POINTS = 0.05
 DIVIDE_BY = 16
-# the scan reaches a header only from a neighbour that is faster than the target or slower than the header, and
-# neighbours lie within a factor of 1.6 at mid-scale, so 6.5 ns holds three rising edges
-HEADER_WINDOW = 6.5e-9
-# coarse and fine points lie near 800 MHz, and 6.5 ns holds three rising edges down to 500 MHz
-CODE_WINDOW = 6.5e-9
-# two whole periods read a code to some 1e-4, well inside the retune's 0.25 %, and 5 ns after a step or the
-# operating point the ring is within 0.02 % of its frequency
-EDGES = 3
-CODE_SETTLE = 5e-9
-# both ends of a band are stepped in one run, because setting up a deck costs about as much CPU as 10 ns of
-# transient, and the ring settles within 5 ns of a coarse or fine step
-PARALLEL = 1
+# every code of the prediction runs from the operating point in one ngspice session, so the kit is read once.
+# From the operating point the ring's fourth period is within 0.01 % of its frequency, and one whole period
+# reads a code well inside the retune's 0.25 %. A window of two periods at 500 MHz holds two rising edges
+# whatever its phase, and the scan reaches no header or band below that.
+EDGES = 2
+CODE_SETTLE = 3.5e-9
+HEADER_WINDOW = 4e-9
+CODE_WINDOW = 4e-9
+CODE_STEP = 1 / (tuning.FASTEST * tuning.STEPS_PER_CYCLE)
+# the restorer's input is held at its start through a switch until just after the operating point, in place of
+# .ic, so that one session can start it anywhere. The switch leaves the coupling capacitor about 1.6 mV from where
+# .ic leaves it at tt, so the duty run starts the same way as the probes.
+PREDICT_START = 0.25
+RELEASE = 1e-12
 
 
 def figures(table, vdd, skip):
@@ -55,21 +58,47 @@ def figures(table, vdd, skip):
     return {"duty_pct": 100 * duty, "freq_mhz": frequency / 1e6, "buffer_mw": 1e3 * current * vdd}
 
 
-def frequencies(points, name, window, least=EDGES):
-    """Frequencies in Hz of (hdr, c, fine) codes stepped in one run, each over window seconds after its settling and
-    from least rising edges or more.
+def hold(start, vdd="{vdd}"):
+    """Lines that hold the restorer's input at start through the operating point and release it at RELEASE, with osc
+    starting at 0."""
+    return [f"vhold hold 0 {start:.5g}",
+            "shold hold xbuf.x release 0 hold_switch",
+            f"vrelease release 0 pwl(0 {vdd} {RELEASE:g} 0)",
+            ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
+            ".ic v(osc)=0"]
 
-    The divider's clock input stands in for the divider, which would double the CPU and moves the ring by under 10 ppm.
-    """
-    points = [tuple(point) for point in points]
-    for point in points:
-        tuning.ports(*point)
-    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), CODE_SETTLE, window, divider=False)
-    sim.run_all([(label, text) for label, text, _ in decks])
-    result = []
-    for label, _, codes in decks:
-        result += tuning.read_sweep(label, codes, CODE_SETTLE, window, least)
-    return result
+
+def prediction_netlist(vdd):
+    """The oscillator's bench without the divider, as the tuning benches have it, with the restorer's start held
+    by vhold and every code port driven from a PWL source that alter can set."""
+    return "\n".join([
+        f"vsup vdd 0 {vdd:g}",
+        f"ven en 0 {vdd:g}",
+        *tuning.drivers([(0, (tuning.HEADERS[0], 0, 0))], vdd=vdd),
+        "xbias vdd 0 en vbp larvet_bias",
+        f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
+        *tuning.load(divider=False),
+        *hold(PREDICT_START, f"{vdd:g}"),
+    ])
+
+
+def set_codes(point, vdd):
+    """Commands that put the session's code ports at one (hdr, c, fine) code."""
+    return [f"alter @vdrv_{port}[pwl] = [ 0 {level * vdd:g} ]" for port, level in tuning.ports(*point).items()]
+
+
+def session_frequencies(spice, vdd, folder):
+    """A measure for predict(): each code in its own run from the operating point of the session."""
+    def measure(points, name, window):
+        result = []
+        for index, point in enumerate(points):
+            label = f"{name}_{index}"
+            spice.send([*set_codes(tuple(point), vdd), f"alter @vhold[dc] = {PREDICT_START}",
+                        f"tran {CODE_STEP:.3g} {CODE_SETTLE + window:.6g}", f"wrdata {label}.dat v(osc)", "destroy all"])
+            table = sim.read_wrdata(folder / f"{label}.dat", ["osc"])
+            result.append(tuning.window_frequency(table["time"], table["osc"], CODE_SETTLE, CODE_SETTLE + window, EDGES))
+        return result
+    return measure
 
 
 def next_header(measured, target_hz):
@@ -96,7 +125,7 @@ def next_header(measured, target_hz):
     return None
 
 
-def predict(target_hz, measure=None):
+def predict(target_hz, measure):
     """Codes predicted for target_hz from six measured codes or so, with the band's fine range.
 
     The header is chosen at mid-scale as the controller does, scanning outward from the middle header until the
@@ -104,7 +133,6 @@ def predict(target_hz, measure=None):
     code, and the fine code from the two fine ends of that band, or of its neighbour where the target lies outside
     it. measure(points, name, window) returns the frequencies of the points.
     """
-    measure = measure or frequencies
     headers = {}
     hdr = next_header(headers, target_hz)
     while hdr is not None:
@@ -186,7 +214,7 @@ def body(drivers, folder, start, stop, step=STEP, name="duty", probes=("v(osc)",
         *divider_lines(),
         # osc starts at 0 and the restorer's input at start, which sets the coupling capacitor's charge. At the
         # self-biased trip point the divider has no operating point.
-        f".ic v(osc)=0 v(xbuf.x)={start:.5g}",
+        *hold(start),
         f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
         "run",
@@ -237,13 +265,18 @@ def drift_points(time, clk_out, vdd, start, stop):
     return 100 * (sim.duty_cycle(time, clk_out, vdd / 2, middle) - sim.duty_cycle(time[first], clk_out[first], vdd / 2, start))
 
 
-def restorer_start(drivers, folder):
-    """Start of the restorer's input that puts the coupling capacitor at its settled charge, from two probe runs side by side."""
-    names = [f"duty_probe{index}" for index in range(len(PROBE_STARTS))]
-    sim.run_all([(name, sim.deck(f"larvet duty probe {name}", body(drivers, folder, start, PROBE_STOP, PROBE_STEP, name, ("v(osc)", "v(xbuf.x)"))))
-                 for name, start in zip(names, PROBE_STARTS)])
+def restorer_start(spice, point, vdd, folder):
+    """Start of the restorer's input that puts the coupling capacitor at its settled charge, from two probe runs
+    of the session at the predicted code.
+
+    The session's bench has 4 fF in place of the divider, which moves the settled start by under 1 mV.
+    """
     drifts = []
-    for name in names:
+    for index, start in enumerate(PROBE_STARTS):
+        name = f"duty_probe{index}"
+        spice.send([*set_codes(point, vdd), f"alter @vhold[dc] = {start}",
+                    f"tran {PROBE_STEP:.4g} {PROBE_STOP:.4g} 0 {PROBE_STEP:.4g}", f"wrdata {name}.txt v(osc) v(xbuf.x)",
+                    "destroy all"])
         table = sim.read_wrdata(folder / f"{name}.txt", ["osc", "x"])
         drifts.append(coupling_drift(table["time"], table["osc"], table["x"], PROBE_SKIP, PROBE_STOP))
     return settled_start(PROBE_STARTS, drifts)
@@ -289,17 +322,18 @@ def main():
     def drivers(codes):
         return tuning.drivers([(0, (codes["hdr"], codes["c"], codes["fine"]))])
 
-    predicted = predict(TARGET_HZ)
+    with session.Session("duty_predict", sim.deck("larvet duty prediction", prediction_netlist(vdd))) as spice:
+        predicted = predict(TARGET_HZ, session_frequencies(spice, vdd, folder))
+        # the probes run at the predicted codes, and a retune of a few fine steps leaves the settled charge where it is
+        start = restorer_start(spice, (predicted["hdr"], predicted["c"], predicted["fine"]), vdd, folder)
+    # the session's CPU is counted once it has ended
     predicting = cpu_seconds() - began[0]
-    # the probes run at the predicted codes, and a retune of a few fine steps leaves the settled charge where it is
-    start = restorer_start(drivers(predicted), folder)
-    probing = cpu_seconds() - began[0] - predicting
     codes, result = settle_on_target(predicted, lambda codes: measure(drivers(codes), vdd, folder, start))
     print(f"hdr {codes['hdr']} c {codes['c']} fine {codes['fine']}, predicted fine {predicted['fine']}, restorer start {start:.4f} V")
     for name in ("duty_pct", "freq_mhz", "buffer_mw", "drift_points"):
         print(f"{name} = {result[name]:.4f}")
     spent = cpu_seconds() - began[0]
-    print(f"duty: cpu_s by part: predict {predicting:.0f}, probes {probing:.0f}, duty_runs {spent - predicting - probing:.0f}", file=sys.stderr)
+    print(f"duty: cpu_s by part: predict and probes {predicting:.0f}, duty_runs {spent - predicting:.0f}", file=sys.stderr)
     print(f"cpu_s = {spent:.0f}", file=sys.stderr)
     print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
 

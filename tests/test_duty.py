@@ -212,7 +212,9 @@ def test_drift_points_reads_the_change_between_the_halves():
 
 def test_deck_starts_the_restorer_where_asked(tmp_path):
     text = duty.body(["* drivers"], tmp_path, 0.3976, 10e-9, 2.5e-11, "probe", ("v(osc)", "v(xbuf.x)"))
-    assert ".ic v(osc)=0 v(xbuf.x)=0.3976" in text
+    assert "vhold hold 0 0.3976" in text
+    assert "shold hold xbuf.x release 0 hold_switch" in text
+    assert ".ic v(osc)=0\n" in text
     assert ".tran 2.5e-11 1e-08 0 2.5e-11" in text
     assert f"wrdata {tmp_path}/probe.txt v(osc) v(xbuf.x)" in text
 
