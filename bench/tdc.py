@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+import session
 import sim
 
 BITS = 16
@@ -19,6 +20,10 @@ COARSE = 24e-12
 RESOLUTION = 1.5e-12
 ROUNDS = 8
 SPAN = {"tt": 300e-12, "ss": 450e-12, "ff": 250e-12}
+# the first run covers the thresholds seen at each corner and one point beyond, and is widened by two points
+# at a time where its ends do not saturate; the rest of the grid keeps its place, so the brackets do not move
+REACH = {"tt": 215e-12, "ss": 280e-12, "ff": 170e-12}
+WIDEN = 2
 
 
 def coarse(span, step=COARSE):
@@ -62,6 +67,26 @@ tran {period:.6e} {(cycles + 1) * period:.6e} 0 10p
 linearize {vectors}
 wrdata {output} {vectors}
 .endc
+"""
+
+
+def netlist(vdd, period=PERIOD):
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    loads = "\n".join(f"cl{bit} q{bit} 0 {LOAD}" for bit in range(BITS))
+    stop = period / 4 - EDGE / 2
+    return f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vstart start_source 0 pwl(0 0)
+rstart start_source start {SOURCE_OHMS}
+vstop stop_source 0 pulse(0 {vdd} {stop:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
+rstop stop_source stop {SOURCE_OHMS}
+xdut vdd vss start stop {outputs} larvet_tdc
+
+* controller flop inputs
+{loads}
+
+.options klu
 """
 
 
@@ -117,21 +142,64 @@ def sweep(delay, vdd, name):
     return decisions(table, delay.size, vdd)
 
 
+def session_sweep(spice, delay, vdd, name, period=PERIOD):
+    """Decisions of one run from the operating point, a cycle for each delay, in the order given."""
+    vectors = " ".join(f"v(q{bit})" for bit in range(BITS))
+    # the sample grid falls a quarter period before each stop edge, so q is read after it has held
+    spice.send([f"alter @vstart[pwl] = [ {start_source(delay, vdd, period)} ]",
+                f"tran {period:.6e} {delay.size * period:.6e} 0 10p",
+                f"linearize {vectors}",
+                f"wrdata {name}.txt {vectors}",
+                "destroy all"])
+    table = sim.read_wrdata(sim.context()[2] / f"{name}.txt", [f"q{bit}" for bit in range(BITS)])
+    return decisions(table, delay.size, vdd)
+
+
+def first_sweep(grid, reach):
+    """Indices of the grid points that the first run covers: those within reach of zero and one more on each side."""
+    inside = np.nonzero(np.abs(grid) <= reach)[0]
+    if inside.size == 0:
+        raise sim.SimError(f"no sweep point within {reach * 1e12:g} ps")
+    return max(inside[0] - 1, 0), min(inside[-1] + 1, grid.size - 1)
+
+
 def main():
     name, vdd, _ = sim.corner()
-    delay = coarse(sim.per_corner(SPAN, name))
-    high, resolved = sweep(delay, vdd, "tdc0")
+    grid = coarse(sim.per_corner(SPAN, name))
+    low, top = first_sweep(grid, sim.per_corner(REACH, name))
+    with session.Session("tdc", sim.deck("larvet_tdc vernier sweep", netlist(vdd))) as spice:
+        delay = grid[low:top + 1]
+        high, resolved = session_sweep(spice, delay, vdd, "tdc0")
+        run = 0
 
-    for run in range(1, ROUNDS + 1):
-        lower, upper, monotonic = brackets(delay, high)
-        wide = upper - lower > RESOLUTION * 1.001
-        if not wide.any() or not monotonic:
-            break
-        extra = np.unique((lower[wide] + upper[wide]) / 2)
-        more, fine = sweep(extra, vdd, f"tdc{run}")
-        delay, high, resolved = np.concatenate([delay, extra]), np.concatenate([high, more]), resolved and fine
-    else:
-        raise sim.SimError(f"brackets still wider than {RESOLUTION * 1e12:g} ps after {ROUNDS} rounds")
+        # widen the first sweep until its ends read no flop set and every flop set
+        while True:
+            below = high[np.argmin(delay)].any() and low > 0
+            above = not high[np.argmax(delay)].all() and top < grid.size - 1
+            if not (below or above):
+                break
+            extra = []
+            if below:
+                extra += list(grid[max(low - WIDEN, 0):low])
+                low = max(low - WIDEN, 0)
+            if above:
+                extra += list(grid[top + 1:top + 1 + WIDEN])
+                top = min(top + WIDEN, grid.size - 1)
+            run += 1
+            more, fine = session_sweep(spice, np.array(extra), vdd, f"tdc{run}")
+            delay, high, resolved = np.concatenate([delay, extra]), np.concatenate([high, more]), resolved and fine
+
+        for _ in range(ROUNDS):
+            lower, upper, monotonic = brackets(delay, high)
+            wide = upper - lower > RESOLUTION * 1.001
+            if not wide.any() or not monotonic:
+                break
+            extra = np.unique((lower[wide] + upper[wide]) / 2)
+            run += 1
+            more, fine = session_sweep(spice, extra, vdd, f"tdc{run}")
+            delay, high, resolved = np.concatenate([delay, extra]), np.concatenate([high, more]), resolved and fine
+        else:
+            raise sim.SimError(f"brackets still wider than {RESOLUTION * 1e12:g} ps after {ROUNDS} rounds")
 
     lower, upper, monotonic = brackets(delay, high)
     result = transfer((lower + upper) / 2)
@@ -141,7 +209,7 @@ def main():
     print(f"dnl_lsb = {result['dnl']:.3f}")
     print(f"offset_ps = {result['offset'] * 1e12:.2f}")
     print(f"codes_ok = {int(monotonic and saturated and resolved)}")
-    print(f"tdc: {delay.size} cycles in {run} runs", file=sys.stderr)
+    print(f"tdc: {delay.size} cycles in {run + 1} runs", file=sys.stderr)
 
 
 if __name__ == "__main__":

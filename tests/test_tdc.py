@@ -95,3 +95,21 @@ def test_coarse_sweep_spans_the_window():
     assert delay[0] == pytest.approx(-300e-12)
     assert delay[-1] == pytest.approx(300e-12)
     assert np.diff(delay).max() <= tdc.COARSE * 1.0001
+
+
+def test_first_sweep_holds_the_reach_and_one_point_beyond():
+    grid = tdc.coarse(300e-12)
+    low, top = tdc.first_sweep(grid, 215e-12)
+    assert grid[low] == pytest.approx(-228e-12)
+    assert grid[top] == pytest.approx(228e-12)
+    assert tdc.first_sweep(grid, 1e-9) == (0, grid.size - 1)
+    with pytest.raises(sim.SimError):
+        tdc.first_sweep(grid, 1e-12)
+
+
+def test_first_sweep_keeps_the_grid_of_the_whole_span():
+    for corner, span in tdc.SPAN.items():
+        grid = tdc.coarse(span)
+        low, top = tdc.first_sweep(grid, tdc.REACH[corner])
+        assert 0 < low and top < grid.size - 1
+        assert grid[low] < -tdc.REACH[corner] and grid[top] > tdc.REACH[corner]
