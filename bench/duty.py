@@ -269,7 +269,7 @@ def restorer_start(spice, point, vdd, folder):
     """Start of the restorer's input that puts the coupling capacitor at its settled charge, from two probe runs
     of the session at the predicted code.
 
-    The session's bench has 4 fF in place of the divider, which moves the settled start by under 1 mV.
+    The session's bench has 4 fF in place of the divider, which moves the settled start by under 0.1 mV at tt.
     """
     drifts = []
     for index, start in enumerate(PROBE_STARTS):

@@ -12,7 +12,7 @@ Cause
   The switch leaves the coupling capacitor at a slightly different charge from .ic at the same
   start. A probe from 0.25 V with the divider in place read a drift of 6.87 mV/ns through the
   switch against 6.80 mV/ns from .ic, which moves the secant's start by about 1.6 mV (0.3992 V
-  against 0.3976 V at tt). Leaving the divider out of the probes moved nothing measurable.
+  against 0.3976 V at tt). Leaving the divider out of the probes moved the drift by 0.04%, under 0.1 mV of start.
 
 Fix
   The duty run starts through the same switch as the probes. It then reads 47.564% at tt with a
