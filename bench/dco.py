@@ -7,13 +7,15 @@ import resource
 import sys
 import time
 
+import numpy as np
+
 import sim
 import tuning
 
 POLARITY_HEADER = 4
-# each binary group on its own, then the unary lines added one at a time, so every fine line has a pair of codes
-# that differ in it alone
-POLARITY_FINE = (0, 1, 2, 4, 8) + tuple(16 * line for line in range(1, tuning.FINE_UNARY + 1))
+# the binary groups and then the unary lines are added one at a time from fine 0 up to the top code, so every fine
+# line has a pair of codes that differ in it alone, and no step moves the ring by more than one unary line
+POLARITY_FINE = (0, 1, 3, 7, 15) + tuple(16 * line + 15 for line in range(1, tuning.FINE_UNARY + 1))
 PARALLEL = int(os.environ.get("DCO_PARALLEL", "3"))
 SETTLE = 6e-9
 
@@ -38,13 +40,19 @@ CYCLES = 3
 # step of 1e-23 s and fail
 TAIL = 1e-9
 
-# at tt and 25 C every code runs at 1.64 times its window's bound or more (model run of a64f190), so the band
-# table's windows there are cut by 1.4 and still hold their cycles with 17 % to spare
-BAND_SPEED = {("tt", 25.0): 1.4}
-# a step of 127 fine units settles to some 40 ppm within 4.4 ns at header 7, and a slower header takes longer, so each
-# code waits 1.5 periods of its header's slowest bound, from SETTLE_LEAST up to SETTLE
-SETTLE_CYCLES = 1.5
-SETTLE_LEAST = 4e-9
+# every code runs at 1.64 times its window's bound or more at tt and 25 C, 1.20 at ss and 125 C, and 2.5 at ff
+# and -40 C (schematic, sign-off of c25b3b0), so the band table's bounds are cut by these shares
+BAND_SPEED = {("tt", 25.0): 1.5, ("ss", 125.0): 1.1, ("ff", -40.0): 2.2}
+# a coarse step or a fine step within one unary line leaves the next period off by up to 0.4 %, falling some fivefold a
+# period at the upper headers, so such a code waits 2.5 periods at its bound, and the one step across the fine range 3
+BAND_SETTLE = 2.5
+BAND_SETTLE_WIDE = 3.0
+# one whole period reads a noiseless ring to some 40 ppm with cubic edges, well inside the 0.1 % that the table needs
+BAND_CYCLES = 2
+# each header's time step is set from a bound on its own top code some 12 % above the schematic at tt (sign-off of
+# c25b3b0) and scaled for the corner, so the table runs 50 steps a cycle at its fastest code, as fastest() meant to
+BAND_TOP = {1: 430e6, 2: 675e6, 3: 975e6, 4: 1.345e9, 5: 1.55e9, 6: 1.68e9, 7: 1.845e9}
+BAND_CORNER = {"tt": 1.0, "ss": 0.8, "ff": 1.6}
 
 
 def window(hdr):
@@ -75,18 +83,25 @@ def band_speed():
     return BAND_SPEED.get((name, temp), 1.0)
 
 
+def band_fastest(hdr):
+    return BAND_TOP[hdr] * sim.per_corner(BAND_CORNER)
+
+
+def band_period(hdr, c, fine):
+    return code_window(hdr, c, fine) / CYCLES / band_speed()
+
+
 def band_plan(points):
     """Settling and window of every code of one header's band-table run. The dropped first copy keeps SETTLE and the
     header's full window, and the last code's window has TAIL more."""
     hdr = points[0][0]
-    settles = [SETTLE] + [code_settle(*point) for point in points[1:]]
-    lengths = [window(hdr)] + [code_window(*point) / band_speed() for point in points[1:]]
+    settles, lengths = [SETTLE], [window(hdr)]
+    for before, point in zip(points, points[1:]):
+        wide = abs(point[2] - before[2]) > 1 << tuning.FINE_BINARY
+        settles.append((BAND_SETTLE_WIDE if wide else BAND_SETTLE) * band_period(*point))
+        lengths.append(BAND_CYCLES * band_period(*point))
     lengths[-1] += TAIL
     return settles, lengths
-
-
-def code_settle(hdr, c, fine):
-    return min(SETTLE, max(SETTLE_LEAST, SETTLE_CYCLES / CYCLES * code_window(hdr, c, fine)))
 
 
 def band_deck(label, points, settles, lengths):
@@ -95,15 +110,65 @@ def band_deck(label, points, settles, lengths):
     codes = tuning.schedule(points, 0.0, [settle + length for settle, length in zip(settles, lengths)])
     stop = codes[-1][0] + settles[-1] + lengths[-1]
     # the divider's clock input stands in for the divider, which would double the CPU
-    body = tuning.testbench(codes, stop, sim.context()[2] / f"{label}.dat", extra=[".save v(osc)"], fastest=fastest(hdr),
-                            divider=False)
+    body = tuning.testbench(codes, stop, sim.context()[2] / f"{label}.dat", extra=[".save v(osc)"],
+                            fastest=band_fastest(hdr), divider=False)
     return label, sim.deck(f"larvet oscillator {label}", body), codes
 
 
 def read_band(label, codes, settles, lengths):
     table = sim.read_wrdata(sim.context()[2] / f"{label}.dat", ["osc"])
-    return [tuning.window_frequency(table["time"], table["osc"], start + settle, start + settle + length, CYCLES)
-            for (start, _), settle, length in zip(codes, settles, lengths)]
+    time, value = table["time"], table["osc"]
+    result = []
+    for (begin, code), settle, length in zip(codes, settles, lengths):
+        inside = (time >= begin + settle) & (time <= begin + settle + length)
+        if np.count_nonzero(inside) < 10:
+            raise sim.SimError(f"no samples of code {code} in {label}")
+        low, high = value[inside].min(), value[inside].max()
+        if high - low < 0.2:
+            raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {label}")
+        edges = crossings(time[inside], value[inside], (low + high) / 2)
+        if edges.size < BAND_CYCLES:
+            raise sim.SimError(f"code {code} has {edges.size} rising edges in its {length * 1e9:.2f} ns window in {label}")
+        result.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return result
+
+
+def crossings(time, value, level):
+    """Times of the rising crossings of level, each from the cubic through the two samples either side.
+
+    A straight line between two samples puts an edge some 0.1 ps off where the step is 1/50 of the fastest
+    period, which moves a 2 ns period by up to 50 ppm and a carry by 0.05 LSB. The cubic is tried first and the
+    straight line taken where the cubic has no single root between the two samples.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 4 or not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise sim.SimError("a waveform is empty, ragged, unordered or not finite")
+    above = value >= level
+    found = np.nonzero(above[1:] & ~above[:-1])[0]
+    edges = []
+    for index in found:
+        low, high = time[index], time[index + 1]
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        if 1 <= index < time.size - 2 and np.all(np.diff(time[index - 1:index + 3]) > 0):
+            around = slice(index - 1, index + 3)
+            scaled = (time[around] - low) / (high - low)
+            roots = np.roots(np.polyfit(scaled, value[around] - level, 3))
+            roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
+            if roots.size == 1:
+                share = roots[0]
+        edges.append(low + share * (high - low))
+    return np.array(edges)
+
+
+def check_band(hdr, codes, measured, lengths):
+    """Fail a header whose codes run past the bound that sets its time step, or too slowly for one whole period in
+    their windows."""
+    bound = band_fastest(hdr)
+    if max(measured) > bound:
+        raise sim.SimError(f"header {hdr} reaches {max(measured) / 1e6:.0f} MHz, above the {bound / 1e6:.0f} MHz that sets its time step")
+    for (_, code), f, length in zip(codes, measured, lengths):
+        if f * length < BAND_CYCLES:
+            raise sim.SimError(f"code {code} runs at {f / 1e6:.1f} MHz, too slow for {BAND_CYCLES} edges in its {length * 1e9:.2f} ns window")
 
 
 def check_speed(hdr, codes, measured, lengths, speed=1.0):
@@ -118,14 +183,13 @@ def check_speed(hdr, codes, measured, lengths, speed=1.0):
 
 
 def header_points(hdr):
-    """Codes of one header's run, each step changing one code only. The first is a copy of the second, read
-    and dropped, because vring is still settling from the operating point through its window."""
-    points = []
-    if hdr == POLARITY_HEADER:
-        points += [(hdr, 0, fine) for fine in POLARITY_FINE]
-    for c in range(tuning.COARSE_TOP + 1):
-        ends = (0, tuning.FINE_TOP) if c % 2 == 0 else (tuning.FINE_TOP, 0)
-        points += [(hdr, c, fine) for fine in ends]
+    """Codes of one header's run: the top code of every coarse band from coarse 0 up, then fine 0 from coarse 15 down,
+    so only one step crosses the fine range. The polarity header first climbs to its top code one fine line at a time.
+    The first code is a copy of the second, read and dropped, because vring is still settling from the operating
+    point through its window."""
+    climb = [(hdr, 0, fine) for fine in POLARITY_FINE[:-1]] if hdr == POLARITY_HEADER else []
+    points = climb + [(hdr, c, tuning.FINE_TOP) for c in range(tuning.COARSE_TOP + 1)]
+    points += [(hdr, c, 0) for c in range(tuning.COARSE_TOP, -1, -1) if (hdr, c, 0) not in climb]
     return points[:1] + points
 
 
@@ -267,13 +331,13 @@ def main():
     for label, codes, settles, lengths in plans:
         measured = read_band(label, codes, settles, lengths)
         codes, measured, lengths = codes[1:], measured[1:], lengths[1:]
-        fine_bits = codes[:len(POLARITY_FINE)] if codes[0][1][0] == POLARITY_HEADER else []
-        for index, ((_, code), f) in enumerate(zip(codes, measured)):
-            if index < len(fine_bits):
-                polarity_fine[code[2]] = f
-            else:
+        for (_, code), f in zip(codes, measured):
+            hdr, c, fine = code
+            if fine in (0, tuning.FINE_TOP):
                 table[code] = f
-        check_speed(codes[0][1][0], codes, measured, lengths)
+            if hdr == POLARITY_HEADER and c == 0:
+                polarity_fine[fine] = f
+        check_band(codes[0][1][0], codes, measured, lengths)
 
     with open(folder / "dco_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

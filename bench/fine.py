@@ -19,14 +19,29 @@ PARTS = ("band", "ends")
 # the dropped first copy settles for SETTLE and its header's whole dco.window, as in the model and dco benches
 SETTLE = 8e-9
 # after a fine or coarse change the period is off by up to 0.3 % in the next whole period and falls about
-# fifteenfold a period, so each code waits SETTLE_CYCLES periods and reads CYCLES edges after them
-SETTLE_CYCLES = 4
+# fifteenfold a period, so each code waits SETTLE_CYCLES periods and reads CYCLES edges after them. Three periods
+# against four moved no header's DNL by more than 0.02 LSB and the worst by under 0.003 at ss and ff (c25b3b0).
+SETTLE_CYCLES = 3
 CYCLES = 3
-# each code's period is bounded by dco.code_window, which holds for every corner and temperature, over how much
-# faster than that bound the corner runs at the temperature (at least 1.10 and 1.22 at ss, -40 and 125 C, in every
-# header, 1.6 and 1.85 at tt in headers 1, 2 and 4, and 2.45 and 2.40 at ff in header 7). tt and ff keep more
-# room, because the band table at tt and 25 C runs down to 1.64 and the upper headers there were not measured
-SPEED = {"tt": {"cold": 1.3, "hot": 1.4}, "ss": {"cold": 1.0, "hot": 1.15}, "ff": {"cold": 1.9, "hot": 1.85}}
+# the band's codes are bounded by dco.code_window, which holds for every corner and temperature, over how much faster
+# than that bound the corner runs at its own temperature (at least 1.70 at tt, 1.24 at ss and 125 C, 1.13 at ss and
+# -40 C, and 2.57 at ff in the sign-off of c25b3b0)
+SPEED = {"tt": 1.5, "ss": 1.0, "ff": 2.3}
+# fastest code of each run of the ends, coarse 8 and fine 0, and of the band, coarse 7 and fine 0, in MHz over headers
+# 1 to 7 (schematic, sign-off of c25b3b0). An ends code is bounded below by ENDS_SLOW of its top code, with the period
+# rising by up to ENDS_RANGE over the fine range (12.5 % at most in that run), so a ring that moves by a tenth either
+# way fails the bench.
+ENDS_TOP = {("ss", -40): (178, 288, 432, 625, 739, 813, 910), ("ss", 125): (217, 339, 492, 691, 807, 883, 981),
+            ("ff", -40): (454, 707, 1022, 1419, 1642, 1780, 1953), ("ff", 125): (516, 779, 1087, 1447, 1639, 1754, 1896)}
+BAND_TOP = {("tt", 25): 971, ("ss", 125): 710, ("ff", -40): 1457, ("ss", -40): 641}
+TOP_MARGIN = 1.12
+ENDS_SLOW = 0.9
+ENDS_RANGE = 0.14
+# dco.fastest covers coarse 0 at every temperature, two to three times these codes. The step is taken STEP_SHARE
+# coarser, but no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code. At ss a step 2.7 times
+# coarser put up to 200 ppm of noise on header 1's periods at -40 C and doubled its DNL, while 1.5 times moved it by
+# 0.012 LSB.
+STEP_SHARE = 1.5
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
 
@@ -136,8 +151,21 @@ def from_run(readings, neighbours=False):
 
 
 def code_period(hdr, c, fine, label):
-    """Bound on the period of one code at the temperature of label and the run's corner."""
-    return dco.code_window(hdr, c, fine) / dco.CYCLES / sim.per_corner(SPEED)[label]
+    """Bound on the period of one code, in an ends run at the temperature of label, or in the band run at the corner's
+    own temperature where label is None."""
+    if label is None:
+        return dco.code_window(hdr, c, fine) / dco.CYCLES / sim.per_corner(SPEED)
+    if c != COARSE:
+        raise ValueError(f"the ends run coarse {COARSE} alone, not {c}")
+    return (1 + ENDS_RANGE * fine / tuning.FINE_TOP) / (ENDS_SLOW * ends_top(hdr, label))
+
+
+def ends_top(hdr, label):
+    name = sim.corner()[0]
+    key = (name, TEMPERATURES[label])
+    if key not in ENDS_TOP:
+        raise sim.SimError(f"no bound on the codes of header {hdr} at {name} and {TEMPERATURES[label]} C")
+    return ENDS_TOP[key][tuning.HEADERS.index(hdr)] * 1e6
 
 
 def slots(points, label):
@@ -154,39 +182,25 @@ def slots(points, label):
     return settles, windows
 
 
+def fastest(hdr, label):
+    """Bound in Hz that sets the step of an ends run at the temperature of label, or of the band run at the corner's
+    own where label is None."""
+    if label is not None:
+        top = ends_top(hdr, label)
+    else:
+        name, _, own = sim.corner()
+        if (name, own) not in BAND_TOP:
+            raise sim.SimError(f"no bound on the fastest code of the band at {name} and {own:g} C")
+        top = BAND_TOP[name, own] * 1e6
+    return max(dco.fastest(hdr) / STEP_SHARE, top * TOP_MARGIN)
+
+
 def check_periods(points, readings, label):
     """Fail a run in which a kept code runs slower than the bound that sized its settling and window."""
     for point, hertz in list(zip(points, readings))[1:]:
         if hertz * code_period(*point, label) < 1:
             raise sim.SimError(f"code {point} runs at {hertz / 1e6:.1f} MHz, slower than the "
                                f"{1e-6 / code_period(*point, label):.1f} MHz that its settling and window were sized for")
-
-
-def crossings(time, value, level):
-    """Times of the rising crossings of level, each from the cubic through the two samples either side.
-
-    A straight line between two samples puts an edge some 0.1 ps off where the step is 1/50 of the fastest
-    period, which moves a 2 ns period by up to 50 ppm and a carry by 0.05 LSB. The cubic is tried first and the
-    straight line taken where the cubic has no single root between the two samples.
-    """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.shape != value.shape or time.size < 4 or not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
-        raise sim.SimError("a waveform is empty, ragged, unordered or not finite")
-    above = value >= level
-    found = np.nonzero(above[1:] & ~above[:-1])[0]
-    edges = []
-    for index in found:
-        low, high = time[index], time[index + 1]
-        share = (level - value[index]) / (value[index + 1] - value[index])
-        if 1 <= index < time.size - 2 and np.all(np.diff(time[index - 1:index + 3]) > 0):
-            around = slice(index - 1, index + 3)
-            scaled = (time[around] - low) / (high - low)
-            roots = np.roots(np.polyfit(scaled, value[around] - level, 3))
-            roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
-            if roots.size == 1:
-                share = roots[0]
-        edges.append(low + share * (high - low))
-    return np.array(edges)
 
 
 def read_run(name, schedule, settles, windows):
@@ -203,7 +217,7 @@ def read_run(name, schedule, settles, windows):
         low, high = value[inside].min(), value[inside].max()
         if high - low < 0.2:
             raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {name}")
-        edges = crossings(time[inside], value[inside], (low + high) / 2)
+        edges = dco.crossings(time[inside], value[inside], (low + high) / 2)
         if edges.size < CYCLES:
             raise sim.SimError(f"code {code} has {edges.size} rising edges in its {window * 1e9:.2f} ns window in {name}, "
                                f"fewer than {CYCLES}")
@@ -244,22 +258,22 @@ def main(part):
 
 def run(plans):
     """Frequencies of every plan (name, codes, hdr, label), one deck each, in the order of the plans. label names
-    the temperature, and None keeps the corner's own, sized as cold."""
+    the temperature, and None keeps the corner's own."""
     began = dco.cpu_seconds()
     decks = []
     for name, points, hdr, label in plans:
-        settles, windows = slots(points, label or "cold")
+        settles, windows = slots(points, label)
         with model.temperature(TEMPERATURES[label]) if label else contextlib.nullcontext():
-            deck_name, text, schedule = sweep_deck(name, points, settles, windows, dco.fastest(hdr))
+            deck_name, text, schedule = sweep_deck(name, points, settles, windows, fastest(hdr, label))
         decks.append((deck_name, text, schedule, hdr, settles, windows, label))
     dco.run_pool([(deck_name, text) for deck_name, text, *_ in decks], parallel=PARALLEL)
     result = []
     for deck_name, _, schedule, hdr, settles, windows, label in decks:
         reading = read_run(deck_name, schedule, settles, windows)
-        check_periods([code for _, code in schedule], reading, label or "cold")
-        if max(reading) > dco.fastest(hdr):
+        check_periods([code for _, code in schedule], reading, label)
+        if max(reading) > fastest(hdr, label):
             raise sim.SimError(f"header {hdr} reaches {max(reading) / 1e6:.0f} MHz in {deck_name}, above the "
-                               f"{dco.fastest(hdr) / 1e6:.0f} MHz that sets its time step")
+                               f"{fastest(hdr, label) / 1e6:.0f} MHz that sets its time step")
         result.append(reading)
     print(f"cpu_s = {dco.cpu_seconds() - began:.0f}", file=sys.stderr)
     return result

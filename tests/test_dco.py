@@ -53,7 +53,7 @@ def test_summary_flags_swapped_polarity_and_order():
     assert slower_header["polarity_ok"] == 0
 
 
-@pytest.mark.parametrize("line, fine", [("fb3", 8), ("fu0", 16), ("fu5", 96), ("fu6", 112)])
+@pytest.mark.parametrize("line, fine", [("fb3", 15), ("fu0", 31), ("fu5", 111), ("fu6", 127)])
 def test_summary_catches_one_reversed_fine_line(line, fine):
     points = fine_bits(800e6)
     without, with_line = dco.line_pairs(dco.POLARITY_FINE)[line]
@@ -68,8 +68,8 @@ def test_summary_catches_one_reversed_fine_line(line, fine):
 def test_line_pairs_cover_every_fine_line_alone():
     pairs = dco.line_pairs(dco.POLARITY_FINE)
     assert sorted(pairs) == sorted(tuning.FINE_PORTS)
-    assert pairs["fb0"] == (0, 1) and pairs["fb2"] == (0, 4)
-    assert [pairs[f"fu{line}"] for line in range(tuning.FINE_UNARY)] == [(16 * line, 16 * line + 16) for line in range(7)]
+    assert pairs["fb0"] == (0, 1) and pairs["fb2"] == (3, 7)
+    assert [pairs[f"fu{line}"] for line in range(tuning.FINE_UNARY)] == [(16 * line + 15, 16 * line + 31) for line in range(7)]
     with pytest.raises(ValueError, match="fu4"):
         dco.line_pairs((0, 1, 2, 4, 8, 16, 32, 48, 64))
 
@@ -87,8 +87,14 @@ def test_header_points_step_one_code_at_a_time():
     changes = [sum(a != b for a, b in zip(first, second)) for first, second in zip(points[1:], points[2:])]
     assert max(changes) == 1
     assert [fine for _, _, fine in points[1:len(dco.POLARITY_FINE) + 1]] == list(dco.POLARITY_FINE)
+    for hdr in tuning.HEADERS:
+        points = dco.header_points(hdr)
+        ends = [point for point in points[1:] if point[2] in (0, tuning.FINE_TOP)]
+        assert sorted(ends) == sorted((hdr, c, fine) for c in range(tuning.COARSE_TOP + 1) for fine in (0, tuning.FINE_TOP))
+        wide = [second for first, second in zip(points[1:], points[2:]) if abs(first[2] - second[2]) > 16]
+        assert wide == [(hdr, tuning.COARSE_TOP, 0)]
     assert len(dco.header_points(1)) == 2 * (tuning.COARSE_TOP + 1) + 1
-    assert dco.header_points(1)[0] == dco.header_points(1)[1] == (1, 0, 0)
+    assert dco.header_points(1)[0] == dco.header_points(1)[1] == (1, 0, tuning.FINE_TOP)
 
 
 def test_windows_hold_five_cycles_of_their_slowest_band():
@@ -221,32 +227,61 @@ def test_check_speed_fails_codes_too_fast_or_too_slow_in_any_order(monkeypatch):
             dco.check_speed(3, codes, measured, lengths)
 
 
-def test_band_windows_are_cut_at_the_typical_corner_alone(monkeypatch):
+def test_band_windows_are_cut_at_each_corners_own_temperature(monkeypatch):
     corner_tt(monkeypatch)
-    assert dco.band_speed() == 1.4
+    assert dco.band_speed() == 1.5
     settles, lengths = dco.band_plan(dco.header_points(2))
-    assert lengths[1] == pytest.approx(dco.code_window(2, 0, 0) / 1.4)
-    for corner, temp in (("ss", "125"), ("ff", "-40"), ("tt", "125")):
+    assert lengths[1] == pytest.approx(2 * dco.code_window(2, 0, tuning.FINE_TOP) / 3 / 1.5)
+    for corner, temp, speed in (("ss", "125", 1.1), ("ff", "-40", 2.2), ("tt", "125", 1.0), ("ss", "-40", 1.0)):
         monkeypatch.setenv("SIGNOFF_CORNER", corner)
         monkeypatch.setenv("SIGNOFF_TEMP", temp)
-        assert dco.band_speed() == 1.0
-        assert dco.band_plan(dco.header_points(2))[1][1] == pytest.approx(dco.code_window(2, 0, 0))
+        assert dco.band_speed() == speed
+        assert dco.band_plan(dco.header_points(2))[1][1] == pytest.approx(2 * dco.code_window(2, 0, tuning.FINE_TOP) / 3 / speed)
 
 
-def test_band_plan_settles_slow_headers_longest(monkeypatch):
+def test_band_plan_settles_the_step_across_the_fine_range_longest(monkeypatch):
     corner_tt(monkeypatch)
     for hdr in tuning.HEADERS:
         points = dco.header_points(hdr)
         settles, lengths = dco.band_plan(points)
         assert len(settles) == len(lengths) == len(points)
         assert settles[0] == dco.SETTLE and lengths[0] == dco.window(hdr)
-        assert lengths[-1] == pytest.approx(dco.code_window(*points[-1]) / 1.4 + dco.TAIL)
-        for point, settle in zip(points[1:], settles[1:]):
-            assert dco.SETTLE_LEAST <= settle <= dco.SETTLE
-            assert settle == dco.SETTLE or settle >= 1.5 * dco.code_window(*point) / dco.CYCLES * (1 - 1e-9)
-    assert dco.code_settle(1, 15, 127) == dco.SETTLE
-    assert dco.code_settle(7, 0, 0) == dco.SETTLE_LEAST
-    assert dco.code_settle(2, 0, 0) == pytest.approx(1.5 * 0.68 / 205e6)
+        assert lengths[-1] == pytest.approx(dco.BAND_CYCLES * dco.band_period(*points[-1]) + dco.TAIL)
+        periods = [settle / dco.band_period(*point) for point, settle in zip(points[1:], settles[1:])]
+        wide = points.index((hdr, tuning.COARSE_TOP, 0))
+        assert periods[wide - 1] == pytest.approx(3.0)
+        assert periods[:wide - 1] + periods[wide:] == pytest.approx([2.5] * (len(periods) - 1))
+    assert dco.band_period(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(1 / 440e6 / 1.5)
+
+
+def test_band_step_bound_sits_between_the_table_and_the_header_bound(monkeypatch):
+    corner_tt(monkeypatch)
+    assert dco.band_fastest(1) == pytest.approx(430e6)
+    for corner, share in (("tt", 1.0), ("ss", 0.8), ("ff", 1.6)):
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        for hdr in tuning.HEADERS:
+            assert dco.band_fastest(hdr) == pytest.approx(dco.BAND_TOP[hdr] * share)
+            assert dco.band_fastest(hdr) < dco.fastest(hdr)
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")
+    with pytest.raises(sim.SimError):
+        dco.band_fastest(3)
+
+
+def test_check_band_fails_codes_too_fast_or_too_slow(monkeypatch):
+    corner_tt(monkeypatch)
+    codes = [(0, (3, 0, 0)), (1e-8, (3, 15, 127))]
+    lengths = [2 * dco.band_period(3, 0, 0), 2 * dco.band_period(3, 15, 127)]
+    fits = [2 / length * 1.05 for length in lengths]
+    dco.check_band(3, codes, fits, lengths)
+    for slow in range(2):
+        measured = list(fits)
+        measured[slow] = 2 / lengths[slow] * 0.95
+        with pytest.raises(sim.SimError, match="too slow"):
+            dco.check_band(3, codes, measured, lengths)
+    measured = list(fits)
+    measured[1] = dco.band_fastest(3) * 1.01
+    with pytest.raises(sim.SimError, match="time step"):
+        dco.check_band(3, codes, measured, lengths)
 
 
 def test_band_deck_reads_each_code_after_its_own_settling(tmp_path, monkeypatch):

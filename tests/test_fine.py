@@ -162,12 +162,12 @@ def test_cubic_crossings_beat_the_straight_line():
     time = np.arange(0, 10e-9, step) + 3.7e-12
     value = wave(time, hertz)
     exact = rising(hertz, 0.3, 0, 10e-9)
-    cubic, straight = fine.crossings(time, value, 0.9), sim.crossings(time, value, 0.9)
+    cubic, straight = dco.crossings(time, value, 0.9), sim.crossings(time, value, 0.9)
     assert cubic.size == straight.size == exact.size == 10
     # the exact answer is itself a straight line at 0.1 ps
     assert np.abs(cubic - exact).max() < 2e-16
     assert np.abs(straight - exact).max() > 20 * np.abs(cubic - exact).max()
-    falling = fine.crossings(time, 1.8 - value, 0.9)
+    falling = dco.crossings(time, 1.8 - value, 0.9)
     assert np.abs(falling - exact).min() > 100e-12
 
 
@@ -176,34 +176,43 @@ def test_crossings_of_a_garbled_waveform_fail():
     value = wave(time, 1e9)
     for bad_time, bad_value in ((time, np.where(time > 2e-9, np.nan, value)), (time[:-1], value), (time[::-1], value), (time[:3], value[:3])):
         with pytest.raises(sim.SimError):
-            fine.crossings(bad_time, bad_value, 0.9)
+            dco.crossings(bad_time, bad_value, 0.9)
 
 
 def test_slots_size_each_code_in_periods_at_its_bound(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path)
     points = fine.codes(4, neighbours=True)
-    settles, windows = fine.slots(points, "cold")
+    settles, windows = fine.slots(points, None)
     assert (settles[0], windows[0]) == (fine.SETTLE, dco.window(4))
-    # header 4 is bounded at 440 MHz at coarse 15 and the top fine code, and tt runs 1.3 times faster cold
+    # header 4 is bounded at 440 MHz at coarse 15 and the top fine code, and tt runs 1.5 times faster in the band
     at_top = points.index((4, fine.COARSE, tuning.FINE_TOP))
-    top = (1 - 0.25 * 7 / 15) / 440e6 / 1.3
+    top = (1 - 0.25 * 7 / 15) / 440e6 / 1.5
     assert settles[at_top] == pytest.approx(fine.SETTLE_CYCLES * top)
     assert windows[at_top] == pytest.approx(fine.CYCLES * top)
     at_zero = points.index((4, fine.COARSE, 0), 1)
-    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 440e6 / 1.3))
+    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 440e6 / 1.5))
     # the last code is the coarse line above at fine 0, and runs on for the tail
     assert points[-1] == (4, fine.COARSE + 1, 0)
-    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 440e6 / 1.3 + dco.TAIL)
-    hot = fine.slots(points, "hot")[1]
-    assert hot[at_top] == pytest.approx(windows[at_top] * 1.3 / 1.4)
+    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 440e6 / 1.5 + dco.TAIL)
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert fine.slots(points, "cold")[1][at_top] == pytest.approx(windows[at_top] * 1.3)
+    assert fine.slots(points, None)[1][at_top] == pytest.approx(windows[at_top] * 1.5)
+    # the ends are sized from their header's top code: header 4 runs at 691 MHz at coarse 8, fine 0, ss and 125 C
+    ends = fine.codes(4)
+    settles, windows = fine.slots(ends, "hot")
+    assert windows[1] == pytest.approx(fine.CYCLES / (0.9 * 691e6))
+    assert settles[-1] == pytest.approx(fine.SETTLE_CYCLES * 1.14 / (0.9 * 691e6))
+    assert fine.slots(ends, "cold")[1][1] == pytest.approx(fine.CYCLES / (0.9 * 625e6))
     with pytest.raises(KeyError):
-        fine.slots(points, "warm")
+        fine.slots(ends, "warm")
+    with pytest.raises(ValueError):
+        fine.code_period(4, fine.COARSE + 1, 0, "hot")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(sim.SimError):
+        fine.slots(ends, "cold")
 
 
 def test_a_code_slower_than_its_bound_fails_but_the_dropped_copy_may_be(monkeypatch, tmp_path):
-    corner(monkeypatch, tmp_path)
+    corner(monkeypatch, tmp_path, "ff")
     points = fine.codes(4)
     bounds = [1 / fine.code_period(*point, "hot") for point in points]
     fine.check_periods(points, [0.5 * bounds[0]] + [1.01 * bound for bound in bounds[1:]], "hot")
@@ -216,15 +225,15 @@ def test_a_code_slower_than_its_bound_fails_but_the_dropped_copy_may_be(monkeypa
 
 
 def test_deck_steps_codes_at_their_own_slots(monkeypatch, tmp_path):
-    corner(monkeypatch, tmp_path)
+    corner(monkeypatch, tmp_path, "ss")
     points = fine.codes(1)
     settles, windows = fine.slots(points, "cold")
-    name, text, schedule = fine.sweep_deck("fine_h1_cold", points, settles, windows, dco.fastest(1))
+    name, text, schedule = fine.sweep_deck("fine_h1_cold", points, settles, windows, fine.fastest(1, "cold"))
     assert name == "fine_h1_cold" and [code for _, code in schedule] == points
     assert schedule[1][0] == pytest.approx(fine.SETTLE + dco.window(1))
     assert schedule[2][0] - schedule[1][0] == pytest.approx(settles[1] + windows[1])
     stop = schedule[-1][0] + settles[-1] + windows[-1]
-    assert f".tran {1 / (0.6e9 * tuning.STEPS_PER_CYCLE):.3g} {stop:.6g}" in text
+    assert f".tran {1.5 / (0.9 * 0.6e9 * tuning.STEPS_PER_CYCLE):.3g} {stop:.6g}" in text
     assert f"wrdata {tmp_path / name}.dat v(osc)" in text and "xdiv" not in text
 
 
@@ -243,3 +252,25 @@ def test_run_is_read_code_by_code_and_a_short_window_fails(monkeypatch, tmp_path
         fine.read_run("run", schedule, [4e-9] * 2, [12e-9] * 3)
     with pytest.raises(sim.SimError):
         fine.read_run("missing", schedule, [4e-9] * 3, [12e-9] * 3)
+
+
+def test_time_step_bound_follows_the_fastest_code_of_each_run(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path, "ss")
+    # header 1 at ss takes the header's bound over the share, header 7 at ff its own top code
+    assert fine.fastest(1, "cold") == pytest.approx(0.9 * 0.6e9 / 1.5)
+    assert fine.fastest(1, "hot") == pytest.approx(0.9 * 0.6e9 / 1.5)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert fine.fastest(1, "hot") == pytest.approx(1.4 * 0.6e9 / 1.5)
+    assert fine.fastest(7, "cold") == pytest.approx(1953e6 * 1.12)
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert fine.fastest(4, None) == pytest.approx(1457e6 * 1.12)
+    for key, tops in fine.ENDS_TOP.items():
+        monkeypatch.setenv("SIGNOFF_CORNER", key[0])
+        for hdr, top in zip(tuning.HEADERS, tops):
+            label = "cold" if key[1] < 0 else "hot"
+            assert top * 1e6 * fine.TOP_MARGIN <= fine.fastest(hdr, label) <= dco.fastest(hdr)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(sim.SimError):
+        fine.fastest(4, "cold")
+    with pytest.raises(sim.SimError):
+        fine.fastest(4, None)
