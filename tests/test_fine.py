@@ -260,7 +260,7 @@ def test_time_step_bound_follows_the_fastest_code_of_each_run(monkeypatch, tmp_p
     assert fine.fastest(1, "cold") == pytest.approx(0.9 * 0.6e9 / 1.5)
     assert fine.fastest(1, "hot") == pytest.approx(0.9 * 0.6e9 / 1.5)
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
-    assert fine.fastest(1, "hot") == pytest.approx(1.4 * 0.6e9 / 1.5)
+    assert fine.fastest(2, "cold") == pytest.approx(1.4 * 0.95e9 / 1.5)
     assert fine.fastest(7, "cold") == pytest.approx(1953e6 * 1.12)
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     assert fine.fastest(4, None) == pytest.approx(1457e6 * 1.12)
