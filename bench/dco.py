@@ -41,7 +41,7 @@ CYCLES = 3
 TAIL = 1e-9
 
 # every code runs at 1.64 times its window's bound or more at tt and 25 C, 1.20 at ss and 125 C, and 2.5 at ff
-# and -40 C (schematic, sign-off of c25b3b0), so the band table's bounds are cut by these shares
+# and -40 C in headers 1 to 4 (schematic, sign-off of c25b3b0), so the band table's bounds are cut by these shares
 BAND_SPEED = {("tt", 25.0): 1.5, ("ss", 125.0): 1.1, ("ff", -40.0): 2.2}
 # a coarse step or a fine step within one unary line leaves the next period off by up to 0.4 %, falling some fivefold a
 # period at the upper headers, so such a code waits 2.5 periods at its bound, and the one step across the fine range 3
@@ -49,8 +49,9 @@ BAND_SETTLE = 2.5
 BAND_SETTLE_WIDE = 3.0
 # one whole period reads a noiseless ring to some 40 ppm with cubic edges, well inside the 0.1 % that the table needs
 BAND_CYCLES = 2
-# each header's time step is set from a bound on its own top code some 12 % above the schematic at tt (sign-off of
-# c25b3b0) and scaled for the corner, so the table runs 50 steps a cycle at its fastest code, as fastest() meant to
+# the band table's step is set from its own bound on each header's top code, some 12 % above the schematic at tt
+# (sign-off of c25b3b0) and scaled for the corner, which is 1.2 to 1.7 times coarser than fastest() and moved the
+# table's codes by about -80 ppm at tt. fastest() is kept for the model and loop benches, which run other temperatures.
 BAND_TOP = {1: 430e6, 2: 675e6, 3: 975e6, 4: 1.345e9, 5: 1.55e9, 6: 1.68e9, 7: 1.845e9}
 BAND_CORNER = {"tt": 1.0, "ss": 0.8, "ff": 1.6}
 
