@@ -24,21 +24,20 @@ SETTLE = 8e-9
 SETTLE_CYCLES = 3
 CYCLES = 3
 # the band's codes are bounded by dco.code_window, which holds for every corner and temperature, over how much faster
-# than that bound the corner runs at its own temperature (at least 1.70 at tt, 1.24 at ss and 125 C, 1.13 at ss and
-# -40 C, and 2.57 at ff in the sign-off of c25b3b0)
-SPEED = {"tt": 1.5, "ss": 1.0, "ff": 2.3}
-# fastest code of each run of the ends, coarse 8 and fine 0, and of the band, coarse 7 and fine 0, in MHz over headers
-# 1 to 7 (schematic, sign-off of c25b3b0). An ends code is bounded below by ENDS_SLOW of its top code, with the period
+# than that bound the corner runs (at least 1.70 at tt and 25 C, 1.24 at ss and 125 C, 1.13 at ss and -40 C, and 2.57
+# at ff and -40 C in the sign-off of c25b3b0). tt keeps room for -40 C, where the ring runs some 10 % slower.
+SPEED = {"tt": 1.4, "ss": 1.0, "ff": 2.3}
+# fastest code of each run of the ends, coarse 8 and fine 0, in MHz over headers 1 to 7 (schematic, sign-off of
+# c25b3b0). An ends code is bounded below by ENDS_SLOW of its top code, with the period
 # rising by up to ENDS_RANGE over the fine range (12.5 % at most in that run), so a ring that moves by a tenth either
 # way fails the bench.
 ENDS_TOP = {("ss", -40): (178, 288, 432, 625, 739, 813, 910), ("ss", 125): (217, 339, 492, 691, 807, 883, 981),
             ("ff", -40): (454, 707, 1022, 1419, 1642, 1780, 1953), ("ff", 125): (516, 779, 1087, 1447, 1639, 1754, 1896)}
-BAND_TOP = {("tt", 25): 971, ("ss", 125): 710, ("ff", -40): 1457, ("ss", -40): 641}
 TOP_MARGIN = 1.12
 ENDS_SLOW = 0.9
 ENDS_RANGE = 0.14
 # dco.fastest covers coarse 0 at every temperature, two to three times these codes. The step is taken STEP_SHARE
-# coarser, but no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code. At ss a step 2.7 times
+# coarser, in the ends no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code. At ss a step 2.7 times
 # coarser put up to 200 ppm of noise on header 1's periods at -40 C and doubled its DNL, while 1.5 times moved it by
 # 0.012 LSB.
 STEP_SHARE = 1.5
@@ -183,16 +182,12 @@ def slots(points, label):
 
 
 def fastest(hdr, label):
-    """Bound in Hz that sets the step of an ends run at the temperature of label, or of the band run at the corner's
-    own where label is None."""
-    if label is not None:
-        top = ends_top(hdr, label)
-    else:
-        name, _, own = sim.corner()
-        if (name, own) not in BAND_TOP:
-            raise sim.SimError(f"no bound on the fastest code of the band at {name} and {own:g} C")
-        top = BAND_TOP[name, own] * 1e6
-    return max(dco.fastest(hdr) / STEP_SHARE, top * TOP_MARGIN)
+    """Bound in Hz that sets the step of an ends run at the temperature of label, or of the band run where label is
+    None."""
+    bound = dco.fastest(hdr) / STEP_SHARE
+    if label is None:
+        return bound
+    return max(bound, ends_top(hdr, label) * TOP_MARGIN)
 
 
 def check_periods(points, readings, label):

@@ -184,18 +184,18 @@ def test_slots_size_each_code_in_periods_at_its_bound(monkeypatch, tmp_path):
     points = fine.codes(4, neighbours=True)
     settles, windows = fine.slots(points, None)
     assert (settles[0], windows[0]) == (fine.SETTLE, dco.window(4))
-    # header 4 is bounded at 440 MHz at coarse 15 and the top fine code, and tt runs 1.5 times faster in the band
+    # header 4 is bounded at 440 MHz at coarse 15 and the top fine code, and tt runs 1.4 times faster in the band
     at_top = points.index((4, fine.COARSE, tuning.FINE_TOP))
-    top = (1 - 0.25 * 7 / 15) / 440e6 / 1.5
+    top = (1 - 0.25 * 7 / 15) / 440e6 / 1.4
     assert settles[at_top] == pytest.approx(fine.SETTLE_CYCLES * top)
     assert windows[at_top] == pytest.approx(fine.CYCLES * top)
     at_zero = points.index((4, fine.COARSE, 0), 1)
-    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 440e6 / 1.5))
+    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 440e6 / 1.4))
     # the last code is the coarse line above at fine 0, and runs on for the tail
     assert points[-1] == (4, fine.COARSE + 1, 0)
-    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 440e6 / 1.5 + dco.TAIL)
+    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 440e6 / 1.4 + dco.TAIL)
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert fine.slots(points, None)[1][at_top] == pytest.approx(windows[at_top] * 1.5)
+    assert fine.slots(points, None)[1][at_top] == pytest.approx(windows[at_top] * 1.4)
     # the ends are sized from their header's top code: header 4 runs at 691 MHz at coarse 8, fine 0, ss and 125 C
     ends = fine.codes(4)
     settles, windows = fine.slots(ends, "hot")
@@ -262,8 +262,7 @@ def test_time_step_bound_follows_the_fastest_code_of_each_run(monkeypatch, tmp_p
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     assert fine.fastest(2, "cold") == pytest.approx(1.4 * 0.95e9 / 1.5)
     assert fine.fastest(7, "cold") == pytest.approx(1953e6 * 1.12)
-    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    assert fine.fastest(4, None) == pytest.approx(1457e6 * 1.12)
+    assert fine.fastest(4, None) == pytest.approx(1.4 * 1.65e9 / 1.5)
     for key, tops in fine.ENDS_TOP.items():
         monkeypatch.setenv("SIGNOFF_CORNER", key[0])
         for hdr, top in zip(tuning.HEADERS, tops):
@@ -272,5 +271,4 @@ def test_time_step_bound_follows_the_fastest_code_of_each_run(monkeypatch, tmp_p
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(sim.SimError):
         fine.fastest(4, "cold")
-    with pytest.raises(sim.SimError):
-        fine.fastest(4, None)
+    assert fine.fastest(4, None) == pytest.approx(1.65e9 / 1.5)
