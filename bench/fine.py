@@ -28,18 +28,17 @@ CYCLES = 3
 # at ff and -40 C in the sign-off of c25b3b0). tt keeps room for -40 C, where the ring runs some 10 % slower.
 SPEED = {"tt": 1.4, "ss": 1.0, "ff": 2.3}
 # fastest code of each run of the ends, coarse 8 and fine 0, in MHz over headers 1 to 7 (schematic, sign-off of
-# c25b3b0). An ends code is bounded below by ENDS_SLOW of its top code, with the period
-# rising by up to ENDS_RANGE over the fine range (12.5 % at most in that run), so a ring that moves by a tenth either
-# way fails the bench.
+# c25b3b0). An ends code is bounded below by ENDS_SLOW of its top code, with the period rising by up to ENDS_RANGE
+# over the fine range (12.5 % at most in that run), so a ring that moves by a tenth either way fails the bench.
 ENDS_TOP = {("ss", -40): (178, 288, 432, 625, 739, 813, 910), ("ss", 125): (217, 339, 492, 691, 807, 883, 981),
             ("ff", -40): (454, 707, 1022, 1419, 1642, 1780, 1953), ("ff", 125): (516, 779, 1087, 1447, 1639, 1754, 1896)}
 TOP_MARGIN = 1.12
 ENDS_SLOW = 0.9
 ENDS_RANGE = 0.14
 # dco.fastest covers coarse 0 at every temperature, two to three times these codes. The step is taken STEP_SHARE
-# coarser, in the ends no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code. At ss a step 2.7 times
-# coarser put up to 200 ppm of noise on header 1's periods at -40 C and doubled its DNL, while 1.5 times moved it by
-# 0.012 LSB.
+# coarser, in the ends no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code. At ss a step 2.7
+# times coarser put up to 200 ppm of noise on header 1's periods at -40 C and doubled its DNL, while 1.5 times moved
+# it by 0.012 LSB.
 STEP_SHARE = 1.5
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
