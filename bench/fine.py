@@ -35,10 +35,10 @@ ENDS_TOP = {("ss", -40): (178, 288, 432, 625, 739, 813, 910), ("ss", 125): (217,
 TOP_MARGIN = 1.12
 ENDS_SLOW = 0.9
 ENDS_RANGE = 0.14
-# dco.fastest covers coarse 0 at every temperature, two to three times these codes. The step is taken STEP_SHARE
-# coarser, in the ends no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code. At ss a step 2.7
-# times coarser put up to 200 ppm of noise on header 1's periods at -40 C and doubled its DNL, while 1.5 times moved
-# it by 0.012 LSB.
+# dco.fastest covers coarse 0 at every temperature, two to three times the ends' codes. Their step is taken STEP_SHARE
+# coarser, but no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code. At ss a step 2.7 times
+# coarser put up to 200 ppm of noise on header 1's periods at -40 C and doubled its DNL, while 1.5 times moved it by
+# 0.012 LSB. The band keeps dco.fastest, because 1.5 times moved its DNL at tt from 0.018 to 0.032 LSB.
 STEP_SHARE = 1.5
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
@@ -183,10 +183,9 @@ def slots(points, label):
 def fastest(hdr, label):
     """Bound in Hz that sets the step of an ends run at the temperature of label, or of the band run where label is
     None."""
-    bound = dco.fastest(hdr) / STEP_SHARE
     if label is None:
-        return bound
-    return max(bound, ends_top(hdr, label) * TOP_MARGIN)
+        return dco.fastest(hdr)
+    return max(dco.fastest(hdr) / STEP_SHARE, ends_top(hdr, label) * TOP_MARGIN)
 
 
 def check_periods(points, readings, label):

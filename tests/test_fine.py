@@ -262,7 +262,7 @@ def test_time_step_bound_follows_the_fastest_code_of_each_run(monkeypatch, tmp_p
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     assert fine.fastest(2, "cold") == pytest.approx(1.4 * 0.95e9 / 1.5)
     assert fine.fastest(7, "cold") == pytest.approx(1953e6 * 1.12)
-    assert fine.fastest(4, None) == pytest.approx(1.4 * 1.65e9 / 1.5)
+    assert fine.fastest(4, None) == pytest.approx(1.4 * 1.65e9)
     for key, tops in fine.ENDS_TOP.items():
         monkeypatch.setenv("SIGNOFF_CORNER", key[0])
         for hdr, top in zip(tuning.HEADERS, tops):
@@ -271,4 +271,4 @@ def test_time_step_bound_follows_the_fastest_code_of_each_run(monkeypatch, tmp_p
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(sim.SimError):
         fine.fastest(4, "cold")
-    assert fine.fastest(4, None) == pytest.approx(1.65e9 / 1.5)
+    assert fine.fastest(4, None) == pytest.approx(1.65e9)
