@@ -17,6 +17,8 @@ Cause
   unit cannot take this.
 
 Fix
-  The step is now 1.5 times the header bound's step, but never coarser than 50 steps a cycle at
-  12% above the run's fastest code. At 1.5 times, header 1 at ss read 0.165 LSB at -40 C and
-  0.187 at 125 C, within 0.012 LSB of the sign-off, and its code periods moved by -51 to +54 ppm.
+  The ends' step is now 1.5 times the header bound's step, but never coarser than 50 steps a
+  cycle at 12% above the run's fastest code. At 1.5 times, header 1 at ss read 0.165 LSB at
+  -40 C and 0.187 at 125 C, within 0.012 LSB of the sign-off, and its code periods moved by -51
+  to +54 ppm. The band run (header 4, coarse 8) keeps the header bound's step, because 1.5 times
+  moved its DNL at tt from 0.018 to 0.032 LSB, while at ss and ff it moved by 0.004 LSB at most.
