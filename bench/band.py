@@ -18,18 +18,23 @@ CYCLES = 5
 # and -40 C, which its long window averages to under 0.03 %.
 SETTLE = {TOP: 12e-9, LOW: 20e-9}
 
-# each window holds five whole cycles at a bound on its code's slowest over every corner and -40 to 125 C.
-# Below 800 MHz the top code misses the specification's range anyway, and the lowest code runs near
-# 160 MHz at ss, 1.71 V and -40 C, its slowest. A window with fewer whole cycles fails the bench.
-SLOWEST = {TOP: 800e6, LOW: 100e6}
+# each window holds five whole cycles at a bound on its code's slowest at the corner's process, over -40 to 125 C
+# and both supplies. Below 800 MHz the top code misses the specification's range anyway, and the lowest code runs
+# at 134 MHz at ss, 1.71 V and -40 C. A window with fewer whole cycles fails the bench.
+SLOWEST = {"tt": {TOP: 800e6, LOW: 100e6}, "ss": {TOP: 800e6, LOW: 115e6}, "ff": {TOP: 800e6, LOW: 300e6}}
 
-# each run's time step is set from a bound on its code's fastest, which a code that outruns fails
-FASTEST = {TOP: 3.0e9, LOW: 1.0e9}
+# each run's time step is set from a bound on its code's fastest at the corner's process, which a code that
+# outruns fails
+FASTEST = {"tt": {TOP: 2.2e9, LOW: 0.4e9}, "ss": {TOP: 1.6e9, LOW: 0.25e9}, "ff": {TOP: 3.0e9, LOW: 0.6e9}}
 
 
-def window(code):
+def bound(table, code, corner=None):
+    return sim.per_corner(table, corner)[code]
+
+
+def window(code, corner=None):
     """A window that holds CYCLES whole cycles at the code's slowest bound, whatever the phase of its edges."""
-    return (CYCLES + 1) / SLOWEST[code]
+    return (CYCLES + 1) / bound(SLOWEST, code, corner)
 
 
 def name_of(code):
@@ -37,7 +42,7 @@ def name_of(code):
 
 
 def band_deck(code):
-    """Bias, ring and the real load at one code, with osc and vring written."""
+    """Bias, ring and output buffer at one code, with osc and vring written."""
     folder = sim.context()[2]
     vdd = sim.corner()[1]
     name = name_of(code)
@@ -47,9 +52,9 @@ def band_deck(code):
         *tuning.drivers([(0, code)]),
         "xbias vdd 0 en vbp larvet_bias",
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
-        *tuning.load(),
+        *tuning.load(divider=False),
         ".ic v(osc)=0 v(xbuf.x)=0.25",
-        f".tran {1 / (FASTEST[code] * tuning.STEPS_PER_CYCLE):.3g} {SETTLE[code] + window(code):.6g}",
+        f".tran {1 / (bound(FASTEST, code) * tuning.STEPS_PER_CYCLE):.3g} {SETTLE[code] + window(code):.6g}",
         ".control",
         "set num_threads=1",
         "run",
@@ -85,9 +90,10 @@ def header_voltage(time, vring, vdd, start, stop):
     return vdd - mean
 
 
-def check_speed(code, f):
-    if f > FASTEST[code]:
-        raise sim.SimError(f"code {code} runs at {f / 1e6:.0f} MHz, above the {FASTEST[code] / 1e6:.0f} MHz that sets its time step")
+def check_speed(code, f, corner=None):
+    fastest = bound(FASTEST, code, corner)
+    if f > fastest:
+        raise sim.SimError(f"code {code} runs at {f / 1e6:.0f} MHz, above the {fastest / 1e6:.0f} MHz that sets its time step")
 
 
 def main():

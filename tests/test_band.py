@@ -19,12 +19,14 @@ def test_codes_are_the_ends_of_the_band():
     assert band.name_of(band.TOP) != band.name_of(band.LOW)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("code", [band.TOP, band.LOW])
-def test_windows_hold_five_whole_cycles_at_the_slowest_bound_at_any_phase(code):
-    length = band.window(code)
-    assert length * band.SLOWEST[code] == pytest.approx(band.CYCLES + 1)
+def test_windows_hold_five_whole_cycles_at_the_slowest_bound_at_any_phase(code, corner):
+    slowest = band.SLOWEST[corner][code]
+    length = band.window(code, corner)
+    assert length * slowest == pytest.approx(band.CYCLES + 1)
     phases = np.linspace(0, 1, 8, endpoint=False)
-    just_above = 1.001 * band.SLOWEST[code]
+    just_above = 1.001 * slowest
     for phase in phases:
         time, wave = ring(just_above, 2 * length, phase, step=length / 20000)
         assert band.cycle_frequency(time, wave, 0, length) == pytest.approx(just_above, rel=1e-4)
@@ -32,7 +34,7 @@ def test_windows_hold_five_whole_cycles_at_the_slowest_bound_at_any_phase(code):
     # below the bound some phase leaves fewer than five whole cycles, and that fails
     failures = 0
     for phase in phases:
-        time, wave = ring(0.95 * band.SLOWEST[code], 2 * length, phase, step=length / 20000)
+        time, wave = ring(0.95 * slowest, 2 * length, phase, step=length / 20000)
         try:
             band.cycle_frequency(time, wave, 0, length)
         except sim.SimError:
@@ -83,16 +85,24 @@ def test_header_voltage_fails_on_no_samples_or_a_garbled_rail():
         band.header_voltage(time, rail, 1.8, 0, 10e-9)
 
 
-def test_check_speed_fails_a_code_above_its_bound():
-    band.check_speed(band.TOP, 0.99 * band.FASTEST[band.TOP])
-    band.check_speed(band.LOW, 0.99 * band.FASTEST[band.LOW])
-    with pytest.raises(sim.SimError):
-        band.check_speed(band.TOP, 1.01 * band.FASTEST[band.TOP])
-    with pytest.raises(sim.SimError):
-        band.check_speed(band.LOW, 1.01 * band.FASTEST[band.LOW])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_check_speed_fails_a_code_above_its_bound(corner):
+    for code in (band.TOP, band.LOW):
+        fastest = band.FASTEST[corner][code]
+        band.check_speed(code, 0.99 * fastest, corner)
+        with pytest.raises(sim.SimError):
+            band.check_speed(code, 1.01 * fastest, corner)
 
 
-def test_band_deck_runs_each_code_with_the_real_load(tmp_path, monkeypatch):
+def test_bounds_fail_an_unknown_corner_and_keep_the_step_below_the_slowest_period():
+    with pytest.raises(sim.SimError):
+        band.window(band.TOP, "fs")
+    for corner in ("tt", "ss", "ff"):
+        for code in (band.TOP, band.LOW):
+            assert band.FASTEST[corner][code] > 1.5 * band.SLOWEST[corner][code]
+
+
+def test_band_deck_runs_each_code_with_the_divider_input_as_load(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* ss\n.temp -40\n")
     netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
@@ -101,9 +111,9 @@ def test_band_deck_runs_each_code_with_the_real_load(tmp_path, monkeypatch):
     for code in (band.TOP, band.LOW):
         text = band.band_deck(code)
         step, stop = (float(value) for value in re.search(r"(?m)^\.tran (\S+) (\S+)$", text).groups())
-        assert step == pytest.approx(1 / (band.FASTEST[code] * tuning.STEPS_PER_CYCLE), rel=1e-2)
-        assert stop == pytest.approx(band.SETTLE[code] + band.window(code))
-        assert "xdiv vdd 0 clk_fb" in text and "vsup vdd 0 1.71" in text
+        assert step == pytest.approx(1 / (band.FASTEST["ss"][code] * tuning.STEPS_PER_CYCLE), rel=1e-2)
+        assert stop == pytest.approx(band.SETTLE[code] + band.window(code, "ss"))
+        assert "cdiv clk_fb 0 4f" in text and "xdiv" not in text and "vsup vdd 0 1.71" in text
         assert f"wrdata {tmp_path / band.name_of(code)}.dat v(osc) v(vring)" in text
     top = band.band_deck(band.TOP)
     assert re.search(r"(?m)^vdrv_hdr2 drv_hdr2 0 pwl\(0 1\.71\)$", top) and re.search(r"(?m)^vdrv_c0 drv_c0 0 pwl\(0 0\)$", top)
