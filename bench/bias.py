@@ -31,11 +31,12 @@ BIAS_CELL = "larvet_bias"
 BIAS_NETS = ("vdd", "0", "en", "vbp")
 MIRROR = "xmp1"
 
-# headers in the order stepped, each with its settling time at ss. A header step settles as slowly as the
-# old path's switch opens, which takes tens of ns by design, so every step switches one segment and the
-# 6-unit segment is switched on once and never off. At ss and 125 C its dump switch needs 35 ns, and the
-# 3-unit segment's vring switch 18 ns, for a reading within 0.1 %.
-SEQUENCE = ((2, 8e-9), (3, 10e-9), (1, 18e-9), (5, 35e-9), (4, 9e-9), (6, 15e-9), (7, 10e-9))
+# headers in the order stepped, each with its settling time at ss, in two runs of their own time step. A header
+# step settles as slowly as the old path's switch opens, which takes tens of ns by design, so every step switches
+# one segment and the 6-unit segment is only ever switched on. At ss and 125 C its dump switch needs 35 ns,
+# and the 3-unit segment's vring switch 18 ns, for a reading within 0.1 %. The upper headers' run starts
+# from the operating point at header 5, which needs no more settling than the first header of the lower run.
+GROUPS = (((2, 8e-9), (3, 10e-9), (1, 18e-9)), ((5, 10e-9), (4, 9e-9), (6, 15e-9), (7, 10e-9)))
 
 # each window holds five cycles at a bound on its header's slowest, some 15 % below the schematic at
 # ss, 1.71 V and -40 C, where the bias's current is least
@@ -43,15 +44,20 @@ HEADER_SLOWEST = {1: 130e6, 2: 210e6, 3: 310e6, 4: 460e6, 5: 530e6, 6: 590e6, 7:
 CYCLES = 5
 
 # the settling times and windows of ss are divided by each corner's speed, set below the schematic's for
-# both. A window too short for five rising edges fails, and so does one whose later periods differ from
-# its earlier ones by more than DRIFT, as a header still settling.
+# both. At tt the windows take 1.6, because every header runs at 1.79 to 1.97 times its bound at the points
+# that tt runs. A window too short for five rising edges fails, and so does one whose later
+# periods differ from its earlier ones by more than DRIFT, as a header still settling.
 CORNER_SPEED = {"tt": 1.25, "ss": 1.0, "ff": 1.4}
+WINDOW_SPEED = {"tt": 1.6, "ss": 1.0, "ff": 1.4}
 DRIFT = 0.002
 
-# the step is a 25th of the period at a bound on header 7 over temperature and supply, half of
+# the step is a 25th of the period at a bound on the run's fastest header over temperature and supply, half of
 # tuning.STEPS_PER_CYCLE. Against 50 steps and twice the settling it moved f_ratio by 0.14 % and pushing
-# by 0.25 %/V at tt, for half the CPU.
+# by 0.25 %/V at tt, for half the CPU. The lower run's bound is a share of header 7's, because header 3 runs
+# at 0.49 to 0.52 of header 7 and at most 671 MHz at tt. At 0.55 of the bound the lower run's step moved header 3
+# by up to 0.08 % and f_ratio_h3 by 0.00014 at tt.
 HEADER_FASTEST = {"tt": 1.8e9, "ss": 1.55e9, "ff": 2.3e9}
+LOWER_SHARE = 0.45
 STEPS_PER_CYCLE = 25
 
 
@@ -69,20 +75,32 @@ def deck_at(temperature, title, body):
     return f"* {title}\n{header_at(temperature)}\n.include \"{netlist}\"\n{body}\n.end\n"
 
 
-def steps(speed=1.0, sequence=SEQUENCE):
-    """Start, settling time and window of each header of a stepped run, as (start, (hdr, c, fine), settle, window),
-    with the settling times and windows of ss divided by speed."""
-    headers = [hdr for hdr, _ in sequence]
+def check_groups(groups=GROUPS):
+    """Fail a split of the sequence that does not hold every header exactly once."""
+    headers = [hdr for group in groups for hdr, _ in group]
     if sorted(headers) != list(tuning.HEADERS):
-        raise ValueError(f"the sequence {headers} does not hold every header once")
-    if not speed > 0:
-        raise ValueError(f"speed {speed} is not positive")
+        raise ValueError(f"the runs {headers} do not hold every header once")
+
+
+def steps(speed=1.0, sequence=GROUPS[0], window_speed=None):
+    """Start, settling time and window of each header of a stepped run, as (start, (hdr, c, fine), settle, window),
+    with the settling times of ss divided by speed and the windows by window_speed, which is speed unless given."""
+    window_speed = speed if window_speed is None else window_speed
+    if not sequence:
+        raise ValueError("a stepped run needs a header")
+    if not speed > 0 or not window_speed > 0:
+        raise ValueError(f"speed {speed} or {window_speed} is not positive")
     plan, start = [], 0.0
     for hdr, settle in sequence:
-        window = CYCLES / HEADER_SLOWEST[hdr] / speed
+        window = CYCLES / HEADER_SLOWEST[hdr] / window_speed
         plan.append((start, (hdr, COARSE, FINE), settle / speed, window))
         start += settle / speed + window
     return plan
+
+
+def group_fastest(group, fastest):
+    """Bound on the fastest header of a run, from the bound on header 7."""
+    return fastest if max(tuning.HEADERS) in [hdr for hdr, _ in group] else LOWER_SHARE * fastest
 
 
 def stop_time(plan):
@@ -162,17 +180,18 @@ def label(temperature):
     return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
 
 
-def run_name(key):
+def run_name(key, group=None):
     held, temperature, supply = key
-    return f"bias_{'held' if held else 'run'}_{label(temperature)}c_{supply * 100:.0f}"
+    name = f"bias_{'held' if held else 'run'}_{label(temperature)}c_{supply * 100:.0f}"
+    return name if group is None else f"{name}_{group}"
 
 
-def stepped_deck(key, plan, step, mirror=None):
+def stepped_deck(key, plan, step, mirror=None, group=None):
     """Bias, or the copied diode at mirror = (line, A), ring and output buffer stepped through plan, with the ring on
     its own supply so that its current can be read."""
     held, temperature, vdd = key
     folder = sim.context()[2]
-    name = run_name(key)
+    name = run_name(key, group)
     if held:
         line, current = mirror
         source = [line, f"imirror vbp 0 {current:.6g}"]
@@ -354,19 +373,24 @@ def main():
     mirror, probe = mirror_copy(netlist.read_text())
     current = mirror_current(sim.run("bias_mirror", mirror_deck(probe)), probe)
 
-    plan = steps(sim.per_corner(CORNER_SPEED))
-    fastest = sim.per_corner(HEADER_FASTEST)
-    step = 1 / (fastest * STEPS_PER_CYCLE)
+    check_groups()
+    speed, fastest = sim.per_corner(CORNER_SPEED), sim.per_corner(HEADER_FASTEST)
+    plans = [steps(speed, group, sim.per_corner(WINDOW_SPEED)) for group in GROUPS]
+    bounds = [group_fastest(group, fastest) for group in GROUPS]
     keys = run_keys(temperature, vdd)
     starts = startup_temperatures()
-    jobs = [(run_name(key), stepped_deck(key, plan, step, (mirror, current))) for key in keys]
+    jobs = [(run_name(key, index), stepped_deck(key, plan, 1 / (bound * STEPS_PER_CYCLE), (mirror, current), index))
+            for key in keys for index, (plan, bound) in enumerate(zip(plans, bounds))]
     for index, point in enumerate(starts):
         jobs += [(f"bias_start{index}", startup_deck(point, f"bias_start{index}")), (f"bias_op{index}", settled_deck(point))]
     dco.run_pool(jobs, PARALLEL)
 
-    tables = {key: sim.read_wrdata(folder / f"{run_name(key)}.dat", ["osc", "current"]) for key in keys}
-    window = {code[0]: (start + settle, start + settle + length) for start, code, settle, length in plan}[CURRENT_HEADER]
-    currents = [header_current(tables[False, point, vdd]["time"], tables[False, point, vdd]["current"], *window) for point in TEMPERATURES]
+    tables = {(key, index): sim.read_wrdata(folder / f"{run_name(key, index)}.dat", ["osc", "current"])
+              for key in keys for index in range(len(GROUPS))}
+    part = next(index for index, plan in enumerate(plans) if CURRENT_HEADER in [code[0] for _, code, _, _ in plan])
+    window = {code[0]: (start + settle, start + settle + length) for start, code, settle, length in plans[part]}[CURRENT_HEADER]
+    currents = [header_current(tables[(False, point, vdd), part]["time"], tables[(False, point, vdd), part]["current"], *window)
+                for point in TEMPERATURES]
     print(f"ihdr_min_ua = {min(currents) * 1e6:.4g}")
     print(f"ihdr_max_ua = {max(currents) * 1e6:.4g}")
 
@@ -379,10 +403,11 @@ def main():
     print(f"startup_ok = {min(ok.values())}")
 
     # a ring that stops fails the bench here, after the bias figures
-    frequencies = {}
-    for key, table in tables.items():
-        frequencies[key] = header_frequencies(table["time"], table["osc"], plan)
-        check_speed(frequencies[key], fastest)
+    frequencies = {key: {} for key in keys}
+    for (key, index), table in tables.items():
+        found = header_frequencies(table["time"], table["osc"], plans[index])
+        check_speed(found, bounds[index])
+        frequencies[key].update(found)
 
     for held, name in ((False, "f_ratio"), (True, "f_ratio_fixed")):
         ratios = {hdr: ratio({point: frequencies[held, point, vdd][hdr] for point in TEMPERATURES}) for hdr in tuning.HEADERS}

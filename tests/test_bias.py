@@ -88,34 +88,63 @@ def sine(rates, time):
     return 0.6 + 0.5 * np.sin(2 * np.pi * phase)
 
 
-def test_steps_visit_every_header_once_and_switch_one_segment_a_step():
-    plan = bias.steps()
-    headers = [code[0] for _, code, _, _ in plan]
+def test_runs_visit_every_header_once_and_switch_one_segment_a_step():
+    bias.check_groups()
+    plans = [bias.steps(1.0, group) for group in bias.GROUPS]
+    headers = [code[0] for plan in plans for _, code, _, _ in plan]
     assert sorted(headers) == list(tuning.HEADERS)
-    assert all(bin(first ^ second).count("1") == 1 for first, second in zip(headers, headers[1:]))
-    top_segment = [hdr >> 2 & 1 for hdr in headers]
-    assert top_segment == sorted(top_segment)
-    assert all(code[1:] == (bias.COARSE, bias.FINE) for _, code, _, _ in plan)
+    for plan in plans:
+        order = [code[0] for _, code, _, _ in plan]
+        assert all(bin(first ^ second).count("1") == 1 for first, second in zip(order, order[1:]))
+        top_segment = [hdr >> 2 & 1 for hdr in order]
+        assert top_segment == sorted(top_segment)
+        assert all(code[1:] == (bias.COARSE, bias.FINE) for _, code, _, _ in plan)
 
 
-def test_steps_follow_one_another_and_shrink_with_the_corner_speed():
-    plan = bias.steps()
+@pytest.mark.parametrize("group", [0, 1])
+def test_steps_follow_one_another_and_shrink_with_the_corner_speed(group):
+    sequence = bias.GROUPS[group]
+    plan = bias.steps(1.0, sequence)
     for (start, _, settle, window), (later, _, _, _) in zip(plan, plan[1:]):
         assert later == pytest.approx(start + settle + window)
-    assert [window for _, _, _, window in plan] == pytest.approx(
-        [bias.CYCLES / bias.HEADER_SLOWEST[hdr] for hdr, _ in bias.SEQUENCE])
-    assert bias.stop_time(plan) == pytest.approx(sum(settle for _, settle in bias.SEQUENCE) + sum(window for _, _, _, window in plan))
-    faster = bias.steps(2.0)
+    assert [window for _, _, _, window in plan] == pytest.approx([bias.CYCLES / bias.HEADER_SLOWEST[hdr] for hdr, _ in sequence])
+    assert bias.stop_time(plan) == pytest.approx(sum(settle for _, settle in sequence) + sum(window for _, _, _, window in plan))
+    faster = bias.steps(2.0, sequence)
     assert bias.stop_time(faster) == pytest.approx(bias.stop_time(plan) / 2)
-    assert faster[3][2] == pytest.approx(plan[3][2] / 2)
+    assert faster[2][2] == pytest.approx(plan[2][2] / 2)
 
 
-@pytest.mark.parametrize("sequence", [((1, 1e-9), (2, 1e-9)), bias.SEQUENCE + ((7, 1e-9),), ((1, 1e-9),) * 7])
-def test_steps_refuse_a_sequence_without_every_header_once(sequence):
+@pytest.mark.parametrize("groups", [(((1, 1e-9), (2, 1e-9)),), bias.GROUPS + (((7, 1e-9),),), (((1, 1e-9),) * 7,),
+                                    (bias.GROUPS[0],)])
+def test_runs_refuse_a_split_without_every_header_once(groups):
     with pytest.raises(ValueError):
-        bias.steps(1.0, sequence)
+        bias.check_groups(groups)
+
+
+def test_steps_refuse_no_header_or_no_speed():
+    with pytest.raises(ValueError):
+        bias.steps(1.0, ())
     with pytest.raises(ValueError):
         bias.steps(0.0)
+
+
+def test_lower_run_steps_at_its_own_bound():
+    lower, upper = bias.GROUPS
+    assert max(hdr for hdr, _ in lower) == 3 and min(hdr for hdr, _ in upper) == 4
+    assert bias.group_fastest(upper, 1.8e9) == pytest.approx(1.8e9)
+    assert bias.group_fastest(lower, 1.8e9) == pytest.approx(bias.LOWER_SHARE * 1.8e9)
+    # header 3 runs at 671 MHz at tt and 125 C, the most of any point there
+    assert bias.LOWER_SHARE * bias.HEADER_FASTEST["tt"] > 1.15 * 671e6
+
+
+def test_windows_take_their_own_speed():
+    plan = bias.steps(1.25, bias.GROUPS[0], 1.6)
+    assert [window for _, _, _, window in plan] == pytest.approx([bias.CYCLES / bias.HEADER_SLOWEST[hdr] / 1.6 for hdr, _ in bias.GROUPS[0]])
+    assert [settle for _, _, settle, _ in plan] == pytest.approx([settle / 1.25 for _, settle in bias.GROUPS[0]])
+    with pytest.raises(ValueError):
+        bias.steps(1.25, bias.GROUPS[0], 0.0)
+    for corner in ("tt", "ss", "ff"):
+        assert bias.WINDOW_SPEED[corner] >= bias.CORNER_SPEED[corner]
 
 
 def test_settled_frequency_known_answer():
@@ -148,16 +177,17 @@ def test_settled_frequency_fails_on_a_ring_still_settling_either_way(end):
     assert bias.settled_frequency(time, wave, 5e-9, 15e-9) == pytest.approx(700e6, rel=2e-3)
 
 
-def test_header_frequencies_read_each_header_in_its_own_window():
-    plan = bias.steps()
+@pytest.mark.parametrize("group", [0, 1])
+def test_header_frequencies_read_each_header_in_its_own_window(group):
+    plan = bias.steps(1.0, bias.GROUPS[group])
     rates = {hdr: 1.3 * bias.HEADER_SLOWEST[hdr] for hdr in tuning.HEADERS}
     time = np.arange(0, bias.stop_time(plan), 5e-12)
     rate = np.zeros_like(time)
     for start, code, _, _ in plan:
         rate[time >= start] = rates[code[0]]
     read = bias.header_frequencies(time, sine(rate, time), plan)
-    assert sorted(read) == list(tuning.HEADERS)
-    for hdr in tuning.HEADERS:
+    assert sorted(read) == sorted(hdr for hdr, _ in bias.GROUPS[group])
+    for hdr in read:
         assert read[hdr] == pytest.approx(rates[hdr], rel=1e-3)
 
 
@@ -241,6 +271,7 @@ def test_run_keys_share_the_corner_point_and_nothing_else():
     fast = bias.run_keys(-40.0, 1.89)
     assert len(fast) == 7 and (False, -40, 1.71) in fast
     assert len({bias.run_name(key) for key in typical + slow + fast}) == len(set(typical + slow + fast))
+    assert bias.run_name((True, -40, 1.8), 1) == "bias_held_m40c_180_1"
 
 
 def test_stepped_deck_feeds_the_ring_from_the_bias_or_the_held_copy(tmp_path, monkeypatch):
@@ -252,8 +283,9 @@ def test_stepped_deck_feeds_the_ring_from_the_bias_or_the_held_copy(tmp_path, mo
     assert "xmirror vbp vbp vdd vdd " in held and "imirror vbp 0 2.91e-05" in held and "larvet_bias" not in held
     assert re.search(r"(?m)^\.tran 2\.2e-11 (\S+)$", held)[1] == f"{bias.stop_time(plan):.6g}"
     assert "xdiv" not in held and "cdiv clk_fb 0 4f" in held
-    run = bias.stepped_deck((False, 25.0, 1.71), plan, 22e-12, mirror)
+    run = bias.stepped_deck((False, 25.0, 1.71), plan, 22e-12, mirror, 0)
     assert "xbias vdd 0 en vbp larvet_bias" in run and "imirror" not in run
+    assert f"wrdata {tmp_path / 'bias_run_25c_171_0'}.dat" in run
     assert "vsup vdd 0 1.71" in run and "vring_supply vdd_ring 0 1.71" in run
     assert re.search(r"(?m)^vdrv_hdr1 drv_hdr1 0 pwl\(0 1\.71 ", run)
 
