@@ -10,11 +10,16 @@ import tuning
 HEADER = max(tuning.HEADERS)
 COARSE = 7
 HIGH_FINE, LOW_FINE = 123, 4
-SETTLE = 30e-9
+# the ring still drifts by some 100 ppm from 20 to 30 ns after the operating point, but settles within four
+# periods of a fine change, and the shortest period comes within three periods of a hop
+FIRST_SETTLE = 30e-9
+SETTLE = 10e-9
 WINDOW = 12e-9
-HOLD = 20e-9
+HOLD = 10e-9
 FASTEST = 2.5e9
 OVERSHOOT = 1.02
+# the band ends only choose the fine codes, to a tenth of a fine step, so a short window is enough
+ENDS_WINDOW = 10e-9
 
 
 def fine_across(f_from, code, f_to_ends):
@@ -51,22 +56,27 @@ def hop_ratio(time, value, level, hop, hold, window=WINDOW):
     return float(np.diff(inside).min() * frequency), frequency
 
 
+def schedule(up, down):
+    """Codes of the hop run, the times of its two hops and its end: up a line, a fine change, and down a line."""
+    first = FIRST_SETTLE + WINDOW
+    second = first + HOLD
+    third = second + SETTLE + WINDOW
+    codes = [(0.0, (HEADER, COARSE, HIGH_FINE)), (first, (HEADER, COARSE + 1, up)),
+             (second, (HEADER, COARSE + 1, LOW_FINE)), (third, (HEADER, COARSE, down))]
+    return codes, (first, third), third + HOLD
+
+
 def main():
     _, vdd, _ = sim.corner()
     folder = sim.context()[2]
     ends = [(HEADER, COARSE, 0), (HEADER, COARSE, tuning.FINE_TOP), (HEADER, COARSE + 1, 0), (HEADER, COARSE + 1, tuning.FINE_TOP)]
-    measured = tuning.frequencies(ends, "hop_ends", parallel=2, divider=False)
+    measured = tuning.frequencies(ends, "hop_ends", parallel=2, window=ENDS_WINDOW, divider=False)
     lower, upper = (measured[0], measured[1]), (measured[2], measured[3])
 
     # up a line with fine near its top rail, and back down a line with fine near its bottom
     up = fine_across(lower, HIGH_FINE, upper)
     down = fine_across(upper, LOW_FINE, lower)
-    first = SETTLE + WINDOW
-    second = first + HOLD
-    third = second + SETTLE + WINDOW
-    codes = [(0.0, (HEADER, COARSE, HIGH_FINE)), (first, (HEADER, COARSE + 1, up)),
-             (second, (HEADER, COARSE + 1, LOW_FINE)), (third, (HEADER, COARSE, down))]
-    stop = third + HOLD
+    codes, (first, third), stop = schedule(up, down)
     step = 1 / (FASTEST * tuning.STEPS_PER_CYCLE)
     lines = [
         f"vsup vdd 0 {vdd:g}",

@@ -55,3 +55,13 @@ def test_hop_ratio_fails_when_the_output_stops():
         hop.hop_ratio(time, value, 0.9, edges[20], 15e-9)
     with pytest.raises(sim.SimError):
         hop.hop_ratio(time, value, 0.9, edges[2], 15e-9)
+
+
+def test_schedule_reads_a_settled_window_before_each_hop():
+    codes, (first, third), stop = hop.schedule(93, 34)
+    assert [code for _, code in codes] == [(7, 7, 123), (7, 8, 93), (7, 8, 4), (7, 7, 34)]
+    times = [start for start, _ in codes]
+    assert times[1] == first == pytest.approx(hop.FIRST_SETTLE + hop.WINDOW)
+    assert times[3] == third and third - times[2] == pytest.approx(hop.SETTLE + hop.WINDOW)
+    assert times[2] - first == pytest.approx(hop.HOLD) and stop - third == pytest.approx(hop.HOLD)
+    assert stop == pytest.approx(84e-9)
