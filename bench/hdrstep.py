@@ -1,9 +1,11 @@
 """Ring frequency and vbp after a header step with the banks loaded, and the gate charge that each header holds."""
 
 import sys
+import time
 
 import numpy as np
 
+import dco
 import sim
 import tuning
 
@@ -13,8 +15,9 @@ DELAY = 0.5e-6
 WINDOW = 40e-9
 PARALLEL = 2
 
-# the probe's step is set for a fast bound, and its measured frequency sets the later runs' step
-PROBE_FASTEST = 2.4e9
+# the probe's step is set for a bound on header 7 at the corner's process, and the measured frequency of each
+# header sets the step of the runs that end in it and of its settled run
+PROBE_FASTEST = {"tt": 1.6e9, "ss": 1.2e9, "ff": 2.4e9}
 PROBE_STOP = 50e-9
 PROBE_WINDOW = (25e-9, 50e-9)
 # header 1 with every line loaded runs near 160 MHz at ss, 1.71 V and -40 C, so the window holds nine of its cycles
@@ -25,6 +28,14 @@ FINAL_WINDOW = (20e-9, 80e-9)
 STAIR_FIRST = 60e-9
 STAIR_DWELL = 100e-9
 STAIR_AVERAGE = 30e-9
+
+# a run is read against a settled run of the same header at the same step, so the step's error in the frequency
+# cancels and a 25th of the end header's period is enough. Before its step, a run from a faster header still takes
+# ten steps a period of that header.
+STEPS_PER_CYCLE = 25
+LEAST_STEPS = 10
+# the frequency that sets a header's step is read over the end of its dwell
+SPEED_SPAN = 50e-9
 
 
 def loaded(hdr):
@@ -135,6 +146,33 @@ def plateau_levels(time, value, order, first=STAIR_FIRST, dwell=STAIR_DWELL, ave
     return {hdr: window_mean(time, value, *span) for hdr, span in stair_windows(order, first, dwell, average).items()}
 
 
+def plateau_speeds(time, osc, order, first=STAIR_FIRST, dwell=STAIR_DWELL, span=SPEED_SPAN):
+    """Frequency of each header over the end of its dwell, from three rising edges or more."""
+    return {hdr: tuning.window_frequency(time, osc, stop - span, stop, least=3)
+            for hdr, (_, stop) in stair_windows(order, first, dwell, span).items()}
+
+
+def step_for(frequency):
+    if not frequency > 0:
+        raise sim.SimError(f"a header runs at {frequency:g} Hz")
+    return 1 / (frequency * STEPS_PER_CYCLE)
+
+
+def end_steps(directions, speeds):
+    """Time step of the runs that end in each header, and of its settled run: a STEPS_PER_CYCLE-th of its period, or
+    a LEAST_STEPS-th of the period of the fastest header that a run into it starts from."""
+    fastest = {}
+    for start, end in directions:
+        fastest[end] = max(fastest.get(end, speeds[end]), speeds[start] * LEAST_STEPS / STEPS_PER_CYCLE)
+    return {hdr: step_for(value) for hdr, value in fastest.items()}
+
+
+def check_speed(hdr, final, speed):
+    """Fail a settled run that outruns the frequency that set its step."""
+    if final > 1.2 * speed:
+        raise sim.SimError(f"header {hdr} runs at {final / 1e6:.0f} MHz, above the {speed / 1e6:.0f} MHz that set its step")
+
+
 def worst_pair(charges):
     """The two headers whose held charges differ most, higher code first."""
     if len(charges) < 2 or not all(np.isfinite(value) for value in charges.values()):
@@ -155,48 +193,56 @@ def worst(values):
 
 
 def main():
+    began = dco.cpu_seconds(), time.time()
     folder = sim.context()[2]
 
     probe = f"hdrstep_probe{HIGH}"
-    sim.run(probe, deck_lines([(0, loaded(HIGH))], PROBE_STOP, 1 / (PROBE_FASTEST * tuning.STEPS_PER_CYCLE), None,
+    fastest = sim.per_corner(PROBE_FASTEST)
+    sim.run(probe, deck_lines([(0, loaded(HIGH))], PROBE_STOP, 1 / (fastest * tuning.STEPS_PER_CYCLE), None,
                               ["v(osc)", "v(vring)", "v(vbp)"], probe))
     table = sim.read_wrdata(folder / f"{probe}.dat", ["osc", "vring", "vbp"])
     speed = tuning.window_frequency(table["time"], table["osc"], *PROBE_WINDOW)
-    if speed > PROBE_FASTEST / 1.5:
+    if speed > fastest / 1.5:
         raise sim.SimError(f"header {HIGH} runs at {speed / 1e6:.0f} MHz, too near the probe's time step")
-    step = 1 / (speed * tuning.STEPS_PER_CYCLE)
     held = window_mean(table["time"], table["vbp"], *PROBE_WINDOW)
     rail = {HIGH: window_mean(table["time"], table["vring"], *PROBE_WINDOW)}
+    speeds = {HIGH: speed}
 
     # the held charge of every header gives the pair that moves the most charge, stepped beside 7 and 1
     order = staircase()
     stair_stop = STAIR_FIRST + STAIR_DWELL * (len(order) - 1)
     run_pairs([
-        ("hdrstep_charge", deck_lines(stair_codes(order), stair_stop, step, rail[HIGH], ["i(vhold)", "v(vring)"], "hdrstep_charge", held_vbp=held)),
-        (f"hdrstep_final{HIGH}", deck_lines([(0, loaded(HIGH))], FINAL_STOP, step, rail[HIGH], ["v(osc)"], f"hdrstep_final{HIGH}")),
+        ("hdrstep_charge", deck_lines(stair_codes(order), stair_stop, step_for(speed), rail[HIGH], ["i(vhold)", "v(vring)", "v(osc)"],
+                                      "hdrstep_charge", held_vbp=held)),
+        (f"hdrstep_final{HIGH}", deck_lines([(0, loaded(HIGH))], FINAL_STOP, step_for(speed), rail[HIGH], ["v(osc)"], f"hdrstep_final{HIGH}")),
     ])
-    table = sim.read_wrdata(folder / "hdrstep_charge.dat", ["current", "vring"])
+    table = sim.read_wrdata(folder / "hdrstep_charge.dat", ["current", "vring", "osc"])
     charges = plateau_charges(table["time"], table["current"], order)
     rail.update(plateau_levels(table["time"], table["vring"], order))
+    speeds.update({hdr: value for hdr, value in plateau_speeds(table["time"], table["osc"], order).items() if hdr != HIGH})
     pairs = [(HIGH, LOW)]
     if worst_pair(charges) != (HIGH, LOW):
         pairs.append(worst_pair(charges))
 
     directions = [direction for high, low in pairs for direction in ((high, low), (low, high))]
     ends = sorted({end for _, end in directions} - {HIGH})
+    step = end_steps(directions, speeds)
+    if step[HIGH] != step_for(speed):
+        raise sim.SimError(f"the runs into header {HIGH} would step apart from its settled run")
     jobs = []
     for start, end in directions:
         name = f"hdrstep_{start}{end}"
         codes = [(0, loaded(start)), (STEP_AT, loaded(end))]
-        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name)))
+        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step[end], rail[start], ["v(osc)", "v(vbp)"], name)))
     for hdr in ends:
-        jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step, rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
+        jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step[hdr], rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
     run_pairs(jobs)
 
     final = {}
     for hdr in ends + [HIGH]:
         table = sim.read_wrdata(folder / f"hdrstep_final{hdr}.dat", ["osc"])
         final[hdr] = tuning.window_frequency(table["time"], table["osc"], *FINAL_WINDOW)
+        check_speed(hdr, final[hdr], speeds[hdr])
 
     settle, swing = {}, {}
     for start, end in directions:
@@ -216,6 +262,8 @@ def main():
         print(f"settle_{label}_pct = {settle[label]:.4g}")
     for hdr in sorted(final):
         print(f"f_hdr{hdr}_mhz = {final[hdr] / 1e6:.5g}")
+    print(f"cpu_s = {dco.cpu_seconds() - began[0]:.0f}", file=sys.stderr)
+    print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -132,3 +132,41 @@ def test_loaded_sets_every_bank_line():
     assert all(levels[port] == 1 for port in tuning.PORTS if not port.startswith("hdr"))
     assert [levels[f"hdr{bit}"] for bit in range(tuning.HEADER_BITS)] == [1, 1, 1]
     assert tuning.ports(*hdrstep.loaded(1))["hdr1"] == 0
+
+
+def test_plateau_speeds_read_each_header_at_the_end_of_its_dwell():
+    order = hdrstep.staircase()
+    rates = {7: 700e6, 6: 640e6, 5: 560e6, 4: 480e6, 3: 400e6, 2: 300e6, 1: 180e6}
+    stop = hdrstep.STAIR_FIRST + hdrstep.STAIR_DWELL * (len(order) - 1)
+    time = np.arange(0, stop, 10e-12)
+    rate = np.full_like(time, rates[order[0]])
+    for start, (hdr, _, _) in hdrstep.stair_codes(order)[1:]:
+        # each header takes 20 ns to reach its rate, well inside its dwell
+        rate = np.where(time >= start, rates[hdr] * (1 + 0.2 * np.exp(-(time - start) / 4e-9)), rate)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.diff(time) * rate[1:])))
+    found = hdrstep.plateau_speeds(time, 0.9 + 0.8 * np.sin(phase), order)
+    for hdr in order:
+        assert found[hdr] == pytest.approx(rates[hdr], rel=2e-3)
+
+
+def test_step_for_a_header_and_its_check():
+    assert hdrstep.step_for(400e6) == pytest.approx(1 / (400e6 * hdrstep.STEPS_PER_CYCLE))
+    with pytest.raises(sim.SimError):
+        hdrstep.step_for(0.0)
+    with pytest.raises(sim.SimError):
+        hdrstep.step_for(float("nan"))
+    hdrstep.check_speed(1, 190e6, 180e6)
+    with pytest.raises(sim.SimError):
+        hdrstep.check_speed(1, 360e6, 180e6)
+
+
+def test_end_steps_follow_the_end_header_and_the_fastest_start():
+    speeds = {7: 700e6, 5: 520e6, 2: 300e6, 1: 170e6}
+    directions = [(7, 1), (1, 7), (5, 2), (2, 5)]
+    step = hdrstep.end_steps(directions, speeds)
+    ratio = hdrstep.LEAST_STEPS / hdrstep.STEPS_PER_CYCLE
+    assert step[7] == pytest.approx(hdrstep.step_for(700e6))
+    assert step[5] == pytest.approx(hdrstep.step_for(520e6))
+    assert step[1] == pytest.approx(hdrstep.step_for(ratio * 700e6))
+    assert step[2] == pytest.approx(hdrstep.step_for(max(300e6, ratio * 520e6)))
+    assert sorted(step) == [1, 2, 5, 7]
