@@ -15,27 +15,29 @@ DELAY = 0.5e-6
 WINDOW = 40e-9
 PARALLEL = 2
 
-# the probe's step is set for a bound on header 7 at the corner's process, and the measured frequency of each
-# header sets the step of the runs that end in it and of its settled run
-PROBE_FASTEST = {"tt": 1.6e9, "ss": 1.2e9, "ff": 2.4e9}
+# the probe's step is set for a bound on header 7 at the corner's process, which the probe must stay 1.5 times
+# below (loaded, it runs at 724 MHz at ss, 1.71 V and -40 C, and faster hot). The measured frequency of each
+# header sets the step of the runs that end in it and of its settled run.
+PROBE_FASTEST = {"tt": 2.0e9, "ss": 1.4e9, "ff": 2.4e9}
 PROBE_STOP = 50e-9
 PROBE_WINDOW = (25e-9, 50e-9)
 # header 1 with every line loaded runs near 160 MHz at ss, 1.71 V and -40 C, so the window holds nine of its cycles
 FINAL_STOP = 80e-9
 FINAL_WINDOW = (20e-9, 80e-9)
 
-# the charge run holds vbp and walks every header from the top down, one dwell each
-STAIR_FIRST = 60e-9
-STAIR_DWELL = 100e-9
-STAIR_AVERAGE = 30e-9
+# the charge run holds vbp and walks every header from the top down, one dwell each. The held charge settles to
+# 0.01 fC within 30 ns of a header change at ss and -40 C.
+STAIR_FIRST = 40e-9
+STAIR_DWELL = 40e-9
+STAIR_AVERAGE = 10e-9
 
-# a run is read against a settled run of the same header at the same step, so the step's error in the frequency
-# cancels and a 25th of the end header's period is enough. Before its step, a run from a faster header still takes
-# ten steps a period of that header.
-STEPS_PER_CYCLE = 25
+# a run is read against a settled run of the same header at the same step, a 50th of the end header's period.
+# At a 25th the simulated period wanders by up to 0.1 % from cycle to cycle, which moved a 40 ns reading by up to
+# 0.05 % at ss and -40 C. Before its step, a run from a faster header still takes ten steps a period of that header.
+STEPS_PER_CYCLE = 50
 LEAST_STEPS = 10
 # the frequency that sets a header's step is read over the end of its dwell
-SPEED_SPAN = 50e-9
+SPEED_SPAN = 30e-9
 
 
 def loaded(hdr):

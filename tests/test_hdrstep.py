@@ -142,7 +142,7 @@ def test_plateau_speeds_read_each_header_at_the_end_of_its_dwell():
     rate = np.full_like(time, rates[order[0]])
     for start, (hdr, _, _) in hdrstep.stair_codes(order)[1:]:
         # each header takes 20 ns to reach its rate, well inside its dwell
-        rate = np.where(time >= start, rates[hdr] * (1 + 0.2 * np.exp(-(time - start) / 4e-9)), rate)
+        rate = np.where(time >= start, rates[hdr] * (1 + 0.2 * np.exp(-(time - start) / 2e-9)), rate)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.diff(time) * rate[1:])))
     found = hdrstep.plateau_speeds(time, 0.9 + 0.8 * np.sin(phase), order)
     for hdr in order:
@@ -161,12 +161,12 @@ def test_step_for_a_header_and_its_check():
 
 
 def test_end_steps_follow_the_end_header_and_the_fastest_start():
-    speeds = {7: 700e6, 5: 520e6, 2: 300e6, 1: 170e6}
+    speeds = {7: 700e6, 5: 520e6, 2: 300e6, 1: 120e6}
     directions = [(7, 1), (1, 7), (5, 2), (2, 5)]
     step = hdrstep.end_steps(directions, speeds)
     ratio = hdrstep.LEAST_STEPS / hdrstep.STEPS_PER_CYCLE
     assert step[7] == pytest.approx(hdrstep.step_for(700e6))
     assert step[5] == pytest.approx(hdrstep.step_for(520e6))
-    assert step[1] == pytest.approx(hdrstep.step_for(ratio * 700e6))
+    assert step[1] == pytest.approx(hdrstep.step_for(ratio * 700e6)) and ratio * 700e6 > 120e6
     assert step[2] == pytest.approx(hdrstep.step_for(max(300e6, ratio * 520e6)))
     assert sorted(step) == [1, 2, 5, 7]
