@@ -10,11 +10,12 @@ import tuning
 HEADER = max(tuning.HEADERS)
 COARSE = 7
 HIGH_FINE, LOW_FINE = 123, 4
-# the ring still drifts by some 100 ppm from 20 to 30 ns after the operating point, but settles within four
-# periods of a fine change, and the shortest period comes within three periods of a hop
-FIRST_SETTLE = 30e-9
-SETTLE = 10e-9
+# the shortest period after a hop depends on the ring's phase when the code changes, which moved it by 0.004 when
+# the first hop came 10 ns earlier at tt, so the hops keep their times. The shortest period comes within three
+# periods of a hop, so each is read over HOLD, and the fine change follows the first hop by FINE_AFTER.
+SETTLE = 30e-9
 WINDOW = 12e-9
+FINE_AFTER = 20e-9
 HOLD = 10e-9
 FASTEST = 2.5e9
 OVERSHOOT = 1.02
@@ -58,8 +59,8 @@ def hop_ratio(time, value, level, hop, hold, window=WINDOW):
 
 def schedule(up, down):
     """Codes of the hop run, the times of its two hops and its end: up a line, a fine change, and down a line."""
-    first = FIRST_SETTLE + WINDOW
-    second = first + HOLD
+    first = SETTLE + WINDOW
+    second = first + FINE_AFTER
     third = second + SETTLE + WINDOW
     codes = [(0.0, (HEADER, COARSE, HIGH_FINE)), (first, (HEADER, COARSE + 1, up)),
              (second, (HEADER, COARSE + 1, LOW_FINE)), (third, (HEADER, COARSE, down))]

@@ -61,7 +61,6 @@ def test_schedule_reads_a_settled_window_before_each_hop():
     codes, (first, third), stop = hop.schedule(93, 34)
     assert [code for _, code in codes] == [(7, 7, 123), (7, 8, 93), (7, 8, 4), (7, 7, 34)]
     times = [start for start, _ in codes]
-    assert times[1] == first == pytest.approx(hop.FIRST_SETTLE + hop.WINDOW)
-    assert times[3] == third and third - times[2] == pytest.approx(hop.SETTLE + hop.WINDOW)
-    assert times[2] - first == pytest.approx(hop.HOLD) and stop - third == pytest.approx(hop.HOLD)
-    assert stop == pytest.approx(84e-9)
+    assert times[1] == first == pytest.approx(42e-9)
+    assert times[2] == pytest.approx(62e-9) and times[3] == third == pytest.approx(104e-9)
+    assert stop - third == pytest.approx(hop.HOLD) and hop.HOLD < hop.FINE_AFTER
