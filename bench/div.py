@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -14,7 +15,8 @@ EDGE = 50e-12
 STEPS = 50
 # the sweep runs only count div periods, so their step is twice that of the release runs, which time the first edge
 SWEEP_STEPS = 25
-BATCH = 3
+# runs side by side; DIV_PARALLEL lowers it where other work shares the cores
+BATCH = int(os.environ.get("DIV_PARALLEL", "3"))
 COLUMNS = ["clk", "div", "rst", "supply"]
 
 
