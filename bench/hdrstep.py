@@ -16,8 +16,9 @@ WINDOW = 40e-9
 PARALLEL = 2
 
 # the probe's step is set for a bound on header 7 at the corner's process, which the probe must stay 1.5 times
-# below (loaded, it runs at 724 MHz at ss, 1.71 V and -40 C, and faster hot). The measured frequency of each
-# header sets the step of the runs that end in it and of its settled run.
+# below (loaded, it runs at 724 MHz at ss, 1.71 V and -40 C, and 766 MHz at 125 C), and its measured frequency
+# sets the later runs' step. Every run keeps a 50th of header 7's period, because at a coarser step the simulated
+# period wanders from cycle to cycle by as much as the settling figure must resolve.
 PROBE_FASTEST = {"tt": 2.0e9, "ss": 1.4e9, "ff": 2.4e9}
 PROBE_STOP = 50e-9
 PROBE_WINDOW = (25e-9, 50e-9)
@@ -30,14 +31,6 @@ FINAL_WINDOW = (20e-9, 80e-9)
 STAIR_FIRST = 40e-9
 STAIR_DWELL = 40e-9
 STAIR_AVERAGE = 10e-9
-
-# a run is read against a settled run of the same header at the same step, a 50th of the end header's period.
-# At a 25th the simulated period wanders by up to 0.1 % from cycle to cycle, which moved a 40 ns reading by up to
-# 0.05 % at ss and -40 C. Before its step, a run from a faster header still takes ten steps a period of that header.
-STEPS_PER_CYCLE = 50
-LEAST_STEPS = 10
-# the frequency that sets a header's step is read over the end of its dwell
-SPEED_SPAN = 30e-9
 
 
 def loaded(hdr):
@@ -148,33 +141,6 @@ def plateau_levels(time, value, order, first=STAIR_FIRST, dwell=STAIR_DWELL, ave
     return {hdr: window_mean(time, value, *span) for hdr, span in stair_windows(order, first, dwell, average).items()}
 
 
-def plateau_speeds(time, osc, order, first=STAIR_FIRST, dwell=STAIR_DWELL, span=SPEED_SPAN):
-    """Frequency of each header over the end of its dwell, from three rising edges or more."""
-    return {hdr: tuning.window_frequency(time, osc, stop - span, stop, least=3)
-            for hdr, (_, stop) in stair_windows(order, first, dwell, span).items()}
-
-
-def step_for(frequency):
-    if not frequency > 0:
-        raise sim.SimError(f"a header runs at {frequency:g} Hz")
-    return 1 / (frequency * STEPS_PER_CYCLE)
-
-
-def end_steps(directions, speeds):
-    """Time step of the runs that end in each header, and of its settled run: a STEPS_PER_CYCLE-th of its period, or
-    a LEAST_STEPS-th of the period of the fastest header that a run into it starts from."""
-    fastest = {}
-    for start, end in directions:
-        fastest[end] = max(fastest.get(end, speeds[end]), speeds[start] * LEAST_STEPS / STEPS_PER_CYCLE)
-    return {hdr: step_for(value) for hdr, value in fastest.items()}
-
-
-def check_speed(hdr, final, speed):
-    """Fail a settled run that outruns the frequency that set its step."""
-    if final > 1.2 * speed:
-        raise sim.SimError(f"header {hdr} runs at {final / 1e6:.0f} MHz, above the {speed / 1e6:.0f} MHz that set its step")
-
-
 def worst_pair(charges):
     """The two headers whose held charges differ most, higher code first."""
     if len(charges) < 2 or not all(np.isfinite(value) for value in charges.values()):
@@ -206,45 +172,39 @@ def main():
     speed = tuning.window_frequency(table["time"], table["osc"], *PROBE_WINDOW)
     if speed > fastest / 1.5:
         raise sim.SimError(f"header {HIGH} runs at {speed / 1e6:.0f} MHz, too near the probe's time step")
+    step = 1 / (speed * tuning.STEPS_PER_CYCLE)
     held = window_mean(table["time"], table["vbp"], *PROBE_WINDOW)
     rail = {HIGH: window_mean(table["time"], table["vring"], *PROBE_WINDOW)}
-    speeds = {HIGH: speed}
 
     # the held charge of every header gives the pair that moves the most charge, stepped beside 7 and 1
     order = staircase()
     stair_stop = STAIR_FIRST + STAIR_DWELL * (len(order) - 1)
     run_pairs([
-        ("hdrstep_charge", deck_lines(stair_codes(order), stair_stop, step_for(speed), rail[HIGH], ["i(vhold)", "v(vring)", "v(osc)"],
-                                      "hdrstep_charge", held_vbp=held)),
-        (f"hdrstep_final{HIGH}", deck_lines([(0, loaded(HIGH))], FINAL_STOP, step_for(speed), rail[HIGH], ["v(osc)"], f"hdrstep_final{HIGH}")),
+        ("hdrstep_charge", deck_lines(stair_codes(order), stair_stop, step, rail[HIGH], ["i(vhold)", "v(vring)"], "hdrstep_charge", held_vbp=held)),
+        (f"hdrstep_final{HIGH}", deck_lines([(0, loaded(HIGH))], FINAL_STOP, step, rail[HIGH], ["v(osc)"], f"hdrstep_final{HIGH}")),
     ])
-    table = sim.read_wrdata(folder / "hdrstep_charge.dat", ["current", "vring", "osc"])
+    table = sim.read_wrdata(folder / "hdrstep_charge.dat", ["current", "vring"])
     charges = plateau_charges(table["time"], table["current"], order)
     rail.update(plateau_levels(table["time"], table["vring"], order))
-    speeds.update({hdr: value for hdr, value in plateau_speeds(table["time"], table["osc"], order).items() if hdr != HIGH})
     pairs = [(HIGH, LOW)]
     if worst_pair(charges) != (HIGH, LOW):
         pairs.append(worst_pair(charges))
 
     directions = [direction for high, low in pairs for direction in ((high, low), (low, high))]
     ends = sorted({end for _, end in directions} - {HIGH})
-    step = end_steps(directions, speeds)
-    if step[HIGH] != step_for(speed):
-        raise sim.SimError(f"the runs into header {HIGH} would step apart from its settled run")
     jobs = []
     for start, end in directions:
         name = f"hdrstep_{start}{end}"
         codes = [(0, loaded(start)), (STEP_AT, loaded(end))]
-        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step[end], rail[start], ["v(osc)", "v(vbp)"], name)))
+        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name)))
     for hdr in ends:
-        jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step[hdr], rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
+        jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step, rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
     run_pairs(jobs)
 
     final = {}
     for hdr in ends + [HIGH]:
         table = sim.read_wrdata(folder / f"hdrstep_final{hdr}.dat", ["osc"])
         final[hdr] = tuning.window_frequency(table["time"], table["osc"], *FINAL_WINDOW)
-        check_speed(hdr, final[hdr], speeds[hdr])
 
     settle, swing = {}, {}
     for start, end in directions:
