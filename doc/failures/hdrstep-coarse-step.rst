@@ -17,7 +17,10 @@ Cause
   by a cubic did not take the scatter out.
 
 Fix
-  The runs into a header and its settled run are stepped at a 50th of that header's period, as they were
-  at header 7. The cut comes only from the runs into a slower header, whose step grows with its period,
-  and from the shorter dwells of the charge run, whose held charge settles to 0.01 fC within 30 ns of a
-  header change.
+  Every run is stepped at a 50th of header 7's period again, as before the cut. A second try stepped the
+  runs into a slower header at a 50th of that header's own period, with ten steps a period of the start
+  header at least. At ss and 125 C (hand run of commit c6f43e6) the step from 7 to 1 then read 0.0378%
+  against 0.0323% at header 7's step, because header 1 shows only six cycles in the 40 ns window. The
+  bench's cut comes only from the charge run, whose held charge settles to 0.01 fC within 30 ns of a header
+  change, so its dwells are 40 ns instead of 100 ns, and from the probe's step. With these, settle_pct read
+  0.0317% at ss and 125 C (hand run of commit 78c7f33) against 0.0323%.
