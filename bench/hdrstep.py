@@ -1,9 +1,11 @@
 """Ring frequency and vbp after a header step with the banks loaded, and the gate charge that each header holds."""
 
 import sys
+import time
 
 import numpy as np
 
+import dco
 import sim
 import tuning
 
@@ -13,18 +15,22 @@ DELAY = 0.5e-6
 WINDOW = 40e-9
 PARALLEL = 2
 
-# the probe's step is set for a fast bound, and its measured frequency sets the later runs' step
-PROBE_FASTEST = 2.4e9
+# the probe's step is set for a bound on header 7 at the corner's process, which the probe must stay 1.5 times
+# below (loaded, it runs at 724 MHz at ss, 1.71 V and -40 C, and 766 MHz at 125 C), and its measured frequency
+# sets the later runs' step. Every run keeps a 50th of header 7's period, because at a coarser step the simulated
+# period wanders from cycle to cycle by as much as the settling figure must resolve.
+PROBE_FASTEST = {"tt": 2.0e9, "ss": 1.4e9, "ff": 2.4e9}
 PROBE_STOP = 50e-9
 PROBE_WINDOW = (25e-9, 50e-9)
 # header 1 with every line loaded runs near 160 MHz at ss, 1.71 V and -40 C, so the window holds nine of its cycles
 FINAL_STOP = 80e-9
 FINAL_WINDOW = (20e-9, 80e-9)
 
-# the charge run holds vbp and walks every header from the top down, one dwell each
-STAIR_FIRST = 60e-9
-STAIR_DWELL = 100e-9
-STAIR_AVERAGE = 30e-9
+# the charge run holds vbp and walks every header from the top down, one dwell each. The held charge settles to
+# 0.01 fC within 30 ns of a header change at ss and -40 C.
+STAIR_FIRST = 40e-9
+STAIR_DWELL = 40e-9
+STAIR_AVERAGE = 10e-9
 
 
 def loaded(hdr):
@@ -155,14 +161,16 @@ def worst(values):
 
 
 def main():
+    began = dco.cpu_seconds(), time.time()
     folder = sim.context()[2]
 
     probe = f"hdrstep_probe{HIGH}"
-    sim.run(probe, deck_lines([(0, loaded(HIGH))], PROBE_STOP, 1 / (PROBE_FASTEST * tuning.STEPS_PER_CYCLE), None,
+    fastest = sim.per_corner(PROBE_FASTEST)
+    sim.run(probe, deck_lines([(0, loaded(HIGH))], PROBE_STOP, 1 / (fastest * tuning.STEPS_PER_CYCLE), None,
                               ["v(osc)", "v(vring)", "v(vbp)"], probe))
     table = sim.read_wrdata(folder / f"{probe}.dat", ["osc", "vring", "vbp"])
     speed = tuning.window_frequency(table["time"], table["osc"], *PROBE_WINDOW)
-    if speed > PROBE_FASTEST / 1.5:
+    if speed > fastest / 1.5:
         raise sim.SimError(f"header {HIGH} runs at {speed / 1e6:.0f} MHz, too near the probe's time step")
     step = 1 / (speed * tuning.STEPS_PER_CYCLE)
     held = window_mean(table["time"], table["vbp"], *PROBE_WINDOW)
@@ -216,6 +224,8 @@ def main():
         print(f"settle_{label}_pct = {settle[label]:.4g}")
     for hdr in sorted(final):
         print(f"f_hdr{hdr}_mhz = {final[hdr] / 1e6:.5g}")
+    print(f"cpu_s = {dco.cpu_seconds() - began[0]:.0f}", file=sys.stderr)
+    print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)
 
 
 if __name__ == "__main__":
