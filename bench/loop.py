@@ -32,13 +32,15 @@ BETA = ALPHA ** 2 / 8
 STEP = 1e-9
 SMALL_STEP_LSB = -6
 SETTLE_CYCLES = 240
-STEP_CYCLES = 60
+# the model's largest difference comes by cycle 30 at every corner, and ff's slow pull-in passes the correction
+# check from cycle 44 on (runs of c25b3b0 and 32d585a), so 48 cycles hold both
+STEP_CYCLES = 48
 HOLD = 20
 FIRST_EDGE = 10e-9
 # REF edges after the release wait this long past their place until the step run has seen the first DIV edge
 PARK = 5e-9
-# the harness only counts REF edges until the release, so they come four times as often there
-PRESET_PERIOD = PERIOD / 4
+# the harness only counts REF edges until the release, so they come eight times as often there
+PRESET_PERIOD = PERIOD / 8
 EDGE = 80e-12
 SOURCE_OHMS = 100
 # runs side by side; LOOP_PARALLEL lowers it where other work shares the cores
@@ -239,9 +241,14 @@ EXTRA_ROUNDS = 1
 
 
 def band_points(hdr):
-    """Round one's codes of a header: the model bench's coarse points at fine 0, with mid-scale fine at FINE_COARSE, the
-    one fine code that the band search counts at, right after fine 0 there."""
-    points = model.header_codes(hdr, False)
+    """Round one's codes of a header: the model bench's coarse points at fine 0 without its leading copy, with mid-scale
+    fine at FINE_COARSE, the one fine code that the band search counts at, right after fine 0 there.
+
+    The first code is kept although vring still settles through its window. It read 30 to 330 ppm off its copy in
+    the sign-off of c25b3b0, where the band search counts in steps of 0.4 %, and the header that the loop runs in is
+    measured again in full in round two.
+    """
+    points = model.header_codes(hdr, False)[1:]
     lead = next((index for index, code in enumerate(points) if code != (hdr, model.FINE_COARSE, 0)), len(points))
     return points[:lead] + [(hdr, model.FINE_COARSE, tuning.FINE_MID)] + points[lead:]
 
@@ -267,6 +274,17 @@ def header_decks(label, hdr, points):
     """
     (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [points], dco.SETTLE, dco.window(hdr), dco.fastest(hdr))
     return [(name, text, codes, [dco.window(hdr)] * len(points))]
+
+
+def band_table(plans):
+    """{code: Hz} of round one's runs, the first code of each included, failing a code too slow for its window or too
+    fast for its time step."""
+    table = {}
+    for name, _, codes, lengths in plans:
+        measured = tuning.read_sweep(name, codes, dco.SETTLE, lengths, dco.CYCLES)
+        dco.check_speed(codes[0][1][0], codes, measured, lengths)
+        table.update({code: hertz for (_, code), hertz in zip(codes, measured)})
+    return table
 
 
 def band_fit(periods):
@@ -358,7 +376,7 @@ class Fit:
         band = header_decks("loop_band", start, band_points(start))
         latency_name, latency_text = div.release_run(16, vdd)
         dco.run_pool([(name, text) for name, text, _, _ in band] + [(latency_name, latency_text)], PARALLEL)
-        self.add(band)
+        self.add(band, band_table)
         self.visited.append(start)
         divider = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
         self.latency = div.judge_release(divider, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
@@ -366,11 +384,11 @@ class Fit:
             raise sim.SimError("the divider gave no edge after its release")
         self.cpu["round_one"] = model.cpu_seconds() - began
         began = model.cpu_seconds()
-        self.transfer = model.tdc_transfer("loop_tdc")
+        self.transfer = model.tdc_lsb_offset("loop_tdc")
         self.cpu["tdc"] = model.cpu_seconds() - began
 
-    def add(self, plans):
-        for code, hertz in model.dco_table(plans).items():
+    def add(self, plans, reader=model.dco_table):
+        for code, hertz in reader(plans).items():
             self.table[code] = hertz
         self.points += sum(len(codes) for _, _, codes, _ in plans)
 
@@ -381,7 +399,7 @@ class Fit:
         began = model.cpu_seconds()
         plans = header_decks("loop_band", hdr, band_points(hdr))
         dco.run_pool([(name, text) for name, text, _, _ in plans], PARALLEL)
-        self.add(plans)
+        self.add(plans, band_table)
         self.visited.append(hdr)
         self.cpu["round_one"] += model.cpu_seconds() - began
 

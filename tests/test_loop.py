@@ -41,11 +41,11 @@ def test_gains_refuse_bad_inputs():
 def test_reference_parks_the_edges_after_release():
     early, late = loop.reference_lines(2, 1.8)
     times = [float(word) for word in early.split("pwl(")[1].rstrip(")").split()[0::2]]
-    assert times[1::4] == pytest.approx([10e-9, 15e-9, 20e-9])
-    assert loop.release_time(2) == pytest.approx(20e-9)
+    assert times[1::4] == pytest.approx([10e-9, 12.5e-9, 15e-9])
+    assert loop.release_time(2) == pytest.approx(15e-9)
     assert late.startswith("vref_late ref_src ref_early pulse(")
     level, high, delay, rise, fall, width, period = map(float, late.split("pulse(")[1].rstrip(")").split())
-    assert (level, high) == (0, 1.8) and delay == pytest.approx(40e-9 + loop.PARK)
+    assert (level, high) == (0, 1.8) and delay == pytest.approx(35e-9 + loop.PARK)
     assert (rise, fall, width + rise, period) == pytest.approx((loop.EDGE, loop.EDGE, 10e-9, 20e-9))
 
 
@@ -78,10 +78,10 @@ def test_step_control_puts_the_ref_edge_after_the_first_div_edge(tmp_path):
     table = sim.read_wrdata(tmp_path / "step.txt", ["ref", "div"])
     refs = sim.crossings(table["time"], table["ref"], vdd / 2)
     divs = sim.crossings(table["time"], table["div"], vdd / 2)
-    assert refs.size == 8 and divs.size == 1
-    assert np.diff(refs[:3]) == pytest.approx([5e-9, 5e-9], abs=1e-12)
+    assert refs.size == 9 and divs.size == 1
+    assert np.diff(refs[:3]) == pytest.approx([2.5e-9, 2.5e-9], abs=1e-12)
     assert refs[3] - divs[0] == pytest.approx(lead, abs=3e-12)
-    assert np.diff(refs[3:]) == pytest.approx([20e-9] * 4, abs=3e-12)
+    assert np.diff(refs[3:]) == pytest.approx([20e-9] * 5, abs=3e-12)
 
 
 def test_bits_are_msb_first():
@@ -182,13 +182,28 @@ def measured(params, codes):
 def test_round_codes():
     band = loop.band_points(2)
     middle = band.index((2, 7, 64))
-    assert band.count((2, 7, 64)) == 1 and [code for code in band if code != (2, 7, 64)] == model.header_codes(2, False)
+    assert band.count((2, 7, 64)) == 1 and [code for code in band if code != (2, 7, 64)] == model.header_codes(2, False)[1:]
     # mid-scale fine follows fine 0 at the same coarse code, before any coarse step
-    assert middle >= 1 and set(band[:middle]) == {(2, 7, 0)} and all(code[2] == 0 for code in band[middle + 1:])
+    assert band[:middle] == [(2, 7, 0)] and all(code[2] == 0 for code in band[middle + 1:])
     # header 4's deck is the model bench's own, which holds the check point already; other headers' get it last
     assert loop.header_points(4) == model.header_codes(4, True)
     assert loop.header_points(3) == model.header_codes(3, True) + [(3, *model.CHECK[1:])]
     assert loop.check_code(4) == model.CHECK
+
+
+def test_band_table_keeps_the_first_code(tmp_path, monkeypatch):
+    for name, value in (("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    readings = {"a": [400e6, 390e6, 300e6], "b": [800e6]}
+    monkeypatch.setattr(loop.tuning, "read_sweep", lambda name, codes, settle, window, least: readings[name])
+    plans = [("a", "", [(0.0, (1, 7, 0)), (1.0, (1, 7, 64)), (2.0, (1, 0, 0))], [45e-9] * 3),
+             ("b", "", [(0.0, (3, 7, 0))], [22e-9])]
+    assert loop.band_table(plans) == {(1, 7, 0): 400e6, (1, 7, 64): 390e6, (1, 0, 0): 300e6, (3, 7, 0): 800e6}
+    # a first code too slow for its window or too fast for its time step fails
+    for broken in (0.9 * loop.dco.CYCLES / 22e-9, 1.1 * loop.dco.fastest(3)):
+        readings["b"] = [broken]
+        with pytest.raises(sim.SimError):
+            loop.band_table(plans)
 
 
 def test_band_fit_takes_the_coarse_quadratic_and_the_mid_scale_lines():
@@ -258,7 +273,7 @@ def test_step_run_holds_every_cycle_and_the_paired_div_edge():
     last = loop.release_time(release) + loop.STEP_CYCLES * loop.PERIOD
     # the last REF edge, moved up to PARK late, and a DIV edge up to half a period after it are inside the run
     assert stop - (last + loop.PARK) == pytest.approx(loop.PERIOD / 2)
-    assert stop == pytest.approx(10e-9 + 12 * 5e-9 + 60 * 20e-9 + 5e-9 + 10e-9)
+    assert stop == pytest.approx(10e-9 + 12 * 2.5e-9 + 48 * 20e-9 + 5e-9 + 10e-9)
 
 
 def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypatch):
