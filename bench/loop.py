@@ -32,8 +32,8 @@ BETA = ALPHA ** 2 / 8
 STEP = 1e-9
 SMALL_STEP_LSB = -6
 SETTLE_CYCLES = 240
-# the model's largest difference comes by cycle 30 at every corner, and ff's slow pull-in passes the correction
-# check from cycle 44 on (runs of c25b3b0 and 32d585a), so 48 cycles hold both
+# the step's largest difference from the model comes by cycle 35 at every corner, and ff's slow pull-in passes the
+# correction check only from cycle 40 to 44 on, so 48 cycles hold both
 STEP_CYCLES = 48
 HOLD = 20
 FIRST_EDGE = 10e-9
