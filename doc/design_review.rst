@@ -302,7 +302,7 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - The sign-off needed about 400 CPU-minutes.
      - A budget of 200 CPU-minutes with fault reruns.
-     - Each bench's CPU at tt is in the README. The band-table points take three cycles at the slowest bound and the block runs drop the divider, which cuts the dco bench from 2978 to 770 CPU-seconds and the model bench from 2885 to about 1000 at tt. The loop bench measures round one only in the headers that its band search reads, starts the controller with no waits and moves the step run's REF edges inside that run instead of by a probe, which leaves one transistor run of 12 preset edges and 60 REF cycles. Its budget is still missed and listed (ci_minutes).
+     - Each bench's CPU at tt is in the README. The band-table points take three cycles at the slowest bound and the block runs drop the divider, which cuts the dco bench from 2978 to 770 CPU-seconds and the model bench from 2885 to about 1000 at tt. The loop bench measures round one only in the headers that its band search reads, starts the controller with no waits and moves the step run's REF edges inside that run instead of by a probe, which leaves one transistor run of 12 preset edges and 60 REF cycles (since cut to 12 preset edges 2.5 ns apart and 48 REF cycles, README, CPU). Its budget is still missed and listed (ci_minutes).
    * - U12
      - moderate
      - The planted short replica moved the TDC offset by 1.34 LSB at tt and would likely pass at ff.

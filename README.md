@@ -40,7 +40,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 | Relock, worst of the 72 mode changes from codes stored at the other temperature extreme | ≤ 3 us | 423 of 432 unsettled in 8 us | 422 of 432 | 427 of 432 | model |
 | Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps (stretch 10 ps) | 9.17 ps | 10.57 ps | 8.49 ps | model (estimate from simulated sensitivities and device noise, reference noiseless) |
 
-The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run of 60 REF cycles on transistors alone, started in lock with a step of about 6 LSB. At ff, mode 8 sits in header 2, where the transistor run now locks but its step does not follow the model's (doc/failures/loop-ff-header-offset.rst). The segmented fine bank brings the bandwidth at ff within its limit (2.79 MHz, where the binary bank's carry gave 3.33 MHz). The jitter row is met at every corner, because the bias's devices are larger and vbp is filtered at about 45 kHz, and the model follows the simulated slow spectrum. The planted fault in tests/faults/vbp_filter_cap.patch, which leaves the filter's capacitor out, reads 19.6 ps at tt (`signoff sim` of the model bench with the patch applied to commit 8966086, whose bias is this release's), but it is not in the sign-off's fault list, because the sign-off reruns the model bench at three corners for it on a quarter of the machine after every other bench, which took CI past its 120 minutes. Relock and the rows that cross temperature still fail on drift (doc/attempts).
+The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run of 48 REF cycles on transistors alone, started in lock with a step of about 6 LSB. At ff, mode 8 sits in header 2, where the transistor run now locks but its step does not follow the model's (doc/failures/loop-ff-header-offset.rst). The segmented fine bank brings the bandwidth at ff within its limit (2.79 MHz, where the binary bank's carry gave 3.33 MHz). The jitter row is met at every corner, because the bias's devices are larger and vbp is filtered at about 45 kHz, and the model follows the simulated slow spectrum. The planted fault in tests/faults/vbp_filter_cap.patch, which leaves the filter's capacitor out, reads 19.6 ps at tt (`signoff sim` of the model bench with the patch applied to commit 8966086, whose bias is this release's), but it is not in the sign-off's fault list, because the sign-off reruns the model bench at three corners for it on a quarter of the machine after every other bench, which took CI past its 120 minutes. Relock and the rows that cross temperature still fail on drift (doc/attempts).
 
 The project's own rows:
 
@@ -64,23 +64,25 @@ The project's own rows:
 
 ### CPU
 
-The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with the fine_ends bench and the third fault added to the 76 minutes of the release before. The benches were then cut to the time steps that their figures need. Every figure below is from a `signoff sim` run at one corner (schematic), timed as the user and system time of the whole run, on a machine with six to nine of its eight cores busy with other runs, so the CPU-seconds are high against a quiet machine and compare only with one another.
+The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with the fine_ends bench and the third fault added to the 76 minutes of the release before. The benches were then cut to the time steps, settling and reads that their figures need, in two rounds. Every figure below is from a `signoff sim` run at one corner (schematic), timed as the user and system time of the whole run, on a machine with several of its eight cores busy with other runs, so the CPU-seconds compare only with one another.
 
 | Bench | Cut | CPU-s before | CPU-s after | Figures after, against before |
 |---|---|---|---|---|
-| dco | each code settles 1.5 periods of its header's bound (4 to 6 ns), and the windows are shorter at tt | 2747 | 2181 | every band point within 0.021% at tt; fine polarity now checked line by line, fu4 to fu6 included (commit 2376fdc) |
+| dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds | 2747 | 1295 at tt, 1485 at ss | lowest band 222.738 MHz, highest 1645.13 MHz and overlap 0.7783 at tt, lowest band 163.762 MHz at ss, against 222.7, 1645, 0.779 and 163.8 (commit a852c8e) |
 | model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input | 2936 | about 2110 | every figure equal at tt but jitter, 9.214 ps against 9.168 (commit 2376fdc) |
-| loop | round one only in the headers that the band search reads, the harness preset at reset, and the REF edges moved inside the step run instead of by a probe run | 2236 in the run of 41d2039 | 3085 at tt, 4045 at ff | locked at tt and ff; static phase error 13.59 and 49.38 ps; model agreement 14.8% and 102% (commit 32d585a); at ss locked, 48.64 ps and 23.9%, in 3089 CPU-seconds (sign-off of commit c25b3b0, whose tt figures are the same) |
-| fine_ends | each code waits four periods and reads three, at a bound on its own period, with edges from a cubic | about 6000 a corner, from its time steps | about 3640 at ss | worst DNL 0.153 and 0.177 LSB at ss, cold and hot, against 0.145 with 40 ns of settling (commit 062f579); now run at ss and ff only |
-| fine | as fine_ends, half the time steps | | 270 at tt | header 4 DNL 0.016 LSB at tt, 0.058 at ss, 0.086 at ss and -40 C, as before |
-| duty | the output restorer starts at its settled charge | 240 a run | 137 a run | 47.56%, 48.56% and 47.79% at tt, ss and ff, against 47.28% read before it had settled (commit df94e70) |
-| bias | start-up runs step up to 100 ns while the ring is stopped | 1755 | 939 | every figure equal at tt |
-| div | sweep runs at 25 points a cycle of their fastest clock | 475 | 313 | every figure equal at tt |
-| hop | the divider's clock input in place of the divider | 562 | 318 | 0.99326 against 0.99325 at tt |
-| hdrstep | the divider's clock input in place of the divider; now run at ss and at ss and -40 C only, where the header settles slowest | | about 1790 a run | 0.01293% at tt and 0.01263% at tt and -40 C, against 0.013% (commit f56c460) |
-| tdc | not cut, because its thresholds need the 10 ps step and the 2.5 ns cycle | 210 a run | 210 a run | |
+| loop | round one only in the headers that the band search reads; the step run preset by 12 edges 2.5 ns apart and then 48 REF cycles; the TDC's LSB and offset from the sweep points that set them | 2236 in the run of 41d2039; 3085 at tt and 4045 at ff after the first cut | 2454 at tt, 2505 at ss, 3390 at ff | locked at every corner; static phase error 13.81, 78.1 and 54.67 ps; model agreement 13.9%, 25.2% and 102% at tt, ss and ff (commit 511bbba) |
+| fine_ends | each code settles three periods and reads three, at a time step bound by the header alone, with windows from each run's own top code | about 6000 a corner | 2376 at ss | worst DNL 0.165 and 0.187 LSB at ss, cold and hot, against 0.170 and 0.184 (commit 0135390); run at ss and ff only |
+| fine | as fine_ends | 270 at tt | 171 to 225 a run | header 4 DNL 0.0176 LSB at tt, 0.060 at ss, 0.092 at ss and −40 C and 0.051 at ff, against 0.016, 0.058, 0.086 and 0.048 (commit 0135390) |
+| duty | the output restorer starts at its settled charge; the code prediction and the probes in one ngspice session | 240 a run | 77 to 83 at tt, 89 to 109 at ss and ff | 47.56%, 48.56% and 47.80% at tt, ss and ff, as before (commit 4f4cf02) |
+| bias | start-up runs step up to 100 ns while the ring is stopped; the lower headers in a run of their own at a coarser time step | 1755 | 643 at tt | max/min 1.188, 1.076 at a fixed current, pushing 36.0 %/V, as in the run of 76483f2 (commit 170e0eb) |
+| div | sweep runs at 25 points a cycle of their fastest clock | 475 | about 305 | every figure equal at tt |
+| hop | the divider's clock input in place of the divider; band ends read over 10 ns, 10 ns of settling after a fine change and 10 ns of hold after each hop | 562 | 258 at tt | 0.99326 against 0.99325 (commit 170e0eb) |
+| hdrstep | the divider's clock input in place of the divider; run at ss and at ss and −40 C only, where the header settles slowest; every run stepped at a 50th of header 7's period, with the charge run's dwells 40 ns | about 1790 a run | 1217 at ss, 971 at ss and −40 C | 0.0317% and 0.0268%, against 0.032% and 0.027% (commit 170e0eb) |
+| power | the code searched in three short runs without the divider; the power read over two reference cycles after 20 ns | not timed | 517 at tt | 7.306 mW at 800.70 MHz, against 7.30 mW (commit 170e0eb) |
+| band | the divider's clock input in place of the divider; each code's time step and window sized to bounds at the run's corner | not timed | 12 to 21 a run | every figure at ss, ss and −40 C and ff at 125 C equal to three figures (commit 129098c) |
+| tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them | 210 a run | about 200 to 245 a run | 27.40 ps, 0.040 LSB and 6.00 ps at tt, as before (commit fd7e96f) |
 
-The TDC's 20 mismatch samples, three corners and the fault's three reruns take some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). The sign-off has not been run on two cores, and it needs more than the 200 CPU-minutes that the architecture budgets for it (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the duty restorer's settling, the TDC's time step and KLU in the ring decks give the measurements behind the cuts.
+The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the sign-off needs about 38000 CPU-seconds by the figures above, more than the 200 CPU-minutes that the architecture budgets for it, and it has not been run on two cores (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step and sweep order and KLU in the ring decks give the measurements behind the cuts.
 
 ## Tools
 
