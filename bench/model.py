@@ -25,7 +25,7 @@ import measure  # noqa: E402
 import modes  # noqa: E402
 import sampled  # noqa: E402
 import switching  # noqa: E402
-from plant import Plant, extended, slow_spectrum  # noqa: E402
+from plant import LINE_UNITS, Plant, Unmeasured, extended, slow_spectrum  # noqa: E402
 
 # three runs side by side, as the oscillator bench runs them
 PARALLEL = int(os.environ.get("MODEL_PARALLEL", "3"))
@@ -37,6 +37,12 @@ FINE_COARSE = 7
 LINE_CODES = (1, 2, 4, 8, 16, 32, 48, 64)
 BEND_CODES = (63, tuning.FINE_TOP)
 CHECK = (4, FINE_COARSE, 95)
+# headers that the loop figures run at any code but the ends of their span at -40 C, the corner's own temperature or
+# 125 C (runs of c25b3b0), the controller's start header among them. The relock and overshoot figures follow one
+# trajectory of the quantised loop, so a header that the loop runs in keeps the fit it always had. Every other header
+# is read at its coarse points and its slowest code, and a figure that runs it at any code but (0, 0) and (15, 127)
+# has it measured in full and is worked out again.
+FULL_HEADERS = {"tt": (1, 2, 3, 4), "ss": (2, 3, 4, 5, 6, 7), "ff": (1, 2, 3, 4)}
 # the other extreme can run faster than the corner's own, so its time step is set for a faster ring
 OTHER_SPEED = 1.3
 TDC_ROUNDS = 2
@@ -97,20 +103,6 @@ def header_codes(hdr, with_fine):
     return points
 
 
-def header_deck(label, hdr, points, speed=1.0):
-    """One header's deck, with a window a code as the oscillator bench sizes them. The divider's clock input stands in
-    for the divider, which would double the CPU and moves the ring by under 10 ppm."""
-    lengths = dco.header_windows(points)
-    (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [points], dco.SETTLE, [lengths], dco.fastest(hdr) * speed,
-                                               divider=False)
-    return name, text, codes, lengths
-
-
-def dco_decks(label, with_fine, speed=1.0):
-    """One deck a header, so that no header change disturbs the bias inside a run."""
-    return [header_deck(label, hdr, header_codes(hdr, with_fine), speed) for hdr in tuning.HEADERS]
-
-
 def dco_table(plans, speed=1.0):
     """{code: Hz} of the runs, each without its leading copy, failing a code too slow for its window or too fast for its
     time step, which was set for speed times the corner's bound."""
@@ -121,6 +113,61 @@ def dco_table(plans, speed=1.0):
         for (_, code), hertz in list(zip(codes, measured))[1:]:
             table[code] = hertz
     return table
+
+
+def band_codes(hdr):
+    """Codes of a header that the loop figures read only at the ends of its span."""
+    points = [(hdr, FINE_COARSE, 0)] * 2 + [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
+    return points + [(hdr, tuning.COARSE_TOP, tuning.FINE_TOP)]
+
+
+def header_deck(label, points, speed=1.0, partial=False):
+    """One header's deck as (name, text, schedule, settles, windows), with a window a code as the oscillator bench sizes
+    them. The divider's clock input stands in for the divider, which would double the CPU and moves the ring by under
+    10 ppm. A partial header, which the loop figures read only at the ends of its span, settles and reads as a band
+    table code does, to some 40 ppm, with the first copy as long as one code."""
+    hdr = points[0][0]
+    if partial:
+        settles = [dco.SETTLE] + [dco.code_settle(*code) for code in points[1:]]
+        lengths = [dco.code_window(*point) for point in points]
+        lengths[-1] += dco.TAIL
+    else:
+        settles, lengths = [dco.SETTLE] * len(points), dco.header_windows(points)
+    codes = tuning.schedule(points, 0.0, [settle + length for settle, length in zip(settles, lengths)])
+    stop = codes[-1][0] + settles[-1] + lengths[-1]
+    name = f"{label}_0"
+    body = tuning.testbench(codes, stop, sim.context()[2] / f"{name}.dat", fastest=dco.fastest(hdr) * speed, divider=False)
+    return name, sim.deck(f"larvet oscillator {name}", body), codes, settles, lengths
+
+
+def deck_table(plans, speed=1.0):
+    """{code: Hz} of runs from header_deck, each without its leading copy, failing a code too slow for its window or
+    too fast for its time step, which was set for speed times the corner's bound."""
+    table = {}
+    for name, _, codes, settles, lengths in plans:
+        data = sim.read_wrdata(sim.context()[2] / f"{name}.dat", ["osc"])
+        measured = [tuning.window_frequency(data["time"], data["osc"], start + settle, start + settle + length, dco.CYCLES)
+                    for (start, _), settle, length in zip(codes, settles, lengths)]
+        dco.check_speed(codes[0][1][0], codes[1:], measured[1:], lengths[1:], speed)
+        for (_, code), hertz in list(zip(codes, measured))[1:]:
+            table[code] = hertz
+    return table
+
+
+def band_fit(periods):
+    """Coarse quadratic and fine line weights of a header from its periods {(c, fine): s} at the coarse points and at its
+    slowest code, with every unit of the bank alike and no bend."""
+    poly = np.polyfit(COARSE_POINTS, [periods[c, 0] for c in COARSE_POINTS], 2)
+    unit = (periods[tuning.COARSE_TOP, tuning.FINE_TOP] - np.polyval(poly, tuning.COARSE_TOP)) / tuning.FINE_TOP
+    return {"coarse": poly.tolist(), "fine": [unit * units for units in LINE_UNITS], "bend": 0.0, "partial": True}
+
+
+def own_headers(table, full):
+    """Fit of every header at the corner's own temperature, from {(hdr, c, fine): Hz}."""
+    headers = fit.dco_points({code: hertz for code, hertz in table.items() if code[0] in full})
+    for hdr in sorted({code[0] for code in table} - set(full)):
+        headers[hdr] = band_fit({code[1:]: 1 / hertz for code, hertz in table.items() if code[0] == hdr})
+    return dict(sorted(headers.items()))
 
 
 def tdc_transfer(label):
@@ -192,39 +239,67 @@ def fine_weights_at(entry, table, hdr, reference):
     return [weight * share for weight in entry["fine"]], entry.get("bend", 0.0) * share
 
 
-def block_parameters(own, other):
-    """Model parameters from the block runs at the corner's temperature and at the other extreme."""
-    _, vdd, _ = sim.corner()
-    own_plans = dco_decks("model_dco", True)
-    with temperature(other):
-        other_plans = dco_decks("model_dco_other", False, OTHER_SPEED)
-    latency_name, latency_text = div.release_run(16, vdd)
-    dco.run_pool([(name, text) for name, text, _, _ in own_plans + other_plans] + [(latency_name, latency_text)], PARALLEL)
+class Blocks:
+    """Block runs at the corner's temperature and at the other extreme, and the model parameters fitted to them."""
 
-    own_table, other_table = dco_table(own_plans), dco_table(other_plans, OTHER_SPEED)
-    check = own_table.pop(CHECK)
-    divider_table = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
-    latency = div.judge_release(divider_table, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
-    if latency is None:
-        raise sim.SimError("the divider gave no edge after its release")
+    def __init__(self, own, other):
+        _, vdd, _ = sim.corner()
+        self.own, self.other = own, other
+        self.full = set(sim.per_corner(FULL_HEADERS))
+        own_plans = [header_deck(f"model_dco_h{hdr}", self.codes(hdr), partial=hdr not in self.full) for hdr in tuning.HEADERS]
+        with temperature(other):
+            other_plans = [header_deck(f"model_dco_other_h{hdr}", header_codes(hdr, False), OTHER_SPEED, hdr not in self.full)
+                           for hdr in tuning.HEADERS]
+        latency_name, latency_text = div.release_run(16, vdd)
+        dco.run_pool([plan[:2] for plan in own_plans + other_plans] + [(latency_name, latency_text)], PARALLEL)
 
-    own_tdc = tdc_lsb_offset("model_tdc")
-    with temperature(other):
-        other_tdc = tdc_lsb_offset("model_tdc_other")
+        self.table, self.other_table = deck_table(own_plans), deck_table(other_plans, OTHER_SPEED)
+        self.check_hz = self.table.pop(CHECK)
+        divider_table = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
+        self.latency = div.judge_release(divider_table, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
+        if self.latency is None:
+            raise sim.SimError("the divider gave no edge after its release")
 
-    own_point = fit.point(own, own_table, own_tdc["lsb"], own_tdc["lsb"] / 2 - own_tdc["offset"])
-    other_headers = {}
-    for hdr, entry in own_point["headers"].items():
-        points = {(c, 0): 1 / other_table[hdr, c, 0] for c in COARSE_POINTS}
-        weights, bend = fine_weights_at(entry, other_table, hdr, 1 / own_table[hdr, FINE_COARSE, 0])
-        # the coarse fit at the other extreme takes the fine weights as known
-        coarse = np.polyfit(COARSE_POINTS, [points[c, 0] for c in COARSE_POINTS], 2)
-        other_headers[hdr] = {"coarse": coarse.tolist(), "fine": weights, "bend": bend}
-    other_point = {"temp": other, "tdc_lsb": other_tdc["lsb"], "tdc_offset": other_tdc["lsb"] / 2 - other_tdc["offset"],
-                   "headers": other_headers}
-    params = fit.parameters([own_point, other_point], fit.divider(latency, div.RELEASE_MHZ * 1e6))
-    info = {"check_hz": check, "latency": latency, "lsb": own_tdc["lsb"], "lsb_other": other_tdc["lsb"]}
-    return params, info
+        self.tdc = tdc_lsb_offset("model_tdc")
+        with temperature(other):
+            self.other_tdc = tdc_lsb_offset("model_tdc_other")
+
+    def codes(self, hdr):
+        return header_codes(hdr, True) if hdr in self.full else band_codes(hdr)
+
+    def measure(self, hdr):
+        """A partial header run again in full at both temperatures."""
+        if hdr in self.full or hdr not in tuning.HEADERS:
+            raise sim.SimError(f"header {hdr!r} cannot be measured in full again")
+        plan = header_deck(f"model_dco_full_h{hdr}", header_codes(hdr, True))
+        with temperature(self.other):
+            other_plan = header_deck(f"model_dco_other_full_h{hdr}", header_codes(hdr, False), OTHER_SPEED)
+        dco.run_pool([plan[:2], other_plan[:2]], PARALLEL)
+        self.table = {code: hertz for code, hertz in self.table.items() if code[0] != hdr}
+        self.table.update(deck_table([plan]))
+        self.other_table.update(deck_table([other_plan], OTHER_SPEED))
+        self.full.add(hdr)
+
+    def parameters(self):
+        own_tdc, other_tdc = self.tdc, self.other_tdc
+        own_point = {"temp": float(self.own), "tdc_lsb": float(own_tdc["lsb"]),
+                     "tdc_offset": float(own_tdc["lsb"] / 2 - own_tdc["offset"]), "headers": own_headers(self.table, self.full)}
+        other_headers = {}
+        for hdr, entry in own_point["headers"].items():
+            points = {(c, 0): 1 / self.other_table[hdr, c, 0] for c in COARSE_POINTS}
+            weights, bend = fine_weights_at(entry, self.other_table, hdr, 1 / self.table[hdr, FINE_COARSE, 0])
+            # the coarse fit at the other extreme takes the fine weights as known
+            coarse = np.polyfit(COARSE_POINTS, [points[c, 0] for c in COARSE_POINTS], 2)
+            other_headers[hdr] = {"coarse": coarse.tolist(), "fine": weights, "bend": bend}
+            if entry.get("partial"):
+                other_headers[hdr]["partial"] = True
+        other_point = {"temp": self.other, "tdc_lsb": other_tdc["lsb"], "tdc_offset": other_tdc["lsb"] / 2 - other_tdc["offset"],
+                       "headers": other_headers}
+        return fit.parameters([own_point, other_point], fit.divider(self.latency, div.RELEASE_MHZ * 1e6))
+
+    @property
+    def info(self):
+        return {"check_hz": self.check_hz, "latency": self.latency, "lsb": self.tdc["lsb"], "lsb_other": self.other_tdc["lsb"]}
 
 
 # the loop on the model
@@ -290,6 +365,9 @@ def tracked(params, calibrated_at, run_at, codes, alpha, beta, latency):
     return response_range(params, run_at, moved, scaled, latency)
 
 
+ESTIMATES = {}
+
+
 def device_noise(params, own, codes):
     """White FM h0 and the slow part's S_y of the oscillator at the codes of modes 8 and 0 (near 800 and 400 MHz), as
     (f0, h0, {"frequency", "density"}) in rising f0, from the noise bench's simulated sensitivities and device noise,
@@ -302,7 +380,10 @@ def device_noise(params, own, codes):
     levels = []
     for label, mode in (("model_noise_fast", 8), ("model_noise_slow", 0)):
         code = (codes[mode].hdr, codes[mode].c, codes[mode].fine)
-        result = noise.estimate(code, plant.frequency(*code), label, divider=False, parallel=PARALLEL)
+        # a fit worked out again keeps the estimates at codes that it leaves where they were
+        if (label, code) not in ESTIMATES:
+            ESTIMATES[label, code] = noise.estimate(code, plant.frequency(*code), label, divider=False, parallel=PARALLEL)
+        result = ESTIMATES[label, code]
         f0 = result["f0"]
         frequency, density = slow_spectrum(noise.slow_frequency_noise(result))
         levels.append((f0, noise.summary(result)["white_fm_rad2hz"] / f0 ** 2, {"frequency": frequency, "density": density}))
@@ -550,11 +631,21 @@ def main():
     began = cpu_seconds(), time.time()
     corner, _, own = sim.corner()
     other = EXTREMES[0] if own > sum(EXTREMES) / 2 else EXTREMES[1]
-    params, info = block_parameters(own, other)
-    # the fitted parameters stay in the run folder, so that the loop's figures can be read again without the block runs
-    (sim.context()[2] / "model_params.json").write_text(json.dumps(params, indent=1, default=float))
+    blocks = Blocks(own, other)
+    for _ in tuning.HEADERS:
+        params = blocks.parameters()
+        # the fitted parameters stay in the run folder, so that the loop's figures can be read again without the block runs
+        (sim.context()[2] / "model_params.json").write_text(json.dumps(params, indent=1, default=float))
+        try:
+            figures, notes, failures = loop_figures(params, own)
+            break
+        except Unmeasured as missing:
+            print(f"model: {missing}, so it is measured in full and the figures are worked out again", file=sys.stderr)
+            blocks.measure(missing.hdr)
+    else:
+        raise sim.SimError("the loop figures still run a header that is not measured in full")
+    info = blocks.info
     check = Plant(params, own).frequency(*CHECK)
-    figures, notes, failures = loop_figures(params, own)
 
     print(f"lsb_ps = {info['lsb'] * 1e12:.2f}")
     print(f"lsb_other_ps = {info['lsb_other'] * 1e12:.2f}")

@@ -16,6 +16,7 @@ FINE_BINARY, FINE_UNARY = 4, 7
 FINE_LINES = FINE_BINARY + FINE_UNARY
 LINE_UNITS = tuple([1 << line for line in range(FINE_BINARY)] + [1 << FINE_BINARY] * FINE_UNARY)
 COARSE_TOP = 15
+FINE_TOP = (1 << FINE_BITS) - 1
 RATIOS = range(8, 17)
 SLOW_BLOCK = 1 << 12
 
@@ -138,6 +139,14 @@ def fitted_levels(slow, corners, step, per_octave=8):
     return weights.reshape(2, corners.size)
 
 
+class Unmeasured(Exception):
+    """A code was asked of a header that its fit holds only at the ends of its span."""
+
+    def __init__(self, hdr, c, fine):
+        super().__init__(f"header {hdr} is fitted only at the ends of its span, not at c = {c}, fine = {fine}")
+        self.hdr = hdr
+
+
 def header_table(params):
     """Headers of the fit, the same at every temperature point."""
     return sorted(map(int, params["points"][0]["headers"]))
@@ -170,6 +179,8 @@ class Plant:
             fine = np.array([entry["fine"] for entry in entries], float)
             bend = np.array([entry.get("bend", 0.0) for entry in entries], float)
             self.headers[hdr] = (coarse, fine, bend)
+        self.partial = {hdr for hdr in self.headers
+                        if any((point["headers"].get(hdr) or point["headers"][str(hdr)]).get("partial") for point in points)}
         self.temperature = float(self.temps[0] if temperature is None else temperature)
         self._table_temperature = None
 
@@ -230,6 +241,8 @@ class Plant:
     def _period(self, hdr, c, fine):
         if not 0 <= c <= COARSE_TOP or not 0 <= fine < 1 << FINE_BITS:
             raise ValueError(f"code c = {c}, fine = {fine} is out of range")
+        if int(hdr) in self.partial and (c, fine) not in ((0, 0), (COARSE_TOP, FINE_TOP)):
+            raise Unmeasured(int(hdr), c, fine)
         coarse, weights, bend = self._weights(int(hdr))
         value = float(np.polyval(coarse, c) + weights @ LEVELS[int(fine)] + bend * int(fine) ** 2)
         if not value > 0:

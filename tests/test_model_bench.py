@@ -174,19 +174,100 @@ def test_dco_table_fails_a_code_too_slow_for_its_window_or_too_fast_for_its_step
     assert model.dco_table(plans, 1.2)[3, 0, 0] == pytest.approx(1.1 * fast)
 
 
-def test_dco_decks_give_each_code_its_own_window(run_folder):
-    for _, _, codes, lengths in model.dco_decks("decks", True):
+def test_header_decks_keep_each_code_s_own_window(run_folder):
+    for hdr in model.tuning.HEADERS:
+        _, _, codes, settles, lengths = model.header_deck(f"decks_h{hdr}", model.header_codes(hdr, True))
         points = [code for _, code in codes]
+        assert points == model.header_codes(hdr, True)
         assert lengths == model.dco.header_windows(points)
-        assert min(lengths) < model.dco.window(points[0][0])
+        assert settles == [model.dco.SETTLE] * len(points)
+        assert [start for start, _ in codes] == pytest.approx([start for start, _ in model.tuning.schedule(points, model.dco.SETTLE, lengths)],
+                                                             rel=1e-12)
 
 
-def test_dco_decks_load_the_ring_with_the_divider_input_alone(run_folder):
+def test_partial_decks_settle_and_read_as_the_band_table(run_folder):
+    _, _, codes, settles, lengths = model.header_deck("decks_h6", model.band_codes(6), partial=True)
+    points = [code for _, code in codes]
+    assert settles[0] == model.dco.SETTLE and settles[1:] == [model.dco.code_settle(*code) for code in points[1:]]
+    assert lengths[:-1] == [model.dco.code_window(*code) for code in points[:-1]]
+    assert lengths[-1] == pytest.approx(model.dco.code_window(*points[-1]) + model.dco.TAIL)
+    assert sum(settles) + sum(lengths) < 0.5 * (model.dco.SETTLE * 14 + sum(model.dco.header_windows(model.header_codes(6, True))))
+
+
+def test_header_decks_load_the_ring_with_the_divider_input_alone(run_folder):
     (run_folder / "cells.spice").write_text("* cells\n.subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
-    plans = model.dco_decks("decks", True)
-    assert len(plans) == len(model.tuning.HEADERS)
-    for _, text, _, _ in plans:
+    for points, partial in ((model.header_codes(4, True), False), (model.band_codes(6), True)):
+        _, text, _, _, _ = model.header_deck("decks", points, partial=partial)
         assert "\ncdiv clk_fb 0 4f\n" in text and "\nxdiv " not in text
+
+
+def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypatch):
+    plan = model.header_deck("decks_h6", model.band_codes(6), partial=True)
+    name, _, codes, settles, lengths = plan
+    frequencies = [900e6, 900e6, 1.2e9, 700e6, 600e6]
+    time = np.arange(0, codes[-1][0] + settles[-1] + lengths[-1], 2e-12)
+    # each code runs 10% fast until its settling ends
+    edges = [start for start, _ in codes] + [time[-1] + 1]
+    wave = np.empty_like(time)
+    for index, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        inside = (time >= start) & (time < stop)
+        fast = inside & (time < start + settles[index])
+        rate = np.where(fast, 1.1 * frequencies[index], frequencies[index])
+        wave[inside] = np.sin(2 * np.pi * np.cumsum(rate[inside]) * 2e-12)
+    monkeypatch.setattr(model.sim, "read_wrdata", lambda path, columns: {"time": time, "osc": 0.9 + 0.9 * wave})
+    table = model.deck_table([plan])
+    assert sorted(table) == sorted(model.band_codes(6)[1:])
+    for code, frequency in zip(model.band_codes(6)[1:], frequencies[1:]):
+        assert table[code] == pytest.approx(frequency, rel=1e-3)
+
+
+def test_band_codes_read_the_coarse_points_and_the_slowest_code():
+    assert model.band_codes(6) == [(6, 7, 0), (6, 7, 0), (6, 0, 0), (6, 15, 0), (6, 15, 127)]
+
+
+def test_band_fit_meets_its_points():
+    def period(c, fine):
+        return 1e-9 * (1 + 0.02 * c + 3e-4 * c ** 2) + 4e-13 * fine + 1e-15 * fine ** 2
+
+    periods = {code: period(*code) for code in ((0, 0), (7, 0), (15, 0), (15, 127))}
+    entry = model.band_fit(periods)
+    assert entry["partial"] and entry["bend"] == 0.0
+    assert entry["fine"][0] == pytest.approx(4e-13 + 127e-15) and entry["fine"][-1] == pytest.approx(16 * (4e-13 + 127e-15))
+    plant_params = params()
+    for point in plant_params["points"]:
+        point["headers"] = {3: entry}
+    shown = plant.Plant(plant_params)
+    for code in ((0, 0), (15, 127)):
+        assert shown.period(3, *code) == pytest.approx(periods[code], rel=1e-12)
+    for c in (0, 7, 15):
+        assert np.polyval(entry["coarse"], c) == pytest.approx(periods[c, 0], rel=1e-12)
+    with pytest.raises(KeyError):
+        model.band_fit({key: value for key, value in periods.items() if key != (15, 127)})
+
+
+def test_a_partial_header_refuses_every_code_but_the_ends_of_its_span():
+    entry = model.band_fit({(0, 0): 1.0e-9, (7, 0): 1.2e-9, (15, 0): 1.5e-9, (15, 127): 1.6e-9})
+    plant_params = params()
+    for point in plant_params["points"]:
+        point["headers"] = {3: entry, 4: dict(entry, partial=False)}
+    shown = plant.Plant(plant_params)
+    assert shown.period(3, 0, 0) == pytest.approx(1.0e-9) and shown.period(3, 15, 127) == pytest.approx(1.6e-9)
+    shown.period(4, 5, 33)
+    for code in ((7, 0), (8, 64), (15, 126), (0, 1)):
+        with pytest.raises(plant.Unmeasured) as raised:
+            shown.period(3, *code)
+        assert raised.value.hdr == 3
+
+
+def test_own_headers_fit_partial_headers_apart():
+    periods = {}
+    for hdr in (2, 5):
+        codes = model.header_codes(hdr, True) if hdr == 2 else model.band_codes(hdr)
+        for _, c, fine in codes[1:]:
+            periods[hdr, c, fine] = 1 / (hdr * 1e8 * (1 - 0.01 * c) * (1 - 5e-4 * fine))
+    headers = model.own_headers(periods, {2})
+    assert sorted(headers) == [2, 5]
+    assert headers[5]["partial"] and "partial" not in headers[2]
 
 
 def fake_tdc(monkeypatch, thresholds):
@@ -250,3 +331,26 @@ def test_ranked_keeps_the_flops_that_set_the_ends_and_the_middle():
     lower[6], upper[6] = lower[7], upper[7]
     picked = np.nonzero(model.ranked(lower, upper, (0, 7, 8, 15)))[0]
     assert {0, 6, 7, 15} <= set(picked) and not {1, 2, 3, 4, 5, 10, 11, 12, 13, 14} & set(picked)
+
+
+def test_measure_runs_a_partial_header_in_full_at_both_temperatures(run_folder, monkeypatch):
+    blocks = object.__new__(model.Blocks)
+    blocks.own, blocks.other, blocks.full = 25.0, 125.0, {2}
+    blocks.table = {(5, 7, 0): 1e9, (5, 15, 127): 7e8, (2, 7, 0): 5e8}
+    blocks.other_table = {(5, 7, 0): 1.1e9, (2, 7, 0): 5.5e8}
+    ran = []
+    monkeypatch.setattr(model.dco, "run_pool", lambda jobs, parallel: ran.extend(name for name, _ in jobs))
+
+    def deck_table(plans, speed=1.0):
+        hertz = 1.2e9 if speed == model.OTHER_SPEED else 1.0e9
+        return {code: hertz for name, _, codes, _, _ in plans for _, code in codes[1:]}
+
+    monkeypatch.setattr(model, "deck_table", deck_table)
+    blocks.measure(5)
+    assert ran == ["model_dco_full_h5_0", "model_dco_other_full_h5_0"]
+    assert blocks.full == {2, 5}
+    assert set(code for code in blocks.table if code[0] == 5) == set(model.header_codes(5, True)[1:])
+    assert (5, 15, 127) not in blocks.table and blocks.table[2, 7, 0] == 5e8
+    assert blocks.other_table[5, 7, 0] == 1.2e9 and blocks.other_table[2, 7, 0] == 5.5e8
+    with pytest.raises(model.sim.SimError):
+        blocks.measure(5)
