@@ -5,4 +5,6 @@ To cut the model bench's CPU, the fine-only steps of every oscillator run were g
 
 Cause. A fine step after 4 ns still reads 10 to 60 ppm away from its settled value at headers 3 to 7, and a window's reading moves by about 10 ppm with the edges it happens to hold. The carry steps are small differences of line weights, so errors of that size move the local gain by a few percent. The calibrated kp and ki are whole codes, and the relock and overshoot figures follow one trajectory through the quantised loop, so a few ppm in a fitted weight can move these figures by far more than 2%.
 
-Fix. Every header that the loop figures run at a fine code other than 0 and mid-scale keeps the runs it had, code for code. The cuts go only where the fit is read at its coarse points and mid-scale fine, which the band searches count at. These headers now run six codes instead of fourteen, with the band table's settling and windows. A figure that runs the fine bank of such a header has it measured in full, and the figures are worked out again.
+The same holds for a header fitted from fewer points. With headers 3 to 7 at ff fitted from their coarse points and mid-scale fine, the controller's band search, which starts in header 4 at coarse 8 and mid-scale fine, read a period some ppm from the full fit's, and overshoot_ratio moved from 1.814 to 1.395 and bw_min_mhz from 1.809 to 1.762.
+
+Fix. Every header that the loop figures run at any code but the ends of its span ((0, 0) and (15, 127), which the band searches' span checks read) keeps its runs, code for code, at both temperatures, and the controller's start header is one of them. Only the other headers are cut (5 to 7 at tt and ff, 1 at ss), to their coarse points and slowest code with the band table's settling and windows, and the plant refuses them any other code, so that a figure that reaches one has the header measured in full and is worked out again. Worked out from the c25b3b0 waveforms this way, every figure at tt, ss and ff equals the sign-off's.
