@@ -121,14 +121,24 @@ def band_codes(hdr):
     return points + [(hdr, tuning.COARSE_TOP, tuning.FINE_TOP)]
 
 
+# a partial header's code waits 1.5 periods of its header's slowest bound, from 4 ns up to dco.SETTLE, because a step of
+# 127 fine units settles to some 40 ppm within 4.4 ns at header 7 and a slower header takes longer
+PARTIAL_SETTLE_CYCLES = 1.5
+PARTIAL_SETTLE_LEAST = 4e-9
+
+
+def partial_settle(hdr, c, fine):
+    return min(dco.SETTLE, max(PARTIAL_SETTLE_LEAST, PARTIAL_SETTLE_CYCLES / dco.CYCLES * dco.code_window(hdr, c, fine)))
+
+
 def header_deck(label, points, speed=1.0, partial=False):
     """One header's deck as (name, text, schedule, settles, windows), with a window a code as the oscillator bench sizes
     them. The divider's clock input stands in for the divider, which would double the CPU and moves the ring by under
-    10 ppm. A partial header, which the loop figures read only at the ends of its span, settles and reads as a band
-    table code does, to some 40 ppm, with the first copy as long as one code."""
+    10 ppm. A partial header, which the loop figures read only at the ends of its span, waits partial_settle and
+    reads three periods of its code, to some 40 ppm, with the first copy as long as one code."""
     hdr = points[0][0]
     if partial:
-        settles = [dco.SETTLE] + [dco.code_settle(*code) for code in points[1:]]
+        settles = [dco.SETTLE] + [partial_settle(*code) for code in points[1:]]
         lengths = [dco.code_window(*point) for point in points]
         lengths[-1] += dco.TAIL
     else:

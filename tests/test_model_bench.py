@@ -185,10 +185,18 @@ def test_header_decks_keep_each_code_s_own_window(run_folder):
                                                              rel=1e-12)
 
 
-def test_partial_decks_settle_and_read_as_the_band_table(run_folder):
+def test_partial_settle_is_one_and_a_half_slowest_periods_within_its_bounds():
+    # header 2 at (0, 0): three periods at 0.68 of 205 MHz make a 9.95 ns window, so half of it is 4.98 ns
+    assert model.partial_settle(2, 0, 0) == pytest.approx(4.976e-9, rel=1e-3)
+    # header 1 at (0, 0) would wait 8.2 ns and is held at 6 ns; header 6 at its top code would wait 2.7 ns and gets 4 ns
+    assert model.partial_settle(1, 0, 0) == pytest.approx(6e-9)
+    assert model.partial_settle(6, 15, 127) == pytest.approx(4e-9)
+
+
+def test_partial_decks_settle_and_read_their_own_codes(run_folder):
     _, _, codes, settles, lengths = model.header_deck("decks_h6", model.band_codes(6), partial=True)
     points = [code for _, code in codes]
-    assert settles[0] == model.dco.SETTLE and settles[1:] == [model.dco.code_settle(*code) for code in points[1:]]
+    assert settles[0] == model.dco.SETTLE and settles[1:] == [model.partial_settle(*code) for code in points[1:]]
     assert lengths[:-1] == [model.dco.code_window(*code) for code in points[:-1]]
     assert lengths[-1] == pytest.approx(model.dco.code_window(*points[-1]) + model.dco.TAIL)
     assert sum(settles) + sum(lengths) < 0.5 * (model.dco.SETTLE * 14 + sum(model.dco.header_windows(model.header_codes(6, True))))
