@@ -69,7 +69,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | Bench | Cut | CPU-s before | CPU-s after | Figures after, against before |
 |---|---|---|---|---|
 | dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds | 2747 | 1295 at tt, 1485 at ss | lowest band 222.738 MHz, highest 1645.13 MHz and overlap 0.7783 at tt, lowest band 163.762 MHz at ss, against 222.7, 1645, 0.779 and 163.8 (commit a852c8e) |
-| model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input | 2936 | about 2110 | every figure equal at tt but jitter, 9.214 ps against 9.168 (commit 2376fdc) |
+| model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input; then only the headers that the loop figures run in are fitted from their whole runs, and the others are read at the ends of their span | 2936; about 2110 at tt after the first cut; 873 at tt, 910 at ss and 1176 at ff before the second, with two other runs beside them | 693 at tt, 875 at ss, 999 at ff | every figure equal at tt, ss and ff to the runs before the second cut, jitter 9.214, 10.63 and 8.553 ps (commits 53ebb57 and 0de8e49) |
 | loop | round one only in the headers that the band search reads; the step run preset by 12 edges 2.5 ns apart and then 48 REF cycles; the TDC's LSB and offset from the sweep points that set them | 2236 in the run of 41d2039; 3085 at tt and 4045 at ff after the first cut | 2454 at tt, 2505 at ss, 3390 at ff | locked at every corner; static phase error 13.81, 78.1 and 54.67 ps; model agreement 13.9%, 25.2% and 102% at tt, ss and ff (commit 511bbba) |
 | fine_ends | each code settles three periods and reads three, at a time step bound by the header alone, with windows from each run's own top code | about 6000 a corner | 2376 at ss | worst DNL 0.165 and 0.187 LSB at ss, cold and hot, against 0.170 and 0.184 (commit 0135390); run at ss and ff only |
 | fine | as fine_ends | 270 at tt | 171 to 225 a run | header 4 DNL 0.0176 LSB at tt, 0.060 at ss, 0.092 at ss and −40 C and 0.051 at ff, against 0.016, 0.058, 0.086 and 0.048 (commit 0135390) |
@@ -82,7 +82,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | band | the divider's clock input in place of the divider; each code's time step and window sized to bounds at the run's corner | not timed | 12 to 21 a run | every figure at ss, ss and −40 C and ff at 125 C equal to three figures (commit 129098c) |
 | tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them | 210 a run | about 200 to 245 a run | 27.40 ps, 0.040 LSB and 6.00 ps at tt, as before (commit fd7e96f) |
 
-The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the sign-off needs about 38000 CPU-seconds by the figures above, more than the 200 CPU-minutes that the architecture budgets for it, and it has not been run on two cores (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step and sweep order and KLU in the ring decks give the measurements behind the cuts.
+The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the sign-off needs about 35000 CPU-seconds by the figures above, more than the 200 CPU-minutes that the architecture budgets for it, and it has not been run on two cores (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step and sweep order and KLU in the ring decks give the measurements behind the cuts.
 
 ## Tools
 
