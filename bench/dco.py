@@ -117,19 +117,28 @@ def band_deck(label, points, settles, lengths):
 
 
 def read_band(label, codes, settles, lengths):
-    table = sim.read_wrdata(sim.context()[2] / f"{label}.dat", ["osc"])
+    return read_windows(label, codes, settles, lengths, BAND_CYCLES)
+
+
+def read_windows(name, schedule, settles, windows, cycles):
+    """Frequency of each code of a run from its rising edges, each over its own window after its settling, failing a
+    window with fewer than cycles edges."""
+    if not len(schedule) == len(settles) == len(windows):
+        raise ValueError(f"{len(schedule)} codes for {len(settles)} settling times and {len(windows)} windows")
+    table = sim.read_wrdata(sim.context()[2] / f"{name}.dat", ["osc"])
     time, value = table["time"], table["osc"]
     result = []
-    for (begin, code), settle, length in zip(codes, settles, lengths):
-        inside = (time >= begin + settle) & (time <= begin + settle + length)
+    for (start, code), settle, window in zip(schedule, settles, windows):
+        inside = (time >= start + settle) & (time <= start + settle + window)
         if np.count_nonzero(inside) < 10:
-            raise sim.SimError(f"no samples of code {code} in {label}")
+            raise sim.SimError(f"no samples of code {code} in {name}")
         low, high = value[inside].min(), value[inside].max()
         if high - low < 0.2:
-            raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {label}")
+            raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {name}")
         edges = crossings(time[inside], value[inside], (low + high) / 2)
-        if edges.size < BAND_CYCLES:
-            raise sim.SimError(f"code {code} has {edges.size} rising edges in its {length * 1e9:.2f} ns window in {label}")
+        if edges.size < cycles:
+            raise sim.SimError(f"code {code} has {edges.size} rising edges in its {window * 1e9:.2f} ns window in {name}, "
+                               f"fewer than {cycles}")
         result.append((edges.size - 1) / (edges[-1] - edges[0]))
     return result
 

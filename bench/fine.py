@@ -198,24 +198,7 @@ def check_periods(points, readings, label):
 
 def read_run(name, schedule, settles, windows):
     """Frequency of each code of a run from its rising edges, each over its own window after its settling."""
-    if not len(schedule) == len(settles) == len(windows):
-        raise ValueError(f"{len(schedule)} codes for {len(settles)} settling times and {len(windows)} windows")
-    table = sim.read_wrdata(sim.context()[2] / f"{name}.dat", ["osc"])
-    time, value = table["time"], table["osc"]
-    result = []
-    for (start, code), settle, window in zip(schedule, settles, windows):
-        inside = (time >= start + settle) & (time <= start + settle + window)
-        if np.count_nonzero(inside) < 10:
-            raise sim.SimError(f"no samples of code {code} in {name}")
-        low, high = value[inside].min(), value[inside].max()
-        if high - low < 0.2:
-            raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {name}")
-        edges = dco.crossings(time[inside], value[inside], (low + high) / 2)
-        if edges.size < CYCLES:
-            raise sim.SimError(f"code {code} has {edges.size} rising edges in its {window * 1e9:.2f} ns window in {name}, "
-                               f"fewer than {CYCLES}")
-        result.append((edges.size - 1) / (edges[-1] - edges[0]))
-    return result
+    return dco.read_windows(name, schedule, settles, windows, CYCLES)
 
 
 def worst(cases):

@@ -44,24 +44,9 @@ def start_source(delay, vdd, period=PERIOD, edge=EDGE):
 
 def body(delay, vdd, output, period=PERIOD):
     cycles = len(delay)
-    outputs = " ".join(f"q{bit}" for bit in range(BITS))
-    loads = "\n".join(f"cl{bit} q{bit} 0 {LOAD}" for bit in range(BITS))
     vectors = " ".join(f"v(q{bit})" for bit in range(BITS))
-    stop = period / 4 - EDGE / 2
-    return f"""
-vdd vdd 0 {vdd}
-vss vss 0 0
-vstart start_source 0 pwl({start_source(delay, vdd, period)})
-rstart start_source start {SOURCE_OHMS}
-vstop stop_source 0 pulse(0 {vdd} {stop:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
-rstop stop_source stop {SOURCE_OHMS}
-xdut vdd vss start stop {outputs} larvet_tdc
-
-* controller flop inputs
-{loads}
-
+    return netlist(vdd, period, start_source(delay, vdd, period)) + f"""
 * the sample grid falls a quarter period before each stop edge, so q is read after it has held
-.options klu
 .control
 tran {period:.6e} {(cycles + 1) * period:.6e} 0 10p
 linearize {vectors}
@@ -70,14 +55,15 @@ wrdata {output} {vectors}
 """
 
 
-def netlist(vdd, period=PERIOD):
+def netlist(vdd, period=PERIOD, start="0 0"):
+    """The TDC, its clock sources and its flop loads; start holds the start pulse's PWL points, low by default."""
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     loads = "\n".join(f"cl{bit} q{bit} 0 {LOAD}" for bit in range(BITS))
     stop = period / 4 - EDGE / 2
     return f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
-vstart start_source 0 pwl(0 0)
+vstart start_source 0 pwl({start})
 rstart start_source start {SOURCE_OHMS}
 vstop stop_source 0 pulse(0 {vdd} {stop:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
 rstop stop_source stop {SOURCE_OHMS}
