@@ -40,6 +40,11 @@ ENDS_RANGE = 0.14
 # coarser put up to 200 ppm of noise on header 1's periods at -40 C and doubled its DNL, while 1.5 times moved it by
 # 0.012 LSB. The band keeps dco.fastest, because 1.5 times moved its DNL at tt from 0.018 to 0.032 LSB.
 STEP_SHARE = 1.5
+# at ff the ends runs step at 0.9 of the step that their bound gives: in the sign-off of commit 6c3cf96 the run of
+# header 6 at 125 C ended on a time step too small at 65.7 ns, where no code driver moves, and ran to its end at 0.9.
+# A run that needs the pool's retry voids the bench's figures in the sign-off, so the ff runs take the finer step
+# from the start. The bound that checks each run's fastest code is not moved.
+FINER_STEP = {"ff": 0.9}
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
 
@@ -188,6 +193,13 @@ def fastest(hdr, label):
     return max(dco.fastest(hdr) / STEP_SHARE, ends_top(hdr, label) * TOP_MARGIN)
 
 
+def step_bound(hdr, label):
+    """Frequency that sets the time step of a run: fastest(), over FINER_STEP for the ends runs at its corners."""
+    if label is None:
+        return fastest(hdr, label)
+    return fastest(hdr, label) / FINER_STEP.get(sim.corner()[0], 1.0)
+
+
 def check_periods(points, readings, label):
     """Fail a run in which a kept code runs slower than the bound that sized its settling and window."""
     for point, hertz in list(zip(points, readings))[1:]:
@@ -240,7 +252,7 @@ def run(plans):
     for name, points, hdr, label in plans:
         settles, windows = slots(points, label)
         with model.temperature(TEMPERATURES[label]) if label else contextlib.nullcontext():
-            deck_name, text, schedule = sweep_deck(name, points, settles, windows, fastest(hdr, label))
+            deck_name, text, schedule = sweep_deck(name, points, settles, windows, step_bound(hdr, label))
         decks.append((deck_name, text, schedule, hdr, settles, windows, label))
     dco.run_pool([(deck_name, text) for deck_name, text, *_ in decks], parallel=PARALLEL)
     result = []

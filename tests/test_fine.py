@@ -272,3 +272,12 @@ def test_time_step_bound_follows_the_fastest_code_of_each_run(monkeypatch, tmp_p
     with pytest.raises(sim.SimError):
         fine.fastest(4, "cold")
     assert fine.fastest(4, None) == pytest.approx(1.65e9)
+
+
+def test_ends_runs_at_ff_step_finer_than_their_bound(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path, "ff")
+    # header 6 at 125 C: 1754 MHz times 1.12 sets the bound, and the step is taken at 0.9 of its period
+    assert fine.step_bound(6, "hot") == pytest.approx(1754e6 * 1.12 / 0.9)
+    assert fine.step_bound(4, None) == pytest.approx(fine.fastest(4, None))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert fine.step_bound(6, "hot") == pytest.approx(fine.fastest(6, "hot"))

@@ -6,3 +6,5 @@ In the clean-clone sign-off of commit c25b3b0, the band-table run of header 5 at
 Cause. Not traced. The failures fall where the ring runs fastest and nothing switches, so the step control, not the circuit, is the suspect. Moving the breakpoints moves the failure, which made the last-step failure of the oscillator bench go away.
 
 Fix. A run that ends on a time step too small runs once more at 0.9 of its step and of its largest step, which only makes the run more accurate. A second failure fails the bench, and the retry is printed in the bench's log. Every bench that runs its decks through the oscillator bench's pool (dco, model, loop, fine, bias and noise) takes the same retry.
+
+The sign-off voids a run whose bench prints an ngspice error, even after a rerun reached its end, so a bench that needs the retry still gets no value in the sign-off (failure note on the fine ends' time step at ff). The retry keeps the bench's own figures for a `signoff sim` run, and a deck that needed it in a sign-off is stepped so that it does not.
