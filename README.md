@@ -22,25 +22,25 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Unless a row says otherwise, every figure is from the `signoff run` of `bash .ci/run` on a clean clone of commit 41d2039, which holds this release's circuits. The benches were cut for CPU after that run, and the figures that their cut versions gave in their own `signoff sim` runs are listed under CPU below. In that run the bias bench timed out at its 20-minute limit with every core busy (the limit is now 60 minutes), so the rows of the bias bench are from the run of 76483f2, whose bias, header and coarse bank are the same. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Unless a row says otherwise, every figure is from the `signoff run` of `bash .ci/run` on a clean clone of commit 9b92954, which holds this release's circuits and the cut benches (CPU, below), and which ended SIGNOFF OPEN in 2360 s on the 8 cores of this machine. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | Lowest band | ≤ 400 MHz | 222.7 MHz | 163.8 MHz | 343.7 MHz | schematic, dco |
-| Highest band | ≥ 800 MHz | 1645 MHz | 1222 MHz | 2408 MHz | schematic, dco |
-| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.779 | 0.778 | 0.779 | schematic, dco |
+| Highest band | ≥ 800 MHz | 1645 MHz | 1222 MHz | 2407 MHz | schematic, dco |
+| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.778 | 0.779 | schematic, dco |
 | Closed loop reaches and holds lock | locked | locked | locked | locked | model settling run and transistor run from lock, loop |
-| Static phase error after calibration | ≤ 120 ps | 13.3 ps | 48.1 ps | 51.7 ps | schematic, loop |
-| Model against transistors, 6 LSB step | ≤ 20% | 14.7% | 24.0% | 106% | model and schematic, loop |
+| Static phase error after calibration | ≤ 120 ps | 13.8 ps | 78.1 ps | 54.7 ps | schematic, loop |
+| Model against transistors, 6 LSB step | ≤ 20% | 13.9% | 25.2% | 102% | model and schematic, loop |
 | TDC DNL before calibration | ≤ 0.5 LSB | 0.040; 0.259 worst of 20 mismatch samples | 0.042 | 0.110 | schematic, tdc |
-| Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.3% | 48.1% | 47.7% | schematic, duty |
-| Analog power at 800 MHz | ≤ 22 mW | 7.30 mW | | | schematic, power |
+| Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.6%; 47.1 to 47.7% over 20 mismatch samples | 48.6% | 47.8% | schematic, duty |
+| Analog power at 800 MHz | ≤ 22 mW | 7.31 mW | | | schematic, power |
 | Closed-loop bandwidth, every mode | 1.5 to 3 MHz | 1.95 to 2.34 MHz | 1.91 to 2.43 MHz | 1.81 to 2.79 MHz | model |
 | Jitter-transfer peaking | ≤ 2 dB | 0.92 dB | 0.93 dB | 0.95 dB | model |
 | Relock, worst of the 72 mode changes from codes stored at the other temperature extreme | ≤ 3 us | 423 of 432 unsettled in 8 us | 422 of 432 | 427 of 432 | model |
-| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps (stretch 10 ps) | 9.17 ps | 10.57 ps | 8.49 ps | model (estimate from simulated sensitivities and device noise, reference noiseless) |
+| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps (stretch 10 ps) | 9.21 ps | 10.63 ps | 8.55 ps | model (estimate from simulated sensitivities and device noise, reference noiseless) |
 
-The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run of 48 REF cycles on transistors alone, started in lock with a step of about 6 LSB. At ff, mode 8 sits in header 2, where the transistor run now locks but its step does not follow the model's (doc/failures/loop-ff-header-offset.rst). The segmented fine bank brings the bandwidth at ff within its limit (2.79 MHz, where the binary bank's carry gave 3.33 MHz). The jitter row is met at every corner, because the bias's devices are larger and vbp is filtered at about 45 kHz, and the model follows the simulated slow spectrum. The planted fault in tests/faults/vbp_filter_cap.patch, which leaves the filter's capacitor out, reads 19.6 ps at tt (`signoff sim` of the model bench with the patch applied to commit 8966086, whose bias is this release's), but it is not in the sign-off's fault list, because the sign-off reruns the model bench at three corners for it on a quarter of the machine after every other bench, which took CI past its 120 minutes. Relock and the rows that cross temperature still fail on drift (doc/attempts).
+The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run of 48 REF cycles on transistors alone, started in lock with a step of about 6 LSB. At ff, mode 8 sits in header 2, where the transistor run now locks but its step does not follow the model's (doc/failures/loop-ff-header-offset.rst). The segmented fine bank brings the bandwidth at ff within its limit (2.79 MHz, where the binary bank's carry gave 3.33 MHz). The static phase error at ss rose from 48.1 ps in the sign-off of 41d2039 to 78.1 ps with the loop bench's step run cut to 48 REF cycles; the cause is not traced, and the row is met with 42 ps to spare. The jitter row is met at every corner, because the bias's devices are larger and vbp is filtered at about 45 kHz, and the model follows the simulated slow spectrum. The planted fault in tests/faults/vbp_filter_cap.patch, which leaves the filter's capacitor out, reads 19.6 ps at tt (`signoff sim` of the model bench with the patch applied to commit 8966086, whose bias is this release's), but it is not in the sign-off's fault list, because the sign-off reruns the model bench at three corners for it on a quarter of the machine after every other bench, which took CI past its 120 minutes. Relock and the rows that cross temperature still fail on drift (doc/attempts).
 
 The project's own rows:
 
@@ -48,14 +48,14 @@ The project's own rows:
 |---|---|---|---|---|---|
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
 | TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc |
-| Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.016 LSB | 0.058 LSB; 0.086 at −40 C | 0.048 LSB | fine |
-| Fine DNL, worst of headers 1 to 7 at coarse 8, at −40 C and at 125 C | ≤ 0.2 LSB each | 0.032 and 0.028 LSB (no longer run at tt) | 0.170 and 0.184 LSB | 0.176 and 0.110 LSB | fine_ends |
-| Fixed-code max/min, −40 to 125 C, worst of headers 1 to 7 at c 8, fine 64 | ≤ 1.10 | 1.189 (header 1) | 1.221 (header 1) | 1.143 (header 1) | bias, run of 76483f2 |
-| Fixed-code supply pushing, 1.71 to 1.89 V, worst header | ≤ 20 %/V | 36.0 %/V | 20.5 %/V | 59.2 %/V | bias, run of 76483f2 |
-| Voltage across the header at the top code | ≥ 0.5 V | | 0.472 V; 0.362 V at −40 C | | band |
+| Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.018 LSB | 0.060 LSB | 0.050 LSB | fine |
+| Fine DNL, worst of headers 1 to 7 at coarse 8, at −40 C and at 125 C | ≤ 0.2 LSB each | not run at tt (0.032 and 0.028 LSB in the sign-off of 41d2039) | 0.165 and 0.187 LSB | 0.187 and 0.114 LSB | fine_ends |
+| Fixed-code max/min, −40 to 125 C, worst of headers 1 to 7 at c 8, fine 64 | ≤ 1.10 | 1.188 | 1.221 | 1.142 | bias |
+| Fixed-code supply pushing, 1.71 to 1.89 V, worst header | ≤ 20 %/V | 36.0 %/V | 20.6 %/V | 59.3 %/V | bias |
+| Voltage across the header at the top code | ≥ 0.5 V | | 0.472 V; 0.361 V at −40 C | | band |
 | Top code (hdr 7, c 0, fine 0) | ≥ 1287 MHz | | 1222 MHz; 1121 MHz at −40 C | | band |
 | Lowest code at 125 C, 1.71 and 1.89 V | ≤ 380 MHz | | | 380.2 and 397.9 MHz | band |
-| Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | 0.013% (no longer run at tt) | 0.032%; 0.027% at −40 C | 0.012% (no longer run at ff) | hdrstep |
+| Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | not run at tt (0.013% in the sign-off of 41d2039) | 0.032%; 0.027% at −40 C | not run at ff (0.012% in the sign-off of 41d2039) | hdrstep |
 | Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.993 | 0.989 | 0.991 | hop |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
 | Least drift room over the modes | ≥ 1 | 0.590 | 0.478 | 0.180 | model |
@@ -82,7 +82,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | band | the divider's clock input in place of the divider; each code's time step and window sized to bounds at the run's corner | not timed | 12 to 21 a run | every figure at ss, ss and −40 C and ff at 125 C equal to three figures (commit 129098c) |
 | tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them | 210 a run | about 200 to 245 a run | 27.40 ps, 0.040 LSB and 6.00 ps at tt, as before (commit fd7e96f) |
 
-The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the sign-off needs about 35000 CPU-seconds by the figures above, more than the 200 CPU-minutes that the architecture budgets for it, and it has not been run on two cores (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step and sweep order and KLU in the ring decks give the measurements behind the cuts.
+The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the whole .ci/run of commit 9b92954 ended in 2360 s on a clean clone on the 8 cores of this machine, so the CPU-seconds above, read on a busy machine, overstate the sign-off's CPU. That is more than the 30 minutes on eight cores that the architecture aims at, and no whole run on two cores is recorded, so the 200 CPU-minutes budgeted for the sign-off and the 110 minutes on two cores are not shown to hold (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step and sweep order and KLU in the ring decks give the measurements behind the cuts.
 
 ## Tools
 
