@@ -45,6 +45,17 @@ STEP_SHARE = 1.5
 # A run that needs the pool's retry voids the bench's figures in the sign-off, so the ff runs take the finer step
 # from the start. The bound that checks each run's fastest code is not moved.
 FINER_STEP = {"ff": 0.9}
+# modes run from 400 to 800 MHz. A code stored at one temperature runs at the other within the fixed-code spread,
+# which the bias bench reads at up to 1.22 (ss), so an ends run is left out only where its header's span, from coarse
+# 0 fine 0 to coarse 15 fine 127, lies above that range widened by MODE_MARGIN.
+MODE_RANGE = (400e6, 800e6)
+MODE_MARGIN = 1.25
+# the end codes of a header's span, read by a short probe run before the ends runs
+SPAN_CODES = ((0, 0), (tuning.COARSE_TOP, tuning.FINE_TOP))
+# a header is probed only where its top code in ENDS_TOP times SPAN_FLOOR lies above the widened range. Coarse 15
+# fine 127 ran at 0.76 to 0.79 of coarse 8 fine 0 in the model fits of 9b92954 at ss and ff. The floor sets only which
+# headers are probed, and a header that is not probed is run.
+SPAN_FLOOR = 0.75
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
 
@@ -221,6 +232,121 @@ def worst(cases):
     return hdr, label, figures["fine_dnl_lsb"]
 
 
+def number(value):
+    return isinstance(value, (int, float, np.floating)) and not isinstance(value, bool) and bool(np.isfinite(value))
+
+
+def judge(span, margin=MODE_MARGIN):
+    """Where a header's span, the frequencies in Hz of its two end codes in either order, lies against the mode range
+    widened by margin: "above", "below" or "inside"."""
+    span = tuple(span)
+    if len(span) != 2 or not all(number(hertz) and hertz > 0 for hertz in span):
+        raise ValueError(f"a span is two positive frequencies, not {span!r}")
+    if span[0] == span[1]:
+        raise ValueError(f"both ends of a span read {span[0]:g} Hz")
+    if not (number(margin) and margin >= 1):
+        raise ValueError(f"margin {margin!r} is not at least 1")
+    low, high = sorted(span)
+    if low > MODE_RANGE[1] * margin:
+        return "above"
+    if high < MODE_RANGE[0] / margin:
+        return "below"
+    return "inside"
+
+
+def probed(hdr, label):
+    """Whether the span of a header at the temperature of label is read before its ends run."""
+    return ends_top(hdr, label) * SPAN_FLOOR > MODE_RANGE[1] * MODE_MARGIN
+
+
+def probe(cases):
+    """{(hdr, label): span in Hz} for every (hdr, label) of cases, each from one short run of its two end codes.
+
+    The slow end runs first at the operating point. Both are read over windows sized at the top of the widened range,
+    and a code too slow to give CYCLES edges there leaves its span as None, since such a header is run.
+    """
+    if not cases:
+        return {}
+    began = dco.cpu_seconds()
+    threshold = 1 / (MODE_RANGE[1] * MODE_MARGIN)
+    settles, windows = [SETTLE, SETTLE_CYCLES * threshold], [CYCLES * threshold, CYCLES * threshold + dco.TAIL]
+    decks = []
+    for hdr, label in cases:
+        points = [(hdr, c, fine) for c, fine in reversed(SPAN_CODES)]
+        with model.temperature(TEMPERATURES[label]):
+            decks.append(sweep_deck(f"fine_span_h{hdr}_{label}", points, settles, windows, dco.fastest(hdr)))
+    dco.run_pool([(name, text) for name, text, _ in decks], parallel=PARALLEL)
+    spans = {}
+    for (hdr, label), (name, _, schedule) in zip(cases, decks):
+        span = read_span(name, schedule, settles, windows)
+        if span and max(span) > dco.fastest(hdr):
+            raise sim.SimError(f"header {hdr} reaches {max(span) / 1e6:.0f} MHz in {name}, above the "
+                               f"{dco.fastest(hdr) / 1e6:.0f} MHz that sets its time step")
+        spans[hdr, label] = span
+    print(f"fine: the span probes took {dco.cpu_seconds() - began:.0f} CPU-s", file=sys.stderr)
+    return spans
+
+
+def read_span(name, schedule, settles, windows):
+    """Frequencies of a probe run's two codes, or None where a window holds fewer than CYCLES rising edges."""
+    table = sim.read_wrdata(sim.context()[2] / f"{name}.dat", ["osc"])
+    time, value = table["time"], table["osc"]
+    span = []
+    for (start, code), settle, window in zip(schedule, settles, windows):
+        inside = (time >= start + settle) & (time <= start + settle + window)
+        if np.count_nonzero(inside) < 10:
+            raise sim.SimError(f"no samples of code {code} in {name}")
+        low, high = value[inside].min(), value[inside].max()
+        if high - low < 0.2:
+            raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {name}")
+        edges = dco.crossings(time[inside], value[inside], (low + high) / 2)
+        if edges.size < CYCLES:
+            return None
+        span.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return tuple(span)
+
+
+def choose(spans):
+    """The ends runs to make from {(hdr, label): span or None} and a line for each temperature saying why, as
+    (kept cases, lines). A header is left out only where its probed span lies above the widened mode range.
+
+    A span below it is run all the same. At ss header 1 is the only one so, and it reads the largest DNL there at both
+    extremes, so leaving it out would lower both rows' figures rather than their cost.
+    """
+    top = MODE_RANGE[1] * MODE_MARGIN
+    kept, lines = [], []
+    for label, temp in TEMPERATURES.items():
+        groups = {"unprobed": [], "slow": [], "inside": [], "below": [], "above": []}
+        for hdr in tuning.HEADERS:
+            span = spans.get((hdr, label), ())
+            if (hdr, label) not in spans:
+                where, text = "unprobed", str(hdr)
+            elif span is None:
+                where, text = "slow", str(hdr)
+            else:
+                where, text = judge(span), f"{hdr} ({min(span) / 1e6:.0f} to {max(span) / 1e6:.0f} MHz)"
+            groups[where].append(text)
+            if where != "above":
+                kept.append((hdr, label))
+        run_here = [str(hdr) for hdr, own in kept if own == label]
+        reasons = []
+        if groups["unprobed"]:
+            reasons.append(f"{', '.join(groups['unprobed'])} not probed, their coarse 8 fine 0 in ENDS_TOP under "
+                           f"{top / SPAN_FLOOR / 1e6:.0f} MHz")
+        if groups["slow"]:
+            reasons.append(f"{', '.join(groups['slow'])} slower than {top / 1e6:.0f} MHz in their probe window")
+        if groups["inside"]:
+            reasons.append(f"{', '.join(groups['inside'])} probed within the margin")
+        if groups["below"]:
+            reasons.append(f"{', '.join(groups['below'])} probed below the margin, run all the same")
+        line = f"fine: at {temp} C headers {', '.join(run_here)} run ({'; '.join(reasons)})"
+        if groups["above"]:
+            line += (f", headers {', '.join(groups['above'])} are left out, their span above {top / 1e6:.0f} MHz, "
+                     f"the mode range's top times {MODE_MARGIN:g}")
+        lines.append(line)
+    return kept, lines
+
+
 def main(part):
     _, _, own = sim.corner()
     if part == "band":
@@ -230,7 +356,12 @@ def main(part):
         print(f"fine: fine_dnl_lsb is header {HEADER}, coarse {COARSE} at the corner's own {own:g} C (transistors)", file=sys.stderr)
         return
 
-    plans = [(f"fine_h{hdr}_{label}", codes(hdr), hdr, label) for hdr in tuning.HEADERS for label in TEMPERATURES]
+    spans = probe([(hdr, label) for label in TEMPERATURES for hdr in tuning.HEADERS if probed(hdr, label)])
+    kept, lines = choose(spans)
+    for line in lines:
+        print(line, file=sys.stderr)
+    plans = [(f"fine_h{hdr}_{label}", codes(hdr), hdr, label) for hdr in tuning.HEADERS for label in TEMPERATURES
+             if (hdr, label) in kept]
     readings = run(plans)
     cases = {(hdr, label): from_run(reading) for (_, _, hdr, label), reading in zip(plans, readings)}
     for (hdr, label), case in sorted(cases.items()):
@@ -241,7 +372,7 @@ def main(part):
         print(f"fine_dnl_{label}_lsb = {dnl:.6g}")
         print(f"fine_monotonic_{label} = {int(all(case['fine_monotonic'] for case in own_cases.values()))}")
         print(f"fine: worst DNL at {temp} C is {dnl:.3f} LSB at header {hdr}, coarse {COARSE}, of headers "
-              f"{', '.join(map(str, tuning.HEADERS))} (transistors)", file=sys.stderr)
+              f"{', '.join(str(key[0]) for key in sorted(own_cases))} (transistors)", file=sys.stderr)
 
 
 def run(plans):

@@ -281,3 +281,75 @@ def test_ends_runs_at_ff_step_finer_than_their_bound(monkeypatch, tmp_path):
     assert fine.step_bound(4, None) == pytest.approx(fine.fastest(4, None))
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert fine.step_bound(6, "hot") == pytest.approx(fine.fastest(6, "hot"))
+
+
+def test_a_span_just_inside_the_margin_is_run_and_just_outside_is_left_out():
+    # 400 to 800 MHz widened by 1.25 reaches from 320 to 1000 MHz
+    assert fine.judge((999e6, 1600e6)) == "inside"
+    assert fine.judge((1001e6, 1600e6)) == "above"
+    assert fine.judge((200e6, 321e6)) == "inside"
+    assert fine.judge((200e6, 319e6)) == "below"
+    assert fine.judge((300e6, 1200e6)) == "inside"
+    # a margin of 1 judges against the mode range itself
+    assert fine.judge((801e6, 1600e6), margin=1) == "above"
+    assert fine.judge((801e6, 1600e6)) == "inside"
+
+
+def test_a_span_is_judged_in_either_order():
+    for span in ((1102e6, 1792e6), (343e6, 597e6), (134e6, 237e6)):
+        assert fine.judge(span) == fine.judge(span[::-1])
+    assert fine.judge((1792e6, 1102e6)) == "above" and fine.judge((237e6, 134e6)) == "below"
+
+
+def test_a_garbled_span_fails():
+    for span in ((), (1e9,), (1e9, 1.2e9, 1.4e9), (1e9, 1e9), (-1e9, 1.2e9), (0, 1e9), (np.nan, 1e9),
+                 (np.inf, 1e9), ("1e9", 1.2e9), (True, 1e9), None):
+        with pytest.raises((ValueError, TypeError)):
+            fine.judge(span)
+    for margin in (0.8, np.nan, "1.25", None):
+        with pytest.raises(ValueError):
+            fine.judge((1e9, 1.2e9), margin=margin)
+
+
+def test_only_headers_whose_table_top_may_lie_above_the_range_are_probed(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path, "ff")
+    # 1419 MHz at header 4 and -40 C times 0.75 is above 1000 MHz, 1022 MHz at header 3 is not
+    assert [hdr for hdr in tuning.HEADERS if fine.probed(hdr, "cold")] == [4, 5, 6, 7]
+    assert [hdr for hdr in tuning.HEADERS if fine.probed(hdr, "hot")] == [4, 5, 6, 7]
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert not any(fine.probed(hdr, label) for hdr in tuning.HEADERS for label in fine.TEMPERATURES)
+
+
+def test_only_a_span_above_the_range_leaves_its_header_out():
+    spans = {(4, "cold"): (1102e6, 1792e6), (5, "cold"): (980e6, 1500e6), (6, "cold"): None,
+             (1, "hot"): (164e6, 285e6), (7, "hot"): (2323e6, 1505e6)}
+    kept, lines = fine.choose(spans)
+    assert [hdr for hdr, label in kept if label == "cold"] == [1, 2, 3, 5, 6, 7]
+    # a span below the range is run all the same
+    assert [hdr for hdr, label in kept if label == "hot"] == [1, 2, 3, 4, 5, 6]
+    assert len(lines) == 2
+    assert "4 (1102 to 1792 MHz) are left out" in lines[0] and "5 (980 to 1500 MHz) probed within" in lines[0]
+    assert "6 slower than 1000 MHz" in lines[0] and "1, 2, 3, 7 not probed" in lines[0]
+    assert "7 (1505 to 2323 MHz) are left out" in lines[1] and "1 (164 to 285 MHz) probed below" in lines[1]
+    everything, lines = fine.choose({})
+    assert len(everything) == 14 and not any("left out" in line for line in lines)
+    with pytest.raises(ValueError):
+        fine.choose({(4, "cold"): (1e9, 1e9)})
+
+
+def test_a_probe_reads_both_ends_and_a_slow_code_cannot_be_judged(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path, "ff")
+    schedule = [(0.0, (4, 15, 127)), (20e-9, (4, 0, 0))]
+    time = np.arange(4000) * 10e-12
+    rates = [1.1e9, 1.8e9]
+    value = np.concatenate([wave(time[(time >= start) & (time < start + 20e-9)] - start, hertz)
+                            for (start, _), hertz in zip(schedule, rates)])
+    np.savetxt(tmp_path / "span.dat", np.column_stack([time, value]))
+    settles, windows = [8e-9, 3e-9], [3e-9, 4e-9]
+    assert fine.read_span("span", schedule, settles, windows) == pytest.approx(rates, rel=1e-4)
+    assert fine.read_span("span", schedule, settles, [1.5e-9, 4e-9]) is None
+    np.savetxt(tmp_path / "flat.dat", np.column_stack([time, np.full(time.size, 0.9)]))
+    with pytest.raises(sim.SimError):
+        fine.read_span("flat", schedule, settles, windows)
+    with pytest.raises(sim.SimError):
+        fine.read_span("missing", schedule, settles, windows)

@@ -49,7 +49,7 @@ The project's own rows:
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
 | TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc |
 | Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.018 LSB | 0.060 LSB | 0.050 LSB | fine |
-| Fine DNL, worst of headers 1 to 7 at coarse 8, at −40 C and at 125 C | ≤ 0.2 LSB each | not run at tt (0.032 and 0.028 LSB in the sign-off of 41d2039) | 0.165 and 0.187 LSB | 0.187 and 0.114 LSB | fine_ends |
+| Fine DNL, worst at coarse 8 of headers 1 to 7, less those above 1000 MHz over their span, at −40 C and at 125 C | ≤ 0.2 LSB each | not run at tt (0.032 and 0.028 LSB in the sign-off of 41d2039) | 0.165 and 0.187 LSB | 0.187 and 0.114 LSB | fine_ends |
 | Fixed-code max/min, −40 to 125 C, worst of headers 1 to 7 at c 8, fine 64 | ≤ 1.10 | 1.188 | 1.221 | 1.142 | bias |
 | Fixed-code supply pushing, 1.71 to 1.89 V, worst header | ≤ 20 %/V | 36.0 %/V | 20.6 %/V | 59.3 %/V | bias |
 | Voltage across the header at the top code | ≥ 0.5 V | | 0.472 V; 0.361 V at −40 C | | band |
