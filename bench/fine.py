@@ -1,5 +1,5 @@
-"""Fine bank of one band near mid-range, and of every header at both temperature extremes: line weights, carries and
-the coarse steps beside it."""
+"""Fine bank of one band near mid-range, and of every header but those above the modes at both temperature extremes:
+line weights, carries and the coarse steps beside it."""
 
 import contextlib
 import os
@@ -50,7 +50,8 @@ FINER_STEP = {"ff": 0.9}
 # 0 fine 0 to coarse 15 fine 127, lies above that range widened by MODE_MARGIN.
 MODE_RANGE = (400e6, 800e6)
 MODE_MARGIN = 1.25
-# the end codes of a header's span, read by a short probe run before the ends runs
+# the end codes of a header's span, read by a short probe run before the ends runs. The span is read in the run
+# rather than bounded from ENDS_TOP, so that a header is left out only on a reading of the ring under test.
 SPAN_CODES = ((0, 0), (tuning.COARSE_TOP, tuning.FINE_TOP))
 # a header is probed only where its top code in ENDS_TOP times SPAN_FLOOR lies above the widened range. Coarse 15
 # fine 127 ran at 0.76 to 0.79 of coarse 8 fine 0 in the model fits of 9b92954 at ss and ff. The floor sets only which

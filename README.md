@@ -71,7 +71,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds | 2747 | 1295 at tt, 1485 at ss | lowest band 222.738 MHz, highest 1645.13 MHz and overlap 0.7783 at tt, lowest band 163.762 MHz at ss, against 222.7, 1645, 0.779 and 163.8 (commit a852c8e) |
 | model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input; then only the headers that the loop figures run in are fitted from their whole runs, and the others are read at the ends of their span | 2936; about 2110 at tt after the first cut; 873 at tt, 910 at ss and 1176 at ff before the second, with two other runs beside them | 693 at tt, 875 at ss, 999 at ff | every figure equal at tt, ss and ff to the runs before the second cut, jitter 9.214, 10.63 and 8.553 ps (commits 53ebb57 and 0de8e49) |
 | loop | round one only in the headers that the band search reads; the step run preset by 12 edges 2.5 ns apart and then 48 REF cycles; the TDC's LSB and offset from the sweep points that set them | 2236 in the run of 41d2039; 3085 at tt and 4045 at ff after the first cut | 2454 at tt, 2505 at ss, 3390 at ff | locked at every corner; static phase error 13.81, 78.1 and 54.67 ps; model agreement 13.9%, 25.2% and 102% at tt, ss and ff (commit 511bbba) |
-| fine_ends | each code settles three periods and reads three, at a time step bound by the header alone, with windows from each run's own top code | about 6000 a corner | 2376 at ss | worst DNL 0.165 and 0.187 LSB at ss, cold and hot, against 0.170 and 0.184 (commit 0135390); run at ss and ff only |
+| fine_ends | each code settles three periods and reads three, at a time step bound by the header alone, with windows from each run's own top code; then the runs of a header whose span, probed in the same run, lies above 1000 MHz are left out (headers 4 to 7 at ff, probed at 1104 MHz and up) | about 6000 a corner; then 1034 at ss and 964 at ff in the two-core .ci/run of 9b92954, and 630 at ff in a `signoff sim` run of f47d898 | 2376 at ss; then 334 at ff (103 of them the probes) and 778 at ss, where no header is left out, in `signoff sim` runs of commit 31c53d7 | worst DNL 0.165 and 0.187 LSB at ss, cold and hot, against 0.170 and 0.184 (commit 0135390); after the second cut every figure of the headers run equal at ss and ff, 0.187 and 0.114 LSB at ff; run at ss and ff only |
 | fine | as fine_ends | 270 at tt | 171 to 225 a run | header 4 DNL 0.0176 LSB at tt, 0.060 at ss, 0.092 at ss and −40 C and 0.051 at ff, against 0.016, 0.058, 0.086 and 0.048 (commit 0135390) |
 | duty | the output restorer starts at its settled charge; the code prediction and the probes in one ngspice session | 240 a run | 77 to 83 at tt, 89 to 109 at ss and ff | 47.56%, 48.56% and 47.80% at tt, ss and ff, as before (commit 4f4cf02) |
 | bias | start-up runs step up to 100 ns while the ring is stopped; the lower headers in a run of their own at a coarser time step | 1755 | 643 at tt | max/min 1.188, 1.076 at a fixed current, pushing 36.0 %/V, as in the run of 76483f2 (commit 170e0eb) |
