@@ -14,16 +14,24 @@ EDGE = 80e-12
 SOURCE_OHMS = 300
 LOAD = "3f"
 
-# a coarse vernier of 24 ps steps finds each flop's bracket, then every run bisects each
-# bracket once, down to 1.5 ps, so a code width is read to 1.5 ps (0.05 LSB at 30 ps)
+# a coarse vernier of 24 ps steps sets a lattice of 16 points a step, so a code width is read to 1.5 ps (0.05 LSB
+# at 30 ps); the first run takes every second grid point, and each later run probes every open bracket once
 COARSE = 24e-12
 RESOLUTION = 1.5e-12
-ROUNDS = 8
+SPLIT = round(COARSE / RESOLUTION)
+FIRST = 2
+ROUNDS = 12
 SPAN = {"tt": 300e-12, "ss": 450e-12, "ff": 250e-12}
-# the first run covers the thresholds seen at each corner and one point beyond, and is widened by two points
+# the first run covers the thresholds seen at each corner and one point beyond, and is widened by two of its points
 # at a time where its ends do not saturate; the rest of the grid keeps its place, so the brackets do not move
 REACH = {"tt": 215e-12, "ss": 280e-12, "ff": 170e-12}
 WIDEN = 2
+# thresholds lie within a few ps of a straight line, so each bracket is probed where the line crosses it for
+# the first rounds, and halved after that in case a flop strays from the line
+PREDICTED = 5
+# device bypass moves no tap or clock edge by more than 0.02 ps in a four-cycle deck at tt, and takes about a fifth
+# off an eight-cycle run; it is kept out of the shared netlist, whose sweep the model bench reads
+OPTIONS = ".options bypass=1"
 
 
 def coarse(span, step=COARSE):
@@ -76,11 +84,14 @@ xdut vdd vss start stop {outputs} larvet_tdc
 """
 
 
-def decisions(table, cycles, vdd):
-    """Each flop's level read after every cycle, and whether every level sat within a fifth of a rail."""
+def decisions(table, cycles, vdd, kept=None):
+    """Each flop's level read after every cycle, or after the kept ones, and whether every such level sat within a
+    fifth of a rail."""
     levels = np.array([table[f"q{bit}"] for bit in range(BITS)]).T[1:cycles + 1]
     if levels.shape[0] != cycles:
         raise sim.SimError(f"{levels.shape[0]} samples for {cycles} cycles")
+    if kept is not None:
+        levels = levels[np.asarray(kept, bool)]
     resolved = bool(np.all((levels < 0.2 * vdd) | (levels > 0.8 * vdd)))
     return levels > vdd / 2, resolved
 
@@ -128,8 +139,9 @@ def sweep(delay, vdd, name):
     return decisions(table, delay.size, vdd)
 
 
-def session_sweep(spice, delay, vdd, name, period=PERIOD):
-    """Decisions of one run from the operating point, a cycle for each delay, in the order given."""
+def session_sweep(spice, delay, vdd, name, period=PERIOD, kept=None):
+    """Decisions of one run from the operating point, a cycle for each delay, in the order given; with kept, only
+    those of the cycles it marks."""
     vectors = " ".join(f"v(q{bit})" for bit in range(BITS))
     # the sample grid falls a quarter period before each stop edge, so q is read after it has held
     spice.send([f"alter @vstart[pwl] = [ {start_source(delay, vdd, period)} ]",
@@ -138,7 +150,7 @@ def session_sweep(spice, delay, vdd, name, period=PERIOD):
                 f"wrdata {name}.txt {vectors}",
                 "destroy all"])
     table = sim.read_wrdata(sim.context()[2] / f"{name}.txt", [f"q{bit}" for bit in range(BITS)])
-    return decisions(table, delay.size, vdd)
+    return decisions(table, delay.size, vdd, kept)
 
 
 def first_sweep(grid, reach):
@@ -149,44 +161,92 @@ def first_sweep(grid, reach):
     return max(inside[0] - 1, 0), min(inside[-1] + 1, grid.size - 1)
 
 
+def stride(low, top, step=FIRST):
+    """Grid indices from low to top at every step-th point, both ends included."""
+    return sorted(set(range(low, top + 1, step)) | {low, top}) if low <= top else []
+
+
+def probes(lower, upper, predicted=True):
+    """Lattice points of the next run, one inside each bracket still wider than one lattice step.
+
+    With predicted set, each point is where a straight line through the brackets' centres, weighted by their
+    inverse widths, crosses the bracket, kept one step inside it; otherwise each bracket is halved.
+    """
+    lower, upper = np.asarray(lower, int), np.asarray(upper, int)
+    wide = upper - lower > 1
+    if predicted:
+        flop = np.arange(lower.size)
+        line = np.polyfit(flop, (lower + upper) / 2, 1, w=1 / np.maximum(upper - lower, 1))
+        point = np.clip(np.rint(np.polyval(line, flop)).astype(int), lower + 1, upper - 1)
+    else:
+        point = (lower + upper) // 2
+    return np.unique(point[wide])
+
+
+def with_leads(points, floor, lead):
+    """Lattice points of a run in rising order, with a lead cycle one LSB below each probe that opens the run above
+    floor or follows the probe before it by more than two LSB; and which of the points are probes."""
+    sequence, probe = [], []
+    for point in np.sort(np.asarray(points, int)):
+        if lead and (point > floor if not sequence else point - sequence[-1] > 2 * lead):
+            sequence.append(point - lead)
+            probe.append(False)
+        sequence.append(point)
+        probe.append(True)
+    return np.array(sequence, int), np.array(probe, bool)
+
+
 def main():
     name, vdd, _ = sim.corner()
     grid = coarse(sim.per_corner(SPAN, name))
+    step = (grid[1] - grid[0]) / SPLIT
+    last = grid.size - 1
     low, top = first_sweep(grid, sim.per_corner(REACH, name))
-    with session.Session("tdc", sim.deck("larvet_tdc vernier sweep", netlist(vdd))) as spice:
-        delay = grid[low:top + 1]
-        high, resolved = session_sweep(spice, delay, vdd, "tdc0")
+    cycles = []
+    with session.Session("tdc", sim.deck("larvet_tdc vernier sweep", netlist(vdd) + OPTIONS + "\n")) as spice:
+
+        def probe(points, run, floor=np.inf, lead=0):
+            sequence, kept = with_leads(points, floor, lead)
+            cycles.append(sequence.size)
+            return session_sweep(spice, grid[0] + step * sequence, vdd, f"tdc{run}", kept=kept)
+
+        # lattice indices of the points read so far, and each flop's level at them
+        point = np.array(stride(low, top), int) * SPLIT
+        high, resolved = probe(point, 0)
         run = 0
 
         # widen the first sweep until its ends read no flop set and every flop set
         while True:
-            below = high[np.argmin(delay)].any() and low > 0
-            above = not high[np.argmax(delay)].all() and top < grid.size - 1
+            below = high[np.argmin(point)].any() and low > 0
+            above = not high[np.argmax(point)].all() and top < last
             if not (below or above):
                 break
             extra = []
             if below:
-                extra += list(grid[max(low - WIDEN, 0):low])
-                low = max(low - WIDEN, 0)
+                extra += stride(max(low - WIDEN * FIRST, 0), low)[:-1]
+                low = max(low - WIDEN * FIRST, 0)
             if above:
-                extra += list(grid[top + 1:top + 1 + WIDEN])
-                top = min(top + WIDEN, grid.size - 1)
+                extra += stride(top, min(top + WIDEN * FIRST, last))[1:]
+                top = min(top + WIDEN * FIRST, last)
             run += 1
-            more, fine = session_sweep(spice, np.array(extra), vdd, f"tdc{run}")
-            delay, high, resolved = np.concatenate([delay, extra]), np.concatenate([high, more]), resolved and fine
+            extra = np.array(extra, int) * SPLIT
+            more, fine = probe(extra, run)
+            point, high, resolved = np.concatenate([point, extra]), np.concatenate([high, more]), resolved and fine
 
-        for _ in range(ROUNDS):
-            lower, upper, monotonic = brackets(delay, high)
-            wide = upper - lower > RESOLUTION * 1.001
-            if not wide.any() or not monotonic:
+        for index in range(ROUNDS):
+            lower, upper, monotonic = brackets(point, high)
+            if not (upper - lower > 1).any() or not monotonic:
                 break
-            extra = np.unique((lower[wide] + upper[wide]) / 2)
+            extra = probes(lower, upper, index < PREDICTED)
+            lsb = max(round((upper[-1] + lower[-1] - upper[0] - lower[0]) / 2 / (BITS - 1)), 1)
             run += 1
-            more, fine = session_sweep(spice, extra, vdd, f"tdc{run}")
-            delay, high, resolved = np.concatenate([delay, extra]), np.concatenate([high, more]), resolved and fine
+            more, fine = probe(extra, run, upper[0], lsb)
+            point, high, resolved = np.concatenate([point, extra]), np.concatenate([high, more]), resolved and fine
         else:
-            raise sim.SimError(f"brackets still wider than {RESOLUTION * 1e12:g} ps after {ROUNDS} rounds")
+            raise sim.SimError(f"brackets still wider than {step * 1e12:.2f} ps after {ROUNDS} rounds")
 
+    # delays rounded to an attosecond, so that thresholds placed symmetrically about zero cancel exactly
+    delay = np.round(grid[0] + step * point, 18)
     lower, upper, monotonic = brackets(delay, high)
     result = transfer((lower + upper) / 2)
     order = np.argsort(delay)
@@ -195,7 +255,7 @@ def main():
     print(f"dnl_lsb = {result['dnl']:.3f}")
     print(f"offset_ps = {result['offset'] * 1e12:.2f}")
     print(f"codes_ok = {int(monotonic and saturated and resolved)}")
-    print(f"tdc: {delay.size} cycles in {run + 1} runs", file=sys.stderr)
+    print(f"tdc: {sum(cycles)} cycles in {run + 1} runs, {delay.size} of them read", file=sys.stderr)
 
 
 if __name__ == "__main__":

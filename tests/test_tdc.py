@@ -113,3 +113,121 @@ def test_first_sweep_keeps_the_grid_of_the_whole_span():
         low, top = tdc.first_sweep(grid, tdc.REACH[corner])
         assert 0 < low and top < grid.size - 1
         assert grid[low] < -tdc.REACH[corner] and grid[top] > tdc.REACH[corner]
+
+
+def test_stride_keeps_both_ends():
+    assert tdc.stride(3, 10) == [3, 5, 7, 9, 10]
+    assert tdc.stride(4, 8) == [4, 6, 8]
+    assert tdc.stride(5, 4) == []
+
+
+def test_probes_follow_the_line_inside_each_open_bracket():
+    centre = 40 + 18 * np.arange(16)
+    lower, upper = centre - 1, centre + 1
+    lower[5], upper[5] = centre[5], centre[5] + 1
+    lower[9], upper[9] = centre[9] + 3, centre[9] + 10
+    points = tdc.probes(lower, upper)
+    expected = np.delete(centre, [5, 9]).tolist() + [centre[9] + 4]
+    assert points.tolist() == sorted(expected)
+
+
+def test_probes_halve_the_brackets_once_prediction_ends():
+    lower, upper = np.array([0, 10, 40]), np.array([8, 11, 44])
+    assert tdc.probes(lower, upper, predicted=False).tolist() == [4, 42]
+
+
+def test_lead_cycles_go_before_far_probes_only():
+    sequence, kept = tdc.with_leads([50, 52, 200], floor=40, lead=10)
+    assert sequence.tolist() == [40, 50, 52, 190, 200]
+    assert kept.tolist() == [False, True, True, False, True]
+    sequence, kept = tdc.with_leads([35, 52], floor=40, lead=10)
+    assert sequence.tolist() == [35, 52] and kept.all()
+    assert tdc.with_leads([50, 200], floor=40, lead=0)[0].tolist() == [50, 200]
+
+
+def test_decisions_drop_the_lead_cycles():
+    vdd = 1.8
+    table = {f"q{bit}": np.array([0.0, 0.9, 1.7, 0.1]) for bit in range(16)}
+    high, resolved = tdc.decisions(table, 3, vdd, kept=[False, True, True])
+    assert high.shape == (2, 16)
+    assert high[:, 0].tolist() == [True, False]
+    assert resolved
+
+
+def synthetic(monkeypatch, tmp_path, thresholds, corner="tt"):
+    """Runs the bench on a TDC whose flop k reads 1 once the delay passes thresholds[k], and returns what it printed
+    with the delays of every run."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    runs = []
+
+    def sweep(spice, delay, vdd, name, period=tdc.PERIOD, kept=None):
+        runs.append((np.asarray(delay), np.ones(len(delay), bool) if kept is None else np.asarray(kept, bool)))
+        high = np.asarray(delay)[:, None] > np.asarray(thresholds)[None, :]
+        return high if kept is None else high[kept], True
+
+    class Quiet:
+        def __init__(self, *args):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *args):
+            pass
+
+    monkeypatch.setattr(tdc, "session_sweep", sweep)
+    monkeypatch.setattr(tdc.session, "Session", Quiet)
+    return runs
+
+
+def test_bench_reads_a_known_transfer(monkeypatch, tmp_path, capsys):
+    rng = np.random.default_rng(4)
+    thresholds = ideal(27.4e-12, 6e-12) + rng.normal(0, 2e-12, 16)
+    runs = synthetic(monkeypatch, tmp_path, thresholds)
+    tdc.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    delay = np.concatenate([run[kept] for run, kept in runs])
+    assert all(np.all(np.diff(run) > 0) for run, _ in runs)
+    assert sum(run.size for run, _ in runs) < 84
+
+    # every threshold lies in a bracket of one lattice step, whose centre the figures are read from
+    step = tdc.RESOLUTION
+    below = np.array([delay[delay < edge].max() for edge in thresholds])
+    above = np.array([delay[delay > edge].min() for edge in thresholds])
+    assert np.all(above - below < step * 1.01)
+    expected = tdc.transfer((below + above) / 2)
+    assert float(printed["lsb_ps"]) == pytest.approx(expected["lsb"] * 1e12, abs=0.006)
+    assert float(printed["lsb_ps"]) == pytest.approx(27.4, abs=0.5)
+    assert float(printed["offset_ps"]) == pytest.approx(expected["offset"] * 1e12, abs=0.006)
+    assert float(printed["dnl_lsb"]) == pytest.approx(expected["dnl"], abs=0.001)
+    assert printed["codes_ok"] == "1"
+
+
+def test_bench_probes_each_flop_after_a_cycle_one_code_below(monkeypatch, tmp_path, capsys):
+    thresholds = ideal(27.4e-12, 6e-12)
+    thresholds[[4, 15]] += [3e-12, 9e-12]
+    runs = synthetic(monkeypatch, tmp_path, thresholds)
+    tdc.main()
+    capsys.readouterr()
+    leads = 0
+    for run, kept in runs[1:]:
+        leads += np.count_nonzero(~kept)
+        gaps = np.diff(run)[kept[1:]]
+        assert np.all(gaps < 2.01 * 27.4e-12)
+        assert kept[0] or run[1] - run[0] == pytest.approx(28.5e-12)
+    assert leads > 0
+
+
+def test_bench_fails_a_flop_that_never_switches(monkeypatch, tmp_path, capsys):
+    thresholds = ideal()
+    thresholds[7] = 1e-9
+    synthetic(monkeypatch, tmp_path, thresholds)
+    with pytest.raises(sim.SimError):
+        tdc.main()
