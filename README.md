@@ -80,9 +80,9 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | hdrstep | the divider's clock input in place of the divider; run at ss and at ss and −40 C only, where the header settles slowest; every run stepped at a 50th of header 7's period, with the charge run's dwells 40 ns | about 1790 a run | 1217 at ss, 971 at ss and −40 C | 0.0317% and 0.0268%, against 0.032% and 0.027% (commit 170e0eb) |
 | power | the code searched in three short runs without the divider; the power read over two reference cycles after 20 ns | not timed | 517 at tt | 7.306 mW at 800.70 MHz, against 7.30 mW (commit 170e0eb) |
 | band | the divider's clock input in place of the divider; each code's time step and window sized to bounds at the run's corner | not timed | 12 to 21 a run | every figure at ss, ss and −40 C and ff at 125 C equal to three figures (commit 129098c) |
-| tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them | 210 a run | about 200 to 245 a run | 27.40 ps, 0.040 LSB and 6.00 ps at tt, as before (commit fd7e96f) |
+| tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them; then a first run at every second grid point, later runs that probe each open bracket where a straight line through the brackets crosses it, a lead cycle one LSB below any probe far above the cycle before it, and device bypass in the bench's own deck (58 to 67 cycles a run, against 79 to 91) | 210 a run; about 200 to 245 after the first cut (commit fd7e96f), and 86 at tt and 77 at tt mismatch sample 12 in the hand runs beside the second | 56 at tt and 52 at tt mismatch sample 12, each run by hand on the header and netlist of `signoff sim` beside the bench before; 46 to 69 in the `signoff sim` runs at tt, ss and ff and the hand runs of samples 1, 4 and 12 and of the planted fault at tt | 27.40 ps, 0.069 LSB and 6.00 ps at tt, 35.53 ps, 0.042 LSB and 8.14 ps at ss, 21.73 ps, 0.164 LSB and 0.00 ps at ff, with one threshold 1.5 ps lower at tt and at ff than in the sign-off of 9b92954 (0.040 and 0.110 LSB there); samples 1 and 4 as there, sample 12 27.80 ps and 0.187 LSB against 27.70 ps and 0.245; the fault 42.75 ps at tt, caught as there (`signoff sim signoff/larvet.toml tdc` at each corner on commit 955e42e, schematic) |
 
-The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the whole .ci/run of commit 9b92954 ended in 2360 s on a clean clone on the 8 cores of this machine, so the CPU-seconds above, read on a busy machine, overstate the sign-off's CPU. That is more than the 30 minutes on eight cores that the architecture aims at, and no whole run on two cores is recorded, so the 200 CPU-minutes budgeted for the sign-off and the 110 minutes on two cores are not shown to hold (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step and sweep order and KLU in the ring decks give the measurements behind the cuts.
+The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine before its second cut and about a third less after it, which is still more than the 15 CPU-minutes that the architecture gives the TDC bench. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the whole .ci/run of commit 9b92954 ended in 2360 s on a clean clone on the 8 cores of this machine, so the CPU-seconds above, read on a busy machine, overstate the sign-off's CPU. That is more than the 30 minutes on eight cores that the architecture aims at, and no whole run on two cores is recorded, so the 200 CPU-minutes budgeted for the sign-off and the 110 minutes on two cores are not shown to hold (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step, sweep order and lead cycles and KLU in the ring decks give the measurements behind the cuts.
 
 ## Tools
 
