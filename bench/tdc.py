@@ -238,6 +238,9 @@ def main():
             if not (upper - lower > 1).any() or not monotonic:
                 break
             extra = probes(lower, upper, index < PREDICTED)
+
+            # a threshold moves by several ps when many flops change state from the cycle before, so every
+            # probe follows a cycle about an LSB below it, as in a bisection
             lsb = max(round((upper[-1] + lower[-1] - upper[0] - lower[0]) / 2 / (BITS - 1)), 1)
             run += 1
             more, fine = probe(extra, run, upper[0], lsb)
