@@ -32,13 +32,48 @@ STAIR_FIRST = 40e-9
 STAIR_DWELL = 40e-9
 STAIR_AVERAGE = 10e-9
 
+# from 30 ns after the step the step runs drop the step bound and run under ngspice's truncation control at a
+# trtol of 20, a few points a cycle, and they take the bound back 80 ns before the window. Each run's vbp peaks
+# within 25 ns of the step, so vbp is read only up to the coarse span, whose ripple is the time step's. The rail
+# and vbp that the coarse span leaves settle back within some 60 ns, so a return 40 ns before the window added
+# 0.003% to the 7 to 1 figure at ss and 125 C, and one 80 ns before it 0.0002%.
+COARSE_AFTER = 30e-9
+FINE_BEFORE = 80e-9
+COARSE_TRTOL = 20
+DEFAULT_TRTOL = 7
+
 
 def loaded(hdr):
     """The header code with every coarse and fine line at 1, as the controller holds them across a header change."""
     return (hdr, tuning.COARSE_TOP, tuning.FINE_TOP)
 
 
-def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None):
+def control_lines(path, probes, coarse=None):
+    """The deck's control block, which runs at the .tran bound throughout or drops it over coarse=(start, stop)."""
+    lines = [".control", "set num_threads=1"]
+    if coarse is None:
+        lines.append("run")
+    else:
+        start, stop = coarse
+        if not 0 < start < stop:
+            raise ValueError(f"a coarse span from {start:g} s to {stop:g} s is not in order")
+        lines += [
+            f"stop when time > {start:.6g}",
+            "run",
+            "delete all",
+            f"stop when time > {stop:.6g}",
+            "set nostepsizelimit",
+            f"option trtol={COARSE_TRTOL}",
+            "resume",
+            "delete all",
+            "unset nostepsizelimit",
+            f"option trtol={DEFAULT_TRTOL}",
+            "resume",
+        ]
+    return lines + [f"wrdata {path} {' '.join(probes)}", ".endc"]
+
+
+def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None, coarse=None):
     """Bias, ring and output buffer under stepped codes, with the divider's clock input as its load, started with vring at
     its running level."""
     vdd = sim.corner()[1]
@@ -59,11 +94,7 @@ def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None):
         # vring starts where the running ring holds it, so the header's gates start with their running charge
         f".ic v(osc)=0 v(xbuf.x)=0.25" + ("" if vring is None else f" v(vring)={vring:.5g}"),
         f".tran {step:.3g} {stop:.6g}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        f"wrdata {folder / name}.dat {' '.join(probes)}",
-        ".endc",
+        *control_lines(f"{folder / name}.dat", probes, coarse),
     ]
     return sim.deck(f"larvet header step {name}", "\n".join(lines))
 
@@ -93,14 +124,30 @@ def settle_error(time, osc, step_at, delay, final, window=WINDOW):
     return abs(f / final - 1) * 100
 
 
-def excursion(time, value, step_at, before=10e-9):
-    """Largest distance of a waveform after step_at from its mean over the preceding span."""
+def check_fine(time, start, step):
+    """Refuse a run whose time points from start on lie further apart than its step."""
+    time = np.asarray(time, float)
+    after = time[time >= start]
+    if after.size < 2:
+        raise sim.SimError(f"nothing recorded after {start:g} s")
+    widest = np.max(np.diff(after))
+    if widest > 1.01 * step:
+        raise sim.SimError(f"the run steps {widest:.3g} s after {start:g} s, coarser than its {step:.3g} s")
+
+
+def excursion(time, value, step_at, before=10e-9, until=np.inf):
+    """Largest distance of a waveform between step_at and until from its mean over the span before step_at."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     base = window_mean(time, value, step_at - before, step_at)
-    after = value[time > step_at]
+    after = value[(time > step_at) & (time <= until)]
     if after.size < 2:
         raise sim.SimError("nothing recorded after the step")
     return float(np.max(np.abs(after - base)))
+
+
+def coarse_span(step_at=STEP_AT, delay=DELAY, window=WINDOW):
+    """The span of a step run that runs without the step bound, (start, stop)."""
+    return (step_at + COARSE_AFTER, step_at + delay - window / 2 - FINE_BEFORE)
 
 
 def staircase(first=HIGH):
@@ -196,7 +243,8 @@ def main():
     for start, end in directions:
         name = f"hdrstep_{start}{end}"
         codes = [(0, loaded(start)), (STEP_AT, loaded(end))]
-        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name)))
+        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name,
+                                      coarse=coarse_span())))
     for hdr in ends:
         jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step, rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
     run_pairs(jobs)
@@ -210,8 +258,9 @@ def main():
     for start, end in directions:
         label = f"{start}{end}"
         table = sim.read_wrdata(folder / f"hdrstep_{label}.dat", ["osc", "vbp"])
+        check_fine(table["time"], STEP_AT + DELAY - WINDOW / 2, float(f"{step:.3g}"))
         settle[label] = settle_error(table["time"], table["osc"], STEP_AT, DELAY, final[end])
-        swing[label] = excursion(table["time"], table["vbp"], STEP_AT)
+        swing[label] = excursion(table["time"], table["vbp"], STEP_AT, until=coarse_span()[0])
 
     high, low = worst_pair(charges)
     print(f"settle_pct = {worst(settle):.4g}")

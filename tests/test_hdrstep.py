@@ -54,6 +54,15 @@ def test_excursion_takes_the_larger_side_in_both_orders():
     assert hdrstep.excursion(time, base + bump(time, 60e-9, 5e-3) + bump(time, 120e-9, -3e-3), 20e-9) == pytest.approx(5e-3, rel=1e-3)
 
 
+def test_excursion_reads_only_up_to_its_end():
+    time = np.linspace(0, 200e-9, 20001)
+    value = 0.75 + bump(time, 40e-9, 3e-3) + bump(time, 120e-9, -5e-3)
+    assert hdrstep.excursion(time, value, 20e-9, until=80e-9) == pytest.approx(3e-3, rel=1e-3)
+    assert hdrstep.excursion(time, value, 20e-9) == pytest.approx(5e-3, rel=1e-3)
+    with pytest.raises(sim.SimError):
+        hdrstep.excursion(time, value, 20e-9, until=20e-9)
+
+
 def test_excursion_needs_a_span_before_the_step():
     time = np.linspace(0, 200e-9, 2001)
     with pytest.raises(sim.SimError):
@@ -132,3 +141,36 @@ def test_loaded_sets_every_bank_line():
     assert all(levels[port] == 1 for port in tuning.PORTS if not port.startswith("hdr"))
     assert [levels[f"hdr{bit}"] for bit in range(tuning.HEADER_BITS)] == [1, 1, 1]
     assert tuning.ports(*hdrstep.loaded(1))["hdr1"] == 0
+
+
+def test_control_lines_run_plain_or_drop_the_bound_over_the_coarse_span():
+    plain = hdrstep.control_lines("out.dat", ["v(osc)"])
+    assert "run" in plain and "resume" not in plain
+    assert plain[-2:] == ["wrdata out.dat v(osc)", ".endc"]
+    lines = hdrstep.control_lines("out.dat", ["v(osc)", "v(vbp)"], coarse=(50e-9, 420e-9))
+    assert lines.index("stop when time > 5e-08") < lines.index("run") < lines.index("stop when time > 4.2e-07")
+    first, second = [index for index, line in enumerate(lines) if line == "resume"]
+    assert lines.index("set nostepsizelimit") < first < lines.index("unset nostepsizelimit") < second
+    assert "option trtol=20" in lines[:first] and lines[second - 1] == "option trtol=7"
+    assert lines[-2] == "wrdata out.dat v(osc) v(vbp)"
+    with pytest.raises(ValueError):
+        hdrstep.control_lines("out.dat", ["v(osc)"], coarse=(420e-9, 50e-9))
+
+
+def test_coarse_span_leaves_the_peak_and_the_window_at_the_bound():
+    start, stop = hdrstep.coarse_span()
+    assert start == pytest.approx(50e-9)
+    assert stop == pytest.approx(420e-9)
+    assert hdrstep.coarse_span(step_at=0, delay=1e-6, window=100e-9) == pytest.approx((30e-9, 870e-9))
+
+
+def test_check_fine_refuses_a_coarse_or_missing_read_span():
+    step = 26.1e-12
+    time = np.concatenate((np.linspace(0, 420e-9, 600), 420e-9 + step * np.arange(1, 4600)))
+    hdrstep.check_fine(time, 500e-9, step)
+    with pytest.raises(sim.SimError):
+        hdrstep.check_fine(time, 400e-9, step)
+    with pytest.raises(sim.SimError):
+        hdrstep.check_fine(np.delete(time, -1000), 500e-9, step)
+    with pytest.raises(sim.SimError):
+        hdrstep.check_fine(time, 600e-9, step)
