@@ -36,7 +36,8 @@ STAIR_AVERAGE = 10e-9
 # trtol of 20, a few points a cycle, and they take the bound back 80 ns before the window. Each run's vbp peaks
 # within 25 ns of the step, so vbp is read only up to the coarse span, whose ripple is the time step's. The rail
 # and vbp that the coarse span leaves settle back within some 60 ns, so a return 40 ns before the window added
-# 0.003% to the 7 to 1 figure at ss and 125 C, and one 80 ns before it 0.0002%.
+# 0.003% to the 7 to 1 figure at ss and 125 C. A return 80 ns before it moved that figure by 0.0002%, and by
+# 0.0004% at ss and -40 C, as much as the period's wander moves it between runs.
 COARSE_AFTER = 30e-9
 FINE_BEFORE = 80e-9
 COARSE_TRTOL = 20
