@@ -77,7 +77,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | bias | start-up runs step up to 100 ns while the ring is stopped; the lower headers in a run of their own at a coarser time step | 1755 | 643 at tt | max/min 1.188, 1.076 at a fixed current, pushing 36.0 %/V, as in the run of 76483f2 (commit 170e0eb) |
 | div | sweep runs at 25 points a cycle of their fastest clock | 475 | about 305 | every figure equal at tt |
 | hop | the divider's clock input in place of the divider; band ends read over 10 ns, 10 ns of settling after a fine change and 10 ns of hold after each hop | 562 | 258 at tt | 0.99326 against 0.99325 (commit 170e0eb) |
-| hdrstep | the divider's clock input in place of the divider; run at ss and at ss and −40 C only, where the header settles slowest; every run stepped at a 50th of header 7's period, with the charge run's dwells 40 ns | about 1790 a run | 1217 at ss, 971 at ss and −40 C | 0.0317% and 0.0268%, against 0.032% and 0.027% (commit 170e0eb) |
+| hdrstep | the divider's clock input in place of the divider; run at ss and at ss and −40 C only, where the header settles slowest; every run stepped at a 50th of header 7's period, with the charge run's dwells 40 ns; then the step runs left to ngspice's truncation control at a trtol of 20 from 30 ns after the step to 80 ns before the window, with vbp's step read before that span | about 1790 a run; 460 at ss and 463 at ss and −40 C, run side by side by `signoff sim signoff/larvet.toml hdrstep --corner ss` on commit f47d898, and 452 at ss and −40 C alone | 1217 at ss, 971 at ss and −40 C after the first cut; 382 and 443 side by side, 364 at ss alone (`--corner ss --at temp=125`) and 318 at ss and −40 C alone, on commit c78cbe0. Run beside the deck before the cut, each of the four step runs at ss took 36.5 to 45.1 CPU-s against 73.4 to 83.9, 164 against 313 in all | 0.03189% and 0.02716%, against 0.03174% and 0.02678% on commit f47d898, with vbp's step, the held charges and the settled frequencies unchanged (commit c78cbe0) |
 | power | the code searched in three short runs without the divider; the power read over two reference cycles after 20 ns | not timed | 517 at tt | 7.306 mW at 800.70 MHz, against 7.30 mW (commit 170e0eb) |
 | band | the divider's clock input in place of the divider; each code's time step and window sized to bounds at the run's corner | not timed | 12 to 21 a run | every figure at ss, ss and −40 C and ff at 125 C equal to three figures (commit 129098c) |
 | tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them | 210 a run | about 200 to 245 a run | 27.40 ps, 0.040 LSB and 6.00 ps at tt, as before (commit fd7e96f) |
