@@ -272,7 +272,7 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - The fine bank's binary MSB weighs 1.38 times the local step at ff, -40 C, which sets bandwidth_max at 3.645 MHz, and the same carry switches all seven lines.
      - A segmented fine bank of four binary groups and seven unary lines.
-     - Built, with the decode in the loop filter's output flip-flops and eleven line weights in the model. Row bandwidth_max reads 2.34, 2.43 and 2.79 MHz at tt, ss and ff in the run of 41d2039 (model), where the binary bank gave 3.33 MHz at ff. Rows fine_dnl_cold and fine_dnl_hot on the fine_ends bench, every header at -40 and 125 C, read 0.032 and 0.028 LSB at tt, 0.170 and 0.184 LSB at ss and 0.176 and 0.110 LSB at ff, within the 0.2 LSB rows but above the architecture's 0.1 LSB budget at ss and ff. A model test toggles ΣΔ across three segment boundaries with a heavy unary line and keeps the shortest period at 1/(1.02 f) or above.
+     - Built, with the decode in the loop filter's output flip-flops and eleven line weights in the model. Row bandwidth_max reads 2.34, 2.43 and 2.79 MHz at tt, ss and ff in the run of 41d2039 (model), where the binary bank gave 3.33 MHz at ff. Rows fine_dnl_cold and fine_dnl_hot on the fine_ends bench, every header at -40 and 125 C, read 0.032 and 0.028 LSB at tt, 0.170 and 0.184 LSB at ss and 0.176 and 0.110 LSB at ff, above the 0.1 LSB that the rows now hold at ss and ff, so both rows are listed. A model test toggles ΣΔ across three segment boundaries with a heavy unary line and keeps the shortest period at 1/(1.02 f) or above.
    * - U6
      - serious
      - Relock held at one temperature but failed after 10 C of drift, with one drift term for every header and a pull-in that captured only ±0.6 to 0.9%.
@@ -350,7 +350,7 @@ Review of the revision after the calibrated loop
      - serious
      - A fine DNL of 0.2 LSB is 20% of α at that code against a ±10% budget.
      - DNL at most 0.1 LSB at every header that holds a mode and both extremes, and tracking that skips carry steps.
-     - Not built. The fine row stays at 0.2 LSB at header 4.
+     - Rows fine_dnl, fine_dnl_cold and fine_dnl_hot hold 0.1 LSB. The fine_ends bench runs every header at both extremes except those whose measured span lies above the modes (headers 4 to 7 at ff), and misses at ss and ff (listed). Tracking that skips carry steps is not built.
    * - Q5
      - serious
      - The dco bench, the transistor loop and the model fit alone exceed 200 CPU-minutes.
