@@ -170,10 +170,10 @@ def crossings(time, value, level):
     return np.array(edges)
 
 
-def check_band(hdr, codes, measured, lengths):
-    """Fail a header whose codes run past the bound that sets its time step, or too slowly for one whole period in
-    their windows."""
-    bound = band_fastest(hdr)
+def check_band(hdr, codes, measured, lengths, speed=1.0):
+    """Fail a header whose codes run past the bound that sets its time step, speed times the corner's, or too slowly
+    for one whole period in their windows."""
+    bound = band_fastest(hdr) * speed
     if max(measured) > bound:
         raise sim.SimError(f"header {hdr} reaches {max(measured) / 1e6:.0f} MHz, above the {bound / 1e6:.0f} MHz that sets its time step")
     for (_, code), f, length in zip(codes, measured, lengths):

@@ -121,44 +121,50 @@ def band_codes(hdr):
     return points + [(hdr, tuning.COARSE_TOP, tuning.FINE_TOP)]
 
 
-# a partial header's code waits 1.5 periods of its header's slowest bound, from 4 ns up to dco.SETTLE, because a step of
-# 127 fine units settles to some 40 ppm within 4.4 ns at header 7 and a slower header takes longer
-PARTIAL_SETTLE_CYCLES = 1.5
+# a partial header steps seven and fifteen coarse codes at once, where the band table steps one, and 2.5 periods
+# after such a step its period is still some 0.15 % off at header 7, so every code waits from 4 ns up to SETTLE
 PARTIAL_SETTLE_LEAST = 4e-9
 
 
-def partial_settle(hdr, c, fine):
-    return min(dco.SETTLE, max(PARTIAL_SETTLE_LEAST, PARTIAL_SETTLE_CYCLES / dco.CYCLES * dco.code_window(hdr, c, fine)))
+def partial_plan(points):
+    """Settling and window of every code of a partial header's run, read over one period as the band table's codes
+    are, to the 0.1 % that the ends of a span need. The dropped first copy keeps SETTLE and one code's window."""
+    settles, lengths = dco.band_plan(points)
+    settles = [dco.SETTLE] + [min(dco.SETTLE, max(settle, PARTIAL_SETTLE_LEAST)) for settle in settles[1:]]
+    lengths[0] = dco.code_window(*points[0])
+    return settles, lengths
 
 
 def header_deck(label, points, speed=1.0, partial=False):
-    """One header's deck as (name, text, schedule, settles, windows), with a window a code as the oscillator bench sizes
-    them. The divider's clock input stands in for the divider, which would double the CPU and moves the ring by under
-    10 ppm. A partial header, which the loop figures read only at the ends of its span, waits partial_settle and
-    reads three periods of its code, to some 40 ppm, with the first copy as long as one code."""
+    """One header's deck as (name, text, schedule, settles, windows, partial), with a window a code as the oscillator
+    bench sizes them. The divider's clock input stands in for the divider, which would double the CPU and moves the
+    ring by under 10 ppm. A partial header, which the loop figures read only at the ends of its span, is read over one
+    period a code at the band table's time step, set for speed times its bound."""
     hdr = points[0][0]
     if partial:
-        settles = [dco.SETTLE] + [partial_settle(*code) for code in points[1:]]
-        lengths = [dco.code_window(*point) for point in points]
-        lengths[-1] += dco.TAIL
+        settles, lengths = partial_plan(points)
+        fastest = dco.band_fastest(hdr) * speed
     else:
         settles, lengths = [dco.SETTLE] * len(points), dco.header_windows(points)
+        fastest = dco.fastest(hdr) * speed
     codes = tuning.schedule(points, 0.0, [settle + length for settle, length in zip(settles, lengths)])
     stop = codes[-1][0] + settles[-1] + lengths[-1]
     name = f"{label}_0"
-    body = tuning.testbench(codes, stop, sim.context()[2] / f"{name}.dat", fastest=dco.fastest(hdr) * speed, divider=False)
-    return name, sim.deck(f"larvet oscillator {name}", body), codes, settles, lengths
+    body = tuning.testbench(codes, stop, sim.context()[2] / f"{name}.dat", fastest=fastest, divider=False)
+    return name, sim.deck(f"larvet oscillator {name}", body), codes, settles, lengths, partial
 
 
 def deck_table(plans, speed=1.0):
     """{code: Hz} of runs from header_deck, each without its leading copy, failing a code too slow for its window or
     too fast for its time step, which was set for speed times the corner's bound."""
     table = {}
-    for name, _, codes, settles, lengths in plans:
+    for name, _, codes, settles, lengths, partial in plans:
         data = sim.read_wrdata(sim.context()[2] / f"{name}.dat", ["osc"])
-        measured = [tuning.window_frequency(data["time"], data["osc"], start + settle, start + settle + length, dco.CYCLES)
+        least = dco.BAND_CYCLES if partial else dco.CYCLES
+        measured = [tuning.window_frequency(data["time"], data["osc"], start + settle, start + settle + length, least)
                     for (start, _), settle, length in zip(codes, settles, lengths)]
-        dco.check_speed(codes[0][1][0], codes[1:], measured[1:], lengths[1:], speed)
+        check = dco.check_band if partial else dco.check_speed
+        check(codes[0][1][0], codes[1:], measured[1:], lengths[1:], speed)
         for (_, code), hertz in list(zip(codes, measured))[1:]:
             table[code] = hertz
     return table

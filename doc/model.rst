@@ -88,6 +88,8 @@ divider                release at N = 16, 800 MHz                               
 
 At the other extreme the fine weights and bend are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves. The LSB is the span of the outer two flop thresholds over 15 codes and the offset is set by the middle two, so the TDC sweep covers the corner's own span first (the rest of the tdc bench's grid only where a flop has not switched inside it) and each bisection round runs only the flops that can hold those four ranks, with any flop whose bracket overlaps theirs. It reads the same LSB and offset as the whole sweep in 35 cycles instead of 71 at tt. Each transient begins with a copy of its first code, read and dropped, because vring is still settling from the operating point through that code's window (doc/failures/model-fine-carry.rst).
 
+A header that the loop figures read only at the ends of its span (5 to 7 at tt and ff, 1 at ss) is run at coarse 0, 7 and 15 and at (15, 127) alone. Each of its codes waits 4 to 6 ns and is read over one period at the band table's time step, set 1.3 times finer at the other extreme, which reads the ends of its span to the 0.1 % that they need. Moved by 0.1 % either way at both temperatures, these headers leave every figure of the fitted parameters of the .ci/run of commit 9b92954 unchanged at tt, ss and ff.
+
 It prints the following figures, all from the sampled model.
 
 ======================  =====================================================================================

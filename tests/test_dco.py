@@ -282,6 +282,11 @@ def test_check_band_fails_codes_too_fast_or_too_slow(monkeypatch):
     measured[1] = dco.band_fastest(3) * 1.01
     with pytest.raises(sim.SimError, match="time step"):
         dco.check_band(3, codes, measured, lengths)
+    # a run whose step was set for a faster ring takes codes up to its own bound
+    dco.check_band(3, codes, measured, lengths, 1.3)
+    measured[1] = dco.band_fastest(3) * 1.3 * 1.01
+    with pytest.raises(sim.SimError, match="time step"):
+        dco.check_band(3, codes, measured, lengths, 1.3)
 
 
 def test_band_deck_reads_each_code_after_its_own_settling(tmp_path, monkeypatch):

@@ -176,43 +176,51 @@ def test_dco_table_fails_a_code_too_slow_for_its_window_or_too_fast_for_its_step
 
 def test_header_decks_keep_each_code_s_own_window(run_folder):
     for hdr in model.tuning.HEADERS:
-        _, _, codes, settles, lengths = model.header_deck(f"decks_h{hdr}", model.header_codes(hdr, True))
+        _, text, codes, settles, lengths, partial = model.header_deck(f"decks_h{hdr}", model.header_codes(hdr, True))
         points = [code for _, code in codes]
         assert points == model.header_codes(hdr, True)
         assert lengths == model.dco.header_windows(points)
-        assert settles == [model.dco.SETTLE] * len(points)
+        assert settles == [model.dco.SETTLE] * len(points) and not partial
+        assert f"\n.tran {1 / (model.dco.fastest(hdr) * model.tuning.STEPS_PER_CYCLE):.3g} " in text
         assert [start for start, _ in codes] == pytest.approx([start for start, _ in model.tuning.schedule(points, model.dco.SETTLE, lengths)],
                                                              rel=1e-12)
 
 
-def test_partial_settle_is_one_and_a_half_slowest_periods_within_its_bounds():
-    # header 2 at (0, 0): three periods at 0.68 of 205 MHz make a 9.95 ns window, so half of it is 4.98 ns
-    assert model.partial_settle(2, 0, 0) == pytest.approx(4.976e-9, rel=1e-3)
-    # header 1 at (0, 0) would wait 8.2 ns and is held at 6 ns; header 6 at its top code would wait 2.7 ns and gets 4 ns
-    assert model.partial_settle(1, 0, 0) == pytest.approx(6e-9)
-    assert model.partial_settle(6, 15, 127) == pytest.approx(4e-9)
-
-
-def test_partial_decks_settle_and_read_their_own_codes(run_folder):
-    _, _, codes, settles, lengths = model.header_deck("decks_h6", model.band_codes(6), partial=True)
+def test_partial_decks_read_one_period_a_code_at_the_band_step(run_folder):
+    _, text, codes, settles, lengths, partial = model.header_deck("decks_h6", model.band_codes(6), partial=True)
     points = [code for _, code in codes]
-    assert settles[0] == model.dco.SETTLE and settles[1:] == [model.partial_settle(*code) for code in points[1:]]
-    assert lengths[:-1] == [model.dco.code_window(*code) for code in points[:-1]]
-    assert lengths[-1] == pytest.approx(model.dco.code_window(*points[-1]) + model.dco.TAIL)
-    assert sum(settles) + sum(lengths) < 0.5 * (model.dco.SETTLE * 14 + sum(model.dco.header_windows(model.header_codes(6, True))))
+    _, band_lengths = model.dco.band_plan(points)
+    assert partial and points == model.band_codes(6)
+    # the first copy keeps SETTLE and one code's window, and every code after it waits 4 ns
+    assert settles[0] == model.dco.SETTLE and lengths[0] == model.dco.code_window(6, 7, 0)
+    assert settles[1:] == pytest.approx([4e-9] * 4)
+    assert lengths[1:] == band_lengths[1:]
+    period = model.dco.band_period(6, 15, 127)
+    assert lengths[-1] == pytest.approx(2 * period + model.dco.TAIL)
+    assert f"\n.tran {1 / (model.dco.band_fastest(6) * model.tuning.STEPS_PER_CYCLE):.3g} " in text
+    _, other, _, _, _, _ = model.header_deck("decks_h6", model.band_codes(6), model.OTHER_SPEED, partial=True)
+    assert f"\n.tran {1 / (model.dco.band_fastest(6) * model.OTHER_SPEED * model.tuning.STEPS_PER_CYCLE):.3g} " in other
+
+
+def test_partial_settling_stays_within_its_bounds(run_folder):
+    # header 1's band periods ask for 9 to 16 ns and are held at SETTLE
+    _, _, _, settles, _, _ = model.header_deck("decks_h1", model.band_codes(1), partial=True)
+    assert settles == pytest.approx([model.dco.SETTLE] * 5)
+    settles, _ = model.partial_plan([(5, 7, 0), (5, 7, 0), (5, 7, 1)])
+    assert settles == pytest.approx([model.dco.SETTLE, 4e-9, 4e-9])
 
 
 def test_header_decks_load_the_ring_with_the_divider_input_alone(run_folder):
     (run_folder / "cells.spice").write_text("* cells\n.subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
     for points, partial in ((model.header_codes(4, True), False), (model.band_codes(6), True)):
-        _, text, _, _, _ = model.header_deck("decks", points, partial=partial)
+        _, text, _, _, _, _ = model.header_deck("decks", points, partial=partial)
         assert "\ncdiv clk_fb 0 4f\n" in text and "\nxdiv " not in text
 
 
 def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypatch):
     plan = model.header_deck("decks_h6", model.band_codes(6), partial=True)
-    name, _, codes, settles, lengths = plan
-    frequencies = [900e6, 900e6, 1.2e9, 700e6, 600e6]
+    name, _, codes, settles, lengths, _ = plan
+    frequencies = [1.2e9, 1.2e9, 1.5e9, 1.0e9, 0.94e9]
     time = np.arange(0, codes[-1][0] + settles[-1] + lengths[-1], 2e-12)
     # each code runs 10% fast until its settling ends
     edges = [start for start, _ in codes] + [time[-1] + 1]
@@ -351,7 +359,7 @@ def test_measure_runs_a_partial_header_in_full_at_both_temperatures(run_folder, 
 
     def deck_table(plans, speed=1.0):
         hertz = 1.2e9 if speed == model.OTHER_SPEED else 1.0e9
-        return {code: hertz for name, _, codes, _, _ in plans for _, code in codes[1:]}
+        return {code: hertz for name, _, codes, _, _, _ in plans for _, code in codes[1:]}
 
     monkeypatch.setattr(model, "deck_table", deck_table)
     blocks.measure(5)
