@@ -69,7 +69,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | Bench | Cut | CPU-s before | CPU-s after | Figures after, against before |
 |---|---|---|---|---|
 | dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds | 2747 | 1295 at tt, 1485 at ss | lowest band 222.738 MHz, highest 1645.13 MHz and overlap 0.7783 at tt, lowest band 163.762 MHz at ss, against 222.7, 1645, 0.779 and 163.8 (commit a852c8e) |
-| model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input; then only the headers that the loop figures run in are fitted from their whole runs, and the others are read at the ends of their span | 2936; about 2110 at tt after the first cut; 873 at tt, 910 at ss and 1176 at ff before the second, with two other runs beside them | 693 at tt, 875 at ss, 999 at ff | every figure equal at tt, ss and ff to the runs before the second cut, jitter 9.214, 10.63 and 8.553 ps (commits 53ebb57 and 0de8e49) |
+| model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input; then only the headers that the loop figures run in are fitted from their whole runs, and the others are read at the ends of their span; then the headers read at the ends of their span are read over one period a code at the band table's time step | 2936; about 2110 at tt after the first cut; 873 at tt, 910 at ss and 1176 at ff before the second, with two other runs beside them; 1131, 1200 and 1267 at tt, ss and ff in the quiet two-core .ci/run of 9b92954, and 775 at tt in a `signoff sim` of f47d898 before the third cut (MODEL_PARALLEL=2, the partial headers' decks 113 of it) | 693 at tt, 875 at ss, 999 at ff; after the third 928 at tt (MODEL_PARALLEL=2), 793 at ss and 886 at ff (MODEL_PARALLEL=1) in `signoff sim` runs of 8257fa5 on a busier machine, where the decks left as they were took 1.26 times their CPU at tt. The partial headers' decks step 32% fewer time points at tt, 49% at ss and 24% at ff, some 36, 14 and 38 CPU-s | every figure equal at tt, ss and ff to the runs before the second cut, jitter 9.214, 10.63 and 8.553 ps (commits 53ebb57 and 0de8e49), and equal to the .ci/run of 9b92954 after the third (commit 8257fa5) |
 | loop | round one only in the headers that the band search reads; the step run preset by 12 edges 2.5 ns apart and then 48 REF cycles; the TDC's LSB and offset from the sweep points that set them | 2236 in the run of 41d2039; 3085 at tt and 4045 at ff after the first cut | 2454 at tt, 2505 at ss, 3390 at ff | locked at every corner; static phase error 13.81, 78.1 and 54.67 ps; model agreement 13.9%, 25.2% and 102% at tt, ss and ff (commit 511bbba) |
 | fine_ends | each code settles three periods and reads three, at a time step bound by the header alone, with windows from each run's own top code | about 6000 a corner | 2376 at ss | worst DNL 0.165 and 0.187 LSB at ss, cold and hot, against 0.170 and 0.184 (commit 0135390); run at ss and ff only |
 | fine | as fine_ends | 270 at tt | 171 to 225 a run | header 4 DNL 0.0176 LSB at tt, 0.060 at ss, 0.092 at ss and −40 C and 0.051 at ff, against 0.016, 0.058, 0.086 and 0.048 (commit 0135390) |
@@ -82,7 +82,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | band | the divider's clock input in place of the divider; each code's time step and window sized to bounds at the run's corner | not timed | 12 to 21 a run | every figure at ss, ss and −40 C and ff at 125 C equal to three figures (commit 129098c) |
 | tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them | 210 a run | about 200 to 245 a run | 27.40 ps, 0.040 LSB and 6.00 ps at tt, as before (commit fd7e96f) |
 
-The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the whole .ci/run of commit 9b92954 ended in 2360 s on a clean clone on the 8 cores of this machine, so the CPU-seconds above, read on a busy machine, overstate the sign-off's CPU. That is more than the 30 minutes on eight cores that the architecture aims at, and no whole run on two cores is recorded, so the 200 CPU-minutes budgeted for the sign-off and the 110 minutes on two cores are not shown to hold (signoff/pending, ci_minutes). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step and sweep order and KLU in the ring decks give the measurements behind the cuts.
+The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the whole .ci/run of commit 9b92954 ended in 2360 s on a clean clone on the 8 cores of this machine, so the CPU-seconds above, read on a busy machine, overstate the sign-off's CPU. That is more than the 30 minutes on eight cores that the architecture aims at, and no whole run on two cores is recorded, so the 200 CPU-minutes budgeted for the sign-off and the 110 minutes on two cores are not shown to hold (signoff/pending, ci_minutes). Two other cuts to the model bench keep no figure. One noise estimate in place of two does not hold jitter_ps, because the worst modes (1, 3 and 5 at tt, ss and ff) take their noise between the two. On the fitted parameters of the .ci/run of 9b92954 at tt, mode 0's estimate alone gives 9.388 ps and mode 8's alone 8.429 ps, against 9.214 ps. The fully fitted headers' runs at the other extreme keep their settling and windows, because moving those headers' coarse points by 20 ppm on the same parameters moves relock_settled_us from 5.56 to 6.86 µs and overshoot_ratio from 1.853 to 1.865. The noise runs (about 225 CPU-s at tt) and these headers' runs at both temperatures (about 300) are most of what is left. The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step and sweep order and KLU in the ring decks give the measurements behind the cuts.
 
 ## Tools
 
