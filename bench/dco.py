@@ -40,9 +40,17 @@ CYCLES = 3
 # step of 1e-23 s and fail
 TAIL = 1e-9
 
-# every code runs at 1.64 times its window's bound or more at tt and 25 C, 1.20 at ss and 125 C, and 2.5 at ff
-# and -40 C in headers 1 to 4 (schematic, sign-off of c25b3b0), so the band table's bounds are cut by these shares
-BAND_SPEED = {("tt", 25.0): 1.5, ("ss", 125.0): 1.1, ("ff", -40.0): 2.2}
+# at each sign-off corner's own temperature and supply a code's period is bounded from its header's slowest code and
+# the code's shares of the coarse and fine ranges, some 9 % above the schematic at every code (sign-off of 9b92954).
+# Any other temperature or supply takes the windows' bound over every corner instead, because the ring at ff runs
+# some 10 % slower at 1.71 V than at 1.89 V, which would leave a code too few edges in a window cut for 1.89 V.
+BAND_SLOWEST = {
+    ("tt", 1.8, 25.0): {1: 200e6, 2: 320e6, 3: 470e6, 4: 670e6, 5: 790e6, 6: 865e6, 7: 960e6},
+    ("ss", 1.71, 125.0): {1: 150e6, 2: 230e6, 3: 340e6, 4: 480e6, 5: 570e6, 6: 625e6, 7: 700e6},
+    ("ff", 1.89, -40.0): {1: 315e6, 2: 490e6, 3: 715e6, 4: 1010e6, 5: 1180e6, 6: 1285e6, 7: 1415e6},
+}
+BAND_COARSE_SHARE = {1: 0.32, 2: 0.32, 3: 0.31, 4: 0.295, 5: 0.285, 6: 0.28, 7: 0.27}
+BAND_FINE_SHARE = 0.08
 # a coarse step or a fine step within one unary line leaves the next period off by up to 0.4 %, falling some fivefold a
 # period at the upper headers, so such a code waits 2.5 periods at its bound, and the one step across the fine range 3
 BAND_SETTLE = 2.5
@@ -54,6 +62,9 @@ BAND_CYCLES = 2
 # table's codes by about -80 ppm at tt. fastest() is kept for the model and loop benches, which run other temperatures.
 BAND_TOP = {1: 430e6, 2: 675e6, 3: 975e6, 4: 1.345e9, 5: 1.55e9, 6: 1.68e9, 7: 1.845e9}
 BAND_CORNER = {"tt": 1.0, "ss": 0.8, "ff": 1.6}
+# 33 steps a period of that bound, not 50. The error goes with the square of the step, some -300 ppm at 50 steps and
+# -670 ppm at 33 in header 7 at ff, the table's fastest, which keeps every code inside the 0.1 %.
+BAND_STEPS = 33
 
 
 def window(hdr):
@@ -79,17 +90,17 @@ def header_windows(points):
     return lengths
 
 
-def band_speed():
-    name, _, temp = sim.corner()
-    return BAND_SPEED.get((name, temp), 1.0)
-
-
 def band_fastest(hdr):
     return BAND_TOP[hdr] * sim.per_corner(BAND_CORNER)
 
 
 def band_period(hdr, c, fine):
-    return code_window(hdr, c, fine) / CYCLES / band_speed()
+    """Bound on one code's period in the band table."""
+    slowest = BAND_SLOWEST.get(sim.corner())
+    if slowest is None:
+        return code_window(hdr, c, fine) / CYCLES
+    share = 1 - BAND_COARSE_SHARE[hdr] * (tuning.COARSE_TOP - c) / tuning.COARSE_TOP - BAND_FINE_SHARE * (tuning.FINE_TOP - fine) / tuning.FINE_TOP
+    return share / slowest[hdr]
 
 
 def band_plan(points):
@@ -112,7 +123,7 @@ def band_deck(label, points, settles, lengths):
     stop = codes[-1][0] + settles[-1] + lengths[-1]
     # the divider's clock input stands in for the divider, which would double the CPU
     body = tuning.testbench(codes, stop, sim.context()[2] / f"{label}.dat", extra=[".save v(osc)"],
-                            fastest=band_fastest(hdr), divider=False)
+                            fastest=band_fastest(hdr), divider=False, steps=BAND_STEPS)
     return label, sim.deck(f"larvet oscillator {label}", body), codes
 
 

@@ -99,11 +99,11 @@ def drivers(codes, prefix="", vdd=None):
     return lines
 
 
-def testbench(codes, stop, folder_file, extra=(), fastest=FASTEST, divider=True):
+def testbench(codes, stop, folder_file, extra=(), fastest=FASTEST, divider=True, steps=STEPS_PER_CYCLE):
     """Body of a deck with bias, ring and output buffer under the given codes, and the divider's load as load() has it."""
     vdd = sim.corner()[1]
     code_ports = " ".join(PORTS)
-    step = 1 / (fastest * STEPS_PER_CYCLE)
+    step = 1 / (fastest * steps)
     lines = [
         f"vsup vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -227,16 +229,31 @@ def test_check_speed_fails_codes_too_fast_or_too_slow_in_any_order(monkeypatch):
             dco.check_speed(3, codes, measured, lengths)
 
 
-def test_band_windows_are_cut_at_each_corners_own_temperature(monkeypatch):
+def test_band_periods_are_cut_at_each_corners_own_temperature_and_supply(monkeypatch):
     corner_tt(monkeypatch)
-    assert dco.band_speed() == 1.5
-    settles, lengths = dco.band_plan(dco.header_points(2))
-    assert lengths[1] == pytest.approx(2 * dco.code_window(2, 0, tuning.FINE_TOP) / 3 / 1.5)
-    for corner, temp, speed in (("ss", "125", 1.1), ("ff", "-40", 2.2), ("tt", "125", 1.0), ("ss", "-40", 1.0)):
+    assert dco.band_period(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(1 / 670e6)
+    assert dco.band_period(4, 0, 0) == pytest.approx((1 - 0.295 - 0.08) / 670e6)
+    assert dco.band_period(4, 0, tuning.FINE_TOP) == pytest.approx((1 - 0.295) / 670e6)
+    for corner, vdd, temp in (("tt", "1.8", "125"), ("ss", "1.71", "-40"), ("ff", "1.71", "-40"), ("ss", "1.89", "125")):
         monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
         monkeypatch.setenv("SIGNOFF_TEMP", temp)
-        assert dco.band_speed() == speed
-        assert dco.band_plan(dco.header_points(2))[1][1] == pytest.approx(2 * dco.code_window(2, 0, tuning.FINE_TOP) / 3 / speed)
+        for point in dco.header_points(2):
+            assert dco.band_period(*point) == pytest.approx(dco.code_window(*point) / dco.CYCLES)
+
+
+@pytest.mark.parametrize("corner, vdd, temp, slowest, fastest", [
+    ("tt", "1.8", "25", 222.738e6, 1645.13e6), ("ss", "1.71", "125", 163.762e6, 1221.94e6), ("ff", "1.89", "-40", 343.708e6, 2407.47e6)])
+def test_band_periods_hold_the_schematic_table_ends_with_margin(monkeypatch, corner, vdd, temp, slowest, fastest):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    # lowest and highest codes of the table in the sign-off of 9b92954
+    assert 1.05 < slowest * dco.band_period(1, tuning.COARSE_TOP, tuning.FINE_TOP) < 1.15
+    assert 1.05 < fastest * dco.band_period(7, 0, 0) < 1.15
+    for hdr in tuning.HEADERS:
+        for point in dco.header_points(hdr):
+            assert dco.band_period(*point) < dco.code_window(*point) / dco.CYCLES
 
 
 def test_band_plan_settles_the_step_across_the_fine_range_longest(monkeypatch):
@@ -251,7 +268,6 @@ def test_band_plan_settles_the_step_across_the_fine_range_longest(monkeypatch):
         wide = points.index((hdr, tuning.COARSE_TOP, 0))
         assert periods[wide - 1] == pytest.approx(3.0)
         assert periods[:wide - 1] + periods[wide:] == pytest.approx([2.5] * (len(periods) - 1))
-    assert dco.band_period(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(1 / 440e6 / 1.5)
 
 
 def test_band_step_bound_sits_between_the_table_and_the_header_bound(monkeypatch):
@@ -296,6 +312,8 @@ def test_band_deck_reads_each_code_after_its_own_settling(tmp_path, monkeypatch)
     settles, lengths = dco.band_plan(points)
     label, text, codes = dco.band_deck("dco_h7_0", points, settles, lengths)
     assert label == "dco_h7_0" and "\n.save v(osc)\n" in text and "\ncdiv clk_fb 0 4f\n" in text
+    step = re.search(r"\n\.tran (\S+) ", text).group(1)
+    assert float(step) == pytest.approx(1 / (dco.BAND_STEPS * dco.band_fastest(7)), rel=1e-3)
     assert [start for start, _ in codes] == pytest.approx(np.cumsum([0] + [s + w for s, w in zip(settles, lengths)][:-1]))
     with pytest.raises(sim.SimError):
         dco.read_band(label, codes, settles, lengths)
