@@ -62,8 +62,10 @@ BAND_CYCLES = 2
 # table's codes by about -80 ppm at tt. fastest() is kept for the model and loop benches, which run other temperatures.
 BAND_TOP = {1: 430e6, 2: 675e6, 3: 975e6, 4: 1.345e9, 5: 1.55e9, 6: 1.68e9, 7: 1.845e9}
 BAND_CORNER = {"tt": 1.0, "ss": 0.8, "ff": 1.6}
-# 33 steps a period of that bound, not 50. The error goes with the square of the step, from some -300 ppm at 50 steps
-# to -670 ppm at 33 in header 7 at ff and, by the same law, some -790 ppm at tt, inside the 0.1 % that the table needs.
+# 33 steps a period of that bound, not 50, which gives every corner's top codes 37 steps a period or more. The error goes
+# with the square of the step, from some -300 ppm at 50 steps to -670 ppm at 33 in header 7 at ff and, by the same law,
+# some -790 ppm at tt, inside the 0.1 % that the table needs. 30 steps at ff moved a code of header 3 by -860 ppm from
+# 50 steps, against -540 at 33, for 4 % fewer iterations in header 1.
 BAND_STEPS = 33
 
 

@@ -283,6 +283,15 @@ def test_band_step_bound_sits_between_the_table_and_the_header_bound(monkeypatch
         dco.band_fastest(3)
 
 
+@pytest.mark.parametrize("corner, top", [("tt", 1645.13e6), ("ss", 1221.94e6), ("ff", 2407.47e6)])
+def test_band_step_gives_the_fastest_top_code_37_steps_a_period(monkeypatch, corner, top):
+    corner_tt(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    # header 7's top code in the sign-off of 9b92954, the table's fastest
+    steps = dco.BAND_STEPS * dco.band_fastest(7) / top
+    assert 36.9 <= steps < 45
+
+
 def test_check_band_fails_codes_too_fast_or_too_slow(monkeypatch):
     corner_tt(monkeypatch)
     codes = [(0, (3, 0, 0)), (1e-8, (3, 15, 127))]
@@ -313,7 +322,7 @@ def test_band_deck_reads_each_code_after_its_own_settling(tmp_path, monkeypatch)
     label, text, codes = dco.band_deck("dco_h7_0", points, settles, lengths)
     assert label == "dco_h7_0" and "\n.save v(osc)\n" in text and "\ncdiv clk_fb 0 4f\n" in text
     step = re.search(r"\n\.tran (\S+) ", text).group(1)
-    assert float(step) == pytest.approx(1 / (dco.BAND_STEPS * dco.band_fastest(7)), rel=1e-3)
+    assert float(step) == pytest.approx(1 / (33 * dco.band_fastest(7)), rel=1e-3)
     assert [start for start, _ in codes] == pytest.approx(np.cumsum([0] + [s + w for s, w in zip(settles, lengths)][:-1]))
     with pytest.raises(sim.SimError):
         dco.read_band(label, codes, settles, lengths)
