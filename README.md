@@ -68,7 +68,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 
 | Bench | Cut | CPU-s before | CPU-s after | Figures after, against before |
 |---|---|---|---|---|
-| dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds | 2747 | 1295 at tt, 1485 at ss | lowest band 222.738 MHz, highest 1645.13 MHz and overlap 0.7783 at tt, lowest band 163.762 MHz at ss, against 222.7, 1645, 0.779 and 163.8 (commit a852c8e) |
+| dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds; then each code's settling and window sized from a bound on its own period at the sign-off corner's own temperature and supply (the bound over every corner elsewhere), at 33 steps a period of the step bound, not 50, for 35 to 37 % fewer time steps | 2747; 618, 643 and 754 at tt, ss and ff in the .ci/run of 9b92954; 407, 396 and 529 on commit f47d898 | 1295 at tt, 1485 at ss after the first cut (commit a852c8e); 303, 376 and 327 at tt, ss and ff (commit b27c2a8). Whole runs vary with the machine's load, so one header's deck was also run before and after side by side: 23 % less CPU in header 4 at tt, 26 % at ss and 28 % in header 1 at ff | lowest band 222.721, 163.757 and 343.711 MHz, highest 1644.12, 1221.39 and 2406.14 MHz, overlap 0.7787, 0.7779 and 0.7793 at tt, ss and ff, against 222.738, 163.762, 343.708, 1645.13, 1221.94, 2407.47, 0.7783, 0.7784 and 0.7789 on commit f47d898, with every band-table point within 0.07 %; monotonic and polarity met at every corner |
 | model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input; then only the headers that the loop figures run in are fitted from their whole runs, and the others are read at the ends of their span | 2936; about 2110 at tt after the first cut; 873 at tt, 910 at ss and 1176 at ff before the second, with two other runs beside them | 693 at tt, 875 at ss, 999 at ff | every figure equal at tt, ss and ff to the runs before the second cut, jitter 9.214, 10.63 and 8.553 ps (commits 53ebb57 and 0de8e49) |
 | loop | round one only in the headers that the band search reads; the step run preset by 12 edges 2.5 ns apart and then 48 REF cycles; the TDC's LSB and offset from the sweep points that set them | 2236 in the run of 41d2039; 3085 at tt and 4045 at ff after the first cut | 2454 at tt, 2505 at ss, 3390 at ff | locked at every corner; static phase error 13.81, 78.1 and 54.67 ps; model agreement 13.9%, 25.2% and 102% at tt, ss and ff (commit 511bbba) |
 | fine_ends | each code settles three periods and reads three, at a time step bound by the header alone, with windows from each run's own top code | about 6000 a corner | 2376 at ss | worst DNL 0.165 and 0.187 LSB at ss, cold and hot, against 0.170 and 0.184 (commit 0135390); run at ss and ff only |
