@@ -68,7 +68,7 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 
 | Bench | Cut | CPU-s before | CPU-s after | Figures after, against before |
 |---|---|---|---|---|
-| dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds | 2747 | 1295 at tt, 1485 at ss | lowest band 222.738 MHz, highest 1645.13 MHz and overlap 0.7783 at tt, lowest band 163.762 MHz at ss, against 222.7, 1645, 0.779 and 163.8 (commit a852c8e) |
+| dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds; then each code's settling and window sized from a bound on its own period at the sign-off corner's own temperature and supply (the bound over every corner elsewhere), at 33 steps a period of the step bound, not 50, for 35 to 37 % fewer time steps | 2747; 618, 643 and 754 at tt, ss and ff in the .ci/run of 9b92954; 407, 396 and 529 on commit f47d898 | 1295 at tt, 1485 at ss after the first cut (commit a852c8e); 303, 376 and 327 at tt, ss and ff (commit b27c2a8). Whole runs vary with the machine's load, so one header's deck was also run before and after side by side: 23 % less CPU in header 4 at tt, 26 % at ss and 28 % in header 1 at ff | lowest band 222.721, 163.757 and 343.711 MHz, highest 1644.12, 1221.39 and 2406.14 MHz, overlap 0.7787, 0.7779 and 0.7793 at tt, ss and ff, against 222.738, 163.762, 343.708, 1645.13, 1221.94, 2407.47, 0.7783, 0.7784 and 0.7789 on commit f47d898, with every band-table point within 0.07 %; monotonic and polarity met at every corner |
 | model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input; then only the headers that the loop figures run in are fitted from their whole runs, and the others are read at the ends of their span; then the headers read at the ends of their span are read over one period a code at the band table's time step | 2936; about 2110 at tt after the first cut; 873 at tt, 910 at ss and 1176 at ff before the second, with two other runs beside them; 1131, 1200 and 1267 at tt, ss and ff in the quiet two-core .ci/run of 9b92954, and 775 at tt in a `signoff sim` of f47d898 before the third cut (MODEL_PARALLEL=2, the partial headers' decks 113 of it) | 693 at tt, 875 at ss, 999 at ff; after the third 928 at tt (MODEL_PARALLEL=2), 793 at ss and 886 at ff (MODEL_PARALLEL=1) in `signoff sim` runs of 8257fa5 on a busier machine, where the decks left as they were took 1.26 times their CPU at tt. The partial headers' decks step 32% fewer time points at tt, 49% at ss and 24% at ff, some 36, 14 and 38 CPU-s | every figure equal at tt, ss and ff to the runs before the second cut, jitter 9.214, 10.63 and 8.553 ps (commits 53ebb57 and 0de8e49), and equal to the .ci/run of 9b92954 after the third (commit 8257fa5) |
 | loop | round one only in the headers that the band search reads; the step run preset by 12 edges 2.5 ns apart and then 48 REF cycles; the TDC's LSB and offset from the sweep points that set them | 2236 in the run of 41d2039; 3085 at tt and 4045 at ff after the first cut | 2454 at tt, 2505 at ss, 3390 at ff | locked at every corner; static phase error 13.81, 78.1 and 54.67 ps; model agreement 13.9%, 25.2% and 102% at tt, ss and ff (commit 511bbba) |
 | fine_ends | each code settles three periods and reads three, at a time step bound by the header alone, with windows from each run's own top code; then the runs of a header whose span, probed in the same run, lies above 1000 MHz are left out (headers 4 to 7 at ff, probed at 1104 MHz and up) | about 6000 a corner; then 1034 at ss and 964 at ff in the two-core .ci/run of 9b92954, and 630 at ff in a `signoff sim` run of f47d898 | 2376 at ss; then 334 at ff (103 of them the probes) and 778 at ss, where no header is left out, in `signoff sim` runs of commit 31c53d7 | worst DNL 0.165 and 0.187 LSB at ss, cold and hot, against 0.170 and 0.184 (commit 0135390); after the second cut every figure of the headers run equal at ss and ff, 0.187 and 0.114 LSB at ff; run at ss and ff only |
