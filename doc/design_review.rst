@@ -252,7 +252,7 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - At a fixed code the ring ran 1.76 times faster at 125 C than at -40 C at header 1 and 1.25 times at header 7, because the beta multiplier's current rose 1.57 times, and the old spread row read one middle code only.
      - A bias resistor whose effective coefficient holds the fixed-code max/min within 1.10 at every header, and a two-bit trim where the sheet spread needs one.
-     - Row bias_spread, the bias bench's max/min at c 8, fine 64 at every header at every corner, with each header's spread at a held mirror current beside it. The cascoded bias with a metal 1 and local-interconnect resistor is built and misses at header 1, because a flatter current pushes the lowest band at ff past range_low (doc/failures/bias-flat-current.rst, three attempts in doc/attempts). The trim and the lightly starved ring are not built. The model rows that cross temperature are run at every corner and listed.
+     - Row bias_spread, the bias bench's max/min at c 8, fine 64 at every header at every corner, with each header's spread at a held mirror current beside it. The cascoded bias with a metal 1 and local-interconnect resistor is built and misses at header 1, because a flatter current pushes the lowest band at ff past range_low (doc/failures/bias-flat-current.rst, three attempts in doc/attempts). The four-segment candidate with low-Vt ring stages reads 1.082, 1.124 and 1.087 (doc/attempts/bias_spread_5.txt) and is not carried into the ring. The trim is not built. The model rows that cross temperature are run at every corner and listed.
    * - U2
      - serious
      - The beta multiplier carried 99.7% of the DCO's flicker FM through 0.9 um² mirror devices and a vbp pole near 1 MHz, which gave 44.7 ps at 400 MHz at tt.
@@ -262,12 +262,12 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - The lowest code ran at 465 MHz at ff, 125 C, 1.71 V, so modes 0 to 2 took range_fail there.
      - The spread fix and a lower header current at the bottom (a fourth segment or more coarse load).
-     - Row low_band_hot on the band bench at ff, 125 C, at 1.71 and 1.89 V. More coarse load was tried and spread header 1 at ss (doc/failures/bias-flat-current.rst). The first segment would have to shrink below 37.7 um, which opens a gap between the spans of headers 1 and 2, so three segments cannot reach both band ends and the fourth segment is needed (doc/attempts/low_band_hot_1.txt). It is not built.
+     - Row low_band_hot on the band bench at ff, 125 C, at 1.71 and 1.89 V. More coarse load was tried and spread header 1 at ss (doc/failures/bias-flat-current.rst). The first segment would have to shrink below 37.7 um, which opens a gap between the spans of headers 1 and 2, so three segments cannot reach both band ends and the fourth segment is needed (doc/attempts/low_band_hot_1.txt). A candidate of four segments with low-Vt ring stages reads 348.4 MHz at 1.89 V with every adjacent span overlapping (doc/attempts/low_band_hot_2.txt), and is not carried into the ring, because the controller, the model and the loop bench still drive three header bits.
    * - U4
      - serious
      - The top band at ss, -40 C, 1.71 V was 1267 MHz against 1.46 GHz, the header had 0.30 V across it at the top band, the frequency moved 81%/V with the supply at header 7, and the bias current rose 9% with no cascode.
      - At least 0.5 V across the header at the top band, a cascoded NMOS pair, and the spread fix.
-     - The cascode and a 2 um mirror hold the bias current within about 2% from 1.71 to 1.89 V. Rows supply_pushing (bias bench), header_headroom, header_headroom_cold, top_band and top_band_cold (band bench) run at ss, both temperatures, and miss, because the header is still the first one (listed). A ring of low-Vt inverters with a larger header meets the headroom and the top band at both temperatures (0.512 V and 1327 MHz at -40 C), but raises the lowest band at ff to 482 MHz and parts the header spans, so it waits for the fourth segment (doc/attempts/header_headroom_1.txt, top_band_1.txt and supply_pushing_1.txt).
+     - The cascode and a 2 um mirror hold the bias current within about 2% from 1.71 to 1.89 V. Rows supply_pushing (bias bench), header_headroom, header_headroom_cold, top_band and top_band_cold (band bench) run at ss, both temperatures, and miss, because the header is still the first one (listed). A ring of low-Vt inverters with a larger header meets the headroom and the top band at both temperatures (0.512 V and 1327 MHz at -40 C), but raises the lowest band at ff to 482 MHz and parts the header spans, so it waits for the fourth segment (doc/attempts/header_headroom_1.txt, top_band_1.txt and supply_pushing_1.txt). The same ring with four header segments meets the headroom, the top band and the lowest band, and pushes 22.9, 19.9 and 30.2 %/V at tt, ss and ff (the second attempts in doc/attempts). It is not carried into the ring.
    * - U5
      - serious
      - The fine bank's binary MSB weighs 1.38 times the local step at ff, -40 C, which sets bandwidth_max at 3.645 MHz, and the same carry switches all seven lines.
