@@ -64,7 +64,7 @@ The project's own rows:
 
 ### CPU
 
-The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with the fine_ends bench and the third fault added to the 76 minutes of the release before. The benches were then cut to the time steps, settling and reads that their figures need, in two rounds. Every figure below is from a `signoff sim` run at one corner (schematic), timed as the user and system time of the whole run, on a machine with several of its eight cores busy with other runs, so the CPU-seconds compare only with one another.
+The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with the fine_ends bench and the third fault added to the 76 minutes of the release before. The benches were then cut to the time steps, settling and reads that their figures need, in three rounds. Every figure below is from a `signoff sim` run at one corner (schematic), timed as the user and system time of the whole run, on a machine with several of its eight cores busy with other runs, so the CPU-seconds compare only with one another.
 
 | Bench | Cut | CPU-s before | CPU-s after | Figures after, against before |
 |---|---|---|---|---|
@@ -82,7 +82,11 @@ The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with t
 | band | the divider's clock input in place of the divider; each code's time step and window sized to bounds at the run's corner | not timed | 12 to 21 a run | every figure at ss, ss and −40 C and ff at 125 C equal to three figures (commit 129098c) |
 | tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them; then a first run at every second grid point, later runs that probe each open bracket where a straight line through the brackets crosses it, a lead cycle one LSB below any probe far above the cycle before it, and device bypass in the bench's own deck (58 to 67 cycles a run, against 79 to 91) | 210 a run; about 200 to 245 after the first cut (commit fd7e96f), and 86 at tt and 77 at tt mismatch sample 12 in the hand runs beside the second | 56 at tt and 52 at tt mismatch sample 12, each run by hand on the header and netlist of `signoff sim` beside the bench before; 46 to 69 in the `signoff sim` runs at tt, ss and ff and the hand runs of samples 1, 4 and 12 and of the planted fault at tt | 27.40 ps, 0.069 LSB and 6.00 ps at tt, 35.53 ps, 0.042 LSB and 8.14 ps at ss, 21.73 ps, 0.164 LSB and 0.00 ps at ff, with one threshold 1.5 ps lower at tt and at ff than in the sign-off of 9b92954 (0.040 and 0.110 LSB there); samples 1 and 4 as there, sample 12 27.80 ps and 0.187 LSB against 27.70 ps and 0.245; the fault 42.75 ps at tt, caught as there (`signoff sim signoff/larvet.toml tdc` at each corner on commit 955e42e, schematic) |
 
-The TDC's 20 mismatch samples, three corners and the fault's three reruns remain the largest share after the loop, some 90 CPU-minutes on this machine before its second cut and about a third less after it, which is still more than the 15 CPU-minutes that the architecture gives the TDC bench. The fault that leaves the vbp filter's capacitor out reran the model bench at three corners on two cores after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). After the cuts the whole .ci/run of commit 9b92954 ended in 2360 s on a clean clone on the 8 cores of this machine, so the CPU-seconds above, read on a busy machine, overstate the sign-off's CPU. That is more than the 30 minutes on eight cores that the architecture aims at, and no whole run on two cores is recorded, so the 200 CPU-minutes budgeted for the sign-off and the 110 minutes on two cores are not shown to hold (signoff/pending, ci_minutes). Two other cuts to the model bench keep no figure. One noise estimate in place of two does not hold jitter_ps, because the worst modes (1, 3 and 5 at tt, ss and ff) take their noise between the two. On the fitted parameters of the .ci/run of 9b92954 at tt, mode 0's estimate alone gives 9.388 ps and mode 8's alone 8.429 ps, against 9.214 ps. The fully fitted headers' runs at the other extreme keep their settling and windows, because moving those headers' coarse points by 20 ppm on the same parameters moves relock_settled_us from 5.56 to 6.86 µs and overshoot_ratio from 1.853 to 1.865. The noise runs (about 225 CPU-s at tt) and these headers' runs at both temperatures (about 300) are most of what is left. The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step, sweep order and lead cycles and KLU in the ring decks give the measurements behind the cuts.
+A whole .ci/run of commit 9b92954 on a clean clone, held to two cores (`taskset -c 0,1`) with an empty HOME, ended green (SIGNOFF OPEN) in 8554 s, against the 110 minutes that CI allows on two cores. For its first 50 minutes a six-core .ci/run of f47d898 ran on the other six cores. The unit tests took 507 s beside the sign-off, which kept both cores busy throughout, so its wall time is about half its CPU. By the benches' own cpu_s figures in that run, the model bench took 3598 CPU-s over its three corners, the loop 3204, dco 2015, fine_ends 1998, the TDC's 23 runs about 1700, hdrstep 1007 and bias 910, some 16500 CPU-s in all with the smaller benches and the faults. Against the architecture's budgets, dco took 618 to 754 CPU-s a corner (600), model 1131 to 1267 (900), loop 924 to 1310 (900) and the TDC about 28 CPU-minutes in all (15), while the duty bench with its samples took about 10 (20).
+
+The third round cut the dco bench by about a third at every corner, the fine_ends bench at ff by half, the TDC's runs by about a third, the header-step bench by about 30% and the model bench by 2 to 5%, the rows above. Scaled to that two-core run, this takes some 1900 CPU-s off, which leaves the two-core run near 125 minutes by estimate, still over 110, and the sign-off near 245 CPU-minutes against the 200 budgeted (signoff/pending, ci_minutes). The model and loop benches, some 6800 CPU-s together, are most of what remains. Two other cuts to the model bench keep no figure. One noise estimate in place of two does not hold jitter_ps, because the worst modes (1, 3 and 5 at tt, ss and ff) take their noise between the two. On the fitted parameters of the .ci/run of 9b92954 at tt, mode 0's estimate alone gives 9.388 ps and mode 8's alone 8.429 ps, against 9.214 ps. The fully fitted headers' runs at the other extreme keep their settling and windows, because moving those headers' coarse points by 20 ppm on the same parameters moves relock_settled_us from 5.56 to 6.86 µs and overshoot_ratio from 1.853 to 1.865. The noise runs (about 225 CPU-s at tt) and these headers' runs at both temperatures (about 300) are most of the model bench.
+
+The fault that leaves the vbp filter's capacitor out reran the model bench at three corners after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step, sweep order and lead cycles and KLU in the ring decks give the measurements behind the cuts.
 
 ## Tools
 
