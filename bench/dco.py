@@ -133,9 +133,9 @@ def read_band(label, codes, settles, lengths):
     return read_windows(label, codes, settles, lengths, BAND_CYCLES)
 
 
-def read_windows(name, schedule, settles, windows, cycles):
-    """Frequency of each code of a run from its rising edges, each over its own window after its settling, failing a
-    window with fewer than cycles edges."""
+def read_windows(name, schedule, settles, windows, cycles, short_fails=True):
+    """Frequency of each code of a run from its rising edges, each over its own window after its settling. A window with
+    fewer than cycles edges fails, or reads None where short_fails is off."""
     if not len(schedule) == len(settles) == len(windows):
         raise ValueError(f"{len(schedule)} codes for {len(settles)} settling times and {len(windows)} windows")
     table = sim.read_wrdata(sim.context()[2] / f"{name}.dat", ["osc"])
@@ -150,6 +150,9 @@ def read_windows(name, schedule, settles, windows, cycles):
             raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {name}")
         edges = crossings(time[inside], value[inside], (low + high) / 2)
         if edges.size < cycles:
+            if not short_fails:
+                result.append(None)
+                continue
             raise sim.SimError(f"code {code} has {edges.size} rising edges in its {window * 1e9:.2f} ns window in {name}, "
                                f"fewer than {cycles}")
         result.append((edges.size - 1) / (edges[-1] - edges[0]))

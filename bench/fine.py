@@ -290,21 +290,8 @@ def probe(cases):
 
 def read_span(name, schedule, settles, windows):
     """Frequencies of a probe run's two codes, or None where a window holds fewer than CYCLES rising edges."""
-    table = sim.read_wrdata(sim.context()[2] / f"{name}.dat", ["osc"])
-    time, value = table["time"], table["osc"]
-    span = []
-    for (start, code), settle, window in zip(schedule, settles, windows):
-        inside = (time >= start + settle) & (time <= start + settle + window)
-        if np.count_nonzero(inside) < 10:
-            raise sim.SimError(f"no samples of code {code} in {name}")
-        low, high = value[inside].min(), value[inside].max()
-        if high - low < 0.2:
-            raise sim.SimError(f"the ring swings only {high - low:.3f} V at code {code} in {name}")
-        edges = dco.crossings(time[inside], value[inside], (low + high) / 2)
-        if edges.size < CYCLES:
-            return None
-        span.append((edges.size - 1) / (edges[-1] - edges[0]))
-    return tuple(span)
+    span = dco.read_windows(name, schedule, settles, windows, CYCLES, short_fails=False)
+    return None if None in span else tuple(span)
 
 
 def choose(spans):
