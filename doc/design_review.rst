@@ -252,7 +252,7 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - At a fixed code the ring ran 1.76 times faster at 125 C than at -40 C at header 1 and 1.25 times at header 7, because the beta multiplier's current rose 1.57 times, and the old spread row read one middle code only.
      - A bias resistor whose effective coefficient holds the fixed-code max/min within 1.10 at every header, and a two-bit trim where the sheet spread needs one.
-     - Row bias_spread, the bias bench's max/min at c 8, fine 64 at every header at every corner, with each header's spread at a held mirror current beside it. The cascoded bias with a metal 1 and local-interconnect resistor is built and misses at header 1, because a flatter current pushes the lowest band at ff past range_low (doc/failures/bias-flat-current.rst, three attempts in doc/attempts). The four-segment candidate with low-Vt ring stages reads 1.082, 1.124 and 1.087 (doc/attempts/bias_spread_5.txt) and is not carried into the ring. The trim is not built. The model rows that cross temperature are run at every corner and listed.
+     - Row bias_spread, the bias bench's max/min at c 8, fine 64 at every header at every corner, with each header's spread at a held mirror current beside it. The cascoded bias with a metal 1 and local-interconnect resistor is built and misses at header 1, because a flatter current pushes the lowest band at ff past range_low (doc/failures/bias-flat-current.rst, three attempts in doc/attempts). The four-segment candidate with low-Vt ring stages reads 1.082, 1.124 and 1.087 (doc/attempts/bias_spread_5.txt), and with a two-bit trim of the resistor's level 1.069, 1.114 and 1.088 (doc/attempts/bias_spread_6.txt). Neither is carried into the ring or the bias. The model rows that cross temperature are run at every corner and listed.
    * - U2
      - serious
      - The beta multiplier carried 99.7% of the DCO's flicker FM through 0.9 um² mirror devices and a vbp pole near 1 MHz, which gave 44.7 ps at 400 MHz at tt.
