@@ -5,6 +5,10 @@ INTEGRAL_MAX = 127 << FRACTION
 MODES = 9
 COARSE_CODES = 15
 FINE_MAX = 127
+HEADERS = 15
+# the trim count's code, and the trim after reset and while en is low
+TRIM_HDR = 9
+TRIM_RESET = 1
 
 DEFAULTS = {
     "BIAS_CYCLES": 2500,
@@ -16,7 +20,7 @@ DEFAULTS = {
     "FINE_WINDOW": 1024,
     "BAND_TRIES": 2,
     "BAND_MARGIN": 3,
-    "HDR_START": 4,
+    "HDR_START": 9,
     "LOCK_CYCLES": 64,
     "LOST_CYCLES": 8,
     "PULL_IN_CYCLES": 500,
@@ -30,6 +34,12 @@ DEFAULTS = {
     "HOP_MARGIN": 4,
     "TRACK_PERIOD": 65536,
     "TRACK_RAMPS": 256,
+    "TRIM_CYCLES": 1250,
+    "TRIM_WINDOW": 1024,
+    "TRIM_TRIES": 3,
+    "TRIM_FAST": 1600,
+    "TRIM_TYPICAL": 1114,
+    "TRIM_SLOW": 832,
 }
 
 # gains from 14 LSB ramps: kp = alpha * 1024 / (G/D) and ki = alpha^2 / 8 * 65536 / (G/D), scaled by 256 / 7
@@ -51,10 +61,11 @@ STEP_SPAN = 16
 SLEWING, ESTIMATE, CORRECT, TRACKING = range(4)
 
 # sequencer states, numbered as in the RTL
-OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE, NORMALISE = range(17)
+(OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE, NORMALISE, TRIM,
+ REBIAS) = range(19)
 
 # measurement stages
-STAGE_HEADER, STAGE_COARSE, STAGE_FINE, STAGE_STEP = range(4)
+STAGE_HEADER, STAGE_COARSE, STAGE_FINE, STAGE_STEP, STAGE_TRIM = range(5)
 
 
 def ones(code):
@@ -144,7 +155,12 @@ class Controller:
         self.quotient_bits = max(15 + 2 + 2 * self.sum_bits, self.inverse_shift + 2, self.track_bits)
         if self.p["TRACK_PERIOD"] < self.quotient_bits + 4:
             raise ValueError("TRACK_PERIOD must outlast a division")
-        self.count_max = (1 << clog2(4 * max(self.p["BAND_WINDOW"], self.p["FINE_WINDOW"], self.p["STEP_WINDOW"]) + 1)) - 1
+        windows = (self.p[name] for name in ("BAND_WINDOW", "FINE_WINDOW", "STEP_WINDOW", "TRIM_WINDOW"))
+        self.count_max = (1 << clog2(4 * max(windows) + 1)) - 1
+        if not 0 < self.p["TRIM_SLOW"] < self.p["TRIM_TYPICAL"] < self.p["TRIM_FAST"] <= self.count_max:
+            raise ValueError("the trim thresholds must rise from TRIM_SLOW to TRIM_FAST within the count")
+        if not 1 <= self.p["HDR_START"] <= HEADERS or self.p["TRIM_WINDOW"] < 1:
+            raise ValueError(f"HDR_START must be a header from 1 to {HEADERS} and TRIM_WINDOW a count")
         self.entries = [empty_entry() for _ in range(MODES)]
         self.reset()
 
@@ -168,6 +184,7 @@ class Controller:
         self.timer = 0
         self.bias_en = 0
         self.hdr = 0
+        self.trim = TRIM_RESET
         self.c = 0
         self.ndiv = 0
         self.div_rst = 1
@@ -330,6 +347,20 @@ class Controller:
             next_state, next_timer = BIAS, p["BIAS_CYCLES"]
         elif state == BIAS:
             if timer == 0:
+                next_state = TRIM
+        elif state == TRIM:
+            if p["TRIM_TRIES"] == 0:
+                next_state, next_timer = REBIAS, p["TRIM_CYCLES"]
+            else:
+                # ring count at the reference code with the reset trim, divided by 16
+                self.ndiv, self.div_rst = 16, 0
+                self.hdr = TRIM_HDR
+                self.c = coarse_lines(8)
+                load = 64
+                self.stage, self.tries = STAGE_TRIM, 0
+                next_state, next_timer = SETTLE, p["HEADER_CYCLES"]
+        elif state == REBIAS:
+            if timer == 0:
                 next_state = SCAN
         elif state == SCAN:
             pending = [index for index in range(self.scan, MODES) if not self.entries[index]["valid"]]
@@ -353,7 +384,8 @@ class Controller:
             if timer == 0:
                 self.window, self.seen = 1, 0
                 next_state = OPEN
-                next_timer = {STAGE_FINE: p["FINE_WINDOW"], STAGE_STEP: p["STEP_WINDOW"]}.get(self.stage, p["BAND_WINDOW"]) - 1
+                windows = {STAGE_FINE: p["FINE_WINDOW"], STAGE_STEP: p["STEP_WINDOW"], STAGE_TRIM: p["TRIM_WINDOW"]}
+                next_timer = windows.get(self.stage, p["BAND_WINDOW"]) - 1
         elif state == OPEN:
             self.seen |= back
             if timer == 0:
@@ -477,6 +509,18 @@ class Controller:
         count = self.count if self.seen else 0
         load = None
 
+        if self.stage == STAGE_TRIM:
+            if count == 0 and self.tries + 1 < p["TRIM_TRIES"]:
+                # no edge, so the ring is given another start
+                self.tries += 1
+                return SETTLE, p["HEADER_CYCLES"], load
+            if count == 0:
+                self.trim = TRIM_RESET
+            else:
+                self.trim = sum(count < p[name] for name in ("TRIM_FAST", "TRIM_TYPICAL", "TRIM_SLOW"))
+            # vbp settles to the new current before any band is counted
+            return REBIAS, p["TRIM_CYCLES"], load
+
         if self.stage == STAGE_FINE:
             if count >= p["FINE_WINDOW"]:
                 self.work["fine"] |= 1 << self.bit
@@ -514,14 +558,20 @@ class Controller:
         distance = abs(difference)
         header = self.stage == STAGE_HEADER
         code = self.hdr if header else self.coarse_code()
-        top = 7 if header else COARSE_CODES
+        top = HEADERS if header else COARSE_CODES
         # a faster count wants a lower header or a higher coarse code
         toward = (-1 if difference > 0 else 1) * (1 if header else -1)
 
-        if self.first or distance < self.best_error:
+        nearer = self.first or distance < self.best_error
+        if nearer:
+            self.best_code, self.best_error = code, distance
+        # headers 4, 8 and 12 repeat the current of the header below them and can read no nearer, so the header walk
+        # goes on until the count passes the target
+        onward = self.first or toward == self.direction and difference != 0 if header else nearer
+        if onward:
             if self.first:
                 self.direction = toward
-            self.best_code, self.best_error, self.first = code, distance, 0
+            self.first = 0
             following = code + self.direction
             # header 0 turns every header segment off, so the search stops at header 1
             if (1 if header else 0) <= following <= top:
@@ -541,7 +591,7 @@ class Controller:
         margin = p["BAND_MARGIN"]
         if best < margin or best > COARSE_CODES - margin:
             shift = 1 if best < margin else -1
-            if self.tries < p["BAND_TRIES"] and 1 <= self.hdr + shift <= 7:
+            if self.tries < p["BAND_TRIES"] and 1 <= self.hdr + shift <= HEADERS:
                 self.tries += 1
                 self.hdr += shift
                 self.c = coarse_lines(8)
@@ -790,7 +840,7 @@ class Controller:
             entry = self.entries[index]
             if word == 0:
                 entry.update(valid=value >> 15 & 1, range_fail=value >> 14 & 1, cal_fail=value >> 13 & 1,
-                             hdr=value >> 4 & 7, coarse=min(value & 15, COARSE_CODES))
+                             hdr=value >> 4 & 15, coarse=min(value & 15, COARSE_CODES))
             elif word < len(FIELDS):
                 entry[FIELDS[word]] = value & (1 << WIDTHS[FIELDS[word]]) - 1
         if store is not None:
@@ -800,6 +850,7 @@ class Controller:
         shown = not self.cold
         return {
             "bias_en": self.bias_en,
+            "trim": self.trim,
             "hdr": self.hdr,
             "c": self.c,
             "fb": fine_lines(self.fine)[0],

@@ -10,7 +10,9 @@ module larvet_ctrl #(
     parameter int FINE_WINDOW    = 1024,
     parameter int BAND_TRIES     = 2,
     parameter int BAND_MARGIN    = 3,
-    parameter int HDR_START      = 4,
+    // the band search opens where the trim count left the ring, in header 9, which the trim holds just above the
+    // top mode, so the walk to any mode's header is short and its first count needs no header change
+    parameter int HDR_START      = 9,
     parameter int LOCK_CYCLES    = 64,
     parameter int LOST_CYCLES    = 8,
     parameter int PULL_IN_CYCLES = 500,
@@ -23,7 +25,13 @@ module larvet_ctrl #(
     parameter int STEP_WINDOW    = 4096,
     parameter int HOP_MARGIN     = 4,
     parameter int TRACK_PERIOD   = 65536,
-    parameter int TRACK_RAMPS    = 256
+    parameter int TRACK_RAMPS    = 256,
+    parameter int TRIM_CYCLES    = 1250,
+    parameter int TRIM_WINDOW    = 1024,
+    parameter int TRIM_TRIES     = 3,
+    parameter int TRIM_FAST      = 1600,
+    parameter int TRIM_TYPICAL   = 1114,
+    parameter int TRIM_SLOW      = 832
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -36,7 +44,8 @@ module larvet_ctrl #(
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
     output logic        bias_en,
-    output logic [2:0]  hdr,
+    output logic [1:0]  trim,
+    output logic [3:0]  hdr,
     output logic [14:0] c,
     output logic [3:0]  fb,
     output logic [6:0]  fu,
@@ -52,16 +61,19 @@ module larvet_ctrl #(
 );
 
     localparam int MODES       = 9;
-    localparam int SEARCHES    = BAND_WINDOW > FINE_WINDOW ? BAND_WINDOW : FINE_WINDOW;
+    localparam int WINDOWS     = BAND_WINDOW > FINE_WINDOW ? BAND_WINDOW : FINE_WINDOW;
+    localparam int SEARCHES    = WINDOWS > TRIM_WINDOW ? WINDOWS : TRIM_WINDOW;
     localparam int LONGEST     = SEARCHES > STEP_WINDOW ? SEARCHES : STEP_WINDOW;
     localparam int COUNT_BITS  = $clog2(4 * LONGEST + 1);
-    localparam int WAIT_MOST   = BIAS_CYCLES > LONGEST ? BIAS_CYCLES : LONGEST;
+    localparam int WAIT_BIAS   = BIAS_CYCLES > TRIM_CYCLES ? BIAS_CYCLES : TRIM_CYCLES;
+    localparam int WAIT_MOST   = WAIT_BIAS > LONGEST ? WAIT_BIAS : LONGEST;
     localparam int WAIT_LONG   = WAIT_MOST > HEADER_CYCLES ? WAIT_MOST : HEADER_CYCLES;
     localparam int WAIT_OTHER  = SETTLE_CYCLES > DRAIN_CYCLES ? SETTLE_CYCLES : DRAIN_CYCLES;
     localparam int WAIT_SHORT  = WAIT_OTHER > REALIGN_CYCLES ? WAIT_OTHER : REALIGN_CYCLES;
     localparam int WAIT_ANY    = WAIT_LONG > WAIT_SHORT ? WAIT_LONG : WAIT_SHORT;
     localparam int TARGET_STEP = BAND_WINDOW / 16;
-    localparam int TRIES_BITS  = $clog2(BAND_TRIES + 1);
+    localparam int TRIES_MOST  = BAND_TRIES > TRIM_TRIES ? BAND_TRIES : TRIM_TRIES;
+    localparam int TRIES_BITS  = $clog2(TRIES_MOST + 1);
     localparam int SUM_MAX     = CAL_RAMPS * CAL_TIMEOUT;
     localparam int SUM_BITS    = $clog2(SUM_MAX + 1);
     localparam int WAIT_BITS   = $clog2(CAL_TIMEOUT + 1);
@@ -80,6 +92,9 @@ module larvet_ctrl #(
     localparam int SPLIT_BITS  = $clog2(QUOTIENT + 3);
     localparam int STEP_SPAN   = 16;
     localparam int START_BITS  = 40;
+    localparam int HEADERS     = 15;
+    localparam int TRIM_HDR    = 9;
+    localparam logic [1:0] TRIM_RESET = 2'd1;
 
     // kp = 0.14 * 1024 / (G/D) and ki = 0.14^2 / 8 * 65536 / (G/D), scaled by 256 / 7 for the 14 LSB ramp
     localparam int KP_FACTOR   = 5243;
@@ -95,11 +110,11 @@ module larvet_ctrl #(
 
     typedef enum logic [4:0] {
         OFF, BIAS, SCAN, SETTLE, OPEN, DRAIN, DECIDE, LOAD, HEADER, APPLY, REALIGN, PULL, STORE, TRACK, CAL, DIVIDE,
-        NORMALISE
+        NORMALISE, TRIM, REBIAS
     } state_t;
 
-    typedef enum logic [1:0] {
-        STAGE_HEADER, STAGE_COARSE, STAGE_FINE, STAGE_STEP
+    typedef enum logic [2:0] {
+        STAGE_HEADER, STAGE_COARSE, STAGE_FINE, STAGE_STEP, STAGE_TRIM
     } stage_t;
 
     typedef enum logic [1:0] {
@@ -117,7 +132,7 @@ module larvet_ctrl #(
     logic                   entry_valid      [MODES];
     logic                   entry_range_fail [MODES];
     logic                   entry_cal_fail   [MODES];
-    logic [2:0]             entry_hdr        [MODES];
+    logic [3:0]             entry_hdr        [MODES];
     logic [3:0]             entry_coarse     [MODES];
     logic [6:0]             entry_fine       [MODES];
     logic [11:0]            entry_kp         [MODES];
@@ -127,7 +142,7 @@ module larvet_ctrl #(
     logic [15:0]            entry_inverse    [MODES];
     logic                   work_range_fail, work_range_fail_next;
     logic                   work_cal_fail, work_cal_fail_next;
-    logic [2:0]             work_hdr, work_hdr_next;
+    logic [3:0]             work_hdr, work_hdr_next;
     logic [3:0]             work_coarse, work_coarse_next;
     logic [6:0]             work_fine, work_fine_next;
     logic [11:0]            work_kp, work_kp_next;
@@ -140,7 +155,8 @@ module larvet_ctrl #(
     logic [TIMER_BITS-1:0]  timer, timer_next;
     logic [3:0]             scan, scan_next;
     logic [3:0]             target, target_next;
-    logic [2:0]             hdr_next;
+    logic [3:0]             hdr_next;
+    logic [1:0]             trim_next;
     logic [14:0]            c_next;
     logic [4:0]             ndiv_next;
     logic                   div_rst_next;
@@ -157,7 +173,7 @@ module larvet_ctrl #(
     logic [3:0]             best_code, best_code_next;
     logic [COUNT_BITS:0]    best_error, best_error_next;
     logic [TRIES_BITS-1:0]  tries, tries_next;
-    logic [2:0]             kept_hdr, kept_hdr_next;
+    logic [3:0]             kept_hdr, kept_hdr_next;
     logic [3:0]             kept_code, kept_code_next;
     logic [2:0]             kept_room, kept_room_next;
     logic [2:0]             room;
@@ -434,6 +450,7 @@ module larvet_ctrl #(
         ramping             = 1'b0;
         lifted              = 1'b0;
         hdr_next        = hdr;
+        trim_next       = trim;
         c_next          = c;
         ndiv_next       = ndiv;
         div_rst_next    = div_rst;
@@ -493,8 +510,8 @@ module larvet_ctrl #(
         difference = $signed({2'b00, measured}) - $signed({1'b0, goal});
         distance   = difference < 0 ? (COUNT_BITS + 1)'(-difference) : (COUNT_BITS + 1)'(difference);
         header     = stage == STAGE_HEADER;
-        code       = header ? {1'b0, hdr} : coarse_code(c);
-        top        = header ? 4'd7 : 4'd15;
+        code       = header ? hdr : coarse_code(c);
+        top        = 4'(header ? HEADERS : 15);
         // a faster count wants a lower header or a higher coarse code
         toward     = ((difference > 0) ^ !header) ? -2'sd1 : 2'sd1;
         following  = '0;
@@ -510,6 +527,28 @@ module larvet_ctrl #(
             end
 
             BIAS:
+                if (timer == '0)
+                    state_next = TRIM;
+
+            TRIM:
+                if (TRIM_TRIES == 0) begin
+                    state_next = REBIAS;
+                    timer_next = TIMER_BITS'(TRIM_CYCLES);
+                end else begin
+                    // ring count at the reference code with the reset trim, divided by 16
+                    ndiv_next    = 5'd16;
+                    div_rst_next = 1'b0;
+                    hdr_next     = 4'(TRIM_HDR);
+                    c_next       = lines(4'd8);
+                    load         = 1'b1;
+                    load_value   = 7'd64;
+                    stage_next   = STAGE_TRIM;
+                    tries_next   = '0;
+                    state_next   = SETTLE;
+                    timer_next   = TIMER_BITS'(HEADER_CYCLES);
+                end
+
+            REBIAS:
                 if (timer == '0)
                     state_next = SCAN;
 
@@ -534,7 +573,7 @@ module larvet_ctrl #(
                     running_next   = 1'b0;
                     ndiv_next      = 5'd16;
                     div_rst_next   = 1'b0;
-                    hdr_next       = 3'(HDR_START);
+                    hdr_next       = 4'(HDR_START);
                     c_next         = lines(4'd8);
                     load           = 1'b1;
                     load_value     = 7'd64;
@@ -555,6 +594,8 @@ module larvet_ctrl #(
                         timer_next = TIMER_BITS'(FINE_WINDOW - 1);
                     else if (stage == STAGE_STEP)
                         timer_next = TIMER_BITS'(STEP_WINDOW - 1);
+                    else if (stage == STAGE_TRIM)
+                        timer_next = TIMER_BITS'(TRIM_WINDOW - 1);
                     else
                         timer_next = TIMER_BITS'(BAND_WINDOW - 1);
                 end
@@ -575,7 +616,28 @@ module larvet_ctrl #(
             end
 
             DECIDE:
-                if (stage == STAGE_STEP) begin
+                if (stage == STAGE_TRIM) begin
+                    if (measured == '0 && 32'(tries) + 1 < TRIM_TRIES) begin
+                        // no edge, so the ring is given another start
+                        tries_next = tries + 1'b1;
+                        state_next = SETTLE;
+                        timer_next = TIMER_BITS'(HEADER_CYCLES);
+                    end else begin
+                        if (measured == '0)
+                            trim_next = TRIM_RESET;
+                        else if (32'(measured) >= TRIM_FAST)
+                            trim_next = 2'd0;
+                        else if (32'(measured) >= TRIM_TYPICAL)
+                            trim_next = 2'd1;
+                        else if (32'(measured) >= TRIM_SLOW)
+                            trim_next = 2'd2;
+                        else
+                            trim_next = 2'd3;
+                        // vbp settles to the new current before any band is counted
+                        state_next = REBIAS;
+                        timer_next = TIMER_BITS'(TRIM_CYCLES);
+                    end
+                end else if (stage == STAGE_STEP) begin
                     state_next = SETTLE;
                     timer_next = TIMER_BITS'(SETTLE_CYCLES);
                     load       = 1'b1;
@@ -636,9 +698,14 @@ module larvet_ctrl #(
                     end
                 end else begin
                     if (first || distance < best_error) begin
-                        direction_next  = first ? toward : direction;
                         best_code_next  = code;
                         best_error_next = distance;
+                    end
+
+                    // headers 4, 8 and 12 repeat the current of the header below them and can read no nearer, so
+                    // the header walk goes on until the count passes the target
+                    if (header ? first || toward == direction && difference != 0 : first || distance < best_error) begin
+                        direction_next  = first ? toward : direction;
                         first_next      = 1'b0;
                         following       = $signed({2'b00, code}) + direction_next;
                         // header 0 turns every header segment off, so the search stops at header 1
@@ -646,7 +713,7 @@ module larvet_ctrl #(
                             more       = 1'b1;
                             state_next = SETTLE;
                             if (header) begin
-                                hdr_next   = 3'(following);
+                                hdr_next   = 4'(following);
                                 timer_next = TIMER_BITS'(HEADER_CYCLES);
                             end else begin
                                 c_next     = lines(4'(following));
@@ -658,7 +725,7 @@ module larvet_ctrl #(
                     if (!more) begin
                         best = best_code_next;
                         if (header) begin
-                            hdr_next   = 3'(best);
+                            hdr_next   = best;
                             stage_next = STAGE_COARSE;
                             first_next = 1'b1;
                             c_next     = lines(4'd8);
@@ -671,7 +738,7 @@ module larvet_ctrl #(
                                 kept_code_next = best;
                                 kept_room_next = room;
                             end
-                            if ((best < 4'(BAND_MARGIN) && hdr != 3'd7 || best > 4'(15 - BAND_MARGIN) && hdr != 3'd1)
+                            if ((best < 4'(BAND_MARGIN) && hdr != 4'(HEADERS) || best > 4'(15 - BAND_MARGIN) && hdr != 4'd1)
                                 && 32'(tries) < BAND_TRIES) begin
                                 // too near the span's edge, so the neighbouring header is tried
                                 tries_next = tries + 1'b1;
@@ -1041,6 +1108,7 @@ module larvet_ctrl #(
             work_kp <= '0;
             work_ki <= '0;
             hdr        <= '0;
+            trim       <= TRIM_RESET;
             c          <= '0;
             ndiv       <= '0;
             div_rst    <= 1'b1;
@@ -1115,6 +1183,7 @@ module larvet_ctrl #(
             work_kp <= '0;
             work_ki <= '0;
             hdr        <= '0;
+            trim       <= TRIM_RESET;
             c          <= '0;
             ndiv       <= '0;
             div_rst    <= 1'b1;
@@ -1189,6 +1258,7 @@ module larvet_ctrl #(
             work_kp <= work_kp_next;
             work_ki <= work_ki_next;
             hdr        <= hdr_next;
+            trim       <= trim_next;
             c          <= c_next;
             ndiv       <= ndiv_next;
             div_rst    <= div_rst_next;
@@ -1274,7 +1344,7 @@ module larvet_ctrl #(
             for (int m = 0; m < MODES; m++)
                 if (reg_addr[6:3] == 4'(m))
                     case (reg_addr[2:0])
-                        3'd0:    reg_rdata <= {entry_valid[m], entry_range_fail[m], entry_cal_fail[m], 6'd0, entry_hdr[m],
+                        3'd0:    reg_rdata <= {entry_valid[m], entry_range_fail[m], entry_cal_fail[m], 5'd0, entry_hdr[m],
                                                entry_coarse[m]};
                         3'd1:    reg_rdata <= {9'd0, entry_fine[m]};
                         3'd2:    reg_rdata <= {4'd0, entry_kp[m]};
@@ -1292,7 +1362,7 @@ module larvet_ctrl #(
                             entry_valid[m]      <= reg_wdata[15];
                             entry_range_fail[m] <= reg_wdata[14];
                             entry_cal_fail[m]   <= reg_wdata[13];
-                            entry_hdr[m]        <= reg_wdata[6:4];
+                            entry_hdr[m]        <= reg_wdata[7:4];
                             entry_coarse[m]     <= reg_wdata[3:0];
                         end
                         3'd1:    entry_fine[m]      <= reg_wdata[6:0];

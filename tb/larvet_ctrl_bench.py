@@ -13,8 +13,13 @@ PERIOD_NS = 20
 REFERENCE_HZ = 50e6
 TDC_LSB = 27e-12
 
-# a band table with room at every mode, eight headers 1.22 apart at mid-scale
-SPACING = 1.22
+# fifteen headers from segments of 40, 56, 96 and 192 um, each at 265 MHz times its current over header 1's to the
+# power 0.767 at mid-scale, which puts header 9 at 1020 MHz and header 15 at 1503 MHz as the ring reads at tt
+SEGMENTS = (40, 56, 96, 192)
+HEADER_ONE_HZ = 265e6
+EXPONENT = 0.767
+# headers 4, 8 and 12 carry the current of 3, 7 and 11 and are set 0.3% slower, so each is a falling seam
+SEAM = 0.997
 COARSE_STEP = 0.035
 FINE_STEP = 0.0008
 
@@ -22,22 +27,33 @@ FINE_STEP = 0.0008
 SETUP = json.loads((Path(__file__).resolve().parent.parent / "tests" / "cases" / "logic.json").read_text())
 SHORT = SETUP["parameters"]
 
-OUTPUTS = ["bias_en", "hdr", "c", "fb", "fu", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",
+OUTPUTS = ["bias_en", "trim", "hdr", "c", "fb", "fu", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",
            "busy", "reg_rdata"]
 
 
-def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0, spacing=SPACING):
-    """Fit parameters of a plant whose header h runs at 300 MHz times spacing to the h and times scale at c = 8,
-    fine = 64 and 25 C.
+def ring_headers():
+    """Frequency of each header at c = 8, fine = 64 and 25 C."""
+    table = {}
+    for hdr in range(1, 16):
+        width = sum(size for bit, size in enumerate(SEGMENTS) if hdr >> bit & 1)
+        table[hdr] = HEADER_ONE_HZ * (width / SEGMENTS[0]) ** EXPONENT
+    for hdr in (4, 8, 12):
+        table[hdr] = table[hdr - 1] * SEAM
+    return table
+
+
+def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0, headers=None):
+    """Fit parameters of a plant whose headers run at the frequencies of headers (ring_headers() if None) times scale
+    at c = 8, fine = 64 and 25 C.
 
     With a spread, the fixed-code frequency falls linearly from -40 to 125 C by that share of it.
     """
+    frequencies = ring_headers() if headers is None else headers
     points = []
     for temperature in ((-40.0, 125.0) if spread else (25.0,)):
         factor = scale * (1 - spread * (temperature - 42.5) / 165)
         headers = {}
-        for hdr in range(8):
-            frequency = 300e6 * spacing ** hdr
+        for hdr, frequency in frequencies.items():
             period = 1 / (frequency * factor)
             weights = [FINE_STEP * period * units for units in plant.LINE_UNITS]
             base = period - 8 * COARSE_STEP * period - 64 * FINE_STEP * period
@@ -49,18 +65,21 @@ def band_table(scale=1.0, lsb=TDC_LSB, spread=0.0, spacing=SPACING):
 class Bench:
     """The RTL and its reference run side by side, one REF cycle a call, around a sampled plant."""
 
-    def __init__(self, dut, parameters=None, scale=1.0, seed=1, lsb=TDC_LSB, spread=0.0, temperature=None, spacing=SPACING):
+    def __init__(self, dut, parameters=None, scale=1.0, seed=1, lsb=TDC_LSB, spread=0.0, temperature=None, headers=None):
         self.dut = dut
         self.parameters = dict(SHORT, **(parameters or {}))
         self.model = controller.Controller(**self.parameters)
-        self.plant = plant.Plant(band_table(scale, lsb=lsb, spread=spread, spacing=spacing), temperature=temperature, seed=seed)
-        self.nominal = plant.Plant(band_table(spread=spread, spacing=spacing), temperature=temperature, seed=seed)
+        self.plant = plant.Plant(band_table(scale, lsb=lsb, spread=spread, headers=headers), temperature=temperature, seed=seed)
+        self.nominal = plant.Plant(band_table(spread=spread, headers=headers), temperature=temperature, seed=seed)
+        # a dead ring gives the divider no edge while it is set
+        self.dead = False
         self.random = random.Random(seed)
         self.code = 0
         self.forced = None
         self.pins = {"rst_n": 0, "en": 0, "mode": 0, "mode_req": 0, "reg_addr": 0, "reg_wdata": 0, "reg_we": 0}
         self.cycles = 0
         self.history = []
+        self.states = []
         self.shortest = None
         self.previous_target = None
 
@@ -96,7 +115,7 @@ class Bench:
         hdr, coarse, fine = self.codes(now)
         ratio = now["ndiv"] if 8 <= now["ndiv"] <= 16 else None
         taken = self.plant.cycle(hdr, coarse, fine, ratio=ratio, div_rst=bool(now["div_rst"]))
-        edges = len(taken.div_edges)
+        edges = 0 if self.dead else len(taken.div_edges)
 
         # the code taken on the edge just passed holds until the capture, then changes
         captured = self.code
@@ -120,6 +139,7 @@ class Bench:
         expected = self.model.step(captured, edges, **self.pins)
         self.code = taken.code if self.forced is None else self.forced
         self.cycles += 1
+        self.states.append((self.model.state, self.model.stage))
         got = self.outputs()
         self.history.append((got, taken))
         self.watch(now, got)
@@ -200,7 +220,7 @@ def nearest_codes(model, mode, hdr=None):
     """Codes within 0.1% of the mode's target, with fine nearest mid-range and coarse nearest mid-scale."""
     target = (8 + mode) * REFERENCE_HZ
     best = None
-    for header in ([hdr] if hdr is not None else range(8)):
+    for header in ([hdr] if hdr is not None else range(1, 16)):
         for coarse in range(16):
             for fine in range(128):
                 miss = abs(model.frequency(header, coarse, fine) / target - 1)

@@ -79,7 +79,7 @@ def test_cosim_smoke_moves_fine_up():
     assert not re.search(r"^\s*Error", run.stdout + run.stderr, re.M), run.stdout[-2000:]
     data = np.loadtxt(table)
     time = data[:, 0]
-    released, fine, hdr, lines, ndiv, locked = (data[:, 2 * index + 1] for index in range(6))
+    released, fine, hdr, lines, ndiv, locked, trim = (data[:, 2 * index + 1] for index in range(7))
 
     def at(values, moment):
         return round(float(values[np.searchsorted(time, moment)]))
@@ -88,14 +88,15 @@ def test_cosim_smoke_moves_fine_up():
     release = time[np.argmax((time > 40e-9) & (released < 0.5))]
     assert 200e-9 < release < 600e-9
     for moment in (50e-9, release - 10e-9, release + 10e-9):
-        assert (at(hdr, moment), at(lines, moment), at(ndiv, moment)) == (6, 12, 16), moment
+        assert (at(hdr, moment), at(lines, moment), at(ndiv, moment)) == (10, 12, 16), moment
     assert at(fine, release - 10e-9) == 64
+    assert {at(trim, moment) for moment in (50e-9, release, 1.99e-6)} == {2}
 
     # after the release, fine follows the reference for a constant e = +3, one REF edge at a time
-    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, REALIGN_CYCLES=2)
+    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, REALIGN_CYCLES=2, TRIM_TRIES=0, TRIM_CYCLES=0)
     model.reset()
     steps = [model.step(0, rst_n=1) for _ in range(3)]
-    for word, value in ((1, 64), (2, 338), (3, 2048), (0, 1 << 15 | 6 << 4 | 12)):
+    for word, value in ((1, 64), (2, 338), (3, 2048), (0, 1 << 15 | 10 << 4 | 12)):
         model.step(0, reg_addr=120 | word, reg_wdata=value, reg_we=1)
     code = controller.thermometer(11)
     steps = [model.step(code, en=1, mode=8, mode_req=1) for _ in range(60)]
@@ -133,6 +134,12 @@ def test_reference_rejects_garbled_input():
         controller.Controller(NO_SUCH_WAIT=3)
     with pytest.raises(ValueError):
         controller.Controller(BAND_WINDOW=100)
+    with pytest.raises(ValueError):
+        controller.Controller(TRIM_TYPICAL=1600)
+    with pytest.raises(ValueError):
+        controller.Controller(TRIM_SLOW=1200)
+    with pytest.raises(ValueError):
+        controller.Controller(HDR_START=16)
 
 
 def test_reference_error_and_codes():
@@ -142,8 +149,8 @@ def test_reference_error_and_codes():
     assert controller.error(0b0000_0000_0101_1111) == -2
     assert controller.coarse_lines(0) == 0 and controller.coarse_lines(15) == 0x7FFF
     assert bin(controller.coarse_lines(9) ^ controller.coarse_lines(10)).count("1") == 1
-    entry = dict(controller.empty_entry(), hdr=5, coarse=11, fine=97, kp=0xABC, ki=0x123, cal_fail=1, valid=1)
-    assert [controller.encode(entry, word) for word in range(8)] == [0xA05B, 97, 0xABC, 0x123, 0, 0, 0, 0]
+    entry = dict(controller.empty_entry(), hdr=13, coarse=11, fine=97, kp=0xABC, ki=0x123, cal_fail=1, valid=1)
+    assert [controller.encode(entry, word) for word in range(8)] == [0xA0DB, 97, 0xABC, 0x123, 0, 0, 0, 0]
 
 
 def test_reference_bias_wait_and_first_search():
@@ -155,7 +162,8 @@ def test_reference_bias_wait_and_first_search():
     bias = next(index for index, out in enumerate(outputs) if out["bias_en"])
     release = next(index for index, out in enumerate(outputs) if not out["div_rst"])
     assert release - bias == 42
-    assert (outputs[release]["hdr"], outputs[release]["c"], outputs[release]["ndiv"]) == (4, 0xFF, 16)
+    assert (outputs[release]["hdr"], outputs[release]["c"], outputs[release]["ndiv"]) == (9, 0xFF, 16)
+    assert all(out["trim"] == 1 for out in outputs)
     assert controller.fine_code(outputs[release]) == 64 and not outputs[release]["locked"]
     assert (outputs[release]["fb"], outputs[release]["fu"]) == (0, 0b1111)
 
@@ -164,7 +172,7 @@ def warm_model(code, fine=40, kp=256, ki=0, **parameters):
     """The reference with mode 0 restored and requested, stepped with CODE until its pull-in has loaded fine."""
     import controller
 
-    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, **parameters)
+    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, TRIM_TRIES=0, TRIM_CYCLES=0, **parameters)
     model.reset()
     for _ in range(3):
         model.step(0, en=0)
@@ -261,3 +269,35 @@ def test_fine_code_splits_into_binary_and_thermometer_lines():
     for fb, fu in ((0, 0b110), (0, 0b1011), (16, 0), (0, 0xFF)):
         with pytest.raises(ValueError):
             controller.fine_code({"fb": fb, "fu": fu})
+
+
+def trim_after(counts, **parameters):
+    """The reference's trim code after its trim rule has read each of counts in turn, one count a window."""
+    import controller
+
+    model = controller.Controller(BIAS_CYCLES=2, HEADER_CYCLES=1, TRIM_CYCLES=5, **parameters)
+    model.reset()
+    windows = list(counts)
+    for _ in range(4000):
+        if model.state == controller.DECIDE and model.stage == controller.STAGE_TRIM:
+            if not windows:
+                raise AssertionError("the trim rule counted more windows than given")
+            model.count, model.seen = windows.pop(0), 1
+        model.step(0, en=1)
+        if model.state == controller.SCAN:
+            assert not windows, "the trim rule ended before every count was read"
+            return model.trim
+    raise AssertionError("the trim rule never ended")
+
+
+def test_reference_trim_thresholds():
+    for count, code in ((5000, 0), (1600, 0), (1599, 1), (1114, 1), (1113, 2), (832, 2), (831, 3), (1, 3)):
+        assert trim_after([count]) == code, count
+
+
+def test_reference_trim_retries_a_dead_ring_then_falls_back():
+    assert trim_after([0, 0, 0]) == 1
+    assert trim_after([0, 0, 1700]) == 0
+    assert trim_after([0, 900]) == 2
+    assert trim_after([0], TRIM_TRIES=1) == 1
+    assert trim_after([], TRIM_TRIES=0) == 1

@@ -4,21 +4,25 @@
 // bench starts the loop directly from its own codes
 module larvet_ctrl_warm #(
     parameter int MODE           = 8,
-    parameter int HDR            = 4,
+    parameter int HDR            = 9,
     parameter int C              = 8,
     parameter int FINE           = 64,
     parameter int KP             = 338,
     parameter int KI             = 446,
     parameter int BIAS_CYCLES    = 2,
     parameter int HEADER_CYCLES  = 1,
-    parameter int REALIGN_CYCLES = 2
+    parameter int REALIGN_CYCLES = 2,
+    parameter int TRIM           = 1,
+    parameter int TRIM_TRIES     = 0,
+    parameter int TRIM_CYCLES    = 0
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic [15:0] tdc_q,
     input  logic        clk_div,
     output logic        bias_en,
-    output logic [2:0]  hdr,
+    output logic [1:0]  trim,
+    output logic [3:0]  hdr,
     output logic [14:0] c,
     output logic [3:0]  fb,
     output logic [6:0]  fu,
@@ -36,7 +40,8 @@ module larvet_ctrl_warm #(
     logic [15:0] reg_wdata;
     logic        reg_we;
     logic        busy;
-    logic [2:0]  hdr_ctrl;
+    logic [1:0]  trim_ctrl;
+    logic [3:0]  hdr_ctrl;
     logic [14:0] c_ctrl;
     logic [3:0]  fb_ctrl;
     logic [6:0]  fu_ctrl;
@@ -48,7 +53,9 @@ module larvet_ctrl_warm #(
     larvet_ctrl #(
         .BIAS_CYCLES    (BIAS_CYCLES),
         .HEADER_CYCLES  (HEADER_CYCLES),
-        .REALIGN_CYCLES (REALIGN_CYCLES)
+        .REALIGN_CYCLES (REALIGN_CYCLES),
+        .TRIM_TRIES     (TRIM_TRIES),
+        .TRIM_CYCLES    (TRIM_CYCLES)
     ) ctrl (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
@@ -61,6 +68,7 @@ module larvet_ctrl_warm #(
         .reg_wdata  (reg_wdata),
         .reg_we     (reg_we),
         .bias_en    (bias_en),
+        .trim       (trim_ctrl),
         .hdr        (hdr_ctrl),
         .c          (c_ctrl),
         .fb         (fb_ctrl),
@@ -110,7 +118,9 @@ module larvet_ctrl_warm #(
         else if (!div_rst && ndiv_ctrl != '0)
             held <= 1'b0;
 
-    assign hdr  = held ? 3'(HDR) : hdr_ctrl;
+    // the part's trim was chosen at its own cold start, so the bias runs at TRIM throughout
+    assign trim = 2'(TRIM);
+    assign hdr  = held ? 4'(HDR) : hdr_ctrl;
     assign c    = held ? 15'((16'd1 << C) - 16'd1) : c_ctrl;
     assign fb   = held ? 4'(FINE % 16) : fb_ctrl;
     assign fu   = held ? 7'((8'd1 << (FINE / 16)) - 8'd1) : fu_ctrl;

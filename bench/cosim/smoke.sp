@@ -34,15 +34,15 @@ actrl [d_ref d_rst
 +      d_0 d_0 d_0 d_0 d_0 d_one d_one d_one d_one d_one d_one d_one
 +      d_one d_one d_one d_one
 +      d_div]
-+     [d_bias_en d_hdr2 d_hdr1 d_hdr0 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7
++     [d_bias_en d_trim1 d_trim0 d_hdr3 d_hdr2 d_hdr1 d_hdr0 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7
 +      d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_fb3 d_fb2 d_fb1 d_fb0
 +      d_fu6 d_fu5 d_fu4 d_fu3 d_fu2 d_fu1 d_fu0 d_ndiv4 d_ndiv3 d_ndiv2 d_ndiv1 d_ndiv0 d_div_rst d_locked d_lock_lost d_lock_fail]
 +     controller
 
-abridge_out [d_bias_en d_hdr2 d_hdr1 d_hdr0 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7
+abridge_out [d_bias_en d_trim1 d_trim0 d_hdr3 d_hdr2 d_hdr1 d_hdr0 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7
 +            d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_fb3 d_fb2 d_fb1 d_fb0
 +            d_fu6 d_fu5 d_fu4 d_fu3 d_fu2 d_fu1 d_fu0 d_ndiv4 d_ndiv3 d_ndiv2 d_ndiv1 d_ndiv0 d_div_rst d_locked d_lock_lost d_lock_fail]
-+           [bias_en hdr2 hdr1 hdr0 c14 c13 c12 c11 c10 c9 c8 c7
++           [bias_en trim1 trim0 hdr3 hdr2 hdr1 hdr0 c14 c13 c12 c11 c10 c9 c8 c7
 +            c6 c5 c4 c3 c2 c1 c0 fb3 fb2 fb1 fb0
 +            fu6 fu5 fu4 fu3 fu2 fu1 fu0 ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 div_rst locked lock_lost lock_fail] to_analog
 
@@ -51,6 +51,9 @@ abridge_out [d_bias_en d_hdr2 d_hdr1 d_hdr0 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d
 cpin node 0 2f
 .ends
 xl_bias_en bias_en load_pin
+xl_trim1 trim1 load_pin
+xl_trim0 trim0 load_pin
+xl_hdr3 hdr3 load_pin
 xl_hdr2 hdr2 load_pin
 xl_hdr1 hdr1 load_pin
 xl_hdr0 hdr0 load_pin
@@ -94,11 +97,12 @@ xl_lock_fail lock_fail load_pin
 set noaskquit
 tran 20p 2u
 let fine_code = (16*(v(fu0) + v(fu1) + v(fu2) + v(fu3) + v(fu4) + v(fu5) + v(fu6)) + 8*v(fb3) + 4*v(fb2) + 2*v(fb1) + v(fb0)) / 1.8
-let hdr_code = (4*v(hdr2) + 2*v(hdr1) + v(hdr0)) / 1.8
+let hdr_code = (8*v(hdr3) + 4*v(hdr2) + 2*v(hdr1) + v(hdr0)) / 1.8
+let trim_code = (2*v(trim1) + v(trim0)) / 1.8
 let c_lines = (v(c0) + v(c1) + v(c2) + v(c3) + v(c4) + v(c5) + v(c6) + v(c7) + v(c8) + v(c9) + v(c10) + v(c11) + v(c12) + v(c13) + v(c14)) / 1.8
 let ndiv_code = (16*v(ndiv4) + 8*v(ndiv3) + 4*v(ndiv2) + 2*v(ndiv1) + v(ndiv0)) / 1.8
 let released = v(div_rst) / 1.8
 let lock_flag = v(locked) / 1.8
-wrdata build/rtl/smoke.txt released fine_code hdr_code c_lines ndiv_code lock_flag
+wrdata build/rtl/smoke.txt released fine_code hdr_code c_lines ndiv_code lock_flag trim_code
 .endc
 .end
