@@ -21,9 +21,11 @@ def read_setup(path):
         setup = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read the bench setup {path}: {error}") from error
-    cases, parameters = setup.get("cases"), setup.get("parameters")
+    cases, parameters, shipped = setup.get("cases"), setup.get("parameters"), setup.get("shipped", [])
     if not cases or not isinstance(cases, list) or len(set(cases)) != len(cases):
         raise BenchError(f"{path} lists no cases, or one twice")
+    if not isinstance(shipped, list) or len(set(shipped)) != len(shipped) or set(shipped) & set(cases):
+        raise BenchError(f"{path} lists a case at the shipped parameters twice, or also among the short cases")
     if not isinstance(parameters, dict) or not all(isinstance(value, int) for value in parameters.values()):
         raise BenchError(f"{path} has no integer parameters")
     return setup
@@ -56,7 +58,8 @@ def unknown_outputs(log):
     return int(figures[0])
 
 
-def run_cases(setup, folder):
+def run_cases(parameters, cases, folder, seed=1, shipped=False):
+    """Results of cases on a build with parameters; the shipped build keeps the RTL's own."""
     from cocotb_tools.runner import get_runner
 
     # the runner hands its own search path to the simulator's Python
@@ -67,12 +70,12 @@ def run_cases(setup, folder):
         raise BenchError("rtl/ holds no SystemVerilog")
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="larvet_ctrl", build_dir=folder, always=True, timescale=("1ns", "1ps"),
-                 build_args=["-Wall"], parameters=setup["parameters"])
+                 build_args=["-Wall"], parameters={} if shipped else parameters)
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
-    runner.test(hdl_toplevel="larvet_ctrl", test_module="larvet_ctrl_cases", testcase=setup["cases"], test_dir=folder,
-                results_xml=str(results), seed=setup.get("seed", 1))
-    return case_results(results, setup["cases"])
+    runner.test(hdl_toplevel="larvet_ctrl", test_module="larvet_ctrl_cases", testcase=cases, test_dir=folder,
+                results_xml=str(results), seed=seed, extra_env={"LARVET_SHIPPED": "1" if shipped else "0"})
+    return case_results(results, cases)
 
 
 def run_reset(folder):
@@ -92,7 +95,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     setup = read_setup(SETUP)
-    results = run_cases(setup, folder / "cocotb")
+    seed = setup.get("seed", 1)
+    results = run_cases(setup["parameters"], setup["cases"], folder / "cocotb", seed)
+    if setup.get("shipped"):
+        results |= run_cases(setup["parameters"], setup["shipped"], folder / "cocotb_shipped", seed, shipped=True)
     misses = [name for name, passed in results.items() if not passed]
     unknown = run_reset(folder)
 

@@ -1,4 +1,5 @@
 import json
+import os
 import random
 from pathlib import Path
 
@@ -26,6 +27,8 @@ FINE_STEP = 0.0008
 # short waits so that a nine-mode cold start fits a test
 SETUP = json.loads((Path(__file__).resolve().parent.parent / "tests" / "cases" / "logic.json").read_text())
 SHORT = SETUP["parameters"]
+# the runner sets LARVET_SHIPPED for the build that keeps the RTL's own parameters
+SHIPPED = os.environ.get("LARVET_SHIPPED") == "1"
 
 OUTPUTS = ["bias_en", "trim", "hdr", "c", "fb", "fu", "ndiv", "div_rst", "locked", "lock_lost", "lock_fail", "cal_fail", "range_fail",
            "busy", "reg_rdata"]
@@ -67,7 +70,7 @@ class Bench:
 
     def __init__(self, dut, parameters=None, scale=1.0, seed=1, lsb=TDC_LSB, spread=0.0, temperature=None, headers=None):
         self.dut = dut
-        self.parameters = dict(SHORT, **(parameters or {}))
+        self.parameters = dict(controller.DEFAULTS, **({} if SHIPPED else SHORT), **(parameters or {}))
         self.model = controller.Controller(**self.parameters)
         self.plant = plant.Plant(band_table(scale, lsb=lsb, spread=spread, headers=headers), temperature=temperature, seed=seed)
         self.nominal = plant.Plant(band_table(spread=spread, headers=headers), temperature=temperature, seed=seed)
@@ -162,7 +165,9 @@ class Bench:
             return
         fastest = max(target, self.previous_target or target)
         hdr, coarse, fine = self.codes(now)
-        self.shortest = min(self.shortest, self.plant.period(hdr, coarse, fine) * fastest)
+        # header 0 stops the ring
+        if hdr:
+            self.shortest = min(self.shortest, self.plant.period(hdr, coarse, fine) * fastest)
 
     async def run(self, cycles, **pins):
         for _ in range(cycles):
@@ -197,7 +202,7 @@ class Bench:
     async def restore_modes(self, skip=()):
         for mode in range(9):
             if mode not in skip:
-                await self.restore(mode, mode_entry(self.nominal, mode))
+                await self.restore(mode, mode_entry(self.nominal, mode, self.parameters["STEP_WINDOW"]))
 
     async def change(self, mode, limit=400):
         """Request MODE with the four-phase handshake and return the cycles from the request until the phase
@@ -249,6 +254,6 @@ def measured_steps(model, codes, window=SHORT["STEP_WINDOW"]):
     return {"fine_step": round(fine_step), "band": round(16 * offset), "inverse": round((1 << shift) / fine_step)}
 
 
-def mode_entry(model, mode):
+def mode_entry(model, mode, window=SHORT["STEP_WINDOW"]):
     codes = nearest_codes(model, mode)
-    return dict(codes, **calibrated(model, mode, codes), **measured_steps(model, codes), valid=1)
+    return dict(codes, **calibrated(model, mode, codes), **measured_steps(model, codes, window), valid=1)

@@ -448,3 +448,23 @@ async def gain_tracking_rescales(dut):
     # the ratio carries into the next mode's gains
     await bench.change(2)
     assert int(dut.ki.value) == (mode_entry(bench.nominal, 2)["ki"] * int(dut.ratio.value)) >> 12
+
+
+@cocotb.test()
+async def lock_step_at_shipped_parameters(dut):
+    # the RTL's own waits and windows: the trim, mode 8's cold start and its lock, then a change to mode 0
+    bench = Bench(dut)
+    assert bench.parameters == controller.DEFAULTS, "this case runs only in the build with the shipped parameters"
+    await bench.start()
+    await bench.reset()
+    await bench.restore_modes(skip=(8,))
+    await bench.until(lambda out: bench.model.state == controller.TRACK, 60000, en=1)
+    assert bench.history[-1][0]["trim"] == trim_code(bench) == 1
+    word = await bench.read(8 << 3)
+    assert word >> 15 & 1 and not word >> 13 & 3, f"{word:016b}"
+    assert abs((word & 15) - nearest_codes(bench.plant, 8, hdr=header_of(word))["coarse"]) <= 1
+    for mode in (8, 0):
+        relock = await bench.change(mode)
+        assert bench.history[-1][0]["locked"], f"mode {mode} did not lock"
+        assert relock <= 150, f"mode {mode} relocked after {relock} cycles"
+    assert bench.shortest >= 1 / 1.02, bench.shortest

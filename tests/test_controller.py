@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "tests" / "controller"
-CASES = json.loads((ROOT / "tests" / "cases" / "logic.json").read_text())["cases"]
+SETUP = json.loads((ROOT / "tests" / "cases" / "logic.json").read_text())
+CASES = SETUP["cases"]
 
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT / "model")]
 
@@ -62,7 +63,28 @@ def test_cocotb(runner, case):
     results = BUILD / "cocotb" / f"{case}.xml"
     runner.test(hdl_toplevel="larvet_ctrl", test_module="larvet_ctrl_cases", testcase=case,
                 test_dir=BUILD / "cocotb", results_xml=str(results), seed=1,
-                extra_env={"PYTHONPATH": f"{ROOT / 'tb'}:{ROOT / 'model'}"})
+                extra_env={"PYTHONPATH": f"{ROOT / 'tb'}:{ROOT / 'model'}", "LARVET_SHIPPED": "0"})
+    assert get_results(results) == (1, 0)
+
+
+@pytest.fixture(scope="module")
+def shipped_runner():
+    from cocotb_tools.runner import get_runner
+
+    simulator = get_runner("icarus")
+    simulator.build(sources=RTL, hdl_toplevel="larvet_ctrl", build_dir=BUILD / "cocotb_shipped", always=True,
+                    timescale=("1ns", "1ps"), build_args=["-Wall"])
+    return simulator
+
+
+@pytest.mark.parametrize("case", SETUP["shipped"])
+def test_cocotb_shipped(shipped_runner, case):
+    from cocotb_tools.runner import get_results
+
+    results = BUILD / "cocotb_shipped" / f"{case}.xml"
+    shipped_runner.test(hdl_toplevel="larvet_ctrl", test_module="larvet_ctrl_cases", testcase=case,
+                        test_dir=BUILD / "cocotb_shipped", results_xml=str(results), seed=1,
+                        extra_env={"PYTHONPATH": f"{ROOT / 'tb'}:{ROOT / 'model'}", "LARVET_SHIPPED": "1"})
     assert get_results(results) == (1, 0)
 
 

@@ -52,3 +52,12 @@ def test_setup_lists_every_case_once(tmp_path):
     broken.write_text("{")
     with pytest.raises(logic.BenchError):
         logic.read_setup(broken)
+    for shipped in (["a"], ["b", "b"], "b"):
+        broken.write_text(json.dumps({"parameters": {"BIAS_CYCLES": 20}, "cases": ["a"], "shipped": shipped}))
+        with pytest.raises(logic.BenchError):
+            logic.read_setup(broken)
+
+
+def test_setup_runs_a_case_at_the_shipped_parameters():
+    setup = logic.read_setup(logic.SETUP)
+    assert setup["shipped"] and not set(setup["shipped"]) & set(setup["cases"])
