@@ -10,8 +10,8 @@ module larvet_ctrl #(
     parameter int FINE_WINDOW    = 1024,
     parameter int BAND_TRIES     = 2,
     parameter int BAND_MARGIN    = 3,
-    // the band search opens where the trim count left the ring, in header 9, which the trim holds just above the
-    // top mode, so the walk to any mode's header is short and its first count needs no header change
+    // the band search opens at the trim count's code (header 9, coarse 8, fine 64), which the trim holds at 870 to
+    // 1250 MHz, just above the top mode, so the first search after the trim starts without a header change
     parameter int HDR_START      = 9,
     parameter int LOCK_CYCLES    = 64,
     parameter int LOST_CYCLES    = 8,
