@@ -50,7 +50,7 @@ def band_deck(code):
         f"vsup vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
         *tuning.drivers([(0, code)]),
-        "xbias vdd 0 en vbp larvet_bias",
+        tuning.BIAS,
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         *tuning.load(divider=False),
         ".ic v(osc)=0 v(xbuf.x)=0.25",

@@ -28,19 +28,21 @@ PARALLEL = 2
 
 # the bias's ports, the nets that its instance gives them, and the device copied for the held runs
 BIAS_CELL = "larvet_bias"
-BIAS_NETS = ("vdd", "0", "en", "vbp")
+BIAS_NETS = ("vdd", "0", "en", "vbp", "trim0", "trim1")
 MIRROR = "xmp1"
 
-# headers in the order stepped, each with its settling time at ss, in two runs of their own time step. A header
-# step settles as slowly as the old path's switch opens, which takes tens of ns by design, so every step switches
-# one segment and the 6-unit segment is only ever switched on. At ss and 125 C its dump switch needs 35 ns,
-# and the 3-unit segment's vring switch 18 ns, for a reading within 0.1 %. The upper headers' run starts
-# from the operating point at header 5, which needs no more settling than the first header of the lower run.
-GROUPS = (((2, 8e-9), (3, 10e-9), (1, 18e-9)), ((5, 10e-9), (4, 9e-9), (6, 15e-9), (7, 10e-9)))
+# headers in the order stepped, each with its settling time at ss, in four runs of their own time step. Each run holds
+# the two larger segments at one setting and switches only the two smaller ones, one segment a step. A header step
+# settles as slowly as the old path's switch opens, which takes tens of ns by design: at ss and 125 C the second
+# segment's vring switch needs 18 ns for a reading within 0.1 %. Each run starts from the operating point at its
+# first header.
+GROUPS = (((2, 8e-9), (3, 10e-9), (1, 18e-9)), ((5, 10e-9), (4, 9e-9), (6, 15e-9), (7, 10e-9)),
+          ((9, 10e-9), (8, 9e-9), (10, 15e-9), (11, 10e-9)), ((13, 10e-9), (12, 9e-9), (14, 15e-9), (15, 10e-9)))
 
 # each window holds five cycles at a bound on its header's slowest, some 15 % below the schematic at
 # ss, 1.71 V and -40 C, where the bias's current is least
-HEADER_SLOWEST = {1: 130e6, 2: 210e6, 3: 310e6, 4: 460e6, 5: 530e6, 6: 590e6, 7: 680e6}
+HEADER_SLOWEST = {1: 145e6, 2: 195e6, 3: 305e6, 4: 305e6, 5: 410e6, 6: 450e6, 7: 540e6, 8: 540e6, 9: 630e6, 10: 665e6,
+                  11: 750e6, 12: 750e6, 13: 825e6, 14: 855e6, 15: 930e6}
 CYCLES = 5
 
 # the settling times and windows of ss are divided by each corner's speed, set below the schematic's for
@@ -53,11 +55,11 @@ DRIFT = 0.002
 
 # the step is a 25th of the period at a bound on the run's fastest header over temperature and supply, half of
 # tuning.STEPS_PER_CYCLE. Against 50 steps and twice the settling it moved f_ratio by 0.14 % and pushing
-# by 0.25 %/V at tt, for half the CPU. The lower run's bound is a share of header 7's, because header 3 runs
-# at 0.49 to 0.52 of header 7 and at most 671 MHz at tt. At 0.55 of the bound the lower run's step moved header 3
-# by up to 0.08 % and f_ratio_h3 by 0.00014 at tt.
-HEADER_FASTEST = {"tt": 1.8e9, "ss": 1.55e9, "ff": 2.3e9}
-LOWER_SHARE = 0.45
+# by 0.25 %/V at tt, for half the CPU. Each lower run's bound is a share of header 15's, because headers 3, 7
+# and 11 run at 0.33 to 0.42, 0.58 to 0.67 and 0.80 to 0.86 of header 15 at the corners and both temperature ends
+# (development decks).
+HEADER_FASTEST = {"tt": 1.8e9, "ss": 1.55e9, "ff": 2.4e9}
+RUN_SHARE = {3: 0.45, 7: 0.72, 11: 0.92, 15: 1.0}
 STEPS_PER_CYCLE = 25
 
 
@@ -99,8 +101,8 @@ def steps(speed=1.0, sequence=GROUPS[0], window_speed=None):
 
 
 def group_fastest(group, fastest):
-    """Bound on the fastest header of a run, from the bound on header 7."""
-    return fastest if max(tuning.HEADERS) in [hdr for hdr, _ in group] else LOWER_SHARE * fastest
+    """Bound on the fastest header of a run, from the bound on header 15."""
+    return RUN_SHARE[max(hdr for hdr, _ in group)] * fastest
 
 
 def stop_time(plan):
@@ -196,12 +198,12 @@ def stepped_deck(key, plan, step, mirror=None, group=None):
         line, current = mirror
         source = [line, f"imirror vbp 0 {current:.6g}"]
     else:
-        source = ["xbias vdd 0 en vbp larvet_bias"]
+        source = [tuning.BIAS]
     lines = [
         f"vsup vdd 0 {vdd:g}",
         f"vring_supply vdd_ring 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
-        *tuning.drivers([(start, code) for start, code, _, _ in plan], vdd=vdd),
+        *tuning.drivers([(start, code) for start, code, _, _ in plan], vdd=vdd, trim=False if held else None),
         *source,
         f"xring vdd_ring 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         *tuning.load(divider=False),
@@ -219,14 +221,15 @@ def stepped_deck(key, plan, step, mirror=None, group=None):
     return deck_at(temperature, f"larvet bias {name}", "\n".join(lines))
 
 
-def mirror_deck(probe):
-    """Operating point with en high at MIRROR_TEMPERATURE, with the current of the bias's mirror diode."""
-    vdd = sim.corner()[1]
+def mirror_deck(probe, temperature=MIRROR_TEMPERATURE, vdd=None):
+    """Operating point with en high, at MIRROR_TEMPERATURE and the corner's supply unless given, with the current of
+    the bias's mirror diode."""
+    vdd = sim.corner()[1] if vdd is None else vdd
     lines = [
         f"vsup vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
-        *tuning.drivers([(0, (CURRENT_HEADER, COARSE, FINE))]),
-        "xbias vdd 0 en vbp larvet_bias",
+        *tuning.drivers([(0, (CURRENT_HEADER, COARSE, FINE))], vdd=vdd),
+        tuning.BIAS,
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         *tuning.load(),
         ".control",
@@ -235,7 +238,7 @@ def mirror_deck(probe):
         f"print {probe}",
         ".endc",
     ]
-    return deck_at(MIRROR_TEMPERATURE, f"larvet bias mirror current at {MIRROR_TEMPERATURE} C", "\n".join(lines))
+    return deck_at(temperature, f"larvet bias mirror current at {temperature:g} C and {vdd:g} V", "\n".join(lines))
 
 
 def startup_deck(temperature, name):
@@ -247,7 +250,7 @@ def startup_deck(temperature, name):
         f"ven en_drive 0 pwl(0 0 {START_AT:g} 0 {START_AT + 100e-12:g} {vdd:g})",
         f"ren en_drive en {tuning.SOURCE_OHMS}",
         *tuning.drivers([(0, (0, 0, 0))]),
-        "xbias vdd 0 en vbp larvet_bias",
+        tuning.BIAS,
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         *tuning.load(),
         f".tran 2n {START_STOP:g} 0 {START_MAX_STEP:g}",
@@ -267,7 +270,7 @@ def settled_deck(temperature):
         f"vsup vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
         *tuning.drivers([(0, (0, 0, 0))]),
-        "xbias vdd 0 en vbp larvet_bias",
+        tuning.BIAS,
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         *tuning.load(),
         ".control",
@@ -383,6 +386,7 @@ def main():
             for key in keys for index, (plan, bound) in enumerate(zip(plans, bounds))]
     for index, point in enumerate(starts):
         jobs += [(f"bias_start{index}", startup_deck(point, f"bias_start{index}")), (f"bias_op{index}", settled_deck(point))]
+    jobs += [(f"bias_mirror_{supply * 100:.0f}", mirror_deck(probe, temperature, supply)) for supply in SUPPLIES]
     dco.run_pool(jobs, PARALLEL)
 
     tables = {(key, index): sim.read_wrdata(folder / f"{run_name(key, index)}.dat", ["osc", "current"])
@@ -421,6 +425,10 @@ def main():
     for hdr, value in pushes.items():
         print(f"pushing_h{hdr}_pct_per_v = {value:.4g}")
     print(f"pushing_pct_per_v = {largest(pushes):.4g}")
+
+    # the bias's own share of the pushing: its mirror current over the same supply step, with the ring at header 4
+    mirrors = [mirror_current((folder / f"bias_mirror_{supply * 100:.0f}.log").read_text(), probe) for supply in SUPPLIES]
+    print(f"mirror_pushing_pct_per_v = {pushing(*mirrors):.4g}")
 
     print(f"cpu_s = {dco.cpu_seconds() - began[0]:.0f}", file=sys.stderr)
     print(f"wall_s = {time.time() - began[1]:.0f}", file=sys.stderr)

@@ -19,20 +19,24 @@ POLARITY_FINE = (0, 1, 3, 7, 15) + tuple(16 * line + 15 for line in range(1, tun
 PARALLEL = int(os.environ.get("DCO_PARALLEL", "3"))
 SETTLE = 6e-9
 
-# windows of the model and loop benches' runs, one a header, each for five rising edges of its most loaded
-# code at ss and -40 C, where header 1 runs near 134 MHz
-WINDOWS = {1: 45e-9, 2: 30e-9, 3: 22e-9, 4: 15e-9, 5: 15e-9, 6: 15e-9, 7: 15e-9}
+# windows of the model and loop benches' runs, one a header, each for six periods of its most loaded code at the
+# slowest of the corners and temperature ends, ss and -40 C, where header 1 runs near 140 MHz
+WINDOWS = {1: 43e-9, 2: 32e-9, 3: 21e-9, 4: 21e-9, 5: 16e-9, 6: 15e-9, 7: 15e-9, 8: 15e-9, 9: 15e-9, 10: 15e-9,
+           11: 15e-9, 12: 15e-9, 13: 15e-9, 14: 15e-9, 15: 15e-9}
 
-# each header's time step is set from a bound on its fastest band, some 15 % above the
-# schematic at tt and scaled for the corner, so a header that outruns its bound fails the bench
-HEADER_FASTEST = {1: 0.6e9, 2: 0.95e9, 3: 1.25e9, 4: 1.65e9, 5: 1.9e9, 6: 2.05e9, 7: 2.25e9}
+# each header's time step is set from a bound on its fastest band, some 30 % above the schematic's top code at tt
+# and scaled for the corner, which leaves ss and ff 15 to 25 % above theirs at both temperature ends, so a header
+# that outruns its bound fails the bench
+HEADER_FASTEST = {1: 465e6, 2: 610e6, 3: 910e6, 4: 910e6, 5: 1170e6, 6: 1265e6, 7: 1490e6, 8: 1490e6, 9: 1700e6,
+                  10: 1775e6, 11: 1960e6, 12: 1960e6, 13: 2130e6, 14: 2190e6, 15: 2345e6}
 CORNER_SPEED = {"tt": 1.0, "ss": 0.9, "ff": 1.4}
 
 # each code's window holds three cycles at a bound on its header's slowest band over every corner and -40 to
-# 125 C (header 1 runs at 134 MHz at ss and -40 C), and shrinks with the period as the coarse and fine codes
+# 125 C, some 12 % below the schematic's least (header 1 runs at 140 MHz at ss and -40 C), and shrinks with the period as the coarse and fine codes
 # fall, by shares below every corner's own, so a code too slow for its window fails the bench. Two whole
 # periods read the band to some 100 ppm, well inside the 0.1 % it needs.
-HEADER_SLOWEST = {1: 125e6, 2: 205e6, 3: 310e6, 4: 440e6, 5: 515e6, 6: 565e6, 7: 640e6}
+HEADER_SLOWEST = {1: 120e6, 2: 165e6, 3: 260e6, 4: 260e6, 5: 345e6, 6: 380e6, 7: 465e6, 8: 465e6, 9: 545e6, 10: 575e6,
+                  11: 650e6, 12: 650e6, 13: 715e6, 14: 740e6, 15: 795e6}
 COARSE_SHARE = 0.25
 FINE_SHARE = 0.07
 CYCLES = 3
@@ -41,15 +45,20 @@ CYCLES = 3
 TAIL = 1e-9
 
 # at each sign-off corner's own temperature and supply a code's period is bounded from its header's slowest code and
-# the code's shares of the coarse and fine ranges, some 9 % above the schematic at every code (sign-off of 9b92954).
+# the code's shares of the coarse and fine ranges, some 9 % above the schematic at both ends of every header
+# (development decks of the four-segment ring with the corner's trim code).
 # Any other temperature or supply takes the windows' bound over every corner instead, because the ring at ff runs
 # some 10 % slower at 1.71 V than at 1.89 V, which would leave a code too few edges in a window cut for 1.89 V.
 BAND_SLOWEST = {
-    ("tt", 1.8, 25.0): {1: 200e6, 2: 320e6, 3: 470e6, 4: 670e6, 5: 790e6, 6: 865e6, 7: 960e6},
-    ("ss", 1.71, 125.0): {1: 150e6, 2: 230e6, 3: 340e6, 4: 480e6, 5: 570e6, 6: 625e6, 7: 700e6},
-    ("ff", 1.89, -40.0): {1: 315e6, 2: 490e6, 3: 715e6, 4: 1010e6, 5: 1180e6, 6: 1285e6, 7: 1415e6},
+    ("tt", 1.8, 25.0): {1: 195e6, 2: 260e6, 3: 400e6, 4: 400e6, 5: 525e6, 6: 575e6, 7: 685e6, 8: 685e6, 9: 790e6,
+                        10: 830e6, 11: 925e6, 12: 925e6, 13: 1015e6, 14: 1050e6, 15: 1135e6},
+    ("ss", 1.71, 125.0): {1: 145e6, 2: 190e6, 3: 295e6, 4: 295e6, 5: 390e6, 6: 420e6, 7: 505e6, 8: 505e6, 9: 580e6,
+                          10: 610e6, 11: 680e6, 12: 680e6, 13: 745e6, 14: 775e6, 15: 835e6},
+    ("ff", 1.89, -40.0): {1: 295e6, 2: 385e6, 3: 590e6, 4: 590e6, 5: 770e6, 6: 840e6, 7: 995e6, 8: 995e6, 9: 1145e6,
+                          10: 1200e6, 11: 1335e6, 12: 1335e6, 13: 1465e6, 14: 1515e6, 15: 1630e6},
 }
-BAND_COARSE_SHARE = {1: 0.32, 2: 0.32, 3: 0.31, 4: 0.295, 5: 0.285, 6: 0.28, 7: 0.27}
+BAND_COARSE_SHARE = {1: 0.3, 2: 0.3, 3: 0.285, 4: 0.285, 5: 0.27, 6: 0.265, 7: 0.26, 8: 0.26, 9: 0.25, 10: 0.245,
+                     11: 0.24, 12: 0.24, 13: 0.23, 14: 0.225, 15: 0.22}
 BAND_FINE_SHARE = 0.08
 # a coarse step or a fine step within one unary line leaves the next period off by up to 0.4 %, falling some fivefold a
 # period at the upper headers, so such a code waits 2.5 periods at its bound, and the one step across the fine range 3
@@ -57,10 +66,11 @@ BAND_SETTLE = 2.5
 BAND_SETTLE_WIDE = 3.0
 # one whole period reads a noiseless ring to some 40 ppm with cubic edges, well inside the 0.1 % that the table needs
 BAND_CYCLES = 2
-# the band table's step is set from its own bound on each header's top code, some 12 % above the schematic at tt
-# (sign-off of c25b3b0) and scaled for the corner, which is 1.2 to 1.7 times coarser than fastest() and moved the
-# table's codes by about -80 ppm at tt. fastest() is kept for the model and loop benches, which run other temperatures.
-BAND_TOP = {1: 430e6, 2: 675e6, 3: 975e6, 4: 1.345e9, 5: 1.55e9, 6: 1.68e9, 7: 1.845e9}
+# the band table's step is set from its own bound on each header's top code, some 12 % above the schematic at the
+# corner that needs most once scaled for it (development decks), which is coarser than fastest(). fastest() is kept
+# for the model and loop benches, which run other temperatures.
+BAND_TOP = {1: 400e6, 2: 520e6, 3: 785e6, 4: 785e6, 5: 1010e6, 6: 1090e6, 7: 1285e6, 8: 1285e6, 9: 1465e6, 10: 1530e6,
+            11: 1690e6, 12: 1690e6, 13: 1835e6, 14: 1890e6, 15: 2020e6}
 BAND_CORNER = {"tt": 1.0, "ss": 0.8, "ff": 1.6}
 # 33 steps a period of that bound, not 50, which gives every corner's top codes 37 steps a period or more. The error goes
 # with the square of the step, from some -300 ppm at 50 steps to -670 ppm at 33 in header 7 at ff and, by the same law,

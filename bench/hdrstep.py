@@ -82,10 +82,10 @@ def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None, coarse=Non
     lines = [
         f"vsup vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
-        *tuning.drivers(codes),
+        *tuning.drivers(codes, trim=None if held_vbp is None else False),
     ]
     if held_vbp is None:
-        lines.append("xbias vdd 0 en vbp larvet_bias")
+        lines.append(tuning.BIAS)
     else:
         # the charge run holds vbp from a source, so the charge that the header moves is the source's
         lines.append(f"vhold vbp 0 {held_vbp:.6g}")

@@ -159,7 +159,8 @@ COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *FINE_NETS]
 def deck(name, codes, release, vdd, stop, lead=None, vring=None):
     """The corner's whole transistor deck in mode 8 with the controller in d_cosim."""
     header, netlist, _ = sim.context()
-    analog = ["vdd", "0", "en", "ref", *port_nets(), "clk_out", "div", *[f"q{index}" for index in range(16)]]
+    nets = port_nets()
+    analog = ["vdd", "0", "en", "ref", *tuning.TRIM_PORTS, *nets[:3], "hdr3", *nets[3:], "clk_out", "div", *[f"q{index}" for index in range(16)]]
     saved = "v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v({node})" for node in FINE_NETS)
     lines = [
         f"* larvet loop {name}",
@@ -179,6 +180,9 @@ def deck(name, codes, release, vdd, stop, lead=None, vring=None):
     lines += [f"cq{index} q{index} 0 2f" for index in range(16)]
     lines += controller_lines()
     lines += [f"r_{node} {node}_drv {node} 500" for node in port_nets()]
+    # the harness's controller drives three header bits and no trim, so hdr3 is held low and the trim at the corner's code
+    lines += ["r_hdr3 0 hdr3 500"]
+    lines += [f"r_{port} {'vdd' if level else '0'} {port} 500" for port, level in tuning.trim_levels(tuning.corner_trim()).items()]
     lines += [f"c_{node} {node}_drv 0 1f" for node in ("bias_en", "locked", "lock_lost", "lock_fail")]
     lines += [
         # equal thresholds, because an edge that passes through x counts twice in Verilog

@@ -145,7 +145,7 @@ def oscillator(code, extra=(), divider=True):
         f"vsup vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
         *tuning.drivers([(0, code)]),
-        "xbias vdd 0 en vbp larvet_bias",
+        tuning.BIAS,
         f"xring vdd 0 vbp {' '.join(tuning.PORTS)} osc vring larvet_ring",
         *tuning.load(divider),
         *extra,

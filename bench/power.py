@@ -49,10 +49,11 @@ def body(codes, vdd):
         "rrst div_rst 0 500",
     ]
     # static codes through a driver's output resistance
-    for port, value in zip(code_ports + [f"n{index}" for index in range(5)], values + ratio):
+    trim = tuning.trim_levels(tuning.corner_trim())
+    for port, value in zip(tuning.TRIM_PORTS + code_ports + [f"n{index}" for index in range(5)], [trim[port] for port in tuning.TRIM_PORTS] + values + ratio):
         lines.append(f"r_{port} {'bench' if value else '0'} {port} 500")
     lines += [
-        "xa vdd 0 en ref " + " ".join(code_ports) + " " + " ".join(f"n{index}" for index in range(5))
+        "xa vdd 0 en ref " + " ".join(tuning.TRIM_PORTS + code_ports) + " " + " ".join(f"n{index}" for index in range(5))
         + " div_rst clk_out div " + " ".join(f"q{index}" for index in range(16)) + " larvet_analog",
         "cload clk_out 0 200f",
         *[f"cq{index} q{index} 0 2f" for index in range(16)],

@@ -10,7 +10,7 @@ import sim
 TOP = Path(__file__).resolve().parent.parent / "spice" / "larvet_analog.spice"
 
 # the coarse code n sets lines c0 to c(n-1), so a coarse hop switches exactly one line
-HEADER_BITS, COARSE_LINES, FINE_BITS = 3, 15, 7
+HEADER_BITS, COARSE_LINES, FINE_BITS = 4, 15, 7
 # the fine code's low four bits drive the binary groups fb0 to fb3 of 1 to 8 units, and its upper three
 # bits the unary lines fu0 to fu6 of 16 units as a thermometer, so fine 16 sets fu0 alone
 FINE_BINARY, FINE_UNARY = 4, 7
@@ -19,8 +19,15 @@ COARSE_TOP = COARSE_LINES
 COARSE_MID = 8
 FINE_MID = 64
 
-# a header code of 0 switches every segment off, so the ring stops
+# a header code of 0 switches every segment off, so the ring stops. Headers 4, 8 and 12 carry the current of 3, 7
+# and 11, because the third and fourth segments are the sums of those below them
 HEADERS = tuple(range(1, 2 ** HEADER_BITS))
+
+# the bias trim code 2*trim1 + trim0 that the controller's trim rule picks at each corner
+TRIM = {"tt": 1, "ss": 2, "ff": 0}
+TRIM_TOP = 3
+TRIM_PORTS = ["trim0", "trim1"]
+BIAS = "xbias vdd 0 en vbp trim0 trim1 larvet_bias"
 
 FINE_PORTS = [f"fb{k}" for k in range(FINE_BINARY)] + [f"fu{k}" for k in range(FINE_UNARY)]
 PORTS = [f"hdr{k}" for k in range(HEADER_BITS)] + [f"c{k}" for k in range(COARSE_LINES)] + FINE_PORTS
@@ -74,12 +81,25 @@ def schedule(points, settle=SETTLE, window=WINDOW):
     return [(start, tuple(point)) for start, point in zip(starts, points)]
 
 
-def drivers(codes, prefix="", vdd=None):
-    """SPICE lines that drive every code port through SOURCE_OHMS with EDGE-long ramps.
+def trim_levels(trim):
+    """Levels of trim0 and trim1 for a trim code."""
+    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim <= TRIM_TOP:
+        raise ValueError(f"trim = {trim!r} is not a code from 0 to {TRIM_TOP}")
+    return {f"trim{bit}": (trim >> bit) & 1 for bit in range(2)}
+
+
+def corner_trim():
+    """The trim code of the run's corner."""
+    return sim.per_corner(TRIM)
+
+
+def drivers(codes, prefix="", vdd=None, trim=None):
+    """SPICE lines that drive every code port through SOURCE_OHMS with EDGE-long ramps, and the bias's trim ports.
 
     codes is a list of (start time in s, (hdr, c, fine)), in time order, the first at 0. Each port
     PREFIX+name is driven from a PWL source behind a resistor, and a node left out of the ring's
-    ports is never made.
+    ports is never made. trim0 and trim1 are held at trim, the run's corner's code when None, and are
+    left out when trim is False, for a deck without the bias.
     """
     if not codes or codes[0][0] != 0:
         raise ValueError("the first code must start at time 0")
@@ -96,6 +116,10 @@ def drivers(codes, prefix="", vdd=None):
                 points.append(f"{start:.6g} {before[port] * vdd:g} {start + EDGE:.6g} {after[port] * vdd:g}")
         lines.append(f"vdrv_{port} drv_{port} 0 pwl({' '.join(points)})")
         lines.append(f"rdrv_{port} drv_{port} {prefix}{port} {SOURCE_OHMS}")
+    if trim is not False:
+        for port, level in trim_levels(corner_trim() if trim is None else trim).items():
+            lines.append(f"vdrv_{port} drv_{port} 0 {level * vdd:g}")
+            lines.append(f"rdrv_{port} drv_{port} {prefix}{port} {SOURCE_OHMS}")
     return lines
 
 
@@ -108,7 +132,7 @@ def testbench(codes, stop, folder_file, extra=(), fastest=FASTEST, divider=True,
         f"vsup vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
         *drivers(codes),
-        "xbias vdd 0 en vbp larvet_bias",
+        BIAS,
         f"xring vdd 0 vbp {code_ports} osc vring larvet_ring",
         *load(divider),
         *extra,

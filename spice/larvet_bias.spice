@@ -1,6 +1,6 @@
 * larvet bias
 
-.subckt larvet_bias vdd vss en vbp
+.subckt larvet_bias vdd vss en vbp trim0 trim1
 
 * enable
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
@@ -14,8 +14,19 @@ xmn1 na1 n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.3
 xmc1 n1 vcn na1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; cascode, so the pair's drains no longer follow vdd
 xmn2 na2 n1 ns vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; four times mn1
 xmc2 p1 vcn na2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; same as mc1
-rbm ns nr sky130_fd_pr__res_generic_m1 w=0.3 l=648 ; about 270 ohm, a meander; wider than minimum so the edge bias matters little
-rbl nr vss sky130_fd_pr__res_generic_l1 w=0.34 l=12.3 ; about 450 ohm
+rbm ns nr sky130_fd_pr__res_generic_m1 w=0.3 l=648 ; 306 ohm at tt and 25 c, a meander; wider than minimum so the edge bias matters little
+rbl nr nt1 sky130_fd_pr__res_generic_l1 w=0.34 l=12.3 ; 423 ohm at tt and 25 c
+
+* trim
+* two sections of the same blend below the resistor, each shorted by a switch, so the current keeps its
+* temperature slope at every code. code 2*trim1 + trim0 leaves about 90, 60, 30 or 0 ohm in series.
+* the switches sit at the ground end, where the whole supply drives their gates
+rtm1 nt1 nu1 sky130_fd_pr__res_generic_m1 w=0.3 l=54 ; section 1, 61 ohm with rtl1 at tt and 25 c
+rtl1 nu1 nt0 sky130_fd_pr__res_generic_l1 w=0.34 l=1.03
+rtm0 nt0 nu0 sky130_fd_pr__res_generic_m1 w=0.3 l=27 ; section 0, 30 ohm with rtl0 at tt and 25 c
+rtl0 nu0 vss sky130_fd_pr__res_generic_l1 w=0.34 l=0.51
+xmt1 nt1 trim1 nt0 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 ; a few ohm on, under 1 % of the resistor
+xmt0 nt0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 ; long against the supply: mp2's drain does not follow vdd as mp1's does. low-vt for headroom at ss and -40 c
 xmp2 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
@@ -37,9 +48,10 @@ xmdf vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xmdn n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * header gate filter
-* a corner near 45 khz cuts the bias devices' flicker before the loop's band, and the 20 pf holds vbp
-* against the charge of a header change. the bias wait after en is 50 us, about 14 time constants
-xrf p1 vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=30 ; about 170 kohm
+* a corner of 32 khz at tt and 30 khz at ss (header 9) cuts the bias devices' flicker before the loop's
+* band, and the 20 pf holds vbp against the charge of a header change. the bias wait after en is 50 us,
+* about 9.3 time constants at ss
+xrf p1 vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=30 ; 221 kohm at tt, 254 at ss, 188 at ff
 xmcf vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=8 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; about 20 pf; low-vt, because a standard-vt gate is barely inverted at ss and -40 c
 
 * estimated wire
@@ -51,6 +63,10 @@ cw_na2 na2 vss 3f
 cw_vcn vcn vss 3f
 cw_ns ns vss 5f
 cw_nr nr vss 20f ; the meander's own capacitance to substrate, lumped
+cw_nt1 nt1 vss 5f
+cw_nu1 nu1 vss 3f
+cw_nt0 nt0 vss 5f
+cw_nu0 nu0 vss 2f
 cw_st st vss 1f
 cw_vbp vbp vss 10f
 

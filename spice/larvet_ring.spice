@@ -15,33 +15,36 @@ xmhold s line vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=8 nf={units} ad={
 cw_s s vss {0.34e-15*units} ; strap of 3.4 um a unit
 .ends larvet_xor_unit
 
-.subckt larvet_ring vdd vss vbp hdr0 hdr1 hdr2 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 fb0 fb1 fb2 fb3 fu0 fu1 fu2 fu3 fu4 fu5 fu6 osc vring
+.subckt larvet_ring vdd vss vbp hdr0 hdr1 hdr2 hdr3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 fb0 fb1 fb2 fb3 fu0 fu1 fu2 fu3 fu4 fu5 fu6 osc vring
 
 * header
-* segments of 40, 68 and 168 um of low-vt source in 4 um fingers, sized so that the spans of the
-* seven codes overlap, each with switches to vring and to the dump node of one and a half times its
-* width. the source never stops: a deselected segment's current is steered to the dump node, so the
-* source stays on and its gate charge on vbp hardly moves when the segment is switched
-xmph0 hd0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 2 units, low-vt for headroom at ss and -40 c
+* low-vt sources of 40, 56, 96 and 192 um in 4 um fingers, each with switches to vring and to the dump
+* node of one and a half times its width. the third and fourth segments are the least that keeps the codes
+* in order, so headers 4, 8 and 12 carry the current of 3, 7 and 11. a deselected segment's current is
+* steered to the dump node, so the source stays on and its gate charge on vbp hardly moves
+xmph0 hd0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; sets header 1 alone, sized for the lowest band at ff and 125 c
 xmps0 vring hg0 hd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64 ; under 50 mv drop
 xmpd0 dump hq0 hd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64 ; same as the vring switch, so hd0 sits alike on either side
-xmph1 hd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=0.5 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22 ; 3 units
-xmps1 vring hg1 hd1 vdd sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=25 ad=15.38 as=15.38 pd=113.6 ps=113.6
-xmpd1 dump hq1 hd1 vdd sky130_fd_pr__pfet_01v8 w=102 l=0.15 nf=25 ad=15.38 as=15.38 pd=113.6 ps=113.6
-xmph2 hd2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8 ; 6 units
-xmps2 vring hg2 hd2 vdd sky130_fd_pr__pfet_01v8 w=252 l=0.15 nf=63 ad=37.12 as=37.12 pd=274.6 ps=274.6
-xmpd2 dump hq2 hd2 vdd sky130_fd_pr__pfet_01v8 w=252 l=0.15 nf=63 ad=37.12 as=37.12 pd=274.6 ps=274.6
+xmph1 hd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 1.4 times the first, the overlap of headers 1 to 3
+xmps1 vring hg1 hd1 vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
+xmpd1 dump hq1 hd1 vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
+xmph2 hd2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 ; the first two together
+xmps2 vring hg2 hd2 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
+xmpd2 dump hq2 hd2 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
+xmph3 hd3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5 ; the first three together, 384 um at header 15
+xmps3 vring hg3 hd3 vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
+xmpd3 dump hq3 hd3 vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
 
 * dump node
 * mrl copies vring down by one pmos gate-source voltage and mrf copies it back up. mrf runs at
 * several times mrl's current density when most segments are dumped, so the dump node sits above
 * vring by about the fall of vring from the top header, and a steered segment's drain stays near
-* where it was at header 7. both are low-vt because a standard-vt shift leaves gl near vss at ss
+* where it was at the top header. both are low-vt because a standard-vt shift leaves gl near vss at ss
 * and -40 c
 xmrl gl gl vring vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 ua from vring, well under 1 % of the ring's
-xrl gl vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8 ; sets mrl's current
+xrl gl vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8 ; 59 kohm at tt, sets mrl's current
 xmrf dump gl vss vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; width set from the charge that a step from 7 to 1 moves at ss
-cw_dump dump vss 20f ; estimated wire, a spine along the three segments
+cw_dump dump vss 20f ; estimated wire, a spine along the four segments
 cw_gl gl vss 2f ; estimated wire
 
 * header switch drivers
@@ -66,20 +69,32 @@ xmbn2 hb2 hdr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xmbp2 hb2 hdr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmqn2 hq2 hb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmqp2 hq2 hb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhn3 hg3 hdr3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp3 hg3 hdr3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbn3 hb3 hdr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbp3 hb3 hdr3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqn3 hq3 hb3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqp3 hq3 hb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_hb0 hb0 vss 1f ; estimated wire
 cw_hb1 hb1 vss 1f ; estimated wire
 cw_hb2 hb2 vss 1f ; estimated wire
+cw_hb3 hb3 vss 1f ; estimated wire
 cw_hq0 hq0 vss 1f ; estimated wire
 cw_hq1 hq1 vss 1f ; estimated wire
 cw_hq2 hq2 vss 2f ; estimated wire
+cw_hq3 hq3 vss 2f ; estimated wire
 
 * ring
-xmrp0 r1 osc vring vring sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; minimum length, the top band needs the speed
-xmrn0 r1 osc vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; half the pmos width
-xmrp1 r2 r1 vring vring sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; minimum length, the top band needs the speed
-xmrn1 r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; half the pmos width
-xmrp2 osc r2 vring vring sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; minimum length, the top band needs the speed
-xmrn2 osc r2 vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; half the pmos width
+* each stage pulls up through a standard-vt and a low-vt pmos side by side, both from vring
+xmrp0 r1 osc vring vring sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; standard-vt, keeps the top band at 125 c, where a low-vt pair alone slows
+xmrv0 r1 osc vring vring sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 ; low-vt, so the top band at ss and -40 c leaves 0.5 v across the header
+xmrn0 r1 osc vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; low-vt for the same headroom
+xmrp1 r2 r1 vring vring sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; standard-vt, keeps the top band at 125 c, where a low-vt pair alone slows
+xmrv1 r2 r1 vring vring sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 ; low-vt, so the top band at ss and -40 c leaves 0.5 v across the header
+xmrn1 r2 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; low-vt for the same headroom
+xmrp2 osc r2 vring vring sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; standard-vt, keeps the top band at 125 c, where a low-vt pair alone slows
+xmrv2 osc r2 vring vring sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 ; low-vt, so the top band at ss and -40 c leaves 0.5 v across the header
+xmrn2 osc r2 vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; low-vt for the same headroom
 
 * vring decoupling
 xmdec vss vring vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; about 2.7 pf of gate oxide
@@ -291,6 +306,8 @@ cw_hd1 hd1 vss 2f
 cw_hg1 hg1 vss 1f
 cw_hd2 hd2 vss 2f
 cw_hg2 hg2 vss 1f
+cw_hd3 hd3 vss 2f
+cw_hg3 hg3 vss 1f
 cw_dc0 dc0 vss 20f
 cw_dbc0 dbc0 vss 2f
 cw_dc1 dc1 vss 20f

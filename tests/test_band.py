@@ -14,7 +14,7 @@ def ring(frequency, stop, phase=0.0, step=2e-12):
 
 
 def test_codes_are_the_ends_of_the_band():
-    assert band.TOP == (7, 0, 0)
+    assert band.TOP == (15, 0, 0)
     assert band.LOW == (1, tuning.COARSE_TOP, tuning.FINE_TOP) == (1, 15, 127)
     assert band.name_of(band.TOP) != band.name_of(band.LOW)
 
@@ -116,6 +116,11 @@ def test_band_deck_runs_each_code_with_the_divider_input_as_load(tmp_path, monke
         assert "cdiv clk_fb 0 4f" in text and "xdiv" not in text and "vsup vdd 0 1.71" in text
         assert f"wrdata {tmp_path / band.name_of(code)}.dat v(osc) v(vring)" in text
     top = band.band_deck(band.TOP)
-    assert re.search(r"(?m)^vdrv_hdr2 drv_hdr2 0 pwl\(0 1\.71\)$", top) and re.search(r"(?m)^vdrv_c0 drv_c0 0 pwl\(0 0\)$", top)
+    assert re.search(r"(?m)^vdrv_hdr3 drv_hdr3 0 pwl\(0 1\.71\)$", top) and re.search(r"(?m)^vdrv_c0 drv_c0 0 pwl\(0 0\)$", top)
     low = band.band_deck(band.LOW)
     assert re.search(r"(?m)^vdrv_hdr1 drv_hdr1 0 pwl\(0 0\)$", low) and re.search(r"(?m)^vdrv_fu6 drv_fu6 0 pwl\(0 1\.71\)$", low)
+    assert re.search(r"(?m)^vdrv_hdr3 drv_hdr3 0 pwl\(0 0\)$", low)
+    # ss holds trim code 2: trim1 high, trim0 low
+    for text in (top, low):
+        assert re.search(r"(?m)^vdrv_trim0 drv_trim0 0 0$", text) and re.search(r"(?m)^vdrv_trim1 drv_trim1 0 1\.71$", text)
+        assert "xbias vdd 0 en vbp trim0 trim1 larvet_bias" in text

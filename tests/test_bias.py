@@ -63,7 +63,7 @@ NETLIST = """* cells
 xmp1 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.5 nf=2
 .ends larvet_outbuf
 
-.subckt larvet_bias vdd vss en vbp
+.subckt larvet_bias vdd vss en vbp trim0 trim1
 * beta multiplier
 xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
 xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 ; same device as the header
@@ -92,16 +92,23 @@ def test_runs_visit_every_header_once_and_switch_one_segment_a_step():
     bias.check_groups()
     plans = [bias.steps(1.0, group) for group in bias.GROUPS]
     headers = [code[0] for plan in plans for _, code, _, _ in plan]
-    assert sorted(headers) == list(tuning.HEADERS)
+    assert sorted(headers) == list(tuning.HEADERS) == list(range(1, 16))
     for plan in plans:
         order = [code[0] for _, code, _, _ in plan]
         assert all(bin(first ^ second).count("1") == 1 for first, second in zip(order, order[1:]))
-        top_segment = [hdr >> 2 & 1 for hdr in order]
-        assert top_segment == sorted(top_segment)
+        # the two larger segments stay put through a run
+        assert len({hdr >> 2 for hdr in order}) == 1
         assert all(code[1:] == (bias.COARSE, bias.FINE) for _, code, _, _ in plan)
 
 
-@pytest.mark.parametrize("group", [0, 1])
+def test_check_groups_refuses_a_missing_or_repeated_header():
+    with pytest.raises(ValueError):
+        bias.check_groups(bias.GROUPS[:-1])
+    with pytest.raises(ValueError):
+        bias.check_groups(bias.GROUPS + (((15, 1e-8),),))
+
+
+@pytest.mark.parametrize("group", [0, 1, 2, 3])
 def test_steps_follow_one_another_and_shrink_with_the_corner_speed(group):
     sequence = bias.GROUPS[group]
     plan = bias.steps(1.0, sequence)
@@ -128,13 +135,14 @@ def test_steps_refuse_no_header_or_no_speed():
         bias.steps(0.0)
 
 
-def test_lower_run_steps_at_its_own_bound():
-    lower, upper = bias.GROUPS
-    assert max(hdr for hdr, _ in lower) == 3 and min(hdr for hdr, _ in upper) == 4
-    assert bias.group_fastest(upper, 1.8e9) == pytest.approx(1.8e9)
-    assert bias.group_fastest(lower, 1.8e9) == pytest.approx(bias.LOWER_SHARE * 1.8e9)
-    # header 3 runs at 671 MHz at tt and 125 C, the most of any point there
-    assert bias.LOWER_SHARE * bias.HEADER_FASTEST["tt"] > 1.15 * 671e6
+def test_lower_runs_step_at_their_own_bound():
+    assert [max(hdr for hdr, _ in group) for group in bias.GROUPS] == [3, 7, 11, 15]
+    bounds = [bias.group_fastest(group, 1.8e9) for group in bias.GROUPS]
+    assert bounds == pytest.approx([0.45 * 1.8e9, 0.72 * 1.8e9, 0.92 * 1.8e9, 1.8e9])
+    assert bias.group_fastest(tuple(reversed(bias.GROUPS[1])), 1.8e9) == pytest.approx(0.72 * 1.8e9)
+    # headers 3, 7 and 11 run at most 0.42, 0.67 and 0.86 of header 15 in development decks
+    for share, most in zip([bias.RUN_SHARE[hdr] for hdr in (3, 7, 11)], (0.42, 0.67, 0.86)):
+        assert share > 1.05 * most
 
 
 def test_windows_take_their_own_speed():
@@ -177,7 +185,7 @@ def test_settled_frequency_fails_on_a_ring_still_settling_either_way(end):
     assert bias.settled_frequency(time, wave, 5e-9, 15e-9) == pytest.approx(700e6, rel=2e-3)
 
 
-@pytest.mark.parametrize("group", [0, 1])
+@pytest.mark.parametrize("group", [0, 1, 2, 3])
 def test_header_frequencies_read_each_header_in_its_own_window(group):
     plan = bias.steps(1.0, bias.GROUPS[group])
     rates = {hdr: 1.3 * bias.HEADER_SLOWEST[hdr] for hdr in tuning.HEADERS}
@@ -241,7 +249,7 @@ def test_mirror_copy_takes_the_bias_diode_and_not_the_buffer_device():
     line, probe = bias.mirror_copy(NETLIST)
     assert line == "xmirror vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1"
     assert probe == "@m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]"
-    line, _ = bias.mirror_copy(NETLIST, node="vfix", nets=("vdd_a", "0", "en", "vbp"))
+    line, _ = bias.mirror_copy(NETLIST, node="vfix", nets=("vdd_a", "0", "en", "vbp", "trim0", "trim1"))
     assert line.startswith("xmirror vfix vfix vdd_a vdd_a ")
 
 
@@ -284,7 +292,9 @@ def test_stepped_deck_feeds_the_ring_from_the_bias_or_the_held_copy(tmp_path, mo
     assert re.search(r"(?m)^\.tran 2\.2e-11 (\S+)$", held)[1] == f"{bias.stop_time(plan):.6g}"
     assert "xdiv" not in held and "cdiv clk_fb 0 4f" in held
     run = bias.stepped_deck((False, 25.0, 1.71), plan, 22e-12, mirror, 0)
-    assert "xbias vdd 0 en vbp larvet_bias" in run and "imirror" not in run
+    assert "xbias vdd 0 en vbp trim0 trim1 larvet_bias" in run and "imirror" not in run
+    assert re.search(r"(?m)^vdrv_trim0 drv_trim0 0 1\.71$", run) and re.search(r"(?m)^vdrv_trim1 drv_trim1 0 0$", run)
+    assert not any("trim" in line for line in held.splitlines())
     assert f"wrdata {tmp_path / 'bias_run_25c_171_0'}.dat" in run
     assert "vsup vdd 0 1.71" in run and "vring_supply vdd_ring 0 1.71" in run
     assert re.search(r"(?m)^vdrv_hdr1 drv_hdr1 0 pwl\(0 1\.71 ", run)

@@ -100,10 +100,11 @@ def test_header_points_step_one_code_at_a_time():
 
 
 def test_windows_hold_five_cycles_of_their_slowest_band():
-    assert dco.window(1) > dco.window(2) > dco.window(3) > dco.window(4) == dco.window(7)
-    time = np.linspace(0, dco.SETTLE + dco.window(7), 20001)
+    assert dco.window(1) > dco.window(2) > dco.window(3) == dco.window(4) > dco.window(5) > dco.window(6) == dco.window(15)
+    assert sorted(dco.WINDOWS) == list(tuning.HEADERS)
+    time = np.linspace(0, dco.SETTLE + dco.window(15), 20001)
     wave = 0.6 + 0.5 * np.sin(2 * np.pi * 350e6 * time)
-    f = tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + dco.window(7))
+    f = tuning.window_frequency(time, wave, dco.SETTLE, dco.SETTLE + dco.window(15))
     assert f == pytest.approx(350e6, rel=2e-3)
 
 
@@ -147,7 +148,7 @@ def test_time_step_bounds_follow_the_corner(monkeypatch):
     typical = [dco.fastest(hdr) for hdr in tuning.HEADERS]
     assert typical == sorted(typical) and typical[0] == pytest.approx(dco.HEADER_FASTEST[1])
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
-    assert dco.fastest(7) == pytest.approx(1.4 * typical[-1])
+    assert dco.fastest(15) == pytest.approx(1.4 * typical[-1])
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert dco.fastest(1) == pytest.approx(0.9 * typical[0])
 
@@ -165,10 +166,10 @@ def test_unknown_corner_takes_no_other_corners_bound(monkeypatch):
 
 def test_code_windows_hold_three_cycles_at_the_header_bound():
     assert dco.CYCLES == 3
-    assert dco.code_window(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(3 / 440e6)
-    assert dco.code_window(4, 0, 0) == pytest.approx(3 * (1 - 0.25 - 0.07) / 440e6)
-    assert dco.code_window(4, 0, tuning.FINE_TOP) == pytest.approx(3 * 0.75 / 440e6)
-    assert dco.code_window(1, 8, 0) > dco.code_window(7, 8, 0)
+    assert dco.code_window(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(3 / 260e6)
+    assert dco.code_window(4, 0, 0) == pytest.approx(3 * (1 - 0.25 - 0.07) / 260e6)
+    assert dco.code_window(4, 0, tuning.FINE_TOP) == pytest.approx(3 * 0.75 / 260e6)
+    assert dco.code_window(1, 8, 0) > dco.code_window(15, 8, 0)
     # a bank that takes the least of any corner's period away still fits its windows at the bound
     for hdr in tuning.HEADERS:
         for _, c, fine in dco.header_points(hdr):
@@ -231,9 +232,9 @@ def test_check_speed_fails_codes_too_fast_or_too_slow_in_any_order(monkeypatch):
 
 def test_band_periods_are_cut_at_each_corners_own_temperature_and_supply(monkeypatch):
     corner_tt(monkeypatch)
-    assert dco.band_period(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(1 / 670e6)
-    assert dco.band_period(4, 0, 0) == pytest.approx((1 - 0.295 - 0.08) / 670e6)
-    assert dco.band_period(4, 0, tuning.FINE_TOP) == pytest.approx((1 - 0.295) / 670e6)
+    assert dco.band_period(4, tuning.COARSE_TOP, tuning.FINE_TOP) == pytest.approx(1 / 400e6)
+    assert dco.band_period(4, 0, 0) == pytest.approx((1 - 0.285 - 0.08) / 400e6)
+    assert dco.band_period(4, 0, tuning.FINE_TOP) == pytest.approx((1 - 0.285) / 400e6)
     for corner, vdd, temp in (("tt", "1.8", "125"), ("ss", "1.71", "-40"), ("ff", "1.71", "-40"), ("ss", "1.89", "125")):
         monkeypatch.setenv("SIGNOFF_CORNER", corner)
         monkeypatch.setenv("SIGNOFF_VDD", vdd)
@@ -243,14 +244,14 @@ def test_band_periods_are_cut_at_each_corners_own_temperature_and_supply(monkeyp
 
 
 @pytest.mark.parametrize("corner, vdd, temp, slowest, fastest", [
-    ("tt", "1.8", "25", 222.738e6, 1645.13e6), ("ss", "1.71", "125", 163.762e6, 1221.94e6), ("ff", "1.89", "-40", 343.708e6, 2407.47e6)])
+    ("tt", "1.8", "25", 216.4e6, 1800.5e6), ("ss", "1.71", "125", 159.3e6, 1331.0e6), ("ff", "1.89", "-40", 322.9e6, 2549.2e6)])
 def test_band_periods_hold_the_schematic_table_ends_with_margin(monkeypatch, corner, vdd, temp, slowest, fastest):
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     monkeypatch.setenv("SIGNOFF_TEMP", temp)
-    # lowest and highest codes of the table in the sign-off of 9b92954
+    # lowest and highest codes of the four-segment ring in development decks with the corner's trim code
     assert 1.05 < slowest * dco.band_period(1, tuning.COARSE_TOP, tuning.FINE_TOP) < 1.15
-    assert 1.05 < fastest * dco.band_period(7, 0, 0) < 1.15
+    assert 1.05 < fastest * dco.band_period(15, 0, 0) < 1.15
     for hdr in tuning.HEADERS:
         for point in dco.header_points(hdr):
             assert dco.band_period(*point) < dco.code_window(*point) / dco.CYCLES
@@ -272,7 +273,7 @@ def test_band_plan_settles_the_step_across_the_fine_range_longest(monkeypatch):
 
 def test_band_step_bound_sits_between_the_table_and_the_header_bound(monkeypatch):
     corner_tt(monkeypatch)
-    assert dco.band_fastest(1) == pytest.approx(430e6)
+    assert dco.band_fastest(1) == pytest.approx(400e6)
     for corner, share in (("tt", 1.0), ("ss", 0.8), ("ff", 1.6)):
         monkeypatch.setenv("SIGNOFF_CORNER", corner)
         for hdr in tuning.HEADERS:
@@ -283,12 +284,12 @@ def test_band_step_bound_sits_between_the_table_and_the_header_bound(monkeypatch
         dco.band_fastest(3)
 
 
-@pytest.mark.parametrize("corner, top", [("tt", 1645.13e6), ("ss", 1221.94e6), ("ff", 2407.47e6)])
+@pytest.mark.parametrize("corner, top", [("tt", 1800.5e6), ("ss", 1331.0e6), ("ff", 2549.2e6)])
 def test_band_step_gives_the_fastest_top_code_37_steps_a_period(monkeypatch, corner, top):
     corner_tt(monkeypatch)
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    # header 7's top code in the sign-off of 9b92954, the table's fastest
-    steps = dco.BAND_STEPS * dco.band_fastest(7) / top
+    # header 15's top code in development decks, the table's fastest
+    steps = dco.BAND_STEPS * dco.band_fastest(15) / top
     assert 36.9 <= steps < 45
 
 

@@ -13,13 +13,13 @@ import plant  # noqa: E402
 
 
 def test_ports_map_each_bit():
-    levels = tuning.ports(5, 9, 69)
-    assert [levels[f"hdr{k}"] for k in range(3)] == [1, 0, 1]
+    levels = tuning.ports(13, 9, 69)
+    assert [levels[f"hdr{k}"] for k in range(4)] == [1, 0, 1, 1]
     assert [levels[f"c{k}"] for k in range(15)] == [1] * 9 + [0] * 6
     assert [levels[f"fb{k}"] for k in range(4)] == [1, 0, 1, 0]
     assert [levels[f"fu{k}"] for k in range(7)] == [1, 1, 1, 1, 0, 0, 0]
     assert set(levels) == set(tuning.PORTS)
-    assert len(tuning.PORTS) == 3 + 15 + 4 + 7
+    assert len(tuning.PORTS) == 4 + 15 + 4 + 7
 
 
 @pytest.mark.parametrize("fine, binary, unary", [(0, [0] * 4, [0] * 7), (15, [1] * 4, [0] * 7), (16, [0] * 4, [1] + [0] * 6),
@@ -53,25 +53,45 @@ def test_coarse_code_is_a_thermometer():
         assert [name for name in tuning.PORTS if low[name] != high[name]] == [f"c{c}"]
 
 
-@pytest.mark.parametrize("code", [(8, 0, 0), (1, 16, 0), (1, 0, 128), (-1, 0, 0), (1, 2.0, 0), (True, 0, 0)])
+@pytest.mark.parametrize("code", [(16, 0, 0), (1, 16, 0), (1, 0, 128), (-1, 0, 0), (1, 2.0, 0), (True, 0, 0)])
 def test_ports_refuse_codes_out_of_range(code):
     with pytest.raises(ValueError):
         tuning.ports(*code)
 
 
 def test_drivers_step_only_changed_ports(monkeypatch):
-    lines = tuning.drivers([(0, (1, 0, 0)), (30e-9, (1, 1, 0))], prefix="x_", vdd=1.8)
+    lines = tuning.drivers([(0, (1, 0, 0)), (30e-9, (1, 1, 0))], prefix="x_", vdd=1.8, trim=2)
     sources = {line.split()[0]: line for line in lines if line.startswith("vdrv_")}
     assert "3e-08 0 3.008e-08 1.8" in sources["vdrv_c0"]
     assert sources["vdrv_hdr0"].endswith("pwl(0 1.8)")
     assert sources["vdrv_c1"].endswith("pwl(0 0)")
     assert f"rdrv_c0 drv_c0 x_c0 {tuning.SOURCE_OHMS}" in lines
+    assert sources["vdrv_trim0"].endswith(" 0") and sources["vdrv_trim1"].endswith(" 1.8")
+    assert f"rdrv_trim1 drv_trim1 x_trim1 {tuning.SOURCE_OHMS}" in lines
+
+
+def test_drivers_hold_the_corners_trim_code(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    for name, trim0, trim1 in (("tt", 1, 0), ("ss", 0, 1), ("ff", 0, 0)):
+        monkeypatch.setenv("SIGNOFF_CORNER", name)
+        sources = {line.split()[0]: line for line in tuning.drivers([(0, (15, 0, 0))]) if line.startswith("vdrv_")}
+        assert sources["vdrv_trim0"].endswith(f" {trim0 * 1.89:g}") and sources["vdrv_trim1"].endswith(f" {trim1 * 1.89:g}")
+        assert sources["vdrv_hdr3"].endswith("pwl(0 1.89)")
+    held = tuning.drivers([(0, (15, 0, 0))], trim=False)
+    assert not any("trim" in line for line in held)
+
+
+@pytest.mark.parametrize("trim", [-1, 4, 1.0, True, "1"])
+def test_drivers_refuse_bad_trim_codes(trim):
+    with pytest.raises(ValueError):
+        tuning.drivers([(0, (1, 0, 0))], vdd=1.8, trim=trim)
 
 
 @pytest.mark.parametrize("codes", [[], [(1e-9, (1, 0, 0))], [(0, (1, 0, 0)), (50e-12, (2, 0, 0))]])
 def test_drivers_refuse_bad_schedules(codes):
     with pytest.raises(ValueError):
-        tuning.drivers(codes, vdd=1.8)
+        tuning.drivers(codes, vdd=1.8, trim=1)
 
 
 def test_nearest_band_on_log_scale_in_both_orders():
