@@ -74,7 +74,7 @@ def header_at(temperature):
 
 def deck_at(temperature, title, body):
     _, netlist, _ = sim.context()
-    return f"* {title}\n{header_at(temperature)}\n.include \"{netlist}\"\n{body}\n.end\n"
+    return f"* {title}\n{header_at(temperature)}\n{sim.temperature_line(temperature)}\n.include \"{netlist}\"\n{body}\n.end\n"
 
 
 def check_groups(groups=GROUPS):

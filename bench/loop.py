@@ -165,6 +165,7 @@ def deck(name, codes, release, vdd, stop, lead=None, vring=None):
     lines = [
         f"* larvet loop {name}",
         f'.include "{header}"',
+        sim.temperature_line(sim.header_temperature(header.read_text())),
         f'.include "{ROOT / "spice" / "larvet_analog.spice"}"',
         f'.include "{netlist}"',
         f"vsupply vdd 0 {vdd:g}",

@@ -56,10 +56,28 @@ def per_corner(table, name=None):
     return table[name]
 
 
+def header_temperature(text):
+    """The temperature of a header's one .temp line; none, several or a garbled one raises."""
+    found = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", text)
+    if len(found) != 1:
+        raise SimError(f"the header holds {len(found)} .temp lines, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SimError(f".temp {found[0]} is not a number") from None
+
+
+def temperature_line(temperature):
+    """The deck's temperature as a parameter, because the cells' xhigh_po resistors take their temperature
+    coefficient from it, which ngspice drops from the kit's model."""
+    return f".param larvet_celsius = {temperature:g}"
+
+
 def deck(title, body):
     """A whole deck around a body, with the corner's models and the cells under test."""
     header, netlist, _ = context()
-    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
+    celsius = temperature_line(header_temperature(header.read_text()))
+    return f"* {title}\n.include \"{header}\"\n{celsius}\n.include \"{netlist}\"\n{body}\n.end\n"
 
 
 def start(name, text, folder=None):

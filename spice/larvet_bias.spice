@@ -48,10 +48,13 @@ xmdf vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xmdn n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * header gate filter
-* a corner of 32 khz at tt and 30 khz at ss (header 9) cuts the bias devices' flicker before the loop's
-* band, and the 20 pf holds vbp against the charge of a header change. the bias wait after en is 50 us,
-* about 9.3 time constants at ss
-xrf p1 vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=30 ; 221 kohm at tt, 254 at ss, 188 at ff
+* a corner of 32 khz at tt and 25 c, and 26 to 38 khz at ss from -40 to 125 c (header 9), cuts the bias
+* devices' flicker before the loop's band, and the 20 pf holds vbp against the charge of a header change.
+* the bias wait after en is 50 us, about 8 time constants at ss and -40 c
+* ngspice builds the xhigh_po body as a b-source and drops the model's tc1 and tc2, so the length carries
+* them instead, at the deck's temperature given as larvet_celsius. l is 30 um at 25 c
+.param xhigh_drift = {1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(larvet_celsius - 25) + 2.7e-6*(larvet_celsius - 25)**2}
+xrf p1 vbp vss sky130_fd_pr__res_xhigh_po_0p35 l={0.0592 + 29.9408*xhigh_drift} ; 221 kohm at tt and 25 c, 254 at ss, 188 at ff, falling 33 % from -40 to 125 c
 xmcf vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=8 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; about 20 pf; low-vt, because a standard-vt gate is barely inverted at ss and -40 c
 
 * estimated wire

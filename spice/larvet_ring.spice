@@ -42,7 +42,9 @@ xmpd3 dump hq3 hd3 vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42
 * where it was at the top header. both are low-vt because a standard-vt shift leaves gl near vss at ss
 * and -40 c
 xmrl gl gl vring vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 10 ua from vring, well under 1 % of the ring's
-xrl gl vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8 ; 59 kohm at tt, sets mrl's current
+* xrl's length carries the xhigh_po body's temperature coefficient, which ngspice drops, as xrf's in the bias
+.param xhigh_drift = {1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(larvet_celsius - 25) + 2.7e-6*(larvet_celsius - 25)**2}
+xrl gl vss vss sky130_fd_pr__res_xhigh_po_0p35 l={0.0592 + 7.9408*xhigh_drift} ; 59 kohm at tt and 25 c, sets mrl's current
 xmrf dump gl vss vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; width set from the charge that a step from 7 to 1 moves at ss
 cw_dump dump vss 20f ; estimated wire, a spine along the four segments
 cw_gl gl vss 2f ; estimated wire

@@ -278,7 +278,7 @@ def test_step_run_holds_every_cycle_and_the_paired_div_edge():
 
 def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
+    header.write_text("* tt\n.temp 25\n")
     netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))

@@ -157,8 +157,8 @@ def test_decisions_drop_the_lead_cycles():
 def synthetic(monkeypatch, tmp_path, thresholds, corner="tt"):
     """Runs the bench on a TDC whose flop k reads 1 once the delay passes thresholds[k], and returns what it printed
     with the delays of every run."""
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("")
+    (tmp_path / "header.spice").write_text(".temp 25\n")
+    (tmp_path / "cells.spice").write_text("")
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")

@@ -208,7 +208,7 @@ def test_read_sweep_reads_each_code_in_its_own_window(tmp_path, monkeypatch):
 
 def test_sweep_decks_end_each_deck_after_its_last_window(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* corner\n")
+    header.write_text("* corner\n.temp 25\n")
     netlist.write_text(".subckt larvet_ring vdd vss\n.ends larvet_ring\n")
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
@@ -226,7 +226,7 @@ def test_sweep_decks_end_each_deck_after_its_last_window(tmp_path, monkeypatch):
 def test_frequencies_read_over_the_window_asked_for(tmp_path, monkeypatch):
     # 800 MHz up to 20 ns and 700 MHz after, written past the deck's end, so only the short window reads 800 MHz
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* corner\n")
+    header.write_text("* corner\n.temp 25\n")
     netlist.write_text(".subckt larvet_ring vdd vss\n.ends larvet_ring\n")
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
@@ -263,7 +263,7 @@ def test_load_without_the_divider_puts_its_clock_input_in_its_place(tmp_path, mo
 
 def test_sweep_decks_can_leave_the_divider_out(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* corner\n")
+    header.write_text("* corner\n.temp 25\n")
     netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
@@ -275,7 +275,7 @@ def test_sweep_decks_can_leave_the_divider_out(tmp_path, monkeypatch):
 
 def test_frequencies_can_leave_the_divider_out(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* corner\n")
+    header.write_text("* corner\n.temp 25\n")
     netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
