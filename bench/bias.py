@@ -1,6 +1,7 @@
 """Fixed-code frequency of every header over temperature, with the bias and with its mirror current held, supply
 pushing, header current, and start-up of the bias from en."""
 
+import os
 import re
 import sys
 import time
@@ -24,7 +25,8 @@ START_TOLERANCE = 0.01
 # of that. Against a 2 ns step it moved vbp by at most 1.3 mV on the way at -40 C and by under 1 uV at the end of
 # each of the three runs at tt.
 START_MAX_STEP = 100e-9
-PARALLEL = 2
+# runs side by side; BIAS_PARALLEL lowers it where other work shares the cores
+PARALLEL = int(os.environ.get("BIAS_PARALLEL", "2"))
 
 # the bias's ports, the nets that its instance gives them, and the device copied for the held runs
 BIAS_CELL = "larvet_bias"
@@ -46,11 +48,11 @@ HEADER_SLOWEST = {1: 145e6, 2: 195e6, 3: 305e6, 4: 305e6, 5: 410e6, 6: 450e6, 7:
 CYCLES = 5
 
 # the settling times and windows of ss are divided by each corner's speed, set below the schematic's for
-# both. At tt the windows take 1.6, because every header runs at 1.79 to 1.97 times its bound at the points
-# that tt runs. A window too short for five rising edges fails, and so does one whose later
+# both. At tt the windows take 1.5, because every header runs at 1.6 times its bound or more at 25 C, and a little
+# less at -40 C with the mirror current of 25 C held. A window too short for five rising edges fails, and so does one whose later
 # periods differ from its earlier ones by more than DRIFT, as a header still settling.
 CORNER_SPEED = {"tt": 1.25, "ss": 1.0, "ff": 1.4}
-WINDOW_SPEED = {"tt": 1.6, "ss": 1.0, "ff": 1.4}
+WINDOW_SPEED = {"tt": 1.5, "ss": 1.0, "ff": 1.4}
 DRIFT = 0.002
 
 # the step is a 25th of the period at a bound on the run's fastest header over temperature and supply, half of

@@ -186,7 +186,7 @@ def test_negative_or_nan_densities_fail():
 
 def test_parse_code_rejects_garbled_codes():
     assert noise.parse_code("4,8,64") == (4, 8, 64)
-    for text in ("4,8", "4,x,64", "9,8,64"):
+    for text in ("4,8", "4,x,64", "16,8,64"):
         with pytest.raises(ValueError):
             noise.parse_code(text)
 
