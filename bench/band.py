@@ -20,11 +20,11 @@ SETTLE = {TOP: 12e-9, LOW: 20e-9}
 
 # each window holds five whole cycles at a bound on its code's slowest at the corner's process, over -40 to 125 C
 # and both supplies. Below 800 MHz the top code misses the specification's range anyway, and the lowest code runs
-# at 134 MHz at ss, 1.71 V and -40 C. A window with fewer whole cycles fails the bench.
+# at 140 MHz at ss, 1.71 V and -40 C, and at 323 to 330 MHz at ff. A window with fewer whole cycles fails the bench.
 SLOWEST = {"tt": {TOP: 800e6, LOW: 100e6}, "ss": {TOP: 800e6, LOW: 115e6}, "ff": {TOP: 800e6, LOW: 300e6}}
 
 # each run's time step is set from a bound on its code's fastest at the corner's process, which a code that
-# outruns fails
+# outruns fails. The top code runs at 2549 MHz at ff, 1.89 V and -40 C
 FASTEST = {"tt": {TOP: 2.2e9, LOW: 0.4e9}, "ss": {TOP: 1.6e9, LOW: 0.25e9}, "ff": {TOP: 3.0e9, LOW: 0.6e9}}
 
 

@@ -308,3 +308,23 @@ def test_startup_deck_runs_past_the_bias_wait_with_a_bounded_step(tmp_path, monk
     assert float(stop) == pytest.approx(bias.START_AT + 50e-6)
     assert float(largest) == pytest.approx(100e-9)
     assert "wrdata " in text and "v(vbp) v(xbias.st)" in text
+
+
+def test_mirror_deck_runs_at_the_asked_temperature_and_supply(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch, corner=("ss", "1.71", "125"))
+    probe = bias.mirror_copy(NETLIST)[1]
+    text = bias.mirror_deck(probe, 125, 1.89)
+    assert ".temp 125" in text and ".param larvet_celsius = 125" in text
+    assert "vsup vdd 0 1.89" in text and "ven en 0 1.89" in text
+    assert re.search(r"(?m)^vdrv_hdr2 drv_hdr2 0 pwl\(0 1\.89\)$", text)
+    # ss holds trim code 2
+    assert re.search(r"(?m)^vdrv_trim1 drv_trim1 0 1\.89$", text) and re.search(r"(?m)^vdrv_trim0 drv_trim0 0 0$", text)
+    assert f"print {probe}" in text
+    default = bias.mirror_deck(probe)
+    assert ".temp 25" in default and "vsup vdd 0 1.71" in default
+
+
+def test_mirror_pushing_is_the_current_change_over_its_mean():
+    # 100 uA at 1.71 V and 102 uA at 1.89 V move 1.98 % over 0.18 V
+    assert bias.pushing(100e-6, 102e-6) == pytest.approx(2 / 101 / 0.18 * 100)
+    assert bias.pushing(102e-6, 100e-6) == pytest.approx(-2 / 101 / 0.18 * 100)

@@ -114,3 +114,26 @@ def test_corner_tables_hold_every_corner():
     import tdc
     assert set(tdc.SPAN) == set(sim.CORNERS)
     assert set(dco.CORNER_SPEED) == set(sim.CORNERS)
+
+
+def test_header_temperature_reads_the_one_temp_line():
+    assert sim.header_temperature("* ss\n.lib x ss\n.temp -40\n.param vdd=1.71\n") == -40.0
+    assert sim.header_temperature(".TEMP 125 \n") == 125.0
+    for text in ("* no temperature\n", ".temp 25\n.temp 125\n", ".temp hot\n", "* .temp 25\n"):
+        with pytest.raises(sim.SimError):
+            sim.header_temperature(text)
+
+
+def test_deck_gives_the_cells_the_header_temperature(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* ff\n.temp -40\n")
+    netlist.write_text("* cells\n")
+    for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    text = sim.deck("title", "body")
+    assert ".param larvet_celsius = -40\n" in text
+    # the parameter is set after the models and before the cells that read it
+    assert text.index(str(header)) < text.index("larvet_celsius") < text.index(str(netlist))
+    header.write_text("* ff\n")
+    with pytest.raises(sim.SimError):
+        sim.deck("title", "body")
