@@ -262,7 +262,7 @@ def test_next_header_stops_measures_or_gives_up():
     assert loop.next_header([3, 4], 4, 0) is None
     with pytest.raises(sim.SimError):
         loop.next_header([3, 4], 5, 0)
-    for garbled in (0, 8, "3", 3.0, True, None):
+    for garbled in (0, 16, "3", 3.0, True, None):
         with pytest.raises(sim.SimError):
             loop.next_header([3], garbled, 1)
 
@@ -378,4 +378,4 @@ def test_on_demand_gives_up_when_a_header_stays_unmeasured():
     calls = []
     with pytest.raises(sim.SimError):
         loop.on_demand(search, dict, calls.append)
-    assert calls == [3] * 7
+    assert calls == [3] * len(loop.tuning.HEADERS)
