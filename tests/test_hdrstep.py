@@ -83,9 +83,8 @@ def stair_current(order, charges, stop, points=200001):
 
 def test_plateau_charges_known_staircase():
     order = hdrstep.staircase()
-    assert order == [7, 15, 14, 13, 12, 11, 10, 9, 8, 6, 5, 4, 3, 2, 1]
-    charges = {7: 0.0, 6: -8e-15, 5: -9.5e-15, 4: -7e-15, 3: -4e-15, 2: 0.5e-15, 1: 1e-15,
-               **{hdr: -0.5e-15 * (hdr - 7) for hdr in range(8, 16)}}
+    assert order == [7, 6, 5, 4, 3, 2, 1]
+    charges = {7: 0.0, 6: -8e-15, 5: -9.5e-15, 4: -7e-15, 3: -4e-15, 2: 0.5e-15, 1: 1e-15}
     stop = hdrstep.STAIR_FIRST + hdrstep.STAIR_DWELL * (len(order) - 1)
     time, current = stair_current(order, charges, stop)
     measured = hdrstep.plateau_charges(time, current, order)
@@ -140,7 +139,7 @@ def test_loaded_sets_every_bank_line():
     hdr, coarse, fine = hdrstep.loaded(7)
     levels = tuning.ports(hdr, coarse, fine)
     assert all(levels[port] == 1 for port in tuning.PORTS if not port.startswith("hdr"))
-    assert [levels[f"hdr{bit}"] for bit in range(tuning.HEADER_BITS)] == [1, 1, 1, 0]
+    assert [levels[f"hdr{bit}"] for bit in range(tuning.HEADER_BITS)] == [1, 1, 1]
     assert tuning.ports(*hdrstep.loaded(1))["hdr1"] == 0
 
 

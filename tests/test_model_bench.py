@@ -187,19 +187,19 @@ def test_header_decks_keep_each_code_s_own_window(run_folder):
 
 
 def test_partial_decks_read_one_period_a_code_at_the_band_step(run_folder):
-    _, text, codes, settles, lengths, partial = model.header_deck("decks_h10", model.band_codes(10), partial=True)
+    _, text, codes, settles, lengths, partial = model.header_deck("decks_h6", model.band_codes(6), partial=True)
     points = [code for _, code in codes]
     _, band_lengths = model.dco.band_plan(points)
-    assert partial and points == model.band_codes(10)
+    assert partial and points == model.band_codes(6)
     # the first copy keeps SETTLE and one code's window, and every code after it waits 4 ns
-    assert settles[0] == model.dco.SETTLE and lengths[0] == model.dco.code_window(10, 7, 0)
+    assert settles[0] == model.dco.SETTLE and lengths[0] == model.dco.code_window(6, 7, 0)
     assert settles[1:] == pytest.approx([4e-9] * 4)
     assert lengths[1:] == band_lengths[1:]
-    period = model.dco.band_period(10, 15, 127)
+    period = model.dco.band_period(6, 15, 127)
     assert lengths[-1] == pytest.approx(2 * period + model.dco.TAIL)
-    assert f"\n.tran {1 / (model.dco.band_fastest(10) * model.tuning.STEPS_PER_CYCLE):.3g} " in text
-    _, other, _, _, _, _ = model.header_deck("decks_h10", model.band_codes(10), model.OTHER_SPEED, partial=True)
-    assert f"\n.tran {1 / (model.dco.band_fastest(10) * model.OTHER_SPEED * model.tuning.STEPS_PER_CYCLE):.3g} " in other
+    assert f"\n.tran {1 / (model.dco.band_fastest(6) * model.tuning.STEPS_PER_CYCLE):.3g} " in text
+    _, other, _, _, _, _ = model.header_deck("decks_h6", model.band_codes(6), model.OTHER_SPEED, partial=True)
+    assert f"\n.tran {1 / (model.dco.band_fastest(6) * model.OTHER_SPEED * model.tuning.STEPS_PER_CYCLE):.3g} " in other
 
 
 def test_partial_settling_stays_within_its_bounds(run_folder):
@@ -218,7 +218,7 @@ def test_header_decks_load_the_ring_with_the_divider_input_alone(run_folder):
 
 
 def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypatch):
-    plan = model.header_deck("decks_h10", model.band_codes(10), partial=True)
+    plan = model.header_deck("decks_h6", model.band_codes(6), partial=True)
     name, _, codes, settles, lengths, _ = plan
     frequencies = [1.2e9, 1.2e9, 1.5e9, 1.0e9, 0.94e9]
     time = np.arange(0, codes[-1][0] + settles[-1] + lengths[-1], 2e-12)
@@ -232,8 +232,8 @@ def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypat
         wave[inside] = np.sin(2 * np.pi * np.cumsum(rate[inside]) * 2e-12)
     monkeypatch.setattr(model.sim, "read_wrdata", lambda path, columns: {"time": time, "osc": 0.9 + 0.9 * wave})
     table = model.deck_table([plan])
-    assert sorted(table) == sorted(model.band_codes(10)[1:])
-    for code, frequency in zip(model.band_codes(10)[1:], frequencies[1:]):
+    assert sorted(table) == sorted(model.band_codes(6)[1:])
+    for code, frequency in zip(model.band_codes(6)[1:], frequencies[1:]):
         assert table[code] == pytest.approx(frequency, rel=1e-3)
 
 

@@ -63,7 +63,7 @@ def test_search_moves_to_the_next_band_when_the_target_lies_outside(monkeypatch)
 
 
 def test_search_fails_outside_the_band_table(monkeypatch):
-    fake_reader(monkeypatch, lambda hdr, c, fine: 0.01 * band_model(hdr, c, fine))
+    fake_reader(monkeypatch, lambda hdr, c, fine: 0.1 * band_model(hdr, c, fine))
     with pytest.raises(sim.SimError):
         power.search(800e6)
 
@@ -72,8 +72,8 @@ def test_header_bound_follows_the_corner_and_reader_checks_its_bounds(monkeypatc
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    assert power.header_bound(1) == pytest.approx(145e6 * 1.25)
-    assert power.header_bound(15) > power.header_bound(14) > power.header_bound(13)
+    assert power.header_bound(1) == pytest.approx(130e6 * 1.25)
+    assert power.header_bound(7) > power.header_bound(6)
     with pytest.raises(ValueError):
         power.read_codes("x", [(4, 8, 64)], [])
     with pytest.raises(ValueError):
