@@ -231,7 +231,7 @@ Review of the revised plan
    * - P3
      - serious
      - Steering alone still moves charge, because the segments on vring go from triode at header 7 to saturation at header 1. With the dump node held near vring at header 1 (0.19 V above it), a step from 7 to 1 moved 20 fC at ss and 125 C and left the frequency 0.19% off at 0.5 us.
-     - The dump follower runs at a higher current density than its level shift, so the dump node sits near the top header's rail and a steered segment's drain hardly moves. A step from 7 to 1 moves under 1 fC at every corner. The middle headers still hold up to 9.7 fC more than header 1 (ss, 125 C), so vbp carried about 10 pF behind a short filter. The cascoded bias now holds vbp on about 20 pF behind 170 kohm (a corner near 45 kHz), which takes up such charge with a step of vbp under 0.1 mV.
+     - The dump follower runs at a higher current density than its level shift, so the dump node sits near the top header's rail and a steered segment's drain hardly moves. A step from 7 to 1 moves under 1 fC at every corner. The middle headers still hold up to 9.7 fC more than header 1 (ss, 125 C), so vbp carried about 10 pF behind a short filter. The cascoded bias now holds vbp on about 20 pF behind 221 kohm at tt and 25 C (a corner of 32 kHz, and 26 to 38 kHz at ss from -40 to 125 C with the resistor's temperature coefficient applied, doc/failures/xhigh-po-temperature.rst), which takes up such charge with a step of vbp under 0.1 mV.
      - Rows header_settling and header_settling_cold. The hdrstep bench steps 7 to 1 and the pair of headers whose held charges differ most, both ways, and prints that charge (charge_fc) and the step of vbp (vbp_step_mv).
 
 Review of the calibrated loop
@@ -257,7 +257,7 @@ The calibrated loop was read as at a design review, with short decks run at fixe
      - serious
      - The beta multiplier carried 99.7% of the DCO's flicker FM through 0.9 um² mirror devices and a vbp pole near 1 MHz, which gave 44.7 ps at 400 MHz at tt.
      - Bias devices of several times the area and current, and a vbp filter with a low corner and a large capacitor.
-     - The mirror devices are 144 um² and the NMOS pair five times its first area, and vbp is filtered at about 45 kHz. The noise bench runs at every corner, the jitter row reads its spectrum, and doc/phase_noise.rst gives the table of this release's run.
+     - The mirror devices are 144 um² and the NMOS pair five times its first area, and vbp is filtered with a corner of 32 kHz at tt. The noise bench runs at every corner, the jitter row reads its spectrum, and doc/phase_noise.rst gives the table of this release's run.
    * - U3
      - serious
      - The lowest code ran at 465 MHz at ff, 125 C, 1.71 V, so modes 0 to 2 took range_fail there.
