@@ -25,10 +25,10 @@ cw_s s vss {0.34e-15*units} ; strap of 3.4 um a unit
 xmph0 hd0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; sets header 1 alone, sized for the lowest band at ff and 125 c
 xmps0 vring hg0 hd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64 ; under 50 mv drop
 xmpd0 dump hq0 hd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64 ; same as the vring switch, so hd0 sits alike on either side
-xmph1 hd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 1.4 times the first, the overlap of headers 1 to 3
+xmph1 hd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 1.4 times the first, so headers 1 to 3 step by 1.4 and 1.7 in current
 xmps1 vring hg1 hd1 vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
 xmpd1 dump hq1 hd1 vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
-xmph2 hd2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 ; the first two together
+xmph2 hd2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 ; the first two together, the least that keeps the codes in order
 xmps2 vring hg2 hd2 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
 xmpd2 dump hq2 hd2 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
 xmph3 hd3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5 ; the first three together, 384 um at header 15
@@ -45,7 +45,7 @@ xmrl gl gl vring vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29
 * xrl's length carries the xhigh_po body's temperature coefficient, which ngspice drops, as xrf's in the bias
 .param xhigh_drift = {1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(larvet_celsius - 25) + 2.7e-6*(larvet_celsius - 25)**2}
 xrl gl vss vss sky130_fd_pr__res_xhigh_po_0p35 l={0.0592 + 7.9408*xhigh_drift} ; 59 kohm at tt and 25 c, sets mrl's current
-xmrf dump gl vss vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; width set from the charge that a step from 7 to 1 moves at ss
+xmrf dump gl vss vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; width set from the charge that a step from the top header to header 1 moved at ss on the three-segment header
 cw_dump dump vss 20f ; estimated wire, a spine along the four segments
 cw_gl gl vss 2f ; estimated wire
 
