@@ -262,7 +262,7 @@ def test_next_header_stops_measures_or_gives_up():
     assert loop.next_header([3, 4], 4, 0) is None
     with pytest.raises(sim.SimError):
         loop.next_header([3, 4], 5, 0)
-    for garbled in (0, 8, "3", 3.0, True, None):
+    for garbled in (0, 16, "3", 3.0, True, None):
         with pytest.raises(sim.SimError):
             loop.next_header([3], garbled, 1)
 
@@ -278,7 +278,7 @@ def test_step_run_holds_every_cycle_and_the_paired_div_edge():
 
 def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
+    header.write_text("* tt\n.temp 25\n")
     netlist.write_text(".subckt larvet_div vdd vss clk n0 n1 n2 n3 n4 rst div\n.ends larvet_div\n")
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
@@ -378,4 +378,4 @@ def test_on_demand_gives_up_when_a_header_stays_unmeasured():
     calls = []
     with pytest.raises(sim.SimError):
         loop.on_demand(search, dict, calls.append)
-    assert calls == [3] * 7
+    assert calls == [3] * len(loop.tuning.HEADERS)
