@@ -38,6 +38,11 @@ CODE_SETTLE = 3.5e-9
 HEADER_WINDOW = 4e-9
 CODE_WINDOW = 4e-9
 CODE_STEP = 1 / (tuning.FASTEST * tuning.STEPS_PER_CYCLE)
+# headers 4, 8 and 12 carry the current of 3, 7 and 11, and read within 0.05 % of them either way at tt, ss and ff
+# (development decks of the carried ring), so the scan takes each such pair as level within LEVEL_SHARE, which
+# leaves room for mismatch, while neighbours of unequal current lie at least 3 % apart
+LEVEL_PAIRS = ((3, 4), (7, 8), (11, 12))
+LEVEL_SHARE = 0.01
 # the restorer's input is held at its start through a switch until just after the operating point, in place of
 # .ic, so that one session can start it anywhere. The switch leaves the coupling capacitor about 1.6 mV from where
 # .ic leaves it at tt, so the duty run starts the same way as the probes.
@@ -101,11 +106,19 @@ def session_frequencies(spice, vdd, folder):
     return measure
 
 
+def rises(pair, lower, higher):
+    """Whether the frequency of the higher header of a pair of neighbours lies above the lower's, or level with it
+    within LEVEL_SHARE for a pair of LEVEL_PAIRS."""
+    if tuple(pair) in LEVEL_PAIRS:
+        return abs(higher / lower - 1) <= LEVEL_SHARE
+    return higher > lower
+
+
 def next_header(measured, target_hz):
     """Header to measure next from the middle outward, or None once the nearest on a log scale is known.
 
-    The frequency rises with the header code, so once the measured headers bracket the target, or reach the end
-    on its side, no header left out can be nearer than those measured.
+    The frequency rises with the header code, or stays level across a pair of LEVEL_PAIRS, so once the measured
+    headers bracket the target, or reach the end on its side, no header left out can be nearer than those measured.
     """
     if not measured:
         return tuning.HEADERS[len(tuning.HEADERS) // 2]
@@ -115,7 +128,7 @@ def next_header(measured, target_hz):
     rates = [measured[hdr] for hdr in codes]
     if not all(np.isfinite(rate) and rate > 0 for rate in rates):
         raise sim.SimError(f"header frequencies {rates} are not all positive")
-    if any(higher <= lower for lower, higher in zip(rates, rates[1:])):
+    if not all(rises(pair, measured[pair[0]], measured[pair[1]]) for pair in zip(codes, codes[1:])):
         shown = ", ".join(f"hdr {hdr} {measured[hdr] / 1e6:.1f} MHz" for hdr in codes)
         raise sim.SimError(f"header frequencies do not rise with the code: {shown}")
     if rates[0] > target_hz and codes[0] > tuning.HEADERS[0]:

@@ -1,5 +1,5 @@
-"""Fine bank of one band near mid-range, and of every header but those above the modes at both temperature extremes:
-line weights, carries and the coarse steps beside it."""
+"""Fine bank of one band near mid-range, and of every header but those above or below the modes at both temperature
+extremes: line weights, carries and the coarse steps beside it."""
 
 import contextlib
 import os
@@ -12,33 +12,54 @@ import model
 import sim
 import tuning
 
-HEADER, COARSE = 4, 8
+# header 3 runs nearest 600 MHz, the middle of the modes, at tt and coarse 8 (531 MHz at fine 64, against 693 MHz in
+# header 5). Header 4 carries the same current and reads the same to 0.1 MHz, so header 3 stands for both.
+HEADER, COARSE = 3, 8
 TEMPERATURES = {"cold": -40, "hot": 125}
 # the band at the corner's own temperature, and every header at both extremes, as two benches
 PARTS = ("band", "ends")
-# the dropped first copy settles for SETTLE and its header's whole dco.window, as in the model and dco benches
+# the dropped first copy settles for SETTLE and FIRST_EDGES periods of its header's slowest code, at least FIRST_LEAST
 SETTLE = 8e-9
+FIRST_EDGES = 5
+FIRST_LEAST = 15e-9
 # after a fine or coarse change the period is off by up to 0.3 % in the next whole period and falls about
 # fifteenfold a period, so each code waits SETTLE_CYCLES periods and reads CYCLES edges after them. Three periods
 # against four moved no header's DNL by more than 0.02 LSB and the worst by under 0.003 at ss and ff (c25b3b0).
 SETTLE_CYCLES = 3
 CYCLES = 3
-# the band's codes are bounded by dco.code_window, which holds for every corner and temperature, over how much faster
-# than that bound the corner runs (at least 1.70 at tt and 25 C, 1.24 at ss and 125 C, 1.13 at ss and -40 C, and 2.57
-# at ff and -40 C in the sign-off of c25b3b0). tt keeps room for -40 C, where the ring runs some 10 % slower.
-SPEED = {"tt": 1.4, "ss": 1.0, "ff": 2.3}
-# fastest code of each run of the ends, coarse 8 and fine 0, in MHz over headers 1 to 7 (schematic, sign-off of
-# c25b3b0). An ends code is bounded below by ENDS_SLOW of its top code, with the period rising by up to ENDS_RANGE
-# over the fine range (12.5 % at most in that run), so a ring that moves by a tenth either way fails the bench.
-ENDS_TOP = {("ss", -40): (178, 288, 432, 625, 739, 813, 910), ("ss", 125): (217, 339, 492, 691, 807, 883, 981),
-            ("ff", -40): (454, 707, 1022, 1419, 1642, 1780, 1953), ("ff", 125): (516, 779, 1087, 1447, 1639, 1754, 1896)}
+# bounds on every header of the carried ring at each corner's trim code, from development decks of the bias, ring and
+# output buffer (schematic, 40 steps a period). HEADER_FASTEST is about 1.35 times coarse 0 fine 0 at tt and 25 C, and
+# scaled by CORNER_SPEED it lies at least 1.3 times above coarse 0 at either temperature extreme of every corner.
+# HEADER_SLOWEST is about 0.93 of coarse 15 fine 127 at ss, 1.71 V and -40 C, the slowest of every corner and
+# temperature, and the shares of the coarse and fine ranges below it set each code's bound.
+HEADER_FASTEST = {1: 0.48e9, 2: 0.63e9, 3: 0.94e9, 4: 0.94e9, 5: 1.21e9, 6: 1.31e9, 7: 1.55e9, 8: 1.55e9, 9: 1.76e9,
+                  10: 1.84e9, 11: 2.03e9, 12: 2.03e9, 13: 2.21e9, 14: 2.27e9, 15: 2.43e9}
+CORNER_SPEED = {"tt": 1.0, "ss": 0.9, "ff": 1.4}
+HEADER_SLOWEST = {1: 130e6, 2: 170e6, 3: 275e6, 4: 275e6, 5: 365e6, 6: 405e6, 7: 490e6, 8: 490e6, 9: 575e6,
+                  10: 610e6, 11: 690e6, 12: 690e6, 13: 765e6, 14: 795e6, 15: 865e6}
+COARSE_SHARE = 0.25
+FINE_SHARE = 0.07
+# the band's codes are bounded by code_window, which holds for every corner and temperature, over how much faster than
+# that bound the corner runs (about 1.62 at tt and 25 C, 1.19 at ss and 125 C, 1.10 at ss and -40 C, and 2.38 at ff
+# and -40 C in header 3 in the development decks, fine 127 taken from fine 0 and 64). tt keeps room for -40 C.
+SPEED = {"tt": 1.4, "ss": 1.0, "ff": 2.1}
+# fastest code of each run of the ends, coarse 8 and fine 0, in MHz over headers 1 to 15 (development decks, as above).
+# An ends code is bounded below by ENDS_SLOW of its top code, with the period rising by up to ENDS_RANGE over the fine
+# range (11 % in those decks), so a ring that moves by a tenth either way fails the bench.
+ENDS_TOP = {
+    ("ss", -40): (186, 247, 385, 386, 510, 558, 673, 673, 782, 823, 924, 924, 1019, 1055, 1143),
+    ("ss", 125): (206, 270, 412, 412, 537, 584, 693, 693, 794, 833, 924, 924, 1010, 1043, 1122),
+    ("ff", -40): (415, 542, 819, 819, 1060, 1149, 1359, 1358, 1550, 1623, 1795, 1795, 1956, 2018, 2164),
+    ("ff", 125): (427, 552, 819, 818, 1043, 1125, 1313, 1312, 1480, 1543, 1688, 1688, 1821, 1870, 1987),
+}
 TOP_MARGIN = 1.12
 ENDS_SLOW = 0.9
 ENDS_RANGE = 0.14
-# dco.fastest covers coarse 0 at every temperature, two to three times the ends' codes. Their step is taken STEP_SHARE
-# coarser, but no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code. At ss a step 2.7 times
+# HEADER_FASTEST covers coarse 0 at every temperature, 1.6 to 2.3 times the ends' codes. Their step is taken
+# STEP_SHARE coarser, but no coarser than 50 steps a cycle at TOP_MARGIN above the run's fastest code, which leaves
+# them 63 to 77 steps a period of that code at ss and 62 at ff. On the three-segment ring at ss, a step 2.7 times
 # coarser put up to 200 ppm of noise on header 1's periods at -40 C and doubled its DNL, while 1.5 times moved it by
-# 0.012 LSB. The band keeps dco.fastest, because 1.5 times moved its DNL at tt from 0.018 to 0.032 LSB.
+# 0.012 LSB. The band keeps the whole bound, because 1.5 times moved its DNL at tt from 0.018 to 0.032 LSB.
 STEP_SHARE = 1.5
 # at ff the ends runs step at 0.9 of the step that their bound gives: in the sign-off of commit 6c3cf96 the run of
 # header 6 at 125 C ended on a time step too small at 65.7 ns, where no code driver moves, and ran to its end at 0.9.
@@ -47,16 +68,19 @@ STEP_SHARE = 1.5
 FINER_STEP = {"ff": 0.9}
 # modes run from 400 to 800 MHz. A code stored at one temperature runs at the other within the fixed-code spread,
 # which the bias bench reads at up to 1.22 (ss), so an ends run is left out only where its header's span, from coarse
-# 0 fine 0 to coarse 15 fine 127, lies above that range widened by MODE_MARGIN.
+# 0 fine 0 to coarse 15 fine 127, lies above or below that range widened by MODE_MARGIN.
 MODE_RANGE = (400e6, 800e6)
 MODE_MARGIN = 1.25
 # the end codes of a header's span, read by a short probe run before the ends runs. The span is read in the run
 # rather than bounded from ENDS_TOP, so that a header is left out only on a reading of the ring under test.
 SPAN_CODES = ((0, 0), (tuning.COARSE_TOP, tuning.FINE_TOP))
-# a header is probed only where its top code in ENDS_TOP times SPAN_FLOOR lies above the widened range. Coarse 15
-# fine 127 ran at 0.76 to 0.79 of coarse 8 fine 0 in the model fits of 9b92954 at ss and ff. The floor sets only which
-# headers are probed, and a header that is not probed is run.
-SPAN_FLOOR = 0.75
+# a header is probed only where its top code in ENDS_TOP times SPAN_FLOOR lies above the widened range, or times
+# SPAN_CEILING below it. Coarse 15 fine 127 ran at 0.757 to 0.830 of coarse 8 fine 0, and coarse 0 fine 0 at 1.166 to
+# 1.293 times it, over every header at ss and ff in the development decks, so the two bounds lie just outside those
+# ranges and every header whose span may lie outside is probed. They set only which headers are probed, and a header
+# that is not probed is run.
+SPAN_FLOOR = 0.84
+SPAN_CEILING = 1.16
 # runs side by side; FINE_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("FINE_PARALLEL", str(dco.PARALLEL)))
 
@@ -65,6 +89,23 @@ GROUP_CODES = tuple(1 << bit for bit in range(tuning.FINE_BINARY))
 # every carry into a unary line switches it and all four binary groups, and its upper codes step the thermometer
 CARRIES = tuple((UNARY_UNITS * line - 1, UNARY_UNITS * line) for line in range(1, tuning.FINE_UNARY + 1))
 FINE_CODES = (0, *GROUP_CODES, *[fine for pair in CARRIES for fine in pair], tuning.FINE_TOP)
+
+
+def window(hdr):
+    """Window of a run's dropped first copy, FIRST_EDGES periods of its header's slowest code."""
+    return max(FIRST_LEAST, FIRST_EDGES / HEADER_SLOWEST[hdr])
+
+
+def header_fastest(hdr):
+    """Bound in Hz on a header's fastest code at the run's corner, over -40 to 125 C."""
+    return HEADER_FASTEST[hdr] * sim.per_corner(CORNER_SPEED)
+
+
+def code_window(hdr, c, fine):
+    """Window that holds CYCLES periods of one code at its header's slowest bound, over every corner and temperature."""
+    share = (1 - COARSE_SHARE * (tuning.COARSE_TOP - c) / tuning.COARSE_TOP
+             - FINE_SHARE * (tuning.FINE_TOP - fine) / tuning.FINE_TOP)
+    return CYCLES * share / HEADER_SLOWEST[hdr]
 
 
 def codes(hdr, c=COARSE, neighbours=False):
@@ -169,7 +210,7 @@ def code_period(hdr, c, fine, label):
     """Bound on the period of one code, in an ends run at the temperature of label, or in the band run at the corner's
     own temperature where label is None."""
     if label is None:
-        return dco.code_window(hdr, c, fine) / dco.CYCLES / sim.per_corner(SPEED)
+        return code_window(hdr, c, fine) / CYCLES / sim.per_corner(SPEED)
     if c != COARSE:
         raise ValueError(f"the ends run coarse {COARSE} alone, not {c}")
     return (1 + ENDS_RANGE * fine / tuning.FINE_TOP) / (ENDS_SLOW * ends_top(hdr, label))
@@ -185,9 +226,9 @@ def ends_top(hdr, label):
 
 def slots(points, label):
     """Settling time and window of each code of a run of codes(), the dropped first copy at the header's full
-    dco.window, the others SETTLE_CYCLES and CYCLES periods at their bound."""
+    window(), the others SETTLE_CYCLES and CYCLES periods at their bound."""
     hdr = points[0][0]
-    settles, windows = [SETTLE], [dco.window(hdr)]
+    settles, windows = [SETTLE], [window(hdr)]
     for point in points[1:]:
         period = code_period(*point, label)
         settles.append(SETTLE_CYCLES * period)
@@ -201,8 +242,8 @@ def fastest(hdr, label):
     """Bound in Hz that sets the step of an ends run at the temperature of label, or of the band run where label is
     None."""
     if label is None:
-        return dco.fastest(hdr)
-    return max(dco.fastest(hdr) / STEP_SHARE, ends_top(hdr, label) * TOP_MARGIN)
+        return header_fastest(hdr)
+    return max(header_fastest(hdr) / STEP_SHARE, ends_top(hdr, label) * TOP_MARGIN)
 
 
 def step_bound(hdr, label):
@@ -256,33 +297,52 @@ def judge(span, margin=MODE_MARGIN):
 
 
 def probed(hdr, label):
-    """Whether the span of a header at the temperature of label is read before its ends run."""
-    return ends_top(hdr, label) * SPAN_FLOOR > MODE_RANGE[1] * MODE_MARGIN
+    """The side of the widened mode range on which a header's span at the temperature of label may lie, "above" or
+    "below", where it is read before its ends run, or None."""
+    top = ends_top(hdr, label)
+    if top * SPAN_FLOOR > MODE_RANGE[1] * MODE_MARGIN:
+        return "above"
+    if top * SPAN_CEILING < MODE_RANGE[0] / MODE_MARGIN:
+        return "below"
+    return None
+
+
+def probe_slots(hdr, side):
+    """Settling times and windows of a probe run of the span's slow end and then its fast end.
+
+    A probe above the range reads both codes over windows sized at the top of the widened range, where a code too slow
+    to give CYCLES edges leaves its span as None, since such a header is run. A probe below it reads each code over the
+    window that holds CYCLES periods at its header's slowest bound.
+    """
+    if side == "above":
+        threshold = 1 / (MODE_RANGE[1] * MODE_MARGIN)
+        return [SETTLE, SETTLE_CYCLES * threshold], [CYCLES * threshold, CYCLES * threshold + dco.TAIL]
+    if side == "below":
+        slow, fast = (code_window(hdr, c, fine) for c, fine in reversed(SPAN_CODES))
+        return [SETTLE, SETTLE_CYCLES * fast / CYCLES], [slow, fast + dco.TAIL]
+    raise ValueError(f"a probe lies above or below the range, not {side!r}")
 
 
 def probe(cases):
-    """{(hdr, label): span in Hz} for every (hdr, label) of cases, each from one short run of its two end codes.
-
-    The slow end runs first at the operating point. Both are read over windows sized at the top of the widened range,
-    and a code too slow to give CYCLES edges there leaves its span as None, since such a header is run.
-    """
+    """{(hdr, label): span in Hz} for every (hdr, label) of cases, each from one short run of its two end codes, the
+    slow end first at the operating point."""
     if not cases:
         return {}
     began = dco.cpu_seconds()
-    threshold = 1 / (MODE_RANGE[1] * MODE_MARGIN)
-    settles, windows = [SETTLE, SETTLE_CYCLES * threshold], [CYCLES * threshold, CYCLES * threshold + dco.TAIL]
     decks = []
     for hdr, label in cases:
         points = [(hdr, c, fine) for c, fine in reversed(SPAN_CODES)]
+        settles, windows = probe_slots(hdr, probed(hdr, label))
         with model.temperature(TEMPERATURES[label]):
-            decks.append(sweep_deck(f"fine_span_h{hdr}_{label}", points, settles, windows, dco.fastest(hdr)))
-    dco.run_pool([(name, text) for name, text, _ in decks], parallel=PARALLEL)
+            decks.append((*sweep_deck(f"fine_span_h{hdr}_{label}", points, settles, windows, header_fastest(hdr)),
+                          settles, windows))
+    dco.run_pool([(name, text) for name, text, *_ in decks], parallel=PARALLEL)
     spans = {}
-    for (hdr, label), (name, _, schedule) in zip(cases, decks):
+    for (hdr, label), (name, _, schedule, settles, windows) in zip(cases, decks):
         span = read_span(name, schedule, settles, windows)
-        if span and max(span) > dco.fastest(hdr):
+        if span and max(span) > header_fastest(hdr):
             raise sim.SimError(f"header {hdr} reaches {max(span) / 1e6:.0f} MHz in {name}, above the "
-                               f"{dco.fastest(hdr) / 1e6:.0f} MHz that sets its time step")
+                               f"{header_fastest(hdr) / 1e6:.0f} MHz that sets its time step")
         spans[hdr, label] = span
     print(f"fine: the span probes took {dco.cpu_seconds() - began:.0f} CPU-s", file=sys.stderr)
     return spans
@@ -296,12 +356,9 @@ def read_span(name, schedule, settles, windows):
 
 def choose(spans):
     """The ends runs to make from {(hdr, label): span or None} and a line for each temperature saying why, as
-    (kept cases, lines). A header is left out only where its probed span lies above the widened mode range.
-
-    A span below it is run all the same. At ss header 1 is the only one so, and it reads the largest DNL there at both
-    extremes, so leaving it out would lower both rows' figures rather than their cost.
+    (kept cases, lines). A header is left out only where its probed span lies above or below the widened mode range.
     """
-    top = MODE_RANGE[1] * MODE_MARGIN
+    low, high = MODE_RANGE[0] / MODE_MARGIN, MODE_RANGE[1] * MODE_MARGIN
     kept, lines = [], []
     for label, temp in TEMPERATURES.items():
         groups = {"unprobed": [], "slow": [], "inside": [], "below": [], "above": []}
@@ -314,23 +371,22 @@ def choose(spans):
             else:
                 where, text = judge(span), f"{hdr} ({min(span) / 1e6:.0f} to {max(span) / 1e6:.0f} MHz)"
             groups[where].append(text)
-            if where != "above":
+            if where not in ("above", "below"):
                 kept.append((hdr, label))
         run_here = [str(hdr) for hdr, own in kept if own == label]
         reasons = []
         if groups["unprobed"]:
-            reasons.append(f"{', '.join(groups['unprobed'])} not probed, their coarse 8 fine 0 in ENDS_TOP under "
-                           f"{top / SPAN_FLOOR / 1e6:.0f} MHz")
+            reasons.append(f"{', '.join(groups['unprobed'])} not probed, their coarse 8 fine 0 in ENDS_TOP between "
+                           f"{low / SPAN_CEILING / 1e6:.0f} and {high / SPAN_FLOOR / 1e6:.0f} MHz")
         if groups["slow"]:
-            reasons.append(f"{', '.join(groups['slow'])} slower than {top / 1e6:.0f} MHz in their probe window")
+            reasons.append(f"{', '.join(groups['slow'])} too slow for their probe windows")
         if groups["inside"]:
             reasons.append(f"{', '.join(groups['inside'])} probed within the margin")
-        if groups["below"]:
-            reasons.append(f"{', '.join(groups['below'])} probed below the margin, run all the same")
-        line = f"fine: at {temp} C headers {', '.join(run_here)} run ({'; '.join(reasons)})"
-        if groups["above"]:
-            line += (f", headers {', '.join(groups['above'])} are left out, their span above {top / 1e6:.0f} MHz, "
-                     f"the mode range's top times {MODE_MARGIN:g}")
+        line = f"fine: at {temp} C headers {', '.join(run_here) or 'none'} run ({'; '.join(reasons)})"
+        for side, bound in (("above", high), ("below", low)):
+            if groups[side]:
+                line += (f", headers {', '.join(groups[side])} are left out, their span {side} {bound / 1e6:.0f} MHz, "
+                         f"the mode range's {'top times' if side == 'above' else 'bottom over'} {MODE_MARGIN:g}")
         lines.append(line)
     return kept, lines
 

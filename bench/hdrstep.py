@@ -9,20 +9,21 @@ import dco
 import sim
 import tuning
 
-HIGH, LOW = 7, 1
+HIGH, LOW = 15, 1
 STEP_AT = 20e-9
 DELAY = 0.5e-6
 WINDOW = 40e-9
 PARALLEL = 2
 
-# the probe's step is set for a bound on header 7 at the corner's process, which the probe must stay 1.5 times
-# below (loaded, it runs at 724 MHz at ss, 1.71 V and -40 C, and 766 MHz at 125 C), and its measured frequency
-# sets the later runs' step. Every run keeps a 50th of header 7's period, because at a coarser step the simulated
-# period wanders from cycle to cycle by as much as the settling figure must resolve.
-PROBE_FASTEST = {"tt": 2.0e9, "ss": 1.4e9, "ff": 2.4e9}
+# the probe's step is set for a bound on header 15 at the corner's process, which the probe must stay 1.5 times
+# below (loaded, it runs at 933 MHz at ss, 1.71 V and -40 C, 915 MHz at 125 C, and 1782 MHz at ff and -40 C in
+# development decks), and its measured frequency sets the later runs' step. Every run keeps a 50th of header 15's
+# period, because at a coarser step the simulated period wanders from cycle to cycle by as much as the settling
+# figure must resolve.
+PROBE_FASTEST = {"tt": 2.0e9, "ss": 1.6e9, "ff": 3.0e9}
 PROBE_STOP = 50e-9
 PROBE_WINDOW = (25e-9, 50e-9)
-# header 1 with every line loaded runs near 160 MHz at ss, 1.71 V and -40 C, so the window holds nine of its cycles
+# header 1 with every line loaded runs near 140 MHz at ss, 1.71 V and -40 C, so the window holds eight of its cycles
 FINAL_STOP = 80e-9
 FINAL_WINDOW = (20e-9, 80e-9)
 
@@ -36,8 +37,8 @@ STAIR_AVERAGE = 10e-9
 # trtol of 20, a few points a cycle, and they take the bound back 80 ns before the window. Each run's vbp peaks
 # within 25 ns of the step, so vbp is read only up to the coarse span, whose ripple is the time step's. The rail
 # and vbp that the coarse span leaves settle back within some 60 ns, so a return 40 ns before the window added
-# 0.003% to the 7 to 1 figure at ss and 125 C. A return 80 ns before it moved that figure by 0.0002%, and by
-# 0.0004% at ss and -40 C, as much as the period's wander moves it between runs.
+# 0.003% to the 7 to 1 figure of the three-segment ring at ss and 125 C. A return 80 ns before it moved that figure
+# by 0.0002%, and by 0.0004% at ss and -40 C, as much as the period's wander moves it between runs.
 COARSE_AFTER = 30e-9
 FINE_BEFORE = 80e-9
 COARSE_TRTOL = 20
@@ -151,6 +152,11 @@ def coarse_span(step_at=STEP_AT, delay=DELAY, window=WINDOW):
     return (step_at + COARSE_AFTER, step_at + delay - window / 2 - FINE_BEFORE)
 
 
+def direction_label(start, end):
+    """Name of a step from one header to another, with a separator, because 1 to 15 and 11 to 5 would both read 115."""
+    return f"{start}to{end}"
+
+
 def staircase(first=HIGH):
     """Header codes of the charge run: the first, then the others from the top down."""
     return [first] + [hdr for hdr in sorted(tuning.HEADERS, reverse=True) if hdr != first]
@@ -224,7 +230,7 @@ def main():
     held = window_mean(table["time"], table["vbp"], *PROBE_WINDOW)
     rail = {HIGH: window_mean(table["time"], table["vring"], *PROBE_WINDOW)}
 
-    # the held charge of every header gives the pair that moves the most charge, stepped beside 7 and 1
+    # the held charge of every header gives the pair that moves the most charge, stepped beside the top and bottom
     order = staircase()
     stair_stop = STAIR_FIRST + STAIR_DWELL * (len(order) - 1)
     run_pairs([
@@ -242,7 +248,7 @@ def main():
     ends = sorted({end for _, end in directions} - {HIGH})
     jobs = []
     for start, end in directions:
-        name = f"hdrstep_{start}{end}"
+        name = f"hdrstep_{direction_label(start, end)}"
         codes = [(0, loaded(start)), (STEP_AT, loaded(end))]
         jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name,
                                       coarse=coarse_span())))
@@ -257,7 +263,7 @@ def main():
 
     settle, swing = {}, {}
     for start, end in directions:
-        label = f"{start}{end}"
+        label = direction_label(start, end)
         table = sim.read_wrdata(folder / f"hdrstep_{label}.dat", ["osc", "vbp"])
         check_fine(table["time"], STEP_AT + DELAY - WINDOW / 2, float(f"{step:.3g}"))
         settle[label] = settle_error(table["time"], table["osc"], STEP_AT, DELAY, final[end])
@@ -267,7 +273,7 @@ def main():
     print(f"settle_pct = {worst(settle):.4g}")
     print(f"vbp_step_mv = {worst(swing) * 1e3:.4g}")
     print(f"charge_fc = {abs(charges[high] - charges[low]) * 1e15:.4g}")
-    print(f"charge_{HIGH}{LOW}_fc = {(charges[LOW] - charges[HIGH]) * 1e15:.4g}")
+    print(f"charge_{direction_label(HIGH, LOW)}_fc = {(charges[LOW] - charges[HIGH]) * 1e15:.4g}")
     print(f"pair_high = {high}")
     print(f"pair_low = {low}")
     for label in settle:

@@ -4,7 +4,6 @@ import sys
 import time
 from pathlib import Path
 
-import bias
 import dco
 import sim
 import tuning
@@ -19,10 +18,17 @@ FIRST_RISE, LAST_RISE = 5, 37
 
 # the search only picks a code, so every code is read over four periods at a bound on its slowest, with the
 # divider's clock input in place of the divider, and the coarse codes of a header at 0.6 of its bound at mid-scale.
-# At tt it chose header 4, coarse 13, fine 58, and the power moved by 0.09 % against the controller's search.
+# At tt on the three-segment ring it chose header 4, coarse 13, fine 58, and the power moved by 0.09 % against the
+# controller's search.
 SEARCH_SETTLE = 6e-9
 SEARCH_PERIODS = 4
 COARSE_SHARE = 0.6
+# bound on each header at coarse 8 and fine 64, about 0.9 of its frequency at ss, 1.71 V and -40 C, the slowest of
+# every corner and temperature, in development decks of the bias, ring and output buffer at the corner's trim code
+# (schematic). CORNER_SPEED keeps it below tt, which runs 1.33 to 1.52 times faster, and ff, 1.75 to 2.33 times.
+MID_SLOWEST = {1: 155e6, 2: 210e6, 3: 325e6, 4: 325e6, 5: 435e6, 6: 475e6, 7: 575e6, 8: 575e6, 9: 670e6, 10: 705e6,
+               11: 795e6, 12: 795e6, 13: 875e6, 14: 905e6, 15: 985e6}
+CORNER_SPEED = {"tt": 1.25, "ss": 1.0, "ff": 1.4}
 
 
 def power_mw(average_current, vdd):
@@ -65,8 +71,8 @@ def body(codes, vdd):
 
 
 def header_bound(hdr):
-    """A bound on the slowest of a header at coarse 8 and fine 64 at the run's corner, from the bias bench's."""
-    return bias.HEADER_SLOWEST[hdr] * sim.per_corner(bias.CORNER_SPEED)
+    """A bound on the slowest of a header at coarse 8 and fine 64 at the run's corner."""
+    return MID_SLOWEST[hdr] * sim.per_corner(CORNER_SPEED)
 
 
 def read_codes(name, points, bounds):

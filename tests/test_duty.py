@@ -119,16 +119,23 @@ def test_retune_prefers_the_band_mean_to_one_code():
     assert duty.retune(codes, 803e6)["fine"] == 69
 
 
+# header frequencies at mid-scale, tt, each from its own run (development decks of the four-segment ring)
+LADDER = {1: 265e6, 2: 348e6, 3: 531e6, 4: 531e6, 5: 693e6, 6: 754e6, 7: 896e6, 8: 896e6, 9: 1027e6, 10: 1077e6,
+          11: 1197e6, 12: 1197e6, 13: 1310e6, 14: 1353e6, 15: 1458e6}
+
+
 def linear_ring(coarse_share=0.03, fine_share=0.0004, skew=None):
-    """Frequencies of a ring whose period grows linearly with the coarse and fine codes, one header apart by 15%."""
+    """Frequencies of a ring whose period grows linearly with the coarse and fine codes, its headers at mid-scale as
+    in LADDER."""
     calls = []
+    mid = 1 + coarse_share * tuning.COARSE_MID + fine_share * tuning.FINE_MID + (skew(tuning.COARSE_MID) if skew else 0.0)
 
     def measure(points, name, window):
         calls.append((name, window))
         result = []
         for hdr, c, fine in points:
             c_term = coarse_share * c + (skew(c) if skew else 0.0)
-            result.append(1.2e9 * 1.15 ** (hdr - 4) / (1 + c_term + fine_share * fine))
+            result.append(LADDER[hdr] * mid / (1 + c_term + fine_share * fine))
         return result
     return measure, calls
 
@@ -140,18 +147,18 @@ def names(calls):
 def test_prediction_lands_on_the_target():
     measure, calls = linear_ring()
     codes = duty.predict(800e6, measure)
-    assert names(calls) == ["duty_header4", "duty_header3", "duty_header2", "duty_coarse", "duty_fine0"]
-    assert (codes["hdr"], codes["c"]) == (3, 9)
+    assert names(calls) == ["duty_header8", "duty_header7", "duty_header6", "duty_coarse", "duty_fine0"]
+    assert (codes["hdr"], codes["c"]) == (6, 6)
     frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check", 0)[0]
     assert abs(frequency - 800e6) < 0.3e6
-    assert codes["range_hz"] == pytest.approx(measure([(3, 9, 0)], "x", 0)[0] - measure([(3, 9, 127)], "x", 0)[0])
+    assert codes["range_hz"] == pytest.approx(measure([(6, 6, 0)], "x", 0)[0] - measure([(6, 6, 127)], "x", 0)[0])
 
 
 def test_headers_and_bands_use_their_own_windows():
     measure, calls = linear_ring()
     duty.predict(800e6, measure)
     windows = dict(calls)
-    assert windows["duty_header4"] == windows["duty_header3"] == windows["duty_header2"] == duty.HEADER_WINDOW
+    assert windows["duty_header8"] == windows["duty_header7"] == windows["duty_header6"] == duty.HEADER_WINDOW
     assert windows["duty_coarse"] == windows["duty_fine0"] == duty.CODE_WINDOW
 
 
@@ -219,10 +226,6 @@ def test_deck_starts_the_restorer_where_asked(tmp_path):
     assert f"wrdata {tmp_path}/probe.txt v(osc) v(xbuf.x)" in text
 
 
-# header frequencies at mid-scale, tt, each from its own run
-LADDER = {1: 347e6, 2: 541e6, 3: 780e6, 4: 1076e6, 5: 1238e6, 6: 1336e6, 7: 1455e6}
-
-
 def scan(table, target):
     measured = {}
     order = []
@@ -235,8 +238,9 @@ def scan(table, target):
 
 
 @pytest.mark.parametrize("target, order, choice", [
-    (800e6, [4, 3], 3), (1.0e9, [4, 3], 4), (600e6, [4, 3, 2], 2), (1.2e9, [4, 5], 5), (1.3e9, [4, 5, 6], 6),
-    (200e6, [4, 3, 2, 1], 1), (2e9, [4, 5, 6, 7], 7)])
+    (800e6, [8, 7, 6], 6), (1.0e9, [8, 9], 9), (600e6, [8, 7, 6, 5, 4], 4), (1.2e9, [8, 9, 10, 11, 12, 13], 11),
+    (1.4e9, [8, 9, 10, 11, 12, 13, 14, 15], 14), (200e6, [8, 7, 6, 5, 4, 3, 2, 1], 1),
+    (2e9, [8, 9, 10, 11, 12, 13, 14, 15], 15)])
 def test_header_scan_stops_once_bracketed_in_either_direction(target, order, choice):
     assert scan(LADDER, target) == (order, choice)
 
@@ -244,15 +248,18 @@ def test_header_scan_stops_once_bracketed_in_either_direction(target, order, cho
 def test_header_scan_picks_what_a_full_scan_picks():
     for target in np.geomspace(200e6, 2e9, 401):
         order, choice = scan(LADDER, target)
-        assert choice == tuning.nearest(LADDER, target)
-        assert len(order) <= 4
+        # a level pair may be taken for its twin, which runs at the same frequency
+        assert LADDER[choice] == LADDER[tuning.nearest(LADDER, target)]
+        assert len(order) <= 8
 
 
 def test_header_scan_refuses_falling_or_garbled_tables():
     with pytest.raises(sim.SimError, match="do not rise"):
         duty.next_header({3: 800e6, 4: 700e6}, 750e6)
     with pytest.raises(sim.SimError, match="do not rise"):
-        duty.next_header({3: 800e6, 4: 800e6}, 750e6)
+        duty.next_header({5: 800e6, 6: 800e6}, 750e6)
+    with pytest.raises(sim.SimError, match="do not rise"):
+        duty.next_header({7: 800e6, 8: 820e6}, 750e6)
     with pytest.raises(sim.SimError):
         duty.next_header({4: float("nan")}, 800e6)
     with pytest.raises(sim.SimError):
@@ -260,7 +267,18 @@ def test_header_scan_refuses_falling_or_garbled_tables():
     with pytest.raises(ValueError):
         duty.next_header({2: 500e6, 4: 900e6}, 800e6)
     with pytest.raises(ValueError):
-        duty.next_header({7: 1e9, 8: 1.2e9}, 800e6)
+        duty.next_header({15: 1e9, 16: 1.2e9}, 800e6)
+
+
+def test_a_level_pair_may_read_a_little_either_way():
+    # headers 3 and 4 carry one current, so 4 may read just below 3, while 5 must rise above 4
+    assert duty.next_header({3: 800e6, 4: 799e6}, 750e6) == 2
+    assert duty.next_header({3: 799e6, 4: 800e6}, 850e6) == 5
+    assert duty.next_header({3: 700e6, 4: 699e6, 5: 800e6}, 750e6) is None
+    with pytest.raises(sim.SimError, match="do not rise"):
+        duty.next_header({3: 800e6, 4: 799e6, 5: 799e6}, 750e6)
+    assert duty.rises((11, 12), 1e9, 1.0099e9) and duty.rises((11, 12), 1.0099e9, 1e9)
+    assert not duty.rises((11, 12), 1e9, 1.011e9) and not duty.rises((12, 13), 1e9, 1e9)
 
 
 def test_header_scan_fails_on_a_falling_ring():
@@ -270,13 +288,13 @@ def test_header_scan_fails_on_a_falling_ring():
         duty.predict(800e6, falling)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_prediction_moves_to_the_next_band_either_way(sign):
-    # a bowed coarse curve puts the target outside the band that the straight line predicts
+@pytest.mark.parametrize("sign, coarse", [(1, 6), (-1, 5)])
+def test_prediction_moves_to_the_next_band_either_way(sign, coarse):
+    # a bowed coarse curve puts the target outside the band that the straight line predicts, 7 and 4
     measure, calls = linear_ring(skew=lambda c: sign * 0.04 * c * (15 - c) / 56)
     codes = duty.predict(800e6, measure)
     assert names(calls)[-3:] == ["duty_coarse", "duty_fine0", "duty_fine1"]
-    assert (codes["hdr"], codes["c"]) == (3, 9 - sign)
+    assert (codes["hdr"], codes["c"]) == (6, coarse)
     frequency = measure([(codes["hdr"], codes["c"], codes["fine"])], "check", 0)[0]
     assert abs(frequency - 800e6) < 0.3e6
 

@@ -181,34 +181,55 @@ def test_crossings_of_a_garbled_waveform_fail():
 
 def test_slots_size_each_code_in_periods_at_its_bound(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path)
-    points = fine.codes(4, neighbours=True)
+    points = fine.codes(3, neighbours=True)
     settles, windows = fine.slots(points, None)
-    assert (settles[0], windows[0]) == (fine.SETTLE, dco.window(4))
-    # header 4 is bounded at 440 MHz at coarse 15 and the top fine code, and tt runs 1.4 times faster in the band
-    at_top = points.index((4, fine.COARSE, tuning.FINE_TOP))
-    top = (1 - 0.25 * 7 / 15) / 440e6 / 1.4
+    # the dropped copy reads five periods of header 3's slowest code, bounded at 275 MHz
+    assert (settles[0], windows[0]) == (fine.SETTLE, pytest.approx(5 / 275e6))
+    # header 3 is bounded at 275 MHz at coarse 15 and the top fine code, and tt runs 1.4 times faster in the band
+    at_top = points.index((3, fine.COARSE, tuning.FINE_TOP))
+    top = (1 - 0.25 * 7 / 15) / 275e6 / 1.4
     assert settles[at_top] == pytest.approx(fine.SETTLE_CYCLES * top)
     assert windows[at_top] == pytest.approx(fine.CYCLES * top)
-    at_zero = points.index((4, fine.COARSE, 0), 1)
-    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 440e6 / 1.4))
+    at_zero = points.index((3, fine.COARSE, 0), 1)
+    assert windows[at_zero] == pytest.approx(fine.CYCLES * (top - 0.07 / 275e6 / 1.4))
     # the last code is the coarse line above at fine 0, and runs on for the tail
-    assert points[-1] == (4, fine.COARSE + 1, 0)
-    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 440e6 / 1.4 + dco.TAIL)
+    assert points[-1] == (3, fine.COARSE + 1, 0)
+    assert windows[-1] == pytest.approx(fine.CYCLES * (1 - 0.25 * 6 / 15 - 0.07) / 275e6 / 1.4 + dco.TAIL)
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert fine.slots(points, None)[1][at_top] == pytest.approx(windows[at_top] * 1.4)
-    # the ends are sized from their header's top code: header 4 runs at 691 MHz at coarse 8, fine 0, ss and 125 C
-    ends = fine.codes(4)
+    # the ends are sized from their header's top code: header 9 runs at 794 MHz at coarse 8, fine 0, ss and 125 C
+    ends = fine.codes(9)
     settles, windows = fine.slots(ends, "hot")
-    assert windows[1] == pytest.approx(fine.CYCLES / (0.9 * 691e6))
-    assert settles[-1] == pytest.approx(fine.SETTLE_CYCLES * 1.14 / (0.9 * 691e6))
-    assert fine.slots(ends, "cold")[1][1] == pytest.approx(fine.CYCLES / (0.9 * 625e6))
+    assert windows[0] == pytest.approx(fine.FIRST_LEAST)
+    assert windows[1] == pytest.approx(fine.CYCLES / (0.9 * 794e6))
+    assert settles[-1] == pytest.approx(fine.SETTLE_CYCLES * 1.14 / (0.9 * 794e6))
+    assert fine.slots(ends, "cold")[1][1] == pytest.approx(fine.CYCLES / (0.9 * 782e6))
     with pytest.raises(KeyError):
         fine.slots(ends, "warm")
     with pytest.raises(ValueError):
-        fine.code_period(4, fine.COARSE + 1, 0, "hot")
+        fine.code_period(9, fine.COARSE + 1, 0, "hot")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(sim.SimError):
         fine.slots(ends, "cold")
+
+
+def test_header_bounds_cover_every_header_in_order():
+    for table in (fine.HEADER_FASTEST, fine.HEADER_SLOWEST):
+        assert sorted(table) == list(tuning.HEADERS)
+        values = [table[hdr] for hdr in tuning.HEADERS]
+        assert all(higher >= lower for lower, higher in zip(values, values[1:]))
+    # headers 4, 8 and 12 carry the current of 3, 7 and 11
+    for low, high in ((3, 4), (7, 8), (11, 12)):
+        assert fine.HEADER_FASTEST[low] == fine.HEADER_FASTEST[high]
+        assert fine.HEADER_SLOWEST[low] == fine.HEADER_SLOWEST[high]
+    for tops in fine.ENDS_TOP.values():
+        assert len(tops) == len(tuning.HEADERS)
+        for hdr, top in zip(tuning.HEADERS, tops):
+            # a code at the top of the fine range, coarse 8, lies inside its header's slowest bound at every corner
+            assert top * 1e6 / (1 + fine.ENDS_RANGE) > fine.HEADER_SLOWEST[hdr]
+    # header 1 reads its first copy over five periods at 130 MHz, and the upper headers over the least window
+    assert fine.window(1) == pytest.approx(5 / 130e6)
+    assert fine.window(15) == fine.FIRST_LEAST
 
 
 def test_a_code_slower_than_its_bound_fails_but_the_dropped_copy_may_be(monkeypatch, tmp_path):
@@ -226,14 +247,14 @@ def test_a_code_slower_than_its_bound_fails_but_the_dropped_copy_may_be(monkeypa
 
 def test_deck_steps_codes_at_their_own_slots(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path, "ss")
-    points = fine.codes(1)
+    points = fine.codes(2)
     settles, windows = fine.slots(points, "cold")
-    name, text, schedule = fine.sweep_deck("fine_h1_cold", points, settles, windows, fine.fastest(1, "cold"))
-    assert name == "fine_h1_cold" and [code for _, code in schedule] == points
-    assert schedule[1][0] == pytest.approx(fine.SETTLE + dco.window(1))
+    name, text, schedule = fine.sweep_deck("fine_h2_cold", points, settles, windows, fine.fastest(2, "cold"))
+    assert name == "fine_h2_cold" and [code for _, code in schedule] == points
+    assert schedule[1][0] == pytest.approx(fine.SETTLE + fine.window(2))
     assert schedule[2][0] - schedule[1][0] == pytest.approx(settles[1] + windows[1])
     stop = schedule[-1][0] + settles[-1] + windows[-1]
-    assert f".tran {1.5 / (0.9 * 0.6e9 * tuning.STEPS_PER_CYCLE):.3g} {stop:.6g}" in text
+    assert f".tran {1.5 / (0.9 * 0.63e9 * tuning.STEPS_PER_CYCLE):.3g} {stop:.6g}" in text
     assert f"wrdata {tmp_path / name}.dat v(osc)" in text and "xdiv" not in text
 
 
@@ -256,29 +277,28 @@ def test_run_is_read_code_by_code_and_a_short_window_fails(monkeypatch, tmp_path
 
 def test_time_step_bound_follows_the_fastest_code_of_each_run(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path, "ss")
-    # header 1 at ss takes the header's bound over the share, header 7 at ff its own top code
-    assert fine.fastest(1, "cold") == pytest.approx(0.9 * 0.6e9 / 1.5)
-    assert fine.fastest(1, "hot") == pytest.approx(0.9 * 0.6e9 / 1.5)
+    # header 2 at ss takes the header's bound over the share, header 15 at ff its own top code
+    assert fine.fastest(2, "cold") == pytest.approx(0.9 * 0.63e9 / 1.5)
+    assert fine.fastest(2, "hot") == pytest.approx(0.9 * 0.63e9 / 1.5)
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
-    assert fine.fastest(2, "cold") == pytest.approx(1.4 * 0.95e9 / 1.5)
-    assert fine.fastest(7, "cold") == pytest.approx(1953e6 * 1.12)
-    assert fine.fastest(4, None) == pytest.approx(1.4 * 1.65e9)
+    assert fine.fastest(15, "cold") == pytest.approx(2164e6 * 1.12)
+    assert fine.fastest(3, None) == pytest.approx(1.4 * 0.94e9)
     for key, tops in fine.ENDS_TOP.items():
         monkeypatch.setenv("SIGNOFF_CORNER", key[0])
         for hdr, top in zip(tuning.HEADERS, tops):
             label = "cold" if key[1] < 0 else "hot"
-            assert top * 1e6 * fine.TOP_MARGIN <= fine.fastest(hdr, label) <= dco.fastest(hdr)
+            assert top * 1e6 * fine.TOP_MARGIN <= fine.fastest(hdr, label) <= fine.header_fastest(hdr)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(sim.SimError):
-        fine.fastest(4, "cold")
-    assert fine.fastest(4, None) == pytest.approx(1.65e9)
+        fine.fastest(3, "cold")
+    assert fine.fastest(3, None) == pytest.approx(0.94e9)
 
 
 def test_ends_runs_at_ff_step_finer_than_their_bound(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path, "ff")
-    # header 6 at 125 C: 1754 MHz times 1.12 sets the bound, and the step is taken at 0.9 of its period
-    assert fine.step_bound(6, "hot") == pytest.approx(1754e6 * 1.12 / 0.9)
-    assert fine.step_bound(4, None) == pytest.approx(fine.fastest(4, None))
+    # header 6 at 125 C: 1125 MHz times 1.12 sets the bound, and the step is taken at 0.9 of its period
+    assert fine.step_bound(6, "hot") == pytest.approx(1125e6 * 1.12 / 0.9)
+    assert fine.step_bound(3, None) == pytest.approx(fine.fastest(3, None))
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert fine.step_bound(6, "hot") == pytest.approx(fine.fastest(6, "hot"))
 
@@ -311,28 +331,52 @@ def test_a_garbled_span_fails():
             fine.judge((1e9, 1.2e9), margin=margin)
 
 
-def test_only_headers_whose_table_top_may_lie_above_the_range_are_probed(monkeypatch, tmp_path):
+def test_only_headers_whose_table_top_may_lie_outside_the_range_are_probed(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path, "ff")
-    # 1419 MHz at header 4 and -40 C times 0.75 is above 1000 MHz, 1022 MHz at header 3 is not
-    assert [hdr for hdr in tuning.HEADERS if fine.probed(hdr, "cold")] == [4, 5, 6, 7]
-    assert [hdr for hdr in tuning.HEADERS if fine.probed(hdr, "hot")] == [4, 5, 6, 7]
+    # 1313 MHz at header 7 and 125 C times 0.84 is above 1000 MHz, 1149 MHz at header 6 and -40 C is not
+    assert [hdr for hdr in tuning.HEADERS if fine.probed(hdr, "cold")] == list(range(7, 16))
+    assert [hdr for hdr in tuning.HEADERS if fine.probed(hdr, "hot")] == list(range(7, 16))
+    assert {fine.probed(hdr, "hot") for hdr in range(7, 16)} == {"above"}
+    assert fine.probed(6, "hot") is None
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert not any(fine.probed(hdr, label) for hdr in tuning.HEADERS for label in fine.TEMPERATURES)
+    # 270 MHz at header 2 and 125 C times 1.16 is below 320 MHz, 385 MHz at header 3 is not
+    assert {hdr: fine.probed(hdr, "hot") for hdr in (1, 2, 3)} == {1: "below", 2: "below", 3: None}
+    assert not any(fine.probed(hdr, label) for hdr in range(3, 16) for label in fine.TEMPERATURES)
 
 
-def test_only_a_span_above_the_range_leaves_its_header_out():
-    spans = {(4, "cold"): (1102e6, 1792e6), (5, "cold"): (980e6, 1500e6), (6, "cold"): None,
-             (1, "hot"): (164e6, 285e6), (7, "hot"): (2323e6, 1505e6)}
+def test_probe_windows_suit_the_side_that_they_judge(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path, "ss")
+    # above: three periods at 1000 MHz; below: three periods of each code at header 1's slowest bound
+    settles, windows = fine.probe_slots(7, "above")
+    assert settles == pytest.approx([fine.SETTLE, 3e-9]) and windows == pytest.approx([3e-9, 3e-9 + dco.TAIL])
+    settles, windows = fine.probe_slots(1, "below")
+    assert windows[0] == pytest.approx(3 / 130e6)
+    assert settles[1] == pytest.approx(3 * 0.68 / 130e6)
+    assert windows[1] == pytest.approx(3 * 0.68 / 130e6 + dco.TAIL)
+    for side in (None, "inside"):
+        with pytest.raises(ValueError):
+            fine.probe_slots(1, side)
+
+
+def test_only_a_span_outside_the_range_leaves_its_header_out():
+    spans = {(7, "cold"): (1090e6, 1649e6), (6, "cold"): (917e6, 1405e6), (5, "cold"): None,
+             (1, "hot"): (159e6, 259e6), (2, "hot"): (340e6, 210e6), (15, "hot"): (2316e6, 1649e6)}
     kept, lines = fine.choose(spans)
-    assert [hdr for hdr, label in kept if label == "cold"] == [1, 2, 3, 5, 6, 7]
-    # a span below the range is run all the same
-    assert [hdr for hdr, label in kept if label == "hot"] == [1, 2, 3, 4, 5, 6]
+    cold = [hdr for hdr, label in kept if label == "cold"]
+    hot = [hdr for hdr, label in kept if label == "hot"]
+    assert cold == [hdr for hdr in tuning.HEADERS if hdr != 7]
+    assert hot == [hdr for hdr in tuning.HEADERS if hdr not in (1, 15)]
     assert len(lines) == 2
-    assert "4 (1102 to 1792 MHz) are left out" in lines[0] and "5 (980 to 1500 MHz) probed within" in lines[0]
-    assert "6 slower than 1000 MHz" in lines[0] and "1, 2, 3, 7 not probed" in lines[0]
-    assert "7 (1505 to 2323 MHz) are left out" in lines[1] and "1 (164 to 285 MHz) probed below" in lines[1]
+    assert "7 (1090 to 1649 MHz) are left out, their span above 1000 MHz" in lines[0]
+    assert "6 (917 to 1405 MHz) probed within" in lines[0] and "5 too slow" in lines[0]
+    assert "1, 2, 3, 4, 8, 9" in lines[0] and "not probed" in lines[0]
+    assert "15 (1649 to 2316 MHz) are left out, their span above" in lines[1]
+    assert "headers 1 (159 to 259 MHz) are left out, their span below 320 MHz" in lines[1]
+    assert "2 (210 to 340 MHz) probed within" in lines[1]
     everything, lines = fine.choose({})
-    assert len(everything) == 14 and not any("left out" in line for line in lines)
+    assert len(everything) == 30 and not any("left out" in line for line in lines)
+    nothing, lines = fine.choose({(hdr, label): (2e9, 3e9) for hdr in tuning.HEADERS for label in fine.TEMPERATURES})
+    assert nothing == [] and all("headers none run" in line for line in lines)
     with pytest.raises(ValueError):
         fine.choose({(4, "cold"): (1e9, 1e9)})
 

@@ -83,14 +83,15 @@ def stair_current(order, charges, stop, points=200001):
 
 def test_plateau_charges_known_staircase():
     order = hdrstep.staircase()
-    assert order == [7, 6, 5, 4, 3, 2, 1]
-    charges = {7: 0.0, 6: -8e-15, 5: -9.5e-15, 4: -7e-15, 3: -4e-15, 2: 0.5e-15, 1: 1e-15}
+    assert order == list(range(15, 0, -1))
+    charges = {15: 0.0, 14: -3e-15, 13: -6e-15, 12: -8e-15, 11: -7.5e-15, 10: -9e-15, 9: -9.5e-15, 8: -7e-15,
+               7: -8.5e-15, 6: -6e-15, 5: -5e-15, 4: -4e-15, 3: -2e-15, 2: 0.5e-15, 1: 1e-15}
     stop = hdrstep.STAIR_FIRST + hdrstep.STAIR_DWELL * (len(order) - 1)
     time, current = stair_current(order, charges, stop)
     measured = hdrstep.plateau_charges(time, current, order)
     for hdr in order:
         assert measured[hdr] == pytest.approx(charges[hdr], abs=0.1e-15)
-    assert hdrstep.worst_pair(measured) == (5, 1)
+    assert hdrstep.worst_pair(measured) == (9, 1)
 
 
 def test_plateau_charges_refuse_short_or_garbled_runs():
@@ -136,11 +137,19 @@ def test_window_mean_of_a_ramp():
 
 
 def test_loaded_sets_every_bank_line():
-    hdr, coarse, fine = hdrstep.loaded(7)
+    hdr, coarse, fine = hdrstep.loaded(hdrstep.HIGH)
     levels = tuning.ports(hdr, coarse, fine)
     assert all(levels[port] == 1 for port in tuning.PORTS if not port.startswith("hdr"))
-    assert [levels[f"hdr{bit}"] for bit in range(tuning.HEADER_BITS)] == [1, 1, 1]
-    assert tuning.ports(*hdrstep.loaded(1))["hdr1"] == 0
+    assert [levels[f"hdr{bit}"] for bit in range(tuning.HEADER_BITS)] == [1, 1, 1, 1]
+    low = tuning.ports(*hdrstep.loaded(hdrstep.LOW))
+    assert [low[f"hdr{bit}"] for bit in range(tuning.HEADER_BITS)] == [1, 0, 0, 0]
+
+
+def test_the_steps_run_between_the_top_and_bottom_headers_under_names_that_differ():
+    assert (hdrstep.HIGH, hdrstep.LOW) == (max(tuning.HEADERS), min(tuning.HEADERS)) == (15, 1)
+    assert hdrstep.direction_label(1, 15) == "1to15" and hdrstep.direction_label(15, 1) == "15to1"
+    names = {hdrstep.direction_label(start, end) for start in tuning.HEADERS for end in tuning.HEADERS if start != end}
+    assert len(names) == len(tuning.HEADERS) * (len(tuning.HEADERS) - 1)
 
 
 def test_control_lines_run_plain_or_drop_the_bound_over_the_coarse_span():

@@ -59,7 +59,8 @@ def test_hop_ratio_fails_when_the_output_stops():
 
 def test_schedule_reads_a_settled_window_before_each_hop():
     codes, (first, third), stop = hop.schedule(93, 34)
-    assert [code for _, code in codes] == [(7, 7, 123), (7, 8, 93), (7, 8, 4), (7, 7, 34)]
+    assert hop.HEADER == 15
+    assert [code for _, code in codes] == [(15, 7, 123), (15, 8, 93), (15, 8, 4), (15, 7, 34)]
     times = [start for start, _ in codes]
     assert times[1] == first == pytest.approx(42e-9)
     assert times[2] == pytest.approx(62e-9) and times[3] == third == pytest.approx(104e-9)

@@ -3,6 +3,7 @@ import pytest
 
 import power
 import sim
+import tuning
 
 
 def test_power_known_answer():
@@ -44,7 +45,7 @@ def fake_reader(monkeypatch, model=band_model, coarse_share=1.0):
 def test_search_picks_header_coarse_and_fine_in_the_controllers_order(monkeypatch):
     calls = fake_reader(monkeypatch)
     codes = power.search(800e6)
-    headers = {hdr: band_model(hdr, 8, 64) for hdr in range(1, 8)}
+    headers = {hdr: band_model(hdr, 8, 64) for hdr in tuning.HEADERS}
     hdr = min(headers, key=lambda key: abs(np.log(headers[key] / 800e6)))
     assert codes["hdr"] == hdr == 4
     coarse = {c: band_model(hdr, c, 64) for c in range(16)}
@@ -63,7 +64,7 @@ def test_search_moves_to_the_next_band_when_the_target_lies_outside(monkeypatch)
 
 
 def test_search_fails_outside_the_band_table(monkeypatch):
-    fake_reader(monkeypatch, lambda hdr, c, fine: 0.1 * band_model(hdr, c, fine))
+    fake_reader(monkeypatch, lambda hdr, c, fine: 0.01 * band_model(hdr, c, fine))
     with pytest.raises(sim.SimError):
         power.search(800e6)
 
@@ -72,8 +73,11 @@ def test_header_bound_follows_the_corner_and_reader_checks_its_bounds(monkeypatc
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    assert power.header_bound(1) == pytest.approx(130e6 * 1.25)
-    assert power.header_bound(7) > power.header_bound(6)
+    assert power.header_bound(1) == pytest.approx(155e6 * 1.25)
+    bounds = [power.header_bound(hdr) for hdr in tuning.HEADERS]
+    assert len(bounds) == 15 and all(higher >= lower for lower, higher in zip(bounds, bounds[1:]))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert power.header_bound(15) == pytest.approx(985e6 * 1.4)
     with pytest.raises(ValueError):
         power.read_codes("x", [(4, 8, 64)], [])
     with pytest.raises(ValueError):
