@@ -33,16 +33,11 @@ STAIR_FIRST = 40e-9
 STAIR_DWELL = 40e-9
 STAIR_AVERAGE = 10e-9
 
-# from 30 ns after the step the step runs drop the step bound and run under ngspice's truncation control at a
-# trtol of 20, a few points a cycle, and they take the bound back 80 ns before the window. Each run's vbp peaks
-# within 25 ns of the step, so vbp is read only up to the coarse span, whose ripple is the time step's. The rail
-# and vbp that the coarse span leaves settle back within some 60 ns, so a return 40 ns before the window added
-# 0.003% to the 7 to 1 figure of the three-segment ring at ss and 125 C. A return 80 ns before it moved that figure
-# by 0.0002%, and by 0.0004% at ss and -40 C, as much as the period's wander moves it between runs.
-COARSE_AFTER = 30e-9
-FINE_BEFORE = 80e-9
-COARSE_TRTOL = 20
-DEFAULT_TRTOL = 7
+# vbp peaks within 25 ns of a step, and its excursion is read up to VBP_AFTER after it. The step runs keep the step
+# bound throughout: on the four-segment ring at ss and -40 C, a span under ngspice's truncation control at a trtol
+# of 20 left the step from 1 to 15 reading 0.18 % fast 80 ns after the bound came back, where a run at the bound
+# reads 0.004 %.
+VBP_AFTER = 30e-9
 
 
 def loaded(hdr):
@@ -50,32 +45,12 @@ def loaded(hdr):
     return (hdr, tuning.COARSE_TOP, tuning.FINE_TOP)
 
 
-def control_lines(path, probes, coarse=None):
-    """The deck's control block, which runs at the .tran bound throughout or drops it over coarse=(start, stop)."""
-    lines = [".control", "set num_threads=1"]
-    if coarse is None:
-        lines.append("run")
-    else:
-        start, stop = coarse
-        if not 0 < start < stop:
-            raise ValueError(f"a coarse span from {start:g} s to {stop:g} s is not in order")
-        lines += [
-            f"stop when time > {start:.6g}",
-            "run",
-            "delete all",
-            f"stop when time > {stop:.6g}",
-            "set nostepsizelimit",
-            f"option trtol={COARSE_TRTOL}",
-            "resume",
-            "delete all",
-            "unset nostepsizelimit",
-            f"option trtol={DEFAULT_TRTOL}",
-            "resume",
-        ]
-    return lines + [f"wrdata {path} {' '.join(probes)}", ".endc"]
+def control_lines(path, probes):
+    """The deck's control block."""
+    return [".control", "set num_threads=1", "run", f"wrdata {path} {' '.join(probes)}", ".endc"]
 
 
-def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None, coarse=None):
+def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None):
     """Bias, ring and output buffer under stepped codes, with the divider's clock input as its load, started with vring at
     its running level."""
     vdd = sim.corner()[1]
@@ -96,7 +71,7 @@ def deck_lines(codes, stop, step, vring, probes, name, held_vbp=None, coarse=Non
         # vring starts where the running ring holds it, so the header's gates start with their running charge
         f".ic v(osc)=0 v(xbuf.x)=0.25" + ("" if vring is None else f" v(vring)={vring:.5g}"),
         f".tran {step:.3g} {stop:.6g}",
-        *control_lines(f"{folder / name}.dat", probes, coarse),
+        *control_lines(f"{folder / name}.dat", probes),
     ]
     return sim.deck(f"larvet header step {name}", "\n".join(lines))
 
@@ -145,11 +120,6 @@ def excursion(time, value, step_at, before=10e-9, until=np.inf):
     if after.size < 2:
         raise sim.SimError("nothing recorded after the step")
     return float(np.max(np.abs(after - base)))
-
-
-def coarse_span(step_at=STEP_AT, delay=DELAY, window=WINDOW):
-    """The span of a step run that runs without the step bound, (start, stop)."""
-    return (step_at + COARSE_AFTER, step_at + delay - window / 2 - FINE_BEFORE)
 
 
 def direction_label(start, end):
@@ -250,8 +220,7 @@ def main():
     for start, end in directions:
         name = f"hdrstep_{direction_label(start, end)}"
         codes = [(0, loaded(start)), (STEP_AT, loaded(end))]
-        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name,
-                                      coarse=coarse_span())))
+        jobs.append((name, deck_lines(codes, STEP_AT + DELAY + WINDOW / 2, step, rail[start], ["v(osc)", "v(vbp)"], name)))
     for hdr in ends:
         jobs.append((f"hdrstep_final{hdr}", deck_lines([(0, loaded(hdr))], FINAL_STOP, step, rail[hdr], ["v(osc)"], f"hdrstep_final{hdr}")))
     run_pairs(jobs)
@@ -267,7 +236,7 @@ def main():
         table = sim.read_wrdata(folder / f"hdrstep_{label}.dat", ["osc", "vbp"])
         check_fine(table["time"], STEP_AT + DELAY - WINDOW / 2, float(f"{step:.3g}"))
         settle[label] = settle_error(table["time"], table["osc"], STEP_AT, DELAY, final[end])
-        swing[label] = excursion(table["time"], table["vbp"], STEP_AT, until=coarse_span()[0])
+        swing[label] = excursion(table["time"], table["vbp"], STEP_AT, until=STEP_AT + VBP_AFTER)
 
     high, low = worst_pair(charges)
     print(f"settle_pct = {worst(settle):.4g}")

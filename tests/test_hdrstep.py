@@ -152,25 +152,10 @@ def test_the_steps_run_between_the_top_and_bottom_headers_under_names_that_diffe
     assert len(names) == len(tuning.HEADERS) * (len(tuning.HEADERS) - 1)
 
 
-def test_control_lines_run_plain_or_drop_the_bound_over_the_coarse_span():
-    plain = hdrstep.control_lines("out.dat", ["v(osc)"])
-    assert "run" in plain and "resume" not in plain
-    assert plain[-2:] == ["wrdata out.dat v(osc)", ".endc"]
-    lines = hdrstep.control_lines("out.dat", ["v(osc)", "v(vbp)"], coarse=(50e-9, 420e-9))
-    assert lines.index("stop when time > 5e-08") < lines.index("run") < lines.index("stop when time > 4.2e-07")
-    first, second = [index for index, line in enumerate(lines) if line == "resume"]
-    assert lines.index("set nostepsizelimit") < first < lines.index("unset nostepsizelimit") < second
-    assert "option trtol=20" in lines[:first] and lines[second - 1] == "option trtol=7"
-    assert lines[-2] == "wrdata out.dat v(osc) v(vbp)"
-    with pytest.raises(ValueError):
-        hdrstep.control_lines("out.dat", ["v(osc)"], coarse=(420e-9, 50e-9))
-
-
-def test_coarse_span_leaves_the_peak_and_the_window_at_the_bound():
-    start, stop = hdrstep.coarse_span()
-    assert start == pytest.approx(50e-9)
-    assert stop == pytest.approx(420e-9)
-    assert hdrstep.coarse_span(step_at=0, delay=1e-6, window=100e-9) == pytest.approx((30e-9, 870e-9))
+def test_control_lines_run_at_the_bound_and_write_every_probe():
+    lines = hdrstep.control_lines("out.dat", ["v(osc)", "v(vbp)"])
+    assert lines == [".control", "set num_threads=1", "run", "wrdata out.dat v(osc) v(vbp)", ".endc"]
+    assert not any("trtol" in line or "nostepsizelimit" in line for line in lines)
 
 
 def test_check_fine_refuses_a_coarse_or_missing_read_span():
