@@ -7,6 +7,7 @@ Lee, "A general theory of phase noise in electrical oscillators" (IEEE JSSC, 199
 """
 
 import math
+import os
 import re
 import resource
 import sys
@@ -20,7 +21,7 @@ import sim
 import tuning
 
 TARGETS = (800e6, 400e6)
-PARALLEL = 2
+PARALLEL = int(os.environ.get("NOISE_PARALLEL", "2"))
 CHOICE_SETTLE = 5e-9
 CHOICE_FASTEST = 0.8e9
 # header 1 at mid codes runs near 210 MHz at ss and 125 C, so the window holds six of its cycles
