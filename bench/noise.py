@@ -20,6 +20,15 @@ import dco
 import sim
 import tuning
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import controller  # noqa: E402
+import fit  # noqa: E402
+import measure  # noqa: E402
+import sampled  # noqa: E402
+import switching  # noqa: E402
+from plant import LINE_UNITS, Plant, slow_spectrum  # noqa: E402
+
 TARGETS = (800e6, 400e6)
 PARALLEL = int(os.environ.get("NOISE_PARALLEL", "2"))
 CHOICE_SETTLE = 5e-9
@@ -60,6 +69,21 @@ SOURCES = ("ring", "header_bias", "buffer")
 OFFSETS = np.logspace(4, 8, 41)
 REF_PERIOD = 20e-9
 
+# loop model at the slow code
+LOOP_RATIO = 8
+# the tdc bench's LSB at each corner (schematic, commit 955e42e), which this bench takes as given
+TDC_LSB = {"tt": 27.40e-12, "ss": 35.53e-12, "ff": 21.73e-12}
+STEP_SPAN = 16
+SEEDS = (100, 101, 102, 103)
+# a quantiser left out of a run by source is cut to a share of its step, with alpha and beta held, because the TDC's
+# window of 8 LSB either side shrinks with it and must still hold the phase error
+QUIET = 1 / 8
+SLEW_QUIET = 1 / 2
+DEVICE_SOURCES = ("ring", "header_bias")
+RESET_CYCLES = 4
+LOCK_LIMIT = 5000
+SETTLE_CYCLES = 400
+
 
 # code choice
 
@@ -67,9 +91,10 @@ def frequencies(points, name):
     """Frequencies of codes from tuning's stepped runs, each ngspice on one thread.
 
     The codes only need to land near their targets, because the kick runs measure their own frequency,
-    so the steps are set for 800 MHz and the settling is cut.
+    so the steps are set for 800 MHz, the settling is cut and the divider's clock input stands in for the divider.
     """
-    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), settle=CHOICE_SETTLE, window=CHOICE_WINDOW, fastest=CHOICE_FASTEST)
+    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), settle=CHOICE_SETTLE, window=CHOICE_WINDOW,
+                               fastest=CHOICE_FASTEST, divider=False)
     dco.run_pool([(label, one_thread(text)) for label, text, _ in decks], PARALLEL)
     result = []
     for label, _, codes in decks:
@@ -619,6 +644,136 @@ def write_spectra(path, result, offsets=OFFSETS):
             handle.write(f"{offset:.6g}," + ",".join(f"{value:.3f}" for value in values) + "\n")
 
 
+# the locked loop on the estimate
+
+def measured_step(code):
+    """Period change in s of one fine code at a code, from fine codes STEP_SPAN either side of it in one stepped run.
+
+    The run starts at the upper code, which is read again last, because the first code of a run is still settling
+    from the operating point.
+    """
+    hdr, c, fine = code
+    points = [(hdr, c, fine + STEP_SPAN), (hdr, c, fine - STEP_SPAN), (hdr, c, fine + STEP_SPAN)]
+    (label, text, codes), = tuning.sweep_decks("noise_step", [points], fastest=CHOICE_FASTEST, divider=False)
+    sim.run(label, one_thread(text))
+    _, below, above = tuning.read_sweep(label, codes)
+    return fine_step(below, above)
+
+
+def fine_step(f_below, f_above, span=STEP_SPAN):
+    """Period change in s of one fine code from the frequencies span codes below and above it."""
+    if not f_below > f_above > 0:
+        raise sim.SimError(f"fine {span} codes up runs at {f_above:g} Hz, not below the {f_below:g} Hz of {span} codes down")
+    return (1 / f_above - 1 / f_below) / (2 * span)
+
+
+def lock_position(f0, step, fine=tuning.FINE_MID, ratio=LOOP_RATIO):
+    """Fractional fine code at which the code's header and coarse code reach ratio times REF, the period taken as linear in fine."""
+    if not step > 0 or not f0 > 0:
+        raise ValueError("the frequency and the fine step must be positive")
+    position = fine + (1 / (ratio * measure.REFERENCE_HZ) - 1 / f0) / step
+    if not 0 <= position <= tuning.FINE_TOP:
+        raise sim.SimError(f"{ratio * measure.REFERENCE_HZ / 1e6:g} MHz lies at fine {position:.1f}, outside the fine range")
+    return position
+
+
+def plant_noise(result, sources=None):
+    """The plant's device noise from an estimate: h0 = a / f0^2 and the slow part's S_y, of the named sources or of all."""
+    names = list(result["sources"]) if sources is None else list(sources)
+    picked = {"f0": result["f0"], "sources": {name: result["sources"][name] for name in names}}
+    frequency, density = slow_spectrum(slow_frequency_noise(picked))
+    white = sum(source["a"] for source in picked["sources"].values()) / result["f0"] ** 2
+    return {"white": white, "slow": {"frequency": frequency, "density": density}}
+
+
+def loop_parameters(position, step, lsb, noise=None, ratio=LOOP_RATIO):
+    """Plant parameters of one header (1) whose period is ratio REF cycles' share at fine position at every coarse code,
+    with a fine step of step s, an ideal TDC of the given LSB, and a divider without delay."""
+    period = 1 / (ratio * measure.REFERENCE_HZ)
+    entry = {"coarse": [period - position * step], "fine": [units * step for units in LINE_UNITS]}
+    point = {"temp": 25.0, "tdc_lsb": lsb, "tdc_offset": lsb / 2, "headers": {1: entry}}
+    return fit.parameters([point], {"release_offset": 0, "delay": 0.0}, noise=noise)
+
+
+def loop_jitter(position, step, lsb, noise=None, seed=SEEDS[0], cycles=None, ratio=LOOP_RATIO, locked=True):
+    """Integrated jitter in s, 10 kHz to 25 MHz, of the whole controller run in its mode on the plant of loop_parameters.
+
+    The mode's stored gains are those that calibration gives for the controller's alpha and beta = alpha^2 / 8 at
+    G/Delta = ratio step / lsb, and they are written through the register port, as the tile would store them. With
+    locked, the lock detector must assert by the end of the pull-in and hold. Its window is two LSB either side, so a
+    run with a shrunken LSB is judged without it.
+    """
+    import model
+
+    cycles = model.JITTER_CYCLES if cycles is None else cycles
+    plant = Plant(loop_parameters(position, step, lsb, noise, ratio), seed=seed)
+    kp, ki = sampled.gain_codes(controller.ALPHA, controller.ALPHA ** 2 / 8, ratio * step / lsb)
+    entry = dict(controller.empty_entry(), hdr=1, coarse=tuning.COARSE_MID, fine=int(round(position)), kp=kp, ki=ki, valid=1)
+    run = switching.Session(plant, sampled.adapter(controller))
+
+    # every mode at once, after the reset synchroniser and before the bias wait ends
+    for _ in range(RESET_CYCLES):
+        run.advance()
+    for word in range(len(controller.FIELDS)):
+        run.pins.update(reg_addr=15 << 3 | word, reg_wdata=controller.encode(entry, word), reg_we=1)
+        run.advance()
+    run.pins.update(reg_addr=0, reg_wdata=0, reg_we=0)
+    if any(stored != entry for stored in run.control.controller.entries):
+        raise ValueError("the register port did not store the mode entries")
+
+    # the mode request, held until busy rises, and the pull-in until busy falls
+    run.pins.update(mode=ratio - 8, mode_req=1)
+    for _ in range(LOCK_LIMIT):
+        run.advance()
+        if run.control.outputs["busy"]:
+            run.pins["mode_req"] = 0
+        elif not run.pins["mode_req"]:
+            break
+    else:
+        raise sim.SimError(f"the loop model did not finish its pull-in within {LOCK_LIMIT} cycles")
+    if locked and not run.control.locked:
+        raise sim.SimError(f"the loop model does not lock at {ratio * measure.REFERENCE_HZ / 1e6:g} MHz ({run.failures()})")
+
+    for _ in range(SETTLE_CYCLES):
+        run.advance()
+    start = len(run.trace.tau)
+    for _ in range(cycles):
+        run.advance()
+    if locked and not all(run.trace.locked[start:]):
+        raise sim.SimError(f"the loop model lost lock at {ratio * measure.REFERENCE_HZ / 1e6:g} MHz")
+    return measure.integrated_jitter(np.asarray(run.trace.tau[start:]))
+
+
+def loop_figures(result, step, lsb, seeds=SEEDS):
+    """Integrated jitter in ps of the loop model on an estimate, the worst over the seeds, and by source.
+
+    A source is run alone with the device noise off and each other quantiser cut to QUIET of its step, except that
+    with the whole fine step the LSB is cut to SLEW_QUIET only, because the pull-in slews six fine codes a cycle and
+    would jump a narrower TDC window.
+    """
+    position = lock_position(result["f0"], step)
+    noise = plant_noise(result)
+    spread = {seed: loop_jitter(position, step, lsb, noise, seed) for seed in seeds}
+    worst_seed, worst = measure.largest(spread)
+    quiet = {"locked": False}
+    figures = {
+        "jitter_ps": worst * 1e12,
+        "jitter_seed_min_ps": min(spread.values()) * 1e12,
+        "jitter_seed": worst_seed,
+        "jitter_device_ps": loop_jitter(position, QUIET * step, QUIET * lsb, noise, **quiet) * 1e12,
+    }
+    for name in DEVICE_SOURCES:
+        figures[f"jitter_{name}_ps"] = loop_jitter(position, QUIET * step, QUIET * lsb, plant_noise(result, [name]), **quiet) * 1e12
+    figures.update(
+        jitter_quantisation_ps=loop_jitter(position, step, lsb, **quiet) * 1e12,
+        jitter_tdc_ps=loop_jitter(position, QUIET * step, lsb, **quiet) * 1e12,
+        jitter_sigma_delta_ps=loop_jitter(position, step, SLEW_QUIET * lsb, **quiet) * 1e12,
+        fine_step_ps=step * 1e12,
+        tdc_lsb_ps=lsb * 1e12,
+        fine_position=position,
+    )
+    return figures
+
 def parse_code(text):
     try:
         code = tuple(int(part) for part in text.split(","))
@@ -640,17 +795,31 @@ def main(argv):
     else:
         codes = choose_codes()
 
+    results = {}
     for (code, f_guess), label in zip(codes, ("fast", "slow")):
-        result = estimate(code, f_guess, label)
+        results[label] = result = estimate(code, f_guess, label, divider=False)
         write_spectra(folder / f"phase_noise_{label}.csv", result)
         for part, value in zip(("hdr", "c", "fine"), code):
             print(f"{label}_{part} = {value}")
         for figure, value in summary(result).items():
             print(f"{label}_est_{figure} = {value:.5g}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    step = measured_step(results["slow"]["code"])
+    spice = resource.getrusage(resource.RUSAGE_CHILDREN)
+    began = resource.getrusage(resource.RUSAGE_SELF)
+    lsb = sim.per_corner(TDC_LSB)
+    figures = loop_figures(results["slow"], step, lsb)
+    for name, value in figures.items():
+        print(f"loop_{name} = {value}" if isinstance(value, int) else f"loop_{name} = {value:.4g}")
+    print(f"noise: loop_jitter_ps is the sampled loop model's estimate from these simulated sensitivities and device noise at "
+          f"{LOOP_RATIO * measure.REFERENCE_HZ / 1e6:g} MHz, with a noiseless reference, the fine step measured here and the "
+          f"tdc bench's LSB at this corner ({lsb * 1e12:.2f} ps), not measured in this run", file=sys.stderr)
 
+    ended = resource.getrusage(resource.RUSAGE_SELF)
+    loop = ended.ru_utime + ended.ru_stime - began.ru_utime - began.ru_stime
+    print(f"loop_cpu_s = {loop:.1f}")
+    print(f"spice_cpu_s = {spice.ru_utime + spice.ru_stime:.1f}")
+    print(f"cpu_s = {spice.ru_utime + spice.ru_stime + ended.ru_utime + ended.ru_stime:.1f}")
 
 if __name__ == "__main__":
     try:
