@@ -679,10 +679,17 @@ def lock_position(f0, step, fine=tuning.FINE_MID, ratio=LOOP_RATIO):
 
 def plant_noise(result, sources=None):
     """The plant's device noise from an estimate: h0 = a / f0^2 and the slow part's S_y, of the named sources or of all."""
-    names = list(result["sources"]) if sources is None else list(sources)
-    picked = {"f0": result["f0"], "sources": {name: result["sources"][name] for name in names}}
-    frequency, density = slow_spectrum(slow_frequency_noise(picked))
-    white = sum(source["a"] for source in picked["sources"].values()) / result["f0"] ** 2
+    try:
+        names = list(result["sources"]) if sources is None else list(sources)
+        picked = {"f0": float(result["f0"]), "sources": {name: result["sources"][name] for name in names}}
+        frequency, density = slow_spectrum(slow_frequency_noise(picked))
+        white = sum(float(source["a"]) for source in picked["sources"].values()) / picked["f0"] ** 2
+    except (KeyError, TypeError) as missing:
+        raise sim.SimError(f"the estimate has no {missing}") from None
+    except ValueError as error:
+        raise sim.SimError(f"the estimate's slow part: {error}") from None
+    if not names or not white > 0 or not np.isfinite(white):
+        raise sim.SimError("the estimate has no positive white FM")
     return {"white": white, "slow": {"frequency": frequency, "density": density}}
 
 
@@ -774,6 +781,17 @@ def loop_figures(result, step, lsb, seeds=SEEDS):
     )
     return figures
 
+LOOP_ROWS = {"total": "jitter_ps", "device": "jitter_device_ps", "ring": "jitter_ring_ps", "header_bias": "jitter_header_bias_ps",
+             "quantisation": "jitter_quantisation_ps", "tdc": "jitter_tdc_ps", "sigma_delta": "jitter_sigma_delta_ps"}
+
+
+def write_loop(path, figures):
+    """The loop model's integrated jitter by source in ps, as CSV."""
+    with open(path, "w") as handle:
+        handle.write("source,jitter_ps\n")
+        for name, key in LOOP_ROWS.items():
+            handle.write(f"{name},{figures[key]:.4f}\n")
+
 def parse_code(text):
     try:
         code = tuple(int(part) for part in text.split(","))
@@ -809,6 +827,7 @@ def main(argv):
     began = resource.getrusage(resource.RUSAGE_SELF)
     lsb = sim.per_corner(TDC_LSB)
     figures = loop_figures(results["slow"], step, lsb)
+    write_loop(folder / "loop_jitter.csv", figures)
     for name, value in figures.items():
         print(f"loop_{name} = {value}" if isinstance(value, int) else f"loop_{name} = {value:.4g}")
     print(f"noise: loop_jitter_ps is the sampled loop model's estimate from these simulated sensitivities and device noise at "

@@ -239,3 +239,139 @@ def test_small_signal_cancels_the_second_order():
     assert noise.small_signal([second], [first], -2)[0] != pytest.approx(s)
     with pytest.raises(ValueError):
         noise.small_signal([1.0], [1.0], 1)
+
+
+# loop model on the estimate
+
+REF_PERIOD = 20e-9
+STEP, LSB = 2.5e-12, 27.4e-12
+
+
+def linear_jitter(white=0.0, lsb=0.0, step=0.0, ratio=8, latency=2):
+    """Integrated jitter of the linear sampled loop: white FM through 1 - H, white TDC error through H and the
+    first-order ΣΔ's phase error, white with a variance of (ratio step)^2 / 12, through 1 - H."""
+    alpha = noise.controller.ALPHA
+    frequency = np.linspace(10e3, 25e6, 100001)
+    loop = noise.measure.open_loop(alpha, alpha ** 2 / 8, latency, frequency)
+    error, through = np.abs(1 / (1 + loop)) ** 2, np.abs(loop / (1 + loop)) ** 2
+    drift = white * REF_PERIOD ** 2 / (4 * np.sin(np.pi * frequency * REF_PERIOD) ** 2)
+    density = error * drift + through * 2 * REF_PERIOD * lsb ** 2 / 12 + error * 2 * REF_PERIOD * (ratio * step) ** 2 / 12
+    return math.sqrt(np.trapezoid(density, frequency))
+
+
+def test_fine_step_from_codes_either_side():
+    period = 2.5e-9
+    below, above = 1 / (period - 16 * STEP), 1 / (period + 16 * STEP)
+    assert noise.fine_step(below, above) == pytest.approx(STEP, rel=1e-9)
+    with pytest.raises(sim.SimError):
+        noise.fine_step(above, below)
+
+
+def test_lock_position_in_fine_codes():
+    # a slow code reaches 400 MHz with less of the fine bank's load
+    assert noise.lock_position(1 / (2.5e-9 + 10 * STEP), STEP) == pytest.approx(54)
+    assert noise.lock_position(1 / (2.5e-9 - 10 * STEP), STEP) == pytest.approx(74)
+    with pytest.raises(sim.SimError):
+        noise.lock_position(1 / (2.5e-9 + 70 * STEP), STEP)
+
+
+def test_loop_plant_reaches_the_mode_at_its_position():
+    model = noise.Plant(noise.loop_parameters(40.25, STEP, LSB))
+    assert model.period(1, 8, 40) == pytest.approx(2.5e-9 - 0.25 * STEP)
+    assert model.period(1, 3, 41) - model.period(1, 3, 40) == pytest.approx(STEP)
+    assert model.lsb == LSB
+
+
+def estimate_of(slow=(1e-3, 1e-5), a=(40.0, 10.0), f0=400e6):
+    frequency = np.array([1e4, 1e6])
+    sources = {name: {"a": value, "frequency": frequency.copy(), "slow": np.array(slow) * share}
+               for name, value, share in zip(("ring", "header_bias"), a, (1.0, 3.0))}
+    return {"f0": f0, "sources": sources}
+
+
+def test_plant_noise_of_all_sources_and_of_one():
+    result = estimate_of()
+    both = noise.plant_noise(result)
+    assert both["white"] == pytest.approx(50 / 400e6 ** 2)
+    np.testing.assert_allclose(both["slow"]["density"], [4e-3 * 1e8 / 16e16, 4e-5 * 1e12 / 16e16], rtol=1e-9)
+    ring = noise.plant_noise(result, ["ring"])
+    assert ring["white"] == pytest.approx(40 / 400e6 ** 2)
+    np.testing.assert_allclose(ring["slow"]["density"], both["slow"]["density"] / 4, rtol=1e-9)
+
+
+def test_plant_noise_refuses_a_missing_or_garbled_spectrum():
+    result = estimate_of()
+    with pytest.raises(sim.SimError):
+        noise.plant_noise(result, ["buffer"])
+    del result["sources"]["ring"]["slow"]
+    with pytest.raises(sim.SimError):
+        noise.plant_noise(result)
+    for bad in (float("nan"), -1e-5, 0.0):
+        with pytest.raises(sim.SimError):
+            noise.plant_noise(estimate_of(slow=(1e-3, bad)))
+    with pytest.raises(sim.SimError):
+        noise.plant_noise(estimate_of(a=(0.0, 0.0)))
+    short = estimate_of()
+    short["sources"]["header_bias"]["frequency"] = np.array([1e4, 1e7])
+    with pytest.raises(sim.SimError):
+        noise.plant_noise(short)
+
+
+def test_white_fm_through_the_loop_known_answer():
+    # quantisers at an eighth of their step, so that white FM alone sets the figure
+    white = 1e-15
+    found = noise.loop_jitter(40.3, STEP / 8, LSB / 8, {"white": white}, locked=False)
+    assert found == pytest.approx(linear_jitter(white), rel=0.05)
+    assert linear_jitter(white) == pytest.approx(7.35e-12, rel=0.01)
+
+
+def test_sigma_delta_alone_known_answer():
+    found = noise.loop_jitter(40.3, STEP, LSB / 2, locked=False)
+    assert found == pytest.approx(linear_jitter(step=STEP), rel=0.05)
+    assert linear_jitter(step=STEP) == pytest.approx(6.10e-12, rel=0.01)
+
+
+def test_white_fm_with_both_quantisers_known_answer():
+    # device noise dithers the TDC, whose error then adds LSB^2 / 12 through the closed loop
+    white = 1e-15
+    found = noise.loop_jitter(40.3, STEP, LSB, {"white": white})
+    assert found == pytest.approx(linear_jitter(white, LSB, STEP), rel=0.06)
+    assert linear_jitter(white, 2 * LSB, STEP) > 1.1 * linear_jitter(white, LSB, STEP)
+
+
+def test_loop_jitter_refuses_a_garbled_spectrum():
+    slow = {"frequency": [1e4, 1e6], "density": [1e-12, float("nan")]}
+    with pytest.raises(ValueError):
+        noise.loop_jitter(40.3, STEP, LSB, {"white": 1e-15, "slow": slow})
+
+
+@pytest.mark.parametrize("values", [(9.0, 9.5, 8.0), (9.5, 8.0, 9.0)])
+def test_loop_figures_take_the_worst_seed(monkeypatch, values):
+    table = dict(zip((11, 12, 13), values))
+
+    def fake(position, step, lsb, noise_level=None, seed=None, **settings):
+        return table[seed] * 1e-12 if noise_level is not None and seed in table else 1e-12
+
+    monkeypatch.setattr(noise, "loop_jitter", fake)
+    figures = noise.loop_figures(estimate_of(), STEP, LSB, seeds=tuple(table))
+    assert figures["jitter_ps"] == pytest.approx(9.5)
+    assert figures["jitter_seed"] == 11 + values.index(9.5)
+    assert figures["jitter_seed_min_ps"] == pytest.approx(8.0)
+
+
+def test_loop_table_round_trip_and_garbled(tmp_path):
+    import plot_noise
+
+    figures = {key: 1.0 + index for index, key in enumerate(noise.LOOP_ROWS.values())}
+    path = tmp_path / "loop_jitter.csv"
+    noise.write_loop(path, figures)
+    table = plot_noise.load_jitter(path)
+    assert table["total"] == pytest.approx(1.0) and table["sigma_delta"] == pytest.approx(7.0)
+    with pytest.raises(SystemExit):
+        plot_noise.load_jitter(tmp_path / "absent.csv")
+    path.write_text(path.read_text().replace("tdc,6.0000", "tdc,six"))
+    with pytest.raises(SystemExit):
+        plot_noise.load_jitter(path)
+    path.write_text("source,jitter_ps\ntotal,9.0\n")
+    with pytest.raises(SystemExit):
+        plot_noise.load_jitter(path)
