@@ -75,9 +75,8 @@ LOOP_RATIO = 8
 TDC_LSB = {"tt": 27.40e-12, "ss": 35.53e-12, "ff": 21.73e-12}
 STEP_SPAN = 16
 SEEDS = (100, 101, 102, 103)
-# a quantiser left out of a run by source is cut to a share of its step, with alpha and beta held, because the TDC's
-# window of 8 LSB either side shrinks with it and must still hold the phase error
-QUIET = 1 / 8
+# shares of its step to which a quantiser left out of a run by source is cut
+QUIET_SHARES = (1 / 8, 1 / 4, 1 / 2)
 SLEW_QUIET = 1 / 2
 DEVICE_SOURCES = ("ring", "header_bias")
 RESET_CYCLES = 4
@@ -703,7 +702,13 @@ def loop_parameters(position, step, lsb, noise=None, ratio=LOOP_RATIO):
 
 
 def loop_jitter(position, step, lsb, noise=None, seed=SEEDS[0], cycles=None, ratio=LOOP_RATIO, locked=True):
-    """Integrated jitter in s, 10 kHz to 25 MHz, of the whole controller run in its mode on the plant of loop_parameters.
+    """Integrated jitter in s of loop_run."""
+    return loop_run(position, step, lsb, noise, seed, cycles, ratio, locked)[0]
+
+
+def loop_run(position, step, lsb, noise=None, seed=SEEDS[0], cycles=None, ratio=LOOP_RATIO, locked=True):
+    """Integrated jitter in s, 10 kHz to 25 MHz, of the whole controller run in its mode on the plant of loop_parameters,
+    and the count of cycles whose TDC code saturated.
 
     The mode's stored gains are those that calibration gives for the controller's alpha and beta = alpha^2 / 8 at
     G/Delta = ratio step / lsb, and they are written through the register port, as the tile would store them. With
@@ -748,33 +753,40 @@ def loop_jitter(position, step, lsb, noise=None, seed=SEEDS[0], cycles=None, rat
         run.advance()
     if locked and not all(run.trace.locked[start:]):
         raise sim.SimError(f"the loop model lost lock at {ratio * measure.REFERENCE_HZ / 1e6:g} MHz")
-    return measure.integrated_jitter(np.asarray(run.trace.tau[start:]))
+    saturated = int(np.count_nonzero(np.abs(run.trace.error[start:]) == measure.TDC_LIMIT))
+    return measure.integrated_jitter(np.asarray(run.trace.tau[start:])), saturated
+
+
+def quiet_jitter(position, step, lsb, noise):
+    """Integrated jitter in s of device noise alone, with both quantisers cut to the least share of QUIET_SHARES at
+    which no TDC code saturates, because a window of 8 LSB either side must still hold the phase error, and that share."""
+    for share in QUIET_SHARES:
+        jitter, saturated = loop_run(position, share * step, share * lsb, noise, locked=False)
+        if not saturated:
+            break
+    return jitter, share
 
 
 def loop_figures(result, step, lsb, seeds=SEEDS):
     """Integrated jitter in ps of the loop model on an estimate, the worst over the seeds, and by source.
 
-    A source is run alone with the device noise off and each other quantiser cut to QUIET of its step, except that
-    with the whole fine step the LSB is cut to SLEW_QUIET only, because the pull-in slews six fine codes a cycle and
-    would jump a narrower TDC window.
+    A source is run alone with the device noise off or each other quantiser cut to a share of its step, with alpha
+    and beta held. With the whole fine step the LSB is cut to SLEW_QUIET only, because the pull-in slews six fine
+    codes a cycle and would jump a narrower TDC window.
     """
     position = lock_position(result["f0"], step)
     noise = plant_noise(result)
     spread = {seed: loop_jitter(position, step, lsb, noise, seed) for seed in seeds}
     worst_seed, worst = measure.largest(spread)
-    quiet = {"locked": False}
-    figures = {
-        "jitter_ps": worst * 1e12,
-        "jitter_seed_min_ps": min(spread.values()) * 1e12,
-        "jitter_seed": worst_seed,
-        "jitter_device_ps": loop_jitter(position, QUIET * step, QUIET * lsb, noise, **quiet) * 1e12,
-    }
-    for name in DEVICE_SOURCES:
-        figures[f"jitter_{name}_ps"] = loop_jitter(position, QUIET * step, QUIET * lsb, plant_noise(result, [name]), **quiet) * 1e12
+    figures = {"jitter_ps": worst * 1e12, "jitter_seed_min_ps": min(spread.values()) * 1e12, "jitter_seed": worst_seed}
+    for name, picked in (("device", None),) + tuple((name, [name]) for name in DEVICE_SOURCES):
+        jitter, share = quiet_jitter(position, step, lsb, plant_noise(result, picked))
+        figures[f"jitter_{name}_ps"] = jitter * 1e12
+        figures[f"{name}_quiet_share"] = share
     figures.update(
-        jitter_quantisation_ps=loop_jitter(position, step, lsb, **quiet) * 1e12,
-        jitter_tdc_ps=loop_jitter(position, QUIET * step, lsb, **quiet) * 1e12,
-        jitter_sigma_delta_ps=loop_jitter(position, step, SLEW_QUIET * lsb, **quiet) * 1e12,
+        jitter_quantisation_ps=loop_jitter(position, step, lsb, locked=False) * 1e12,
+        jitter_tdc_ps=loop_jitter(position, QUIET_SHARES[0] * step, lsb, locked=False) * 1e12,
+        jitter_sigma_delta_ps=loop_jitter(position, step, SLEW_QUIET * lsb, locked=False) * 1e12,
         fine_step_ps=step * 1e12,
         tdc_lsb_ps=lsb * 1e12,
         fine_position=position,

@@ -349,14 +349,26 @@ def test_loop_jitter_refuses_a_garbled_spectrum():
 def test_loop_figures_take_the_worst_seed(monkeypatch, values):
     table = dict(zip((11, 12, 13), values))
 
-    def fake(position, step, lsb, noise_level=None, seed=None, **settings):
-        return table[seed] * 1e-12 if noise_level is not None and seed in table else 1e-12
+    def fake(position, step, lsb, noise_level=None, seed=None, *rest, **settings):
+        return (table[seed] * 1e-12 if noise_level is not None and seed in table else 1e-12), 0
 
-    monkeypatch.setattr(noise, "loop_jitter", fake)
+    monkeypatch.setattr(noise, "loop_run", fake)
     figures = noise.loop_figures(estimate_of(), STEP, LSB, seeds=tuple(table))
     assert figures["jitter_ps"] == pytest.approx(9.5)
     assert figures["jitter_seed"] == 11 + values.index(9.5)
     assert figures["jitter_seed_min_ps"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("saturating, expected", [((1 / 8,), 1 / 4), ((), 1 / 8), ((1 / 8, 1 / 4), 1 / 2)])
+def test_device_alone_takes_the_least_share_that_holds_the_window(monkeypatch, saturating, expected):
+    def fake(position, step, lsb, noise_level=None, *rest, **settings):
+        share = lsb / LSB
+        assert step / STEP == pytest.approx(share)
+        return share * 1e-12, int(any(share == pytest.approx(value) for value in saturating))
+
+    monkeypatch.setattr(noise, "loop_run", fake)
+    jitter, share = noise.quiet_jitter(40.3, STEP, LSB, {"white": 1e-15})
+    assert share == pytest.approx(expected) and jitter == pytest.approx(expected * 1e-12)
 
 
 def test_loop_table_round_trip_and_garbled(tmp_path):
