@@ -63,7 +63,8 @@ SENSE_OHMS = 1
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 2
 WHITE_FROM = 100e6
 BUFFER_STOP = 10e9
-HEADER_DEVICES = ("xmph", "xmps", "xmh")
+# header segments, their switches, dump path and switch drivers
+HEADER_DEVICES = ("xmph", "xmps", "xmpd", "xmrl", "xrl", "xmrf", "xmh", "xmb", "xmq")
 SOURCES = ("ring", "header_bias", "buffer")
 
 OFFSETS = np.logspace(4, 8, 41)
@@ -109,8 +110,9 @@ def one_thread(text):
 
 def choose_codes(targets=TARGETS):
     """Codes near each target: the header from a sweep at mid codes, then the coarse code from the period's line."""
-    mid = [(hdr, tuning.COARSE_MID, tuning.FINE_MID) for hdr in tuning.HEADERS]
-    headers = dict(zip(tuning.HEADERS, frequencies(mid, "noise_header")))
+    swept = distinct_headers()
+    mid = [(hdr, tuning.COARSE_MID, tuning.FINE_MID) for hdr in swept]
+    headers = dict(zip(swept, frequencies(mid, "noise_header")))
     chosen = {target: tuning.nearest(headers, target) for target in targets}
 
     ends = []
@@ -124,6 +126,11 @@ def choose_codes(targets=TARGETS):
         c, period = coarse_for(fast, slow, target)
         codes.append(((chosen[target], c, tuning.FINE_MID), 1 / period))
     return codes
+
+
+def distinct_headers(headers=tuning.HEADERS):
+    """Headers less those whose code is a multiple of four, which carry the current of the header below them."""
+    return tuple(hdr for hdr in headers if hdr % 4)
 
 
 def coarse_for(f_fast, f_slow, target, top=None):

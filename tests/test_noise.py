@@ -152,6 +152,9 @@ def test_read_raw_and_device_densities_of_a_case():
 def test_source_of_header_and_buffer():
     assert noise.source_of("m.xring.xmph2.msky130_fd_pr__pfet_01v8_lvt") == "header_bias"
     assert noise.source_of("m.xring.xmrp0.msky130_fd_pr__pfet_01v8") == "ring"
+    assert noise.source_of("m.xring.xmpd3.msky130_fd_pr__pfet_01v8") == "header_bias"
+    assert noise.source_of("m.xring.xmqn1.msky130_fd_pr__nfet_01v8") == "header_bias"
+    assert noise.source_of("m.xring.xfu2_0.xmhold.msky130_fd_pr__pfet_01v8") == "ring"
     assert noise.source_of("m.xbuf.xmn1.msky130_fd_pr__nfet_01v8") == "buffer"
     with pytest.raises(sim.SimError):
         noise.source_of("m.xtdc.xm1.msky130_fd_pr__nfet_01v8")
@@ -186,7 +189,7 @@ def test_negative_or_nan_densities_fail():
 
 def test_parse_code_rejects_garbled_codes():
     assert noise.parse_code("4,8,64") == (4, 8, 64)
-    for text in ("4,8", "4,x,64", "9,8,64"):
+    for text in ("4,8", "4,x,64", "16,8,64"):
         with pytest.raises(ValueError):
             noise.parse_code(text)
 
@@ -387,3 +390,8 @@ def test_loop_table_round_trip_and_garbled(tmp_path):
     path.write_text("source,jitter_ps\ntotal,9.0\n")
     with pytest.raises(SystemExit):
         plot_noise.load_jitter(path)
+
+
+def test_distinct_headers_leave_out_the_repeated_currents():
+    assert noise.distinct_headers(range(1, 16)) == (1, 2, 3, 5, 6, 7, 9, 10, 11, 13, 14, 15)
+    assert noise.distinct_headers((1, 2, 3)) == (1, 2, 3)
