@@ -14,6 +14,7 @@ COLOURS = {"ring": "tab:blue", "header_bias": "tab:orange", "buffer": "tab:green
 SOURCES = ("total", "device", "ring", "header_bias", "quantisation", "tdc", "sigma_delta")
 NAMES = {"total": "all sources", "device": "device noise", "ring": "ring", "header_bias": "header and bias",
          "quantisation": "TDC and ΣΔ", "tdc": "TDC", "sigma_delta": "ΣΔ"}
+LIMIT_PS = 15
 
 
 def load(path):
@@ -56,7 +57,7 @@ def main():
     parser.add_argument("--run", required=True, help="the run named in the title, for example the command and commit")
     args = parser.parse_args()
 
-    figure, axes = plt.subplots(1, 3, figsize=(12, 3.8), dpi=90, gridspec_kw={"width_ratios": [1, 1, 0.8]})
+    figure, axes = plt.subplots(1, 3, figsize=(12.5, 3.9), dpi=90, gridspec_kw={"width_ratios": [1, 1, 0.8]})
     for axis, label in zip(axes, LABELS):
         table = load(Path(args.folder) / f"phase_noise_{label}.csv")
         for name, values in table.items():
@@ -78,9 +79,11 @@ def main():
     for row, name in zip(rows, SOURCES):
         axes[2].text(jitter[name], row, f" {jitter[name]:.2f}", va="center", fontsize=8)
     axes[2].set_yticks(rows, [NAMES[name] for name in SOURCES], fontsize=8)
-    axes[2].axvline(15, color="tab:red", linewidth=0.8)
-    axes[2].set_xlim(0, max(16.5, 1.15 * max(jitter.values())))
-    axes[2].set_xlabel("integrated jitter, 10 kHz to 25 MHz (ps rms)")
+    axes[2].axvline(LIMIT_PS, color="tab:red", linewidth=0.8)
+    axes[2].text(LIMIT_PS, rows[-1] - 0.8, " 15 ps", color="tab:red", fontsize=8, va="bottom")
+    axes[2].set_xlim(0, max(18, 1.15 * max(jitter.values())))
+    axes[2].set_ylim(rows[-1] - 1, rows[0] + 0.6)
+    axes[2].set_xlabel("jitter, 10 kHz to 25 MHz (ps rms)")
     axes[2].set_title("loop model at 400 MHz, each source alone", fontsize=9)
 
     figure.suptitle(f"estimates from kick sensitivities and .noise, reference noiseless; {args.run}", fontsize=9)
