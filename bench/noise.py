@@ -1,9 +1,10 @@
-"""Open-loop phase noise of the oscillator, estimated from simulated sensitivities and device noise.
+"""Open-loop phase noise of the oscillator and the locked loop's jitter, estimated from simulated sensitivities and device noise.
 
 ngspice's devices are silent in transient, so the estimate has two halves. Small charge kicks in one
 transient give each ring node's impulse sensitivity, and .noise with the ring held at states along its
 cycle gives every device's current noise density at each node. Their combination follows Hajimiri and
-Lee, "A general theory of phase noise in electrical oscillators" (IEEE JSSC, 1998).
+Lee, "A general theory of phase noise in electrical oscillators" (IEEE JSSC, 1998). The sampled loop model
+then runs on the estimate near 400 MHz, with the reference taken as noiseless.
 """
 
 import math
@@ -87,14 +88,13 @@ SETTLE_CYCLES = 400
 
 # code choice
 
-def frequencies(points, name):
-    """Frequencies of codes from tuning's stepped runs, each ngspice on one thread.
+def frequencies(groups, name):
+    """Frequencies of codes from tuning's stepped runs, one for each group of codes, each ngspice on one thread.
 
     The codes only need to land near their targets, because the kick runs measure their own frequency,
     so the steps are set for 800 MHz, the settling is cut and the divider's clock input stands in for the divider.
     """
-    decks = tuning.sweep_decks(name, tuning.split(points, PARALLEL), settle=CHOICE_SETTLE, window=CHOICE_WINDOW,
-                               fastest=CHOICE_FASTEST, divider=False)
+    decks = tuning.sweep_decks(name, groups, settle=CHOICE_SETTLE, window=CHOICE_WINDOW, fastest=CHOICE_FASTEST, divider=False)
     dco.run_pool([(label, one_thread(text)) for label, text, _ in decks], PARALLEL)
     result = []
     for label, _, codes in decks:
@@ -112,12 +112,11 @@ def choose_codes(targets=TARGETS):
     """Codes near each target: the header from a sweep at mid codes, then the coarse code from the period's line."""
     swept = distinct_headers()
     mid = [(hdr, tuning.COARSE_MID, tuning.FINE_MID) for hdr in swept]
-    headers = dict(zip(swept, frequencies(mid, "noise_header")))
+    headers = dict(zip(swept, frequencies(tuning.split(mid, PARALLEL), "noise_header")))
     chosen = {target: tuning.nearest(headers, target) for target in targets}
 
-    ends = []
-    for target in targets:
-        ends += [(chosen[target], 0, tuning.FINE_MID), (chosen[target], tuning.COARSE_TOP, tuning.FINE_MID)]
+    # one run for each header, because 5 ns after a header step the frequency is still several percent off
+    ends = [[(chosen[target], 0, tuning.FINE_MID), (chosen[target], tuning.COARSE_TOP, tuning.FINE_MID)] for target in targets]
     measured = frequencies(ends, "noise_coarse")
 
     codes = []
@@ -828,7 +827,7 @@ def main(argv):
         if len(argv) != len(TARGETS):
             raise ValueError(f"give {len(TARGETS)} codes, one near each of {', '.join(f'{target / 1e6:g}' for target in TARGETS)} MHz")
         codes = [parse_code(text) for text in argv]
-        codes = list(zip(codes, frequencies(codes, "noise_given")))
+        codes = list(zip(codes, frequencies([[code] for code in codes], "noise_given")))
     else:
         codes = choose_codes()
 
