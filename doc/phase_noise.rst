@@ -274,4 +274,4 @@ The fit b describes the slow part only below the corner of the vbp filter, above
 Plot
 ----
 
-doc/phase_noise.png shows L(f) by source at both codes and the loop model's jitter by source at 400 MHz. It is drawn by ``python3 bench/plot_noise.py FOLDER doc/phase_noise.png --run "..."`` from the CSV files that the bench writes into its run folder (``phase_noise_fast.csv``, ``phase_noise_slow.csv`` and ``loop_jitter.csv``), and the title names the run. The present plot is from the run at tt above.
+doc/phase_noise.png shows L(f) by source at both codes and the loop model's jitter by source at 400 MHz. It is drawn by ``python3 bench/plot_noise.py FOLDER doc/phase_noise.png --run "..."`` from the CSV files that the bench writes into its run folder (``phase_noise_fast.csv``, ``phase_noise_slow.csv`` and ``loop_jitter.csv``), and the title names the run. The present plot is from the run at tt above, on commit f28a09d.
