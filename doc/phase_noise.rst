@@ -253,16 +253,27 @@ header and bias at 1 MHz, code near 400 MHz (dBc/Hz)     −95.8        −95.7 
 noise_jitter                                             missed       missed       met
 =======================================================  ===========  ===========  ===========
 
-The header and bias devices rise by 12 to 14 dB at 1 MHz and alone give 13 to 15 ps, against 3.4 to 4.0 ps with the capacitor, so the fault fails the row at tt and ss. At ff it reads 14.89 ps and passes, because the TDC's 21.7 ps LSB leaves the least quantisation to add to the device noise there. The design is not changed for the fault, and the row is caught at two of the three corners.
+The header and bias devices rise by 12 to 14 dB at 1 MHz and alone give 13.2 to 14.5 ps, against 3.4 to 4.0 ps with the capacitor, so the fault fails the row at tt and ss. At ff it reads 14.89 ps and passes, because the TDC's 21.7 ps LSB leaves the least quantisation to add to the device noise there. The design is not changed for the fault, and the row is caught at two of the three corners.
 
 CPU
 ---
 
 Each figure is the user and system time of the whole ``signoff sim`` run, in CPU-seconds, from ``/usr/bin/time``. Other runs shared the machine throughout, and the same bench at tt took 386 CPU-s on commit c58c6e5, where both chosen headers' coarse ends still shared one run, against 439 on f28a09d.
 
-RESULTS_OLD
+=====================================================================  =========  =========  =========
+Run                                                                    tt         ss         ff
+=====================================================================  =========  =========  =========
+bench before the loop estimate, four-segment ring (commit 020f1c1)     625        623 (1)    1103
+this bench (commit f28a09d)                                            439        349        406
+this bench with the fault                                              342        300        392
+bench before the loop estimate, three-segment ring (commit d510af0)    467
+this bench's first form, three-segment ring (commit 9e001b0)           301
+the same with the fault (commit daa8305)                               304
+=====================================================================  =========  =========  =========
 
-The cut comes from the divider's clock input (4 fF) standing in for the divider in every deck, as in the model bench, where it cut the noise runs' CPU by about 60% and moved jitter_ps at tt from 9.168 to 9.214 ps. The loop model adds 15 to 21 CPU-s, the fine-step run a few more. Headers 4, 8 and 12 are left out of the header sweep.
+The runs of commit 020f1c1 were made on a copy of it whose bench ran one ngspice at a time, as every other run here. (1) That run failed on the code choice across a header step (see Noise bench code choice across a header step) before the .noise run at its 400 MHz code, so a whole run would take more. Of this bench's own cpu_s (437, 347 and 405 CPU-s at tt, ss and ff), ngspice took 414, 321 and 381 and the loop model 14.8, 15.3 and 16.8.
+
+The cut comes from the divider's clock input (4 fF) standing in for the divider in every deck, as in the model bench, where it cut the noise runs' CPU by about 60% and moved jitter_ps at tt from 9.168 to 9.214 ps. The loop model adds 15 to 21 CPU-s and the bench one short stepped run for Δ, while headers 4, 8 and 12 are left out of the header sweep.
 
 Use in the loop model
 ---------------------
