@@ -1,6 +1,7 @@
 """Model parameters from block measurements."""
 
 import numpy as np
+from scipy import optimize
 
 from plant import FINE_BINARY, FINE_UNARY, REFERENCE_HZ, line_levels
 
@@ -14,15 +15,22 @@ BENCH_RELEASE_SHARE = 0.4
 
 
 def dco_header(points):
-    """Coarse polynomial and fine line weights of one header from {(c, fine): period in s}.
+    """Coarse polynomial, fine line weights and the coarse-by-fine scale of one header from {(c, fine): period in s}.
 
     The period is taken as a polynomial in the coarse code (quadratic with three or more coarse
-    codes, linear with two) plus one weight for every fine line, which is the ring's load over its
-    header current with every bank unit alike. The binary groups are fitted one by one and the unary
-    lines by their stage spread, one weight for lines three apart, so codes 16, 32 and 48 fix the
-    three and any further unary code checks them. Where a fine code with more than one line set is
-    measured, a bend term in the square of the fine code joins them, because the ring's period
-    bends with its load and lines read alone from fine 0 would take that bend into their weights.
+    codes, linear with two) plus the fine bank's part, one weight for every fine line, which is the
+    ring's load over its header current with every bank unit alike. The binary groups are fitted one
+    by one and the unary lines by their stage spread, one weight for lines three apart, so codes 16,
+    32 and 48 fix the three and any further unary code checks them. Where a fine code with more than
+    one line set is measured, a bend term in the square of the fine code joins them, because the
+    ring's period bends with its load and lines read alone from fine 0 would take that bend into
+    their weights.
+
+    The weights are read at the coarse code that holds most fine points (the home row). Fine points
+    at one or two further coarse codes give the fine part a scale, linear or quadratic in the coarse
+    code and 1 on the home row, because the same load adds more period where the coarse bank has
+    already bent the ring further. The scale enters as a product, so it is found by a search over its
+    one or two coefficients with the rest solved by least squares at each step.
     """
     if not points:
         raise ValueError("no oscillator points to fit")
@@ -36,21 +44,49 @@ def dco_header(points):
         raise ValueError("an oscillator period is missing or not positive")
 
     levels = np.array([line_levels(fine) for _, fine in codes], float)
-    columns = [np.array([c ** power for c, _ in codes], float) for power in range(degree, -1, -1)]
-    columns += [levels[:, line] for line in range(FINE_BINARY)]
-    columns += [levels[:, FINE_BINARY:][:, [share == group for share in UNARY_SHARE]].sum(axis=1) for group in range(UNARY_SHARES)]
+    coarse_columns = [np.array([c ** power for c, _ in codes], float) for power in range(degree, -1, -1)]
+    fine_columns = [levels[:, line] for line in range(FINE_BINARY)]
+    fine_columns += [levels[:, FINE_BINARY:][:, [share == group for share in UNARY_SHARE]].sum(axis=1) for group in range(UNARY_SHARES)]
     bend = bool(np.any(levels.sum(axis=1) > 1))
     if bend:
-        columns.append(np.array([fine ** 2 for _, fine in codes], float))
-    matrix = np.column_stack(columns)
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        fine_columns.append(np.array([fine ** 2 for _, fine in codes], float))
+    coarse_part, fine_part = np.column_stack(coarse_columns), np.column_stack(fine_columns)
+    if np.linalg.matrix_rank(np.hstack([coarse_part, fine_part])) < coarse_part.shape[1] + fine_part.shape[1]:
         raise ValueError("the points do not set every fine line and coarse coefficient")
-    solution, *_ = np.linalg.lstsq(matrix, periods, rcond=None)
+
+    rows = {}
+    for c, fine in codes:
+        if fine:
+            rows[c] = rows.get(c, 0) + 1
+    home = max(rows, key=lambda c: (rows[c], -c))
+    cross = min(2, len(rows) - 1)
+    offset = np.array([c - home for c, _ in codes], float)
+
+    # periods in ps, so that the search works on numbers near one
+    target = periods * 1e12
+
+    def solved(shape):
+        scale = 1 + sum((value * offset ** (power + 1) for power, value in enumerate(shape)), np.zeros(offset.size))
+        matrix = np.hstack([coarse_part, fine_part * scale[:, None]])
+        solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        return solution, matrix @ solution - target
+
+    shape = np.zeros(cross)
+    if cross:
+        shape = optimize.least_squares(lambda value: solved(value)[1], shape, xtol=1e-15, ftol=1e-15, gtol=1e-15).x
+    solution, _ = solved(shape)
+    solution = solution * 1e-12
+
     binary = solution[degree + 1:degree + 1 + FINE_BINARY]
     shares = solution[degree + 1 + FINE_BINARY:degree + 1 + FINE_BINARY + UNARY_SHARES]
     entry = {"coarse": solution[:degree + 1].tolist(), "fine": binary.tolist() + [float(shares[share]) for share in UNARY_SHARE]}
     if bend:
         entry["bend"] = float(solution[-1])
+    if cross:
+        scale = np.poly1d([1.0])
+        for power, value in enumerate(shape):
+            scale = scale + value * np.poly1d([1.0, -home]) ** (power + 1)
+        entry["scale"] = scale.coeffs.tolist()
     return entry
 
 

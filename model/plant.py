@@ -52,7 +52,11 @@ def _check(params):
             coarse, fine = np.asarray(entry["coarse"], float), np.asarray(entry["fine"], float)
             if coarse.ndim != 1 or not 1 <= coarse.size <= 3 or fine.shape != (FINE_LINES,):
                 raise ValueError(f"header {hdr} needs up to three coarse coefficients and {FINE_LINES} fine line weights")
-            if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine)) and np.isfinite(entry.get("bend", 0.0))):
+            scale = np.asarray(entry.get("scale", [1.0]), float)
+            if scale.ndim != 1 or not 1 <= scale.size <= 3:
+                raise ValueError(f"header {hdr} needs up to three coefficients of its fine scale")
+            if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine)) and np.isfinite(entry.get("bend", 0.0))
+                    and np.all(np.isfinite(scale))):
                 raise ValueError(f"header {hdr} has a coefficient that is not finite")
     if len({point["temp"] for point in points}) != len(points):
         raise ValueError("two temperature points share one temperature")
@@ -170,15 +174,16 @@ class Plant:
         self.offsets = np.array([point["tdc_offset"] for point in points], float)
         self.headers = {}
         for hdr in header_table(params):
-            coarse = np.zeros((len(points), 3))
-            for index, point in enumerate(points):
-                entry = point["headers"].get(hdr, point["headers"].get(str(hdr)))
+            entries = [point["headers"].get(hdr) or point["headers"][str(hdr)] for point in points]
+            coarse, scale = np.zeros((len(points), 3)), np.zeros((len(points), 3))
+            for index, entry in enumerate(entries):
                 values = np.asarray(entry["coarse"], float)
                 coarse[index, 3 - values.size:] = values
-            entries = [point["headers"].get(hdr) or point["headers"][str(hdr)] for point in points]
+                values = np.asarray(entry.get("scale", [1.0]), float)
+                scale[index, 3 - values.size:] = values
             fine = np.array([entry["fine"] for entry in entries], float)
             bend = np.array([entry.get("bend", 0.0) for entry in entries], float)
-            self.headers[hdr] = (coarse, fine, bend)
+            self.headers[hdr] = (coarse, fine, bend, scale)
         self.partial = {hdr for hdr in self.headers
                         if any((point["headers"].get(hdr) or point["headers"][str(hdr)]).get("partial") for point in points)}
         self.temperature = float(self.temps[0] if temperature is None else temperature)
@@ -243,8 +248,8 @@ class Plant:
             raise ValueError(f"code c = {c}, fine = {fine} is out of range")
         if int(hdr) in self.partial and (c, fine) not in ((0, 0), (COARSE_TOP, FINE_TOP)):
             raise Unmeasured(int(hdr), c, fine)
-        coarse, weights, bend = self._weights(int(hdr))
-        value = float(np.polyval(coarse, c) + weights @ LEVELS[int(fine)] + bend * int(fine) ** 2)
+        coarse, weights, bend, scale = self._weights(int(hdr))
+        value = float(np.polyval(coarse, c) + np.polyval(scale, c) * (weights @ LEVELS[int(fine)] + bend * int(fine) ** 2))
         if not value > 0:
             raise ValueError(f"code ({hdr}, {c}, {fine}) has no positive period")
         return value

@@ -337,6 +337,62 @@ def test_fit_takes_one_unary_weight_for_lines_three_apart():
             fit.dco_header({key: value for key, value in points.items() if key[1] not in (missing, 64)})
 
 
+def loaded_ring(c, fine, bow=-0.03):
+    """A ring whose period bows with its whole load, coarse and fine, so the fine bank adds more or less period at
+    each coarse code, about 1.3 % more at coarse 2 than at coarse 7 with the default bow, as at ff in header 2."""
+    load = 1.0 + 0.04 * c + 0.0011 * (plant.line_levels(fine) @ np.array(plant.LINE_UNITS))
+    return 1e-9 * load * (1 + bow * load)
+
+
+FINE_ROW = {(7, fine): None for fine in (1, 2, 4, 8, 16, 32, 48, 64, 63, 127)}
+COARSE_ENDS = {(c, 0): None for c in (0, 7, 15)}
+
+
+def check_error(found, code):
+    model = plant.Plant(fit.parameters([{"temp": 25.0, "tdc_lsb": LSB, "tdc_offset": 0.0, "headers": {2: found}}],
+                                       {"release_offset": -1, "delay": 0.0}))
+    return model.period(2, *code) / loaded_ring(*code) - 1
+
+
+def test_fit_with_a_cross_term_meets_a_code_off_every_row_that_a_separable_fit_misses():
+    separable = {code: loaded_ring(*code) for code in {**COARSE_ENDS, **FINE_ROW}}
+    crossed = separable | {(c, 127): loaded_ring(c, 127) for c in (0, 15)}
+    apart, together = fit.dco_header(separable), fit.dco_header(crossed)
+    assert "scale" not in apart
+    assert np.polyval(together["scale"], 7) == pytest.approx(1.0, abs=1e-9)
+    assert np.polyval(together["scale"], 2) > 1.005
+
+    # the check tolerance is 0.02 %, the stored code of mode 8 at ff serves as the code off every row
+    assert abs(check_error(apart, (2, 59))) > 2e-4
+    assert abs(check_error(together, (2, 59))) < 2e-5
+    for code in ((1, 5), (4, 100), (12, 37), (14, 120)):
+        assert abs(check_error(together, code)) < 1e-4
+
+    # the sign of the cross term is read, not assumed
+    flipped = {code: loaded_ring(*code, bow=0.03) for code in crossed}
+    assert np.polyval(fit.dco_header(flipped)["scale"], 2) < 0.995
+
+
+def test_fit_with_three_rows_takes_a_quadratic_scale():
+    truth = params()
+    truth["points"][0]["headers"][4]["scale"] = np.polyfit([0, 7, 15], [1.02, 1.0, 0.99], 2).tolist()
+    model = plant.Plant(truth)
+    points = {(c, 0): model.period(4, c, 0) for c in (0, 7, 15)}
+    points.update({(7, fine): model.period(4, 7, fine) for fine in (1, 2, 4, 8, 16, 32, 48, 64)})
+    points.update({(c, 127): model.period(4, c, 127) for c in (0, 15)})
+    found = fit.dco_header(points)
+    assert found["scale"] == pytest.approx(truth["points"][0]["headers"][4]["scale"], rel=1e-6, abs=1e-9)
+    assert found["fine"] == pytest.approx(truth["points"][0]["headers"][4]["fine"], rel=1e-6)
+
+
+def test_a_garbled_fine_scale_fails():
+    for scale in ([float("nan")], [1.0, 0.0, 0.0, 1.0], []):
+        table = params()
+        table["points"][0]["headers"][4]["scale"] = scale
+        with pytest.raises(ValueError):
+            plant.Plant(table)
+
+
 def test_fine_lines_decode_the_code_as_the_controller_does():
     assert plant.fine_lines(0) == (0, 0)
     assert plant.fine_lines(15) == (15, 0)
