@@ -36,6 +36,9 @@ SETTLE_CYCLES = 240
 # correction check only from cycle 40 to 44 on, so 48 cycles hold both
 STEP_CYCLES = 48
 HOLD = 20
+# the static phase error is read only where the last two means of HOLD cycles agree this closely, as phase.settled
+# judges the model's settling run
+SETTLED_LSB = 0.2
 FIRST_EDGE = 10e-9
 # REF edges after the release wait this long past their place until the step run has seen the first DIV edge
 PARK = 5e-9
@@ -154,13 +157,24 @@ def preset_levels(codes, vdd):
 
 
 COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *FINE_NETS]
+RAIL_COLUMNS = [*COLUMNS, "osc"]
 
 
-def deck(name, codes, release, vdd, stop, lead=None, vring=None):
-    """The corner's whole transistor deck in mode 8 with the controller in d_cosim."""
+def time_step(hdr):
+    """The time step of the fit's decks of a header, which the transistor deck shares, because the ring's period moves
+    with the step by some 150 ppm between 15 and 25 ps."""
+    return 1 / (dco.fastest(hdr) * tuning.STEPS_PER_CYCLE)
+
+
+def deck(name, codes, release, vdd, stop, lead=None, vring=None, osc=False):
+    """The corner's whole transistor deck in mode 8 with the controller in d_cosim, at the time step of the fit's decks
+    of the header."""
     header, netlist, _ = sim.context()
     analog = ["vdd", "0", "en", "ref", *port_nets(), "clk_out", "div", *[f"q{index}" for index in range(16)]]
     saved = "v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v({node})" for node in FINE_NETS)
+    if osc:
+        saved += " v(xa.osc)"
+    step = time_step(codes["hdr"])
     lines = [
         f"* larvet loop {name}",
         f'.include "{header}"',
@@ -188,7 +202,7 @@ def deck(name, codes, release, vdd, stop, lead=None, vring=None):
         ".options klu",
         ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(codes, vdd))
         + (f" v(xa.vring)={vring:.4f}" if vring else ""),
-        f".tran 25p {stop:.6e} 0 25p",
+        f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
         ".save " + saved,
         ".control",
         # trtol back to ngspice's own 7, as in the block benches, since the A devices here carry no analog state
@@ -218,6 +232,30 @@ def step_stop(release):
     """End of the step run: half a period past the last of its STEP_CYCLES REF edges, which come up to PARK late, so
     that the DIV edge paired with that edge is inside the run too."""
     return release_time(release) + STEP_CYCLES * PERIOD + PARK + PERIOD / 2
+
+
+# the rail run holds the stored codes with the divider in reset; vring has settled from the operating point by
+# RAIL_READ, as in the fit's decks, whose first kept code starts some 27 ns in
+RAIL_STOP = FIRST_EDGE + 2 * PERIOD
+RAIL_READ = 30e-9
+
+
+def rail_reading(table):
+    """vring's mean and the ring's frequency from RAIL_READ to the end of the rail run."""
+    time = np.asarray(table["time"], float)
+    if time.size < 10 or time[-1] < RAIL_STOP * 0.99:
+        raise sim.SimError("the rail run ended early")
+    inside = time >= RAIL_READ
+    vring = float(np.trapezoid(table["vring"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return vring, tuning.window_frequency(time, table["osc"], RAIL_READ, time[-1], least=8)
+
+
+def held_drift(errors, hold=HOLD):
+    """The mean of the last hold errors less the mean of the hold before them."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 * hold or not np.all(np.isfinite(errors[-2 * hold:])):
+        raise sim.SimError(f"{errors.size} phase errors, fewer than two means of {hold}")
+    return float(errors[-hold:].mean() - errors[-2 * hold:-hold].mean())
 
 
 def first_edges(table, vdd):
@@ -254,16 +292,8 @@ def band_points(hdr):
 
 
 def header_points(hdr):
-    """Round two's codes of a header: the model bench's own deck of it, with the model bench's check code moved to this
-    header last, which reads the fit away from its own points. Header 4's deck holds it (model.CHECK) already."""
-    points = model.header_codes(hdr, True)
-    check = check_code(hdr)
-    return points if check in points else points + [check]
-
-
-def check_code(hdr):
-    """model.CHECK's coarse and fine codes in header hdr."""
-    return (hdr, *model.CHECK[1:])
+    """Round two's codes of a header: the model bench's own deck of it."""
+    return model.header_codes(hdr, True)
 
 
 def header_decks(label, hdr, points):
@@ -370,7 +400,7 @@ class Fit:
     def __init__(self, own):
         self.own = own
         _, vdd, _ = sim.corner()
-        self.full, self.table, self.checks, self.points, self.cpu, self.visited = [], {}, {}, 0, {}, []
+        self.full, self.table, self.points, self.cpu, self.visited = [], {}, 0, {}, []
         began = model.cpu_seconds()
         start = controller.DEFAULTS["HDR_START"]
         band = header_decks("loop_band", start, band_points(start))
@@ -410,7 +440,6 @@ class Fit:
         dco.run_pool([(name, text) for name, text, _, _ in plans], PARALLEL)
         self.table = {code: hertz for code, hertz in self.table.items() if code[0] != hdr}
         self.add(plans)
-        self.checks[hdr] = self.table.pop(check_code(hdr))
         self.full.append(hdr)
         if hdr not in self.visited:
             self.visited.append(hdr)
@@ -430,9 +459,18 @@ class Fit:
             self.cpu["cold_start"] = (self.cpu.get("cold_start", 0.0) + model.cpu_seconds() - began
                                       - (self.cpu["round_one"] - before))
 
-    def check_error(self, hdr):
-        """The fit's error at the check code of a header measured in full."""
-        return Plant(self.params, self.own).frequency(*check_code(hdr)) / self.checks[hdr] - 1
+    def check_error(self, code):
+        """The fit's error at a code of a header measured in full, from a deck of that header with the code twice, the
+        first copy dropped."""
+        if code[0] not in self.full:
+            raise sim.SimError(f"the check code {code} lies in a header that is not measured in full")
+        began = model.cpu_seconds()
+        plans = header_decks("loop_check", code[0], [code, code])
+        dco.run_pool([(name, text) for name, text, _, _ in plans], PARALLEL)
+        self.points += 2
+        measured = model.dco_table(plans)[code]
+        self.cpu["check"] = model.cpu_seconds() - began
+        return Plant(self.params, self.own).frequency(*code) / measured - 1
 
 
 def cold_session(params, own):
@@ -687,17 +725,18 @@ def main():
         step_share = (plant.frequency(codes["hdr"], codes["c"], max(codes["fine"] - 1, 0))
                       - plant.frequency(codes["hdr"], codes["c"], min(codes["fine"] + 1, 127))) / 2 / plant.frequency(
                           codes["hdr"], codes["c"], codes["fine"])
-    info["check_error"] = model_fit.check_error(codes["hdr"])
+    check = model.check_code(codes["hdr"], codes["c"], codes["fine"])
+    info["check_error"] = model_fit.check_error(check)
     spent.update(model_fit.cpu)
     compile_controller(folder, codes)
 
-    # the ring's rail while it runs, so that the step run starts there
-    rail_stop = FIRST_EDGE + 2 * PERIOD
+    # the ring's rail and frequency at the stored codes in this deck, so that the step run starts there and the fit is
+    # read against the deck itself
     mark = model.cpu_seconds()
-    sim.run("loop_rail", deck("loop_rail", codes, 2, vdd, rail_stop))
-    table = read("loop_rail")
-    running = table["time"] > FIRST_EDGE
-    vring = float(np.trapezoid(table["vring"][running], table["time"][running]) / (table["time"][-1] - FIRST_EDGE))
+    sim.run("loop_rail", deck("loop_rail", codes, 2, vdd, RAIL_STOP, osc=True))
+    table = sim.read_wrdata(folder / "loop_rail.txt", RAIL_COLUMNS)
+    vring, rail_hz = rail_reading(table)
+    deck_error = plant.frequency(codes["hdr"], codes["c"], codes["fine"]) / rail_hz - 1
     spent["loop_rail"], mark = model.cpu_seconds() - mark, model.cpu_seconds()
 
     # two-run form, since the whole deck from a 1 ns step runs past 30 minutes a corner: the settling run on
@@ -734,6 +773,8 @@ def main():
     steady = phase.settled(errors, lsb)
     settle_cycle = phase.settling_cycle(errors)
     held = phase.lock_figures(step_errors, True, HOLD)
+    step_drift = held_drift(step_errors, HOLD)
+    step_settled = abs(step_drift) <= SETTLED_LSB * lsb
     figures["locked"] = int(figures["locked"] and steady and corrected)
     figures["static_phase_error_ps"] = held["static_phase_error_ps"]
     np.savetxt(folder / "loop_model_errors.csv", errors, delimiter=",", header="error_s", comments="")
@@ -754,8 +795,11 @@ def main():
     print(f"ki_code = {codes['ki']}")
     print(f"lsb_ps = {lsb * 1e12:.3f}")
     print(f"fine_step_local_pct = {step_share * 100:.4f}")
-    print(f"dco_check_error_pct = {info['check_error'] * 100:.3f}")
-    print(f"dco_check_hdr = {codes['hdr']}")
+    print(f"dco_check_error_pct = {info['check_error'] * 100:.4f}")
+    print(f"dco_check_code = {check[0] * 10000 + check[1] * 1000 + check[2]}")
+    print(f"deck_error_pct = {deck_error * 100:.4f}")
+    print(f"deck_hz = {rail_hz:.6g}")
+    print(f"time_step_ps = {time_step(codes['hdr']) * 1e12:.2f}")
     print(f"band_hdr = {info['band_header']}")
     print(f"fitted_headers = {len(model_fit.full)}")
     for hdr in model_fit.full:
@@ -774,9 +818,17 @@ def main():
     print(f"step_initial_error_ps = {step_errors[0] * 1e12:.1f}")
     print(f"step_ref_shift_ps = {shift * 1e12:.1f}")
     print(f"step_corrected = {int(corrected)}")
-    # a loop that never locked has no static phase error, so its row reads as not measured rather than as a value
+    print(f"static_phase_settled = {int(step_settled)}")
+    print(f"static_phase_drift_lsb = {step_drift / lsb:.3f}")
+    # a loop that never locked, or a run that had not settled, has no static phase error, so its row reads as not
+    # measured rather than as a value
     if not figures["locked"]:
         del figures["static_phase_error_ps"]
+    elif not step_settled:
+        del figures["static_phase_error_ps"]
+        notes.append(f"no static phase error: the last two means of {HOLD} cycles of loop_step differ by "
+                     f"{step_drift / lsb:.2f} LSB, more than {SETTLED_LSB}, so the run had not settled "
+                     f"({held['static_phase_error_ps']:.1f} ps over the last {HOLD} cycles)")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     for label, share in shares.items():
@@ -796,11 +848,13 @@ def main():
           f"mid-scale, serves header {', '.join(str(hdr) for hdr in sorted(set(model_fit.visited) - set(model_fit.full))) or 'none'}, "
           f"and the headers that the band search never read are not measured ({model_fit.points} oscillator points in all)",
           file=sys.stderr)
-    check = check_code(codes["hdr"])
-    where = "model.CHECK" if check == model.CHECK else (f"the model bench's check is at {model.CHECK}, in a header that this "
-                                                         f"bench fits in full only when mode {MODE} takes it")
-    print(f"loop: dco_check_error_pct is the fit's error at {check}, a code off the fit's points in mode {MODE}'s header "
-          f"({where})", file=sys.stderr)
+    print(f"loop: dco_check_error_pct is the fit's error at {check}, off every row of the fit, from mode {MODE}'s stored code "
+          f"({codes['hdr']}, {codes['c']}, {codes['fine']}) in a deck of its own; deck_error_pct is the fit's error at the "
+          f"stored code against the loop deck held there (loop_rail, {RAIL_READ * 1e9:g} to {RAIL_STOP * 1e9:g} ns)",
+          file=sys.stderr)
+    print(f"loop: static_phase_error_ps is the mean of |error| over the last {HOLD} cycles of loop_step, given only when "
+          f"the means of its last two runs of {HOLD} cycles agree within {SETTLED_LSB} LSB (static_phase_settled)",
+          file=sys.stderr)
     for note in notes:
         print(f"loop: {note}", file=sys.stderr)
     print("loop: cpu_s by part: " + ", ".join(f"{key} {value:.0f}" for key, value in spent.items()), file=sys.stderr)

@@ -36,7 +36,8 @@ FINE_COARSE = 7
 # unary point, and codes with every kind of line set, which fix the bend of the period with load
 LINE_CODES = (1, 2, 4, 8, 16, 32, 48, 64)
 BEND_CODES = (63, tuning.FINE_TOP)
-CHECK = (4, FINE_COARSE, 95)
+# the top fine code at the coarse ends scales the fine bank with the coarse code
+CROSS_COARSE = (0, tuning.COARSE_TOP)
 # headers that the loop figures run at any code but the ends of their span at -40 C, the corner's own temperature or
 # 125 C (runs of c25b3b0), the controller's start header among them. The relock and overshoot figures follow one
 # trajectory of the quantised loop, so a header that the loop runs in keeps the fit it always had. Every other header
@@ -97,10 +98,24 @@ def header_codes(hdr, with_fine):
     if with_fine:
         points += [(hdr, FINE_COARSE, fine) for fine in LINE_CODES]
         points += [(hdr, FINE_COARSE, fine) for fine in BEND_CODES]
-        if hdr == CHECK[0]:
-            points.append(CHECK)
-    points += [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
+    for c in COARSE_POINTS:
+        if c != FINE_COARSE:
+            points.append((hdr, c, 0))
+            if with_fine and c in CROSS_COARSE:
+                points.append((hdr, c, tuning.FINE_TOP))
     return points
+
+
+def check_code(hdr, c, fine):
+    """A code off every row of the full fit, from the stored code of mode 8: moved one coarse code off the fine row,
+    and one fine code off fine 0 and off the top fine code at the coarse ends."""
+    if c == FINE_COARSE:
+        c += 1
+    if fine == 0:
+        fine = 1
+    elif fine == tuning.FINE_TOP and c in CROSS_COARSE:
+        fine -= 1
+    return hdr, c, fine
 
 
 def dco_table(plans, speed=1.0):
@@ -270,7 +285,6 @@ class Blocks:
         dco.run_pool([plan[:2] for plan in own_plans + other_plans] + [(latency_name, latency_text)], PARALLEL)
 
         self.table, self.other_table = deck_table(own_plans), deck_table(other_plans, OTHER_SPEED)
-        self.check_hz = self.table.pop(CHECK)
         divider_table = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
         self.latency = div.judge_release(divider_table, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
         if self.latency is None:
@@ -307,15 +321,25 @@ class Blocks:
             # the coarse fit at the other extreme takes the fine weights as known
             coarse = np.polyfit(COARSE_POINTS, [points[c, 0] for c in COARSE_POINTS], 2)
             other_headers[hdr] = {"coarse": coarse.tolist(), "fine": weights, "bend": bend}
+            if "scale" in entry:
+                other_headers[hdr]["scale"] = entry["scale"]
             if entry.get("partial"):
                 other_headers[hdr]["partial"] = True
         other_point = {"temp": self.other, "tdc_lsb": other_tdc["lsb"], "tdc_offset": other_tdc["lsb"] / 2 - other_tdc["offset"],
                        "headers": other_headers}
         return fit.parameters([own_point, other_point], fit.divider(self.latency, div.RELEASE_MHZ * 1e6))
 
+    def check(self, code):
+        """Frequency of a code of a header measured in full, from a deck of its own after the fit."""
+        if code[0] not in self.full:
+            raise sim.SimError(f"the check code {code} lies in a header that is not measured in full")
+        plan = header_deck("model_dco_check", [code, code])
+        dco.run_pool([plan[:2]], PARALLEL)
+        return deck_table([plan])[code]
+
     @property
     def info(self):
-        return {"check_hz": self.check_hz, "latency": self.latency, "lsb": self.tdc["lsb"], "lsb_other": self.other_tdc["lsb"]}
+        return {"latency": self.latency, "lsb": self.tdc["lsb"], "lsb_other": self.other_tdc["lsb"]}
 
 
 # the loop on the model
@@ -470,7 +494,7 @@ def loop_figures(params, own):
     whole = hasattr(controller, "DEFAULTS")
     figures, codes, gains, notes, failures = (whole_figures if whole else emulated_figures)(params, own)
     if codes is None:
-        return figures, notes, failures
+        return figures, notes, failures, codes
     cold, hot = Plant(params, EXTREMES[0]), Plant(params, EXTREMES[1])
     own_plant = Plant(params, own)
 
@@ -522,7 +546,7 @@ def loop_figures(params, own):
                          f"with a noiseless reference, worst in mode {mode}")
         except ValueError as error:
             failures.append(f"jitter: {error}")
-    return figures, notes, failures
+    return figures, notes, failures, codes
 
 
 def whole_jitter(params, own, levels):
@@ -653,7 +677,7 @@ def main():
         # the fitted parameters stay in the run folder, so that the loop's figures can be read again without the block runs
         (sim.context()[2] / "model_params.json").write_text(json.dumps(params, indent=1, default=float))
         try:
-            figures, notes, failures = loop_figures(params, own)
+            figures, notes, failures, codes = loop_figures(params, own)
             break
         except Unmeasured as missing:
             print(f"model: {missing}, so it is measured in full and the figures are worked out again", file=sys.stderr)
@@ -661,13 +685,20 @@ def main():
     else:
         raise sim.SimError("the loop figures still run a header that is not measured in full")
     info = blocks.info
-    check = Plant(params, own).frequency(*CHECK)
+    if codes is None or 8 not in codes:
+        failures.append("no stored code of mode 8, so no check of the fit")
+    else:
+        check = check_code(codes[8].hdr, codes[8].c, codes[8].fine)
+        measured = blocks.check(check)
+        figures["dco_check_error_pct"] = (Plant(params, own).frequency(*check) / measured - 1) * 100
+        figures["dco_check_code"] = check[0] * 10000 + check[1] * 1000 + check[2]
+        notes.append(f"dco_check_error_pct is the fit's error at {check}, off every fitted row, from mode 8's stored "
+                     f"code ({codes[8].hdr}, {codes[8].c}, {codes[8].fine})")
 
     print(f"lsb_ps = {info['lsb'] * 1e12:.2f}")
     print(f"lsb_other_ps = {info['lsb_other'] * 1e12:.2f}")
     print(f"other_temp = {other:g}")
     print(f"div_latency_cycles = {info['latency']:.3f}")
-    print(f"dco_check_error_pct = {(check / info['check_hz'] - 1) * 100:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4g}")
     print(f"model: every loop figure is from the sampled model fitted at {corner}, {own:g} and {other:g} C", file=sys.stderr)

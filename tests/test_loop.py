@@ -185,10 +185,7 @@ def test_round_codes():
     assert band.count((2, 7, 64)) == 1 and [code for code in band if code != (2, 7, 64)] == model.header_codes(2, False)[1:]
     # mid-scale fine follows fine 0 at the same coarse code, before any coarse step
     assert band[:middle] == [(2, 7, 0)] and all(code[2] == 0 for code in band[middle + 1:])
-    # header 4's deck is the model bench's own, which holds the check point already; other headers' get it last
-    assert loop.header_points(4) == model.header_codes(4, True)
-    assert loop.header_points(3) == model.header_codes(3, True) + [(3, *model.CHECK[1:])]
-    assert loop.check_code(4) == model.CHECK
+    assert loop.header_points(3) == model.header_codes(3, True)
 
 
 def test_band_table_keeps_the_first_code(tmp_path, monkeypatch):
@@ -228,7 +225,7 @@ def test_band_fit_refuses_missing_or_garbled_periods():
 def test_model_point_fits_measured_headers_in_full_and_the_rest_from_round_one():
     truth = one_point()
     table = measured(truth, [code for hdr in range(1, 8) for code in loop.band_points(hdr) if hdr != 3])
-    table |= measured(truth, [code for code in loop.header_points(3) if code != loop.check_code(3)])
+    table |= measured(truth, loop.header_points(3))
     point = loop.model_point(25.0, table, [3], {"lsb": 30e-12, "offset": 0.0})
     assert sorted(point["headers"]) == list(range(1, 8))
     for hdr in (1, 3, 7):
@@ -286,6 +283,61 @@ def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypat
     assert "\nxdiv " in text
     assert [code for _, code in codes] == loop.band_points(4)
     assert lengths == [loop.dco.window(4)] * len(codes)
+
+
+def corner_files(tmp_path, monkeypatch, corner="ff"):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(f"* {corner}\n")
+    netlist.write_text("* cells\n")
+    vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
+    for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", corner), ("VDD", vdd), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+
+def test_transistor_deck_runs_at_the_time_step_of_the_fit(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch)
+    (_, text, _, _), = loop.header_decks("band", 2, loop.band_points(2))
+    fitted = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[1])
+    assert fitted == pytest.approx(loop.time_step(2), rel=1e-3)
+    # header 2 at ff, where 25 ps against the fit's 15 ps moved the ring by some 155 ppm
+    assert loop.time_step(2) == pytest.approx(15.0e-12, rel=0.01)
+    for hdr in (2, 5):
+        codes = dict(CODES, hdr=hdr)
+        deck = loop.deck("rail", codes, 2, 1.89, loop.RAIL_STOP, vring=1.234, osc=True)
+        tran = next(line for line in deck.splitlines() if line.startswith(".tran")).split()
+        assert float(tran[1]) == float(tran[4]) == pytest.approx(loop.time_step(hdr), rel=1e-3)
+        assert "v(xa.osc)" in deck and "v(xa.vring)=1.2340" in deck
+    assert loop.time_step(5) < loop.time_step(2)
+
+
+def rail_table(frequency=800e6, settled=1.2, stop=None):
+    time = np.arange(0.0, loop.RAIL_STOP if stop is None else stop, 5e-12)
+    osc = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+    vring = np.where(time < loop.RAIL_READ, 0.3, settled)
+    return {"time": time, "osc": osc, "vring": vring}
+
+
+def test_rail_reading_takes_vring_and_the_frequency_after_the_settling():
+    vring, hertz = loop.rail_reading(rail_table())
+    assert vring == pytest.approx(1.2, abs=2e-3)
+    assert hertz == pytest.approx(800e6, rel=1e-5)
+    assert loop.rail_reading(rail_table(400e6, 1.1))[1] == pytest.approx(400e6, rel=1e-5)
+    with pytest.raises(sim.SimError):
+        loop.rail_reading(rail_table(stop=0.8 * loop.RAIL_STOP))
+    flat = rail_table()
+    flat["osc"] = np.full(flat["time"].size, 0.9)
+    with pytest.raises(sim.SimError):
+        loop.rail_reading(flat)
+
+
+def test_held_drift_is_the_last_mean_less_the_one_before():
+    errors = np.concatenate([np.full(8, 90e-12), np.full(20, 30e-12), np.full(20, 20e-12)])
+    assert loop.held_drift(errors) == pytest.approx(-10e-12)
+    rising = np.concatenate([np.full(20, 20e-12), np.full(20, 30e-12)])
+    assert loop.held_drift(rising) == pytest.approx(10e-12)
+    for broken in (errors[:39], np.concatenate([errors[:-1], [np.nan]])):
+        with pytest.raises(sim.SimError):
+            loop.held_drift(broken)
 
 
 # the warm-start harness

@@ -49,8 +49,21 @@ def test_header_codes():
     assert [code for code in codes if code[1] == 7 and code[2] and code[2] not in (63, 127, 95)] == [
         (4, 7, fine) for fine in (1, 2, 4, 8, 16, 32, 48, 64)]
     assert (4, 7, 63) in codes and (4, 7, 127) in codes
-    assert model.CHECK in codes and model.CHECK not in model.header_codes(3, True)
+    # the top fine code at both coarse ends, after fine 0 there
+    assert codes[-4:] == [(4, 0, 0), (4, 0, 127), (4, 15, 0), (4, 15, 127)]
     assert model.header_codes(2, False) == [(2, 7, 0), (2, 7, 0), (2, 0, 0), (2, 15, 0)]
+
+
+def test_check_code_lies_off_every_row_of_the_fit():
+    rows = set(model.header_codes(2, True))
+    assert model.check_code(2, 2, 59) == (2, 2, 59)
+    assert model.check_code(3, 7, 63) == (3, 8, 63)
+    assert model.check_code(3, 5, 0) == (3, 5, 1)
+    assert model.check_code(3, 0, 127) == (3, 0, 126) and model.check_code(3, 15, 127) == (3, 15, 126)
+    for c in range(16):
+        for fine in (0, 1, 63, 64, 126, 127):
+            code = model.check_code(2, c, fine)
+            assert code not in rows and code[1] != model.FINE_COARSE and code[2] != 0
 
 
 def test_fine_weights_follow_the_header_period():
@@ -352,7 +365,7 @@ def test_ranked_keeps_the_flops_that_set_the_ends_and_the_middle():
 def test_measure_runs_a_partial_header_in_full_at_both_temperatures(run_folder, monkeypatch):
     blocks = object.__new__(model.Blocks)
     blocks.own, blocks.other, blocks.full = 25.0, 125.0, {2}
-    blocks.table = {(5, 7, 0): 1e9, (5, 15, 127): 7e8, (2, 7, 0): 5e8}
+    blocks.table = {(5, 7, 0): 1e9, (5, 14, 127): 7e8, (2, 7, 0): 5e8}
     blocks.other_table = {(5, 7, 0): 1.1e9, (2, 7, 0): 5.5e8}
     ran = []
     monkeypatch.setattr(model.dco, "run_pool", lambda jobs, parallel: ran.extend(name for name, _ in jobs))
@@ -366,7 +379,7 @@ def test_measure_runs_a_partial_header_in_full_at_both_temperatures(run_folder, 
     assert ran == ["model_dco_full_h5_0", "model_dco_other_full_h5_0"]
     assert blocks.full == {2, 5}
     assert set(code for code in blocks.table if code[0] == 5) == set(model.header_codes(5, True)[1:])
-    assert (5, 15, 127) not in blocks.table and blocks.table[2, 7, 0] == 5e8
+    assert (5, 14, 127) not in blocks.table and blocks.table[2, 7, 0] == 5e8
     assert blocks.other_table[5, 7, 0] == 1.2e9 and blocks.other_table[2, 7, 0] == 5.5e8
     with pytest.raises(model.sim.SimError):
         blocks.measure(5)
