@@ -60,6 +60,12 @@ RAMP_CYCLES = 16
 TEMPERATURE_CYCLES = 20_000
 SHIFTS = (0.1, 0.5, 0.9)
 RELOCK_WINDOW = 400
+# the controller's trim rule: divided edges at N = 16 over 1024 REF cycles at one code, with the lowest count
+# of each trim code from 0 to 2 (1250, 870 and 650 MHz of the ring) and code 3 below them
+TRIM_CODE = (9, 8, 64)
+TRIM_RATIO = 16
+TRIM_CYCLES = 1024
+TRIM_COUNTS = (1600, 1114, 832)
 
 
 def cpu_seconds():
@@ -643,6 +649,30 @@ def whole_figures(params, own):
     return figures, codes, gains, notes, failures
 
 
+def trim_rule(hertz):
+    """The trim code that the controller's rule picks from a ring running at hertz, and the count it reads."""
+    if not hertz > 0:
+        raise ValueError(f"the trim rule needs a positive frequency, not {hertz!r}")
+    count = int(hertz / TRIM_RATIO * TRIM_CYCLES / switching.REFERENCE_HZ)
+    return next((code for code, least in enumerate(TRIM_COUNTS) if count >= least), len(TRIM_COUNTS)), count
+
+
+def trim_figures(params, temps, expected):
+    """The trim rule applied to the fitted frequency at TRIM_CODE at each temperature, whether it picks the expected
+    code at all of them, and the counts. A header read only at the ends of its span is taken from its band fit."""
+    figures = {}
+    picked = []
+    for name, temp in temps:
+        plant = Plant(params, temp)
+        plant.partial = set()
+        code, count = trim_rule(plant.frequency(*TRIM_CODE))
+        figures[f"trim_count_{name}"] = count
+        figures[f"trim_code_{name}"] = code
+        picked.append(code)
+    figures["trim_code_ok"] = int(all(code == expected for code in picked))
+    return figures
+
+
 def relock_figures(relocks, window):
     """relock_us as the worst of {(stored at, from, to, shift): seconds}, where a change that never settled
     within the window of that many REF cycles reads as the window's length, and notes that say which."""
@@ -694,6 +724,18 @@ def main():
         figures["dco_check_code"] = check[0] * 10000 + check[1] * 1000 + check[2]
         notes.append(f"dco_check_error_pct is the fit's error at {check}, off every fitted row, from mode 8's stored "
                      f"code ({codes[8].hdr}, {codes[8].c}, {codes[8].fine})")
+
+    trim = getattr(tuning, "TRIM", None)
+    if trim is None:
+        notes.append("the ring has no bias trim, so no trim figure")
+    elif TRIM_CODE[0] not in tuning.HEADERS:
+        failures.append(f"trim rule: header {TRIM_CODE[0]} is not in the ring")
+    else:
+        expected = sim.per_corner(trim)
+        figures.update(trim_figures(params, (("own", own), ("other", other)), expected))
+        notes.append(f"trim_code_ok: the trim rule on the fitted frequency at {TRIM_CODE}, at {own:g} and {other:g} C, "
+                     f"against the corner's code {expected}; the fit runs at that code, where the rule counts at code 1"
+                     + ("" if TRIM_CODE[0] in blocks.full else f", and header {TRIM_CODE[0]} from its span's ends alone"))
 
     print(f"lsb_ps = {info['lsb'] * 1e12:.2f}")
     print(f"lsb_other_ps = {info['lsb_other'] * 1e12:.2f}")

@@ -10,9 +10,9 @@ model/plant.py holds the oscillator, the divider and the TDC. Plant.cycle(hdr, c
 
 The oscillator period of a header is the ring's load over its header current, which the fit takes in the form
 
-    T(hdr, c, fine) = p2·c² + p1·c + p0 + Σ w_k·line_k(fine) + q·fine²
+    T(hdr, c, fine) = p2·c² + p1·c + p0 + s(c)·(Σ w_k·line_k(fine) + q·fine²)
 
-with the coarse polynomial, the eleven line weights and the bend q fitted for each header. line_k(fine) is the level of fine line k as the controller drives it: the binary groups fb0 to fb3 are the code's low four bits, and unary line fuk is high when the upper three bits exceed k. A line that is heavier or lighter than its weight shows up as a wrong local step at its carries, which is why the model keeps the lines apart. The bend is the ring's period bending with its load, which lines read alone from fine 0 would otherwise take into their weights. Every coefficient is interpolated linearly in temperature between the fit's two temperature points, and extrapolated beyond them.
+with the coarse polynomial, the eleven line weights, the bend q and the fine scale s(c) fitted for each header. line_k(fine) is the level of fine line k as the controller drives it: the binary groups fb0 to fb3 are the code's low four bits, and unary line fuk is high when the upper three bits exceed k. A line that is heavier or lighter than its weight shows up as a wrong local step at its carries, which is why the model keeps the lines apart. The bend is the ring's period bending with its load, which lines read alone from fine 0 would otherwise take into their weights. The coarse bank's load bends it as well, so the same fine load adds more or less period at each coarse code. The scale s(c) is a polynomial in c that is 1 at coarse 7, where the line weights are read. At ff in header 2, 59 fine codes add 80.06 ps of period at coarse 2 against 79.04 ps at coarse 7, and a fit without the scale is 806 ppm fast at (2, 2, 59). Every coefficient is interpolated linearly in temperature between the fit's two temperature points, and extrapolated beyond them.
 
 The period is held for a whole REF cycle and divided by 1 + y, where y is the sum of the device noise and of the header-change transient. Device noise is fractional frequency noise with the one-sided density S_y(f) = h0 + S_slow(f), in which white FM is drawn once a cycle. The header transient is a table of fractional frequency error against time since the header step, one column for each direction, and it is left out when the parameters carry none.
 
@@ -34,13 +34,13 @@ Key                      Contents
 =======================  ==============================================================================
 reference_hz             REF frequency, 50 MHz
 points                   a list of temperature points, each with temp, tdc_lsb (s), tdc_offset (s) and headers
-points[].headers[hdr]    coarse (polynomial coefficients, highest power first, s), fine (eleven line weights, fb0 to fb3 then fu0 to fu6, s) and bend (q, s, optional)
+points[].headers[hdr]    coarse (polynomial coefficients, highest power first, s), fine (eleven line weights, fb0 to fb3 then fu0 to fu6, s), bend (q, s, optional) and scale (s(c), highest power first, optional, 1 when absent)
 div                      release_offset (whole oscillator edges past the ratio) and delay (s)
 header_transient         optional: time (s), up and down (fractional frequency error)
 noise                    optional: white (h0, 1/Hz), and either slow (frequency in Hz and density, the slow part's S_y in 1/Hz, as lists of one length) or flicker (h−1)
 =======================  ==============================================================================
 
-fit.dco_header solves the period form by least squares from three coarse codes at fine 0 and, at one coarse code, fine 1, 2, 4, 8, 16, 32, 48, 64, 63 and 127. The binary groups are fitted one by one. Each unary line puts six of its units on one stage and five on the other two, turning one stage a line, so lines three apart (fu0, fu3 and fu6, then fu1 and fu4, then fu2 and fu5) are the same circuit and share one weight. Fine 16, 32 and 48 set the three weights, 64 checks them, and 63 and 127 fix the bend. That is one point a header more than the seven bits of a binary bank needed. A weight for every line would take four more points a header and temperature, and in the schematic it would only repeat these three. fit.divider turns the divider bench's release latency at N = 16 into release_offset and delay. The TDC offset is half an LSB less the centre of the middle code that the tdc bench's transfer reads, so that the model's thresholds sit where the circuit's do.
+fit.dco_header solves the period form by least squares from three coarse codes at fine 0, at one coarse code fine 1, 2, 4, 8, 16, 32, 48, 64, 63 and 127, and fine 127 at coarse 0 and 15. The binary groups are fitted one by one. Each unary line puts six of its units on one stage and five on the other two, turning one stage a line, so lines three apart (fu0, fu3 and fu6, then fu1 and fu4, then fu2 and fu5) are the same circuit and share one weight. Fine 16, 32 and 48 set the three weights, 64 checks them, and 63 and 127 fix the bend. That is one point a header more than the seven bits of a binary bank needed. A weight for every line would take four more points a header and temperature, and in the schematic it would only repeat these three. The two points at fine 127 set a quadratic scale. The scale multiplies the other coefficients, so the fit searches its two coefficients and solves the rest by least squares at each step. With fine points at one coarse code alone the scale is left out. fit.divider turns the divider bench's release latency at N = 16 into release_offset and delay. The TDC offset is half an LSB less the centre of the middle code that the tdc bench's transfer reads, so that the model's thresholds sit where the circuit's do.
 
 Loop runs
 ---------
@@ -77,16 +77,17 @@ bench/model.py is the command bench model. At its corner's process and supply it
 =====================  =============================================================  =============
 Run                    Points                                                         Temperatures
 =====================  =============================================================  =============
-oscillator             every header: coarse 0, 7 and 15 at fine 0, and fine 1, 2, 4,   own
-                       8, 16, 32, 48, 64, 63 and 127 at coarse 7, one transient a
-                       header, plus (4, 7, 95) as a check of the fit
+oscillator             every header: coarse 0, 7 and 15 at fine 0, fine 1, 2, 4, 8,    own
+                       16, 32, 48, 64, 63 and 127 at coarse 7, and fine 127 at
+                       coarse 0 and 15, one transient a header
+oscillator             the check code, after the loop figures                         own
 oscillator             every header: coarse 0, 7 and 15 at fine 0                      other
 TDC                    the tdc bench's vernier sweep, bisected twice at the flops      both
                        that set the LSB and the offset
 divider                release at N = 16, 800 MHz                                      own
 =====================  =============================================================  =============
 
-At the other extreme the fine weights and bend are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves. The LSB is the span of the outer two flop thresholds over 15 codes and the offset is set by the middle two, so the TDC sweep covers the corner's own span first (the rest of the tdc bench's grid only where a flop has not switched inside it) and each bisection round runs only the flops that can hold those four ranks, with any flop whose bracket overlaps theirs. It reads the same LSB and offset as the whole sweep in 35 cycles instead of 71 at tt. Each transient begins with a copy of its first code, read and dropped, because vring is still settling from the operating point through that code's window (doc/failures/model-fine-carry.rst).
+At the other extreme the fine weights and bend are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves, and the fine scale is kept. The LSB is the span of the outer two flop thresholds over 15 codes and the offset is set by the middle two, so the TDC sweep covers the corner's own span first (the rest of the tdc bench's grid only where a flop has not switched inside it) and each bisection round runs only the flops that can hold those four ranks, with any flop whose bracket overlaps theirs. It reads the same LSB and offset as the whole sweep in 35 cycles instead of 71 at tt. Each transient begins with a copy of its first code, read and dropped, because vring is still settling from the operating point through that code's window (doc/failures/model-fine-carry.rst).
 
 A header that the loop figures read only at the ends of its span (5 to 7 at tt and ff, 1 at ss) is run at coarse 0, 7 and 15 and at (15, 127) alone. Each of its codes waits 4 to 6 ns and is read over one period at the band table's time step, set 1.3 times finer at the other extreme, which reads the ends of its span to the 0.1 % that they need. Moved by 0.1 % either way at both temperatures, these headers leave every figure of the fitted parameters of the .ci/run of commit 9b92954 unchanged at tt, ss and ff.
 
@@ -105,7 +106,7 @@ jitter_ps               worst mode's integrated jitter with simulated device noi
 relock_us               worst relock over the 72 changes at three realigned phases, or the 400-cycle window (8 us) when a change had not settled by its end
 relock_settled_us,      the worst relock of the changes that settled, and the count of those that did not
 relock_unsettled
-dco_check_error_pct     the fit's error at (4, 7, 95)
+dco_check_error_pct     the fit's error at mode 8's stored code, moved off every fitted row (to coarse 8 from coarse 7, to fine 1 from fine 0, to fine 126 from 127 at coarse 0 and 15), in a deck of its own
 ======================  =====================================================================================
 
 A figure that cannot be computed (a fine step of the wrong sign, a loop that never locks) is left out and its reason is printed, so that its row fails as not measured while the other rows are still judged. A failed simulation or fit ends the bench with exit status 1.

@@ -383,3 +383,34 @@ def test_measure_runs_a_partial_header_in_full_at_both_temperatures(run_folder, 
     assert blocks.other_table[5, 7, 0] == 1.2e9 and blocks.other_table[2, 7, 0] == 5.5e8
     with pytest.raises(model.sim.SimError):
         blocks.measure(5)
+
+
+def test_trim_rule_counts_as_the_controller_does():
+    assert model.trim_rule(1250e6) == (0, 1600)
+    assert model.trim_rule(1249e6)[0] == 1
+    assert model.trim_rule(871e6)[0] == 1 and model.trim_rule(869e6)[0] == 2
+    assert model.trim_rule(651e6)[0] == 2 and model.trim_rule(649e6) == (3, 830)
+    for garbled in (0.0, -1e9, float("nan")):
+        with pytest.raises(ValueError):
+            model.trim_rule(garbled)
+
+
+def trim_params(cold_hz, hot_hz):
+    entry = lambda hertz: {"coarse": [1 / hertz], "fine": [0.0] * 11}
+    points = [{"temp": temp, "tdc_lsb": 30e-12, "tdc_offset": 0.0, "headers": {9: entry(hertz), 2: entry(5e8)}}
+              for temp, hertz in ((-40.0, cold_hz), (125.0, hot_hz))]
+    return model.fit.parameters(points, {"release_offset": -1, "delay": 0.0})
+
+
+def test_trim_figures_need_the_corner_s_code_at_both_temperatures():
+    temps = (("own", -40.0), ("other", 125.0))
+    found = model.trim_figures(trim_params(1.3e9, 1.1e9), temps, 0)
+    assert found == {"trim_count_own": 1664, "trim_code_own": 0, "trim_count_other": 1408, "trim_code_other": 1, "trim_code_ok": 0}
+    assert model.trim_figures(trim_params(1.1e9, 1.3e9), temps, 0)["trim_code_ok"] == 0
+    assert model.trim_figures(trim_params(1.3e9, 1.26e9), temps, 0)["trim_code_ok"] == 1
+    assert model.trim_figures(trim_params(1.1e9, 1.0e9), temps, 1)["trim_code_ok"] == 1
+    # a header read only at the ends of its span still gives the rule its frequency
+    params = trim_params(1.3e9, 1.26e9)
+    for point in params["points"]:
+        point["headers"][9]["partial"] = True
+    assert model.trim_figures(params, temps, 0)["trim_code_ok"] == 1
