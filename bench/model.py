@@ -38,6 +38,8 @@ LINE_CODES = (1, 2, 4, 8, 16, 32, 48, 64)
 BEND_CODES = (63, tuning.FINE_TOP)
 # the top fine code at the coarse ends scales the fine bank with the coarse code
 CROSS_COARSE = (0, tuning.COARSE_TOP)
+# the band search counts every header that it walks through at this code, and the trim rule counts header 9 there
+WALK_CODE = (tuning.COARSE_MID, tuning.FINE_MID)
 # headers that the loop figures run at any code but the ends of their span at -40 C, the corner's own temperature or
 # 125 C (runs of c25b3b0), the controller's start header among them. The relock and overshoot figures follow one
 # trajectory of the quantised loop, so a header that the loop runs in keeps the fit it always had. Every other header
@@ -137,8 +139,10 @@ def dco_table(plans, speed=1.0):
 
 
 def band_codes(hdr):
-    """Codes of a header that the loop figures read only at the ends of its span."""
-    points = [(hdr, FINE_COARSE, 0)] * 2 + [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
+    """Codes of a header that the loop figures read only at the ends of its span and at the code where the band search
+    counts."""
+    points = [(hdr, FINE_COARSE, 0)] * 2 + [(hdr, *WALK_CODE)]
+    points += [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
     return points + [(hdr, tuning.COARSE_TOP, tuning.FINE_TOP)]
 
 
@@ -192,11 +196,19 @@ def deck_table(plans, speed=1.0):
 
 
 def band_fit(periods):
-    """Coarse quadratic and fine line weights of a header from its periods {(c, fine): s} at the coarse points and at its
-    slowest code, with every unit of the bank alike and no bend."""
+    """Coarse quadratic and fine line weights of a header from its periods {(c, fine): s} at the coarse points, at its
+    slowest code and, where it was read, at WALK_CODE, with every unit of the bank alike. The fit meets every point it
+    is given, with a bend that joins the two fine codes, and the plant runs the header at those points alone."""
     poly = np.polyfit(COARSE_POINTS, [periods[c, 0] for c in COARSE_POINTS], 2)
-    unit = (periods[tuning.COARSE_TOP, tuning.FINE_TOP] - np.polyval(poly, tuning.COARSE_TOP)) / tuning.FINE_TOP
-    return {"coarse": poly.tolist(), "fine": [unit * units for units in LINE_UNITS], "bend": 0.0, "partial": True}
+    fine = [(c, fine) for c, fine in ((tuning.COARSE_TOP, tuning.FINE_TOP), WALK_CODE) if (c, fine) in periods]
+    if (tuning.COARSE_TOP, tuning.FINE_TOP) not in fine:
+        raise KeyError("a partial header needs its slowest code")
+    loads = np.array([[code, code ** 2] for _, code in fine], float)[:, :len(fine)]
+    added = np.array([periods[code] - np.polyval(poly, code[0]) for code in fine])
+    unit, *bend = np.linalg.solve(loads, added)
+    measured = [[c, 0] for c in COARSE_POINTS] + [list(code) for code in fine]
+    return {"coarse": poly.tolist(), "fine": [float(unit) * units for units in LINE_UNITS], "bend": float(bend[0]) if bend else 0.0,
+            "partial": True, "measured": measured}
 
 
 def own_headers(table, full):
@@ -330,7 +342,7 @@ class Blocks:
             if "scale" in entry:
                 other_headers[hdr]["scale"] = entry["scale"]
             if entry.get("partial"):
-                other_headers[hdr]["partial"] = True
+                other_headers[hdr].update(partial=True, measured=entry["measured"])
         other_point = {"temp": self.other, "tdc_lsb": other_tdc["lsb"], "tdc_offset": other_tdc["lsb"] / 2 - other_tdc["offset"],
                        "headers": other_headers}
         return fit.parameters([own_point, other_point], fit.divider(self.latency, div.RELEASE_MHZ * 1e6))

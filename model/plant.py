@@ -18,6 +18,7 @@ LINE_UNITS = tuple([1 << line for line in range(FINE_BINARY)] + [1 << FINE_BINAR
 COARSE_TOP = 15
 FINE_TOP = (1 << FINE_BITS) - 1
 RATIOS = range(8, 17)
+SPAN_ENDS = ((0, 0), (COARSE_TOP, FINE_TOP))
 SLOW_BLOCK = 1 << 12
 
 # lookahead past the REF edge, enough for the TDC's upper taps and a divider delay
@@ -147,7 +148,7 @@ class Unmeasured(Exception):
     """A code was asked of a header that its fit holds only at the ends of its span."""
 
     def __init__(self, hdr, c, fine):
-        super().__init__(f"header {hdr} is fitted only at the ends of its span, not at c = {c}, fine = {fine}")
+        super().__init__(f"header {hdr} is fitted only at a few codes, not at c = {c}, fine = {fine}")
         self.hdr = hdr
 
 
@@ -184,8 +185,14 @@ class Plant:
             fine = np.array([entry["fine"] for entry in entries], float)
             bend = np.array([entry.get("bend", 0.0) for entry in entries], float)
             self.headers[hdr] = (coarse, fine, bend, scale)
-        self.partial = {hdr for hdr in self.headers
-                        if any((point["headers"].get(hdr) or point["headers"][str(hdr)]).get("partial") for point in points)}
+        # a header fitted from a few codes runs at those codes alone, by default the ends of its span
+        self.partial = {}
+        for hdr in self.headers:
+            for point in points:
+                entry = point["headers"].get(hdr) or point["headers"][str(hdr)]
+                if entry.get("partial"):
+                    allowed = {tuple(map(int, code)) for code in entry.get("measured", SPAN_ENDS)}
+                    self.partial[hdr] = self.partial.get(hdr, allowed) & allowed
         self.temperature = float(self.temps[0] if temperature is None else temperature)
         self._table_temperature = None
 
@@ -246,7 +253,7 @@ class Plant:
     def _period(self, hdr, c, fine):
         if not 0 <= c <= COARSE_TOP or not 0 <= fine < 1 << FINE_BITS:
             raise ValueError(f"code c = {c}, fine = {fine} is out of range")
-        if int(hdr) in self.partial and (c, fine) not in ((0, 0), (COARSE_TOP, FINE_TOP)):
+        if int(hdr) in self.partial and (c, fine) not in self.partial[int(hdr)]:
             raise Unmeasured(int(hdr), c, fine)
         coarse, weights, bend, scale = self._weights(int(hdr))
         value = float(np.polyval(coarse, c) + np.polyval(scale, c) * (weights @ LEVELS[int(fine)] + bend * int(fine) ** 2))

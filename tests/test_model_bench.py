@@ -206,7 +206,7 @@ def test_partial_decks_read_one_period_a_code_at_the_band_step(run_folder):
     assert partial and points == model.band_codes(6)
     # the first copy keeps SETTLE and one code's window, and every code after it waits 4 ns
     assert settles[0] == model.dco.SETTLE and lengths[0] == model.dco.code_window(6, 7, 0)
-    assert settles[1:] == pytest.approx([4e-9] * 4)
+    assert settles[1:] == pytest.approx([4e-9] * 5)
     assert lengths[1:] == band_lengths[1:]
     period = model.dco.band_period(6, 15, 127)
     assert lengths[-1] == pytest.approx(2 * period + model.dco.TAIL)
@@ -218,7 +218,7 @@ def test_partial_decks_read_one_period_a_code_at_the_band_step(run_folder):
 def test_partial_settling_stays_within_its_bounds(run_folder):
     # header 1's band periods ask for 9 to 16 ns and are held at SETTLE
     _, _, _, settles, _, _ = model.header_deck("decks_h1", model.band_codes(1), partial=True)
-    assert settles == pytest.approx([model.dco.SETTLE] * 5)
+    assert settles == pytest.approx([model.dco.SETTLE] * 6)
     settles, _ = model.partial_plan([(5, 7, 0), (5, 7, 0), (5, 7, 1)])
     assert settles == pytest.approx([model.dco.SETTLE, 4e-9, 4e-9])
 
@@ -233,7 +233,7 @@ def test_header_decks_load_the_ring_with_the_divider_input_alone(run_folder):
 def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypatch):
     plan = model.header_deck("decks_h6", model.band_codes(6), partial=True)
     name, _, codes, settles, lengths, _ = plan
-    frequencies = [1.2e9, 1.2e9, 1.5e9, 1.0e9, 0.94e9]
+    frequencies = [1.2e9, 1.2e9, 1.13e9, 1.5e9, 1.0e9, 0.94e9]
     time = np.arange(0, codes[-1][0] + settles[-1] + lengths[-1], 2e-12)
     # each code runs 10% fast until its settling ends
     edges = [start for start, _ in codes] + [time[-1] + 1]
@@ -250,8 +250,8 @@ def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypat
         assert table[code] == pytest.approx(frequency, rel=1e-3)
 
 
-def test_band_codes_read_the_coarse_points_and_the_slowest_code():
-    assert model.band_codes(6) == [(6, 7, 0), (6, 7, 0), (6, 0, 0), (6, 15, 0), (6, 15, 127)]
+def test_band_codes_read_the_coarse_points_the_walk_code_and_the_slowest_code():
+    assert model.band_codes(6) == [(6, 7, 0), (6, 7, 0), (6, 8, 64), (6, 0, 0), (6, 15, 0), (6, 15, 127)]
 
 
 def test_band_fit_meets_its_points():
@@ -274,18 +274,39 @@ def test_band_fit_meets_its_points():
         model.band_fit({key: value for key, value in periods.items() if key != (15, 127)})
 
 
-def test_a_partial_header_refuses_every_code_but_the_ends_of_its_span():
+def test_a_partial_header_refuses_every_code_but_its_own():
     entry = model.band_fit({(0, 0): 1.0e-9, (7, 0): 1.2e-9, (15, 0): 1.5e-9, (15, 127): 1.6e-9})
     plant_params = params()
     for point in plant_params["points"]:
         point["headers"] = {3: entry, 4: dict(entry, partial=False)}
     shown = plant.Plant(plant_params)
     assert shown.period(3, 0, 0) == pytest.approx(1.0e-9) and shown.period(3, 15, 127) == pytest.approx(1.6e-9)
+    assert shown.period(3, 7, 0) == pytest.approx(1.2e-9)
     shown.period(4, 5, 33)
-    for code in ((7, 0), (8, 64), (15, 126), (0, 1)):
+    for code in ((8, 64), (15, 126), (0, 1)):
         with pytest.raises(plant.Unmeasured) as raised:
             shown.period(3, *code)
         assert raised.value.hdr == 3
+
+    # with the walk code read, the header runs there as well
+    walked = model.band_fit({(0, 0): 1.0e-9, (7, 0): 1.2e-9, (15, 0): 1.5e-9, (15, 127): 1.6e-9, (8, 64): 1.3e-9})
+    for point in plant_params["points"]:
+        point["headers"] = {3: walked}
+    shown = plant.Plant(plant_params)
+    assert shown.period(3, 8, 64) == pytest.approx(1.3e-9, rel=1e-12)
+    assert shown.period(3, 15, 127) == pytest.approx(1.6e-9, rel=1e-12)
+    with pytest.raises(plant.Unmeasured):
+        shown.period(3, 8, 65)
+
+
+def test_band_fit_through_the_walk_code_takes_the_bend():
+    def period(c, fine):
+        return 1e-9 * (1 + 0.02 * c + 3e-4 * c ** 2) + 4e-13 * fine - 1e-15 * fine ** 2
+
+    periods = {code: period(*code) for code in ((0, 0), (7, 0), (15, 0), (15, 127), (8, 64))}
+    entry = model.band_fit(periods)
+    assert entry["fine"][0] == pytest.approx(4e-13, rel=1e-9) and entry["bend"] == pytest.approx(-1e-15, rel=1e-9)
+    assert sorted(map(tuple, entry["measured"])) == sorted(periods)
 
 
 def test_own_headers_fit_partial_headers_apart():
