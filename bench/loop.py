@@ -50,13 +50,14 @@ SOURCE_OHMS = 100
 PARALLEL = int(os.environ.get("LOOP_PARALLEL", "3"))
 
 # the bias runs from time zero and the ring holds the entry until the release, so the harness waits for neither
-HARNESS = {"BIAS_CYCLES": 0, "HEADER_CYCLES": 0, "REALIGN_CYCLES": 0}
+# a restored part keeps the trim of its own cold start, so the harness runs no trim count either
+HARNESS = {"BIAS_CYCLES": 0, "HEADER_CYCLES": 0, "REALIGN_CYCLES": 0, "TRIM_TRIES": 0, "TRIM_CYCLES": 0}
 
 INPUTS = [("clk_ref", 1), ("rst_n", 1), ("tdc_q", 16), ("clk_div", 1)]
-OUTPUTS = [("bias_en", 1), ("hdr", 3), ("c", 15), ("fb", 4), ("fu", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
+OUTPUTS = [("bias_en", 1), ("trim", 2), ("hdr", 4), ("c", 15), ("fb", 4), ("fu", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
            ("lock_lost", 1), ("lock_fail", 1)]
 ANALOG_IN = {"clk_ref": "ref", "rst_n": "rst_n", "tdc_q": "q", "clk_div": "div"}
-PORT_NETS = {"hdr": "hdr", "c": "c", "fb": "fb", "fu": "fu", "ndiv": "n", "div_rst": "div_rst"}
+PORT_NETS = {"trim": "trim", "hdr": "hdr", "c": "c", "fb": "fb", "fu": "fu", "ndiv": "n", "div_rst": "div_rst"}
 FINE_NETS = [f"fb{index}" for index in range(4)] + [f"fu{index}" for index in range(7)]
 
 
@@ -142,13 +143,15 @@ def controller_lines():
 
 
 def port_nets():
-    return ([f"hdr{index}" for index in range(3)] + [f"c{index}" for index in range(15)] + FINE_NETS
+    """The analog top's code ports in its own order."""
+    return (list(tuning.TRIM_PORTS) + [f"hdr{index}" for index in range(tuning.HEADER_BITS)] + [f"c{index}" for index in range(15)] + FINE_NETS
             + [f"n{index}" for index in range(5)] + ["div_rst"])
 
 
-def preset_levels(codes, vdd):
-    """Port levels of the starting codes, which the operating point starts from."""
-    levels = [(f"hdr{index}", codes["hdr"] >> index & 1) for index in range(3)]
+def preset_levels(codes, vdd, trim):
+    """Port levels of the starting codes and the trim, which the operating point starts from."""
+    levels = list(tuning.trim_levels(trim).items())
+    levels += [(f"hdr{index}", codes["hdr"] >> index & 1) for index in range(tuning.HEADER_BITS)]
     levels += [(f"c{index}", thermometer(codes["c"]) >> index & 1) for index in range(15)]
     fine = tuning.ports(0, 0, codes["fine"])
     levels += [(node, fine[node]) for node in FINE_NETS]
@@ -170,8 +173,7 @@ def deck(name, codes, release, vdd, stop, lead=None, vring=None, osc=False):
     """The corner's whole transistor deck in mode 8 with the controller in d_cosim, at the time step of the fit's decks
     of the header."""
     header, netlist, _ = sim.context()
-    nets = port_nets()
-    analog = ["vdd", "0", "en", "ref", *tuning.TRIM_PORTS, *nets[:3], "hdr3", *nets[3:], "clk_out", "div", *[f"q{index}" for index in range(16)]]
+    analog = ["vdd", "0", "en", "ref", *port_nets(), "clk_out", "div", *[f"q{index}" for index in range(16)]]
     saved = "v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v({node})" for node in FINE_NETS)
     if osc:
         saved += " v(xa.osc)"
@@ -194,9 +196,6 @@ def deck(name, codes, release, vdd, stop, lead=None, vring=None, osc=False):
     lines += [f"cq{index} q{index} 0 2f" for index in range(16)]
     lines += controller_lines()
     lines += [f"r_{node} {node}_drv {node} 500" for node in port_nets()]
-    # the harness's controller drives three header bits and no trim, so hdr3 is held low and the trim at the corner's code
-    lines += ["r_hdr3 0 hdr3 500"]
-    lines += [f"r_{port} {'vdd' if level else '0'} {port} 500" for port, level in tuning.trim_levels(tuning.corner_trim()).items()]
     lines += [f"c_{node} {node}_drv 0 1f" for node in ("bias_en", "locked", "lock_lost", "lock_fail")]
     lines += [
         # equal thresholds, because an edge that passes through x counts twice in Verilog
@@ -204,7 +203,7 @@ def deck(name, codes, release, vdd, stop, lead=None, vring=None, osc=False):
         f".model bridge_out dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} t_rise=80e-12 t_fall=80e-12",
         '.model ctrl d_cosim simulation="ivlng" sim_args=["larvet_ctrl_warm.vvp"] delay=200p',
         ".options klu",
-        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(codes, vdd))
+        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(codes, vdd, tuning.corner_trim()))
         + (f" v(xa.vring)={vring:.4f}" if vring else ""),
         f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
         ".save " + saved,
@@ -226,7 +225,8 @@ def compile_controller(folder, codes):
     if not sources:
         raise sim.SimError("rtl/ holds no SystemVerilog")
     top = "larvet_ctrl_warm"
-    values = {"MODE": MODE, "HDR": codes["hdr"], "C": codes["c"], "FINE": codes["fine"], "KP": codes["kp"], "KI": codes["ki"], **HARNESS}
+    values = {"MODE": MODE, "HDR": codes["hdr"], "C": codes["c"], "FINE": codes["fine"], "KP": codes["kp"], "KI": codes["ki"],
+              "TRIM": tuning.corner_trim(), **HARNESS}
     command = ["iverilog", "-g2012", "-s", top, *[f"-P{top}.{key}={value}" for key, value in values.items()],
                "-o", str(folder / "larvet_ctrl_warm.vvp"), *sources, str(ROOT / "bench" / "cosim" / "larvet_ctrl_warm.sv")]
     subprocess.run(command, check=True)

@@ -40,12 +40,12 @@ BEND_CODES = (63, tuning.FINE_TOP)
 CROSS_COARSE = (0, tuning.COARSE_TOP)
 # the band search counts every header that it walks through at this code, and the trim rule counts header 9 there
 WALK_CODE = (tuning.COARSE_MID, tuning.FINE_MID)
-# headers that the loop figures run at any code but the ends of their span at -40 C, the corner's own temperature or
-# 125 C (runs of c25b3b0), the controller's start header among them. The relock and overshoot figures follow one
-# trajectory of the quantised loop, so a header that the loop runs in keeps the fit it always had. Every other header
-# is read at its coarse points and its slowest code, and a figure that runs it at any code but (0, 0) and (15, 127)
-# has it measured in full and is worked out again.
-FULL_HEADERS = {"tt": (1, 2, 3, 4), "ss": (2, 3, 4, 5, 6, 7), "ff": (1, 2, 3, 4)}
+# headers whose span holds a mode's target at -40 C or 125 C, by the band tables of the four-segment ring with the
+# corner's trim code, so that the band search and the drift figures can run them at any code. The relock and overshoot
+# figures follow one trajectory of the quantised loop, so a header that the loop runs in keeps the fit it always had.
+# Every other header is read at its coarse points, the walk code and its slowest code, and a figure that runs it at any
+# other code has it measured in full and is worked out again.
+FULL_HEADERS = {"tt": tuple(range(2, 10)), "ss": tuple(range(3, 15)), "ff": tuple(range(1, 6))}
 # the other extreme can run faster than the corner's own, so its time step is set for a faster ring
 OTHER_SPEED = 1.3
 TDC_ROUNDS = 2

@@ -92,7 +92,8 @@ def test_bits_are_msb_first():
 def test_coarse_code_is_a_thermometer_on_c0_up():
     assert loop.thermometer(0) == 0
     assert loop.thermometer(3) == 0b111
-    levels = dict(loop.preset_levels(dict(CODES, c=3), 1.8))
+    levels = dict(loop.preset_levels(dict(CODES, c=3), 1.8, 2))
+    assert (levels["trim0"], levels["trim1"]) == ("0", "1.8")
     assert [levels[f"c{index}"] for index in range(5)] == ["1.8", "1.8", "1.8", "0", "0"]
     with pytest.raises(sim.SimError):
         loop.thermometer(16)
@@ -103,8 +104,9 @@ def test_controller_ports_follow_the_harness():
     inputs = lines[1].split("] [")[0].strip("a_ctrl [").split()
     outputs = lines[1].split("] [")[1].split("]")[0].split()
     assert len(inputs) == 1 + 1 + 16 + 1 and inputs[0] == "d_ref" and inputs[2] == "d_q15" and inputs[-1] == "d_div"
-    assert len(outputs) == 1 + 3 + 15 + 4 + 7 + 5 + 4 and outputs[4] == "d_c14" and outputs[18] == "d_c0"
-    assert outputs[19:30] == [f"d_fb{index}" for index in (3, 2, 1, 0)] + [f"d_fu{index}" for index in range(6, -1, -1)]
+    assert len(outputs) == 1 + 2 + 4 + 15 + 4 + 7 + 5 + 4 and outputs[1:7] == ["d_trim1", "d_trim0", "d_hdr3", "d_hdr2", "d_hdr1", "d_hdr0"]
+    assert outputs[7] == "d_c14" and outputs[21] == "d_c0"
+    assert outputs[22:33] == [f"d_fb{index}" for index in (3, 2, 1, 0)] + [f"d_fu{index}" for index in range(6, -1, -1)]
     assert outputs[-4:] == ["d_div_rst", "d_locked", "d_lock_lost", "d_lock_fail"]
 
 
@@ -169,7 +171,7 @@ def test_correction_refuses_short_or_garbled_runs():
 
 def one_point(scale=1.0, lsb=30e-12):
     """A single-temperature model whose headers run scale times slower than test_modes' table."""
-    headers = {hdr: header_entry(hdr, scale) for hdr in range(1, 8)}
+    headers = {hdr: header_entry(hdr, scale) for hdr in loop.tuning.HEADERS}
     point = {"temp": 25.0, "tdc_lsb": lsb, "tdc_offset": lsb / 2, "headers": headers}
     return fit.parameters([point], {"release_offset": -1, "delay": 0.0})
 
@@ -240,7 +242,7 @@ def test_model_point_fits_measured_headers_in_full_and_the_rest_from_round_one()
 @pytest.mark.parametrize("scale, header", [(1.0, 4), (0.75, 3), (1.25, 5)])
 def test_band_header_on_round_one_matches_the_full_fit(scale, header):
     truth = one_point(scale)
-    band = measured(truth, [code for hdr in range(1, 8) for code in loop.band_points(hdr)])
+    band = measured(truth, [code for hdr in loop.tuning.HEADERS for code in loop.band_points(hdr)])
     params = fit.parameters([loop.model_point(25.0, band, [], {"lsb": 30e-12, "offset": 0.0})], truth["div"])
     assert loop.band_header(truth, 25.0) == header
     assert loop.band_header(params, 25.0) == header
@@ -259,7 +261,7 @@ def test_next_header_stops_measures_or_gives_up():
     assert loop.next_header([3, 4], 4, 0) is None
     with pytest.raises(sim.SimError):
         loop.next_header([3, 4], 5, 0)
-    for garbled in (0, 8, "3", 3.0, True, None):
+    for garbled in (0, 16, "3", 3.0, True, None):
         with pytest.raises(sim.SimError):
             loop.next_header([3], garbled, 1)
 
@@ -299,14 +301,16 @@ def test_transistor_deck_runs_at_the_time_step_of_the_fit(tmp_path, monkeypatch)
     (_, text, _, _), = loop.header_decks("band", 2, loop.band_points(2))
     fitted = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[1])
     assert fitted == pytest.approx(loop.time_step(2), rel=1e-3)
-    # header 2 at ff, where 25 ps against the fit's 15 ps moved the ring by some 155 ppm
-    assert loop.time_step(2) == pytest.approx(15.0e-12, rel=0.01)
+    assert loop.time_step(2) == pytest.approx(1 / (loop.dco.fastest(2) * 50), rel=1e-12)
     for hdr in (2, 5):
         codes = dict(CODES, hdr=hdr)
         deck = loop.deck("rail", codes, 2, 1.89, loop.RAIL_STOP, vring=1.234, osc=True)
         tran = next(line for line in deck.splitlines() if line.startswith(".tran")).split()
         assert float(tran[1]) == float(tran[4]) == pytest.approx(loop.time_step(hdr), rel=1e-3)
         assert "v(xa.osc)" in deck and "v(xa.vring)=1.2340" in deck
+    # trim at ff's code, and header 5 on all four header bits
+    assert " v(trim0)=0 v(trim1)=0 " in deck and " v(hdr0)=1.89 v(hdr1)=0 v(hdr2)=1.89 v(hdr3)=0 " in deck
+    assert "xa vdd 0 en ref trim0 trim1 hdr0 hdr1 hdr2 hdr3 c0 " in deck
     assert loop.time_step(5) < loop.time_step(2)
 
 
@@ -345,26 +349,28 @@ def test_held_drift_is_the_last_mean_less_the_one_before():
 WARM_BENCH = """`timescale 1ns / 1ps
 module warm_tb #(
     parameter int MODE = 8, HDR = 4, C = 8, FINE = 64, KP = 338, KI = 446,
-    parameter int BIAS_CYCLES = 2, HEADER_CYCLES = 1, REALIGN_CYCLES = 2
+    parameter int BIAS_CYCLES = 2, HEADER_CYCLES = 1, REALIGN_CYCLES = 2, TRIM = 1, TRIM_TRIES = 0, TRIM_CYCLES = 0
 );
     logic clk_ref = 1'b0, rst_n = 1'b1, clk_div = 1'b0;
     logic [15:0] tdc_q = '0;
     logic bias_en, div_rst, locked, lock_lost, lock_fail;
-    logic [2:0] hdr;
+    logic [1:0] trim;
+    logic [3:0] hdr;
     logic [14:0] c;
     logic [3:0] fb;
     logic [6:0] fu;
     logic [4:0] ndiv;
     int edge_index = 0;
     larvet_ctrl_warm #(.MODE(MODE), .HDR(HDR), .C(C), .FINE(FINE), .KP(KP), .KI(KI), .BIAS_CYCLES(BIAS_CYCLES),
-                       .HEADER_CYCLES(HEADER_CYCLES), .REALIGN_CYCLES(REALIGN_CYCLES)) dut (.*);
+                       .HEADER_CYCLES(HEADER_CYCLES), .REALIGN_CYCLES(REALIGN_CYCLES), .TRIM(TRIM), .TRIM_TRIES(TRIM_TRIES),
+                       .TRIM_CYCLES(TRIM_CYCLES)) dut (.*);
     initial begin
         #1 rst_n = 1'b0;
         #4 rst_n = 1'b1;
     end
     initial #10 forever begin clk_ref = 1'b1; #10 clk_ref = 1'b0; #10; end
     always @(posedge clk_ref) begin
-        #2 $display("edge %0d %0d %0d %0d %0d %0d %0d", edge_index, div_rst, hdr, $countones(c), fb, fu, ndiv);
+        #2 $display("edge %0d %0d %0d %0d %0d %0d %0d %0d", edge_index, div_rst, hdr, $countones(c), fb, fu, ndiv, trim);
         edge_index++;
         if (edge_index == 24) $finish;
     end
@@ -373,14 +379,15 @@ endmodule
 
 
 def test_release_edge_of_the_harness():
-    assert loop.release_edge(CODES) == 12
+    # the trim states take two cycles, though the harness runs no count
+    assert loop.release_edge(CODES) == 14
 
 
 def test_rtl_harness_follows_its_python_copy(tmp_path):
     bench = tmp_path / "warm_tb.sv"
     bench.write_text(WARM_BENCH)
     values = {"MODE": loop.MODE, "HDR": CODES["hdr"], "C": CODES["c"], "FINE": CODES["fine"], "KP": CODES["kp"],
-              "KI": CODES["ki"], **loop.HARNESS}
+              "KI": CODES["ki"], "TRIM": 2, **loop.HARNESS}
     sources = sorted(str(path) for path in (loop.ROOT / "rtl").glob("*.sv"))
     subprocess.run(["iverilog", "-g2012", "-s", "warm_tb", *[f"-Pwarm_tb.{key}={value}" for key, value in values.items()],
                     "-o", str(tmp_path / "warm.vvp"), *sources, str(loop.ROOT / "bench" / "cosim" / "larvet_ctrl_warm.sv"),
@@ -389,7 +396,8 @@ def test_rtl_harness_follows_its_python_copy(tmp_path):
     rows = [list(map(int, line.split()[1:])) for line in run.stdout.splitlines() if line.startswith("edge ")]
     assert len(rows) == 24
     control = loop.Harness(CODES)
-    for index, div_rst, hdr, coarse, low, high, ratio in rows:
+    for index, div_rst, hdr, coarse, low, high, ratio, trim in rows:
+        assert trim == 2
         state = control.step(0, 0)
         assert (index, div_rst, hdr, coarse, lines_fine(low, high), ratio) == (
             index, int(state.div_rst), state.hdr, state.c, state.fine, state.ratio)
@@ -408,9 +416,10 @@ def test_band_search_measures_only_the_headers_that_it_reads(scale, header):
     def params():
         return fit.parameters([loop.model_point(25.0, table, [], {"lsb": 30e-12, "offset": 0.0})], truth["div"])
 
-    measure(4)
+    start = loop.controller.DEFAULTS["HDR_START"]
+    measure(start)
     assert loop.on_demand(lambda partial: loop.band_header(partial, 25.0), params, measure) == header
-    assert visited[0] == 4 and header in visited and len(set(visited)) == len(visited) < 7
+    assert visited[0] == start and header in visited and len(set(visited)) == len(visited) < len(loop.tuning.HEADERS)
 
 
 def test_partial_plant_stops_in_an_unmeasured_header():
@@ -430,4 +439,4 @@ def test_on_demand_gives_up_when_a_header_stays_unmeasured():
     calls = []
     with pytest.raises(sim.SimError):
         loop.on_demand(search, dict, calls.append)
-    assert calls == [3] * 7
+    assert calls == [3] * len(loop.tuning.HEADERS)

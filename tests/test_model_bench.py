@@ -204,9 +204,11 @@ def test_partial_decks_read_one_period_a_code_at_the_band_step(run_folder):
     points = [code for _, code in codes]
     _, band_lengths = model.dco.band_plan(points)
     assert partial and points == model.band_codes(6)
-    # the first copy keeps SETTLE and one code's window, and every code after it waits 4 ns
+    # the first copy keeps SETTLE and one code's window, and every code after it waits 4 ns to SETTLE
+    band_settles, _ = model.dco.band_plan(points)
     assert settles[0] == model.dco.SETTLE and lengths[0] == model.dco.code_window(6, 7, 0)
-    assert settles[1:] == pytest.approx([4e-9] * 5)
+    assert settles[1:] == pytest.approx([min(max(settle, 4e-9), model.dco.SETTLE) for settle in band_settles[1:]])
+    assert all(4e-9 <= settle <= model.dco.SETTLE for settle in settles)
     assert lengths[1:] == band_lengths[1:]
     period = model.dco.band_period(6, 15, 127)
     assert lengths[-1] == pytest.approx(2 * period + model.dco.TAIL)
@@ -233,7 +235,7 @@ def test_header_decks_load_the_ring_with_the_divider_input_alone(run_folder):
 def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypatch):
     plan = model.header_deck("decks_h6", model.band_codes(6), partial=True)
     name, _, codes, settles, lengths, _ = plan
-    frequencies = [1.2e9, 1.2e9, 1.13e9, 1.5e9, 1.0e9, 0.94e9]
+    frequencies = [0.9e9, 0.9e9, 0.85e9, 1.0e9, 0.75e9, 0.7e9]
     time = np.arange(0, codes[-1][0] + settles[-1] + lengths[-1], 2e-12)
     # each code runs 10% fast until its settling ends
     edges = [start for start, _ in codes] + [time[-1] + 1]
