@@ -54,9 +54,9 @@ Notes on each step:
 Calibrated start
 ----------------
 
-The loop bench starts the transistor loop the way a part restores a mode. It first runs the block simulations that the model needs at the corner's own temperature, fits the sampled model, and runs the controller reference's cold start on it for mode 8 alone. The oscillator is measured in two rounds, because the transistor runs use mode 8's header alone. Round one runs one deck for each header that the band search reads, with the model bench's coarse points at fine 0 and mid-scale fine (64) at coarse 7, which is the one fine code that the band search counts at. Header 4, where the search starts, is measured first, together with the divider's release and the TDC's vernier sweep. The controller reference then runs around a plant that holds only the headers measured so far and stops at the first cycle in any other header, which is measured before the search is run again from the start. Since a header that the search never reads cannot move it, the header found is the one that a fit of every header would give. Each header's fit takes the quadratic through its coarse points and the weight of the four unary lines that mid-scale fine sets from its own point, with every fine line given its share of it by its units, and the band search on that model names mode 8's header. Round two runs that header's whole deck as the model bench has it, with the model bench's check code (coarse 7, fine 95) added where the deck lacks it, so that header's fit is the model bench's. dco_check_error_pct is the fit's error at the check code in mode 8's header. The cold start then runs on the refitted model. If it reads a header that round one has not measured, that header is measured in the same way. If it takes a header not measured in full, that header gets one more round, and a header that moves again stops the bench. The bench prints band_hdr, band_headers, band_header_measured, fitted_header, fitted_headers and dco_points, and the CPU seconds of each part on stderr. The entry that the cold start stores (hdr, coarse, fine, Kp, Ki) is compiled into the warm-start harness (bench/cosim/larvet_ctrl_warm.sv) as parameters, and the harness restores it through the register port and requests mode 8. The harness raises en and the request at reset, writes the valid word first, and runs the controller with no bias, header or realign wait, so the divider is released on REF edge 12, counted from 0, where the waits of earlier runs released it on edge 18. When the model's calibration cannot run, the codes come from the tuning search on transistors and the gains from α = 0.14 and β = α²/8 at the local fine step that the search measures, and the bench prints codes_from_model = 0.
+The loop bench starts the transistor loop the way a part restores a mode. It first runs the block simulations that the model needs at the corner's own temperature, fits the sampled model, and runs the controller reference's cold start on it for mode 8 alone. The oscillator is measured in two rounds, because the transistor runs use mode 8's header alone. Round one runs one deck for each header that the band search reads, with the model bench's coarse points at fine 0 and mid-scale fine (64) at coarse 7, which is the one fine code that the band search counts at. Header 9, where the trim count and the search start, is measured first, together with the divider's release and the TDC's vernier sweep. The controller reference then runs around a plant that holds only the headers measured so far and stops at the first cycle in any other header, which is measured before the search is run again from the start. Since a header that the search never reads cannot move it, the header found is the one that a fit of every header would give. Each header's fit takes the quadratic through its coarse points and the weight of the four unary lines that mid-scale fine sets from its own point, with every fine line given its share of it by its units, and the band search on that model names mode 8's header. Round two runs that header's whole deck as the model bench has it, so that header's fit is the model bench's. The cold start then runs on the refitted model. If it reads a header that round one has not measured, that header is measured in the same way. If it takes a header not measured in full, that header gets one more round, and a header that moves again stops the bench. The bench prints band_hdr, band_headers, band_header_measured, fitted_header, fitted_headers and dco_points, and the CPU seconds of each part on stderr. The entry that the cold start stores (hdr, coarse, fine, Kp, Ki) is compiled into the warm-start harness (bench/cosim/larvet_ctrl_warm.sv) as parameters, and the harness restores it through the register port and requests mode 8. The harness raises en and the request at reset, writes the valid word first, and runs the controller with no bias, header or realign wait and no trim count, with trim0 and trim1 held at the corner's trim code, so the divider is released on REF edge 14, counted from 0. When the model's calibration cannot run, the codes come from the tuning search on transistors and the gains from α = 0.14 and β = α²/8 at the local fine step that the search measures, and the bench prints codes_from_model = 0. dco_check_error_pct is the fit's error at mode 8's stored code, moved off every row of the fit as in the model bench, read from a deck of mode 8's header with that code alone.
 
-Two transistor runs follow. Each is the corner's whole deck (larvet_analog with every block and 200 fF on clk_out) with the RTL in d_cosim.
+Two transistor runs follow. Each is the corner's whole deck (larvet_analog with every block and 200 fF on clk_out) with the RTL in d_cosim, at the time step of the fit's decks of mode 8's header, so that the deck and the model share one operating point.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +66,9 @@ Two transistor runs follow. Each is the corner's whole deck (larvet_analog with 
      - Length
      - Gives
    * - loop_rail
-     - reset, ring stopped
+     - reset, ring at the stored codes
      - 2 REF cycles
-     - the running vring, which the step run starts from
+     - the running vring, which the step run starts from, and the ring's frequency (deck_error_pct, the fit's error against it), both from 30 ns to the end
    * - loop_step
      - reset, then DIV 6 LSB ahead of REF at the release
      - 12 preset edges 2.5 ns apart, then 48 REF cycles
@@ -76,7 +76,7 @@ Two transistor runs follow. Each is the corner's whole deck (larvet_analog with 
 
 The REF edges up to the release come 2.5 ns apart, eight to a reference period, because the harness only counts them there. The edges after it come from a pulse source that starts 5 ns past its place. The step run stops at the first DIV edge after the release, reads the crossing of that edge and of the release's REF edge, and alters the pulse source's delay so that the next REF edge crosses 6 LSB after the DIV edge, and then resumes. A separate probe run did this before, which had to be the same deck up to the release, since the first DIV edge lands wherever the ring's phase is at the release (doc/failures/loop-probe-phase.rst). The bench stops with an error if the RTL harness releases the divider on another edge than its Python copy, or if the first REF edge after the release misses its place by more than half an LSB, and prints the lengthening of the release cycle as step_ref_shift_ps. The step run ends half a period after its 48th REF edge plus the 5 ns that the edges may be late. The step run starts from the calibrated entry, so its loop starts in lock apart from the phase step and the model's frequency error, which the pull-in removes in both.
 
-Lock is judged in the specification's two-run form. locked is 1 when, in the model's settling run of 240 REF cycles from a 1 ns step, the controller has raised locked, every error of the last 20 cycles is within 200 ps and the means of the last two runs of 32 errors lie within 0.2 LSB of each other, and when loop_step pulls its first error in (the mean of \|τ\| over its last 20 cycles is under half the first error, and no cycle after the tenth reaches 8 LSB). static_phase_error_ps is the mean of \|τ\| over the last 20 cycles of loop_step, timed at the TDC pins at half swing, and is left out when the loop did not lock.
+Lock is judged in the specification's two-run form. locked is 1 when, in the model's settling run of 240 REF cycles from a 1 ns step, the controller has raised locked, every error of the last 20 cycles is within 200 ps and the means of the last two runs of 32 errors lie within 0.2 LSB of each other, and when loop_step pulls its first error in (the mean of \|τ\| over its last 20 cycles is under half the first error, and no cycle after the tenth reaches 8 LSB). static_phase_error_ps is the mean of \|τ\| over the last 20 cycles of loop_step, timed at the TDC pins at half swing. It is left out when the loop did not lock, and when the mean of τ over the last 20 cycles differs from the mean over the 20 before them by more than 0.2 LSB, as the model's settling run is judged. static_phase_settled and static_phase_drift_lsb give that test.
 
 For the agreement the bench runs the reference around the fitted plant through a copy of the harness in Python, with the same entry, and lengthens the model's release cycle so that its first error equals the transistors' first error. model_error_pct is the largest difference in DIV-to-REF error over the 48 cycles of loop_step, as a share of its first error.
 
