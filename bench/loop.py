@@ -33,8 +33,10 @@ STEP = 1e-9
 SMALL_STEP_LSB = -6
 SETTLE_CYCLES = 240
 # the step's largest difference from the model comes by cycle 35 at every corner, and ff's slow pull-in passes the
-# correction check only from cycle 40 to 44 on, so 48 cycles hold both
+# correction check only from cycle 40 to 44 on, so 48 cycles hold both. The run is lengthened, up to STEP_CYCLES_MOST,
+# where the model's own run from the same step needs more to settle, since the static phase error is read only there.
 STEP_CYCLES = 48
+STEP_CYCLES_MOST = 144
 HOLD = 20
 # the static phase error is read only where the last two means of HOLD cycles agree this closely, as phase.settled
 # judges the model's settling run
@@ -232,10 +234,23 @@ def compile_controller(folder, codes):
     subprocess.run(command, check=True)
 
 
-def step_stop(release):
-    """End of the step run: half a period past the last of its STEP_CYCLES REF edges, which come up to PARK late, so
-    that the DIV edge paired with that edge is inside the run too."""
-    return release_time(release) + STEP_CYCLES * PERIOD + PARK + PERIOD / 2
+def step_stop(release, cycles=STEP_CYCLES):
+    """End of the step run: half a period past the last of its REF edges, which come up to PARK late, so that the DIV
+    edge paired with that edge is inside the run too."""
+    return release_time(release) + cycles * PERIOD + PARK + PERIOD / 2
+
+
+def step_length(errors, lsb):
+    """REF cycles of the transistor step run from the model's errors after the same step: STEP_CYCLES, or the first
+    length at which the model's last two means of HOLD agree within half the settling test's tolerance, which leaves
+    the transistors room to differ. A model that never settles in the errors given takes all of them."""
+    errors = np.asarray(errors, float)
+    if errors.size < STEP_CYCLES or not np.all(np.isfinite(errors)) or not lsb > 0:
+        raise sim.SimError(f"{errors.size} model errors at an LSB of {lsb!r}, too few or garbled to size the step run")
+    for cycles in range(STEP_CYCLES, errors.size + 1):
+        if abs(held_drift(errors[:cycles])) <= SETTLED_LSB / 2 * lsb:
+            return cycles
+    return int(errors.size)
 
 
 # the rail run holds the stored codes with the divider in reset; vring has settled from the operating point by
@@ -749,7 +764,12 @@ def main():
     name = "loop_step"
     expected = release_edge(codes)
     lead = -SMALL_STEP_LSB * lsb
-    sim.run(name, deck(name, codes, expected, vdd, step_stop(expected), lead, vring))
+    try:
+        predicted = model_step(params, own, codes, SMALL_STEP_LSB * lsb, STEP_CYCLES_MOST)
+    except ValueError as error:
+        raise sim.SimError(f"no model run to size the step run: {error}") from None
+    step_cycles = step_length(predicted, lsb)
+    sim.run(name, deck(name, codes, expected, vdd, step_stop(expected, step_cycles), lead, vring))
     spent["loop_step"] = model.cpu_seconds() - mark
     table = read(name)
     first_div, first_ref, release = first_edges(table, vdd)
@@ -761,9 +781,9 @@ def main():
     refs = sim.crossings(table["time"], table["ref"], vdd / 2)
     shift = first_ref - refs[refs < first_ref][-1] - PERIOD
     step_refs, step_errors = transistor_errors(table, vdd)
-    if step_errors.size < STEP_CYCLES:
-        raise sim.SimError(f"loop_step gave {step_errors.size} REF cycles after the release, not {STEP_CYCLES}")
-    step_errors, step_refs = step_errors[:STEP_CYCLES], step_refs[:STEP_CYCLES]
+    if step_errors.size < step_cycles:
+        raise sim.SimError(f"loop_step gave {step_errors.size} REF cycles after the release, not {step_cycles}")
+    step_errors, step_refs = step_errors[:step_cycles], step_refs[:step_cycles]
     step_fine = fine_codes(table, step_refs, vdd)
     corrected = corrects(step_errors, lsb)
     np.savetxt(folder / "loop_errors.csv", np.column_stack([step_refs, step_errors, step_fine]), delimiter=",",
@@ -822,6 +842,7 @@ def main():
     print(f"step_initial_error_ps = {step_errors[0] * 1e12:.1f}")
     print(f"step_ref_shift_ps = {shift * 1e12:.1f}")
     print(f"step_corrected = {int(corrected)}")
+    print(f"step_cycles = {step_cycles}")
     print(f"static_phase_settled = {int(step_settled)}")
     print(f"static_phase_drift_lsb = {step_drift / lsb:.3f}")
     # a loop that never locked, or a run that had not settled, has no static phase error, so its row reads as not

@@ -269,6 +269,7 @@ def test_next_header_stops_measures_or_gives_up():
 def test_step_run_holds_every_cycle_and_the_paired_div_edge():
     release = 12
     stop = loop.step_stop(release)
+    assert loop.step_stop(release, 96) - stop == pytest.approx(48 * loop.PERIOD)
     last = loop.release_time(release) + loop.STEP_CYCLES * loop.PERIOD
     # the last REF edge, moved up to PARK late, and a DIV edge up to half a period after it are inside the run
     assert stop - (last + loop.PARK) == pytest.approx(loop.PERIOD / 2)
@@ -342,6 +343,26 @@ def test_held_drift_is_the_last_mean_less_the_one_before():
     for broken in (errors[:39], np.concatenate([errors[:-1], [np.nan]])):
         with pytest.raises(sim.SimError):
             loop.held_drift(broken)
+
+
+def test_step_length_waits_for_the_model_to_settle():
+    lsb = 20e-12
+    # a tail that decays over 30 cycles from -60 ps, and one that has settled by cycle 5
+    cycles = np.arange(loop.STEP_CYCLES_MOST)
+    slow = -60e-12 * np.exp(-cycles / 30)
+    fast = np.where(cycles < 5, -100e-12, -3e-12)
+    assert loop.step_length(fast, lsb) == loop.STEP_CYCLES
+    length = loop.step_length(slow, lsb)
+    assert loop.STEP_CYCLES < length < loop.STEP_CYCLES_MOST
+    assert abs(loop.held_drift(slow[:length])) <= 0.1 * lsb < abs(loop.held_drift(slow[:length - 1]))
+    # a tail of the other sign takes as long, and one that never settles takes every cycle given
+    assert loop.step_length(-slow, lsb) == length
+    assert loop.step_length(1e-12 * cycles, lsb) == loop.STEP_CYCLES_MOST
+    for broken in (slow[:40], np.concatenate([slow[:-1], [np.nan]])):
+        with pytest.raises(sim.SimError):
+            loop.step_length(broken, lsb)
+    with pytest.raises(sim.SimError):
+        loop.step_length(slow, 0.0)
 
 
 # the warm-start harness
