@@ -15,4 +15,4 @@ Fix
 
 The fit scales the fine bank's period with the coarse code, from fine 127 at coarse 0 and 15 beside the fine row at coarse 7 (Sampled loop model, Plant). The check code is mode 8's stored code, moved off every row of the fit where it lies on one, and is measured in a deck of its own after the fit. The loop deck runs at the time step of the fit's decks of mode 8's header, and starts with vring at its mean over the rail run, which holds the stored codes. The loop bench also prints deck_error_pct, the fit's error at the stored code against the loop deck itself.
 
-In `signoff sim signoff/larvet.toml loop --corner ff` on commit edc5402 (schematic, the ring of the release), the cold start stored mode 8 at (2, 2, 58). The fit read -0.0017% against a deck of that code alone and -0.0027% against the loop deck held there, and model_error_pct fell from 102% to 19.1%. The error of the transistor run settled near -46 ps over its last 20 cycles, but the means of cycles 8 to 27 and 28 to 47 still differed by 2.2 LSB, so no static phase error was given. The step run is therefore lengthened where the model's run from the same step needs it (Loop bench). The bench took 1510 CPU-s, 891 of them in the step run at 15 ps.
+In `signoff sim signoff/larvet.toml loop --corner ff` on commit edc5402 (schematic, the ring of the release), the cold start stored mode 8 at (2, 2, 58). The fit read -0.0017% against a deck of that code alone and -0.0027% against the loop deck held there, and model_error_pct fell from 102% to 19.1%. The error of the transistor run settled near -46 ps over its last 20 cycles, but the means of cycles 8 to 27 and 28 to 47 still differed by 2.2 LSB, so no static phase error was given. The step run is therefore lengthened where the model's run from the same step needs it (Closing the loop, Calibrated start). The bench took 1510 CPU-s, 891 of them in the step run at 15 ps.
