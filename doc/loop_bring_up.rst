@@ -71,7 +71,7 @@ Two transistor runs follow. Each is the corner's whole deck (larvet_analog with 
      - the running vring, which the step run starts from, and the ring's frequency (deck_error_pct, the fit's error against it), both from 30 ns to the end
    * - loop_step
      - reset, then DIV 6 LSB ahead of REF at the release
-     - 12 preset edges 2.5 ns apart, then 48 REF cycles
+     - 12 preset edges 2.5 ns apart, then 48 to 144 REF cycles
      - count, correction, static_phase_error_ps and the agreement step
 
 The REF edges up to the release come 2.5 ns apart, eight to a reference period, because the harness only counts them there. The edges after it come from a pulse source that starts 5 ns past its place. The step run stops at the first DIV edge after the release, reads the crossing of that edge and of the release's REF edge, and alters the pulse source's delay so that the next REF edge crosses 6 LSB after the DIV edge, and then resumes. A separate probe run did this before, which had to be the same deck up to the release, since the first DIV edge lands wherever the ring's phase is at the release (doc/failures/loop-probe-phase.rst). The bench stops with an error if the RTL harness releases the divider on another edge than its Python copy, or if the first REF edge after the release misses its place by more than half an LSB, and prints the lengthening of the release cycle as step_ref_shift_ps. The step run ends half a period after its 48th REF edge plus the 5 ns that the edges may be late. The step run starts from the calibrated entry, so its loop starts in lock apart from the phase step and the model's frequency error, which the pull-in removes in both.
