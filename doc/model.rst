@@ -89,7 +89,7 @@ divider                release at N = 16, 800 MHz                               
 
 At the other extreme the fine weights and bend are those of the own temperature scaled with the header's period, because the bank's load change is fixed while the header current moves, and the fine scale is kept. The LSB is the span of the outer two flop thresholds over 15 codes and the offset is set by the middle two, so the TDC sweep covers the corner's own span first (the rest of the tdc bench's grid only where a flop has not switched inside it) and each bisection round runs only the flops that can hold those four ranks, with any flop whose bracket overlaps theirs. It reads the same LSB and offset as the whole sweep in 35 cycles instead of 71 at tt. Each transient begins with a copy of its first code, read and dropped, because vring is still settling from the operating point through that code's window (doc/failures/model-fine-carry.rst).
 
-A header that the loop figures read only at the ends of its span (5 to 7 at tt and ff, 1 at ss) is run at coarse 0, 7 and 15 and at (15, 127) alone. Each of its codes waits 4 to 6 ns and is read over one period at the band table's time step, set 1.3 times finer at the other extreme, which reads the ends of its span to the 0.1 % that they need. Moved by 0.1 % either way at both temperatures, these headers leave every figure of the fitted parameters of the .ci/run of commit 9b92954 unchanged at tt, ss and ff.
+Only the headers whose span holds a mode's target at either temperature extreme are fitted in full (2 to 9 at tt, 3 to 14 at ss and 1 to 5 at ff). Every other header is run at coarse 0, 7 and 15 at fine 0, at (8, 64), where the band search counts each header that it walks through and the trim rule counts header 9, and at (15, 127). Its fit meets those points, with one unit weight for the bank and a bend through (8, 64) and (15, 127), and the plant runs it at those codes alone. Each of its codes waits 4 to 6 ns and is read over one period at the band table's time step, set 1.3 times finer at the other extreme, which reads the ends of its span to the 0.1 % that they need. Moved by 0.1 % either way at both temperatures, these headers leave every figure of the fitted parameters of the .ci/run of commit 9b92954 unchanged at tt, ss and ff.
 
 It prints the following figures, all from the sampled model.
 
@@ -106,6 +106,7 @@ jitter_ps               worst mode's integrated jitter with simulated device noi
 relock_us               worst relock over the 72 changes at three realigned phases, or the 400-cycle window (8 us) when a change had not settled by its end
 relock_settled_us,      the worst relock of the changes that settled, and the count of those that did not
 relock_unsettled
+trim_code_ok            1 when the trim rule, applied to the fitted frequency at (9, 8, 64) at both temperatures, picks the corner's trim code, with the counts and codes as trim_count_own, trim_code_own, trim_count_other and trim_code_other. The fit runs at the corner's trim code, where the controller counts at code 1, so the figure is indicative and no row gates it
 dco_check_error_pct     the fit's error at mode 8's stored code, moved off every fitted row (to coarse 8 from coarse 7, to fine 1 from fine 0, to fine 126 from 127 at coarse 0 and 15), in a deck of its own
 ======================  =====================================================================================
 
