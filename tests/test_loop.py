@@ -290,7 +290,7 @@ def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypat
 
 def corner_files(tmp_path, monkeypatch, corner="ff"):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(f"* {corner}\n")
+    header.write_text(f"* {corner}\n.temp 25\n")
     netlist.write_text("* cells\n")
     vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", corner), ("VDD", vdd), ("TEMP", "25")):
