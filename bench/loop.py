@@ -869,7 +869,7 @@ def main():
     print(f"loop: count, correction, static phase error and step response from the transistor run loop_step at {corner} "
           f"({step_errors.size} REF cycles started in lock)", file=sys.stderr)
     print(f"loop: the model's oscillator fit is whole for header {', '.join(map(str, model_fit.full))} (the model bench's deck "
-          "of it, with the check code last where that deck lacks it); round one's fit, from the coarse points and mid-scale "
+          "of it); round one's fit, from the coarse points and mid-scale "
           "fine, where the band search counts, with every fine line given its share by units of the four lines at "
           f"mid-scale, serves header {', '.join(str(hdr) for hdr in sorted(set(model_fit.visited) - set(model_fit.full))) or 'none'}, "
           f"and the headers that the band search never read are not measured ({model_fit.points} oscillator points in all)",
