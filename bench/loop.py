@@ -37,6 +37,7 @@ SETTLE_CYCLES = 240
 # where the model's own run from the same step needs more to settle, since the static phase error is read only there.
 STEP_CYCLES = 48
 STEP_CYCLES_MOST = 144
+STAY = 40
 HOLD = 20
 # the static phase error is read only where the last two means of HOLD cycles agree this closely, as phase.settled
 # judges the model's settling run
@@ -243,15 +244,17 @@ def step_stop(release, cycles=STEP_CYCLES):
 
 def step_length(errors, lsb):
     """REF cycles of the transistor step run from the model's errors after the same step: STEP_CYCLES, or the first
-    length at which the model's last two means of HOLD agree within half the settling test's tolerance, which leaves
-    the transistors room to differ. A model that never settles in the errors given takes all of them."""
+    length from which the model's last two means of HOLD agree within the settling test's tolerance at every length
+    for STAY cycles more, and at most STEP_CYCLES_MOST. The stay matters because the means also agree for a cycle or two
+    where the tail of the pull-in peaks."""
     errors = np.asarray(errors, float)
-    if errors.size < STEP_CYCLES or not np.all(np.isfinite(errors)) or not lsb > 0:
+    if errors.size < STEP_CYCLES_MOST + STAY or not np.all(np.isfinite(errors)) or not lsb > 0:
         raise sim.SimError(f"{errors.size} model errors at an LSB of {lsb!r}, too few or garbled to size the step run")
-    for cycles in range(STEP_CYCLES, errors.size + 1):
-        if abs(held_drift(errors[:cycles])) <= SETTLED_LSB / 2 * lsb:
-            return cycles
-    return int(errors.size)
+    settled = [abs(held_drift(errors[:cycles])) <= SETTLED_LSB * lsb for cycles in range(STEP_CYCLES, errors.size + 1)]
+    for start in range(STEP_CYCLES_MOST - STEP_CYCLES + 1):
+        if all(settled[start:start + STAY + 1]):
+            return STEP_CYCLES + start
+    return STEP_CYCLES_MOST
 
 
 # the rail run holds the stored codes with the divider in reset; vring has settled from the operating point by
@@ -766,7 +769,7 @@ def main():
     expected = release_edge(codes)
     lead = -SMALL_STEP_LSB * lsb
     try:
-        predicted = model_step(params, own, codes, SMALL_STEP_LSB * lsb, STEP_CYCLES_MOST)
+        predicted = model_step(params, own, codes, SMALL_STEP_LSB * lsb, STEP_CYCLES_MOST + STAY)
     except ValueError as error:
         raise sim.SimError(f"no model run to size the step run: {error}") from None
     step_cycles = step_length(predicted, lsb)

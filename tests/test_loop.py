@@ -347,18 +347,22 @@ def test_held_drift_is_the_last_mean_less_the_one_before():
 
 def test_step_length_waits_for_the_model_to_settle():
     lsb = 20e-12
+    cycles = np.arange(loop.STEP_CYCLES_MOST + loop.STAY)
     # a tail that decays over 30 cycles from -60 ps, and one that has settled by cycle 5
-    cycles = np.arange(loop.STEP_CYCLES_MOST)
     slow = -60e-12 * np.exp(-cycles / 30)
     fast = np.where(cycles < 5, -100e-12, -3e-12)
     assert loop.step_length(fast, lsb) == loop.STEP_CYCLES
     length = loop.step_length(slow, lsb)
     assert loop.STEP_CYCLES < length < loop.STEP_CYCLES_MOST
-    assert abs(loop.held_drift(slow[:length])) <= 0.1 * lsb < abs(loop.held_drift(slow[:length - 1]))
-    # a tail of the other sign takes as long, and one that never settles takes every cycle given
+    assert abs(loop.held_drift(slow[:length])) <= 0.2 * lsb < abs(loop.held_drift(slow[:length - 1]))
     assert loop.step_length(-slow, lsb) == length
+    # a tail that peaks passes the test for a moment on its way, and is not taken there
+    peaked = 40e-12 * np.exp(-((cycles - 30) / 15) ** 2) * (cycles > 10)
+    crossing = next(n for n in range(loop.STEP_CYCLES, 100) if abs(loop.held_drift(peaked[:n])) <= 0.2 * lsb)
+    assert loop.step_length(peaked, lsb) > crossing + 5
+    # one that never settles takes the most
     assert loop.step_length(1e-12 * cycles, lsb) == loop.STEP_CYCLES_MOST
-    for broken in (slow[:40], np.concatenate([slow[:-1], [np.nan]])):
+    for broken in (slow[:loop.STEP_CYCLES_MOST], np.concatenate([slow[:-1], [np.nan]])):
         with pytest.raises(sim.SimError):
             loop.step_length(broken, lsb)
     with pytest.raises(sim.SimError):
