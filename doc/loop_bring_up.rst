@@ -76,7 +76,7 @@ Two transistor runs follow. Each is the corner's whole deck (larvet_analog with 
 
 The REF edges up to the release come 2.5 ns apart, eight to a reference period, because the harness only counts them there. The edges after it come from a pulse source that starts 5 ns past its place. The step run stops at the first DIV edge after the release, reads the crossing of that edge and of the release's REF edge, and alters the pulse source's delay so that the next REF edge crosses 6 LSB after the DIV edge, and then resumes. A separate probe run did this before, which had to be the same deck up to the release, since the first DIV edge lands wherever the ring's phase is at the release (doc/failures/loop-probe-phase.rst). The bench stops with an error if the RTL harness releases the divider on another edge than its Python copy, or if the first REF edge after the release misses its place by more than half an LSB, and prints the lengthening of the release cycle as step_ref_shift_ps. The step run ends half a period after its 48th REF edge plus the 5 ns that the edges may be late. The step run starts from the calibrated entry, so its loop starts in lock apart from the phase step and the model's frequency error, which the pull-in removes in both.
 
-Lock is judged in the specification's two-run form. locked is 1 when, in the model's settling run of 240 REF cycles from a 1 ns step, the controller has raised locked, every error of the last 20 cycles is within 200 ps and the means of the last two runs of 32 errors lie within 0.2 LSB of each other, and when loop_step pulls its first error in (the mean of \|τ\| over its last 20 cycles is under half the first error, and no cycle after the tenth reaches 8 LSB). static_phase_error_ps is the mean of \|τ\| over the last 20 cycles of loop_step, timed at the TDC pins at half swing. It is left out when the loop did not lock, and when the mean of τ over the last 20 cycles differs from the mean over the 20 before them by more than 0.2 LSB, as the model's settling run is judged. static_phase_settled and static_phase_drift_lsb give that test. The step run holds 48 REF cycles, or more, up to 144, where the model's run from the same step needs them for its own two means to agree within 0.1 LSB (step_cycles).
+Lock is judged in the specification's two-run form. locked is 1 when, in the model's settling run of 240 REF cycles from a 1 ns step, the controller has raised locked, every error of the last 20 cycles is within 200 ps and the means of the last two runs of 32 errors lie within 0.2 LSB of each other, and when loop_step pulls its first error in (the mean of \|τ\| over its last 20 cycles is under half the first error, and no cycle after the tenth reaches 8 LSB). static_phase_error_ps is the mean of \|τ\| over the last 20 cycles of loop_step, timed at the TDC pins at half swing. It is left out when the loop did not lock, and when the mean of τ over the last 20 cycles differs from the mean over the 20 before them by more than 0.2 LSB, as the model's settling run is judged. static_phase_settled and static_phase_drift_lsb give that test. The step run holds 48 REF cycles, or more, up to 144, where the model's run from the same step needs them for its own two means to agree within 0.2 LSB and to go on agreeing for 40 cycles more (step_cycles). The stay is needed because the means also agree for a cycle or two where the tail of the pull-in peaks, which at ss sized a first run at 53 cycles that had not settled.
 
 For the agreement the bench runs the reference around the fitted plant through a copy of the harness in Python, with the same entry, and lengthens the model's release cycle so that its first error equals the transistors' first error. model_error_pct is the largest difference in DIV-to-REF error over the 48 cycles of loop_step, as a share of its first error.
 
