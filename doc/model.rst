@@ -121,6 +121,37 @@ Device noise comes from bench/noise.py's estimate() in the same run, at the stor
 Results
 -------
 
+On the four-segment ring
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner> --out build/dev/model_<corner>`` with MODEL_PARALLEL=1, on the schematic with the bias trim at the corner's code, on commit b4bd539 at tt, 923df6c at ss and f9836b3 at ff. The tt run predates the temperature coefficient that the xhigh_po resistors now carry, which leaves 25 C as it was and moves only the 125 C point. Every loop figure is from the sampled model, and the jitter is an estimate from simulated sensitivities and device noise.
+
+=====================  ==============  ==============  ==============  ===========
+Figure                 tt (25 C)       ss (125 C)      ff (-40 C)      Limit
+=====================  ==============  ==============  ==============  ===========
+bw_min_mhz             1.876           1.246           1.903           1.5 or more
+bw_max_mhz             2.213           2.488           2.729           3.0 or less
+peaking_db             0.940           1.142           0.935           2.0 or less
+relock_us              8 (window)      8 (window)      8 (window)      3.0 or less
+relock_unsettled       429             421             427
+relock_settled_us      0.88            3.98            0.68
+jitter_ps (estimate)   9.03            10.38           8.42            15 or less
+drift_room_ratio       0.416           1.788           0.170           1 or more
+drift_residual_pct     3.94            5.57            4.19            0.25 or less
+bw_cross_min_mhz       0.868           0.835           0.860           1.5 or more
+bw_cross_max_mhz       5.91            5.79            5.95            3.0 or less
+overshoot_ratio        1.93            1.95            1.88
+mode 8 stored at       (6, 5, 75)      (10, 8, 56)     (4, 7, 59)
+dco_check_error_pct    -0.0047         0.0051          0.0018          0.02 or less
+trim_code_ok           1 (1314, 1295)  1 (970, 955)    1 (1897, 1816)
+CPU (s)                1247            1202            1380
+=====================  ==============  ==============  ==============  ===========
+
+The check code is mode 8's stored code, moved to coarse 8 at ff, where it lay on coarse 7. The counts beside trim_code_ok are the trim rule's at the corner's own temperature and at the other extreme. The least bandwidth at ss is mode 0's, stored at (4, 7, 68), where the fit's fine step at the carries of the unary lines is some 30 % below the step elsewhere, because a unary line of that fit weighs 1.4 % less than sixteen binary units. Every mode is stored without cal_fail or range_fail at ss.
+
+On the release's ring
+~~~~~~~~~~~~~~~~~~~~~
+
 Each column is one run of ``signoff sim signoff/larvet.toml model --corner <corner>`` on a clean clone of commit 0d76f04, on the schematic netlists, at the corner's own temperature with the other extreme as the second fit point. Every loop figure is from the sampled model. Commit 42817a5 makes the model's Python 3.4 times faster, and on these runs' fitted parameters every figure comes out the same.
 
 =====================  ==========  ==========  ==========  ===========
