@@ -147,7 +147,7 @@ trim_code_ok           1 (1314, 1295)  1 (970, 955)    1 (1897, 1816)
 CPU (s)                1247            1202            1380
 =====================  ==============  ==============  ==============  ===========
 
-The check code is mode 8's stored code, moved to coarse 8 at ff, where it lay on coarse 7. The counts beside trim_code_ok are the trim rule's at the corner's own temperature and at the other extreme. The least bandwidth at ss is mode 0's, stored at (4, 7, 68), where the fit's fine step at the carries of the unary lines is some 30 % below the step elsewhere, because a unary line of that fit weighs 1.4 % less than sixteen binary units. Every mode is stored without cal_fail or range_fail at ss.
+The check code is mode 8's stored code, moved to coarse 8 at ff, where it lay on coarse 7. The counts beside trim_code_ok are the trim rule's at the corner's own temperature and at the other extreme. The least bandwidth at ss is mode 0's, stored at (4, 7, 68), where the fit's fine step at the carries into the unary lines is 20 to 30 % below the step elsewhere, because a unary line of that fit weighs 1.4 % less than sixteen binary units. Every mode is stored without cal_fail or range_fail at ss.
 
 On the release's ring
 ~~~~~~~~~~~~~~~~~~~~~
