@@ -33,9 +33,15 @@ STEP = 1e-9
 SMALL_STEP_LSB = -6
 SETTLE_CYCLES = 240
 # the step's largest difference from the model comes by cycle 35 at every corner, and ff's slow pull-in passes the
-# correction check only from cycle 40 to 44 on, so 48 cycles hold both
+# correction check only from cycle 40 to 44 on, so 48 cycles hold both. The run is lengthened, up to STEP_CYCLES_MOST,
+# where the model's own run from the same step needs more to settle, since the static phase error is read only there.
 STEP_CYCLES = 48
+STEP_CYCLES_MOST = 144
+STAY = 40
 HOLD = 20
+# the static phase error is read only where the last two means of HOLD cycles agree this closely, as phase.settled
+# judges the model's settling run
+SETTLED_LSB = 0.2
 FIRST_EDGE = 10e-9
 # REF edges after the release wait this long past their place until the step run has seen the first DIV edge
 PARK = 5e-9
@@ -47,13 +53,14 @@ SOURCE_OHMS = 100
 PARALLEL = int(os.environ.get("LOOP_PARALLEL", "3"))
 
 # the bias runs from time zero and the ring holds the entry until the release, so the harness waits for neither
-HARNESS = {"BIAS_CYCLES": 0, "HEADER_CYCLES": 0, "REALIGN_CYCLES": 0}
+# a restored part keeps the trim of its own cold start, so the harness runs no trim count either
+HARNESS = {"BIAS_CYCLES": 0, "HEADER_CYCLES": 0, "REALIGN_CYCLES": 0, "TRIM_TRIES": 0, "TRIM_CYCLES": 0}
 
 INPUTS = [("clk_ref", 1), ("rst_n", 1), ("tdc_q", 16), ("clk_div", 1)]
-OUTPUTS = [("bias_en", 1), ("hdr", 3), ("c", 15), ("fb", 4), ("fu", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
+OUTPUTS = [("bias_en", 1), ("trim", 2), ("hdr", 4), ("c", 15), ("fb", 4), ("fu", 7), ("ndiv", 5), ("div_rst", 1), ("locked", 1),
            ("lock_lost", 1), ("lock_fail", 1)]
 ANALOG_IN = {"clk_ref": "ref", "rst_n": "rst_n", "tdc_q": "q", "clk_div": "div"}
-PORT_NETS = {"hdr": "hdr", "c": "c", "fb": "fb", "fu": "fu", "ndiv": "n", "div_rst": "div_rst"}
+PORT_NETS = {"trim": "trim", "hdr": "hdr", "c": "c", "fb": "fb", "fu": "fu", "ndiv": "n", "div_rst": "div_rst"}
 FINE_NETS = [f"fb{index}" for index in range(4)] + [f"fu{index}" for index in range(7)]
 
 
@@ -139,13 +146,15 @@ def controller_lines():
 
 
 def port_nets():
-    return ([f"hdr{index}" for index in range(3)] + [f"c{index}" for index in range(15)] + FINE_NETS
+    """The analog top's code ports in its own order."""
+    return (list(tuning.TRIM_PORTS) + [f"hdr{index}" for index in range(tuning.HEADER_BITS)] + [f"c{index}" for index in range(15)] + FINE_NETS
             + [f"n{index}" for index in range(5)] + ["div_rst"])
 
 
-def preset_levels(codes, vdd):
-    """Port levels of the starting codes, which the operating point starts from."""
-    levels = [(f"hdr{index}", codes["hdr"] >> index & 1) for index in range(3)]
+def preset_levels(codes, vdd, trim):
+    """Port levels of the starting codes and the trim, which the operating point starts from."""
+    levels = list(tuning.trim_levels(trim).items())
+    levels += [(f"hdr{index}", codes["hdr"] >> index & 1) for index in range(tuning.HEADER_BITS)]
     levels += [(f"c{index}", thermometer(codes["c"]) >> index & 1) for index in range(15)]
     fine = tuning.ports(0, 0, codes["fine"])
     levels += [(node, fine[node]) for node in FINE_NETS]
@@ -154,14 +163,24 @@ def preset_levels(codes, vdd):
 
 
 COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *FINE_NETS]
+RAIL_COLUMNS = [*COLUMNS, "osc"]
 
 
-def deck(name, codes, release, vdd, stop, lead=None, vring=None):
-    """The corner's whole transistor deck in mode 8 with the controller in d_cosim."""
+def time_step(hdr):
+    """The time step of the fit's decks of a header, which the transistor deck shares, because the ring's period moves
+    with the step by some 150 ppm between 15 and 25 ps."""
+    return 1 / (dco.fastest(hdr) * tuning.STEPS_PER_CYCLE)
+
+
+def deck(name, codes, release, vdd, stop, lead=None, vring=None, osc=False):
+    """The corner's whole transistor deck in mode 8 with the controller in d_cosim, at the time step of the fit's decks
+    of the header."""
     header, netlist, _ = sim.context()
-    nets = port_nets()
-    analog = ["vdd", "0", "en", "ref", *tuning.TRIM_PORTS, *nets[:3], "hdr3", *nets[3:], "clk_out", "div", *[f"q{index}" for index in range(16)]]
+    analog = ["vdd", "0", "en", "ref", *port_nets(), "clk_out", "div", *[f"q{index}" for index in range(16)]]
     saved = "v(ref) v(div) v(locked_drv) v(div_rst_drv) v(xa.vring) v(xa.vbp) " + " ".join(f"v({node})" for node in FINE_NETS)
+    if osc:
+        saved += " v(xa.osc)"
+    step = time_step(codes["hdr"])
     lines = [
         f"* larvet loop {name}",
         f'.include "{header}"',
@@ -181,9 +200,6 @@ def deck(name, codes, release, vdd, stop, lead=None, vring=None):
     lines += [f"cq{index} q{index} 0 2f" for index in range(16)]
     lines += controller_lines()
     lines += [f"r_{node} {node}_drv {node} 500" for node in port_nets()]
-    # the harness's controller drives three header bits and no trim, so hdr3 is held low and the trim at the corner's code
-    lines += ["r_hdr3 0 hdr3 500"]
-    lines += [f"r_{port} {'vdd' if level else '0'} {port} 500" for port, level in tuning.trim_levels(tuning.corner_trim()).items()]
     lines += [f"c_{node} {node}_drv 0 1f" for node in ("bias_en", "locked", "lock_lost", "lock_fail")]
     lines += [
         # equal thresholds, because an edge that passes through x counts twice in Verilog
@@ -191,9 +207,9 @@ def deck(name, codes, release, vdd, stop, lead=None, vring=None):
         f".model bridge_out dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} t_rise=80e-12 t_fall=80e-12",
         '.model ctrl d_cosim simulation="ivlng" sim_args=["larvet_ctrl_warm.vvp"] delay=200p',
         ".options klu",
-        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(codes, vdd))
+        ".ic v(xa.osc)=0 v(xa.xbuf.x)=0.25 " + " ".join(f"v({node})={level}" for node, level in preset_levels(codes, vdd, tuning.corner_trim()))
         + (f" v(xa.vring)={vring:.4f}" if vring else ""),
-        f".tran 25p {stop:.6e} 0 25p",
+        f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
         ".save " + saved,
         ".control",
         # trtol back to ngspice's own 7, as in the block benches, since the A devices here carry no analog state
@@ -213,16 +229,56 @@ def compile_controller(folder, codes):
     if not sources:
         raise sim.SimError("rtl/ holds no SystemVerilog")
     top = "larvet_ctrl_warm"
-    values = {"MODE": MODE, "HDR": codes["hdr"], "C": codes["c"], "FINE": codes["fine"], "KP": codes["kp"], "KI": codes["ki"], **HARNESS}
+    values = {"MODE": MODE, "HDR": codes["hdr"], "C": codes["c"], "FINE": codes["fine"], "KP": codes["kp"], "KI": codes["ki"],
+              "TRIM": tuning.corner_trim(), **HARNESS}
     command = ["iverilog", "-g2012", "-s", top, *[f"-P{top}.{key}={value}" for key, value in values.items()],
                "-o", str(folder / "larvet_ctrl_warm.vvp"), *sources, str(ROOT / "bench" / "cosim" / "larvet_ctrl_warm.sv")]
     subprocess.run(command, check=True)
 
 
-def step_stop(release):
-    """End of the step run: half a period past the last of its STEP_CYCLES REF edges, which come up to PARK late, so
-    that the DIV edge paired with that edge is inside the run too."""
-    return release_time(release) + STEP_CYCLES * PERIOD + PARK + PERIOD / 2
+def step_stop(release, cycles=STEP_CYCLES):
+    """End of the step run: half a period past the last of its REF edges, which come up to PARK late, so that the DIV
+    edge paired with that edge is inside the run too."""
+    return release_time(release) + cycles * PERIOD + PARK + PERIOD / 2
+
+
+def step_length(errors, lsb):
+    """REF cycles of the transistor step run from the model's errors after the same step: STEP_CYCLES, or the first
+    length from which the model's last two means of HOLD agree within the settling test's tolerance at every length
+    for STAY cycles more, and at most STEP_CYCLES_MOST. The stay matters because the means also agree for a cycle or two
+    where the tail of the pull-in peaks."""
+    errors = np.asarray(errors, float)
+    if errors.size < STEP_CYCLES_MOST + STAY or not np.all(np.isfinite(errors)) or not lsb > 0:
+        raise sim.SimError(f"{errors.size} model errors at an LSB of {lsb!r}, too few or garbled to size the step run")
+    settled = [abs(held_drift(errors[:cycles])) <= SETTLED_LSB * lsb for cycles in range(STEP_CYCLES, errors.size + 1)]
+    for start in range(STEP_CYCLES_MOST - STEP_CYCLES + 1):
+        if all(settled[start:start + STAY + 1]):
+            return STEP_CYCLES + start
+    return STEP_CYCLES_MOST
+
+
+# the rail run holds the stored codes with the divider in reset; vring has settled from the operating point by
+# RAIL_READ, as in the fit's decks, whose first kept code starts some 27 ns in
+RAIL_STOP = FIRST_EDGE + 2 * PERIOD
+RAIL_READ = 30e-9
+
+
+def rail_reading(table):
+    """vring's mean and the ring's frequency from RAIL_READ to the end of the rail run."""
+    time = np.asarray(table["time"], float)
+    if time.size < 10 or time[-1] < RAIL_STOP * 0.99:
+        raise sim.SimError("the rail run ended early")
+    inside = time >= RAIL_READ
+    vring = float(np.trapezoid(table["vring"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return vring, tuning.window_frequency(time, table["osc"], RAIL_READ, time[-1], least=8)
+
+
+def held_drift(errors, hold=HOLD):
+    """The mean of the last hold errors less the mean of the hold before them."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 * hold or not np.all(np.isfinite(errors[-2 * hold:])):
+        raise sim.SimError(f"{errors.size} phase errors, fewer than two means of {hold}")
+    return float(errors[-hold:].mean() - errors[-2 * hold:-hold].mean())
 
 
 def first_edges(table, vdd):
@@ -259,16 +315,8 @@ def band_points(hdr):
 
 
 def header_points(hdr):
-    """Round two's codes of a header: the model bench's own deck of it, with the model bench's check code moved to this
-    header last, which reads the fit away from its own points. Header 4's deck holds it (model.CHECK) already."""
-    points = model.header_codes(hdr, True)
-    check = check_code(hdr)
-    return points if check in points else points + [check]
-
-
-def check_code(hdr):
-    """model.CHECK's coarse and fine codes in header hdr."""
-    return (hdr, *model.CHECK[1:])
+    """Round two's codes of a header: the model bench's own deck of it."""
+    return model.header_codes(hdr, True)
 
 
 def header_decks(label, hdr, points):
@@ -375,7 +423,7 @@ class Fit:
     def __init__(self, own):
         self.own = own
         _, vdd, _ = sim.corner()
-        self.full, self.table, self.checks, self.points, self.cpu, self.visited = [], {}, {}, 0, {}, []
+        self.full, self.table, self.points, self.cpu, self.visited = [], {}, 0, {}, []
         began = model.cpu_seconds()
         start = controller.DEFAULTS["HDR_START"]
         band = header_decks("loop_band", start, band_points(start))
@@ -415,7 +463,6 @@ class Fit:
         dco.run_pool([(name, text) for name, text, _, _ in plans], PARALLEL)
         self.table = {code: hertz for code, hertz in self.table.items() if code[0] != hdr}
         self.add(plans)
-        self.checks[hdr] = self.table.pop(check_code(hdr))
         self.full.append(hdr)
         if hdr not in self.visited:
             self.visited.append(hdr)
@@ -435,9 +482,18 @@ class Fit:
             self.cpu["cold_start"] = (self.cpu.get("cold_start", 0.0) + model.cpu_seconds() - began
                                       - (self.cpu["round_one"] - before))
 
-    def check_error(self, hdr):
-        """The fit's error at the check code of a header measured in full."""
-        return Plant(self.params, self.own).frequency(*check_code(hdr)) / self.checks[hdr] - 1
+    def check_error(self, code):
+        """The fit's error at a code of a header measured in full, from a deck of that header with the code twice, the
+        first copy dropped."""
+        if code[0] not in self.full:
+            raise sim.SimError(f"the check code {code} lies in a header that is not measured in full")
+        began = model.cpu_seconds()
+        plans = header_decks("loop_check", code[0], [code, code])
+        dco.run_pool([(name, text) for name, text, _, _ in plans], PARALLEL)
+        self.points += 2
+        measured = model.dco_table(plans)[code]
+        self.cpu["check"] = model.cpu_seconds() - began
+        return Plant(self.params, self.own).frequency(*code) / measured - 1
 
 
 def cold_session(params, own):
@@ -692,17 +748,18 @@ def main():
         step_share = (plant.frequency(codes["hdr"], codes["c"], max(codes["fine"] - 1, 0))
                       - plant.frequency(codes["hdr"], codes["c"], min(codes["fine"] + 1, 127))) / 2 / plant.frequency(
                           codes["hdr"], codes["c"], codes["fine"])
-    info["check_error"] = model_fit.check_error(codes["hdr"])
+    check = model.check_code(codes["hdr"], codes["c"], codes["fine"])
+    info["check_error"] = model_fit.check_error(check)
     spent.update(model_fit.cpu)
     compile_controller(folder, codes)
 
-    # the ring's rail while it runs, so that the step run starts there
-    rail_stop = FIRST_EDGE + 2 * PERIOD
+    # the ring's rail and frequency at the stored codes in this deck, so that the step run starts there and the fit is
+    # read against the deck itself
     mark = model.cpu_seconds()
-    sim.run("loop_rail", deck("loop_rail", codes, 2, vdd, rail_stop))
-    table = read("loop_rail")
-    running = table["time"] > FIRST_EDGE
-    vring = float(np.trapezoid(table["vring"][running], table["time"][running]) / (table["time"][-1] - FIRST_EDGE))
+    sim.run("loop_rail", deck("loop_rail", codes, 2, vdd, RAIL_STOP, osc=True))
+    table = sim.read_wrdata(folder / "loop_rail.txt", RAIL_COLUMNS)
+    vring, rail_hz = rail_reading(table)
+    deck_error = plant.frequency(codes["hdr"], codes["c"], codes["fine"]) / rail_hz - 1
     spent["loop_rail"], mark = model.cpu_seconds() - mark, model.cpu_seconds()
 
     # two-run form, since the whole deck from a 1 ns step runs past 30 minutes a corner: the settling run on
@@ -711,7 +768,12 @@ def main():
     name = "loop_step"
     expected = release_edge(codes)
     lead = -SMALL_STEP_LSB * lsb
-    sim.run(name, deck(name, codes, expected, vdd, step_stop(expected), lead, vring))
+    try:
+        predicted = model_step(params, own, codes, SMALL_STEP_LSB * lsb, STEP_CYCLES_MOST + STAY)
+    except ValueError as error:
+        raise sim.SimError(f"no model run to size the step run: {error}") from None
+    step_cycles = step_length(predicted, lsb)
+    sim.run(name, deck(name, codes, expected, vdd, step_stop(expected, step_cycles), lead, vring))
     spent["loop_step"] = model.cpu_seconds() - mark
     table = read(name)
     first_div, first_ref, release = first_edges(table, vdd)
@@ -723,9 +785,9 @@ def main():
     refs = sim.crossings(table["time"], table["ref"], vdd / 2)
     shift = first_ref - refs[refs < first_ref][-1] - PERIOD
     step_refs, step_errors = transistor_errors(table, vdd)
-    if step_errors.size < STEP_CYCLES:
-        raise sim.SimError(f"loop_step gave {step_errors.size} REF cycles after the release, not {STEP_CYCLES}")
-    step_errors, step_refs = step_errors[:STEP_CYCLES], step_refs[:STEP_CYCLES]
+    if step_errors.size < step_cycles:
+        raise sim.SimError(f"loop_step gave {step_errors.size} REF cycles after the release, not {step_cycles}")
+    step_errors, step_refs = step_errors[:step_cycles], step_refs[:step_cycles]
     step_fine = fine_codes(table, step_refs, vdd)
     corrected = corrects(step_errors, lsb)
     np.savetxt(folder / "loop_errors.csv", np.column_stack([step_refs, step_errors, step_fine]), delimiter=",",
@@ -739,6 +801,8 @@ def main():
     steady = phase.settled(errors, lsb)
     settle_cycle = phase.settling_cycle(errors)
     held = phase.lock_figures(step_errors, True, HOLD)
+    step_drift = held_drift(step_errors, HOLD)
+    step_settled = abs(step_drift) <= SETTLED_LSB * lsb
     figures["locked"] = int(figures["locked"] and steady and corrected)
     figures["static_phase_error_ps"] = held["static_phase_error_ps"]
     np.savetxt(folder / "loop_model_errors.csv", errors, delimiter=",", header="error_s", comments="")
@@ -759,8 +823,11 @@ def main():
     print(f"ki_code = {codes['ki']}")
     print(f"lsb_ps = {lsb * 1e12:.3f}")
     print(f"fine_step_local_pct = {step_share * 100:.4f}")
-    print(f"dco_check_error_pct = {info['check_error'] * 100:.3f}")
-    print(f"dco_check_hdr = {codes['hdr']}")
+    print(f"dco_check_error_pct = {info['check_error'] * 100:.4f}")
+    print(f"dco_check_code = {check[0] * 10000 + check[1] * 1000 + check[2]}")
+    print(f"deck_error_pct = {deck_error * 100:.4f}")
+    print(f"deck_hz = {rail_hz:.6g}")
+    print(f"time_step_ps = {time_step(codes['hdr']) * 1e12:.2f}")
     print(f"band_hdr = {info['band_header']}")
     print(f"fitted_headers = {len(model_fit.full)}")
     for hdr in model_fit.full:
@@ -779,9 +846,18 @@ def main():
     print(f"step_initial_error_ps = {step_errors[0] * 1e12:.1f}")
     print(f"step_ref_shift_ps = {shift * 1e12:.1f}")
     print(f"step_corrected = {int(corrected)}")
-    # a loop that never locked has no static phase error, so its row reads as not measured rather than as a value
+    print(f"step_cycles = {step_cycles}")
+    print(f"static_phase_settled = {int(step_settled)}")
+    print(f"static_phase_drift_lsb = {step_drift / lsb:.3f}")
+    # a loop that never locked, or a run that had not settled, has no static phase error, so its row reads as not
+    # measured rather than as a value
     if not figures["locked"]:
         del figures["static_phase_error_ps"]
+    elif not step_settled:
+        del figures["static_phase_error_ps"]
+        notes.append(f"no static phase error: the last two means of {HOLD} cycles of loop_step differ by "
+                     f"{step_drift / lsb:.2f} LSB, more than {SETTLED_LSB}, so the run had not settled "
+                     f"({held['static_phase_error_ps']:.1f} ps over the last {HOLD} cycles)")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     for label, share in shares.items():
@@ -796,16 +872,18 @@ def main():
     print(f"loop: count, correction, static phase error and step response from the transistor run loop_step at {corner} "
           f"({step_errors.size} REF cycles started in lock)", file=sys.stderr)
     print(f"loop: the model's oscillator fit is whole for header {', '.join(map(str, model_fit.full))} (the model bench's deck "
-          "of it, with the check code last where that deck lacks it); round one's fit, from the coarse points and mid-scale "
+          "of it); round one's fit, from the coarse points and mid-scale "
           "fine, where the band search counts, with every fine line given its share by units of the four lines at "
           f"mid-scale, serves header {', '.join(str(hdr) for hdr in sorted(set(model_fit.visited) - set(model_fit.full))) or 'none'}, "
           f"and the headers that the band search never read are not measured ({model_fit.points} oscillator points in all)",
           file=sys.stderr)
-    check = check_code(codes["hdr"])
-    where = "model.CHECK" if check == model.CHECK else (f"the model bench's check is at {model.CHECK}, in a header that this "
-                                                         f"bench fits in full only when mode {MODE} takes it")
-    print(f"loop: dco_check_error_pct is the fit's error at {check}, a code off the fit's points in mode {MODE}'s header "
-          f"({where})", file=sys.stderr)
+    print(f"loop: dco_check_error_pct is the fit's error at {check}, off every row of the fit, from mode {MODE}'s stored code "
+          f"({codes['hdr']}, {codes['c']}, {codes['fine']}) in a deck of its own; deck_error_pct is the fit's error at the "
+          f"stored code against the loop deck held there (loop_rail, {RAIL_READ * 1e9:g} to {RAIL_STOP * 1e9:g} ns)",
+          file=sys.stderr)
+    print(f"loop: static_phase_error_ps is the mean of |error| over the last {HOLD} cycles of loop_step, given only when "
+          f"the means of its last two runs of {HOLD} cycles agree within {SETTLED_LSB} LSB (static_phase_settled)",
+          file=sys.stderr)
     for note in notes:
         print(f"loop: {note}", file=sys.stderr)
     print("loop: cpu_s by part: " + ", ".join(f"{key} {value:.0f}" for key, value in spent.items()), file=sys.stderr)

@@ -36,13 +36,16 @@ FINE_COARSE = 7
 # unary point, and codes with every kind of line set, which fix the bend of the period with load
 LINE_CODES = (1, 2, 4, 8, 16, 32, 48, 64)
 BEND_CODES = (63, tuning.FINE_TOP)
-CHECK = (4, FINE_COARSE, 95)
-# headers that the loop figures run at any code but the ends of their span at -40 C, the corner's own temperature or
-# 125 C (runs of c25b3b0), the controller's start header among them. The relock and overshoot figures follow one
-# trajectory of the quantised loop, so a header that the loop runs in keeps the fit it always had. Every other header
-# is read at its coarse points and its slowest code, and a figure that runs it at any code but (0, 0) and (15, 127)
-# has it measured in full and is worked out again.
-FULL_HEADERS = {"tt": (1, 2, 3, 4), "ss": (2, 3, 4, 5, 6, 7), "ff": (1, 2, 3, 4)}
+# the top fine code at the coarse ends scales the fine bank with the coarse code
+CROSS_COARSE = (0, tuning.COARSE_TOP)
+# the band search counts every header that it walks through at this code, and the trim rule counts header 9 there
+WALK_CODE = (tuning.COARSE_MID, tuning.FINE_MID)
+# headers whose span holds a mode's target at -40 C or 125 C, by the band tables of the four-segment ring with the
+# corner's trim code, so that the band search and the drift figures can run them at any code. The relock and overshoot
+# figures follow one trajectory of the quantised loop, so a header that the loop runs in keeps the fit it always had.
+# Every other header is read at its coarse points, the walk code and its slowest code, and a figure that runs it at any
+# other code has it measured in full and is worked out again.
+FULL_HEADERS = {"tt": tuple(range(2, 10)), "ss": tuple(range(3, 15)), "ff": tuple(range(1, 6))}
 # the other extreme can run faster than the corner's own, so its time step is set for a faster ring
 OTHER_SPEED = 1.3
 TDC_ROUNDS = 2
@@ -59,6 +62,12 @@ RAMP_CYCLES = 16
 TEMPERATURE_CYCLES = 20_000
 SHIFTS = (0.1, 0.5, 0.9)
 RELOCK_WINDOW = 400
+# the controller's trim rule: divided edges at N = 16 over 1024 REF cycles at one code, with the lowest count
+# of each trim code from 0 to 2 (1250, 870 and 650 MHz of the ring) and code 3 below them
+TRIM_CODE = (9, 8, 64)
+TRIM_RATIO = 16
+TRIM_CYCLES = 1024
+TRIM_COUNTS = (1600, 1114, 832)
 
 
 def cpu_seconds():
@@ -97,10 +106,24 @@ def header_codes(hdr, with_fine):
     if with_fine:
         points += [(hdr, FINE_COARSE, fine) for fine in LINE_CODES]
         points += [(hdr, FINE_COARSE, fine) for fine in BEND_CODES]
-        if hdr == CHECK[0]:
-            points.append(CHECK)
-    points += [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
+    for c in COARSE_POINTS:
+        if c != FINE_COARSE:
+            points.append((hdr, c, 0))
+            if with_fine and c in CROSS_COARSE:
+                points.append((hdr, c, tuning.FINE_TOP))
     return points
+
+
+def check_code(hdr, c, fine):
+    """A code off every row of the full fit, from the stored code of mode 8: moved one coarse code off the fine row,
+    and one fine code off fine 0 and off the top fine code at the coarse ends."""
+    if c == FINE_COARSE:
+        c += 1
+    if fine == 0:
+        fine = 1
+    elif fine == tuning.FINE_TOP and c in CROSS_COARSE:
+        fine -= 1
+    return hdr, c, fine
 
 
 def dco_table(plans, speed=1.0):
@@ -116,8 +139,10 @@ def dco_table(plans, speed=1.0):
 
 
 def band_codes(hdr):
-    """Codes of a header that the loop figures read only at the ends of its span."""
-    points = [(hdr, FINE_COARSE, 0)] * 2 + [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
+    """Codes of a header that the loop figures read only at the ends of its span and at the code where the band search
+    counts."""
+    points = [(hdr, FINE_COARSE, 0)] * 2 + [(hdr, *WALK_CODE)]
+    points += [(hdr, c, 0) for c in COARSE_POINTS if c != FINE_COARSE]
     return points + [(hdr, tuning.COARSE_TOP, tuning.FINE_TOP)]
 
 
@@ -171,11 +196,19 @@ def deck_table(plans, speed=1.0):
 
 
 def band_fit(periods):
-    """Coarse quadratic and fine line weights of a header from its periods {(c, fine): s} at the coarse points and at its
-    slowest code, with every unit of the bank alike and no bend."""
+    """Coarse quadratic and fine line weights of a header from its periods {(c, fine): s} at the coarse points, at its
+    slowest code and, where it was read, at WALK_CODE, with every unit of the bank alike. The fit meets every point it
+    is given, with a bend that joins the two fine codes, and the plant runs the header at those points alone."""
     poly = np.polyfit(COARSE_POINTS, [periods[c, 0] for c in COARSE_POINTS], 2)
-    unit = (periods[tuning.COARSE_TOP, tuning.FINE_TOP] - np.polyval(poly, tuning.COARSE_TOP)) / tuning.FINE_TOP
-    return {"coarse": poly.tolist(), "fine": [unit * units for units in LINE_UNITS], "bend": 0.0, "partial": True}
+    fine = [(c, fine) for c, fine in ((tuning.COARSE_TOP, tuning.FINE_TOP), WALK_CODE) if (c, fine) in periods]
+    if (tuning.COARSE_TOP, tuning.FINE_TOP) not in fine:
+        raise KeyError("a partial header needs its slowest code")
+    loads = np.array([[code, code ** 2] for _, code in fine], float)[:, :len(fine)]
+    added = np.array([periods[code] - np.polyval(poly, code[0]) for code in fine])
+    unit, *bend = np.linalg.solve(loads, added)
+    measured = [[c, 0] for c in COARSE_POINTS] + [list(code) for code in fine]
+    return {"coarse": poly.tolist(), "fine": [float(unit) * units for units in LINE_UNITS], "bend": float(bend[0]) if bend else 0.0,
+            "partial": True, "measured": measured}
 
 
 def own_headers(table, full):
@@ -270,7 +303,6 @@ class Blocks:
         dco.run_pool([plan[:2] for plan in own_plans + other_plans] + [(latency_name, latency_text)], PARALLEL)
 
         self.table, self.other_table = deck_table(own_plans), deck_table(other_plans, OTHER_SPEED)
-        self.check_hz = self.table.pop(CHECK)
         divider_table = sim.read_wrdata(sim.context()[2] / f"{latency_name}.txt", div.COLUMNS)
         self.latency = div.judge_release(divider_table, vdd, 16, div.RELEASE_MHZ * 1e6)["latency"]
         if self.latency is None:
@@ -307,15 +339,25 @@ class Blocks:
             # the coarse fit at the other extreme takes the fine weights as known
             coarse = np.polyfit(COARSE_POINTS, [points[c, 0] for c in COARSE_POINTS], 2)
             other_headers[hdr] = {"coarse": coarse.tolist(), "fine": weights, "bend": bend}
+            if "scale" in entry:
+                other_headers[hdr]["scale"] = entry["scale"]
             if entry.get("partial"):
-                other_headers[hdr]["partial"] = True
+                other_headers[hdr].update(partial=True, measured=entry["measured"])
         other_point = {"temp": self.other, "tdc_lsb": other_tdc["lsb"], "tdc_offset": other_tdc["lsb"] / 2 - other_tdc["offset"],
                        "headers": other_headers}
         return fit.parameters([own_point, other_point], fit.divider(self.latency, div.RELEASE_MHZ * 1e6))
 
+    def check(self, code):
+        """Frequency of a code of a header measured in full, from a deck of its own after the fit."""
+        if code[0] not in self.full:
+            raise sim.SimError(f"the check code {code} lies in a header that is not measured in full")
+        plan = header_deck("model_dco_check", [code, code])
+        dco.run_pool([plan[:2]], PARALLEL)
+        return deck_table([plan])[code]
+
     @property
     def info(self):
-        return {"check_hz": self.check_hz, "latency": self.latency, "lsb": self.tdc["lsb"], "lsb_other": self.other_tdc["lsb"]}
+        return {"latency": self.latency, "lsb": self.tdc["lsb"], "lsb_other": self.other_tdc["lsb"]}
 
 
 # the loop on the model
@@ -470,7 +512,7 @@ def loop_figures(params, own):
     whole = hasattr(controller, "DEFAULTS")
     figures, codes, gains, notes, failures = (whole_figures if whole else emulated_figures)(params, own)
     if codes is None:
-        return figures, notes, failures
+        return figures, notes, failures, codes
     cold, hot = Plant(params, EXTREMES[0]), Plant(params, EXTREMES[1])
     own_plant = Plant(params, own)
 
@@ -522,7 +564,7 @@ def loop_figures(params, own):
                          f"with a noiseless reference, worst in mode {mode}")
         except ValueError as error:
             failures.append(f"jitter: {error}")
-    return figures, notes, failures
+    return figures, notes, failures, codes
 
 
 def whole_jitter(params, own, levels):
@@ -619,6 +661,30 @@ def whole_figures(params, own):
     return figures, codes, gains, notes, failures
 
 
+def trim_rule(hertz):
+    """The trim code that the controller's rule picks from a ring running at hertz, and the count it reads."""
+    if not hertz > 0:
+        raise ValueError(f"the trim rule needs a positive frequency, not {hertz!r}")
+    count = int(hertz / TRIM_RATIO * TRIM_CYCLES / switching.REFERENCE_HZ)
+    return next((code for code, least in enumerate(TRIM_COUNTS) if count >= least), len(TRIM_COUNTS)), count
+
+
+def trim_figures(params, temps, expected):
+    """The trim rule applied to the fitted frequency at TRIM_CODE at each temperature, whether it picks the expected
+    code at all of them, and the counts. A header read only at the ends of its span is taken from its band fit."""
+    figures = {}
+    picked = []
+    for name, temp in temps:
+        plant = Plant(params, temp)
+        plant.partial = set()
+        code, count = trim_rule(plant.frequency(*TRIM_CODE))
+        figures[f"trim_count_{name}"] = count
+        figures[f"trim_code_{name}"] = code
+        picked.append(code)
+    figures["trim_code_ok"] = int(all(code == expected for code in picked))
+    return figures
+
+
 def relock_figures(relocks, window):
     """relock_us as the worst of {(stored at, from, to, shift): seconds}, where a change that never settled
     within the window of that many REF cycles reads as the window's length, and notes that say which."""
@@ -653,7 +719,7 @@ def main():
         # the fitted parameters stay in the run folder, so that the loop's figures can be read again without the block runs
         (sim.context()[2] / "model_params.json").write_text(json.dumps(params, indent=1, default=float))
         try:
-            figures, notes, failures = loop_figures(params, own)
+            figures, notes, failures, codes = loop_figures(params, own)
             break
         except Unmeasured as missing:
             print(f"model: {missing}, so it is measured in full and the figures are worked out again", file=sys.stderr)
@@ -661,13 +727,32 @@ def main():
     else:
         raise sim.SimError("the loop figures still run a header that is not measured in full")
     info = blocks.info
-    check = Plant(params, own).frequency(*CHECK)
+    if codes is None or 8 not in codes:
+        failures.append("no stored code of mode 8, so no check of the fit")
+    else:
+        check = check_code(codes[8].hdr, codes[8].c, codes[8].fine)
+        measured = blocks.check(check)
+        figures["dco_check_error_pct"] = (Plant(params, own).frequency(*check) / measured - 1) * 100
+        figures["dco_check_code"] = check[0] * 10000 + check[1] * 1000 + check[2]
+        notes.append(f"dco_check_error_pct is the fit's error at {check}, off every fitted row, from mode 8's stored "
+                     f"code ({codes[8].hdr}, {codes[8].c}, {codes[8].fine})")
+
+    trim = getattr(tuning, "TRIM", None)
+    if trim is None:
+        notes.append("the ring has no bias trim, so no trim figure")
+    elif TRIM_CODE[0] not in tuning.HEADERS:
+        failures.append(f"trim rule: header {TRIM_CODE[0]} is not in the ring")
+    else:
+        expected = sim.per_corner(trim)
+        figures.update(trim_figures(params, (("own", own), ("other", other)), expected))
+        notes.append(f"trim_code_ok: the trim rule on the fitted frequency at {TRIM_CODE}, at {own:g} and {other:g} C, "
+                     f"against the corner's code {expected}; the fit runs at that code, where the rule counts at code 1"
+                     + ("" if TRIM_CODE[0] in blocks.full else f", and header {TRIM_CODE[0]} from its span's ends alone"))
 
     print(f"lsb_ps = {info['lsb'] * 1e12:.2f}")
     print(f"lsb_other_ps = {info['lsb_other'] * 1e12:.2f}")
     print(f"other_temp = {other:g}")
     print(f"div_latency_cycles = {info['latency']:.3f}")
-    print(f"dco_check_error_pct = {(check / info['check_hz'] - 1) * 100:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4g}")
     print(f"model: every loop figure is from the sampled model fitted at {corner}, {own:g} and {other:g} C", file=sys.stderr)

@@ -92,7 +92,8 @@ def test_bits_are_msb_first():
 def test_coarse_code_is_a_thermometer_on_c0_up():
     assert loop.thermometer(0) == 0
     assert loop.thermometer(3) == 0b111
-    levels = dict(loop.preset_levels(dict(CODES, c=3), 1.8))
+    levels = dict(loop.preset_levels(dict(CODES, c=3), 1.8, 2))
+    assert (levels["trim0"], levels["trim1"]) == ("0", "1.8")
     assert [levels[f"c{index}"] for index in range(5)] == ["1.8", "1.8", "1.8", "0", "0"]
     with pytest.raises(sim.SimError):
         loop.thermometer(16)
@@ -103,8 +104,9 @@ def test_controller_ports_follow_the_harness():
     inputs = lines[1].split("] [")[0].strip("a_ctrl [").split()
     outputs = lines[1].split("] [")[1].split("]")[0].split()
     assert len(inputs) == 1 + 1 + 16 + 1 and inputs[0] == "d_ref" and inputs[2] == "d_q15" and inputs[-1] == "d_div"
-    assert len(outputs) == 1 + 3 + 15 + 4 + 7 + 5 + 4 and outputs[4] == "d_c14" and outputs[18] == "d_c0"
-    assert outputs[19:30] == [f"d_fb{index}" for index in (3, 2, 1, 0)] + [f"d_fu{index}" for index in range(6, -1, -1)]
+    assert len(outputs) == 1 + 2 + 4 + 15 + 4 + 7 + 5 + 4 and outputs[1:7] == ["d_trim1", "d_trim0", "d_hdr3", "d_hdr2", "d_hdr1", "d_hdr0"]
+    assert outputs[7] == "d_c14" and outputs[21] == "d_c0"
+    assert outputs[22:33] == [f"d_fb{index}" for index in (3, 2, 1, 0)] + [f"d_fu{index}" for index in range(6, -1, -1)]
     assert outputs[-4:] == ["d_div_rst", "d_locked", "d_lock_lost", "d_lock_fail"]
 
 
@@ -169,7 +171,7 @@ def test_correction_refuses_short_or_garbled_runs():
 
 def one_point(scale=1.0, lsb=30e-12):
     """A single-temperature model whose headers run scale times slower than test_modes' table."""
-    headers = {hdr: header_entry(hdr, scale) for hdr in range(1, 8)}
+    headers = {hdr: header_entry(hdr, scale) for hdr in loop.tuning.HEADERS}
     point = {"temp": 25.0, "tdc_lsb": lsb, "tdc_offset": lsb / 2, "headers": headers}
     return fit.parameters([point], {"release_offset": -1, "delay": 0.0})
 
@@ -185,10 +187,7 @@ def test_round_codes():
     assert band.count((2, 7, 64)) == 1 and [code for code in band if code != (2, 7, 64)] == model.header_codes(2, False)[1:]
     # mid-scale fine follows fine 0 at the same coarse code, before any coarse step
     assert band[:middle] == [(2, 7, 0)] and all(code[2] == 0 for code in band[middle + 1:])
-    # header 4's deck is the model bench's own, which holds the check point already; other headers' get it last
-    assert loop.header_points(4) == model.header_codes(4, True)
-    assert loop.header_points(3) == model.header_codes(3, True) + [(3, *model.CHECK[1:])]
-    assert loop.check_code(4) == model.CHECK
+    assert loop.header_points(3) == model.header_codes(3, True)
 
 
 def test_band_table_keeps_the_first_code(tmp_path, monkeypatch):
@@ -228,7 +227,7 @@ def test_band_fit_refuses_missing_or_garbled_periods():
 def test_model_point_fits_measured_headers_in_full_and_the_rest_from_round_one():
     truth = one_point()
     table = measured(truth, [code for hdr in range(1, 8) for code in loop.band_points(hdr) if hdr != 3])
-    table |= measured(truth, [code for code in loop.header_points(3) if code != loop.check_code(3)])
+    table |= measured(truth, loop.header_points(3))
     point = loop.model_point(25.0, table, [3], {"lsb": 30e-12, "offset": 0.0})
     assert sorted(point["headers"]) == list(range(1, 8))
     for hdr in (1, 3, 7):
@@ -243,7 +242,7 @@ def test_model_point_fits_measured_headers_in_full_and_the_rest_from_round_one()
 @pytest.mark.parametrize("scale, header", [(1.0, 4), (0.75, 3), (1.25, 5)])
 def test_band_header_on_round_one_matches_the_full_fit(scale, header):
     truth = one_point(scale)
-    band = measured(truth, [code for hdr in range(1, 8) for code in loop.band_points(hdr)])
+    band = measured(truth, [code for hdr in loop.tuning.HEADERS for code in loop.band_points(hdr)])
     params = fit.parameters([loop.model_point(25.0, band, [], {"lsb": 30e-12, "offset": 0.0})], truth["div"])
     assert loop.band_header(truth, 25.0) == header
     assert loop.band_header(params, 25.0) == header
@@ -270,6 +269,7 @@ def test_next_header_stops_measures_or_gives_up():
 def test_step_run_holds_every_cycle_and_the_paired_div_edge():
     release = 12
     stop = loop.step_stop(release)
+    assert loop.step_stop(release, 96) - stop == pytest.approx(48 * loop.PERIOD)
     last = loop.release_time(release) + loop.STEP_CYCLES * loop.PERIOD
     # the last REF edge, moved up to PARK late, and a DIV edge up to half a period after it are inside the run
     assert stop - (last + loop.PARK) == pytest.approx(loop.PERIOD / 2)
@@ -288,31 +288,114 @@ def test_header_decks_keep_the_divider_and_the_header_window(tmp_path, monkeypat
     assert lengths == [loop.dco.window(4)] * len(codes)
 
 
+def corner_files(tmp_path, monkeypatch, corner="ff"):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(f"* {corner}\n.temp 25\n")
+    netlist.write_text("* cells\n")
+    vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
+    for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("CORNER", corner), ("VDD", vdd), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+
+def test_transistor_deck_runs_at_the_time_step_of_the_fit(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch)
+    (_, text, _, _), = loop.header_decks("band", 2, loop.band_points(2))
+    fitted = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[1])
+    assert fitted == pytest.approx(loop.time_step(2), rel=1e-3)
+    assert loop.time_step(2) == pytest.approx(1 / (loop.dco.fastest(2) * 50), rel=1e-12)
+    for hdr in (2, 5):
+        codes = dict(CODES, hdr=hdr)
+        deck = loop.deck("rail", codes, 2, 1.89, loop.RAIL_STOP, vring=1.234, osc=True)
+        tran = next(line for line in deck.splitlines() if line.startswith(".tran")).split()
+        assert float(tran[1]) == float(tran[4]) == pytest.approx(loop.time_step(hdr), rel=1e-3)
+        assert "v(xa.osc)" in deck and "v(xa.vring)=1.2340" in deck
+    # trim at ff's code, and header 5 on all four header bits
+    assert " v(trim0)=0 v(trim1)=0 " in deck and " v(hdr0)=1.89 v(hdr1)=0 v(hdr2)=1.89 v(hdr3)=0 " in deck
+    assert "xa vdd 0 en ref trim0 trim1 hdr0 hdr1 hdr2 hdr3 c0 " in deck
+    assert loop.time_step(5) < loop.time_step(2)
+
+
+def rail_table(frequency=800e6, settled=1.2, stop=None):
+    time = np.arange(0.0, loop.RAIL_STOP if stop is None else stop, 5e-12)
+    osc = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+    vring = np.where(time < loop.RAIL_READ, 0.3, settled)
+    return {"time": time, "osc": osc, "vring": vring}
+
+
+def test_rail_reading_takes_vring_and_the_frequency_after_the_settling():
+    vring, hertz = loop.rail_reading(rail_table())
+    assert vring == pytest.approx(1.2, abs=2e-3)
+    assert hertz == pytest.approx(800e6, rel=1e-5)
+    assert loop.rail_reading(rail_table(400e6, 1.1))[1] == pytest.approx(400e6, rel=1e-5)
+    with pytest.raises(sim.SimError):
+        loop.rail_reading(rail_table(stop=0.8 * loop.RAIL_STOP))
+    flat = rail_table()
+    flat["osc"] = np.full(flat["time"].size, 0.9)
+    with pytest.raises(sim.SimError):
+        loop.rail_reading(flat)
+
+
+def test_held_drift_is_the_last_mean_less_the_one_before():
+    errors = np.concatenate([np.full(8, 90e-12), np.full(20, 30e-12), np.full(20, 20e-12)])
+    assert loop.held_drift(errors) == pytest.approx(-10e-12)
+    rising = np.concatenate([np.full(20, 20e-12), np.full(20, 30e-12)])
+    assert loop.held_drift(rising) == pytest.approx(10e-12)
+    for broken in (errors[:39], np.concatenate([errors[:-1], [np.nan]])):
+        with pytest.raises(sim.SimError):
+            loop.held_drift(broken)
+
+
+def test_step_length_waits_for_the_model_to_settle():
+    lsb = 20e-12
+    cycles = np.arange(loop.STEP_CYCLES_MOST + loop.STAY)
+    # a tail that decays over 30 cycles from -60 ps, and one that has settled by cycle 5
+    slow = -60e-12 * np.exp(-cycles / 30)
+    fast = np.where(cycles < 5, -100e-12, -3e-12)
+    assert loop.step_length(fast, lsb) == loop.STEP_CYCLES
+    length = loop.step_length(slow, lsb)
+    assert loop.STEP_CYCLES < length < loop.STEP_CYCLES_MOST
+    assert abs(loop.held_drift(slow[:length])) <= 0.2 * lsb < abs(loop.held_drift(slow[:length - 1]))
+    assert loop.step_length(-slow, lsb) == length
+    # a tail that peaks passes the test for a moment on its way, and is not taken there
+    peaked = 40e-12 * np.exp(-((cycles - 30) / 15) ** 2) * (cycles > 10)
+    crossing = next(n for n in range(loop.STEP_CYCLES, 100) if abs(loop.held_drift(peaked[:n])) <= 0.2 * lsb)
+    assert loop.step_length(peaked, lsb) > crossing + 5
+    # one that never settles takes the most
+    assert loop.step_length(1e-12 * cycles, lsb) == loop.STEP_CYCLES_MOST
+    for broken in (slow[:loop.STEP_CYCLES_MOST], np.concatenate([slow[:-1], [np.nan]])):
+        with pytest.raises(sim.SimError):
+            loop.step_length(broken, lsb)
+    with pytest.raises(sim.SimError):
+        loop.step_length(slow, 0.0)
+
+
 # the warm-start harness
 
 WARM_BENCH = """`timescale 1ns / 1ps
 module warm_tb #(
     parameter int MODE = 8, HDR = 4, C = 8, FINE = 64, KP = 338, KI = 446,
-    parameter int BIAS_CYCLES = 2, HEADER_CYCLES = 1, REALIGN_CYCLES = 2
+    parameter int BIAS_CYCLES = 2, HEADER_CYCLES = 1, REALIGN_CYCLES = 2, TRIM = 1, TRIM_TRIES = 0, TRIM_CYCLES = 0
 );
     logic clk_ref = 1'b0, rst_n = 1'b1, clk_div = 1'b0;
     logic [15:0] tdc_q = '0;
     logic bias_en, div_rst, locked, lock_lost, lock_fail;
-    logic [2:0] hdr;
+    logic [1:0] trim;
+    logic [3:0] hdr;
     logic [14:0] c;
     logic [3:0] fb;
     logic [6:0] fu;
     logic [4:0] ndiv;
     int edge_index = 0;
     larvet_ctrl_warm #(.MODE(MODE), .HDR(HDR), .C(C), .FINE(FINE), .KP(KP), .KI(KI), .BIAS_CYCLES(BIAS_CYCLES),
-                       .HEADER_CYCLES(HEADER_CYCLES), .REALIGN_CYCLES(REALIGN_CYCLES)) dut (.*);
+                       .HEADER_CYCLES(HEADER_CYCLES), .REALIGN_CYCLES(REALIGN_CYCLES), .TRIM(TRIM), .TRIM_TRIES(TRIM_TRIES),
+                       .TRIM_CYCLES(TRIM_CYCLES)) dut (.*);
     initial begin
         #1 rst_n = 1'b0;
         #4 rst_n = 1'b1;
     end
     initial #10 forever begin clk_ref = 1'b1; #10 clk_ref = 1'b0; #10; end
     always @(posedge clk_ref) begin
-        #2 $display("edge %0d %0d %0d %0d %0d %0d %0d", edge_index, div_rst, hdr, $countones(c), fb, fu, ndiv);
+        #2 $display("edge %0d %0d %0d %0d %0d %0d %0d %0d", edge_index, div_rst, hdr, $countones(c), fb, fu, ndiv, trim);
         edge_index++;
         if (edge_index == 24) $finish;
     end
@@ -321,14 +404,15 @@ endmodule
 
 
 def test_release_edge_of_the_harness():
-    assert loop.release_edge(CODES) == 12
+    # the trim states take two cycles, though the harness runs no count
+    assert loop.release_edge(CODES) == 14
 
 
 def test_rtl_harness_follows_its_python_copy(tmp_path):
     bench = tmp_path / "warm_tb.sv"
     bench.write_text(WARM_BENCH)
     values = {"MODE": loop.MODE, "HDR": CODES["hdr"], "C": CODES["c"], "FINE": CODES["fine"], "KP": CODES["kp"],
-              "KI": CODES["ki"], **loop.HARNESS}
+              "KI": CODES["ki"], "TRIM": 2, **loop.HARNESS}
     sources = sorted(str(path) for path in (loop.ROOT / "rtl").glob("*.sv"))
     subprocess.run(["iverilog", "-g2012", "-s", "warm_tb", *[f"-Pwarm_tb.{key}={value}" for key, value in values.items()],
                     "-o", str(tmp_path / "warm.vvp"), *sources, str(loop.ROOT / "bench" / "cosim" / "larvet_ctrl_warm.sv"),
@@ -337,7 +421,8 @@ def test_rtl_harness_follows_its_python_copy(tmp_path):
     rows = [list(map(int, line.split()[1:])) for line in run.stdout.splitlines() if line.startswith("edge ")]
     assert len(rows) == 24
     control = loop.Harness(CODES)
-    for index, div_rst, hdr, coarse, low, high, ratio in rows:
+    for index, div_rst, hdr, coarse, low, high, ratio, trim in rows:
+        assert trim == 2
         state = control.step(0, 0)
         assert (index, div_rst, hdr, coarse, lines_fine(low, high), ratio) == (
             index, int(state.div_rst), state.hdr, state.c, state.fine, state.ratio)
@@ -356,9 +441,10 @@ def test_band_search_measures_only_the_headers_that_it_reads(scale, header):
     def params():
         return fit.parameters([loop.model_point(25.0, table, [], {"lsb": 30e-12, "offset": 0.0})], truth["div"])
 
-    measure(4)
+    start = loop.controller.DEFAULTS["HDR_START"]
+    measure(start)
     assert loop.on_demand(lambda partial: loop.band_header(partial, 25.0), params, measure) == header
-    assert visited[0] == 4 and header in visited and len(set(visited)) == len(visited) < 7
+    assert visited[0] == start and header in visited and len(set(visited)) == len(visited) < len(loop.tuning.HEADERS)
 
 
 def test_partial_plant_stops_in_an_unmeasured_header():

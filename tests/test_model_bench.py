@@ -49,8 +49,21 @@ def test_header_codes():
     assert [code for code in codes if code[1] == 7 and code[2] and code[2] not in (63, 127, 95)] == [
         (4, 7, fine) for fine in (1, 2, 4, 8, 16, 32, 48, 64)]
     assert (4, 7, 63) in codes and (4, 7, 127) in codes
-    assert model.CHECK in codes and model.CHECK not in model.header_codes(3, True)
+    # the top fine code at both coarse ends, after fine 0 there
+    assert codes[-4:] == [(4, 0, 0), (4, 0, 127), (4, 15, 0), (4, 15, 127)]
     assert model.header_codes(2, False) == [(2, 7, 0), (2, 7, 0), (2, 0, 0), (2, 15, 0)]
+
+
+def test_check_code_lies_off_every_row_of_the_fit():
+    rows = set(model.header_codes(2, True))
+    assert model.check_code(2, 2, 59) == (2, 2, 59)
+    assert model.check_code(3, 7, 63) == (3, 8, 63)
+    assert model.check_code(3, 5, 0) == (3, 5, 1)
+    assert model.check_code(3, 0, 127) == (3, 0, 126) and model.check_code(3, 15, 127) == (3, 15, 126)
+    for c in range(16):
+        for fine in (0, 1, 63, 64, 126, 127):
+            code = model.check_code(2, c, fine)
+            assert code not in rows and code[1] != model.FINE_COARSE and code[2] != 0
 
 
 def test_fine_weights_follow_the_header_period():
@@ -191,9 +204,11 @@ def test_partial_decks_read_one_period_a_code_at_the_band_step(run_folder):
     points = [code for _, code in codes]
     _, band_lengths = model.dco.band_plan(points)
     assert partial and points == model.band_codes(6)
-    # the first copy keeps SETTLE and one code's window, and every code after it waits 4 ns
+    # the first copy keeps SETTLE and one code's window, and every code after it waits 4 ns to SETTLE
+    band_settles, _ = model.dco.band_plan(points)
     assert settles[0] == model.dco.SETTLE and lengths[0] == model.dco.code_window(6, 7, 0)
-    assert settles[1:] == pytest.approx([4e-9] * 4)
+    assert settles[1:] == pytest.approx([min(max(settle, 4e-9), model.dco.SETTLE) for settle in band_settles[1:]])
+    assert all(4e-9 <= settle <= model.dco.SETTLE for settle in settles)
     assert lengths[1:] == band_lengths[1:]
     period = model.dco.band_period(6, 15, 127)
     assert lengths[-1] == pytest.approx(2 * period + model.dco.TAIL)
@@ -205,7 +220,7 @@ def test_partial_decks_read_one_period_a_code_at_the_band_step(run_folder):
 def test_partial_settling_stays_within_its_bounds(run_folder):
     # header 1's band periods ask for 9 to 16 ns and are held at SETTLE
     _, _, _, settles, _, _ = model.header_deck("decks_h1", model.band_codes(1), partial=True)
-    assert settles == pytest.approx([model.dco.SETTLE] * 5)
+    assert settles == pytest.approx([model.dco.SETTLE] * 6)
     settles, _ = model.partial_plan([(5, 7, 0), (5, 7, 0), (5, 7, 1)])
     assert settles == pytest.approx([model.dco.SETTLE, 4e-9, 4e-9])
 
@@ -220,7 +235,7 @@ def test_header_decks_load_the_ring_with_the_divider_input_alone(run_folder):
 def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypatch):
     plan = model.header_deck("decks_h6", model.band_codes(6), partial=True)
     name, _, codes, settles, lengths, _ = plan
-    frequencies = [1.2e9, 1.2e9, 1.5e9, 1.0e9, 0.94e9]
+    frequencies = [0.9e9, 0.9e9, 0.85e9, 1.0e9, 0.75e9, 0.7e9]
     time = np.arange(0, codes[-1][0] + settles[-1] + lengths[-1], 2e-12)
     # each code runs 10% fast until its settling ends
     edges = [start for start, _ in codes] + [time[-1] + 1]
@@ -237,8 +252,8 @@ def test_deck_table_reads_each_code_after_its_own_settling(run_folder, monkeypat
         assert table[code] == pytest.approx(frequency, rel=1e-3)
 
 
-def test_band_codes_read_the_coarse_points_and_the_slowest_code():
-    assert model.band_codes(6) == [(6, 7, 0), (6, 7, 0), (6, 0, 0), (6, 15, 0), (6, 15, 127)]
+def test_band_codes_read_the_coarse_points_the_walk_code_and_the_slowest_code():
+    assert model.band_codes(6) == [(6, 7, 0), (6, 7, 0), (6, 8, 64), (6, 0, 0), (6, 15, 0), (6, 15, 127)]
 
 
 def test_band_fit_meets_its_points():
@@ -261,18 +276,39 @@ def test_band_fit_meets_its_points():
         model.band_fit({key: value for key, value in periods.items() if key != (15, 127)})
 
 
-def test_a_partial_header_refuses_every_code_but_the_ends_of_its_span():
+def test_a_partial_header_refuses_every_code_but_its_own():
     entry = model.band_fit({(0, 0): 1.0e-9, (7, 0): 1.2e-9, (15, 0): 1.5e-9, (15, 127): 1.6e-9})
     plant_params = params()
     for point in plant_params["points"]:
         point["headers"] = {3: entry, 4: dict(entry, partial=False)}
     shown = plant.Plant(plant_params)
     assert shown.period(3, 0, 0) == pytest.approx(1.0e-9) and shown.period(3, 15, 127) == pytest.approx(1.6e-9)
+    assert shown.period(3, 7, 0) == pytest.approx(1.2e-9)
     shown.period(4, 5, 33)
-    for code in ((7, 0), (8, 64), (15, 126), (0, 1)):
+    for code in ((8, 64), (15, 126), (0, 1)):
         with pytest.raises(plant.Unmeasured) as raised:
             shown.period(3, *code)
         assert raised.value.hdr == 3
+
+    # with the walk code read, the header runs there as well
+    walked = model.band_fit({(0, 0): 1.0e-9, (7, 0): 1.2e-9, (15, 0): 1.5e-9, (15, 127): 1.6e-9, (8, 64): 1.3e-9})
+    for point in plant_params["points"]:
+        point["headers"] = {3: walked}
+    shown = plant.Plant(plant_params)
+    assert shown.period(3, 8, 64) == pytest.approx(1.3e-9, rel=1e-12)
+    assert shown.period(3, 15, 127) == pytest.approx(1.6e-9, rel=1e-12)
+    with pytest.raises(plant.Unmeasured):
+        shown.period(3, 8, 65)
+
+
+def test_band_fit_through_the_walk_code_takes_the_bend():
+    def period(c, fine):
+        return 1e-9 * (1 + 0.02 * c + 3e-4 * c ** 2) + 4e-13 * fine - 1e-15 * fine ** 2
+
+    periods = {code: period(*code) for code in ((0, 0), (7, 0), (15, 0), (15, 127), (8, 64))}
+    entry = model.band_fit(periods)
+    assert entry["fine"][0] == pytest.approx(4e-13, rel=1e-9) and entry["bend"] == pytest.approx(-1e-15, rel=1e-9)
+    assert sorted(map(tuple, entry["measured"])) == sorted(periods)
 
 
 def test_own_headers_fit_partial_headers_apart():
@@ -352,7 +388,7 @@ def test_ranked_keeps_the_flops_that_set_the_ends_and_the_middle():
 def test_measure_runs_a_partial_header_in_full_at_both_temperatures(run_folder, monkeypatch):
     blocks = object.__new__(model.Blocks)
     blocks.own, blocks.other, blocks.full = 25.0, 125.0, {2}
-    blocks.table = {(5, 7, 0): 1e9, (5, 15, 127): 7e8, (2, 7, 0): 5e8}
+    blocks.table = {(5, 7, 0): 1e9, (5, 14, 127): 7e8, (2, 7, 0): 5e8}
     blocks.other_table = {(5, 7, 0): 1.1e9, (2, 7, 0): 5.5e8}
     ran = []
     monkeypatch.setattr(model.dco, "run_pool", lambda jobs, parallel: ran.extend(name for name, _ in jobs))
@@ -366,7 +402,38 @@ def test_measure_runs_a_partial_header_in_full_at_both_temperatures(run_folder, 
     assert ran == ["model_dco_full_h5_0", "model_dco_other_full_h5_0"]
     assert blocks.full == {2, 5}
     assert set(code for code in blocks.table if code[0] == 5) == set(model.header_codes(5, True)[1:])
-    assert (5, 15, 127) not in blocks.table and blocks.table[2, 7, 0] == 5e8
+    assert (5, 14, 127) not in blocks.table and blocks.table[2, 7, 0] == 5e8
     assert blocks.other_table[5, 7, 0] == 1.2e9 and blocks.other_table[2, 7, 0] == 5.5e8
     with pytest.raises(model.sim.SimError):
         blocks.measure(5)
+
+
+def test_trim_rule_counts_as_the_controller_does():
+    assert model.trim_rule(1250e6) == (0, 1600)
+    assert model.trim_rule(1249e6)[0] == 1
+    assert model.trim_rule(871e6)[0] == 1 and model.trim_rule(869e6)[0] == 2
+    assert model.trim_rule(651e6)[0] == 2 and model.trim_rule(649e6) == (3, 830)
+    for garbled in (0.0, -1e9, float("nan")):
+        with pytest.raises(ValueError):
+            model.trim_rule(garbled)
+
+
+def trim_params(cold_hz, hot_hz):
+    entry = lambda hertz: {"coarse": [1 / hertz], "fine": [0.0] * 11}
+    points = [{"temp": temp, "tdc_lsb": 30e-12, "tdc_offset": 0.0, "headers": {9: entry(hertz), 2: entry(5e8)}}
+              for temp, hertz in ((-40.0, cold_hz), (125.0, hot_hz))]
+    return model.fit.parameters(points, {"release_offset": -1, "delay": 0.0})
+
+
+def test_trim_figures_need_the_corner_s_code_at_both_temperatures():
+    temps = (("own", -40.0), ("other", 125.0))
+    found = model.trim_figures(trim_params(1.3e9, 1.1e9), temps, 0)
+    assert found == {"trim_count_own": 1664, "trim_code_own": 0, "trim_count_other": 1408, "trim_code_other": 1, "trim_code_ok": 0}
+    assert model.trim_figures(trim_params(1.1e9, 1.3e9), temps, 0)["trim_code_ok"] == 0
+    assert model.trim_figures(trim_params(1.3e9, 1.26e9), temps, 0)["trim_code_ok"] == 1
+    assert model.trim_figures(trim_params(1.1e9, 1.0e9), temps, 1)["trim_code_ok"] == 1
+    # a header read only at the ends of its span still gives the rule its frequency
+    params = trim_params(1.3e9, 1.26e9)
+    for point in params["points"]:
+        point["headers"][9]["partial"] = True
+    assert model.trim_figures(params, temps, 0)["trim_code_ok"] == 1
