@@ -727,7 +727,8 @@ def loop_run(position, step, lsb, noise=None, seed=SEEDS[0], cycles=None, ratio=
     plant = Plant(loop_parameters(position, step, lsb, noise, ratio), seed=seed)
     kp, ki = sampled.gain_codes(controller.ALPHA, controller.ALPHA ** 2 / 8, ratio * step / lsb)
     entry = dict(controller.empty_entry(), hdr=1, coarse=tuning.COARSE_MID, fine=int(round(position)), kp=kp, ki=ki, valid=1)
-    run = switching.Session(plant, sampled.adapter(controller))
+    # no trim count: the plant is fitted at the corner's trim code and holds one header
+    run = switching.Session(plant, sampled.adapter(controller, TRIM_TRIES=0))
 
     # every mode at once, after the reset synchroniser and before the bias wait ends
     for _ in range(RESET_CYCLES):
