@@ -15,12 +15,17 @@ xmc1 n1 vcn na1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 p
 xmn2 na2 n1 ns vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; four times mn1
 xmc2 p1 vcn na2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; same as mc1
 rbm ns nr sky130_fd_pr__res_generic_m1 w=0.3 l=648 ; 306 ohm at tt and 25 c, a meander; wider than minimum so the edge bias matters little
-rbl nr nt1 sky130_fd_pr__res_generic_l1 w=0.34 l=12.3 ; 423 ohm at tt and 25 c
+rbl nr nt2 sky130_fd_pr__res_generic_l1 w=0.34 l=12.3 ; 423 ohm at tt and 25 c
 
 * trim
-* two sections of the same blend below the resistor, each shorted by a switch, so the current keeps its
-* temperature slope at every code. code 2*trim1 + trim0 leaves about 90, 60, 30 or 0 ohm in series.
-* the switches sit at the ground end, where the whole supply drives their gates
+* three sections of the same blend below the resistor, each shorted by switches, so the current keeps its
+* temperature slope at every code. code 2*trim1 + trim0 leaves about 230, 60, 30 or 0 ohm in series.
+* section 2 is shorted at every code but 0 and lowers the current at ff, where the top header ran in triode.
+* every switch's source lies within 20 mv of ground, so the whole supply drives its gate
+rtm2 nt2 nu2 sky130_fd_pr__res_generic_m1 w=0.3 l=124 ; section 2, 140 ohm with rtl2 at tt and 25 c
+rtl2 nu2 nt1 sky130_fd_pr__res_generic_l1 w=0.34 l=2.37
+xmt2a nt2 trim0 nt1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 ; two in parallel, one a trim bit, so only code 0 opens the section
+xmt2b nt2 trim1 nt1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 rtm1 nt1 nu1 sky130_fd_pr__res_generic_m1 w=0.3 l=54 ; section 1, 61 ohm with rtl1 at tt and 25 c
 rtl1 nu1 nt0 sky130_fd_pr__res_generic_l1 w=0.34 l=1.03
 rtm0 nt0 nu0 sky130_fd_pr__res_generic_m1 w=0.3 l=27 ; section 0, 30 ohm with rtl0 at tt and 25 c
@@ -66,7 +71,9 @@ cw_na2 na2 vss 3f
 cw_vcn vcn vss 3f
 cw_ns ns vss 5f
 cw_nr nr vss 20f ; the meander's own capacitance to substrate, lumped
-cw_nt1 nt1 vss 5f
+cw_nt2 nt2 vss 5f
+cw_nu2 nu2 vss 5f
+cw_nt1 nt1 vss 8f ; with section 2's switch sources
 cw_nu1 nu1 vss 3f
 cw_nt0 nt0 vss 5f
 cw_nu0 nu0 vss 2f
