@@ -24,8 +24,8 @@ rbl nr nt2 sky130_fd_pr__res_generic_l1 w=0.34 l=12.3 ; 423 ohm at tt and 25 c
 * every switch's source lies within 20 mv of ground, so the whole supply drives its gate
 rtm2 nt2 nu2 sky130_fd_pr__res_generic_m1 w=0.3 l=124 ; section 2, 140 ohm with rtl2 at tt and 25 c
 rtl2 nu2 nt1 sky130_fd_pr__res_generic_l1 w=0.34 l=2.37
-xmt2a nt2 trim0 nt1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 ; two in parallel, one a trim bit, so only code 0 opens the section
-xmt2b nt2 trim1 nt1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+xmt2a nt2 trim0 nt1 vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38 ; one on each trim bit, so only code 0 opens the section. about 1 ohm on, three times the width of the other switches, so codes 1 to 3 keep their current within 0.5 %
+xmt2b nt2 trim1 nt1 vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38
 rtm1 nt1 nu1 sky130_fd_pr__res_generic_m1 w=0.3 l=54 ; section 1, 61 ohm with rtl1 at tt and 25 c
 rtl1 nu1 nt0 sky130_fd_pr__res_generic_l1 w=0.34 l=1.03
 rtm0 nt0 nu0 sky130_fd_pr__res_generic_m1 w=0.3 l=27 ; section 0, 30 ohm with rtl0 at tt and 25 c
