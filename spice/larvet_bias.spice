@@ -18,10 +18,10 @@ rbm ns nr sky130_fd_pr__res_generic_m1 w=0.3 l=648 ; 306 ohm at tt and 25 c, a m
 rbl nr nt2 sky130_fd_pr__res_generic_l1 w=0.34 l=12.3 ; 423 ohm at tt and 25 c
 
 * trim
-* three sections of the same blend below the resistor, each shorted by switches, so the current keeps its
-* temperature slope at every code. code 2*trim1 + trim0 leaves about 230, 60, 30 or 0 ohm in series.
-* section 2 is shorted at every code but 0 and lowers the current at ff, where the top header ran in triode.
-* every switch's source lies within 20 mv of ground, so the whole supply drives its gate
+* three sections of the same blend below the resistor, each shorted by switches, so the resistance keeps its
+* temperature coefficient at every code. code 2*trim1 + trim0 leaves about 230, 60, 30 or 0 ohm in series.
+* section 2 is shorted at every code but 0. it takes about a quarter of the current at ff, so the top header
+* keeps 0.5 v at -40 c and 1.71 v. every switch's source lies within 20 mv of ground, so the whole supply drives its gate
 rtm2 nt2 nu2 sky130_fd_pr__res_generic_m1 w=0.3 l=124 ; section 2, 140 ohm with rtl2 at tt and 25 c
 rtl2 nu2 nt1 sky130_fd_pr__res_generic_l1 w=0.34 l=2.37
 xmt2a nt2 trim0 nt1 vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38 ; one on each trim bit, so only code 0 opens the section. about 1 ohm on, three times the width of the other switches, so codes 1 to 3 keep their current within 0.5 %
