@@ -114,3 +114,50 @@ The first runs of the calibrated start at tt and ss were made before the probe s
      - 48 min, 60 min
 
 At tt the loop locked within 25 cycles and rode a ±15 ps limit cycle, but the two last 32-cycle means still differed by 7 ps (0.26 LSB), because the PI tail of about 57 cycles had not died out 64 cycles after lock. The settling run now ends 96 cycles after lock. At tt the transistors locked at fine 47 and 48 against the model's 49, a frequency error of the model near 0.13% at that code, which alone moves the phase by about 26 ps a cycle while the TDC saturates.
+
+On the four-segment ring
+------------------------
+
+Each column is one run of ``signoff sim signoff/larvet.toml loop --corner <corner>`` with LOOP_PARALLEL=1, on the schematic with the bias trim at the corner's code: tt on commit 8e71efe, ss on commit 2251fb6 and ff on commit 6becfde. The tt run predates the xhigh_po resistors' temperature coefficient, which leaves 25 C as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (25 C)
+     - ss (125 C)
+     - ff (-40 C)
+   * - entry (hdr, coarse, fine, Kp, Ki)
+     - 6, 5, 75, 248, 277
+     - 10, 8, 56, 356, 399
+     - 4, 7, 59, 200, 225
+   * - dco_check_error_pct, deck_error_pct
+     - -0.0041, -0.0038
+     - 0.0049, 0.0027
+     - 0.0023, -0.0020
+   * - step_cycles
+     - 71
+     - 96
+     - 56
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - static_phase_settled, static_phase_drift_lsb
+     - 1, 0.113
+     - 0, -0.241
+     - 0, 0.406
+   * - mean of \|τ\| over the last 20 cycles
+     - 18.1 ps (static_phase_error_ps)
+     - 8.6 ps
+     - 13.6 ps
+   * - model_error_pct
+     - 17.9%
+     - 23.1%
+     - 19.7%
+   * - CPU (s), of which loop_step
+     - 1699, 1206
+     - 2241, 1660
+     - 1919, 962
+
+At ss the loop sits in a limit cycle of some 17 REF cycles between about -14 and +31 ps, so successive means of 20 cycles move with its phase (25.0, 7.9, 11.3 and 2.7 ps from cycle 16 on) and never agree within 0.2 LSB. At ff the error creeps from -20 to -12 ps over the last 30 cycles. In both the model's run from the same step settled sooner than the transistors', so the step run's sizing fell short. The ff run printed every figure, but its round-one deck of header 9 stopped once on a time step too small and ran again at 0.9 of its step, and the oscillator pool's note of that retry quotes ngspice's message, which signoff reads as a failed simulation, so signoff took every loop row at ff as not measured.
