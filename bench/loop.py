@@ -51,6 +51,9 @@ EDGE = 80e-12
 SOURCE_OHMS = 100
 # runs side by side; LOOP_PARALLEL lowers it where other work shares the cores
 PARALLEL = int(os.environ.get("LOOP_PARALLEL", "3"))
+# at ff header 9's round-one deck stops on "Timestep too small" at 42 ns, where a fine line's driver switches, and
+# the sign-off voids a run that needed the retry, so every deck at ff starts at the retry's step
+STEP_SHARE = {"tt": 1.0, "ss": 1.0, "ff": 0.9}
 
 # the bias runs from time zero and the ring holds the entry until the release, so the harness waits for neither
 # a restored part keeps the trim of its own cold start, so the harness runs no trim count either
@@ -166,10 +169,15 @@ COLUMNS = ["ref", "div", "locked", "div_rst", "vring", "vbp", *FINE_NETS]
 RAIL_COLUMNS = [*COLUMNS, "osc"]
 
 
+def fastest(hdr):
+    """The bound that sets the time step of the fit's decks of a header and of the transistor deck."""
+    return dco.fastest(hdr) / sim.per_corner(STEP_SHARE)
+
+
 def time_step(hdr):
     """The time step of the fit's decks of a header, which the transistor deck shares, because the ring's period moves
     with the step by some 150 ppm between 15 and 25 ps."""
-    return 1 / (dco.fastest(hdr) * tuning.STEPS_PER_CYCLE)
+    return 1 / (fastest(hdr) * tuning.STEPS_PER_CYCLE)
 
 
 def deck(name, codes, release, vdd, stop, lead=None, vring=None, osc=False):
@@ -325,7 +333,7 @@ def header_decks(label, hdr, points):
     The model bench's shorter windows and lighter load moved the fine step here by 0.4 % and kp and ki by a code each
     at tt, and the transistor step then missed lock, so this bench keeps the decks that its lock figures were read on.
     """
-    (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [points], dco.SETTLE, dco.window(hdr), dco.fastest(hdr))
+    (name, text, codes), = tuning.sweep_decks(f"{label}_h{hdr}", [points], dco.SETTLE, dco.window(hdr), fastest(hdr))
     return [(name, text, codes, [dco.window(hdr)] * len(points))]
 
 

@@ -302,7 +302,8 @@ def test_transistor_deck_runs_at_the_time_step_of_the_fit(tmp_path, monkeypatch)
     (_, text, _, _), = loop.header_decks("band", 2, loop.band_points(2))
     fitted = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[1])
     assert fitted == pytest.approx(loop.time_step(2), rel=1e-3)
-    assert loop.time_step(2) == pytest.approx(1 / (loop.dco.fastest(2) * 50), rel=1e-12)
+    # ff starts every deck at the dco bench's retry step
+    assert loop.time_step(2) == pytest.approx(0.9 / (loop.dco.fastest(2) * 50), rel=1e-12)
     for hdr in (2, 5):
         codes = dict(CODES, hdr=hdr)
         deck = loop.deck("rail", codes, 2, 1.89, loop.RAIL_STOP, vring=1.234, osc=True)
