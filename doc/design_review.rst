@@ -356,3 +356,63 @@ Review of the revision after the calibrated loop
      - The dco bench, the transistor loop and the model fit alone exceed 200 CPU-minutes.
      - One transistor run of about 85 cycles, band-table points timed to 0.1%, and a budget per bench.
      - Each bench's CPU at tt is in the README. The budgets are missed and listed (ci_minutes).
+
+Review of the reworked oscillator
+---------------------------------
+
+After the cascoded bias, its vbp filter and the segmented fine bank had landed, the bias, the ring, their benches and the four-segment candidate's records were read again, with the band bench run at ff, the jitter recomputed outside the model from the noise bench's spectra, and the loop bench rerun at ff with the transistor run read cycle by cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - serious
+     - The headroom rows ran at ss alone, while ff carries the low-resistance corner and runs the beta multiplier at 1.76 times tt's current, which put the top header in triode (0.38 to 0.48 V across it).
+     - A two-bit trim of the bias resistor, chosen by the sequencer from a count at a reference code, so that ff runs with the most series resistance.
+     - The trim is built (the controller's count at hdr 9, c 8, fine 64, and the bias's two sections). Row header_headroom_ff runs the band bench at ff at -40 and 125 C and at 1.71 and 1.89 V beside the ss rows, and misses at -40 C and 1.71 V (listed). A third trim section that only code 0 leaves in series meets it and is kept as a patch (header_headroom_ff_1).
+   * - V2
+     - serious
+     - The DCO fit weighed every fine line at coarse 7 and checked itself on that same row, so it read -0.001% while it was 806 ppm fast at ff's stored code (2, 2, 59). With the deck's coarser time step that gave 887 ppm, and the 102% model agreement at ff.
+     - Fine weights scaled with the coarse code from points at further coarse codes, a check code off every fitted row (mode 8's stored code), and the loop deck at the fit's time step with vring started at its running value.
+     - The fit scales the fine weights with a quadratic in the coarse code from fine 127 at coarse 0 and 15 (model/fit.py), with a unit test on a ring with a known cross term. dco_check_error_pct is read at mode 8's stored code, moved off any fitted row. The loop deck runs at the fit's time step with vring started at its running value, and prints deck_error_pct. Row model_agreement at every corner.
+   * - V3
+     - moderate
+     - The cycle after each fine change moved the phase about 6.6 ps against the step in the transistor run, which the model lacks.
+     - A deck that switches a fine line in step with the ring, and the kick in the plant.
+     - Not built. The kick of a fine line switched in step with the ring is neither measured nor in the plant (listed under oscillator_rework).
+   * - V4
+     - moderate
+     - Jitter is set by quantisation, not device noise, while the documents explained the met row by the bias alone.
+     - Jitter given by source (device noise, TDC, ΣΔ) with the seed spread and the reference taken as noiseless.
+     - The noise bench runs the loop model on its own spectra at 400 MHz and prints the jitter by source (device noise of ring, header and bias; TDC; ΣΔ) and the spread over four seeds, with the reference noiseless (doc/phase_noise.rst). Row noise_jitter; its unit tests give known answers for white FM and for the ΣΔ alone.
+   * - V5
+     - moderate
+     - ngspice drops the xhigh_po body's temperature coefficient, so the vbp filter held 221 kohm over temperature, and the comments gave values that simulation does not.
+     - The coefficient carried by each xhigh_po instance's length at the deck's temperature, and comments with the simulated values.
+     - The xhigh_po instances take their length from the deck's temperature (larvet_celsius), with a unit test that the resistance moves, and the comments give the simulated values (doc/failures/xhigh-po-temperature.rst). Row bias_startup at both extremes.
+   * - V6
+     - serious
+     - The four-segment and trimmed candidates' figures cited commits that are not in the history.
+     - A candidate is carried into the design or kept as a patch against a landed commit.
+     - The trimmed candidate is carried into the ring and bias. The untrimmed candidate and the ff headroom candidate are kept as patches under doc/attempts that apply to commit ee9a715, and the records say which of their development commits are not in the history.
+   * - V7
+     - serious
+     - The candidate's low headers overlap by only 1.05 to 1.11, which leaves a mode stored there about 4% of room.
+     - Segment sizes judged by drift_room at every corner.
+     - Row drift_room at tt, ss and ff on the carried ring (listed where it misses). The low headers' binary steps (1.4 and 1.7 in current) cannot give the room that the modes at tt and ff need, which the record of the attempts and the row's pending line state.
+   * - V8
+     - moderate
+     - The bias's PMOS mirror is not cascoded, and its share of the supply pushing was not measured apart.
+     - The pushing split into bias and header, and the mirror cascoded only if the bias carries most of it.
+     - The bias bench prints mirror_pushing_pct_per_v beside the frequency's pushing: the mirror carries about 8 %/V of 20 to 25 %/V, so it is not cascoded. Row supply_pushing (listed).
+   * - V9
+     - moderate
+     - The static phase error was read over the last 20 of 48 REF cycles while the PI zero still pulled in the fit's frequency offset.
+     - The static phase error read only from a run whose two successive means agree within 0.2 LSB, with the test printed beside it.
+     - The loop bench reads the static phase error only where the last two 20-cycle means of the transistor run agree within 0.2 LSB, and prints static_phase_settled and static_phase_drift_lsb beside it. Row static_phase_error at every corner (listed where the run does not settle).

@@ -259,7 +259,7 @@ def test_header_scan_refuses_falling_or_garbled_tables():
     with pytest.raises(sim.SimError, match="do not rise"):
         duty.next_header({5: 800e6, 6: 800e6}, 750e6)
     with pytest.raises(sim.SimError, match="do not rise"):
-        duty.next_header({7: 800e6, 8: 820e6}, 750e6)
+        duty.next_header({7: 820e6, 8: 800e6}, 750e6)
     with pytest.raises(sim.SimError):
         duty.next_header({4: float("nan")}, 800e6)
     with pytest.raises(sim.SimError):
@@ -278,7 +278,9 @@ def test_a_level_pair_may_read_a_little_either_way():
     with pytest.raises(sim.SimError, match="do not rise"):
         duty.next_header({3: 800e6, 4: 799e6, 5: 799e6}, 750e6)
     assert duty.rises((11, 12), 1e9, 1.0099e9) and duty.rises((11, 12), 1.0099e9, 1e9)
-    assert not duty.rises((11, 12), 1e9, 1.011e9) and not duty.rises((12, 13), 1e9, 1e9)
+    # mismatch can put the second of a pair above the first by more than the share, which is still a rise
+    assert duty.rises((7, 8), 882.6e6, 891.8e6)
+    assert not duty.rises((11, 12), 1.011e9, 1e9) and not duty.rises((12, 13), 1e9, 1e9)
 
 
 def test_header_scan_fails_on_a_falling_ring():

@@ -1,18 +1,18 @@
 # larvet
 
-larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It multiplies a 50 MHz reference by N = 8 to 16 and gives one tile a clock of 400 to 800 MHz in 50 MHz steps, at 1.8 V ± 5% from −40 to 125 C. The oscillator is a three-stage inverter ring whose stages are loaded by three-transistor XOR gates acting as digitally switched capacitance, in a coarse and a fine bank, below a PMOS header fed by a beta-multiplier bias. A programmable TSPC divider and a 16-stage flop-chain TDC close the loop through a SystemVerilog controller running at 50 MHz, and a tapered buffer drives the tile's 200 fF clock load.
+larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It multiplies a 50 MHz reference by N = 8 to 16 and gives one tile a clock of 400 to 800 MHz in 50 MHz steps, at 1.8 V ± 5% from −40 to 125 C. The oscillator is a three-stage inverter ring whose stages are loaded by three-transistor XOR gates acting as digitally switched capacitance, in a coarse and a fine bank, below a PMOS header of four binary segments (headers 1 to 15) fed by a beta-multiplier bias. The bias carries a two-bit trim of its resistor, which the controller sets at cold start from a count of the ring at one code, so that the fast corner runs with more resistance and the slow one with less. A programmable TSPC divider and a 16-stage flop-chain TDC close the loop through a SystemVerilog controller running at 50 MHz, and a tapered buffer drives the tile's 200 fF clock load.
 
 ```
  ref 50 MHz ──┬────────────────────────────────┐ stop
               │                      ┌─────────▼────────┐ q[15:0]  ┌──────────────┐
               │                start │ larvet_tdc       ├─────────►│ larvet_ctrl  │
               │              ┌──────►│ 16-tap flop line │          │ capture, PI, │
-              │      div     │       └──────────────────┘          │ ΣΔ, lock     │
-              │    ┌─────────┴──────┐               ndiv, div_rst  │              │
-              │    │ larvet_div     │◄─────────────────────────────┤              │
-              │    │ TSPC, ÷8 … ÷16 │                              └──┬───┬───┬───┘
-              │    └────────▲───────┘                                 │hdr│ c │fine
-              │             │ clk_fb        osc     ┌─────────────────▼───▼───▼─┐
+              │      div     │       └──────────────────┘          │ ΣΔ, lock     ├─ trim ───────┐
+              │    ┌─────────┴──────┐               ndiv, div_rst  │              │              │
+              │    │ larvet_div     │◄─────────────────────────────┤              │              │
+              │    │ TSPC, ÷8 … ÷16 │                              └──┬───┬───┬───┘              │
+              │    └────────▲───────┘                                 │hdr│ c │fine              │
+              │             │ clk_fb        osc     ┌─────────────────▼───▼───▼─┐                ▼
               │    ┌────────┴────────┐◄─────────────┤ larvet_ring               │◄── vbp ── larvet_bias
               │    │ larvet_outbuf   │              │ header, three stages,     │
               │    │ restorer, taper ├─► clk_out    │ XOR coarse and fine banks │
