@@ -22,71 +22,69 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 ## Results
 
-`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Unless a row says otherwise, every figure is from the `signoff run` of `bash .ci/run` on a clean clone of commit 9b92954, which holds this release's circuits and the cut benches (CPU, below), and which ended SIGNOFF OPEN in 2360 s on the 8 cores of this machine. The rows that still miss, and the parts not built, are listed with their figures in signoff/pending.
+`signoff run` writes the full table with every corner to build/signoff/larvet/spec/table.md, and that table is the record of a release. No block is drawn yet, so every transistor figure is from the schematic (kit devices with junction areas and wire loads from a floorplan estimate), and the loop dynamics are from the sampled model fitted in the same run. Unless a row says otherwise, every figure is from the `signoff run` of `bash .ci/run` on a clean clone of commit 6312e3b, the first with the four-segment ring and the bias trim, which took 4992 s on the eight cores of this machine. That run stopped at two items that the next commits mend: one of the 20 duty mismatch samples at tt, whose header scan refused a header pair of equal current that mismatch had put 1.04% apart, and the vbp filter fault, whose patch no longer applied to the bias. Both were run again on the mended commit (below). The rows that still miss, and the parts not built, are listed in signoff/pending.
 
 | Row of the specification | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band | ≤ 400 MHz | 222.7 MHz | 163.8 MHz | 343.7 MHz | schematic, dco |
-| Highest band | ≥ 800 MHz | 1645 MHz | 1222 MHz | 2407 MHz | schematic, dco |
-| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.778 | 0.778 | 0.779 | schematic, dco |
+| Lowest band | ≤ 400 MHz | 216.4 MHz | 159.2 MHz | 323.0 MHz | schematic, dco |
+| Highest band | ≥ 800 MHz | 1800 MHz | 1331 MHz | 2550 MHz | schematic, dco |
+| Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.618 | 0.545 | 0.591 | schematic, dco |
 | Closed loop reaches and holds lock | locked | locked | locked | locked | model settling run and transistor run from lock, loop |
-| Static phase error after calibration | ≤ 120 ps | 13.8 ps | 78.1 ps | 54.7 ps | schematic, loop |
-| Model against transistors, 6 LSB step | ≤ 20% | 13.9% | 25.2% | 102% | model and schematic, loop |
-| TDC DNL before calibration | ≤ 0.5 LSB | 0.040; 0.259 worst of 20 mismatch samples | 0.042 | 0.110 | schematic, tdc |
-| Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.6%; 47.1 to 47.7% over 20 mismatch samples | 48.6% | 47.8% | schematic, duty |
-| Analog power at 800 MHz | ≤ 22 mW | 7.31 mW | | | schematic, power |
-| Closed-loop bandwidth, every mode | 1.5 to 3 MHz | 1.95 to 2.34 MHz | 1.91 to 2.43 MHz | 1.81 to 2.79 MHz | model |
-| Jitter-transfer peaking | ≤ 2 dB | 0.92 dB | 0.93 dB | 0.95 dB | model |
-| Relock, worst of the 72 mode changes from codes stored at the other temperature extreme | ≤ 3 us | 423 of 432 unsettled in 8 us | 422 of 432 | 427 of 432 | model |
-| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps (stretch 10 ps) | 9.21 ps | 10.63 ps | 8.55 ps | model (estimate from simulated sensitivities and device noise, reference noiseless) |
+| Static phase error after calibration | ≤ 120 ps | 18.1 ps, settled | not read: the run's last two 20-cycle means differ by over 0.2 LSB | not read, as ss | schematic, loop |
+| Model against transistors, 6 LSB step | ≤ 20% | 17.9% | 23.1% | 23.9% | model and schematic, loop |
+| TDC DNL before calibration | ≤ 0.5 LSB | 0.069; 0.259 worst of 20 mismatch samples | 0.042 | 0.164 | schematic, tdc |
+| Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.85%; 47.46 to 48.17% over 20 mismatch samples (`signoff sim` on commit 83a8fa1) | 48.64% | 47.89% | schematic, duty |
+| Analog power at 800 MHz | ≤ 22 mW | 9.14 mW | | | schematic, power |
+| Closed-loop bandwidth, every mode | 1.5 to 3 MHz | 1.88 to 2.21 MHz | 1.25 to 2.49 MHz | 1.90 to 2.73 MHz | model |
+| Jitter-transfer peaking | ≤ 2 dB | 0.94 dB | 1.14 dB | 0.93 dB | model |
+| Relock, worst of the 72 mode changes from codes stored at the other temperature extreme | ≤ 3 us | unsettled in the 8 us window | as tt | as tt | model |
+| Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps (stretch 10 ps) | 9.03 ps | 10.38 ps | 8.42 ps | model (estimate from simulated sensitivities and device noise, reference noiseless) |
 
-The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run of 48 REF cycles on transistors alone, started in lock with a step of about 6 LSB. At ff, mode 8 sits in header 2, where the transistor run now locks but its step does not follow the model's (doc/failures/loop-ff-header-offset.rst). The segmented fine bank brings the bandwidth at ff within its limit (2.79 MHz, where the binary bank's carry gave 3.33 MHz). The static phase error at ss rose from 48.1 ps in the sign-off of 41d2039 to 78.1 ps with the loop bench's step run cut to 48 REF cycles; the cause is not traced, and the row is met with 42 ps to spare. The jitter row is met at every corner, because the bias's devices are larger and vbp is filtered at about 45 kHz, and the model follows the simulated slow spectrum. The planted fault in tests/faults/vbp_filter_cap.patch, which leaves the filter's capacitor out, reads 19.6 ps at tt (`signoff sim` of the model bench with the patch applied to commit 8966086, whose bias is this release's), but it is not in the sign-off's fault list, because the sign-off reruns the model bench at three corners for it on a quarter of the machine after every other bench, which took CI past its 120 minutes. Relock and the rows that cross temperature still fail on drift (doc/attempts).
+The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run on transistors alone, started in lock with a step of about 6 LSB, as long as the model's own run from that step needs to settle (56 to 96 REF cycles). The static phase error is read only where the transistor run has settled. At ss the run limit-cycles over about 17 REF cycles between −14 and +31 ps, and at ff it still creeps from −20 to −12 ps, so neither is read. The model's DCO fit now scales the fine weights with the coarse code and checks itself at mode 8's stored code, off every fitted row (−0.005, 0.005 and 0.002% at tt, ss and ff), so the 887 ppm offset that gave 102% agreement at ff is gone. The agreement misses at ss and ff by 3 to 4 points. The bandwidth misses at ss in mode 0, which sits in header 4, where the unary fine lines weigh about 1.4% less than 16 binary units and the local step at their carries falls by 20 to 30%. The same carries set the fine DNL rows below.
+
+Jitter is set by quantisation more than by device noise. The noise bench runs the loop model on its own spectra at 400 MHz (tt, commit f28a09d): device noise alone gives 6.3 ps (ring 4.6, header and bias 4.0), the TDC and ΣΔ without device noise 5.9 ps, and all together 9.2 ps, worst of four seeds (doc/phase_noise.rst). At ss the TDC's 35.5 ps LSB alone gives 9.6 ps, so the 10 ps stretch is missed there.
 
 The project's own rows:
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
+| Loop jitter on the noise bench's spectra, 400 MHz | ≤ 15 ps | 9.18 ps | 10.46 ps | 8.33 ps | noise (model on simulated spectra, estimate) |
 | TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
 | TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc |
-| Fine DNL at header 4, coarse 8 | ≤ 0.2 LSB | 0.018 LSB | 0.060 LSB | 0.050 LSB | fine |
-| Fine DNL, worst at coarse 8 of headers 1 to 7, less those above 1000 MHz over their span, at −40 C and at 125 C | ≤ 0.2 LSB each | not run at tt (0.032 and 0.028 LSB in the sign-off of 41d2039) | 0.165 and 0.187 LSB | 0.187 and 0.114 LSB | fine_ends |
-| Fixed-code max/min, −40 to 125 C, worst of headers 1 to 7 at c 8, fine 64 | ≤ 1.10 | 1.188 | 1.221 | 1.142 | bias |
-| Fixed-code supply pushing, 1.71 to 1.89 V, worst header | ≤ 20 %/V | 36.0 %/V | 20.6 %/V | 59.3 %/V | bias |
-| Voltage across the header at the top code | ≥ 0.5 V | | 0.472 V; 0.361 V at −40 C | | band |
-| Top code (hdr 7, c 0, fine 0) | ≥ 1287 MHz | | 1222 MHz; 1121 MHz at −40 C | | band |
-| Lowest code at 125 C, 1.71 and 1.89 V | ≤ 380 MHz | | | 380.2 and 397.9 MHz | band |
-| Frequency 0.5 us after a header step, worst pair, banks loaded | ≤ 0.1% | not run at tt (0.013% in the sign-off of 41d2039) | 0.032%; 0.027% at −40 C | not run at ff (0.012% in the sign-off of 41d2039) | hdrstep |
-| Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.993 | 0.989 | 0.991 | hop |
+| Fine DNL at header 3, coarse 8 | ≤ 0.1 LSB | 0.037 LSB | 0.207 LSB | 0.164 LSB | fine |
+| Fine DNL, worst header holding a mode, −40 C and 125 C | ≤ 0.1 LSB each | not run at tt | 0.143 and 0.212 LSB | 0.165 and 0.214 LSB | fine_ends |
+| Fixed-code max/min, −40 to 125 C, worst of headers 1 to 15 | ≤ 1.10 | 1.069 | 1.113 | 1.086 | bias |
+| Fixed-code supply pushing, 1.71 to 1.89 V, worst header | ≤ 20 %/V | 22.7 %/V | 20.2 %/V | 25.3 %/V | bias |
+| Voltage across the header at the top code, ss | ≥ 0.5 V | | 0.573 V; 0.502 V at −40 C | | band |
+| Voltage across the header at the top code, ff, −40 and 125 C, 1.71 and 1.89 V | ≥ 0.5 V | | | 0.452 V at −40 C and 1.71 V; 0.503 to 0.637 V elsewhere | band |
+| Top code (hdr 15, c 0, fine 0), ss | ≥ 1287 MHz | | 1332 MHz; 1364 MHz at −40 C | | band |
+| Lowest code at ff, 125 C, 1.71 and 1.89 V | ≤ 380 MHz | | | 330.4 and 341.9 MHz | band |
+| Frequency 0.5 us after a header step, worst pair | ≤ 0.1% | | 0.051%; 0.049% at −40 C | | hdrstep |
+| Shortest output period through a coarse hop, times f | ≥ 1/1.02 | 0.993 | 0.993 | 0.994 | hop |
 | Divider release to first edge, N = 16 | 15 to 17 cycles | 15.50 | 15.64 | 15.41 | div |
-| Least drift room over the modes | ≥ 1 | 0.590 | 0.478 | 0.180 | model |
-| Largest drift residual over the 72 changes | ≤ 0.25% | 8.80% | 7.84% | 5.70% | model |
-| Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.77 to 5.63 MHz | 0.71 to 6.12 MHz | 0.76 to 6.12 MHz | model |
+| Least drift room over the modes | ≥ 1 | 0.41 | 1.79 | 0.17 | model |
+| Largest drift residual over the 72 changes | ≤ 0.25% | 3.90% | 5.57% | 4.19% | model |
+| Bandwidth calibrated at one extreme, run at the other | 1.5 to 3 MHz | 0.88 to 6.01 MHz | 0.83 to 5.79 MHz | 0.86 to 5.95 MHz | model |
+
+The trim's count at hdr 9, c 8, fine 64 picks code 1 at tt, 2 at ss and 0 at ff at both temperature extremes on the fitted ring (the model bench's trim_code_ok), the codes that the benches drive. The band ends, the top band and the headroom at ss are met, and the headroom at ff misses at its cold, low-supply end, where a third trim section that only code 0 leaves in series reads 0.509 V (doc/attempts/header_headroom_ff_1.txt). The bias mirror carries about 8 %/V of the supply pushing, so it is not cascoded. The low headers step by 1.4 and 1.7 in current, their spans overlap by only 1.05, and the modes at tt and ff that sit there leave too little drift room.
 
 ### CPU
 
-The whole .ci/run of commit 41d2039 ran past CI's 120 minutes on 8 cores, with the fine_ends bench and the third fault added to the 76 minutes of the release before. The benches were then cut to the time steps, settling and reads that their figures need, in three rounds. Every figure below is from a `signoff sim` run at one corner (schematic), timed as the user and system time of the whole run, on a machine with several of its eight cores busy with other runs, so the CPU-seconds compare only with one another.
+CPU-seconds of each bench in the sign-off of 6312e3b, as the bench prints them, with eight benches side by side on eight cores, which inflates each bench's CPU against a quiet run. The whole .ci/run took 4992 s, against the architecture's aim of 30 minutes and 60 for this machine. The cuts that brought the three-segment ring's sign-off down are in doc/cpu.md.
 
-| Bench | Cut | CPU-s before | CPU-s after | Figures after, against before |
-|---|---|---|---|---|
-| dco | band table in two sweeps, each code settled for a time sized to its step and read over one period, at tighter time-step bounds; then each code's settling and window sized from a bound on its own period at the sign-off corner's own temperature and supply (the bound over every corner elsewhere), at 33 steps a period of the step bound, not 50, for 35 to 37 % fewer time steps | 2747; 618, 643 and 754 at tt, ss and ff in the .ci/run of 9b92954; 407, 396 and 529 on commit f47d898 | 1295 at tt, 1485 at ss after the first cut (commit a852c8e); 303, 376 and 327 at tt, ss and ff (commit b27c2a8). Whole runs vary with the machine's load, so one header's deck was also run before and after side by side: 23 % less CPU in header 4 at tt, 26 % at ss and 28 % in header 1 at ff | lowest band 222.721, 163.757 and 343.711 MHz, highest 1644.12, 1221.39 and 2406.14 MHz, overlap 0.7787, 0.7779 and 0.7793 at tt, ss and ff, against 222.738, 163.762, 343.708, 1645.13, 1221.94, 2407.47, 0.7783, 0.7784 and 0.7789 on commit f47d898, with every band-table point within 0.07 %; monotonic and polarity met at every corner |
-| model | TDC read from the flops that set its LSB and offset (35 sweep cycles, not 71), noise runs with the divider's clock input; then only the headers that the loop figures run in are fitted from their whole runs, and the others are read at the ends of their span; then the headers read at the ends of their span are read over one period a code at the band table's time step | 2936; about 2110 at tt after the first cut; 873 at tt, 910 at ss and 1176 at ff before the second, with two other runs beside them; 1131, 1200 and 1267 at tt, ss and ff in the quiet two-core .ci/run of 9b92954, and 775 at tt in a `signoff sim` of f47d898 before the third cut (MODEL_PARALLEL=2, the partial headers' decks 113 of it) | 693 at tt, 875 at ss, 999 at ff; after the third 928 at tt (MODEL_PARALLEL=2), 793 at ss and 886 at ff (MODEL_PARALLEL=1) in `signoff sim` runs of 8257fa5 on a busier machine, where the decks left as they were took 1.26 times their CPU at tt. The partial headers' decks step 32% fewer time points at tt, 49% at ss and 24% at ff, some 36, 14 and 38 CPU-s | every figure equal at tt, ss and ff to the runs before the second cut, jitter 9.214, 10.63 and 8.553 ps (commits 53ebb57 and 0de8e49), and equal to the .ci/run of 9b92954 after the third (commit 8257fa5) |
-| loop | round one only in the headers that the band search reads; the step run preset by 12 edges 2.5 ns apart and then 48 REF cycles; the TDC's LSB and offset from the sweep points that set them | 2236 in the run of 41d2039; 3085 at tt and 4045 at ff after the first cut | 2454 at tt, 2505 at ss, 3390 at ff | locked at every corner; static phase error 13.81, 78.1 and 54.67 ps; model agreement 13.9%, 25.2% and 102% at tt, ss and ff (commit 511bbba) |
-| fine_ends | each code settles three periods and reads three, at a time step bound by the header alone, with windows from each run's own top code; then the runs of a header whose span, probed in the same run, lies above 1000 MHz are left out (headers 4 to 7 at ff, probed at 1104 MHz and up) | about 6000 a corner; then 1034 at ss and 964 at ff in the two-core .ci/run of 9b92954, and 630 at ff in a `signoff sim` run of f47d898 | 2376 at ss; then 334 at ff (103 of them the probes) and 778 at ss, where no header is left out, in `signoff sim` runs of commit 31c53d7 | worst DNL 0.165 and 0.187 LSB at ss, cold and hot, against 0.170 and 0.184 (commit 0135390); after the second cut every figure of the headers run equal at ss and ff, 0.187 and 0.114 LSB at ff; run at ss and ff only |
-| fine | as fine_ends | 270 at tt | 171 to 225 a run | header 4 DNL 0.0176 LSB at tt, 0.060 at ss, 0.092 at ss and −40 C and 0.051 at ff, against 0.016, 0.058, 0.086 and 0.048 (commit 0135390) |
-| duty | the output restorer starts at its settled charge; the code prediction and the probes in one ngspice session | 240 a run | 77 to 83 at tt, 89 to 109 at ss and ff | 47.56%, 48.56% and 47.80% at tt, ss and ff, as before (commit 4f4cf02) |
-| bias | start-up runs step up to 100 ns while the ring is stopped; the lower headers in a run of their own at a coarser time step | 1755 | 643 at tt | max/min 1.188, 1.076 at a fixed current, pushing 36.0 %/V, as in the run of 76483f2 (commit 170e0eb) |
-| div | sweep runs at 25 points a cycle of their fastest clock | 475 | about 305 | every figure equal at tt |
-| hop | the divider's clock input in place of the divider; band ends read over 10 ns, 10 ns of settling after a fine change and 10 ns of hold after each hop | 562 | 258 at tt | 0.99326 against 0.99325 (commit 170e0eb) |
-| hdrstep | the divider's clock input in place of the divider; run at ss and at ss and −40 C only, where the header settles slowest; every run stepped at a 50th of header 7's period, with the charge run's dwells 40 ns; then the step runs left to ngspice's truncation control at a trtol of 20 from 30 ns after the step to 80 ns before the window, with vbp's step read before that span | about 1790 a run; 460 at ss and 463 at ss and −40 C, run side by side by `signoff sim signoff/larvet.toml hdrstep --corner ss` on commit f47d898, and 452 at ss and −40 C alone | 1217 at ss, 971 at ss and −40 C after the first cut; 382 and 443 side by side, 364 at ss alone (`--corner ss --at temp=125`) and 318 at ss and −40 C alone, on commit c78cbe0. Run beside the deck before the cut, each of the four step runs at ss took 36.5 to 45.1 CPU-s against 73.4 to 83.9, 164 against 313 in all | 0.03189% and 0.02716%, against 0.03174% and 0.02678% on commit f47d898, with vbp's step, the held charges and the settled frequencies unchanged (commit c78cbe0) |
-| power | the code searched in three short runs without the divider; the power read over two reference cycles after 20 ns | not timed | 517 at tt | 7.306 mW at 800.70 MHz, against 7.30 mW (commit 170e0eb) |
-| band | the divider's clock input in place of the divider; each code's time step and window sized to bounds at the run's corner | not timed | 12 to 21 a run | every figure at ss, ss and −40 C and ff at 125 C equal to three figures (commit 129098c) |
-| tdc | the sweeps in one ngspice session, with the grid points outside the corner's thresholds skipped; the 10 ps step and the 2.5 ns cycle kept, because its thresholds need them; then a first run at every second grid point, later runs that probe each open bracket where a straight line through the brackets crosses it, a lead cycle one LSB below any probe far above the cycle before it, and device bypass in the bench's own deck (58 to 67 cycles a run, against 79 to 91) | 210 a run; about 200 to 245 after the first cut (commit fd7e96f), and 86 at tt and 77 at tt mismatch sample 12 in the hand runs beside the second | 56 at tt and 52 at tt mismatch sample 12, each run by hand on the header and netlist of `signoff sim` beside the bench before; 46 to 69 in the `signoff sim` runs at tt, ss and ff and the hand runs of samples 1, 4 and 12 and of the planted fault at tt | 27.40 ps, 0.069 LSB and 6.00 ps at tt, 35.53 ps, 0.042 LSB and 8.14 ps at ss, 21.73 ps, 0.164 LSB and 0.00 ps at ff, with one threshold 1.5 ps lower at tt and at ff than in the sign-off of 9b92954 (0.040 and 0.110 LSB there); samples 1 and 4 as there, sample 12 27.80 ps and 0.187 LSB against 27.70 ps and 0.245; the fault 42.75 ps at tt, caught as there (`signoff sim signoff/larvet.toml tdc` at each corner on commit 955e42e, schematic) |
-
-A whole .ci/run of commit 9b92954 on a clean clone, held to two cores (`taskset -c 0,1`) with an empty HOME, ended green (SIGNOFF OPEN) in 8554 s, against the 110 minutes that CI allows on two cores. For its first 50 minutes a six-core .ci/run of f47d898 ran on the other six cores. The unit tests took 507 s beside the sign-off, which kept both cores busy throughout, so its wall time is about half its CPU. By the benches' own cpu_s figures in that run, the model bench took 3598 CPU-s over its three corners, the loop 3204, dco 2015, fine_ends 1998, the TDC's 23 runs about 1700, hdrstep 1007 and bias 910, some 16500 CPU-s in all with the smaller benches and the faults. Against the architecture's budgets, dco took 618 to 754 CPU-s a corner (600), model 1131 to 1267 (900), loop 924 to 1310 (900) and the TDC about 28 CPU-minutes in all (15), while the duty bench with its samples took about 10 (20).
-
-The third round cut the dco bench by about a third at every corner, the fine_ends bench at ff by half, the TDC's runs by about a third, the header-step bench by about 30% and the model bench by 2 to 5%, the rows above. Scaled to that two-core run, this takes some 1900 CPU-s off, which leaves the two-core run near 125 minutes by estimate, still over 110, and the sign-off near 245 CPU-minutes against the 200 budgeted (signoff/pending, ci_minutes). The model and loop benches, some 6800 CPU-s together, are most of what remains. Two other cuts to the model bench keep no figure. One noise estimate in place of two does not hold jitter_ps, because the worst modes (1, 3 and 5 at tt, ss and ff) take their noise between the two. On the fitted parameters of the .ci/run of 9b92954 at tt, mode 0's estimate alone gives 9.388 ps and mode 8's alone 8.429 ps, against 9.214 ps. The fully fitted headers' runs at the other extreme keep their settling and windows, because moving those headers' coarse points by 20 ppm on the same parameters moves relock_settled_us from 5.56 to 6.86 µs and overshoot_ratio from 1.853 to 1.865. The noise runs (about 225 CPU-s at tt) and these headers' runs at both temperatures (about 300) are most of the model bench.
-
-The fault that leaves the vbp filter's capacitor out reran the model bench at three corners after every other bench, some 35 minutes, so it is left out of the sign-off's fault list (signoff/pending, faults). The failure notes on the fine benches' CPU, the fine runs' step, the duty restorer's settling, the TDC's time step, sweep order and lead cycles and KLU in the ring decks give the measurements behind the cuts.
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 2514 | 3320 | 2754 |
+| model | 1970 | 2226 | 2192 |
+| dco | 1327 | 1325 | 1445 |
+| fine_ends | | 2179 | 1065 |
+| bias | 740 | 721 | 802 |
+| noise | 661 | 632 | 737 |
+| hdrstep | | 955 (and −40 C) | |
+| power | 250 | | |
+| fine | 83 | 84 | 96 |
+| duty | 34 | 31 | 46 |
+| band | | 32 | |
 
 ## Tools
 
@@ -113,4 +111,4 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | model/ | the sampled loop model (plant, fit, measures, mode changes) and the bit-exact reference of the controller |
 | signoff/ | larvet.toml, the locked larvet.limits.toml, and pending |
 | tests/ | unit tests of every measurement script and of the controller |
-| doc/ | controller reference, design review, loop bring-up, design failure notes, records of design attempts and plots |
+| doc/ | controller reference, design review, loop bring-up, sign-off CPU and its cuts, design failure notes, records of design attempts and plots |
