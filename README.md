@@ -30,7 +30,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 | Highest band | ≥ 800 MHz | 1800 MHz | 1331 MHz | 2550 MHz | schematic, dco |
 | Adjacent coarse band overlap | ≥ 0.25 of the fine range | 0.618 | 0.545 | 0.591 | schematic, dco |
 | Closed loop reaches and holds lock | locked | locked | locked | locked | model settling run and transistor run from lock, loop |
-| Static phase error after calibration | ≤ 120 ps | 18.1 ps, settled | not read: the run's last two 20-cycle means differ by over 0.2 LSB | not read, as ss | schematic, loop |
+| Static phase error after calibration | ≤ 120 ps | 18.1 ps, settled | not read: the run's last two 20-cycle means differ by 0.24 LSB | 18.5 ps, settled | schematic, loop |
 | Model against transistors, 6 LSB step | ≤ 20% | 17.9% | 23.1% | 23.9% | model and schematic, loop |
 | TDC DNL before calibration | ≤ 0.5 LSB | 0.069; 0.259 worst of 20 mismatch samples | 0.042 | 0.164 | schematic, tdc |
 | Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.85%; 47.46 to 48.17% over 20 mismatch samples (`signoff sim` on commit 83a8fa1) | 48.64% | 47.89% | schematic, duty |
@@ -40,7 +40,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 | Relock, worst of the 72 mode changes from codes stored at the other temperature extreme | ≤ 3 us | unsettled in the 8 us window | as tt | as tt | model |
 | Integrated jitter, 10 kHz to 25 MHz, worst mode | ≤ 15 ps (stretch 10 ps) | 9.03 ps | 10.38 ps | 8.42 ps | model (estimate from simulated sensitivities and device noise, reference noiseless) |
 
-The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run on transistors alone, started in lock with a step of about 6 LSB, as long as the model's own run from that step needs to settle (56 to 96 REF cycles). The static phase error is read only where the transistor run has settled. At ss the run limit-cycles over about 17 REF cycles between −14 and +31 ps, and at ff it still creeps from −20 to −12 ps, so neither is read. The model's DCO fit now scales the fine weights with the coarse code and checks itself at mode 8's stored code, off every fitted row (−0.005, 0.005 and 0.002% at tt, ss and ff), so the 887 ppm offset that gave 102% agreement at ff is gone. The agreement misses at ss and ff by 3 to 4 points. The bandwidth misses at ss in mode 0, which sits in header 4, where the unary fine lines weigh about 1.4% less than 16 binary units and the local step at their carries falls by 20 to 30%. The same carries set the fine DNL rows below.
+The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run on transistors alone, started in lock with a step of about 6 LSB, as long as the model's own run from that step needs to settle (56 to 96 REF cycles). The static phase error is read only where the transistor run has settled. At ss the run limit-cycles over about 17 REF cycles between −14 and +31 ps, so it is not read there. The model's DCO fit now scales the fine weights with the coarse code and checks itself at mode 8's stored code, off every fitted row (−0.005, 0.005 and 0.002% at tt, ss and ff), so the 887 ppm offset that gave 102% agreement at ff is gone. The agreement misses at ss and ff by 3 to 4 points. The bandwidth misses at ss in mode 0, which sits in header 4, where the unary fine lines weigh about 1.4% less than 16 binary units and the local step at their carries falls by 20 to 30%. The same carries set the fine DNL rows below.
 
 Jitter is set by quantisation more than by device noise. The noise bench runs the loop model on its own spectra at 400 MHz (tt, commit f28a09d): device noise alone gives 6.3 ps (ring 4.6, header and bias 4.0), the TDC and ΣΔ without device noise 5.9 ps, and all together 9.2 ps, worst of four seeds (doc/phase_noise.rst). At ss the TDC's 35.5 ps LSB alone gives 9.6 ps, so the 10 ps stretch is missed there.
 
