@@ -42,7 +42,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 
 The lock rows take the specification's two-run form: the settling run from a 1 ns step on the sampled model fitted at the corner, and a run on transistors alone, started in lock with a step of about 6 LSB, as long as the model's own run from that step needs to settle (56 to 96 REF cycles). The static phase error is read only where the transistor run has settled. At ss the run limit-cycles over about 17 REF cycles between −14 and +31 ps, so it is not read there. The model's DCO fit now scales the fine weights with the coarse code and checks itself at mode 8's stored code, off every fitted row (−0.005, 0.005 and 0.002% at tt, ss and ff), so the 887 ppm offset that gave 102% agreement at ff is gone. The agreement misses at ss and ff by 3 to 4 points. The bandwidth misses at ss in mode 0, which sits in header 4, where the unary fine lines weigh about 1.4% less than 16 binary units and the local step at their carries falls by 20 to 30%. The same carries set the fine DNL rows below.
 
-Jitter is set by quantisation more than by device noise. The noise bench runs the loop model on its own spectra at 400 MHz (tt, commit f28a09d): device noise alone gives 6.3 ps (ring 4.6, header and bias 4.0), the TDC and ΣΔ without device noise 5.9 ps, and all together 9.2 ps, worst of four seeds (doc/phase_noise.rst). At ss the TDC's 35.5 ps LSB alone gives 9.6 ps, so the 10 ps stretch is missed there.
+Jitter is set by quantisation more than by device noise. The noise bench runs the loop model on its own spectra at 400 MHz (tt, commit f28a09d): device noise alone gives 6.3 ps (ring 4.6, header and bias 4.0), the TDC and ΣΔ without device noise 5.9 ps, and all together 9.2 ps, worst of four seeds (doc/phase_noise.rst). At ss the TDC's 35.5 ps LSB alone gives 9.6 ps, so the 10 ps stretch is missed there. The planted fault that leaves the vbp filter's capacitor out reads 16.48 ps at tt and 17.45 ps at ss on the noise bench's row (`signoff sim` of the noise bench with tests/faults/vbp_filter_cap.patch applied to commit 83a8fa1), against 9.18 and 10.46 ps, and is caught. The other two planted faults were caught in the sign-off of 6312e3b.
 
 The project's own rows:
 
