@@ -196,69 +196,113 @@ def with_leads(points, floor, lead):
     return np.array(sequence, int), np.array(probe, bool)
 
 
+# the loop reads the code in both orders, the ones count rising while the oscillator runs fast and falling while it
+# runs slow, and a flop's threshold leans toward its decision in the cycle before
+ORDERS = ("rising", "falling")
+
+
+def search(read, low, top, last, falling):
+    """Lattice points and decisions of the bracket search over the coarse grid points low to top of 0 to last.
+
+    read(sequence, kept, run) runs one cycle at each lattice point of sequence, in its order, and gives the
+    decisions of the kept ones. In the falling order the search runs on the mirrored lattice with its decisions
+    inverted, so that its runs fall in delay and every lead cycle lies one LSB above its probe; there every run
+    of probes opens with a lead, because the operating point holds no flop set.
+    """
+    def probe(points, run, floor=np.inf, lead=0):
+        sequence, kept = with_leads(points, floor, lead)
+        high, resolved = read(last * SPLIT - sequence if falling else sequence, kept, run)
+        return (~high if falling else high), resolved
+
+    # lattice indices of the points read so far, and each flop's level at them
+    point = np.array(stride(low, top), int) * SPLIT
+    high, resolved = probe(point, 0)
+    run = 0
+
+    # widen the first sweep until its ends read no flop set and every flop set
+    while True:
+        below = high[np.argmin(point)].any() and low > 0
+        above = not high[np.argmax(point)].all() and top < last
+        if not (below or above):
+            break
+        extra = []
+        if below:
+            extra += stride(max(low - WIDEN * FIRST, 0), low)[:-1]
+            low = max(low - WIDEN * FIRST, 0)
+        if above:
+            extra += stride(top, min(top + WIDEN * FIRST, last))[1:]
+            top = min(top + WIDEN * FIRST, last)
+        run += 1
+        extra = np.array(extra, int) * SPLIT
+        more, fine = probe(extra, run)
+        point, high, resolved = np.concatenate([point, extra]), np.concatenate([high, more]), resolved and fine
+
+    for index in range(ROUNDS):
+        lower, upper, monotonic = brackets(point, high)
+        if not (upper - lower > 1).any() or not monotonic:
+            break
+        extra = probes(lower, upper, index < PREDICTED)
+
+        # a threshold moves by several ps when many flops change state from the cycle before, so every
+        # probe follows a cycle about an LSB before it in the run's order, as in a bisection
+        lsb = max(round(abs(upper[-1] + lower[-1] - upper[0] - lower[0]) / 2 / (BITS - 1)), 1)
+        run += 1
+        more, fine = probe(extra, run, -np.inf if falling else upper[0], lsb)
+        point, high, resolved = np.concatenate([point, extra]), np.concatenate([high, more]), resolved and fine
+    else:
+        raise sim.SimError(f"brackets still wider than {RESOLUTION * 1e12:.2f} ps after {ROUNDS} rounds")
+
+    if falling:
+        point, high = last * SPLIT - point, ~high
+    return point, high, resolved, run + 1
+
+
+def worst(results):
+    """The figures of the order that reads worse: largest DNL and LSB, and the offset farthest from zero."""
+    if not results:
+        raise sim.SimError("no sweep order to judge")
+    return {"dnl": max(result["dnl"] for result in results.values()),
+            "lsb": max(result["lsb"] for result in results.values()),
+            "offset": max((result["offset"] for result in results.values()), key=abs)}
+
+
 def main():
     name, vdd, _ = sim.corner()
     grid = coarse(sim.per_corner(SPAN, name))
     step = (grid[1] - grid[0]) / SPLIT
     last = grid.size - 1
     low, top = first_sweep(grid, sim.per_corner(REACH, name))
-    cycles = []
+    cycles, runs, results, thresholds, codes_ok = [], 0, {}, {}, True
     with session.Session("tdc", sim.deck("larvet_tdc vernier sweep", netlist(vdd) + OPTIONS + "\n")) as spice:
+        for order in ORDERS:
 
-        def probe(points, run, floor=np.inf, lead=0):
-            sequence, kept = with_leads(points, floor, lead)
-            cycles.append(sequence.size)
-            return session_sweep(spice, grid[0] + step * sequence, vdd, f"tdc{run}", kept=kept)
+            def read(sequence, kept, run):
+                cycles.append(sequence.size)
+                label = "tdc" if order == "rising" else "tdc_falling"
+                return session_sweep(spice, grid[0] + step * sequence, vdd, f"{label}{run}", kept=kept)
 
-        # lattice indices of the points read so far, and each flop's level at them
-        point = np.array(stride(low, top), int) * SPLIT
-        high, resolved = probe(point, 0)
-        run = 0
+            point, high, resolved, count = search(read, low, top, last, order == "falling")
+            runs += count
 
-        # widen the first sweep until its ends read no flop set and every flop set
-        while True:
-            below = high[np.argmin(point)].any() and low > 0
-            above = not high[np.argmax(point)].all() and top < last
-            if not (below or above):
-                break
-            extra = []
-            if below:
-                extra += stride(max(low - WIDEN * FIRST, 0), low)[:-1]
-                low = max(low - WIDEN * FIRST, 0)
-            if above:
-                extra += stride(top, min(top + WIDEN * FIRST, last))[1:]
-                top = min(top + WIDEN * FIRST, last)
-            run += 1
-            extra = np.array(extra, int) * SPLIT
-            more, fine = probe(extra, run)
-            point, high, resolved = np.concatenate([point, extra]), np.concatenate([high, more]), resolved and fine
+            # delays rounded to an attosecond, so that thresholds placed symmetrically about zero cancel exactly
+            delay = np.round(grid[0] + step * point, 18)
+            lower, upper, monotonic = brackets(delay, high)
+            thresholds[order] = (lower + upper) / 2
+            results[order] = transfer(thresholds[order])
+            ends = np.argsort(delay)
+            saturated = not high[ends[0]].any() and high[ends[-1]].all()
+            codes_ok = codes_ok and monotonic and saturated and resolved
 
-        for index in range(ROUNDS):
-            lower, upper, monotonic = brackets(point, high)
-            if not (upper - lower > 1).any() or not monotonic:
-                break
-            extra = probes(lower, upper, index < PREDICTED)
-
-            # a threshold moves by several ps when many flops change state from the cycle before, so every
-            # probe follows a cycle about an LSB below it, as in a bisection
-            lsb = max(round((upper[-1] + lower[-1] - upper[0] - lower[0]) / 2 / (BITS - 1)), 1)
-            run += 1
-            more, fine = probe(extra, run, upper[0], lsb)
-            point, high, resolved = np.concatenate([point, extra]), np.concatenate([high, more]), resolved and fine
-        else:
-            raise sim.SimError(f"brackets still wider than {step * 1e12:.2f} ps after {ROUNDS} rounds")
-
-    # delays rounded to an attosecond, so that thresholds placed symmetrically about zero cancel exactly
-    delay = np.round(grid[0] + step * point, 18)
-    lower, upper, monotonic = brackets(delay, high)
-    result = transfer((lower + upper) / 2)
-    order = np.argsort(delay)
-    saturated = not high[order[0]].any() and high[order[-1]].all()
-    print(f"lsb_ps = {result['lsb'] * 1e12:.2f}")
-    print(f"dnl_lsb = {result['dnl']:.3f}")
-    print(f"offset_ps = {result['offset'] * 1e12:.2f}")
-    print(f"codes_ok = {int(monotonic and saturated and resolved)}")
-    print(f"tdc: {sum(cycles)} cycles in {run + 1} runs, {delay.size} of them read", file=sys.stderr)
+    figures = worst(results)
+    print(f"lsb_ps = {figures['lsb'] * 1e12:.2f}")
+    print(f"dnl_lsb = {figures['dnl']:.3f}")
+    print(f"offset_ps = {figures['offset'] * 1e12:.2f}")
+    print(f"codes_ok = {int(codes_ok)}")
+    for order in ORDERS:
+        print(f"dnl_{order}_lsb = {results[order]['dnl']:.3f}")
+    shift = thresholds["falling"] - thresholds["rising"]
+    print(f"order_shift_ps = {shift[np.argmax(np.abs(shift))] * 1e12:.2f}")
+    print(f"tdc: {sum(cycles)} cycles in {runs} runs", file=sys.stderr)
 
 
 if __name__ == "__main__":

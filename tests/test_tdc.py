@@ -154,9 +154,9 @@ def test_decisions_drop_the_lead_cycles():
     assert resolved
 
 
-def synthetic(monkeypatch, tmp_path, thresholds, corner="tt"):
-    """Runs the bench on a TDC whose flop k reads 1 once the delay passes thresholds[k], and returns what it printed
-    with the delays of every run."""
+def synthetic(monkeypatch, tmp_path, thresholds, corner="tt", lean=0.0):
+    """Runs the bench on a TDC whose flop k reads 1 once the delay passes thresholds[k], less lean[k] where it read 1
+    in the cycle before, and returns what it printed with the delays of every run."""
     (tmp_path / "header.spice").write_text(".temp 25\n")
     (tmp_path / "cells.spice").write_text("")
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
@@ -165,11 +165,20 @@ def synthetic(monkeypatch, tmp_path, thresholds, corner="tt"):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    thresholds = np.asarray(thresholds, float)
+    lean = np.broadcast_to(np.asarray(lean, float), thresholds.shape)
     runs = []
 
     def sweep(spice, delay, vdd, name, period=tdc.PERIOD, kept=None):
         runs.append((np.asarray(delay), np.ones(len(delay), bool) if kept is None else np.asarray(kept, bool)))
-        high = np.asarray(delay)[:, None] > np.asarray(thresholds)[None, :]
+
+        # each run starts from the operating point, which holds no flop set
+        before = np.zeros(thresholds.size, bool)
+        high = []
+        for value in delay:
+            before = value > thresholds - lean * before
+            high.append(before)
+        high = np.array(high)
         return high if kept is None else high[kept], True
 
     class Quiet:
@@ -187,42 +196,92 @@ def synthetic(monkeypatch, tmp_path, thresholds, corner="tt"):
     return runs
 
 
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+
+
 def test_bench_reads_a_known_transfer(monkeypatch, tmp_path, capsys):
     rng = np.random.default_rng(4)
     thresholds = ideal(27.4e-12, 6e-12) + rng.normal(0, 2e-12, 16)
     runs = synthetic(monkeypatch, tmp_path, thresholds)
     tdc.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
-    delay = np.concatenate([run[kept] for run, kept in runs])
-    assert all(np.all(np.diff(run) > 0) for run, _ in runs)
-    assert sum(run.size for run, _ in runs) < 84
+    figures = printed(capsys)
+    rising = [(run, kept) for run, kept in runs if np.all(np.diff(run) > 0)]
+    falling = [(run, kept) for run, kept in runs if np.all(np.diff(run) < 0)]
+    assert len(rising) + len(falling) == len(runs) and rising and falling
+    assert sum(run.size for run, _ in runs) < 2 * 84
 
-    # every threshold lies in a bracket of one lattice step, whose centre the figures are read from
+    # every threshold lies in a bracket of one lattice step in each order, whose centre the figures are read from
     step = tdc.RESOLUTION
-    below = np.array([delay[delay < edge].max() for edge in thresholds])
-    above = np.array([delay[delay > edge].min() for edge in thresholds])
-    assert np.all(above - below < step * 1.01)
+    for order in (rising, falling):
+        delay = np.concatenate([run[kept] for run, kept in order])
+        below = np.array([delay[delay < edge].max() for edge in thresholds])
+        above = np.array([delay[delay > edge].min() for edge in thresholds])
+        assert np.all(above - below < step * 1.01)
     expected = tdc.transfer((below + above) / 2)
-    assert float(printed["lsb_ps"]) == pytest.approx(expected["lsb"] * 1e12, abs=0.006)
-    assert float(printed["lsb_ps"]) == pytest.approx(27.4, abs=0.5)
-    assert float(printed["offset_ps"]) == pytest.approx(expected["offset"] * 1e12, abs=0.006)
-    assert float(printed["dnl_lsb"]) == pytest.approx(expected["dnl"], abs=0.001)
-    assert printed["codes_ok"] == "1"
+    assert float(figures["lsb_ps"]) == pytest.approx(expected["lsb"] * 1e12, abs=0.006)
+    assert float(figures["lsb_ps"]) == pytest.approx(27.4, abs=0.5)
+    assert float(figures["offset_ps"]) == pytest.approx(expected["offset"] * 1e12, abs=0.006)
+    assert float(figures["dnl_lsb"]) == pytest.approx(expected["dnl"], abs=0.001)
+    assert float(figures["dnl_rising_lsb"]) == pytest.approx(float(figures["dnl_falling_lsb"]), abs=0.001)
+    assert abs(float(figures["order_shift_ps"])) < step * 1e12
+    assert figures["codes_ok"] == "1"
 
 
-def test_bench_probes_each_flop_after_a_cycle_one_code_below(monkeypatch, tmp_path, capsys):
+def test_bench_probes_each_flop_after_a_cycle_one_code_before(monkeypatch, tmp_path, capsys):
     thresholds = ideal(27.4e-12, 6e-12)
     thresholds[[4, 15]] += [3e-12, 9e-12]
     runs = synthetic(monkeypatch, tmp_path, thresholds)
     tdc.main()
     capsys.readouterr()
-    leads = 0
-    for run, kept in runs[1:]:
-        leads += np.count_nonzero(~kept)
-        gaps = np.diff(run)[kept[1:]]
+    leads = {1: 0, -1: 0}
+    for run, kept in runs:
+        direction = 1 if run[-1] > run[0] else -1
+        if kept.all() and run.size > 4:
+            continue
+        leads[direction] += np.count_nonzero(~kept)
+        gaps = direction * np.diff(run)[kept[1:]]
         assert np.all(gaps < 2.01 * 27.4e-12)
-        assert kept[0] or run[1] - run[0] == pytest.approx(28.5e-12)
-    assert leads > 0
+        if direction < 0:
+            assert not kept[0] and run[0] - run[1] == pytest.approx(27.4e-12, abs=3e-12)
+        else:
+            assert kept[0] or run[1] - run[0] == pytest.approx(28.5e-12)
+    assert leads[1] > 0 and leads[-1] > 0
+
+
+def test_bench_reads_the_falling_order_where_flops_lean_on_the_cycle_before(monkeypatch, tmp_path, capsys):
+    thresholds = ideal(27.4e-12, 6e-12)
+    lean = np.where(np.arange(16) % 2, 12e-12, 3e-12)
+    synthetic(monkeypatch, tmp_path, thresholds, lean=lean)
+    tdc.main()
+    figures = printed(capsys)
+    rising, falling = tdc.transfer(thresholds), tdc.transfer(thresholds - lean)
+    assert float(figures["dnl_rising_lsb"]) == pytest.approx(rising["dnl"], abs=0.06)
+    assert float(figures["dnl_falling_lsb"]) == pytest.approx(falling["dnl"], abs=0.06)
+    assert falling["dnl"] > rising["dnl"] + 0.3
+    assert float(figures["dnl_lsb"]) == pytest.approx(float(figures["dnl_falling_lsb"]))
+    assert float(figures["order_shift_ps"]) == pytest.approx(-12, abs=1.6)
+
+
+def test_bench_keeps_a_worse_rising_order(monkeypatch, tmp_path, capsys):
+    thresholds = ideal(27.4e-12, 6e-12)
+    odd = np.arange(16) % 2 == 1
+    thresholds[odd] += 10e-12
+    synthetic(monkeypatch, tmp_path, thresholds, lean=np.where(odd, 10e-12, 0.0))
+    tdc.main()
+    figures = printed(capsys)
+    assert float(figures["dnl_falling_lsb"]) < 0.1
+    assert float(figures["dnl_rising_lsb"]) == pytest.approx(tdc.transfer(thresholds)["dnl"], abs=0.06)
+    assert float(figures["dnl_lsb"]) == pytest.approx(float(figures["dnl_rising_lsb"]))
+
+
+def test_worst_takes_each_figure_from_either_order():
+    first = {"dnl": 0.2, "lsb": 28e-12, "offset": -9e-12}
+    second = {"dnl": 0.6, "lsb": 27e-12, "offset": 4e-12}
+    for results in ({"rising": first, "falling": second}, {"rising": second, "falling": first}):
+        assert tdc.worst(results) == {"dnl": 0.6, "lsb": 28e-12, "offset": -9e-12}
+    with pytest.raises(sim.SimError):
+        tdc.worst({})
 
 
 def test_bench_fails_a_flop_that_never_switches(monkeypatch, tmp_path, capsys):

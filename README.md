@@ -32,7 +32,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 | Closed loop reaches and holds lock | locked | locked | locked | locked | model settling run and transistor run from lock, loop |
 | Static phase error after calibration | ≤ 120 ps | 18.1 ps, settled | not read: the run's last two 20-cycle means differ by 0.24 LSB | 18.5 ps, settled | schematic, loop |
 | Model against transistors, 6 LSB step | ≤ 20% | 17.9% | 23.1% | 23.9% | model and schematic, loop |
-| TDC DNL before calibration | ≤ 0.5 LSB | 0.069; 0.259 worst of 20 mismatch samples | 0.042 | 0.164 | schematic, tdc |
+| TDC DNL before calibration, worse of the two sweep orders | ≤ 0.5 LSB | 0.461; 0.623 worst of 20 mismatch samples (miss) | 0.414 | 0.395 | schematic, tdc (`signoff sim` of the commit that adds the falling order) |
 | Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.85%; 47.46 to 48.17% over 20 mismatch samples (`signoff sim` on commit 83a8fa1) | 48.64% | 47.89% | schematic, duty |
 | Analog power at 800 MHz | ≤ 22 mW | 9.14 mW | | | schematic, power |
 | Closed-loop bandwidth, every mode | 1.5 to 3 MHz | 1.88 to 2.21 MHz | 1.25 to 2.49 MHz | 1.90 to 2.73 MHz | model |
