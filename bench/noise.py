@@ -73,8 +73,9 @@ REF_PERIOD = 20e-9
 
 # loop model at the slow code
 LOOP_RATIO = 8
-# the tdc bench's LSB at each corner (schematic, commit 955e42e), which this bench takes as given
-TDC_LSB = {"tt": 27.40e-12, "ss": 35.53e-12, "ff": 21.73e-12}
+# the tdc bench's LSB at each corner, worse of its two sweep orders (schematic, the driven-feedback flop), which
+# this bench takes as given
+TDC_LSB = {"tt": 27.40e-12, "ss": 35.13e-12, "ff": 21.73e-12}
 STEP_SPAN = 16
 SEEDS = (100, 101, 102, 103)
 # shares of its step to which a quantiser left out of a run by source is cut

@@ -416,3 +416,21 @@ After the cascoded bias, its vbp filter and the segmented fine bank had landed, 
      - The static phase error was read over the last 20 of 48 REF cycles while the PI zero still pulled in the fit's frequency offset.
      - The static phase error read only from a run whose two successive means agree within 0.2 LSB, with the test printed beside it.
      - The loop bench reads the static phase error only where the last two 20-cycle means of the transistor run agree within 0.2 LSB, and prints static_phase_settled and static_phase_drift_lsb beside it. Row static_phase_error at every corner (listed where the run does not settle).
+
+Review of the TDC's sweep order
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - serious
+     - Swept with the ones count falling, each flop leaned toward its last code through the master's keepers, 0.62 LSB under mismatch.
+     - Master feedback through a pass gate from a driven node, and a buffered slave input.
+     - Row tdc_dnl in both orders.

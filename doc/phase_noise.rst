@@ -48,13 +48,13 @@ Loop jitter
 
 The loop model is the one of the model bench (see Sampled loop model), run on a plant of one header. Its period is 2.5 ns (400 MHz, N = 8) at a fractional fine code p, and every fine line weighs the fine step Δ, so that T(fine) = 2.5 ns + (fine − p)·Δ at every coarse code. p = 64 + (2.5 ns − 1/f0)/Δ, with f0 the frequency that the kick run reads at the chosen code (fine 64), so the loop locks at the fraction of a fine code that the chosen code itself gives, and that fraction sets the ΣΔ's pattern. The TDC is ideal, with its middle code centred on zero, and the divider has no delay.
 
-Δ is measured in the same run, in one stepped run at the chosen code with fine 80, 48 and 80 again, each settled for 8 ns and read over 30 ns. The first reading is dropped, because the run's first code is still settling from the operating point (600 ppm off the third at tt). The TDC LSB is not measured by this bench. It is the tdc bench's figure at the corner, from the ``signoff sim`` runs on commit 955e42e (schematic), which the four-segment ring does not change:
+Δ is measured in the same run, in one stepped run at the chosen code with fine 80, 48 and 80 again, each settled for 8 ns and read over 30 ns. The first reading is dropped, because the run's first code is still settling from the operating point (600 ppm off the third at tt). The TDC LSB is not measured by this bench. It is the tdc bench's figure at the corner, the worse of its two sweep orders, from the ``signoff sim`` runs of the flop with the driven master feedback (schematic), which the ring does not change:
 
 ==========  ==========
 Corner      TDC LSB
 ==========  ==========
 tt          27.40 ps
-ss          35.53 ps
+ss          35.13 ps
 ff          21.73 ps
 ==========  ==========
 

@@ -9,28 +9,36 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=14
 
 * master, open while clock_b is high
 xmt1 m clock_b d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice minimum, because a minimum nfet's threshold spreads by about 55 mV
-xmt2 m clock_d d vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 ; closes last on a rising tap, so this width balances odd codes against even ones
+xmt2 m clock_d d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; closes last on a rising tap, so this width balances odd codes against even ones
 xmi1 mb m vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; threshold spread about a third of a minimum device's
 xmi2 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; trip point near mid-supply
-xmf1 mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; keeper, short for fast regeneration
-xmf2 m clock_b mf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmf3 m clock_d mg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmf4 mg mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* master feedback, closed while clock_d is high
+* the loop closes through a pass gate from a driven node, because a clocked keeper's inner node held the
+* last decision and shared it onto m at the next sample
+xmr1 mr mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weaker than the input pass gate
+xmr2 mr mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmf1 m clock_d mr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf2 m clock_b mr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave input, so that the slave's last level is not shared onto mb while the master decides
+xmx1 mx mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmx2 mx mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slave, open while clock_d is high
-xmt3 s clock_d mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmt4 s clock_b mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmi3 sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmi4 sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmg1 sf sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmg2 s clock_d sf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmg3 s clock_b sg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmg4 sg sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt3 sb clock_d mx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt4 sb clock_b mx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi3 s sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi4 s sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmg1 sf s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmg2 sb clock_d sf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmg3 sb clock_b sg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmg4 sg s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 cw_m m vss 0.5f ; estimated wire
 cw_mb mb vss 1f ; estimated wire
-cw_mf mf vss 0.3f ; estimated wire
-cw_mg mg vss 0.3f ; estimated wire
+cw_mr mr vss 0.5f ; estimated wire
+cw_mx mx vss 0.5f ; estimated wire
 cw_s s vss 1f ; estimated wire
 cw_sb sb vss 1f ; estimated wire
 cw_sf sf vss 0.3f ; estimated wire
@@ -51,7 +59,7 @@ xmdp1 head_mid start_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7
 xmdn2 head head_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; fan-out of three
 xmdp2 head head_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmln vss head vss vss sky130_fd_pr__nfet_01v8 w=26.16 l=0.15 nf=8 ad=3.793 as=4.741 pd=28.48 ps=35.6 ; sixteen flops' clock_b gates and the clock_d inverter
-xmlp vdd head vdd vdd sky130_fd_pr__pfet_01v8 w=32.16 l=0.15 nf=8 ad=4.663 as=5.829 pd=34.48 ps=43.1
+xmlp vdd head vdd vdd sky130_fd_pr__pfet_01v8 w=25.44 l=0.15 nf=8 ad=3.689 as=4.611 pd=27.76 ps=34.7
 
 * delay line
 * the shaping stage only shapes the edge, so that tap0 sees the same input slope as every other tap
@@ -140,7 +148,7 @@ xmcn1 clock_mid half vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365
 xmcp1 clock_mid half vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xmcn2 clock_b clock_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; sixteen flops
 xmcp2 clock_b clock_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmkn clock_d clock_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; closes the pass gate's p side about 50 ps after the n side
+xmkn clock_d clock_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; closes the pass gate's p side about 45 ps after the n side
 xmkp clock_d clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 cw_start_b start_b vss 2f ; estimated wire

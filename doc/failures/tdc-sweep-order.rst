@@ -25,3 +25,6 @@ Fix
   and one grid point beyond (widened two points at a time where its ends do not saturate), and
   each run stops at its last read. At tt the bench then reads 27.40 ps, 0.040 LSB and 6.00 ps as
   before, from 23098 time points against 26051.
+  The bench later gained a sweep in falling order beside this one, in which every run opens with a
+  lead cycle one LSB above its first probe, because the loop reads the code in both orders (TDC
+  flop: the master's keepers held the previous decision).

@@ -32,7 +32,7 @@ larvet is an all-digital PLL clock IP on SKY130 for a many-tile processor. It mu
 | Closed loop reaches and holds lock | locked | locked | locked | locked | model settling run and transistor run from lock, loop |
 | Static phase error after calibration | ≤ 120 ps | 18.1 ps, settled | not read: the run's last two 20-cycle means differ by 0.24 LSB | 18.5 ps, settled | schematic, loop |
 | Model against transistors, 6 LSB step | ≤ 20% | 17.9% | 23.1% | 23.9% | model and schematic, loop |
-| TDC DNL before calibration, worse of the two sweep orders | ≤ 0.5 LSB | 0.461; 0.623 worst of 20 mismatch samples (miss) | 0.414 | 0.395 | schematic, tdc (`signoff sim` of the commit that adds the falling order) |
+| TDC DNL before calibration, worse of the two sweep orders | ≤ 0.5 LSB | 0.069; 0.293 worst of 20 mismatch samples | 0.073 | 0.110 | schematic, tdc (`signoff sim` of the driven-feedback flop) |
 | Output duty cycle at 800 MHz into 200 fF | 45 to 55% | 47.85%; 47.46 to 48.17% over 20 mismatch samples (`signoff sim` on commit 83a8fa1) | 48.64% | 47.89% | schematic, duty |
 | Analog power at 800 MHz | ≤ 22 mW | 9.14 mW | | | schematic, power |
 | Closed-loop bandwidth, every mode | 1.5 to 3 MHz | 1.88 to 2.21 MHz | 1.25 to 2.49 MHz | 1.90 to 2.73 MHz | model |
@@ -49,8 +49,8 @@ The project's own rows:
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Loop jitter on the noise bench's spectra, 400 MHz | ≤ 15 ps | 9.18 ps | 10.46 ps | 8.33 ps | noise (model on simulated spectra, estimate) |
-| TDC LSB | ≤ 45 ps | 27.4 ps | 35.5 ps | 21.7 ps | tdc |
-| TDC middle code from zero delay | ±40 ps | 6.0 ps | 8.1 ps | 0.0 ps | tdc |
+| TDC LSB, worse of the two sweep orders | ≤ 45 ps | 27.4 ps | 35.1 ps | 21.7 ps | tdc (as the DNL row) |
+| TDC middle code from zero delay, the order farther from zero | ±40 ps | 0.0 ps | 0.0 ps | −2.2 ps | tdc (as the DNL row) |
 | Fine DNL at header 3, coarse 8 | ≤ 0.1 LSB | 0.037 LSB | 0.207 LSB | 0.164 LSB | fine |
 | Fine DNL, worst header holding a mode, −40 C and 125 C | ≤ 0.1 LSB each | not run at tt | 0.143 and 0.212 LSB | 0.165 and 0.214 LSB | fine_ends |
 | Fixed-code max/min, −40 to 125 C, worst of headers 1 to 15 | ≤ 1.10 | 1.069 | 1.113 | 1.086 | bias |
